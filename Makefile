@@ -5,6 +5,9 @@ PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 BUILD   := build
 
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
 .PHONY: all test signoff lock-typ clean
 all:
 

@@ -1,0 +1,39 @@
+# ============================================================================
+# logic.mk  LESCA logic, d_cosim library and logic tests
+# ============================================================================
+LOGIC_RTL       := $(sort $(wildcard rtl/*.sv))
+COSIM_DIR       := $(BUILD)/cosim
+COSIM_LIB       := $(COSIM_DIR)/lesca_loop_cosim.so
+COSIM_SOURCES   := benches/cosim/lesca_loop_cosim.sv $(LOGIC_RTL)
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
+
+.PHONY: cosim logic-test logic-power
+all: cosim
+
+# ---------------------------------------------------------------- d_cosim library
+# vlnggen finds its shim through ngspice's sourcepath, so a .spiceinit in the
+# build folder puts the project's shim ahead of the installed one. The installed
+# headers and main are copied beside it because the shim includes them by
+# relative path. vlnggen names its library after the first .v source, so with
+# .sv sources alone the name is empty and the file is renamed.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_SOURCES) benches/cosim/verilator_shim.cpp mk/logic.mk
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)/shim/ngspice
+	cp $(NGSPICE_SCRIPTS)/src/ngspice/*.h $(COSIM_DIR)/shim/ngspice/
+	cp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(COSIM_DIR)/shim/
+	cp benches/cosim/verilator_shim.cpp $(COSIM_DIR)/shim/
+	printf 'set sourcepath = ( %s $$sourcepath )\n' $(abspath $(COSIM_DIR)/shim) > $(COSIM_DIR)/.spiceinit
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module lesca_loop_cosim \
+	    $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1 \
+	    || { tail -40 vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+	test -s $@
+
+# ---------------------------------------------------------------- tests and power
+logic-test: cosim
+	$(PYTHON) -m pytest -q tests/test_logic.py
+
+logic-power:
+	tools/logic_power.sh

@@ -1,0 +1,316 @@
+// ============================================================================
+// lesca_seq.sv  start-up sequencer, band search and fine preset
+// ============================================================================
+module lesca_seq (
+    input  logic               clk,
+    input  logic               rst_n,
+
+    // ---------------------------------------------------------------- control
+    input  logic               enable,
+    input  logic               restart,
+    input  logic               warm_start,
+    input  logic               auto_restart,
+    input  logic [4:0]         warm_band,
+    input  logic [15:0]        warm_integral,
+    input  logic [7:0]         bias_wait,
+    input  logic [7:0]         dco_wait,
+    input  logic [7:0]         window_fine,
+    input  logic [7:0]         window_coarse,
+    input  logic [7:0]         gear0_cycles,
+    input  logic [7:0]         gear1_cycles,
+    input  logic               loss,
+
+    // ---------------------------------------------------------------- frequency count and divider
+    output logic               count_start,
+    output logic [7:0]         count_window,
+    input  logic               count_done,
+    input  logic signed [11:0] count,
+    output logic               divide_start,
+    output logic [25:0]        numerator,
+    output logic [11:0]        denominator,
+    input  logic               divide_done,
+    input  logic [25:0]        quotient,
+
+    // ---------------------------------------------------------------- outputs
+    output logic               bias_en,
+    output logic               dco_en,
+    output logic               div_run,
+    output logic [4:0]         band,
+    output logic [1:0]         band_moves,
+    output logic               acquire,
+    output logic [15:0]        cal_level,
+    output logic               pi_load,
+    output logic [15:0]        pi_load_value,
+    output logic               pi_update,
+    output logic               pi_average,
+    output logic               pi_shift,
+    output logic [1:0]         gear,
+    output logic               lock_clear,
+    output logic               cal_fail,
+    output logic [3:0]         state
+);
+
+    // ---------------------------------------------------------------- states
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] BIAS    = 4'd1;
+    localparam logic [3:0] DCO     = 4'd2;
+    localparam logic [3:0] SEARCH  = 4'd3;
+    localparam logic [3:0] PRESET  = 4'd4;
+    localparam logic [3:0] DIVIDE  = 4'd5;
+    localparam logic [3:0] ACQUIRE = 4'd6;
+    localparam logic [3:0] FAIL    = 4'd7;
+
+    // ---------------------------------------------------------------- constants, fine units in 7.9
+    localparam logic [7:0]          SETTLE       = 8'd6;
+    localparam logic [15:0]         MID_LEVEL    = 16'd16384;
+    localparam logic [15:0]         LOW_LEVEL    = 16'd8192;
+    localparam logic [15:0]         HIGH_LEVEL   = 16'd24576;
+    localparam logic [1:0]          MID_POINT    = 2'd0;
+    localparam logic [1:0]          LOW_POINT    = 2'd1;
+    localparam logic [1:0]          HIGH_POINT   = 2'd2;
+    localparam logic signed [27:0]  CODE_FLOOR   = 28'sd2048;
+    localparam logic signed [27:0]  CODE_CEILING = 28'sd30720;
+    localparam logic signed [27:0]  CODE_TOP     = 28'sd32768;
+
+    logic [7:0]          timer;
+    logic                measuring;
+    logic [2:0]          bit_index;
+    logic                second_point;
+    logic signed [11:0]  first_count;
+    logic [4:0]          stored_band;
+    logic [15:0]         stored_integral;
+    logic [1:0]          acquire_step;
+    logic [7:0]          gear_count;
+
+    logic signed [12:0]  spread;
+    logic [11:0]         first_magnitude;
+    logic signed [27:0]  target;
+    logic                target_low;
+    logic                target_high;
+    logic [1:0]          cal_point;
+    logic [7:0]          gear_cycles;
+    logic [8:0]          gear_left;
+
+    // ---------------------------------------------------------------- secant arithmetic
+    // The counter holds its last count, so both operands stay put while the divider runs
+    assign spread          = 13'(first_count) - 13'(count);
+    assign first_magnitude = first_count[11] ? 12'(-first_count) : 12'(first_count);
+    assign numerator       = {first_magnitude, 14'd0};
+    assign denominator     = (spread > 13'sd4095) ? 12'd4095 : spread[11:0];
+    assign target          = first_count[11] ? 28'sd8192 - $signed({2'b00, quotient})
+                                             : 28'sd8192 + $signed({2'b00, quotient});
+    assign target_low      = target < CODE_FLOOR;
+    assign target_high     = target > CODE_CEILING;
+
+    // ---------------------------------------------------------------- outputs
+    assign bias_en      = (state != IDLE);
+    assign dco_en       = (state != IDLE) && (state != BIAS);
+    assign acquire      = (state == ACQUIRE);
+    assign div_run      = (state == ACQUIRE) ? (acquire_step >= 2'd2)
+                                             : (state >= SEARCH);
+    assign pi_update    = (state == ACQUIRE) && (acquire_step == 2'd3);
+    assign count_window = (state == SEARCH && bit_index >= 3'd3) ? window_coarse : window_fine;
+    assign cal_fail     = (state == FAIL);
+    assign cal_level    = (cal_point == LOW_POINT)  ? LOW_LEVEL  :
+                          (cal_point == HIGH_POINT) ? HIGH_LEVEL : MID_LEVEL;
+    assign pi_load_value = stored_integral;
+
+    // ---------------------------------------------------------------- gear averaging window
+    // A gear shorter than the 16-update window keeps its integral at the shift
+    assign gear_cycles = (gear == 2'd0) ? gear0_cycles : gear1_cycles;
+    assign gear_left   = {1'b0, gear_cycles} - {1'b0, gear_count};
+    assign pi_average  = pi_update && (gear != 2'd2) && (gear_cycles >= 8'd16) && (gear_left <= 9'd16);
+    assign pi_shift    = pi_average && (gear_left <= 9'd1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= IDLE;
+            timer           <= '0;
+            measuring       <= 1'b0;
+            bit_index       <= '0;
+            second_point    <= 1'b0;
+            first_count     <= '0;
+            stored_band     <= 5'd16;
+            stored_integral <= MID_LEVEL;
+            band            <= 5'd16;
+            band_moves      <= '0;
+            cal_point       <= MID_POINT;
+            acquire_step    <= '0;
+            gear            <= 2'd0;
+            gear_count      <= '0;
+            count_start     <= 1'b0;
+            divide_start    <= 1'b0;
+            pi_load         <= 1'b0;
+            lock_clear      <= 1'b1;
+        end else begin
+            count_start  <= 1'b0;
+            divide_start <= 1'b0;
+            pi_load      <= 1'b0;
+            lock_clear   <= 1'b0;
+
+            if (!enable) begin
+                state      <= IDLE;
+                lock_clear <= 1'b1;
+            end else if (restart) begin
+                state      <= BIAS;
+                timer      <= bias_wait;
+                lock_clear <= 1'b1;
+            end else if (warm_start) begin
+
+                // ------------------------------------------------------------ warm start
+                state           <= ACQUIRE;
+                stored_band     <= warm_band;
+                stored_integral <= warm_integral;
+                band            <= warm_band;
+                band_moves      <= '0;
+                pi_load         <= 1'b1;
+                acquire_step    <= '0;
+                gear            <= 2'd1;
+                gear_count      <= '0;
+                lock_clear      <= 1'b1;
+            end else begin
+                case (state)
+
+                    // -------------------------------------------------------- start-up waits
+                    IDLE: begin
+                        state <= BIAS;
+                        timer <= bias_wait;
+                    end
+
+                    BIAS: begin
+                        if (timer <= 8'd1) begin
+                            state <= DCO;
+                            timer <= dco_wait;
+                        end else timer <= timer - 8'd1;
+                    end
+
+                    DCO: begin
+                        if (timer <= 8'd1) begin
+                            state      <= SEARCH;
+                            band       <= 5'b10000;
+                            band_moves <= '0;
+                            bit_index  <= 3'd4;
+                            cal_point  <= MID_POINT;
+                            timer      <= SETTLE;
+                            measuring  <= 1'b0;
+                            lock_clear <= 1'b1;
+                        end else timer <= timer - 8'd1;
+                    end
+
+                    // -------------------------------------------------------- band search
+                    // A bit is kept when the DCO is at or above the target, because
+                    // more capacitance lowers the frequency.
+                    SEARCH: begin
+                        if (!measuring) begin
+                            if (timer <= 8'd1) begin
+                                count_start <= 1'b1;
+                                measuring   <= 1'b1;
+                            end else timer <= timer - 8'd1;
+                        end else if (count_done) begin
+                            measuring <= 1'b0;
+                            timer     <= SETTLE;
+                            if (bit_index == 3'd0) begin
+                                band         <= (count < 0) ? band & 5'b11110 : band;
+                                state        <= PRESET;
+                                cal_point    <= LOW_POINT;
+                                second_point <= 1'b0;
+                            end else begin
+                                band      <= ((count < 0) ? band & ~(5'd1 << bit_index) : band)
+                                             | (5'd1 << (bit_index - 3'd1));
+                                bit_index <= bit_index - 3'd1;
+                            end
+                        end
+                    end
+
+                    // -------------------------------------------------------- fine preset
+                    PRESET: begin
+                        if (!measuring) begin
+                            if (timer <= 8'd1) begin
+                                count_start <= 1'b1;
+                                measuring   <= 1'b1;
+                            end else timer <= timer - 8'd1;
+                        end else if (count_done) begin
+                            measuring <= 1'b0;
+                            timer     <= SETTLE;
+                            if (!second_point) begin
+                                first_count    <= count;
+                                second_point   <= 1'b1;
+                                cal_point      <= HIGH_POINT;
+                            end else if (spread <= 0) begin
+                                state <= FAIL;
+                            end else begin
+                                state        <= DIVIDE;
+                                divide_start <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // Secant through the two counts: code = 16 + 32 * n1 / (n1 - n2)
+                    DIVIDE: begin
+                        if (divide_done) begin
+                            if (target_low && band != 5'd0 && band_moves != 2'd2) begin
+                                band         <= band - 5'd1;
+                                band_moves   <= band_moves + 2'd1;
+                                state        <= PRESET;
+                                cal_point    <= LOW_POINT;
+                                second_point <= 1'b0;
+                                timer        <= SETTLE;
+                            end else if (target_high && band != 5'd31 && band_moves != 2'd2) begin
+                                band         <= band + 5'd1;
+                                band_moves   <= band_moves + 2'd1;
+                                state        <= PRESET;
+                                cal_point    <= LOW_POINT;
+                                second_point <= 1'b0;
+                                timer        <= SETTLE;
+                            end else if ((band == 5'd0 && target < 0) ||
+                                         (band == 5'd31 && target > CODE_TOP)) begin
+                                state <= FAIL;
+                            end else begin
+                                state           <= ACQUIRE;
+                                stored_band     <= band;
+                                stored_integral <= (target < 0) ? 16'd0 :
+                                                   (target > CODE_TOP) ? 16'd32768 : target[15:0];
+                                pi_load         <= 1'b1;
+                                acquire_step    <= '0;
+                                gear            <= 2'd0;
+                                gear_count      <= '0;
+                            end
+                        end
+                    end
+
+                    // -------------------------------------------------------- fine acquisition
+                    // The divider is held in reset for two cycles and released on the falling
+                    // edge after step 2. The filter starts in step 3, with the first decision
+                    // taken after the release.
+                    ACQUIRE: begin
+                        if (loss && auto_restart) begin
+                            band          <= stored_band;
+                            pi_load       <= 1'b1;
+                            acquire_step  <= '0;
+                            gear          <= 2'd0;
+                            gear_count    <= '0;
+                        end else if (acquire_step != 2'd3) begin
+                            acquire_step <= acquire_step + 2'd1;
+                        end else if (gear == 2'd0) begin
+                            if (gear_count + 8'd1 >= gear0_cycles) begin
+                                gear       <= 2'd1;
+                                gear_count <= '0;
+                            end else gear_count <= gear_count + 8'd1;
+                        end else if (gear == 2'd1) begin
+                            if (gear_count + 8'd1 >= gear1_cycles) begin
+                                gear       <= 2'd2;
+                                gear_count <= '0;
+                            end else gear_count <= gear_count + 8'd1;
+                        end
+                    end
+
+                    // Calibration failed: hold until a restart
+                    FAIL: ;
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

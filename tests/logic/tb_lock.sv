@@ -1,0 +1,168 @@
+// ============================================================================
+// tb_lock.sv  lock, loss of lock and slip rejection
+// ============================================================================
+`timescale 1ns/1ps
+module tb_lock;
+
+    logic              clk = 0;
+    logic              rst_n = 0;
+    logic [7:0]        div_state = 8'hFF;
+    logic              early = 0, at_rail = 0, clear = 0;
+    logic [3:0]        index;
+    logic signed [3:0] change;
+    logic              slip, near_rise, locked, lol, loss;
+    int                failures = 0;
+    int                seed = 7;
+
+    lesca_johnson johnson (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .div_state       (div_state),
+        .rise_state      (4'd8),
+        .state_tolerance (3'd2),
+        .index           (index),
+        .change          (change),
+        .slip            (slip),
+        .near_rise       (near_rise)
+    );
+
+    lesca_lock dut (
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .clear             (clear),
+        .active            (1'b1),
+        .early             (early),
+        .slip              (slip),
+        .near_rise         (near_rise),
+        .at_rail           (at_rail),
+        .window            (8'd64),
+        .balance_tolerance (8'd16),
+        .locked            (locked),
+        .lol               (lol),
+        .loss              (loss)
+    );
+
+    always #5 clk = ~clk;
+
+    function automatic logic [7:0] johnson_code(input int position);
+        position = ((position % 16) + 16) % 16;
+        if (position <= 8) return 8'((16'd1 << position) - 16'd1);
+        else               return 8'(8'hFF << (position - 8));
+    endfunction
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s at %0t", what, $time);
+        end
+    endtask
+
+    // One reference cycle of a loop in lock: state 7 or 8, balanced decisions
+    task automatic locked_cycle();
+        @(negedge clk);
+        div_state = johnson_code(7 + ($urandom(seed) & 1));
+        seed++;
+        early = ~early;
+    endtask
+
+    // The state goes back to the rise state before the clear, to flush the synchroniser
+    task automatic restart_detector();
+        @(negedge clk) div_state = johnson_code(8);
+        repeat (4) @(negedge clk);
+        clear = 1;
+        @(negedge clk) clear = 0;
+    endtask
+
+    // Cycles until locked rises, or -1
+    task automatic cycles_to_lock(input int limit, output int cycles);
+        cycles = -1;
+        for (int k = 0; k < limit; k++) begin
+            locked_cycle();
+            if (locked) begin
+                cycles = k;
+                break;
+            end
+        end
+    endtask
+
+    initial begin
+        int cycles, ever_locked;
+        repeat (2) @(posedge clk);
+        rst_n = 1;
+        restart_detector();
+
+        // ------------------------------------------------------------ lock and hold
+        cycles_to_lock(200, cycles);
+        check(cycles >= 60 && cycles <= 72, $sformatf("lock after %0d cycles", cycles));
+        check(!lol, "lol low in lock");
+        for (int k = 0; k < 500; k++) begin
+            locked_cycle();
+            check(locked, "lock held");
+        end
+
+        // ------------------------------------------------------------ single slip
+        @(negedge clk) div_state = johnson_code(10);
+        repeat (4) locked_cycle();
+        check(!locked && lol, "slip of two states drops lock");
+        cycles_to_lock(200, cycles);
+        check(cycles > 0 && !lol, $sformatf("relock after slip in %0d cycles", cycles));
+
+        // ------------------------------------------------------------ walk away from the rise state
+        for (int position = 8; position <= 11; position++) begin
+            @(negedge clk) div_state = johnson_code(position);
+            early = ~early;
+        end
+        repeat (4) @(negedge clk);
+        check(!locked && lol, "state three away drops lock");
+
+        // ------------------------------------------------------------ integral at a rail
+        restart_detector();
+        cycles_to_lock(200, cycles);
+        check(cycles > 0, "lock before rail case");
+        @(negedge clk) at_rail = 1;
+        @(negedge clk) at_rail = 0;
+        check(!locked && lol, "rail drops lock");
+
+        // ------------------------------------------------------------ steady slip every 67 cycles
+        // The phase walks one period in 67 cycles. Each 64-cycle window sees balanced
+        // decisions, so only the slip and state tests can reject it.
+        restart_detector();
+        ever_locked = 0;
+        for (int k = 0; k < 67 * 30; k++) begin
+            @(negedge clk);
+            div_state = johnson_code(8 + (16 * k) / 67);
+            early = (((16 * k) / 67) % 16) < 8;
+            if (locked) ever_locked = 1;
+        end
+        check(!ever_locked, "steady slip never locks");
+        check(lol, "steady slip raises lol");
+
+        // ------------------------------------------------------------ falling-edge lock
+        restart_detector();
+        ever_locked = 0;
+        for (int k = 0; k < 1000; k++) begin
+            @(negedge clk);
+            div_state = johnson_code(($urandom(seed) & 1) ? 0 : 15);
+            seed++;
+            early = ~early;
+            if (locked) ever_locked = 1;
+        end
+        check(!ever_locked, "falling-edge lock rejected");
+
+        // ------------------------------------------------------------ unbalanced decisions
+        restart_detector();
+        ever_locked = 0;
+        for (int k = 0; k < 1000; k++) begin
+            @(negedge clk);
+            div_state = johnson_code(8);
+            early = (k % 4) != 0;
+            if (locked) ever_locked = 1;
+        end
+        check(!ever_locked, "three quarters early never locks");
+        check(!lol, "imbalance alone does not raise lol");
+
+        $display("failed checks = %0d", failures);
+        $finish;
+    end
+
+endmodule

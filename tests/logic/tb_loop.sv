@@ -1,0 +1,195 @@
+// ============================================================================
+// tb_loop.sv  lesca_ctrl closed around the behavioural loop model
+// ============================================================================
+`timescale 1ps/1fs
+module tb_loop;
+
+    logic        clk_ref = 0;
+    logic        rst_n = 0;
+    logic        pd_early;
+    logic [7:0]  div_state;
+    logic        bias_en, dco_en, div_rst_n, locked, lol, cal_fail;
+    logic [4:0]  band;
+    logic [63:0] fine;
+    logic [3:0]  reg_addr = 4'hF;
+    logic [15:0] reg_wdata = 0;
+    logic        reg_we = 0;
+    logic [15:0] reg_rdata;
+    int          failures = 0;
+    string       name;
+
+    lesca_ctrl dut (.*);
+
+    loop_model model (
+        .clk_ref   (clk_ref),
+        .dco_en    (dco_en),
+        .div_rst_n (div_rst_n),
+        .band      (band),
+        .fine      (fine),
+        .div_state (div_state),
+        .pd_early  (pd_early)
+    );
+
+    always #5000 clk_ref = ~clk_ref;
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s: %s at %0t ps", name, what, $time);
+        end
+    endtask
+
+    // ---------------------------------------------------------------- divider reset edge
+    // Every change of div_rst_n must come from the falling edge of clk_ref
+    int releases = 0;
+    always @(div_rst_n) if ($time > 0) begin
+        check(!clk_ref && ($time % 10000) == 0,
+              $sformatf("div_rst_n moved at %0t ps, not on a falling edge", $time));
+        if (div_rst_n) releases++;
+    end
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+        @(negedge clk_ref);
+        reg_addr = address; reg_wdata = value; reg_we = 1;
+        @(negedge clk_ref);
+        reg_we = 0; reg_addr = 4'hF;
+    endtask
+
+    // ---------------------------------------------------------------- run and observe
+    real lock_time_us, worst_error_ps, mean_hz;
+    int  lock_rises;
+
+    task automatic observe(input int cycles);
+        int  tail;
+        real total_hz;
+        lock_time_us   = -1.0;
+        lock_rises     = 0;
+        worst_error_ps = 0.0;
+        total_hz       = 0.0;
+        tail           = 0;
+        for (int k = 0; k < cycles; k++) begin
+            @(posedge clk_ref);
+            #1;
+            if (locked && lock_time_us < 0.0) begin
+                lock_time_us = $realtime / 1.0e6;
+                lock_rises++;
+            end
+            if (!locked) lock_time_us = -1.0;
+            if (k >= cycles - 200) begin
+                total_hz += model.frequency_hz;
+                tail++;
+                if (model.phase_error_ps > worst_error_ps) worst_error_ps = model.phase_error_ps;
+                if (-model.phase_error_ps > worst_error_ps) worst_error_ps = -model.phase_error_ps;
+            end
+        end
+        mean_hz = total_hz / tail;
+        $display("%s: band %0d code %0d locked %0d lol %0d cal_fail %0d lock %.2f us mean %.4f GHz error %.1f ps",
+                 name, band, $countones(fine), locked, lol, cal_fail, lock_time_us,
+                 mean_hz / 1.0e9, worst_error_ps);
+    endtask
+
+    // Locked at 3.2 GHz with the feedback rising edge at the reference edge
+    task automatic expect_lock(input real limit_us);
+        check(locked && !lol && !cal_fail, "not locked");
+        check(lock_time_us > 0.0 && lock_time_us < limit_us, $sformatf("lock time %.2f us", lock_time_us));
+        check(mean_hz > 3.1995e9 && mean_hz < 3.2005e9, $sformatf("mean frequency %.4f GHz", mean_hz / 1.0e9));
+        check(worst_error_ps < 20.0, $sformatf("phase error %.1f ps", worst_error_ps));
+    endtask
+
+    // ---------------------------------------------------------------- cases
+    // Band 16 at code 30 hits 3.2 GHz with the default plan
+    localparam real NOMINAL_TOP = 3.2e9 + 16 * 19.35e6 + 30 * 0.65e6;
+
+    initial begin
+        if (!$value$plusargs("case=%s", name)) name = "cold";
+        if (name == "carry")
+            model.top_hz = 3.2e9 + 16 * 19.35e6 + 2 * 0.65e6;
+        else if (name == "fast_table") begin
+            model.band_step_hz = 22.0e6;
+            model.unit_hz      = 0.55e6;
+            model.top_hz       = 3.2e9 + 9 * 22.0e6 + 40 * 0.55e6;
+        end
+        else if (name == "cold_early" || name == "cold_late") begin
+            model.top_hz            = NOMINAL_TOP;
+            model.set_release_error = 1;
+            model.release_error_ps  = (name == "cold_early") ? -620.0 : 620.0;
+        end
+        else if (name == "reach_band0")   model.top_hz = 3.205e9;
+        else if (name == "fail_low")      model.top_hz = 3.19e9;
+        else if (name == "fail_low_far")  model.top_hz = 3.16e9;
+        else if (name == "fail_high")     model.top_hz = 3.21e9 + 31 * 19.35e6 + 64 * 0.65e6;
+        else if (name == "fail_high_far") model.top_hz = 3.24e9 + 31 * 19.35e6 + 64 * 0.65e6;
+        else                              model.top_hz = NOMINAL_TOP;
+
+        #12345;
+        rst_n = 1;
+
+        // ------------------------------------------------------------ cold starts
+        if (name == "cold" || name == "cold_early" || name == "cold_late" || name == "carry" ||
+            name == "fast_table" || name == "reach_band0") begin
+            observe(2500);
+            expect_lock(20.0);
+            check(releases == 2, $sformatf("%0d divider releases", releases));
+            if (name == "reach_band0") check(band == 0, "band 0 expected");
+            if (name != "carry" && name != "fast_table" && name != "reach_band0")
+                check(band == 16, "band 16 expected");
+        end
+
+        else if (name == "fail_low" || name == "fail_low_far" || name == "fail_high" || name == "fail_high_far") begin
+            observe(2500);
+            check(cal_fail && !locked, "calibration failure not flagged");
+            check(band == ((name == "fail_low" || name == "fail_low_far") ? 0 : 31),
+                  $sformatf("failed at band %0d", band));
+        end
+
+        // ------------------------------------------------------------ warm starts
+        else if (name == "warm") begin
+            model.top_hz            = NOMINAL_TOP;
+            model.set_release_error = 1;
+            model.release_error_ps  = 30.0;
+            write_register(4'h2, 16'd16);
+            write_register(4'h3, 16'd15360);
+            write_register(4'h0, 16'h004D);
+            @(posedge clk_ref); #1;
+            check(dco_en && bias_en, "enables after warm start");
+            check(dut.gear == 2'd1, $sformatf("warm start in gear %0d", dut.gear));
+            @(posedge clk_ref); #1;
+            check(dut.integral == 16'd15360 && band == 5'd16, "warm values not loaded");
+            check(dut.dither_enable && dut.auto_restart, "warm start cleared a control bit");
+            begin
+                int gear_shift, lock_rise;
+                gear_shift = -1; lock_rise = -1;
+                for (int k = 0; k < 200; k++) begin
+                    @(posedge clk_ref); #1;
+                    if (dut.gear == 2'd0) check(0, "gear 0 seen in warm start");
+                    if (dut.gear == 2'd2 && gear_shift < 0) gear_shift = k;
+                    if (locked && lock_rise < 0) lock_rise = k;
+                end
+                $display("warm: gear shift at cycle %0d, lock at cycle %0d", gear_shift, lock_rise);
+                check(gear_shift >= 32 && gear_shift <= 37, $sformatf("gear shift at %0d", gear_shift));
+                check(lock_rise > 0 && lock_rise <= 110, $sformatf("lock at cycle %0d", lock_rise));
+            end
+            observe(300);
+            expect_lock(100.0);
+            check(releases == 1, $sformatf("%0d divider releases", releases));
+        end
+
+        // Band off by one or three steps: lock at 3.2 GHz or report the loss
+        else if (name == "warm_off1" || name == "warm_off3") begin
+            model.top_hz = NOMINAL_TOP;
+            write_register(4'h2, (name == "warm_off1") ? 16'd15 : 16'd13);
+            write_register(4'h3, 16'd15360);
+            write_register(4'h0, 16'h004D);
+            observe(3000);
+            check((locked && !lol && mean_hz > 3.1995e9 && mean_hz < 3.2005e9) || (lol && !locked),
+                  "neither locked at 3.2 GHz nor lol");
+            if (name == "warm_off3") check(!locked && lol, "three bands off must not lock");
+        end
+
+        else check(0, "unknown case");
+
+        $display("failed checks = %0d", failures);
+        $finish;
+    end
+
+endmodule

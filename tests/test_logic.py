@@ -1,0 +1,131 @@
+# ============================================================================
+# test_logic.py  logic testbenches, d_cosim smoke deck and power script
+# ============================================================================
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "tests" / "logic"
+FAILED = re.compile(r"^failed checks = (\d+)\s*$", re.MULTILINE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# ---------------------------------------------------------------- helpers
+def failed_checks(output):
+    """The failure count printed by a testbench; a missing count is an error."""
+    found = FAILED.findall(output)
+    if len(found) != 1:
+        raise AssertionError("testbench printed no failure count:\n" + output[-2000:])
+    return int(found[0])
+
+
+def run_bench(tmp_path, bench, *arguments, extra=()):
+    assert RTL, "no RTL sources"
+    binary = tmp_path / bench
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(binary), str(BENCHES / f"{bench}.sv"), *extra, *RTL],
+        capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary), *arguments],
+                         capture_output=True, text=True, timeout=600, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+def measures(log):
+    values = {}
+    for name, value in re.findall(rf"^(\w+)\s+=\s+({NUMBER})", log, re.MULTILINE):
+        values[name] = float(value)
+    return values
+
+
+def test_failure_count_is_required():
+    assert failed_checks("x\nfailed checks = 0\n") == 0
+    assert failed_checks("failed checks = 3\n") == 3
+    with pytest.raises(AssertionError):
+        failed_checks("FAIL something\n")
+
+
+# ---------------------------------------------------------------- unit testbenches
+@pytest.mark.parametrize("bench", ["tb_johnson", "tb_pi_dsm", "tb_lock"])
+def test_unit_bench(tmp_path, bench):
+    output = run_bench(tmp_path, bench)
+    assert failed_checks(output) == 0, output
+
+
+# ---------------------------------------------------------------- closed loop on the behavioural model
+LOOP_CASES = ["cold", "cold_early", "cold_late", "carry", "fast_table", "reach_band0",
+              "fail_low", "fail_low_far", "fail_high", "fail_high_far",
+              "warm", "warm_off1", "warm_off3"]
+
+
+@pytest.mark.parametrize("case", LOOP_CASES)
+def test_loop_case(tmp_path, case):
+    output = run_bench(tmp_path, "tb_loop", f"+case={case}", extra=[str(BENCHES / "loop_model.sv")])
+    assert failed_checks(output) == 0, output
+
+
+def test_loop_unknown_case_fails(tmp_path):
+    output = run_bench(tmp_path, "tb_loop", "+case=garbled", extra=[str(BENCHES / "loop_model.sv")])
+    assert failed_checks(output) > 0
+
+
+# ---------------------------------------------------------------- d_cosim smoke deck
+def test_cosim_smoke():
+    built = subprocess.run(["make", "-s", "cosim"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert built.returncode == 0, built.stdout + built.stderr
+    run = subprocess.run(["ngspice", "-b", "tests/cases/cosim_smoke.sp"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=300)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    values = measures(log)
+    wanted = ["fine_reset", "fine_early", "fine_late", "release", "dco_on", "gear1_at", "gear2_at",
+              "band4", "band3", "band2", "band1", "band0", "bias_on", "pd_high", "pd_low", "fail_flag"]
+    missing = [name for name in wanted if name not in values]
+    assert not missing, f"measures missing: {missing}\n{log[-2000:]}"
+
+    # Fine count is 64 * v / 1.2
+    count = {name: 64 * values[name] / 1.2 for name in ("fine_reset", "fine_early", "fine_late")}
+    assert count["fine_reset"] == pytest.approx(32, abs=0.1)
+    assert count["fine_early"] >= 33.0, count
+    assert count["fine_late"] <= 31.5, count
+
+    # Divider release on a falling edge (every 10 ns) plus the 300 ps model delay
+    offset = (values["release"] - 0.3e-9) % 10e-9
+    assert min(offset, 10e-9 - offset) < 0.1e-9, values["release"]
+    assert values["dco_on"] == pytest.approx(values["gear1_at"], abs=0.1e-9)
+    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(350e-9, abs=20e-9)
+
+    band = sum(1 << bit for bit in range(5) if values[f"band{bit}"] > 0.6)
+    assert band == 10
+    assert values["bias_on"] > 0.6 and values["pd_high"] > 0.6
+    assert values["pd_low"] < 0.6 and values["fail_flag"] < 0.6
+
+
+# ---------------------------------------------------------------- power script
+def test_logic_power(tmp_path):
+    environment = dict(os.environ, LOGIC_POWER_DIR=str(tmp_path / "power"))
+    run = subprocess.run([str(ROOT / "tools" / "logic_power.sh")], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=900)
+    assert run.returncode == 0, run.stderr
+    lines = [line for line in run.stdout.splitlines() if "=" in line]
+    assert len(lines) == 1 and lines[0].startswith("logic_mw = "), run.stdout
+    assert 0.1 < float(lines[0].split("=")[1]) < 20.0
+
+
+def test_logic_power_fails_on_bad_rtl(tmp_path):
+    broken = tmp_path / "rtl"
+    broken.mkdir()
+    shutil.copy(ROOT / "rtl" / "lesca_ctrl.sv", broken / "lesca_ctrl.sv")
+    (broken / "lesca_ctrl.sv").write_text((broken / "lesca_ctrl.sv").read_text().replace("endmodule", ""))
+    environment = dict(os.environ, LOGIC_RTL_DIR=str(broken), LOGIC_POWER_DIR=str(tmp_path / "power"))
+    run = subprocess.run([str(ROOT / "tools" / "logic_power.sh")], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=900)
+    assert run.returncode != 0
+    assert "logic_mw" not in run.stdout
