@@ -30,8 +30,10 @@ module lesca_ctrl (
     logic [7:0]  bias_wait, dco_wait, balance_tolerance, lock_window;
     logic [3:0]  rise_state, ki_shift;
     logic [2:0]  state_tolerance;
+    logic [3:0]  preset_margin;
 
     // ---------------------------------------------------------------- internal nets
+    logic               rst_sync_n;
     logic               pd_sampled;
     logic [3:0]         index;
     logic signed [3:0]  change;
@@ -53,12 +55,22 @@ module lesca_ctrl (
     logic [6:0]         code;
     logic [7:0]         loss_count;
 
+    // ---------------------------------------------------------------- reset synchroniser
+    // Asserts at once and releases on the second rising edge, so that no flop sees
+    // the release of rst_n inside its recovery window.
+    lesca_sync reset_sync (
+        .clk      (clk_ref),
+        .rst_n    (rst_n),
+        .async_in (1'b1),
+        .sync_out (rst_sync_n)
+    );
+
     // ---------------------------------------------------------------- falling-edge flops
     // The detector decision settles up to 260 ps after the reference edge, so it is
     // taken half a cycle later. div_rst_n is released on a falling edge so that the
     // first feedback edge lands within one 1.6 GHz period of the next rising edge.
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             pd_sampled <= 1'b0;
             div_rst_n  <= 1'b0;
         end else begin
@@ -70,7 +82,7 @@ module lesca_ctrl (
     // ---------------------------------------------------------------- registers
     lesca_regs regs (
         .clk               (clk_ref),
-        .rst_n             (rst_n),
+        .rst_n             (rst_sync_n),
         .reg_addr          (reg_addr),
         .reg_wdata         (reg_wdata),
         .reg_we            (reg_we),
@@ -100,6 +112,7 @@ module lesca_ctrl (
         .balance_tolerance (balance_tolerance),
         .lock_window       (lock_window),
         .ki_shift          (ki_shift),
+        .preset_margin     (preset_margin),
         .seq_state         (seq_state),
         .gear              (gear),
         .index             (index),
@@ -114,7 +127,7 @@ module lesca_ctrl (
     // ---------------------------------------------------------------- divider state
     lesca_johnson johnson (
         .clk             (clk_ref),
-        .rst_n           (rst_n),
+        .rst_n           (rst_sync_n),
         .div_state       (div_state),
         .rise_state      (rise_state),
         .state_tolerance (state_tolerance),
@@ -126,7 +139,7 @@ module lesca_ctrl (
 
     lesca_count counter (
         .clk    (clk_ref),
-        .rst_n  (rst_n),
+        .rst_n  (rst_sync_n),
         .start  (count_start),
         .window (count_window),
         .change (change),
@@ -136,7 +149,7 @@ module lesca_ctrl (
 
     lesca_divide divider (
         .clk         (clk_ref),
-        .rst_n       (rst_n),
+        .rst_n       (rst_sync_n),
         .start       (divide_start),
         .numerator   (numerator),
         .denominator (denominator),
@@ -147,7 +160,7 @@ module lesca_ctrl (
     // ---------------------------------------------------------------- sequencer
     lesca_seq seq (
         .clk           (clk_ref),
-        .rst_n         (rst_n),
+        .rst_n         (rst_sync_n),
         .enable        (enable),
         .restart       (restart),
         .warm_start    (warm_start),
@@ -160,7 +173,9 @@ module lesca_ctrl (
         .window_coarse (window_coarse),
         .gear0_cycles  (gear0_cycles),
         .gear1_cycles  (gear1_cycles),
+        .preset_margin (preset_margin),
         .loss          (loss),
+        .at_rail       (at_rail),
         .count_start   (count_start),
         .count_window  (count_window),
         .count_done    (count_done),
@@ -201,7 +216,7 @@ module lesca_ctrl (
 
     lesca_pi pi (
         .clk        (clk_ref),
-        .rst_n      (rst_n),
+        .rst_n      (rst_sync_n),
         .load       (pi_load),
         .load_value (pi_load_value),
         .update     (pi_update),
@@ -232,7 +247,7 @@ module lesca_ctrl (
 
     lesca_dsm dsm (
         .clk           (clk_ref),
-        .rst_n         (rst_n),
+        .rst_n         (rst_sync_n),
         .enable        (acquire && !manual_fine),
         .dither_enable (dither_enable),
         .early         (pd_sampled),
@@ -245,7 +260,7 @@ module lesca_ctrl (
     // ---------------------------------------------------------------- lock
     lesca_lock lock (
         .clk               (clk_ref),
-        .rst_n             (rst_n),
+        .rst_n             (rst_sync_n),
         .clear             (lock_clear),
         .active            (pi_update && gear == 2'd2),
         .early             (pd_sampled),
@@ -259,8 +274,8 @@ module lesca_ctrl (
         .loss              (loss)
     );
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)                          loss_count <= '0;
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n)                       loss_count <= '0;
         else if (loss && loss_count != 8'hFF) loss_count <= loss_count + 8'd1;
     end
 

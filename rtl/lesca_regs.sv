@@ -35,6 +35,7 @@ module lesca_regs (
     output logic [7:0]  balance_tolerance,
     output logic [7:0]  lock_window,
     output logic [3:0]  ki_shift,
+    output logic [3:0]  preset_margin,
 
     // ---------------------------------------------------------------- read-back
     input  logic [3:0]  seq_state,
@@ -95,6 +96,7 @@ module lesca_regs (
             balance_tolerance <= 8'd16;
             lock_window       <= 8'd64;
             ki_shift          <= 4'd5;
+            preset_margin     <= 4'd10;
         end else if (reg_we) begin
             case (reg_addr)
                 CONTROL: begin
@@ -122,8 +124,9 @@ module lesca_regs (
                     balance_tolerance <= reg_wdata[15:8];
                 end
                 LOCK_WINDOW: begin
-                    lock_window <= reg_wdata[7:0];
-                    ki_shift    <= reg_wdata[11:8];
+                    lock_window   <= reg_wdata[7:0];
+                    ki_shift      <= reg_wdata[11:8];
+                    preset_margin <= reg_wdata[15:12];
                 end
                 default: ;
             endcase
@@ -158,7 +161,7 @@ module lesca_regs (
                 WINDOWS:       reg_rdata <= {window_coarse, window_fine};
                 WAITS:         reg_rdata <= {dco_wait, bias_wait};
                 LOCK:          reg_rdata <= {balance_tolerance, 1'b0, state_tolerance, rise_state};
-                LOCK_WINDOW:   reg_rdata <= {4'd0, ki_shift, lock_window};
+                LOCK_WINDOW:   reg_rdata <= {preset_margin, ki_shift, lock_window};
                 STATE:         reg_rdata <= {4'd0, index, 2'd0, gear, seq_state};
                 BAND:          reg_rdata <= {1'b0, code, 1'b0, band_moves, band};
                 INTEGRAL:      reg_rdata <= integral;

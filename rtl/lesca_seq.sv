@@ -18,7 +18,9 @@ module lesca_seq (
     input  logic [7:0]         window_coarse,
     input  logic [7:0]         gear0_cycles,
     input  logic [7:0]         gear1_cycles,
+    input  logic [3:0]         preset_margin,
     input  logic               loss,
+    input  logic               at_rail,
 
     // ---------------------------------------------------------------- frequency count and divider
     output logic               count_start,
@@ -68,8 +70,6 @@ module lesca_seq (
     localparam logic [1:0]          MID_POINT    = 2'd0;
     localparam logic [1:0]          LOW_POINT    = 2'd1;
     localparam logic [1:0]          HIGH_POINT   = 2'd2;
-    localparam logic signed [27:0]  CODE_FLOOR   = 28'sd2048;
-    localparam logic signed [27:0]  CODE_CEILING = 28'sd30720;
     localparam logic signed [27:0]  CODE_TOP     = 28'sd32768;
 
     logic [7:0]          timer;
@@ -85,6 +85,8 @@ module lesca_seq (
     logic signed [12:0]  spread;
     logic [11:0]         first_magnitude;
     logic signed [27:0]  target;
+    logic signed [27:0]  code_floor;
+    logic signed [27:0]  code_ceiling;
     logic                target_low;
     logic                target_high;
     logic [1:0]          cal_point;
@@ -99,8 +101,10 @@ module lesca_seq (
     assign denominator     = (spread > 13'sd4095) ? 12'd4095 : spread[11:0];
     assign target          = first_count[11] ? 28'sd8192 - $signed({2'b00, quotient})
                                              : 28'sd8192 + $signed({2'b00, quotient});
-    assign target_low      = target < CODE_FLOOR;
-    assign target_high     = target > CODE_CEILING;
+    assign code_floor      = signed'({15'd0, preset_margin, 9'd0});
+    assign code_ceiling    = CODE_TOP - code_floor;
+    assign target_low      = target < code_floor;
+    assign target_high     = target > code_ceiling;
 
     // ---------------------------------------------------------------- outputs
     assign bias_en      = (state != IDLE);
@@ -283,9 +287,24 @@ module lesca_seq (
                     // edge after step 2. The filter starts in step 3, with the first decision
                     // taken after the release.
                     ACQUIRE: begin
-                        if (loss && auto_restart) begin
+
+                        // An integral at its rail means the band no longer reaches the target,
+                        // typically after temperature drift, so the whole calibration is
+                        // repeated. Other losses restart in the same band from the present
+                        // integral, because drift can leave the stored preset out of reach of
+                        // gear 0. lol stays set until the next lock.
+                        if (loss && auto_restart && at_rail) begin
+                            state      <= SEARCH;
+                            band       <= 5'b10000;
+                            band_moves <= '0;
+                            bit_index  <= 3'd4;
+                            cal_point  <= MID_POINT;
+                            timer      <= SETTLE;
+                            measuring  <= 1'b0;
+                            gear       <= 2'd0;
+                            gear_count <= '0;
+                        end else if (loss && auto_restart) begin
                             band          <= stored_band;
-                            pi_load       <= 1'b1;
                             acquire_step  <= '0;
                             gear          <= 2'd0;
                             gear_count    <= '0;

@@ -8,7 +8,7 @@ module lesca_loop_cosim (
     output logic [79:0] dout
 );
 
-    logic        clk_ref, rst_n, warm;
+    logic        clk_ref, rst_n, ctrl_rst_n, warm;
     logic [79:0] live;
     logic [1:0]  write_step;
     logic [3:0]  reg_addr;
@@ -25,15 +25,19 @@ module lesca_loop_cosim (
 
     // ---------------------------------------------------------------- reset values
     // A reset that starts low gives the Verilated model no edge, so its flops would read
-    // zero until the first clock edge. While rst_n is low the outputs are therefore
-    // forced to the reset values of lesca_ctrl (band 16, fine code 32, all else low).
+    // zero until the first clock edge. Until the internal reset of lesca_ctrl releases,
+    // two rising edges after rst_n, the outputs are therefore forced to its reset values
+    // (band 16, fine code 32, all else low).
     localparam logic [79:0] RESET_OUTPUTS = {11'd0, 5'd16, 32'd0, 32'hFFFF_FFFF};
+
+    assign ctrl_rst_n = dut.rst_sync_n;
 
     // ---------------------------------------------------------------- warm start writes
     // Band, integral, then control with enable, warm start, auto-restart and dither set,
-    // on the first three rising edges after reset.
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)                  write_step <= 2'd0;
+    // on the first three rising edges after the internal reset releases. Earlier writes
+    // would be lost in the synchroniser.
+    always_ff @(posedge clk_ref or negedge ctrl_rst_n) begin
+        if (!ctrl_rst_n)             write_step <= 2'd0;
         else if (write_step != 2'd3) write_step <= write_step + 2'd1;
     end
 
@@ -72,6 +76,6 @@ module lesca_loop_cosim (
     // gear and the captured decision are internal, so they are read hierarchically
     assign live = {2'b00, dut.pd_sampled, dut.gear, cal_fail, lol, locked,
                    div_rst_n, dco_en, bias_en, band, fine};
-    assign dout = rst_n ? live : RESET_OUTPUTS;
+    assign dout = (rst_n && ctrl_rst_n) ? live : RESET_OUTPUTS;
 
 endmodule

@@ -23,9 +23,12 @@ half a cycle to reach the flops, so the filter, the modulator and the lock detec
 results for both decisions from rising-edge state and the decision only selects between
 them (see the failure note on the half-cycle path). div_rst_n is driven from a
 falling-edge flop, so the divider is released half a cycle before a rising edge and its
-first feedback edge lands within one 1.6 GHz period of that edge. rst_n asserts
-asynchronously and must be released synchronously to clk_ref by its source, as the logic
-has no reset synchroniser of its own.
+first feedback edge lands within one 1.6 GHz period of that edge.
+
+rst_n asserts every flop asynchronously through a two-flop synchroniser, which releases the
+internal reset on the second rising edge of clk_ref after rst_n rises. The source of rst_n
+can therefore release it at any phase of clk_ref. Register writes are ignored until the
+internal reset releases.
 
 The module hierarchy is listed below.
 
@@ -37,7 +40,7 @@ The module hierarchy is listed below.
    lesca_ctrl       Top level, falling-edge flops, fine-code source select
    lesca_regs       Register block
    lesca_seq        Start-up sequencer, band search, fine preset, gears
-   lesca_sync       Two-flop synchroniser
+   lesca_sync       Two-flop synchroniser (divider state, reset release)
    lesca_johnson    Johnson decode, per-cycle change, slip and state tests
    lesca_count      Sum of the change over a window
    lesca_divide     Restoring divider for the secant preset
@@ -89,19 +92,28 @@ reference cycle, and one count is 1.56 MHz at W = 128. A change outside -1..+1 i
 3.2 Start-up and calibration
 ----------------------------
 
-After reset the sequencer raises bias_en, waits 50 cycles, raises dco_en and waits 30
-cycles. The divider is then released and the band search runs as a successive
+The sequencer raises bias_en on the first rising edge after the internal reset releases
+(the third after rst_n rises), waits 50 cycles, raises dco_en and waits 30 cycles. The divider is then released and the band search runs as a successive
 approximation from the top bit, with the fine code at 32. Each decision waits 6 cycles
 for the synchroniser and then counts one window (W = 64 for bits 4 and 3, 128 for the
 rest). A bit is kept when the count is zero or above, because more capacitance lowers the
 frequency.
 
 The fine preset counts at codes 16 and 48 and takes the secant through the two counts,
-code = 16 + 32 n1 / (n1 - n2). A code below 4 moves the band down one step and a code above
-60 moves it up one step, and the preset repeats, at most twice and never past band 0 or 31.
-Calibration fails when band 0 needs a code below 0 or band 31 needs one above 64. It also
-fails when the second count is not below the first, since the fine bank then has no usable
-gain. On failure the sequencer holds, raises cal_fail and waits for a restart.
+code = 16 + 32 n1 / (n1 - n2). The preset is accepted inside a window that leaves a drift
+margin m on both sides, m..64 - m, with m = 10 at reset (10..54). A code below m moves the
+band down one step and a code above 64 - m moves it up one step, and the preset repeats, at
+most twice and never past band 0 or 31. Calibration fails when band 0 needs a code below 0
+or band 31 needs one above 64. It also fails when the second count is not below the first,
+since the fine bank then has no usable gain. On failure the sequencer holds, raises
+cal_fail and waits for a restart.
+
+The margin of 10 units (about 6.5 MHz, or 2000 ppm of 3.2 GHz) is the tank drift the loop
+can follow after calibration before the integral reaches a rail. The band step is about 32
+fine units at typical and 43 at slow, so the 44-unit window at m = 10 always contains a
+preset in some band, and one move is enough away from band 0 and 31. A larger margin can
+leave a gap between bands at slow. At band 0 and 31 a preset outside the window is kept,
+because no further move is possible.
 
 3.3 Acquisition and tracking
 ----------------------------
@@ -115,22 +127,46 @@ leaves the integral off by several of its own steps, which the tracking gain wou
 hundreds of cycles to remove (see the failure note on the gear-shift offset).
 
 A warm start (control bit 2) takes the band and integral from registers 2 and 3, raises
-both enables at once and enters gear 1 directly. Loss of lock with auto-restart set
-starts acquisition again in gear 0 from the stored band and preset integral.
+both enables at once and enters gear 1 directly.
 
-The cycle counts of a cold start without a band move are given below.
+With auto-restart set, a loss of lock restarts the loop according to its cause, as listed
+below. lol stays high from the loss until lock is declared again.
+
+.. table:: Restart after a loss of lock
+
+   ===============================  ========================================================
+   Cause                            Restart
+   ===============================  ========================================================
+   Integral at 0 or 64              Band search, fine preset and acquisition from gear 0,
+                                    without the bias and DCO waits
+   Slip, or index away from the     Acquisition from gear 0 in the stored band, starting
+   rise state                       from the present integral
+   ===============================  ========================================================
+
+An integral at a rail in tracking means the band no longer reaches 3.2 GHz, typically
+after the tank has drifted with temperature by more than the margin, so only a new band
+search can recover. The other restart keeps the present integral rather than the stored
+preset, because after a drift the preset can be further from the needed code than gear 0
+can move in its 128 updates (16 units). When the loop loses lock while following a drift,
+the integral keeps moving toward the needed code over the following passes, reaches a
+rail if that code is outside the band, and the next loss starts a band search (see the
+failure note on the drift relock).
+
+The cycle counts of a cold start without a band move are given below. Each band move
+adds one preset of 295 cycles (2.95 us).
 
 .. table:: Cold-start schedule at the reset values
 
    =====================  ==============================  ======
    Step                   Cycles                          us
    =====================  ==============================  ======
+   Reset synchroniser     2                               0.02
    Bias and DCO waits     50 + 30                         0.80
    Band search            2 x (6 + 64) + 3 x (6 + 128)    5.42
    Fine preset            2 x (6 + 128) + 27 (divide)     2.95
    Acquisition            4 + 128 + 32                    1.64
    Lock window            64                              0.64
-   Total                                                  11.45
+   Total                                                  11.47
    =====================  ==============================  ======
 
 3.4 Loop filter and modulator
@@ -196,7 +232,8 @@ registered. The map is given below, with the reset value of every writable field
    0x9   WAITS          0x1E32    [7:0] bias wait, [15:8] DCO wait, in cycles
    0xA   LOCK           0x1028    [3:0] rise state, [6:4] state tolerance, [15:8] early-late
                                   tolerance
-   0xB   LOCK_WINDOW    0x0540    [7:0] lock window, [11:8] Ki shift
+   0xB   LOCK_WINDOW    0xA540    [7:0] lock window, [11:8] Ki shift, [15:12] preset
+                                  margin m, preset window m..64 - m
    0xC   STATE          read      [3:0] sequencer state, [5:4] gear, [11:8] Johnson index
    0xD   BAND           read      [4:0] band, [6:5] band moves, [14:8] fine code
    0xE   INTEGRAL       read      [15:0] integral, 7.9
@@ -214,12 +251,15 @@ the averaging at its shift.
 ``benches/cosim/lesca_loop_cosim.sv`` wraps lesca_ctrl for ngspice d_cosim, in benches only.
 It carries every signal in one input and one output vector, because vlnggen orders ports by
 its own rules. When din[32] is set, the wrapper writes WARM_BAND, WARM_INTEGRAL and then
-CONTROL = 0x004D on the first three rising edges after rst_n rises. The warm start takes
-effect on the fourth rising edge, when dco_en rises and gear 1 begins. The gear and
-pd_sampled outputs are read hierarchically from lesca_ctrl. While rst_n is low the wrapper
-drives the reset values of lesca_ctrl (band 16, fine code 32, every other output low),
-because a reset that is low from time zero gives the Verilated model no edge and its flops
-would otherwise read zero until the first clock edge.
+CONTROL = 0x004D on the first three rising edges after the internal reset of lesca_ctrl
+releases, which are the third to fifth rising edges after rst_n rises. The warm start
+takes effect on the next rising edge (the sixth after rst_n rises), when dco_en rises and
+gear 1 begins. The wrapper takes the internal reset from lesca_ctrl, so its write
+sequence follows the synchroniser. The gear and pd_sampled outputs are also read
+hierarchically. Until the internal reset releases the wrapper drives the reset values of
+lesca_ctrl (band 16, fine code 32, every other output low), because a reset that is low
+from time zero gives the Verilated model no edge and its flops would otherwise read zero
+until the first clock edge.
 
 The bit map is given below.
 
@@ -260,9 +300,10 @@ average of the 64 outputs.
 Every figure below comes from the RTL or from the netlist synthesised from it. The
 closed-loop cases use a behavioural DCO, divider and detector in ``tests/logic/loop_model.sv``
 (band step 19.35 MHz, unit 0.65 MHz, no noise, no divider delay), not the project's loop
-model, so their lock times are not the specification's figure. The tests were run with
-``python3 -m pytest -q tests/test_logic.py`` (Icarus 13, Verilator 5.046, ngspice 45), and
-all 21 passed.
+model, so their lock times are not the specification's figure. Drift is applied to that
+model as a linear fall of the DCO frequency, updated every reference cycle. The tests were
+run with ``/usr/bin/python3 -m pytest -q tests/test_logic.py`` (Icarus 13, Verilator 5.046,
+ngspice 45), and all 27 passed. The results are given below.
 
 .. table:: Test results
 
@@ -278,26 +319,47 @@ all 21 passed.
    tb_lock                     Lock in 60..72 cycles, slip, state 3 away, rail,  0 failed
                                slip every 67 cycles never locks, falling-edge
                                lock rejected, 3:1 imbalance never locks
-   tb_loop cold                Band 16, lock at 12.25 us, mean 3.2000 GHz,       0 failed
+   tb_loop cold                Band 16, lock at 12.27 us, mean 3.2000 GHz,       0 failed
                                phase error 2.1 ps
    tb_loop cold_early, _late   First feedback edge 620 ps early or late, lock    0 failed
-                               at 12.25 and 12.89 us
+                               at 12.27 and 12.91 us
    tb_loop carry               Target near the 15-16 carry, band 15, lock at     0 failed
-                               12.25 us
+                               12.27 us
    tb_loop fast_table          22 MHz band step, 0.55 MHz unit, lock at          0 failed
-                               11.61 us
-   tb_loop reach_band0         5 MHz inside band 0, code 7, lock at 11.61 us,    0 failed
-                               no cal_fail
+                               13.55 us
+   tb_loop reach_band0         5 MHz inside band 0, preset 6.2 kept below the    0 failed
+                               margin, lock at 12.27 us, no cal_fail
    tb_loop fail_low, _far      10 and 40 MHz above band 0, cal_fail at band 0    0 failed
    tb_loop fail_high, _far     10 and 40 MHz below band 31, cal_fail at band 31  0 failed
    tb_loop warm                Warm start from 30 ps, gear 1 at once, tracking   0 failed
                                at update 33, lock at cycle 97, div_rst_n moved
                                on falling edges only
-   tb_loop warm_off1, off3     Band 1 and 3 steps off, ends with lol = 1 and     0 failed
+   tb_loop warm_off1           Band one step off, relocks in band 15 at code     0 failed
+                               60 and 3.2000 GHz
+   tb_loop warm_off3           Band three steps off, ends with lol = 1 and       0 failed
                                locked = 0
-   cosim_smoke                 Fine count 32 from time zero, 33.5 after 300 ns   pass
-                               early, 31.0 after late, release 0.34 ns after
-                               a falling edge
+   tb_loop preset5             27 MHz step during the search leaves code 5 in    0 failed
+                               band 16, preset moves to band 15 (code 35),
+                               lock at 15.27 us, LOCK_WINDOW reads 0xA540
+   tb_loop preset5_margin4     Same with m = 4, stays in band 16 at code 5,      0 failed
+                               lock at 11.63 us
+   tb_loop drift_slow          10 MHz fall over 200 us after lock, lock held,    0 failed
+                               code 30 to 15, no loss
+   tb_loop drift               40 MHz fall over 200 us, 2 rail losses each       0 failed
+                               followed by a band search, 15 slip losses,
+                               locked in band 14 at 3.2000 GHz 50 us after the
+                               drift ends, cal_fail low throughout
+   tb_loop drift_preset5       m = 4, preset code 5 in band 16, 10 MHz fall      0 failed
+                               over 200 us, 1 rail loss, band search, relocked
+                               in band 14 at code 50
+   tb_loop reset_phases        24 releases of rst_n at 1, 4999, 5001, 9999 ps    0 failed
+                               and 20 random phases (seed 11) after random
+                               assertions, internal reset asserted within 1 ps,
+                               no unknown output for 90 cycles, bias_en on edge
+                               3, dco_en on 53, band search on 83, then lock
+   cosim_smoke                 Fine count 32 from time zero, 33.4 after 300 ns   pass
+                               early, 31.0 after late, gear 1 at 105.3 ns,
+                               release 0.34 ns after a falling edge
    ==========================  ================================================  ===========
 
 The logic was synthesised by ``tools/logic_power.sh`` (Yosys with read_slang, the kit's
@@ -311,28 +373,37 @@ are given below.
    ======================  =========================
    Figure                  Value
    ======================  =========================
-   Cells                   3773
-   Flops                   536 (sg13g2_dfrbpq_1)
-   Cell area               58,100 um2
-   logic_mw                3.33
+   Cells                   3808
+   Flops                   542 (sg13g2_dfrbpq_1)
+   Cell area               58,700 um2
+   logic_mw                3.51
    ======================  =========================
 
 The logic power is above its 2.0 mW share of the power budget. About 90% of it is the
-internal power of the flops, which are clocked every cycle. Of the 536 flops, 179 hold
-registers and 95 the modulator with its 64 output flops. Clock gating of the register block
-and of the calibration datapath is the way to recover it, but it needs activity from a
-simulation to show in OpenSTA, which otherwise gives a gated clock the full clock rate. The
-total budget still stays well below the 40 mW limit.
+internal power of the flops, which are clocked every cycle. The reset synchroniser added
+0.18 mW. About 0.06 mW of that is its two flops, whose output net toggles at the assumed
+0.1 of the clock although the reset is static in operation. The rest is the 10 ns
+transition that OpenSTA computes for one unbuffered flop driving the reset pins of 540
+flops, so it will shrink once the reset net is buffered. Clock gating of the register
+block and of the calibration datapath is the way to recover power, but it needs activity
+from a simulation to show in OpenSTA, which otherwise gives a gated clock the full clock
+rate. The total budget still stays well below the 40 mW limit.
 
 7. Open items
 =============
 
-The band search, the fine preset and the loss-of-lock restart are first cuts. They work on
-the behavioural model above but have not yet been run in the project's loop model with
-noise, divider delay, the corner tables or a random window phase. A restart after loss of
-lock reloads the stored preset, so a stored band that is one step off never recovers
-without a cold restart. The reset test and the OpenROAD flow have not been run on this
-RTL. An OpenSTA check of the same netlist against the kit's slow library (1.08 V,
-125 C) at 100 MHz, with an ideal clock, no wire load and no derate, gave a worst setup
-slack of 0.33 ns on full-cycle paths and 0.91 ns on the half-cycle paths from the
-falling-edge flops. It was run by hand and is not a sign-off figure.
+The band search, the fine preset and the restarts have been run only on the behavioural
+model above, not in the project's loop model with noise, divider delay, the corner tables
+or a random window phase. A frequency error beyond the pull-in range of gear 0 (a warm
+start three bands off) gives decisions with no net sign, so the integral never reaches a
+rail and the loop stays in lol without a band search. Where band 0 or 31 needs a code
+within a few LSB of the rail, the integral can touch the rail in tracking and repeat the
+band search.
+
+The OpenROAD flow has not been run on this RTL. An OpenSTA check of the synthesised netlist
+against the kit's slow library (1.08 V, 125 C) at 100 MHz, with an ideal clock, no wire
+load and no derate, gave a worst setup slack of 0.53 ns on clock paths. The recovery check
+of the internal reset failed by 11.1 ns in the same netlist, because one unbuffered
+synchroniser flop drives the reset pins of 540 flops (12.6 ns). The reset net must be
+buffered by the layout flow, and the two falling-edge flops have only half a cycle of
+recovery after the release. Both checks were run by hand and are not sign-off figures.

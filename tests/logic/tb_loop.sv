@@ -40,19 +40,41 @@ module tb_loop;
     endtask
 
     // ---------------------------------------------------------------- divider reset edge
-    // Every change of div_rst_n must come from the falling edge of clk_ref
-    int releases = 0;
-    always @(div_rst_n) if ($time > 0) begin
-        check(!clk_ref && ($time % 10000) == 0,
-              $sformatf("div_rst_n moved at %0t ps, not on a falling edge", $time));
-        if (div_rst_n) releases++;
+    // Every change of div_rst_n must come from the falling edge of clk_ref. The first
+    // value out of x and a fall with the internal reset asserted come from the reset,
+    // which asserts asynchronously.
+    int   releases = 0;
+    logic last_div_rst_n = 1'bx;
+    always @(div_rst_n) begin
+        if (!$isunknown(last_div_rst_n) && dut.rst_sync_n !== 1'b0) begin
+            check(!clk_ref && ($time % 10000) == 0,
+                  $sformatf("div_rst_n moved at %0t ps, not on a falling edge", $time));
+            if (div_rst_n) releases++;
+        end
+        last_div_rst_n = div_rst_n;
     end
+
+    // Registers take writes from the third rising edge after rst_n rises
+    task automatic wait_reset_release();
+        repeat (2) @(posedge clk_ref);
+        #1;
+        check(dut.rst_sync_n === 1'b1, "internal reset not released after two edges");
+    endtask
 
     task automatic write_register(input logic [3:0] address, input logic [15:0] value);
         @(negedge clk_ref);
         reg_addr = address; reg_wdata = value; reg_we = 1;
         @(negedge clk_ref);
         reg_we = 0; reg_addr = 4'hF;
+    endtask
+
+    // Read data is registered, so it is taken one cycle after the address
+    task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+        @(negedge clk_ref);
+        reg_addr = address;
+        @(negedge clk_ref);
+        value    = reg_rdata;
+        reg_addr = 4'hF;
     endtask
 
     // ---------------------------------------------------------------- run and observe
@@ -96,6 +118,91 @@ module tb_loop;
         check(worst_error_ps < 20.0, $sformatf("phase error %.1f ps", worst_error_ps));
     endtask
 
+    // ---------------------------------------------------------------- frequency step during the search
+    // Raising the DCO by 27 MHz while the bands are searched leaves the preset at
+    // code 5 in band 16 once the step is removed.
+    bit  search_step = 0;
+    real plan_top_hz;
+
+    always @(posedge clk_ref) if (search_step)
+        model.top_hz = plan_top_hz + ((dut.seq_state == 4'd3) ? 27.0e6 : 0.0);
+
+    // ---------------------------------------------------------------- slow drift
+    // Ramps the tank down by drift_hz over the given cycles and watches every restart
+    int rail_losses, other_losses, searches_after_rail, lock_drops;
+
+    task automatic drift(input real drift_hz, input int cycles);
+        real start_hz;
+        bit  was_locked;
+        start_hz            = model.top_hz;
+        rail_losses         = 0;
+        other_losses        = 0;
+        searches_after_rail = 0;
+        lock_drops          = 0;
+        was_locked          = locked;
+        for (int k = 1; k <= cycles; k++) begin
+            @(posedge clk_ref);
+            model.top_hz = start_hz - drift_hz * k / cycles;
+            #1;
+            check(!cal_fail, "cal_fail during drift");
+            if (was_locked && !locked) lock_drops++;
+            was_locked = locked;
+            if (dut.loss && dut.at_rail) begin
+                rail_losses++;
+                @(posedge clk_ref); #1;
+                if (dut.seq_state == 4'd3) searches_after_rail++;
+            end
+            else if (dut.loss) other_losses++;
+        end
+        $display("%s: drift %.1f MHz over %0d cycles, %0d rail losses, %0d band searches after them, %0d other losses, %0d lock drops",
+                 name, drift_hz / 1.0e6, cycles, rail_losses, searches_after_rail, other_losses, lock_drops);
+        check(searches_after_rail == rail_losses, "a rail loss did not restart the band search");
+        check(lock_drops == 0 || searches_after_rail > 0, "lock dropped with no band search");
+    endtask
+
+    // Locked at 3.2 GHz at the end of a run, wherever the lock began
+    task automatic expect_final_lock();
+        check(locked && !lol && !cal_fail, "not locked at the end");
+        check(mean_hz > 3.1995e9 && mean_hz < 3.2005e9, $sformatf("mean frequency %.4f GHz", mean_hz / 1.0e9));
+        check(worst_error_ps < 20.0, $sformatf("phase error %.1f ps", worst_error_ps));
+    endtask
+
+    // ---------------------------------------------------------------- reset release
+    // rst_n asserts at a random point and releases at a random phase of clk_ref.
+    // The sequencer must leave idle on the third rising edge after the release.
+    int seed = 11;
+
+    task automatic reset_trial(input int release_ps);
+        logic [79:0] outputs;
+        int          bias_edge, dco_edge, search_edge;
+
+        #($urandom(seed) % 10000);
+        rst_n = 0;
+        #1;
+        check(dut.rst_sync_n === 1'b0, "internal reset not asserted at once");
+        check(!bias_en && !dco_en && !div_rst_n && !locked && !lol && !cal_fail &&
+              band == 5'd16 && fine == {32'd0, 32'hFFFF_FFFF}, "outputs not at reset values");
+        repeat (1 + $urandom(seed) % 3) @(posedge clk_ref);
+
+        #(release_ps);
+        rst_n       = 1;
+        bias_edge   = -1;
+        dco_edge    = -1;
+        search_edge = -1;
+        for (int k = 1; k <= 90; k++) begin
+            @(posedge clk_ref); #1;
+            outputs = {bias_en, dco_en, div_rst_n, locked, lol, cal_fail, band, fine, reg_rdata};
+            check(!$isunknown(outputs), $sformatf("unknown output %0d edges after release", k));
+            check(dut.rst_sync_n === (k >= 2), $sformatf("internal reset %b at edge %0d", dut.rst_sync_n, k));
+            if (bias_en && bias_edge < 0)                  bias_edge = k;
+            if (dco_en && dco_edge < 0)                    dco_edge = k;
+            if (dut.seq_state == 4'd3 && search_edge < 0) search_edge = k;
+        end
+        check(bias_edge == 3 && dco_edge == 53 && search_edge == 83,
+              $sformatf("release at %0d ps: bias_en at edge %0d, dco_en at %0d, search at %0d",
+                        release_ps, bias_edge, dco_edge, search_edge));
+    endtask
+
     // ---------------------------------------------------------------- cases
     // Band 16 at code 30 hits 3.2 GHz with the default plan
     localparam real NOMINAL_TOP = 3.2e9 + 16 * 19.35e6 + 30 * 0.65e6;
@@ -119,6 +226,11 @@ module tb_loop;
         else if (name == "fail_low_far")  model.top_hz = 3.16e9;
         else if (name == "fail_high")     model.top_hz = 3.21e9 + 31 * 19.35e6 + 64 * 0.65e6;
         else if (name == "fail_high_far") model.top_hz = 3.24e9 + 31 * 19.35e6 + 64 * 0.65e6;
+        else if (name == "preset5" || name == "preset5_margin4" || name == "drift_preset5") begin
+            plan_top_hz  = NOMINAL_TOP - 25 * 0.65e6;
+            model.top_hz = plan_top_hz;
+            search_step  = 1;
+        end
         else                              model.top_hz = NOMINAL_TOP;
 
         #12345;
@@ -147,6 +259,7 @@ module tb_loop;
             model.top_hz            = NOMINAL_TOP;
             model.set_release_error = 1;
             model.release_error_ps  = 30.0;
+            wait_reset_release();
             write_register(4'h2, 16'd16);
             write_register(4'h3, 16'd15360);
             write_register(4'h0, 16'h004D);
@@ -177,6 +290,7 @@ module tb_loop;
         // Band off by one or three steps: lock at 3.2 GHz or report the loss
         else if (name == "warm_off1" || name == "warm_off3") begin
             model.top_hz = NOMINAL_TOP;
+            wait_reset_release();
             write_register(4'h2, (name == "warm_off1") ? 16'd15 : 16'd13);
             write_register(4'h3, 16'd15360);
             write_register(4'h0, 16'h004D);
@@ -184,6 +298,59 @@ module tb_loop;
             check((locked && !lol && mean_hz > 3.1995e9 && mean_hz < 3.2005e9) || (lol && !locked),
                   "neither locked at 3.2 GHz nor lol");
             if (name == "warm_off3") check(!locked && lol, "three bands off must not lock");
+        end
+
+        // ------------------------------------------------------------ preset window
+        // A preset at code 5 in band 16 moves to band 15 unless the margin is cut to 4
+        else if (name == "preset5" || name == "preset5_margin4") begin
+            logic [15:0] value;
+            wait_reset_release();
+            if (name == "preset5_margin4") write_register(4'hB, 16'h4540);
+            read_register(4'hB, value);
+            check(value == ((name == "preset5") ? 16'hA540 : 16'h4540), $sformatf("LOCK_WINDOW reads %h", value));
+            observe(2500);
+            expect_lock(20.0);
+            if (name == "preset5") begin
+                check(band == 15 && dut.seq.band_moves == 2'd1,
+                      $sformatf("band %0d after %0d moves", band, dut.seq.band_moves));
+                check(dut.integral > 16'd15360 && dut.integral < 16'd20480,
+                      $sformatf("integral %.2f units", dut.integral / 512.0));
+            end else begin
+                check(band == 16 && dut.seq.band_moves == 2'd0,
+                      $sformatf("band %0d after %0d moves", band, dut.seq.band_moves));
+                check(dut.integral < 16'd4608, $sformatf("integral %.2f units", dut.integral / 512.0));
+            end
+        end
+
+        // ------------------------------------------------------------ temperature drift
+        // Lock, then let the tank fall slowly as it does when the die warms
+        else if (name == "drift" || name == "drift_slow" || name == "drift_preset5") begin
+            wait_reset_release();
+            if (name == "drift_preset5") write_register(4'hB, 16'h4540);
+            observe(2500);
+            expect_lock(20.0);
+            search_step = 0;
+            if (name == "drift_preset5") check(band == 16, "preset not in band 16");
+            if (name == "drift_slow") begin
+                drift(10.0e6, 20000);
+                check(lock_drops == 0 && rail_losses == 0 && other_losses == 0, "lock lost in a slow drift");
+            end else begin
+                drift((name == "drift") ? 40.0e6 : 10.0e6, 20000);
+                if (name == "drift_preset5") check(rail_losses > 0, "integral never reached a rail");
+            end
+            observe(5000);
+            expect_final_lock();
+        end
+
+        // ------------------------------------------------------------ reset release phases
+        else if (name == "reset_phases") begin
+            int phases[$];
+            phases = '{1, 4999, 5001, 9999};
+            repeat (20) phases.push_back(1 + $urandom(seed) % 9999);
+            repeat (100) @(posedge clk_ref);
+            foreach (phases[k]) reset_trial(phases[k]);
+            observe(2500);
+            expect_final_lock();
         end
 
         else check(0, "unknown case");
