@@ -1,0 +1,198 @@
+# ============================================================================
+# test_dco.py  DCO frequency and tuning-table measurements
+# ============================================================================
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import dco, dcomeasure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def sine(frequency, cycles=8, points=50, delay=0.0, amplitude=0.4):
+    time = np.arange(int(cycles * points) + 1) / (points * frequency)
+    return time, amplitude * np.sin(2 * math.pi * frequency * (time - delay))
+
+
+# ---------------------------------------------------------------- crossings
+def test_frequency_of_a_sine():
+    time, value = sine(3.2e9)
+    assert dcomeasure.crossing_frequency(time, value, 0.1e-9) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_frequency_tells_apart_a_factor_of_two():
+    time, value = sine(1.6e9, cycles=8, points=100)
+    assert dcomeasure.crossing_frequency(time, value, 0.1e-9) == pytest.approx(1.6e9, rel=1e-4)
+
+
+def test_crossings_are_rising_edges():
+    period = 1 / 3.2e9
+    time, value = sine(3.2e9, delay=0.1 * period)
+    rising = dcomeasure.rising_crossings(time, value)
+    falling = dcomeasure.rising_crossings(time, -value)
+    assert rising[0] == pytest.approx(0.1 * period, abs=1e-3 * period)
+    assert falling[0] == pytest.approx(0.6 * period, abs=1e-3 * period)
+
+
+def test_crossings_before_start_are_skipped():
+    time, value = sine(3.2e9, cycles=8)
+    assert dcomeasure.rising_crossings(time, value, 1e-9)[0] >= 1e-9
+
+
+def test_swing_is_half_peak_to_peak():
+    time, value = sine(3.2e9, amplitude=0.35)
+    assert dcomeasure.peak_swing(time, value + 1.2) == pytest.approx(0.35, rel=3e-3)
+
+
+def test_cycle_mean_ignores_partial_cycles():
+    time, value = sine(3.2e9, cycles=6.3, points=200)
+    current = 4e-3 + 1e-3 * np.cos(2 * math.pi * 6.4e9 * time) + 1e-3 * (value > 0)
+    assert dcomeasure.cycle_mean(time, current, value) == pytest.approx(4.5e-3, rel=2e-3)
+    assert current.mean() != pytest.approx(4.5e-3, rel=2e-3)
+
+
+def test_too_few_cycles_fail():
+    time, value = sine(3.2e9, cycles=2)
+    with pytest.raises(dcomeasure.MeasureError, match="crossings"):
+        dcomeasure.crossing_frequency(time, value, 0.0, cycles=4)
+
+
+def test_flat_waveform_fails():
+    time = np.linspace(0, 2e-9, 200)
+    with pytest.raises(dcomeasure.MeasureError):
+        dcomeasure.crossing_frequency(time, np.full_like(time, 0.05))
+
+
+def test_garbled_waveforms_fail():
+    time, value = sine(3.2e9)
+    broken = value.copy()
+    broken[10] = np.nan
+    with pytest.raises(dcomeasure.MeasureError, match="finite"):
+        dcomeasure.crossing_frequency(time, broken)
+    with pytest.raises(dcomeasure.MeasureError, match="increase"):
+        dcomeasure.crossing_frequency(time[::-1], value)
+    with pytest.raises(dcomeasure.MeasureError):
+        dcomeasure.crossing_frequency(time[:-1], value)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(dcomeasure.MeasureError, match="cannot read"):
+        dcomeasure.read_waveform(tmp_path / "absent.txt", range(2))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time value\n1e-12 0.1\nnot numbers\n")
+    with pytest.raises(dcomeasure.MeasureError):
+        dcomeasure.read_waveform(garbled, range(2))
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("0 0.1\n1e-12 0.2\n2e-12 0.3\n3e-12 0.4\n")
+    with pytest.raises(dcomeasure.MeasureError, match="columns"):
+        dcomeasure.read_waveform(narrow, range(6))
+
+
+# ---------------------------------------------------------------- tuning table
+SMALL_LAST = {0: (3.50, 3.45), 1: (3.47, 3.43), 2: (3.44, 3.40)}
+SMALL_FIRST = {0: (3.50, 3.45), 1: (3.46, 3.42), 2: (3.44, 3.40)}
+
+
+@pytest.mark.parametrize("table", [SMALL_LAST, SMALL_FIRST])
+def test_smallest_overlap_in_either_order(table):
+    assert dcomeasure.overlap_min_mhz(table) == pytest.approx(10.0)
+
+
+def test_gap_is_negative():
+    table = {0: (3.50, 3.45), 1: (3.43, 3.40)}
+    assert dcomeasure.overlap_min_mhz(table) == pytest.approx(-20.0)
+
+
+def test_overlap_does_not_depend_on_fine_direction():
+    flipped = {band: pair[::-1] for band, pair in SMALL_LAST.items()}
+    assert dcomeasure.overlap_min_mhz(flipped) == pytest.approx(10.0)
+
+
+def test_coverage_and_margins():
+    fmin, fmax = dcomeasure.coverage(SMALL_FIRST)
+    assert (fmin, fmax) == (3.40, 3.50)
+    low, high = dcomeasure.coverage_margins_pct(3.0, 3.4)
+    assert low == pytest.approx(100 * 0.12 / 3.12)
+    assert high == pytest.approx(100 * 0.12 / 3.28)
+    low, high = dcomeasure.coverage_margins_pct(3.2, 3.2)
+    assert low < 0 and high < 0
+
+
+def test_fine_range_over_band_step():
+    table = {0: (3.30, 3.26), 1: (3.28, 3.24), 2: (3.25, 3.22)}
+    # steps 20 and 25 MHz, spans 40, 40, 30 MHz
+    assert dcomeasure.fine_range_steps_min(table) == pytest.approx(30 / 25)
+
+
+def test_fine_gain_is_negative_near_center():
+    table = {0: (3.30, 3.26), 1: (3.2208, 3.1792), 2: (3.14, 3.10)}
+    assert dcomeasure.center_band(table) == 1
+    assert dcomeasure.kdco_fine_mhz(table) == pytest.approx(-41.6 / 64)
+    assert dcomeasure.kdco_band_mhz(table) == pytest.approx(-80.8)
+
+
+def test_rising_fine_gain_keeps_its_sign():
+    table = {0: (3.18, 3.22), 1: (3.25, 3.29)}
+    assert dcomeasure.kdco_fine_mhz(table) == pytest.approx(40 / 64)
+
+
+@pytest.mark.parametrize("table", [
+    {},
+    {0: (3.5, 3.4)},
+    {0: (3.5, 3.4), 2: (3.3, 3.2)},
+    {0: (3.5, 3.4), 1: (3.3, float("nan"))},
+    {0: (3.5, 3.4), 1: (3.3,)},
+    {0: (3.5, 3.4), 1: ("3.3", 3.2)},
+])
+def test_garbled_tables_fail(table):
+    with pytest.raises(dcomeasure.MeasureError):
+        dcomeasure.overlap_min_mhz(table)
+
+
+def test_table_without_a_fine_end_fails(tmp_path):
+    path = tmp_path / "tuning_typ.csv"
+    path.write_text("band,fine,f_ghz,swing_v,tail_ma\n0,0,3.55,0.51,4.6\n0,64,3.49,0.50,4.6\n1,0,3.52,0.50,4.6\n")
+    with pytest.raises(dcomeasure.MeasureError, match="fine end"):
+        dco.read_table(path)
+
+
+# ---------------------------------------------------------------- bench deck
+def test_bands_are_split_without_gaps():
+    groups = dco.split(32, 3)
+    assert [band for group in groups for band in group] == list(range(32))
+    assert max(map(len, groups)) - min(map(len, groups)) <= 1
+
+
+def test_deck_sets_band_bits():
+    body = dco.deck_body([5])
+    run = body[body.index("reset"):body.index("echo done b5_f0")]
+    assert "alter vb0 dc = $&supply" in run and "alter vb2 dc = $&supply" in run
+    assert "alter vb1 dc = 0" in run and "alter vb4 dc = 0" in run
+    assert "alter vfine dc = 0" in run
+    lines = body.split("\n")
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert sum(line == "reset" for line in lines) == 2
+    assert sum(line.startswith(".ic ") for line in lines) == 1
+
+
+# ---------------------------------------------------------------- kit check
+@pytest.mark.parametrize("change, message", [({"PDK": "nokit"}, "nokit"), ({"PDK_ROOT": None}, "PDK_ROOT")])
+def test_bench_refuses_a_missing_kit(change, message, tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    for key, value in change.items():
+        if value is None:
+            environment.pop(key, None)
+        else:
+            environment[key] = value
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "dco.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert " = " not in done.stdout
