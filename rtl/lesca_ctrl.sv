@@ -31,6 +31,8 @@ module lesca_ctrl (
     logic [3:0]  rise_state, ki_shift;
     logic [2:0]  state_tolerance;
     logic [3:0]  preset_margin;
+    logic [4:0]  hop_threshold;
+    logic        hop_gear1;
 
     // ---------------------------------------------------------------- internal nets
     logic               rst_sync_n;
@@ -54,6 +56,9 @@ module lesca_ctrl (
     logic [3:0]         seq_state;
     logic [6:0]         code;
     logic [7:0]         loss_count;
+    logic [11:0]        band_step;
+    logic [3:0]         hop_count;
+    logic               hopping;
 
     // ---------------------------------------------------------------- reset synchroniser
     // Asserts at once and releases on the second rising edge, so that no flop sees
@@ -113,6 +118,8 @@ module lesca_ctrl (
         .lock_window       (lock_window),
         .ki_shift          (ki_shift),
         .preset_margin     (preset_margin),
+        .hop_threshold     (hop_threshold),
+        .hop_gear1         (hop_gear1),
         .seq_state         (seq_state),
         .gear              (gear),
         .index             (index),
@@ -120,6 +127,8 @@ module lesca_ctrl (
         .band_moves        (band_moves),
         .integral          (integral),
         .code              (code),
+        .band_step         (band_step[11:5]),
+        .hop_count         (hop_count),
         .status            ({loss_count, 1'b0, pd_sampled, div_rst_n, dco_en, bias_en,
                              cal_fail, lol, locked})
     );
@@ -174,8 +183,12 @@ module lesca_ctrl (
         .gear0_cycles  (gear0_cycles),
         .gear1_cycles  (gear1_cycles),
         .preset_margin (preset_margin),
+        .hop_threshold (manual_band ? 5'd0 : hop_threshold),
+        .hop_gear1     (hop_gear1),
         .loss          (loss),
         .at_rail       (at_rail),
+        .locked        (locked),
+        .integral      (integral),
         .count_start   (count_start),
         .count_window  (count_window),
         .count_done    (count_done),
@@ -200,7 +213,10 @@ module lesca_ctrl (
         .gear          (gear),
         .lock_clear    (lock_clear),
         .cal_fail      (cal_fail),
-        .state         (seq_state)
+        .state         (seq_state),
+        .band_step     (band_step),
+        .hop_count     (hop_count),
+        .hopping       (hopping)
     );
 
     assign band = manual_band ? manual_band_code : seq_band;
@@ -258,11 +274,12 @@ module lesca_ctrl (
     );
 
     // ---------------------------------------------------------------- lock
+    // The gears that follow a band hop keep the fault checks running and locked held
     lesca_lock lock (
         .clk               (clk_ref),
         .rst_n             (rst_sync_n),
         .clear             (lock_clear),
-        .active            (pi_update && gear == 2'd2),
+        .active            (pi_update && (gear == 2'd2 || hopping)),
         .early             (pd_sampled),
         .slip              (slip),
         .near_rise         (near_rise),

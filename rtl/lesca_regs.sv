@@ -36,6 +36,8 @@ module lesca_regs (
     output logic [7:0]  lock_window,
     output logic [3:0]  ki_shift,
     output logic [3:0]  preset_margin,
+    output logic [4:0]  hop_threshold,
+    output logic        hop_gear1,
 
     // ---------------------------------------------------------------- read-back
     input  logic [3:0]  seq_state,
@@ -45,6 +47,8 @@ module lesca_regs (
     input  logic [1:0]  band_moves,
     input  logic [15:0] integral,
     input  logic [6:0]  code,
+    input  logic [6:0]  band_step,
+    input  logic [3:0]  hop_count,
     input  logic [15:0] status
 );
 
@@ -97,6 +101,8 @@ module lesca_regs (
             lock_window       <= 8'd64;
             ki_shift          <= 4'd5;
             preset_margin     <= 4'd10;
+            hop_threshold     <= 5'd6;
+            hop_gear1         <= 1'b0;
         end else if (reg_we) begin
             case (reg_addr)
                 CONTROL: begin
@@ -105,6 +111,8 @@ module lesca_regs (
                     manual_band   <= reg_wdata[4];
                     manual_fine   <= reg_wdata[5];
                     dither_enable <= reg_wdata[6];
+                    hop_gear1     <= reg_wdata[7];
+                    hop_threshold <= reg_wdata[12:8];
                 end
                 MANUAL: begin
                     manual_band_code <= reg_wdata[4:0];
@@ -149,10 +157,10 @@ module lesca_regs (
         if (!rst_n) reg_rdata <= '0;
         else begin
             case (reg_addr)
-                CONTROL:       reg_rdata <= {9'd0, dither_enable, manual_fine, manual_band,
-                                             auto_restart, 2'b00, enable};
+                CONTROL:       reg_rdata <= {3'd0, hop_threshold, hop_gear1, dither_enable, manual_fine,
+                                             manual_band, auto_restart, 2'b00, enable};
                 MANUAL:        reg_rdata <= {1'b0, manual_fine_code, 3'd0, manual_band_code};
-                WARM_BAND:     reg_rdata <= {11'd0, warm_band};
+                WARM_BAND:     reg_rdata <= {1'b0, band_step, 3'd0, warm_band};
                 WARM_INTEGRAL: reg_rdata <= warm_integral;
                 KP_GEAR0:      reg_rdata <= kp_gear0;
                 KP_GEAR1:      reg_rdata <= kp_gear1;
@@ -162,7 +170,7 @@ module lesca_regs (
                 WAITS:         reg_rdata <= {dco_wait, bias_wait};
                 LOCK:          reg_rdata <= {balance_tolerance, 1'b0, state_tolerance, rise_state};
                 LOCK_WINDOW:   reg_rdata <= {preset_margin, ki_shift, lock_window};
-                STATE:         reg_rdata <= {4'd0, index, 2'd0, gear, seq_state};
+                STATE:         reg_rdata <= {hop_count, index, 2'd0, gear, seq_state};
                 BAND:          reg_rdata <= {1'b0, code, 1'b0, band_moves, band};
                 INTEGRAL:      reg_rdata <= integral;
                 STATUS:        reg_rdata <= status;

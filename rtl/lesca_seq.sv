@@ -19,8 +19,12 @@ module lesca_seq (
     input  logic [7:0]         gear0_cycles,
     input  logic [7:0]         gear1_cycles,
     input  logic [3:0]         preset_margin,
+    input  logic [4:0]         hop_threshold,
+    input  logic               hop_gear1,
     input  logic               loss,
     input  logic               at_rail,
+    input  logic               locked,
+    input  logic [15:0]        integral,
 
     // ---------------------------------------------------------------- frequency count and divider
     output logic               count_start,
@@ -49,7 +53,12 @@ module lesca_seq (
     output logic [1:0]         gear,
     output logic               lock_clear,
     output logic               cal_fail,
-    output logic [3:0]         state
+    output logic [3:0]         state,
+
+    // ---------------------------------------------------------------- band hop
+    output logic [11:0]        band_step,
+    output logic [3:0]         hop_count,
+    output logic               hopping
 );
 
     // ---------------------------------------------------------------- states
@@ -61,6 +70,7 @@ module lesca_seq (
     localparam logic [3:0] DIVIDE  = 4'd5;
     localparam logic [3:0] ACQUIRE = 4'd6;
     localparam logic [3:0] FAIL    = 4'd7;
+    localparam logic [3:0] STEP    = 4'd8;
 
     // ---------------------------------------------------------------- constants, fine units in 7.9
     localparam logic [7:0]          SETTLE       = 8'd6;
@@ -71,6 +81,9 @@ module lesca_seq (
     localparam logic [1:0]          LOW_POINT    = 2'd1;
     localparam logic [1:0]          HIGH_POINT   = 2'd2;
     localparam logic signed [27:0]  CODE_TOP     = 28'sd32768;
+    localparam logic [11:0]         PLAN_STEP    = 12'd960;
+    localparam logic [1:0]          HOP_UP       = 2'd1;
+    localparam logic [1:0]          HOP_DOWN     = 2'd2;
 
     logic [7:0]          timer;
     logic                measuring;
@@ -92,12 +105,16 @@ module lesca_seq (
     logic [1:0]          cal_point;
     logic [7:0]          gear_cycles;
     logic [8:0]          gear_left;
+    logic [11:0]         step_count;
+    logic [1:0]          hop_load, hop_move;
+    logic [15:0]         hop_high, hop_low;
+    logic [16:0]         integral_up, integral_down;
 
     // ---------------------------------------------------------------- secant arithmetic
     // The counter holds its last count, so both operands stay put while the divider runs
     assign spread          = 13'(first_count) - 13'(count);
     assign first_magnitude = first_count[11] ? 12'(-first_count) : 12'(first_count);
-    assign numerator       = {first_magnitude, 14'd0};
+    assign numerator       = (state == STEP) ? {step_count, 14'd0} : {first_magnitude, 14'd0};
     assign denominator     = (spread > 13'sd4095) ? 12'd4095 : spread[11:0];
     assign target          = first_count[11] ? 28'sd8192 - $signed({2'b00, quotient})
                                              : 28'sd8192 + $signed({2'b00, quotient});
@@ -117,7 +134,15 @@ module lesca_seq (
     assign cal_fail     = (state == FAIL);
     assign cal_level    = (cal_point == LOW_POINT)  ? LOW_LEVEL  :
                           (cal_point == HIGH_POINT) ? HIGH_LEVEL : MID_LEVEL;
-    assign pi_load_value = stored_integral;
+    // ---------------------------------------------------------------- band hop
+    // Band step S is held in 7.5, so the integral moves by {S, 4'b0} in 7.9
+    assign hop_high      = {7'd64 - {2'b00, hop_threshold}, 9'd0};
+    assign hop_low       = {2'd0, hop_threshold, 9'd0};
+    assign integral_up   = {1'b0, integral} + {1'b0, band_step, 4'd0};
+    assign integral_down = {1'b0, integral} - {1'b0, band_step, 4'd0};
+    assign pi_load_value = (hop_load == HOP_UP)   ? (integral_down[16] ? 16'd0 : integral_down[15:0]) :
+                           (hop_load == HOP_DOWN) ? (integral_up > 17'd32768 ? 16'd32768 : integral_up[15:0]) :
+                                                    stored_integral;
 
     // ---------------------------------------------------------------- gear averaging window
     // A gear shorter than the 16-update window keeps its integral at the shift
@@ -146,19 +171,34 @@ module lesca_seq (
             divide_start    <= 1'b0;
             pi_load         <= 1'b0;
             lock_clear      <= 1'b1;
+            step_count      <= '0;
+            band_step       <= PLAN_STEP;
+            hop_count       <= '0;
+            hopping         <= 1'b0;
+            hop_load        <= '0;
+            hop_move        <= '0;
         end else begin
             count_start  <= 1'b0;
             divide_start <= 1'b0;
             pi_load      <= 1'b0;
             lock_clear   <= 1'b0;
+            hop_load     <= '0;
+            hop_move     <= hop_load;
 
             if (!enable) begin
                 state      <= IDLE;
                 lock_clear <= 1'b1;
+                hopping    <= 1'b0;
+                hop_load   <= '0;
+                hop_move   <= '0;
             end else if (restart) begin
                 state      <= BIAS;
                 timer      <= bias_wait;
                 lock_clear <= 1'b1;
+                hopping    <= 1'b0;
+                hop_load   <= '0;
+                hop_move   <= '0;
+                hop_count  <= '0;
             end else if (warm_start) begin
 
                 // ------------------------------------------------------------ warm start
@@ -172,6 +212,9 @@ module lesca_seq (
                 gear            <= 2'd1;
                 gear_count      <= '0;
                 lock_clear      <= 1'b1;
+                hopping         <= 1'b0;
+                hop_load        <= '0;
+                hop_move        <= '0;
             end else begin
                 case (state)
 
@@ -213,7 +256,9 @@ module lesca_seq (
                         end else if (count_done) begin
                             measuring <= 1'b0;
                             timer     <= SETTLE;
+                            if (bit_index == 3'd1) first_count <= count;
                             if (bit_index == 3'd0) begin
+                                step_count   <= spread[12] ? 12'(-spread) : spread[11:0];
                                 band         <= (count < 0) ? band & 5'b11110 : band;
                                 state        <= PRESET;
                                 cal_point    <= LOW_POINT;
@@ -270,15 +315,26 @@ module lesca_seq (
                                          (band == 5'd31 && target > CODE_TOP)) begin
                                 state <= FAIL;
                             end else begin
-                                state           <= ACQUIRE;
+                                state           <= STEP;
+                                divide_start    <= 1'b1;
                                 stored_band     <= band;
                                 stored_integral <= (target < 0) ? 16'd0 :
                                                    (target > CODE_TOP) ? 16'd32768 : target[15:0];
-                                pi_load         <= 1'b1;
-                                acquire_step    <= '0;
-                                gear            <= 2'd0;
-                                gear_count      <= '0;
                             end
+                        end
+                    end
+
+                    // Band step in fine units, S = 32 * (c1 - c0) / (n1 - n2), from the last two
+                    // search counts (adjacent bands, code 32) and the two preset counts
+                    STEP: begin
+                        if (divide_done) begin
+                            state        <= ACQUIRE;
+                            band_step    <= (quotient > 26'd32768) ? 12'd2048 : quotient[15:4];
+                            pi_load      <= 1'b1;
+                            acquire_step <= '0;
+                            gear         <= 2'd0;
+                            gear_count   <= '0;
+                            hopping      <= 1'b0;
                         end
                     end
 
@@ -287,6 +343,16 @@ module lesca_seq (
                     // edge after step 2. The filter starts in step 3, with the first decision
                     // taken after the release.
                     ACQUIRE: begin
+
+                        // The band follows the integral load by one cycle, because the new
+                        // integral reaches the fine code through the modulator one cycle late
+                        if (hop_move == HOP_UP) begin
+                            band        <= band + 5'd1;
+                            stored_band <= band + 5'd1;
+                        end else if (hop_move == HOP_DOWN) begin
+                            band        <= band - 5'd1;
+                            stored_band <= band - 5'd1;
+                        end
 
                         // An integral at its rail means the band no longer reaches the target,
                         // typically after temperature drift, so the whole calibration is
@@ -303,11 +369,15 @@ module lesca_seq (
                             measuring  <= 1'b0;
                             gear       <= 2'd0;
                             gear_count <= '0;
+                            hopping    <= 1'b0;
+                            hop_move   <= '0;
                         end else if (loss && auto_restart) begin
-                            band          <= stored_band;
+                            band          <= (hop_move == HOP_UP)   ? stored_band + 5'd1 :
+                                             (hop_move == HOP_DOWN) ? stored_band - 5'd1 : stored_band;
                             acquire_step  <= '0;
                             gear          <= 2'd0;
                             gear_count    <= '0;
+                            hopping       <= 1'b0;
                         end else if (acquire_step != 2'd3) begin
                             acquire_step <= acquire_step + 2'd1;
                         end else if (gear == 2'd0) begin
@@ -319,7 +389,29 @@ module lesca_seq (
                             if (gear_count + 8'd1 >= gear1_cycles) begin
                                 gear       <= 2'd2;
                                 gear_count <= '0;
+                                hopping    <= 1'b0;
                             end else gear_count <= gear_count + 8'd1;
+
+                        // ------------------------------------------------------------ band hop
+                        // Only in lock. A hop past band 0 or 31 is refused and the rail rule
+                        // above takes over. Recovery starts in gear 0 because gear 1 alone
+                        // loses lock when S is more than about 3 units off.
+                        end else if (locked && hop_threshold != 5'd0 && band_step != 12'd0) begin
+                            if (integral >= hop_high && band != 5'd31) begin
+                                hop_load   <= HOP_UP;
+                                pi_load    <= 1'b1;
+                                gear       <= hop_gear1 ? 2'd1 : 2'd0;
+                                gear_count <= '0;
+                                hopping    <= 1'b1;
+                                hop_count  <= (hop_count == 4'd15) ? hop_count : hop_count + 4'd1;
+                            end else if (integral <= hop_low && band != 5'd0) begin
+                                hop_load   <= HOP_DOWN;
+                                pi_load    <= 1'b1;
+                                gear       <= hop_gear1 ? 2'd1 : 2'd0;
+                                gear_count <= '0;
+                                hopping    <= 1'b1;
+                                hop_count  <= (hop_count == 4'd15) ? hop_count : hop_count + 4'd1;
+                            end
                         end
                     end
 

@@ -63,7 +63,8 @@ def test_unit_bench(tmp_path, bench):
 LOOP_CASES = ["cold", "cold_early", "cold_late", "carry", "fast_table", "reach_band0",
               "fail_low", "fail_low_far", "fail_high", "fail_high_far",
               "warm", "warm_off1", "warm_off3",
-              "preset5", "preset5_margin4", "drift", "drift_slow", "drift_preset5", "reset_phases"]
+              "preset5", "preset5_margin4", "drift", "drift_slow", "drift_preset5", "reset_phases",
+              "hop_up", "hop_down", "hop_gear1", "hop_clamp"]
 
 
 @pytest.mark.parametrize("case", LOOP_CASES)

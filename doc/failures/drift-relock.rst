@@ -40,3 +40,6 @@ now relocks in band 14 at code 50 after one band search, and the 40 MHz fall rel
 band 14 after two. With the reset margin the code-5 preset moves to band 15. The cases are
 kept in ``tests/test_logic.py`` (test_loop_case[drift_preset5], [drift] and [preset5]), and
 the first two fail on the earlier RTL.
+
+With the band hop in tracking, the 10 MHz fall from code 5 no longer reaches a rail, so case
+drift_preset5 now writes the hop threshold to 0 to keep the rail rule under test.

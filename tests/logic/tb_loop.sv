@@ -129,16 +129,21 @@ module tb_loop;
 
     // ---------------------------------------------------------------- slow drift
     // Ramps the tank down by drift_hz over the given cycles and watches every restart
-    int rail_losses, other_losses, searches_after_rail, lock_drops;
+    int  rail_losses, other_losses, searches_after_rail, lock_drops, lol_rises;
+    real drift_error_ps;
 
     task automatic drift(input real drift_hz, input int cycles);
-        real start_hz;
-        bit  was_locked;
+        real        start_hz;
+        bit         was_locked;
+        logic [4:0] start_band;
         start_hz            = model.top_hz;
+        start_band          = band;
         rail_losses         = 0;
         other_losses        = 0;
         searches_after_rail = 0;
         lock_drops          = 0;
+        lol_rises           = 0;
+        drift_error_ps      = 0.0;
         was_locked          = locked;
         for (int k = 1; k <= cycles; k++) begin
             @(posedge clk_ref);
@@ -146,6 +151,9 @@ module tb_loop;
             #1;
             check(!cal_fail, "cal_fail during drift");
             if (was_locked && !locked) lock_drops++;
+            if (dut.loss) lol_rises++;
+            if (locked && model.phase_error_ps > drift_error_ps)  drift_error_ps = model.phase_error_ps;
+            if (locked && -model.phase_error_ps > drift_error_ps) drift_error_ps = -model.phase_error_ps;
             was_locked = locked;
             if (dut.loss && dut.at_rail) begin
                 rail_losses++;
@@ -156,8 +164,10 @@ module tb_loop;
         end
         $display("%s: drift %.1f MHz over %0d cycles, %0d rail losses, %0d band searches after them, %0d other losses, %0d lock drops",
                  name, drift_hz / 1.0e6, cycles, rail_losses, searches_after_rail, other_losses, lock_drops);
+        $display("%s: worst phase error in lock %.1f ps", name, drift_error_ps);
         check(searches_after_rail == rail_losses, "a rail loss did not restart the band search");
-        check(lock_drops == 0 || searches_after_rail > 0, "lock dropped with no band search");
+        check(lock_drops == 0 || searches_after_rail > 0 || band != start_band,
+              "lock dropped with no band search or hop");
     endtask
 
     // Locked at 3.2 GHz at the end of a run, wherever the lock began
@@ -165,6 +175,47 @@ module tb_loop;
         check(locked && !lol && !cal_fail, "not locked at the end");
         check(mean_hz > 3.1995e9 && mean_hz < 3.2005e9, $sformatf("mean frequency %.4f GHz", mean_hz / 1.0e9));
         check(worst_error_ps < 20.0, $sformatf("phase error %.1f ps", worst_error_ps));
+    endtask
+
+    // ---------------------------------------------------------------- band hop
+    // Band step S in whole units from WARM_BAND and the hop count from STATE
+    int step_units, hops;
+
+    task automatic read_hop_fields();
+        logic [15:0] value;
+        read_register(4'h2, value);
+        step_units = value[14:8];
+        read_register(4'hC, value);
+        hops = value[15:12];
+        $display("%s: band step %0d units, %0d hops", name, step_units, hops);
+    endtask
+
+    // Drift toward a rail from a preset near the window edge: one hop, lock held throughout
+    task automatic hop_trial(input real drift_hz, input logic [4:0] start_band);
+        logic [15:0] value;
+        wait_reset_release();
+        if (name == "hop_gear1") write_register(4'h0, 16'h06C9);
+        observe(2500);
+        expect_lock(20.0);
+        search_step = 0;
+        check(band == start_band, $sformatf("calibrated in band %0d", band));
+        check(dut.integral < 16'd8192 || dut.integral > 16'd24576,
+              $sformatf("preset %.2f units not near the window edge", dut.integral / 512.0));
+        read_register(4'h0, value);
+        check(value[12:8] == 5'd6, $sformatf("hop threshold reads %0d", value[12:8]));
+        check(value[7] == (name == "hop_gear1"), "gear 1 recovery bit");
+        read_hop_fields();
+        check(step_units >= 26 && step_units <= 34, "band step far from the model's 29.8 units");
+        check(hops == 0, "hop before the drift");
+        drift(drift_hz, 20000);
+        check(lock_drops == 0 && lol_rises == 0 && rail_losses == 0 && other_losses == 0,
+              "lock lost across the hop");
+        read_hop_fields();
+        check(hops == 1, "exactly one hop expected");
+        check(band == ((drift_hz < 0.0) ? start_band + 5'd1 : start_band - 5'd1),
+              $sformatf("band %0d after the drift", band));
+        observe(5000);
+        expect_final_lock();
     endtask
 
     // ---------------------------------------------------------------- reset release
@@ -226,6 +277,18 @@ module tb_loop;
         else if (name == "fail_low_far")  model.top_hz = 3.16e9;
         else if (name == "fail_high")     model.top_hz = 3.21e9 + 31 * 19.35e6 + 64 * 0.65e6;
         else if (name == "fail_high_far") model.top_hz = 3.24e9 + 31 * 19.35e6 + 64 * 0.65e6;
+        else if (name == "hop_up" || name == "hop_gear1")
+            model.top_hz = NOMINAL_TOP + 20 * 0.65e6;
+        else if (name == "hop_down") begin
+            plan_top_hz  = NOMINAL_TOP - 16 * 0.65e6;
+            model.top_hz = plan_top_hz;
+            search_step  = 1;
+        end
+        else if (name == "hop_clamp") begin
+            plan_top_hz  = 3.2e9 + 19.35e6 + 14 * 0.65e6;
+            model.top_hz = plan_top_hz;
+            search_step  = 1;
+        end
         else if (name == "preset5" || name == "preset5_margin4" || name == "drift_preset5") begin
             plan_top_hz  = NOMINAL_TOP - 25 * 0.65e6;
             model.top_hz = plan_top_hz;
@@ -301,11 +364,15 @@ module tb_loop;
         end
 
         // ------------------------------------------------------------ preset window
-        // A preset at code 5 in band 16 moves to band 15 unless the margin is cut to 4
+        // A preset at code 5 in band 16 moves to band 15 unless the margin is cut to 4. The
+        // cut case writes the hop threshold to 0, since a hop would leave band 16 at once.
         else if (name == "preset5" || name == "preset5_margin4") begin
             logic [15:0] value;
             wait_reset_release();
-            if (name == "preset5_margin4") write_register(4'hB, 16'h4540);
+            if (name == "preset5_margin4") begin
+                write_register(4'hB, 16'h4540);
+                write_register(4'h0, 16'h0049);
+            end
             read_register(4'hB, value);
             check(value == ((name == "preset5") ? 16'hA540 : 16'h4540), $sformatf("LOCK_WINDOW reads %h", value));
             observe(2500);
@@ -323,10 +390,14 @@ module tb_loop;
         end
 
         // ------------------------------------------------------------ temperature drift
-        // Lock, then let the tank fall slowly as it does when the die warms
+        // Lock, then let the tank fall slowly as it does when the die warms. drift_preset5
+        // turns the hop off to exercise the rail rule.
         else if (name == "drift" || name == "drift_slow" || name == "drift_preset5") begin
             wait_reset_release();
-            if (name == "drift_preset5") write_register(4'hB, 16'h4540);
+            if (name == "drift_preset5") begin
+                write_register(4'hB, 16'h4540);
+                write_register(4'h0, 16'h0049);
+            end
             observe(2500);
             expect_lock(20.0);
             search_step = 0;
@@ -340,6 +411,51 @@ module tb_loop;
             end
             observe(5000);
             expect_final_lock();
+        end
+
+        // ------------------------------------------------------------ band hop
+        // 16 MHz either way over 200 us, from code 50 or 14 in band 16
+        else if (name == "hop_up" || name == "hop_gear1") hop_trial(-16.0e6, 5'd16);
+        else if (name == "hop_down") hop_trial(16.0e6, 5'd16);
+
+        // From code 14 in band 1 the DCO falls 30 MHz over 400 us. One hop reaches band 0,
+        // the next is refused, and the rail loss restarts the search, which fails at band 0.
+        else if (name == "hop_clamp") begin
+            real start_hz;
+            int  rail_band, searches, drops_before_rail;
+            bit  was_locked;
+            wait_reset_release();
+            observe(2500);
+            expect_lock(20.0);
+            search_step = 0;
+            check(band == 5'd1 && dut.integral < 16'd8192,
+                  $sformatf("calibrated in band %0d at %.2f units", band, dut.integral / 512.0));
+            start_hz          = model.top_hz;
+            rail_band         = -1;
+            searches          = 0;
+            drops_before_rail = 0;
+            was_locked        = locked;
+            for (int k = 1; k <= 40000; k++) begin
+                @(posedge clk_ref);
+                model.top_hz = start_hz - 30.0e6 * k / 40000;
+                #1;
+                if (was_locked && !locked && rail_band < 0) drops_before_rail++;
+                was_locked = locked;
+                if (dut.loss && dut.at_rail) begin
+                    if (rail_band < 0) rail_band = band;
+                    @(posedge clk_ref); #1;
+                    if (dut.seq_state == 4'd3) searches++;
+                end
+            end
+            observe(2000);
+            read_hop_fields();
+            $display("hop_clamp: first rail loss in band %0d, %0d searches, %0d lock drops before it",
+                     rail_band, searches, drops_before_rail);
+            check(rail_band == 0, "first rail loss not in band 0");
+            check(drops_before_rail == 0, "lock dropped before the rail");
+            check(searches >= 1, "no band search after the rail loss");
+            check(hops == 1, "hop count changed after band 0");
+            check(cal_fail && band == 5'd0 && !locked, "band 0 out of reach not flagged");
         end
 
         // ------------------------------------------------------------ reset release phases
