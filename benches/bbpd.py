@@ -1,0 +1,171 @@
+# ============================================================================
+# bbpd.py  detector balance point and decision time
+# ============================================================================
+"""Balance point and decision time of lesca_bbpd, clocked through lesca_refbuf and fed by lesca_div16.
+
+Figures come from the schematic. balance_ps is t_ck - t_d at the detector pins when it
+decides early and late equally often, positive when D must lead CK.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spicebench                                   # noqa: E402
+from benches.mixedmeasure import balance_ps, bisect, worst_decision_ps  # noqa: E402
+
+STROBE_PERIOD  = 625e-12
+COUNT_PERIOD   = 1 / 1.8e9
+STROBE_EDGE    = 30e-12
+STROBE_START   = 0.1e-9
+REFERENCE_EDGE = 100e-12
+RELEASE        = 0.2e-9
+RUN_AFTER      = 1.2e-9
+BRACKET        = 100e-12
+RUNS           = 20
+ERRORS_PS      = (("10ps", 10.0), ("1ps", 1.0), ("0p01ps", 0.01))
+
+
+def first_feedback(period):
+    """Start of the eighth strobe rise after reset, which the feedback edge follows."""
+    return STROBE_START + period / 2 + 7 * period
+
+
+# ---------------------------------------------------------------- deck
+def deck(conditions, reference_at, preset_q, output=None, period=STROBE_PERIOD, stop=None):
+    """One detector decision: div16 counts from reset, the reference edge rises at reference_at.
+
+    output names the latch output (q or qb) whose rise is timed from CK, or None.
+    """
+    vdd = conditions.vdd
+    stop = stop or reference_at + RUN_AFTER
+    q0, qb0 = (vdd, 0.0) if preset_q else (0.0, vdd)
+    low_width = period / 2 - STROBE_EDGE
+    counting = first_feedback(period) - 6 * period
+    timing = ""
+    if output:
+        timing = f"meas tran t{output} trig v(ck) val={vdd / 2} rise=1 targ v({output}) val={vdd / 2} rise=1\n"
+    body = f"""
+* ---------------------------------------------------------------- supply
+Vsupply  supply  0  {vdd}
+Rsupply  supply  vdd  1
+Vdivider vdd  div_vdd  0
+
+* ---------------------------------------------------------------- strobe, reset and reference
+* STB0 starts high, so that the reset is taken in the operating point
+Vstrobe  strobe_src  0  pulse({vdd} 0 {STROBE_START} {STROBE_EDGE} {STROBE_EDGE} {low_width!r} {period!r})
+Rstrobe  strobe_src  stb0  50
+Cstrobe  stb0  0  100f
+Vreset   reset_src  0  pwl(0 0 {RELEASE} 0 {RELEASE + 50e-12} {vdd})
+Rreset   reset_src  rstn  50
+Vref     ref_src  0  pwl(0 0 {reference_at!r} 0 {reference_at + REFERENCE_EDGE!r} {vdd})
+Rref     ref_src  refin  50
+
+* ---------------------------------------------------------------- blocks
+Xdiv     stb0 rstn d db s0 s1 s2 s3 s4 s5 s6 s7 div_vdd 0 lesca_div16
+Xref     refin ck vdd 0 lesca_refbuf
+Xpd      ck d db q qb vdd 0 lesca_bbpd
+
+* ---------------------------------------------------------------- loads
+Clogic   ck  0  20f
+Cq       q   0  2f
+Cqb      qb  0  2f
+Cstate0  s0  0  2f
+Cstate1  s1  0  2f
+Cstate2  s2  0  2f
+Cstate3  s3  0  2f
+Cstate4  s4  0  2f
+Cstate5  s5  0  2f
+Cstate6  s6  0  2f
+Cstate7  s7  0  2f
+
+.ic v(q)={q0} v(qb)={qb0}
+.control
+set num_threads=1
+tran 1p {stop!r} 0 4p
+meas tran offset trig v(d) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
+meas tran qend find v(q) at={stop - 5e-12!r}
+meas tran qbend find v(qb) at={stop - 5e-12!r}
+meas tran div_delay trig v(stb0) val={vdd / 2} rise=8 targ v(d) val={vdd / 2} rise=1
+meas tran div_skew trig v(d) val={vdd / 2} rise=1 targ v(db) val={vdd / 2} fall=1
+meas tran ref_delay trig v(refin) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
+meas tran ref_rise trig v(ck) val={0.2 * vdd} rise=1 targ v(ck) val={0.8 * vdd} rise=1
+meas tran div_current avg i(vdivider) from={counting!r} to={counting + 8 * period!r}
+{timing}.endc
+"""
+    return conditions.deck("lesca_bbpd decision", body)
+
+
+def count_deck(conditions):
+    """div16 at 1.8 GHz for three feedback edges; the first, after reset, is not timed."""
+    period = COUNT_PERIOD
+    text = deck(conditions, first_feedback(period), False, period=period, stop=first_feedback(period) + 34 * period)
+    lines = (f"meas tran out_second when v(d)={conditions.vdd / 2} rise=2\n"
+             f"meas tran out_third when v(d)={conditions.vdd / 2} rise=3\n"
+             "let div_span = out_third - out_second\nprint div_span\n")
+    return text.replace(".endc", lines + ".endc")
+
+
+def decide(conditions, name, reference_at, preset_q):
+    """Run one decision; returns (early, offset_s, log)."""
+    log = spicebench.run(conditions, name, deck(conditions, reference_at, preset_q))
+    found = spicebench.measures(log, ["offset", "qend", "qbend"])
+    high, low = found["qend"], found["qbend"]
+    if abs(high - low) < 0.6 * conditions.vdd:
+        raise spicebench.BenchError(f"run {name} made no decision (Q {high:.3f} V, QB {low:.3f} V)")
+    return high > low, found["offset"], log
+
+
+# ---------------------------------------------------------------- bench
+def body():
+    conditions = spicebench.Conditions()
+
+    # divider at 1.8 GHz, then at 1.6 GHz with the reference placed on its edge
+    log = spicebench.run(conditions, "bbpd_count", count_deck(conditions))
+    span = spicebench.measures(log, ["div_span"])["div_span"]
+    spicebench.figure("div16_ratio_1g8", span / COUNT_PERIOD)
+    nominal = first_feedback(STROBE_PERIOD)
+    _, offset, log = decide(conditions, "bbpd_probe", nominal, False)
+    found = spicebench.measures(log, ["div_delay", "div_skew", "div_current", "ref_delay", "ref_rise"])
+    spicebench.figure("div16_delay_ps", found["div_delay"] * 1e12)
+    spicebench.figure("div16_skew_ps", found["div_skew"] * 1e12)
+    spicebench.figure("div16_power_uw", found["div_current"] * conditions.vdd * 1e6)
+    spicebench.figure("refbuf_delay_ps", found["ref_delay"] * 1e12)
+    spicebench.figure("refbuf_rise_ps", found["ref_rise"] * 1e12)
+    centre = nominal - offset
+
+    # balance point
+    offsets = {}
+
+    def early(reference_at):
+        index = len(offsets)
+        result, offsets[reference_at], _ = decide(conditions, f"bbpd_bisect{index:02d}", reference_at, False)
+        print(f"bisect {index:2d}: reference {reference_at * 1e12:.5f} ps, offset "
+              f"{offsets[reference_at] * 1e12:.5f} ps, {'early' if result else 'late'}", file=sys.stderr)
+        return result
+
+    late_at, early_at, _ = bisect(early, centre - BRACKET, centre + BRACKET, RUNS)
+    balance = balance_ps(offsets[late_at], offsets[early_at])
+    spicebench.figure("balance_ps", balance)
+    balance_at = 0.5 * (late_at + early_at)
+    print(f"balance bracket {(early_at - late_at) * 1e15:.3f} fs wide", file=sys.stderr)
+
+    # decision times
+    for label, error_ps in ERRORS_PS:
+        times = []
+        for sign in (1, -1):
+            reference_at = balance_at + sign * error_ps * 1e-12
+            name = f"bbpd_decision_{label}_{'early' if sign > 0 else 'late'}"
+            output = "q" if sign > 0 else "qb"
+            log = spicebench.run(conditions, name, deck(conditions, reference_at, sign < 0, output))
+            target = "t" + output
+            found = spicebench.measures(log, ["qend", "qbend", target])
+            if (found["qend"] > found["qbend"]) != (sign > 0):
+                raise spicebench.BenchError(f"run {name} decided the wrong way")
+            times.append(found[target])
+        spicebench.figure(f"decision_{label}_ps", worst_decision_ps(*times))
+
+
+if __name__ == "__main__":
+    spicebench.main(body)

@@ -1,0 +1,118 @@
+# ============================================================================
+# test_startup.py  bias settling and DCO start-up measurements
+# ============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import mixedmeasure
+from benches.spicebench import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def exponential(tau, start=10e-9, final=100e-6, stop=200e-9, points=20001):
+    time = np.linspace(0.0, stop, points)
+    value = np.where(time > start, final * (1.0 - np.exp(-(time - start) / tau)), 0.0)
+    return time, value
+
+
+def growing_sine(tau, start=20e-9, amplitude=0.8, frequency=3.2e9, stop=200e-9, step=6.25e-12):
+    time = np.arange(0.0, stop, step)
+    envelope = np.where(time > start, amplitude * (1.0 - np.exp(-(time - start) / tau)), 0.0)
+    return time, envelope * np.sin(2 * math.pi * frequency * time)
+
+
+# ---------------------------------------------------------------- settling
+def test_settling_of_a_known_exponential():
+    time, value = exponential(5e-9)
+    settle = mixedmeasure.settle_time(time, value, 10e-9)
+    assert settle == pytest.approx(5e-9 * math.log(50), rel=0.01)
+
+
+def test_settling_scales_with_the_time_constant():
+    slow = mixedmeasure.settle_time(*exponential(10e-9), 10e-9)
+    fast = mixedmeasure.settle_time(*exponential(5e-9), 10e-9)
+    assert slow / fast == pytest.approx(2.0, rel=0.01)
+
+
+def test_settling_counts_an_overshoot():
+    time, value = exponential(5e-9)
+    ringing = value + np.where(time > 10e-9, 20e-6 * np.exp(-(time - 10e-9) / 20e-9), 0.0)
+    settle = mixedmeasure.settle_time(time, ringing, 10e-9)
+    assert settle == pytest.approx(20e-9 * math.log(10), rel=0.02)
+
+
+def test_bias_stuck_at_zero_fails():
+    time = np.linspace(0.0, 200e-9, 2001)
+    with pytest.raises(BenchError, match="stuck at zero"):
+        mixedmeasure.settle_time(time, np.full_like(time, 3e-9), 10e-9)
+
+
+def test_current_of_the_wrong_sign_fails():
+    time, value = exponential(5e-9)
+    with pytest.raises(BenchError, match="wrong sign"):
+        mixedmeasure.settle_time(time, -value, 10e-9)
+
+
+def test_current_still_moving_fails():
+    time, value = exponential(100e-9)
+    with pytest.raises(BenchError, match="still moving"):
+        mixedmeasure.settle_time(time, value, 10e-9)
+
+
+# ---------------------------------------------------------------- oscillator start
+def test_start_of_a_known_envelope():
+    time, value = growing_sine(10e-9)
+    delay, swing = mixedmeasure.start_time(time, value, 20e-9)
+    assert delay == pytest.approx(10e-9 * math.log(10), abs=0.4e-9)
+    assert swing == pytest.approx(0.8, rel=0.01)
+
+
+def test_start_scales_with_the_time_constant():
+    slow, _ = mixedmeasure.start_time(*growing_sine(20e-9, stop=300e-9), 20e-9)
+    fast, _ = mixedmeasure.start_time(*growing_sine(10e-9, stop=300e-9), 20e-9)
+    assert slow / fast == pytest.approx(2.0, rel=0.05)
+
+
+def test_dead_oscillator_fails():
+    time = np.arange(0.0, 200e-9, 6.25e-12)
+    quiet = 1e-4 * np.sin(2 * math.pi * 3.2e9 * time)
+    with pytest.raises(BenchError, match="no oscillation"):
+        mixedmeasure.start_time(time, quiet, 20e-9)
+    with pytest.raises(BenchError, match="no oscillation"):
+        mixedmeasure.start_time(time, np.zeros_like(time), 20e-9)
+
+
+# ---------------------------------------------------------------- records
+def test_record_is_read():
+    time, (first, second) = mixedmeasure.read_columns(CASES / "startup_good.txt", 2)
+    assert time.tolist() == [0.0, 1e-9, 2e-9]
+    assert first.tolist() == [0.0, 5e-5, 1e-4]
+    assert second.tolist() == [0.0, 0.1, -0.1]
+
+
+@pytest.mark.parametrize("name", ["startup_garbled.txt", "startup_short_row.txt", "startup_backwards.txt",
+                                  "startup_missing.txt"])
+def test_bad_record_fails(name):
+    with pytest.raises(BenchError):
+        mixedmeasure.read_columns(CASES / name, 2)
+
+
+def test_record_with_wrong_column_count_fails():
+    with pytest.raises(BenchError, match="columns"):
+        mixedmeasure.read_columns(CASES / "startup_good.txt", 3)
+
+
+# ---------------------------------------------------------------- bench
+def test_bench_refuses_an_unknown_kit():
+    done = subprocess.run([sys.executable, "benches/startup.py"], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "PDK": "nokit", "PDK_ROOT": "/opt/pdk"})
+    assert done.returncode != 0
+    assert "nokit" in done.stderr
+    assert " = " not in done.stdout
