@@ -8,7 +8,7 @@ BUILD   := build
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all test signoff lock-typ clean
+.PHONY: all test signoff lock-typ loop-whole clean
 all:
 
 # ---------------------------------------------------------------- parts
@@ -24,6 +24,10 @@ signoff: all
 
 lock-typ: all
 	$(SIGNOFF) sim signoff/lesca.toml loop --corner typ
+
+# The 200-cycle whole transistor loop takes about two CPU hours, so CI does not run it.
+loop-whole: all
+	$(SIGNOFF) sim signoff/lesca.toml loopwhole --corner typ -j 1
 
 clean:
 	rm -rf $(BUILD)

@@ -101,7 +101,8 @@ def test_cosim_smoke():
     # Divider release on a falling edge (every 10 ns) plus the 300 ps model delay
     offset = (values["release"] - 0.3e-9) % 10e-9
     assert min(offset, 10e-9 - offset) < 0.1e-9, values["release"]
-    assert values["dco_on"] == pytest.approx(values["gear1_at"], abs=0.1e-9)
+    # a warm start holds both enables high from reset on, after the 300 ps model delay
+    assert values["dco_on"] == pytest.approx(0.3e-9, abs=0.1e-9)
     assert values["gear2_at"] - values["gear1_at"] == pytest.approx(350e-9, abs=20e-9)
 
     band = sum(1 << bit for bit in range(5) if values[f"band{bit}"] > 0.6)

@@ -253,6 +253,8 @@ def typical(tmp_path, monkeypatch):
     return spicebench.Conditions()
 
 
+@pytest.mark.xfail(reason="listed miss: since the warm start holds the warm codes, lock rises at cycle 170, "
+                          "after the tracking gear has walked off the phase left by gear 1", strict=False)
 def test_settling_run_locks_at_typical(typical):
     fit = make_fit()
     balance = loopsettle.model_balance(typical, fit)

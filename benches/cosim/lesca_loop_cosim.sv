@@ -76,6 +76,32 @@ module lesca_loop_cosim (
     // gear and the captured decision are internal, so they are read hierarchically
     assign live = {2'b00, dut.pd_sampled, dut.gear, cal_fail, lol, locked,
                    div_rst_n, dco_en, bias_en, band, fine};
-    assign dout = (rst_n && ctrl_rst_n) ? live : RESET_OUTPUTS;
+
+    // ---------------------------------------------------------------- warm start hold
+    // A warm start stands for a loop that already runs at the warm codes, so until gear 1
+    // starts, the enables are held high and the band and fine code are the warm ones.
+    // Otherwise the tank rings down, or settles from another band, during the register writes.
+    logic        started;
+    logic [63:0] warm_fine;
+
+    always_ff @(posedge clk_ref or negedge ctrl_rst_n) begin
+        if (!ctrl_rst_n)         started <= 1'b0;
+        else if (dut.gear != 0)  started <= 1'b1;
+    end
+
+    always_comb begin
+        for (int unit = 0; unit < 64; unit++)
+            warm_fine[unit] = unit < int'(din[31:25]);
+    end
+
+    always_comb begin
+        dout = (rst_n && ctrl_rst_n) ? live : RESET_OUTPUTS;
+        if (warm && !started) begin
+            dout[63:0]  = warm_fine;
+            dout[68:64] = din[15:11];
+            dout[69]    = 1'b1;
+            dout[70]    = 1'b1;
+        end
+    end
 
 endmodule

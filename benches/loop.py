@@ -1,0 +1,547 @@
+# ============================================================================
+# loop.py  whole transistor loop from a warm start
+# ============================================================================
+"""Closed loop of lesca_pll on transistors with lesca_ctrl in d_cosim (schematic).
+
+The bench finds the band and integral that give 3.2 GHz from its own DCO runs and the
+detector's balance point from its own bisection, sets the reference so that the first
+feedback edge lands 30 ps late, and runs 200 reference cycles from a warm start in gear 1.
+"""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import dcomeasure, loopmeasure, spicebench             # noqa: E402
+from benches.mixedmeasure import balance_ps, bisect                  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "cosim" / "lesca_loop_cosim.so"
+
+# ---------------------------------------------------------------- loop
+F_REF           = 100e6
+F_DCO           = 3.2e9
+CYCLES          = 200
+PHASE_ERROR     = 30e-12
+PHASE_TOLERANCE = 3e-12
+RESET_AT        = 5e-9
+FINE_BITS       = 9
+START_DELAY     = 1e-9
+PROBE_TIME      = 105e-9
+PROBES          = 3
+GUARD           = 60e-12
+
+# ---------------------------------------------------------------- bridges
+ADC_DELAY   = "10p"
+LOGIC_DELAY = "150p"
+DAC_EDGE    = "50p"
+
+# ---------------------------------------------------------------- DCO runs
+DCO_STEP    = 6.25e-12
+DCO_STOP    = 3e-9
+DCO_SETTLE  = 1.2e-9
+BAND_GUESS  = 16
+BAND_STEP   = 19.4e6
+FINE_LOW    = 4
+FINE_HIGH   = 60
+BAND_RUNS   = 4
+
+# ---------------------------------------------------------------- detector runs
+STROBE_PERIOD = 1 / (F_DCO / 2)
+STROBE_EDGE   = 30e-12
+BBPD_RELEASE  = 0.2e-9
+BBPD_RUNS     = 14
+BBPD_BRACKET  = 100e-12
+
+PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
+             + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]
+             + ["BIAS_EN", "DCO_EN", "DIV_RST_N", "VDD", "VSS"])
+DCO_LEAVES = ["lesca_coil", "lesca_dco"]
+
+
+def wrap(words, width=12, lead="+ "):
+    words = list(words)
+    return "\n".join(lead + " ".join(words[i:i + width]) for i in range(0, len(words), width))
+
+
+def integral_word(integral):
+    """The warm integral in fine units as the 16-bit word with 9 fraction bits."""
+    word = int(round(integral * (1 << FINE_BITS)))
+    if not 0 <= word <= 64 << FINE_BITS:
+        raise spicebench.BenchError(f"integral {integral} lies outside 0 to 64")
+    return word
+
+
+# ============================================================================
+# logic and loop decks
+# ============================================================================
+def logic_lines(vdd, band, integral, library=COSIM):
+    """d_cosim instance of the logic and its bridges. Buses are listed MSB first, as vlnggen maps them."""
+    word = integral_word(integral)
+    inputs = (["d_warm"] + [f"d_wint{k}" for k in range(15, -1, -1)] + [f"d_wband{k}" for k in range(4, -1, -1)]
+              + [f"d_s{k}" for k in range(7, -1, -1)] + ["d_pd", "d_rstn", "d_clk"])
+    outputs = (["d_zero1", "d_zero0", "d_pdq", "d_gear1", "d_gear0", "d_cal_fail", "d_lol", "d_locked",
+                "d_div_rst_n", "d_dco_en", "d_bias_en"] + [f"d_band{k}" for k in range(4, -1, -1)]
+               + [f"d_fine{k}" for k in range(63, -1, -1)])
+    ones = ["d_warm"] + [f"d_wint{k}" for k in range(16) if word >> k & 1] + \
+        [f"d_wband{k}" for k in range(5) if band >> k & 1]
+    zeros = [f"d_wint{k}" for k in range(16) if not word >> k & 1] + \
+        [f"d_wband{k}" for k in range(5) if not band >> k & 1]
+    driven = [f"d_fine{k}" for k in range(64)] + [f"d_band{k}" for k in range(5)] + \
+        ["d_bias_en", "d_dco_en", "d_div_rst_n"]
+    analog = [f"F{k}" for k in range(64)] + [f"B{k}" for k in range(5)] + ["BIAS_EN", "DCO_EN", "DIV_RST_N"]
+    lines = [
+        f'.model lesca_logic d_cosim simulation="{library}" delay=1p',
+        "Alogic [",
+        wrap(inputs, lead="+   "),
+        "+ ] [",
+        wrap(outputs, lead="+   "),
+        "+ ] lesca_logic",
+        "",
+        "* warm band and integral",
+        *[f"Ahi_{name} {name} logic_one" for name in ones],
+        *[f"Alo_{name} {name} logic_zero" for name in zeros],
+        ".model logic_one d_pullup",
+        ".model logic_zero d_pulldown",
+        "",
+        "* analog to logic",
+        "Aadc [CLK_REF PD_EARLY rst_n S0 S1 S2 S3 S4 S5 S6 S7]",
+        "+ [d_clk d_pd d_rstn d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7] logic_in",
+        f".model logic_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
+        f"rise_delay={ADC_DELAY} fall_delay={ADC_DELAY}",
+        "",
+        "* logic to analog, clock-to-output delay then the driver edge",
+        *[f"Adly_{name} {name} {name}_q logic_out" for name in driven],
+        f".model logic_out d_buffer rise_delay={LOGIC_DELAY} fall_delay={LOGIC_DELAY}",
+        "Adac [",
+        wrap([f"{name}_q" for name in driven], lead="+   "),
+        "+ ] [",
+        wrap(analog, lead="+   "),
+        "+ ] logic_dac",
+        f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} t_rise={DAC_EDGE} t_fall={DAC_EDGE}",
+    ]
+    return "\n".join(lines)
+
+
+def loop_body(vdd, band, integral, ref_delay, cycles, record, library=COSIM, options="klu xtrtol=7",
+              tmax=None, kick=0.04, halt=None, start=None):
+    """Top level of a closed-loop run: supplies through 1 ohm, reference through 50 ohm, logic in d_cosim.
+
+    halt ends the run early at that time. The deck is otherwise the same as the full run,
+    so the time steps up to the halt are the same too.
+    """
+    period = 1 / F_REF
+    stop = START_DELAY + cycles * period + 2e-9
+    tmax = tmax or 1 / (50 * F_DCO)
+    ports = [name if name not in ("VDD", "VSS") else name.lower() + "a" for name in PLL_PORTS]
+    fine = " ".join(f"d_fine{k}" for k in range(64))
+    lines = [
+        "* ---------------------------------------------------------------- supplies",
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        "",
+        "* ---------------------------------------------------------------- reference and reset",
+        f"Vref   ref_src 0 PULSE(0 {vdd:.4g} {ref_delay!r} 100p 100p {period / 2 - 100e-12!r} {period!r})",
+        "Rref   ref_src REFIN 50",
+        f"Vrst   rst_n   0 PWL(0 0 {RESET_AT!r} 0 {RESET_AT + 100e-12!r} {vdd:.4g})",
+        "",
+        "* ---------------------------------------------------------------- loop",
+        "Xpll",
+        wrap(ports),
+        "+ lesca_pll",
+        "",
+        "* ---------------------------------------------------------------- logic",
+        logic_lines(vdd, band, integral, library),
+        "",
+        "* ---------------------------------------------------------------- run",
+        "* The loop starts from the enabled operating point, and the tank with a small",
+        "* differential offset, so that bias, tail and tank need no start-up.",
+        *[f".ic v({node})={value:.6g}" for node, value in sorted((start or {}).items())
+          if node not in ("xpll.dcop", "xpll.dcon")],
+        f".ic v(xpll.dcop)={vdd + kick:.4g} v(xpll.dcon)={vdd - kick:.4g}",
+        f".options method=trap {options}",
+        ".save v(CLK_REF) v(xpll.fb)" + (" v(STB0) v(DIV_RST_N)" if halt else ""),
+        ".control",
+        "set num_threads=1",
+        *([f"stop when time > {halt!r}"] if halt else []),
+        f"tran 1p {stop!r} 0 {tmax!r}",
+        f"wrdata {record}.txt v(CLK_REF) v(xpll.fb)",
+        *([f"wrdata {record}_release.txt v(STB0) v(DIV_RST_N)"] if halt else []),
+        f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n {fine} > {record}.vcd",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# operating point for the warm start
+# ============================================================================
+def op_body(vdd, band, integral, record):
+    """lesca_pll enabled at fixed codes with the divider in reset, for its operating point."""
+    return "\n".join([
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        *fixed_codes(vdd, band, round(integral)),
+        *pll_instance(),
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print all > {record}.txt",
+        ".endc",
+    ])
+
+
+def warm_node(name):
+    """Nodes of the bias, the tail and their two currents, which settle slowest after an enable.
+
+    Nodes inside kit devices are left out, since an .ic there can make the first time point singular.
+    """
+    parts = name.split(".")
+    if "#" in name or parts[0] != "xpll" or parts[-1].startswith("x") or parts[-1] == "enb":
+        return False
+    return (len(parts) == 3 and parts[1] == "xbias") or (len(parts) == 4 and parts[1:3] == ["xdco", "xtail"]) \
+        or name in ("xpll.idco", "xpll.idiv", "xpll.xdco.tail")
+
+
+def operating_point(conditions, band, integral):
+    """Voltages of the warm nodes of lesca_pll, enabled at the warm codes, for the .ic of a loop run."""
+    name = "loop_op"
+    spicebench.run(conditions, name, conditions.deck("lesca_pll operating point",
+                                                     op_body(conditions.vdd, band, integral, name),
+                                                     DCO_LEAVES + ["lesca_pll"]))
+    path = conditions.folder / f"{name}.txt"
+    found = {}
+    for line in path.read_text().splitlines() if path.is_file() else []:
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and warm_node(words[0]):
+            try:
+                found[words[0]] = float(words[1])
+            except ValueError:
+                continue
+    if len(found) < 8:
+        raise spicebench.BenchError(f"operating point run gave {len(found)} bias node voltages")
+    return found
+
+
+# ============================================================================
+# DCO band and integral
+# ============================================================================
+def fixed_codes(vdd, band, units):
+    """DC drive of the logic nets: band, fine thermometer, enables on, divider in reset, reference low."""
+    drive = {f"F{k}": vdd if k < units else 0.0 for k in range(64)}
+    drive.update({f"B{k}": vdd if band >> k & 1 else 0.0 for k in range(5)})
+    drive.update({"BIAS_EN": vdd, "DCO_EN": vdd, "DIV_RST_N": 0.0, "REFIN": 0.0})
+    return [f"V{name} {name} 0 {value:.4g}" for name, value in drive.items()]
+
+
+def pll_instance():
+    ports = [name if name not in ("VDD", "VSS") else name.lower() + "a" for name in PLL_PORTS]
+    return ["Xpll", wrap(ports), "+ lesca_pll"]
+
+
+def dco_body(vdd, band, units, record):
+    """lesca_pll at fixed codes, so that the DCO sees the loop's loads and supply, started from .ic."""
+    return "\n".join([
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        *fixed_codes(vdd, band, units),
+        *pll_instance(),
+        f".ic v(xpll.dcop)={vdd + 0.04:.4g} v(xpll.dcon)={vdd - 0.04:.4g}",
+        ".options method=trap klu",
+        ".save v(xpll.dcop) v(xpll.dcon)",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {DCO_STOP!r} 0 {DCO_STEP!r}",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        ".endc",
+    ])
+
+
+def dco_frequency(conditions, band, units):
+    name = f"loop_dco_b{band}_f{units}"
+    spicebench.run(conditions, name, conditions.deck(f"lesca_pll DCO at band {band} fine {units}",
+                                                     dco_body(conditions.vdd, band, units, name),
+                                                     DCO_LEAVES + ["lesca_pll"]))
+    try:
+        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+        frequency = dcomeasure.crossing_frequency(time, differential, DCO_SETTLE, cycles=3)
+    except dcomeasure.MeasureError as error:
+        raise spicebench.BenchError(f"DCO run {name}: {error}") from None
+    print(f"dco band {band} fine {units}: {frequency / 1e9:.6f} GHz", file=sys.stderr)
+    return frequency
+
+
+def find_band(conditions):
+    """Band whose fine range holds 3.2 GHz inside 4 to 60 units, and the integral that gives it.
+
+    Each try measures both fine ends of a band. The next band comes from the band step seen
+    between the tries, or from BAND_STEP before there are two.
+    """
+    centre = dco_frequency(conditions, BAND_GUESS, 32)
+    middles = {BAND_GUESS: centre}
+    band = min(31, max(0, BAND_GUESS + round((centre - F_DCO) / BAND_STEP)))
+    tried = {}
+    for _ in range(BAND_RUNS):
+        low = dco_frequency(conditions, band, 0)
+        high = dco_frequency(conditions, band, 64)
+        if not high < low:
+            raise spicebench.BenchError(f"band {band}: fine code 64 does not lower the frequency")
+        integral = 64 * (low - F_DCO) / (low - high)
+        tried[band] = integral
+        if FINE_LOW <= integral <= FINE_HIGH:
+            return band, integral
+        middles[band] = 0.5 * (low + high)
+        others = [other for other in middles if other != band]
+        step = BAND_STEP
+        if others:
+            other = min(others, key=lambda value: abs(value - band))
+            step = (middles[other] - middles[band]) / (band - other) or BAND_STEP
+        move = round((middles[band] - F_DCO) / step)
+        if move == 0:
+            move = 1 if integral > FINE_HIGH else -1
+        following = min(31, max(0, band + move))
+        if following in tried:
+            break
+        band = following
+    raise spicebench.BenchError(f"no band holds 3.2 GHz between fine {FINE_LOW} and {FINE_HIGH}: {tried}")
+
+
+# ============================================================================
+# detector balance point
+# ============================================================================
+def bbpd_body(vdd, reference_at, record):
+    """One decision of lesca_bbpd, clocked through lesca_refbuf, with D from lesca_div16 counting from reset."""
+    stop = reference_at + 1.2e-9
+    high = STROBE_PERIOD / 2 - STROBE_EDGE
+    return "\n".join([
+        f"Vdd     vdd_src 0 {vdd:.4g}",
+        "Rdd     vdd_src vdd 1",
+        f"Vstb    stb_src 0 PULSE({vdd:.4g} 0 0.1n {STROBE_EDGE!r} {STROBE_EDGE!r} {high!r} {STROBE_PERIOD!r})",
+        "Rstb    stb_src stb0 50",
+        "XCstb   stb0 0 cap_cmim w=8.16u l=8.16u",
+        f"Vrst    rst_src 0 PWL(0 0 {BBPD_RELEASE!r} 0 {BBPD_RELEASE + 50e-12!r} {vdd:.4g})",
+        "Rrst    rst_src rstn 50",
+        f"Vref    ref_src 0 PWL(0 0 {reference_at!r} 0 {reference_at + 100e-12!r} {vdd:.4g})",
+        "Rref    ref_src refin 50",
+        "Xdiv16  stb0 rstn fb fbb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 lesca_div16",
+        "Xref    refin ck vdd 0 lesca_refbuf",
+        "Xbbpd   ck fb fbb q qb vdd 0 lesca_bbpd",
+        "Cwire_ck ck 0 10f",
+        f".ic v(q)=0 v(qb)={vdd:.4g}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop!r} 0 4p",
+        f"meas tran offset trig v(ck) val={vdd / 2:.4g} rise=1 targ v(fb) val={vdd / 2:.4g} rise=1",
+        f"meas tran qend find v(q) at={stop - 5e-12!r}",
+        f"meas tran qbend find v(qb) at={stop - 5e-12!r}",
+        ".endc",
+    ])
+
+
+def balance_point(conditions):
+    """Offset t_fb - t_ck in s at which the detector decides early and late equally often."""
+    offsets = {}
+    count = [0]
+
+    def early(reference_at):
+        name = f"loop_bbpd_{count[0]:02d}"
+        count[0] += 1
+        log = spicebench.run(conditions, name, conditions.deck("lesca_bbpd decision",
+                                                               bbpd_body(conditions.vdd, reference_at, name)))
+        found = spicebench.measures(log, ["offset", "qend", "qbend"])
+        if abs(found["qend"] - found["qbend"]) < 0.6 * conditions.vdd:
+            raise spicebench.BenchError(f"run {name} made no decision")
+        offsets[reference_at] = found["offset"]
+        return found["qend"] > found["qbend"]
+
+    # first feedback edge comes 8 strobe edges after the release
+    nominal = 0.1e-9 + STROBE_PERIOD / 2 + 7 * STROBE_PERIOD
+    early(nominal)
+    centre = nominal + offsets.pop(nominal)
+    late_at, early_at, _ = bisect(early, centre - BBPD_BRACKET, centre + BBPD_BRACKET, BBPD_RUNS)
+
+    # mixedmeasure takes t_ck - t_d, positive when D leads
+    return -balance_ps(-offsets[late_at], -offsets[early_at]) * 1e-12
+
+
+# ============================================================================
+# closed loop
+# ============================================================================
+def loop_run(conditions, name, band, integral, ref_delay, start, halt=None):
+    """One closed-loop run of CYCLES cycles, or up to halt; returns its cycle records and CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    body = loop_body(conditions.vdd, band, integral, ref_delay, CYCLES, name, halt=halt, start=start)
+    spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
+                   minutes=240)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return cycle_records(conditions, name), cpu
+
+
+def cycle_records(conditions, name):
+    """Reference edges, feedback edges and the logic's outputs sampled at each reference edge."""
+    folder = conditions.folder
+    try:
+        time, (reference, feedback) = loopmeasure.read_columns(folder / f"{name}.txt", 2)
+        changes = loopmeasure.read_vcd(folder / f"{name}.vcd")
+        references = loopmeasure.edges(time, reference, conditions.vdd / 2)
+        feedbacks = loopmeasure.edges(time, feedback, conditions.vdd / 2)
+        for signal in ["d_locked", "d_gear1", "d_gear0"] + [f"d_fine{k}" for k in range(64)]:
+            if signal not in changes:
+                raise loopmeasure.MeasureError(f"{name}.vcd has no {signal}")
+        locked = loopmeasure.level_at(changes["d_locked"], references)
+        gear = [2 * high + low for high, low in zip(loopmeasure.level_at(changes["d_gear1"], references),
+                                                    loopmeasure.level_at(changes["d_gear0"], references))]
+        units = [loopmeasure.level_at(changes[f"d_fine{k}"], references) for k in range(64)]
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"loop run {name}: {error}") from None
+    return {"references": references, "feedbacks": feedbacks, "locked": locked, "gear": gear,
+            "fine": [sum(levels) for levels in zip(*units)]}
+
+
+def first_error(records, balance):
+    errors = loopmeasure.time_errors(records["references"], records["feedbacks"], balance, 1 / F_REF)
+    measured = [error for error in errors if not math.isnan(error)]
+    if not measured:
+        raise spicebench.BenchError("the probe run shows no feedback edge")
+    return measured[0] * 1e-12
+
+
+def release_margin(conditions, name):
+    """Time from the divider's release to the next rising edge of STB0 in a probe run."""
+    try:
+        time, (strobe, release) = loopmeasure.read_columns(conditions.folder / f"{name}_release.txt", 2)
+        released = loopmeasure.edges(time, release, conditions.vdd / 2)
+        strobes = loopmeasure.edges(time, strobe, conditions.vdd / 2)
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"probe run {name}: {error}") from None
+    if released.size != 1:
+        raise spicebench.BenchError(f"probe run {name}: DIV_RST_N rose {released.size} times")
+    after = strobes[strobes > released[0]]
+    if after.size == 0:
+        raise spicebench.BenchError(f"probe run {name}: no strobe edge after the release")
+    return after[0] - released[0]
+
+
+def align(conditions, band, integral, balance, start):
+    """Reference delay that puts the first feedback edge PHASE_ERROR after the balance point.
+
+    The first feedback edge comes a fixed count of STB0 edges after the divider's release,
+    which follows a falling reference edge. Moving the reference by d therefore moves the
+    error by -d as long as the release does not pass a STB0 edge, and the errors that can be
+    set span one STB0 period. A probe run up to the first feedback edge gives the error and
+    the release's distance to the next STB0 edge. A release within GUARD of an edge may or
+    may not have caught it, so the new delay is then probed again.
+    """
+    delay, cpu = START_DELAY, 0.0
+    for index in range(PROBES):
+        name = f"loop_probe{index}"
+        records, seconds = loop_run(conditions, name, band, integral, delay, start, halt=START_DELAY + PROBE_TIME)
+        cpu += seconds
+        error = first_error(records, balance)
+        margin = release_margin(conditions, name)
+        print(f"probe {index}: reference delay {delay * 1e12:.1f} ps, first error {error * 1e12:.2f} ps, "
+              f"release {margin * 1e12:.1f} ps before a strobe edge", file=sys.stderr)
+        shift = error - PHASE_ERROR
+        if abs(shift) <= PHASE_TOLERANCE:
+            return delay, cpu
+        if not margin - STROBE_PERIOD < shift <= margin:
+            low, high = error - margin, error - margin + STROBE_PERIOD
+            raise spicebench.BenchError(f"a first error of {PHASE_ERROR * 1e12:.0f} ps cannot be set, the "
+                                        f"divider release allows {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+        delay += shift
+        if GUARD <= margin <= STROBE_PERIOD - GUARD:
+            return delay, cpu
+    raise spicebench.BenchError(f"{PROBES} probe runs did not set the first error within "
+                                f"{PHASE_TOLERANCE * 1e12:.0f} ps of {PHASE_ERROR * 1e12:.0f} ps")
+
+
+def write_cycles(path, errors, records):
+    lines = ["cycle,error_ps,locked,gear,fine"]
+    for cycle, error in enumerate(errors):
+        lines.append(f"{cycle},{error:.4f},{records['locked'][cycle]},{records['gear'][cycle]},"
+                     f"{records['fine'][cycle]}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def bench():
+    conditions = spicebench.Conditions()
+    if not COSIM.is_file():
+        raise spicebench.BenchError(f"{COSIM} is missing; build it with 'make cosim'")
+    clock = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # band, integral and balance point
+    band, integral = find_band(conditions)
+    dco_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock
+    balance = balance_point(conditions)
+    bbpd_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock - dco_cpu
+    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
+
+    # warm operating point and phase error, then the loop
+    start = operating_point(conditions, band, integral)
+    delay, align_cpu = align(conditions, band, integral, balance, start)
+    records, loop_cpu = loop_run(conditions, "loop_run", band, integral, delay, start)
+    errors = loopmeasure.time_errors(records["references"], records["feedbacks"], balance, 1 / F_REF)
+    start_error = first_error(records, balance)
+    write_cycles(conditions.folder / "loop_cycles.csv", errors, records)
+    try:
+        verdict = loopmeasure.judge(errors, records["locked"])
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"loop run: {error}") from None
+    shift = loopmeasure.first_cycle(records["gear"], 2)
+    print(f"CPU s: dco {dco_cpu:.0f}, bbpd {bbpd_cpu:.0f}, align {align_cpu:.0f}, loop {loop_cpu:.0f}; "
+          f"start error {start_error * 1e12:.2f} ps", file=sys.stderr)
+
+    spicebench.figure("locked", verdict["locked"])
+    spicebench.figure("gear_shift_cycle", -1 if shift is None else shift)
+    spicebench.figure("lock_rise_cycle", -1 if verdict["lock_rise_cycle"] is None else verdict["lock_rise_cycle"])
+    spicebench.figure("final_error_ps", verdict["final_error_ps"])
+    spicebench.figure("worst_error_last60_ps", verdict["worst_error_last60_ps"])
+    spicebench.figure("band", band)
+    spicebench.figure("integral", integral)
+    spicebench.figure("cpu_s", loop_cpu)
+
+
+# ============================================================================
+# lock transient picture
+# ============================================================================
+def plot(table, output, title):
+    """Time error and fine code against reference cycle, from the cycle table of a loop run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    rows = np.genfromtxt(table, delimiter=",", names=True)
+    if rows.size < 2 or not {"cycle", "error_ps", "fine", "gear", "locked"} <= set(rows.dtype.names):
+        raise spicebench.BenchError(f"{table} is not a cycle table of the loop bench")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=80)
+    top.plot(rows["cycle"], rows["error_ps"], ".-", markersize=3, linewidth=0.8)
+    top.axhspan(-loopmeasure.LIMIT_PS, loopmeasure.LIMIT_PS, color="0.85")
+    top.set_ylabel("time error (ps)")
+    top.set_title(title, fontsize=9)
+    bottom.step(rows["cycle"], rows["fine"], where="post", linewidth=0.8)
+    bottom.set_ylabel("fine units on")
+    bottom.set_xlabel("reference cycle")
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.3)
+        for cycle in (loopmeasure.first_cycle(list(rows["gear"]), 2),
+                      loopmeasure.rise_cycle(list(rows["locked"]))):
+            if cycle is not None:
+                axes.axvline(rows["cycle"][cycle], color="0.5", linestyle=":", linewidth=0.8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["--plot"]:
+        spicebench.main(lambda: plot(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) > 4 else ""))
+    else:
+        spicebench.main(bench)

@@ -1,0 +1,199 @@
+# ============================================================================
+# loopmeasure.py  time error, lock and gear figures of a loop run
+# ============================================================================
+"""Edge times, time error at the detector and lock judgement of a closed-loop run.
+
+The time error of a reference cycle is t_fb - t_ref - balance, in ps, where t_ref is the
+rising reference edge at the detector's clock input, t_fb the rising feedback edge at its
+data input nearest to it, and balance the offset t_fb - t_ref at which the detector
+decides early and late equally often. A feedback edge that leads the balance point gives
+a negative error.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+WINDOW = 60
+LIMIT_PS = 5.0
+
+
+class MeasureError(Exception):
+    """A run whose records cannot give the figure."""
+
+
+# ---------------------------------------------------------------- records
+def read_columns(path, columns):
+    """Numeric columns of an ngspice wrdata file; each vector comes as a time and value pair."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a numeric table: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path} holds {data.shape[1]} columns in {data.shape[0]} rows, "
+                           f"expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def read_vcd(path):
+    """Value changes of every signal in a VCD file, as {name: [(time_s, value), ...]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    scale = None
+    codes, changes = {}, {}
+    now = None
+    words = path.read_text().split()
+    position = 0
+    while position < len(words):
+        word = words[position]
+        if word == "$timescale":
+            unit = "".join(words[position + 1:words.index("$end", position)])
+            number = "".join(ch for ch in unit if ch.isdigit()) or "1"
+            prefix = unit[len(number):]
+            factors = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+            if prefix not in factors:
+                raise MeasureError(f"{path}: unknown timescale {unit!r}")
+            scale = int(number) * factors[prefix]
+            position = words.index("$end", position)
+        elif word == "$var":
+            end = words.index("$end", position)
+            fields = words[position + 1:end]
+            if len(fields) < 4:
+                raise MeasureError(f"{path}: short $var line")
+            codes[fields[2]] = fields[3]
+            changes.setdefault(fields[3], [])
+            position = end
+        elif word in ("$date", "$version", "$comment", "$scope", "$upscope"):
+            position = words.index("$end", position)
+        elif word == "$enddefinitions":
+            now = 0.0
+        elif word.startswith("$"):
+            pass
+        elif word.startswith("#"):
+            if scale is None:
+                raise MeasureError(f"{path}: time before $timescale")
+            try:
+                now = float(word[1:]) * scale
+            except ValueError:
+                raise MeasureError(f"{path}: bad time {word!r}") from None
+        elif word[0] in "01xXzZ" and word[1:] in codes:
+            record(changes, codes, word[1:], word[0], now, path)
+        elif word[0] in "bBrR" and position + 1 < len(words) and words[position + 1] in codes:
+            record(changes, codes, words[position + 1], word[1:], now, path)
+            position += 1
+        else:
+            raise MeasureError(f"{path}: cannot read {word!r}")
+        position += 1
+    if not codes:
+        raise MeasureError(f"{path} declares no signal")
+    return changes
+
+
+def record(changes, codes, code, text, now, path):
+    if now is None:
+        raise MeasureError(f"{path}: value change before the definitions end")
+    try:
+        value = int(text, 2)
+    except ValueError:
+        value = None
+    changes[codes[code]].append((now, value))
+
+
+def level_at(changes, times):
+    """The value of a recorded signal just before each of the given times."""
+    if not changes:
+        raise MeasureError("signal has no value change")
+    moments = np.array([moment for moment, _ in changes])
+    values = [value for _, value in changes]
+    found = []
+    for time in times:
+        index = int(np.searchsorted(moments, time, side="left")) - 1
+        found.append(values[index] if index >= 0 else None)
+    return found
+
+
+# ---------------------------------------------------------------- edges
+def edges(time, voltage, level, rising=True):
+    """Interpolated times at which a waveform crosses a level in one direction."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasureError("waveform needs matching time and value vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise MeasureError("waveform holds a value that is not finite")
+    above = voltage > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def time_errors(ref_edges, fb_edges, balance_s=0.0, period_s=10e-9):
+    """Time error in ps of every reference edge, NaN where no feedback edge lies within half a period."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0:
+        raise MeasureError("no reference edge")
+    if not math.isfinite(balance_s) or not period_s > 0:
+        raise MeasureError("balance point or period is not a finite number")
+    errors = np.full(ref_edges.size, np.nan)
+    if fb_edges.size == 0:
+        return errors
+    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, max(fb_edges.size - 1, 1))
+    before = fb_edges[index - 1]
+    after = fb_edges[np.minimum(index, fb_edges.size - 1)]
+    nearest = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
+    offset = nearest - ref_edges
+    near = np.abs(offset) < period_s / 2
+    errors[near] = (offset[near] - balance_s) * 1e12
+    return errors
+
+
+# ---------------------------------------------------------------- judgement
+def rise_cycle(levels):
+    """Cycle from which a 0/1 level stays high to the end, or None when it ends low."""
+    levels = list(levels)
+    if not levels or levels[-1] != 1:
+        return None
+    cycle = len(levels) - 1
+    while cycle > 0 and levels[cycle - 1] == 1:
+        cycle -= 1
+    return cycle
+
+
+def first_cycle(levels, value):
+    """First cycle at which a per-cycle level equals value, or None."""
+    for cycle, level in enumerate(levels):
+        if level == value:
+            return cycle
+    return None
+
+
+def judge(errors_ps, locked_levels, window=WINDOW, limit_ps=LIMIT_PS):
+    """Lock figures of a run. Locked means that the lock output rises and stays high to the end, and that
+    every error of the last window cycles is within the limit; the worst error is the largest magnitude there."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    locked_levels = list(locked_levels)
+    if errors_ps.size != len(locked_levels):
+        raise MeasureError("errors and lock levels cover different cycles")
+    if errors_ps.size < window:
+        raise MeasureError(f"run has {errors_ps.size} cycles, fewer than the {window} judged")
+    last = errors_ps[-window:]
+    if np.any(np.isnan(last)):
+        raise MeasureError("a cycle of the judged window has no feedback edge")
+    rise = rise_cycle(locked_levels)
+    worst = float(np.max(np.abs(last)))
+    return {
+        "locked": int(rise is not None and worst <= limit_ps),
+        "lock_rise_cycle": rise,
+        "final_error_ps": float(np.mean(last)),
+        "worst_error_last60_ps": worst,
+    }

@@ -1,0 +1,161 @@
+.. ==========================================================================
+.. design_review.rst  LESCA plan review findings and their coverage
+.. ==========================================================================
+
+=====================
+LESCA design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work began.
+Each finding below was worked through by hand, with a failing case. The
+table gives the case, its severity, the fix taken into the plan and the test
+or run that covers it. A finding whose test is not built yet names the
+pending row that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Without a divider reset the feedback edge can start 5 ns from the
+       reference edge, and cold-start lock takes up to 36 us.
+     - serious
+     - Johnson divider reset released on a falling clk_ref edge, and a
+       gear 0 at 64 times the tracking gains.
+     - Logic tests (tests/test_logic.py, tb_loop): cold starts with the first feedback edge 620 ps early and late, divider release on the falling edge, and the reset test at random release phases. The model's cold-start sweep over the reference period at every corner is pending (model, lock_time).
+   * - DR-2
+     - Counting the 100 MHz feedback gives 25 MHz a count, coarser than a
+       band step, so the band search can end outside the fine range.
+     - serious
+     - Count DCO cycles through the signed change of the Johnson state
+       (1.56 MHz a count at W = 128) and preset the integral by two counts.
+     - Logic tests (tb_loop): cold starts across the band 15 to 16 carry and on the fast table, on the behavioural loop of the tests. The cases at 0.4, 0.5 and 0.6 band step with a random window phase and the corner tables are pending with the logic bench (logic).
+   * - DR-3
+     - With the band 3 steps off, a slip every 67 cycles passes the lock
+       detector.
+     - serious
+     - Slip detection from the per-cycle state change, and lock requires no
+       slip and the sampled state near the feedback edge.
+     - Logic tests (tb_lock, tb_loop): a steady slip every 67 cycles never locks, and warm starts 1 and 3 bands off end with lol high. Cases 2 and 4 bands off and the injected single slip are pending with the logic bench (logic).
+   * - DR-4
+     - A target beyond band 0's fine range ends with cal_fail low and a
+       request for band -1.
+     - serious
+     - Band moves clamp at 0 and 31, and cal_fail is raised when an end band
+       needs a code outside 0 to 64.
+     - Logic tests (tb_loop): targets 10 and 40 MHz beyond band 0 and band 31 raise cal_fail, and a target 5 MHz inside band 0 locks with cal_fail low. The locked row calibration_failure_case waits for the logic bench (logic).
+   * - DR-5
+     - A 150-cycle transistor loop run cannot show lock.
+     - serious
+     - Warm start in gear 1, 200 cycles, lock judged over the last 60 against
+       the detector balance point.
+     - Loop bench (benches/looptwo.py): warm start in gear 1, 200 cycles in the settling run, lock judged over the last 60 cycles against the balance point that the bench bisects on transistors, gear shift and lock rise printed.
+   * - DR-6
+     - A reversed fine gain can lock on the falling feedback edge and pass.
+     - serious
+     - The model's lock time counts only while its time error stays within
+       5 ps, and the lock detector rejects a falling-edge lock.
+     - The lock detector's state test rejects a falling-edge lock (tb_lock). The model's lock time and the varactor fault are pending (model, fault_varactor_inverter).
+   * - DR-7
+     - A phase record taken once a reference cycle folds the reference spur
+       to DC.
+     - serious
+     - The spur is computed from the within-cycle frequency waveform of the
+       repeating disturbances.
+     - Pending with the model (model, reference_spur).
+   * - DR-8
+     - A bank Q of 60 at typical gives 31 to 35 at slow.
+     - serious
+     - Bank Q above 75 at typical with alpha 0.25 to 0.3, measured at the
+       ports of lesca_dco_core with the tail off.
+     - Bank bench at typ, slow and fast, and at slow and -40 C (q_on 203, 136, 265 and 177, schematic).
+   * - DR-9
+     - With a 1.2 nH coil the MIM corner moves the tank 4.5 to 5 percent and
+       the fast corner misses 3.12 GHz.
+     - moderate
+     - A 19 percent coarse range and a coil of 1.2 to 2 nH.
+     - DCO bench at every corner and at both crossings prints both coverage margins (low margin 3.13% at fast, high margin 4.98% at slow, schematic).
+   * - DR-10
+     - 64 fine units of 0.5 MHz span only 1.75 band steps at slow.
+     - moderate
+     - A 0.65 MHz unit, at least 1.5 band steps at every corner.
+     - DCO bench prints fine_range_steps_min: 2.08 at typ, 1.75 at slow, 2.48 at fast, 1.77 and 2.35 at the crossings (schematic).
+   * - DR-11
+     - A DCO table that waits 0.3 us a point costs an hour of CPU.
+     - moderate
+     - Every DCO run starts from .ic and each bench measures only the points
+       it needs.
+     - Every DCO run starts from .ic. The CPU and wall time of each bench is recorded from the first whole CI run in the datasheet.
+   * - DR-12
+     - pd_early changes 40 to 260 ps after the reference edge and was
+       sampled on that edge, so the loop latency was not fixed.
+     - moderate
+     - pd_early is captured on the falling edge of clk_ref.
+     - pd_early is captured on the falling edge (logic tests). The bbpd bench gives decision times of 201 to 787 ps at typ, slow and fast for 10, 1 and 0.01 ps, well inside the 5 ns to the capture edge.
+   * - DR-13
+     - Six integer bits wrap the fine code from 63.9 to 1.0.
+     - moderate
+     - Seven integer bits, saturation at 0 and 64, the modulator output
+       clamped.
+     - Logic tests (tb_pi_dsm): the integral driven to each rail holds the fine code there with no step above 2 units.
+   * - DR-14
+     - The layout fault had no check to fail in a configuration of kind
+       models.
+     - moderate
+     - The drawn block gets a configuration of kind analog of its own.
+     - Pending with the drawn block (lesca_dco_core_layout).
+
+2. Second review
+================
+
+A second reading of the plan gave the three cases below. Each was taken through the
+shortest run that shows it, and the table gives what was found and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-1
+     - A chip calibrated at -40 C with the fine preset at code 5 loses lock when it
+       warms, because the integral reaches its rail and a restart in the stored band
+       cannot reach 3.2 GHz. A hand run of the schematic DCO at the typical process
+       (band 16) gave 3.1982 GHz at -40 C and 3.1822 GHz at 125 C, about -30 ppm/K or
+       26 fine units over the range, more than any preset margin.
+     - serious
+     - The fine preset is accepted only inside 10 to 54. In tracking, the band hops by
+       one step with the integral moved by the measured band step when it comes within
+       6 units of a rail, and a loss of lock at a rail repeats the band search.
+     - Logic tests (tb_loop): 16 MHz of drift in each direction holds lock with one hop,
+       a refused hop at band 0 falls back to the band search, and 40 MHz of drift ends
+       locked. The drift case in the loop model is pending (drift_model_case).
+   * - R-2
+     - No bench started the bias or the DCO from off, so a slow tail filter or a bias
+       stuck at zero current would pass every row.
+     - serious
+     - A startup bench ramps the supply and asserts the enables with no .ic.
+     - Startup bench at typ, slow and fast, held by the rows startup_bias (0.5 us),
+       startup_dco (0.3 us) and startup_oscillates. With the start-up device removed
+       the bias stays below 0.1 uA and the bench fails. Feeding the times into the model
+       is pending (startup_model_feed).
+   * - R-3
+     - The agreement figure compared one sum from each run, so two responses whose slew
+       differs by a factor of 2 could read 0%.
+     - moderate
+     - The figure will align the model and transistor runs cycle by cycle and divide the
+       summed absolute difference of the signed time errors by the transistor run's
+       absolute sum over the whole settling.
+     - Pending with the model (model_agreement). The loop bench prints no agreement figure
+       until the model exists.

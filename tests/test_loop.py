@@ -1,0 +1,304 @@
+# ============================================================================
+# test_loop.py  time error, lock judgement and the loop bench
+# ============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import loopmeasure
+from benches.loopmeasure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PERIOD = 10e-9
+
+
+def ramp_clock(edges, stop, rise=100e-12, vdd=1.2):
+    """Piecewise-linear clock with rising edges centred on the given times, high for half a period."""
+    time, value = [0.0], [0.0]
+    for edge in edges:
+        for moment, level in ((edge - rise / 2, 0.0), (edge + rise / 2, vdd),
+                              (edge + PERIOD / 2 - rise / 2, vdd), (edge + PERIOD / 2 + rise / 2, 0.0)):
+            time.append(moment)
+            value.append(level)
+    time.append(stop)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
+# ---------------------------------------------------------------- edges
+def test_edge_times_are_interpolated_at_the_level():
+    time, value = ramp_clock([5e-9, 15e-9], 30e-9)
+    rising = loopmeasure.edges(time, value, 0.6)
+    falling = loopmeasure.edges(time, value, 0.6, rising=False)
+    assert rising == pytest.approx([5e-9, 15e-9], abs=1e-16)
+    assert falling == pytest.approx([10e-9, 20e-9], abs=1e-16)
+
+
+def test_edges_at_a_quarter_of_the_swing():
+    time, value = ramp_clock([5e-9], 20e-9, rise=200e-12)
+    assert loopmeasure.edges(time, value, 0.3)[0] == pytest.approx(5e-9 - 50e-12, abs=1e-16)
+
+
+def test_edges_refuse_a_value_that_is_not_finite():
+    with pytest.raises(MeasureError, match="not finite"):
+        loopmeasure.edges([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 0.5)
+
+
+# ---------------------------------------------------------------- time error
+def test_leading_feedback_gives_a_negative_error():
+    references = np.arange(1, 6) * PERIOD
+    errors = loopmeasure.time_errors(references, references - 20e-12, 0.0, PERIOD)
+    assert errors == pytest.approx([-20.0] * 5)
+
+
+def test_lagging_feedback_gives_a_positive_error_of_full_size():
+    references = np.arange(1, 6) * PERIOD
+    errors = loopmeasure.time_errors(references, references + 30e-12, 0.0, PERIOD)
+    assert errors == pytest.approx([30.0] * 5)
+
+
+def test_balance_point_is_taken_off_the_error():
+    references = np.arange(1, 4) * PERIOD
+    errors = loopmeasure.time_errors(references, references + 8e-12, 3e-12, PERIOD)
+    assert errors == pytest.approx([5.0] * 3)
+
+
+def test_cycles_without_a_feedback_edge_have_no_error():
+    references = np.arange(1, 6) * PERIOD
+    errors = loopmeasure.time_errors(references, references[3:] + 1e-12, 0.0, PERIOD)
+    assert np.all(np.isnan(errors[:3]))
+    assert errors[3:] == pytest.approx([1.0, 1.0])
+
+
+def test_time_error_needs_reference_edges():
+    with pytest.raises(MeasureError, match="no reference edge"):
+        loopmeasure.time_errors([], [1e-9], 0.0, PERIOD)
+
+
+def test_time_error_refuses_a_balance_that_is_not_a_number():
+    with pytest.raises(MeasureError, match="not a finite"):
+        loopmeasure.time_errors([1e-8], [1e-8], math.nan, PERIOD)
+
+
+# ---------------------------------------------------------------- judgement
+def settled(count=200, error=1.0):
+    return np.full(count, error), [0] * 100 + [1] * (count - 100)
+
+
+def test_settled_run_is_locked():
+    errors, locked = settled()
+    verdict = loopmeasure.judge(errors, locked)
+    assert verdict["locked"] == 1
+    assert verdict["lock_rise_cycle"] == 100
+    assert verdict["final_error_ps"] == pytest.approx(1.0)
+
+
+def test_error_beyond_5_ps_in_the_window_is_not_locked():
+    errors, locked = settled()
+    errors[-10] = 5.5
+    assert loopmeasure.judge(errors, locked)["locked"] == 0
+    errors[-10] = -4.9
+    assert loopmeasure.judge(errors, locked)["locked"] == 1
+
+
+def test_lock_output_that_falls_is_not_locked():
+    errors, locked = settled()
+    locked[-1] = 0
+    verdict = loopmeasure.judge(errors, locked)
+    assert verdict["locked"] == 0 and verdict["lock_rise_cycle"] is None
+
+
+def test_lock_rising_late_counts_once_it_stays_high():
+    errors, _ = settled()
+    verdict = loopmeasure.judge(errors, [0] * 170 + [1] * 30)
+    assert verdict["locked"] == 1 and verdict["lock_rise_cycle"] == 170
+    assert loopmeasure.judge(errors, [0] * 199 + [1])["lock_rise_cycle"] == 199
+
+
+def test_lock_output_that_never_rises_is_not_locked():
+    errors, _ = settled()
+    verdict = loopmeasure.judge(errors, [0] * 200)
+    assert verdict["locked"] == 0 and verdict["lock_rise_cycle"] is None
+
+
+def test_worst_error_is_the_largest_magnitude_in_either_order():
+    errors, locked = settled()
+    errors[-20], errors[-5] = -3.0, 2.0
+    assert loopmeasure.judge(errors, locked)["worst_error_last60_ps"] == pytest.approx(3.0)
+    errors[-20], errors[-5] = 2.0, -3.0
+    assert loopmeasure.judge(errors, locked)["worst_error_last60_ps"] == pytest.approx(3.0)
+
+
+def test_error_before_the_window_is_not_judged():
+    errors, locked = settled()
+    errors[100] = 40.0
+    assert loopmeasure.judge(errors, locked)["worst_error_last60_ps"] == pytest.approx(1.0)
+
+
+def test_final_error_is_the_mean_of_the_window():
+    errors, locked = settled()
+    errors[-60:-30], errors[-30:] = 2.0, -1.0
+    assert loopmeasure.judge(errors, locked)["final_error_ps"] == pytest.approx(0.5)
+
+
+def test_short_run_cannot_be_judged():
+    with pytest.raises(MeasureError, match="fewer than"):
+        loopmeasure.judge(np.zeros(59), [1] * 59)
+
+
+def test_missing_feedback_in_the_window_cannot_be_judged():
+    errors, locked = settled()
+    errors[-1] = math.nan
+    with pytest.raises(MeasureError, match="no feedback edge"):
+        loopmeasure.judge(errors, locked)
+
+
+def test_gear_shift_and_rise_cycles():
+    assert loopmeasure.first_cycle([0, 1, 1, 2, 2], 2) == 3
+    assert loopmeasure.first_cycle([1, 1], 2) is None
+    assert loopmeasure.rise_cycle([0, 1, 0, 1, 1]) == 3
+    assert loopmeasure.rise_cycle([1, 1, 1]) == 0
+
+
+# ---------------------------------------------------------------- records
+def test_vcd_levels_at_reference_edges():
+    changes = loopmeasure.read_vcd(CASES / "loop_lock.vcd")
+    times = [10e-9, 30e-9, 50e-9]
+    assert loopmeasure.level_at(changes["d_locked"], times) == [0, 0, 1]
+    gear = [2 * high + low for high, low in zip(loopmeasure.level_at(changes["d_gear1"], times),
+                                                loopmeasure.level_at(changes["d_gear0"], times))]
+    assert gear == [1, 2, 2]
+
+
+def test_garbled_vcd_fails():
+    with pytest.raises(MeasureError, match="bad time"):
+        loopmeasure.read_vcd(CASES / "loop_garbled.vcd")
+
+
+def test_missing_vcd_fails():
+    with pytest.raises(MeasureError, match="does not exist"):
+        loopmeasure.read_vcd(CASES / "loop_absent.vcd")
+
+
+def test_wrdata_columns():
+    time, (reference, feedback) = loopmeasure.read_columns(CASES / "loop_edges.txt", 2)
+    assert loopmeasure.edges(time, reference, 0.6)[0] == pytest.approx(0.5e-10)
+    assert loopmeasure.edges(time, feedback, 0.6)[0] == pytest.approx(1.5e-10)
+
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(MeasureError):
+        loopmeasure.read_columns(CASES / "loop_garbled.txt", 2)
+
+
+def test_wrdata_with_too_few_columns_fails():
+    with pytest.raises(MeasureError, match="columns"):
+        loopmeasure.read_columns(CASES / "loop_edges.txt", 3)
+
+
+# ---------------------------------------------------------------- bench
+def test_loop_bench_refuses_another_kit():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], capture_output=True, text=True,
+                          cwd=ROOT, env={"PATH": "/usr/bin:/bin", "PDK": "nokit", "PDK_ROOT": "/opt/pdk"})
+    assert done.returncode != 0
+    assert "nokit" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_integral_word_has_nine_fraction_bits():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    assert bench.integral_word(20.5) == 20 * 512 + 256
+    assert bench.integral_word(64) == 32768
+    with pytest.raises(Exception, match="outside"):
+        bench.integral_word(64.5)
+
+
+# ---------------------------------------------------------------- band search and alignment
+def loop_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_bench_module", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_band_search_interpolates_the_fine_code(monkeypatch):
+    bench = loop_bench()
+    table = lambda conditions, band, units: 3.52e9 - 19.4e6 * band - 0.65e6 * units  # noqa: E731
+    monkeypatch.setattr(bench, "dco_frequency", table)
+    band, integral = bench.find_band(None)
+    assert (3.52e9 - 19.4e6 * band - 0.65e6 * integral) == pytest.approx(3.2e9, abs=1.0)
+    assert 4 <= integral <= 60
+    assert band == 15 and integral == pytest.approx((320e6 - 15 * 19.4e6) / 0.65e6)
+
+
+def test_band_search_steps_toward_the_target(monkeypatch):
+    bench = loop_bench()
+    runs = []
+
+    def table(conditions, band, units):
+        runs.append((band, units))
+        return 3.40e9 - 12e6 * band - 0.4e6 * units
+
+    monkeypatch.setattr(bench, "dco_frequency", table)
+    band, integral = bench.find_band(None)
+    assert 3.40e9 - 12e6 * band - 0.4e6 * integral == pytest.approx(3.2e9, abs=1.0)
+    assert 4 <= integral <= 60
+    assert len(runs) <= 7
+
+
+def test_band_search_fails_out_of_range(monkeypatch):
+    bench = loop_bench()
+    monkeypatch.setattr(bench, "dco_frequency", lambda conditions, band, units: 3.6e9 - 0.1e6 * units)
+    with pytest.raises(Exception, match="no band holds"):
+        bench.find_band(None)
+
+
+def probe_bench(monkeypatch, errors, margins):
+    bench = loop_bench()
+    delays = []
+
+    def run(conditions, name, band, integral, delay, start, halt=None):
+        delays.append(delay)
+        return {"index": len(delays) - 1}, 1.0
+
+    monkeypatch.setattr(bench, "loop_run", run)
+    monkeypatch.setattr(bench, "first_error", lambda records, balance: errors[records["index"]])
+    monkeypatch.setattr(bench, "release_margin", lambda conditions, name: margins[len(delays) - 1])
+    return bench, delays
+
+
+def test_late_first_edge_moves_the_reference_later(monkeypatch):
+    bench, delays = probe_bench(monkeypatch, [130e-12], [300e-12])
+    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
+    assert delay == pytest.approx(bench.START_DELAY + 100e-12)
+    assert len(delays) == 1
+
+
+def test_early_first_edge_moves_the_reference_earlier(monkeypatch):
+    bench, _ = probe_bench(monkeypatch, [-282e-12], [200e-12])
+    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
+    assert delay == pytest.approx(bench.START_DELAY - 312e-12)
+
+
+def test_release_near_a_strobe_edge_is_probed_again(monkeypatch):
+    bench, delays = probe_bench(monkeypatch, [-282e-12, 29e-12], [6e-12, 318e-12])
+    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
+    assert len(delays) == 2 and delay == pytest.approx(delays[1])
+
+
+def test_unreachable_first_error_fails(monkeypatch):
+    bench, _ = probe_bench(monkeypatch, [500e-12], [100e-12])
+    with pytest.raises(Exception, match="cannot be set"):
+        bench.align(None, 15, 20.0, 0.0, {})
+    bench, _ = probe_bench(monkeypatch, [-282e-12], [330e-12])
+    with pytest.raises(Exception, match="cannot be set"):
+        bench.align(None, 15, 20.0, 0.0, {})
