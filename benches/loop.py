@@ -456,7 +456,7 @@ def align(conditions, band, integral, balance, start):
             low, high = error - margin, error - margin + STROBE_PERIOD
             raise spicebench.BenchError(f"a first error of {PHASE_ERROR * 1e12:.0f} ps cannot be set, the "
                                         f"divider release allows {low * 1e12:.0f} to {high * 1e12:.0f} ps")
-        delay += shift
+        delay += float(shift)
         if GUARD <= margin <= STROBE_PERIOD - GUARD:
             return delay, cpu
     raise spicebench.BenchError(f"{PROBES} probe runs did not set the first error within "

@@ -19,6 +19,9 @@ TRANSISTOR_CYCLES = 10
 DCO_CYCLES_EACH   = 32
 FINE_AVERAGE      = 3
 TRANSISTOR_OPTIONS = ("klu xtrtol=7", "klu")
+SLOPE_CYCLES      = 5
+DEAD_ZONE_PS      = 5.0
+STEP_SHARE        = 0.5
 
 
 # ============================================================================
@@ -29,8 +32,11 @@ def transistor_checks(records, balance_s, frequency_hz):
 
     The count is the DCO cycles between successive feedback edges, from their spacing and the
     DCO frequency at the warm code. The correction has the right sign when the fine code moves
-    against the first time error (a late feedback edge takes units off) and the error shrinks.
-    Fine codes are averaged over a few cycles at each end, because the modulator dithers.
+    against the first time error by at least half the gear-1 proportional step (a late feedback
+    edge takes units off). Fine codes are averaged over a few cycles at each end, because the
+    modulator dithers. A first error inside the detector's dead zone shows no sign and fails.
+    The error slope over the last cycles is returned too, since a frequency offset of the warm
+    code shows there and not in the sign.
     """
     feedbacks = np.asarray(records["feedbacks"], dtype=float)
     errors = loopmeasure.time_errors(records["references"], feedbacks, balance_s, 1 / loop.F_REF)
@@ -43,14 +49,16 @@ def transistor_checks(records, balance_s, frequency_hz):
     first, last = errors[cycles[0]], errors[cycles[-1]]
     fine = [records["fine"][cycle] for cycle in cycles]
     fine_change = float(np.mean(fine[-FINE_AVERAGE:]) - np.mean(fine[:FINE_AVERAGE]))
+    tail = [errors[cycle] for cycle in cycles[-SLOPE_CYCLES:]]
     return {
         "count_ok": int(bool(np.all(counts == DCO_CYCLES_EACH))),
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
-        "sign_ok": int(abs(last) < abs(first) and fine_change * first < 0),
+        "sign_ok": int(abs(first) > DEAD_ZONE_PS and fine_change * math.copysign(1, first) <= -STEP_SHARE),
         "first_error_ps": float(first),
         "last_error_ps": float(last),
         "fine_change": fine_change,
+        "error_slope_ps": float(np.mean(np.diff(tail))),
     }
 
 
@@ -119,6 +127,7 @@ def bench():
     spicebench.figure("transistor_first_error_ps", checks["first_error_ps"])
     spicebench.figure("transistor_last_error_ps", checks["last_error_ps"])
     spicebench.figure("transistor_fine_change", checks["fine_change"])
+    spicebench.figure("transistor_error_slope_ps", checks["error_slope_ps"])
     spicebench.figure("transistor_cpu_s", transistor_cpu)
     spicebench.figure("band", band)
     spicebench.figure("integral", integral)

@@ -42,6 +42,8 @@ CPU is the ngspice run of 200 cycles alone.
    lesca_refbuf           no      none     4.6       10.9       184     edges on the 6.25 ps grid
    lesca_bbpd             no      170      27.9      32.0       412     settles 28 ps off
    lesca_div16            yes     170      0.44      4.74       1565
+   lesca_cml2cmos         no      none     16.6      24.5       1145    drifts 20 ps after shift
+   lesca_div2             no      none     0.00      5.45       1244    drifts 9 ps after shift
    =====================  ======  =======  ========  =========  ======  =========================
 
 3. Notes
@@ -56,3 +58,11 @@ With lesca_bbpd on transistors and the stand-in divide-by-16, the loop settled 2
 and stayed there, and the lock output rose. The stand-in drives D and DB from ideal sources
 with equal edges, so the detector balances at another offset than with lesca_div16, whose
 OUTB lags OUT. The run is steady but is not judged against the transistor balance point.
+
+With lesca_cml2cmos and then lesca_div2 on transistors the loop pulled the start error in
+during gear 1 as before, but after the shift to the tracking gear at cycle 42 the error
+drifted by 20 ps and 9 ps and came back only slowly (a plot of each run shows a ramp over
+some 100 cycles). The integral leaves gear 1 a little off the code that holds the phase,
+and the tracking gains (Kp 1/16 unit, Ki 1/512 unit a cycle) take that long to remove it.
+In the lesca_div2 run the error was back within 5.45 ps over the last 60 cycles, but no
+64-cycle lock window passed and the lock output stayed low.

@@ -36,7 +36,29 @@ The loop is drawn below. The logic runs on the reference clock.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification at the three corners: typ (tt,
+1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C,
+passives bcs). Every figure comes from the schematic (transistors with estimated wire
+loads), since no block is drawn yet. Each was made by `signoff run signoff/lesca.toml`
+in RUN_NAME, unless the run column names another. Rows that are not met or not built are
+listed in `signoff/pending`, which CI prints.
+
+| Row | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+RESULT_ROWS
+
+The loop row is judged in two runs, as the specification allows where the whole
+transistor loop would take over 30 minutes a corner (it takes about 2.4 CPU seconds a ns
+here). The settling run has the oscillator and dividers behavioural, fitted at the corner
+to short transistor runs, with the detector, reference buffer and logic as in the chip.
+The transistor run is ten reference cycles of the whole transistor loop from the warm
+codes, and shows the count of 32 DCO cycles a reference cycle and a correction of the
+right sign. loop.locked is 1 only when both runs pass. The 200-cycle whole transistor run
+is `make loop-whole`, recorded in the loop datasheet section.
+
+Jitter, spur, lock time and bandwidth come from the loop model, which is not built yet.
+When it is, random jitter and phase noise will be estimates from simulated device noise
+and sensitivities, since ngspice has no periodic noise analysis.
 
 ## 3. Tools
 
@@ -77,3 +99,13 @@ is `signoff sim signoff/lesca.toml BENCH --corner typ`.
 | `tables/`, `tools/` | gm/ID and delay tables with their generator |
 | `tests/` | Tests of the measurements and the logic |
 | `doc/` | Datasheet sections, design review, design failure notes |
+
+## 6. Documents
+
+The datasheet is split by block under `doc/blocks/`: lesca_dco (core, bank, tail,
+varactor and coil), lesca_div2, lesca_cml2cmos, lesca_div16, lesca_bbpd, lesca_refbuf,
+lesca_bias, lesca_pll with its loop runs, loop_settling, lesca_ctrl and the sizing tables.
+`doc/design_review.rst` lists the review findings with the test or run that covers each,
+`doc/loop_swaps.rst` records the closing of the loop block by block, and `doc/failures/`
+holds a short note on each design failure met, with its cause and fix. Plots are in
+`doc/img/`.
