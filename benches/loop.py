@@ -6,6 +6,7 @@
 The bench finds the band and integral that give 3.2 GHz from its own DCO runs and the
 detector's balance point from its own bisection, sets the reference so that the first
 feedback edge lands 30 ps late, and runs 200 reference cycles from a warm start in gear 1.
+Diagnostics, the CPU of each part among them, go to stderr.
 """
 
 import math
@@ -40,14 +41,16 @@ LOGIC_DELAY = "150p"
 DAC_EDGE    = "50p"
 
 # ---------------------------------------------------------------- DCO runs
-DCO_STEP    = 6.25e-12
-DCO_STOP    = 3e-9
-DCO_SETTLE  = 1.2e-9
-BAND_GUESS  = 16
-BAND_STEP   = 19.4e6
-FINE_LOW    = 4
-FINE_HIGH   = 60
-BAND_RUNS   = 4
+DCO_STEP     = 6.25e-12
+DCO_STOP     = 3e-9
+DCO_SETTLE   = 1.2e-9
+BAND_GUESS   = 16
+BAND_STEP    = 19.4e6
+FINE_LOW     = 4
+FINE_HIGH    = 60
+BAND_RUNS    = 4
+SETTLED_STOP = 60e-9
+SETTLED_FROM = 40e-9
 
 # ---------------------------------------------------------------- detector runs
 STROBE_PERIOD = 1 / (F_DCO / 2)
@@ -245,7 +248,7 @@ def pll_instance():
     return ["Xpll", wrap(ports), "+ lesca_pll"]
 
 
-def dco_body(vdd, band, units, record):
+def dco_body(vdd, band, units, record, stop=None):
     """lesca_pll at fixed codes, so that the DCO sees the loop's loads and supply, started from .ic."""
     return "\n".join([
         f"Vdd    vdd_src 0 {vdd:.4g}",
@@ -258,20 +261,20 @@ def dco_body(vdd, band, units, record):
         ".save v(xpll.dcop) v(xpll.dcon)",
         ".control",
         "set num_threads=1",
-        f"tran 1p {DCO_STOP!r} 0 {DCO_STEP!r}",
+        f"tran 1p {stop or DCO_STOP!r} 0 {DCO_STEP!r}",
         f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
         ".endc",
     ])
 
 
-def dco_frequency(conditions, band, units):
-    name = f"loop_dco_b{band}_f{units}"
+def dco_frequency(conditions, band, units, stop=None, settle=DCO_SETTLE):
+    name = f"loop_dco_b{band}_f{units}" + ("_settled" if stop else "")
     spicebench.run(conditions, name, conditions.deck(f"lesca_pll DCO at band {band} fine {units}",
-                                                     dco_body(conditions.vdd, band, units, name),
+                                                     dco_body(conditions.vdd, band, units, name, stop),
                                                      DCO_LEAVES + ["lesca_pll"]))
     try:
         time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
-        frequency = dcomeasure.crossing_frequency(time, differential, DCO_SETTLE, cycles=3)
+        frequency = dcomeasure.crossing_frequency(time, differential, settle, cycles=3)
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"DCO run {name}: {error}") from None
     print(f"dco band {band} fine {units}: {frequency / 1e9:.6f} GHz", file=sys.stderr)
@@ -311,6 +314,19 @@ def find_band(conditions):
             break
         band = following
     raise spicebench.BenchError(f"no band holds 3.2 GHz between fine {FINE_LOW} and {FINE_HIGH}: {tried}")
+
+
+def settled_integral(conditions, band, integral):
+    """The integral corrected by one long run at its nearest code.
+
+    The short runs read the DCO 2 MHz low at typical, because its swing and frequency settle
+    with a time constant near 20 ns after the start. The gain per unit comes from the short
+    runs, where both fine ends share that error.
+    """
+    units = min(64, max(0, round(integral)))
+    gain = (dco_frequency(conditions, band, 0) - dco_frequency(conditions, band, 64)) / 64
+    frequency = dco_frequency(conditions, band, units, stop=SETTLED_STOP, settle=SETTLED_FROM)
+    return units + (frequency - F_DCO) / gain
 
 
 # ============================================================================
@@ -479,6 +495,7 @@ def bench():
 
     # band, integral and balance point
     band, integral = find_band(conditions)
+    integral = settled_integral(conditions, band, integral)
     dco_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock
     balance = balance_point(conditions)
     bbpd_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock - dco_cpu

@@ -18,7 +18,8 @@ Every run uses the deck of the loop bench (benches/loop.py, loop_body): supplies
 feedback edge, set the reference delay for a first error near 30 ps.
 
 These were hand runs made with the bench's deck functions and a netlist of stand-ins and
-leaf cells chosen for each row. No project command repeats them. They used a scratch build
+leaf cells chosen for each row. The last row is the whole transistor loop, at band 15 and
+integral 16.3 set by hand, with the bias and tail started from their operating point. No project command repeats them. They used a scratch build
 of lesca_loop_cosim that holds bias_en and dco_en high through the warm start (see the
 failure note on the warm start), and the stand-in DCO at its planned table (3.52 GHz at
 band 0, 19.35 MHz a band, 0.65 MHz a unit, integral 45.8 at band 15).
@@ -44,6 +45,7 @@ CPU is the ngspice run of 200 cycles alone.
    lesca_div16            yes     170      0.44      4.74       1565
    lesca_cml2cmos         no      none     16.6      24.5       1145    drifts 20 ps after shift
    lesca_div2             no      none     0.00      5.45       1244    drifts 9 ps after shift
+   lesca_bias, lesca_dco  no      none     -114.7    124.9      7963    integral 1.9 units off
    =====================  ======  =======  ========  =========  ======  =========================
 
 3. Notes
@@ -66,3 +68,7 @@ some 100 cycles). The integral leaves gear 1 a little off the code that holds th
 and the tracking gains (Kp 1/16 unit, Ki 1/512 unit a cycle) take that long to remove it.
 In the lesca_div2 run the error was back within 5.45 ps over the last 60 cycles, but no
 64-cycle lock window passed and the lock output stayed low.
+
+The whole transistor loop ran away from its start at the gear shift and had not come back
+by cycle 200. Its warm integral was 1.9 units (1.2 MHz) below the code that the loop needed,
+which gear 1 cannot remove in 32 cycles, as the failure note on the warm codes explains.

@@ -302,3 +302,13 @@ def test_unreachable_first_error_fails(monkeypatch):
     bench, _ = probe_bench(monkeypatch, [-282e-12], [330e-12])
     with pytest.raises(Exception, match="cannot be set"):
         bench.align(None, 15, 20.0, 0.0, {})
+
+
+def test_settled_run_corrects_the_integral(monkeypatch):
+    bench = loop_bench()
+
+    def table(conditions, band, units, stop=None, settle=None):
+        return 3.21e9 - 0.625e6 * units + (1.25e6 if stop else 0.0)
+
+    monkeypatch.setattr(bench, "dco_frequency", table)
+    assert bench.settled_integral(None, 15, 16.2) == pytest.approx(18.0)

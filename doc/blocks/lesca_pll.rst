@@ -72,21 +72,27 @@ and the wire loads are ideal.
    Cwire_idco, Cwire_idiv        5 fF             Bias currents
    ============================  ===============  ==========================================
 
-4. Loop testbench
-=================
+4. Whole transistor loop run
+============================
 
-The loop bench (benches/loop.py) closes lesca_pll around lesca_ctrl, which runs in d_cosim
+The whole transistor loop run (benches/loop.py, bench loopwhole, started by
+``make loop-whole``) closes lesca_pll around lesca_ctrl, which runs in d_cosim
 from build/cosim/lesca_loop_cosim.so. The logic's outputs reach the analog blocks through
 a 150 ps d_buffer and a dac bridge with 50 ps edges, and CLK_REF, PD_EARLY and S0..S7 reach
 the logic through adc bridges of 10 ps delay at VDD/2. The supply comes through 1 ohm, the
 ground return through 1 ohm, and the reference from a 50 ohm source with 100 ps edges.
 
-The bench runs these steps at the corner of the run, with no result shared with other
-benches:
+It costs about 4 CPU seconds a ns of transient once the DCO swings (7963 s for the 200
+cycles at typical), so 200 cycles take well over the 30 minutes a corner that the specification allows for the sign-off loop run. The sign-off
+loop bench (benches/looptwo.py, described in the loop bench section) therefore uses the
+two runs that the specification allows, and reuses the steps below for its transistor
+run. The whole run takes these steps at the corner of the run, with no result shared
+with other benches:
 
 1. Three to five runs of lesca_pll at fixed codes, 3 ns each from .ic, find the band whose
    fine range holds 3.2 GHz between units 4 and 60, and the integral by interpolation
-   between its fine ends.
+   between its fine ends. One 60 ns run at the nearest code, read over its last 20 ns,
+   corrects the integral for the DCO's slow settling.
 2. Fourteen short runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's
    balance point, the offset t_fb - t_ck at its pins for equal early and late decisions.
 3. An operating point of lesca_pll with the enables high gives the start values of the
@@ -101,7 +107,7 @@ and t_fb the rising edge of the divider's OUT at VDD/2, so a feedback edge that 
 a negative error. The run is locked when the lock output rises and stays high to the end,
 and the error stays within 5 ps over the last 60 cycles. The figures are listed below.
 
-.. table:: Figures of the loop bench
+.. table:: Figures of the whole-loop run
 
    ======================  ==============================================================
    Figure                  Meaning
@@ -120,7 +126,71 @@ and the error stays within 5 ps over the last 60 cycles. The figures are listed 
 
 The power bench (benches/power.py) places the blocks of lesca_pll flat, as its netlist
 connects them, and gives each block its own 1 ohm path from the supply. It finds the band
-and integral and the warm operating point as the loop bench does, runs 20 reference cycles
+and integral and the warm operating point as the whole-loop run does, runs 20 reference cycles
 from a warm start, and averages the power into each block over cycles 10 to 20, after the
 divider's release. The logic's power comes from tools/logic_power.sh, at 100 MHz from the
 synthesised netlist.
+
+6. Results
+==========
+
+Every figure below comes from the schematic at the typical corner. The whole-loop bench
+has not been run through sign-off yet. The figures come from hand runs of the bench's
+decks (run folder outside the repository), with a scratch build of lesca_loop_cosim that
+held the enables high through the warm start, as the wrapper now does. The warm band and integral of the loop run were
+set by hand from a 25 ns run of lesca_pll at fixed codes, and the first error by two
+probes of the loop deck. The slow and fast corners were not run.
+
+The loop figures are listed below. The loop did not lock, as the failure note on the warm
+codes explains, and doc/img/lock_transient.png shows its time error and fine code.
+
+.. table:: Loop figures, typical corner, schematic
+
+   ======================  ===========  ==================================================
+   Figure                  Value        Run
+   ======================  ===========  ==================================================
+   locked                  0            Hand run of the loop deck, 200 cycles
+   gear_shift_cycle        42           Same run
+   lock_rise_cycle         none         Same run, the lock output stayed low
+   final_error_ps          -114.7       Same run
+   worst_error_last60_ps   124.9        Same run
+   band, integral          15, 16.3     Set by hand
+   first error             22.8 ps      Same run, against a balance point of 3.19 ps
+   cpu_s                   7963         Same run, ngspice alone
+   ======================  ===========  ==================================================
+
+The CPU of each part of the whole-loop run was measured in a hand run of its functions, and
+is listed below.
+
+.. table:: CPU of the whole-loop run, typical corner
+
+   =====================================  =======  =====================================
+   Part                                   CPU (s)  Note
+   =====================================  =======  =====================================
+   Band search, three 3 ns runs           36       band 14, integral 43.3
+   Settled run, 60 ns                     about    not yet run in the bench
+                                          240
+   Balance point, 15 short runs           55       3.19 ps
+   Operating point                        3
+   Probe, up to the first feedback edge   399      one or two probes
+   Loop, 200 cycles                       7963     about 4.4 s per ns of loop
+   =====================================  =======  =====================================
+
+The power figures are listed below, from a hand run of the power bench's functions (band
+14, integral 43.3 from the short runs, ngspice CPU 876 s for the 20 cycles).
+
+.. table:: Power in lock, typical corner, schematic
+
+   ===========  ======  ============================================
+   Block        mW      Contents
+   ===========  ======  ============================================
+   dco          5.67    lesca_dco: core, tail, bank and fine drivers
+   div2         3.44    lesca_div2
+   buffers      3.20    four lesca_cml2cmos with their strobe loads
+   div16        0.105   lesca_div16
+   bbpd         0.006   lesca_bbpd
+   refbuf       0.014   lesca_refbuf
+   bias         0.045   lesca_bias
+   logic        3.79    tools/logic_power.sh, synthesised netlist
+   total        16.27
+   ===========  ======  ============================================

@@ -40,12 +40,38 @@ The table below gives every row of the specification at the three corners: typ (
 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C,
 passives bcs). Every figure comes from the schematic (transistors with estimated wire
 loads), since no block is drawn yet. Each was made by `signoff run signoff/lesca.toml`
-in RUN_NAME, unless the run column names another. Rows that are not met or not built are
+in the whole CI run (`bash .ci/run`) on a clean clone of the commit that wrote this table.
+A dash marks a corner at which the row is not judged. Rows that are not met or not built are
 listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-RESULT_ROWS
+| coverage_low (dco.fmin_ghz) | ≤ 3.12 GHz | 2.908 | 2.797 | 3.022 | schematic |
+| coverage_high (dco.fmax_ghz) | ≥ 3.28 GHz | 3.545 | 3.443 | 3.645 | schematic |
+| band_overlap (dco.overlap_min_mhz) | ≥ 0.1 MHz | 17.13 | 11.59 | 22.7 | schematic |
+| bank_q (bank.q_on) | ≥ 40  | 203.1 | 136.4 | 264.5 | schematic |
+| lock_typical (loop.locked) | ≥ 1  | 1 | – | – | schematic |
+| lock_corners (loop.locked) | ≥ 1  | 1 | 1 | 1 | schematic |
+| model_agreement (loop.step_error_pct) | ≤ 20 % | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| power (power.total_mw) | ≤ 40 mW | 16.27 | – | – | schematic |
+| lock_time (model.lock_time_us) | ≤ 20 us | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| jitter (model.jitter_ps) | ≤ 1.5 ps | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| jitter_stretch (model.jitter_ps) | ≤ 1 (stretch) ps | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| reference_spur (model.spur_dbc) | ≤ -40 dBc | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| bandwidth (model.bandwidth_mhz) | ≥ 1 and ≤ 4 MHz | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| quadrature (quad.error_deg) | ≤ 2 deg | 7.117 | 8.75 | 5.522 | schematic |
+| logic_bench (logic.failures) | ≤ 0  | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| calibration_failure_case (logic.cal_fail_flagged) | ≥ 1  | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| reset_test (reset.unknown_outputs) | ≤ 0  | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| route_violations (flow.route_violations) | ≤ 0  | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| setup_slack_slow (flow.setup_slack_slow_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| hold_slack_slow (flow.hold_slack_slow_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| setup_slack_fast (flow.setup_slack_fast_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| hold_slack_fast (flow.hold_slack_fast_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| timing_derate (flow.derate_pct) | ≥ 5 % | not built | not built | not built | pending (model, logic, reset or flow bench) |
+| startup_bias (startup.bias_settle_ns) | ≤ 500 ns | 10.21 | 14.77 | 6.73 | schematic |
+| startup_dco (startup.dco_start_ns) | ≤ 300 ns | 47.77 | 64 | 44.69 | schematic |
+| startup_oscillates (startup.dco_oscillates) | ≥ 1  | 1 | 1 | 1 | schematic |
 
 The loop row is judged in two runs, as the specification allows where the whole
 transistor loop would take over 30 minutes a corner (it takes about 2.4 CPU seconds a ns
@@ -55,6 +81,25 @@ The transistor run is ten reference cycles of the whole transistor loop from the
 codes, and shows the count of 32 DCO cycles a reference cycle and a correction of the
 right sign. loop.locked is 1 only when both runs pass. The 200-cycle whole transistor run
 is `make loop-whole`, recorded in the loop datasheet section.
+
+The 200-cycle whole transistor run (`make loop-whole`) was run once at typ, outside CI,
+before the warm-start hold was added to the d_cosim wrapper. It did not lock: the warm
+integral from short fixed-code DCO runs left the DCO about 1.2 MHz fast, and the error
+reached -125 ps by cycle 200. The cause and the fix under way are in
+`doc/failures/loop-warm-codes.rst`, and the item is listed in `signoff/pending`.
+
+The wall time of each bench in the same CI run is given below, with every bench sharing
+the eight cores of the machine. The loop bench's own CPU is in its datasheet section
+(18.3 CPU minutes at typ).
+
+| Bench | Runs | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|
+| dco | 3 | 335 | 993 |
+| bank | 3 | 1 | 3 |
+| quad | 90 | 22 | 1117 |
+| loop | 3 | 1330 | 3868 |
+| power | 1 | 1081 | 1081 |
+| startup | 3 | 520 | 1437 |
 
 Jitter, spur, lock time and bandwidth come from the loop model, which is not built yet.
 When it is, random jitter and phase noise will be estimates from simulated device noise
@@ -77,7 +122,13 @@ packages that it uses.
 
 ## 4. Commands
 
-The whole transistor loop at the typical corner, with its lock figures:
+The whole transistor loop at the typical corner, 200 reference cycles, with its lock
+figures (about two CPU hours):
+
+    make loop-whole
+
+The loop bench as sign-off runs it at typical, the settling run and the ten-cycle
+transistor run, with its lock figures:
 
     make lock-typ
 
