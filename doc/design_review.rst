@@ -10,7 +10,7 @@ LESCA design review
 ===========
 
 The plan was reviewed against the specification before design work began.
-Each finding below was worked through by hand, with a failing case. The
+Each finding below was worked through by calculation, with a failing case. The
 table gives the case, its severity, the fix taken into the plan and the test
 or run that covers it. A finding whose test is not built yet names the
 pending row that holds it open.
@@ -131,7 +131,7 @@ shortest run that shows it, and the table gives what was found and what covers i
    * - R-1
      - A chip calibrated at -40 C with the fine preset at code 5 loses lock when it
        warms, because the integral reaches its rail and a restart in the stored band
-       cannot reach 3.2 GHz. A hand run of the schematic DCO at the typical process
+       cannot reach 3.2 GHz. A standalone run of the schematic DCO at the typical process
        (band 16) gave 3.1982 GHz at -40 C and 3.1822 GHz at 125 C, about -30 ppm/K or
        26 fine units over the range, more than any preset margin.
      - serious

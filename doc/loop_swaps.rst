@@ -17,9 +17,9 @@ Every run uses the deck of the loop bench (benches/loop.py, loop_body): supplies
 200 reference cycles. Before each run a probe of the same deck, halted after the first
 feedback edge, set the reference delay for a first error near 30 ps.
 
-These were hand runs made with the bench's deck functions and a netlist of stand-ins and
+These were standalone runs made with the bench's deck functions and a netlist of stand-ins and
 leaf cells chosen for each row. The last row is the whole transistor loop, at band 15 and
-integral 16.3 set by hand, with the bias and tail started from their operating point. No project command repeats them. They used a scratch build
+integral 16.3 set directly, with the bias and tail started from their operating point. No project command repeats them. They used a scratch build
 of lesca_loop_cosim that holds bias_en and dco_en high through the warm start (see the
 failure note on the warm start), and the stand-in DCO at its planned table (3.52 GHz at
 band 0, 19.35 MHz a band, 0.65 MHz a unit, integral 45.8 at band 15).
@@ -72,3 +72,9 @@ In the lesca_div2 run the error was back within 5.45 ps over the last 60 cycles,
 The whole transistor loop ran away from its start at the gear shift and had not come back
 by cycle 200. Its warm integral was 1.9 units (1.2 MHz) below the code that the loop needed,
 which gear 1 cannot remove in 32 cycles, as the failure note on the warm codes explains.
+
+The lesca_div16 row was run again with the project's own build of lesca_loop_cosim and
+the logic of rtl/ as it stood after the runs above (1598 s of CPU). The lock output rose at
+cycle 106 and stayed high, the final error was 0.83 ps and the worst error over the last
+60 cycles 5.82 ps, so the run just misses the 5 ps window. The stand-in DCO and divide-by-2
+still put the strobe edges on the time grid in that row.

@@ -8,4 +8,4 @@ LOOP_TITLE := lesca_pll warm start at typical, schematic
 
 # Run after 'make loop-whole', which leaves the cycle table of the whole-loop bench.
 loop-plot:
-	$(PYTHON) benches/loop.py --plot $(LOOP_RUN)/loop_cycles.csv doc/img/lock_transient.png "$(LOOP_TITLE)"
+	$(PYTHON) benches/loop.py --plot $(LOOP_RUN)/loop_cycles.csv doc/img/whole_loop_typ.png "$(LOOP_TITLE)"

@@ -102,7 +102,7 @@ slow part of it is the tail's own gate filter. A run in which the tank never swi
    Differential peak (V)      0.84     0.71     1.02
    =========================  =======  =======  =======
 
-With MS1 removed, the same start stays between 10 nA and 90 nA at the three corners (hand
+With MS1 removed, the same start stays between 10 nA and 90 nA at the three corners (standalone
 runs of the bias alone with diode loads), and the bench fails such a case because a final
 current below 1 uA is an error. The crossings (slow process cold, fast process hot at low
 supply) have not been run.

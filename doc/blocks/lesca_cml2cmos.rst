@@ -69,7 +69,7 @@ differential sine of 0.35 V peak about VDD behind 150 ohm a side, biases it from
 lesca_bias, and loads every strobe with 100 fF of PHY clock input and 45 fF that stands for
 the clock input of lesca_div16 (on STB0) or its dummy (on the three other phases). Both are
 cap_cmim. The 45 fF is the effective capacitance of the clock input of lesca_div16, taken
-by hand at typical as the charge it drew on each edge of an ideal 1.6 GHz clock with 40 ps
+in a standalone run at typical as the charge it drew on each edge of an ideal 1.6 GHz clock with 40 ps
 edges, divided by the supply. It includes the cell's 24 um of clocked gate width and its
 10 fF wire estimate.
 
@@ -113,7 +113,7 @@ below against the specification's limit of 2 deg, which every one of 30 samples 
    ========  ========  ========  ========
 
 The quadrature row is missed. The error comes from the spread of the buffer delays. In a
-hand run with eight buffers on one ideal CML source (typical, mismatch seeds 1 to 3), the
+standalone run with eight buffers on one ideal CML source (typical, mismatch seeds 1 to 3), the
 standard deviation of the buffer delay was 3.7 ps, or 2.1 deg, against 0.24 to 0.85 deg of
 worst spacing error from lesca_div2 and lesca_bias alone (see the lesca_div2 datasheet).
 With the mismatch switched on for one inverter at a time (seed 1), the four inverters gave

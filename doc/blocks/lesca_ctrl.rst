@@ -185,7 +185,7 @@ adds one preset of 295 cycles (2.95 us).
 3.4 Band hop in tracking
 ------------------------
 
-The DCO drifts by about -30 ppm/K. A hand run of the schematic DCO at typical process
+The DCO drifts by about -30 ppm/K. A standalone run of the schematic DCO at typical process
 (band 16, 1.2 V) gave 3.1982 GHz at -40 C and 3.1822 GHz at 125 C, a fall of 16 MHz or
 about 26 fine units over the temperature range, which is more than the preset margin. The
 loop therefore moves the band by one step while it tracks, so that the fine integral stays
@@ -468,7 +468,7 @@ within a few LSB of the rail, the integral can touch the rail in tracking and re
 band search.
 
 The band hop has been run only on the behavioural model, with a noiseless DCO and a
-linear drift. The tolerance of 20 to 39 units on S comes from hand runs of hop_up and
+linear drift. The tolerance of 20 to 39 units on S comes from standalone runs of hop_up and
 hop_down with S forced, not from a test. S is measured once, in the band that calibration
 picks, and bands further away may have a different step. In the co-simulation wrapper the
 warm start writes CONTROL = 0x004D, so the hop is off in every transistor loop run.
@@ -479,5 +479,5 @@ with an ideal clock, no wire load and no derate, gave a worst setup slack of 0.5
 clock paths. The recovery check of the internal reset failed by 11.1 ns in the same
 netlist, because one unbuffered synchroniser flop drives the reset pins of 540 flops (12.6
 ns). The reset net must be buffered by the layout flow, and the two falling-edge flops have
-only half a cycle of recovery after the release. Both checks were run by hand and are not
+only half a cycle of recovery after the release. Both checks were run outside the benches and are not
 sign-off figures.

@@ -183,9 +183,9 @@ dco bench writes in its folder.
 ======================
 
 The tail settles within 1% of its final current 0.09 us after EN at typical and 0.11 us at
-slow (hand run of lesca_bias and lesca_dco_tail with TAIL held at 0.45 V), well inside the
+slow (standalone run of lesca_bias and lesca_dco_tail with TAIL held at 0.45 V), well inside the
 0.3 us that the sequencer waits. At slow, band 31 and fine 64, a 3 mV start grows with a
-1.1 ns time constant, which gives a small-signal gain margin of about 1.9 (hand run).
+1.1 ns time constant, which gives a small-signal gain margin of about 1.9 (standalone run).
 
 The single-ended swing rises with frequency because the coil resistance is fixed. Near
 3.2 GHz it stays below the 0.5 V budget of the LESCA architecture (section 4) at the three

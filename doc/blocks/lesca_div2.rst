@@ -97,7 +97,7 @@ slow, fast). The delay is the sum of two measured parts, from the rising crossin
 and CKN at the pins to the rising crossing of IP and IN, and from there to STB0 at half
 the supply. The power budget of the divider is 3.6 mW at typical.
 
-The clock input capacitance that the divider presents to the DCO was taken by hand from a
+The clock input capacitance that the divider presents to the DCO was taken from a standalone run of a
 copy of the typical quad deck, as the fundamental of the current drawn from each clock
 source over 16 clock cycles. Each pin presents 39 fF in parallel with 17 kohm to the differential ground, or
 20 fF and 34 kohm across CKP and CKN. A small-signal AC analysis at the balanced operating
@@ -125,7 +125,7 @@ The runs were made with ``signoff sim signoff/lesca.toml quad --corner typ,slow,
 ``--corner slow --at temp=-40`` and ``--corner fast --at vdd=1.14 --at temp=125``.
 
 The quadrature error under mismatch is reported in the lesca_cml2cmos datasheet, because
-the buffers dominate it. In hand runs of the typical quad deck with mismatch seeds 1
+the buffers dominate it. In standalone runs of the typical quad deck with mismatch seeds 1
 to 4 and the buffers' mismatch switched off (mm_ok=0 on their devices), lesca_div2 with
 lesca_bias gave 0.57, 0.28, 0.85 and 0.24 deg.
 

@@ -135,31 +135,31 @@ synthesised netlist.
 ==========
 
 Every figure below comes from the schematic at the typical corner. The whole-loop bench
-has not been run through sign-off yet. The figures come from hand runs of the bench's
+has not been run through sign-off yet. The figures come from standalone runs of the bench's
 decks (run folder outside the repository), with a scratch build of lesca_loop_cosim that
 held the enables high through the warm start, as the wrapper now does. The warm band and integral of the loop run were
-set by hand from a 25 ns run of lesca_pll at fixed codes, and the first error by two
+set directly from a 25 ns run of lesca_pll at fixed codes, and the first error by two
 probes of the loop deck. The slow and fast corners were not run.
 
 The loop figures are listed below. The loop did not lock, as the failure note on the warm
-codes explains, and doc/img/lock_transient.png shows its time error and fine code.
+codes explains, and doc/img/whole_loop_typ.png shows its time error and fine code.
 
 .. table:: Loop figures, typical corner, schematic
 
    ======================  ===========  ==================================================
    Figure                  Value        Run
    ======================  ===========  ==================================================
-   locked                  0            Hand run of the loop deck, 200 cycles
+   locked                  0            Standalone run of the loop deck, 200 cycles
    gear_shift_cycle        42           Same run
    lock_rise_cycle         none         Same run, the lock output stayed low
    final_error_ps          -114.7       Same run
    worst_error_last60_ps   124.9        Same run
-   band, integral          15, 16.3     Set by hand
+   band, integral          15, 16.3     Set directly
    first error             22.8 ps      Same run, against a balance point of 3.19 ps
    cpu_s                   7963         Same run, ngspice alone
    ======================  ===========  ==================================================
 
-The CPU of each part of the whole-loop run was measured in a hand run of its functions, and
+The CPU of each part of the whole-loop run was measured in a standalone run of its functions, and
 is listed below.
 
 .. table:: CPU of the whole-loop run, typical corner
@@ -176,7 +176,7 @@ is listed below.
    Loop, 200 cycles                       7963     about 4.4 s per ns of loop
    =====================================  =======  =====================================
 
-The power figures are listed below, from a hand run of the power bench's functions (band
+The power figures are listed below, from a standalone run of the power bench's functions (band
 14, integral 43.3 from the short runs, ngspice CPU 876 s for the 20 cycles).
 
 .. table:: Power in lock, typical corner, schematic

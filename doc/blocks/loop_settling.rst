@@ -94,7 +94,7 @@ transistor balance point shows how well the model reproduces the detector input.
 4. Results at typical
 =====================
 
-All runs below were made at typical (tt, 27 C, 1.2 V) with the schematic blocks, as hand
+All runs below were made at typical (tt, 27 C, 1.2 V) with the schematic blocks, as standalone
 runs of the functions of ``benches/loopsettle.py`` with SIGNOFF_HEADER and SIGNOFF_NETLIST
 set as sign-off sets them. The settling run holds no device noise. The fit figures are
 listed below.
@@ -131,7 +131,7 @@ are in the sign t_fb - t_ck.
 The transistor balance point in this table comes from the same bisection with lesca_div2,
 the four lesca_cml2cmos and lesca_div16 on transistors (12 runs, 167 CPU s). The loop
 bench's own bisection (``loop.balance_point``), which clocks lesca_div16 from an ideal
-30 ps strobe, gave +3.19 ps in a hand run.
+30 ps strobe, gave +3.19 ps in a standalone run.
 
 The balance point depends strongly on the load of the state outputs, because S7 also
 drives the OUTB inverter and so sets the D to DB skew. With 2 fF on each state output the

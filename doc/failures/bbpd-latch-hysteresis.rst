@@ -10,7 +10,7 @@ Latch state moves the balance point
 ==========
 
 With a NAND latch on the sampler outputs, the balance point at typical was 3.27 ps with
-the latch preset to Q low and -0.95 ps with Q high (hand runs of the bbpd bench deck,
+the latch preset to Q low and -0.95 ps with Q high (standalone runs of the bbpd bench deck,
 schematic). A decision-time run 1 ps on the late side of the balance point, started with
 Q high, decided early.
 

@@ -11,7 +11,7 @@ Sampler stuck after a late edge
 
 In the first bisection of the bbpd bench at typical, a run 1.26 ps from the balance
 point left OD and ODB at 0.77 V and 0.58 V for about 500 ps before the latch resolved,
-and the run ended with no decision (hand run through the bench code, schematic).
+and the run ended with no decision (standalone run through the bench code, schematic).
 
 2. Cause
 ========

@@ -12,7 +12,7 @@ Slow settling of the bias core
 The first cut of lesca_bias, with every core and output device at L 1 um, settled to
 within 2 % of its final IDCO current 6.6 ns after EN at typical, but 30.5 ns at slow and
 16.8 ns at fast (signoff sim signoff/lesca.toml startup, each corner, schematic). At fast
-the current overshot to 150 uA before it fell back to 111 uA (hand run of the bias alone
+the current overshot to 150 uA before it fell back to 111 uA (standalone run of the bias alone
 with diode loads).
 
 2. Cause
@@ -28,6 +28,6 @@ operating point made that pole slower still at 125 C.
 
 The core and output devices were moved to L 0.5 um at the same W/L, which cuts the gate
 area on VN by four, and RS was shortened from 29 um to 26 um to restore 100 uA. The
-startup bench then gave 10.2 ns at typical, 14.8 ns at slow and 6.7 ns at fast, and hand
+startup bench then gave 10.2 ns at typical, 14.8 ns at slow and 6.7 ns at fast, and standalone
 runs of the bias alone showed no overshoot at fast. The bench prints the settling time at
 every corner.

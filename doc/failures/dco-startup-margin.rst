@@ -11,7 +11,7 @@ DCO start-up margin at slow
 
 The first cut of lesca_dco_core had a cross-coupled pair of 64 um a side. Started from a
 3 mV differential offset at the slow corner, band 31 and fine code 64, its envelope grew
-with a time constant of 2.3 ns and took about 7 ns to reach 0.22 V (hand run, schematic).
+with a time constant of 2.3 ns and took about 7 ns to reach 0.22 V (standalone run, schematic).
 
 2. Cause
 ========

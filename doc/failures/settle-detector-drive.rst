@@ -14,7 +14,7 @@ sources shaped to the measured OUT rise time and OUT to OUTB skew. The settling 
 typical then settled several ps from the detector balance point. A replay of the exact
 transistor OUT and OUTB waveforms from ideal sources gave a one-decision balance point of
 -6.61 ps (t_fb - t_ck), against -2.82 ps with lesca_div2, lesca_cml2cmos and lesca_div16 on
-transistors (hand runs, typical, schematic, 2 fF on each state output).
+transistors (standalone runs, typical, schematic, 2 fF on each state output).
 
 2. Cause
 ========
