@@ -20,8 +20,9 @@ from benches import loop as loopbench          # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL = ROOT / "spice" / "lesca_pll.spice"
-CYCLES = 10
+CYCLES       = 10
 START_CYCLES = 10
+SUPPLY_OHMS  = 1
 
 # instance prefix of lesca_pll to power figure
 GROUPS = {
@@ -115,7 +116,8 @@ def power_body(vdd, band, integral, record, start):
                                start=start)
     start = loop.index("Xpll")
     end = loop.index("+ lesca_pll") + len("+ lesca_pll")
-    placed = ["* one supply path a block", *[f"Rdd_{group} vdd_src vdd_{group} 1" for group in groups], *flat]
+    placed = ["* one supply path a block",
+              *[f"Rdd_{group} vdd_src vdd_{group} {SUPPLY_OHMS}" for group in groups], *flat]
     loop = loop[:start] + "\n".join(placed) + loop[end:]
     loop = loop.replace("xpll.", "pll_")
 
@@ -123,12 +125,27 @@ def power_body(vdd, band, integral, record, start):
     begin = loopbench.START_DELAY + START_CYCLES / loopbench.F_REF
     finish = begin + CYCLES / loopbench.F_REF
     saves = " ".join(["v(vdd_src)"] + [f"v(vdd_{group})" for group in groups])
-    measures = []
-    for group in groups:
-        measures += [f"let p_{group} = (v(vdd_src) - v(vdd_{group})) * v(vdd_{group})",
-                     f"meas tran {group}_w avg p_{group} from={begin!r} to={finish!r}"]
     loop = loop.replace(".save v(CLK_REF) v(pll_fb)", f".save v(CLK_REF) v(pll_fb) {saves}")
-    return loop.replace(".endc", "\n".join(measures) + "\n.endc")
+    return loop.replace(".endc", "\n".join(power_measures(groups, begin, finish)) + "\n.endc")
+
+
+def power_measures(groups, begin, finish):
+    """Control lines that average the power into each block's supply node through its 1 ohm path."""
+    lines = []
+    for group in groups:
+        lines += [f"let p_{group} = (v(vdd_src) - v(vdd_{group})) * v(vdd_{group}) / {SUPPLY_OHMS}",
+                  f"meas tran {group}_w avg p_{group} from={begin!r} to={finish!r}"]
+    return lines
+
+
+def block_powers(log, groups):
+    """Power of each block in mW from the measures of a power run; a block that draws none is an error."""
+    found = spicebench.measures(log, [f"{group}_w" for group in groups])
+    blocks = {group: 1e3 * found[f"{group}_w"] for group in groups}
+    for group, value in blocks.items():
+        if not value > 0:
+            raise spicebench.BenchError(f"block {group} draws no power ({value:.4g} mW)")
+    return blocks
 
 
 # ---------------------------------------------------------------- logic
@@ -156,11 +173,7 @@ def bench():
                                                            power_body(conditions.vdd, band, integral, name, start),
                                                            loopbench.DCO_LEAVES), minutes=120)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    found = spicebench.measures(log, [f"{group}_w" for group in groups])
-    blocks = {group: 1e3 * found[f"{group}_w"] for group in groups}
-    for group, value in blocks.items():
-        if not value > 0:
-            raise spicebench.BenchError(f"block {group} draws no power ({value:.4g} mW)")
+    blocks = block_powers(log, groups)
     blocks["logic"] = logic_power()
     print(f"power run: band {band}, integral {integral:.3f}, CPU {cpu:.0f} s", file=sys.stderr)
     spicebench.figure("total_mw", sum(blocks.values()))

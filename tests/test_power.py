@@ -72,3 +72,35 @@ def test_power_bench_refuses_another_kit():
     assert done.returncode != 0
     assert "nokit" in done.stderr
     assert " = " not in done.stdout
+
+
+# ---------------------------------------------------------------- power measures
+def resistive_log(tmp_path, loads):
+    """ngspice log of power_measures on resistive blocks fed through the 1 ohm paths."""
+    lines = ["* power measures on resistive blocks", "Vdd vdd_src 0 1.2"]
+    for group, ohms in loads.items():
+        lines += [f"Rdd_{group} vdd_src vdd_{group} {power.SUPPLY_OHMS}", f"Rload_{group} vdd_{group} 0 {ohms}"]
+    lines += [".control", "tran 1n 100n", *power.power_measures(sorted(loads), 20e-9, 80e-9), ".endc", ".end"]
+    deck = tmp_path / "measures.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_block_power_has_a_known_answer(tmp_path):
+    # 119 ohm behind 1 ohm draws 10 mA at 1.19 V, 59 ohm draws 20 mA at 1.18 V
+    blocks = power.block_powers(resistive_log(tmp_path, {"dco": 119, "div2": 59}), ["dco", "div2"])
+    assert blocks["dco"] == pytest.approx(11.9, rel=1e-3)
+    assert blocks["div2"] == pytest.approx(23.6, rel=1e-3)
+
+
+def test_block_power_missing_measure_fails(tmp_path):
+    log = resistive_log(tmp_path, {"dco": 119})
+    with pytest.raises(BenchError, match="div2_w"):
+        power.block_powers(log, ["dco", "div2"])
+
+
+def test_block_power_that_is_not_positive_fails():
+    with pytest.raises(BenchError, match="no power"):
+        power.block_powers("dco_w = 1.2e-2\ndiv2_w = -3e-3\n", ["dco", "div2"])
