@@ -1,0 +1,147 @@
+# ============================================================================
+# test_model.py  known answers of the C++ loop model
+# ============================================================================
+import csv
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "lesca_model"
+CASES = ROOT / "tests" / "cases"
+HEADER = "cycle,time_s,error_s,output_s,band,fine,integral,gear,locked,lol,cal_fail,state"
+NOMINAL_PERIOD = 1 / 3.2e9
+REFERENCE_PERIOD = 10e-9
+
+# Manual band 16 and manual fine 32, so that the loop is open
+OPEN_LOOP = ["--reg", "0=0x79", "1=0x2010"]
+
+
+# ---------------------------------------------------------------- helpers
+def run(tmp_path, parameters, *arguments, check=True):
+    assert MODEL.is_file(), "build the model first (make model)"
+    output = tmp_path / "run.csv"
+    command = [str(MODEL), str(parameters), *arguments, "--out", str(output)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    if not check:
+        return result
+    assert result.returncode == 0, result.stderr
+    with open(output, newline="") as handle:
+        assert handle.readline().strip() == HEADER
+    with open(output, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def column(rows, name):
+    return np.array([float(row[name]) for row in rows if row[name] != ""])
+
+
+def cold(*extra, cycles=400, seed=1, noise="none"):
+    return ["--mode", "cold", "--cycles", str(cycles), "--seed", str(seed), "--noise", noise, *extra]
+
+
+# ---------------------------------------------------------------- open loop
+def test_exact_table_gives_constant_error(tmp_path):
+    rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP))
+    assert len(rows) == 400
+    errors = column(rows, "error_s")
+    assert errors.size > 250
+    assert np.ptp(errors) < 1e-15
+
+
+def test_fast_table_error_falls_by_its_offset(tmp_path):
+    rows = run(tmp_path, CASES / "model_fast_1mhz.params", *cold(*OPEN_LOOP))
+    steps = np.diff(column(rows, "error_s"))
+    steps = steps[np.abs(steps) < 1e-9]
+    assert steps.size > 250
+    assert np.mean(steps) == pytest.approx(-1e6 / 3.2e9 * REFERENCE_PERIOD, rel=0.01)
+
+
+def test_target_offset_moves_the_table(tmp_path):
+    rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, "--target-offset-hz", "-1e6"))
+    steps = np.diff(column(rows, "error_s"))
+    steps = steps[np.abs(steps) < 1e-9]
+    assert np.mean(steps) == pytest.approx(3.125e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("lag", [1, 10])
+def test_white_fm_phase_variance_growth(tmp_path, lag):
+    rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=20000, seed=3, noise="dco_white"))
+    output = column(rows, "output_s")
+    steps = output[lag:] - output[:-lag]
+    expected = 1e4 / 2 * lag * REFERENCE_PERIOD * NOMINAL_PERIOD ** 2
+    assert np.var(steps) == pytest.approx(expected, rel=0.1)
+
+
+def test_noise_sources_keep_their_own_sequences(tmp_path):
+    alone = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=2000, noise="dco_white"))
+    both = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=2000, noise="dco_white,reference"))
+    assert np.array_equal(column(alone, "output_s"), column(both, "output_s"))
+    assert not np.array_equal(column(alone, "error_s"), column(both, "error_s"))
+
+
+def test_seed_sets_the_noise(tmp_path):
+    first = column(run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, seed=5, noise="all")), "output_s")
+    again = column(run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, seed=5, noise="all")), "output_s")
+    other = column(run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, seed=6, noise="all")), "output_s")
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+# ---------------------------------------------------------------- closed loop
+def test_cold_start_locks(tmp_path):
+    rows = run(tmp_path, CASES / "model_nominal.params", *cold(cycles=3000))
+    locked = column(rows, "locked")
+    assert locked[-1] == 1
+    assert np.all(np.abs(column(rows[-300:], "error_s")) < 5e-12)
+    assert int(rows[-1]["cal_fail"]) == 0
+
+
+@pytest.mark.parametrize("first_error", [20e-12, -30e-12])
+def test_warm_start_places_first_error(tmp_path, first_error):
+    rows = run(tmp_path, CASES / "model_nominal.params", "--mode", "warm", "--band", "15", "--integral", "45.77",
+               "--first-error", str(first_error), "--cycles", "300", "--seed", "1", "--noise", "none")
+    errors = column(rows, "error_s")
+    assert errors[0] == pytest.approx(first_error, abs=0.05e-12)
+    assert int(rows[-1]["band"]) == 15
+    assert abs(errors[-1]) < abs(first_error) / 2
+
+
+# ---------------------------------------------------------------- bad input
+def test_garbled_parameter_file_fails(tmp_path):
+    result = run(tmp_path, CASES / "model_garbled.params", *cold(), check=False)
+    assert result.returncode != 0
+    assert "malformed number" in result.stderr
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("balance_s", "balanse_s"), "unknown key"),
+    (lambda text: text.replace("decision_s        1.2e-10\n", ""), "missing key decision_s"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("dco_band          31")),
+     "missing dco_band 31"),
+    (lambda text: text.replace("fm                dco_white    1e4  0", "fm dco_white 1e4"), "takes 3 values"),
+])
+def test_incomplete_parameter_file_fails(tmp_path, edit, message):
+    broken = tmp_path / "broken.params"
+    broken.write_text(edit((CASES / "model_exact.params").read_text()))
+    result = run(tmp_path, broken, *cold(), check=False)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    result = run(tmp_path, tmp_path / "absent.params", *cold(), check=False)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--mode", "cold", "--cycles", "10", "--seed", "1"],
+    ["--mode", "hot", "--cycles", "10", "--seed", "1", "--noise", "none"],
+    ["--mode", "cold", "--cycles", "10", "--seed", "1", "--noise", "tail"],
+    ["--mode", "warm", "--cycles", "10", "--seed", "1", "--noise", "none", "--band", "15"],
+])
+def test_bad_command_line_fails(tmp_path, arguments):
+    result = run(tmp_path, CASES / "model_exact.params", *arguments, check=False)
+    assert result.returncode != 0
