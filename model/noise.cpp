@@ -9,7 +9,7 @@ namespace lesca {
 
 namespace {
 
-constexpr double FLICKER_LOW_HZ    = 1e4;
+constexpr double FLICKER_LOW_HZ    = 1e3;
 constexpr double FLICKER_HIGH_HZ   = 1e8;
 constexpr int    POLES_PER_DECADE  = 3;
 

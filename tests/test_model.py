@@ -75,6 +75,15 @@ def test_white_fm_phase_variance_growth(tmp_path, lag):
     assert np.var(steps) == pytest.approx(expected, rel=0.1)
 
 
+def test_flicker_fm_level(tmp_path):
+    from scipy.signal import welch
+    rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=200000, seed=9, noise="dco_flicker"))
+    frequency = -np.diff(column(rows, "output_s")) / NOMINAL_PERIOD / REFERENCE_PERIOD
+    offsets, density = welch(frequency, fs=1 / REFERENCE_PERIOD, nperseg=2 ** 14)
+    band = (offsets > 3e5) & (offsets < 1e7)
+    assert np.mean(density[band] * offsets[band]) == pytest.approx(1e9, rel=0.15)
+
+
 def test_noise_sources_keep_their_own_sequences(tmp_path):
     alone = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=2000, noise="dco_white"))
     both = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=2000, noise="dco_white,reference"))
