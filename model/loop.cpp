@@ -118,6 +118,15 @@ double Loop::table_frequency(double time, int band, int fine, bool running) cons
     return frequency * (1.0 + options_.drift_ppm_per_us * time);
 }
 
+// A DCO that starts takes the phase, within one STB0 period, of an oscillator
+// that has run since t = 0 at its start-up frequency. The reference's start phase
+// therefore moves the divider's first edges against the reference.
+double Loop::starting_phase(double time, double previous) const {
+    double free_running = table_frequency(time, band_applied_, fine_applied_, true) * time;
+    double step = std::fmod(free_running - previous, 2.0);
+    return previous + (step < 0 ? step + 2.0 : step);
+}
+
 void Loop::retune(double time) {
     double phase = phase_at(time);
     double frequency = table_frequency(time, band_applied_, fine_applied_, running_);
@@ -174,7 +183,10 @@ double Loop::predict_time(double phase) const {
         switch (changes[next].kind) {
             case Kind::band:    band = changes[next].value; break;
             case Kind::fine:    fine = changes[next].value; break;
-            case Kind::dco_on:  running = true; break;
+            case Kind::dco_on:
+                running = true;
+                reached = starting_phase(time, reached);
+                break;
             case Kind::dco_off: running = false; break;
             default: break;
         }
@@ -503,6 +515,7 @@ void Loop::run(std::vector<Row>& rows) {
                 break;
             case Kind::dco_on:
                 running_ = true;
+                segments_.push_back({now_, starting_phase(now_, phase_at(now_)), 0.0});
                 retune(now_);
                 break;
             case Kind::dco_off:

@@ -115,6 +115,7 @@ private:
     double time_of_phase(double phase) const;
     double table_frequency(double time, int band, int fine, bool running) const;
     void retune(double time);
+    double starting_phase(double time, double previous) const;
     double predict_time(double phase) const;
 
     const DividerRun* run_at(double time) const;
