@@ -66,6 +66,19 @@ def test_target_offset_moves_the_table(tmp_path):
     assert np.mean(steps) == pytest.approx(3.125e-12, rel=0.01)
 
 
+@pytest.mark.parametrize("slips, jump", [(1, 625e-12), (2, 1250e-12)])
+def test_slip_delays_the_feedback_by_strobe_periods(tmp_path, slips, jump):
+    arguments = []
+    for _ in range(slips):
+        arguments += ["--slip-at", "300"]
+    rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, *arguments))
+    errors = {int(row["cycle"]): float(row["error_s"]) for row in rows if row["error_s"]}
+    # The slip swallows the STB0 cycle after the reference edge, so the next feedback edge moves
+    assert errors[300] - errors[299] == pytest.approx(0, abs=1e-15)
+    assert errors[301] - errors[300] == pytest.approx(jump, abs=1e-15)
+    assert errors[350] - errors[301] == pytest.approx(0, abs=1e-15)
+
+
 @pytest.mark.parametrize("lag", [1, 10])
 def test_white_fm_phase_variance_growth(tmp_path, lag):
     rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=20000, seed=3, noise="dco_white"))
@@ -116,6 +129,21 @@ def test_warm_start_places_first_error(tmp_path, first_error):
     assert errors[0] == pytest.approx(first_error, abs=0.05e-12)
     assert int(rows[-1]["band"]) == 15
     assert abs(errors[-1]) < abs(first_error) / 2
+
+
+def test_slow_modulation_is_followed(tmp_path):
+    frequency, amplitude = 1e5, 20e-12
+    rows = run(tmp_path, CASES / "model_nominal.params", "--mode", "modulate", "--band", "15", "--integral", "45.77",
+               "--first-error", "0", "--pm-freq", str(frequency), "--pm-amp", str(amplitude),
+               "--cycles", "6000", "--seed", "1", "--noise", "none")
+    start = float(next(row["time_s"] for row in rows if row["error_s"]))
+    settled = [row for row in rows if int(row["cycle"]) >= 1000]
+    time = np.array([float(row["time_s"]) for row in settled]) - start
+    basis = np.vstack([np.sin(2 * np.pi * frequency * time), np.cos(2 * np.pi * frequency * time),
+                       np.ones_like(time)]).T
+    sine, cosine, _ = np.linalg.lstsq(basis, column(settled, "output_s"), rcond=None)[0]
+    assert sine == pytest.approx(amplitude, rel=0.1)
+    assert abs(cosine) < 0.2 * amplitude
 
 
 # ---------------------------------------------------------------- bad input

@@ -1,0 +1,384 @@
+# ============================================================================
+# logic.py  logic bench, the loop logic closed around the model
+# ============================================================================
+"""Runs the loop model over the case files of tests/cases/logic and judges each end state."""
+
+import csv
+import math
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT        = Path(__file__).resolve().parent.parent
+MODEL       = ROOT / "build" / "model" / "lesca_model"
+CASES       = ROOT / "tests" / "cases" / "logic"
+TARGET_HZ   = 3.2e9
+BANDS       = 32
+FINE_UNITS  = 64
+END_ROWS    = 100      # cycles over which a lock must hold its error
+END_ERROR_S = 5e-12
+RAIL_ROWS   = 200      # cycles over which a rail must hold the fine code
+RAIL_STEP   = 2
+RUN_SECONDS = 120
+END_STATES  = ("locked", "lost", "cal_fail")
+TABLES      = ("typ", "slow", "fast")
+COLUMNS     = ("cycle", "time_s", "error_s", "output_s", "band", "fine", "integral", "gear",
+               "locked", "lol", "cal_fail", "state")
+
+
+class CaseError(Exception):
+    """A case that cannot be read or run."""
+
+
+@dataclass
+class Case:
+    name: str
+    table: str = ""
+    mode: str = ""
+    cycles: int = 0
+    seed: int = 0
+    expect: str = ""
+    start_phase: float = 0.0
+    target: tuple = ()
+    band: str = ""
+    integral: str = ""
+    first_error: float = 0.0
+    drift_ppm_per_us: float = 0.0
+    slips: list = field(default_factory=list)
+    writes: list = field(default_factory=list)
+    lock_by: int = -1
+    keep_lock: bool = False
+    fine_rail: int = -1
+    lol_rises: int = 0
+
+
+# ============================================================================
+# case files
+# ============================================================================
+def number(text, where, kind=float):
+    try:
+        value = kind(text, 0) if kind is int else kind(text)
+    except ValueError:
+        raise CaseError(f"{where}: not a number: {text}") from None
+    if kind is float and not math.isfinite(value):
+        raise CaseError(f"{where}: not finite: {text}")
+    return value
+
+
+def read_case(path):
+    """One case file: a key and its values a line, with '#' comments."""
+    path = Path(path)
+    case = Case(name=path.stem)
+    seen = set()
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CaseError(f"{path.name}: {error}") from None
+    for index, line in enumerate(lines, 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        where = f"{path.name}:{index}"
+        if key not in ("slip_at", "reg") and key in seen:
+            raise CaseError(f"{where}: {key} given twice")
+        seen.add(key)
+        if key == "target":
+            if len(values) == 3 and values[0] == "mid":
+                band = values[1] if values[1] == "best" else number(values[1], where, int)
+                case.target = ("mid", band, number(values[2], where))
+            elif len(values) == 3 and values[0] == "code":
+                case.target = ("code", number(values[1], where, int), number(values[2], where))
+            elif len(values) == 2 and values[0] in ("top", "bottom"):
+                case.target = (values[0], number(values[1], where))
+            else:
+                raise CaseError(f"{where}: target is 'mid BAND FRACTION', 'code BAND CODE', 'top HZ' or 'bottom HZ'")
+            continue
+        if key == "keep_lock":
+            if values:
+                raise CaseError(f"{where}: keep_lock takes no value")
+            case.keep_lock = True
+            continue
+        if len(values) != 1:
+            raise CaseError(f"{where}: {key} takes one value")
+        value = values[0]
+        if key in ("table", "mode", "expect", "band", "integral"):
+            setattr(case, key, value)
+        elif key in ("cycles", "seed", "lock_by", "fine_rail", "lol_rises"):
+            setattr(case, key, number(value, where, int))
+        elif key in ("start_phase", "first_error", "drift_ppm_per_us"):
+            setattr(case, key, number(value, where))
+        elif key == "slip_at":
+            case.slips.append(number(value, where, int))
+        elif key == "reg":
+            address, equals, data = value.partition("=")
+            if not equals:
+                raise CaseError(f"{where}: reg is ADDR=VALUE")
+            case.writes.append((number(address, where, int), number(data, where, int)))
+        else:
+            raise CaseError(f"{where}: unknown key {key}")
+
+    # ---------------------------------------------------------------- completeness
+    for key in ("table", "mode", "cycles", "seed", "expect"):
+        if key not in seen:
+            raise CaseError(f"{path.name}: missing {key}")
+    if case.mode not in ("cold", "warm"):
+        raise CaseError(f"{path.name}: mode must be cold or warm")
+    if case.expect not in END_STATES:
+        raise CaseError(f"{path.name}: expect must be one of {', '.join(END_STATES)}")
+    if case.cycles <= max(END_ROWS, RAIL_ROWS):
+        raise CaseError(f"{path.name}: too few cycles to judge")
+    if (case.mode == "warm") != bool(case.band and case.integral):
+        raise CaseError(f"{path.name}: band and integral go with a warm start and only there")
+    if case.fine_rail not in (-1, 0, FINE_UNITS):
+        raise CaseError(f"{path.name}: fine_rail must be 0 or {FINE_UNITS}")
+    return case
+
+
+def read_table(path):
+    """Band frequencies at fine 0 and fine 64 from a model parameter file."""
+    table = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CaseError(str(error)) from None
+    for line in lines:
+        words = line.split("#", 1)[0].split()
+        if words and words[0] == "dco_band":
+            if len(words) != 4:
+                raise CaseError(f"{path}: dco_band takes three values")
+            table[number(words[1], path, int)] = (number(words[2], path), number(words[3], path))
+    if sorted(table) != list(range(BANDS)):
+        raise CaseError(f"{path}: bands missing")
+    return table
+
+
+# ============================================================================
+# model arguments
+# ============================================================================
+def mid_scale(table, band):
+    low, high = table[band]
+    return 0.5 * (low + high)
+
+
+def table_offset(case, table):
+    """Shift of the whole table that puts 3.2 GHz where the case wants the target."""
+    if not case.target:
+        return 0.0
+    kind = case.target[0]
+    if kind == "mid":
+        band, fraction = case.target[1], case.target[2]
+        if band == "best":
+            band = best_band(table, 0.0)
+        if not 1 <= band < BANDS:
+            raise CaseError(f"{case.name}: target band must be 1..31")
+        wanted = mid_scale(table, band) + fraction * (mid_scale(table, band - 1) - mid_scale(table, band))
+    elif kind == "code":
+        band, code = case.target[1], case.target[2]
+        if not 0 <= band < BANDS:
+            raise CaseError(f"{case.name}: target band must be 0..31")
+        low, high = table[band]
+        wanted = low + (high - low) * code / FINE_UNITS
+    elif kind == "top":
+        wanted = table[0][0] + case.target[1]
+    else:
+        wanted = table[BANDS - 1][1] - case.target[1]
+    return TARGET_HZ - wanted
+
+
+def code_for(table, band, offset):
+    low, high = table[band]
+    return FINE_UNITS * (TARGET_HZ - offset - low) / (high - low)
+
+
+def best_band(table, offset):
+    """Band whose code for 3.2 GHz lies nearest mid-scale."""
+    return min(range(BANDS), key=lambda band: abs(code_for(table, band, offset) - FINE_UNITS / 2))
+
+
+def warm_codes(case, table, offset):
+    best = best_band(table, offset)
+    if case.band == "best":
+        band = best
+    elif case.band.startswith("best"):
+        band = best + number(case.band[4:], case.name, int)
+    else:
+        band = number(case.band, case.name, int)
+    if not 0 <= band < BANDS:
+        raise CaseError(f"{case.name}: warm band {band} is outside 0..31")
+    if case.integral == "best":
+        integral = code_for(table, best, offset)
+    elif case.integral == "solve":
+        integral = code_for(table, band, offset)
+    else:
+        integral = number(case.integral, case.name)
+    if not 0 <= integral <= FINE_UNITS:
+        raise CaseError(f"{case.name}: warm integral {integral:.2f} is outside 0..64")
+    return band, integral
+
+
+def model_arguments(case, output):
+    parameters = CASES / f"dco_{case.table}.params"
+    if case.table not in TABLES:
+        raise CaseError(f"{case.name}: table must be one of {', '.join(TABLES)}")
+    table = read_table(parameters)
+    offset = table_offset(case, table)
+    arguments = [str(MODEL), str(parameters), "--mode", case.mode, "--cycles", str(case.cycles),
+                 "--seed", str(case.seed), "--noise", "none", "--start-phase", repr(case.start_phase),
+                 "--target-offset-hz", repr(offset), "--drift-ppm-per-us", repr(case.drift_ppm_per_us)]
+    if case.mode == "warm":
+        band, integral = warm_codes(case, table, offset)
+        arguments += ["--band", str(band), "--integral", f"{integral:.4f}", "--first-error", repr(case.first_error)]
+    for slip in case.slips:
+        arguments += ["--slip-at", str(slip)]
+    if case.writes:
+        arguments += ["--reg"] + [f"{address}={data}" for address, data in case.writes]
+    return arguments + ["--out", str(output)]
+
+
+# ============================================================================
+# runs and verdicts
+# ============================================================================
+def read_rows(path):
+    """The model's cycle table, with every cell checked."""
+    rows = []
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if tuple(reader.fieldnames or ()) != COLUMNS:
+                raise CaseError(f"{path}: unexpected header")
+            for row in reader:
+                values = {}
+                for name in COLUMNS:
+                    text = row[name]
+                    if text is None:
+                        raise CaseError(f"{path}: short row {reader.line_num}")
+                    if name in ("error_s", "output_s") and text == "":
+                        values[name] = None
+                    elif name in ("time_s", "error_s", "output_s", "integral"):
+                        values[name] = number(text, f"{path}:{reader.line_num}")
+                    else:
+                        values[name] = number(text, f"{path}:{reader.line_num}", int)
+                rows.append(values)
+    except OSError as error:
+        raise CaseError(str(error)) from None
+    if not rows:
+        raise CaseError(f"{path}: no rows")
+    return rows
+
+
+def verdict(case, rows):
+    """Reasons the case failed, empty when it passed."""
+    reasons = []
+    if len(rows) != case.cycles:
+        return [f"{len(rows)} rows for {case.cycles} cycles"]
+    last = rows[-1]
+
+    # ---------------------------------------------------------------- end state
+    if case.expect == "locked":
+        if (last["locked"], last["lol"], last["cal_fail"]) != (1, 0, 0):
+            reasons.append(f"ends with locked {last['locked']}, lol {last['lol']}, cal_fail {last['cal_fail']}")
+        errors = [row["error_s"] for row in rows[-END_ROWS:]]
+        if any(error is None for error in errors):
+            reasons.append("no feedback edge at the end")
+        elif max(abs(error) for error in errors) > END_ERROR_S:
+            worst = max(abs(error) for error in errors)
+            reasons.append(f"error reaches {worst * 1e12:.2f} ps over the last {END_ROWS} cycles")
+    elif case.expect == "lost":
+        if (last["locked"], last["lol"]) != (0, 1):
+            reasons.append(f"ends with locked {last['locked']}, lol {last['lol']} (lost expected)")
+    elif (last["cal_fail"], last["locked"]) != (1, 0):
+        reasons.append(f"ends with cal_fail {last['cal_fail']}, locked {last['locked']} (cal_fail expected)")
+
+    # ---------------------------------------------------------------- lock time and hold
+    first = next((row["cycle"] for row in rows if row["locked"]), None)
+    if case.lock_by >= 0 and (first is None or first > case.lock_by):
+        reasons.append(f"first lock at cycle {first}, limit {case.lock_by}")
+    if case.keep_lock and first is not None:
+        dropped = next((row["cycle"] for row in rows if row["cycle"] > first and (not row["locked"] or row["lol"])),
+                       None)
+        if dropped is not None:
+            reasons.append(f"lock dropped at cycle {dropped}")
+    if case.keep_lock and first is None:
+        reasons.append("never locked")
+
+    # ---------------------------------------------------------------- losses seen
+    rises = sum(1 for before, after in zip(rows, rows[1:]) if after["lol"] and not before["lol"])
+    if rises < case.lol_rises:
+        reasons.append(f"lol rose {rises} times, at least {case.lol_rises} expected")
+
+    # ---------------------------------------------------------------- rail hold
+    # The integral must reach the rail, and while it is within one unit of it the
+    # fine code must stay within two units of the rail and never step more than two.
+    # Rows before the first feedback edge are left out, since the integral is read
+    # through the register port and is not yet known there.
+    if case.fine_rail >= 0:
+        known = [row for row in rows if row["error_s"] is not None]
+        near = [row["error_s"] is not None and abs(row["integral"] - case.fine_rail) <= 1 for row in rows]
+        if not any(row["integral"] == case.fine_rail for row in known):
+            reasons.append(f"integral never reaches {case.fine_rail}")
+        if any(flag and abs(row["fine"] - case.fine_rail) > RAIL_STEP for flag, row in zip(near, rows)):
+            reasons.append(f"fine code more than {RAIL_STEP} units from the rail")
+        steps = [abs(rows[k]["fine"] - rows[k - 1]["fine"]) for k in range(1, len(rows)) if near[k] and near[k - 1]]
+        if steps and max(steps) > RAIL_STEP:
+            reasons.append(f"fine code steps {max(steps)} units at the rail")
+    return reasons
+
+
+def run_case(path, folder):
+    """Reads, runs and judges one case. Returns the case (None if unreadable) and its reasons."""
+    try:
+        case = read_case(path)
+        output = Path(folder) / f"{case.name}.csv"
+        result = subprocess.run(model_arguments(case, output), capture_output=True, text=True,
+                                timeout=RUN_SECONDS)
+        if result.returncode != 0:
+            raise CaseError(f"model failed: {result.stderr.strip()}")
+        return case, verdict(case, read_rows(output))
+    except CaseError as error:
+        return None, [str(error)]
+    except subprocess.TimeoutExpired:
+        return None, [f"model ran over {RUN_SECONDS} s"]
+
+
+def bench(folder, cases=CASES):
+    paths = sorted(Path(cases).glob("*.case"))
+    if not paths:
+        raise CaseError(f"no case files in {cases}")
+    if not MODEL.is_file():
+        raise CaseError(f"{MODEL} is missing, run make model")
+
+    failures, calibration = 0, []
+    for path in paths:
+        case, reasons = run_case(path, folder)
+        if reasons:
+            failures += 1
+            print(f"FAIL {path.stem}: {'; '.join(reasons)}", flush=True)
+        else:
+            print(f"pass {path.stem}: {case.expect}", flush=True)
+        if case is None or case.expect == "cal_fail":
+            calibration.append(case is not None and not reasons and case.expect == "cal_fail")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{len(paths)} cases, model CPU {children.ru_utime + children.ru_stime:.1f} s", file=sys.stderr)
+    flagged = int(bool(calibration) and all(calibration))
+    print(f"failures = {failures}")
+    print(f"cal_fail_flagged = {flagged}")
+    return failures, flagged
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / "logic_runs"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        bench(folder)
+    except CaseError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

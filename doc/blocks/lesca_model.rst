@@ -1,0 +1,270 @@
+.. ==========================================================================
+.. lesca_model.rst  loop model datasheet
+.. ==========================================================================
+
+===========================
+lesca_model, the loop model
+===========================
+
+1. Design
+=========
+
+lesca_model is an event-driven C++17 model of the whole loop around the Verilated
+lesca_ctrl. It is built by ``make model`` from the same ``rtl/`` sources that the chip
+uses (``verilator --cc``, one thread, no timing) into ``build/model/lesca_model``, and
+it touches the logic through its ports alone. The sequencer state, gear and integral that
+it prints are read through the register port, so it makes no assumption about the names
+inside the logic.
+
+The DCO phase is integrated between events from the frequency table of the corner. The
+logic's outputs reach the tank after the measured logic and driver delays, the divider
+state is handed to the logic as its synchroniser samples it, and the detector decides
+from the feedback level at its balance point with its own time noise. Every noise source
+has its own seeded generator, so a source that is turned off leaves the sequences of the
+others unchanged. Every figure that the model gives is a model figure. Its random jitter
+is an estimate from the noise levels of the parameter file, which come from simulated
+device noise and sensitivities.
+
+2. Parameter file
+=================
+
+The parameter file is plain text with one entry a line, '#' comments and SI units. Every
+key of the table below except fm and tj is required, each band 0 to 31 needs exactly one
+dco_band line, and an unknown key, a repeated key, a missing band or a malformed number
+stops the model with a message and a non-zero exit.
+
+.. table:: Parameter file
+
+   =================  ======================  ====================================================
+   Key                Values                  Meaning
+   =================  ======================  ====================================================
+   corner             NAME                    Corner name, carried for the record
+   f_ref_hz           F                       Reference frequency
+   dco_band           B F0_HZ F64_HZ          DCO frequency of band B at fine 0 and at fine 64,
+                                              linear between
+   fine_delay_s       D                       Rising clk_ref edge to a new fine code acting on
+                                              the tank (logic, driver, unit)
+   band_delay_s       D                       The same for a band change
+   feedback_delay_s   D                       DCO edge to the feedback edge at the detector's D
+                                              input (div2, strobe buffer, div16)
+   reference_delay_s  D                       REFIN edge to clk_ref at the logic and the detector
+   balance_s          B                       t_fb - t_ck at which the detector decides early and
+                                              late equally often
+   decision_s         D                       Detector decision time after the clock edge, less
+                                              than half a reference period
+   startup_dco_s      T                       DCO start after dco_en
+   fm                 NAME WHITE FLICKER      Frequency noise of one source, one-sided
+                                              S_f(f) = WHITE + FLICKER / f in Hz^2/Hz
+   tj                 NAME RMS_S              White time jitter of one source at the detector,
+                                              drawn once a reference cycle
+   =================  ======================  ====================================================
+
+3. Command line
+===============
+
+The model is run as shown below, and its options are listed in the table that follows.
+
+::
+
+   lesca_model PARAMS --mode cold|warm|modulate --cycles N --seed S
+               --noise all|none|NAME[,NAME...] [--start-phase X]
+               [--band B --integral U --first-error E] [--pm-freq HZ --pm-amp S]
+               [--reg ADDR=VALUE ...] [--target-offset-hz F] [--drift-ppm-per-us R]
+               [--slip-at CYCLE] --out FILE.csv
+
+.. table:: Options
+
+   ======================  ===========================================================
+   Option                  Meaning
+   ======================  ===========================================================
+   --mode cold             Reset and the register defaults: waits, band search, preset,
+                           gears
+   --mode warm             Warm start through the registers, with the reference placed
+                           for a first error E (section 5)
+   --mode modulate         As warm, then the reference phase is modulated by
+                           pm-amp sin(2 pi pm-freq t) from the placed edge on
+   --cycles N              Reference cycles, one output row each
+   --seed S                Seed of every generator
+   --noise                 Sources that are on, by name, or all or none
+   --start-phase X         REFIN rises at (n + X) / f_ref, X in [0, 1)
+   --band, --integral      Warm band and integral (fine units, written as 7.9)
+   --first-error E         Time error of the first feedback edge after the release
+   --reg ADDR=VALUE        Register writes after the internal reset releases, one a
+                           cycle, in order. The option may be repeated.
+   --target-offset-hz F    Adds F to every table frequency
+   --drift-ppm-per-us R    Scales the table by 1 + R t, with t in us (temperature
+                           drift)
+   --slip-at CYCLE         Swallows one STB0 cycle at that reference edge. The option
+                           may be repeated, and two at one cycle swallow two.
+   ======================  ===========================================================
+
+The exit status is 0 for a finished run, 1 for a bad parameter file or a run that cannot
+go on (for example a warm register write that reads back wrong), and 2 for a bad command
+line.
+
+4. Equations
+============
+
+4.1 Oscillator
+--------------
+
+The DCO frequency holds between events and is
+
+   f(t) = (F0_b + (F64_b - F0_b) k / 64 + F_offset) (1 + R t) + sum_i df_i(t)
+
+where b and k are the band and the number of fine units on as they act on the tank, and
+the noise terms df_i are those of the fm sources. The phase is phi(t) = integral of f dt,
+in DCO cycles. The DCO gives no edges before dco_en and starts startup_dco_s after the
+clk_ref edge that raises it. A starting DCO takes, within one STB0 period, the phase of an
+oscillator that has run since t = 0 at its start-up frequency, so --start-phase moves the
+divider against the reference. The DCO stops at once when dco_en falls.
+
+4.2 Noise
+---------
+
+Each fm source is updated on every edge of clk_ref and held for the half period h that
+follows. White FM adds a frequency of standard deviation sqrt(WHITE / (2 h)), which gives
+the phase random walk of variance WHITE h / 2 cycles^2 that the one-sided density
+requires. Flicker FM is the sum of 16 first-order processes with corners spaced three to
+a decade from 1 kHz to 100 MHz, each of variance FLICKER ln(10) / 3 Hz^2, whose sum has
+the density FLICKER / f. The corners start a decade below the 10 kHz edge of the jitter
+band, so that the density holds there. Note that the hold over h gives the noise a sinc^2
+roll-off of 0.9 dB at 50 MHz. Each tj source adds a Gaussian time of RMS_S to the
+feedback edge at the detector, drawn once a reference cycle.
+
+4.3 Divider and detector
+------------------------
+
+STB0 rises at every even DCO phase. While div_rst_n is low the Johnson state is 0. After
+its release at t_r the state index is
+
+   n(t) = floor(phi(t - feedback_delay_s) / 2) - floor(phi(t_r) / 2) - slips, taken modulo 16
+
+so the feedback output, high for indices 8 to 15, first rises 8 STB0 edges after the
+release. div_rst_n acts at the falling clk_ref edge on which the logic drives it. The
+state given to the logic at a rising edge is the state at that edge. A sample that falls
+within 5 ps of a state change reads the old or the new state, chosen by the aperture
+generator, which has its own seed like a noise source.
+
+The detector decides at t_ck + decision_s for the clk_ref edge t_ck, and pd_early is the
+feedback level at t_ck + balance_s minus the cycle's time noise. It is therefore 1 when
+the feedback edge with its noise leads the clock edge by more than the balance point. A
+decision time of more than half a period would be captured a cycle late, so it is
+refused.
+
+4.4 Outputs
+-----------
+
+error_s is t_fb + noise - t_ck - balance_s for the feedback edge nearest the balance
+point. It is empty while the divider is in reset or the DCO is off, and for the first
+edge after a release that lies more than half a period away. output_s is the time by
+which the DCO lags an ideal clock at 32 f_ref,
+
+   output_s(n) = (phi_ideal(n) - phi(t_n)) / (32 f_ref)
+
+taken at the unmodulated clk_ref edge t_n. The ideal clock is aligned at the first
+feedback edge of each release so that a loop locked on the balance point reads zero, and
+output_s is empty before the first such edge.
+
+5. Warm start
+=============
+
+A warm run writes the registers below, one a cycle from the fourth rising edge after
+rst_n rises, since the internal reset releases on the second. The warm band and integral
+are read back before the control write, and a mismatch stops the run.
+
+.. table:: Warm start writes
+
+   ========  ===========================  =================================================
+   Register  Value                        Note
+   ========  ===========================  =================================================
+   WAITS     bias 2, DCO startup + 2      DCO wait in cycles, rounded up
+   WARM_BAND --band                       Read back
+   WARM_INT  round(512 --integral)        Read back, 7.9 format
+   --reg     as given                     After the warm codes, before control
+   CONTROL   read value with bit 2 set    Read first, so other fields keep their values
+   ========  ===========================  =================================================
+
+At the first divider release after the warm start, the model predicts the first feedback
+edge from the pending code changes and moves every later reference edge, as the
+transistor bench moves its reference source, so that the reference edge nearest that
+feedback edge gives the error --first-error. The prediction holds the present noise, so
+the first error is exact only with --noise none.
+
+6. Event order
+==============
+
+Events are taken in time order, and events at one time in the order they were made. A
+rising clk_ref edge (REFIN plus reference_delay_s) finishes the previous row, steps the
+fm sources, draws the cycle's time noise, applies a slip, hands the sampled divider state
+and the next register access to the logic, evaluates it and records the row. It then
+schedules the decision, the falling edge, and any band, fine or dco_en change after its
+delay. A falling edge steps the fm sources, evaluates the logic, handles a release or
+reset of the divider (placing the reference in a warm run) and schedules the next rising
+edge. The first falling edge also releases rst_n. Code changes and DCO start and stop
+change the frequency from their own time on.
+
+7. Output table
+===============
+
+The model writes one row a reference cycle, with the header below exactly.
+
+.. table:: Output columns
+
+   ========  ============================================================================
+   Column    Meaning
+   ========  ============================================================================
+   cycle     Reference cycle from 0
+   time_s    REFIN rising edge
+   error_s   Time error at the detector against its balance point, section 4.4
+   output_s  Lag of the DCO behind an ideal 32 f_ref clock, section 4.4
+   band      band output of the logic after the edge
+   fine      Units on in the fine output after the edge
+   integral  Integral in fine units, read through the register port
+   gear      Gear, read through the register port
+   locked    locked output after the edge
+   lol       lol output after the edge
+   cal_fail  cal_fail output after the edge
+   state     Sequencer state, read through the register port
+   ========  ============================================================================
+
+The port is shared with the host writes, so the state and gear (register STATE) and the
+integral (register INTEGRAL) are read on alternate idle cycles. They lag by one or two
+cycles and keep their last value while the host writes, which makes them diagnostics
+only.
+
+8. Logic bench
+==============
+
+The logic bench (``benches/logic.py``, bench logic) closes the loops of lesca_ctrl around
+the model. It builds nothing, since ``make`` builds the model, and runs each case file of
+``tests/cases/logic`` with the noise off. A case names its DCO table, its start, its
+target and faults, and its expected end state, and the bench prints every case as passed
+or failed with the reasons. It prints ``failures`` (the failed cases, an unreadable case
+included) and ``cal_fail_flagged``, which is 1 when every calibration-failure case ends
+with cal_fail = 1 and locked = 0.
+
+The tables of the slow, typical and fast corners were typed from the dco bench on the
+schematic, and each file names its run. Their delays are round plan values, because the
+bench judges the logic and not the loop timing. A case moves 3.2 GHz on the table with a
+target, which places it a fraction of a band step above a band's mid-scale (mid), at a
+fine code of a band (code), or beyond the fine ends of band 0 (top) or band 31 (bottom).
+
+The end states and the extra checks are defined below.
+
+.. table:: Verdicts of the logic bench
+
+   ============  ======================================================================
+   Check         Passes when
+   ============  ======================================================================
+   locked        The last row has locked 1, lol 0, cal_fail 0, and the time error of
+                 each of the last 100 cycles is within 5 ps
+   lost          The last row has locked 0 and lol 1
+   cal_fail      The last row has cal_fail 1 and locked 0
+   lock_by N     locked first rises at cycle N or earlier (2000 cycles is the 20 us of
+                 the lock-time row)
+   keep_lock     Once high, locked stays high and lol stays low to the end
+   lol_rises N   lol rises at least N times
+   fine_rail R   The integral reaches R, and while it is within one unit of R the fine
+                 code is within 2 units of R and never steps by more than 2
+   ============  ======================================================================

@@ -1,0 +1,222 @@
+# ============================================================================
+# test_logicbench.py  case reader and verdicts of the logic bench
+# ============================================================================
+import pytest
+
+from benches import logic
+
+GOOD_CASE = """# cold start
+table        typ
+mode         cold
+cycles       2500
+seed         7
+start_phase  0.25
+expect       locked
+lock_by      2000
+"""
+
+
+# ---------------------------------------------------------------- helpers
+def write(tmp_path, text, name="case.case"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def rows(count=400, locked=1, lol=0, cal_fail=0, error=1e-12, fine=40, integral=40.0, lock_at=100):
+    table = []
+    for cycle in range(count):
+        table.append({"cycle": cycle, "time_s": cycle * 1e-8, "error_s": error, "output_s": error,
+                      "band": 15, "fine": fine, "integral": integral, "gear": 2,
+                      "locked": locked if cycle >= lock_at else 0, "lol": lol, "cal_fail": cal_fail, "state": 6})
+    return table
+
+
+def case(**fields):
+    values = {"name": "test", "table": "typ", "mode": "cold", "cycles": 400, "seed": 1, "expect": "locked"}
+    values.update(fields)
+    return logic.Case(**values)
+
+
+# ---------------------------------------------------------------- case reader
+def test_good_case_is_read(tmp_path):
+    found = logic.read_case(write(tmp_path, GOOD_CASE, "cold_quarter.case"))
+    assert found.name == "cold_quarter"
+    assert (found.table, found.mode, found.cycles, found.seed) == ("typ", "cold", 2500, 7)
+    assert found.start_phase == 0.25
+    assert (found.expect, found.lock_by) == ("locked", 2000)
+
+
+def test_repeated_slips_and_writes_are_kept(tmp_path):
+    text = GOOD_CASE + "slip_at 600\nslip_at 600\nreg 0=0x41\nreg 9=0x0302\n"
+    found = logic.read_case(write(tmp_path, text))
+    assert found.slips == [600, 600]
+    assert found.writes == [(0, 0x41), (9, 0x302)]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("cycles       2500", "cycles       25OO"),
+    lambda text: text.replace("expect       locked", "expect       fine"),
+    lambda text: text.replace("seed         7\n", ""),
+    lambda text: text + "colour blue\n",
+    lambda text: text + "cycles 3000\n",
+    lambda text: text.replace("mode         cold", "mode         warm"),
+    lambda text: text + "target mid 16\n",
+    lambda text: "",
+])
+def test_garbled_case_fails(tmp_path, edit):
+    with pytest.raises(logic.CaseError):
+        logic.read_case(write(tmp_path, edit(GOOD_CASE)))
+
+
+def test_missing_case_file_fails(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.read_case(tmp_path / "absent.case")
+
+
+# ---------------------------------------------------------------- targets
+TABLE = {band: (3.5e9 - 20e6 * band, 3.5e9 - 20e6 * band - 40e6) for band in range(32)}
+
+
+def test_target_between_mid_scales():
+    # band 16 mid-scale is 3.16 GHz and band 15 is 3.18 GHz, so 0.4 of the way is 3.168 GHz
+    offset = logic.table_offset(case(target=("mid", 16, 0.4)), TABLE)
+    assert offset == pytest.approx(3.2e9 - 3.168e9)
+
+
+def test_targets_beyond_the_ends():
+    assert logic.table_offset(case(target=("top", 10e6)), TABLE) == pytest.approx(3.2e9 - 3.51e9)
+    assert logic.table_offset(case(target=("bottom", 40e6)), TABLE) == pytest.approx(3.2e9 - (2.84e9 - 40e6))
+    assert logic.table_offset(case(target=("code", 15, 66)), TABLE) == pytest.approx(3.2e9 - (3.2e9 - 41.25e6))
+
+
+def test_best_band_and_its_code():
+    offset = logic.table_offset(case(target=("mid", 16, 0.25)), TABLE)
+    assert logic.best_band(TABLE, offset) == 16
+    assert logic.code_for(TABLE, 16, offset) == pytest.approx(32 - 0.25 * 32)
+
+
+# ---------------------------------------------------------------- verdicts
+def test_locked_case_passes():
+    assert logic.verdict(case(lock_by=200), rows()) == []
+
+
+@pytest.mark.parametrize("expect, table", [
+    ("locked", rows(locked=0, lol=1)),
+    ("locked", rows(error=6e-12)),
+    ("lost", rows()),
+    ("cal_fail", rows()),
+    ("locked", rows(locked=0, cal_fail=1)),
+])
+def test_other_end_state_fails(expect, table):
+    assert logic.verdict(case(expect=expect), table)
+
+
+def test_lost_and_cal_fail_pass_when_seen():
+    assert logic.verdict(case(expect="lost"), rows(locked=0, lol=1)) == []
+    assert logic.verdict(case(expect="cal_fail"), rows(locked=0, cal_fail=1)) == []
+
+
+def test_late_lock_fails():
+    assert logic.verdict(case(lock_by=99), rows(lock_at=100))
+    assert logic.verdict(case(lock_by=100), rows(lock_at=100)) == []
+
+
+def test_dropped_lock_fails():
+    table = rows()
+    table[300]["locked"] = 0
+    assert logic.verdict(case(keep_lock=True), table)
+    assert logic.verdict(case(keep_lock=True), rows()) == []
+
+
+def test_lol_rises_are_counted():
+    table = rows()
+    for row in table[200:210]:
+        row["lol"] = 1
+        row["locked"] = 0
+    assert logic.verdict(case(lol_rises=1), table) == []
+    assert logic.verdict(case(lol_rises=2), table)
+
+
+def test_rail_wrap_fails():
+    table = rows(fine=64, integral=64.0, locked=0, lol=1)
+    assert logic.verdict(case(expect="lost", fine_rail=64), table) == []
+    table[300]["fine"] = 2
+    assert logic.verdict(case(expect="lost", fine_rail=64), table)
+
+
+def test_rail_never_reached_fails():
+    table = rows(fine=60, integral=60.0, locked=0, lol=1)
+    assert logic.verdict(case(expect="lost", fine_rail=64), table)
+
+
+def test_rail_before_the_first_edge_is_not_counted():
+    table = rows(fine=6, integral=6.0, locked=0, lol=1)
+    for row in table[:50]:
+        row["integral"], row["error_s"] = 0.0, None
+    assert logic.verdict(case(expect="lost", fine_rail=0), table)
+
+
+def test_short_run_fails():
+    assert logic.verdict(case(cycles=500), rows(count=400))
+
+
+# ---------------------------------------------------------------- cycle table
+HEADER = ",".join(logic.COLUMNS)
+
+
+def test_cycle_table_is_read(tmp_path):
+    path = write(tmp_path, HEADER + "\n0,0,,,16,32,32.0,0,0,0,0,0\n1,1e-8,2e-12,1e-12,15,40,40.5,2,1,0,0,6\n",
+                 "run.csv")
+    table = logic.read_rows(path)
+    assert table[0]["error_s"] is None
+    assert table[1]["error_s"] == 2e-12 and table[1]["locked"] == 1
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "cycle,time_s\n0,0\n",
+    HEADER + "\n0,0,,,16,32,32.0,0,0,0,0\n",
+    HEADER + "\n0,0,x,,16,32,32.0,0,0,0,0,0\n",
+    HEADER + "\n",
+])
+def test_garbled_cycle_table_fails(tmp_path, text):
+    with pytest.raises(logic.CaseError):
+        logic.read_rows(write(tmp_path, text, "run.csv"))
+
+
+# ---------------------------------------------------------------- whole bench on the model
+CAL_FAIL_CASE = """# beyond band 0
+table        typ
+mode         cold
+cycles       3000
+seed         410
+target       top 40e6
+expect       {expect}
+"""
+
+
+def test_bench_flags_calibration_failure(tmp_path, capsys):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    write(cases, CAL_FAIL_CASE.format(expect="cal_fail"), "beyond.case")
+    assert logic.bench(tmp_path, cases) == (0, 1)
+    assert "pass beyond" in capsys.readouterr().out
+
+
+def test_bench_counts_a_wrong_expectation(tmp_path, capsys):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    write(cases, CAL_FAIL_CASE.format(expect="cal_fail"), "beyond.case")
+    write(cases, CAL_FAIL_CASE.format(expect="locked"), "beyond_locked.case")
+    write(cases, "table typ\n", "garbled.case")
+    failures, flagged = logic.bench(tmp_path, cases)
+    output = capsys.readouterr().out
+    assert failures == 2
+    assert flagged == 0
+    assert "FAIL beyond_locked" in output and "FAIL garbled" in output
+
+
+def test_bench_without_cases_fails(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.bench(tmp_path, tmp_path)
