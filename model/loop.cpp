@@ -72,7 +72,7 @@ Loop::Loop(const Parameters& parameters, const Options& options)
     // reset synchroniser stops the run rather than starting from the reset codes.
     bool warm = options_.mode != Mode::cold;
     if (warm) {
-        int dco_wait = std::max(2, static_cast<int>(std::ceil(parameters_.startup_dco * parameters_.f_ref)) + 2);
+        int dco_wait = std::clamp(static_cast<int>(std::ceil(parameters_.startup_dco * parameters_.f_ref)) + 2, 2, 255);
         int integral = static_cast<int>(std::lround(options_.warm_integral * 512.0));
         host_.push_back({HostStep::write, WAITS, (dco_wait << 8) | WARM_BIAS_WAIT, 0});
         host_.push_back({HostStep::write, WARM_BAND, options_.warm_band, 0});

@@ -28,8 +28,10 @@ struct UsageError : std::runtime_error {
 
 long parse_integer(const std::string& text, const std::string& what) {
     if (text.empty()) throw UsageError(what + ": missing value");
+    // Decimal, or hexadecimal with 0x, so that a leading zero is never read as octal
+    bool hexadecimal = text.size() > 2 && text[0] == '0' && (text[1] == 'x' || text[1] == 'X');
     char* end = nullptr;
-    long value = std::strtol(text.c_str(), &end, 0);
+    long value = std::strtol(text.c_str(), &end, hexadecimal ? 16 : 10);
     if (*end != '\0') throw UsageError(what + ": not an integer: " + text);
     return value;
 }

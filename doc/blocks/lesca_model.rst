@@ -90,7 +90,8 @@ The model is run as shown below, and its options are listed in the table that fo
    --band, --integral      Warm band and integral (fine units, written as 7.9)
    --first-error E         Time error of the first feedback edge after the release
    --reg ADDR=VALUE        Register writes after the internal reset releases, one a
-                           cycle, in order. The option may be repeated.
+                           cycle, in order, in decimal or 0x hexadecimal. The option
+                           may be repeated.
    --target-offset-hz F    Adds F to every table frequency
    --drift-ppm-per-us R    Scales the table by 1 + R t, with t in us (temperature
                            drift)
@@ -175,15 +176,15 @@ are read back before the control write, and a mismatch stops the run.
 
 .. table:: Warm start writes
 
-   ========  ===========================  =================================================
-   Register  Value                        Note
-   ========  ===========================  =================================================
-   WAITS     bias 2, DCO startup + 2      DCO wait in cycles, rounded up
-   WARM_BAND --band                       Read back
-   WARM_INT  round(512 --integral)        Read back, 7.9 format
-   --reg     as given                     After the warm codes, before control
-   CONTROL   read value with bit 2 set    Read first, so other fields keep their values
-   ========  ===========================  =================================================
+   =============  ===========================  ============================================
+   Register       Value                        Note
+   =============  ===========================  ============================================
+   WAITS          bias 2, DCO startup + 2      DCO wait in whole cycles, rounded up
+   WARM_BAND      --band                       Read back
+   WARM_INTEGRAL  round(512 --integral)        Read back, 7.9 format
+   --reg writes   as given                     After the warm codes, before control
+   CONTROL        read value with bit 2 set    Read first, so other fields keep their values
+   =============  ===========================  ============================================
 
 At the first divider release after the warm start, the model predicts the first feedback
 edge from the pending code changes and moves every later reference edge, as the
@@ -268,3 +269,51 @@ The end states and the extra checks are defined below.
    fine_rail R   The integral reaches R, and while it is within one unit of R the fine
                  code is within 2 units of R and never steps by more than 2
    ============  ======================================================================
+
+9. Logic bench results
+======================
+
+The cases are grouped below with the findings of the design review that they test. The
+results are those of ``signoff sim signoff/lesca.toml logic --corner typ`` on the commit
+that added the cases, which ran the 36 cases in 1.7 CPU seconds of the model. They come
+from the model with the schematic DCO tables and the noise off.
+
+The bench printed failures = 4 and cal_fail_flagged = 1.
+
+9.1 Warm start three or more bands off
+--------------------------------------
+
+A warm start with the stored band 3 or 4 steps from the right one never relocks, even in
+a run of 60000 cycles. Each loss restarts acquisition in the stored band from the present
+integral, as section 3.3 of the logic datasheet describes, but the DCO is then 57 to 77
+MHz off. The feedback phase turns through a whole reference period in about 56 cycles,
+so the detector's decisions balance and the integral wanders near its start instead of
+running to a rail. No rail is reached, so no band search follows, and the loop stays in
+lol with locked low. With 2 steps off (38 MHz) the integral reaches a rail and the band
+search recovers. These four cases are kept as failures.
+
+9.2 Single slip in lock
+-----------------------
+
+One swallowed STB0 cycle changes the divider state by one, which the slip test accepts,
+so the lock detector keeps locked high. The tracking gear then removes the 625 ps step
+with a slow ringing that lasts about 5000 cycles (50 us), during which locked stays high
+with errors up to 625 ps. The case ends locked after 8000 cycles, as DR-3 asks.
+
+10. Tests
+=========
+
+``tests/test_model.py`` holds the known-answer tests of the binary, on parameter files in
+``tests/cases``. A table at exactly 32 f_ref with the loop held open (manual band and
+fine) gives a constant error, and a table 1 MHz fast gives an error that falls by
+3.125 ps a cycle. A slip moves the next feedback edge by 625 ps, and two by 1250 ps. A
+white FM source of 1e4 Hz^2/Hz gives a phase variance within 10% of WHITE t / 2, and a
+flicker source of 1e9 Hz^2 gives its level within 15% from 300 kHz to 10 MHz. Turning a
+time jitter source on leaves the FM sequence unchanged. A cold start from the plan table
+locks, a warm start places its first error of either sign within 0.05 ps, and a slow
+reference modulation is followed in phase. A garbled, incomplete or missing parameter
+file and a bad command line each make the binary fail.
+
+``tests/test_logicbench.py`` tests the case reader (a good case, garbled cases, a missing
+file), the targets, each verdict in both directions, the cycle-table reader, and the
+bench on the model with a passing and a failing calibration case and a garbled one.
