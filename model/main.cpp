@@ -136,6 +136,9 @@ int main(int argc, char** argv) {
         } else if (given.count("--pm-freq") || given.count("--pm-amp")) {
             throw UsageError("--pm-freq and --pm-amp belong to modulate");
         }
+        for (const auto& write : options.writes)
+            if (options.mode != lesca::Mode::cold && write.address == 0 && (write.value & 0x6))
+                throw UsageError("a warm run sets the warm start itself, so --reg 0 must leave bits 1 and 2 clear");
         for (long slip : options.slips)
             if (slip < 0) throw UsageError("--slip-at must not be negative");
 

@@ -178,6 +178,9 @@ def test_missing_parameter_file_fails(tmp_path):
     ["--mode", "hot", "--cycles", "10", "--seed", "1", "--noise", "none"],
     ["--mode", "cold", "--cycles", "10", "--seed", "1", "--noise", "tail"],
     ["--mode", "warm", "--cycles", "10", "--seed", "1", "--noise", "none", "--band", "15"],
+    ["--mode", "warm", "--cycles", "10", "--seed", "1", "--noise", "none", "--band", "15", "--integral", "40",
+     "--first-error", "0", "--reg", "0=0x004D"],
+    ["--mode", "cold", "--cycles", "10", "--seed", "1", "--noise", "none", "--reg", "16=1"],
 ])
 def test_bad_command_line_fails(tmp_path, arguments):
     result = run(tmp_path, CASES / "model_exact.params", *arguments, check=False)

@@ -91,7 +91,8 @@ The model is run as shown below, and its options are listed in the table that fo
    --first-error E         Time error of the first feedback edge after the release
    --reg ADDR=VALUE        Register writes after the internal reset releases, one a
                            cycle, in order, in decimal or 0x hexadecimal. The option
-                           may be repeated.
+                           may be repeated. A warm run sets the warm start itself, so
+                           a write to CONTROL must leave bits 1 and 2 clear there.
    --target-offset-hz F    Adds F to every table frequency
    --drift-ppm-per-us R    Scales the table by 1 + R t, with t in us (temperature
                            drift)
