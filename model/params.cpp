@@ -82,6 +82,8 @@ Parameters read_parameters(const std::string& path) {
             parameters.band_f64[index] = parse_number(words[3], where + " band frequency at fine 64");
             if (parameters.band_f0[index] <= 0 || parameters.band_f64[index] <= 0)
                 throw ParameterError(where + ": band frequency must be positive");
+        } else if ((key == "fm" || key == "tj") && words.size() > 1 && (words[1] == "all" || words[1] == "none")) {
+            throw ParameterError(where + ": noise source name " + words[1] + " is reserved");
         } else if (key == "fm") {
             expect(4);
             if (!noise_names.insert(words[1]).second)

@@ -159,6 +159,9 @@ def test_garbled_parameter_file_fails(tmp_path):
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("dco_band          31")),
      "missing dco_band 31"),
     (lambda text: text.replace("fm                dco_white    1e4  0", "fm dco_white 1e4"), "takes 3 values"),
+    (lambda text: text.replace("fm                dco_white", "fm                all"), "is reserved"),
+    (lambda text: text.replace("tj                reference", "fm                reference"), "takes 3 values"),
+    (lambda text: text.replace("dco_band          7  ", "dco_band          32 "), "is not 0..31"),
 ])
 def test_incomplete_parameter_file_fails(tmp_path, edit, message):
     broken = tmp_path / "broken.params"

@@ -30,8 +30,9 @@ device noise and sensitivities.
 
 The parameter file is plain text with one entry a line, '#' comments and SI units. Every
 key of the table below except fm and tj is required, each band 0 to 31 needs exactly one
-dco_band line, and an unknown key, a repeated key, a missing band or a malformed number
-stops the model with a message and a non-zero exit.
+dco_band line, and noise source names must be unique and other than all and none. An
+unknown key, a repeated key, a missing band or a malformed number stops the model with a
+message and a non-zero exit.
 
 .. table:: Parameter file
 
