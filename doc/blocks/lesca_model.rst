@@ -297,10 +297,15 @@ search recovers. These four cases are kept as failures.
 9.2 Single slip in lock
 -----------------------
 
-One swallowed STB0 cycle changes the divider state by one, which the slip test accepts,
-so the lock detector keeps locked high. The tracking gear then removes the 625 ps step
-with a slow ringing that lasts about 5000 cycles (50 us), during which locked stays high
-with errors up to 625 ps. The case ends locked after 8000 cycles, as DR-3 asks.
+One swallowed STB0 cycle changes the divider state by one, which the slip test accepts.
+In lock the state is sampled at its change into the rise state, so the sampled index is
+7 or 8 at random, and after the slip it is 6 or 7. On the typical table the case lost
+lock through the state test 4 cycles after the slip and relocked 291 cycles later by a
+restart in the stored band. In an earlier run on a plan table (3.52 GHz at band 0, 19.35
+MHz a band) the same slip was not caught, locked stayed high, and the tracking gear
+removed the 625 ps step with a ringing that lasted about 5000 cycles, with locked high
+and errors up to 625 ps. Either way the case ends locked, as DR-3 asks, but a single slip
+can leave locked high over a large phase error for about 50 us.
 
 10. Tests
 =========
