@@ -298,8 +298,9 @@ search recovers. These four cases are kept as failures.
 -----------------------
 
 One swallowed STB0 cycle changes the divider state by one, which the slip test accepts.
-In lock the state is sampled at its change into the rise state, so the sampled index is
-7 or 8 at random, and after the slip it is 6 or 7. On the typical table the case lost
+The model gives the state to the synchroniser with the feedback delay, so in lock it is
+sampled at its change into the rise state. The sampled index is then 7 or 8 at random,
+and after the slip it is 6 or 7. On the typical table the case lost
 lock through the state test 4 cycles after the slip and relocked 291 cycles later by a
 restart in the stored band. In an earlier run on a plan table (3.52 GHz at band 0, 19.35
 MHz a band) the same slip was not caught, locked stayed high, and the tracking gear
