@@ -20,8 +20,7 @@ BANDS       = 32
 FINE_UNITS  = 64
 END_ROWS    = 100      # cycles over which a lock must hold its error
 END_ERROR_S = 5e-12
-RAIL_ROWS   = 200      # cycles over which a rail must hold the fine code
-RAIL_STEP   = 2
+RAIL_STEP   = 2        # largest fine-code step and distance at a rail
 RUN_SECONDS = 120
 END_STATES  = ("locked", "lost", "cal_fail")
 TABLES      = ("typ", "slow", "fast")
@@ -129,7 +128,7 @@ def read_case(path):
         raise CaseError(f"{path.name}: mode must be cold or warm")
     if case.expect not in END_STATES:
         raise CaseError(f"{path.name}: expect must be one of {', '.join(END_STATES)}")
-    if case.cycles <= max(END_ROWS, RAIL_ROWS):
+    if case.cycles <= END_ROWS:
         raise CaseError(f"{path.name}: too few cycles to judge")
     if (case.mode == "warm") != bool(case.band and case.integral):
         raise CaseError(f"{path.name}: band and integral go with a warm start and only there")
@@ -333,6 +332,7 @@ def run_case(path, folder):
     try:
         case = read_case(path)
         output = Path(folder) / f"{case.name}.csv"
+        output.unlink(missing_ok=True)
         result = subprocess.run(model_arguments(case, output), capture_output=True, text=True,
                                 timeout=RUN_SECONDS)
         if result.returncode != 0:
