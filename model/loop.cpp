@@ -247,17 +247,23 @@ void Loop::release_divider() {
     divider_.push_back({now_, INFINITE_TIME, base, {}});
     released_ = true;
 
-    if (options_.mode != Mode::cold && warm_written_ && !placed_) place_reference();
+    if (options_.mode != Mode::cold && warm_written_ && !placed_) {
+        place_reference();
+        placing_ = true;
+    }
 }
 
 // Moves the reference so that the first feedback edge after this release has the
 // requested error, as the transistor bench does by moving its reference source. The
 // edge that meets it is the one nearest the feedback edge, which lies several cycles
-// on when the DCO is still starting.
+// on when the DCO is still starting. The placement is repeated on every falling edge
+// until the feedback edge, because the code changes of the edges in between are not
+// known at the release.
 void Loop::place_reference() {
     const DividerRun& run = divider_.back();
     double first = predict_time(2.0 * (run.base + RISE_STATE));
     if (std::isnan(first)) throw std::runtime_error("no feedback edge can follow the divider release");
+    first_edge_time_ = first;
     double wanted = first + parameters_.feedback_delay - parameters_.balance - options_.first_error;
     double next = nominal_edge(next_rise_cycle_) + parameters_.reference_delay;
     long cycle = next_rise_cycle_ + std::max(0L, std::lround((wanted - next) / period_));
@@ -409,6 +415,10 @@ void Loop::on_fall(const Event& event) {
     logic_->clk_ref = 0;
     logic_->eval();
     watch_outputs();
+    if (placing_ && released_ && !divider_.empty() && divider_.back().release < now_) {
+        if (now_ < first_edge_time_) place_reference();
+        else placing_ = false;
+    }
     schedule(next_rise_time_, Kind::rise, next_rise_cycle_);
 }
 

@@ -171,6 +171,8 @@ private:
     // reference placement
     double reference_shift_ = 0.0;
     bool placed_ = false;
+    bool placing_ = false;
+    double first_edge_time_ = 0.0;
     double place_time_ = 0.0;
     bool warm_written_ = false;
     long next_rise_cycle_ = 0;

@@ -191,8 +191,11 @@ are read back before the control write, and a mismatch stops the run.
 At the first divider release after the warm start, the model predicts the first feedback
 edge from the pending code changes and moves every later reference edge, as the
 transistor bench moves its reference source, so that the reference edge nearest that
-feedback edge gives the error --first-error. The prediction holds the present noise, so
-the first error is exact only with --noise none.
+feedback edge gives the error --first-error. The prediction is repeated on each falling
+edge until the feedback edge, since the code changes of the rising edges in between are
+not known at the release. It holds the present noise, so the first error is exact with
+--noise none, and for errors up to fine_delay_s after the reference edge, whose own code
+change can only act later.
 
 6. Event order
 ==============
