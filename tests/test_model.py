@@ -130,6 +130,15 @@ def test_warm_start_places_first_error(tmp_path, first_error):
     assert int(rows[-1]["band"]) == 15
 
 
+@pytest.mark.parametrize("first_error", [20e-12, -30e-12])
+def test_warm_start_corrects_a_small_error(tmp_path, first_error):
+    rows = run(tmp_path, CASES / "model_nominal.params", "--mode", "warm", "--band", "15", "--integral", "45.77",
+               "--first-error", str(first_error), "--cycles", "300", "--seed", "1", "--noise", "none")
+    errors = column(rows, "error_s")
+    assert abs(errors[-1]) < abs(first_error) / 2
+    assert int(rows[-1]["locked"]) == 1
+
+
 def test_slow_modulation_is_followed(tmp_path):
     frequency, amplitude = 1e5, 20e-12
     rows = run(tmp_path, CASES / "model_nominal.params", "--mode", "modulate", "--band", "15", "--integral", "45.77",
