@@ -50,6 +50,7 @@ class Case:
     writes: list = field(default_factory=list)
     lock_by: int = -1
     keep_lock: bool = False
+    no_lock: bool = False
     fine_rail: int = -1
     lol_rises: int = 0
 
@@ -96,10 +97,10 @@ def read_case(path):
             else:
                 raise CaseError(f"{where}: target is 'mid BAND FRACTION', 'code BAND CODE', 'top HZ' or 'bottom HZ'")
             continue
-        if key == "keep_lock":
+        if key in ("keep_lock", "no_lock"):
             if values:
-                raise CaseError(f"{where}: keep_lock takes no value")
-            case.keep_lock = True
+                raise CaseError(f"{where}: {key} takes no value")
+            setattr(case, key, True)
             continue
         if len(values) != 1:
             raise CaseError(f"{where}: {key} takes one value")
@@ -303,6 +304,8 @@ def verdict(case, rows):
             reasons.append(f"lock dropped at cycle {dropped}")
     if case.keep_lock and first is None:
         reasons.append("never locked")
+    if case.no_lock and first is not None:
+        reasons.append(f"locked rises at cycle {first}")
 
     # ---------------------------------------------------------------- losses seen
     rises = sum(1 for before, after in zip(rows, rows[1:]) if after["lol"] and not before["lol"])

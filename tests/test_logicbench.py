@@ -48,8 +48,9 @@ def test_good_case_is_read(tmp_path):
 
 
 def test_repeated_slips_and_writes_are_kept(tmp_path):
-    text = GOOD_CASE + "slip_at 600\nslip_at 600\nreg 0=0x41\nreg 9=0x0302\n"
+    text = GOOD_CASE + "slip_at 600\nslip_at 600\nreg 0=0x41\nreg 9=0x0302\nno_lock\n"
     found = logic.read_case(write(tmp_path, text))
+    assert found.no_lock and not found.keep_lock
     assert found.slips == [600, 600]
     assert found.writes == [(0, 0x41), (9, 0x302)]
 
@@ -62,6 +63,7 @@ def test_repeated_slips_and_writes_are_kept(tmp_path):
     lambda text: text + "cycles 3000\n",
     lambda text: text.replace("mode         cold", "mode         warm"),
     lambda text: text + "target mid 16\n",
+    lambda text: text + "no_lock yes\n",
     lambda text: "",
 ])
 def test_garbled_case_fails(tmp_path, edit):
@@ -127,6 +129,13 @@ def test_dropped_lock_fails():
     table[300]["locked"] = 0
     assert logic.verdict(case(keep_lock=True), table)
     assert logic.verdict(case(keep_lock=True), rows()) == []
+
+
+def test_any_lock_fails_a_no_lock_case():
+    lost = rows(locked=0, lol=1)
+    assert logic.verdict(case(expect="lost", no_lock=True), lost) == []
+    lost[200]["locked"] = 1
+    assert logic.verdict(case(expect="lost", no_lock=True), lost)
 
 
 def test_lol_rises_are_counted():
