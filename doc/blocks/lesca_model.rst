@@ -281,7 +281,7 @@ The end states and the extra checks are defined below.
 
 The cases are grouped below with the findings of the design review that they test. The
 results are those of ``signoff sim signoff/lesca.toml logic --corner typ`` on the commit
-that added the cases, which ran the 36 cases in 1.7 CPU seconds of the model. They come
+that added the cases, which ran the 36 cases in 1.2 CPU seconds of the model. They come
 from the model with the schematic DCO tables and the noise off.
 
 The bench printed failures = 0 and cal_fail_flagged = 1.
