@@ -4,6 +4,7 @@
 """Reference spur of the DCO from the frequency waveform that repeats every reference cycle."""
 
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -11,10 +12,25 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.spicebench import BenchError  # noqa: E402
+from benches import dcomeasure, loop, spicebench  # noqa: E402
+from benches.spicebench import BenchError         # noqa: E402
 
 MIN_POINTS = 8
 MAX_GAP    = 0.1
+
+# ---------------------------------------------------------------- disturbance run
+F_REF        = 100e6
+STEP         = 6.25e-12
+RELEASE      = 1e-9
+FIRST_EDGE   = 3e-9
+PERIODS      = 3
+TOGGLE_EDGE  = 1
+FINE_EDGE    = 50e-12
+FINE_OHM     = 100
+GRID         = 256
+TREND_DEGREE = 2
+TREND_HARMONICS = 16
+SETTLED_FROM = 0.6
 
 
 # ============================================================================
@@ -69,3 +85,147 @@ def spur_dbc(time_s, frequency_deviation_hz, f_ref):
     if component <= 1e-9 * np.max(np.abs(np.asarray(frequency_deviation_hz, dtype=float))):
         raise BenchError("waveform has no component at the reference frequency")
     return 20 * math.log10(component / (2 * f_ref))
+
+
+# ============================================================================
+# disturbance
+# ============================================================================
+def disturbance_body(vdd, band, units, start, record):
+    """lesca_pll at fixed codes with its divider running and the reference clocking the detector.
+
+    One more fine unit is switched on at a reference edge, through its own driver, from a
+    logic-like edge behind FINE_OHM.
+    """
+    period = 1 / F_REF
+    stop = FIRST_EDGE + PERIODS * period
+    toggle_at = FIRST_EDGE + TOGGLE_EDGE * period
+    drive = {f"F{k}": vdd if k < units else 0.0 for k in range(64)}
+    drive.update({f"B{k}": vdd if band >> k & 1 else 0.0 for k in range(5)})
+    drive.update({"BIAS_EN": vdd, "DCO_EN": vdd})
+    toggled = f"F{units}"
+    lines = [f"V{name} {name} 0 {value:.4g}" for name, value in drive.items() if name != toggled]
+    ports = [name if name not in ("VDD", "VSS") else name.lower() + "a" for name in loop.PLL_PORTS]
+    return "\n".join([
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        *lines,
+        f"Vtoggle toggle_src 0 pwl(0 0 {toggle_at:.6e} 0 {toggle_at + FINE_EDGE:.6e} {vdd:.4g})",
+        f"Rtoggle toggle_src {toggled} {FINE_OHM}",
+        f"Vrst   rst_src 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd:.4g})",
+        "Rrst   rst_src DIV_RST_N 50",
+        f"Vref   ref_src 0 pulse(0 {vdd:.4g} {FIRST_EDGE - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} "
+        f"{period:.6e})",
+        "Rref   ref_src REFIN 50",
+        "Xpll",
+        loop.wrap(ports),
+        "+ lesca_pll",
+        *[f".ic v({node})={value:.6g}" for node, value in sorted(start.items())
+          if node not in ("xpll.dcop", "xpll.dcon")],
+        f".ic v(xpll.dcop)={vdd + 0.04:.4g} v(xpll.dcon)={vdd - 0.04:.4g}",
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "save v(xpll.dcop) v(xpll.dcon)",
+        f"tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        ".endc",
+    ])
+
+
+def instantaneous_frequency(time, differential):
+    """Frequency at the midpoints between successive zero crossings of either sense."""
+    try:
+        rising = dcomeasure.rising_crossings(time, differential)
+        falling = dcomeasure.rising_crossings(time, -np.asarray(differential, dtype=float))
+    except dcomeasure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    crossings = np.sort(np.concatenate([rising, falling]))
+    if crossings.size < 8:
+        raise BenchError(f"{crossings.size} zero crossings, too few for a frequency")
+    return 0.5 * (crossings[1:] + crossings[:-1]), 0.5 / np.diff(crossings)
+
+
+def fold(time, frequency, edges, period, grid=GRID):
+    """Mean over the given reference periods of the frequency, on a grid of one period from each edge."""
+    phase = np.arange(grid) * period / grid
+    rows = []
+    for edge in edges:
+        inside = (time >= edge - period / grid) & (time <= edge + period * (1 + 1 / grid))
+        if np.count_nonzero(inside) < grid // 8:
+            raise BenchError(f"too few frequency points in the period from {edge * 1e9:.2f} ns")
+        rows.append(np.interp(edge + phase, time[inside], frequency[inside]))
+    return phase, np.mean(rows, axis=0)
+
+
+def split_disturbance(time, frequency, edges, toggle, period):
+    """The repeating waveform, the toggle's own transient and the spread of the repeating periods.
+
+    A slow trend, fitted over the whole record, is taken out first, because the swing is still
+    settling and a ramp folded onto one period would read as a spur. The trend is fitted together
+    with harmonics of the reference, so that it takes none of the repeating waveform. The settled step of the
+    toggle is the loop's correction and is fitted with the trend.
+    """
+    scale = (time - time[0]) / (time[-1] - time[0])
+    columns = [scale ** power for power in range(TREND_DEGREE + 1)] + [(time >= toggle).astype(float)]
+    trend = len(columns)
+    angle = 2 * math.pi * (time - edges[0]) / period
+    for order in range(1, TREND_HARMONICS + 1):
+        columns += [np.cos(order * angle), np.sin(order * angle)]
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, frequency, rcond=None)
+    residual = frequency - matrix[:, :trend] @ solution[:trend]
+    repeating_edges = [edge for edge in edges if edge != toggle]
+    phase, repeating = fold(time, residual, repeating_edges, period)
+    _, toggled = fold(time, residual, [toggle], period)
+    transient = toggled - repeating
+    settled = phase >= SETTLED_FROM * period
+    transient = transient - np.mean(transient[settled])
+
+    # half the difference of the first and last repeating periods shows the run's numerical floor
+    _, first = fold(time, residual, repeating_edges[:1], period)
+    _, last = fold(time, residual, repeating_edges[-1:], period)
+    spread = 0.5 * (first - last)
+    return phase, repeating - np.mean(repeating), transient, spread - np.mean(spread)
+
+
+def disturbance(conditions, band, integral):
+    """Within-cycle frequency deviation (s, Hz) of the disturbances that repeat every reference cycle."""
+    units = int(round(integral))
+    if not (0 <= band <= 31 and 0 <= units <= 63):
+        raise BenchError(f"band {band} or integral {integral} leaves no fine unit to toggle")
+    period = 1 / F_REF
+    start = loop.operating_point(conditions, band, integral)
+    name = "spur_pll"
+    deck = conditions.deck(f"lesca_pll disturbance at band {band}, {units} fine units",
+                           disturbance_body(conditions.vdd, band, units, start, name),
+                           loop.DCO_LEAVES + ["lesca_pll"])
+    spicebench.run(conditions, name, deck, minutes=20)
+    try:
+        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+    except dcomeasure.MeasureError as error:
+        raise BenchError(f"run {name}: {error}") from None
+    middle, frequency = instantaneous_frequency(time, differential)
+    edges = [FIRST_EDGE + index * period for index in range(PERIODS)]
+    keep = middle >= edges[0] - period / GRID
+    phase, repeating, transient, spread = split_disturbance(middle[keep], frequency[keep], edges,
+                                                            edges[TOGGLE_EDGE], period)
+    floor = spur_dbc(phase, spread, F_REF)
+    print(f"disturbance: repeating {spur_dbc(phase, repeating, F_REF):.2f} dBc, "
+          f"fine update {spur_dbc(phase, transient, F_REF):.2f} dBc, floor {floor:.2f} dBc", file=sys.stderr)
+    return phase, repeating + transient
+
+
+def bench():
+    conditions = spicebench.Conditions()
+    band = int(sys.argv[1]) if len(sys.argv) > 1 else 14
+    integral = float(sys.argv[2]) if len(sys.argv) > 2 else 43.34
+    time, deviation = disturbance(conditions, band, integral)
+    spicebench.figure("spur_dbc", spur_dbc(time, deviation, F_REF))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spicebench.figure("cpu_s", children.ru_utime + children.ru_stime)
+
+
+if __name__ == "__main__":
+    spicebench.main(bench)

@@ -124,3 +124,40 @@ def test_flat_waveform_fails():
     time = np.arange(0, PERIOD, STEP)
     with pytest.raises(BenchError):
         spur.spur_dbc(time, np.full_like(time, 3e6), F_REF)
+
+
+# ---------------------------------------------------------------- disturbance helpers
+def test_instantaneous_frequency_of_a_sine():
+    time = np.arange(0, 5e-9, 1e-12)
+    middle, frequency = spur.instantaneous_frequency(time, np.sin(2 * math.pi * 3.2e9 * time + 0.4))
+    assert frequency == pytest.approx(np.full_like(frequency, 3.2e9), rel=1e-4)
+    assert middle.size == frequency.size > 25
+
+
+def test_instantaneous_frequency_needs_crossings():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(BenchError):
+        spur.instantaneous_frequency(time, np.ones_like(time))
+
+
+def test_repeating_waveform_and_fine_update_are_split():
+    period, step = PERIOD, 0.6e6
+    edges = [4.5e-9 + index * period for index in range(3)]
+    time = np.arange(4.4e-9, edges[-1] + period, 20e-12)
+    within = np.mod(time - edges[0], period)
+    repeating = 3e6 * ((within > 1e-9) & (within < 2e-9))
+    transient = 5e6 * np.exp(-(time - edges[1]) / 0.3e-9) * (time >= edges[1])
+    frequency = 3.2e9 + 2e5 * (time - time[0]) / 30e-9 + step * (time >= edges[1]) + repeating + transient
+    phase, found_repeating, found_transient, spread = spur.split_disturbance(time, frequency, edges, edges[1], period)
+    expected = spur.spur_dbc(phase, 3e6 * ((phase > 1e-9) & (phase < 2e-9)), F_REF)
+    assert spur.spur_dbc(phase, found_repeating, F_REF) == pytest.approx(expected, abs=1.0)
+    exact = spur.spur_dbc(phase, 5e6 * np.exp(-phase / 0.3e-9), F_REF)
+    assert spur.spur_dbc(phase, found_transient, F_REF) == pytest.approx(exact, abs=1.0)
+    assert np.max(np.abs(found_transient[phase > 0.6 * period])) < 0.1e6
+    assert np.max(np.abs(spread)) < 0.05e6
+
+
+def test_fold_needs_points_in_each_period():
+    time = np.linspace(0, 5e-9, 40)
+    with pytest.raises(BenchError):
+        spur.fold(time, np.zeros_like(time), [0.0, 10e-9], PERIOD)
