@@ -46,7 +46,8 @@ PUSH_READ    = 2e-9
 PHASES       = 24
 F_FLICKER    = 1e4
 F_WHITE      = 1e8
-PAIR_DEVICES = (("xcore.xm1", "OUTP"), ("xcore.xm2", "OUTN"))
+PAIR_DEVICES = ("xcore.xm1", "xcore.xm2", "xtail.xmt")
+PAIR_SIGNS   = (-1.0, 1.0)
 TAIL_FIT     = (1e4, 1e6)
 
 # ---------------------------------------------------------------- edges
@@ -266,7 +267,7 @@ def noise_control(runs, output, source, frequencies, vectors, record):
 def pair_body(vdd, band, held, record):
     """Core, tail and bias with OUTP and OUTN held at the phases of the swing; the output is
     half the difference of the holding currents, the differential current the pair injects."""
-    vectors = [f"onoise_n.{device}.nsg13_lv_nmos" for device, _ in PAIR_DEVICES]
+    vectors = [f"onoise_n.{device}.nsg13_lv_nmos" for device in PAIR_DEVICES]
     runs = [[f"alter vhp dc={positive:.6f}", f"alter vhn dc={negative:.6f}"] for positive, negative in held]
     return "\n".join([
         *supplies(vdd),
@@ -472,7 +473,8 @@ def dco_transient(conditions, band, integral):
 
 
 def pair_noise(conditions, band, held):
-    """White PSD and flicker coefficient of each pair device's differential injection, at each phase."""
+    """White PSD and flicker coefficient of the differential injection of the pair devices and the
+    tail device, at each phase."""
     name = "noise_pair"
     spicebench.run(conditions, name, conditions.deck("lesca_dco_core pair noise at held tank phases",
                                                      pair_body(conditions.vdd, band, held, name)))
@@ -577,20 +579,26 @@ def dco_sources(conditions, band, integral, report=sys.stderr):
     sensitivity = fourier_value(coefficients, grid)
 
     white, flicker = pair_noise(conditions, band, transient["held"])
+    pair = len(PAIR_SIGNS)
     tank = tank_noise(conditions, band, integral, 1 / transient["period"])
-    core_white, core_flicker = frequency_noise(sensitivity, np.vstack([white, np.full(PHASES, tank)]),
-                                               np.vstack([flicker, np.zeros(PHASES)]),
-                                               [-1.0, 1.0, 1.0])
+    core_white, core_flicker = frequency_noise(sensitivity, np.vstack([white[:pair], np.full(PHASES, tank)]),
+                                               np.vstack([flicker[:pair], np.zeros(PHASES)]),
+                                               [*PAIR_SIGNS, 1.0])
     tail_white, tail_flicker, tail_current = tail_noise(conditions, transient["tail_v"])
     pushing = transient["pushing"]
+
+    # The tail device's noise steered into the tank by the switching pair is added as white FM.
+    # Its part near DC is also in the pushing term, so the sum errs high.
+    folded, _ = frequency_noise(sensitivity, white[pair:], np.zeros_like(white[pair:]), [1.0])
 
     rms = math.sqrt(np.mean(sensitivity ** 2))
     print(f"dco at {transient['frequency_before'] / 1e9:.6f} GHz, swing {transient['swing']:.3f} V, "
           f"ISF rms {rms * 1e-15:.4g} rad/fC, dc {coefficients[0] * 1e-15:.4g} rad/fC, "
           f"tank noise {tank:.4g} A^2/Hz, pushing {pushing * 1e-6:.4g} Hz/uA at {tail_current * 1e3:.3f} mA, "
-          f"tail noise {tail_white:.4g} A^2/Hz + {tail_flicker:.4g} A^2 / f", file=report)
+          f"tail noise {tail_white:.4g} A^2/Hz + {tail_flicker:.4g} A^2 / f, folded tail {folded:.4g} Hz^2/Hz",
+          file=report)
     return [("fm", "dco_core", core_white, core_flicker),
-            ("fm", "dco_tail", pushing ** 2 * tail_white, pushing ** 2 * tail_flicker)]
+            ("fm", "dco_tail", pushing ** 2 * tail_white + folded, pushing ** 2 * tail_flicker)]
 
 
 # ============================================================================

@@ -2,6 +2,7 @@
 # test_noise.py  noise source measurements
 # ============================================================================
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -148,3 +149,31 @@ def test_dco_body_is_read_from_its_subcircuit(tmp_path):
     assert noise.subckt_body(path, "lesca_dco") == ["XC A B  C lesca_coil", "C1 A 0 1f"]
     with pytest.raises(BenchError):
         noise.subckt_body(path, "missing")
+
+
+# ---------------------------------------------------------------- run outputs
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_noise_total_is_read_from_a_log():
+    log = "trip                =  6.145990e-01\ninoise_total = 6.1025228116e-04\n"
+    assert noise.noise_total(log) == pytest.approx(6.1025228116e-04)
+
+
+def test_log_without_a_switching_point_fails():
+    with pytest.raises(BenchError):
+        noise.noise_total((CASES / "noise_no_trip.log").read_text())
+
+
+def test_garbled_or_missing_noise_table_fails():
+    with pytest.raises(BenchError):
+        noise.read_columns(CASES / "noise_garbled.txt", 3)
+    with pytest.raises(BenchError):
+        noise.read_columns(CASES / "noise_missing.txt", 3)
+
+
+def test_codes_out_of_range_fail():
+    assert len(noise.codes(1.2, 14, 43.34)) == 69
+    for band, integral in ((32, 10.0), (-1, 10.0), (14, 64.6)):
+        with pytest.raises(BenchError):
+            noise.codes(1.2, band, integral)

@@ -161,3 +161,9 @@ def test_fold_needs_points_in_each_period():
     time = np.linspace(0, 5e-9, 40)
     with pytest.raises(BenchError):
         spur.fold(time, np.zeros_like(time), [0.0, 10e-9], PERIOD)
+
+
+def test_disturbance_without_a_unit_to_toggle_fails():
+    for band, integral in ((32, 10.0), (14, 63.6)):
+        with pytest.raises(BenchError):
+            spur.disturbance(None, band, integral)
