@@ -190,6 +190,17 @@ def split_disturbance(time, frequency, edges, toggle, period):
     return phase, repeating - np.mean(repeating), transient, spread - np.mean(spread)
 
 
+def worst_waveform(phase, repeating, transient):
+    """Of the repeating waveform alone and with a fine unit switched on or off every cycle, the
+    one with the largest component at the reference frequency.
+
+    A unit switched off is taken as the mirror of one switched on.
+    """
+    candidates = (repeating, repeating + transient, repeating - transient)
+    sizes = [abs(fundamental(phase, candidate, F_REF)) for candidate in candidates]
+    return candidates[int(np.argmax(sizes))]
+
+
 def disturbance(conditions, band, integral):
     """Within-cycle frequency deviation (s, Hz) of the disturbances that repeat every reference cycle."""
     units = int(round(integral))
@@ -214,7 +225,7 @@ def disturbance(conditions, band, integral):
     floor = spur_dbc(phase, spread, F_REF)
     print(f"disturbance: repeating {spur_dbc(phase, repeating, F_REF):.2f} dBc, "
           f"fine update {spur_dbc(phase, transient, F_REF):.2f} dBc, floor {floor:.2f} dBc", file=sys.stderr)
-    return phase, repeating + transient
+    return phase, worst_waveform(phase, repeating, transient)
 
 
 def bench():

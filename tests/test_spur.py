@@ -167,3 +167,15 @@ def test_disturbance_without_a_unit_to_toggle_fails():
     for band, integral in ((32, 10.0), (14, 63.6)):
         with pytest.raises(BenchError):
             spur.disturbance(None, band, integral)
+
+
+def test_worst_waveform_is_picked_in_both_orders():
+    phase = np.arange(256) * PERIOD / 256
+    repeating = 2e6 * np.cos(2 * math.pi * F_REF * phase)
+    transient = 1e6 * np.cos(2 * math.pi * F_REF * phase + 0.2)
+    # a unit switched on or off every cycle, whichever adds to the repeating part
+    for sign in (1.0, -1.0):
+        worst = spur.worst_waveform(phase, repeating, sign * transient)
+        assert worst == pytest.approx(repeating + transient)
+    alone = spur.worst_waveform(phase, repeating, 1e6 * np.cos(6 * math.pi * F_REF * phase))
+    assert spur.spur_dbc(phase, alone, F_REF) == pytest.approx(20 * math.log10(2e6 / (2 * F_REF)), abs=0.01)
