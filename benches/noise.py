@@ -57,6 +57,8 @@ REFERENCE_EDGE = 100e-12
 RELEASE        = 0.2e-9
 EDGE_STEP      = 1e-12
 EDGE_BAND      = (1e6, 1e11)
+# DI and DBI start at VDD and fall as the sampler integrates. They are held at 0.75 VDD,
+# early in the integration, where the input pair is still saturated.
 DRAIN_HELD     = 0.75
 
 
@@ -552,7 +554,7 @@ def edge_sources(conditions, report=sys.stderr):
 
     # divider output stage, O7 swept and OUT held at VDD/2
     lines = held_block(conditions.netlist, "lesca_div16", {"ck": 0.0, "rstn": vdd}, vdd)
-    lines += [f"vmid mid 0 {vdd:.4g}", "xload mid out outb lq lqb vdd vss lesca_bbpd", "vo7 o7 0 dc 0 ac 1",
+    lines += [f"vckl ckl 0 {vdd:.4g}", "xload ckl out outb lq lqb vdd vss lesca_bbpd", "vo7 o7 0 dc 0 ac 1",
               f"vhold out 0 dc {vdd / 2:.4g}", "hsense sense 0 vhold 1"]
     noise_v = held_noise(conditions, "noise_div16", "lesca_div16 output stage noise at its switching point",
                          lines, "vo7", rises["feedback"])
@@ -569,7 +571,7 @@ def edge_sources(conditions, report=sys.stderr):
     print("edge slopes (V/ps): " + ", ".join(f"{key} {value * 1e-12:.4g}" for key, value in slopes.items())
           + "; rise times (ps): " + ", ".join(f"{key} {value * 1e12:.1f}" for key, value in rises.items()),
           file=report)
-    return [("tj", "refbuf", refbuf), ("tj", "dividers", divider), ("tj", "bbpd", detector)]
+    return [("tj", "refbuf", float(refbuf)), ("tj", "dividers", float(divider)), ("tj", "bbpd", float(detector))]
 
 
 def dco_sources(conditions, band, integral, report=sys.stderr):
@@ -597,8 +599,8 @@ def dco_sources(conditions, band, integral, report=sys.stderr):
           f"tank noise {tank:.4g} A^2/Hz, pushing {pushing * 1e-6:.4g} Hz/uA at {tail_current * 1e3:.3f} mA, "
           f"tail noise {tail_white:.4g} A^2/Hz + {tail_flicker:.4g} A^2 / f, folded tail {folded:.4g} Hz^2/Hz",
           file=report)
-    return [("fm", "dco_core", core_white, core_flicker),
-            ("fm", "dco_tail", pushing ** 2 * tail_white + folded, pushing ** 2 * tail_flicker)]
+    return [("fm", "dco_core", float(core_white), float(core_flicker)),
+            ("fm", "dco_tail", float(pushing ** 2 * tail_white + folded), float(pushing ** 2 * tail_flicker))]
 
 
 # ============================================================================
