@@ -60,6 +60,8 @@ EDGE_BAND      = (1e6, 1e11)
 # DI and DBI start at VDD and fall as the sampler integrates. They are held at 0.75 VDD,
 # early in the integration, where the input pair is still saturated.
 DRAIN_HELD     = 0.75
+DIVIDER_NODES  = ("v(ip)", "v(in)", "v(xdiv.clkp)", "v(xdiv.clkn)", "v(qp)", "v(qn)")
+DIVIDER_HELD   = ("clkp", "clkn", "qp", "qn")
 
 
 # ============================================================================
@@ -249,9 +251,9 @@ def isf_body(vdd, band, integral, record):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "save v(outp) v(outn) v(tail)",
+        f"save v(outp) v(outn) v(tail) {' '.join(DIVIDER_NODES)}",
         f"tran {ISF_STEP:.6e} {stop:.6e} 0 {ISF_STEP:.6e}",
-        f"wrdata {record}.txt v(outp) v(outn) v(tail)",
+        f"wrdata {record}.txt v(outp) v(outn) v(tail) {' '.join(DIVIDER_NODES)}",
         ".endc",
     ])
 
@@ -392,6 +394,23 @@ def held_noise_body(vdd, lines, source, band):
     ])
 
 
+def divider_body(vdd, netlist, held):
+    """lesca_div2 with its clock held where the master output crosses, in track, for the output noise."""
+    inputs = {node: value for node, value in held.items() if node != "qp"}
+    lines = held_block(netlist, "lesca_div2", inputs, vdd)
+    lines += [f"vqp qp 0 dc {held['qp']:.6f} ac 1", f"ven en 0 {vdd:.4g}", "xbias vdd vss en idco idiv lesca_bias"]
+    low, high = EDGE_BAND
+    return "\n".join([
+        *lines,
+        ".control",
+        "set num_threads=1",
+        f"noise v(ip,in) vqp dec 10 {low:.6e} {high:.6e}",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+    ])
+
+
 def noise_total(log):
     found = re.findall(rf"(?mi)^\s*inoise_total\s*=\s*({spicebench.NUMBER})", log)
     if not found or not re.search(r"(?mi)^\s*trip\s*=", log):
@@ -399,12 +418,12 @@ def noise_total(log):
     return float(found[-1])
 
 
-def rising_slope(time, value, level, after=0.0):
+def rising_slope(time, value, level, after=0.0, step=EDGE_STEP):
     """dV/dt at the first rising crossing of level after the given time, from a local straight-line fit."""
     crossings = crossings_of(time, value - level, after)
     if crossings.size == 0:
         raise BenchError(f"no rising crossing of {level:g} V after {after:g} s")
-    near = np.abs(time - crossings[0]) <= 3 * EDGE_STEP
+    near = np.abs(time - crossings[0]) <= 3 * step
     if np.count_nonzero(near) < 3:
         raise BenchError("too few points around the crossing for its slope")
     slope, _ = np.polyfit(time[near], value[near], 1)
@@ -445,7 +464,8 @@ def dco_transient(conditions, band, integral):
     deck = conditions.deck(f"lesca_dco charge kicks at band {band}, integral {integral:.3f}",
                            isf_body(conditions.vdd, band, integral, name), parents=("lesca_coil",))
     spicebench.run(conditions, name, deck, minutes=20)
-    time, positive, negative, tail = read_columns(conditions.folder / f"{name}.txt", 4)
+    columns = read_columns(conditions.folder / f"{name}.txt", 4 + len(DIVIDER_NODES))
+    time, positive, negative, tail = columns[:4]
     differential = positive - negative
     crossings = crossings_of(time, differential)
 
@@ -469,7 +489,16 @@ def dco_transient(conditions, band, integral):
     held = list(zip(np.interp(grid, time, positive), np.interp(grid, time, negative)))
     cycle = (time >= first) & (time <= first + period)
     swing = 0.5 * (differential[cycle].max() - differential[cycle].min())
-    return {"sensitivity": sensitivity, "phases": phases, "period": period, "pushing": pushing,
+    # divider output edge before the kicks, and its clock and inputs at the crossing
+    master = columns[4] - columns[5]
+    edge = crossings_of(time, master, FIT_FROM)
+    if edge.size == 0 or edge[0] > KICK_START:
+        raise BenchError(f"run {name} shows no divider edge before the kicks")
+    divider = {"slope": rising_slope(time, master, 0.0, FIT_FROM, ISF_STEP),
+               "held": {node: float(np.interp(edge[0], time, column))
+                        for node, column in zip(DIVIDER_HELD, columns[6:])}}
+
+    return {"divider": divider, "sensitivity": sensitivity, "phases": phases, "period": period, "pushing": pushing,
             "held": held, "tail_v": float(np.mean(tail[cycle])), "swing": swing,
             "frequency_before": before}
 
@@ -540,9 +569,18 @@ def held_noise(conditions, name, title, lines, source, rise):
     return noise_total(log)
 
 
-def edge_sources(conditions, report=sys.stderr):
+def edge_sources(conditions, transient, report=sys.stderr):
     vdd = conditions.vdd
     slopes, rises = edge_slopes(conditions)
+
+    # divide-by-2 master latch in track at its output crossing
+    log = spicebench.run(conditions, "noise_div2", conditions.deck(
+        "lesca_div2 output noise at its switching point",
+        divider_body(vdd, conditions.netlist, transient["divider"]["held"])))
+    found = re.findall(rf"(?mi)^\s*onoise_total\s*=\s*({spicebench.NUMBER})", log)
+    if not found:
+        raise BenchError("run noise_div2 printed no output noise")
+    halver = edge_jitter(float(found[-1]), transient["divider"]["slope"])
 
     # reference buffer, output held at VDD/2 and loaded by a detector clock input
     lines = [f"vsup vdd 0 {vdd:.4g}", "vin in 0 dc 0 ac 1", "xref in out vdd 0 lesca_refbuf",
@@ -558,7 +596,8 @@ def edge_sources(conditions, report=sys.stderr):
               f"vhold out 0 dc {vdd / 2:.4g}", "hsense sense 0 vhold 1"]
     noise_v = held_noise(conditions, "noise_div16", "lesca_div16 output stage noise at its switching point",
                          lines, "vo7", rises["feedback"])
-    divider = edge_jitter(noise_v, abs(slopes["o7"]))
+    counter = edge_jitter(noise_v, abs(slopes["o7"]))
+    divider = math.hypot(halver, counter)
 
     # detector input pair in evaluation, its drains held early in the integration
     lines = held_block(conditions.netlist, "lesca_bbpd", {"ck": vdd, "db": vdd / 2}, vdd)
@@ -568,14 +607,15 @@ def edge_sources(conditions, report=sys.stderr):
                          rises["clock"])
     detector = edge_jitter(noise_v, slopes["feedback"])
 
+    print(f"divider edges: div2 {halver * 1e15:.1f} fs at {transient['divider']['slope'] * 1e-12:.4g} V/ps, "
+          f"div16 output stage {counter * 1e15:.1f} fs", file=report)
     print("edge slopes (V/ps): " + ", ".join(f"{key} {value * 1e-12:.4g}" for key, value in slopes.items())
           + "; rise times (ps): " + ", ".join(f"{key} {value * 1e12:.1f}" for key, value in rises.items()),
           file=report)
     return [("tj", "refbuf", float(refbuf)), ("tj", "dividers", float(divider)), ("tj", "bbpd", float(detector))]
 
 
-def dco_sources(conditions, band, integral, report=sys.stderr):
-    transient = dco_transient(conditions, band, integral)
+def dco_sources(conditions, band, integral, transient, report=sys.stderr):
     coefficients = fourier_fit(transient["phases"], transient["sensitivity"])
     grid = np.arange(PHASES) / PHASES
     sensitivity = fourier_value(coefficients, grid)
@@ -608,7 +648,8 @@ def dco_sources(conditions, band, integral, report=sys.stderr):
 # ============================================================================
 def sources(conditions, band, integral):
     """Noise sources at the warm band and integral: ("fm", NAME, WHITE, FLICKER) and ("tj", NAME, RMS_S)."""
-    return dco_sources(conditions, band, integral) + edge_sources(conditions)
+    transient = dco_transient(conditions, band, integral)
+    return dco_sources(conditions, band, integral, transient) + edge_sources(conditions, transient)
 
 
 def bench():

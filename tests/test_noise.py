@@ -177,3 +177,11 @@ def test_codes_out_of_range_fail():
     for band, integral in ((32, 10.0), (-1, 10.0), (14, 64.6)):
         with pytest.raises(BenchError):
             noise.codes(1.2, band, integral)
+
+
+def test_rising_slope_of_a_known_edge():
+    time = np.arange(0, 200e-12, 1e-12)
+    edge = 0.6 + 0.6 * np.tanh((time - 100.3e-12) / 25e-12)
+    assert noise.rising_slope(time, edge, 0.6) == pytest.approx(0.6 / 25e-12, rel=0.01)
+    with pytest.raises(BenchError):
+        noise.rising_slope(time, edge[::-1], 0.6)
