@@ -19,18 +19,19 @@ MIN_POINTS = 8
 MAX_GAP    = 0.1
 
 # ---------------------------------------------------------------- disturbance run
-F_REF        = 100e6
-STEP         = 6.25e-12
-RELEASE      = 1e-9
-FIRST_EDGE   = 3e-9
-PERIODS      = 3
-TOGGLE_EDGE  = 1
-FINE_EDGE    = 50e-12
-FINE_OHM     = 100
-GRID         = 256
-TREND_DEGREE = 2
+F_REF           = 100e6
+STEP            = 6.25e-12
+RELEASE         = 1e-9
+FIRST_EDGE      = 3e-9
+PERIODS         = 3
+TOGGLE_EDGE     = 1
+# the logic cell that drives a fine unit, as a 50 ps edge behind 100 ohm
+FINE_EDGE       = 50e-12
+FINE_OHM        = 100
+GRID            = 256
+TREND_DEGREE    = 2
 TREND_HARMONICS = 16
-SETTLED_FROM = 0.6
+SETTLED_FROM    = 0.6
 
 
 # ============================================================================
