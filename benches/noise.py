@@ -489,12 +489,14 @@ def dco_transient(conditions, band, integral):
     held = list(zip(np.interp(grid, time, positive), np.interp(grid, time, negative)))
     cycle = (time >= first) & (time <= first + period)
     swing = 0.5 * (differential[cycle].max() - differential[cycle].min())
-    # divider output edge before the kicks, and its clock and inputs at the crossing
+    # divider output edge between the last kick and the tail step, where the divider has settled
     master = columns[4] - columns[5]
-    edge = crossings_of(time, master, FIT_FROM)
-    if edge.size == 0 or edge[0] > KICK_START:
-        raise BenchError(f"run {name} shows no divider edge before the kicks")
-    divider = {"slope": rising_slope(time, master, 0.0, FIT_FROM, ISF_STEP),
+    start = kick_times()[-1] + PUSH_WAIT / 3
+    window = (time >= start) & (time < up)
+    if np.ptp(master[window]) < 0.2 * conditions.vdd:
+        raise BenchError(f"run {name}: the divider's output swings {np.ptp(master[window]):.3f} V after the kicks")
+    edge = crossings_of(time, master, start)
+    divider = {"slope": rising_slope(time, master, 0.0, start, ISF_STEP),
                "held": {node: float(np.interp(edge[0], time, column))
                         for node, column in zip(DIVIDER_HELD, columns[6:])}}
 
