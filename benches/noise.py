@@ -19,7 +19,6 @@ from benches.spicebench import BenchError   # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 F_DCO = 3.2e9
-F_REF = 100e6
 
 # ---------------------------------------------------------------- ISF run
 ISF_STEP       = 6.25e-12
