@@ -4,6 +4,7 @@
 module lesca_count (
     input  logic               clk,
     input  logic               rst_n,
+    input  logic               clear,
     input  logic               start,
     input  logic [7:0]         window,
     input  logic signed [3:0]  change,
@@ -21,7 +22,10 @@ module lesca_count (
             done      <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (clear) begin
+                remaining <= '0;
+                count     <= '0;
+            end else if (start) begin
                 remaining <= window;
                 count     <= '0;
             end else if (remaining != 0) begin

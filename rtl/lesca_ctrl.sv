@@ -46,8 +46,8 @@ module lesca_ctrl (
     logic               divide_start, divide_done;
     logic [25:0]        numerator, quotient;
     logic [11:0]        denominator;
-    logic               div_run, acquire;
-    logic [4:0]         seq_band;
+    logic               div_run, modulate, flush;
+    logic [4:0]         seq_band, band_stage;
     logic [1:0]         band_moves, gear;
     logic [15:0]        cal_level, pi_load_value, integral, kp;
     logic [15:0]        y_early, y_late, level_early, level_late;
@@ -149,6 +149,7 @@ module lesca_ctrl (
     lesca_count counter (
         .clk    (clk_ref),
         .rst_n  (rst_sync_n),
+        .clear  (flush),
         .start  (count_start),
         .window (count_window),
         .change (change),
@@ -203,7 +204,8 @@ module lesca_ctrl (
         .div_run       (div_run),
         .band          (seq_band),
         .band_moves    (band_moves),
-        .acquire       (acquire),
+        .modulate      (modulate),
+        .flush         (flush),
         .cal_level     (cal_level),
         .pi_load       (pi_load),
         .pi_load_value (pi_load_value),
@@ -219,7 +221,15 @@ module lesca_ctrl (
         .hopping       (hopping)
     );
 
-    assign band = manual_band ? manual_band_code : seq_band;
+    // ---------------------------------------------------------------- band
+    // The band is delayed by the modulator's own latency, so that a band and an integral
+    // loaded on the same edge reach the bank together
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) band_stage <= 5'd16;
+        else             band_stage <= seq_band;
+    end
+
+    assign band = manual_band ? manual_band_code : band_stage;
 
     // ---------------------------------------------------------------- loop filter
     always_comb begin
@@ -233,8 +243,9 @@ module lesca_ctrl (
     lesca_pi pi (
         .clk        (clk_ref),
         .rst_n      (rst_sync_n),
-        .load       (pi_load),
-        .load_value (pi_load_value),
+        .clear      (flush),
+        .load       (pi_load || warm_start),
+        .load_value (warm_start ? warm_integral : pi_load_value),
         .update     (pi_update),
         .average    (pi_average),
         .shift      (pi_shift),
@@ -252,7 +263,7 @@ module lesca_ctrl (
         if (manual_fine) begin
             level_early = {manual_fine_code, 9'd0};
             level_late  = {manual_fine_code, 9'd0};
-        end else if (acquire) begin
+        end else if (modulate) begin
             level_early = y_early;
             level_late  = y_late;
         end else begin
@@ -264,7 +275,8 @@ module lesca_ctrl (
     lesca_dsm dsm (
         .clk           (clk_ref),
         .rst_n         (rst_sync_n),
-        .enable        (acquire && !manual_fine),
+        .clear         (flush),
+        .enable        (modulate && !manual_fine),
         .dither_enable (dither_enable),
         .early         (pd_sampled),
         .y_early       (level_early),

@@ -4,6 +4,7 @@
 module lesca_dsm (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        clear,
     input  logic        enable,
     input  logic        dither_enable,
     input  logic        early,
@@ -25,8 +26,9 @@ module lesca_dsm (
     // ---------------------------------------------------------------- dither
     // x^16 + x^14 + x^13 + x^11 + 1, Fibonacci form
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) lfsr <= SEED;
-        else        lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        if (!rst_n)     lfsr <= SEED;
+        else if (clear) lfsr <= SEED;
+        else            lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
     end
 
     // ---------------------------------------------------------------- quantiser
@@ -61,7 +63,7 @@ module lesca_dsm (
             code    <= 7'd32;
             fine    <= {32'd0, {32{1'b1}}};
         end else begin
-            residue <= early ? residue_early : residue_late;
+            residue <= clear ? 9'd0 : early ? residue_early : residue_late;
             code    <= early ? code_early : code_late;
             fine    <= early ? thermometer_early : thermometer_late;
         end

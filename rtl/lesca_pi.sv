@@ -4,6 +4,7 @@
 module lesca_pi (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        clear,
     input  logic        load,
     input  logic [15:0] load_value,
     input  logic        update,
@@ -26,6 +27,7 @@ module lesca_pi (
     logic [15:0] y_up, y_down;
     logic [19:0] y_total;
     logic [19:0] total_up, total_down;
+    logic [15:0] shift_up, shift_down;
 
     function automatic logic [15:0] clamp(input logic signed [17:0] value);
         if (value < 0)        return 16'd0;
@@ -58,6 +60,8 @@ module lesca_pi (
         y_down        = clamp($signed({2'b00, integral}) - $signed({1'b0, kp_ki}));
         total_up      = y_total + {4'd0, y_up};
         total_down    = y_total + {4'd0, y_down};
+        shift_up      = (total_up[19:4] > 16'd32768) ? 16'd32768 : total_up[19:4];
+        shift_down    = (total_down[19:4] > 16'd32768) ? 16'd32768 : total_down[19:4];
     end
 
     // ---------------------------------------------------------------- update
@@ -71,8 +75,10 @@ module lesca_pi (
         end else if (load) begin
             integral <= (load_value > 16'd32768) ? 16'd32768 : load_value;
             y_total  <= '0;
+        end else if (clear) begin
+            y_total  <= '0;
         end else if (update && shift) begin
-            integral <= early ? total_up[19:4] : total_down[19:4];
+            integral <= early ? shift_up : shift_down;
             y_total  <= '0;
         end else if (update) begin
             integral <= early ? integral_up : integral_down;

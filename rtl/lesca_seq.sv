@@ -43,7 +43,8 @@ module lesca_seq (
     output logic               div_run,
     output logic [4:0]         band,
     output logic [1:0]         band_moves,
-    output logic               acquire,
+    output logic               modulate,
+    output logic               flush,
     output logic [15:0]        cal_level,
     output logic               pi_load,
     output logic [15:0]        pi_load_value,
@@ -93,6 +94,8 @@ module lesca_seq (
     logic [4:0]          stored_band;
     logic [15:0]         stored_integral;
     logic [1:0]          acquire_step;
+    logic                warm;
+    logic                tracking;
     logic [7:0]          gear_count;
 
     logic signed [12:0]  spread;
@@ -106,9 +109,11 @@ module lesca_seq (
     logic [7:0]          gear_cycles;
     logic [8:0]          gear_left;
     logic [11:0]         step_count;
-    logic [1:0]          hop_load, hop_move;
+    logic [1:0]          hop_move;
     logic [15:0]         hop_high, hop_low;
     logic [16:0]         integral_up, integral_down;
+    logic [15:0]         hop_up_value, hop_down_value;
+    logic                hop_up, hop_down;
 
     // ---------------------------------------------------------------- secant arithmetic
     // The counter holds its last count, so both operands stay put while the divider runs
@@ -126,7 +131,7 @@ module lesca_seq (
     // ---------------------------------------------------------------- outputs
     assign bias_en      = (state != IDLE);
     assign dco_en       = (state != IDLE) && (state != BIAS);
-    assign acquire      = (state == ACQUIRE);
+    assign modulate     = (state == ACQUIRE) || (warm && (state == BIAS || state == DCO));
     assign div_run      = (state == ACQUIRE) ? (acquire_step >= 2'd2)
                                              : (state >= SEARCH);
     assign pi_update    = (state == ACQUIRE) && (acquire_step == 2'd3);
@@ -134,15 +139,25 @@ module lesca_seq (
     assign cal_fail     = (state == FAIL);
     assign cal_level    = (cal_point == LOW_POINT)  ? LOW_LEVEL  :
                           (cal_point == HIGH_POINT) ? HIGH_LEVEL : MID_LEVEL;
+    assign pi_load_value = stored_integral;
+
+    // ---------------------------------------------------------------- restart flush
+    // Every restart clears the averaging sum, the modulator and the counters on the
+    // edge that takes the restart, ahead of the reloaded integral
+    assign flush = !enable || restart || warm_start || (state == ACQUIRE && loss && auto_restart);
+
     // ---------------------------------------------------------------- band hop
     // Band step S is held in 7.5, so the integral moves by {S, 4'b0} in 7.9
-    assign hop_high      = {7'd64 - {2'b00, hop_threshold}, 9'd0};
-    assign hop_low       = {2'd0, hop_threshold, 9'd0};
-    assign integral_up   = {1'b0, integral} + {1'b0, band_step, 4'd0};
-    assign integral_down = {1'b0, integral} - {1'b0, band_step, 4'd0};
-    assign pi_load_value = (hop_load == HOP_UP)   ? (integral_down[16] ? 16'd0 : integral_down[15:0]) :
-                           (hop_load == HOP_DOWN) ? (integral_up > 17'd32768 ? 16'd32768 : integral_up[15:0]) :
-                                                    stored_integral;
+    assign hop_high       = {7'd64 - {2'b00, hop_threshold}, 9'd0};
+    assign hop_low        = {2'd0, hop_threshold, 9'd0};
+    assign integral_up    = {1'b0, integral} + {1'b0, band_step, 4'd0};
+    assign integral_down  = {1'b0, integral} - {1'b0, band_step, 4'd0};
+    assign hop_up_value   = integral_down[16] ? 16'd0 : integral_down[15:0];
+    assign hop_down_value = (integral_up > 17'd32768) ? 16'd32768 : integral_up[15:0];
+    assign tracking       = (state == ACQUIRE) && (acquire_step == 2'd3) && (gear == 2'd2) && locked &&
+                            (hop_threshold != 5'd0) && (band_step != 12'd0);
+    assign hop_up         = tracking && (integral >= hop_high) && (band != 5'd31);
+    assign hop_down       = tracking && (integral <= hop_low) && (band != 5'd0);
 
     // ---------------------------------------------------------------- gear averaging window
     // A gear shorter than the 16-update window keeps its integral at the shift
@@ -165,6 +180,7 @@ module lesca_seq (
             band_moves      <= '0;
             cal_point       <= MID_POINT;
             acquire_step    <= '0;
+            warm            <= 1'b0;
             gear            <= 2'd0;
             gear_count      <= '0;
             count_start     <= 1'b0;
@@ -175,46 +191,50 @@ module lesca_seq (
             band_step       <= PLAN_STEP;
             hop_count       <= '0;
             hopping         <= 1'b0;
-            hop_load        <= '0;
             hop_move        <= '0;
         end else begin
             count_start  <= 1'b0;
             divide_start <= 1'b0;
             pi_load      <= 1'b0;
             lock_clear   <= 1'b0;
-            hop_load     <= '0;
-            hop_move     <= hop_load;
+            hop_move     <= '0;
 
             if (!enable) begin
                 state      <= IDLE;
+                warm       <= 1'b0;
+                measuring  <= 1'b0;
+                gear       <= 2'd0;
+                gear_count <= '0;
                 lock_clear <= 1'b1;
                 hopping    <= 1'b0;
-                hop_load   <= '0;
-                hop_move   <= '0;
             end else if (restart) begin
                 state      <= BIAS;
                 timer      <= bias_wait;
+                warm       <= 1'b0;
+                measuring  <= 1'b0;
+                gear       <= 2'd0;
+                gear_count <= '0;
                 lock_clear <= 1'b1;
                 hopping    <= 1'b0;
-                hop_load   <= '0;
-                hop_move   <= '0;
                 hop_count  <= '0;
             end else if (warm_start) begin
 
                 // ------------------------------------------------------------ warm start
-                state           <= ACQUIRE;
+                // The integral is loaded from the register on this edge, outside the
+                // sequencer, so band and fine code change together. The waits run with
+                // the warm codes on the bank and acquisition starts in gear 1.
+                state           <= BIAS;
+                timer           <= bias_wait;
+                warm            <= 1'b1;
+                measuring       <= 1'b0;
                 stored_band     <= warm_band;
                 stored_integral <= warm_integral;
                 band            <= warm_band;
                 band_moves      <= '0;
-                pi_load         <= 1'b1;
-                acquire_step    <= '0;
-                gear            <= 2'd1;
+                gear            <= 2'd0;
                 gear_count      <= '0;
                 lock_clear      <= 1'b1;
                 hopping         <= 1'b0;
-                hop_load        <= '0;
-                hop_move        <= '0;
             end else begin
                 case (state)
 
@@ -231,8 +251,17 @@ module lesca_seq (
                         end else timer <= timer - 8'd1;
                     end
 
+                    // A warm start releases the divider on the falling edge after the
+                    // wait and runs gear 1 from the first decision that follows
                     DCO: begin
-                        if (timer <= 8'd1) begin
+                        if (timer > 8'd1) timer <= timer - 8'd1;
+                        else if (warm) begin
+                            state        <= ACQUIRE;
+                            warm         <= 1'b0;
+                            acquire_step <= 2'd2;
+                            gear         <= 2'd1;
+                            gear_count   <= '0;
+                        end else begin
                             state      <= SEARCH;
                             band       <= 5'b10000;
                             band_moves <= '0;
@@ -241,7 +270,7 @@ module lesca_seq (
                             timer      <= SETTLE;
                             measuring  <= 1'b0;
                             lock_clear <= 1'b1;
-                        end else timer <= timer - 8'd1;
+                        end
                     end
 
                     // -------------------------------------------------------- band search
@@ -344,21 +373,21 @@ module lesca_seq (
                     // taken after the release.
                     ACQUIRE: begin
 
-                        // The band follows the integral load by one cycle, because the new
-                        // integral reaches the fine code through the modulator one cycle late
-                        if (hop_move == HOP_UP) begin
-                            band        <= band + 5'd1;
-                            stored_band <= band + 5'd1;
-                        end else if (hop_move == HOP_DOWN) begin
-                            band        <= band - 5'd1;
-                            stored_band <= band - 5'd1;
-                        end
+                        // The band follows the hop decision by one cycle, on the edge that
+                        // loads the new integral
+                        if (hop_move == HOP_UP)        band <= band + 5'd1;
+                        else if (hop_move == HOP_DOWN) band <= band - 5'd1;
+
+                        // The preset follows the integral in tracking and while locked, so
+                        // that a restart starts where the loop last tracked. A drifting loop
+                        // that loses lock therefore gains ground on every pass.
+                        if ((locked || gear == 2'd2) && !loss && pi_update && hop_move == '0 && !pi_load)
+                            stored_integral <= integral;
 
                         // An integral at its rail means the band no longer reaches the target,
                         // typically after temperature drift, so the whole calibration is
-                        // repeated. Other losses restart in the same band from the present
-                        // integral, because drift can leave the stored preset out of reach of
-                        // gear 0. lol stays set until the next lock.
+                        // repeated. Other losses reload the stored band and preset. lol stays
+                        // set until the next lock.
                         if (loss && auto_restart && at_rail) begin
                             state      <= SEARCH;
                             band       <= 5'b10000;
@@ -370,14 +399,13 @@ module lesca_seq (
                             gear       <= 2'd0;
                             gear_count <= '0;
                             hopping    <= 1'b0;
-                            hop_move   <= '0;
                         end else if (loss && auto_restart) begin
-                            band          <= (hop_move == HOP_UP)   ? stored_band + 5'd1 :
-                                             (hop_move == HOP_DOWN) ? stored_band - 5'd1 : stored_band;
-                            acquire_step  <= '0;
-                            gear          <= 2'd0;
-                            gear_count    <= '0;
-                            hopping       <= 1'b0;
+                            band         <= stored_band;
+                            pi_load      <= 1'b1;
+                            acquire_step <= '0;
+                            gear         <= 2'd0;
+                            gear_count   <= '0;
+                            hopping      <= 1'b0;
                         end else if (acquire_step != 2'd3) begin
                             acquire_step <= acquire_step + 2'd1;
                         end else if (gear == 2'd0) begin
@@ -396,22 +424,15 @@ module lesca_seq (
                         // Only in lock. A hop past band 0 or 31 is refused and the rail rule
                         // above takes over. Recovery starts in gear 0 because gear 1 alone
                         // loses lock when S is more than about 3 units off.
-                        end else if (locked && hop_threshold != 5'd0 && band_step != 12'd0) begin
-                            if (integral >= hop_high && band != 5'd31) begin
-                                hop_load   <= HOP_UP;
-                                pi_load    <= 1'b1;
-                                gear       <= hop_gear1 ? 2'd1 : 2'd0;
-                                gear_count <= '0;
-                                hopping    <= 1'b1;
-                                hop_count  <= (hop_count == 4'd15) ? hop_count : hop_count + 4'd1;
-                            end else if (integral <= hop_low && band != 5'd0) begin
-                                hop_load   <= HOP_DOWN;
-                                pi_load    <= 1'b1;
-                                gear       <= hop_gear1 ? 2'd1 : 2'd0;
-                                gear_count <= '0;
-                                hopping    <= 1'b1;
-                                hop_count  <= (hop_count == 4'd15) ? hop_count : hop_count + 4'd1;
-                            end
+                        end else if (hop_up || hop_down) begin
+                            hop_move        <= hop_up ? HOP_UP : HOP_DOWN;
+                            stored_band     <= hop_up ? band + 5'd1 : band - 5'd1;
+                            stored_integral <= hop_up ? hop_up_value : hop_down_value;
+                            pi_load         <= 1'b1;
+                            gear            <= hop_gear1 ? 2'd1 : 2'd0;
+                            gear_count      <= '0;
+                            hopping         <= 1'b1;
+                            hop_count       <= (hop_count == 4'd15) ? hop_count : hop_count + 4'd1;
                         end
                     end
 

@@ -73,6 +73,20 @@ def test_loop_case(tmp_path, case):
     assert failed_checks(output) == 0, output
 
 
+# ---------------------------------------------------------------- warm start
+@pytest.mark.parametrize("case", ["wrapper", "registers"])
+def test_warm_start(tmp_path, case):
+    output = run_bench(tmp_path, "tb_warm", f"+case={case}",
+                       extra=[str(ROOT / "benches" / "cosim" / "lesca_loop_cosim.sv")])
+    assert failed_checks(output) == 0, output
+
+
+def test_warm_unknown_case_fails(tmp_path):
+    output = run_bench(tmp_path, "tb_warm", "+case=garbled",
+                       extra=[str(ROOT / "benches" / "cosim" / "lesca_loop_cosim.sv")])
+    assert failed_checks(output) > 0
+
+
 def test_loop_unknown_case_fails(tmp_path):
     output = run_bench(tmp_path, "tb_loop", "+case=garbled", extra=[str(BENCHES / "loop_model.sv")])
     assert failed_checks(output) > 0
@@ -87,23 +101,30 @@ def test_cosim_smoke():
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     values = measures(log)
-    wanted = ["fine_reset", "fine_early", "fine_late", "release", "dco_on", "gear1_at", "gear2_at",
-              "band4", "band3", "band2", "band1", "band0", "bias_on", "pd_high", "pd_low", "fail_flag"]
+    wanted = ["fine_reset", "fine_warm", "band_warm", "band_before", "fine_early", "fine_late", "release",
+              "dco_on", "gear1_at", "gear2_at", "band4", "band3", "band2", "band1", "band0", "bias_on",
+              "pd_high", "pd_low", "fail_flag"]
     missing = [name for name in wanted if name not in values]
     assert not missing, f"measures missing: {missing}\n{log[-2000:]}"
 
     # Fine count is 64 * v / 1.2
-    count = {name: 64 * values[name] / 1.2 for name in ("fine_reset", "fine_early", "fine_late")}
+    count = {name: 64 * values[name] / 1.2 for name in ("fine_reset", "fine_warm", "fine_early", "fine_late")}
     assert count["fine_reset"] == pytest.approx(32, abs=0.1)
-    assert count["fine_early"] >= 33.0, count
-    assert count["fine_late"] <= 31.5, count
+    assert count["fine_warm"] == pytest.approx(40, abs=0.1)
+    assert count["fine_early"] >= 41.0, count
+    assert count["fine_late"] <= 39.5, count
 
-    # Divider release on a falling edge (every 10 ns) plus the 300 ps model delay
+    # Band 16 until the warm codes, which reach the bank on the eighth rising edge after rst_n
+    assert values["band_before"] > 0.6 and values["band_warm"] > 0.6
+
+    # Divider release on a falling edge (every 10 ns) plus the 300 ps model delay, two
+    # cycles of DCO wait after dco_en and eleven rising edges after rst_n (52 ns)
     offset = (values["release"] - 0.3e-9) % 10e-9
     assert min(offset, 10e-9 - offset) < 0.1e-9, values["release"]
-    # a warm start holds both enables high from reset on, after the 300 ps model delay
-    assert values["dco_on"] == pytest.approx(0.3e-9, abs=0.1e-9)
-    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(350e-9, abs=20e-9)
+    assert values["release"] == pytest.approx(160.3e-9, abs=0.1e-9)
+    assert values["release"] - values["dco_on"] == pytest.approx(25e-9, abs=0.1e-9)
+    assert values["gear1_at"] == pytest.approx(values["release"] - 5e-9, abs=0.1e-9)
+    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(330e-9, abs=1e-9)
 
     band = sum(1 << bit for bit in range(5) if values[f"band{bit}"] > 0.6)
     assert band == 10

@@ -1,5 +1,5 @@
 LESCA d_cosim smoke test of the logic wrapper
-* Warm start at band 10 and fine 32 with the divider state held at the rise
+* Warm start at band 10 and fine 40 with the divider state held at the rise
 * state. pd_early is held high until 300 ns, so gear 1 must raise the fine
 * code, and low after it, so the code must fall. Run from the repository
 * root after make cosim.
@@ -23,7 +23,7 @@ abridge [clk rst pd hi lo] [dclk drst dpd dhi dlo] adc
 * Inputs are listed from din[32] down to din[0], outputs from dout[79] down to
 * dout[0]. delay stands for the clock-to-output time of the logic.
 alogic [
-+ dhi dlo dhi dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi dlo dhi
++ dhi dlo dhi dlo dhi dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi dlo dhi
 + dlo dhi dhi dhi dhi dhi dhi dhi dhi dpd drst dclk
 + ] [
 + spare1 spare0 pd_sampled gear1 gear0 cal_fail lol locked div_rst_n dco_en bias_en
@@ -124,7 +124,10 @@ rsum63 v_fine63 fine_sum 1k
 .control
 set num_threads=1
 tran 0.1n 1u
-meas tran fine_reset  AVG v(fine_sum) FROM=0.5n TO=50n
+meas tran fine_reset  AVG v(fine_sum) FROM=6n TO=50n
+meas tran fine_warm   AVG v(fine_sum) FROM=126n TO=160n
+meas tran band_warm   FIND v(v_band1) AT=126n
+meas tran band_before FIND v(v_band4) AT=124n
 meas tran fine_early  AVG v(fine_sum) FROM=250n TO=300n
 meas tran fine_late   AVG v(fine_sum) FROM=400n TO=430n
 meas tran release     WHEN v(v_div_rst_n)=0.6 RISE=1

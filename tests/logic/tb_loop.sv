@@ -323,15 +323,19 @@ module tb_loop;
             model.set_release_error = 1;
             model.release_error_ps  = 30.0;
             wait_reset_release();
+            write_register(4'h9, 16'h0202);
             write_register(4'h2, 16'd16);
             write_register(4'h3, 16'd15360);
             write_register(4'h0, 16'h004D);
-            @(posedge clk_ref); #1;
-            check(dco_en && bias_en, "enables after warm start");
-            check(dut.gear == 2'd1, $sformatf("warm start in gear %0d", dut.gear));
-            @(posedge clk_ref); #1;
-            check(dut.integral == 16'd15360 && band == 5'd16, "warm values not loaded");
+            repeat (2) @(posedge clk_ref);
+            #1;
+            check(band == 5'd16 && $countones(fine) == 30, "warm codes not on the bank");
+            check(dut.integral == 16'd15360, "warm integral not loaded");
             check(dut.dither_enable && dut.auto_restart, "warm start cleared a control bit");
+            @(posedge div_rst_n);
+            @(posedge clk_ref); #1;
+            check(dco_en && bias_en, "enables at the release");
+            check(dut.gear == 2'd1, $sformatf("warm start in gear %0d", dut.gear));
             begin
                 int gear_shift, lock_rise;
                 gear_shift = -1; lock_rise = -1;
@@ -342,7 +346,7 @@ module tb_loop;
                     if (locked && lock_rise < 0) lock_rise = k;
                 end
                 $display("warm: gear shift at cycle %0d, lock at cycle %0d", gear_shift, lock_rise);
-                check(gear_shift >= 32 && gear_shift <= 37, $sformatf("gear shift at %0d", gear_shift));
+                check(gear_shift >= 30 && gear_shift <= 32, $sformatf("gear shift at %0d", gear_shift));
                 check(lock_rise > 0 && lock_rise <= 110, $sformatf("lock at cycle %0d", lock_rise));
             end
             observe(300);

@@ -22,6 +22,7 @@ module tb_pi_dsm;
     lesca_pi pi (
         .clk        (clk),
         .rst_n      (rst_n),
+        .clear      (1'b0),
         .load       (load),
         .load_value (load_value),
         .update     (update),
@@ -39,6 +40,7 @@ module tb_pi_dsm;
     lesca_dsm dsm (
         .clk           (clk),
         .rst_n         (rst_n),
+        .clear         (1'b0),
         .enable        (dsm_enable),
         .dither_enable (1'b1),
         .early         (early),
