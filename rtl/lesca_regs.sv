@@ -70,9 +70,19 @@ module lesca_regs (
     localparam logic [3:0] INTEGRAL      = 4'hE;
     localparam logic [3:0] STATUS        = 4'hF;
 
+    localparam logic [4:0]  HOP_LIMIT = 5'd10;
+    localparam logic [15:0] FINE_TOP  = 16'd32768;
+
     logic write_control;
 
     assign write_control = reg_we && (reg_addr == CONTROL);
+
+    // ---------------------------------------------------------------- clamps
+    // A count of zero would stall the frequency count, end a gear or a window at once,
+    // or read back as a wait that is not taken, so it is stored as one
+    function automatic logic [7:0] at_least_one(input logic [7:0] value);
+        return (value == 8'd0) ? 8'd1 : value;
+    endfunction
 
     // ---------------------------------------------------------------- writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -112,27 +122,36 @@ module lesca_regs (
                     manual_fine   <= reg_wdata[5];
                     dither_enable <= reg_wdata[6];
                     hop_gear1     <= reg_wdata[7];
-                    hop_threshold <= reg_wdata[12:8];
+                    hop_threshold <= (reg_wdata[12:8] > HOP_LIMIT) ? HOP_LIMIT : reg_wdata[12:8];
                 end
                 MANUAL: begin
                     manual_band_code <= reg_wdata[4:0];
                     manual_fine_code <= (reg_wdata[14:8] > 7'd64) ? 7'd64 : reg_wdata[14:8];
                 end
                 WARM_BAND:     warm_band     <= reg_wdata[4:0];
-                WARM_INTEGRAL: warm_integral <= reg_wdata;
+                WARM_INTEGRAL: warm_integral <= (reg_wdata > FINE_TOP) ? FINE_TOP : reg_wdata;
                 KP_GEAR0:      kp_gear0      <= reg_wdata;
                 KP_GEAR1:      kp_gear1      <= reg_wdata;
                 KP_TRACK:      kp_track      <= reg_wdata;
-                GEAR_CYCLES:   {gear1_cycles, gear0_cycles}  <= reg_wdata;
-                WINDOWS:       {window_coarse, window_fine}  <= reg_wdata;
-                WAITS:         {dco_wait, bias_wait}         <= reg_wdata;
+                GEAR_CYCLES: begin
+                    gear0_cycles <= at_least_one(reg_wdata[7:0]);
+                    gear1_cycles <= at_least_one(reg_wdata[15:8]);
+                end
+                WINDOWS: begin
+                    window_fine   <= at_least_one(reg_wdata[7:0]);
+                    window_coarse <= at_least_one(reg_wdata[15:8]);
+                end
+                WAITS: begin
+                    bias_wait <= at_least_one(reg_wdata[7:0]);
+                    dco_wait  <= at_least_one(reg_wdata[15:8]);
+                end
                 LOCK: begin
                     rise_state        <= reg_wdata[3:0];
                     state_tolerance   <= reg_wdata[6:4];
                     balance_tolerance <= reg_wdata[15:8];
                 end
                 LOCK_WINDOW: begin
-                    lock_window   <= reg_wdata[7:0];
+                    lock_window   <= at_least_one(reg_wdata[7:0]);
                     ki_shift      <= reg_wdata[11:8];
                     preset_margin <= reg_wdata[15:12];
                 end

@@ -64,7 +64,8 @@ LOOP_CASES = ["cold", "cold_early", "cold_late", "carry", "fast_table", "reach_b
               "fail_low", "fail_low_far", "fail_high", "fail_high_far",
               "warm", "warm_off1", "warm_off3",
               "preset5", "preset5_margin4", "drift", "drift_slow", "drift_preset5", "reset_phases",
-              "hop_up", "hop_down", "hop_gear1", "hop_clamp"]
+              "hop_up", "hop_down", "hop_gear1", "hop_clamp",
+              "clamps", "slip_lock", "slip_post_hop", "rail_high", "rail_low"]
 
 
 @pytest.mark.parametrize("case", LOOP_CASES)

@@ -23,6 +23,9 @@ module loop_model (
     bit  set_release_error = 0;
     real release_error_ps  = 0.0;
 
+    // Divide-by-2 edges that the Johnson ring misses, to force a slip
+    int  swallow = 0;
+
     real frequency_hz;
     real next_edge_ps;
     real feedback_rise_ps;
@@ -38,7 +41,8 @@ module loop_model (
         feedback_rise_ps = -1.0e9;
         forever begin
             #(next_edge_ps - $realtime);
-            if (div_rst_n && dco_en) begin
+            if (swallow > 0) swallow--;
+            else if (div_rst_n && dco_en) begin
                 div_state = {div_state[6:0], ~div_state[7]};
                 if (div_state == 8'hFF) feedback_rise_ps = $realtime;
             end

@@ -254,6 +254,78 @@ module tb_loop;
                         release_ps, bias_edge, dco_edge, search_edge));
     endtask
 
+
+    // ---------------------------------------------------------------- integral guard
+    // Watches the integral and the fine code on every edge: the integral never beyond
+    // 64 units and never moving more than 2 units in one edge
+    real worst_step_units;
+    int  beyond_top;
+
+    task automatic guard(input int cycles);
+        int  previous, present;
+        real step;
+        worst_step_units = 0.0;
+        beyond_top       = 0;
+        previous         = int'(dut.integral);
+        for (int k = 0; k < cycles; k++) begin
+            @(posedge clk_ref); #1;
+            present = int'(dut.integral);
+            if (present > 32768 || $countones(fine) > 64) beyond_top++;
+            step = (present - previous) / 512.0;
+            if (step < 0.0) step = -step;
+            if (step > worst_step_units) worst_step_units = step;
+            previous = present;
+        end
+        $display("%s: largest integral step %.3f units, %0d edges beyond 64 units", name, worst_step_units, beyond_top);
+        check(beyond_top == 0, "integral or fine code beyond 64 units");
+        check(worst_step_units <= 2.0, $sformatf("integral step of %.3f units", worst_step_units));
+    endtask
+
+    // ---------------------------------------------------------------- forced slip
+    // Four divide-by-2 edges are swallowed, so the divider state lags by four
+    task automatic force_slip(output int loss_edge);
+        model.swallow = 4;
+        loss_edge = -1;
+        for (int k = 0; k < 10 && loss_edge < 0; k++) begin
+            @(posedge clk_ref); #1;
+            if (dut.loss) loss_edge = k;
+        end
+        check(loss_edge >= 0, "forced slip raised no loss");
+    endtask
+
+    // ---------------------------------------------------------------- rail run
+    // Warm start with auto-restart off, and a DCO that needs a code 2 units beyond the
+    // rail. The first feedback edge is placed so that gear 1 drives toward the rail.
+    task automatic rail_trial(input logic [15:0] start, input logic [15:0] rail);
+        int  rail_edge, code, previous, largest;
+        wait_reset_release();
+        write_register(4'h9, 16'h0202);
+        write_register(4'h2, 16'd16);
+        write_register(4'h3, start);
+        write_register(4'h0, 16'h0045);
+        rail_edge = -1;
+        largest   = 0;
+        previous  = -1;
+        for (int k = 0; k < 8000; k++) begin
+            @(posedge clk_ref); #1;
+            code = $countones(fine);
+            check(dut.integral <= 16'd32768 && code <= 64, "beyond 64 units");
+            if (rail_edge < 0 && dut.integral == rail) rail_edge = k;
+            if (rail_edge >= 0 && dut.gear == 2'd2) begin
+                check((rail == 0) ? code <= 3 : code >= 61, $sformatf("code %0d away from the rail", code));
+                if (previous >= 0 && (code - previous > largest)) largest = code - previous;
+                if (previous >= 0 && (previous - code > largest)) largest = previous - code;
+            end
+            previous = code;
+        end
+        $display("%s: rail reached at edge %0d, largest fine step there %0d units, integral %.3f, lol %0d",
+                 name, rail_edge, largest, dut.integral / 512.0, lol);
+        check(rail_edge >= 0, "integral never reached the rail");
+        check(largest <= 2, $sformatf("fine step of %0d units at the rail", largest));
+        check(lol && !locked && !cal_fail, "rail not reported as a loss");
+        check(dut.seq_state == 4'd6, "sequencer left acquisition with auto-restart off");
+    endtask
+
     // ---------------------------------------------------------------- cases
     // Band 16 at code 30 hits 3.2 GHz with the default plan
     localparam real NOMINAL_TOP = 3.2e9 + 16 * 19.35e6 + 30 * 0.65e6;
@@ -277,7 +349,7 @@ module tb_loop;
         else if (name == "fail_low_far")  model.top_hz = 3.16e9;
         else if (name == "fail_high")     model.top_hz = 3.21e9 + 31 * 19.35e6 + 64 * 0.65e6;
         else if (name == "fail_high_far") model.top_hz = 3.24e9 + 31 * 19.35e6 + 64 * 0.65e6;
-        else if (name == "hop_up" || name == "hop_gear1")
+        else if (name == "hop_up" || name == "hop_gear1" || name == "slip_post_hop")
             model.top_hz = NOMINAL_TOP + 20 * 0.65e6;
         else if (name == "hop_down") begin
             plan_top_hz  = NOMINAL_TOP - 16 * 0.65e6;
@@ -471,6 +543,109 @@ module tb_loop;
             foreach (phases[k]) reset_trial(phases[k]);
             observe(2500);
             expect_final_lock();
+        end
+
+        // ------------------------------------------------------------ register clamps
+        // Zero counts and out-of-range values are stored clamped, and a cold start with
+        // every count at zero must not stall in the band search or the preset
+        else if (name == "clamps") begin
+            logic [15:0] value;
+            int          left_search;
+            wait_reset_release();
+            write_register(4'h7, 16'h0000);
+            write_register(4'h8, 16'h0000);
+            write_register(4'h9, 16'h0000);
+            write_register(4'hB, 16'hA500);
+            write_register(4'h3, 16'hFFFF);
+            write_register(4'h0, 16'h1F49);
+            read_register(4'h7, value);
+            check(value == 16'h0101, $sformatf("GEAR_CYCLES reads %h", value));
+            read_register(4'h8, value);
+            check(value == 16'h0101, $sformatf("WINDOWS reads %h", value));
+            read_register(4'h9, value);
+            check(value == 16'h0101, $sformatf("WAITS reads %h", value));
+            read_register(4'hB, value);
+            check(value == 16'hA501, $sformatf("LOCK_WINDOW reads %h", value));
+            read_register(4'h3, value);
+            check(value == 16'h8000, $sformatf("WARM_INTEGRAL reads %h", value));
+            read_register(4'h0, value);
+            check(value[12:8] == 5'd10, $sformatf("hop threshold reads %0d", value[12:8]));
+            write_register(4'h0, 16'h004B);
+            left_search = -1;
+            for (int k = 0; k < 2000 && left_search < 0; k++) begin
+                @(posedge clk_ref); #1;
+                if (dut.seq_state == 4'd6 || dut.seq_state == 4'd7) left_search = k;
+            end
+            $display("clamps: calibration with every count at one ended in state %0d after %0d cycles",
+                     dut.seq_state, left_search);
+            check(left_search >= 0, "calibration stalled with zero counts");
+        end
+
+        // ------------------------------------------------------------ slip in lock
+        // Auto-restart reloads the integral where the loop last locked, and the loop
+        // locks again at 3.2 GHz
+        else if (name == "slip_lock") begin
+            int   loss_edge;
+            logic [15:0] locked_integral;
+            wait_reset_release();
+            observe(2500);
+            expect_lock(20.0);
+            locked_integral = dut.integral;
+            force_slip(loss_edge);
+            repeat (2) @(posedge clk_ref);
+            #1;
+            $display("slip_lock: integral %.3f before the slip, %.3f after the restart, lol %0d",
+                     locked_integral / 512.0, dut.integral / 512.0, lol);
+            check(lol && !locked, "slip not reported");
+            check(dut.integral >= locked_integral - 16'd512 && dut.integral <= locked_integral + 16'd512,
+                  "restart did not reload the locked integral");
+            guard(3000);
+            observe(500);
+            expect_final_lock();
+        end
+
+        // ------------------------------------------------------------ slip after a hop
+        // A slip late in the gear 0 that follows a hop restarts acquisition while the
+        // averaging sum runs. The sum must be cleared and the shift clamped.
+        else if (name == "slip_post_hop") begin
+            int  loss_edge, hop_edge;
+            real start_hz;
+            wait_reset_release();
+            observe(2500);
+            expect_lock(20.0);
+            start_hz = model.top_hz;
+            hop_edge = -1;
+            for (int k = 1; k <= 20000 && hop_edge < 0; k++) begin
+                @(posedge clk_ref);
+                model.top_hz = start_hz + 16.0e6 * k / 20000;
+                #1;
+                if (dut.hopping) hop_edge = k;
+            end
+            check(hop_edge > 0, "no hop");
+            for (int k = 0; k < 200 && !(dut.gear == 2'd0 && dut.seq.gear_count >= 8'd120); k++)
+                @(posedge clk_ref);
+            #1;
+            check(dut.hopping && dut.gear == 2'd0 && dut.seq.gear_count >= 8'd120, "not late in the post-hop gear 0");
+            $display("slip_post_hop: hop at cycle %0d, slip at gear 0 update %0d, band %0d", hop_edge,
+                     dut.seq.gear_count, band);
+            force_slip(loss_edge);
+            guard(3000);
+            observe(500);
+            expect_final_lock();
+        end
+
+        // ------------------------------------------------------------ rails
+        else if (name == "rail_high") begin
+            model.top_hz            = 3.2e9 + 16 * 19.35e6 + 66 * 0.65e6;
+            model.set_release_error = 1;
+            model.release_error_ps  = -30.0;
+            rail_trial(16'd31744, 16'd32768);
+        end
+        else if (name == "rail_low") begin
+            model.top_hz            = 3.2e9 + 16 * 19.35e6 - 2 * 0.65e6;
+            model.set_release_error = 1;
+            model.release_error_ps  = 30.0;
+            rail_trial(16'd512, 16'd0);
         end
 
         else check(0, "unknown case");
