@@ -7,7 +7,7 @@ COSIM_LIB       := $(COSIM_DIR)/lesca_loop_cosim.so
 COSIM_SOURCES   := benches/cosim/lesca_loop_cosim.sv $(LOGIC_RTL)
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
 
-.PHONY: cosim logic-test logic-power
+.PHONY: cosim logic-test logic-power logic-timing
 all: cosim
 
 # ---------------------------------------------------------------- d_cosim library
@@ -37,3 +37,8 @@ logic-test: cosim
 
 logic-power:
 	tools/logic_power.sh
+
+# Setup and hold slack of the synthesised logic at the slow and fast libraries, a
+# record ahead of the layout flow
+logic-timing:
+	tools/logic_timing.sh

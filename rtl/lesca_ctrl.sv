@@ -37,6 +37,14 @@ module lesca_ctrl (
     // ---------------------------------------------------------------- internal nets
     logic               rst_sync_n;
     logic               pd_sampled;
+
+    // The captured decision is held in four flops, each driving one group of selects,
+    // so that no copy drives more than about 40 loads in the half cycle it has. The
+    // copies sample a decision that has settled for several ns, so they always agree.
+    // keep stops synthesis from merging them.
+    (* keep *) logic    pd_filter;
+    (* keep *) logic    pd_level;
+    (* keep *) logic    pd_lock;
     logic [3:0]         index;
     logic signed [3:0]  change;
     logic               slip, near_rise;
@@ -47,7 +55,7 @@ module lesca_ctrl (
     logic [25:0]        numerator, quotient;
     logic [11:0]        denominator;
     logic               div_run, modulate, flush;
-    logic [4:0]         seq_band, band_stage;
+    logic [4:0]         seq_band, band_level, band_stage;
     logic [1:0]         band_moves, gear;
     logic [15:0]        cal_level, pi_load_value, integral, kp;
     logic [15:0]        y_early, y_late, level_early, level_late;
@@ -77,9 +85,15 @@ module lesca_ctrl (
     always_ff @(negedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             pd_sampled <= 1'b0;
+            pd_filter  <= 1'b0;
+            pd_level   <= 1'b0;
+            pd_lock    <= 1'b0;
             div_rst_n  <= 1'b0;
         end else begin
             pd_sampled <= pd_early;
+            pd_filter  <= pd_early;
+            pd_level   <= pd_early;
+            pd_lock    <= pd_early;
             div_rst_n  <= div_run;
         end
     end
@@ -225,8 +239,13 @@ module lesca_ctrl (
     // The band is delayed by the modulator's own latency, so that a band and an integral
     // loaded on the same edge reach the bank together
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
-        if (!rst_sync_n) band_stage <= 5'd16;
-        else             band_stage <= seq_band;
+        if (!rst_sync_n) begin
+            band_level <= 5'd16;
+            band_stage <= 5'd16;
+        end else begin
+            band_level <= seq_band;
+            band_stage <= band_level;
+        end
     end
 
     assign band = manual_band ? manual_band_code : band_stage;
@@ -249,7 +268,7 @@ module lesca_ctrl (
         .update     (pi_update),
         .average    (pi_average),
         .shift      (pi_shift),
-        .early      (pd_sampled),
+        .early      (pd_filter),
         .kp         (kp),
         .ki_shift   (ki_shift),
         .integral   (integral),
@@ -278,7 +297,7 @@ module lesca_ctrl (
         .clear         (flush),
         .enable        (modulate && !manual_fine),
         .dither_enable (dither_enable),
-        .early         (pd_sampled),
+        .early         (pd_level),
         .y_early       (level_early),
         .y_late        (level_late),
         .code          (code),
@@ -292,7 +311,7 @@ module lesca_ctrl (
         .rst_n             (rst_sync_n),
         .clear             (lock_clear),
         .active            (pi_update && (gear == 2'd2 || hopping)),
-        .early             (pd_sampled),
+        .early             (pd_lock),
         .slip              (slip),
         .near_rise         (near_rise),
         .at_rail           (at_rail),

@@ -19,9 +19,11 @@ module lesca_dsm (
     logic [15:0] lfsr;
     logic [8:0]  residue;
     logic        dither;
-    logic [8:0]  residue_early, residue_late;
-    logic [6:0]  code_early, code_late;
-    logic [63:0] thermometer_early, thermometer_late;
+    logic [15:0] level, level_next;
+    logic        running;
+    logic [8:0]  residue_next;
+    logic [6:0]  code_next;
+    logic [63:0] thermometer;
 
     // ---------------------------------------------------------------- dither
     // x^16 + x^14 + x^13 + x^11 + 1, Fibonacci form
@@ -50,10 +52,25 @@ module lesca_dsm (
         return {level_code, running ? fraction[8:0] : 9'd0, thermometer};
     endfunction
 
-    // Both outcomes are quantised so that the late decision only selects
+    // ---------------------------------------------------------------- level register
+    // The decision selects the level half a cycle after its capture, and the quantiser
+    // runs from the registered level over a whole cycle. This adds one cycle to the
+    // loop latency.
+    lesca_select #(.WIDTH(16)) level_select (
+        .select (early), .high (y_early), .low (y_late), .out (level_next));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level   <= 16'd16384;
+            running <= 1'b0;
+        end else begin
+            level   <= level_next;
+            running <= enable;
+        end
+    end
+
     assign dither = dither_enable & lfsr[0];
-    assign {code_early, residue_early, thermometer_early} = quantise(y_early, residue, dither, enable);
-    assign {code_late, residue_late, thermometer_late}    = quantise(y_late, residue, dither, enable);
+    assign {code_next, residue_next, thermometer} = quantise(level, residue, dither, running);
 
     // The residue keeps the fraction only, so a clamped level drops its carry.
     // The bank is driven from flops to keep glitches off the varactor drivers.
@@ -63,9 +80,9 @@ module lesca_dsm (
             code    <= 7'd32;
             fine    <= {32'd0, {32{1'b1}}};
         end else begin
-            residue <= clear ? 9'd0 : early ? residue_early : residue_late;
-            code    <= early ? code_early : code_late;
-            fine    <= early ? thermometer_early : thermometer_late;
+            residue <= clear ? 9'd0 : residue_next;
+            code    <= code_next;
+            fine    <= thermometer;
         end
     end
 

@@ -22,6 +22,8 @@ module lesca_lock (
     logic signed [8:0] balance_up, balance_down;
     logic              balanced_up, balanced_down;
     logic              window_end;
+    logic signed [8:0] balance_next;
+    logic              balanced;
 
     // Faults count only in tracking, where the phase must already be near the rise state
     assign loss = active && (slip || !near_rise || at_rail);
@@ -35,6 +37,12 @@ module lesca_lock (
     assign balanced_down = (balance_down <= $signed({1'b0, balance_tolerance})) &&
                            (balance_down >= -$signed({1'b0, balance_tolerance}));
     assign window_end    = (elapsed + 8'd1 >= window);
+
+    lesca_select #(.WIDTH(10)) balance_select (
+        .select (early),
+        .high   ({balanced_up, balance_up}),
+        .low    ({balanced_down, balance_down}),
+        .out    ({balanced, balance_next}));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -62,13 +70,13 @@ module lesca_lock (
             if (window_end) begin
                 elapsed <= '0;
                 balance <= '0;
-                if (early ? balanced_up : balanced_down) begin
+                if (balanced) begin
                     locked <= 1'b1;
                     lol    <= 1'b0;
                 end
             end else begin
                 elapsed <= elapsed + 8'd1;
-                balance <= early ? balance_up : balance_down;
+                balance <= balance_next;
             end
         end
     end

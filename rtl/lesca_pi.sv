@@ -25,9 +25,12 @@ module lesca_pi (
     logic [16:0] kp_ki;
     logic [15:0] integral_up, integral_down;
     logic [15:0] y_up, y_down;
-    logic [19:0] y_total;
-    logic [19:0] total_up, total_down;
-    logic [15:0] shift_up, shift_down;
+    logic signed [22:0] y_total;
+    logic signed [22:0] total_up, total_down;
+    logic signed [18:0] scaled;
+    logic [15:0] mean;
+    logic [15:0] integral_next;
+    logic [22:0] total_next;
 
     function automatic logic [15:0] clamp(input logic signed [17:0] value);
         if (value < 0)        return 16'd0;
@@ -58,16 +61,26 @@ module lesca_pi (
         integral_down = clamp($signed({2'b00, integral}) - $signed({2'b00, ki}));
         y_up          = clamp($signed({2'b00, integral}) + $signed({1'b0, kp_ki}));
         y_down        = clamp($signed({2'b00, integral}) - $signed({1'b0, kp_ki}));
-        total_up      = y_total + {4'd0, y_up};
-        total_down    = y_total + {4'd0, y_down};
-        shift_up      = (total_up[19:4] > 16'd32768) ? 16'd32768 : total_up[19:4];
-        shift_down    = (total_down[19:4] > 16'd32768) ? 16'd32768 : total_down[19:4];
+        total_up      = y_total + $signed({7'd0, integral}) + $signed({7'd0, kp_ki[16:1]});
+        total_down    = y_total + $signed({7'd0, integral}) - $signed({7'd0, kp_ki[16:1]});
+        scaled        = y_total[22:4];
+        mean          = (scaled < 0) ? 16'd0 : (scaled > 19'sd32768) ? 16'd32768 : scaled[15:0];
     end
 
+    lesca_select #(.WIDTH(16)) integral_select (
+        .select (early), .high (integral_up), .low (integral_down), .out (integral_next));
+    lesca_select #(.WIDTH(23)) total_select (
+        .select (early), .high (total_up), .low (total_down), .out (total_next));
+
     // ---------------------------------------------------------------- update
-    // At a gear shift the integral is replaced by the mean of y over the last 16
-    // updates, because a faster gear leaves the integral off by several of its own
-    // steps and the slower gain would take hundreds of cycles to remove that.
+    // At a gear shift the integral is replaced by the mean of I + (Kp + Ki)/2 e over the
+    // 16 updates before the shift, because a faster gear leaves the integral off by several of its
+    // own steps and the slower gain would take hundreds of cycles to remove that. Half
+    // the proportional term is used because the 16 updates do not span a whole number
+    // of limit cycles once the quantiser is registered, and the mean of y then carries
+    // the imbalance of the decisions at the full Kp. The terms are summed unclamped in
+    // one three-input adder, the mean is taken from the flops of the sum, which keeps
+    // the adder out of the integral path, and the mean is clamped to 0 and 64.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral <= 16'd16384;
@@ -78,11 +91,11 @@ module lesca_pi (
         end else if (clear) begin
             y_total  <= '0;
         end else if (update && shift) begin
-            integral <= early ? shift_up : shift_down;
+            integral <= mean;
             y_total  <= '0;
         end else if (update) begin
-            integral <= early ? integral_up : integral_down;
-            if (average) y_total <= early ? total_up : total_down;
+            integral <= integral_next;
+            if (average) y_total <= signed'(total_next);
         end
     end
 

@@ -160,11 +160,13 @@ module lesca_seq (
     assign hop_down       = tracking && (integral <= hop_low) && (band != 5'd0);
 
     // ---------------------------------------------------------------- gear averaging window
-    // A gear shorter than the 16-update window keeps its integral at the shift
+    // The 16 updates before the last one of a gear are summed and the last one loads
+    // their mean. A gear shorter than 17 updates keeps its integral at the shift.
     assign gear_cycles = (gear == 2'd0) ? gear0_cycles : gear1_cycles;
     assign gear_left   = {1'b0, gear_cycles} - {1'b0, gear_count};
-    assign pi_average  = pi_update && (gear != 2'd2) && (gear_cycles >= 8'd16) && (gear_left <= 9'd16);
-    assign pi_shift    = pi_average && (gear_left <= 9'd1);
+    assign pi_average  = pi_update && (gear != 2'd2) && (gear_cycles >= 8'd17) &&
+                         (gear_left <= 9'd17) && (gear_left >= 9'd2);
+    assign pi_shift    = pi_update && (gear != 2'd2) && (gear_cycles >= 8'd17) && (gear_left <= 9'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -221,10 +223,11 @@ module lesca_seq (
 
                 // ------------------------------------------------------------ warm start
                 // The integral is loaded from the register on this edge, outside the
-                // sequencer, so band and fine code change together. The waits run with
-                // the warm codes on the bank and acquisition starts in gear 1.
+                // sequencer, so band and fine code reach the bank together two edges
+                // later. The bias wait is held to at least those 2 cycles, so that the
+                // DCO starts at the warm codes. Acquisition then starts in gear 1.
                 state           <= BIAS;
-                timer           <= bias_wait;
+                timer           <= (bias_wait < 8'd2) ? 8'd2 : bias_wait;
                 warm            <= 1'b1;
                 measuring       <= 1'b0;
                 stored_band     <= warm_band;

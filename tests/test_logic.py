@@ -88,6 +88,13 @@ def test_warm_unknown_case_fails(tmp_path):
     assert failed_checks(output) > 0
 
 
+# Listed miss: with the registered quantiser the warm start locks at cycle 159, not by 110
+@pytest.mark.xfail(strict=True, reason="warm-start lock rises at cycle 159 with the registered quantiser")
+def test_loop_warm_lock_rise(tmp_path):
+    output = run_bench(tmp_path, "tb_loop", "+case=warm_lock_110", extra=[str(BENCHES / "loop_model.sv")])
+    assert failed_checks(output) == 0, output
+
+
 def test_loop_unknown_case_fails(tmp_path):
     output = run_bench(tmp_path, "tb_loop", "+case=garbled", extra=[str(BENCHES / "loop_model.sv")])
     assert failed_checks(output) > 0
@@ -115,7 +122,7 @@ def test_cosim_smoke():
     assert count["fine_early"] >= 41.0, count
     assert count["fine_late"] <= 39.5, count
 
-    # Band 16 until the warm codes, which reach the bank on the eighth rising edge after rst_n
+    # Band 16 until the warm codes, which reach the bank on the ninth rising edge after rst_n
     assert values["band_before"] > 0.6 and values["band_warm"] > 0.6
 
     # Divider release on a falling edge (every 10 ns) plus the 300 ps model delay, two

@@ -125,9 +125,9 @@ rsum63 v_fine63 fine_sum 1k
 set num_threads=1
 tran 0.1n 1u
 meas tran fine_reset  AVG v(fine_sum) FROM=6n TO=50n
-meas tran fine_warm   AVG v(fine_sum) FROM=126n TO=160n
-meas tran band_warm   FIND v(v_band1) AT=126n
-meas tran band_before FIND v(v_band4) AT=124n
+meas tran fine_warm   AVG v(fine_sum) FROM=136n TO=160n
+meas tran band_warm   FIND v(v_band1) AT=136n
+meas tran band_before FIND v(v_band4) AT=134n
 meas tran fine_early  AVG v(fine_sum) FROM=250n TO=300n
 meas tran fine_late   AVG v(fine_sum) FROM=400n TO=430n
 meas tran release     WHEN v(v_div_rst_n)=0.6 RISE=1

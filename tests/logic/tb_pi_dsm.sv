@@ -121,8 +121,13 @@ module tb_pi_dsm;
 
         // ------------------------------------------------------------ thermometer code
         dsm_enable = 0; use_pi = 0;
+        // The level is registered ahead of the quantiser, so a new level reaches the
+        // code on the second rising edge and not on the first
         for (int count = 0; count <= 70; count++) begin
             @(negedge clk) level_direct = 16'(count << 9) | 16'd300;
+            @(negedge clk);
+            if (count > 0 && count <= 64)
+                check(code == 7'(count - 1), $sformatf("code for %0d one edge early", count));
             @(negedge clk);
             check(is_thermometer(fine, count > 64 ? 64 : count),
                   $sformatf("thermometer for %0d", count));

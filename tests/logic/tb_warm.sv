@@ -165,7 +165,7 @@ module tb_warm;
         check_warm(test_band, integral, 2);
         $display("%s: band %0d integral %.3f, rst_n up at phase %0d ps, band change at edge %0d, release %.2f cycles after rst_n",
                  name, test_band, integral / 512.0, phase, band_edge + 1, (release_time - rise_time) / 10000.0);
-        check(band_edge + 1 == 8, $sformatf("band change at edge %0d, expected 8", band_edge + 1));
+        check(band_edge + 1 == 9, $sformatf("band change at edge %0d, expected 9", band_edge + 1));
         check(release_time > 0.0 && release_time - rise_time < 12.0e4,
               "release more than 12 cycles after rst_n");
     endtask
@@ -200,7 +200,7 @@ module tb_warm;
         check(bias_edge >= 0 && bias_edge <= band_edge, "bias_en not high with the warm codes");
         $display("%s: band %0d integral %.3f, waits %0d and %0d, release %0d edges after the band change",
                  name, test_band, integral / 512.0, bias_wait, dco_wait, release_edge - band_edge);
-        check(release_edge - band_edge == bias_wait + dco_wait,
+        check(release_edge - band_edge == ((bias_wait < 2) ? 2 : bias_wait) + dco_wait - 1,
               $sformatf("release %0d edges after the band change", release_edge - band_edge));
     endtask
 
