@@ -151,6 +151,30 @@ def test_logic_power(tmp_path):
     assert 0.1 < float(lines[0].split("=")[1]) < 20.0
 
 
+# 1024 sg13g2_inv_1 cells, each from an input into the script's 5 fF output load. Every
+# net toggles at 0.1 of the 10 ns clock, 1e7 transitions a second. Each transition costs
+# C V^2 / 2 = 3.6 fJ in the load plus the cell's own internal energy, which the kit's
+# typical library gives as 1.52 to 1.95 fJ at the smallest input slew for loads of 1 to
+# 23.4 fF. The script must report 1024 * 1e7 * (5.12 to 5.55 fJ) = 0.0524 to 0.0568 mW.
+INVERTERS = 1024
+TRANSITIONS = 0.1 / 10e-9
+LOAD_ENERGY = 0.5 * 5e-15 * 1.2 ** 2
+INVERTER_ENERGY = (1.52e-15, 1.95e-15)
+
+
+def test_logic_power_known_answer(tmp_path):
+    environment = dict(os.environ, LOGIC_RTL_DIR=str(BENCHES / "power_inverters"),
+                       LOGIC_POWER_DIR=str(tmp_path / "power"))
+    run = subprocess.run([str(ROOT / "tools" / "logic_power.sh")], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    lines = [line for line in run.stdout.splitlines() if "=" in line]
+    assert len(lines) == 1 and lines[0].startswith("logic_mw = "), run.stdout
+    reported = float(lines[0].split("=")[1])
+    low, high = (INVERTERS * TRANSITIONS * (LOAD_ENERGY + energy) * 1e3 for energy in INVERTER_ENERGY)
+    assert low * 0.99 <= reported <= high * 1.01, (reported, low, high)
+
+
 def test_logic_power_fails_on_bad_rtl(tmp_path):
     broken = tmp_path / "rtl"
     broken.mkdir()
