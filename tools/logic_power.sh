@@ -20,7 +20,7 @@ export TMPDIR=/tmp
 
 # ---------------------------------------------------------------- synthesis
 cat > "$WORK/synth.ys" <<YOSYS
-read_slang ${sources[*]} --top lesca_ctrl
+read_slang ${sources[*]} --top lesca_ctrl --keep-hierarchy
 synth -top lesca_ctrl -flatten
 dfflibmap -liberty $LIBERTY
 abc -liberty $LIBERTY
