@@ -555,9 +555,11 @@ The cases slip_post_hop and clamps fail on the RTL before the restart and clamp 
 fails on the RTL and wrapper before the warm-start change (fine code 32 on the first edges
 of a warm start, band at the warm value from the first edge after reset).
 
-The warm-start lock at cycle 159 misses the 110 cycles of the transistor-run plan. The
-settling run of the loop bench judges the last 60 of 200 to 300 cycles, which a rise at
-cycle 159 still meets in this model.
+The warm-start lock at cycle 159 misses the 110 cycles of the transistor-run plan. The first
+lock window after the gear shift fails its early-late balance, because the noiseless model
+holds the phase 1.1 ps early for about 30 cycles (see the failure note on the gear shift with
+the registered quantiser). A settling run whose last 60 cycles must be locked therefore needs
+at least 220 cycles with this RTL.
 
 7. Reset test
 =============

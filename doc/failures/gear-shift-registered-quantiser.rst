@@ -29,5 +29,9 @@ the pull-in of the start error and was worse.
 
 The shift loads the mean of I + (Kp + Ki) e / 2 over the 16 updates before the last one of
 the gear. The cold cases lock at 12.55 to 13.83 us and every case except one passes. The
-warm start locks at cycle 159, which misses the 110 cycles of the transistor-run plan. That
-check is kept as test_loop_warm_lock_rise in ``tests/test_logic.py``, a listed miss (xfail).
+warm start locks at cycle 159, which misses the 110 cycles of the transistor-run plan. There
+the integral enters tracking within 0.07 units of the code that holds the phase, but code 30
+gives exactly 3.2 GHz in the noiseless model, so the phase stays 1.1 ps early for about 30
+cycles, every decision in that time is early, and the first lock window fails its early-late
+balance (27 against 16). That check is kept as test_loop_warm_lock_rise in
+``tests/test_logic.py``, a listed miss (xfail).
