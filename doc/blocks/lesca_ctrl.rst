@@ -200,7 +200,8 @@ takes the warm-start strobe (one edge after the CONTROL write).
 
 The bias wait of a warm start is held to at least 2 cycles, the latency of the fine code,
 so that the DCO always starts at the warm codes. bias_en stays high through a warm start
-when it was already high. Gear 1 runs its 32 updates from the first decision after the
+when it was already high, while dco_en falls for the bias wait, so a warm start written to a
+running loop stops the tank for that wait. Gear 1 runs its 32 updates from the first decision after the
 release, and the tracking gear follows. After reset the sequencer starts a cold start at
 once, so a transistor run that begins with rst_n low sees dco_en low until the warm
 start's DCO wait, and its tank restarts.
