@@ -559,8 +559,15 @@ of a warm start, band at the warm value from the first edge after reset).
 The warm-start lock at cycle 159 misses the 110 cycles of the transistor-run plan. The first
 lock window after the gear shift fails its early-late balance, because the noiseless model
 holds the phase 1.1 ps early for about 30 cycles (see the failure note on the gear shift with
-the registered quantiser). A settling run whose last 60 cycles must be locked therefore needs
-at least 220 cycles with this RTL.
+the registered quantiser).
+
+The settling run of the loop bench was run once on this RTL and wrapper with
+``signoff sim signoff/lesca.toml loop --corner typ`` (fitted behavioural DCO and dividers,
+transistor detector and reference buffer, schematic). Its cycle record gives band 14 and
+fine code 43 from cycle 10, gear 1 from cycle 12, tracking from cycle 45 and lock from cycle
+109 to the end of the 200 cycles, with a worst error of 2.34 ps over the last 60. The same
+bench then stopped in its transistor run, which showed 9 feedback cycles where it needs 10,
+because that run still ends at the time set for the release of the first cut.
 
 7. Reset test
 =============
