@@ -1,5 +1,5 @@
 # ============================================================================
-# test_logic.py  logic testbenches, d_cosim smoke deck and power script
+# test_logic.py  logic testbenches, d_cosim smoke deck, power and timing
 # ============================================================================
 import os
 import re
@@ -185,3 +185,49 @@ def test_logic_power_fails_on_bad_rtl(tmp_path):
                          capture_output=True, text=True, timeout=900)
     assert run.returncode != 0
     assert "logic_mw" not in run.stdout
+
+
+# ---------------------------------------------------------------- timing script
+TIMING = ROOT / "tools" / "logic_timing.sh"
+
+
+def slack_figures(output):
+    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})$", output, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("report", ["timing_report.log", "timing_report_swapped.log"])
+def test_timing_parser_known_report(report):
+    run = subprocess.run([str(TIMING), "--parse", "slow", str(BENCHES / report)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert slack_figures(run.stdout) == {"setup_slack_slow_ns": 1.25, "hold_slack_slow_ns": -0.031,
+                                         "recovery_slack_slow_ns": -2.5, "removal_slack_slow_ns": 0.1}
+
+
+@pytest.mark.parametrize("report", ["timing_report_no_setup.log", "no_such_report.log"])
+def test_timing_parser_bad_report_fails(report):
+    run = subprocess.run([str(TIMING), "--parse", "slow", str(BENCHES / report)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "slack" not in run.stdout
+
+
+def test_logic_timing_prints_both_corners(tmp_path):
+    environment = dict(os.environ, LOGIC_TIMING_DIR=str(tmp_path / "timing"))
+    run = subprocess.run([str(TIMING)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+    assert run.returncode == 0, run.stderr
+    figures = slack_figures(run.stdout)
+    wanted = {f"{check}_slack_{corner}_ns" for check in ("setup", "hold", "recovery", "removal")
+              for corner in ("slow", "fast")}
+    assert set(figures) == wanted, run.stdout
+
+
+def test_logic_timing_fails_on_bad_rtl(tmp_path):
+    broken = tmp_path / "rtl"
+    broken.mkdir()
+    shutil.copy(ROOT / "rtl" / "lesca_ctrl.sv", broken / "lesca_ctrl.sv")
+    (broken / "lesca_ctrl.sv").write_text((broken / "lesca_ctrl.sv").read_text().replace("endmodule", ""))
+    environment = dict(os.environ, LOGIC_RTL_DIR=str(broken), LOGIC_TIMING_DIR=str(tmp_path / "timing"))
+    run = subprocess.run([str(TIMING)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+    assert run.returncode != 0
+    assert "slack" not in run.stdout

@@ -5,6 +5,37 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# ---------------------------------------------------------------- report parser
+# One worst path a group and type: clk_ref gives setup and hold, asynchronous gives
+# recovery and removal of the internal reset. A report without a setup or a hold
+# path fails.
+slack_figures() {
+    local corner="$1" report="$2"
+    [ -s "$report" ] || { echo "no timing report $report" >&2; exit 1; }
+    awk -v corner="$corner" '
+        /^Path Group:/ { group = $3 }
+        /^Path Type:/  { type = $3 }
+        /slack \(/     {
+            name = (group == "clk_ref") ? ((type == "max") ? "setup" : "hold") \
+                                        : ((type == "max") ? "recovery" : "removal")
+            lines[++count] = sprintf("%s_slack_%s_ns = %s", name, corner, $1)
+            found[name] = 1
+        }
+        END {
+            if (!found["setup"] || !found["hold"]) {
+                print "no setup or hold path in the " corner " report" > "/dev/stderr"
+                exit 1
+            }
+            for (k = 1; k <= count; k++) print lines[k]
+        }' "$report"
+}
+
+if [ "${1:-}" = "--parse" ]; then
+    [ $# -eq 3 ] || { echo "usage: $0 --parse CORNER REPORT" >&2; exit 1; }
+    slack_figures "$2" "$3"
+    exit
+fi
+
 RTL_DIR="${LOGIC_RTL_DIR:-rtl}"
 WORK="${LOGIC_TIMING_DIR:-build/logic_timing}"
 CELLS="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -74,23 +105,7 @@ STA
         exit 1
     fi
 
-    # One worst path a group and type: clk_ref gives setup and hold, asynchronous
-    # gives recovery and removal of the internal reset
-    awk -v corner="$corner" '
-        /^Path Group:/ { group = $3 }
-        /^Path Type:/  { type = $3 }
-        /slack \(/     {
-            name = (group == "clk_ref") ? ((type == "max") ? "setup" : "hold") \
-                                        : ((type == "max") ? "recovery" : "removal")
-            printf "%s_slack_%s_ns = %s\n", name, corner, $1
-            found[name] = 1
-        }
-        END {
-            if (!found["setup"] || !found["hold"]) {
-                print "no setup or hold path in the " corner " report" > "/dev/stderr"
-                exit 1
-            }
-        }' "$WORK/$corner.log"
+    slack_figures "$corner" "$WORK/$corner.log"
 }
 
 cells=$(awk '/ cells$/ { value = $1 } END { print value }' "$WORK/synth.log")
