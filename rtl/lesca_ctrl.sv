@@ -37,6 +37,14 @@ module lesca_ctrl (
     // ---------------------------------------------------------------- internal nets
     logic               rst_sync_n;
     logic               pd_sampled;
+
+    // The captured decision is held in four flops, each driving one group of selects,
+    // so that no copy drives more than about 40 loads in the half cycle it has. The
+    // copies sample a decision that has settled for several ns, so they always agree.
+    // keep stops synthesis from merging them.
+    (* keep *) logic    pd_filter;
+    (* keep *) logic    pd_level;
+    (* keep *) logic    pd_lock;
     logic [3:0]         index;
     logic signed [3:0]  change;
     logic               slip, near_rise;
@@ -46,8 +54,8 @@ module lesca_ctrl (
     logic               divide_start, divide_done;
     logic [25:0]        numerator, quotient;
     logic [11:0]        denominator;
-    logic               div_run, acquire;
-    logic [4:0]         seq_band;
+    logic               div_run, modulate, flush;
+    logic [4:0]         seq_band, band_level, band_stage;
     logic [1:0]         band_moves, gear;
     logic [15:0]        cal_level, pi_load_value, integral, kp;
     logic [15:0]        y_early, y_late, level_early, level_late;
@@ -77,9 +85,15 @@ module lesca_ctrl (
     always_ff @(negedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             pd_sampled <= 1'b0;
+            pd_filter  <= 1'b0;
+            pd_level   <= 1'b0;
+            pd_lock    <= 1'b0;
             div_rst_n  <= 1'b0;
         end else begin
             pd_sampled <= pd_early;
+            pd_filter  <= pd_early;
+            pd_level   <= pd_early;
+            pd_lock    <= pd_early;
             div_rst_n  <= div_run;
         end
     end
@@ -149,6 +163,7 @@ module lesca_ctrl (
     lesca_count counter (
         .clk    (clk_ref),
         .rst_n  (rst_sync_n),
+        .clear  (flush),
         .start  (count_start),
         .window (count_window),
         .change (change),
@@ -203,7 +218,8 @@ module lesca_ctrl (
         .div_run       (div_run),
         .band          (seq_band),
         .band_moves    (band_moves),
-        .acquire       (acquire),
+        .modulate      (modulate),
+        .flush         (flush),
         .cal_level     (cal_level),
         .pi_load       (pi_load),
         .pi_load_value (pi_load_value),
@@ -219,7 +235,20 @@ module lesca_ctrl (
         .hopping       (hopping)
     );
 
-    assign band = manual_band ? manual_band_code : seq_band;
+    // ---------------------------------------------------------------- band
+    // The band is delayed by the modulator's own latency, so that a band and an integral
+    // loaded on the same edge reach the bank together
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            band_level <= 5'd16;
+            band_stage <= 5'd16;
+        end else begin
+            band_level <= seq_band;
+            band_stage <= band_level;
+        end
+    end
+
+    assign band = manual_band ? manual_band_code : band_stage;
 
     // ---------------------------------------------------------------- loop filter
     always_comb begin
@@ -233,12 +262,13 @@ module lesca_ctrl (
     lesca_pi pi (
         .clk        (clk_ref),
         .rst_n      (rst_sync_n),
-        .load       (pi_load),
-        .load_value (pi_load_value),
+        .clear      (flush),
+        .load       (pi_load || warm_start),
+        .load_value (warm_start ? warm_integral : pi_load_value),
         .update     (pi_update),
         .average    (pi_average),
         .shift      (pi_shift),
-        .early      (pd_sampled),
+        .early      (pd_filter),
         .kp         (kp),
         .ki_shift   (ki_shift),
         .integral   (integral),
@@ -252,7 +282,7 @@ module lesca_ctrl (
         if (manual_fine) begin
             level_early = {manual_fine_code, 9'd0};
             level_late  = {manual_fine_code, 9'd0};
-        end else if (acquire) begin
+        end else if (modulate) begin
             level_early = y_early;
             level_late  = y_late;
         end else begin
@@ -264,9 +294,10 @@ module lesca_ctrl (
     lesca_dsm dsm (
         .clk           (clk_ref),
         .rst_n         (rst_sync_n),
-        .enable        (acquire && !manual_fine),
+        .clear         (flush),
+        .enable        (modulate && !manual_fine),
         .dither_enable (dither_enable),
-        .early         (pd_sampled),
+        .early         (pd_level),
         .y_early       (level_early),
         .y_late        (level_late),
         .code          (code),
@@ -280,7 +311,7 @@ module lesca_ctrl (
         .rst_n             (rst_sync_n),
         .clear             (lock_clear),
         .active            (pi_update && (gear == 2'd2 || hopping)),
-        .early             (pd_sampled),
+        .early             (pd_lock),
         .slip              (slip),
         .near_rise         (near_rise),
         .at_rail           (at_rail),

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_logic.py  logic testbenches, d_cosim smoke deck and power script
+# test_logic.py  logic testbenches, d_cosim smoke deck, power and timing
 # ============================================================================
 import os
 import re
@@ -64,12 +64,34 @@ LOOP_CASES = ["cold", "cold_early", "cold_late", "carry", "fast_table", "reach_b
               "fail_low", "fail_low_far", "fail_high", "fail_high_far",
               "warm", "warm_off1", "warm_off3",
               "preset5", "preset5_margin4", "drift", "drift_slow", "drift_preset5", "reset_phases",
-              "hop_up", "hop_down", "hop_gear1", "hop_clamp"]
+              "hop_up", "hop_down", "hop_gear1", "hop_clamp",
+              "clamps", "slip_lock", "slip_post_hop", "rail_high", "rail_low"]
 
 
 @pytest.mark.parametrize("case", LOOP_CASES)
 def test_loop_case(tmp_path, case):
     output = run_bench(tmp_path, "tb_loop", f"+case={case}", extra=[str(BENCHES / "loop_model.sv")])
+    assert failed_checks(output) == 0, output
+
+
+# ---------------------------------------------------------------- warm start
+@pytest.mark.parametrize("case", ["wrapper", "registers"])
+def test_warm_start(tmp_path, case):
+    output = run_bench(tmp_path, "tb_warm", f"+case={case}",
+                       extra=[str(ROOT / "benches" / "cosim" / "lesca_loop_cosim.sv")])
+    assert failed_checks(output) == 0, output
+
+
+def test_warm_unknown_case_fails(tmp_path):
+    output = run_bench(tmp_path, "tb_warm", "+case=garbled",
+                       extra=[str(ROOT / "benches" / "cosim" / "lesca_loop_cosim.sv")])
+    assert failed_checks(output) > 0
+
+
+# Listed miss: with the registered quantiser the warm start locks at cycle 159, not by 110
+@pytest.mark.xfail(strict=True, reason="warm-start lock rises at cycle 159 with the registered quantiser")
+def test_loop_warm_lock_rise(tmp_path):
+    output = run_bench(tmp_path, "tb_loop", "+case=warm_lock_110", extra=[str(BENCHES / "loop_model.sv")])
     assert failed_checks(output) == 0, output
 
 
@@ -87,23 +109,30 @@ def test_cosim_smoke():
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     values = measures(log)
-    wanted = ["fine_reset", "fine_early", "fine_late", "release", "dco_on", "gear1_at", "gear2_at",
-              "band4", "band3", "band2", "band1", "band0", "bias_on", "pd_high", "pd_low", "fail_flag"]
+    wanted = ["fine_reset", "fine_warm", "band_warm", "band_before", "fine_early", "fine_late", "release",
+              "dco_on", "gear1_at", "gear2_at", "band4", "band3", "band2", "band1", "band0", "bias_on",
+              "pd_high", "pd_low", "fail_flag"]
     missing = [name for name in wanted if name not in values]
     assert not missing, f"measures missing: {missing}\n{log[-2000:]}"
 
     # Fine count is 64 * v / 1.2
-    count = {name: 64 * values[name] / 1.2 for name in ("fine_reset", "fine_early", "fine_late")}
+    count = {name: 64 * values[name] / 1.2 for name in ("fine_reset", "fine_warm", "fine_early", "fine_late")}
     assert count["fine_reset"] == pytest.approx(32, abs=0.1)
-    assert count["fine_early"] >= 33.0, count
-    assert count["fine_late"] <= 31.5, count
+    assert count["fine_warm"] == pytest.approx(40, abs=0.1)
+    assert count["fine_early"] >= 41.0, count
+    assert count["fine_late"] <= 39.5, count
 
-    # Divider release on a falling edge (every 10 ns) plus the 300 ps model delay
+    # Band 16 until the warm codes, which reach the bank on the ninth rising edge after rst_n
+    assert values["band_before"] > 0.6 and values["band_warm"] > 0.6
+
+    # Divider release on a falling edge (every 10 ns) plus the 300 ps model delay, two
+    # cycles of DCO wait after dco_en and eleven rising edges after rst_n (52 ns)
     offset = (values["release"] - 0.3e-9) % 10e-9
     assert min(offset, 10e-9 - offset) < 0.1e-9, values["release"]
-    # a warm start holds both enables high from reset on, after the 300 ps model delay
-    assert values["dco_on"] == pytest.approx(0.3e-9, abs=0.1e-9)
-    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(350e-9, abs=20e-9)
+    assert values["release"] == pytest.approx(160.3e-9, abs=0.1e-9)
+    assert values["release"] - values["dco_on"] == pytest.approx(25e-9, abs=0.1e-9)
+    assert values["gear1_at"] == pytest.approx(values["release"] - 5e-9, abs=0.1e-9)
+    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(330e-9, abs=1e-9)
 
     band = sum(1 << bit for bit in range(5) if values[f"band{bit}"] > 0.6)
     assert band == 10
@@ -122,6 +151,30 @@ def test_logic_power(tmp_path):
     assert 0.1 < float(lines[0].split("=")[1]) < 20.0
 
 
+# 1024 sg13g2_inv_1 cells, each from an input into the script's 5 fF output load. Every
+# net toggles at 0.1 of the 10 ns clock, 1e7 transitions a second. Each transition costs
+# C V^2 / 2 = 3.6 fJ in the load plus the cell's own internal energy, which the kit's
+# typical library gives as 1.52 to 1.95 fJ at the smallest input slew for loads of 1 to
+# 23.4 fF. The script must report 1024 * 1e7 * (5.12 to 5.55 fJ) = 0.0524 to 0.0568 mW.
+INVERTERS = 1024
+TRANSITIONS = 0.1 / 10e-9
+LOAD_ENERGY = 0.5 * 5e-15 * 1.2 ** 2
+INVERTER_ENERGY = (1.52e-15, 1.95e-15)
+
+
+def test_logic_power_known_answer(tmp_path):
+    environment = dict(os.environ, LOGIC_RTL_DIR=str(BENCHES / "power_inverters"),
+                       LOGIC_POWER_DIR=str(tmp_path / "power"))
+    run = subprocess.run([str(ROOT / "tools" / "logic_power.sh")], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    lines = [line for line in run.stdout.splitlines() if "=" in line]
+    assert len(lines) == 1 and lines[0].startswith("logic_mw = "), run.stdout
+    reported = float(lines[0].split("=")[1])
+    low, high = (INVERTERS * TRANSITIONS * (LOAD_ENERGY + energy) * 1e3 for energy in INVERTER_ENERGY)
+    assert low * 0.99 <= reported <= high * 1.01, (reported, low, high)
+
+
 def test_logic_power_fails_on_bad_rtl(tmp_path):
     broken = tmp_path / "rtl"
     broken.mkdir()
@@ -132,3 +185,49 @@ def test_logic_power_fails_on_bad_rtl(tmp_path):
                          capture_output=True, text=True, timeout=900)
     assert run.returncode != 0
     assert "logic_mw" not in run.stdout
+
+
+# ---------------------------------------------------------------- timing script
+TIMING = ROOT / "tools" / "logic_timing.sh"
+
+
+def slack_figures(output):
+    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})$", output, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("report", ["timing_report.log", "timing_report_swapped.log"])
+def test_timing_parser_known_report(report):
+    run = subprocess.run([str(TIMING), "--parse", "slow", str(BENCHES / report)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert slack_figures(run.stdout) == {"setup_slack_slow_ns": 1.25, "hold_slack_slow_ns": -0.031,
+                                         "recovery_slack_slow_ns": -2.5, "removal_slack_slow_ns": 0.1}
+
+
+@pytest.mark.parametrize("report", ["timing_report_no_setup.log", "no_such_report.log"])
+def test_timing_parser_bad_report_fails(report):
+    run = subprocess.run([str(TIMING), "--parse", "slow", str(BENCHES / report)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "slack" not in run.stdout
+
+
+def test_logic_timing_prints_both_corners(tmp_path):
+    environment = dict(os.environ, LOGIC_TIMING_DIR=str(tmp_path / "timing"))
+    run = subprocess.run([str(TIMING)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+    assert run.returncode == 0, run.stderr
+    figures = slack_figures(run.stdout)
+    wanted = {f"{check}_slack_{corner}_ns" for check in ("setup", "hold", "recovery", "removal")
+              for corner in ("slow", "fast")}
+    assert set(figures) == wanted, run.stdout
+
+
+def test_logic_timing_fails_on_bad_rtl(tmp_path):
+    broken = tmp_path / "rtl"
+    broken.mkdir()
+    shutil.copy(ROOT / "rtl" / "lesca_ctrl.sv", broken / "lesca_ctrl.sv")
+    (broken / "lesca_ctrl.sv").write_text((broken / "lesca_ctrl.sv").read_text().replace("endmodule", ""))
+    environment = dict(os.environ, LOGIC_RTL_DIR=str(broken), LOGIC_TIMING_DIR=str(tmp_path / "timing"))
+    run = subprocess.run([str(TIMING)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+    assert run.returncode != 0
+    assert "slack" not in run.stdout

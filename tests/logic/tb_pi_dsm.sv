@@ -22,6 +22,7 @@ module tb_pi_dsm;
     lesca_pi pi (
         .clk        (clk),
         .rst_n      (rst_n),
+        .clear      (1'b0),
         .load       (load),
         .load_value (load_value),
         .update     (update),
@@ -39,6 +40,7 @@ module tb_pi_dsm;
     lesca_dsm dsm (
         .clk           (clk),
         .rst_n         (rst_n),
+        .clear         (1'b0),
         .enable        (dsm_enable),
         .dither_enable (1'b1),
         .early         (early),
@@ -119,8 +121,13 @@ module tb_pi_dsm;
 
         // ------------------------------------------------------------ thermometer code
         dsm_enable = 0; use_pi = 0;
+        // The level is registered ahead of the quantiser, so a new level reaches the
+        // code on the second rising edge and not on the first
         for (int count = 0; count <= 70; count++) begin
             @(negedge clk) level_direct = 16'(count << 9) | 16'd300;
+            @(negedge clk);
+            if (count > 0 && count <= 64)
+                check(code == 7'(count - 1), $sformatf("code for %0d one edge early", count));
             @(negedge clk);
             check(is_thermometer(fine, count > 64 ? 64 : count),
                   $sformatf("thermometer for %0d", count));
