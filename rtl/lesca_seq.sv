@@ -85,6 +85,7 @@ module lesca_seq (
     localparam logic [11:0]         PLAN_STEP    = 12'd960;
     localparam logic [1:0]          HOP_UP       = 2'd1;
     localparam logic [1:0]          HOP_DOWN     = 2'd2;
+    localparam logic [1:0]          RETRY_LIMIT  = 2'd2;
 
     logic [7:0]          timer;
     logic                measuring;
@@ -96,6 +97,7 @@ module lesca_seq (
     logic [1:0]          acquire_step;
     logic                warm;
     logic                tracking;
+    logic [1:0]          retries;
     logic [7:0]          gear_count;
 
     logic signed [12:0]  spread;
@@ -183,6 +185,7 @@ module lesca_seq (
             cal_point       <= MID_POINT;
             acquire_step    <= '0;
             warm            <= 1'b0;
+            retries         <= '0;
             gear            <= 2'd0;
             gear_count      <= '0;
             count_start     <= 1'b0;
@@ -213,6 +216,7 @@ module lesca_seq (
                 state      <= BIAS;
                 timer      <= bias_wait;
                 warm       <= 1'b0;
+                retries    <= '0;
                 measuring  <= 1'b0;
                 gear       <= 2'd0;
                 gear_count <= '0;
@@ -229,6 +233,7 @@ module lesca_seq (
                 state           <= BIAS;
                 timer           <= (bias_wait < 8'd2) ? 8'd2 : bias_wait;
                 warm            <= 1'b1;
+                retries         <= '0;
                 measuring       <= 1'b0;
                 stored_band     <= warm_band;
                 stored_integral <= warm_integral;
@@ -391,7 +396,14 @@ module lesca_seq (
                         // typically after temperature drift, so the whole calibration is
                         // repeated. Other losses reload the stored band and preset. lol stays
                         // set until the next lock.
-                        if (loss && auto_restart && at_rail) begin
+                        // Losses that follow one another with no lock between them mean
+                        // that the stored band is wrong, as after a warm start in the wrong
+                        // band whose integral never reaches a rail, so the third repeats
+                        // the band search too.
+                        if (locked) retries <= '0;
+
+                        if (loss && auto_restart && (at_rail || retries == RETRY_LIMIT)) begin
+                            retries    <= '0;
                             state      <= SEARCH;
                             band       <= 5'b10000;
                             band_moves <= '0;
@@ -403,6 +415,7 @@ module lesca_seq (
                             gear_count <= '0;
                             hopping    <= 1'b0;
                         end else if (loss && auto_restart) begin
+                            retries      <= retries + 2'd1;
                             band         <= stored_band;
                             pi_load      <= 1'b1;
                             acquire_step <= '0;

@@ -441,7 +441,8 @@ module tb_loop;
             observe(3000);
             check((locked && !lol && mean_hz > 3.1995e9 && mean_hz < 3.2005e9) || (lol && !locked),
                   "neither locked at 3.2 GHz nor lol");
-            if (name == "warm_off3") check(!locked && lol, "three bands off must not lock");
+            if (name == "warm_off3" && locked)
+                check(band != 5'd13, "locked in the stored band three steps off");
         end
 
         // ------------------------------------------------------------ preset window
