@@ -224,6 +224,8 @@ cause, as listed below. lol stays high from the loss until lock is declared agai
                                     without the bias and DCO waits
    Slip, or index away from the     Acquisition from gear 0 in the stored band, with the
    rise state                       integral reloaded from the stored preset
+   Third such loss with no lock     Band search, fine preset and acquisition from gear 0,
+   between                          as for a rail
    ===============================  ========================================================
 
 The stored preset is written by calibration, by a warm start and by a band hop. It also
@@ -231,7 +233,11 @@ follows the integral on every update in the tracking gear and while locked is hi
 on the update that raises the loss. A restart in the stored band therefore starts where the
 loop last locked or tracked, never from zero or mid-scale. A drifting loop that keeps losing
 lock gains ground on every pass, reaches a rail if the needed code lies outside the band,
-and the next loss starts a band search (see the failure note on the drift relock).
+and the next loss starts a band search (see the failure note on the drift relock). A loop
+whose stored band is wrong, as after a warm start one or more bands off, may never reach a
+rail, because the bang-bang gain with slips is small. The sequencer therefore counts the
+restarts in the stored band that follow one another with no lock between them, and the
+third repeats the band search. The count clears on lock, on a restart and on a warm start.
 
 An integral at a rail in tracking means the band no longer reaches 3.2 GHz, so only a new
 band search can recover. With the band hop of section 3.6 this happens at band 0 or 31,
