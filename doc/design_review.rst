@@ -159,3 +159,124 @@ shortest run that shows it, and the table gives what was found and what covers i
        absolute sum over the whole settling.
      - Pending with the model (model_agreement). The loop bench prints no agreement figure
        until the model exists.
+
+3. First-loop review
+====================
+
+The first transistor loop was read after it landed, for faults of analog design, of the
+logic and loop benches, and of the honesty of figures and tests, and each finding was
+checked against the first CI run's figures or a small rerun. The table gives each finding
+with the test or run that covers it now. Figures are from the schematic unless a row says
+the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-15
+     - The ten-cycle transistor run started 78 to 227 ps from the reference, drifted 5 to
+       10 ps a cycle and still gave loop.locked = 1, because the count came from a
+       fixed-code frequency and the sign check looked only at the code.
+     - serious
+     - Warm codes from settled reads, the reference moved inside the run for a 20 ps first
+       error, the count taken on the transistor waveform, a fitted fine gain and the fall of
+       the error judged.
+     - TRANSISTOR_CHECK
+   * - DR-16
+     - Band and loaded integral reached the outputs on different edges, so the fine code
+       read 32 for one or two edges, and only the d_cosim wrapper's forcing hid it.
+     - serious
+     - Warm start inside lesca_ctrl, band delayed with the fine code, waits run on the warm
+       codes, and a wrapper that only writes registers.
+     - tests/logic/tb_warm.sv: the fine code on every edge from the band change to the
+       release, and dco_en at least the DCO wait before div_rst_n, through the wrapper and
+       through the registers (tests/test_logic.py).
+   * - DR-17
+     - Single-ended strobe chains gave 5.5 to 8.8 degrees worst of 30 samples against 2.
+     - serious
+     - A differential strobe path with cross-coupled outputs, the quad bench with
+       lesca_div16 on STB0, one supply and falling edges.
+     - QUAD_RUN
+   * - DR-18
+     - The varactor gates saw 1.75 V at fast and 1.85 V at band 0 against 1.65 V.
+     - serious
+     - Varactor channels and off bank gates biased near a quarter of VDD.
+     - STRESS_RUN
+   * - DR-19
+     - DCO reads 0.8 to 3 ns after an .ic kick were about 2 MHz low.
+     - moderate
+     - Runs start from the settled swing and read after it settles.
+     - SETTLED_RUN
+   * - DR-20
+     - The 16 MHz tail gate filter lets the tail noise into the loop band.
+     - moderate
+     - A gate filter corner of 160 kHz or less with a larger mirror, decided from the
+       model's jitter by source.
+     - TAIL_RUN
+   * - DR-21
+     - The integral to fine code path and the half-cycle decision path had negative slack
+       at slow with a 5% derate.
+     - moderate
+     - The decision captured in four flops that drive kept selects, and a registered
+       quantiser whose cycle of latency the model carries through the Verilated logic.
+     - make logic-timing (Yosys and OpenSTA, slow Liberty, ideal clock, 5% derate): setup
+       +1.631 ns and hold +0.047 ns at slow, setup +3.567 ns and hold +0.021 ns at fast.
+       The recovery check of the unbuffered internal reset is -13.8 ns at slow, left to
+       the flow's buffering (pending, logic_reset_recovery). The flow's rows are pending.
+   * - DR-22
+     - A restart after a band hop wrote a stale averaging sum, 90.6 units.
+     - moderate
+     - Every restart clears the sums, the modulator and the counters, and the shift is
+       clamped.
+     - tests/logic/tb_loop.sv slip_post_hop, and the logic bench case slip_post_hop (model
+       with the Verilated logic).
+   * - DR-23
+     - lesca_div16 was never run at the top band's 1.82 GHz.
+     - moderate
+     - A divider bench at 1.1 times the highest STB0 frequency of the corner.
+     - DIV16_RUN
+   * - DR-24
+     - The settling run's lock rose at cycle 170 of 200 and was judged over half the window.
+     - moderate
+     - Lock must be high through the whole of the last 60 cycles.
+     - SETTLE_RUN
+   * - DR-25
+     - The first whole CI took 194 CPU minutes before the new benches.
+     - moderate
+     - Measure only what a figure needs.
+     - CI_RUN
+   * - DR-26
+     - A warm start that runs the full waits and a separate probe would cost about 90 CPU
+       minutes a transistor run.
+     - serious
+     - The waits are register fields that the wrapper writes short, and the reference is
+       moved inside the same run.
+     - WAITS_RUN
+   * - DR-27
+     - A 160 kHz tail filter would delay the DCO start past the 300 ns row.
+     - serious
+     - A bypass across the filter resistor during the DCO wait.
+     - BYPASS_RUN
+   * - DR-28
+     - A per-cycle pass rule fails good loops, because the fine code is an integer.
+     - serious
+     - A fit of each cycle's change of error to the applied code, and the error's fall over
+       the whole run.
+     - FIT_TESTS
+   * - DR-29
+     - A 200-cycle settling run is too short for lock through the last 60 cycles.
+     - moderate
+     - A run of up to 300 cycles.
+     - SETTLE_RUN
+   * - DR-30
+     - A restart that cleared the integral would never relock.
+     - serious
+     - A restart reloads the integral from the stored preset, which follows the integral
+       in tracking, and clears only the sums, the modulator and the counters.
+     - tests/logic/tb_loop.sv slip_lock, and the logic bench case slip_lock_restart (model
+       with the Verilated logic), each ending locked.
