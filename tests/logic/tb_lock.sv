@@ -7,7 +7,7 @@ module tb_lock;
     logic              clk = 0;
     logic              rst_n = 0;
     logic [7:0]        div_state = 8'hFF;
-    logic              early = 0, at_rail = 0, clear = 0;
+    logic              early = 0, at_rail = 0, clear = 0, hold = 0;
     logic [3:0]        index;
     logic signed [3:0] change;
     logic              slip, near_rise, locked, lol, loss;
@@ -31,8 +31,10 @@ module tb_lock;
         .rst_n             (rst_n),
         .clear             (clear),
         .active            (1'b1),
+        .hold              (hold),
         .early             (early),
         .slip              (slip),
+        .change            (change),
         .near_rise         (near_rise),
         .at_rail           (at_rail),
         .window            (8'd64),
@@ -63,6 +65,21 @@ module tb_lock;
         div_state = johnson_code(7 + ($urandom(seed) & 1));
         seed++;
         early = ~early;
+    endtask
+
+    // Cycles until lol rises, or -1
+    task automatic cycles_to_loss(input int limit, input int position, input bit flicker,
+                                  input bit decision, output int cycles);
+        cycles = -1;
+        for (int k = 0; k < limit; k++) begin
+            @(negedge clk);
+            div_state = johnson_code(position - (flicker ? (k & 1) : 0));
+            early = decision;
+            if (lol) begin
+                cycles = k;
+                break;
+            end
+        end
     endtask
 
     // The state goes back to the rise state before the clear, to flush the synchroniser
@@ -160,6 +177,87 @@ module tb_lock;
         end
         check(!ever_locked, "three quarters early never locks");
         check(!lol, "imbalance alone does not raise lol");
+
+        // ------------------------------------------------------------ one-state slip, flickering index
+        // The index flickers between 7 and 8, then between 6 and 7 with every decision late
+        restart_detector();
+        cycles_to_lock(200, cycles);
+        check(cycles > 0, "lock before the one-state slip");
+        @(negedge clk) div_state = johnson_code(8);
+        @(negedge clk) div_state = johnson_code(7);
+        cycles_to_loss(200, 7, 1, 1'b0, cycles);
+        check(cycles >= 0 && cycles <= 40, $sformatf("one-state slip with flicker lost after %0d cycles", cycles));
+        check(!locked, "one-state slip with flicker clears locked");
+
+        // ------------------------------------------------------------ one-state slip, steady index
+        // Only the lean of the decisions can show it, after four one-sided windows
+        restart_detector();
+        ever_locked = 0;
+        for (int k = 0; k < 200 && !locked; k++) begin
+            @(negedge clk) div_state = johnson_code(8);
+            early = ~early;
+        end
+        check(locked, "lock on a steady index");
+        cycles_to_loss(400, 7, 0, 1'b0, cycles);
+        check(cycles >= 192 && cycles <= 330, $sformatf("one-state slip on a steady index lost after %0d cycles", cycles));
+
+        // ------------------------------------------------------------ steady slip, 13 cycles a state
+        // The index spends 65 cycles within 2 of the rise state, and the window that opens as
+        // it enters sees 39 early and 25 late decisions, so the state and balance tests pass
+        restart_detector();
+        ever_locked = 0;
+        for (int k = 0; k < 13 * 16 * 6; k++) begin
+            @(negedge clk);
+            div_state = johnson_code(10 - k / 13);
+            early = div_state[7];
+            if (locked) ever_locked = 1;
+        end
+        check(!ever_locked, "steady slip of 13 cycles a state never locks");
+        check(lol, "steady slip of 13 cycles a state raises lol");
+
+        // ------------------------------------------------------------ lean of fast drift
+        // Seven early decisions in eight hold lock, and so do three one-sided windows
+        restart_detector();
+        cycles_to_lock(200, cycles);
+        check(cycles > 0, "lock before the lean case");
+        for (int k = 0; k < 640; k++) begin
+            locked_cycle();
+            early = (k % 8) != 0;
+            check(locked, "lean of 7 in 8 holds lock");
+        end
+        for (int round = 0; round < 3; round++) begin
+            for (int k = 0; k < 64 * 3; k++) begin
+                @(negedge clk) div_state = johnson_code(8);
+                early = 1'b1;
+                check(locked && !lol, "three one-sided windows hold lock");
+            end
+            for (int k = 0; k < 128; k++) begin
+                locked_cycle();
+                check(locked, "lock held after three one-sided windows");
+            end
+        end
+        cycles_to_loss(400, 8, 0, 1'b1, cycles);
+        check(cycles >= 192 && cycles <= 330, $sformatf("one-sided decisions lost after %0d cycles", cycles));
+
+        // ------------------------------------------------------------ band hop
+        // One-sided decisions in the gears of a hop are not counted
+        restart_detector();
+        cycles_to_lock(200, cycles);
+        check(cycles > 0, "lock before the hop case");
+        hold = 1;
+        for (int k = 0; k < 300; k++) begin
+            @(negedge clk) div_state = johnson_code(8);
+            early = 1'b0;
+            check(locked && !lol, "lock held in the gears of a hop");
+        end
+        hold = 0;
+        for (int k = 0; k < 64 * 3; k++) begin
+            @(negedge clk) div_state = johnson_code(8);
+            early = 1'b0;
+            check(locked && !lol, "lock held in three windows after a hop");
+        end
+        cycles_to_loss(200, 8, 0, 1'b0, cycles);
+        check(cycles >= 0 && cycles <= 80, $sformatf("fourth one-sided window after the hop lost after %0d cycles", cycles));
 
         $display("failed checks = %0d", failures);
         $finish;
