@@ -222,8 +222,8 @@ cause, as listed below. lol stays high from the loss until lock is declared agai
    ===============================  ========================================================
    Integral at 0 or 64              Band search, fine preset and acquisition from gear 0,
                                     without the bias and DCO waits
-   Slip, or index away from the     Acquisition from gear 0 in the stored band, with the
-   rise state                       integral reloaded from the stored preset
+   Slip, walk, index away from the  Acquisition from gear 0 in the stored band, with the
+   rise state, or lean              integral reloaded from the stored preset
    ===============================  ========================================================
 
 The stored preset is written by calibration, by a warm start and by a band hop. It also
@@ -301,13 +301,65 @@ the calibration level or of the manual code.
 3.8 Lock detector
 -----------------
 
-In the tracking gear the detector runs 64-cycle windows. Lock is declared at the end of a
-window in which no slip was seen, the sampled index stayed within 2 of the rise state, and
-the early and late counts differ by 16 or less. A slip, an index more than 2 from the rise
-state, or the integral at either rail clears locked and raises lol, and lol stays high
-until lock is declared again. A loop locked on the falling feedback edge samples an index
-near 0 and is rejected by the state test, and so is a steady slip, whose index walks
-through every value.
+In the tracking gear the detector runs 64-cycle windows, before lock and after it. Lock is
+declared at the end of a window in which no loss was seen and the early and late counts
+differ by 16 or less. A loss clears locked and raises lol, and lol stays high until lock
+is declared again. Every loss resets the window. The causes are listed below.
+
+.. table:: Causes of a loss of lock
+
+   ==========  ==============================================================================
+   Cause       Condition
+   ==========  ==============================================================================
+   Slip        The index changes by more than 1 in one cycle
+   Walk        Two nonzero index changes in a row have the same sign
+   State       The index is more than 2 from the rise state
+   Rail        The integral is at 0 or 64
+   Lean        Four windows in a row after lock have every decision of one sign
+   ==========  ==============================================================================
+
+In lock the synchroniser samples the divider state at its change into the rise state, so
+the index is 7 or 8 and its nonzero changes alternate in sign. A single swallowed STB0
+cycle moves the feedback by 625 ps, which is one state and inside both the slip and the
+state tolerance. The walk test sees it as soon as the index reads a third value. If the
+index is steady, because the state is sampled away from its change, only the decisions
+show the error. They then keep one sign until the tracking gear has removed it, which
+takes about 5000 cycles, and the lean test declares the loss after 256. The fastest drift
+of the logic bench (case drift_cool) leans by 28 of 64 at most, counted from the sign of
+the model's time error. The recovery from a band
+hop in the behavioural loop gave at most two one-sided windows in a row, because the
+integral still walks to the new band after the gears of section 3.6 have run.
+
+A steady slip, for example with a target beyond the fine range and auto-restart off, walks
+the index by one state every few tens of cycles and the decisions change sign once as the
+feedback edge passes the reference edge. A window centred on that crossing is balanced, so
+the balance and state tests alone can declare lock. The walk test raises a loss at every
+state after the first, so no window completes. A loop locked on the falling feedback edge
+samples an index near 0 and is rejected by the state test.
+
+The walk memory, the window and the count of one-sided windows are cleared whenever the
+tracking gear is left. While the gears of a band hop run, no window is run and the count
+is cleared. The lean flag is registered, so the loss follows the fourth window by one
+cycle and the half-cycle path from pd_lock ends at flops.
+
+The results below come from the loop model with the schematic DCO tables and the noise
+off, by ``signoff sim signoff/lesca.toml logic --corner typ``, which ran 43 cases in 2.0
+CPU seconds of the model. The earlier column is the same cases on the model built from the
+RTL before the walk and lean tests.
+
+.. table:: Slip cases of the logic bench
+
+   ==========================  ==================================  ==================================
+   Case                        Earlier detector                    This detector
+   ==========================  ==================================  ==================================
+   slip_single_typ             Locked, 240.65 ps at the end        lol at cycle 606, locked again
+   slip_single_slow            Locked, 298.81 ps at the end        lol at cycle 604, locked again
+   slip_single_fast            Locked, 142.94 ps at the end        lol at cycle 604, locked again
+   beyond_typ_low_6mhz         Locked at cycle 563                 Never locked, ends lost
+   beyond_slow_low_5p5mhz      Locked at cycle 606                 Never locked, ends lost
+   beyond_slow_high_0p5mhz     Locked at cycle 4432                Never locked, ends lost
+   beyond_fast_high_3p5mhz     Locked at cycle 901, ends locked    Never locked, ends lost
+   ==========================  ==================================  ==================================
 
 4. Register map
 ===============
@@ -467,7 +519,12 @@ below.
                                2 units
    tb_lock                     Lock in 60..72 cycles, slip, state 3 away, rail,  0 failed
                                slip every 67 cycles never locks, falling-edge
-                               lock rejected, 3:1 imbalance never locks
+                               lock rejected, 3:1 imbalance never locks, one-
+                               state slip lost at once with a flickering index
+                               and after 192..330 cycles with a steady one,
+                               slip of 13 cycles a state never locks, 7:1 lean
+                               and three one-sided windows hold lock, hop
+                               gears not counted
    tb_warm wrapper             Six warm starts through the d_cosim wrapper at    0 failed
                                random release phases (seed 7), bands 0 to 30,
                                integrals 0.195 to 64 units: band and fine code
@@ -647,7 +704,7 @@ drift. S is measured once, in the band that calibration picks, and bands further
 have a different step. In the co-simulation wrapper the warm start writes CONTROL = 0x004D,
 so the hop is off in every transistor loop run.
 
-A forced jump of two divide-by-2 edges in lock moves the index by one on two successive
-cycles, which neither the slip test nor the state test sees, and leaves the loop locked
-1.25 ns off until the tracking gear pulls it back. The OpenROAD flow has not been run on
+A slip of one state with a steady index is found only by the lean test, 256 cycles after
+it. The threshold of four windows rests on the behavioural hop cases and the logic bench's
+drift cases, not on a run with noise. The OpenROAD flow has not been run on
 this RTL.
