@@ -1,0 +1,448 @@
+# ============================================================================
+# model.py  block runs at the corner, then the loop model
+# ============================================================================
+"""Model bench: DCO table, delays, balance point and noise from schematic runs, then the model's figures."""
+
+import math
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import bbpd, dcomeasure, loop, loopsettle, modelmeasure, spicebench   # noqa: E402
+from benches.mixedmeasure import start_time, worst_decision_ps                      # noqa: E402
+
+ROOT  = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "lesca_model"
+
+# ---------------------------------------------------------------- loop
+F_REF      = 100e6
+F_DCO      = 3.2e9
+COIL_H     = 1.5e-9
+FINE_UNITS = 64
+
+# ---------------------------------------------------------------- DCO table
+END_BANDS   = (0, 31)
+CHECK_BANDS = (10, 21)
+
+# ---------------------------------------------------------------- code steps
+STEP_AT        = 1.5e-9
+STEP_STOP      = 5.5e-9
+STEP_EDGE      = 50e-12
+STEP_SOURCE    = 50
+STEP_UNITS     = 16
+STEP_FIT_AFTER = 0.8e-9
+
+# ---------------------------------------------------------------- detector
+DECISION_ERROR = 10e-12
+
+# ---------------------------------------------------------------- start-up
+ENABLE_AT     = 1e-9
+STARTUP_STOP  = 121e-9
+STARTUP_STEP  = 25e-12
+
+# ---------------------------------------------------------------- model runs
+SEED            = 1
+COLD_CYCLES     = 4000
+START_PHASES    = 8
+JITTER_CYCLES   = 205000
+JITTER_SKIP     = 5000
+MODULATION_HZ   = (1e5, 2e5, 4e5, 6.3e5, 8e5, 1e6, 1.26e6, 1.59e6, 2e6, 2.52e6, 3.17e6, 4e6, 5e6, 8e6, 12e6, 2e7)
+MODULATION_AMP  = 0.5e-12
+MODULATION_RUN  = 20000
+MODULATION_SKIP = 2000
+MODEL_MINUTES   = 20
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ============================================================================
+# DCO table
+# ============================================================================
+class DcoReads:
+    """loop.dco_frequency with every read kept, so that the band search's reads serve the table too."""
+
+    def __init__(self, read):
+        self.read = read
+        self.points = {}
+
+    def __call__(self, conditions, band, units, *args, **kwargs):
+        if args or kwargs:
+            return self.read(conditions, band, units, *args, **kwargs)
+        if (band, units) not in self.points:
+            self.points[(band, units)] = self.read(conditions, band, units)
+        return self.points[(band, units)]
+
+
+def warm_codes(conditions):
+    """Warm band and integral from loop.find_band, and every DCO point that it read."""
+    reads = DcoReads(loop.dco_frequency)
+    original = loop.dco_frequency
+    loop.dco_frequency = reads
+    try:
+        band, integral = loop.find_band(conditions)
+    finally:
+        loop.dco_frequency = original
+    return band, integral, reads
+
+
+def measure_table(conditions, warm_band, reads):
+    """Both fine ends of the warm band, bands 0 and 31 and one check band, and the tank fit of all but the check band."""
+    for band in sorted({warm_band, *END_BANDS}):
+        for units in (0, FINE_UNITS):
+            reads(conditions, band, units)
+    check = next(band for band in CHECK_BANDS if band not in {warm_band, *END_BANDS})
+    checked = {units: loop.dco_frequency(conditions, check, units) for units in (0, FINE_UNITS)}
+    fit = modelmeasure.tank_fit(dict(reads.points))
+    terms = (fit["a"], fit["b"], fit["c"])
+    check_residual = max(abs(checked[units] - modelmeasure.tank_frequency(terms, check, units)) for units in checked)
+    measured = dict(reads.points)
+    measured.update({(check, units): value for units, value in checked.items()})
+    table = modelmeasure.dco_table(fit, measured)
+
+    scale = 1 / (4 * math.pi ** 2 * COIL_H) * 1e15
+    note(f"tank fit 1/f^2 = {fit['a']:.6e} + {fit['b']:.6e} band + {fit['c']:.6e} fine  (s^2)")
+    note(f"  with L = {COIL_H * 1e9:.2f} nH: C = {fit['a'] * scale:.2f} fF + {fit['b'] * scale:.3f} fF a band "
+         f"+ {fit['c'] * scale:.4f} fF a fine unit")
+    for (band, units), residual in sorted(fit["residuals"].items()):
+        note(f"  fit band {band:2d} fine {units:2d}: {reads.points[(band, units)] / 1e9:.6f} GHz, "
+             f"residual {residual / 1e6:+.3f} MHz")
+    for units, value in checked.items():
+        residual = value - modelmeasure.tank_frequency(terms, check, units)
+        note(f"  check band {check:2d} fine {units:2d}: {value / 1e9:.6f} GHz, residual {residual / 1e6:+.3f} MHz")
+    return {"table": table, "fit": fit, "check_band": check, "check_residual_hz": check_residual,
+            "simulated_bands": sorted({band for band, _ in measured})}
+
+
+# ============================================================================
+# code steps on the tank
+# ============================================================================
+def step_body(vdd, band, units, nets, moving, record):
+    """lesca_pll at fixed codes, with the nets in nets driven through 50 ohm each and those in moving toggled."""
+    lines = [line for line in loop.fixed_codes(vdd, band, units) if line.split()[1] not in nets]
+    sources = []
+    for name, high in nets.items():
+        first = vdd if high else 0.0
+        last = vdd - first if name in moving else first
+        sources += [f"V{name} {name}_src 0 PWL(0 {first:.4g} {STEP_AT!r} {first:.4g} {STEP_AT + STEP_EDGE!r} {last:.4g})",
+                    f"R{name} {name}_src {name} {STEP_SOURCE}"]
+    return "\n".join([
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        *lines,
+        *sources,
+        *loop.pll_instance(),
+        f".ic v(xpll.dcop)={vdd + 0.04:.4g} v(xpll.dcon)={vdd - 0.04:.4g}",
+        ".options method=trap klu",
+        ".save v(xpll.dcop) v(xpll.dcon)",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {STEP_STOP!r} 0 {loop.DCO_STEP!r}",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        ".endc",
+    ])
+
+
+def crossings(conditions, name):
+    try:
+        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+        return dcomeasure.rising_crossings(time, differential)
+    except dcomeasure.MeasureError as error:
+        raise spicebench.BenchError(f"step run {name}: {error}") from None
+
+
+def step_response(conditions, band, units, nets, moving, label, still):
+    """Delay from the 50% point of a code edge to the change of DCO frequency, and the change in Hz."""
+    name = f"model_step_{label}"
+    body = step_body(conditions.vdd, band, units, nets, moving, name)
+    spicebench.run(conditions, name, conditions.deck(f"lesca_pll {label} code step", body,
+                                                     loop.DCO_LEAVES + ["lesca_pll"]))
+    try:
+        delay, change = modelmeasure.step_delay(still, crossings(conditions, name), STEP_AT + STEP_EDGE / 2,
+                                                STEP_FIT_AFTER)
+    except spicebench.BenchError as error:
+        raise spicebench.BenchError(f"step run {name}: {error}") from None
+    note(f"{label} step: delay {delay * 1e12:.1f} ps after the code edge, {change / 1e6:+.3f} MHz")
+    return delay, change
+
+
+def measure_steps(conditions, band, integral):
+    """Fine and band delays from a run at fixed codes and two runs with a code edge at STEP_AT.
+
+    The two step runs are compared with the fixed run crossing by crossing, so that the
+    swing's settling after the .ic kick, which is the same in all three, drops out.
+    """
+    units = min(FINE_UNITS - STEP_UNITS, max(0, round(integral) - STEP_UNITS // 2))
+    fine = {f"F{k}" for k in range(units, units + STEP_UNITS)}
+    nets = {**{name: False for name in sorted(fine)}, "B0": bool(band & 1)}
+    name = "model_step_still"
+    body = step_body(conditions.vdd, band, units, nets, set(), name)
+    spicebench.run(conditions, name, conditions.deck("lesca_pll fixed codes", body, loop.DCO_LEAVES + ["lesca_pll"]))
+    still = crossings(conditions, name)
+
+    # logic clock to output and the bridge's half edge, as the loop decks take them
+    logic = loopsettle.seconds(loop.LOGIC_DELAY) + loopsettle.seconds(loop.DAC_EDGE) / 2
+    fine_delay, fine_change = step_response(conditions, band, units, nets, fine, "fine", still)
+    band_delay, band_change = step_response(conditions, band, units, nets, {"B0"}, "band", still)
+    return {"fine_delay_s": logic + fine_delay, "band_delay_s": logic + band_delay,
+            "fine_step_hz_per_unit": fine_change / STEP_UNITS, "band_bit0_step_hz": band_change}
+
+
+# ============================================================================
+# detector, dividers and start-up
+# ============================================================================
+def measure_detector(conditions, balance_s):
+    """Reference buffer delay and the detector's slower decision 10 ps either side of the balance point.
+
+    The bbpd bench's deck is used for its delay and decision measures. Its reference time
+    maps to t_fb - t_ck through the offset of one probe run at the nominal edge.
+    """
+    nominal = bbpd.first_feedback(bbpd.STROBE_PERIOD)
+    _, offset, log = bbpd.decide(conditions, "model_bbpd_probe", nominal, False)
+    reference_delay = spicebench.measures(log, ["ref_delay"])["ref_delay"]
+    times = []
+    for sign, output in ((-1, "q"), (1, "qb")):
+        error = balance_s + sign * DECISION_ERROR
+        reference_at = nominal - offset - error
+        name = f"model_bbpd_{output}"
+        log = spicebench.run(conditions, name, bbpd.deck(conditions, reference_at, sign > 0, output))
+        found = spicebench.measures(log, ["qend", "qbend", "t" + output])
+        if (found["qend"] > found["qbend"]) != (sign < 0):
+            raise spicebench.BenchError(f"run {name} decided the wrong way")
+        times.append(found["t" + output])
+    return {"reference_delay_s": reference_delay, "decision_s": worst_decision_ps(*times) * 1e-12}
+
+
+def startup_body(vdd, band, units, record):
+    """lesca_pll at fixed codes from its operating point with DCO_EN low, then DCO_EN raised at ENABLE_AT."""
+    lines = [line for line in loop.fixed_codes(vdd, band, units) if line.split()[1] != "DCO_EN"]
+    return "\n".join([
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        *lines,
+        f"VDCO_EN DCO_EN_src 0 PWL(0 0 {ENABLE_AT!r} 0 {ENABLE_AT + STEP_EDGE!r} {vdd:.4g})",
+        f"RDCO_EN DCO_EN_src DCO_EN {STEP_SOURCE}",
+        *loop.pll_instance(),
+        ".options method=trap klu",
+        ".save v(xpll.dcop) v(xpll.dcon)",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {STARTUP_STOP!r} 0 {STARTUP_STEP!r}",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        ".endc",
+    ])
+
+
+def measure_startup(conditions, band, integral):
+    """Time from DCO_EN to 90% of the final swing, as the startup bench takes it, with the bias already settled."""
+    name = "model_startup"
+    body = startup_body(conditions.vdd, band, round(integral), name)
+    spicebench.run(conditions, name, conditions.deck("lesca_pll DCO start-up", body, loop.DCO_LEAVES + ["lesca_pll"]))
+    try:
+        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+    except dcomeasure.MeasureError as error:
+        raise spicebench.BenchError(f"start-up run: {error}") from None
+    delay, swing = start_time(time, differential, ENABLE_AT)
+    note(f"DCO start-up {delay * 1e9:.2f} ns to 90% of {swing:.3f} V")
+    return delay
+
+
+# ============================================================================
+# block measurements
+# ============================================================================
+def measure(conditions):
+    """Every model parameter of the corner from schematic runs, and the parameter file written from them."""
+    from benches import noise, spur
+
+    clock = cpu_seconds()
+    spent = {}
+
+    def lap(label):
+        nonlocal clock
+        now = cpu_seconds()
+        spent[label] = now - clock
+        clock = now
+
+    band, integral, reads = warm_codes(conditions)
+    dco = measure_table(conditions, band, reads)
+    gain = (reads.points[(band, FINE_UNITS)] - reads.points[(band, 0)]) / FINE_UNITS
+    lap("dco")
+    balance = loop.balance_point(conditions)
+    detector = measure_detector(conditions, balance)
+    lap("detector")
+    divider = loopsettle.measure_divider(conditions)
+    lap("divider")
+    steps = measure_steps(conditions, band, integral)
+    lap("steps")
+    startup = measure_startup(conditions, band, integral)
+    lap("startup")
+    sources = modelmeasure.check_sources(noise.sources(conditions, band, integral))
+    lap("noise")
+    time_s, deviation_hz = spur.disturbance(conditions, band, integral)
+    spur_dbc = spur.spur_dbc(time_s, deviation_hz, F_REF)
+    lap("spur")
+
+    measured = {
+        "corner": conditions.corner,
+        "warm_band": band,
+        "warm_integral": integral,
+        "fine_gain_hz_per_unit": gain,
+        "table": dco["table"],
+        "tank_fit": dco["fit"],
+        "simulated_bands": dco["simulated_bands"],
+        "check_band": dco["check_band"],
+        "check_residual_hz": dco["check_residual_hz"],
+        "balance_s": balance,
+        "feedback_delay_s": divider["strobe_delay_s"] + divider["out_delay_s"],
+        "reference_delay_s": detector["reference_delay_s"],
+        "decision_s": detector["decision_s"],
+        "fine_delay_s": steps["fine_delay_s"],
+        "band_delay_s": steps["band_delay_s"],
+        "fine_step_hz_per_unit": steps["fine_step_hz_per_unit"],
+        "startup_dco_s": startup,
+        "sources": sources,
+        "spur_dbc": spur_dbc,
+        "cpu": spent,
+    }
+    path = conditions.folder / f"model_{conditions.corner}.params"
+    path.write_text(modelmeasure.parameter_text(measured))
+    measured["parameters"] = path
+    for label, seconds in spent.items():
+        note(f"CPU s {label}: {seconds:.1f}")
+    return measured
+
+
+# ============================================================================
+# model runs
+# ============================================================================
+def run_model(conditions, measured, name, mode, cycles, noise="all", seed=SEED, options=()):
+    """One run of the model on the corner's parameter file; returns its record."""
+    if not MODEL.is_file():
+        raise spicebench.BenchError(f"{MODEL} is missing; build it with 'make model'")
+    out = conditions.folder / f"{name}.csv"
+    if out.exists():
+        out.unlink()
+    command = [str(MODEL), str(measured["parameters"]), "--mode", mode, "--cycles", str(cycles),
+               "--seed", str(seed), "--noise", noise, *[str(word) for word in options], "--out", str(out)]
+    try:
+        done = subprocess.run(command, cwd=conditions.folder, capture_output=True, text=True,
+                              timeout=MODEL_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise spicebench.BenchError(f"model run {name} took over {MODEL_MINUTES} minutes") from None
+    (conditions.folder / f"{name}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        last = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
+        raise spicebench.BenchError(f"model run {name} failed: {last}")
+    return modelmeasure.read_record(out)
+
+
+def warm_options(measured, first_error=0.0):
+    return ["--band", measured["warm_band"], "--integral", f"{measured['warm_integral']:.6f}",
+            "--first-error", f"{first_error:.6g}"]
+
+
+def lock_times(conditions, measured):
+    """Cold start from reset at START_PHASES reference phases; lock time of each in s."""
+    times = {}
+    for index in range(START_PHASES):
+        phase = index / START_PHASES
+        record = run_model(conditions, measured, f"model_cold_{index}", "cold", COLD_CYCLES, seed=SEED + index,
+                           options=["--start-phase", f"{phase:.4f}"])
+        times[phase] = modelmeasure.lock_time(record)
+        note(f"cold start at phase {phase:.3f}: lock time {times[phase] * 1e6:.3f} us")
+    return times
+
+
+def jitter_of(conditions, measured, name, noise):
+    """Integrated jitter of the output over 10 kHz to 50 MHz, from a warm run in lock, in s rms."""
+    from benches import jittermeasure
+
+    record = run_model(conditions, measured, name, "warm", JITTER_CYCLES, noise=noise, options=warm_options(measured))
+    locked = record["locked"][JITTER_SKIP:]
+    if not np.all(locked == 1):
+        note(f"{name}: locked low in {np.count_nonzero(locked == 0)} of the {locked.size} cycles analysed")
+    return jittermeasure.integrated_jitter(record["output_s"][JITTER_SKIP:], F_REF)
+
+
+def transfer(conditions, measured):
+    """Gain from reference phase to output phase at each MODULATION_HZ, all noise on."""
+    gains = []
+    for index, frequency in enumerate(MODULATION_HZ):
+        record = run_model(conditions, measured, f"model_pm_{index:02d}", "modulate", MODULATION_SKIP + MODULATION_RUN,
+                           seed=SEED + 100 + index,
+                           options=[*warm_options(measured), "--pm-freq", f"{frequency:.6g}",
+                                    "--pm-amp", f"{MODULATION_AMP:.6g}"])
+        amplitude = modelmeasure.tone(record["time_s"][MODULATION_SKIP:], record["output_s"][MODULATION_SKIP:],
+                                      frequency)
+        gains.append(abs(amplitude) / MODULATION_AMP)
+        note(f"jitter transfer at {frequency / 1e6:7.3f} MHz: {20 * math.log10(gains[-1]):+.2f} dB")
+    return gains
+
+
+# ============================================================================
+# model figures
+# ============================================================================
+def model_figures(conditions, measured):
+    """Lock time, jitter, spur and bandwidth from the model at the corner's parameters."""
+    figures = {}
+    times = lock_times(conditions, measured)
+    phase, worst = modelmeasure.worst(times)
+    figures["lock_time_us"] = worst * 1e6
+    figures["lock_time_phase"] = phase
+
+    figures["jitter_ps"] = jitter_of(conditions, measured, "model_jitter_all", "all") * 1e12
+    for _, name, *_ in measured["sources"]:
+        figures[f"jitter_{name}_ps"] = jitter_of(conditions, measured, f"model_jitter_{name}", name) * 1e12
+    figures["deterministic_jitter_ps"] = jitter_of(conditions, measured, "model_jitter_none", "none") * 1e12
+
+    figures["spur_dbc"] = measured["spur_dbc"]
+    figures["bandwidth_mhz"] = modelmeasure.bandwidth(MODULATION_HZ, transfer(conditions, measured)) / 1e6
+    return figures
+
+
+def print_measured(measured):
+    spicebench.figure("warm_band", measured["warm_band"])
+    spicebench.figure("warm_integral", measured["warm_integral"])
+    spicebench.figure("fine_gain_mhz", measured["fine_gain_hz_per_unit"] / 1e6)
+    spicebench.figure("fine_step_gain_mhz", measured["fine_step_hz_per_unit"] / 1e6)
+    spicebench.figure("fit_check_residual_mhz", measured["check_residual_hz"] / 1e6)
+    spicebench.figure("fit_worst_residual_mhz", max(abs(value) for value in measured["tank_fit"]["residuals"].values())
+                      / 1e6)
+    spicebench.figure("balance_ps", measured["balance_s"] * 1e12)
+    spicebench.figure("feedback_delay_ps", measured["feedback_delay_s"] * 1e12)
+    spicebench.figure("reference_delay_ps", measured["reference_delay_s"] * 1e12)
+    spicebench.figure("decision_ps", measured["decision_s"] * 1e12)
+    spicebench.figure("fine_delay_ps", measured["fine_delay_s"] * 1e12)
+    spicebench.figure("band_delay_ps", measured["band_delay_s"] * 1e12)
+    spicebench.figure("startup_dco_ns", measured["startup_dco_s"] * 1e9)
+
+
+def bench(mode="model"):
+    if mode != "model":
+        raise spicebench.BenchError(f"unknown mode {mode!r}; this bench runs 'model'")
+    conditions = spicebench.Conditions()
+    start = cpu_seconds()
+    measured = measure(conditions)
+    print_measured(measured)
+    figures = model_figures(conditions, measured)
+    for name, value in figures.items():
+        spicebench.figure(name, value)
+    spicebench.figure("cpu_s", cpu_seconds() - start)
+
+
+if __name__ == "__main__":
+    spicebench.main(lambda: bench(*sys.argv[1:2]))

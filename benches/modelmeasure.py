@@ -1,0 +1,350 @@
+# ============================================================================
+# modelmeasure.py  model parameters, records and loop figures
+# ============================================================================
+"""Tank fit, parameter file, model records, lock time, transfer and bandwidth."""
+
+import csv
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from benches.spicebench import BenchError
+
+F_REF       = 100e6
+BANDS       = 32
+FINE_UNITS  = 64
+LOCK_WINDOW = 5e-12
+TRANSFER_DB = -3.0103
+COLUMNS     = ("cycle", "time_s", "error_s", "output_s", "band", "fine", "integral", "gear", "locked", "lol",
+               "cal_fail", "state")
+NAME        = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+def finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+            or not math.isfinite(value):
+        raise BenchError(f"{name} is {value!r}, not a finite number")
+    return float(value)
+
+
+# ============================================================================
+# tank fit
+# ============================================================================
+def tank_fit(points):
+    """Least-squares fit of 1/f^2 = a + b band + c fine to {(band, fine): Hz}.
+
+    1/f^2 is 4 pi^2 L C, and the tank capacitance is linear in the band code and in the
+    fine units on, so the fit is linear. Returns a, b, c and the residual of each point in Hz.
+    """
+    if not isinstance(points, dict) or len(points) < 4:
+        raise BenchError("the tank fit needs four DCO points or more")
+    rows, values = [], []
+    for key, frequency in sorted(points.items()):
+        if not (isinstance(key, tuple) and len(key) == 2 and all(isinstance(k, int) for k in key)):
+            raise BenchError(f"DCO point {key!r} is not a (band, fine) pair")
+        band, fine = key
+        if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
+            raise BenchError(f"DCO point {key} lies outside bands 0 to 31 and fine 0 to 64")
+        frequency = finite(f"frequency at {key}", frequency)
+        if not 1e9 < frequency < 10e9:
+            raise BenchError(f"DCO frequency {frequency!r} at {key} is not in GHz range (give Hz)")
+        rows.append((1.0, band, fine))
+        values.append(1.0 / frequency ** 2)
+    matrix = np.array(rows, dtype=float)
+    if len({row[1] for row in rows}) < 2 or len({row[2] for row in rows}) < 2:
+        raise BenchError("the tank fit needs two bands and two fine codes at least")
+    scale = np.mean(values)
+    solution, *_ = np.linalg.lstsq(matrix, np.array(values) / scale, rcond=None)
+    a, b, c = (float(value) * scale for value in solution)
+    if not (a > 0 and b > 0 and c > 0):
+        raise BenchError(f"tank fit 1/f^2 = {a:.4e} + {b:.4e} band + {c:.4e} fine: every term must be "
+                         f"positive, since a higher band and more fine units add capacitance")
+    residuals = {key: float(points[key] - tank_frequency((a, b, c), *key)) for key in points}
+    return {"a": a, "b": b, "c": c, "residuals": residuals}
+
+
+def tank_frequency(terms, band, fine):
+    a, b, c = terms
+    return 1.0 / math.sqrt(a + b * band + c * fine)
+
+
+def dco_table(fit, measured=None):
+    """Frequency at fine 0 and 64 of every band: measured where a band was run at both ends, fitted elsewhere."""
+    measured = measured or {}
+    terms = (fit["a"], fit["b"], fit["c"])
+    table = []
+    for band in range(BANDS):
+        ends = [measured.get((band, fine)) for fine in (0, FINE_UNITS)]
+        if any(value is None for value in ends):
+            ends = [tank_frequency(terms, band, fine) for fine in (0, FINE_UNITS)]
+        table.append((band, float(ends[0]), float(ends[1])))
+    return check_table(table)
+
+
+def check_table(table):
+    if not isinstance(table, (list, tuple)) or len(table) != BANDS:
+        raise BenchError(f"the DCO table must hold {BANDS} bands")
+    for position, row in enumerate(table):
+        if not (isinstance(row, (list, tuple)) and len(row) == 3 and row[0] == position):
+            raise BenchError(f"DCO table row {position} is {row!r}, not (band, f0, f64)")
+        low, high = finite(f"band {position} at fine 0", row[1]), finite(f"band {position} at fine 64", row[2])
+        if not (1e9 < high < low < 10e9):
+            raise BenchError(f"band {position}: {low!r} Hz at fine 0 and {high!r} Hz at fine 64 must be GHz "
+                             f"values that fall with the fine code")
+    return [tuple(row) for row in table]
+
+
+# ============================================================================
+# parameter file
+# ============================================================================
+DELAYS = ("fine_delay_s", "band_delay_s", "feedback_delay_s", "reference_delay_s", "decision_s", "startup_dco_s")
+
+
+def parameter_text(values):
+    """Text of the model's parameter file from a dict of measured values; a missing or absurd value raises."""
+    if not isinstance(values, dict):
+        raise BenchError("the parameters must be a dict")
+    for key in ("corner", "table", "balance_s", "sources") + DELAYS:
+        if key not in values:
+            raise BenchError(f"parameter {key} is missing")
+    corner = values["corner"]
+    if not isinstance(corner, str) or not NAME.match(corner):
+        raise BenchError(f"corner {corner!r} is not a name")
+    table = check_table(values["table"])
+    for key in DELAYS:
+        value = finite(key, values[key])
+        if not 0 < value < 1e-6:
+            raise BenchError(f"{key} is {value!r} s, not between 0 and 1 us")
+    balance = finite("balance_s", values["balance_s"])
+    if abs(balance) > 100e-12:
+        raise BenchError(f"balance_s {balance!r} s lies beyond 100 ps")
+    lines = [f"{'corner':<18}{corner}", f"{'f_ref_hz':<18}{F_REF:.6g}"]
+    lines += [f"{'dco_band':<18}{band:<4}{low:<16.10g}{high:.10g}" for band, low, high in table]
+    lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[:4]]
+    lines += [f"{'balance_s':<18}{balance:.6g}"]
+    lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[4:]]
+    lines += [source_line(source) for source in check_sources(values["sources"])]
+    return "\n".join(lines) + "\n"
+
+
+def check_sources(sources):
+    """Noise sources as ("fm", NAME, WHITE, FLICKER) and ("tj", NAME, RMS_S), names unique."""
+    if not isinstance(sources, (list, tuple)) or not sources:
+        raise BenchError("the noise sources are missing")
+    names, checked = set(), []
+    for source in sources:
+        if not isinstance(source, (list, tuple)) or not source or source[0] not in ("fm", "tj"):
+            raise BenchError(f"noise source {source!r} is neither fm nor tj")
+        if len(source) != (4 if source[0] == "fm" else 3):
+            raise BenchError(f"noise source {source!r} has the wrong number of fields")
+        name = source[1]
+        if not isinstance(name, str) or not NAME.match(name) or name in ("all", "none"):
+            raise BenchError(f"noise source name {name!r} is not a plain name")
+        if name in names:
+            raise BenchError(f"noise source {name} is given twice")
+        names.add(name)
+        numbers = [finite(f"noise source {name}", value) for value in source[2:]]
+        if any(value < 0 for value in numbers):
+            raise BenchError(f"noise source {name} has a negative density or rms")
+        if source[0] == "tj" and numbers[0] > 100e-12:
+            raise BenchError(f"noise source {name} gives {numbers[0]!r} s rms, not seconds")
+        checked.append((source[0], name, *numbers))
+    return checked
+
+
+def source_line(source):
+    if source[0] == "fm":
+        return f"{'fm':<4}{source[1]:<14}{source[2]:<14.6g}{source[3]:.6g}"
+    return f"{'tj':<4}{source[1]:<14}{source[2]:.6g}"
+
+
+def read_parameters(path):
+    """A parameter file read back into the dict that parameter_text takes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"parameter file {path} does not exist")
+    values, table, sources = {}, [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] == "corner" and len(words) == 2:
+                values["corner"] = words[1]
+            elif words[0] == "dco_band" and len(words) == 4:
+                table.append((int(words[1]), float(words[2]), float(words[3])))
+            elif words[0] == "fm" and len(words) == 4:
+                sources.append(("fm", words[1], float(words[2]), float(words[3])))
+            elif words[0] == "tj" and len(words) == 3:
+                sources.append(("tj", words[1], float(words[2])))
+            elif len(words) == 2 and words[0] in DELAYS + ("balance_s", "f_ref_hz"):
+                values[words[0]] = float(words[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not a parameter: {line!r}") from None
+    values["table"] = table
+    values["sources"] = sources
+    parameter_text(values)
+    return values
+
+
+# ============================================================================
+# model records
+# ============================================================================
+def read_record(path):
+    """Columns of a model CSV as float arrays; error_s is NaN where the row has none."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"model record {path} does not exist")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or tuple(word.strip() for word in rows[0]) != COLUMNS:
+        raise BenchError(f"model record {path} does not start with the header {','.join(COLUMNS)}")
+    if len(rows) < 2:
+        raise BenchError(f"model record {path} holds no rows")
+    data = np.empty((len(rows) - 1, len(COLUMNS)))
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(COLUMNS):
+            raise BenchError(f"{path} line {number} has {len(row)} fields, not {len(COLUMNS)}")
+        for column, word in enumerate(row):
+            word = word.strip()
+            if word == "" and COLUMNS[column] == "error_s":
+                data[number - 2, column] = math.nan
+                continue
+            try:
+                data[number - 2, column] = float(word)
+            except ValueError:
+                raise BenchError(f"{path} line {number}: {COLUMNS[column]} is {word!r}") from None
+            if not math.isfinite(data[number - 2, column]):
+                raise BenchError(f"{path} line {number}: {COLUMNS[column]} is not finite")
+    record = {name: data[:, column] for column, name in enumerate(COLUMNS)}
+    if np.any(np.diff(record["time_s"]) <= 0):
+        raise BenchError(f"{path}: time_s does not increase")
+    if not np.all(np.isin(record["locked"], (0, 1))):
+        raise BenchError(f"{path}: locked holds a value other than 0 and 1")
+    return record
+
+
+def lock_time(record, window=LOCK_WINDOW):
+    """First time after which locked stays high and |error_s| stays within window to the end.
+
+    A row with no error (no feedback edge) counts as outside. The run length, the last
+    time_s, is returned when the record never settles.
+    """
+    time = np.asarray(record["time_s"], dtype=float)
+    error = np.asarray(record["error_s"], dtype=float)
+    locked = np.asarray(record["locked"], dtype=float)
+    if time.size == 0 or error.size != time.size or locked.size != time.size:
+        raise BenchError("a lock record needs equal columns time_s, error_s and locked")
+    good = (locked == 1) & np.isfinite(error) & (np.abs(np.nan_to_num(error, nan=1.0)) <= window)
+    bad = np.nonzero(~good)[0]
+    if bad.size == 0:
+        return float(time[0])
+    if bad[-1] == time.size - 1:
+        return float(time[-1])
+    return float(time[bad[-1] + 1])
+
+
+def worst(values):
+    """Key and value of the largest entry of a dict of figures."""
+    if not isinstance(values, dict) or not values:
+        raise BenchError("no figures to take the worst of")
+    for key, value in values.items():
+        finite(f"figure for {key!r}", value)
+    key = max(values, key=lambda name: values[name])
+    return key, float(values[key])
+
+
+# ============================================================================
+# jitter transfer
+# ============================================================================
+def tone(time, value, frequency):
+    """Complex amplitude of a sine of the given frequency in a record, fitted with an offset and a drift."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
+        raise BenchError("a tone fit needs equal time and value records of eight points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise BenchError("the tone record holds a value that is not finite")
+    span = time[-1] - time[0]
+    if not frequency > 0 or span * frequency < 2:
+        raise BenchError(f"the record spans {span * frequency:.2f} periods of {frequency:g} Hz, fewer than two")
+    centred = (time - time[0]) / span - 0.5
+    angle = 2 * math.pi * frequency * time
+    matrix = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(time), centred])
+    solution, *_ = np.linalg.lstsq(matrix, value, rcond=None)
+    return complex(solution[0], -solution[1])
+
+
+def bandwidth(frequencies, gains, level_db=TRANSFER_DB):
+    """First frequency at which the transfer falls below level_db, by interpolation of dB against log f.
+
+    gains are magnitudes of output over input, which is 1 where the loop tracks.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < 2:
+        raise BenchError("the transfer needs equal lists of two frequencies or more")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains))) or np.any(gains <= 0) \
+            or np.any(frequencies <= 0):
+        raise BenchError("the transfer holds a frequency or gain that is not a positive number")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the transfer's frequencies do not increase")
+    decibels = 20 * np.log10(gains)
+    if decibels[0] < level_db:
+        raise BenchError(f"the transfer is {decibels[0]:.2f} dB at {frequencies[0]:g} Hz, already below "
+                         f"{level_db:.2f} dB")
+    below = np.nonzero(decibels < level_db)[0]
+    if below.size == 0:
+        raise BenchError(f"the transfer never falls below {level_db:.2f} dB up to {frequencies[-1]:g} Hz")
+    upper = below[0]
+    lower = upper - 1
+    share = (decibels[lower] - level_db) / (decibels[lower] - decibels[upper])
+    logs = np.log10(frequencies[[lower, upper]])
+    return float(10 ** (logs[0] + share * (logs[1] - logs[0])))
+
+
+# ============================================================================
+# code step on the tank
+# ============================================================================
+def step_delay(still, moved, edge_at, fit_after, agree=0.2e-12):
+    """Effective delay of a code step and the frequency change it makes, from two runs' rising crossings.
+
+    The runs are the same up to the code edge at edge_at. After it the moved run's crossings
+    drift from the still run's at a rate set by the frequency change. A line through the drift
+    from fit_after past the edge on, taken back to zero drift, gives the time at which the
+    change acts, as a first-order response of time constant tau gives tau. The runs' mean
+    difference before the edge is taken off, since a slope near 0.003 turns 20 fs of offset
+    into 7 ps of delay.
+    """
+    still = np.asarray(still, dtype=float)
+    moved = np.asarray(moved, dtype=float)
+    count = min(still.size, moved.size)
+    if still.ndim != 1 or moved.ndim != 1 or count < 8:
+        raise BenchError("a code step needs eight crossings or more in each run")
+    still, moved = still[:count], moved[:count]
+    if not (np.all(np.isfinite(still)) and np.all(np.isfinite(moved))):
+        raise BenchError("a crossing time is not finite")
+    drift = moved - still
+    before = still < edge_at
+    if not np.any(before):
+        raise BenchError("no crossing before the code edge")
+    if np.max(np.abs(drift[before])) > agree:
+        raise BenchError(f"the runs differ by {np.max(np.abs(drift[before])) * 1e12:.3f} ps before the code edge")
+    drift = drift - np.mean(drift[before])
+    window = still > edge_at + fit_after
+    if np.count_nonzero(window) < 5:
+        raise BenchError("fewer than five crossings after the code step settles")
+    slope, intercept = np.polyfit(still[window], drift[window], 1)
+    if abs(slope) < 1e-6:
+        raise BenchError(f"the code step moved the frequency by a fraction {slope:.2e}, too little to time")
+    acting_at = -intercept / slope
+    if not edge_at - fit_after < acting_at < edge_at + fit_after:
+        raise BenchError(f"the step acts {(acting_at - edge_at) * 1e12:.0f} ps from the code edge, outside "
+                         f"+-{fit_after * 1e12:.0f} ps")
+    times = still[window]
+    frequency = (times.size - 1) / (times[-1] - times[0])
+    return float(acting_at - edge_at), float(frequency / (1 + slope) - frequency)

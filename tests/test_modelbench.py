@@ -1,0 +1,375 @@
+# ============================================================================
+# test_modelbench.py  model bench measurements and parameter file
+# ============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import loop, model, modelmeasure
+from benches.spicebench import BenchError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# ---------------------------------------------------------------- synthetic tank
+COIL_H    = 1.5e-9
+FIXED_F   = 1.20e-12
+BAND_F    = 18.0e-15
+UNIT_F    = 0.52e-15
+
+
+def tank(band, fine):
+    return 1 / (2 * math.pi * math.sqrt(COIL_H * (FIXED_F + band * BAND_F + fine * UNIT_F)))
+
+
+def copy_case(tmp_path, name, change=None):
+    lines = (CASES / name).read_text().splitlines()
+    if change:
+        lines = change(lines)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def set_field(lines, cycle, column, value):
+    index = modelmeasure.COLUMNS.index(column)
+    words = lines[cycle + 1].split(",")
+    words[index] = value
+    lines[cycle + 1] = ",".join(words)
+    return lines
+
+
+# ============================================================================
+# lock time
+# ============================================================================
+def test_lock_time_of_a_known_record():
+    record = modelmeasure.read_record(CASES / "model_lock.csv")
+    assert np.isnan(record["error_s"][0])
+    assert modelmeasure.lock_time(record) == pytest.approx(120e-9)
+
+
+def test_a_later_unlock_gives_the_later_time(tmp_path):
+    path = copy_case(tmp_path, "model_lock.csv", lambda lines: set_field(lines, 17, "locked", "0"))
+    assert modelmeasure.lock_time(modelmeasure.read_record(path)) == pytest.approx(180e-9)
+
+
+@pytest.mark.parametrize("error", ["6e-12", "-6e-12", ""])
+def test_an_error_that_leaves_the_window_gives_the_later_time(tmp_path, error):
+    path = copy_case(tmp_path, "model_lock.csv", lambda lines: set_field(lines, 19, "error_s", error))
+    assert modelmeasure.lock_time(modelmeasure.read_record(path)) == pytest.approx(200e-9)
+
+
+def test_an_error_on_the_window_edge_counts_as_inside(tmp_path):
+    path = copy_case(tmp_path, "model_lock.csv", lambda lines: set_field(lines, 19, "error_s", "-5e-12"))
+    assert modelmeasure.lock_time(modelmeasure.read_record(path)) == pytest.approx(120e-9)
+
+
+def test_a_record_that_never_settles_gives_the_run_length(tmp_path):
+    path = copy_case(tmp_path, "model_lock.csv", lambda lines: set_field(lines, 23, "error_s", "9e-12"))
+    assert modelmeasure.lock_time(modelmeasure.read_record(path)) == pytest.approx(230e-9)
+
+
+def test_a_record_locked_from_the_start():
+    record = {"time_s": np.array([0.0, 1e-8, 2e-8]), "error_s": np.array([1e-12, 0.0, -1e-12]),
+              "locked": np.array([1, 1, 1])}
+    assert modelmeasure.lock_time(record) == 0.0
+
+
+@pytest.mark.parametrize("values, key, value", [
+    ({0.0: 9e-6, 0.125: 14e-6, 0.25: 11e-6}, 0.125, 14e-6),
+    ({0.0: 14e-6, 0.125: 9e-6, 0.25: 11e-6}, 0.0, 14e-6),
+    ({0.0: 9e-6, 0.125: 11e-6, 0.25: 14e-6}, 0.25, 14e-6),
+])
+def test_worst_phase_is_the_longest(values, key, value):
+    assert modelmeasure.worst(values) == (key, value)
+
+
+@pytest.mark.parametrize("values", [{}, {0.0: math.nan}, {0.0: None}, [1.0]])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(BenchError):
+        modelmeasure.worst(values)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_garbled.csv", "band is 'fifteen'"),
+    ("model_missing_column.csv", "header"),
+    ("model_absent.csv", "does not exist"),
+])
+def test_a_garbled_record_fails(name, message):
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.read_record(CASES / name)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1], "no rows"),
+    (lambda lines: lines[:5] + [lines[5] + ",7"] + lines[6:], "fields"),
+    (lambda lines: set_field(lines, 4, "time_s", "3e-8"), "does not increase"),
+    (lambda lines: set_field(lines, 4, "locked", "2"), "other than 0 and 1"),
+    (lambda lines: set_field(lines, 4, "output_s", ""), "output_s is ''"),
+    (lambda lines: set_field(lines, 4, "error_s", "nan"), "not finite"),
+])
+def test_a_damaged_record_fails(tmp_path, change, message):
+    path = copy_case(tmp_path, "model_lock.csv", change)
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.read_record(path)
+
+
+# ============================================================================
+# jitter transfer and bandwidth
+# ============================================================================
+def test_tone_gives_amplitude_and_phase():
+    time = np.arange(20000) / 100e6
+    value = 0.4e-12 * np.cos(2 * math.pi * 1e6 * time - 0.7) + 3e-12 + time * 1e-6
+    amplitude = modelmeasure.tone(time, value, 1e6)
+    assert abs(amplitude) == pytest.approx(0.4e-12, rel=1e-6)
+    assert np.angle(amplitude) == pytest.approx(-0.7, abs=1e-6)
+    assert abs(modelmeasure.tone(time, 2 * value, 1e6)) == pytest.approx(0.8e-12, rel=1e-6)
+
+
+def test_tone_needs_two_periods():
+    time = np.arange(100) / 100e6
+    with pytest.raises(BenchError, match="fewer than two"):
+        modelmeasure.tone(time, np.sin(2 * math.pi * 1e6 * time), 1e6)
+
+
+@pytest.mark.parametrize("corner_hz", [1.0e6, 1.7e6, 2.0e6, 3.3e6])
+def test_bandwidth_of_a_first_order_transfer(corner_hz):
+    frequencies = np.array(model.MODULATION_HZ)
+    gains = 1 / np.sqrt(1 + (frequencies / corner_hz) ** 2)
+    assert modelmeasure.bandwidth(frequencies, gains) == pytest.approx(corner_hz, rel=0.05)
+
+
+def test_bandwidth_takes_the_first_fall_after_peaking():
+    frequencies = [1e5, 1e6, 2e6, 4e6, 8e6]
+    gains = [1.0, 1.3, 0.5, 1.2, 0.2]
+    assert 1e6 < modelmeasure.bandwidth(frequencies, gains) < 2e6
+
+
+@pytest.mark.parametrize("frequencies, gains, message", [
+    ([1e5, 1e6, 2e7], [1.0, 0.9, 0.75], "never falls"),
+    ([1e5, 1e6, 2e7], [0.6, 0.5, 0.1], "already below"),
+    ([1e5, 1e6, 2e7], [1.0, math.nan, 0.1], "not a positive"),
+    ([1e5, 1e6, 2e7], [1.0, -0.5, 0.1], "not a positive"),
+    ([1e5, 2e7, 1e6], [1.0, 0.1, 0.5], "do not increase"),
+    ([1e5], [1.0], "two frequencies"),
+    ([1e5, 1e6], [1.0], "equal lists"),
+])
+def test_a_bad_transfer_fails(frequencies, gains, message):
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.bandwidth(frequencies, gains)
+
+
+# ============================================================================
+# DCO table
+# ============================================================================
+def test_tank_fit_gives_back_the_table():
+    points = {(band, fine): tank(band, fine) for band in (0, 16, 31) for fine in (0, 64)}
+    fit = modelmeasure.tank_fit(points)
+    scale = 4 * math.pi ** 2 * COIL_H
+    assert fit["a"] / scale == pytest.approx(FIXED_F, rel=1e-6)
+    assert fit["b"] / scale == pytest.approx(BAND_F, rel=1e-6)
+    assert fit["c"] / scale == pytest.approx(UNIT_F, rel=1e-6)
+    assert max(abs(value) for value in fit["residuals"].values()) < 1.0
+    table = modelmeasure.dco_table(fit)
+    for band, low, high in table:
+        assert low == pytest.approx(tank(band, 0), abs=1.0)
+        assert high == pytest.approx(tank(band, 64), abs=1.0)
+
+
+def test_table_keeps_measured_bands():
+    points = {(band, fine): tank(band, fine) for band in (0, 31) for fine in (0, 64)}
+    fit = modelmeasure.tank_fit(points)
+    table = modelmeasure.dco_table(fit, {(7, 0): tank(7, 0) + 3e6, (7, 64): tank(7, 64) + 3e6, (9, 0): 3.3e9})
+    assert table[7][1] == pytest.approx(tank(7, 0) + 3e6)
+    assert table[9][1] == pytest.approx(tank(9, 0), abs=1.0)
+
+
+def test_tank_fit_residuals_show_a_bad_point():
+    points = {(band, fine): tank(band, fine) for band in (0, 16, 31) for fine in (0, 64)}
+    points[(16, 0)] += 10e6
+    residuals = modelmeasure.tank_fit(points)["residuals"]
+    assert max(residuals, key=lambda key: abs(residuals[key])) == (16, 0)
+
+
+@pytest.mark.parametrize("points, message", [
+    ({(0, 0): 3.5e9, (0, 64): 3.47e9, (31, 0): 2.9e9}, "four DCO points"),
+    ({(0, 0): 3.5e9, (0, 64): 3.47e9, (0, 32): 3.48e9, (0, 16): 3.49e9}, "two bands"),
+    ({(0, 0): 3.5, (0, 64): 3.47, (31, 0): 2.9, (31, 64): 2.88}, "give Hz"),
+    ({(0, 0): 3.5e9, (0, 64): 3.47e9, (31, 0): 2.9e9, (32, 64): 2.88e9}, "outside"),
+    ({(0, 0): 3.5e9, (0, 64): 3.47e9, (31, 0): 2.9e9, (31, 64): math.nan}, "not a finite"),
+    ({(0, 0): 2.9e9, (0, 64): 2.88e9, (31, 0): 3.5e9, (31, 64): 3.47e9}, "must be positive"),
+    ([3.5e9, 3.47e9, 2.9e9, 2.88e9], "four DCO points"),
+])
+def test_bad_dco_points_fail(points, message):
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.tank_fit(points)
+
+
+def test_measure_table_fits_all_but_the_check_band(monkeypatch):
+    calls = []
+
+    def reader(conditions, band, units):
+        calls.append((band, units))
+        return tank(band, units) + (2e6 if band == 10 else 0.0)
+
+    monkeypatch.setattr(loop, "dco_frequency", reader)
+    reads = model.DcoReads(loop.dco_frequency)
+    reads(None, 16, 32)
+    dco = model.measure_table(None, 16, reads)
+    assert dco["check_band"] == 10
+    assert dco["check_residual_hz"] == pytest.approx(2e6, rel=1e-3)
+    assert dco["simulated_bands"] == [0, 10, 16, 31]
+    assert dco["table"][10][1] == pytest.approx(tank(10, 0) + 2e6)
+    assert dco["table"][5][2] == pytest.approx(tank(5, 64), abs=1.0)
+    assert len(calls) == len(set(calls)) == 9
+
+
+def test_dco_reads_run_each_point_once():
+    calls = []
+    reads = model.DcoReads(lambda conditions, band, units: calls.append((band, units)) or tank(band, units))
+    assert reads(None, 3, 0) == reads(None, 3, 0)
+    assert calls == [(3, 0)]
+
+
+# ============================================================================
+# code step
+# ============================================================================
+def step_crossings(delay, tau, change_hz, frequency=3.2e9, edge_at=1.5e-9, stop=5.5e-9):
+    """Rising crossings of a DCO whose frequency moves by change_hz with a first-order response."""
+    time = np.linspace(0, stop, 200001)
+    shift = np.where(time > edge_at + delay, 1 - np.exp(-(time - edge_at - delay) / tau), 0.0)
+    phase = np.cumsum(frequency + change_hz * shift) * (time[1] - time[0])
+    still = np.arange(1, int(frequency * stop)) / frequency
+    moved = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return still, moved
+
+
+@pytest.mark.parametrize("change_hz", [-10e6, 19e6])
+def test_step_delay_of_a_known_response(change_hz):
+    still, moved = step_crossings(40e-12, 60e-12, change_hz)
+    delay, change = modelmeasure.step_delay(still, moved, 1.5e-9, 0.8e-9)
+    assert delay == pytest.approx(100e-12, abs=3e-12)
+    assert change == pytest.approx(change_hz, rel=0.02)
+
+
+def test_step_delay_fails_when_the_runs_differ_before_the_edge():
+    still, moved = step_crossings(40e-12, 60e-12, -10e6)
+    moved = moved + 1e-12
+    with pytest.raises(BenchError, match="before the code edge"):
+        modelmeasure.step_delay(still, moved, 1.5e-9, 0.8e-9)
+
+
+def test_step_delay_fails_without_a_change():
+    still, _ = step_crossings(40e-12, 60e-12, -10e6)
+    with pytest.raises(BenchError, match="too little"):
+        modelmeasure.step_delay(still, still.copy(), 1.5e-9, 0.8e-9)
+
+
+def test_step_delay_needs_crossings():
+    with pytest.raises(BenchError, match="eight crossings"):
+        modelmeasure.step_delay([1e-9, 2e-9], [1e-9, 2e-9], 1.5e-9, 0.8e-9)
+
+
+# ============================================================================
+# parameter file
+# ============================================================================
+def parameters(**changes):
+    fit = modelmeasure.tank_fit({(band, fine): tank(band, fine) for band in (0, 31) for fine in (0, 64)})
+    values = {
+        "corner": "typ", "table": modelmeasure.dco_table(fit), "balance_s": -3.2e-12,
+        "fine_delay_s": 260e-12, "band_delay_s": 280e-12, "feedback_delay_s": 420e-12,
+        "reference_delay_s": 90e-12, "decision_s": 80e-12, "startup_dco_s": 48e-9,
+        "sources": [("fm", "dco_core", 30.0, 4e6), ("tj", "reference", 0.15e-12)],
+    }
+    values.update(changes)
+    return values
+
+
+def test_parameter_file_reads_back(tmp_path):
+    path = tmp_path / "typ.params"
+    values = parameters()
+    path.write_text(modelmeasure.parameter_text(values))
+    text = path.read_text()
+    assert text.count("dco_band") == 32
+    assert "balance_s         -3.2e-12" in text
+    back = modelmeasure.read_parameters(path)
+    assert back["corner"] == "typ"
+    assert back["f_ref_hz"] == 1e8
+    assert back["balance_s"] == pytest.approx(-3.2e-12)
+    assert back["sources"] == values["sources"]
+    for written, read in zip(values["table"], back["table"]):
+        assert read[0] == written[0]
+        assert read[1:] == pytest.approx(written[1:], rel=1e-9)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"balance_s": None}, "balance_s"),
+    ({"fine_delay_s": math.nan}, "fine_delay_s"),
+    ({"decision_s": -80e-12}, "between 0 and 1 us"),
+    ({"startup_dco_s": 48.0}, "between 0 and 1 us"),
+    ({"balance_s": -3.2}, "beyond 100 ps"),
+    ({"corner": "typ slow"}, "not a name"),
+    ({"sources": []}, "missing"),
+    ({"sources": [("fm", "dco", 30.0)]}, "number of fields"),
+    ({"sources": [("pm", "dco", 30.0, 1.0)]}, "neither"),
+    ({"sources": [("fm", "dco", 30.0, 1.0), ("tj", "dco", 1e-13)]}, "twice"),
+    ({"sources": [("tj", "all", 1e-13)]}, "plain name"),
+    ({"sources": [("fm", "dco", -30.0, 1.0)]}, "negative"),
+    ({"sources": [("tj", "reference", 0.15)]}, "not seconds"),
+])
+def test_bad_parameters_fail(changes, message):
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.parameter_text(parameters(**changes))
+
+
+def test_a_missing_parameter_fails():
+    values = parameters()
+    del values["feedback_delay_s"]
+    with pytest.raises(BenchError, match="feedback_delay_s is missing"):
+        modelmeasure.parameter_text(values)
+
+
+@pytest.mark.parametrize("table, message", [
+    (lambda table: table[:31], "32 bands"),
+    (lambda table: [table[1], table[0]] + table[2:], "row 0"),
+    (lambda table: [(0, table[0][2], table[0][1])] + table[1:], "fall with the fine code"),
+    (lambda table: [(0, 3.5, 3.4)] + table[1:], "GHz"),
+])
+def test_a_bad_table_fails(table, message):
+    values = parameters()
+    values["table"] = table(list(values["table"]))
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.parameter_text(values)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("fine_delay_s      2.6e-10", "fine_delay_s      2.6e-1O"), "line"),
+    (lambda text: text.replace("dco_band          5   ", "dco_band          5 x "), "line"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("decision_s")), "decision_s"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "dco_band          7 " not in line), "32 bands"),
+])
+def test_a_garbled_parameter_file_fails(tmp_path, change, message):
+    path = tmp_path / "typ.params"
+    path.write_text(change(modelmeasure.parameter_text(parameters())))
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.read_parameters(path)
+
+
+def test_a_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="does not exist"):
+        modelmeasure.read_parameters(tmp_path / "absent.params")
+
+
+# ============================================================================
+# bench
+# ============================================================================
+def test_the_bench_runs_the_model_mode_only():
+    with pytest.raises(BenchError, match="unknown mode"):
+        model.bench("nokit")
+
+
+def test_a_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "MODEL", tmp_path / "absent")
+    with pytest.raises(BenchError, match="make model"):
+        model.run_model(None, {"parameters": tmp_path / "p"}, "run", "cold", 10)
