@@ -31,19 +31,23 @@ CHECK_BANDS = (10, 21)
 
 # ---------------------------------------------------------------- code steps
 STEP_AT        = 1.5e-9
-STEP_STOP      = 5.5e-9
 STEP_EDGE      = 50e-12
 STEP_SOURCE    = 50
 STEP_UNITS     = 16
-STEP_FIT_AFTER = 0.8e-9
+FINE_STOP      = 5.5e-9
+FINE_FIT_AFTER = 0.8e-9
+BAND_STOP      = 9.5e-9
+BAND_FIT_AFTER = 5e-9
 
 # ---------------------------------------------------------------- detector
 DECISION_ERROR = 10e-12
 
 # ---------------------------------------------------------------- start-up
 ENABLE_AT     = 1e-9
-STARTUP_STOP  = 121e-9
-STARTUP_STEP  = 25e-12
+STARTUP_STOP       = 150e-9
+STARTUP_STEP       = 50e-12
+STARTUP_SHARE      = 0.5
+STARTUP_STOP_SHARE = 0.7
 
 # ---------------------------------------------------------------- model runs
 SEED            = 1
@@ -99,37 +103,42 @@ def warm_codes(conditions):
 
 
 def measure_table(conditions, warm_band, reads):
-    """Both fine ends of the warm band, bands 0 and 31 and one check band, and the tank fit of all but the check band."""
-    for band in sorted({warm_band, *END_BANDS}):
+    """Tank fit to both fine ends of bands 0, 31 and the warm band, checked against every other point read.
+
+    The band search's first read is usually of another band, so it serves as the check.
+    When it does not, both ends of a check band are read.
+    """
+    fitted = {warm_band, *END_BANDS}
+    for band in sorted(fitted):
         for units in (0, FINE_UNITS):
             reads(conditions, band, units)
-    check = next(band for band in CHECK_BANDS if band not in {warm_band, *END_BANDS})
-    checked = {units: loop.dco_frequency(conditions, check, units) for units in (0, FINE_UNITS)}
-    fit = modelmeasure.tank_fit(dict(reads.points))
+    if all(band in fitted for band, _ in reads.points):
+        check = next(band for band in CHECK_BANDS if band not in fitted)
+        for units in (0, FINE_UNITS):
+            reads(conditions, check, units)
+    fit = modelmeasure.tank_fit({key: value for key, value in reads.points.items() if key[0] in fitted})
     terms = (fit["a"], fit["b"], fit["c"])
-    check_residual = max(abs(checked[units] - modelmeasure.tank_frequency(terms, check, units)) for units in checked)
-    measured = dict(reads.points)
-    measured.update({(check, units): value for units, value in checked.items()})
-    table = modelmeasure.dco_table(fit, measured)
+    checks = {key: value - modelmeasure.tank_frequency(terms, *key) for key, value in reads.points.items()
+              if key[0] not in fitted}
+    table = modelmeasure.dco_table(fit, reads.points)
 
     scale = 1 / (4 * math.pi ** 2 * COIL_H) * 1e15
     note(f"tank fit 1/f^2 = {fit['a']:.6e} + {fit['b']:.6e} band + {fit['c']:.6e} fine  (s^2)")
     note(f"  with L = {COIL_H * 1e9:.2f} nH: C = {fit['a'] * scale:.2f} fF + {fit['b'] * scale:.3f} fF a band "
          f"+ {fit['c'] * scale:.4f} fF a fine unit")
-    for (band, units), residual in sorted(fit["residuals"].items()):
-        note(f"  fit band {band:2d} fine {units:2d}: {reads.points[(band, units)] / 1e9:.6f} GHz, "
-             f"residual {residual / 1e6:+.3f} MHz")
-    for units, value in checked.items():
-        residual = value - modelmeasure.tank_frequency(terms, check, units)
-        note(f"  check band {check:2d} fine {units:2d}: {value / 1e9:.6f} GHz, residual {residual / 1e6:+.3f} MHz")
-    return {"table": table, "fit": fit, "check_band": check, "check_residual_hz": check_residual,
-            "simulated_bands": sorted({band for band, _ in measured})}
+    for key in sorted(reads.points):
+        residual = fit["residuals"].get(key, checks.get(key))
+        note(f"  {'fit  ' if key in fit['residuals'] else 'check'} band {key[0]:2d} fine {key[1]:2d}: "
+             f"{reads.points[key] / 1e9:.6f} GHz, residual {residual / 1e6:+.3f} MHz")
+    return {"table": table, "fit": fit, "checks": checks,
+            "check_residual_hz": max(abs(value) for value in checks.values()),
+            "simulated": sorted(reads.points)}
 
 
 # ============================================================================
 # code steps on the tank
 # ============================================================================
-def step_body(vdd, band, units, nets, moving, record):
+def step_body(vdd, band, units, nets, moving, record, stop):
     """lesca_pll at fixed codes, with the nets in nets driven through 50 ohm each and those in moving toggled."""
     lines = [line for line in loop.fixed_codes(vdd, band, units) if line.split()[1] not in nets]
     sources = []
@@ -150,7 +159,7 @@ def step_body(vdd, band, units, nets, moving, record):
         ".save v(xpll.dcop) v(xpll.dcon)",
         ".control",
         "set num_threads=1",
-        f"tran 1p {STEP_STOP!r} 0 {loop.DCO_STEP!r}",
+        f"tran 1p {stop!r} 0 {loop.DCO_STEP!r}",
         f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
         ".endc",
     ])
@@ -164,15 +173,15 @@ def crossings(conditions, name):
         raise spicebench.BenchError(f"step run {name}: {error}") from None
 
 
-def step_response(conditions, band, units, nets, moving, label, still):
+def step_response(conditions, band, units, nets, moving, label, still, stop, fit_after):
     """Delay from the 50% point of a code edge to the change of DCO frequency, and the change in Hz."""
     name = f"model_step_{label}"
-    body = step_body(conditions.vdd, band, units, nets, moving, name)
+    body = step_body(conditions.vdd, band, units, nets, moving, name, stop)
     spicebench.run(conditions, name, conditions.deck(f"lesca_pll {label} code step", body,
                                                      loop.DCO_LEAVES + ["lesca_pll"]))
     try:
         delay, change = modelmeasure.step_delay(still, crossings(conditions, name), STEP_AT + STEP_EDGE / 2,
-                                                STEP_FIT_AFTER)
+                                                fit_after)
     except spicebench.BenchError as error:
         raise spicebench.BenchError(f"step run {name}: {error}") from None
     note(f"{label} step: delay {delay * 1e12:.1f} ps after the code edge, {change / 1e6:+.3f} MHz")
@@ -183,22 +192,30 @@ def measure_steps(conditions, band, integral):
     """Fine and band delays from a run at fixed codes and two runs with a code edge at STEP_AT.
 
     The two step runs are compared with the fixed run crossing by crossing, so that the
-    swing's settling after the .ic kick, which is the same in all three, drops out.
+    swing's settling after the .ic kick, which is the same in all three, drops out. The bank
+    switch settles over about 2 ns at typical, so the band run is longer and fitted later.
     """
     units = min(FINE_UNITS - STEP_UNITS, max(0, round(integral) - STEP_UNITS // 2))
     fine = {f"F{k}" for k in range(units, units + STEP_UNITS)}
     nets = {**{name: False for name in sorted(fine)}, "B0": bool(band & 1)}
     name = "model_step_still"
-    body = step_body(conditions.vdd, band, units, nets, set(), name)
+    body = step_body(conditions.vdd, band, units, nets, set(), name, BAND_STOP)
     spicebench.run(conditions, name, conditions.deck("lesca_pll fixed codes", body, loop.DCO_LEAVES + ["lesca_pll"]))
     still = crossings(conditions, name)
+    try:
+        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+        swing = dcomeasure.peak_swing(time, differential, BAND_STOP - 1e-9)
+    except dcomeasure.MeasureError as error:
+        raise spicebench.BenchError(f"fixed-code run: {error}") from None
 
     # logic clock to output and the bridge's half edge, as the loop decks take them
     logic = loopsettle.seconds(loop.LOGIC_DELAY) + loopsettle.seconds(loop.DAC_EDGE) / 2
-    fine_delay, fine_change = step_response(conditions, band, units, nets, fine, "fine", still)
-    band_delay, band_change = step_response(conditions, band, units, nets, {"B0"}, "band", still)
+    fine_delay, fine_change = step_response(conditions, band, units, nets, fine, "fine", still, FINE_STOP,
+                                            FINE_FIT_AFTER)
+    band_delay, band_change = step_response(conditions, band, units, nets, {"B0"}, "band", still, BAND_STOP,
+                                            BAND_FIT_AFTER)
     return {"fine_delay_s": logic + fine_delay, "band_delay_s": logic + band_delay,
-            "fine_step_hz_per_unit": fine_change / STEP_UNITS, "band_bit0_step_hz": band_change}
+            "fine_step_hz_per_unit": fine_change / STEP_UNITS, "band_bit0_step_hz": band_change, "swing_v": swing}
 
 
 # ============================================================================
@@ -226,8 +243,12 @@ def measure_detector(conditions, balance_s):
     return {"reference_delay_s": reference_delay, "decision_s": worst_decision_ps(*times) * 1e-12}
 
 
-def startup_body(vdd, band, units, record):
-    """lesca_pll at fixed codes from its operating point with DCO_EN low, then DCO_EN raised at ENABLE_AT."""
+def startup_body(vdd, band, units, record, stop_level):
+    """lesca_pll at fixed codes from its operating point with DCO_EN low, then DCO_EN raised at ENABLE_AT.
+
+    The run stops once OUTP swings stop_level above VDD, since the rest of the settling costs
+    about 17 ms of CPU a time point and the model needs only the start.
+    """
     lines = [line for line in loop.fixed_codes(vdd, band, units) if line.split()[1] != "DCO_EN"]
     return "\n".join([
         f"Vdd    vdd_src 0 {vdd:.4g}",
@@ -241,23 +262,24 @@ def startup_body(vdd, band, units, record):
         ".save v(xpll.dcop) v(xpll.dcon)",
         ".control",
         "set num_threads=1",
+        f"stop when v(xpll.dcop) > {vdd + stop_level:.4f}",
         f"tran 1p {STARTUP_STOP!r} 0 {STARTUP_STEP!r}",
         f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
         ".endc",
     ])
 
 
-def measure_startup(conditions, band, integral):
-    """Time from DCO_EN to 90% of the final swing, as the startup bench takes it, with the bias already settled."""
+def measure_startup(conditions, band, integral, swing):
+    """Time from DCO_EN until the swing first reaches STARTUP_SHARE of the settled swing at the same codes."""
     name = "model_startup"
-    body = startup_body(conditions.vdd, band, round(integral), name)
+    body = startup_body(conditions.vdd, band, round(integral), name, STARTUP_STOP_SHARE * swing / 2)
     spicebench.run(conditions, name, conditions.deck("lesca_pll DCO start-up", body, loop.DCO_LEAVES + ["lesca_pll"]))
     try:
         time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"start-up run: {error}") from None
-    delay, swing = start_time(time, differential, ENABLE_AT)
-    note(f"DCO start-up {delay * 1e9:.2f} ns to 90% of {swing:.3f} V")
+    delay = modelmeasure.swing_reached(time, differential, ENABLE_AT, STARTUP_SHARE * swing)
+    note(f"DCO start-up {delay * 1e9:.2f} ns to {STARTUP_SHARE:.0%} of {swing:.3f} V")
     return delay
 
 
@@ -288,7 +310,7 @@ def measure(conditions):
     lap("divider")
     steps = measure_steps(conditions, band, integral)
     lap("steps")
-    startup = measure_startup(conditions, band, integral)
+    startup = measure_startup(conditions, band, integral, steps["swing_v"])
     lap("startup")
     sources = modelmeasure.check_sources(noise.sources(conditions, band, integral))
     lap("noise")
@@ -303,8 +325,8 @@ def measure(conditions):
         "fine_gain_hz_per_unit": gain,
         "table": dco["table"],
         "tank_fit": dco["fit"],
-        "simulated_bands": dco["simulated_bands"],
-        "check_band": dco["check_band"],
+        "simulated": dco["simulated"],
+        "checks": dco["checks"],
         "check_residual_hz": dco["check_residual_hz"],
         "balance_s": balance,
         "feedback_delay_s": divider["strobe_delay_s"] + divider["out_delay_s"],
@@ -397,20 +419,26 @@ def transfer(conditions, measured):
 # model figures
 # ============================================================================
 def model_figures(conditions, measured):
-    """Lock time, jitter, spur and bandwidth from the model at the corner's parameters."""
+    """Lock time, jitter, spur and bandwidth from the model at the corner's parameters, each printed when found."""
     figures = {}
-    times = lock_times(conditions, measured)
-    phase, worst = modelmeasure.worst(times)
-    figures["lock_time_us"] = worst * 1e6
-    figures["lock_time_phase"] = phase
 
-    figures["jitter_ps"] = jitter_of(conditions, measured, "model_jitter_all", "all") * 1e12
+    def found(name, value):
+        spicebench.figure(name, value)
+        figures[name] = value
+
+    phase, worst = modelmeasure.worst(lock_times(conditions, measured))
+    found("lock_time_us", worst * 1e6)
+    found("lock_time_phase", phase)
+
+    found("jitter_ps", jitter_of(conditions, measured, "model_jitter_all", "all") * 1e12)
     for _, name, *_ in measured["sources"]:
-        figures[f"jitter_{name}_ps"] = jitter_of(conditions, measured, f"model_jitter_{name}", name) * 1e12
-    figures["deterministic_jitter_ps"] = jitter_of(conditions, measured, "model_jitter_none", "none") * 1e12
+        found(f"jitter_{name}_ps", jitter_of(conditions, measured, f"model_jitter_{name}", name) * 1e12)
 
-    figures["spur_dbc"] = measured["spur_dbc"]
-    figures["bandwidth_mhz"] = modelmeasure.bandwidth(MODULATION_HZ, transfer(conditions, measured)) / 1e6
+    # noiseless run: delta-sigma quantisation and the bang-bang limit cycle alone
+    found("deterministic_jitter_ps", jitter_of(conditions, measured, "model_jitter_none", "none") * 1e12)
+
+    found("spur_dbc", measured["spur_dbc"])
+    found("bandwidth_mhz", modelmeasure.bandwidth(MODULATION_HZ, transfer(conditions, measured)) / 1e6)
     return figures
 
 
@@ -438,9 +466,7 @@ def bench(mode="model"):
     start = cpu_seconds()
     measured = measure(conditions)
     print_measured(measured)
-    figures = model_figures(conditions, measured)
-    for name, value in figures.items():
-        spicebench.figure(name, value)
+    model_figures(conditions, measured)
     spicebench.figure("cpu_s", cpu_seconds() - start)
 
 

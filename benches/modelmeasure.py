@@ -348,3 +348,22 @@ def step_delay(still, moved, edge_at, fit_after, agree=0.2e-12):
     times = still[window]
     frequency = (times.size - 1) / (times[-1] - times[0])
     return float(acting_at - edge_at), float(frequency / (1 + slope) - frequency)
+
+
+def swing_reached(time, value, start, level):
+    """Time from start until a half-cycle peak of value about its mean first reaches level."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
+        raise BenchError("a start-up record needs equal time and value columns of eight points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise BenchError("the start-up record is not finite or its time does not increase")
+    if not level > 0:
+        raise BenchError(f"start-up level {level!r} V is not positive")
+    sign = np.signbit(value)
+    edges = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    for begin, end in zip(edges[:-1], edges[1:]):
+        where = begin + int(np.argmax(np.abs(value[begin:end])))
+        if time[where] > start and abs(value[where]) >= level:
+            return float(time[where] - start)
+    raise BenchError(f"the swing never reaches {level:.3f} V")

@@ -206,23 +206,26 @@ def test_bad_dco_points_fail(points, message):
         modelmeasure.tank_fit(points)
 
 
-def test_measure_table_fits_all_but_the_check_band(monkeypatch):
+@pytest.mark.parametrize("warm, first, checks, count", [
+    (16, (16, 32), [(10, 0), (10, 64)], 9),
+    (14, (16, 32), [(16, 32)], 7),
+])
+def test_measure_table_checks_the_fit_on_another_band(monkeypatch, warm, first, checks, count):
     calls = []
 
     def reader(conditions, band, units):
         calls.append((band, units))
-        return tank(band, units) + (2e6 if band == 10 else 0.0)
+        return tank(band, units) + (2e6 if band not in (0, 31, warm) else 0.0)
 
     monkeypatch.setattr(loop, "dco_frequency", reader)
     reads = model.DcoReads(loop.dco_frequency)
-    reads(None, 16, 32)
-    dco = model.measure_table(None, 16, reads)
-    assert dco["check_band"] == 10
+    reads(None, *first)
+    dco = model.measure_table(None, warm, reads)
+    assert sorted(dco["checks"]) == checks
     assert dco["check_residual_hz"] == pytest.approx(2e6, rel=1e-3)
-    assert dco["simulated_bands"] == [0, 10, 16, 31]
-    assert dco["table"][10][1] == pytest.approx(tank(10, 0) + 2e6)
+    assert max(abs(value) for value in dco["fit"]["residuals"].values()) < 1.0
     assert dco["table"][5][2] == pytest.approx(tank(5, 64), abs=1.0)
-    assert len(calls) == len(set(calls)) == 9
+    assert len(calls) == len(set(calls)) == count
 
 
 def test_dco_reads_run_each_point_once():
@@ -269,6 +272,39 @@ def test_step_delay_fails_without_a_change():
 def test_step_delay_needs_crossings():
     with pytest.raises(BenchError, match="eight crossings"):
         modelmeasure.step_delay([1e-9, 2e-9], [1e-9, 2e-9], 1.5e-9, 0.8e-9)
+
+
+# ============================================================================
+# DCO start-up
+# ============================================================================
+def growing_sine(onset, rate=0.2e9, final=0.8, stop=80e-9):
+    time = np.arange(0, stop, 5e-12)
+    envelope = np.where(time > onset, final * (1 - np.exp(-(time - onset) * rate)), 0.0) + 1e-4
+    return time, envelope * np.sin(2 * math.pi * 3.2e9 * time)
+
+
+@pytest.mark.parametrize("onset", [20e-9, 40e-9])
+def test_swing_reached_times_the_growth(onset):
+    time, value = growing_sine(onset)
+    expected = onset + math.log(2) / 0.2e9 - 1e-9
+    assert modelmeasure.swing_reached(time, value, 1e-9, 0.4) == pytest.approx(expected, abs=0.2e-9)
+    assert modelmeasure.swing_reached(time, -value, 1e-9, 0.4) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_swing_reached_fails_without_a_start():
+    time, value = growing_sine(20e-9, final=0.3)
+    with pytest.raises(BenchError, match="never reaches"):
+        modelmeasure.swing_reached(time, value, 1e-9, 0.4)
+
+
+@pytest.mark.parametrize("time, value, level, message", [
+    (np.arange(4) * 1e-9, np.zeros(4), 0.4, "eight points"),
+    (np.arange(10) * 1e-9, np.full(10, math.nan), 0.4, "not finite"),
+    (np.arange(10) * 1e-9, np.zeros(10), 0.0, "not positive"),
+])
+def test_a_bad_start_up_record_fails(time, value, level, message):
+    with pytest.raises(BenchError, match=message):
+        modelmeasure.swing_reached(time, value, 0.0, level)
 
 
 # ============================================================================
