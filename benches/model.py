@@ -13,8 +13,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import bbpd, dcomeasure, loop, loopsettle, modelmeasure, spicebench   # noqa: E402
-from benches.mixedmeasure import start_time, worst_decision_ps                      # noqa: E402
+from benches import (bbpd, dcomeasure, jittermeasure, loop, loopsettle, modelmeasure, noise,  # noqa: E402
+                     spicebench, spur)
+from benches.mixedmeasure import worst_decision_ps                                  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "lesca_model"
@@ -36,8 +37,8 @@ STEP_SOURCE    = 50
 STEP_UNITS     = 16
 FINE_STOP      = 5.5e-9
 FINE_FIT_AFTER = 0.8e-9
-BAND_STOP      = 9.5e-9
-BAND_FIT_AFTER = 5e-9
+BAND_STOP      = 7.5e-9
+BAND_FIT_AFTER = 3.5e-9
 
 # ---------------------------------------------------------------- detector
 DECISION_ERROR = 10e-12
@@ -56,8 +57,8 @@ START_PHASES    = 8
 JITTER_CYCLES   = 205000
 JITTER_SKIP     = 5000
 MODULATION_HZ   = (1e5, 2e5, 4e5, 6.3e5, 8e5, 1e6, 1.26e6, 1.59e6, 2e6, 2.52e6, 3.17e6, 4e6, 5e6, 8e6, 12e6, 2e7)
-MODULATION_AMP  = 0.5e-12
-MODULATION_RUN  = 20000
+MODULATION_AMP  = 1e-12
+MODULATION_RUN  = 50000
 MODULATION_SKIP = 2000
 MODEL_MINUTES   = 20
 
@@ -288,8 +289,6 @@ def measure_startup(conditions, band, integral, swing):
 # ============================================================================
 def measure(conditions):
     """Every model parameter of the corner from schematic runs, and the parameter file written from them."""
-    from benches import noise, spur
-
     clock = cpu_seconds()
     spent = {}
 
@@ -377,22 +376,20 @@ def warm_options(measured, first_error=0.0):
             "--first-error", f"{first_error:.6g}"]
 
 
-def lock_times(conditions, measured):
+def lock_times(conditions, measured, noise="none"):
     """Cold start from reset at START_PHASES reference phases; lock time of each in s."""
     times = {}
     for index in range(START_PHASES):
         phase = index / START_PHASES
-        record = run_model(conditions, measured, f"model_cold_{index}", "cold", COLD_CYCLES, seed=SEED + index,
-                           options=["--start-phase", f"{phase:.4f}"])
+        record = run_model(conditions, measured, f"model_cold_{noise}_{index}", "cold", COLD_CYCLES, noise=noise,
+                           seed=SEED + index, options=["--start-phase", f"{phase:.4f}"])
         times[phase] = modelmeasure.lock_time(record)
-        note(f"cold start at phase {phase:.3f}: lock time {times[phase] * 1e6:.3f} us")
+        note(f"cold start at phase {phase:.3f}, noise {noise}: lock time {times[phase] * 1e6:.3f} us")
     return times
 
 
 def jitter_of(conditions, measured, name, noise):
     """Integrated jitter of the output over 10 kHz to 50 MHz, from a warm run in lock, in s rms."""
-    from benches import jittermeasure
-
     record = run_model(conditions, measured, name, "warm", JITTER_CYCLES, noise=noise, options=warm_options(measured))
     locked = record["locked"][JITTER_SKIP:]
     if not np.all(locked == 1):
@@ -426,9 +423,14 @@ def model_figures(conditions, measured):
         spicebench.figure(name, value)
         figures[name] = value
 
+    # Device noise moves the error at the detector by about its rms jitter, so with noise
+    # on the 5 ps window is left at random and the lock time measures the run length. The
+    # row takes the noiseless cold start, and the noisy one is printed beside it.
     phase, worst = modelmeasure.worst(lock_times(conditions, measured))
     found("lock_time_us", worst * 1e6)
     found("lock_time_phase", phase)
+    phase, worst = modelmeasure.worst(lock_times(conditions, measured, "all"))
+    found("lock_time_noise_us", worst * 1e6)
 
     found("jitter_ps", jitter_of(conditions, measured, "model_jitter_all", "all") * 1e12)
     for _, name, *_ in measured["sources"]:

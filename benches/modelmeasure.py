@@ -19,6 +19,7 @@ LOCK_WINDOW = 5e-12
 TRANSFER_DB = -3.0103
 COLUMNS     = ("cycle", "time_s", "error_s", "output_s", "band", "fine", "integral", "gear", "locked", "lol",
                "cal_fail", "state")
+BLANK       = ("error_s", "output_s")
 NAME        = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
@@ -195,7 +196,10 @@ def read_parameters(path):
 # model records
 # ============================================================================
 def read_record(path):
-    """Columns of a model CSV as float arrays; error_s is NaN where the row has none."""
+    """Columns of a model CSV as float arrays; error_s and output_s are NaN where the row has none.
+
+    error_s is blank while the divider gives no edge, output_s while the DCO is off.
+    """
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"model record {path} does not exist")
@@ -211,7 +215,7 @@ def read_record(path):
             raise BenchError(f"{path} line {number} has {len(row)} fields, not {len(COLUMNS)}")
         for column, word in enumerate(row):
             word = word.strip()
-            if word == "" and COLUMNS[column] == "error_s":
+            if word == "" and COLUMNS[column] in BLANK:
                 data[number - 2, column] = math.nan
                 continue
             try:

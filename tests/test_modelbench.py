@@ -106,7 +106,7 @@ def test_a_garbled_record_fails(name, message):
     (lambda lines: lines[:5] + [lines[5] + ",7"] + lines[6:], "fields"),
     (lambda lines: set_field(lines, 4, "time_s", "3e-8"), "does not increase"),
     (lambda lines: set_field(lines, 4, "locked", "2"), "other than 0 and 1"),
-    (lambda lines: set_field(lines, 4, "output_s", ""), "output_s is ''"),
+    (lambda lines: set_field(lines, 4, "gear", ""), "gear is ''"),
     (lambda lines: set_field(lines, 4, "error_s", "nan"), "not finite"),
 ])
 def test_a_damaged_record_fails(tmp_path, change, message):
