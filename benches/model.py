@@ -271,7 +271,7 @@ def startup_body(vdd, band, units, record, stop_level):
 
 
 def measure_startup(conditions, band, integral, swing):
-    """Time from DCO_EN until the swing first reaches STARTUP_SHARE of the settled swing at the same codes."""
+    """Time from DCO_EN until the swing first reaches STARTUP_SHARE of the fixed-code run's swing."""
     name = "model_startup"
     body = startup_body(conditions.vdd, band, round(integral), name, STARTUP_STOP_SHARE * swing / 2)
     spicebench.run(conditions, name, conditions.deck("lesca_pll DCO start-up", body, loop.DCO_LEAVES + ["lesca_pll"]))
