@@ -22,7 +22,6 @@ MODEL = ROOT / "build" / "model" / "lesca_model"
 
 # ---------------------------------------------------------------- loop
 F_REF      = 100e6
-F_DCO      = 3.2e9
 COIL_H     = 1.5e-9
 FINE_UNITS = 64
 
@@ -44,7 +43,7 @@ BAND_FIT_AFTER = 3.5e-9
 DECISION_ERROR = 10e-12
 
 # ---------------------------------------------------------------- start-up
-ENABLE_AT     = 1e-9
+ENABLE_AT          = 1e-9
 STARTUP_STOP       = 150e-9
 STARTUP_STEP       = 50e-12
 STARTUP_SHARE      = 0.5
@@ -146,8 +145,8 @@ def step_body(vdd, band, units, nets, moving, record, stop):
     for name, high in nets.items():
         first = vdd if high else 0.0
         last = vdd - first if name in moving else first
-        sources += [f"V{name} {name}_src 0 PWL(0 {first:.4g} {STEP_AT!r} {first:.4g} {STEP_AT + STEP_EDGE!r} {last:.4g})",
-                    f"R{name} {name}_src {name} {STEP_SOURCE}"]
+        edge = f"0 {first:.4g} {STEP_AT!r} {first:.4g} {STEP_AT + STEP_EDGE!r} {last:.4g}"
+        sources += [f"V{name} {name}_src 0 PWL({edge})", f"R{name} {name}_src {name} {STEP_SOURCE}"]
     return "\n".join([
         f"Vdd    vdd_src 0 {vdd:.4g}",
         "Rdd    vdd_src vdda 1",

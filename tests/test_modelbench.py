@@ -409,3 +409,58 @@ def test_a_missing_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "MODEL", tmp_path / "absent")
     with pytest.raises(BenchError, match="make model"):
         model.run_model(None, {"parameters": tmp_path / "p"}, "run", "cold", 10)
+
+
+# ============================================================================
+# model runs against a stand-in model
+# ============================================================================
+STAND_IN = '''#!/usr/bin/python3
+import math, sys
+words = sys.argv[2:]
+value = {words[k]: words[k + 1] for k in range(0, len(words) - 1, 2)}
+if value.get("--seed") == "13":
+    sys.exit("model stops")
+cycles = int(value["--cycles"])
+phase = float(value.get("--start-phase", 0))
+frequency = float(value.get("--pm-freq", 0))
+amplitude = float(value.get("--pm-amp", 0))
+gain = 1 / math.sqrt(1 + (frequency / 1.7e6) ** 2)
+lock = 1000 + int(800 * abs(phase - 0.375))
+with open(value["--out"], "w") as out:
+    out.write("cycle,time_s,error_s,output_s,band,fine,integral,gear,locked,lol,cal_fail,state\\n")
+    for cycle in range(cycles):
+        time = cycle / 1e8
+        locked = int(cycle >= lock or value["--mode"] != "cold")
+        output = gain * amplitude * math.sin(2 * math.pi * frequency * time - 0.4)
+        out.write(f"{cycle},{time!r},{0 if locked else 2e-11},{output!r},14,43,43.3,2,{locked},0,0,6\\n")
+'''
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    path = tmp_path / "lesca_model"
+    path.write_text(STAND_IN)
+    path.chmod(0o755)
+    monkeypatch.setattr(model, "MODEL", path)
+    conditions = type("Conditions", (), {"folder": tmp_path})()
+    measured = {"parameters": tmp_path / "typ.params", "warm_band": 14, "warm_integral": 43.3}
+    return conditions, measured
+
+
+def test_lock_times_take_every_start_phase(stand_in):
+    times = model.lock_times(*stand_in)
+    assert sorted(times) == [index / 8 for index in range(8)]
+    assert modelmeasure.worst(times) == (0.875, pytest.approx(14e-6))
+    assert times[0.375] == pytest.approx(10e-6)
+
+
+def test_transfer_gives_the_bandwidth_of_the_model(stand_in, monkeypatch):
+    monkeypatch.setattr(model, "MODULATION_RUN", 4000)
+    gains = model.transfer(*stand_in)
+    assert gains[0] == pytest.approx(1.0, rel=0.01)
+    assert modelmeasure.bandwidth(model.MODULATION_HZ, gains) == pytest.approx(1.7e6, rel=0.05)
+
+
+def test_a_failing_model_run_fails(stand_in):
+    with pytest.raises(BenchError, match="model stops"):
+        model.run_model(*stand_in, "run", "cold", 10, seed=13)

@@ -1,0 +1,214 @@
+.. ==========================================================================
+.. model_bench.rst  model bench, block runs and loop figures
+.. ==========================================================================
+
+===========
+Model bench
+===========
+
+1. Design
+=========
+
+The model bench (benches/model.py, bench model) measures the blocks on transistors at the
+corner of the run, writes the model's parameter file from those figures, and then runs
+the loop model for the lock time, jitter, spur and bandwidth rows. Every parameter comes
+from a schematic run made by the bench itself, and no result is shared with another
+bench. The runs are listed below in the order in which they are made.
+
+.. table:: Transistor runs of the model bench
+
+   ===================  ==================================  ==========================================
+   Run                  Blocks                              Gives
+   ===================  ==================================  ==========================================
+   Band search          lesca_pll at fixed codes, 3 ns      Warm band and integral (loop.find_band)
+   DCO table            lesca_pll at fixed codes, 3 ns      Bands 0 and 31 at fine 0 and 64
+   Balance point        lesca_refbuf, lesca_div16,          Balance point (loop.balance_point,
+                        lesca_bbpd                          15 runs)
+   Detector             the same, bbpd bench deck           Reference buffer delay, decision time
+   Divider              lesca_div2, 4 x lesca_cml2cmos,     DCO edge to STB0 and STB0 to OUT
+                        lesca_div16, lesca_bbpd             (loopsettle.measure_divider)
+   Code steps           lesca_pll at fixed codes,           Fine and band delays
+                        5.5 and 7.5 ns
+   Start-up             lesca_pll, DCO_EN raised            DCO start-up time
+   Noise                lesca_pll and its blocks            fm and tj sources (noise.sources)
+   Disturbance          lesca_pll at fixed codes, 3 cycles  Spur (spur.disturbance, spur.spur_dbc)
+   ===================  ==================================  ==========================================
+
+The feedback delay is the sum of two figures of the divider run, from a rising DCO zero
+crossing to STB0 rising and from STB0 rising to OUT of lesca_div16 rising, which is the
+detector's D input. The reference delay is REFIN to CK of the detector, both at VDD/2.
+The decision time is the slower of Q and QB rising from CK, with the feedback 10 ps either
+side of the balance point.
+
+The fine delay is the logic's clock-to-output as the d_cosim loop decks take it (150 ps,
+plus half of the 50 ps bridge edge) and the response of the varactor drivers and tank.
+The response comes from three runs of lesca_pll at the warm band. The first holds its
+codes, the second turns 16 more fine units on at 1.5 ns with a 50 ps edge through 50 ohm,
+and the third toggles band bit 0 at the same time. Each step run is compared with the
+first crossing by crossing, and a line through the growing time difference, taken back
+to zero, gives the time at which the step acts. The swing's settling after the .ic kick
+is the same in all three runs, so it drops out. The band delay is found in the same way.
+
+The start-up time runs from DCO_EN at 1 ns, with the bias already settled, until the
+differential swing first reaches half of the swing of the fixed-code run. The startup
+bench times the swing to 90% of its final value from a supply ramp. The definition here
+is shorter because the whole settling cost 177 CPU seconds (see the failure notes), and
+the model needs only the start to fall inside the sequencer's 0.3 us DCO wait.
+
+2. DCO table
+============
+
+The model takes the frequency of every band at fine 0 and fine 64. Bands 0, 31 and the
+warm band are simulated at both fine ends, and a tank fit gives the other bands. The fit
+is linear in 1/f², since the tank capacitance is linear in the switched units:
+
+    1/f² = 4 π² L (C0 + n_band Cb + n_fine Cf)
+
+The simulated bands keep their simulated values in the table. The fit is checked against
+the band search's first read, band 16 at fine 32, which the fit does not use (a band of its
+own is read when the search starts in a fitted band). The fit at typ is given below with
+its residuals, for the 1.5 nH coil.
+
+.. table:: Tank fit at typ (schematic, signoff sim signoff/lesca.toml model --corner typ)
+
+   ==============================  ==================
+   Term                            Value
+   ==============================  ==================
+   C0                              1346.83 fF
+   Cb, a band step                 19.704 fF
+   Cf, a fine unit                 0.6578 fF
+   Worst residual of the fit       1.99 MHz (band 0, fine 0)
+   Residual at band 16, fine 32    2.48 MHz
+   ==============================  ==================
+
+The residuals are about a tenth of a band step and bend the same way at both fine ends
+(below the fit at bands 0 and 31, above it at bands 14 and 16), so the capacitance does
+not grow exactly linearly with the band code. An error of 2.5 MHz is about 4 fine units,
+inside the 10 units that the fine preset leaves at each side.
+
+3. Parameters
+=============
+
+The parameter file written at typ is given below without its band lines. It was made by
+``signoff sim signoff/lesca.toml model --corner typ``, and every value comes from the
+schematic runs above. The noise sources are estimates from simulated sensitivities and
+device noise (the impulse sensitivity of the tank, pushing and .noise), since ngspice has
+no periodic noise analysis.
+
+.. table:: Model parameters at typ (schematic)
+
+   =================  ==============================  ========================================
+   Key                Value                           Source
+   =================  ==============================  ========================================
+   warm band          14, integral 43.34              Band search
+   fine gain          -0.640 MHz a unit at band 14    Band 14 at fine 0 and 64
+   fine_delay_s       233.6 ps                        175 ps logic and bridge, 58.6 ps response
+   band_delay_s       2589 ps                         175 ps logic and bridge, 2414 ps response
+   feedback_delay_s   386.6 ps                        Divider run
+   reference_delay_s  104.6 ps                        Detector run
+   balance_s          3.19 ps                         Balance point
+   decision_s         289.5 ps                        Detector run
+   startup_dco_s      36.1 ns                         Start-up run
+   fm dco_core        0.733 Hz²/Hz + 340 Hz²          Tank and pair noise
+   fm dco_tail        165 Hz²/Hz + 3.18e8 Hz²         Tail and bias noise
+   tj refbuf          50.9 fs                         Reference buffer edge noise
+   tj dividers        44.0 fs                         Divider edge noise
+   tj bbpd            71.2 fs                         Detector input noise
+   =================  ==============================  ========================================
+
+The fine step of 16 units gave -0.623 MHz a unit, within 3% of the gain from the fine
+ends of the band.
+
+4. Model runs
+=============
+
+The model (build/model/lesca_model) runs the logic as Verilated from the same RTL as the
+chip. Every run has a fixed seed. The runs are listed below.
+
+.. table:: Model runs of the bench
+
+   ===============  =====================================================================
+   Figure           Runs
+   ===============  =====================================================================
+   lock_time_us     Eight cold starts from reset, start phases 0 to 7/8 of the reference
+                    period, 4000 cycles each, noise off. Worst of the eight.
+   jitter_ps        Warm start at the warm codes, 205,000 cycles with every source on.
+                    The first 5000 cycles are dropped, and the output record is integrated
+                    from 10 kHz to 50 MHz from its Welch spectrum.
+   jitter_NAME_ps   The same run with source NAME alone on.
+   bandwidth_mhz    Sixteen reference phase modulations of 1 ps from 100 kHz to 20 MHz,
+                    52,000 cycles each with every source on, the first 2000 dropped. The
+                    gain from reference to output phase is fitted at the modulation
+                    frequency, and the bandwidth is the first fall below -3 dB, by
+                    interpolation of dB against log frequency.
+   spur_dbc         Disturbance waveform of the transistor run, no model run.
+   ===============  =====================================================================
+
+The lock time is the first time after which the lock output stays high and the model's
+own time error at the detector stays within 5 ps to the end of the run, or the run length
+when that never happens. With the device noise on, the error leaves 5 ps at random once
+its rms nears 2 ps, and the lock time then measures the run length. The row therefore
+takes the noiseless cold starts, and the worst noisy one is printed as
+lock_time_noise_us.
+
+The jitter of a source alone includes the deterministic part of the loop, the delta-sigma
+quantisation and the bang-bang limit cycle, which the noiseless run gives as
+deterministic_jitter_ps. That figure is not random jitter.
+
+5. Figures
+==========
+
+The figures below come from the model, with its parameters from schematic transistor runs
+at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner CORNER``.
+
+.. table:: Model figures (model, parameters from the schematic)
+
+   =========================  ==============  =========  =========  =========
+   Figure                     Row             typ        slow       fast
+   =========================  ==============  =========  =========  =========
+   lock_time_us               at most 20      13.83      SLOW       FAST
+   lock_time_noise_us         none            39.93      SLOW       FAST
+   jitter_ps                  at most 1.5     1.825      SLOW       FAST
+   jitter_dco_core_ps         none            0.625      SLOW       FAST
+   jitter_dco_tail_ps         none            1.815      SLOW       FAST
+   jitter_refbuf_ps           none            0.619      SLOW       FAST
+   jitter_dividers_ps         none            0.620      SLOW       FAST
+   jitter_bbpd_ps             none            0.617      SLOW       FAST
+   deterministic_jitter_ps    none            0.618      SLOW       FAST
+   spur_dbc                   at most -40     -70.05     SLOW       FAST
+   bandwidth_mhz              1 to 4          1.219      SLOW       FAST
+   =========================  ==============  =========  =========  =========
+
+The jitter row is missed at typ. The tail source alone gives 1.81 ps, against 0.62 ps for
+the noiseless loop, so the tail and bias noise contributes about 1.7 ps where the budget
+allows 0.10 ps. Its white FM of 165 Hz²/Hz is about -101 dBc/Hz at 1 MHz. The tail's gate
+filter and mirror must be mended before the row can be met.
+
+The band step acts about 2.4 ns after its code edge, while a fine step acts after 59 ps.
+A band hop in the tracking gear that moves the fine integral on the same edge therefore
+leaves the fine change acting alone for about 2.3 ns, which the model carries through its
+band delay.
+
+6. CPU
+======
+
+The CPU of each part of the typ run is given below. The model's runs took 24 s of it.
+
+.. table:: CPU seconds of the model bench at typ
+
+   ========================  =======
+   Part                      CPU s
+   ========================  =======
+   DCO reads (7 runs)        94.0
+   Balance and detector      76.2
+   Divider                   10.1
+   Code steps (3 runs)       84.5
+   Start-up                  71.0
+   Noise sources             121.2
+   Disturbance               115.2
+   Model runs                about 24
+   Total (cpu_s)             596.4
+   ========================  =======
+
+The bench is over its 6 CPU minutes at every corner run. The band search, balance point,
+noise sources and disturbance alone take about 390 CPU seconds at typ.
