@@ -192,12 +192,15 @@ def measure_steps(conditions, band, integral):
     """Fine and band delays from a run at fixed codes and two runs with a code edge at STEP_AT.
 
     The two step runs are compared with the fixed run crossing by crossing, so that the
-    swing's settling after the .ic kick, which is the same in all three, drops out. The bank
-    switch settles over about 2 ns at typical, so the band run is longer and fitted later.
+    swing's settling after the .ic kick, which is the same in all three, drops out. The runs
+    are made at the warm band with bit 0 cleared, so that the band step turns a bit on. That
+    is the slower direction (2.4 ns at typical, against 0.7 ns for turning off at slow), so
+    the band run is longer and fitted later.
     """
+    band = band & ~1
     units = min(FINE_UNITS - STEP_UNITS, max(0, round(integral) - STEP_UNITS // 2))
     fine = {f"F{k}" for k in range(units, units + STEP_UNITS)}
-    nets = {**{name: False for name in sorted(fine)}, "B0": bool(band & 1)}
+    nets = {**{name: False for name in sorted(fine)}, "B0": False}
     name = "model_step_still"
     body = step_body(conditions.vdd, band, units, nets, set(), name, BAND_STOP)
     spicebench.run(conditions, name, conditions.deck("lesca_pll fixed codes", body, loop.DCO_LEAVES + ["lesca_pll"]))

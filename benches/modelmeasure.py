@@ -122,7 +122,7 @@ def parameter_text(values):
     if abs(balance) > 100e-12:
         raise BenchError(f"balance_s {balance!r} s lies beyond 100 ps")
     lines = [f"{'corner':<18}{corner}", f"{'f_ref_hz':<18}{F_REF:.6g}"]
-    lines += [f"{'dco_band':<18}{band:<4}{low:<16.10g}{high:.10g}" for band, low, high in table]
+    lines += [f"{'dco_band':<18}{band:<3} {low:<15.10g} {high:.10g}" for band, low, high in table]
     lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[:4]]
     lines += [f"{'balance_s':<18}{balance:.6g}"]
     lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[4:]]
@@ -157,8 +157,8 @@ def check_sources(sources):
 
 def source_line(source):
     if source[0] == "fm":
-        return f"{'fm':<4}{source[1]:<14}{source[2]:<14.6g}{source[3]:.6g}"
-    return f"{'tj':<4}{source[1]:<14}{source[2]:.6g}"
+        return f"{'fm':<4}{source[1]:<13} {source[2]:<13.6g} {source[3]:.6g}"
+    return f"{'tj':<4}{source[1]:<13} {source[2]:.6g}"
 
 
 def read_parameters(path):

@@ -322,9 +322,10 @@ def parameters(**changes):
     return values
 
 
-def test_parameter_file_reads_back(tmp_path):
+@pytest.mark.parametrize("name", ["dco_core", "a_long_source_name_of_thirty_two"])
+def test_parameter_file_reads_back(tmp_path, name):
     path = tmp_path / "typ.params"
-    values = parameters()
+    values = parameters(sources=[("fm", name, 30.0, 4e6), ("tj", "reference", 0.15e-12)])
     path.write_text(modelmeasure.parameter_text(values))
     text = path.read_text()
     assert text.count("dco_band") == 32
