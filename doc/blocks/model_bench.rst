@@ -42,11 +42,11 @@ side of the balance point.
 
 The fine delay is the logic's clock-to-output as the d_cosim loop decks take it (150 ps,
 plus half of the 50 ps bridge edge) and the response of the varactor drivers and tank.
-The response comes from three runs of lesca_pll at the warm band. The first holds its
-codes, the second turns 16 more fine units on at 1.5 ns with a 50 ps edge through 50 ohm,
-and the third toggles band bit 0 at the same time. Each step run is compared with the
-first crossing by crossing, and a line through the growing time difference, taken back
-to zero, gives the time at which the step acts. The swing's settling after the .ic kick
+The response comes from three runs of lesca_pll at the warm band with bit 0 cleared. The
+first holds its codes, the second turns 16 more fine units on at 1.5 ns with a 50 ps edge
+through 50 ohm, and the third turns band bit 0 on at the same time. Each step run is
+compared with the first crossing by crossing, and a line through the growing time
+difference, taken back to zero, gives the time at which the step acts. The swing's settling after the .ic kick
 is the same in all three runs, so it drops out. The band delay is found in the same way.
 
 The start-up time runs from DCO_EN at 1 ns, with the bias already settled, until the
@@ -82,9 +82,10 @@ its residuals, for the 1.5 nH coil.
    ==============================  ==================
 
 The residuals are about a tenth of a band step and bend the same way at both fine ends
-(below the fit at bands 0 and 31, above it at bands 14 and 16), so the capacitance does
-not grow exactly linearly with the band code. An error of 2.5 MHz is about 4 fine units,
-inside the 10 units that the fine preset leaves at each side.
+(at typ below the fit at bands 0 and 31, above it at bands 14 and 16), so the capacitance
+does not grow exactly linearly with the band code. The largest residual of the three
+corners, 3.5 MHz at the check point at slow, is about 6 fine units, inside the 10 units
+that the fine preset leaves at each side.
 
 3. Parameters
 =============
@@ -146,14 +147,14 @@ chip. Every run has a fixed seed. The runs are listed below.
 
 The lock time is the first time after which the lock output stays high and the model's
 own time error at the detector stays within 5 ps to the end of the run, or the run length
-when that never happens. With the device noise on, the error leaves 5 ps at random once
-its rms nears 2 ps, and the lock time then measures the run length. The row therefore
-takes the noiseless cold starts, and the worst noisy one is printed as
-lock_time_noise_us.
+when that never happens. With every noise source on at typ, the error at the detector is
+1.9 ps rms and 2.6% of the cycles lie beyond 5 ps (a warm model run of 40,000 cycles on
+the typ parameters), so the lock time measures the run length. The row therefore takes
+the noiseless cold starts, and the worst noisy one is printed as lock_time_noise_us.
 
-The jitter of a source alone includes the deterministic part of the loop, the delta-sigma
-quantisation and the bang-bang limit cycle, which the noiseless run gives as
-deterministic_jitter_ps. That figure is not random jitter.
+The jitter of a source alone includes the loop's deterministic jitter from the delta-sigma
+quantisation and the bang-bang limit cycle. The noiseless run gives that part alone as
+deterministic_jitter_ps, which is not random jitter.
 
 5. Figures
 ==========
@@ -166,49 +167,56 @@ at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner 
    =========================  ==============  =========  =========  =========
    Figure                     Row             typ        slow       fast
    =========================  ==============  =========  =========  =========
-   lock_time_us               at most 20      13.83      SLOW       FAST
-   lock_time_noise_us         none            39.93      SLOW       FAST
-   jitter_ps                  at most 1.5     1.825      SLOW       FAST
-   jitter_dco_core_ps         none            0.625      SLOW       FAST
-   jitter_dco_tail_ps         none            1.815      SLOW       FAST
-   jitter_refbuf_ps           none            0.619      SLOW       FAST
-   jitter_dividers_ps         none            0.620      SLOW       FAST
-   jitter_bbpd_ps             none            0.617      SLOW       FAST
-   deterministic_jitter_ps    none            0.618      SLOW       FAST
-   spur_dbc                   at most -40     -70.05     SLOW       FAST
-   bandwidth_mhz              1 to 4          1.219      SLOW       FAST
+   lock_time_us               at most 20      13.83      13.82      13.83
+   lock_time_noise_us         none            39.93      28.42      39.92
+   jitter_ps                  at most 1.5     1.825      1.210      1.927
+   jitter_dco_core_ps         none            0.625      0.545      0.594
+   jitter_dco_tail_ps         none            1.815      1.215      1.927
+   jitter_refbuf_ps           none            0.619      0.546      0.595
+   jitter_dividers_ps         none            0.620      0.545      0.592
+   jitter_bbpd_ps             none            0.617      0.550      0.595
+   deterministic_jitter_ps    none            0.618      0.543      0.591
+   spur_dbc                   at most -40     -70.05     -68.22     -69.67
+   bandwidth_mhz              1 to 4          1.219      1.472      1.210
    =========================  ==============  =========  =========  =========
 
-The jitter row is missed at typ. The tail source alone gives 1.81 ps, against 0.62 ps for
-the noiseless loop, so the tail and bias noise contributes about 1.7 ps where the budget
-allows 0.10 ps. Its white FM of 165 Hz²/Hz is about -101 dBc/Hz at 1 MHz. The tail's gate
-filter and mirror must be mended before the row can be met.
+The jitter row is missed at typ and fast. At typ the tail source alone gives 1.81 ps,
+against 0.62 ps for the noiseless loop, so the tail and bias noise contributes about
+1.7 ps where the budget allows 0.10 ps. Its white FM of 165 Hz²/Hz is about -101 dBc/Hz
+at 1 MHz. The tail's gate filter and mirror must be mended before the row can be met at
+every corner. The slow corner meets the row with 1.21 ps.
 
-The band step acts about 2.4 ns after its code edge, while a fine step acts after 59 ps.
-A band hop in the tracking gear that moves the fine integral on the same edge therefore
-leaves the fine change acting alone for about 2.3 ns, which the model carries through its
-band delay.
+A bank bit that turns on acts 2.4 ns after its code edge at typ, 3.1 ns at slow and
+1.9 ns at fast, while a fine step acts after 39 to 59 ps. A band hop in the tracking gear
+that moves the fine integral on the same edge therefore leaves the fine change acting
+alone for about 2 to 3 ns, which the model carries through its band delay. A bit that
+turns off is faster. A run of an earlier version of the bench at slow stepped bit 0 off
+at band 9 and found 0.68 ns. The bench times the slower direction, and the model takes one
+delay for both. At slow the band run's fit starts 0.4 ns after the step has acted, so its
+band delay is the least certain of the three.
 
 6. CPU
 ======
 
-The CPU of each part of the typ run is given below. The model's runs took 24 s of it.
+The CPU of each part of the runs is given below, as the bench prints it. The model's runs
+take the rest of each total, 24 s at typ, 36 s at slow and 39 s at fast. The machine was
+shared with other runs, and the same DCO decks took about 74 CPU s in an earlier run by
+hand at typ against 94 s here.
 
-.. table:: CPU seconds of the model bench at typ
+.. table:: CPU seconds of the model bench
 
-   ========================  =======
-   Part                      CPU s
-   ========================  =======
-   DCO reads (7 runs)        94.0
-   Balance and detector      76.2
-   Divider                   10.1
-   Code steps (3 runs)       84.5
-   Start-up                  71.0
-   Noise sources             121.2
-   Disturbance               115.2
-   Model runs                about 24
-   Total (cpu_s)             596.4
-   ========================  =======
+   ========================  =======  =======  =======
+   Part                      typ      slow     fast
+   ========================  =======  =======  =======
+   DCO reads (7 runs)        94.0     77.4     73.6
+   Balance and detector      76.2     69.3     73.7
+   Divider                   10.1     9.7      11.2
+   Code steps (3 runs)       84.5     69.8     67.8
+   Start-up                  71.0     47.2     72.3
+   Noise sources             121.2    129.7    105.4
+   Disturbance               115.2    112.0    117.2
+   Total (cpu_s)             596.4    551.0    560.5
+   ========================  =======  =======  =======
 
-The bench is over its 6 CPU minutes at every corner run. The band search, balance point,
-noise sources and disturbance alone take about 390 CPU seconds at typ.
+The bench is over its 6 CPU minutes at every corner. The band search, balance point, noise
+sources and disturbance alone take about 390 CPU seconds at typ.

@@ -17,8 +17,8 @@ output rose between 11.9 and 13.2 us in every run and stayed high.
 ========
 
 The lock time ends at the last cycle whose time error at the detector lies outside 5 ps.
-With the tail noise of the schematic the error is about 1.8 ps rms, so it passes 5 ps at
-random every few hundred cycles, and the last such cycle falls near the end of any run.
+With the tail noise of the schematic the error is 1.9 ps rms at typ and 2.6% of the
+cycles lie beyond 5 ps, so the last such cycle falls near the end of any run.
 The figure then grows with the run length and says nothing about the lock.
 
 3. Fix
