@@ -28,8 +28,10 @@ struct UsageError : std::runtime_error {
 
 long parse_integer(const std::string& text, const std::string& what) {
     if (text.empty()) throw UsageError(what + ": missing value");
+    // Decimal, or hexadecimal with 0x, so that a leading zero is never read as octal
+    bool hexadecimal = text.size() > 2 && text[0] == '0' && (text[1] == 'x' || text[1] == 'X');
     char* end = nullptr;
-    long value = std::strtol(text.c_str(), &end, 0);
+    long value = std::strtol(text.c_str(), &end, hexadecimal ? 16 : 10);
     if (*end != '\0') throw UsageError(what + ": not an integer: " + text);
     return value;
 }
@@ -134,6 +136,9 @@ int main(int argc, char** argv) {
         } else if (given.count("--pm-freq") || given.count("--pm-amp")) {
             throw UsageError("--pm-freq and --pm-amp belong to modulate");
         }
+        for (const auto& write : options.writes)
+            if (options.mode != lesca::Mode::cold && write.address == 0 && (write.value & 0x6))
+                throw UsageError("a warm run sets the warm start itself, so --reg 0 must leave bits 1 and 2 clear");
         for (long slip : options.slips)
             if (slip < 0) throw UsageError("--slip-at must not be negative");
 
