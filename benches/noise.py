@@ -19,7 +19,6 @@ from benches.spicebench import BenchError   # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 F_DCO = 3.2e9
-F_REF = 100e6
 
 # ---------------------------------------------------------------- ISF run
 ISF_STEP       = 6.25e-12
@@ -57,7 +56,11 @@ REFERENCE_EDGE = 100e-12
 RELEASE        = 0.2e-9
 EDGE_STEP      = 1e-12
 EDGE_BAND      = (1e6, 1e11)
+# DI and DBI start at VDD and fall as the sampler integrates. They are held at 0.75 VDD,
+# early in the integration, where the input pair is still saturated.
 DRAIN_HELD     = 0.75
+DIVIDER_NODES  = ("v(ip)", "v(in)", "v(xdiv.clkp)", "v(xdiv.clkn)", "v(qp)", "v(qn)")
+DIVIDER_HELD   = ("clkp", "clkn", "qp", "qn")
 
 
 # ============================================================================
@@ -247,9 +250,9 @@ def isf_body(vdd, band, integral, record):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "save v(outp) v(outn) v(tail)",
+        f"save v(outp) v(outn) v(tail) {' '.join(DIVIDER_NODES)}",
         f"tran {ISF_STEP:.6e} {stop:.6e} 0 {ISF_STEP:.6e}",
-        f"wrdata {record}.txt v(outp) v(outn) v(tail)",
+        f"wrdata {record}.txt v(outp) v(outn) v(tail) {' '.join(DIVIDER_NODES)}",
         ".endc",
     ])
 
@@ -390,6 +393,23 @@ def held_noise_body(vdd, lines, source, band):
     ])
 
 
+def divider_body(vdd, netlist, held):
+    """lesca_div2 with its clock held where the master output crosses, in track, for the output noise."""
+    inputs = {node: value for node, value in held.items() if node != "qp"}
+    lines = held_block(netlist, "lesca_div2", inputs, vdd)
+    lines += [f"vqp qp 0 dc {held['qp']:.6f} ac 1", f"ven en 0 {vdd:.4g}", "xbias vdd vss en idco idiv lesca_bias"]
+    low, high = EDGE_BAND
+    return "\n".join([
+        *lines,
+        ".control",
+        "set num_threads=1",
+        f"noise v(ip,in) vqp dec 10 {low:.6e} {high:.6e}",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+    ])
+
+
 def noise_total(log):
     found = re.findall(rf"(?mi)^\s*inoise_total\s*=\s*({spicebench.NUMBER})", log)
     if not found or not re.search(r"(?mi)^\s*trip\s*=", log):
@@ -397,12 +417,12 @@ def noise_total(log):
     return float(found[-1])
 
 
-def rising_slope(time, value, level, after=0.0):
+def rising_slope(time, value, level, after=0.0, step=EDGE_STEP):
     """dV/dt at the first rising crossing of level after the given time, from a local straight-line fit."""
     crossings = crossings_of(time, value - level, after)
     if crossings.size == 0:
         raise BenchError(f"no rising crossing of {level:g} V after {after:g} s")
-    near = np.abs(time - crossings[0]) <= 3 * EDGE_STEP
+    near = np.abs(time - crossings[0]) <= 3 * step
     if np.count_nonzero(near) < 3:
         raise BenchError("too few points around the crossing for its slope")
     slope, _ = np.polyfit(time[near], value[near], 1)
@@ -443,7 +463,8 @@ def dco_transient(conditions, band, integral):
     deck = conditions.deck(f"lesca_dco charge kicks at band {band}, integral {integral:.3f}",
                            isf_body(conditions.vdd, band, integral, name), parents=("lesca_coil",))
     spicebench.run(conditions, name, deck, minutes=20)
-    time, positive, negative, tail = read_columns(conditions.folder / f"{name}.txt", 4)
+    columns = read_columns(conditions.folder / f"{name}.txt", 4 + len(DIVIDER_NODES))
+    time, positive, negative, tail = columns[:4]
     differential = positive - negative
     crossings = crossings_of(time, differential)
 
@@ -467,7 +488,18 @@ def dco_transient(conditions, band, integral):
     held = list(zip(np.interp(grid, time, positive), np.interp(grid, time, negative)))
     cycle = (time >= first) & (time <= first + period)
     swing = 0.5 * (differential[cycle].max() - differential[cycle].min())
-    return {"sensitivity": sensitivity, "phases": phases, "period": period, "pushing": pushing,
+    # divider output edge between the last kick and the tail step, where the divider has settled
+    master = columns[4] - columns[5]
+    start = kick_times()[-1] + PUSH_WAIT / 3
+    window = (time >= start) & (time < up)
+    if np.ptp(master[window]) < 0.2 * conditions.vdd:
+        raise BenchError(f"run {name}: the divider's output swings {np.ptp(master[window]):.3f} V after the kicks")
+    edge = crossings_of(time, master, start)
+    divider = {"slope": rising_slope(time, master, 0.0, start, ISF_STEP),
+               "held": {node: float(np.interp(edge[0], time, column))
+                        for node, column in zip(DIVIDER_HELD, columns[6:])}}
+
+    return {"divider": divider, "sensitivity": sensitivity, "phases": phases, "period": period, "pushing": pushing,
             "held": held, "tail_v": float(np.mean(tail[cycle])), "swing": swing,
             "frequency_before": before}
 
@@ -538,9 +570,18 @@ def held_noise(conditions, name, title, lines, source, rise):
     return noise_total(log)
 
 
-def edge_sources(conditions, report=sys.stderr):
+def edge_sources(conditions, transient, report=sys.stderr):
     vdd = conditions.vdd
     slopes, rises = edge_slopes(conditions)
+
+    # divide-by-2 master latch in track at its output crossing
+    log = spicebench.run(conditions, "noise_div2", conditions.deck(
+        "lesca_div2 output noise at its switching point",
+        divider_body(vdd, conditions.netlist, transient["divider"]["held"])))
+    found = re.findall(rf"(?mi)^\s*onoise_total\s*=\s*({spicebench.NUMBER})", log)
+    if not found:
+        raise BenchError("run noise_div2 printed no output noise")
+    halver = edge_jitter(float(found[-1]), transient["divider"]["slope"])
 
     # reference buffer, output held at VDD/2 and loaded by a detector clock input
     lines = [f"vsup vdd 0 {vdd:.4g}", "vin in 0 dc 0 ac 1", "xref in out vdd 0 lesca_refbuf",
@@ -552,11 +593,12 @@ def edge_sources(conditions, report=sys.stderr):
 
     # divider output stage, O7 swept and OUT held at VDD/2
     lines = held_block(conditions.netlist, "lesca_div16", {"ck": 0.0, "rstn": vdd}, vdd)
-    lines += [f"vmid mid 0 {vdd:.4g}", "xload mid out outb lq lqb vdd vss lesca_bbpd", "vo7 o7 0 dc 0 ac 1",
+    lines += [f"vckl ckl 0 {vdd:.4g}", "xload ckl out outb lq lqb vdd vss lesca_bbpd", "vo7 o7 0 dc 0 ac 1",
               f"vhold out 0 dc {vdd / 2:.4g}", "hsense sense 0 vhold 1"]
     noise_v = held_noise(conditions, "noise_div16", "lesca_div16 output stage noise at its switching point",
                          lines, "vo7", rises["feedback"])
-    divider = edge_jitter(noise_v, abs(slopes["o7"]))
+    counter = edge_jitter(noise_v, abs(slopes["o7"]))
+    divider = math.hypot(halver, counter)
 
     # detector input pair in evaluation, its drains held early in the integration
     lines = held_block(conditions.netlist, "lesca_bbpd", {"ck": vdd, "db": vdd / 2}, vdd)
@@ -566,14 +608,15 @@ def edge_sources(conditions, report=sys.stderr):
                          rises["clock"])
     detector = edge_jitter(noise_v, slopes["feedback"])
 
+    print(f"divider edges: div2 {halver * 1e15:.1f} fs at {transient['divider']['slope'] * 1e-12:.4g} V/ps, "
+          f"div16 output stage {counter * 1e15:.1f} fs", file=report)
     print("edge slopes (V/ps): " + ", ".join(f"{key} {value * 1e-12:.4g}" for key, value in slopes.items())
           + "; rise times (ps): " + ", ".join(f"{key} {value * 1e12:.1f}" for key, value in rises.items()),
           file=report)
-    return [("tj", "refbuf", refbuf), ("tj", "dividers", divider), ("tj", "bbpd", detector)]
+    return [("tj", "refbuf", float(refbuf)), ("tj", "dividers", float(divider)), ("tj", "bbpd", float(detector))]
 
 
-def dco_sources(conditions, band, integral, report=sys.stderr):
-    transient = dco_transient(conditions, band, integral)
+def dco_sources(conditions, band, integral, transient, report=sys.stderr):
     coefficients = fourier_fit(transient["phases"], transient["sensitivity"])
     grid = np.arange(PHASES) / PHASES
     sensitivity = fourier_value(coefficients, grid)
@@ -597,8 +640,8 @@ def dco_sources(conditions, band, integral, report=sys.stderr):
           f"tank noise {tank:.4g} A^2/Hz, pushing {pushing * 1e-6:.4g} Hz/uA at {tail_current * 1e3:.3f} mA, "
           f"tail noise {tail_white:.4g} A^2/Hz + {tail_flicker:.4g} A^2 / f, folded tail {folded:.4g} Hz^2/Hz",
           file=report)
-    return [("fm", "dco_core", core_white, core_flicker),
-            ("fm", "dco_tail", pushing ** 2 * tail_white + folded, pushing ** 2 * tail_flicker)]
+    return [("fm", "dco_core", float(core_white), float(core_flicker)),
+            ("fm", "dco_tail", float(pushing ** 2 * tail_white + folded), float(pushing ** 2 * tail_flicker))]
 
 
 # ============================================================================
@@ -606,7 +649,8 @@ def dco_sources(conditions, band, integral, report=sys.stderr):
 # ============================================================================
 def sources(conditions, band, integral):
     """Noise sources at the warm band and integral: ("fm", NAME, WHITE, FLICKER) and ("tj", NAME, RMS_S)."""
-    return dco_sources(conditions, band, integral) + edge_sources(conditions)
+    transient = dco_transient(conditions, band, integral)
+    return dco_sources(conditions, band, integral, transient) + edge_sources(conditions, transient)
 
 
 def bench():

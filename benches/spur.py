@@ -19,18 +19,19 @@ MIN_POINTS = 8
 MAX_GAP    = 0.1
 
 # ---------------------------------------------------------------- disturbance run
-F_REF        = 100e6
-STEP         = 6.25e-12
-RELEASE      = 1e-9
-FIRST_EDGE   = 3e-9
-PERIODS      = 3
-TOGGLE_EDGE  = 1
-FINE_EDGE    = 50e-12
-FINE_OHM     = 100
-GRID         = 256
-TREND_DEGREE = 2
+F_REF           = 100e6
+STEP            = 6.25e-12
+RELEASE         = 1e-9
+FIRST_EDGE      = 3e-9
+PERIODS         = 3
+TOGGLE_EDGE     = 1
+# the logic cell that drives a fine unit, as a 50 ps edge behind 100 ohm
+FINE_EDGE       = 50e-12
+FINE_OHM        = 100
+GRID            = 256
+TREND_DEGREE    = 2
 TREND_HARMONICS = 16
-SETTLED_FROM = 0.6
+SETTLED_FROM    = 0.6
 
 
 # ============================================================================
@@ -190,6 +191,17 @@ def split_disturbance(time, frequency, edges, toggle, period):
     return phase, repeating - np.mean(repeating), transient, spread - np.mean(spread)
 
 
+def worst_waveform(phase, repeating, transient):
+    """Of the repeating waveform alone and with a fine unit switched on or off every cycle, the
+    one with the largest component at the reference frequency.
+
+    A unit switched off is taken as the mirror of one switched on.
+    """
+    candidates = (repeating, repeating + transient, repeating - transient)
+    sizes = [abs(fundamental(phase, candidate, F_REF)) for candidate in candidates]
+    return candidates[int(np.argmax(sizes))]
+
+
 def disturbance(conditions, band, integral):
     """Within-cycle frequency deviation (s, Hz) of the disturbances that repeat every reference cycle."""
     units = int(round(integral))
@@ -214,7 +226,7 @@ def disturbance(conditions, band, integral):
     floor = spur_dbc(phase, spread, F_REF)
     print(f"disturbance: repeating {spur_dbc(phase, repeating, F_REF):.2f} dBc, "
           f"fine update {spur_dbc(phase, transient, F_REF):.2f} dBc, floor {floor:.2f} dBc", file=sys.stderr)
-    return phase, repeating + transient
+    return phase, worst_waveform(phase, repeating, transient)
 
 
 def bench():
