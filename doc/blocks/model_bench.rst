@@ -25,13 +25,13 @@ bench. The runs are listed below in the order in which they are made.
    Balance point        lesca_refbuf, lesca_div16,          Balance point (loop.balance_point,
                         lesca_bbpd                          15 runs)
    Detector             the same, bbpd bench deck           Reference buffer delay, decision time
-   Divider              lesca_div2, 4 x lesca_cml2cmos,     DCO edge to STB0 and STB0 to OUT
+   Divider                   _div2,   8.8      9.6
                         lesca_div16, lesca_bbpd             (loopsettle.measure_divider)
    Code steps           lesca_pll at fixed codes,           Fine and band delays
                         5.5 and 7.5 ns
-   Start-up             lesca_pll, DCO_EN raised            DCO start-up time
+   Start-up                  _pll,    39.8     73.6
    Noise                lesca_pll and its blocks            fm and tj sources (noise.sources)
-   Disturbance          lesca_pll at fixed codes, 3 cycles  Spur (spur.disturbance, spur.spur_dbc)
+   Disturbance               _pll     97.3     105.9
    ===================  ==================================  ==========================================
 
 The feedback delay is the sum of two figures of the divider run, from a rising DCO zero
@@ -113,7 +113,7 @@ no periodic noise analysis.
    fm dco_core        0.733 Hz²/Hz + 340 Hz²          Tank and pair noise
    fm dco_tail        165 Hz²/Hz + 3.18e8 Hz²         Tail and bias noise
    tj refbuf          50.9 fs                         Reference buffer edge noise
-   tj dividers        44.0 fs                         Divider edge noise
+   tj dividers        68.7 fs                         Divider edge noise
    tj bbpd            71.2 fs                         Detector input noise
    =================  ==============================  ========================================
 
@@ -168,23 +168,23 @@ at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner 
    Figure                     Row             typ        slow       fast
    =========================  ==============  =========  =========  =========
    lock_time_us               at most 20      13.83      13.82      13.83
-   lock_time_noise_us         none            39.93      28.42      39.92
-   jitter_ps                  at most 1.5     1.825      1.210      1.927
+   lock_time_noise_us         none            38.49      28.42      38.51
+   jitter_ps                  at most 1.5     1.830      1.225      1.926
    jitter_dco_core_ps         none            0.625      0.545      0.594
-   jitter_dco_tail_ps         none            1.815      1.215      1.927
+   jitter_dco_tail_ps         none            1.806      1.215      1.927
    jitter_refbuf_ps           none            0.619      0.546      0.595
-   jitter_dividers_ps         none            0.620      0.545      0.592
+   jitter_dividers_ps         none            0.617      0.547      0.597
    jitter_bbpd_ps             none            0.617      0.550      0.595
    deterministic_jitter_ps    none            0.618      0.543      0.591
-   spur_dbc                   at most -40     -70.05     -68.22     -69.67
-   bandwidth_mhz              1 to 4          1.219      1.472      1.210
+   spur_dbc                   at most -40     -59.87     -63.45     -61.95
+   bandwidth_mhz              1 to 4          1.224      1.472      1.210
    =========================  ==============  =========  =========  =========
 
 The jitter row is missed at typ and fast. At typ the tail source alone gives 1.81 ps,
 against 0.62 ps for the noiseless loop, so the tail and bias noise contributes about
 1.7 ps where the budget allows 0.10 ps. Its white FM of 165 Hz²/Hz is about -101 dBc/Hz
 at 1 MHz. The tail's gate filter and mirror must be mended before the row can be met at
-every corner. The slow corner meets the row with 1.21 ps.
+every corner. The slow corner meets the row with 1.22 ps.
 
 A bank bit that turns on acts 2.4 ns after its code edge at typ, 3.1 ns at slow and
 1.9 ns at fast, while a fine step acts after 39 to 59 ps. A band hop in the tracking gear
@@ -199,24 +199,25 @@ band delay is the least certain of the three.
 ======
 
 The CPU of each part of the runs is given below, as the bench prints it. The model's runs
-take the rest of each total, 24 s at typ, 36 s at slow and 39 s at fast. The machine was
+take the rest of each total, 26 s at typ, 26 s at slow and 28 s at fast. The machine was
 shared with other runs, and the same DCO decks took about 74 CPU s in an earlier run by
-hand at typ against 94 s here.
+hand at typ against 102 s here.
 
 .. table:: CPU seconds of the model bench
 
    ========================  =======  =======  =======
    Part                      typ      slow     fast
    ========================  =======  =======  =======
-   DCO reads (7 runs)        94.0     77.4     73.6
-   Balance and detector      76.2     69.3     73.7
-   Divider                   10.1     9.7      11.2
-   Code steps (3 runs)       84.5     69.8     67.8
-   Start-up                  71.0     47.2     72.3
-   Noise sources             121.2    129.7    105.4
-   Disturbance               115.2    112.0    117.2
-   Total (cpu_s)             596.4    551.0    560.5
+   DCO reads (7 runs)        101.8    77.9     63.2
+   Balance and detector      71.8     61.0     59.9
+   Divider                   10.2     8.8      9.6
+   Code steps (3 runs)       73.4     63.8     70.5
+   Start-up                  74.4     39.8     73.6
+   Noise sources             115.8    100.6    106.5
+   Disturbance               100.9    97.3     105.9
+   Total (cpu_s)             574.6    475.3    517.1
    ========================  =======  =======  =======
 
-The bench is over its 6 CPU minutes at every corner. The band search, balance point, noise
-sources and disturbance alone take about 390 CPU seconds at typ.
+The bench is over its 6 CPU minutes at every corner. The DCO reads, the balance and
+detector runs, the noise sources and the disturbance take 390 CPU seconds at typ, more
+than the budget before the code step and start-up runs are counted.
