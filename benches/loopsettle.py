@@ -196,7 +196,7 @@ def warm_integral(fit, target=F_DCO):
 # transistor divider run for the fit
 # ============================================================================
 def divider_body(vdd, record):
-    """lesca_div2, four lesca_cml2cmos, lesca_div16 and its lesca_bbpd load from a DCO-like source."""
+    """lesca_div2, two lesca_cml2cmos, lesca_div16 and its lesca_bbpd load from a DCO-like source."""
     return "\n".join([
         "* ---------------------------------------------------------------- supplies",
         f"Vdd    vdd_src 0 {vdd:.4g}",
@@ -216,10 +216,8 @@ def divider_body(vdd, record):
         "",
         "* ---------------------------------------------------------------- dividers and buffers",
         "Xdiv2  ckp ckn ip in qp qn idiv vdd vss lesca_div2",
-        "Xb0    ip in stb0   vdd vss lesca_cml2cmos",
-        "Xb90   qp qn stb90  vdd vss lesca_cml2cmos",
-        "Xb180  in ip stb180 vdd vss lesca_cml2cmos",
-        "Xb270  qn qp stb270 vdd vss lesca_cml2cmos",
+        "Xbi    ip in stb0  stb180 vdd vss lesca_cml2cmos",
+        "Xbq    qp qn stb90 stb270 vdd vss lesca_cml2cmos",
         *(f"XCstb{phase} stb{phase} vss cap_cmim w=8.16u l=8.16u" for phase in (0, 90, 180, 270)),
         *(f"XCdum{phase} stb{phase} vss cap_cmim w=4u l=4u" for phase in (90, 180, 270)),
         f"Vrst   rst_src 0 PWL(0 0 {DIV_RELEASE!r} 0 {DIV_RELEASE + 50e-12!r} {vdd:.4g})",

@@ -82,10 +82,11 @@ def period(edges):
 
 # ---------------------------------------------------------------- quadrature
 def spacings_deg(edges):
-    """Mean spacing in degrees from each phase's rising edge to the next phase's, 0 to 90 to 180 to 270 to 0.
+    """Mean spacing in degrees from each phase's edge to the next phase's, 0 to 90 to 180 to 270 to 0.
 
-    edges holds the rising-edge times of the four phases in PHASES order. Every phase must run at
-    the period of the first, within PERIOD_TOL, so a phase at twice or half the rate is an error.
+    edges holds the times of one kind of edge (all rising or all falling) of the four phases in
+    PHASES order. Every phase must run at the period of the first, within PERIOD_TOL, so a phase
+    at twice or half the rate is an error.
     """
     if len(edges) != len(PHASES):
         raise MeasureError(f"{len(edges)} phases given, {len(PHASES)} needed")
@@ -117,6 +118,11 @@ def error_deg(spacings):
     if spacings.shape != (len(PHASES),) or not np.all(np.isfinite(spacings)):
         raise MeasureError("four finite spacings are needed")
     return float(np.max(np.abs(spacings - 90.0)))
+
+
+def worst_error_deg(rising, falling):
+    """Worst deviation from 90 degrees over the rising-edge and the falling-edge spacings."""
+    return max(error_deg(rising), error_deg(falling))
 
 
 # ---------------------------------------------------------------- duty and delay

@@ -22,10 +22,8 @@ Xdco     dcop dcon B0 B1 B2 B3 B4
 
 * ---------------------------------------------------------------- divide-by-2 and strobe buffers
 Xdiv2    dcop dcon ip in qp qn idiv VDD VSS       lesca_div2
-Xbuf0    ip in STB0   VDD VSS                     lesca_cml2cmos
-Xbuf90   qp qn STB90  VDD VSS                     lesca_cml2cmos
-Xbuf180  in ip STB180 VDD VSS                     lesca_cml2cmos
-Xbuf270  qn qp STB270 VDD VSS                     lesca_cml2cmos
+Xbufi    ip in STB0  STB180 VDD VSS               lesca_cml2cmos
+Xbufq    qp qn STB90 STB270 VDD VSS               lesca_cml2cmos
 
 * ---------------------------------------------------------------- strobe loads
 * 100 fF stands for the PHY clock input on every phase. The three phases that

@@ -34,6 +34,20 @@ def rising(shifts, **options):
     return [quadmeasure.crossings(*square(shift, **options), 0.6, True, PERIOD) for shift in shifts]
 
 
+def edges_with_late(phase, rise_late=0.0, fall_late=0.0):
+    """Rising and falling edges of an ideal set, with one phase's rising or falling edge late by seconds."""
+    rises, falls = [], []
+    for index in range(4):
+        shift, duty = 90.0 * index, 0.5
+        if index == phase:
+            shift += rise_late / PERIOD * 360.0
+            duty += (fall_late - rise_late) / PERIOD
+        time, value = square(shift, duty=duty)
+        rises.append(quadmeasure.crossings(time, value, 0.6, True, PERIOD))
+        falls.append(quadmeasure.crossings(time, value, 0.6, False, PERIOD))
+    return quadmeasure.spacings_deg(rises), quadmeasure.spacings_deg(falls)
+
+
 # ---------------------------------------------------------------- known answers
 def test_ideal_quadrature_has_no_error():
     spacings = quadmeasure.spacings_deg(rising([0, 90, 180, 270]))
@@ -53,6 +67,47 @@ def test_case_file_gives_its_known_phase():
     spacings = quadmeasure.spacings_deg(edges)
     assert spacings == pytest.approx([91, 89, 90, 90], abs=1e-3)
     assert quadmeasure.error_deg(spacings) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_exact_quadrature_on_both_edges():
+    rising_spacings, falling_spacings = edges_with_late(1)
+    assert rising_spacings == pytest.approx([90.0] * 4, abs=1e-3)
+    assert falling_spacings == pytest.approx([90.0] * 4, abs=1e-3)
+    assert quadmeasure.worst_error_deg(rising_spacings, falling_spacings) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_rising_edge_two_ps_late():
+    rising_spacings, falling_spacings = edges_with_late(1, rise_late=2e-12)
+    late = 2e-12 / PERIOD * 360.0
+    assert late == pytest.approx(1.152)
+    assert rising_spacings == pytest.approx([90 + late, 90 - late, 90, 90], abs=1e-3)
+    assert falling_spacings == pytest.approx([90.0] * 4, abs=1e-3)
+    assert quadmeasure.worst_error_deg(rising_spacings, falling_spacings) == pytest.approx(late, abs=1e-3)
+
+
+def test_falling_edge_two_ps_late():
+    rising_spacings, falling_spacings = edges_with_late(2, fall_late=2e-12)
+    late = 2e-12 / PERIOD * 360.0
+    assert rising_spacings == pytest.approx([90.0] * 4, abs=1e-3)
+    assert falling_spacings == pytest.approx([90, 90 + late, 90 - late, 90], abs=1e-3)
+    assert quadmeasure.worst_error_deg(rising_spacings, falling_spacings) == pytest.approx(late, abs=1e-3)
+
+
+def test_falling_edge_early_gives_the_same_size():
+    rising_spacings, falling_spacings = edges_with_late(3, fall_late=-2e-12)
+    assert falling_spacings == pytest.approx([90, 90, 90 - 1.152, 90 + 1.152], abs=1e-3)
+    assert quadmeasure.worst_error_deg(rising_spacings, falling_spacings) == pytest.approx(1.152, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [([91, 89, 90, 90], [90, 92.5, 87.5, 90]),
+                                           ([90, 92.5, 87.5, 90], [91, 89, 90, 90])])
+def test_worst_of_rising_and_falling_in_either_order(first, second):
+    assert quadmeasure.worst_error_deg(first, second) == pytest.approx(2.5)
+
+
+def test_falling_spacings_must_be_whole():
+    with pytest.raises(MeasureError):
+        quadmeasure.worst_error_deg([90, 90, 90, 90], [90, 90, 90])
 
 
 # ---------------------------------------------------------------- swapped edge, sign, factor of 2
