@@ -4,7 +4,7 @@
 .subckt lesca_cml2cmos INP INN OUTP OUTN VDD VSS
 
 * ---------------------------------------------------------------- input coupling
-* 384 fF against about 45 fF at each input gate passes 0.9 of the CML swing
+* 384 fF against about 40 fF at each input gate passes 0.9 of the CML swing
 XCP      INP    gp     cap_cmim w=16u l=16u
 XCN      INN    gn     cap_cmim w=16u l=16u
 * about 4.2 kohm, so each input settles at its own switching point within 3 ns

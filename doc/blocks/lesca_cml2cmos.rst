@@ -1,34 +1,39 @@
 .. ==========================================================================
-.. lesca_cml2cmos.rst  CML to CMOS strobe buffer datasheet
+.. lesca_cml2cmos.rst  differential CML to CMOS strobe buffer datasheet
 .. ==========================================================================
 
-==========================================
-lesca_cml2cmos, CML to CMOS strobe buffer
-==========================================
+======================================================
+lesca_cml2cmos, differential CML to CMOS strobe buffer
+======================================================
 
 1. Design
 =========
 
-lesca_cml2cmos turns one CML output of lesca_div2 into a rail-to-rail strobe. INP is
-coupled through a 150 fF cap_cmim into an inverter whose input is biased at its own
-switching point by an rppd of about 8 kohm from its output. Three more inverters, each
-about three times larger than the one before, drive the strobe load. The chain has four
-inversions, so OUT rises when INP rises.
+lesca_cml2cmos turns one differential CML output of lesca_div2 into two complementary
+rail-to-rail strobes. Two instances make the strobe path of lesca_pll. The one on I (IP, IN)
+drives STB0 and STB180, and the one on Q (QP, QN) drives STB90 and STB270.
 
-The AC coupling removes the first inverter's own offset and the common mode of the
-divider output, which moves with the corner. INN is not used
-inside. Each divider output is the INP of exactly one of the four buffers (STB0 from IP,
-STB90 from QP, STB180 from IN, STB270 from QN), so the four divider nodes carry equal
-loads. The P/N ratio of 3 in the second inverter sets its switching point above that of
-the first and brings the duty cycle to 50% at typical.
+Each input is coupled through a 384 fF cap_cmim into an inverter whose gate is biased at its
+own switching point by an rppd of about 4.2 kohm from its output. The coupling removes the
+common mode of the divider output and the offset of the first inverter. A second inverter on
+each side drives the strobe load, so OUTP is in phase with INP. Two cross-coupled inverters of
+a quarter of the output stage's size join OUTP and OUTN, so that the two outputs switch
+together and each edge is set by both sides of the path rather than by one chain.
 
-The bias settles with a time constant of about 1.2 ns after the clock starts. A
-measurement of phase must wait about 8 ns.
+Every transistor is drawn as separate finger instances. The kit draws its length mismatch
+(2 nm one sigma) once for each instance, whatever its width, and a PMOS at L 0.13 um changes
+its current by 2.1% for 2 nm while an NMOS changes by 0.2% (model, typical, DC at \|VGS\| 1.2 V and \|VDS\| 0.6 V). A wide PMOS
+drawn as one instance would therefore keep a delay spread that no width removes. The first
+stage's NMOS has L 0.26 um, which doubles its area for threshold matching. Its threshold is
+0.35 V against 0.46 V at 0.13 um, so it keeps most of its drive.
+
+The input bias settles with a time constant of about 1.8 ns after the clock starts. A
+measurement of phase must wait about 7 ns.
 
 2. Ports
 ========
 
-The ports are those of the architecture, in this order.
+The ports are those of the architecture, in this order. The buffer needs no bias current.
 
 .. table:: Ports of lesca_cml2cmos
 
@@ -36,8 +41,9 @@ The ports are those of the architecture, in this order.
    Port   Dir    Meaning
    =====  =====  ==========================================================
    INP    in     CML input, AC-coupled
-   INN    in     Complement of INP, not connected inside
-   OUT    out    Strobe, rail to rail, in phase with INP
+   INN    in     Complement of INP, AC-coupled
+   OUTP   out    Strobe, rail to rail, in phase with INP
+   OUTN   out    Strobe, rail to rail, in phase with INN
    VDD    in     Supply
    VSS    in     Ground
    =====  =====  ==========================================================
@@ -45,94 +51,169 @@ The ports are those of the architecture, in this order.
 3. Sizes
 ========
 
-The devices are listed below. All lengths are the kit's minimum of 0.13 um.
+The devices of one side are listed below, as fingers times the width and length of one
+finger. The other side is the same.
 
-.. table:: Devices of lesca_cml2cmos
+.. table:: Devices of lesca_cml2cmos, one side
 
-   ===============  ====================  ==================================================
-   Devices          Size                  Reason
-   ===============  ====================  ==================================================
-   XCIN             cap_cmim 10 x 10 um   150 fF against about 25 fF at gate1
-   XRFB             rppd 0.5/15 um        About 8 kohm, bias settles within 2 ns
-   XMN1, XMP1       3/0.13, 7.5/0.13 um   Self-biased first stage, switching point 0.62 V
-   XMN2, XMP2       2/0.13, 6/0.13 um     P/N of 3 for a 50% duty cycle
-   XMN3, XMP3       4/0.13, 10/0.13 um    Fanout near 3 (tables/inverter_delay.csv)
-   XMN4, XMP4       8/0.13, 20/0.13 um    Drives 145 fF of strobe load
-   ===============  ====================  ==================================================
+   ===============  ============================  ==============================================
+   Devices          Size                          Reason
+   ===============  ============================  ==============================================
+   XCP              cap_cmim 16 x 16 um           384 fF against about 40 fF at the first gates
+   XRP              rppd 0.5/8 um                 About 4.2 kohm, bias settles within 7 ns
+   XNAP0 to 3       NMOS 4 x 2/0.26 um            First stage, long for threshold matching
+   XPAP0 to 15      PMOS 16 x 1.25/0.13 um        First stage, switching point near 0.6 V
+   XNBP0 to 3       NMOS 4 x 5/0.13 um            Output stage, fanout near 2.5
+   XPBP0 to 15      PMOS 16 x 3.125/0.13 um       Output stage, 150 fF of strobe load
+   XNXP0 to 1       NMOS 2 x 2.5/0.13 um          Cross-coupling, a quarter of the output stage
+   XPXP0 to 7       PMOS 8 x 1.5625/0.13 um       Cross-coupling
+   ===============  ============================  ==============================================
 
 4. Results
 ==========
 
 All figures come from the schematic with the kit's junction areas and the estimated wire
 loads, in the quad bench (benches/quad.py). The bench drives lesca_div2 from a 3.2 GHz
-differential sine of 0.35 V peak about VDD behind 150 ohm a side, biases it from
-lesca_bias, and loads every strobe with 100 fF of PHY clock input and 45 fF that stands for
-the clock input of lesca_div16 (on STB0) or its dummy (on the three other phases). Both are
-cap_cmim. The 45 fF is the effective capacitance of the clock input of lesca_div16, taken
-in a standalone run at typical as the charge it drew on each edge of an ideal 1.6 GHz clock with 40 ps
-edges, divided by the supply. It includes the cell's 24 um of clocked gate width and its
-10 fF wire estimate.
+differential sine of 0.35 V peak about VDD behind 150 ohm a side and biases it from
+lesca_bias. Both buffers load the divider as in lesca_pll. Every strobe drives 100 fF of PHY
+clock input and 10 fF of wire, all cap_cmim. STB0 clocks lesca_div16, released from reset
+2 ns into the run, and the three other phases carry a 40 fF dummy for its clock input. One
+source feeds every block through 1 ohm, as in lesca_pll. Zero-volt sources at the supply
+pins of the divider, the strobe path and lesca_div16 give the power split.
 
-The bench measures over eight 1.6 GHz cycles after 8 ns. error_deg is the worst deviation
-of the four rising-edge spacings (STB0 to STB90 to STB180 to STB270 to STB0) from 90 deg,
-with each spacing averaged over the cycles. duty_worst_pct is the duty cycle farthest from
-50%. Both are taken at half the supply.
+The bench measures from 7.5 ns to 11.5 ns at half the supply. error_deg is the worst
+deviation from 90 deg of the eight spacings, STB0 to STB90 to STB180 to STB270 to STB0 for
+the rising edges and the same for the falling edges, each averaged over the cycles.
+duty_worst_pct is the duty cycle farthest from 50%. power_mw is the power of lesca_div2 and
+the strobe path with its loads.
 
-The results without mismatch are given below. The power covers lesca_div2 and the four
-buffers, and the buffers' share comes from their separate supply in the same run.
+The results without mismatch are given below. They were run with ``signoff sim
+signoff/lesca.toml quad --corner typ --samples 0`` (and slow, fast).
 
 .. table:: Quad bench without mismatch
 
    ===========================================  ======  ======  ======
    Figure                                       typ     slow    fast
    ===========================================  ======  ======  ======
-   error_deg                                    0.017   0.042   0.008
-   duty_worst_pct                               50.1    50.9    50.1
-   power_mw (lesca_div2 and four buffers)       6.53    5.57    7.70
-   Power of the four buffers, mW                3.17    2.88    3.50
-   Delay from IP crossing to STB0 rising, ps    193     288     130
-   ngspice CPU a run, s                         9.0     9.6     10.2
+   error_deg                                    0.105   0.405   0.348
+   duty_worst_pct                               51.17   49.76   50.94
+   power_mw (lesca_div2 and strobe path)        8.43    6.95    10.14
+   Strobe path with its loads, mW               5.08    4.28    5.96
+   lesca_div2, mW                               3.36    2.67    4.19
+   lesca_div16, mW                              0.10    0.09    0.13
+   Delay from CKP crossing to STB0 rising, ps   223     296     162
+   ngspice CPU a run, s                         27.0    44.6    49.8
    ===========================================  ======  ======  ======
 
-They were run with ``signoff sim signoff/lesca.toml quad --corner typ --samples 0`` (and
-slow, fast). The buffers' budget is 6.5 mW at typical with their loads, and the typical
-figure of 3.17 mW is within it.
+The strobe path's budget is 7.0 mW at typical with its loads, and it takes 5.08 mW. The
+CPU figures were taken on a machine shared with other runs.
 
-With mismatch, the bench was run for three samples at each corner with ``signoff sim
-signoff/lesca.toml quad --corner typ --samples 3`` (and slow, fast). The results are given
-below against the specification's limit of 2 deg, which every one of 30 samples must meet.
+The quadrature row was run with ``signoff sim signoff/lesca.toml quad --corner typ --samples
+30`` and then ``--corner slow,fast --samples 30``. The results are given below against the
+specification's limit of 2 deg, which every sample must meet.
 
-.. table:: Quad bench with mismatch, error_deg of each sample
+.. table:: Quad bench with mismatch, 30 samples a corner
 
-   ========  ========  ========  ========
-   Corner    Sample 1  Sample 2  Sample 3
-   ========  ========  ========  ========
-   typ       5.47      4.53      1.54
-   slow      6.51      5.91      2.50
-   fast      4.41      3.23      1.26
-   ========  ========  ========  ========
+   ====================================  ======  ======  ======
+   Figure                                typ     slow    fast
+   ====================================  ======  ======  ======
+   error_deg, worst                      3.33    3.46    2.66
+   error_deg, median                     1.18    1.53    1.12
+   Samples above 2 deg                   5       6       3
+   ngspice CPU a run, mean, s            34.5    30.1    31.7
+   ====================================  ======  ======  ======
 
-The quadrature row is missed. The error comes from the spread of the buffer delays. In a
-standalone run with eight buffers on one ideal CML source (typical, mismatch seeds 1 to 3), the
-standard deviation of the buffer delay was 3.7 ps, or 2.1 deg, against 0.24 to 0.85 deg of
-worst spacing error from lesca_div2 and lesca_bias alone (see the lesca_div2 datasheet).
-With the mismatch switched on for one inverter at a time (seed 1), the four inverters gave
-2.1, 2.3, 0.8 and 1.4 ps in order. Setting the kit's length mismatch
-(sg13g2_lv_nmos_dl_mm and sg13g2_lv_pmos_dl_mm, 2 nm one sigma for each instance, whatever
-its width) to zero cut the output inverter's share from 1.4 ps to 0.2 ps and the whole
-spread from 3.8 ps to 2.5 ps. The output inverter's spread (1.4 ps of a 61 ps delay) is
-therefore set by a length mismatch that does not shrink with width, and twice the widths
-gave little (3.6 ps against 4.3 ps on an earlier cut).
+The quadrature row is missed at every corner. The first cut gave 7.12, 8.75 and 5.52 deg in
+the same row. At typical most of the error is a skew between the I and the Q phases. Taken
+as the mean of the Q edges less the mean of the I edges, it has a standard deviation of
+0.87 deg over the 60 sets of spacings (rising and falling), and the rest of the error is at
+most 1.6 deg.
 
-5. Open items
+The share of lesca_div2 and lesca_bias was taken from standalone runs of the typical quad
+deck with the transistor mismatch of the two buffers switched off (mm_ok=0 on their devices)
+and seeds 1 to 6, the same as samples 1 to 6 above. The results are given below.
+
+.. table:: Share of the divider, typical, error_deg
+
+   ====================================  =====  =====  =====  =====  =====  =====
+   Seed                                  1      2      3      4      5      6
+   ====================================  =====  =====  =====  =====  =====  =====
+   Whole strobe path                     1.03   1.13   1.83   1.02   1.81   1.54
+   Buffer transistors without mismatch   0.17   0.69   1.26   0.21   1.18   1.44
+   ====================================  =====  =====  =====  =====  =====  =====
+
+In these runs the error keeps the I to Q pattern, so the divider's own skew between I and
+Q is now as large as the buffers' share or larger.
+
+The bench was also run once at the two crossings that the specification's ranges allow,
+with three samples each, by ``signoff sim signoff/lesca.toml quad --corner slow --at
+temp=-40 --samples 3`` and ``--corner fast --at temp=125 --at vdd=1.14 --samples 3``. The
+results are given below.
+
+.. table:: Quad bench at the crossings, three samples, error_deg
+
+   ====================================  ========  ========  ========  ==============
+   Crossing                              Sample 1  Sample 2  Sample 3  Worst duty (%)
+   ====================================  ========  ========  ========  ==============
+   slow, 1.14 V, -40 C                   1.70      2.77      5.50      53.54
+   fast, 1.14 V, 125 C                   1.03      1.01      1.03      50.75
+   ====================================  ========  ========  ========  ==============
+
+The slow and cold crossing is the worst case of the path. The inverters there run with
+little overdrive about their switching points, so mismatch moves the edges and the duty
+cycle most.
+
+5. Attempts at the quadrature row
+=================================
+
+The row stays unmet. The attempts are listed below in order. Attempts 1 and 2 were made on
+the first cut. Attempts 3 to 5 were first compared in a standalone deck at typical, which
+is not one of the project's benches: four buffers on one lesca_div2, two on I and two on Q,
+each output with 100 fF and 45 fF of cap_cmim, the divider and bias with their transistor
+mismatch switched off, and seeds 1 to 3. Its figure is the RMS spread of each buffer edge's
+delay about the mean of the four buffers in the same run, over twelve buffers and their
+four edges. Attempt 5 is the cut described here, and its row figures come from the quad
+bench.
+
+.. table:: Attempts at the quadrature row
+
+   =======  ==============================================================  ===============================
+   Attempt  Change                                                          Result
+   =======  ==============================================================  ===============================
+   1        First cut, four single-ended self-biased chains                 7.12, 8.75, 5.52 deg (typ,
+                                                                            slow, fast, 30 samples)
+   2        Twice the widths of the first cut                               3.6 ps against 4.3 ps of delay
+                                                                            spread (standalone)
+   3        Differential, three stages a side (6/15, 12/30 and 16/40 um),   1.32 ps (standalone)
+            cross-coupled after the second and third, PMOS in 16 fingers
+   4        Two stages a side (8/20 and 20/50 um), cross-coupled at the     0.86 ps (standalone)
+            outputs only
+   5        As attempt 4 with the first NMOS at L 0.26 um                   0.76 ps (standalone), 3.33,
+                                                                            3.46, 2.66 deg (typ, slow,
+                                                                            fast, 30 samples)
+   =======  ==============================================================  ===============================
+
+Variants of attempt 5 in the same standalone deck did no better. Without the
+cross-coupling the spread was 1.45 ps, with the coupling raised to half the output stage
+1.02 ps, and with 8 PMOS fingers in place of 16 0.98 ps. A larger first stage (12/30 um with
+a 490 fF coupling cap and about 3 kohm of bias resistance) gave 2.4 ps. That case was not
+examined further. With the buffers' transistor mismatch switched off, the spread left by
+the passives was 0.32 ps.
+
+6. Open items
 =============
 
-The quadrature row (at most 2 deg under mismatch, 30 samples) is not met by this cut and
-needs a change of approach. A retiming of the strobes by the 3.2 GHz clock, a coupling
-between the four phases (which needs ports beyond INP, INN and OUT), or a trim would
-each remove the delay spread of the buffer chain from the phase. Drawing each inverter as
-several separate finger instances also averages the per-instance length mismatch, at the
-cost of devices in the loop simulation.
+The quadrature row (at most 2 deg over 30 samples) is missed, with a best worst case of
+2.66 deg at fast and 3.46 deg at slow, and stays on the pending list. The divider's skew
+between I and Q must come down next, since it now holds about half of the error. Its
+clock pairs and latch pairs are the first candidates. Note that the error without mismatch
+is 0.41 deg at slow and 0.35 deg at fast, with STB0 early at slow and late at fast against
+the other phases. The likely cause is that the clock input of lesca_div16 on STB0 and the
+40 fF dummies on the other phases differ away from typical, which was not run apart. A
+dummy built as a copy of the divider's clock input would remove that cause.
 
-No layout exists, so every figure is from the schematic. The clock input of lesca_div16 is
-an estimated capacitance here because that cell is not in the bench's cell list.
+The bench takes 30 to 50 CPU seconds a run on a machine shared by other runs, against about
+12 s before, because each buffer now has 100 transistor instances and lesca_div16 is in the
+deck. The 90 runs of the row took 48 minutes of CPU.
+
+No layout exists, so every figure is from the schematic.

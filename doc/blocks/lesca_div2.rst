@@ -77,10 +77,10 @@ density.
 
 All figures come from the schematic with the kit's junction areas and the estimated wire
 loads. They were made by the quad bench, which drives the divider from a 3.2 GHz
-differential sine of 0.35 V peak about VDD behind 150 ohm on each side, biases it from
-lesca_bias, and loads it with four lesca_cml2cmos buffers and their strobe loads. The
-power figure of the bench covers lesca_div2 and the four buffers, and the divider's own
-share is taken from the average current of its separate supply in the same run.
+differential sine of 0.35 V peak about VDD behind 150 ohm on each side and biases it from
+lesca_bias. The figures of this section were made with the first cut of the strobe path,
+four single-ended buffers on a supply of their own, unless the text names the
+differential strobe path of the lesca_cml2cmos datasheet.
 
 .. table:: Results at the three corners, without mismatch
 
@@ -124,14 +124,22 @@ The runs were made with ``signoff sim signoff/lesca.toml quad --corner typ,slow,
 --samples 0 --at fclk=2.9e9,3.6e9 --at swing=0.3``, and for the crossings with
 ``--corner slow --at temp=-40`` and ``--corner fast --at vdd=1.14 --at temp=125``.
 
-The quadrature error under mismatch is reported in the lesca_cml2cmos datasheet, because
-the buffers dominate it. In standalone runs of the typical quad deck with mismatch seeds 1
-to 4 and the buffers' mismatch switched off (mm_ok=0 on their devices), lesca_div2 with
-lesca_bias gave 0.57, 0.28, 0.85 and 0.24 deg.
+The quadrature error under mismatch is reported in the lesca_cml2cmos datasheet. With the
+first cut of the strobe path, in standalone runs of the typical quad deck with mismatch
+seeds 1 to 4 and the buffers' mismatch switched off (mm_ok=0 on their devices), lesca_div2
+with lesca_bias gave 0.57, 0.28, 0.85 and 0.24 deg. With the differential strobe path the
+same kind of run gave 0.17 to 1.44 deg over seeds 1 to 6, about half of the whole error,
+mostly as a skew between I and Q.
+
+With the differential strobe path on one shared supply, the divider takes 3.36 mW at
+typical, 2.67 mW at slow and 4.19 mW at fast, in ``signoff sim signoff/lesca.toml quad
+--corner typ --samples 0`` (and slow, fast).
 
 5. Open items
 =============
 
+The skew between I and Q under mismatch (section 4) is now about half of the quadrature
+error of the strobe path, so the divider's matching must improve for that row to be met.
 No layout exists, so every figure is from the schematic. The divider was not run with the
 DCO itself. Its input capacitance above should be carried by the DCO bench, which loads
 the DCO with lesca_div2 directly.
