@@ -7,7 +7,7 @@
 * 384 fF against about 40 fF at each input gate passes 0.9 of the CML swing
 XCP      INP    gp     cap_cmim w=16u l=16u
 XCN      INN    gn     cap_cmim w=16u l=16u
-* about 4.2 kohm, so each input settles at its own switching point within 3 ns
+* about 4.2 kohm, each gate settles at its own switching point with a 1.8 ns time constant
 XRP      xn     gp     VSS      rppd w=0.5u l=8u
 XRN      xp     gn     VSS      rppd w=0.5u l=8u
 
@@ -106,7 +106,7 @@ XPBN15   OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
 
 * ---------------------------------------------------------------- output cross-coupling
 * A quarter of the output stage. Half slowed both edges with no gain in
-* matching, and the buffer without it had twice the delay spread.
+* matching, and without it the delay spread was 1.7 times larger.
 * OUTN drives OUTP
 XNXP0    OUTP   OUTN   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u
 XNXP1    OUTP   OUTN   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u

@@ -194,11 +194,12 @@ bench.
    =======  ==============================================================  ===============================
 
 Variants of attempt 5 in the same standalone deck did no better. Without the
-cross-coupling the spread was 1.45 ps, with the coupling raised to half the output stage
-1.02 ps, and with 8 PMOS fingers in place of 16 0.98 ps. A larger first stage (12/30 um with
-a 490 fF coupling cap and about 3 kohm of bias resistance) gave 2.4 ps. That case was not
-examined further. With the buffers' transistor mismatch switched off, the spread left by
-the passives was 0.32 ps.
+cross-coupling the spread was 1.45 ps. With the coupling raised to half of the output stage
+it was 0.83 ps, and with a quarter-size coupling added after the first stage as well
+1.02 ps. With 8 PMOS fingers in place of 16 it was 0.98 ps. A larger buffer (12/30 and
+24/60 um, a 600 fF coupling cap, about 3.1 kohm of bias resistance and 8 PMOS fingers) gave
+2.4 ps, and that case was not examined further. With the transistor mismatch of attempt 4
+switched off, the spread left by the passives was 0.32 ps.
 
 6. Open items
 =============
