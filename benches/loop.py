@@ -42,15 +42,24 @@ DAC_EDGE    = "50p"
 
 # ---------------------------------------------------------------- DCO runs
 DCO_STEP     = 6.25e-12
-DCO_STOP     = 3e-9
-DCO_SETTLE   = 1.2e-9
+DCO_STOP     = 4.5e-9
+DCO_SETTLE   = 2e-9
 BAND_GUESS   = 16
 BAND_STEP    = 19.4e6
 FINE_LOW     = 4
 FINE_HIGH    = 60
 BAND_RUNS    = 4
-SETTLED_STOP = 60e-9
-SETTLED_FROM = 40e-9
+
+# ---------------------------------------------------------------- settled swing
+SWING_STOP   = 40e-9
+SWING_FROM   = 30e-9
+SWING_KICK   = 0.04
+SWING_RUNS   = 3
+TAIL_GATE    = "xpll.xdco.xtail.ng"
+GATE_JUMP    = 8e-3
+GATE_GAIN    = 0.85
+GATE_WITHIN  = 0.4e-3
+KICK_SHARE   = 0.106
 
 # ---------------------------------------------------------------- detector runs
 STROBE_PERIOD = 1 / (F_DCO / 2)
@@ -248,35 +257,100 @@ def pll_instance():
     return ["Xpll", wrap(ports), "+ lesca_pll"]
 
 
-def dco_body(vdd, band, units, record, stop=None):
-    """lesca_pll at fixed codes, so that the DCO sees the loop's loads and supply, started from .ic."""
+def dco_body(vdd, band, units, record, stop=None, start=None):
+    """lesca_pll at fixed codes, so that the DCO sees the loop's loads and supply.
+
+    start holds the .ic of the settled swing. Without it the tank starts from a small kick.
+    """
+    start = start or {"xpll.dcop": vdd + SWING_KICK, "xpll.dcon": vdd - SWING_KICK}
     return "\n".join([
         f"Vdd    vdd_src 0 {vdd:.4g}",
         "Rdd    vdd_src vdda 1",
         "Rss    vssa    0    1",
         *fixed_codes(vdd, band, units),
         *pll_instance(),
-        f".ic v(xpll.dcop)={vdd + 0.04:.4g} v(xpll.dcon)={vdd - 0.04:.4g}",
+        ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(start.items())),
         ".options method=trap klu",
-        ".save v(xpll.dcop) v(xpll.dcon)",
+        f".save v(xpll.dcop) v(xpll.dcon) v({TAIL_GATE})",
         ".control",
         "set num_threads=1",
         f"tran 1p {stop or DCO_STOP!r} 0 {DCO_STEP!r}",
-        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon) v(xpll.dcop)+v(xpll.dcon) v({TAIL_GATE})",
         ".endc",
     ])
 
 
-def dco_frequency(conditions, band, units, stop=None, settle=DCO_SETTLE):
-    name = f"loop_dco_b{band}_f{units}" + ("_settled" if stop else "")
+def dco_run(conditions, name, band, units, stop, start, settle):
+    """One fixed-code DCO run: frequency, peak differential swing, common mode and mean tail gate after settle."""
     spicebench.run(conditions, name, conditions.deck(f"lesca_pll DCO at band {band} fine {units}",
-                                                     dco_body(conditions.vdd, band, units, name, stop),
+                                                     dco_body(conditions.vdd, band, units, name, stop, start),
                                                      DCO_LEAVES + ["lesca_pll"]))
     try:
-        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
-        frequency = dcomeasure.crossing_frequency(time, differential, settle, cycles=3)
+        time, differential, total, gate = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1, 3, 5])
+        return {"frequency": dcomeasure.crossing_frequency(time, differential, settle, cycles=3),
+                "amplitude": dcomeasure.peak_swing(time, differential, settle),
+                "common_mode": 0.5 * dcomeasure.cycle_mean(time, total, differential, settle),
+                "tail_gate": dcomeasure.cycle_mean(time, gate, differential, settle)}
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"DCO run {name}: {error}") from None
+
+
+# ============================================================================
+# settled swing
+# ============================================================================
+SWINGS = {}
+
+
+def swing_start(vdd, swing, gate):
+    """.ic of a DCO run that starts on the settled swing.
+
+    The .ic holds the tank nodes at DC, so the coil carries a current set by its series
+    resistance and the tank starts well above the differential step. KICK_SHARE of the
+    settled amplitude lands near it. The tail gate sits behind a 10 ns filter and would
+    take about 20 ns to settle, so it gets its own .ic, set below the settled mean by the
+    jump that the start of the oscillation couples onto it.
+    """
+    half = 0.5 * KICK_SHARE * swing["amplitude"]
+    return {"xpll.dcop": swing["common_mode"] + half, "xpll.dcon": swing["common_mode"] - half, TAIL_GATE: gate}
+
+
+def settled_swing(conditions):
+    """Settled swing of the corner, once a bench: amplitude, common mode and tail gate of a 40 ns run at
+    band 16 fine 32, the tail gate .ic that lands on it, and the short read at the same codes."""
+    key = (str(conditions.folder), conditions.corner)
+    if key in SWINGS:
+        return SWINGS[key]
+    settled = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_40ns", BAND_GUESS, 32, SWING_STOP, None, SWING_FROM)
+    gate = settled["tail_gate"] - GATE_JUMP
+    for index in range(SWING_RUNS):
+        start = swing_start(conditions.vdd, settled, gate)
+        short = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_swing{index}", BAND_GUESS, 32, DCO_STOP, start,
+                        DCO_SETTLE)
+        miss = settled["tail_gate"] - short["tail_gate"]
+        print(f"swing {index}: tail gate .ic {gate:.5f} V, mean {short['tail_gate']:.5f} V against "
+              f"{settled['tail_gate']:.5f} V, {short['frequency'] / 1e9:.6f} GHz against "
+              f"{settled['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
+        if abs(miss) <= GATE_WITHIN:
+            break
+        gate += miss / GATE_GAIN
+    else:
+        raise spicebench.BenchError(f"{SWING_RUNS} runs did not bring the tail gate within "
+                                    f"{GATE_WITHIN * 1e3:.1f} mV of its settled mean")
+    swing = dict(settled, start=start, read_error=short["frequency"] - settled["frequency"],
+                 reads={(BAND_GUESS, 32): short["frequency"]})
+    SWINGS[key] = swing
+    return swing
+
+
+def dco_frequency(conditions, band, units, stop=None, settle=DCO_SETTLE):
+    """DCO frequency at fixed codes, read on the settled swing of the corner."""
+    swing = settled_swing(conditions)
+    if stop is None and (band, units) in swing["reads"]:
+        return swing["reads"][band, units]
+    name = f"loop_dco_b{band}_f{units}" + ("_long" if stop else "")
+    frequency = dco_run(conditions, name, band, units, stop, swing["start"], settle)["frequency"]
+    if stop is None:
+        swing["reads"][band, units] = frequency
     print(f"dco band {band} fine {units}: {frequency / 1e9:.6f} GHz", file=sys.stderr)
     return frequency
 
@@ -314,19 +388,6 @@ def find_band(conditions):
             break
         band = following
     raise spicebench.BenchError(f"no band holds 3.2 GHz between fine {FINE_LOW} and {FINE_HIGH}: {tried}")
-
-
-def settled_integral(conditions, band, integral):
-    """The integral corrected by one long run at its nearest code.
-
-    The short runs read the DCO 2 MHz low at typical, because its swing and frequency settle
-    with a time constant near 20 ns after the start. The gain per unit comes from the short
-    runs, where both fine ends share that error.
-    """
-    units = min(64, max(0, round(integral)))
-    gain = (dco_frequency(conditions, band, 0) - dco_frequency(conditions, band, 64)) / 64
-    frequency = dco_frequency(conditions, band, units, stop=SETTLED_STOP, settle=SETTLED_FROM)
-    return units + (frequency - F_DCO) / gain
 
 
 # ============================================================================
@@ -495,7 +556,6 @@ def bench():
 
     # band, integral and balance point
     band, integral = find_band(conditions)
-    integral = settled_integral(conditions, band, integral)
     dco_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock
     balance = balance_point(conditions)
     bbpd_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock - dco_cpu

@@ -197,3 +197,152 @@ def judge(errors_ps, locked_levels, window=WINDOW, limit_ps=LIMIT_PS):
         "final_error_ps": float(np.mean(last)),
         "worst_error_last60_ps": worst,
     }
+
+
+# ============================================================================
+# ten-cycle transistor run
+# ============================================================================
+F_REF          = 100e6
+F_DCO          = 3.2e9
+DCO_CYCLES     = 32
+BAND_STEP_HZ   = 19.4e6
+GEAR1_KP_UNITS = 1.0
+GAIN_TOLERANCE = 0.3
+FALL_SHARE     = 0.5
+RECORD_COLUMNS = ("cycle", "reference_s", "feedback_s", "dco_cycles", "fine")
+
+
+def counts_between(crossings, feedbacks):
+    """DCO rising crossings from each feedback edge up to the next."""
+    crossings = np.sort(np.asarray(crossings, dtype=float))
+    feedbacks = np.asarray(feedbacks, dtype=float)
+    if feedbacks.size < 2 or np.any(np.diff(feedbacks) <= 0):
+        raise MeasureError("feedback edges must be two or more and increasing")
+    positions = np.searchsorted(crossings, feedbacks)
+    return np.diff(positions).astype(int)
+
+
+def write_record(path, references, feedbacks, dco_cycles, fine):
+    """Cycle table of a transistor run. Row k holds edge k and the interval to edge k + 1, which the last
+    row lacks."""
+    lines = [",".join(RECORD_COLUMNS)]
+    for cycle, (reference, feedback) in enumerate(zip(references, feedbacks)):
+        tail = f"{int(dco_cycles[cycle])},{int(fine[cycle])}" if cycle < len(feedbacks) - 1 else ","
+        lines.append(f"{cycle},{float(reference)!r},{float(feedback)!r},{tail}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_record(path):
+    """A cycle table written by write_record, as arrays; intervals have one entry fewer than edges."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    rows = [line.split(",") for line in path.read_text().split("\n") if line.strip()]
+    if not rows or tuple(word.strip() for word in rows[0]) != RECORD_COLUMNS:
+        raise MeasureError(f"{path} does not start with the columns {','.join(RECORD_COLUMNS)}")
+    references, feedbacks, counts, fine = [], [], [], []
+    for number, row in enumerate(rows[1:]):
+        last = number == len(rows) - 2
+        if len(row) != len(RECORD_COLUMNS):
+            raise MeasureError(f"{path} row {number + 1} holds {len(row)} fields")
+        try:
+            if int(row[0]) != number:
+                raise MeasureError(f"{path} row {number + 1} is cycle {row[0]}")
+            references.append(float(row[1]))
+            feedbacks.append(float(row[2]))
+            if last:
+                if row[3].strip() or row[4].strip():
+                    raise MeasureError(f"{path} last row holds an interval")
+            else:
+                counts.append(int(row[3]))
+                fine.append(int(row[4]))
+        except ValueError:
+            raise MeasureError(f"{path} row {number + 1} is not a number: {','.join(row)}") from None
+    if not (np.all(np.isfinite(references)) and np.all(np.isfinite(feedbacks))):
+        raise MeasureError(f"{path} holds an edge time that is not finite")
+    return {"references": np.array(references), "feedbacks": np.array(feedbacks),
+            "dco_cycles": np.array(counts, dtype=int), "fine": np.array(fine, dtype=float)}
+
+
+def expected_gain_ps(fine_gain_hz, period_s=1 / F_REF, frequency_hz=F_DCO):
+    """Change of the time error in ps a cycle for one more fine unit held over the cycle."""
+    return -period_s * fine_gain_hz / frequency_hz * 1e12
+
+
+def judge_transistor(record, balance_s, fine_gain_hz, cycles=10, period_s=1 / F_REF, frequency_hz=F_DCO,
+                     kp_units=GEAR1_KP_UNITS, band_step_hz=BAND_STEP_HZ):
+    """Pass rule of the transistor run over its first cycles intervals.
+
+    Every interval must hold DCO_CYCLES DCO cycles and last the reference period within one band step.
+    A least-squares line of each interval's change of error against the fine code held in it gives
+    a drift and a gain. More units slow the DCO and so make the next edge later, which is the gain
+    sign that the logic's correction needs, and the gain must lie within GAIN_TOLERANCE of the fine
+    gain. The error must fall by FALL_SHARE of what the gear-1 proportional step predicts.
+    """
+    references = np.asarray(record["references"], dtype=float)
+    feedbacks = np.asarray(record["feedbacks"], dtype=float)
+    counts = np.asarray(record["dco_cycles"])
+    fine = np.asarray(record["fine"], dtype=float)
+    if references.size != feedbacks.size or counts.size != fine.size or counts.size != feedbacks.size - 1:
+        raise MeasureError("edges and intervals of the record do not match")
+    if counts.size < cycles:
+        raise MeasureError(f"the record holds {counts.size} intervals, fewer than {cycles}")
+    if not (math.isfinite(balance_s) and math.isfinite(fine_gain_hz)):
+        raise MeasureError("balance point or fine gain is not a finite number")
+    references, feedbacks = references[:cycles + 1], feedbacks[:cycles + 1]
+    counts, fine = counts[:cycles], fine[:cycles]
+    errors = (feedbacks - references - balance_s) * 1e12
+    if np.any(np.abs(errors + balance_s * 1e12) >= period_s / 2 * 1e12):
+        raise MeasureError("a feedback edge lies more than half a period from its reference edge")
+
+    # count and period
+    periods = (np.diff(feedbacks) - period_s) * 1e12
+    period_limit = period_s * band_step_hz / frequency_hz * 1e12
+    worst_period = float(periods[np.argmax(np.abs(periods))])
+
+    # gain fit
+    changes = np.diff(errors)
+    expected = expected_gain_ps(fine_gain_hz, period_s, frequency_hz)
+    gain = float(np.polyfit(fine, changes, 1)[0]) if np.ptp(fine) > 0 else 0.0
+    gain_ok = expected > 0 and gain > 0 and abs(gain - expected) <= GAIN_TOLERANCE * expected
+
+    # fall of the error
+    predicted = min(abs(errors[0]), cycles * kp_units * abs(expected))
+    fall = abs(errors[0]) - abs(errors[-1])
+    fall_ok = predicted > 0 and fall >= FALL_SHARE * predicted
+
+    count_ok = bool(np.all(counts == DCO_CYCLES))
+    period_ok = abs(worst_period) <= period_limit
+    return {
+        "passed": int(count_ok and period_ok and gain_ok and fall_ok),
+        "count_ok": int(count_ok),
+        "count_min": int(counts.min()),
+        "count_max": int(counts.max()),
+        "period_ok": int(period_ok),
+        "period_worst_ps": worst_period,
+        "gain_ok": int(gain_ok),
+        "gain_ps_per_unit": float(gain),
+        "gain_expected_ps_per_unit": float(expected),
+        "mean_change_ps": float(np.mean(changes)),
+        "fall_ok": int(fall_ok),
+        "fall_ps": float(fall),
+        "fall_predicted_ps": float(predicted),
+        "first_error_ps": float(errors[0]),
+        "last_error_ps": float(errors[-1]),
+        "errors_ps": errors,
+    }
+
+
+def step_error_pct(model_errors, transistor_errors):
+    """Agreement of the model's replay with the transistor run: the sum over the cycles of
+    |model - transistor| over the sum of |transistor|, in percent."""
+    model = np.asarray(model_errors, dtype=float)
+    transistor = np.asarray(transistor_errors, dtype=float)
+    if model.ndim != 1 or model.shape != transistor.shape or model.size == 0:
+        raise MeasureError(f"the model gives {model.size} cycles and the transistor run {transistor.size}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise MeasureError("a cycle of the model or the transistor run has no error")
+    scale = np.sum(np.abs(transistor))
+    if not scale > 0:
+        raise MeasureError("the transistor run shows no error to compare with")
+    return float(100 * np.sum(np.abs(model - transistor)) / scale)

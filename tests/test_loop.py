@@ -304,11 +304,10 @@ def test_unreachable_first_error_fails(monkeypatch):
         bench.align(None, 15, 20.0, 0.0, {})
 
 
-def test_settled_run_corrects_the_integral(monkeypatch):
+def test_swing_start_sits_on_the_settled_common_mode():
     bench = loop_bench()
-
-    def table(conditions, band, units, stop=None, settle=None):
-        return 3.21e9 - 0.625e6 * units + (1.25e6 if stop else 0.0)
-
-    monkeypatch.setattr(bench, "dco_frequency", table)
-    assert bench.settled_integral(None, 15, 16.2) == pytest.approx(18.0)
+    swing = {"amplitude": 0.845, "common_mode": 1.186}
+    start = bench.swing_start(1.2, swing, 0.536)
+    assert start["xpll.dcop"] - start["xpll.dcon"] == pytest.approx(bench.KICK_SHARE * 0.845)
+    assert 0.5 * (start["xpll.dcop"] + start["xpll.dcon"]) == pytest.approx(1.186)
+    assert start[bench.TAIL_GATE] == 0.536

@@ -1,67 +1,122 @@
 # ============================================================================
-# test_looptwo.py  checks of the ten-cycle transistor run
+# test_looptwo.py  pass rule of the ten-cycle transistor run
 # ============================================================================
 import numpy as np
 import pytest
 
-from benches import looptwo, spicebench
+from benches import loopmeasure
+from benches.loopmeasure import MeasureError
 
-PERIOD = 10e-9
-DCO = 3.2e9
-
-
-def records(errors_ps, fine, spacing=PERIOD):
-    """Reference edges every period, feedback edges at the given errors, one fine code a cycle."""
-    references = np.arange(len(errors_ps)) * PERIOD + 1e-9
-    feedbacks = references[0] + np.arange(len(errors_ps)) * spacing + np.asarray(errors_ps) * 1e-12
-    return {"references": references, "feedbacks": feedbacks, "fine": list(fine)}
+CASES = loopmeasure.Path(__file__).resolve().parent / "cases"
+FINE_GAIN = -0.63e6
 
 
-LATE = [40, 38, 36, 34, 32, 30, 28, 26, 24, 22, 20]
-FALLING = [44, 43, 43, 43, 43, 43, 43, 43, 42, 42, 42]
+def judged(name, balance_s=0.0, fine_gain_hz=FINE_GAIN):
+    record = loopmeasure.read_record(CASES / f"loop_transistor_{name}.csv")
+    return loopmeasure.judge_transistor(record, balance_s, fine_gain_hz)
 
 
-def test_late_error_taking_units_off_passes():
-    checks = looptwo.transistor_checks(records(LATE, FALLING), 0.0, DCO)
-    assert checks["count_ok"] == 1 and checks["count_min"] == checks["count_max"] == 32
-    assert checks["sign_ok"] == 1
-    assert checks["first_error_ps"] == pytest.approx(40, abs=0.01)
-    assert checks["error_slope_ps"] == pytest.approx(-2, abs=0.01)
+# ---------------------------------------------------------------- known records
+def test_dithered_good_loop_passes():
+    verdict = judged("good")
+    assert verdict["passed"] == 1
+    assert verdict["count_min"] == verdict["count_max"] == 32
+    assert verdict["first_error_ps"] == pytest.approx(20.0, abs=1e-6)
+    assert verdict["gain_ps_per_unit"] == pytest.approx(1.969, rel=0.02)
+    assert verdict["gain_expected_ps_per_unit"] == pytest.approx(1.969, rel=1e-3)
+    assert verdict["last_error_ps"] == pytest.approx(0.32, abs=0.01)
+    assert abs(verdict["period_worst_ps"]) < 5
 
 
-def test_swapped_correction_fails():
-    rising = list(reversed(FALLING))
-    assert looptwo.transistor_checks(records(LATE, rising), 0.0, DCO)["sign_ok"] == 0
+def test_diverging_loop_fails_on_its_fall():
+    verdict = judged("diverging")
+    assert verdict["passed"] == 0 and verdict["fall_ok"] == 0
+    assert verdict["last_error_ps"] > 40
 
 
-def test_early_error_adding_units_passes_and_swapped_error_fails():
-    early = [-error for error in LATE]
-    rising = list(reversed(FALLING))
-    assert looptwo.transistor_checks(records(early, rising), 0.0, DCO)["sign_ok"] == 1
-    assert looptwo.transistor_checks(records(early, FALLING), 0.0, DCO)["sign_ok"] == 0
+def test_reversed_fine_gain_fails_on_its_sign():
+    verdict = judged("reversed_gain")
+    assert verdict["passed"] == 0 and verdict["gain_ok"] == 0
+    assert verdict["gain_ps_per_unit"] == pytest.approx(-1.969, rel=0.02)
 
 
-def test_balance_point_moves_the_error():
-    checks = looptwo.transistor_checks(records(LATE, FALLING), 50e-12, DCO)
-    assert checks["first_error_ps"] == pytest.approx(-10, abs=0.01)
-    assert checks["sign_ok"] == 0
+def test_feedback_two_bands_off_fails_on_its_period():
+    verdict = judged("two_bands")
+    assert verdict["passed"] == 0 and verdict["period_ok"] == 0
+    assert verdict["count_ok"] == 1
+    assert verdict["period_worst_ps"] == pytest.approx(-121, abs=3)
 
 
-def test_error_in_dead_zone_shows_no_sign():
-    small = [2.0] * 11
-    assert looptwo.transistor_checks(records(small, FALLING), 0.0, DCO)["sign_ok"] == 0
+def test_divide_by_30_fails_on_its_count():
+    verdict = judged("divide30")
+    assert verdict["passed"] == 0 and verdict["count_ok"] == 0
+    assert verdict["count_min"] == verdict["count_max"] == 30
 
 
-def test_wrong_count_fails():
-    spaced = records(LATE, FALLING, spacing=PERIOD + 1 / DCO)
-    checks = looptwo.transistor_checks(spaced, 0.0, DCO)
-    assert checks["count_ok"] == 0 and checks["count_max"] == 33
-    doubled = looptwo.transistor_checks(records(LATE, FALLING), 0.0, 2 * DCO)
-    assert doubled["count_ok"] == 0 and doubled["count_min"] == 64
+def test_garbled_or_missing_record_fails():
+    with pytest.raises(MeasureError, match="row 3"):
+        loopmeasure.read_record(CASES / "loop_transistor_garbled.csv")
+    with pytest.raises(MeasureError, match="does not exist"):
+        loopmeasure.read_record(CASES / "loop_transistor_absent.csv")
 
 
-def test_short_or_garbled_run_fails():
-    with pytest.raises(spicebench.BenchError):
-        looptwo.transistor_checks(records(LATE[:5], FALLING[:5]), 0.0, DCO)
-    with pytest.raises(spicebench.BenchError):
-        looptwo.transistor_checks(records(LATE, FALLING), 0.0, float("nan"))
+# ---------------------------------------------------------------- rule details
+def test_gain_off_by_half_fails():
+    assert judged("good", fine_gain_hz=2 * FINE_GAIN)["gain_ok"] == 0
+    assert judged("good", fine_gain_hz=FINE_GAIN / 2)["gain_ok"] == 0
+    assert judged("good", fine_gain_hz=-FINE_GAIN)["gain_ok"] == 0
+
+
+def test_balance_point_moves_every_error():
+    plain, moved = judged("good"), judged("good", balance_s=5e-12)
+    assert moved["errors_ps"] == pytest.approx(plain["errors_ps"] - 5.0)
+
+
+def test_constant_code_shows_no_gain():
+    record = loopmeasure.read_record(CASES / "loop_transistor_good.csv")
+    record["fine"] = np.full(record["fine"].size, 42.0)
+    assert loopmeasure.judge_transistor(record, 0.0, FINE_GAIN)["gain_ok"] == 0
+
+
+def test_short_record_fails():
+    record = loopmeasure.read_record(CASES / "loop_transistor_good.csv")
+    short = {key: value[:-2] for key, value in record.items()}
+    with pytest.raises(MeasureError, match="fewer than 10"):
+        loopmeasure.judge_transistor(short, 0.0, FINE_GAIN)
+
+
+def test_record_round_trip(tmp_path):
+    record = loopmeasure.read_record(CASES / "loop_transistor_good.csv")
+    path = tmp_path / "record.csv"
+    loopmeasure.write_record(path, record["references"], record["feedbacks"], record["dco_cycles"], record["fine"])
+    again = loopmeasure.read_record(path)
+    for key in record:
+        assert again[key] == pytest.approx(record[key], rel=1e-15)
+
+
+def test_counts_between_feedback_edges():
+    crossings = np.arange(0, 100) * 0.3125e-9 + 0.1e-9
+    feedbacks = np.array([0.0, 10e-9, 19.375e-9])
+    assert list(loopmeasure.counts_between(crossings, feedbacks)) == [32, 30]
+    with pytest.raises(MeasureError):
+        loopmeasure.counts_between(crossings, feedbacks[::-1])
+
+
+# ---------------------------------------------------------------- agreement with the model
+def test_identical_records_agree_exactly():
+    errors = np.array([20, 18, 15, 13, 10, 8, 6, 4, 2, 1]) * 1e-12
+    assert loopmeasure.step_error_pct(errors, errors) == 0.0
+
+
+def test_model_twice_the_transistor_error_gives_100():
+    errors = np.array([20, -18, 15, 13, 10, 8, 6, 4, 2, 1]) * 1e-12
+    assert loopmeasure.step_error_pct(2 * errors, errors) == pytest.approx(100.0)
+    assert loopmeasure.step_error_pct(errors, 2 * errors) == pytest.approx(50.0)
+
+
+def test_missing_cycle_fails():
+    errors = np.array([20, 18, 15, 13, 10, 8, 6, 4, 2, 1]) * 1e-12
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct(errors[:-1], errors)
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct(np.where(errors > 5e-12, errors, np.nan), errors)
