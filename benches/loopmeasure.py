@@ -178,8 +178,8 @@ def first_cycle(levels, value):
 
 
 def judge(errors_ps, locked_levels, window=WINDOW, limit_ps=LIMIT_PS):
-    """Lock figures of a run. Locked means that the lock output rises and stays high to the end, and that
-    every error of the last window cycles is within the limit; the worst error is the largest magnitude there."""
+    """Lock figures of a run. Locked means that the lock output is high through every one of the last window
+    cycles and that every error there is within the limit; the worst error is the largest magnitude there."""
     errors_ps = np.asarray(errors_ps, dtype=float)
     locked_levels = list(locked_levels)
     if errors_ps.size != len(locked_levels):
@@ -192,7 +192,7 @@ def judge(errors_ps, locked_levels, window=WINDOW, limit_ps=LIMIT_PS):
     rise = rise_cycle(locked_levels)
     worst = float(np.max(np.abs(last)))
     return {
-        "locked": int(rise is not None and worst <= limit_ps),
+        "locked": int(rise is not None and rise <= errors_ps.size - window and worst <= limit_ps),
         "lock_rise_cycle": rise,
         "final_error_ps": float(np.mean(last)),
         "worst_error_last60_ps": worst,

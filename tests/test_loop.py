@@ -113,11 +113,13 @@ def test_lock_output_that_falls_is_not_locked():
     assert verdict["locked"] == 0 and verdict["lock_rise_cycle"] is None
 
 
-def test_lock_rising_late_counts_once_it_stays_high():
+def test_lock_rising_inside_the_window_is_not_locked():
     errors, _ = settled()
     verdict = loopmeasure.judge(errors, [0] * 170 + [1] * 30)
-    assert verdict["locked"] == 1 and verdict["lock_rise_cycle"] == 170
+    assert verdict["locked"] == 0 and verdict["lock_rise_cycle"] == 170
     assert loopmeasure.judge(errors, [0] * 199 + [1])["lock_rise_cycle"] == 199
+    assert loopmeasure.judge(errors, [0] * 141 + [1] * 59)["locked"] == 0
+    assert loopmeasure.judge(errors, [0] * 140 + [1] * 60)["locked"] == 1
 
 
 def test_lock_output_that_never_rises_is_not_locked():
