@@ -9,10 +9,11 @@ feedback edge lands 30 ps late, and runs 200 reference cycles from a warm start 
 Diagnostics, the CPU of each part among them, go to stderr.
 """
 
-import math
 import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -26,14 +27,18 @@ COSIM = ROOT / "build" / "cosim" / "lesca_loop_cosim.so"
 F_REF           = 100e6
 F_DCO           = 3.2e9
 CYCLES          = 200
-PHASE_ERROR     = 30e-12
-PHASE_TOLERANCE = 3e-12
 RESET_AT        = 5e-9
 FINE_BITS       = 9
 START_DELAY     = 1e-9
-PROBE_TIME      = 105e-9
-PROBES          = 3
-GUARD           = 60e-12
+
+# ---------------------------------------------------------------- start and placement
+FAST_PERIOD  = 2e-9
+FAST_FROM    = 6e-9
+DCO_WAIT     = 80e-9
+PLACE_AFTER  = 2.5e-9
+FIRST_ERROR  = 30e-12
+PLACE_WITHIN = 5e-12
+LOGIC_RUN    = 200e-9
 
 # ---------------------------------------------------------------- bridges
 ADC_DELAY   = "10p"
@@ -314,10 +319,14 @@ def swing_start(vdd, swing, gate):
     return {"xpll.dcop": swing["common_mode"] + half, "xpll.dcon": swing["common_mode"] - half, TAIL_GATE: gate}
 
 
+def swing_key(conditions):
+    return str(conditions.folder), conditions.corner
+
+
 def settled_swing(conditions):
     """Settled swing of the corner, once a bench: amplitude, common mode and tail gate of a 40 ns run at
     band 16 fine 32, the tail gate .ic that lands on it, and the short read at the same codes."""
-    key = (str(conditions.folder), conditions.corner)
+    key = swing_key(conditions)
     if key in SWINGS:
         return SWINGS[key]
     settled = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_40ns", BAND_GUESS, 32, SWING_STOP, None, SWING_FROM)
@@ -450,16 +459,145 @@ def balance_point(conditions):
 
 
 # ============================================================================
-# closed loop
+# start schedule
 # ============================================================================
-def loop_run(conditions, name, band, integral, ref_delay, start, halt=None):
-    """One closed-loop run of CYCLES cycles, or up to halt; returns its cycle records and CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    body = loop_body(conditions.vdd, band, integral, ref_delay, CYCLES, name, halt=halt, start=start)
-    spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
-                   minutes=240)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return cycle_records(conditions, name), cpu
+def start_edges(conditions):
+    """Reference edges, counted from the one before the reset release, on which lesca_ctrl enables the
+    DCO and starts gear 1, from a run of the logic alone on a 100 MHz reference."""
+    name = "loop_logic_start"
+    vdd = conditions.vdd
+    period = 1 / F_REF
+    loads = [f"F{k}" for k in range(64)] + [f"B{k}" for k in range(5)] + ["BIAS_EN", "DCO_EN", "DIV_RST_N"]
+    body = "\n".join([
+        f"Vref   CLK_REF 0 PULSE(0 {vdd:.4g} {START_DELAY!r} 100p 100p {period / 2 - 100e-12!r} {period!r})",
+        f"Vrst   rst_n   0 PWL(0 0 {RESET_AT!r} 0 {RESET_AT + 100e-12!r} {vdd:.4g})",
+        "Vpd    PD_EARLY 0 0",
+        *[f"Vs{k}    S{k} 0 0" for k in range(8)],
+        logic_lines(vdd, BAND_GUESS, 32.0),
+        *[f"Rload_{node} {node} 0 1k" for node in loads],
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {LOGIC_RUN!r} 0 50p",
+        f"eprvcd d_clk d_dco_en d_gear1 d_gear0 > {name}.vcd",
+        ".endc",
+    ])
+    spicebench.run(conditions, name, conditions.deck("lesca_ctrl warm start alone", body))
+    try:
+        changes = loopmeasure.read_vcd(conditions.folder / f"{name}.vcd")
+        clocks = [moment for moment, value in changes["d_clk"] if value == 1]
+        dco_on = [moment for moment, value in changes["d_dco_en"] if value == 1]
+        gear = loopmeasure.level_at(changes["d_gear0"], [LOGIC_RUN])[0]
+    except (KeyError, loopmeasure.MeasureError) as error:
+        raise spicebench.BenchError(f"logic start run: {error}") from None
+    geared = [moment for moment, value in changes["d_gear0"] if value == 1]
+    if not dco_on or not geared or gear != 1:
+        raise spicebench.BenchError("the logic alone did not enable the DCO and start gear 1")
+
+    # the edge that caused each change
+    def edge(moment):
+        return max(index for index, clock in enumerate(clocks) if clock <= moment)
+
+    return edge(dco_on[0]), edge(geared[0])
+
+
+def reference_schedule(dco_edge, acquire_edge, wait=DCO_WAIT):
+    """Rising edges of the start source, and the first edge of the 100 MHz source.
+
+    The register writes and the bias wait run on a fast reference, since the transistor loop
+    costs the same CPU a ns whatever it does. The DCO wait is stretched to wait, because the
+    tank restarts from rest when the logic enables it.
+    """
+    if not 0 < dco_edge < acquire_edge:
+        raise spicebench.BenchError(f"the DCO is enabled on edge {dco_edge} and gear 1 starts on {acquire_edge}")
+    edges = [START_DELAY] + [FAST_FROM + (k - 1) * FAST_PERIOD for k in range(1, dco_edge + 1)]
+    enabled = edges[-1]
+    steps = acquire_edge - dco_edge
+    edges += [enabled + wait * k / steps for k in range(1, steps)]
+    return edges, enabled + wait
+
+
+def reference_lines(vdd, edges, main):
+    """Start source in series with the 100 MHz source, both behind 50 ohm."""
+    period = 1 / F_REF
+    edge, high = 100e-12, FAST_PERIOD / 2 - 100e-12
+    points = [(0.0, 0.0)]
+    for moment in edges:
+        points += [(moment, 0.0), (moment + edge, vdd), (moment + edge + high, vdd), (moment + 2 * edge + high, 0.0)]
+    return [
+        "Vstart ref_mid 0 PWL(",
+        wrap([f"{moment:.8g} {level:.4g}" for moment, level in points], width=4),
+        "+ )",
+        f"Vref   ref_src ref_mid PULSE(0 {vdd:.4g} {main!r} {edge!r} {edge!r} {period / 2 - edge!r} {period!r})",
+        "Rref   ref_src REFIN 50",
+    ]
+
+
+# ============================================================================
+# closed loop from a placed reference
+# ============================================================================
+def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, first_error_s=FIRST_ERROR,
+                library=COSIM, tmax=None, options="klu xtrtol=7"):
+    """Closed loop from a warm start, with the reference placed inside the run.
+
+    The run stops on the first feedback edge. The strobe period just before it predicts the
+    second, and the 100 MHz source is moved so that the second feedback edge lands first_error_s
+    after the balance point. The source is altered 2.5 ns after a rising edge, while it is high
+    before and after the move, so that no edge is lost or doubled.
+    """
+    period = 1 / F_REF
+    stop = main + (cycles + 2.5) * period
+    tmax = tmax or 1 / (50 * F_DCO)
+    level = f"{vdd / 2:.4g}"
+    edge = 100e-12
+    fine = " ".join(f"d_fine{k}" for k in range(64))
+    return "\n".join([
+        "* ---------------------------------------------------------------- supplies",
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        "",
+        "* ---------------------------------------------------------------- reference and reset",
+        *reference_lines(vdd, edges, main),
+        f"Vrst   rst_n   0 PWL(0 0 {RESET_AT!r} 0 {RESET_AT + 100e-12!r} {vdd:.4g})",
+        "",
+        "* ---------------------------------------------------------------- loop",
+        *pll_instance(),
+        "",
+        "* ---------------------------------------------------------------- logic",
+        logic_lines(vdd, band, integral, library),
+        "",
+        "* ---------------------------------------------------------------- run",
+        f".options method=trap {options}",
+        ".save v(CLK_REF) v(xpll.fb) v(STB0) v(DIV_RST_N) v(xpll.dcop) v(xpll.dcon)",
+        ".control",
+        "set num_threads=1",
+        f"stop when v(xpll.fb) > {level}",
+        f"tran 1p {stop!r} 0 {tmax!r}",
+        "",
+        "* first feedback edge, strobe period and reference buffer delay",
+        f"meas tran fb_first when v(xpll.fb)={level} rise=1",
+        f"meas tran released when v(DIV_RST_N)={level} rise=1",
+        f"meas tran strobe_span trig v(STB0) val={level} rise=1 td=$&released "
+        f"targ v(STB0) val={level} rise=7 td=$&released",
+        f"meas tran ck_last when v(CLK_REF)={level} rise=last",
+        f"let buffer_delay = ck_last - {main!r} - floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
+        f"let target = fb_first + strobe_span / 6 * 16 - {balance_s!r} - {first_error_s!r} - buffer_delay",
+        f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
+        f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
+        "print fb_first strobe_span buffer_delay target shifted safe",
+        "",
+        "* move the reference while it is high",
+        "delete all",
+        "stop when time > $&safe",
+        "resume",
+        f"alter @vref[pulse] = [ 0 {vdd:.4g} $&shifted {edge!r} {edge!r} {period / 2 - edge!r} {period!r} ]",
+        "delete all",
+        "resume",
+        "",
+        f"wrdata {record}.txt v(CLK_REF) v(xpll.fb) v(xpll.dcop)-v(xpll.dcon)",
+        f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n {fine} > {record}.vcd",
+        ".endc",
+    ])
 
 
 def cycle_records(conditions, name):
@@ -483,68 +621,68 @@ def cycle_records(conditions, name):
             "fine": [sum(levels) for levels in zip(*units)]}
 
 
-def first_error(records, balance):
-    errors = loopmeasure.time_errors(records["references"], records["feedbacks"], balance, 1 / F_REF)
-    measured = [error for error in errors if not math.isnan(error)]
-    if not measured:
-        raise spicebench.BenchError("the probe run shows no feedback edge")
-    return measured[0] * 1e-12
+def placed_run(conditions, name, band, integral, balance_s, cycles, first_error_s=FIRST_ERROR, minutes=120,
+               options="klu xtrtol=7"):
+    """One closed-loop run from a placed reference; its records from the second feedback edge on and its CPU s."""
+    dco_edge, acquire_edge = start_edges(conditions)
+    edges, main = reference_schedule(dco_edge, acquire_edge)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    body = placed_body(conditions.vdd, band, integral, edges, main, cycles, name, balance_s, first_error_s,
+                       options=options)
+    spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
+                   minutes=minutes)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return placed_records(conditions, name, balance_s), cpu
 
 
-def release_margin(conditions, name):
-    """Time from the divider's release to the next rising edge of STB0 in a probe run."""
-    try:
-        time, (strobe, release) = loopmeasure.read_columns(conditions.folder / f"{name}_release.txt", 2)
-        released = loopmeasure.edges(time, release, conditions.vdd / 2)
-        strobes = loopmeasure.edges(time, strobe, conditions.vdd / 2)
-    except loopmeasure.MeasureError as error:
-        raise spicebench.BenchError(f"probe run {name}: {error}") from None
-    if released.size != 1:
-        raise spicebench.BenchError(f"probe run {name}: DIV_RST_N rose {released.size} times")
-    after = strobes[strobes > released[0]]
-    if after.size == 0:
-        raise spicebench.BenchError(f"probe run {name}: no strobe edge after the release")
-    return after[0] - released[0]
+def placed_records(conditions, name, balance_s):
+    """Per-cycle records of a placed run, from the second feedback edge, which is the first placed one.
 
-
-def align(conditions, band, integral, balance, start):
-    """Reference delay that puts the first feedback edge PHASE_ERROR after the balance point.
-
-    The first feedback edge comes a fixed count of STB0 edges after the divider's release,
-    which follows a falling reference edge. Moving the reference by d therefore moves the
-    error by -d as long as the release does not pass a STB0 edge, and the errors that can be
-    set span one STB0 period. A probe run up to the first feedback edge gives the error and
-    the release's distance to the next STB0 edge. A release within GUARD of an edge may or
-    may not have caught it, so the new delay is then probed again.
+    Each cycle holds its reference and feedback edges, its time error, the lock output and gear at
+    the reference edge, and for the interval to the next feedback edge the DCO cycles counted on
+    the tank and the fine code held at its middle.
     """
-    delay, cpu = START_DELAY, 0.0
-    for index in range(PROBES):
-        name = f"loop_probe{index}"
-        records, seconds = loop_run(conditions, name, band, integral, delay, start, halt=START_DELAY + PROBE_TIME)
-        cpu += seconds
-        error = first_error(records, balance)
-        margin = release_margin(conditions, name)
-        print(f"probe {index}: reference delay {delay * 1e12:.1f} ps, first error {error * 1e12:.2f} ps, "
-              f"release {margin * 1e12:.1f} ps before a strobe edge", file=sys.stderr)
-        shift = error - PHASE_ERROR
-        if abs(shift) <= PHASE_TOLERANCE:
-            return delay, cpu
-        if not margin - STROBE_PERIOD < shift <= margin:
-            low, high = error - margin, error - margin + STROBE_PERIOD
-            raise spicebench.BenchError(f"a first error of {PHASE_ERROR * 1e12:.0f} ps cannot be set, the "
-                                        f"divider release allows {low * 1e12:.0f} to {high * 1e12:.0f} ps")
-        delay += float(shift)
-        if GUARD <= margin <= STROBE_PERIOD - GUARD:
-            return delay, cpu
-    raise spicebench.BenchError(f"{PROBES} probe runs did not set the first error within "
-                                f"{PHASE_TOLERANCE * 1e12:.0f} ps of {PHASE_ERROR * 1e12:.0f} ps")
+    folder = conditions.folder
+    try:
+        time, (reference, feedback, tank) = loopmeasure.read_columns(folder / f"{name}.txt", 3)
+        changes = loopmeasure.read_vcd(folder / f"{name}.vcd")
+        references = loopmeasure.edges(time, reference, conditions.vdd / 2)
+        feedbacks = loopmeasure.edges(time, feedback, conditions.vdd / 2)[1:]
+        crossings = loopmeasure.edges(time, tank, 0.0)
+        if feedbacks.size < 2:
+            raise loopmeasure.MeasureError(f"{feedbacks.size + 1} feedback edges")
+        for signal in ["d_locked", "d_gear1", "d_gear0"] + [f"d_fine{k}" for k in range(64)]:
+            if signal not in changes:
+                raise loopmeasure.MeasureError(f"{name}.vcd has no {signal}")
+        paired = np.array([references[np.argmin(np.abs(references - moment))] for moment in feedbacks])
+        if np.any(np.abs(feedbacks - paired) >= 0.5 / F_REF):
+            raise loopmeasure.MeasureError("a feedback edge has no reference edge within half a period")
+        middles = 0.5 * (feedbacks[1:] + feedbacks[:-1])
+        units = [loopmeasure.level_at(changes[f"d_fine{k}"], middles) for k in range(64)]
+        locked = loopmeasure.level_at(changes["d_locked"], paired)
+        gear = [2 * high + low for high, low in zip(loopmeasure.level_at(changes["d_gear1"], paired),
+                                                    loopmeasure.level_at(changes["d_gear0"], paired))]
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"loop run {name}: {error}") from None
+    if any(None in levels for levels in units):
+        raise spicebench.BenchError(f"loop run {name}: a fine bit has no value in a cycle")
+    return {
+        "references": paired,
+        "feedbacks": feedbacks,
+        "errors_ps": (feedbacks - paired - balance_s) * 1e12,
+        "dco_cycles": loopmeasure.counts_between(crossings, feedbacks),
+        "fine": np.array([sum(levels) for levels in zip(*units)], dtype=float),
+        "locked": locked,
+        "gear": gear,
+    }
 
 
-def write_cycles(path, errors, records):
+def write_cycles(path, records):
     lines = ["cycle,error_ps,locked,gear,fine"]
-    for cycle, error in enumerate(errors):
-        lines.append(f"{cycle},{error:.4f},{records['locked'][cycle]},{records['gear'][cycle]},"
-                     f"{records['fine'][cycle]}")
+    fine = list(records["fine"]) + [records["fine"][-1]]
+    for cycle, error in enumerate(records["errors_ps"]):
+        lines.append(f"{cycle},{error:.4f},{records['locked'][cycle]},{records['gear'][cycle]},{int(fine[cycle])}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -552,38 +690,36 @@ def bench():
     conditions = spicebench.Conditions()
     if not COSIM.is_file():
         raise spicebench.BenchError(f"{COSIM} is missing; build it with 'make cosim'")
-    clock = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    clock = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # band, integral and balance point
     band, integral = find_band(conditions)
-    dco_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock
     balance = balance_point(conditions)
-    bbpd_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock - dco_cpu
     print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
 
-    # warm operating point and phase error, then the loop
-    start = operating_point(conditions, band, integral)
-    delay, align_cpu = align(conditions, band, integral, balance, start)
-    records, loop_cpu = loop_run(conditions, "loop_run", band, integral, delay, start)
-    errors = loopmeasure.time_errors(records["references"], records["feedbacks"], balance, 1 / F_REF)
-    start_error = first_error(records, balance)
-    write_cycles(conditions.folder / "loop_cycles.csv", errors, records)
+    # loop
+    records, loop_cpu = placed_run(conditions, "loop_run", band, integral, balance, CYCLES, minutes=300)
+    errors = records["errors_ps"][:CYCLES]
+    write_cycles(conditions.folder / "loop_cycles.csv", records)
     try:
-        verdict = loopmeasure.judge(errors, records["locked"])
+        verdict = loopmeasure.judge(errors, records["locked"][:CYCLES])
     except loopmeasure.MeasureError as error:
         raise spicebench.BenchError(f"loop run: {error}") from None
     shift = loopmeasure.first_cycle(records["gear"], 2)
-    print(f"CPU s: dco {dco_cpu:.0f}, bbpd {bbpd_cpu:.0f}, align {align_cpu:.0f}, loop {loop_cpu:.0f}; "
-          f"start error {start_error * 1e12:.2f} ps", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     spicebench.figure("locked", verdict["locked"])
     spicebench.figure("gear_shift_cycle", -1 if shift is None else shift)
     spicebench.figure("lock_rise_cycle", -1 if verdict["lock_rise_cycle"] is None else verdict["lock_rise_cycle"])
+    spicebench.figure("first_error_ps", errors[0])
     spicebench.figure("final_error_ps", verdict["final_error_ps"])
     spicebench.figure("worst_error_last60_ps", verdict["worst_error_last60_ps"])
     spicebench.figure("band", band)
     spicebench.figure("integral", integral)
-    spicebench.figure("cpu_s", loop_cpu)
+    spicebench.figure("balance_ps", balance * 1e12)
+    spicebench.figure("settled_read_error_mhz", settled_swing(conditions)["read_error"] / 1e6)
+    spicebench.figure("loop_cpu_s", loop_cpu)
+    spicebench.figure("cpu_s", used.ru_utime + used.ru_stime - clock.ru_utime - clock.ru_stime)
 
 
 # ============================================================================

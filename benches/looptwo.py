@@ -2,7 +2,7 @@
 # looptwo.py  loop bench as a settling run and a transistor run
 # ============================================================================
 """The loop bench in two runs: the settling run with the fitted oscillator and dividers, and ten
-reference cycles of the whole transistor loop started near lock."""
+reference cycles of the whole transistor loop from a warm start with a placed reference."""
 
 import math
 import resource
@@ -15,124 +15,157 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop, loopmeasure, loopsettle, spicebench        # noqa: E402
 
-TRANSISTOR_CYCLES = 10
-DCO_CYCLES_EACH   = 32
-FINE_AVERAGE      = 3
+TRANSISTOR_CYCLES  = 10
+FIRST_ERROR        = 20e-12
+FIRST_WITHIN       = 5e-12
 TRANSISTOR_OPTIONS = ("klu xtrtol=7", "klu")
-SLOPE_CYCLES      = 5
-DEAD_ZONE_PS      = 5.0
-STEP_SHARE        = 0.5
+MEASURED_KEYS      = ("warm_band", "warm_integral", "balance_s", "fine_gain_hz_per_unit")
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# ============================================================================
+# block figures
+# ============================================================================
+def measure(conditions):
+    """Warm band and integral, detector balance and fine gain from the bench's own transistor runs."""
+    band, integral = loop.find_band(conditions)
+    low = loop.dco_frequency(conditions, band, 0)
+    high = loop.dco_frequency(conditions, band, 64)
+    return {"warm_band": band, "warm_integral": integral, "balance_s": loop.balance_point(conditions),
+            "fine_gain_hz_per_unit": (high - low) / 64}
+
+
+def checked(measured):
+    """The block figures, or BenchError for one that is missing, not finite or out of range."""
+    if not isinstance(measured, dict):
+        raise spicebench.BenchError(f"block figures are a {type(measured).__name__}, not a dict")
+    missing = [key for key in MEASURED_KEYS if key not in measured]
+    if missing:
+        raise spicebench.BenchError(f"block figures lack {', '.join(missing)}")
+    values = {}
+    for key in MEASURED_KEYS:
+        value = measured[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(value):
+            raise spicebench.BenchError(f"block figure {key} is {value!r}, not a finite number")
+        values[key] = value
+    if values["warm_band"] != int(values["warm_band"]) or not 0 <= values["warm_band"] <= 31:
+        raise spicebench.BenchError(f"warm band {values['warm_band']} is not a band from 0 to 31")
+    if not 0 <= values["warm_integral"] <= 64:
+        raise spicebench.BenchError(f"warm integral {values['warm_integral']} lies outside 0 to 64")
+    if not values["fine_gain_hz_per_unit"] < 0:
+        raise spicebench.BenchError(f"fine gain {values['fine_gain_hz_per_unit'] / 1e6:+.4f} MHz a unit: more "
+                                    f"units must lower the frequency")
+    values["warm_band"] = int(values["warm_band"])
+    return values
+
+
+def fine_points(measured):
+    """DCO frequency at fine 0 and 64 on the line through 3.2 GHz at the warm integral."""
+    gain, integral = measured["fine_gain_hz_per_unit"], measured["warm_integral"]
+    return {0: loop.F_DCO - gain * integral, 64: loop.F_DCO + gain * (64 - integral)}
 
 
 # ============================================================================
 # transistor run
 # ============================================================================
-def transistor_checks(records, balance_s, frequency_hz):
-    """Count and correction sign of the transistor run.
+def transistor_run(conditions, measured):
+    """Ten reference cycles of the whole transistor loop, judged from the cycle table it writes.
 
-    The count is the DCO cycles between successive feedback edges, from their spacing and the
-    DCO frequency at the warm code. The correction has the right sign when the fine code moves
-    against the first time error by at least half the gear-1 proportional step (a late feedback
-    edge takes units off). Fine codes are averaged over a few cycles at each end, because the
-    modulator dithers. A first error inside the detector's dead zone shows no sign and fails.
-    The error slope over the last cycles is returned too, since a frequency offset of the warm
-    code shows there and not in the sign.
+    A run that stops on too small a time step is run again at the default truncation
+    tolerance, which needs about twice the CPU.
     """
-    feedbacks = np.asarray(records["feedbacks"], dtype=float)
-    errors = loopmeasure.time_errors(records["references"], feedbacks, balance_s, 1 / loop.F_REF)
-    cycles = [cycle for cycle, error in enumerate(errors) if not math.isnan(error)]
-    if len(cycles) < TRANSISTOR_CYCLES or feedbacks.size < TRANSISTOR_CYCLES + 1:
-        raise spicebench.BenchError(f"the transistor run shows {len(cycles)} cycles, fewer than {TRANSISTOR_CYCLES}")
-    if not frequency_hz > 0:
-        raise spicebench.BenchError("the DCO frequency of the transistor run is not positive")
-    counts = np.rint(np.diff(feedbacks[-(TRANSISTOR_CYCLES + 1):]) * frequency_hz)
-    first, last = errors[cycles[0]], errors[cycles[-1]]
-    fine = [records["fine"][cycle] for cycle in cycles]
-    fine_change = float(np.mean(fine[-FINE_AVERAGE:]) - np.mean(fine[:FINE_AVERAGE]))
-    tail = [errors[cycle] for cycle in cycles[-SLOPE_CYCLES:]]
-    return {
-        "count_ok": int(bool(np.all(counts == DCO_CYCLES_EACH))),
-        "count_min": int(counts.min()),
-        "count_max": int(counts.max()),
-        "sign_ok": int(abs(first) > DEAD_ZONE_PS and fine_change * math.copysign(1, first) <= -STEP_SHARE),
-        "first_error_ps": float(first),
-        "last_error_ps": float(last),
-        "fine_change": fine_change,
-        "error_slope_ps": float(np.mean(np.diff(tail))),
-    }
-
-
-def transistor_run(conditions, band, integral):
-    """The whole transistor loop from a warm start until ten cycles after its first feedback edge.
-
-    The reference is not aligned by a probe, because each probe costs as much as the warm start
-    itself; the first error is whatever the divider's release gives, within one STB0 period.
-    A run that stops on too small a time step is run again at the default truncation tolerance,
-    which needs about twice the CPU.
-    """
-    start = loop.operating_point(conditions, band, integral)
-    halt = loop.START_DELAY + loop.PROBE_TIME + TRANSISTOR_CYCLES / loop.F_REF
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    band, integral, balance = measured["warm_band"], measured["warm_integral"], measured["balance_s"]
     for options in TRANSISTOR_OPTIONS:
-        body = loop.loop_body(conditions.vdd, band, integral, loop.START_DELAY, loop.CYCLES, "transistor_run",
-                              options=options, halt=halt, start=start)
-        deck = conditions.deck("lesca_pll closed loop, ten cycles", body, loop.DCO_LEAVES + ["lesca_pll"])
         try:
-            spicebench.run(conditions, "transistor_run", deck, minutes=120)
+            records, cpu = loop.placed_run(conditions, "transistor_run", band, integral, balance,
+                                           TRANSISTOR_CYCLES, FIRST_ERROR, options=options)
             break
         except spicebench.BenchError as error:
-            log = (conditions.folder / "transistor_run.log").read_text(errors="replace")
-            if "Timestep too small" not in log or options == TRANSISTOR_OPTIONS[-1]:
+            log = conditions.folder / "transistor_run.log"
+            if options == TRANSISTOR_OPTIONS[-1] or not log.is_file() or \
+                    "Timestep too small" not in log.read_text(errors="replace"):
                 raise
-            print(f"transistor run with '{options}' stopped on a small time step; running it again",
+            print(f"transistor run with '{options}' stopped on a small time step ({error}); running it again",
                   file=sys.stderr)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return loop.cycle_records(conditions, "transistor_run"), cpu
+
+    # the record is written and read back, so that the rule sees what the known-answer tests see
+    edges = TRANSISTOR_CYCLES + 1
+    if records["feedbacks"].size < edges:
+        raise spicebench.BenchError(f"the transistor run shows {records['feedbacks'].size} placed feedback edges, "
+                                    f"fewer than {edges}")
+    path = conditions.folder / "transistor_cycles.csv"
+    loopmeasure.write_record(path, records["references"][:edges], records["feedbacks"][:edges],
+                             records["dco_cycles"][:TRANSISTOR_CYCLES], records["fine"][:TRANSISTOR_CYCLES])
+    try:
+        verdict = loopmeasure.judge_transistor(loopmeasure.read_record(path), balance,
+                                               measured["fine_gain_hz_per_unit"], TRANSISTOR_CYCLES)
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"transistor run: {error}") from None
+    verdict["placed_ok"] = int(abs(verdict["first_error_ps"] * 1e-12 - FIRST_ERROR) <= FIRST_WITHIN)
+    verdict["cpu_s"] = cpu
+    return verdict
 
 
 # ============================================================================
 # bench
 # ============================================================================
-def bench():
-    conditions = spicebench.Conditions()
-    if not loop.COSIM.is_file():
-        raise spicebench.BenchError(f"{loop.COSIM} is missing; build it with 'make cosim'")
-    clock = resource.getrusage(resource.RUSAGE_CHILDREN)
+def loop_bench(conditions, measured=None):
+    """Both runs at the corner of conditions.
 
-    # warm band, fine ends and detector balance, on transistors
-    band, integral = loop.find_band(conditions)
-    points = {units: loop.dco_frequency(conditions, band, units) for units in loopsettle.FIT_CODES}
-    balance = loop.balance_point(conditions)
-    fit = loopsettle.Fit.from_runs(conditions.corner, band, points, loopsettle.measure_divider(conditions))
-    frequency = points[0] + (points[64] - points[0]) * integral / 64
-    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
+    measured holds warm_band, warm_integral, balance_s (t_fb - t_ck) and fine_gain_hz_per_unit;
+    without it the bench measures them itself. Returns the figures, and the transistor run's
+    band, integral, first error and signed errors in s, where errors_s[0] is the placed first
+    error and errors_s[1:] the ten cycles that follow it.
+    """
+    clock = cpu_seconds()
+    measured = checked(measure(conditions) if measured is None else measured)
+    band, integral, balance = measured["warm_band"], measured["warm_integral"], measured["balance_s"]
+    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps, fine gain "
+          f"{measured['fine_gain_hz_per_unit'] / 1e6:.4f} MHz a unit", file=sys.stderr)
 
     # settling run
+    fit = loopsettle.Fit.from_runs(conditions.corner, band, fine_points(measured),
+                                   loopsettle.measure_divider(conditions))
     settled = loopsettle.settle(conditions, fit, balance, integral=integral)
     loopsettle.write_cycles(conditions.folder / "settle_cycles.csv", settled)
 
     # transistor run
-    records, transistor_cpu = transistor_run(conditions, band, integral)
-    checks = transistor_checks(records, balance, frequency)
+    verdict = transistor_run(conditions, measured)
+    passed = verdict["passed"] and verdict["placed_ok"]
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = used.ru_utime + used.ru_stime - clock.ru_utime - clock.ru_stime
-    spicebench.figure("locked", int(settled["locked"] and checks["count_ok"] and checks["sign_ok"]))
-    loopsettle.print_figures(settled)
-    spicebench.figure("transistor_count_ok", checks["count_ok"])
-    spicebench.figure("transistor_count_min", checks["count_min"])
-    spicebench.figure("transistor_count_max", checks["count_max"])
-    spicebench.figure("transistor_sign_ok", checks["sign_ok"])
-    spicebench.figure("transistor_first_error_ps", checks["first_error_ps"])
-    spicebench.figure("transistor_last_error_ps", checks["last_error_ps"])
-    spicebench.figure("transistor_fine_change", checks["fine_change"])
-    spicebench.figure("transistor_error_slope_ps", checks["error_slope_ps"])
-    spicebench.figure("transistor_cpu_s", transistor_cpu)
-    spicebench.figure("band", band)
-    spicebench.figure("integral", integral)
-    spicebench.figure("balance_ps", balance * 1e12)
-    spicebench.figure("cpu_s", cpu)
+    figures = {"locked": int(bool(settled["locked"] and passed))}
+    for key in ("locked", "gear_shift_cycle", "lock_rise_cycle", "final_error_ps", "worst_error_last60_ps", "cpu_s"):
+        value = settled[key]
+        figures[f"settle_{key}"] = -1 if value is None else value
+    for key in ("passed", "placed_ok", "count_ok", "count_min", "count_max", "period_ok", "period_worst_ps",
+                "gain_ok", "gain_ps_per_unit", "gain_expected_ps_per_unit", "mean_change_ps", "fall_ok", "fall_ps",
+                "fall_predicted_ps", "first_error_ps", "last_error_ps", "cpu_s"):
+        figures[f"transistor_{key}"] = verdict[key]
+    figures.update(band=band, integral=integral, balance_ps=balance * 1e12,
+                   fine_gain_mhz_per_unit=measured["fine_gain_hz_per_unit"] / 1e6)
+    swing = loop.SWINGS.get(loop.swing_key(conditions))
+    if swing:
+        figures["settled_read_error_mhz"] = swing["read_error"] / 1e6
+    figures["cpu_s"] = cpu_seconds() - clock
+    return {
+        "figures": figures,
+        "transistor": {"band": band, "integral": integral, "first_error_s": verdict["first_error_ps"] * 1e-12,
+                       "errors_s": [error * 1e-12 for error in verdict["errors_ps"]]},
+    }
+
+
+def bench():
+    conditions = spicebench.Conditions()
+    if not loop.COSIM.is_file():
+        raise spicebench.BenchError(f"{loop.COSIM} is missing; build it with 'make cosim'")
+    result = loop_bench(conditions)
+    for name, value in result["figures"].items():
+        spicebench.figure(name, value)
 
 
 if __name__ == "__main__":

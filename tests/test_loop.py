@@ -264,46 +264,31 @@ def test_band_search_fails_out_of_range(monkeypatch):
         bench.find_band(None)
 
 
-def probe_bench(monkeypatch, errors, margins):
+def test_reference_schedule_stretches_the_dco_wait():
     bench = loop_bench()
-    delays = []
-
-    def run(conditions, name, band, integral, delay, start, halt=None):
-        delays.append(delay)
-        return {"index": len(delays) - 1}, 1.0
-
-    monkeypatch.setattr(bench, "loop_run", run)
-    monkeypatch.setattr(bench, "first_error", lambda records, balance: errors[records["index"]])
-    monkeypatch.setattr(bench, "release_margin", lambda conditions, name: margins[len(delays) - 1])
-    return bench, delays
+    edges, main = bench.reference_schedule(9, 11, wait=80e-9)
+    assert edges[0] == bench.START_DELAY and edges[1] == bench.FAST_FROM
+    assert np.diff(edges[1:10]) == pytest.approx([bench.FAST_PERIOD] * 8)
+    assert edges[10] == pytest.approx(edges[9] + 40e-9)
+    assert main == pytest.approx(edges[9] + 80e-9)
+    assert len(edges) == 11
 
 
-def test_late_first_edge_moves_the_reference_later(monkeypatch):
-    bench, delays = probe_bench(monkeypatch, [130e-12], [300e-12])
-    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
-    assert delay == pytest.approx(bench.START_DELAY + 100e-12)
-    assert len(delays) == 1
+def test_reference_schedule_refuses_edges_out_of_order():
+    bench = loop_bench()
+    with pytest.raises(Exception, match="gear 1"):
+        bench.reference_schedule(11, 9)
 
 
-def test_early_first_edge_moves_the_reference_earlier(monkeypatch):
-    bench, _ = probe_bench(monkeypatch, [-282e-12], [200e-12])
-    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
-    assert delay == pytest.approx(bench.START_DELAY - 312e-12)
-
-
-def test_release_near_a_strobe_edge_is_probed_again(monkeypatch):
-    bench, delays = probe_bench(monkeypatch, [-282e-12, 29e-12], [6e-12, 318e-12])
-    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
-    assert len(delays) == 2 and delay == pytest.approx(delays[1])
-
-
-def test_unreachable_first_error_fails(monkeypatch):
-    bench, _ = probe_bench(monkeypatch, [500e-12], [100e-12])
-    with pytest.raises(Exception, match="cannot be set"):
-        bench.align(None, 15, 20.0, 0.0, {})
-    bench, _ = probe_bench(monkeypatch, [-282e-12], [330e-12])
-    with pytest.raises(Exception, match="cannot be set"):
-        bench.align(None, 15, 20.0, 0.0, {})
+def test_reference_source_rises_on_every_edge():
+    bench = loop_bench()
+    edges, main = bench.reference_schedule(9, 11, wait=80e-9)
+    lines = bench.reference_lines(1.2, edges, main)
+    values = [float(word) for word in lines[1].replace("+", " ").split()]
+    points = np.array(values).reshape(-1, 2)
+    rising = loopmeasure.edges(points[:, 0], points[:, 1], 0.6)
+    assert rising == pytest.approx(np.array(edges) + 50e-12, abs=1e-15)
+    assert f"PULSE(0 1.2 {main!r}" in lines[3]
 
 
 def test_swing_start_sits_on_the_settled_common_mode():
