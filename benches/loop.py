@@ -26,7 +26,8 @@ COSIM = ROOT / "build" / "cosim" / "lesca_loop_cosim.so"
 # ---------------------------------------------------------------- loop
 F_REF           = 100e6
 F_DCO           = 3.2e9
-CYCLES          = 200
+CYCLES          = 300
+HOLD            = 60
 RESET_AT        = 5e-9
 FINE_BITS       = 9
 START_DELAY     = 1e-9
@@ -536,13 +537,16 @@ def reference_lines(vdd, edges, main):
 # closed loop from a placed reference
 # ============================================================================
 def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, first_error_s=FIRST_ERROR,
-                library=COSIM, tmax=None, options="klu xtrtol=7"):
+                library=COSIM, tmax=None, options="klu xtrtol=7", hold=None):
     """Closed loop from a warm start, with the reference placed inside the run.
 
-    The run stops on the first feedback edge. The strobe period just before it predicts the
-    second, and the 100 MHz source is moved so that the second feedback edge lands first_error_s
-    after the balance point. The source is altered 2.5 ns after a rising edge, while it is high
-    before and after the move, so that no edge is lost or doubled.
+    The run stops on the first feedback edge, and the 100 MHz source is moved so that the
+    second feedback edge, one reference period later at the warm code, lands first_error_s
+    after the balance point. The strobe period right after the divider's release reads up to
+    5 ps a cycle short at typical, so it does not predict the second edge. The source is
+    altered 2.5 ns after a rising edge, while it is high before and after the move, so that
+    no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
+    rises, or after cycles.
     """
     period = 1 / F_REF
     stop = main + (cycles + 2.5) * period
@@ -550,6 +554,23 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
     level = f"{vdd / 2:.4g}"
     edge = 100e-12
     fine = " ".join(f"d_fine{k}" for k in range(64))
+    monitor = [
+        "",
+        "* lock monitor of the bench, for the early end of the run",
+        "Alock_monitor [d_locked] [lock_monitor] lock_monitor",
+        f".model lock_monitor dac_bridge out_low=0 out_high={vdd:.4g} t_rise={DAC_EDGE} t_fall={DAC_EDGE}",
+    ] if hold else []
+    early = [
+        "",
+        "* end the run hold cycles after the lock output rises",
+        "delete all",
+        f"stop when v(lock_monitor) > {level}",
+        "resume",
+        f"let finish = time[length(time) - 1] + {hold * period + 0.5 * period!r}",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+    ] if hold else ["delete all", "resume"]
     return "\n".join([
         "* ---------------------------------------------------------------- supplies",
         f"Vdd    vdd_src 0 {vdd:.4g}",
@@ -565,34 +586,31 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         "",
         "* ---------------------------------------------------------------- logic",
         logic_lines(vdd, band, integral, library),
+        *monitor,
         "",
         "* ---------------------------------------------------------------- run",
         f".options method=trap {options}",
-        ".save v(CLK_REF) v(xpll.fb) v(STB0) v(DIV_RST_N) v(xpll.dcop) v(xpll.dcon)",
+        ".save v(CLK_REF) v(xpll.fb) v(xpll.dcop) v(xpll.dcon)" + (" v(lock_monitor)" if hold else ""),
         ".control",
         "set num_threads=1",
         f"stop when v(xpll.fb) > {level}",
         f"tran 1p {stop!r} 0 {tmax!r}",
         "",
-        "* first feedback edge, strobe period and reference buffer delay",
+        "* first feedback edge and reference buffer delay",
         f"meas tran fb_first when v(xpll.fb)={level} rise=1",
-        f"meas tran released when v(DIV_RST_N)={level} rise=1",
-        f"meas tran strobe_span trig v(STB0) val={level} rise=1 td=$&released "
-        f"targ v(STB0) val={level} rise=7 td=$&released",
         f"meas tran ck_last when v(CLK_REF)={level} rise=last",
         f"let buffer_delay = ck_last - {main!r} - floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
-        f"let target = fb_first + strobe_span / 6 * 16 - {balance_s!r} - {first_error_s!r} - buffer_delay",
+        f"let target = fb_first + {period!r} - {balance_s!r} - {first_error_s!r} - buffer_delay",
         f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
         f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
-        "print fb_first strobe_span buffer_delay target shifted safe",
+        "print fb_first buffer_delay target shifted safe",
         "",
         "* move the reference while it is high",
         "delete all",
         "stop when time > $&safe",
         "resume",
         f"alter @vref[pulse] = [ 0 {vdd:.4g} $&shifted {edge!r} {edge!r} {period / 2 - edge!r} {period!r} ]",
-        "delete all",
-        "resume",
+        *early,
         "",
         f"wrdata {record}.txt v(CLK_REF) v(xpll.fb) v(xpll.dcop)-v(xpll.dcon)",
         f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n {fine} > {record}.vcd",
@@ -622,13 +640,13 @@ def cycle_records(conditions, name):
 
 
 def placed_run(conditions, name, band, integral, balance_s, cycles, first_error_s=FIRST_ERROR, minutes=120,
-               options="klu xtrtol=7"):
+               options="klu xtrtol=7", hold=None):
     """One closed-loop run from a placed reference; its records from the second feedback edge on and its CPU s."""
     dco_edge, acquire_edge = start_edges(conditions)
     edges, main = reference_schedule(dco_edge, acquire_edge)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     body = placed_body(conditions.vdd, band, integral, edges, main, cycles, name, balance_s, first_error_s,
-                       options=options)
+                       options=options, hold=hold)
     spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
                    minutes=minutes)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -698,11 +716,13 @@ def bench():
     print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
 
     # loop
-    records, loop_cpu = placed_run(conditions, "loop_run", band, integral, balance, CYCLES, minutes=300)
-    errors = records["errors_ps"][:CYCLES]
+    records, loop_cpu = placed_run(conditions, "loop_run", band, integral, balance, CYCLES, minutes=400,
+                                   hold=HOLD)
+    count = min(records["errors_ps"].size, CYCLES)
+    errors = records["errors_ps"][:count]
     write_cycles(conditions.folder / "loop_cycles.csv", records)
     try:
-        verdict = loopmeasure.judge(errors, records["locked"][:CYCLES])
+        verdict = loopmeasure.judge(errors, records["locked"][:count])
     except loopmeasure.MeasureError as error:
         raise spicebench.BenchError(f"loop run: {error}") from None
     shift = loopmeasure.first_cycle(records["gear"], 2)
@@ -711,6 +731,7 @@ def bench():
     spicebench.figure("locked", verdict["locked"])
     spicebench.figure("gear_shift_cycle", -1 if shift is None else shift)
     spicebench.figure("lock_rise_cycle", -1 if verdict["lock_rise_cycle"] is None else verdict["lock_rise_cycle"])
+    spicebench.figure("cycles", count)
     spicebench.figure("first_error_ps", errors[0])
     spicebench.figure("final_error_ps", verdict["final_error_ps"])
     spicebench.figure("worst_error_last60_ps", verdict["worst_error_last60_ps"])
