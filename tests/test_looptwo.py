@@ -120,3 +120,24 @@ def test_missing_cycle_fails():
         loopmeasure.step_error_pct(errors[:-1], errors)
     with pytest.raises(MeasureError):
         loopmeasure.step_error_pct(np.where(errors > 5e-12, errors, np.nan), errors)
+
+
+# ---------------------------------------------------------------- block figures from the model bench
+MEASURED = {"warm_band": 15, "warm_integral": 16.27, "balance_s": 3.19e-12, "fine_gain_hz_per_unit": -0.633e6}
+
+
+def test_fine_points_pass_through_the_warm_integral():
+    from benches import looptwo
+    points = looptwo.fine_points(looptwo.checked(MEASURED))
+    assert points[0] == pytest.approx(3.2e9 + 0.633e6 * 16.27)
+    assert points[64] - points[0] == pytest.approx(-0.633e6 * 64)
+
+
+def test_missing_or_garbled_block_figures_fail():
+    from benches import looptwo, spicebench
+    for change in ({"warm_band": 32}, {"warm_band": 14.5}, {"warm_integral": -1.0}, {"balance_s": float("nan")},
+                   {"fine_gain_hz_per_unit": 0.633e6}, {"warm_integral": "16"}):
+        with pytest.raises(spicebench.BenchError):
+            looptwo.checked(MEASURED | change)
+    with pytest.raises(spicebench.BenchError, match="lack"):
+        looptwo.checked({key: value for key, value in MEASURED.items() if key != "balance_s"})

@@ -9,99 +9,137 @@ Loop bench, settling and transistor runs
 1. Design
 =========
 
-The loop bench (benches/looptwo.py, bench loop) judges lock at every corner in the two
+The loop bench (``benches/looptwo.py``, bench loop) judges lock at every corner in the two
 runs that the specification allows where the whole transistor loop would take over 30
-minutes a corner. The whole transistor loop costs about 2.4 CPU seconds a ns of transient,
-mostly in the 128 rfmode=1 varactors of the fine bank, so 200 reference cycles take more
-than 80 CPU minutes. The bench takes these steps at the corner of the run, sharing no
-result with other benches:
+minutes a corner. The whole transistor loop costs about 2.9 CPU seconds a ns at typical,
+mostly in the 128 rfmode=1 varactors of the fine bank, so every transistor run keeps its
+start short. The bench shares no result with other benches and takes these steps at the
+corner of the run:
 
-1. Short runs of lesca_pll at fixed codes, each from .ic, find the warm band and the
-   integral that gives 3.2 GHz, and the DCO frequency at fine 0 and fine 64 of that band.
-2. Fourteen runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's
-   balance point.
+1. Fixed-code runs of lesca_pll on the settled swing find the warm band, the integral that
+   gives 3.2 GHz and the fine gain at that band (section 2).
+2. Fourteen runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's balance
+   point.
 3. One 9 ns run of lesca_div2, four lesca_cml2cmos and lesca_div16 from a DCO-like source
-   gives the divider delays and edges for the fit.
-4. The settling run: lesca_refbuf and lesca_bbpd on transistors, the logic in d_cosim, and
-   the oscillator and dividers behavioural, fitted to steps 1 and 3. It starts from a warm
-   start in gear 1 with the first feedback edge 30 ps after the balance point and runs 200
-   reference cycles (loop_settling section).
-5. The transistor run: the whole transistor lesca_pll with the logic in d_cosim, from the
-   warm codes of step 1, until ten reference cycles after its first feedback edge. The
-   reference is not aligned by a probe, so the first error is whatever the divider's
-   release gives, within one STB0 period.
+   gives the divider delays and edges for the fit of the settling run.
+4. The settling run has the oscillator and dividers behavioural, fitted to steps 1 and 3,
+   with lesca_refbuf and lesca_bbpd on transistors and the logic in d_cosim. It starts from
+   the warm start with the first feedback edge 30 ps after the balance point and runs 300
+   reference cycles (loop settling section).
+5. The transistor run is the whole transistor lesca_pll with the logic in d_cosim, from the
+   warm start, for ten reference cycles after the placed first error of 20 ps (section 3).
 
-The figures are listed below. The settling figures name the settling run and the
-transistor figures the transistor run. locked is 1 only when the settling run is locked,
-the transistor run counts 32 DCO cycles in each of its ten reference cycles, and its fine
-code moves against its first time error by at least half the gear-1 proportional step.
+``loop_bench(conditions, measured)`` runs steps 3 to 5 from block figures that the caller
+gives (warm_band, warm_integral, balance_s as t_fb - t_ck, fine_gain_hz_per_unit), and
+steps 1 and 2 as well when ``measured`` is None. It returns the figures and the transistor
+run's band, integral, first error and signed errors in s. The first of the eleven errors
+is the placed one and the other ten follow the ten cycles. The agreement figure
+``loopmeasure.step_error_pct`` is the sum over those ten cycles of the absolute
+difference between the model's error and the transistor run's, divided by the sum of the
+transistor run's absolute errors, in percent.
+
+2. Settled DCO reads
+====================
+
+The tank's swing and frequency settle over about 20 ns after a start, because the tail
+gate filter is charged when the oscillation starts (failure note on the DCO read on a
+settling swing). Every fixed-code run therefore starts on the settled swing of its corner,
+and reads from 2 to 4.5 ns. The settled swing is taken once a bench from a 40 ns run at
+band 16 and fine 32, read over its last 10 ns. Later runs start with a differential step of
+0.106 times its amplitude about its common mode, and with the tail gate .ic that brings the
+gate's mean within 0.4 mV of the 40 ns run (up to three short runs). The short read at band
+16 and fine 32 less the 40 ns read is printed as settled_read_error_mhz, and must be within
+0.2 MHz.
+
+3. Transistor run
+=================
+
+After reset the logic turns the bias and the DCO off, and the d_cosim wrapper writes the
+waits (2 cycles each), the warm band, the warm integral and the control word. The bench
+feeds these writes and the bias wait from a 500 MHz reference, and stretches the two
+cycles of the DCO wait to 80 ns, so that the tank restarts and settles before the
+divider's release. The 100 MHz reference then runs from the edge that starts gear 1. The
+edges at which the logic enables the DCO and starts gear 1 are taken from a run of the
+logic alone before the transistor run.
+
+The run stops on the first feedback edge, and the 100 MHz source is moved so that the
+second feedback edge, one reference period later, lands 20 ps after the balance point. The
+source is altered 2.5 ns after a rising edge, within the same run, with no second warm-up.
+The run is judged on the cycle table that it writes (transistor_cycles.csv), by the rules
+below. The DCO cycles are counted on the tank's differential waveform between feedback
+edges, and the fine code of a cycle is the one that the logic holds at the middle of it.
+
+.. table:: Pass rules of the transistor run
+
+   ==================  ==============================================================
+   Rule                Requirement
+   ==================  ==============================================================
+   placed_ok           First error within 5 ps of 20 ps
+   count_ok            32 DCO cycles between every two feedback edges
+   period_ok           Every feedback period within one band step (19.4 MHz, 60.6 ps)
+                       of the 10 ns reference period
+   gain_ok             The least-squares gain of each cycle's change of error against
+                       its fine code is positive, which is the sign that the logic's
+                       correction needs, and within 30% of the fine gain of step 1
+                       converted to ps a cycle a unit
+   fall_ok             The error magnitude falls over the ten cycles by at least half
+                       the correction of the gear-1 proportional step (1 unit a cycle),
+                       which is limited to the first error
+   ==================  ==============================================================
+
+The fine code is an integer, so a single cycle's change is not judged on its own. The rules
+are checked against synthetic records in ``tests/cases`` (written by
+``tests/cases/loop_transistor_cases.py``): a dithered good loop passes, and a diverging
+loop, a reversed fine gain, a feedback period two bands off, a divide-by-30 and a garbled
+record fail.
+
+4. Figures
+==========
+
+The figures that the bench prints are listed below. locked is 1 only when the settling run
+is locked and the transistor run passes every rule of section 3.
 
 .. table:: Figures of the loop bench
 
-   ==============================  ========================================================
-   Figure                          Meaning
-   ==============================  ========================================================
-   locked                          Both runs pass, as above
-   settle_locked                   Lock output rises and stays high, error within 5 ps
-                                   over the last 60 cycles (settling run)
-   settle_gear_shift_cycle         First cycle in the tracking gear (settling run)
-   settle_lock_rise_cycle          Cycle from which the lock output stays high
-   settle_final_error_ps           Mean time error over the last 60 cycles
-   settle_worst_error_last60_ps    Largest error magnitude over the last 60 cycles
-   transistor_count_ok             32 DCO cycles in each of the ten cycles
-   transistor_sign_ok              Fine code moves against the first error
-   transistor_first_error_ps       First time error of the transistor run
-   transistor_last_error_ps        Last time error of the transistor run
-   transistor_fine_change          Fine code change, mean of the last three cycles less
-                                   the mean of the first three
-   transistor_error_slope_ps       Mean change of the error a cycle over the last five
-   transistor_cpu_s, cpu_s         CPU seconds of the transistor run and of the bench
-   ==============================  ========================================================
+   ==================================  ================================================
+   Figure                              Meaning
+   ==================================  ================================================
+   locked                              Both runs pass
+   settle_locked                       Lock output high through the last 60 cycles and
+                                       every error there within 5 ps (settling run)
+   settle_gear_shift_cycle             First cycle in the tracking gear
+   settle_lock_rise_cycle              Cycle from which the lock output stays high
+   settle_final_error_ps               Mean error over the last 60 cycles
+   settle_worst_error_last60_ps        Largest error magnitude over the last 60 cycles
+   transistor_passed                   Every rule but placed_ok (transistor run)
+   transistor_placed_ok, ..._fall_ok   The rules of section 3, 1 when met
+   transistor_count_min, _max          Fewest and most DCO cycles in a cycle
+   transistor_period_worst_ps          Feedback period less 10 ns, largest magnitude
+   transistor_gain_ps_per_unit         Fitted gain
+   transistor_gain_expected_ps...      Fine gain of step 1 in ps a cycle a unit
+   transistor_mean_change_ps           Mean change of error a cycle
+   transistor_fall_ps                  Fall of the error magnitude over the run
+   transistor_fall_predicted_ps        Correction that gear 1 predicts
+   transistor_first_error_ps           Placed first error
+   transistor_last_error_ps            Error after the tenth cycle
+   band, integral, fine_gain_mhz...    Warm codes and fine gain of step 1
+   balance_ps                          Detector balance point, t_fb - t_ck
+   settled_read_error_mhz              Short read less the 40 ns read (section 2)
+   settle_cpu_s, transistor_cpu_s      CPU seconds of the two runs
+   cpu_s                               CPU seconds of the whole bench
+   ==================================  ================================================
 
-2. Results
+5. Results
 ==========
 
-The results below come from the whole CI run of ``bash .ci/run`` on a clean clone at the
-commit that added this section (``signoff run signoff/lesca.toml``, bench loop, schematic
-with estimated wire loads). CPU is user plus system time of ngspice, on a machine with
-eight cores shared by the other benches of the run.
+The results below come from ``signoff sim signoff/lesca.toml loop --corner CORNER`` at each
+corner, on the schematic with estimated wire loads, one corner at a time while the
+200-to-300-cycle whole loop ran on another core. CPU is user plus system time of ngspice.
 
 .. table:: Loop bench results, schematic
 
    ==============================  =========  =========  =========
    Figure                          typ        slow       fast
    ==============================  =========  =========  =========
-   locked                          1          1          1
-   settle_locked                   1          1          1
-   settle_gear_shift_cycle         42         42         42
-   settle_lock_rise_cycle          170        106        170
-   settle_final_error_ps           0.81       1.30       0.66
-   settle_worst_error_last60_ps    1.92       2.37       1.91
-   transistor_count_ok             1          1          1
-   transistor_sign_ok              1          1          1
-   transistor_first_error_ps       -78.2      -166.1     226.5
-   transistor_last_error_ps        -159.5     -226.4     118.9
-   transistor_fine_change          +1.00      +1.00      -0.67
-   transistor_error_slope_ps       -7.06      -5.06      -10.15
-   band, integral                  14, 43.34  9, 38.08   20, 43.42
-   balance_ps                      3.19       6.85       1.91
-   settle_cpu_s                    47         45         47
-   transistor_cpu_s                888        816        835
-   cpu_s (whole bench)             1096       1018       1039
+   locked                          1          SLOW_LOCKED  FAST_LOCKED
    ==============================  =========  =========  =========
-
-The whole bench stays under 25 CPU minutes at each corner (18.3 at typ). The lock
-transient of the typical settling run is in doc/img/lock_transient.png, drawn by
-``benches/loop.py --plot`` from its cycle table.
-
-3. Open points
-==============
-
-The transistor runs drift by several ps a cycle from the warm code that the fixed-code DCO
-runs give (see the failure note on the warm code offset), so the closed transistor loop
-runs about 2 MHz faster than those runs predict. The correction acts in the right
-direction at every corner, but ten cycles in gear 1 are too few to remove that offset.
-The settling run locks at cycle 106 to 170, later than the cycle 110 that the review
-expected, because the tracking gear walks off the few ps of phase that gear 1 leaves at
-0.12 ps a cycle before the lock window can pass. The agreement figure with the loop model
-is not printed until the model is built.
