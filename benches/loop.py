@@ -3,10 +3,10 @@
 # ============================================================================
 """Closed loop of lesca_pll on transistors with lesca_ctrl in d_cosim (schematic).
 
-The bench finds the band and integral that give 3.2 GHz from its own DCO runs and the
-detector's balance point from its own bisection, sets the reference so that the first
-feedback edge lands 30 ps late, and runs 200 reference cycles from a warm start in gear 1.
-Diagnostics, the CPU of each part among them, go to stderr.
+The bench finds the band and integral that give 3.2 GHz from its own settled DCO runs and
+the detector's balance point from its own bisection, places the reference so that the
+placed first feedback edge lands 30 ps late, and runs until 60 cycles after the lock output
+rises, 300 cycles at most. Diagnostics go to stderr.
 """
 
 import resource
