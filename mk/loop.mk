@@ -1,11 +1,17 @@
 # ============================================================================
-# loop.mk  lock picture of the typical loop run
+# loop.mk  lock pictures of the typical loop runs
 # ============================================================================
-LOOP_RUN   := $(BUILD)/signoff/lesca.sim.loopwhole/spec/loopwhole/typ
-LOOP_TITLE := lesca_pll warm start at typical, schematic
+LOOP_RUN     := $(BUILD)/signoff/lesca.sim.loopwhole/spec/loopwhole/typ
+LOOP_TITLE   := lesca_pll warm start at typical, schematic
+SETTLE_RUN   := $(BUILD)/signoff/lesca.sim.loop/spec/loop/typ
+SETTLE_TITLE := settling run at typical, fitted oscillator and dividers
 
-.PHONY: loop-plot
+.PHONY: loop-plot lock-plot
 
 # Run after 'make loop-whole', which leaves the cycle table of the whole-loop bench.
 loop-plot:
 	$(PYTHON) benches/loop.py --plot $(LOOP_RUN)/loop_cycles.csv doc/img/whole_loop_typ.png "$(LOOP_TITLE)"
+
+# Run after 'make lock-typ', which leaves the cycle table of the settling run.
+lock-plot:
+	$(PYTHON) benches/loop.py --plot $(SETTLE_RUN)/settle_cycles.csv doc/img/lock_transient.png "$(SETTLE_TITLE)"
