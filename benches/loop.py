@@ -369,7 +369,9 @@ def find_band(conditions):
     """Band whose fine range holds 3.2 GHz inside 4 to 60 units, and the integral that gives it.
 
     Each try measures both fine ends of a band. The next band comes from the band step seen
-    between the tries, or from BAND_STEP before there are two.
+    between the tries, or from BAND_STEP before there are two. The fine bank is not linear,
+    and the chord between the ends missed 3.2 GHz by 0.6 MHz at slow, so the integral is
+    corrected by one more read at its nearest code.
     """
     centre = dco_frequency(conditions, BAND_GUESS, 32)
     middles = {BAND_GUESS: centre}
@@ -383,7 +385,8 @@ def find_band(conditions):
         integral = 64 * (low - F_DCO) / (low - high)
         tried[band] = integral
         if FINE_LOW <= integral <= FINE_HIGH:
-            return band, integral
+            units = round(integral)
+            return band, units + 64 * (dco_frequency(conditions, band, units) - F_DCO) / (low - high)
         middles[band] = 0.5 * (low + high)
         others = [other for other in middles if other != band]
         step = BAND_STEP

@@ -242,6 +242,21 @@ def test_band_search_interpolates_the_fine_code(monkeypatch):
     assert band == 15 and integral == pytest.approx((320e6 - 15 * 19.4e6) / 0.65e6)
 
 
+def test_band_search_corrects_the_chord_of_a_curved_bank(monkeypatch):
+    bench = loop_bench()
+
+    def table(conditions, band, units):
+        return 3.52e9 - 19.4e6 * band - 0.65e6 * units + 2e3 * units * (64 - units)
+
+    monkeypatch.setattr(bench, "dco_frequency", table)
+    band, integral = bench.find_band(None)
+    low, high = table(None, band, 0), table(None, band, 64)
+    chord = 64 * (low - 3.2e9) / (low - high)
+    assert abs(integral - chord) > 1.0
+    assert abs(table(None, band, chord) - 3.2e9) > 1e6
+    assert table(None, band, integral) == pytest.approx(3.2e9, abs=0.2e6)
+
+
 def test_band_search_steps_toward_the_target(monkeypatch):
     bench = loop_bench()
     runs = []
