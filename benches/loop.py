@@ -545,8 +545,8 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
 
     The run stops on the first feedback edge, and the 100 MHz source is moved so that the
     second feedback edge, one reference period later at the warm code, lands first_error_s
-    after the balance point. The strobe period right after the divider's release reads up to
-    5 ps a cycle short at typical, so it does not predict the second edge. The source is
+    after the balance point. The strobe period right after the divider's release predicted a
+    feedback period 5 ps short at typical, so it is not used. The source is
     altered 2.5 ns after a rising edge, while it is high before and after the move, so that
     no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
     rises, or after cycles.

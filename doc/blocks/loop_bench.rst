@@ -16,8 +16,9 @@ mostly in the 128 rfmode=1 varactors of the fine bank, so every transistor run k
 start short. The bench shares no result with other benches and takes these steps at the
 corner of the run:
 
-1. Fixed-code runs of lesca_pll on the settled swing find the warm band, the integral that
-   gives 3.2 GHz and the fine gain at that band (section 2).
+1. Fixed-code runs of lesca_pll on the settled swing find the warm band and the fine gain
+   at that band, from its reads at fine 0 and 64. The integral that gives 3.2 GHz on that
+   chord is corrected by one more read at its nearest code (section 2).
 2. Fourteen runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's balance
    point.
 3. One 9 ns run of lesca_div2, four lesca_cml2cmos and lesca_div16 from a DCO-like source
@@ -48,8 +49,8 @@ and reads from 2 to 4.5 ns. The settled swing is taken once a bench from a 40 ns
 band 16 and fine 32, read over its last 10 ns. Later runs start with a differential step of
 0.106 times its amplitude about its common mode, and with the tail gate .ic that brings the
 gate's mean within 0.4 mV of the 40 ns run (up to three short runs). The short read at band
-16 and fine 32 less the 40 ns read is printed as settled_read_error_mhz, and must be within
-0.2 MHz.
+16 and fine 32 less the 40 ns read is printed as settled_read_error_mhz. It must be within
+0.2 MHz, and it does not enter locked.
 
 3. Transistor run
 =================
@@ -133,13 +134,71 @@ is locked and the transistor run passes every rule of section 3.
 ==========
 
 The results below come from ``signoff sim signoff/lesca.toml loop --corner CORNER`` at each
-corner, on the schematic with estimated wire loads, one corner at a time while the
-200-to-300-cycle whole loop ran on another core. CPU is user plus system time of ngspice.
+corner (``make lock-typ`` at typical), on the schematic with estimated wire loads. The
+corners were run one at a time while the whole transistor loop ran on another core. CPU is
+user plus system time of ngspice.
 
 .. table:: Loop bench results, schematic
 
-   ==============================  =========  =========  =========
-   Figure                          typ        slow       fast
-   ==============================  =========  =========  =========
-   locked                          1          SLOW_LOCKED  FAST_LOCKED
-   ==============================  =========  =========  =========
+   ==============================  ==========  ==========  ==========
+   Figure                          typ         slow        fast
+   ==============================  ==========  ==========  ==========
+   locked                          1           1           1
+   settle_locked                   1           1           1
+   settle_gear_shift_cycle         45          45          45
+   settle_lock_rise_cycle          173         109         173
+   settle_final_error_ps           0.689       0.966       0.580
+   settle_worst_error_last60_ps    2.12        2.11        1.74
+   transistor_passed               1           1           1
+   transistor_placed_ok            1           1           1
+   transistor_count_min, _max      32, 32      32, 32      32, 32
+   transistor_period_worst_ps      -6.10       -5.35       -5.44
+   transistor_gain_ps_per_unit     2.15        2.07        2.22
+   gain expected (ps a unit)       1.98        1.89        2.10
+   transistor_mean_change_ps       -2.22       -2.51       -2.33
+   transistor_fall_ps              15.4        20.7        17.5
+   transistor_fall_predicted_ps    18.8        18.9        20.4
+   transistor_first_error_ps       18.8        22.9        20.4
+   transistor_last_error_ps        -3.37       -2.20       -2.90
+   band, integral                  15, 16.55   9, 41.44    20, 46.36
+   fine_gain_mhz_per_unit          -0.633      -0.604      -0.672
+   balance_ps                      3.19        6.85        1.91
+   settled_read_error_mhz          -0.0071     -0.0144     +0.0255
+   settle_cpu_s                    77          58          61
+   transistor_cpu_s                623         556         641
+   cpu_s (whole bench)             1002        857         976
+   ==============================  ==========  ==========  ==========
+
+At every corner the transistor run's error crosses zero within the ten cycles and ends 2 to
+3.4 ps early. The fitted gain lies 5 to 10% above the chord gain of step 1, because the
+bank is steeper at the warm codes than between its ends. The error moves by -2.2 to
+-2.5 ps a cycle on average, which is more than the proportional step alone. The loop runs
+about 0.4 MHz faster than its warm integral predicts, for a reason that was not isolated
+(failure note on the warm integral from the chord of the fine bank), and the gear-1
+integral takes that up over the run.
+
+The start of the transistor run, up to its first feedback edge, is 112 ns of the 227 ns
+simulated. By its share of time points in a standalone run of the same deck at typical, it
+takes about 46% of the run's CPU, some 290 CPU seconds. The 500 MHz reference for the
+register writes and the bias wait makes the start 78 ns shorter than a 100 MHz reference
+would, about 190 CPU seconds. The tank restarts from rest. At typical it starts about 35 ns
+after the enable and settles over the rest of the 80 ns DCO wait.
+
+6. Whole transistor loop
+========================
+
+``make loop-whole`` runs the whole transistor loop at typical from the same start, with a
+first error of 30 ps, until 60 cycles after the lock output rises and 300 cycles at most.
+It is judged like the settling run and writes its cycle table, from which
+``make loop-plot`` draws doc/img/whole_loop_typ.png. The run with the settled warm codes
+and the warm start in lesca_ctrl had not ended when this section was written, so no figure
+of it is given, and doc/img/whole_loop_typ.png still shows the earlier run that drifted
+from its warm start (failure note on the transistor loop that drifts away from a warm
+start).
+
+7. Open points
+==============
+
+The agreement figure step_error_pct is not printed until the loop model can replay the
+transistor run's start. The gain rule takes the chord gain of the fine bank, which the
+transistor runs exceed by up to 10%.

@@ -99,7 +99,34 @@ before the settled DCO reads.
 4. Results
 ==========
 
-RESULTS
+The settling runs below are those of the loop bench, ``signoff sim signoff/lesca.toml loop
+--corner CORNER``, on the schematic blocks of the corner. Each starts with the first
+feedback edge 30 ps late against the balance point of the loop bench, and the fit takes
+the fine line through 3.2 GHz at the warm integral with the chord gain of the settled
+reads. The settling run holds no device noise.
+
+.. table:: Settling runs (loop bench, fitted oscillator and dividers, 300 cycles)
+
+   ==============================  =========  =========  =========
+   Figure                          typ        slow       fast
+   ==============================  =========  =========  =========
+   Band, integral                  15, 16.55  9, 41.44   20, 46.36
+   Balance point (ps)              +3.19      +6.85      +1.91
+   Alignment runs                  3          4          4
+   settle_locked                   1          1          1
+   settle_gear_shift_cycle         45         45         45
+   settle_lock_rise_cycle          173        109        173
+   settle_final_error_ps           +0.69      +0.97      +0.58
+   settle_worst_error_last60_ps    2.12       2.11       1.74
+   settle_cpu_s                    77         58         61
+   ==============================  =========  =========  =========
+
+At typical the loop pulls the late edge in during gear 1, crosses zero at cycle 24 and
+shifts to the tracking gear at cycle 45. The gear shift leaves the edge about 6 ps late,
+and the tracking gear walks it back by about cycle 100. The lock detector's 64-cycle window
+then raises the lock output at cycle 173. That is inside the last 60 cycles of a 200-cycle run, and 67 cycles before the
+window of the 300-cycle run. The lock transient of the typical run is in
+doc/img/lock_transient.png, drawn by ``make lock-plot`` from the run's cycle table.
 
 5. Limits
 =========

@@ -35,3 +35,6 @@ under 1%, worth about 0.03 MHz.
 
 The band search reads the DCO once more at the code nearest the chord's integral and
 moves the integral by that read's miss over the chord gain.
+The integral at slow became 41.44, and the rerun of the loop bench there ended at -2.2 ps
+with a fall of 20.7 ps against 18.9 ps predicted. At typical the integral moved from 16.27
+to 16.55 and the last error from -5.4 to -3.4 ps.
