@@ -145,11 +145,11 @@ def logic_lines(vdd, band, integral, library=COSIM):
 
 
 def loop_body(vdd, band, integral, ref_delay, cycles, record, library=COSIM, options="klu xtrtol=7",
-              tmax=None, kick=0.04, halt=None, start=None):
+              tmax=None, kick=0.04, start=None):
     """Top level of a closed-loop run: supplies through 1 ohm, reference through 50 ohm, logic in d_cosim.
 
-    halt ends the run early at that time. The deck is otherwise the same as the full run,
-    so the time steps up to the halt are the same too.
+    The reference runs at 100 MHz from ref_delay, so the start of lesca_ctrl, which turns the
+    bias and the DCO off after reset, takes its full length here. placed_body keeps it short.
     """
     period = 1 / F_REF
     stop = START_DELAY + cycles * period + 2e-9
@@ -176,19 +176,17 @@ def loop_body(vdd, band, integral, ref_delay, cycles, record, library=COSIM, opt
         logic_lines(vdd, band, integral, library),
         "",
         "* ---------------------------------------------------------------- run",
-        "* The loop starts from the enabled operating point, and the tank with a small",
-        "* differential offset, so that bias, tail and tank need no start-up.",
+        "* Bias, tail and tank start from the enabled operating point, which lesca_ctrl",
+        "* leaves at reset by turning the bias and the DCO off.",
         *[f".ic v({node})={value:.6g}" for node, value in sorted((start or {}).items())
           if node not in ("xpll.dcop", "xpll.dcon")],
         f".ic v(xpll.dcop)={vdd + kick:.4g} v(xpll.dcon)={vdd - kick:.4g}",
         f".options method=trap {options}",
-        ".save v(CLK_REF) v(xpll.fb)" + (" v(STB0) v(DIV_RST_N)" if halt else ""),
+        ".save v(CLK_REF) v(xpll.fb)",
         ".control",
         "set num_threads=1",
-        *([f"stop when time > {halt!r}"] if halt else []),
         f"tran 1p {stop!r} 0 {tmax!r}",
         f"wrdata {record}.txt v(CLK_REF) v(xpll.fb)",
-        *([f"wrdata {record}_release.txt v(STB0) v(DIV_RST_N)"] if halt else []),
         f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n {fine} > {record}.vcd",
         ".endc",
     ]
