@@ -1,13 +1,15 @@
 # ============================================================================
 # test_looptwo.py  pass rule of the ten-cycle transistor run
 # ============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from benches import loopmeasure
+from benches import looptwo, loopmeasure, spicebench
 from benches.loopmeasure import MeasureError
 
-CASES = loopmeasure.Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent / "cases"
 FINE_GAIN = -0.63e6
 
 
@@ -127,14 +129,12 @@ MEASURED = {"warm_band": 15, "warm_integral": 16.27, "balance_s": 3.19e-12, "fin
 
 
 def test_fine_points_pass_through_the_warm_integral():
-    from benches import looptwo
     points = looptwo.fine_points(looptwo.checked(MEASURED))
     assert points[0] == pytest.approx(3.2e9 + 0.633e6 * 16.27)
     assert points[64] - points[0] == pytest.approx(-0.633e6 * 64)
 
 
 def test_missing_or_garbled_block_figures_fail():
-    from benches import looptwo, spicebench
     for change in ({"warm_band": 32}, {"warm_band": 14.5}, {"warm_integral": -1.0}, {"balance_s": float("nan")},
                    {"fine_gain_hz_per_unit": 0.633e6}, {"warm_integral": "16"}):
         with pytest.raises(spicebench.BenchError):
