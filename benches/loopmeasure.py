@@ -222,10 +222,10 @@ def counts_between(crossings, feedbacks):
     return np.diff(positions).astype(int)
 
 
-def write_record(path, references, feedbacks, dco_cycles, fine):
+def write_record(path, references, feedbacks, dco_cycles, fine, note=None):
     """Cycle table of a transistor run. Row k holds edge k and the interval to edge k + 1, which the last
-    row lacks."""
-    lines = [",".join(RECORD_COLUMNS)]
+    row lacks. A note goes first, on a line that starts with #."""
+    lines = ([f"# {note}"] if note else []) + [",".join(RECORD_COLUMNS)]
     for cycle, (reference, feedback) in enumerate(zip(references, feedbacks)):
         tail = f"{int(dco_cycles[cycle])},{int(fine[cycle])}" if cycle < len(feedbacks) - 1 else ","
         lines.append(f"{cycle},{float(reference)!r},{float(feedback)!r},{tail}")
@@ -237,7 +237,7 @@ def read_record(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} does not exist")
-    rows = [line.split(",") for line in path.read_text().split("\n") if line.strip()]
+    rows = [line.split(",") for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
     if not rows or tuple(word.strip() for word in rows[0]) != RECORD_COLUMNS:
         raise MeasureError(f"{path} does not start with the columns {','.join(RECORD_COLUMNS)}")
     references, feedbacks, counts, fine = [], [], [], []
