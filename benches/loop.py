@@ -3,16 +3,17 @@
 # ============================================================================
 """Closed loop of lesca_pll on transistors with lesca_ctrl in d_cosim (schematic).
 
-The bench finds the band and integral that give 3.2 GHz from its own DCO runs and the
-detector's balance point from its own bisection, sets the reference so that the first
-feedback edge lands 30 ps late, and runs 200 reference cycles from a warm start in gear 1.
-Diagnostics, the CPU of each part among them, go to stderr.
+The bench finds the band and integral that give 3.2 GHz from its own settled DCO runs and
+the detector's balance point from its own bisection, places the reference so that the
+placed first feedback edge lands 30 ps late, and runs until 60 cycles after the lock output
+rises, 300 cycles at most. Diagnostics go to stderr.
 """
 
-import math
 import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -25,15 +26,20 @@ COSIM = ROOT / "build" / "cosim" / "lesca_loop_cosim.so"
 # ---------------------------------------------------------------- loop
 F_REF           = 100e6
 F_DCO           = 3.2e9
-CYCLES          = 200
-PHASE_ERROR     = 30e-12
-PHASE_TOLERANCE = 3e-12
+CYCLES          = 300
+HOLD            = 60
 RESET_AT        = 5e-9
 FINE_BITS       = 9
 START_DELAY     = 1e-9
-PROBE_TIME      = 105e-9
-PROBES          = 3
-GUARD           = 60e-12
+
+# ---------------------------------------------------------------- start and placement
+FAST_PERIOD  = 2e-9
+FAST_FROM    = 6e-9
+DCO_WAIT     = 80e-9
+PLACE_AFTER  = 2.5e-9
+FIRST_ERROR  = 30e-12
+PLACE_WITHIN = 5e-12
+LOGIC_RUN    = 200e-9
 
 # ---------------------------------------------------------------- bridges
 ADC_DELAY   = "10p"
@@ -42,15 +48,24 @@ DAC_EDGE    = "50p"
 
 # ---------------------------------------------------------------- DCO runs
 DCO_STEP     = 6.25e-12
-DCO_STOP     = 3e-9
-DCO_SETTLE   = 1.2e-9
+DCO_STOP     = 4.5e-9
+DCO_SETTLE   = 2e-9
 BAND_GUESS   = 16
 BAND_STEP    = 19.4e6
 FINE_LOW     = 4
 FINE_HIGH    = 60
 BAND_RUNS    = 4
-SETTLED_STOP = 60e-9
-SETTLED_FROM = 40e-9
+
+# ---------------------------------------------------------------- settled swing
+SWING_STOP   = 40e-9
+SWING_FROM   = 30e-9
+SWING_KICK   = 0.04
+SWING_RUNS   = 3
+TAIL_GATE    = "xpll.xdco.xtail.ng"
+GATE_JUMP    = 8e-3
+GATE_GAIN    = 0.85
+GATE_WITHIN  = 0.4e-3
+KICK_SHARE   = 0.106
 
 # ---------------------------------------------------------------- detector runs
 STROBE_PERIOD = 1 / (F_DCO / 2)
@@ -130,11 +145,11 @@ def logic_lines(vdd, band, integral, library=COSIM):
 
 
 def loop_body(vdd, band, integral, ref_delay, cycles, record, library=COSIM, options="klu xtrtol=7",
-              tmax=None, kick=0.04, halt=None, start=None):
+              tmax=None, kick=0.04, start=None):
     """Top level of a closed-loop run: supplies through 1 ohm, reference through 50 ohm, logic in d_cosim.
 
-    halt ends the run early at that time. The deck is otherwise the same as the full run,
-    so the time steps up to the halt are the same too.
+    The reference runs at 100 MHz from ref_delay, so the start of lesca_ctrl, which turns the
+    bias and the DCO off after reset, takes its full length here. placed_body keeps it short.
     """
     period = 1 / F_REF
     stop = START_DELAY + cycles * period + 2e-9
@@ -161,19 +176,17 @@ def loop_body(vdd, band, integral, ref_delay, cycles, record, library=COSIM, opt
         logic_lines(vdd, band, integral, library),
         "",
         "* ---------------------------------------------------------------- run",
-        "* The loop starts from the enabled operating point, and the tank with a small",
-        "* differential offset, so that bias, tail and tank need no start-up.",
+        "* Bias, tail and tank start from the enabled operating point, which lesca_ctrl",
+        "* leaves at reset by turning the bias and the DCO off.",
         *[f".ic v({node})={value:.6g}" for node, value in sorted((start or {}).items())
           if node not in ("xpll.dcop", "xpll.dcon")],
         f".ic v(xpll.dcop)={vdd + kick:.4g} v(xpll.dcon)={vdd - kick:.4g}",
         f".options method=trap {options}",
-        ".save v(CLK_REF) v(xpll.fb)" + (" v(STB0) v(DIV_RST_N)" if halt else ""),
+        ".save v(CLK_REF) v(xpll.fb)",
         ".control",
         "set num_threads=1",
-        *([f"stop when time > {halt!r}"] if halt else []),
         f"tran 1p {stop!r} 0 {tmax!r}",
         f"wrdata {record}.txt v(CLK_REF) v(xpll.fb)",
-        *([f"wrdata {record}_release.txt v(STB0) v(DIV_RST_N)"] if halt else []),
         f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n {fine} > {record}.vcd",
         ".endc",
     ]
@@ -248,35 +261,104 @@ def pll_instance():
     return ["Xpll", wrap(ports), "+ lesca_pll"]
 
 
-def dco_body(vdd, band, units, record, stop=None):
-    """lesca_pll at fixed codes, so that the DCO sees the loop's loads and supply, started from .ic."""
+def dco_body(vdd, band, units, record, stop=None, start=None):
+    """lesca_pll at fixed codes, so that the DCO sees the loop's loads and supply.
+
+    start holds the .ic of the settled swing. Without it the tank starts from a small kick.
+    """
+    start = start or {"xpll.dcop": vdd + SWING_KICK, "xpll.dcon": vdd - SWING_KICK}
     return "\n".join([
         f"Vdd    vdd_src 0 {vdd:.4g}",
         "Rdd    vdd_src vdda 1",
         "Rss    vssa    0    1",
         *fixed_codes(vdd, band, units),
         *pll_instance(),
-        f".ic v(xpll.dcop)={vdd + 0.04:.4g} v(xpll.dcon)={vdd - 0.04:.4g}",
+        ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(start.items())),
         ".options method=trap klu",
-        ".save v(xpll.dcop) v(xpll.dcon)",
+        f".save v(xpll.dcop) v(xpll.dcon) v({TAIL_GATE})",
         ".control",
         "set num_threads=1",
         f"tran 1p {stop or DCO_STOP!r} 0 {DCO_STEP!r}",
-        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon) v(xpll.dcop)+v(xpll.dcon) v({TAIL_GATE})",
         ".endc",
     ])
 
 
-def dco_frequency(conditions, band, units, stop=None, settle=DCO_SETTLE):
-    name = f"loop_dco_b{band}_f{units}" + ("_settled" if stop else "")
+def dco_run(conditions, name, band, units, stop, start, settle):
+    """One fixed-code DCO run: frequency, peak differential swing, common mode and mean tail gate after settle."""
     spicebench.run(conditions, name, conditions.deck(f"lesca_pll DCO at band {band} fine {units}",
-                                                     dco_body(conditions.vdd, band, units, name, stop),
+                                                     dco_body(conditions.vdd, band, units, name, stop, start),
                                                      DCO_LEAVES + ["lesca_pll"]))
     try:
-        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
-        frequency = dcomeasure.crossing_frequency(time, differential, settle, cycles=3)
+        time, differential, total, gate = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1, 3, 5])
+        return {"frequency": dcomeasure.crossing_frequency(time, differential, settle, cycles=3),
+                "amplitude": dcomeasure.peak_swing(time, differential, settle),
+                "common_mode": 0.5 * dcomeasure.cycle_mean(time, total, differential, settle),
+                "tail_gate": dcomeasure.cycle_mean(time, gate, differential, settle)}
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"DCO run {name}: {error}") from None
+
+
+# ============================================================================
+# settled swing
+# ============================================================================
+SWINGS = {}
+
+
+def swing_start(vdd, swing, gate):
+    """.ic of a DCO run that starts on the settled swing.
+
+    The .ic holds the tank nodes at DC, so the coil carries a current set by its series
+    resistance and the tank starts well above the differential step. KICK_SHARE of the
+    settled amplitude lands near it. The tail gate sits behind a 10 ns filter and would
+    take about 20 ns to settle, so it gets its own .ic, set below the settled mean by the
+    jump that the start of the oscillation couples onto it.
+    """
+    half = 0.5 * KICK_SHARE * swing["amplitude"]
+    return {"xpll.dcop": swing["common_mode"] + half, "xpll.dcon": swing["common_mode"] - half, TAIL_GATE: gate}
+
+
+def swing_key(conditions):
+    return str(conditions.folder), conditions.corner
+
+
+def settled_swing(conditions):
+    """Settled swing of the corner, once a bench: amplitude, common mode and tail gate of a 40 ns run at
+    band 16 fine 32, the tail gate .ic that lands on it, and the short read at the same codes."""
+    key = swing_key(conditions)
+    if key in SWINGS:
+        return SWINGS[key]
+    settled = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_40ns", BAND_GUESS, 32, SWING_STOP, None, SWING_FROM)
+    gate = settled["tail_gate"] - GATE_JUMP
+    for index in range(SWING_RUNS):
+        start = swing_start(conditions.vdd, settled, gate)
+        short = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_swing{index}", BAND_GUESS, 32, DCO_STOP, start,
+                        DCO_SETTLE)
+        miss = settled["tail_gate"] - short["tail_gate"]
+        print(f"swing {index}: tail gate .ic {gate:.5f} V, mean {short['tail_gate']:.5f} V against "
+              f"{settled['tail_gate']:.5f} V, {short['frequency'] / 1e9:.6f} GHz against "
+              f"{settled['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
+        if abs(miss) <= GATE_WITHIN:
+            break
+        gate += miss / GATE_GAIN
+    else:
+        raise spicebench.BenchError(f"{SWING_RUNS} runs did not bring the tail gate within "
+                                    f"{GATE_WITHIN * 1e3:.1f} mV of its settled mean")
+    swing = dict(settled, start=start, read_error=short["frequency"] - settled["frequency"],
+                 reads={(BAND_GUESS, 32): short["frequency"]})
+    SWINGS[key] = swing
+    return swing
+
+
+def dco_frequency(conditions, band, units, stop=None, settle=DCO_SETTLE):
+    """DCO frequency at fixed codes, read on the settled swing of the corner."""
+    swing = settled_swing(conditions)
+    if stop is None and (band, units) in swing["reads"]:
+        return swing["reads"][band, units]
+    name = f"loop_dco_b{band}_f{units}" + ("_long" if stop else "")
+    frequency = dco_run(conditions, name, band, units, stop, swing["start"], settle)["frequency"]
+    if stop is None:
+        swing["reads"][band, units] = frequency
     print(f"dco band {band} fine {units}: {frequency / 1e9:.6f} GHz", file=sys.stderr)
     return frequency
 
@@ -285,7 +367,9 @@ def find_band(conditions):
     """Band whose fine range holds 3.2 GHz inside 4 to 60 units, and the integral that gives it.
 
     Each try measures both fine ends of a band. The next band comes from the band step seen
-    between the tries, or from BAND_STEP before there are two.
+    between the tries, or from BAND_STEP before there are two. The fine bank is not linear,
+    and the chord between the ends missed 3.2 GHz by 0.6 MHz at slow, so the integral is
+    corrected by one more read at its nearest code.
     """
     centre = dco_frequency(conditions, BAND_GUESS, 32)
     middles = {BAND_GUESS: centre}
@@ -299,7 +383,8 @@ def find_band(conditions):
         integral = 64 * (low - F_DCO) / (low - high)
         tried[band] = integral
         if FINE_LOW <= integral <= FINE_HIGH:
-            return band, integral
+            units = round(integral)
+            return band, units + 64 * (dco_frequency(conditions, band, units) - F_DCO) / (low - high)
         middles[band] = 0.5 * (low + high)
         others = [other for other in middles if other != band]
         step = BAND_STEP
@@ -314,19 +399,6 @@ def find_band(conditions):
             break
         band = following
     raise spicebench.BenchError(f"no band holds 3.2 GHz between fine {FINE_LOW} and {FINE_HIGH}: {tried}")
-
-
-def settled_integral(conditions, band, integral):
-    """The integral corrected by one long run at its nearest code.
-
-    The short runs read the DCO 2 MHz low at typical, because its swing and frequency settle
-    with a time constant near 20 ns after the start. The gain per unit comes from the short
-    runs, where both fine ends share that error.
-    """
-    units = min(64, max(0, round(integral)))
-    gain = (dco_frequency(conditions, band, 0) - dco_frequency(conditions, band, 64)) / 64
-    frequency = dco_frequency(conditions, band, units, stop=SETTLED_STOP, settle=SETTLED_FROM)
-    return units + (frequency - F_DCO) / gain
 
 
 # ============================================================================
@@ -389,16 +461,162 @@ def balance_point(conditions):
 
 
 # ============================================================================
-# closed loop
+# start schedule
 # ============================================================================
-def loop_run(conditions, name, band, integral, ref_delay, start, halt=None):
-    """One closed-loop run of CYCLES cycles, or up to halt; returns its cycle records and CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    body = loop_body(conditions.vdd, band, integral, ref_delay, CYCLES, name, halt=halt, start=start)
-    spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
-                   minutes=240)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return cycle_records(conditions, name), cpu
+def start_edges(conditions):
+    """Reference edges, counted from the one before the reset release, on which lesca_ctrl enables the
+    DCO and starts gear 1, from a run of the logic alone on a 100 MHz reference."""
+    name = "loop_logic_start"
+    vdd = conditions.vdd
+    period = 1 / F_REF
+    loads = [f"F{k}" for k in range(64)] + [f"B{k}" for k in range(5)] + ["BIAS_EN", "DCO_EN", "DIV_RST_N"]
+    body = "\n".join([
+        f"Vref   CLK_REF 0 PULSE(0 {vdd:.4g} {START_DELAY!r} 100p 100p {period / 2 - 100e-12!r} {period!r})",
+        f"Vrst   rst_n   0 PWL(0 0 {RESET_AT!r} 0 {RESET_AT + 100e-12!r} {vdd:.4g})",
+        "Vpd    PD_EARLY 0 0",
+        *[f"Vs{k}    S{k} 0 0" for k in range(8)],
+        logic_lines(vdd, BAND_GUESS, 32.0),
+        *[f"Rload_{node} {node} 0 1k" for node in loads],
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {LOGIC_RUN!r} 0 50p",
+        f"eprvcd d_clk d_dco_en d_gear1 d_gear0 > {name}.vcd",
+        ".endc",
+    ])
+    spicebench.run(conditions, name, conditions.deck("lesca_ctrl warm start alone", body))
+    try:
+        changes = loopmeasure.read_vcd(conditions.folder / f"{name}.vcd")
+        clocks = [moment for moment, value in changes["d_clk"] if value == 1]
+        dco_on = [moment for moment, value in changes["d_dco_en"] if value == 1]
+        gear = loopmeasure.level_at(changes["d_gear0"], [LOGIC_RUN])[0]
+    except (KeyError, loopmeasure.MeasureError) as error:
+        raise spicebench.BenchError(f"logic start run: {error}") from None
+    geared = [moment for moment, value in changes["d_gear0"] if value == 1]
+    if not dco_on or not geared or gear != 1:
+        raise spicebench.BenchError("the logic alone did not enable the DCO and start gear 1")
+
+    # the edge that caused each change
+    def edge(moment):
+        return max(index for index, clock in enumerate(clocks) if clock <= moment)
+
+    return edge(dco_on[0]), edge(geared[0])
+
+
+def reference_schedule(dco_edge, acquire_edge, wait=DCO_WAIT):
+    """Rising edges of the start source, and the first edge of the 100 MHz source.
+
+    The register writes and the bias wait run on a fast reference, since the transistor loop
+    costs the same CPU a ns whatever it does. The DCO wait is stretched to wait, because the
+    tank restarts from rest when the logic enables it.
+    """
+    if not 0 < dco_edge < acquire_edge:
+        raise spicebench.BenchError(f"the DCO is enabled on edge {dco_edge} and gear 1 starts on {acquire_edge}")
+    edges = [START_DELAY] + [FAST_FROM + (k - 1) * FAST_PERIOD for k in range(1, dco_edge + 1)]
+    enabled = edges[-1]
+    steps = acquire_edge - dco_edge
+    edges += [enabled + wait * k / steps for k in range(1, steps)]
+    return edges, enabled + wait
+
+
+def reference_lines(vdd, edges, main):
+    """Start source in series with the 100 MHz source, both behind 50 ohm."""
+    period = 1 / F_REF
+    edge, high = 100e-12, FAST_PERIOD / 2 - 100e-12
+    points = [(0.0, 0.0)]
+    for moment in edges:
+        points += [(moment, 0.0), (moment + edge, vdd), (moment + edge + high, vdd), (moment + 2 * edge + high, 0.0)]
+    return [
+        "Vstart ref_mid 0 PWL(",
+        wrap([f"{moment:.8g} {level:.4g}" for moment, level in points], width=4),
+        "+ )",
+        f"Vref   ref_src ref_mid PULSE(0 {vdd:.4g} {main!r} {edge!r} {edge!r} {period / 2 - edge!r} {period!r})",
+        "Rref   ref_src REFIN 50",
+    ]
+
+
+# ============================================================================
+# closed loop from a placed reference
+# ============================================================================
+def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, first_error_s=FIRST_ERROR,
+                library=COSIM, tmax=None, options="klu xtrtol=7", hold=None):
+    """Closed loop from a warm start, with the reference placed inside the run.
+
+    The run stops on the first feedback edge, and the 100 MHz source is moved so that the
+    second feedback edge, one reference period later at the warm code, lands first_error_s
+    after the balance point. The strobe period right after the divider's release predicted a
+    feedback period 5 ps short at typical, so it is not used. The source is
+    altered 2.5 ns after a rising edge, while it is high before and after the move, so that
+    no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
+    rises, or after cycles.
+    """
+    period = 1 / F_REF
+    stop = main + (cycles + 2.5) * period
+    tmax = tmax or 1 / (50 * F_DCO)
+    level = f"{vdd / 2:.4g}"
+    edge = 100e-12
+    fine = " ".join(f"d_fine{k}" for k in range(64))
+    monitor = [
+        "",
+        "* lock monitor of the bench, for the early end of the run",
+        "Alock_monitor [d_locked] [lock_monitor] lock_monitor",
+        f".model lock_monitor dac_bridge out_low=0 out_high={vdd:.4g} t_rise={DAC_EDGE} t_fall={DAC_EDGE}",
+    ] if hold else []
+    early = [
+        "",
+        "* end the run hold cycles after the lock output rises",
+        "delete all",
+        f"stop when v(lock_monitor) > {level}",
+        "resume",
+        f"let finish = time[length(time) - 1] + {hold * period + 0.5 * period!r}",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+    ] if hold else ["delete all", "resume"]
+    return "\n".join([
+        "* ---------------------------------------------------------------- supplies",
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        "",
+        "* ---------------------------------------------------------------- reference and reset",
+        *reference_lines(vdd, edges, main),
+        f"Vrst   rst_n   0 PWL(0 0 {RESET_AT!r} 0 {RESET_AT + 100e-12!r} {vdd:.4g})",
+        "",
+        "* ---------------------------------------------------------------- loop",
+        *pll_instance(),
+        "",
+        "* ---------------------------------------------------------------- logic",
+        logic_lines(vdd, band, integral, library),
+        *monitor,
+        "",
+        "* ---------------------------------------------------------------- run",
+        f".options method=trap {options}",
+        ".save v(CLK_REF) v(xpll.fb) v(xpll.dcop) v(xpll.dcon)" + (" v(lock_monitor)" if hold else ""),
+        ".control",
+        "set num_threads=1",
+        f"stop when v(xpll.fb) > {level}",
+        f"tran 1p {stop!r} 0 {tmax!r}",
+        "",
+        "* first feedback edge and reference buffer delay",
+        f"meas tran fb_first when v(xpll.fb)={level} rise=1",
+        f"meas tran ck_last when v(CLK_REF)={level} rise=last",
+        f"let buffer_delay = ck_last - {main!r} - floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
+        f"let target = fb_first + {period!r} - {balance_s!r} - {first_error_s!r} - buffer_delay",
+        f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
+        f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
+        "print fb_first buffer_delay target shifted safe",
+        "",
+        "* move the reference while it is high",
+        "delete all",
+        "stop when time > $&safe",
+        "resume",
+        f"alter @vref[pulse] = [ 0 {vdd:.4g} $&shifted {edge!r} {edge!r} {period / 2 - edge!r} {period!r} ]",
+        *early,
+        "",
+        f"wrdata {record}.txt v(CLK_REF) v(xpll.fb) v(xpll.dcop)-v(xpll.dcon)",
+        f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n {fine} > {record}.vcd",
+        ".endc",
+    ])
 
 
 def cycle_records(conditions, name):
@@ -422,68 +640,68 @@ def cycle_records(conditions, name):
             "fine": [sum(levels) for levels in zip(*units)]}
 
 
-def first_error(records, balance):
-    errors = loopmeasure.time_errors(records["references"], records["feedbacks"], balance, 1 / F_REF)
-    measured = [error for error in errors if not math.isnan(error)]
-    if not measured:
-        raise spicebench.BenchError("the probe run shows no feedback edge")
-    return measured[0] * 1e-12
+def placed_run(conditions, name, band, integral, balance_s, cycles, first_error_s=FIRST_ERROR, minutes=120,
+               options="klu xtrtol=7", hold=None):
+    """One closed-loop run from a placed reference; its records from the second feedback edge on and its CPU s."""
+    dco_edge, acquire_edge = start_edges(conditions)
+    edges, main = reference_schedule(dco_edge, acquire_edge)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    body = placed_body(conditions.vdd, band, integral, edges, main, cycles, name, balance_s, first_error_s,
+                       options=options, hold=hold)
+    spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
+                   minutes=minutes)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return placed_records(conditions, name, balance_s), cpu
 
 
-def release_margin(conditions, name):
-    """Time from the divider's release to the next rising edge of STB0 in a probe run."""
-    try:
-        time, (strobe, release) = loopmeasure.read_columns(conditions.folder / f"{name}_release.txt", 2)
-        released = loopmeasure.edges(time, release, conditions.vdd / 2)
-        strobes = loopmeasure.edges(time, strobe, conditions.vdd / 2)
-    except loopmeasure.MeasureError as error:
-        raise spicebench.BenchError(f"probe run {name}: {error}") from None
-    if released.size != 1:
-        raise spicebench.BenchError(f"probe run {name}: DIV_RST_N rose {released.size} times")
-    after = strobes[strobes > released[0]]
-    if after.size == 0:
-        raise spicebench.BenchError(f"probe run {name}: no strobe edge after the release")
-    return after[0] - released[0]
+def placed_records(conditions, name, balance_s):
+    """Per-cycle records of a placed run, from the second feedback edge, which is the first placed one.
 
-
-def align(conditions, band, integral, balance, start):
-    """Reference delay that puts the first feedback edge PHASE_ERROR after the balance point.
-
-    The first feedback edge comes a fixed count of STB0 edges after the divider's release,
-    which follows a falling reference edge. Moving the reference by d therefore moves the
-    error by -d as long as the release does not pass a STB0 edge, and the errors that can be
-    set span one STB0 period. A probe run up to the first feedback edge gives the error and
-    the release's distance to the next STB0 edge. A release within GUARD of an edge may or
-    may not have caught it, so the new delay is then probed again.
+    Each cycle holds its reference and feedback edges, its time error, the lock output and gear at
+    the reference edge, and for the interval to the next feedback edge the DCO cycles counted on
+    the tank and the fine code held at its middle.
     """
-    delay, cpu = START_DELAY, 0.0
-    for index in range(PROBES):
-        name = f"loop_probe{index}"
-        records, seconds = loop_run(conditions, name, band, integral, delay, start, halt=START_DELAY + PROBE_TIME)
-        cpu += seconds
-        error = first_error(records, balance)
-        margin = release_margin(conditions, name)
-        print(f"probe {index}: reference delay {delay * 1e12:.1f} ps, first error {error * 1e12:.2f} ps, "
-              f"release {margin * 1e12:.1f} ps before a strobe edge", file=sys.stderr)
-        shift = error - PHASE_ERROR
-        if abs(shift) <= PHASE_TOLERANCE:
-            return delay, cpu
-        if not margin - STROBE_PERIOD < shift <= margin:
-            low, high = error - margin, error - margin + STROBE_PERIOD
-            raise spicebench.BenchError(f"a first error of {PHASE_ERROR * 1e12:.0f} ps cannot be set, the "
-                                        f"divider release allows {low * 1e12:.0f} to {high * 1e12:.0f} ps")
-        delay += float(shift)
-        if GUARD <= margin <= STROBE_PERIOD - GUARD:
-            return delay, cpu
-    raise spicebench.BenchError(f"{PROBES} probe runs did not set the first error within "
-                                f"{PHASE_TOLERANCE * 1e12:.0f} ps of {PHASE_ERROR * 1e12:.0f} ps")
+    folder = conditions.folder
+    try:
+        time, (reference, feedback, tank) = loopmeasure.read_columns(folder / f"{name}.txt", 3)
+        changes = loopmeasure.read_vcd(folder / f"{name}.vcd")
+        references = loopmeasure.edges(time, reference, conditions.vdd / 2)
+        feedbacks = loopmeasure.edges(time, feedback, conditions.vdd / 2)[1:]
+        crossings = loopmeasure.edges(time, tank, 0.0)
+        if feedbacks.size < 2:
+            raise loopmeasure.MeasureError(f"{feedbacks.size + 1} feedback edges")
+        for signal in ["d_locked", "d_gear1", "d_gear0"] + [f"d_fine{k}" for k in range(64)]:
+            if signal not in changes:
+                raise loopmeasure.MeasureError(f"{name}.vcd has no {signal}")
+        paired = np.array([references[np.argmin(np.abs(references - moment))] for moment in feedbacks])
+        if np.any(np.abs(feedbacks - paired) >= 0.5 / F_REF):
+            raise loopmeasure.MeasureError("a feedback edge has no reference edge within half a period")
+        middles = 0.5 * (feedbacks[1:] + feedbacks[:-1])
+        units = [loopmeasure.level_at(changes[f"d_fine{k}"], middles) for k in range(64)]
+        locked = loopmeasure.level_at(changes["d_locked"], paired)
+        gear = [2 * high + low for high, low in zip(loopmeasure.level_at(changes["d_gear1"], paired),
+                                                    loopmeasure.level_at(changes["d_gear0"], paired))]
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"loop run {name}: {error}") from None
+    if any(None in levels for levels in units):
+        raise spicebench.BenchError(f"loop run {name}: a fine bit has no value in a cycle")
+    return {
+        "references": paired,
+        "feedbacks": feedbacks,
+        "errors_ps": (feedbacks - paired - balance_s) * 1e12,
+        "dco_cycles": loopmeasure.counts_between(crossings, feedbacks),
+        "fine": np.array([sum(levels) for levels in zip(*units)], dtype=float),
+        "locked": locked,
+        "gear": gear,
+    }
 
 
-def write_cycles(path, errors, records):
+def write_cycles(path, records):
     lines = ["cycle,error_ps,locked,gear,fine"]
-    for cycle, error in enumerate(errors):
-        lines.append(f"{cycle},{error:.4f},{records['locked'][cycle]},{records['gear'][cycle]},"
-                     f"{records['fine'][cycle]}")
+    fine = list(records["fine"]) + [records["fine"][-1]]
+    for cycle, error in enumerate(records["errors_ps"]):
+        lines.append(f"{cycle},{error:.4f},{records['locked'][cycle]},{records['gear'][cycle]},{int(fine[cycle])}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -491,39 +709,39 @@ def bench():
     conditions = spicebench.Conditions()
     if not COSIM.is_file():
         raise spicebench.BenchError(f"{COSIM} is missing; build it with 'make cosim'")
-    clock = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    clock = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # band, integral and balance point
     band, integral = find_band(conditions)
-    integral = settled_integral(conditions, band, integral)
-    dco_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock
     balance = balance_point(conditions)
-    bbpd_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - clock - dco_cpu
     print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
 
-    # warm operating point and phase error, then the loop
-    start = operating_point(conditions, band, integral)
-    delay, align_cpu = align(conditions, band, integral, balance, start)
-    records, loop_cpu = loop_run(conditions, "loop_run", band, integral, delay, start)
-    errors = loopmeasure.time_errors(records["references"], records["feedbacks"], balance, 1 / F_REF)
-    start_error = first_error(records, balance)
-    write_cycles(conditions.folder / "loop_cycles.csv", errors, records)
+    # loop
+    records, loop_cpu = placed_run(conditions, "loop_run", band, integral, balance, CYCLES, minutes=400,
+                                   hold=HOLD)
+    count = min(records["errors_ps"].size, CYCLES)
+    errors = records["errors_ps"][:count]
+    write_cycles(conditions.folder / "loop_cycles.csv", records)
     try:
-        verdict = loopmeasure.judge(errors, records["locked"])
+        verdict = loopmeasure.judge(errors, records["locked"][:count])
     except loopmeasure.MeasureError as error:
         raise spicebench.BenchError(f"loop run: {error}") from None
     shift = loopmeasure.first_cycle(records["gear"], 2)
-    print(f"CPU s: dco {dco_cpu:.0f}, bbpd {bbpd_cpu:.0f}, align {align_cpu:.0f}, loop {loop_cpu:.0f}; "
-          f"start error {start_error * 1e12:.2f} ps", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     spicebench.figure("locked", verdict["locked"])
     spicebench.figure("gear_shift_cycle", -1 if shift is None else shift)
     spicebench.figure("lock_rise_cycle", -1 if verdict["lock_rise_cycle"] is None else verdict["lock_rise_cycle"])
+    spicebench.figure("cycles", count)
+    spicebench.figure("first_error_ps", errors[0])
     spicebench.figure("final_error_ps", verdict["final_error_ps"])
     spicebench.figure("worst_error_last60_ps", verdict["worst_error_last60_ps"])
     spicebench.figure("band", band)
     spicebench.figure("integral", integral)
-    spicebench.figure("cpu_s", loop_cpu)
+    spicebench.figure("balance_ps", balance * 1e12)
+    spicebench.figure("settled_read_error_mhz", settled_swing(conditions)["read_error"] / 1e6)
+    spicebench.figure("loop_cpu_s", loop_cpu)
+    spicebench.figure("cpu_s", used.ru_utime + used.ru_stime - clock.ru_utime - clock.ru_stime)
 
 
 # ============================================================================

@@ -113,11 +113,13 @@ def test_lock_output_that_falls_is_not_locked():
     assert verdict["locked"] == 0 and verdict["lock_rise_cycle"] is None
 
 
-def test_lock_rising_late_counts_once_it_stays_high():
+def test_lock_rising_inside_the_window_is_not_locked():
     errors, _ = settled()
     verdict = loopmeasure.judge(errors, [0] * 170 + [1] * 30)
-    assert verdict["locked"] == 1 and verdict["lock_rise_cycle"] == 170
+    assert verdict["locked"] == 0 and verdict["lock_rise_cycle"] == 170
     assert loopmeasure.judge(errors, [0] * 199 + [1])["lock_rise_cycle"] == 199
+    assert loopmeasure.judge(errors, [0] * 141 + [1] * 59)["locked"] == 0
+    assert loopmeasure.judge(errors, [0] * 140 + [1] * 60)["locked"] == 1
 
 
 def test_lock_output_that_never_rises_is_not_locked():
@@ -240,6 +242,21 @@ def test_band_search_interpolates_the_fine_code(monkeypatch):
     assert band == 15 and integral == pytest.approx((320e6 - 15 * 19.4e6) / 0.65e6)
 
 
+def test_band_search_corrects_the_chord_of_a_curved_bank(monkeypatch):
+    bench = loop_bench()
+
+    def table(conditions, band, units):
+        return 3.52e9 - 19.4e6 * band - 0.65e6 * units + 2e3 * units * (64 - units)
+
+    monkeypatch.setattr(bench, "dco_frequency", table)
+    band, integral = bench.find_band(None)
+    low, high = table(None, band, 0), table(None, band, 64)
+    chord = 64 * (low - 3.2e9) / (low - high)
+    assert abs(integral - chord) > 1.0
+    assert abs(table(None, band, chord) - 3.2e9) > 1e6
+    assert table(None, band, integral) == pytest.approx(3.2e9, abs=0.2e6)
+
+
 def test_band_search_steps_toward_the_target(monkeypatch):
     bench = loop_bench()
     runs = []
@@ -262,53 +279,37 @@ def test_band_search_fails_out_of_range(monkeypatch):
         bench.find_band(None)
 
 
-def probe_bench(monkeypatch, errors, margins):
+def test_reference_schedule_stretches_the_dco_wait():
     bench = loop_bench()
-    delays = []
-
-    def run(conditions, name, band, integral, delay, start, halt=None):
-        delays.append(delay)
-        return {"index": len(delays) - 1}, 1.0
-
-    monkeypatch.setattr(bench, "loop_run", run)
-    monkeypatch.setattr(bench, "first_error", lambda records, balance: errors[records["index"]])
-    monkeypatch.setattr(bench, "release_margin", lambda conditions, name: margins[len(delays) - 1])
-    return bench, delays
+    edges, main = bench.reference_schedule(9, 11, wait=80e-9)
+    assert edges[0] == bench.START_DELAY and edges[1] == bench.FAST_FROM
+    assert np.diff(edges[1:10]) == pytest.approx([bench.FAST_PERIOD] * 8)
+    assert edges[10] == pytest.approx(edges[9] + 40e-9)
+    assert main == pytest.approx(edges[9] + 80e-9)
+    assert len(edges) == 11
 
 
-def test_late_first_edge_moves_the_reference_later(monkeypatch):
-    bench, delays = probe_bench(monkeypatch, [130e-12], [300e-12])
-    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
-    assert delay == pytest.approx(bench.START_DELAY + 100e-12)
-    assert len(delays) == 1
-
-
-def test_early_first_edge_moves_the_reference_earlier(monkeypatch):
-    bench, _ = probe_bench(monkeypatch, [-282e-12], [200e-12])
-    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
-    assert delay == pytest.approx(bench.START_DELAY - 312e-12)
-
-
-def test_release_near_a_strobe_edge_is_probed_again(monkeypatch):
-    bench, delays = probe_bench(monkeypatch, [-282e-12, 29e-12], [6e-12, 318e-12])
-    delay, _ = bench.align(None, 15, 20.0, 0.0, {})
-    assert len(delays) == 2 and delay == pytest.approx(delays[1])
-
-
-def test_unreachable_first_error_fails(monkeypatch):
-    bench, _ = probe_bench(monkeypatch, [500e-12], [100e-12])
-    with pytest.raises(Exception, match="cannot be set"):
-        bench.align(None, 15, 20.0, 0.0, {})
-    bench, _ = probe_bench(monkeypatch, [-282e-12], [330e-12])
-    with pytest.raises(Exception, match="cannot be set"):
-        bench.align(None, 15, 20.0, 0.0, {})
-
-
-def test_settled_run_corrects_the_integral(monkeypatch):
+def test_reference_schedule_refuses_edges_out_of_order():
     bench = loop_bench()
+    with pytest.raises(Exception, match="gear 1"):
+        bench.reference_schedule(11, 9)
 
-    def table(conditions, band, units, stop=None, settle=None):
-        return 3.21e9 - 0.625e6 * units + (1.25e6 if stop else 0.0)
 
-    monkeypatch.setattr(bench, "dco_frequency", table)
-    assert bench.settled_integral(None, 15, 16.2) == pytest.approx(18.0)
+def test_reference_source_rises_on_every_edge():
+    bench = loop_bench()
+    edges, main = bench.reference_schedule(9, 11, wait=80e-9)
+    lines = bench.reference_lines(1.2, edges, main)
+    values = [float(word) for word in lines[1].replace("+", " ").split()]
+    points = np.array(values).reshape(-1, 2)
+    rising = loopmeasure.edges(points[:, 0], points[:, 1], 0.6)
+    assert rising == pytest.approx(np.array(edges) + 50e-12, abs=1e-15)
+    assert f"PULSE(0 1.2 {main!r}" in lines[3]
+
+
+def test_swing_start_sits_on_the_settled_common_mode():
+    bench = loop_bench()
+    swing = {"amplitude": 0.845, "common_mode": 1.186}
+    start = bench.swing_start(1.2, swing, 0.536)
+    assert start["xpll.dcop"] - start["xpll.dcon"] == pytest.approx(bench.KICK_SHARE * 0.845)
+    assert 0.5 * (start["xpll.dcop"] + start["xpll.dcon"]) == pytest.approx(1.186)
+    assert start[bench.TAIL_GATE] == 0.536
