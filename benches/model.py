@@ -13,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import (bbpd, dcomeasure, jittermeasure, loop, loopsettle, modelmeasure, noise,  # noqa: E402
-                     spicebench, spur)
+from benches import (bbpd, dcomeasure, jittermeasure, loop, loopmeasure, loopsettle, looptwo,  # noqa: E402
+                     modelmeasure, noise, spicebench, spur)
 from benches.mixedmeasure import worst_decision_ps                                  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -60,6 +60,7 @@ MODULATION_AMP  = 1e-12
 MODULATION_RUN  = 50000
 MODULATION_SKIP = 2000
 MODEL_MINUTES   = 20
+REPLAY_CYCLES   = 60
 
 
 def cpu_seconds():
@@ -463,14 +464,55 @@ def print_measured(measured):
     spicebench.figure("startup_dco_ns", measured["startup_dco_s"] * 1e9)
 
 
+# ============================================================================
+# loop bench
+# ============================================================================
+def replay_errors(conditions, measured, transistor):
+    """The model's signed errors at the detector from the transistor run's codes and first error, noise off.
+
+    The first error of the record is the placed one, so the model's errors are taken from its
+    first feedback edge on, as many as the transistor run gives.
+    """
+    options = ["--band", transistor["band"], "--integral", f"{transistor['integral']:.6f}",
+               "--first-error", f"{transistor['first_error_s']:.6g}"]
+    record = run_model(conditions, measured, "model_replay", "warm", REPLAY_CYCLES, noise="none", options=options)
+    errors = record["error_s"][np.isfinite(record["error_s"])]
+    count = len(transistor["errors_s"])
+    if errors.size < count:
+        raise spicebench.BenchError(f"the model's replay gives {errors.size} feedback edges, fewer than {count}")
+    return errors[:count]
+
+
+def loop_figures(conditions, measured):
+    """The settling and transistor runs from the block measurements, and the model's agreement with them."""
+    result = looptwo.loop_bench(conditions, measured)
+    for name, value in result["figures"].items():
+        if name != "cpu_s":
+            spicebench.figure(name, value)
+    model = replay_errors(conditions, measured, result["transistor"])
+    transistor = np.asarray(result["transistor"]["errors_s"])
+    for cycle, (theirs, ours) in enumerate(zip(transistor, model)):
+        note(f"replay cycle {cycle}: transistor {theirs * 1e12:+8.3f} ps, model {ours * 1e12:+8.3f} ps")
+    try:
+        agreement = loopmeasure.step_error_pct(model, transistor)
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"agreement figure: {error}") from None
+    spicebench.figure("step_error_pct", agreement)
+
+
 def bench(mode="model"):
-    if mode != "model":
-        raise spicebench.BenchError(f"unknown mode {mode!r}; this bench runs 'model'")
+    if mode not in ("model", "loop"):
+        raise spicebench.BenchError(f"unknown mode {mode!r}; this bench runs 'model' or 'loop'")
     conditions = spicebench.Conditions()
+    if mode == "loop" and not loop.COSIM.is_file():
+        raise spicebench.BenchError(f"{loop.COSIM} is missing; build it with 'make cosim'")
     start = cpu_seconds()
     measured = measure(conditions)
     print_measured(measured)
-    model_figures(conditions, measured)
+    if mode == "model":
+        model_figures(conditions, measured)
+    else:
+        loop_figures(conditions, measured)
     spicebench.figure("cpu_s", cpu_seconds() - start)
 
 

@@ -465,3 +465,26 @@ def test_transfer_gives_the_bandwidth_of_the_model(stand_in, monkeypatch):
 def test_a_failing_model_run_fails(stand_in):
     with pytest.raises(BenchError, match="model stops"):
         model.run_model(*stand_in, "run", "cold", 10, seed=13)
+
+
+# ---------------------------------------------------------------- replay for the agreement figure
+def replay_with(monkeypatch, errors):
+    record = {"error_s": np.array(errors, dtype=float)}
+    monkeypatch.setattr(model, "run_model", lambda *arguments, **keywords: record)
+    transistor = {"band": 14, "integral": 43.3, "first_error_s": 20e-12, "errors_s": [20e-12, 18e-12, 15e-12]}
+    return model.replay_errors(None, {}, transistor)
+
+
+def test_replay_starts_at_the_first_feedback_edge(monkeypatch):
+    errors = replay_with(monkeypatch, [math.nan, math.nan, 20e-12, 17e-12, 14e-12, 12e-12])
+    assert errors.tolist() == pytest.approx([20e-12, 17e-12, 14e-12])
+
+
+def test_replay_with_too_few_edges_fails(monkeypatch):
+    with pytest.raises(BenchError, match="fewer than 3"):
+        replay_with(monkeypatch, [math.nan, 20e-12, 17e-12])
+
+
+def test_bench_refuses_an_unknown_mode():
+    with pytest.raises(BenchError, match="unknown mode"):
+        model.bench("whole")
