@@ -1,7 +1,7 @@
 # ============================================================================
 # startup.py  bias and DCO start-up from a dead supply
 # ============================================================================
-"""Bias settling and DCO start-up of the schematic, from a supply ramp with no initial conditions."""
+"""Bias settling, DCO start-up and the tail bypass of the schematic, from a supply ramp with no initial conditions."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicebench                                        # noqa: E402
 from benches.mixedmeasure import read_columns, settle_time, start_time  # noqa: E402
+from benches.spicebench import BenchError                             # noqa: E402
 
 SUPPLY_RAMP = 20e-9
 BIAS_ON     = 25e-9
@@ -23,14 +24,58 @@ LOGIC_EDGE  = 100e-12
 BAND        = 16
 FINE        = 32
 
+# ---------------------------------------------------------------- bypass run
+BYPASS_STOP   = 900e-9
+BEFORE_WINDOW = (-10e-9, -2e-9)
+AFTER_WINDOW  = (5e-9, 15e-9)
+DRIFT_WINDOW  = (300e-9, 310e-9)
+
+
+# ---------------------------------------------------------------- bypass step
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise BenchError(f"fewer than three points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(np.mean(value[inside]))
+
+
+def bypass_step(time, current, drive, enable, vdd, floor=1e-4):
+    """Opening time of the tail bypass after enable, and the tail current change across it.
+
+    The bypass is closed while drive is above vdd/2. Returns the opening time from enable,
+    the step from just before to just after the opening and the drift to 300 ns after it,
+    both as fractions of the current before the opening.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if time.ndim != 1 or time.size < 10 or current.shape != time.shape or drive.shape != time.shape:
+        raise BenchError("bypass record is too short or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current)) and np.all(np.isfinite(drive))):
+        raise BenchError("bypass record holds values that are not finite")
+    high = drive > vdd / 2
+    rising = np.nonzero(~high[:-1] & high[1:] & (time[1:] > enable))[0]
+    if rising.size == 0:
+        raise BenchError("the bypass never closes after enable")
+    falling = np.nonzero(high[:-1] & ~high[1:] & (time[1:] > time[rising[0] + 1]))[0]
+    if falling.size == 0:
+        raise BenchError("the bypass never opens")
+    index = falling[0]
+    opened = time[index] + (drive[index] - vdd / 2) / (drive[index] - drive[index + 1]) * (time[index + 1] - time[index])
+    if opened + DRIFT_WINDOW[1] > time[-1]:
+        raise BenchError(f"the record ends {(time[-1] - opened) * 1e9:.1f} ns after the bypass opens")
+
+    before = window_mean(time, current, opened + BEFORE_WINDOW[0], opened + BEFORE_WINDOW[1])
+    after = window_mean(time, current, opened + AFTER_WINDOW[0], opened + AFTER_WINDOW[1])
+    later = window_mean(time, current, opened + DRIFT_WINDOW[0], opened + DRIFT_WINDOW[1])
+    if before < floor:
+        raise BenchError(f"tail current {before:.3g} A before the opening: stuck at zero or of the wrong sign")
+    return opened - enable, (after - before) / before, (later - before) / before
+
 
 # ---------------------------------------------------------------- deck
-def deck(conditions, record):
-    vdd = conditions.vdd
-    band = " ".join("vdd" if BAND >> bit & 1 else "0" for bit in range(5))
-    fine = [("vdd" if unit < FINE else "0") for unit in range(64)]
-    fine_lines = "\n".join("+ " + " ".join(fine[row:row + 16]) for row in range(0, 64, 16))
-    body = f"""
+def sources(vdd):
+    return f"""
 * ---------------------------------------------------------------- supply and enables
 Vsupply  supply  0  pwl(0 0 {SUPPLY_RAMP} {vdd})
 Rsupply  supply  vdd  1
@@ -44,7 +89,15 @@ Vbias    vdd  bias_vdd  0
 Xbias    bias_vdd 0 bias_en idco_pin idiv_pin lesca_bias
 Vidco    dco_idco  idco_pin  0
 Vidiv    idiv  idiv_pin  0
+"""
 
+
+def deck(conditions, record):
+    vdd = conditions.vdd
+    band = " ".join("vdd" if BAND >> bit & 1 else "0" for bit in range(5))
+    fine = [("vdd" if unit < FINE else "0") for unit in range(64)]
+    fine_lines = "\n".join("+ " + " ".join(fine[row:row + 16]) for row in range(0, 64, 16))
+    body = sources(vdd) + f"""
 * ---------------------------------------------------------------- DCO at band {BAND}, fine {FINE}
 Xdco     outp outn {band}
 {fine_lines}
@@ -59,12 +112,32 @@ Cqn      qn  0  5f
 
 .control
 set num_threads=1
-save i(vidco) i(vidiv) i(vbias) v(outp) v(outn)
+save i(vidco) i(vidiv) i(vbias) v(outp) v(outn) v(xdco.tail) v(idiv)
 tran {STEP} {STOP} 0 {MAX_STEP}
-wrdata {record} i(vidco) i(vidiv) i(vbias) v(outp) v(outn)
+wrdata {record} i(vidco) i(vidiv) i(vbias) v(outp) v(outn) v(xdco.tail) v(idiv)
 .endc
 """
     return conditions.deck("lesca_bias and lesca_dco start-up", body, parents=("lesca_coil", "lesca_dco"))
+
+
+def bypass_deck(conditions, record, tail_v, idiv_v):
+    """Bias and tail alone past the bypass opening, TAIL and IDIV held at their mean voltages
+    in the oscillating start-up run."""
+    body = sources(conditions.vdd) + f"""
+* ---------------------------------------------------------------- tail, held at its load voltage
+Xtail    tail dco_idco dco_en vdd 0 lesca_dco_tail
+Vtail    tail  0  dc {tail_v:.6f}
+Vhold    idiv  0  dc {idiv_v:.6f}
+
+.control
+set num_threads=1
+save i(vtail) v(xtail.byp)
+tran {STEP} {BYPASS_STOP} 0 {MAX_STEP}
+let tail_current = -i(vtail)
+wrdata {record} tail_current v(xtail.byp)
+.endc
+"""
+    return conditions.deck("lesca_dco_tail bypass opening", body)
 
 
 # ---------------------------------------------------------------- bench
@@ -74,10 +147,12 @@ def body():
         if not (spicebench.ROOT / "spice" / f"{parent}.spice").is_file():
             raise spicebench.BenchError(f"spice/{parent}.spice does not exist")
     record = conditions.folder / "startup.txt"
-    if record.exists():
-        record.unlink()
+    bypass_record = conditions.folder / "startup_bypass.txt"
+    for path in (record, bypass_record):
+        if path.exists():
+            path.unlink()
     spicebench.run(conditions, "startup", deck(conditions, record), minutes=20)
-    time, (idco, idiv, supply, outp, outn) = read_columns(record, 5)
+    time, (idco, idiv, supply, outp, outn, tail, idiv_v) = read_columns(record, 7)
 
     # bias, judged before the DCO is enabled
     before = time < DCO_ON
@@ -94,6 +169,21 @@ def body():
     spicebench.figure("dco_start_ns", delay * 1e9)
     spicebench.figure("dco_swing_v", swing)
     spicebench.figure("dco_oscillates", 1)
+
+    # bypass opening, on the tail held at the DCO's mean tail voltage
+    late = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    tail_v = float(np.mean(tail[late]))
+    if not 0.1 < tail_v < conditions.vdd - 0.1:
+        raise BenchError(f"mean tail voltage {tail_v:.3f} V of the oscillating DCO is out of range")
+    spicebench.run(conditions, "startup_bypass",
+                   bypass_deck(conditions, bypass_record, tail_v, float(np.mean(idiv_v[late]))), minutes=5)
+    bypass_time, (current, drive) = read_columns(bypass_record, 2)
+    opened, step, drift = bypass_step(bypass_time, current, drive, DCO_ON, conditions.vdd)
+    spicebench.figure("tail_v", tail_v)
+    spicebench.figure("bypass_open_ns", opened * 1e9)
+    spicebench.figure("bypass_step_pct", step * 100)
+    spicebench.figure("bypass_drift_pct", drift * 100)
+    spicebench.figure("tail_ma", window_mean(bypass_time, current, bypass_time[-1] - 10e-9, bypass_time[-1]) * 1e3)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import mixedmeasure
+from benches import mixedmeasure, startup
 from benches.spicebench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,6 +87,84 @@ def test_dead_oscillator_fails():
         mixedmeasure.start_time(time, quiet, 20e-9)
     with pytest.raises(BenchError, match="no oscillation"):
         mixedmeasure.start_time(time, np.zeros_like(time), 20e-9)
+
+
+# ---------------------------------------------------------------- bypass opening
+def bypass_record(step=-0.003, drift=0.002, closes=100.5e-9, opens=243e-9, final=4.6e-3, stop=900e-9,
+                  vdd=1.2, points=45001):
+    """Tail current that settles while the bypass is closed, steps when it opens, then creeps with 1.3 us."""
+    time = np.linspace(0.0, stop, points)
+    current = np.where(time > 100e-9, final * (1 - np.exp(-(time - 100e-9) / 5e-9)), 0.0)
+    after = time >= opens
+    creep = (drift - step) * (1 - np.exp(-(time - opens) / 1.3e-6))
+    current = np.where(after, final * (1 + step + creep), current)
+    drive = np.where((time >= closes) & (time < opens), vdd, 0.0)
+    return time, current, drive
+
+
+def expected(step, drift, delay):
+    """Change from before the opening to delay after it, the creep taken at the window centre."""
+    return step + (drift - step) * (1 - math.exp(-delay / 1.3e-6))
+
+
+@pytest.mark.parametrize("step", [-0.003, 0.006])
+def test_bypass_step_of_a_known_record(step):
+    time, current, drive = bypass_record(step=step)
+    opened, measured, drift = startup.bypass_step(time, current, drive, 100e-9, 1.2)
+    assert opened == pytest.approx(143e-9, abs=0.1e-9)
+    assert measured == pytest.approx(expected(step, 0.002, 10e-9), abs=2e-6)
+    assert drift == pytest.approx(expected(step, 0.002, 305e-9), abs=2e-6)
+
+
+def test_bypass_opening_time_follows_the_drive():
+    time, current, drive = bypass_record(opens=300e-9)
+    opened, _, _ = startup.bypass_step(time, current, drive, 100e-9, 1.2)
+    assert opened == pytest.approx(200e-9, abs=0.1e-9)
+
+
+def test_bypass_drive_of_the_wrong_sense_fails():
+    time, current, drive = bypass_record()
+    with pytest.raises(BenchError, match="never opens"):
+        startup.bypass_step(time, current, 1.2 - drive, 100e-9, 1.2)
+
+
+def test_bypass_that_never_closes_or_never_opens_fails():
+    time, current, drive = bypass_record()
+    with pytest.raises(BenchError, match="never closes"):
+        startup.bypass_step(time, current, np.zeros_like(time), 100e-9, 1.2)
+    with pytest.raises(BenchError, match="never opens"):
+        startup.bypass_step(time, current, np.where(time > 100.5e-9, 1.2, 0.0), 100e-9, 1.2)
+
+
+def test_bypass_record_that_ends_too_soon_fails():
+    time, current, drive = bypass_record(stop=500e-9, points=25001)
+    with pytest.raises(BenchError, match="record ends"):
+        startup.bypass_step(time, current, drive, 100e-9, 1.2)
+
+
+def test_bypass_with_a_dead_or_reversed_tail_fails():
+    time, current, drive = bypass_record()
+    with pytest.raises(BenchError, match="stuck at zero"):
+        startup.bypass_step(time, np.zeros_like(time), drive, 100e-9, 1.2)
+    with pytest.raises(BenchError, match="stuck at zero"):
+        startup.bypass_step(time, -current, drive, 100e-9, 1.2)
+
+
+def test_bypass_record_with_a_gap_fails():
+    time, current, drive = bypass_record()
+    current[20000] = math.nan
+    with pytest.raises(BenchError, match="not finite"):
+        startup.bypass_step(time, current, drive, 100e-9, 1.2)
+    with pytest.raises(BenchError, match="differ in length"):
+        startup.bypass_step(time, current[:-1], drive, 100e-9, 1.2)
+
+
+def test_bypass_record_file_is_read():
+    time, (current, drive) = mixedmeasure.read_columns(CASES / "startup_bypass.txt", 2)
+    opened, step, drift = startup.bypass_step(time, current, drive, 100e-9, 1.2)
+    assert opened == pytest.approx(142.5e-9, abs=1e-12)
+    assert step == pytest.approx(-0.003, abs=1e-9)
+    assert drift == pytest.approx(0.002, abs=1e-9)
 
 
 # ---------------------------------------------------------------- records
