@@ -61,7 +61,8 @@ def bypass_step(time, current, drive, enable, vdd, floor=1e-4):
     if falling.size == 0:
         raise BenchError("the bypass never opens")
     index = falling[0]
-    opened = time[index] + (drive[index] - vdd / 2) / (drive[index] - drive[index + 1]) * (time[index + 1] - time[index])
+    share = (drive[index] - vdd / 2) / (drive[index] - drive[index + 1])
+    opened = time[index] + share * (time[index + 1] - time[index])
     if opened + DRIFT_WINDOW[1] > time[-1]:
         raise BenchError(f"the record ends {(time[-1] - opened) * 1e9:.1f} ns after the bypass opens")
 
