@@ -51,6 +51,8 @@ XMC3  BSTB  EN    NC    VSS   sg13_lv_nmos w=1u   l=0.13u
 XMC4  NC    DLN1  VSS   VSS   sg13_lv_nmos w=1u   l=0.13u
 XMC5  BST   BSTB  VDD   VDD   sg13_lv_pmos w=1u   l=0.13u
 XMC6  BST   BSTB  VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMC7  BSTD  BST   VDD   VDD   sg13_lv_pmos w=1u   l=0.13u
+XMC8  BSTD  BST   VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------- bypass
 * The PMOS half is driven from BYPD, one gate after BYP, so that both halves open together
@@ -64,8 +66,10 @@ XMS2  ND    BYPD  NG    VDD   sg13_lv_pmos w=24u  l=0.13u
 * For the first 0.08 us a 4x copy of the input branch and a 4x diode join ND, so CF charges
 * at 500 uA through one fifth of the diode impedance. The bypass then stays closed for
 * about 0.1 us on XMN1 alone, so that a mismatch between the diodes does not stay on NG.
+* XMP5 is turned off from BSTD, after XMS3 and XMS4 have opened. Turned off from BSTB, it
+* left XMN2 on ND without its current and pulled the tail 4% low at slow.
 XMP4  PB    IDCO  VDD   VDD   sg13_lv_pmos w=96u  l=0.52u ng=16
-XMP5  NB    BSTB  PB    VDD   sg13_lv_pmos w=16u  l=0.13u
+XMP5  NB    BSTD  PB    VDD   sg13_lv_pmos w=16u  l=0.13u
 XMN2  NB    NB    VSS   VSS   sg13_lv_nmos w=16u  l=0.52u ng=4
 XMS3  NB    BST   ND    VSS   sg13_lv_nmos w=16u  l=0.13u
 XMS4  NB    BSTB  ND    VDD   sg13_lv_pmos w=16u  l=0.13u
@@ -86,5 +90,6 @@ Cwire_byp   BYP   VSS  5f   $ estimated wire load
 Cwire_bypd  BYPD  VSS  5f   $ estimated wire load
 Cwire_bypb  BYPB  VSS  3f   $ estimated wire load
 Cwire_bst   BST   VSS  3f   $ estimated wire load
+Cwire_bstd  BSTD  VSS  3f   $ estimated wire load
 Cwire_bstb  BSTB  VSS  5f   $ estimated wire load
 .ends lesca_dco_tail
