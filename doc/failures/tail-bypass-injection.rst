@@ -27,4 +27,5 @@ halves opened before the diodes could take the charge back out of the 13 pF capa
 
 The PMOS halves and the boost enable XMP5 are driven from BYPD, one inverter after BYP, so
 the two halves of each switch open within one gate delay and their charges cancel in
-part. The step at the opening fell to -0.09% at typical (startup bench).
+part. The step at the opening fell to -0.09% at typical in the startup bench, with the
+single-phase boost of that time.
