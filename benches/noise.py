@@ -47,7 +47,7 @@ F_FLICKER    = 1e4
 F_WHITE      = 1e8
 PAIR_DEVICES = ("xcore.xm1", "xcore.xm2", "xtail.xmt")
 PAIR_SIGNS   = (-1.0, 1.0)
-TAIL_FIT     = (1e4, 1e6)
+TAIL_FIT     = (3e5, 3e6)
 
 # ---------------------------------------------------------------- edges
 STROBE_PERIOD  = 2 / F_DCO
@@ -540,6 +540,10 @@ def tail_noise(conditions, tail_v):
     current = re.findall(rf"(?mi)^\s*i\(vht\)\s*=\s*({spicebench.NUMBER})", log)
     if not current:
         raise BenchError(f"run {name} printed no tail current")
+    # The tail's gate filter makes the density fall faster than 1/f above its corner, which
+    # WHITE + FLICKER/f cannot follow. The fit therefore spans the loop bandwidth, where the
+    # tail noise reaches the output, and reads high above it and low below it, where the
+    # loop removes the noise.
     white, flicker = fit_white_flicker(frequency, density ** 2)
     return white, flicker, abs(float(current[-1]))
 
