@@ -13,72 +13,80 @@ XCOIL  OUTP  OUTN  VDD   lesca_coil
 XCORE  OUTP  OUTN  TAIL  B0    B1    B2    B3    B4    VDD   VSS   lesca_dco_core
 XTAIL  TAIL  IDCO  EN    VDD   VSS   lesca_dco_tail
 
+* ---------------------------------------------------------------- fine bank low level
+* 30 kohm over 10 kohm holds VL at VDD/4 for every unit. The 1 pF keeps VL within a
+* few mV when the code moves a unit, and sets a 7.5 ns recovery.
+XRVH   VDD   VL    VSS   rppd     w=0.5u l=57.7u
+XRVL   VL    VSS   VSS   rppd     w=0.5u l=19.2u
+XCVL   VL    VSS   cap_cmim w=25.8u l=25.8u
+
 * ---------------------------------------------------------------- fine bank
-XF0    OUTP  OUTN  F0   VDD   VSS   lesca_varactor
-XF1    OUTP  OUTN  F1   VDD   VSS   lesca_varactor
-XF2    OUTP  OUTN  F2   VDD   VSS   lesca_varactor
-XF3    OUTP  OUTN  F3   VDD   VSS   lesca_varactor
-XF4    OUTP  OUTN  F4   VDD   VSS   lesca_varactor
-XF5    OUTP  OUTN  F5   VDD   VSS   lesca_varactor
-XF6    OUTP  OUTN  F6   VDD   VSS   lesca_varactor
-XF7    OUTP  OUTN  F7   VDD   VSS   lesca_varactor
-XF8    OUTP  OUTN  F8   VDD   VSS   lesca_varactor
-XF9    OUTP  OUTN  F9   VDD   VSS   lesca_varactor
-XF10   OUTP  OUTN  F10  VDD   VSS   lesca_varactor
-XF11   OUTP  OUTN  F11  VDD   VSS   lesca_varactor
-XF12   OUTP  OUTN  F12  VDD   VSS   lesca_varactor
-XF13   OUTP  OUTN  F13  VDD   VSS   lesca_varactor
-XF14   OUTP  OUTN  F14  VDD   VSS   lesca_varactor
-XF15   OUTP  OUTN  F15  VDD   VSS   lesca_varactor
-XF16   OUTP  OUTN  F16  VDD   VSS   lesca_varactor
-XF17   OUTP  OUTN  F17  VDD   VSS   lesca_varactor
-XF18   OUTP  OUTN  F18  VDD   VSS   lesca_varactor
-XF19   OUTP  OUTN  F19  VDD   VSS   lesca_varactor
-XF20   OUTP  OUTN  F20  VDD   VSS   lesca_varactor
-XF21   OUTP  OUTN  F21  VDD   VSS   lesca_varactor
-XF22   OUTP  OUTN  F22  VDD   VSS   lesca_varactor
-XF23   OUTP  OUTN  F23  VDD   VSS   lesca_varactor
-XF24   OUTP  OUTN  F24  VDD   VSS   lesca_varactor
-XF25   OUTP  OUTN  F25  VDD   VSS   lesca_varactor
-XF26   OUTP  OUTN  F26  VDD   VSS   lesca_varactor
-XF27   OUTP  OUTN  F27  VDD   VSS   lesca_varactor
-XF28   OUTP  OUTN  F28  VDD   VSS   lesca_varactor
-XF29   OUTP  OUTN  F29  VDD   VSS   lesca_varactor
-XF30   OUTP  OUTN  F30  VDD   VSS   lesca_varactor
-XF31   OUTP  OUTN  F31  VDD   VSS   lesca_varactor
-XF32   OUTP  OUTN  F32  VDD   VSS   lesca_varactor
-XF33   OUTP  OUTN  F33  VDD   VSS   lesca_varactor
-XF34   OUTP  OUTN  F34  VDD   VSS   lesca_varactor
-XF35   OUTP  OUTN  F35  VDD   VSS   lesca_varactor
-XF36   OUTP  OUTN  F36  VDD   VSS   lesca_varactor
-XF37   OUTP  OUTN  F37  VDD   VSS   lesca_varactor
-XF38   OUTP  OUTN  F38  VDD   VSS   lesca_varactor
-XF39   OUTP  OUTN  F39  VDD   VSS   lesca_varactor
-XF40   OUTP  OUTN  F40  VDD   VSS   lesca_varactor
-XF41   OUTP  OUTN  F41  VDD   VSS   lesca_varactor
-XF42   OUTP  OUTN  F42  VDD   VSS   lesca_varactor
-XF43   OUTP  OUTN  F43  VDD   VSS   lesca_varactor
-XF44   OUTP  OUTN  F44  VDD   VSS   lesca_varactor
-XF45   OUTP  OUTN  F45  VDD   VSS   lesca_varactor
-XF46   OUTP  OUTN  F46  VDD   VSS   lesca_varactor
-XF47   OUTP  OUTN  F47  VDD   VSS   lesca_varactor
-XF48   OUTP  OUTN  F48  VDD   VSS   lesca_varactor
-XF49   OUTP  OUTN  F49  VDD   VSS   lesca_varactor
-XF50   OUTP  OUTN  F50  VDD   VSS   lesca_varactor
-XF51   OUTP  OUTN  F51  VDD   VSS   lesca_varactor
-XF52   OUTP  OUTN  F52  VDD   VSS   lesca_varactor
-XF53   OUTP  OUTN  F53  VDD   VSS   lesca_varactor
-XF54   OUTP  OUTN  F54  VDD   VSS   lesca_varactor
-XF55   OUTP  OUTN  F55  VDD   VSS   lesca_varactor
-XF56   OUTP  OUTN  F56  VDD   VSS   lesca_varactor
-XF57   OUTP  OUTN  F57  VDD   VSS   lesca_varactor
-XF58   OUTP  OUTN  F58  VDD   VSS   lesca_varactor
-XF59   OUTP  OUTN  F59  VDD   VSS   lesca_varactor
-XF60   OUTP  OUTN  F60  VDD   VSS   lesca_varactor
-XF61   OUTP  OUTN  F61  VDD   VSS   lesca_varactor
-XF62   OUTP  OUTN  F62  VDD   VSS   lesca_varactor
-XF63   OUTP  OUTN  F63  VDD   VSS   lesca_varactor
+XF0    OUTP  OUTN  F0   VL   VDD   VSS   lesca_varactor
+XF1    OUTP  OUTN  F1   VL   VDD   VSS   lesca_varactor
+XF2    OUTP  OUTN  F2   VL   VDD   VSS   lesca_varactor
+XF3    OUTP  OUTN  F3   VL   VDD   VSS   lesca_varactor
+XF4    OUTP  OUTN  F4   VL   VDD   VSS   lesca_varactor
+XF5    OUTP  OUTN  F5   VL   VDD   VSS   lesca_varactor
+XF6    OUTP  OUTN  F6   VL   VDD   VSS   lesca_varactor
+XF7    OUTP  OUTN  F7   VL   VDD   VSS   lesca_varactor
+XF8    OUTP  OUTN  F8   VL   VDD   VSS   lesca_varactor
+XF9    OUTP  OUTN  F9   VL   VDD   VSS   lesca_varactor
+XF10   OUTP  OUTN  F10  VL   VDD   VSS   lesca_varactor
+XF11   OUTP  OUTN  F11  VL   VDD   VSS   lesca_varactor
+XF12   OUTP  OUTN  F12  VL   VDD   VSS   lesca_varactor
+XF13   OUTP  OUTN  F13  VL   VDD   VSS   lesca_varactor
+XF14   OUTP  OUTN  F14  VL   VDD   VSS   lesca_varactor
+XF15   OUTP  OUTN  F15  VL   VDD   VSS   lesca_varactor
+XF16   OUTP  OUTN  F16  VL   VDD   VSS   lesca_varactor
+XF17   OUTP  OUTN  F17  VL   VDD   VSS   lesca_varactor
+XF18   OUTP  OUTN  F18  VL   VDD   VSS   lesca_varactor
+XF19   OUTP  OUTN  F19  VL   VDD   VSS   lesca_varactor
+XF20   OUTP  OUTN  F20  VL   VDD   VSS   lesca_varactor
+XF21   OUTP  OUTN  F21  VL   VDD   VSS   lesca_varactor
+XF22   OUTP  OUTN  F22  VL   VDD   VSS   lesca_varactor
+XF23   OUTP  OUTN  F23  VL   VDD   VSS   lesca_varactor
+XF24   OUTP  OUTN  F24  VL   VDD   VSS   lesca_varactor
+XF25   OUTP  OUTN  F25  VL   VDD   VSS   lesca_varactor
+XF26   OUTP  OUTN  F26  VL   VDD   VSS   lesca_varactor
+XF27   OUTP  OUTN  F27  VL   VDD   VSS   lesca_varactor
+XF28   OUTP  OUTN  F28  VL   VDD   VSS   lesca_varactor
+XF29   OUTP  OUTN  F29  VL   VDD   VSS   lesca_varactor
+XF30   OUTP  OUTN  F30  VL   VDD   VSS   lesca_varactor
+XF31   OUTP  OUTN  F31  VL   VDD   VSS   lesca_varactor
+XF32   OUTP  OUTN  F32  VL   VDD   VSS   lesca_varactor
+XF33   OUTP  OUTN  F33  VL   VDD   VSS   lesca_varactor
+XF34   OUTP  OUTN  F34  VL   VDD   VSS   lesca_varactor
+XF35   OUTP  OUTN  F35  VL   VDD   VSS   lesca_varactor
+XF36   OUTP  OUTN  F36  VL   VDD   VSS   lesca_varactor
+XF37   OUTP  OUTN  F37  VL   VDD   VSS   lesca_varactor
+XF38   OUTP  OUTN  F38  VL   VDD   VSS   lesca_varactor
+XF39   OUTP  OUTN  F39  VL   VDD   VSS   lesca_varactor
+XF40   OUTP  OUTN  F40  VL   VDD   VSS   lesca_varactor
+XF41   OUTP  OUTN  F41  VL   VDD   VSS   lesca_varactor
+XF42   OUTP  OUTN  F42  VL   VDD   VSS   lesca_varactor
+XF43   OUTP  OUTN  F43  VL   VDD   VSS   lesca_varactor
+XF44   OUTP  OUTN  F44  VL   VDD   VSS   lesca_varactor
+XF45   OUTP  OUTN  F45  VL   VDD   VSS   lesca_varactor
+XF46   OUTP  OUTN  F46  VL   VDD   VSS   lesca_varactor
+XF47   OUTP  OUTN  F47  VL   VDD   VSS   lesca_varactor
+XF48   OUTP  OUTN  F48  VL   VDD   VSS   lesca_varactor
+XF49   OUTP  OUTN  F49  VL   VDD   VSS   lesca_varactor
+XF50   OUTP  OUTN  F50  VL   VDD   VSS   lesca_varactor
+XF51   OUTP  OUTN  F51  VL   VDD   VSS   lesca_varactor
+XF52   OUTP  OUTN  F52  VL   VDD   VSS   lesca_varactor
+XF53   OUTP  OUTN  F53  VL   VDD   VSS   lesca_varactor
+XF54   OUTP  OUTN  F54  VL   VDD   VSS   lesca_varactor
+XF55   OUTP  OUTN  F55  VL   VDD   VSS   lesca_varactor
+XF56   OUTP  OUTN  F56  VL   VDD   VSS   lesca_varactor
+XF57   OUTP  OUTN  F57  VL   VDD   VSS   lesca_varactor
+XF58   OUTP  OUTN  F58  VL   VDD   VSS   lesca_varactor
+XF59   OUTP  OUTN  F59  VL   VDD   VSS   lesca_varactor
+XF60   OUTP  OUTN  F60  VL   VDD   VSS   lesca_varactor
+XF61   OUTP  OUTN  F61  VL   VDD   VSS   lesca_varactor
+XF62   OUTP  OUTN  F62  VL   VDD   VSS   lesca_varactor
+XF63   OUTP  OUTN  F63  VL   VDD   VSS   lesca_varactor
 
 Cwire_outp  OUTP  VSS  10f  $ estimated wire load
 Cwire_outn  OUTN  VSS  10f  $ estimated wire load
+Cwire_vl    VL    VSS  20f  $ estimated wire load
 .ends lesca_dco

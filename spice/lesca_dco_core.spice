@@ -36,30 +36,36 @@ XCF1  OUTP  OUTN  cap_cmim w=16.7u l=16.7u
 XCF2  OUTN  OUTP  cap_cmim w=16.7u l=16.7u
 
 * ---------------------------------------------------------------- bit drivers
+* An off gate is held at GL, near VDD/4, not at VSS. Its switch nodes ride on
+* VDD with the tank, and against a grounded gate they reach 1.66 V at band 0, fast.
+XRGH  VDD   GL    VSS   rppd     w=0.5u l=23.1u
+XRGL  GL    VSS   VSS   rppd     w=0.5u l=7.7u
+XCGL  GL    VSS   cap_cmim w=25.8u l=25.8u
+
 XDB0P  GB0   B0    VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u
 XDB0N  GB0   B0    VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u
 XDG0P  G0    GB0   VDD   VDD   sg13_lv_pmos w=2u   l=0.13u
-XDG0N  G0    GB0   VSS   VSS   sg13_lv_nmos w=1u   l=0.13u
+XDG0N  G0    GB0   GL    VSS   sg13_lv_nmos w=1u   l=0.13u
 
 XDB1P  GB1   B1    VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u
 XDB1N  GB1   B1    VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u
 XDG1P  G1    GB1   VDD   VDD   sg13_lv_pmos w=2u   l=0.13u
-XDG1N  G1    GB1   VSS   VSS   sg13_lv_nmos w=1u   l=0.13u
+XDG1N  G1    GB1   GL    VSS   sg13_lv_nmos w=1u   l=0.13u
 
 XDB2P  GB2   B2    VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u
 XDB2N  GB2   B2    VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u
 XDG2P  G2    GB2   VDD   VDD   sg13_lv_pmos w=2u   l=0.13u
-XDG2N  G2    GB2   VSS   VSS   sg13_lv_nmos w=1u   l=0.13u
+XDG2N  G2    GB2   GL    VSS   sg13_lv_nmos w=1u   l=0.13u
 
 XDB3P  GB3   B3    VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u
 XDB3N  GB3   B3    VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u
 XDG3P  G3    GB3   VDD   VDD   sg13_lv_pmos w=2u   l=0.13u
-XDG3N  G3    GB3   VSS   VSS   sg13_lv_nmos w=1u   l=0.13u
+XDG3N  G3    GB3   GL    VSS   sg13_lv_nmos w=1u   l=0.13u
 
 XDB4P  GB4   B4    VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u
 XDB4N  GB4   B4    VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u
 XDG4P  G4    GB4   VDD   VDD   sg13_lv_pmos w=2u   l=0.13u
-XDG4N  G4    GB4   VSS   VSS   sg13_lv_nmos w=1u   l=0.13u
+XDG4N  G4    GB4   GL    VSS   sg13_lv_nmos w=1u   l=0.13u
 
 * ---------------------------------------------------------------- bank, 31 units
 XU0_0  OUTP  OUTN  G0    GB0   VSS   lesca_bank_unit
@@ -102,4 +108,5 @@ XU4_15 OUTP  OUTN  G4    GB4   VSS   lesca_bank_unit
 Cwire_outp  OUTP  VSS  15f  $ estimated wire load
 Cwire_outn  OUTN  VSS  15f  $ estimated wire load
 Cwire_tail  TAIL  VSS  10f  $ estimated wire load
+Cwire_gl    GL    VSS  10f  $ estimated wire load
 .ends lesca_dco_core
