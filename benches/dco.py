@@ -1,33 +1,52 @@
 # ============================================================================
 # dco.py  DCO tuning range, band overlap and fine gain
 # ============================================================================
-"""Every band of lesca_dco at fine 0 and fine 64, fed by lesca_bias and loaded by lesca_div2 (schematic)."""
+"""Every band of lesca_dco at fine 0 and fine 64 from the settled swing, fed by lesca_bias and loaded by lesca_div2 (schematic)."""
 
 import argparse
 import csv
+import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import dcomeasure, spicebench  # noqa: E402
 
-BANDS      = 32
-FINE_ENDS  = (0, 64)
-PROCESSES  = 3
-STEP       = 6e-12
-SETTLE     = 0.8e-9
-STOP       = 2.0e-9
-KICK       = 0.040
-TAIL_PROBE = "@n.xdco.xtail.xmt.nsg13_lv_nmos[ids]"
+BANDS       = 32
+FINE_ENDS   = (0, 64)
+STEP        = 6e-12
+SETTLE_STOP = 40e-9
+SETTLE_READ = 32e-9
+RUN_STOP    = 2.3e-9
+READ_DELAY  = 0.8e-9
+KICK        = 0.040
+TAIL_PROBE  = "@n.xdco.xtail.xmt.nsg13_lv_nmos[ids]"
+
+# Slow nodes that each run takes from the last one: the tail node, whose mean rises with
+# the swing and couples into the tail gate, the tail gate filter, the varactor low level
+# and the off-gate level of the bank.
+HELD = {"tail": "v(xdco.tail)", "gate": "v(xdco.xtail.ng)", "low": "v(xdco.vl)", "offgate": "v(xdco.xcore.gl)",
+        "clock": "v(xdiv.clkp)"}
+
+# lesca_div2 must start from an offset, or its balanced operating point holds.
+DIVIDER_START = "v(ip)={vdd-0.2} v(in)={vdd-0.4}"
+
+# The .ic offset drives the coil current of the settled swing through the two 1.49 ohm
+# windings of the 1.5 nH coil: offset = 1.49 * 2 * swing / (2 pi f 1.5 nH).
+KICK_PER_SWING_HZ = 1.49 * 2 / (2 * 3.141592653589793 * 1.5e-9)
+
+
+def kick(swing, frequency):
+    """.ic offset a side that starts the coil at the current of a settled single-ended swing."""
+    return KICK_PER_SWING_HZ * swing / frequency
 
 
 # ---------------------------------------------------------------- deck
-def deck_body(bands):
+def circuit():
     fines = " ".join(["fine"] * 64)
-    lines = [
+    return [
         "vsup  sup   0     {vdd}",
         "rsup  sup   vdd   1",
         "rgnd  vss   0     1",
@@ -39,53 +58,136 @@ def deck_body(bands):
         f"xdco  outp outn b0 b1 b2 b3 b4 {fines} idco en vdd vss lesca_dco",
         "xdiv  outp outn ip in qp qn idiv vdd vss lesca_div2",
         "",
-        "* A small differential offset held through the operating point leaves",
-        "* about 27 mA in the coil, so the tank starts near its final swing.",
-        f".ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}",
+    ]
+
+
+def code_sources(band, fine):
+    bits = [f"alter vb{bit} dc = {'$&supply' if band >> bit & 1 else '0'}" for bit in range(5)]
+    return bits + [f"alter vfine dc = {'$&supply' if fine else '0'}"]
+
+
+def settle_body(band, fine, name="settle"):
+    """One run of SETTLE_STOP from a plain .ic kick, written from SETTLE_READ on."""
+    held = " ".join(HELD.values())
+    lines = circuit() + [
+        f".ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}} {DIVIDER_START}",
         ".options method=trap klu",
         ".csparam supply = {vdd}",
         "",
         ".control",
         "set num_threads=1",
-        "* Each run is reset so that its operating point is taken again with the",
-        "* .ic kick. Without it the next tran keeps no coil current and starts small.",
-        f"save v(outp) v(outn) {TAIL_PROBE}",
+        f"save v(outp) v(outn) {held} {TAIL_PROBE}",
+        *code_sources(band, fine),
+        f"tran {STEP:g} {SETTLE_STOP:g} {SETTLE_READ:g} {STEP:g}",
+        "let vdiff = v(outp) - v(outn)",
+        f"let itail = {TAIL_PROBE}",
+        f"wrdata {name}.txt vdiff v(outp) itail {held}",
+        ".endc",
     ]
-    for band in bands:
-        for fine in FINE_ENDS:
-            name = f"b{band}_f{fine}"
-            lines += ["reset"]
-            lines += [f"alter vb{bit} dc = {'$&supply' if band >> bit & 1 else '0'}" for bit in range(5)]
-            lines += [
-                f"alter vfine dc = {'$&supply' if fine else '0'}",
-                f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-                "let vdiff = v(outp) - v(outn)",
-                f"let itail = {TAIL_PROBE}",
-                f"wrdata {name}.txt vdiff v(outp) itail",
-                f"echo done {name}",
-            ]
+    return "\n".join(lines)
+
+
+def run_order(bands):
+    """Band and fine code of each run, ordered so that every run follows a run one step away."""
+    order = []
+    for index, band in enumerate(bands):
+        order += [(band, fine) for fine in (FINE_ENDS if index % 2 == 0 else FINE_ENDS[::-1])]
+    return order
+
+
+def runs_body(runs, start):
+    """Every run in one process, each started from the settled state of the run before it.
+
+    start holds the settled swing, frequency and HELD node voltages of a run at the first code.
+    """
+    window = f"from={READ_DELAY:g} to={RUN_STOP:g}"
+    held = " ".join(HELD.values())
+    lines = circuit() + [
+        f".param kick = {kick(start['swing'], start['frequency']):.6g}",
+        *(f".param {name} = {start[name]:.6g}" for name in HELD),
+        ".ic v(outp)={vdd+kick} v(outn)={vdd-kick} " + " ".join(f"{node}={{{name}}}" for name, node in HELD.items()
+                                                                 if name != "clock"),
+        "* The divider's clock coupling capacitors keep the kick across them, as the tank's do.",
+        f".ic v(xdiv.clkp)={{clock+kick}} v(xdiv.clkn)={{clock-kick}} {DIVIDER_START}",
+        ".options method=trap klu",
+        ".csparam supply = {vdd}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"set lowfine = {start['low']:.6g}",
+        f"save v(outp) v(outn) {held} {TAIL_PROBE}",
+    ]
+    for band, fine in runs:
+        name = f"b{band}_f{fine}"
+        lines += [
+            "reset",
+            *code_sources(band, fine),
+            f"tran {STEP:g} {RUN_STOP:g} 0 {STEP:g}",
+            "let vdiff = v(outp) - v(outn)",
+            f"let itail = {TAIL_PROBE}",
+            f"wrdata {name}.txt vdiff v(outp) itail",
+            *(f"meas tran {name}_end avg {node} {window}" for name, node in HELD.items()),
+            f"meas tran swingpp pp vdiff {window}",
+            f"meas tran firstrise when vdiff=0 rise=1 td={READ_DELAY:g}",
+            f"meas tran lastrise when vdiff=0 rise=3 td={READ_DELAY:g}",
+            f"let kicknext = {KICK_PER_SWING_HZ / 4:.6g} * swingpp * (lastrise - firstrise) / 2",
+            "alterparam kick = $&kicknext",
+            "alterparam tail = $&tail_end",
+            "alterparam gate = $&gate_end",
+            "alterparam offgate = $&offgate_end",
+            "alterparam clock = $&clock_end",
+        ]
+        # A unit that is off leaves VL to its divider, so only fine 64 carries VL on.
+        if fine:
+            lines += ["set lowfine = $&low_end"]
+        lines += ["alterparam low = $lowfine", f"echo done {name}"]
     lines += [".endc"]
     return "\n".join(lines)
 
 
-def split(count, parts):
-    """Consecutive bands in parts of nearly equal size."""
-    size, extra = divmod(count, parts)
-    groups, start = [], 0
-    for part in range(parts):
-        stop = start + size + (1 if part < extra else 0)
-        groups.append(list(range(start, stop)))
-        start = stop
-    return [group for group in groups if group]
-
-
 # ---------------------------------------------------------------- measures
-def measure_run(folder, band, fine):
-    name = f"b{band}_f{fine}"
-    time, differential, _, positive, _, tail = dcomeasure.read_waveform(folder / f"{name}.txt", range(6))
-    frequency = dcomeasure.crossing_frequency(time, differential, SETTLE, cycles=2)
-    swing = dcomeasure.peak_swing(time, positive, SETTLE)
-    return frequency, swing, dcomeasure.cycle_mean(time, tail, differential, SETTLE)
+def window_frequency(time, value, start, stop):
+    """Frequency in Hz from the whole cycles between rising crossings of value inside start to stop."""
+    crossings = dcomeasure.rising_crossings(time, value, start)
+    crossings = crossings[crossings <= stop]
+    if crossings.size < 4:
+        raise dcomeasure.MeasureError(f"{crossings.size} rising crossings from {start:g} to {stop:g} s, 4 needed")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def window(time, values, start, stop):
+    keep = (time >= start) & (time <= stop)
+    return time[keep], [value[keep] for value in values]
+
+
+def read_settle(path):
+    """Frequency, swing, tail current and HELD node means of a settle run."""
+    columns = (0,) + tuple(range(1, 2 * (3 + len(HELD)), 2))
+    time, differential, positive, current, *held = dcomeasure.read_waveform(path, columns)
+    found = {
+        "frequency": window_frequency(time, differential, time[0], time[-1]),
+        "swing": 0.5 * dcomeasure.peak_swing(time, differential),
+        "current": dcomeasure.cycle_mean(time, current, differential),
+    }
+    for name, value in zip(HELD, held):
+        found[name] = dcomeasure.cycle_mean(time, value, differential)
+    return found
+
+
+def read_run(path):
+    """Frequency, single-ended swing and tail current of one run, read after READ_DELAY."""
+    time, differential, positive, current = dcomeasure.read_waveform(path, (0, 1, 3, 5))
+    part, (differential, positive, current) = window(time, (differential, positive, current), READ_DELAY, RUN_STOP)
+    return (window_frequency(part, differential, READ_DELAY, RUN_STOP), dcomeasure.peak_swing(part, positive),
+            dcomeasure.cycle_mean(part, current, differential))
+
+
+def hand_overs(log):
+    """Number of runs whose hand-over measures all ran; none when any measure failed."""
+    if re.search(r"(?mi)^.*\bfailed\b", log):
+        return 0
+    names = [f"{name}_end" for name in HELD] + ["swingpp", "firstrise", "lastrise"]
+    return min(len(re.findall(rf"(?m)^\s*{name}\s*=\s*{spicebench.NUMBER}", log)) for name in names)
 
 
 def write_table(path, rows):
@@ -127,35 +229,42 @@ def plot(tables, output):
 
 
 # ---------------------------------------------------------------- bench
+def settle(conditions, band, fine, name="settle"):
+    """A settle run of lesca_dco at one code, with its settled figures."""
+    deck = conditions.deck(f"lesca_dco band {band} fine {fine} settling", settle_body(band, fine, name),
+                           parents=("lesca_coil", "lesca_dco"))
+    spicebench.run(conditions, name, deck, 10)
+    try:
+        return read_settle(conditions.folder / f"{name}.txt")
+    except dcomeasure.MeasureError as error:
+        raise spicebench.BenchError(f"settle run {name}: {error}") from None
+
+
 def bench():
     conditions = spicebench.Conditions()
-    groups = split(BANDS, PROCESSES)
-
-    def simulate(part):
-        deck = conditions.deck("lesca_dco bands at both fine ends", deck_body(groups[part]),
-                               parents=("lesca_coil", "lesca_dco"))
-        return spicebench.run(conditions, f"dco_{part}", deck, 20)
-
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        list(pool.map(simulate, range(len(groups))))
+    settled = settle(conditions, 0, 0)
+    runs = run_order(range(BANDS))
+    deck = conditions.deck("lesca_dco bands at both fine ends", runs_body(runs, settled),
+                           parents=("lesca_coil", "lesca_dco"))
+    log = spicebench.run(conditions, "dco", deck, 30)
+    if hand_overs(log) != len(runs):
+        raise spicebench.BenchError("a hand-over measure of the band runs did not run")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime
 
-    rows, table, swings, tails = [], {}, {}, []
+    rows, found = [], {}
     try:
-        for band in range(BANDS):
-            ends = []
-            for fine in FINE_ENDS:
-                frequency, swing, tail = measure_run(conditions.folder, band, fine)
-                rows.append([band, fine, f"{frequency / 1e9:.6f}", f"{swing:.4f}", f"{1e3 * tail:.4f}"])
-                ends.append(frequency / 1e9)
-                swings[band, fine] = swing
-                tails.append(tail)
-            table[band] = tuple(ends)
+        for band, fine in runs:
+            found[band, fine] = read_run(conditions.folder / f"b{band}_f{fine}.txt")
+        for band, fine in sorted(found):
+            frequency, swing, tail = found[band, fine]
+            rows.append([band, fine, f"{frequency / 1e9:.6f}", f"{swing:.4f}", f"{1e3 * tail:.4f}"])
         write_table(conditions.folder / f"tuning_{conditions.corner}.csv", rows)
+        table = {band: (found[band, 0][0] / 1e9, found[band, 64][0] / 1e9) for band in range(BANDS)}
         fmin, fmax = dcomeasure.coverage(table)
         low_margin, high_margin = dcomeasure.coverage_margins_pct(fmin, fmax)
         center = dcomeasure.center_band(table)
+        offset = 1e3 * table[0][0] - settled["frequency"] / 1e6
         figures = {
             "fmin_ghz": fmin,
             "fmax_ghz": fmax,
@@ -165,12 +274,16 @@ def bench():
             "fine_range_steps_min": dcomeasure.fine_range_steps_min(table),
             "kdco_fine_mhz": dcomeasure.kdco_fine_mhz(table),
             "kdco_band_mhz": dcomeasure.kdco_band_mhz(table),
-            "swing_v": 0.5 * (swings[center, 0] + swings[center, 64]),
-            "tail_ma": 1e3 * sum(tails) / len(tails),
+            "swing_v": 0.5 * (found[center, 0][1] + found[center, 64][1]),
+            "tail_ma": 1e3 * sum(value[2] for value in found.values()) / len(found),
+            "settled_offset_mhz": offset,
+            "settled_error_mhz": abs(offset),
+            "cpu_s": cpu,
         }
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(str(error)) from None
-    print(f"band nearest 3.2 GHz at mid fine {center}, ngspice CPU {cpu:.1f} s", file=sys.stderr)
+    print(f"band nearest 3.2 GHz at mid fine {center}, band 0 at fine 0 reads {table[0][0]:.6f} GHz against "
+          f"{settled['frequency'] / 1e9:.6f} GHz at 32 to 40 ns", file=sys.stderr)
     for name, value in figures.items():
         spicebench.figure(name, value)
 

@@ -14,10 +14,11 @@ XCORE  OUTP  OUTN  TAIL  B0    B1    B2    B3    B4    VDD   VSS   lesca_dco_cor
 XTAIL  TAIL  IDCO  EN    VDD   VSS   lesca_dco_tail
 
 * ---------------------------------------------------------------- fine bank low level
-* 30 kohm over 10 kohm holds VL at VDD/4 for every unit. The 1 pF keeps VL within a
-* few mV when the code moves a unit, and sets a 7.5 ns recovery.
-XRVH   VDD   VL    VSS   rppd     w=0.5u l=57.7u
-XRVL   VL    VSS   VSS   rppd     w=0.5u l=19.2u
+* 6 kohm over 2 kohm holds VL at VDD/4 for every unit. A unit that turns on draws
+* its channel charge from VL, so the 1 pF keeps a one-unit step within 3 mV and the
+* divider recovers it in 1.5 ns, well inside a reference cycle.
+XRVH   VDD   VL    VSS   rppd     w=0.5u l=11.5u
+XRVL   VL    VSS   VSS   rppd     w=0.5u l=3.85u
 XCVL   VL    VSS   cap_cmim w=25.8u l=25.8u
 
 * ---------------------------------------------------------------- fine bank

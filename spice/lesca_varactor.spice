@@ -12,9 +12,9 @@ XMN   CTL   D     VL    VSS   sg13_lv_nmos w=0.15u l=0.13u
 
 * ---------------------------------------------------------------- varactors
 * rfmode=1 devices stand in for the kit varactor, which stops transients above 50 C.
-* 0.5/0.16 um gives about 0.63 MHz a unit near 3.2 GHz at typical.
-XVP   CTL   OUTP  CTL   VSS   sg13_lv_nmos w=0.5u  l=0.16u ng=1 rfmode=1
-XVN   CTL   OUTN  CTL   VSS   sg13_lv_nmos w=0.5u  l=0.16u ng=1 rfmode=1
+* 0.6/0.16 um gives about 0.64 MHz a unit near 3.2 GHz at typical with CTL at VL.
+XVP   CTL   OUTP  CTL   VSS   sg13_lv_nmos w=0.6u  l=0.16u ng=1 rfmode=1
+XVN   CTL   OUTN  CTL   VSS   sg13_lv_nmos w=0.6u  l=0.16u ng=1 rfmode=1
 
 Cwire_ctl   CTL   VSS  0.3f  $ estimated wire load
 .ends lesca_varactor

@@ -162,23 +162,114 @@ def test_table_without_a_fine_end_fails(tmp_path):
         dco.read_table(path)
 
 
-# ---------------------------------------------------------------- bench deck
-def test_bands_are_split_without_gaps():
-    groups = dco.split(32, 3)
-    assert [band for group in groups for band in group] == list(range(32))
-    assert max(map(len, groups)) - min(map(len, groups)) <= 1
+# ---------------------------------------------------------------- settled reads
+def test_window_frequency_keeps_inside_the_window():
+    time, value = sine(3.2e9, cycles=20)
+    late = time >= 3e-9
+    chirped = np.where(late, 0.4 * np.sin(2 * math.pi * 3.0e9 * (time - 3e-9)), value)
+    assert dco.window_frequency(time, chirped, 0.2e-9, 2.9e-9) == pytest.approx(3.2e9, rel=1e-4)
+    assert dco.window_frequency(time, chirped, 3.05e-9, 6.2e-9) == pytest.approx(3.0e9, rel=1e-3)
 
 
-def test_deck_sets_band_bits():
-    body = dco.deck_body([5])
+def test_window_with_too_few_cycles_fails():
+    time, value = sine(3.2e9, cycles=20)
+    with pytest.raises(dcomeasure.MeasureError, match="crossings"):
+        dco.window_frequency(time, value, 1e-9, 1.5e-9)
+
+
+def test_settled_read_error_is_within_the_window():
+    time, value = sine(3.2e9, cycles=20)
+    assert dco.window_frequency(time, value, 0.0, time[-1]) == pytest.approx(3.2e9, rel=1e-5)
+
+
+def run_file(path, start_frequency, settled_frequency, swing=0.45):
+    """A run whose frequency moves from start_frequency to settled_frequency until READ_DELAY."""
+    time = np.arange(0, dco.RUN_STOP, 3e-12)
+    frequency = np.where(time < dco.READ_DELAY, start_frequency, settled_frequency)
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
+    differential = 2 * swing * np.sin(2 * math.pi * phase)
+    current = 4.5e-3 + 1e-3 * np.cos(4 * math.pi * phase)
+    np.savetxt(path, np.column_stack([time, differential, time, 1.2 + differential / 2, time, current]))
+    return path
+
+
+def test_run_is_read_after_it_settles(tmp_path):
+    frequency, swing, current = dco.read_run(run_file(tmp_path / "b3_f0.txt", 3.20e9, 3.25e9))
+    assert frequency == pytest.approx(3.25e9, rel=2e-4)
+    assert swing == pytest.approx(0.45, rel=3e-3)
+    assert current == pytest.approx(4.5e-3, rel=1e-3)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(dcomeasure.MeasureError, match="cannot read"):
+        dco.read_run(tmp_path / "b7_f64.txt")
+
+
+def test_settle_run_reads_the_held_nodes(tmp_path):
+    time = np.arange(32e-9, 40e-9, 3e-12)
+    differential = 0.9 * np.sin(2 * math.pi * 3.5e9 * time)
+    held = {"tail": 0.70 + 0.05 * np.cos(2 * math.pi * 7e9 * time), "gate": 0.523 + 0 * time,
+            "low": 0.31 + 0 * time, "offgate": 0.30 + 0 * time, "clock": 0.79 + 0 * time}
+    columns = [time, differential, time, 1.2 + differential / 2, time, 4.6e-3 + 0 * time]
+    for name in dco.HELD:
+        columns += [time, held[name]]
+    np.savetxt(tmp_path / "settle.txt", np.column_stack(columns))
+    found = dco.read_settle(tmp_path / "settle.txt")
+    assert found["frequency"] == pytest.approx(3.5e9, rel=1e-4)
+    assert found["swing"] == pytest.approx(0.45, rel=3e-3)
+    assert found["current"] == pytest.approx(4.6e-3)
+    assert found["tail"] == pytest.approx(0.70, abs=2e-3)
+    assert (found["gate"], found["low"], found["offgate"], found["clock"]) == pytest.approx((0.523, 0.31, 0.30, 0.79))
+
+
+def test_kick_matches_the_coil_current_of_the_swing():
+    # 0.5 V a side at 3.2 GHz is 1.0 V across 30.2 ohm of coil reactance, 33.2 mA,
+    # which 2.98 ohm of winding carries at 49.4 mV a side.
+    assert dco.kick(0.5, 3.2e9) == pytest.approx(0.0494, rel=2e-3)
+    assert dco.kick(0.5, 3.2e9) == pytest.approx(2 * dco.kick(0.25, 3.2e9))
+    assert dco.kick(0.5, 3.2e9) == pytest.approx(2 * dco.kick(0.5, 6.4e9))
+
+
+def test_runs_alternate_so_each_follows_a_neighbour():
+    assert dco.run_order(range(3)) == [(0, 0), (0, 64), (1, 64), (1, 0), (2, 0), (2, 64)]
+
+
+SETTLED = {"swing": 0.45, "frequency": 3.5e9, "tail": 0.71, "gate": 0.523, "low": 0.31, "offgate": 0.305,
+           "clock": 0.79}
+
+
+def test_run_deck_hands_over_the_settled_state():
+    body = dco.runs_body([(5, 0), (5, 64), (6, 64)], SETTLED)
+    lines = body.split("\n")
+    assert sum(line.startswith("tran ") for line in lines) == 3
+    assert sum(line == "reset" for line in lines) == 3
+    assert sum(line.startswith(".ic ") for line in lines) == 2
+    assert "v(xdco.tail)={tail}" in body and "v(xdco.xtail.ng)={gate}" in body
+    assert ".param tail = 0.71" in body and ".param gate = 0.523" in body
+    assert f".param kick = {dco.kick(0.45, 3.5e9):.6g}" in body
+    assert "v(xdiv.clkp)={clock+kick} v(xdiv.clkn)={clock-kick}" in body and "v(ip)={vdd-0.2}" in body
     run = body[body.index("reset"):body.index("echo done b5_f0")]
     assert "alter vb0 dc = $&supply" in run and "alter vb2 dc = $&supply" in run
-    assert "alter vb1 dc = 0" in run and "alter vb4 dc = 0" in run
-    assert "alter vfine dc = 0" in run
-    lines = body.split("\n")
-    assert sum(line.startswith("tran ") for line in lines) == 2
-    assert sum(line == "reset" for line in lines) == 2
-    assert sum(line.startswith(".ic ") for line in lines) == 1
+    assert "alter vb1 dc = 0" in run and "alter vb4 dc = 0" in run and "alter vfine dc = 0" in run
+    assert run.index("reset") < run.index("alter vb0") < run.index("tran ") < run.index("alterparam tail")
+    assert "set lowfine" not in run
+    second = body[body.index("echo done b5_f0"):body.index("echo done b5_f64")]
+    assert "alter vfine dc = $&supply" in second and "set lowfine = $&low_end" in second
+
+
+def test_settle_deck_is_one_plain_kick():
+    body = dco.settle_body(0, 0)
+    assert body.count("tran ") == 1 and "tran 6e-12 4e-08 3.2e-08" in body
+    assert ".ic v(outp)={vdd+0.04} v(outn)={vdd-0.04} v(ip)={vdd-0.2} v(in)={vdd-0.4}" in body
+    assert "{tail}" not in body
+
+
+def test_hand_overs_are_counted_and_a_failure_counts_none():
+    names = [f"{name}_end" for name in dco.HELD] + ["swingpp", "firstrise", "lastrise"]
+    log = "\n".join(f"{name} = 0.{run + 1}" for run in range(3) for name in names)
+    assert dco.hand_overs(log) == 3
+    assert dco.hand_overs(log.replace("swingpp = 0.2", "", 1)) == 2
+    assert dco.hand_overs(log + "\nmeas tran gate_end avg failed!") == 0
 
 
 # ---------------------------------------------------------------- kit check
