@@ -20,8 +20,8 @@ SPARE_CYCLES = 12
 EDGE         = 30e-12
 SOURCE_OHMS  = 50
 LOW_HZ       = 1.0e9
-HIGH_HZ      = 4.0e9
-STEPS        = 8
+HIGH_HZ      = 8.0e9
+STEPS        = 9
 MARGIN       = 1.1
 
 

@@ -33,6 +33,11 @@ drive at the bottom of the swing, and an off switch stays off by at least 0.5 V.
 stress bench holds every thin-oxide device on the tank to 1.65 V at band 0 and 31, both
 fine ends, at every corner.
 
+With the channel at VL an on unit has less gate drive near the bottom of the swing, and the
+fine step at typical fell from 0.632 to 0.567 MHz, which left the fine range at 1.83 band
+steps against the 2 that the tank budget asks at typical. The varactors were widened from
+0.5 to 0.6 um, which gave 0.633 MHz and 2.04 band steps (dco bench, typical).
+
 The first VL divider, 30 kohm over 10 kohm, recovered with a 7.5 ns time constant. When
 many units turned on at once, VL rose by up to 0.17 V and read 13 MHz high for several ns,
 so it was cut to 6 kohm over 2 kohm (1.5 ns).
