@@ -30,8 +30,10 @@ TAIL_PROBE  = "@n.xdco.xtail.xmt.nsg13_lv_nmos[ids]"
 HELD = {"tail": "v(xdco.tail)", "gate": "v(xdco.xtail.ng)", "low": "v(xdco.vl)", "offgate": "v(xdco.xcore.gl)",
         "clock": "v(xdiv.clkp)"}
 
-# lesca_div2 must start from an offset, or its balanced operating point holds.
-DIVIDER_START = "v(ip)={vdd-0.2} v(in)={vdd-0.4}"
+# lesca_div2 must start from an offset, or its balanced operating point holds. Both latches
+# get one, because a free Q latch takes its operating point from the run before and can
+# start against the I latch, which stops the next run with a time step too small.
+DIVIDER_START = "v(ip)={vdd-0.2} v(in)={vdd-0.4} v(qp)={vdd-0.2} v(qn)={vdd-0.4}"
 
 # The .ic offset drives the coil current of the settled swing through the two 1.49 ohm
 # windings of the 1.5 nH coil: offset = 1.49 * 2 * swing / (2 pi f 1.5 nH).
