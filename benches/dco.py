@@ -46,6 +46,9 @@ def kick(swing, frequency):
 
 
 # ---------------------------------------------------------------- deck
+# Trap runs with xmu 0.49 rather than 0.5. At the fast corner a run that starts from the
+# .ic after a run at the other fine code rang at the bias enable node until the time step
+# collapsed, and the slight damping stops it. It reads about 1.7 MHz higher at band 0.
 def circuit():
     fines = " ".join(["fine"] * 64)
     return [
@@ -73,7 +76,7 @@ def settle_body(band, fine, name="settle"):
     held = " ".join(HELD.values())
     lines = circuit() + [
         f".ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}} {DIVIDER_START}",
-        ".options method=trap klu",
+        ".options method=trap klu xmu=0.49",
         ".csparam supply = {vdd}",
         "",
         ".control",
@@ -111,7 +114,7 @@ def runs_body(runs, start):
                                                                  if name != "clock"),
         "* The divider's clock coupling capacitors keep the kick across them, as the tank's do.",
         f".ic v(xdiv.clkp)={{clock+kick}} v(xdiv.clkn)={{clock-kick}} {DIVIDER_START}",
-        ".options method=trap klu",
+        ".options method=trap klu xmu=0.49",
         ".csparam supply = {vdd}",
         "",
         ".control",
