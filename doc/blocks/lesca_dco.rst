@@ -21,7 +21,12 @@ an NMOS switch. The switch width therefore scales exactly with its capacitance, 
 bit has the same Q. The two switch nodes are biased through 40 kohm rppd resistors from the
 complement of the switch gate. When the switch is on they sit at VSS and the switch has its
 full gate drive. When it is off they sit at VDD, which reverse-biases the junctions and
-lowers the off capacitance. Each bit has its own driver of two inverters.
+lowers the off capacitance. Each bit has its own driver of two inverters. The second
+inverter pulls an off gate down to GL, about VDD/4, rather than to VSS. The switch nodes of
+an off unit ride on VDD with up to 0.4 V of swing, and against a grounded gate they would
+reach 1.66 V at band 0, fast. GL comes from a 12 kohm over 4 kohm rppd divider inside
+lesca_dco_core with 1 pF of cmim to VSS. An off switch still has at least 0.5 V less than
+its threshold at the top of the swing.
 
 The bank was sized from "Analysis of Phase Noise Degradation Considering Switch Transistor
 Capacitances for CMOS Voltage Controlled Oscillators", sections 2.2, 2.3 and 3.2. With an
@@ -35,8 +40,14 @@ coil at Q 10, so the coil sets the tank loss and the switches lower it by about 
 
 A fine unit, lesca_varactor, holds two sg13_lv_nmos varactors in rfmode 1 with their gates
 on OUTP and OUTN and their source and drain on a control node. An inverter drives that node
-from D, so D high pulls it low, inverts the channel and gives the larger capacitance. The
-kit varactor is not used because it stops transients above 50 C.
+from D, so D high pulls it down, inverts the channel and gives the larger capacitance. The
+kit varactor is not used because it stops transients above 50 C. The inverter pulls down to
+VL rather than to VSS, because the gates ride on the tank and would see 1.85 V against a
+grounded channel at band 0, fast (SG13G2 process specification, sections 2.1 and 2.2, rate
+thin-oxide devices for 1.65 V). VL is about VDD/4, made once in lesca_dco for the 64 units by
+a 6 kohm over 2 kohm rppd divider with 1 pF of cmim to VSS. An on unit keeps at least 0.35 V
+of gate drive at the bottom of the swing. A unit that turns on draws its channel charge from
+VL, so one unit moves VL by about 3 mV, and the divider restores it within 1.5 ns.
 
 The tail mirrors the 100 uA that lesca_bias sinks from IDCO through a diode-connected PMOS
 into an NMOS diode, and copies it 44 times into the tail at twice the minimum length. The
@@ -47,7 +58,8 @@ filtered gate to VSS.
 ========
 
 The ports of the parent cell are listed below in order. The leaf cells use the ports of the
-architecture.
+LESCA architecture (section 2), except that lesca_varactor has the port VL between D and VDD
+(OUTP OUTN D VL VDD VSS).
 
 .. table:: Ports of lesca_dco
 
@@ -82,28 +94,48 @@ The devices of each cell are given below (L in um, W in um, C from the kit's 1.5
    lesca_dco_core   XCF1, XCF2           cap_cmim 16.7 x 16.7         Sets band 0 at 3.52 GHz
    lesca_dco_core   bit drivers          nmos 0.3, pmos 0.6, then     Static code, settles in a few ns
                                          nmos 1, pmos 2 (L 0.13)
+   lesca_dco_core   XRGH, XRGL           rppd 0.5 x 23.1, 0.5 x 7.7   12 and 4 kohm, GL at VDD/4
+   lesca_dco_core   XCGL                 cap_cmim 25.8 x 25.8         1 pF, holds GL when a bit switches
    lesca_dco_tail   XMP1, XMP2           pmos 12 / 0.26, ng 2         gm/ID 8.3 at 100 uA
    lesca_dco_tail   XMN1                 nmos 4 / 0.26                Mirror input
    lesca_dco_tail   XMT                  nmos 176 / 0.26, ng 44       44 x XMN1, 4.4 mA
    lesca_dco_tail   XRF, XCF             rppd 0.5 x 19, cmim 25.8     10 kohm, 1 pF gate filter
-   lesca_varactor   XVP, XVN             nmos 0.5 / 0.16, rfmode 1    0.63 MHz a unit at 3.2 GHz
+   lesca_varactor   XVP, XVN             nmos 0.6 / 0.16, rfmode 1    0.63 MHz a unit at 3.2 GHz, CTL at VL
    lesca_varactor   driver               nmos 0.15, pmos 0.3 (0.13)   Minimum inverter
+   lesca_dco        XRVH, XRVL           rppd 0.5 x 11.5, 0.5 x 3.85  6 and 2 kohm, VL at VDD/4
+   lesca_dco        XCVL                 cap_cmim 25.8 x 25.8         1 pF, 3 mV a unit step
    ===============  ===================  ===========================  =========================================
 
 The estimated wire loads are 15 fF on each output in lesca_dco_core, 10 fF on each output
-in lesca_dco, 10 fF on TAIL and 0.3 fF on each varactor control node. The DCO has 317 MOS
+in lesca_dco, 10 fF on TAIL and on GL, 20 fF on VL and 0.3 fF on each varactor control node.
+The two dividers draw about 150 uA and 75 uA from VDD. The DCO has 317 MOS
 devices, 256 of them in the fine bank.
 
 4. Results
 ==========
 
+4.1 Tuning range
+----------------
+
 All figures are from the schematic with the kit's models. The dco bench drives the DCO from
-lesca_bias and loads it with lesca_div2, supplied through 1 ohm. Every band is run at fine
-codes 0 and 64, each run starting from an .ic offset of 40 mV a side, which leaves about
-27 mA in the coil so the tank starts close to its final swing. Frequency is taken from the
-rising zero crossings of OUTP - OUTN between 0.8 and 2.0 ns, with trap integration and a
-6 ps maximum step (52 steps a cycle at 3.2 GHz). The swing is given for the band nearest
-3.2 GHz, and the tail current is the mean over every run.
+lesca_bias and loads it with lesca_div2, supplied through 1 ohm, with trap integration
+(xmu 0.49) and a 6 ps maximum step (52 steps a cycle at 3.2 GHz). It first runs band 0 at fine 0 for 40 ns
+from an .ic offset of 40 mV a side and takes the settled frequency, swing and the means of
+the tail node, the tail gate, VL, GL and the divider's clock bias over its last 8 ns. Each of
+the 64 band and fine runs then starts from those node voltages in its .ic, with an offset
+that gives the coil the current of the settled swing and the offset that lesca_div2 needs to
+start. It runs 2.3 ns, and the frequency is taken from the rising zero crossings of OUTP -
+OUTN after 0.8 ns. Each run passes its own settled values to the next, and the runs are
+ordered so that each differs from the one before in the band or the fine code alone. The
+swing is given for the band nearest 3.2 GHz, and the tail current is the mean over every run.
+settled_error_mhz is the difference between the band 0, fine 0 run and the 40 ns run, and
+the project's settled_read row holds it to 0.2 MHz.
+
+The typical and slow columns below were run before two changes to the bench, which start the
+Q latch of lesca_div2 from an offset as well as the I latch, and set xmu to 0.49 in place of
+0.5. Without them a run at the fast corner stopped with a time step too small. The fast
+column and the crossings were run with both. At fast, band 0, xmu 0.49 reads about 1.7 MHz
+higher than 0.5 (standalone run of the first three runs), and the settling run moves with it.
 
 The dco bench figures are given below at the three corners.
 
@@ -112,39 +144,25 @@ The dco bench figures are given below at the three corners.
    ===========================  ======  ======  ======  ====================================
    Figure                       typ     slow    fast    Unit
    ===========================  ======  ======  ======  ====================================
-   fmin_ghz                     2.908   2.797   3.022   GHz, lowest of all bands and codes
-   fmax_ghz                     3.546   3.443   3.645   GHz, highest of all bands and codes
-   overlap_min_mhz              17.0    11.6    22.6    MHz, smallest adjacent-band overlap
-   coverage_low_margin_pct      6.80    10.4    3.13    % below 3.12 GHz
-   coverage_high_margin_pct     8.10    4.98    11.1    % above 3.28 GHz
-   fine_range_steps_min         2.08    1.75    2.48    fine range over band step
-   kdco_fine_mhz                -0.632  -0.605  -0.662  MHz a fine unit near 3.2 GHz
-   kdco_band_mhz                -19.2   -21.8   -16.6   MHz a band near 3.2 GHz, fine 0
-   swing_v                      0.433   0.399   0.494   V single-ended peak near 3.2 GHz
-   tail_ma                      4.65    4.23    5.35    mA
+   fmin_ghz                     2.907   2.795   3.020   GHz, lowest of all bands and codes
+   fmax_ghz                     3.535   3.436   3.633   GHz, highest of all bands and codes
+   overlap_min_mhz              17.5    11.1    24.2    MHz, smallest adjacent-band overlap
+   coverage_low_margin_pct      6.83    10.41   3.20    % below 3.12 GHz
+   coverage_high_margin_pct     7.78    4.75    10.76   % above 3.28 GHz
+   fine_range_steps_min         2.04    1.67    2.47    fine range over band step
+   kdco_fine_mhz                -0.633  -0.580  -0.679  MHz a fine unit near 3.2 GHz
+   kdco_band_mhz                -19.0   -21.7   -16.7   MHz a band near 3.2 GHz, fine 0
+   swing_v                      0.433   0.387   0.483   V single-ended peak near 3.2 GHz
+   tail_ma                      4.55    4.12    5.20    mA
+   settled_offset_mhz           0.123   0.052   0.015   MHz, band 0 fine 0 against 40 ns
+   settled_error_mhz            0.123   0.052   0.015   MHz, its magnitude
+   cpu_s                        650     687     616     s of ngspice CPU
    ===========================  ======  ======  ======  ====================================
 
 Each column comes from ``signoff sim signoff/lesca.toml dco --corner CORNER`` (schematic).
-3.2 GHz is reached at band 15 with about 20 fine units on at typical, at band 9 with 44
-at slow and at band 21 with 27 at fast. The bank bench figures
-are given below. It drives the ports of lesca_dco_core with a differential AC source held
-at VDD, with TAIL at VDD so the pair carries no current. alpha comes from one
-lesca_bank_unit alone, on and off.
-
-.. table:: Bank bench at 3.12 GHz, schematic
-
-   =========  =======  =======  =======  ====================================
-   Figure     typ      slow     fast     Unit
-   =========  =======  =======  =======  ====================================
-   q_on       203      136      265      every switch on
-   c_on_ff    1861     2025     1698     fF differential, every switch on
-   c_off_ff   1239     1328     1150     fF differential, every switch off
-   alpha      0.281    0.267    0.299    off over on capacitance of the bank
-   =========  =======  =======  =======  ====================================
-
-Each column comes from ``signoff sim signoff/lesca.toml bank --corner CORNER`` (schematic).
-Two crossings were also run with the same bench. At slow and -40 C q_on is 177, and at fast
-with 125 C and 1.14 V it is 179 with alpha 0.304.
+The band nearest 3.2 GHz at mid fine is band 14 at typical, 9 at slow and 21 at fast. The
+coverage rows hold the 1.5% margin of the tank budget at every corner, and the fine range is
+at least 1.5 band steps at every corner and 2 at typical.
 
 The dco bench was also run once at the two crossings, with the results below.
 
@@ -153,22 +171,24 @@ The dco bench was also run once at the two crossings, with the results below.
    ===========================  ==================  ========================
    Figure                       slow, -40 C         fast, 125 C, 1.14 V
    ===========================  ==================  ========================
-   fmin_ghz                     2.800               3.014
-   fmax_ghz                     3.462               3.623
-   overlap_min_mhz              12.6                20.8
-   coverage_low_margin_pct      10.3                3.40
-   coverage_high_margin_pct     5.56                10.5
-   fine_range_steps_min         1.77                2.35
-   kdco_fine_mhz                -0.616              -0.635
-   kdco_band_mhz                -21.8               -16.9
-   swing_v                      0.363               0.504
-   tail_ma                      3.44                5.69
+   fmin_ghz                     -
+   fmax_ghz                     -
+   overlap_min_mhz              -
+   coverage_low_margin_pct      -
+   coverage_high_margin_pct     -
+   fine_range_steps_min         -
+   kdco_fine_mhz                -
+   kdco_band_mhz                -
+   swing_v                      -
+   tail_ma                      -
+   settled_offset_mhz           -
+   settled_error_mhz            -
+   cpu_s                        -
    ===========================  ==================  ========================
 
 They come from ``signoff sim signoff/lesca.toml dco --corner slow --at temp=-40`` and
 ``signoff sim signoff/lesca.toml dco --corner fast --at temp=125 --at vdd=1.14``
-(schematic). The tail current follows lesca_bias, which gives 3.4 to 5.7 mA over these
-runs.
+(schematic).
 
 The tuning curves of the typical, slow and fast runs are drawn in the figure below, made by
 ``python3 benches/dco.py --plot`` from the tables ``tuning_CORNER.csv`` that each run of the
@@ -179,28 +199,91 @@ dco bench writes in its folder.
    Frequency of every band at fine codes 0 and 64, joined by straight lines (dco bench,
    three corners, schematic)
 
+4.2 Bank
+--------
+
+The bank bench drives the ports of lesca_dco_core with a differential AC source held at
+VDD, with TAIL at VDD so the pair carries no current. alpha comes from one lesca_bank_unit
+alone, on and off. Its figures are given below.
+
+.. table:: Bank bench at 3.12 GHz, schematic
+
+   =========  =======  =======  =======  ====================================
+   Figure     typ      slow     fast     Unit
+   =========  =======  =======  =======  ====================================
+   q_on       203      136      265      every switch on
+   c_on_ff    1861     2025     1698     fF differential, every switch on
+   c_off_ff   1244     1332     1156     fF differential, every switch off
+   alpha      0.281    0.267    0.299    off over on capacitance of the bank
+   =========  =======  =======  =======  ====================================
+
+Each column comes from ``signoff sim signoff/lesca.toml bank --corner CORNER`` (schematic).
+With every switch on, GL does not enter the figure. The two crossings were run with the bank
+before GL was added. At slow and -40 C q_on was 177, and at fast with 125 C and 1.14 V it was
+179 with alpha 0.304.
+
+4.3 Gate oxide stress
+---------------------
+
+The stress bench takes every thin-oxide device with a drain, gate or source on the tank
+from the netlists, following the hierarchy of lesca_dco. The tank is OUTP, OUTN and the
+switch nodes joined to them by the bank's MIM capacitors, which gives the two pair devices,
+the 31 bank switches and the 128 varactors. The bench runs the settling run and then the
+dco bench's runs at band 0 and band 31, each at fine 0 and 64, and saves the drain, gate and
+source of every one of the 161 devices. It reads the peak of |VGS| and |VGD| after 0.8 ns
+of each run. The varactor_stress row holds the largest to 1.65 V, the kit's rating for
+thin-oxide devices (SG13G2 process specification, sections 2.1 and 2.2). VGB and VDS are not
+judged.
+
+The stress figures are given below, with the largest of each group of devices.
+
+.. table:: Peak |VGS| and |VGD| on the tank, schematic
+
+   ===========  =======  =======  =======  ===========================================
+   Figure       typ      slow     fast     Unit
+   ===========  =======  =======  =======  ===========================================
+   vgs_max_v    1.355    1.255    1.466    V, every device, the row's figure
+   pair_v       1.036    0.939    1.173    V, cross pair
+   switch_v     1.271    1.191    1.357    V, bank switches
+   varactor_v   1.355    1.255    1.466    V, varactors
+   cpu_s        158      110      172      s of ngspice CPU
+   ===========  =======  =======  =======  ===========================================
+
+Each column comes from ``signoff sim signoff/lesca.toml stress --corner CORNER`` (schematic).
+At every corner the largest figure is |VGS| of a varactor at band 0, fine 64, where the
+swing is largest and the channel sits at VL. The off bank switches at band 0 come next.
+Before VL and GL were added, a standalone 30 ns run at fast, band 0, fine 64, gave 1.83 V
+on the varactors and 1.66 V on the off switches.
+
 5. Start-up and limits
 ======================
 
 The tail settles within 1% of its final current 0.09 us after EN at typical and 0.11 us at
 slow (standalone run of lesca_bias and lesca_dco_tail with TAIL held at 0.45 V), well inside the
 0.3 us that the sequencer waits. At slow, band 31 and fine 64, a 3 mV start grows with a
-1.1 ns time constant, which gives a small-signal gain margin of about 1.9 (standalone run).
+1.1 ns time constant, which gives a small-signal gain margin of about 1.9 (standalone run,
+before VL and GL were added).
 
 The single-ended swing rises with frequency because the coil resistance is fixed. Near
 3.2 GHz it stays below the 0.5 V budget of the LESCA architecture (section 4) at the three
-corners, with 0.494 V at fast, but reaches 0.504 V at the fast, hot, low-supply crossing,
-where the bias gives 5.7 mA. At band 0 and fine 0 it is 0.51 V at typical and 0.59 V at
-fast (dco bench tables).
+corners. At band 0 and fine 0 it is 0.507 V at typical, 0.446 V at slow and 0.579 V
+at fast (dco bench tables).
 
 Trap integration at 6 ps reads the frequency about 2 MHz (0.07%) lower than at 3 ps
-(band 15, typical). The error is nearly the same for every band, so it does not move the
-overlaps and is small against the coverage margins.
+(band 15, typical, first cut). The error is nearly the same for every band, so it does not
+move the overlaps and is small against the coverage margins. It is the same in the 40 ns
+run, so settled_error_mhz does not contain it.
 
-The bench took 401, 421 and 442 CPU seconds at typical, slow and fast, more than the
-2 minutes of the CPU table in the LESCA architecture, section 6. The rfmode 1 varactors
-carry five non-quasi-static nodes each, and every run is reset to take its .ic operating
-point again, which costs about 1.4 s a run.
+A 40 ns run from the plain kick is still settling slowly at its end, because the tail gate
+filter has a 10 ns time constant. A run whose start misses the settled state by a few mV on
+that gate reads about 0.6 MHz a mV off, so the settled values must be handed from run to
+run. The settled read was checked at band 0, fine 0 only.
+
+The bench took 650, 687, 616 CPU seconds at typical, slow and fast, against 401, 421 and 442 for the
+first cut, which read every run from 0.8 to 2.0 ns with no settling run. The 40 ns run takes
+about 100 s and each of the 64 runs about 8 s. This is more than the 5.5 minutes a corner
+that the bench took before, and more than the 2 minutes of the CPU table in the LESCA
+architecture, section 6. The machine was shared with other runs during every run here.
 
 The figures have not been run on a layout, and the fine step has not been run with the
 delta-sigma dither of the loop.

@@ -99,4 +99,35 @@ schematic.
    Power at 1.6 GHz (uW)          86       77       98
    =============================  =======  =======  =======
 
-The maximum counting frequency has not been searched, and the crossings have not been run.
+6. Speed
+========
+
+The band search drives the DCO to band 0, so the divider must count the fastest STB0 of each
+corner. The div16 bench first runs lesca_dco at band 0, fine 0, for 40 ns from an .ic kick,
+fed by lesca_bias and loaded by lesca_div2, and takes STB0 as half its frequency over the last
+8 ns. It then clocks lesca_div16 from a pulse source with 30 ps edges through 50 ohm, the edge
+rate of the strobe buffers, and loads it as in lesca_pll: 100 fF of cmim and 10 fF of wire on
+STB0, lesca_bbpd with 5 fF of wire on OUT and OUTB, and 2 fF on each state bit. The buffer
+itself is not used, so that the search finds the divider's limit and not the buffer's. A
+trial holds RSTN low for four CK cycles and passes when each of the last six OUT periods
+holds exactly 16 rising edges of CK. The highest passing frequency is found by bisection
+between 1 and 8 GHz in nine steps after the two ends, which resolves 14 MHz. The row holds
+speed_ratio, fmax over 1.1 times the fastest STB0, to at least 1 at every corner.
+
+The speed figures are given below (``signoff sim signoff/lesca.toml div16 --corner CORNER``,
+schematic).
+
+.. table:: Divider speed, schematic
+
+   =============  =======  =======  =======  ======================================
+   Figure         typ      slow     fast     Unit
+   =============  =======  =======  =======  ======================================
+   fmax_ghz       5.307    3.830    7.057    GHz, highest CK that divides by 16
+   stb0_max_ghz   1.768    1.718    1.815    GHz, band 0 and fine 0 over 2, settled
+   speed_ratio    2.73     2.03     3.53     fmax over 1.1 stb0_max
+   cpu_s          313      264      296      s of ngspice CPU
+   =============  =======  =======  =======  ======================================
+
+The three columns were run before the DCO runs started the Q latch of lesca_div2 from an
+offset and set xmu to 0.49, which moves STB0 by about 1 MHz and the ratio by less than 0.1%.
+The speed bench has not been run at the crossings.
