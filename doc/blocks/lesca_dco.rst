@@ -218,8 +218,11 @@ alone, on and off. Its figures are given below.
    =========  =======  =======  =======  ====================================
 
 Each column comes from ``signoff sim signoff/lesca.toml bank --corner CORNER`` (schematic).
-With every switch on, GL does not enter the figure. The two crossings were run with the bank
-before GL was added. At slow and -40 C q_on was 177, and at fast with 125 C and 1.14 V it was
+With every switch on, GL does not enter q_on, and it raises c_off_ff by about 0.4%. The
+planted fault that gives bit 4 the switch width of one unit, spread over its 16 units, gives
+q_on of 25.1, 17.0 and 33.1 at typical, slow and fast (bank bench on a patched copy), so it
+fails the bank_q row at every corner. The two crossings were run with the bank before GL was
+added. At slow and -40 C q_on was 177, and at fast with 125 C and 1.14 V it was
 179 with alpha 0.304.
 
 4.3 Gate oxide stress
@@ -250,6 +253,8 @@ The stress figures are given below, with the largest of each group of devices.
    ===========  =======  =======  =======  ===========================================
 
 Each column comes from ``signoff sim signoff/lesca.toml stress --corner CORNER`` (schematic).
+The typical and slow columns were run before the two bench changes of section 4.1, and the
+fast column after them.
 At every corner the largest figure is |VGS| of a varactor at band 0, fine 64, where the
 swing is largest and the channel sits at VL. The off bank switches at band 0 come next.
 Before VL and GL were added, a standalone 30 ns run at fast, band 0, fine 64, gave 1.83 V
