@@ -171,24 +171,26 @@ The dco bench was also run once at the two crossings, with the results below.
    ===========================  ==================  ========================
    Figure                       slow, -40 C         fast, 125 C, 1.14 V
    ===========================  ==================  ========================
-   fmin_ghz                     -
-   fmax_ghz                     -
-   overlap_min_mhz              -
-   coverage_low_margin_pct      -
-   coverage_high_margin_pct     -
-   fine_range_steps_min         -
-   kdco_fine_mhz                -
-   kdco_band_mhz                -
-   swing_v                      -
-   tail_ma                      -
-   settled_offset_mhz           -
-   settled_error_mhz            -
-   cpu_s                        -
+   fmin_ghz                     2.794               3.011
+   fmax_ghz                     3.458               3.608
+   overlap_min_mhz              13.1                20.5
+   coverage_low_margin_pct      10.46               3.50
+   coverage_high_margin_pct     5.41                9.99
+   fine_range_steps_min         1.74                2.23
+   kdco_fine_mhz                -0.623              -0.613
+   kdco_band_mhz                -22.1               -16.4
+   swing_v                      0.302               0.509
+   tail_ma                      3.16                5.74
+   settled_offset_mhz           -0.070              0.297
+   settled_error_mhz            0.070               0.297
+   cpu_s                        571                 636
    ===========================  ==================  ========================
 
 They come from ``signoff sim signoff/lesca.toml dco --corner slow --at temp=-40`` and
 ``signoff sim signoff/lesca.toml dco --corner fast --at temp=125 --at vdd=1.14``
-(schematic).
+(schematic). Coverage, overlap and fine range hold at both. At the fast, hot, low-supply
+crossing the band 0 read is 0.297 MHz above the 40 ns run, which misses the 0.2 MHz of the
+settled_read row. The cause has not been looked into, and the case is listed as open.
 
 The tuning curves of the typical, slow and fast runs are drawn in the figure below, made by
 ``python3 benches/dco.py --plot`` from the tables ``tuning_CORNER.csv`` that each run of the
