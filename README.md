@@ -25,14 +25,19 @@ The loop is drawn below. The logic runs on the reference clock.
    TSPC     <-- div_rst_n ------------   lock detector, registers)
      ^                                      | band[4:0]   | fine[63:0]
      |                                      v             v
-     |              lesca_dco: coil, core (cmim bank, cross pair), tail,
-     |                         64 varactor units
+     |              lesca_dco: coil, core (cmim bank, cross pair), tail with
+     |                         filtered gate, 64 varactor units
      |                                      | 3.2 GHz
      |                                    div2 (CML, I and Q)
-     |                                      | 1.6 GHz
-     +------------- STB0 ---- 4 x cml2cmos -> STB0 STB90 STB180 STB270
+     |                                      | 1.6 GHz, differential
+     +------------- STB0 ---- 2 x cml2cmos -> STB0 STB90 STB180 STB270
  bias (beta multiplier) feeds the DCO tail and div2.
 ```
+
+The loop model (model/) is C++ around the same lesca_ctrl, Verilated, with the
+oscillator, dividers and detector written as their equations and fitted at each corner to
+transistor runs. It gives the cold-start lock time, the jitter, the reference spur and the
+bandwidth, and replays the transistor loop run for the agreement figure.
 
 ## 2. Results
 
@@ -114,21 +119,16 @@ packages that it uses.
 |---|---|
 | `signoff` | The project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE d_cosim | Every transistor bench and the closed loop |
-| Verilator | The logic inside ngspice (d_cosim, built with `ngspice vlnggen`) |
-| Icarus Verilog | The logic's self-checking testbenches |
-| Yosys and OpenSTA | Synthesis of the logic and its power |
+| Verilator and g++ | The logic inside ngspice (d_cosim, built with `ngspice vlnggen`) and inside the loop model |
+| Icarus Verilog | The logic's self-checking testbenches and the reset test |
+| Yosys and OpenSTA | Synthesis of the logic, its timing record and its power |
 | IHP SG13G2 kit in `$PDK_ROOT` | Device models and standard cells |
 | Python 3 (`/usr/bin/python3`) with NumPy, SciPy, Matplotlib and pytest | Bench scripts, measurements and tests |
 
 ## 4. Commands
 
-The whole transistor loop at the typical corner, 200 reference cycles, with its lock
-figures (about two CPU hours):
-
-    make loop-whole
-
-The loop bench as sign-off runs it at typical, the settling run and the ten-cycle
-transistor run, with its lock figures:
+The loop bench at the typical corner, as sign-off runs it (block runs, the settling run, the
+ten-cycle transistor run and the model's replay), with its lock figures:
 
     make lock-typ
 
@@ -136,8 +136,12 @@ The tests, as CI runs them:
 
     make test
 
-The whole of CI, sign-off included, is `bash .ci/run`. One bench at one corner
-is `signoff sim signoff/lesca.toml BENCH --corner typ`.
+The whole of CI, sign-off included, is `bash .ci/run`. One bench at one corner is
+`signoff sim signoff/lesca.toml BENCH --corner typ`. The longer runs outside CI are
+`make loop-whole` (the whole transistor loop of up to 300 cycles at typical, about two to
+three CPU hours), `make crossings` (each block's shortest bench at the four corner
+crossings) and `make logic-timing` (the logic's slack at slow and fast from Yosys and
+OpenSTA).
 
 ## 5. Contents
 
@@ -145,18 +149,21 @@ is `signoff sim signoff/lesca.toml BENCH --corner typ`.
 |---|---|
 | `spice/` | One SPICE subcircuit a block |
 | `rtl/` | The logic, lesca_ctrl and its modules |
+| `model/` | The C++ loop model around the Verilated logic |
 | `benches/` | Bench scripts and their measurements, d_cosim wrapper, behavioural stand-ins |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items (`signoff/pending`) |
-| `tables/`, `tools/` | gm/ID and delay tables with their generator |
-| `tests/` | Tests of the measurements and the logic |
+| `crossings/` | The corner crossings for `make crossings` |
+| `tables/`, `tools/` | gm/ID and delay tables with their generator, logic power and timing scripts |
+| `tests/` | Tests of the measurements, the logic and the model, cases and planted faults |
 | `doc/` | Datasheet sections, design review, design failure notes |
 
 ## 6. Documents
 
-The datasheet is split by block under `doc/blocks/`: lesca_dco (core, bank, tail,
-varactor and coil), lesca_div2, lesca_cml2cmos, lesca_div16, lesca_bbpd, lesca_refbuf,
-lesca_bias, lesca_pll with its loop runs, loop_settling, lesca_ctrl and the sizing tables.
-`doc/design_review.rst` lists the review findings with the test or run that covers each,
-`doc/loop_swaps.rst` records the closing of the loop block by block, and `doc/failures/`
-holds a short note on each design failure met, with its cause and fix. Plots are in
-`doc/img/`.
+The datasheet is split by block under `doc/blocks/`: lesca_dco (core, bank, varactor and
+coil), lesca_dco_tail, lesca_div2, lesca_cml2cmos, lesca_div16, lesca_bbpd, lesca_refbuf,
+lesca_bias, lesca_pll, lesca_ctrl, the loop model (lesca_model) with its bench
+(model_bench) and its noise and spur inputs (noise_and_spur), the loop bench with its
+settling run, and the sizing tables. `doc/design_review.rst` lists the review findings with
+the test or run that covers each, `doc/loop_swaps.rst` records the closing of the loop block
+by block, and `doc/failures/` holds a short note on each design failure met, with its cause
+and fix. Plots are in `doc/img/`.
