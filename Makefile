@@ -25,7 +25,7 @@ signoff: all
 lock-typ: all
 	$(SIGNOFF) sim signoff/lesca.toml loop --corner typ
 
-# The 200-cycle whole transistor loop takes about two CPU hours, so CI does not run it.
+# The whole transistor loop of up to 300 cycles takes two to three CPU hours, so CI does not run it.
 loop-whole: all
 	$(SIGNOFF) sim signoff/lesca.toml loopwhole --corner typ -j 1
 
