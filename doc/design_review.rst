@@ -30,28 +30,28 @@ pending row that holds it open.
      - serious
      - Johnson divider reset released on a falling clk_ref edge, and a
        gear 0 at 64 times the tracking gains.
-     - Logic tests (tests/test_logic.py, tb_loop): cold starts with the first feedback edge 620 ps early and late, divider release on the falling edge, and the reset test at random release phases. The model's cold-start sweep over the reference period at every corner is pending (model, lock_time).
+     - Logic tests (tests/test_logic.py, tb_loop): cold starts with the first feedback edge 620 ps early and late, divider release on the falling edge, and the reset test at random release phases. The model bench's cold starts at eight phases over the reference period at typ, slow and fast, lock_time taken as the worst (MODEL_LOCK), and the logic bench's cases cold_phase_000 to cold_phase_875.
    * - DR-2
      - Counting the 100 MHz feedback gives 25 MHz a count, coarser than a
        band step, so the band search can end outside the fine range.
      - serious
      - Count DCO cycles through the signed change of the Johnson state
        (1.56 MHz a count at W = 128) and preset the integral by two counts.
-     - Logic tests (tb_loop): cold starts across the band 15 to 16 carry and on the fast table, on the behavioural loop of the tests. The cases at 0.4, 0.5 and 0.6 band step with a random window phase and the corner tables are pending with the logic bench (logic).
+     - Logic tests (tb_loop): cold starts across the band 15 to 16 carry and on the fast table, on the behavioural loop of the tests. Logic bench (model with the Verilated logic): search cases at 0.4, 0.5 and 0.6 band step and at the 15 to 16 carry on the slow and fast tables, random window phase.
    * - DR-3
      - With the band 3 steps off, a slip every 67 cycles passes the lock
        detector.
      - serious
      - Slip detection from the per-cycle state change, and lock requires no
        slip and the sampled state near the feedback edge.
-     - Logic tests (tb_lock, tb_loop): a steady slip every 67 cycles never locks, and warm starts 1 and 3 bands off end with lol high. Cases 2 and 4 bands off and the injected single slip are pending with the logic bench (logic).
+     - Logic tests (tb_lock, tb_loop): a steady slip every 67 cycles never locks, and warm starts 1 and 3 bands off end with lol high. Logic bench: warm starts 1 to 4 bands off each way end locked at 3.2 GHz after a band search, and a single slip in lock on each table ends with lol and a relock.
    * - DR-4
      - A target beyond band 0's fine range ends with cal_fail low and a
        request for band -1.
      - serious
      - Band moves clamp at 0 and 31, and cal_fail is raised when an end band
        needs a code outside 0 to 64.
-     - Logic tests (tb_loop): targets 10 and 40 MHz beyond band 0 and band 31 raise cal_fail, and a target 5 MHz inside band 0 locks with cal_fail low. The locked row calibration_failure_case waits for the logic bench (logic).
+     - Logic tests (tb_loop): targets 10 and 40 MHz beyond band 0 and band 31 raise cal_fail, and a target 5 MHz inside band 0 locks with cal_fail low. Logic bench: the cases 10 and 40 MHz beyond each end give cal_fail (row calibration_failure_case), and the case 5 MHz inside band 0 locks.
    * - DR-5
      - A 150-cycle transistor loop run cannot show lock.
      - serious
@@ -63,14 +63,17 @@ pending row that holds it open.
      - serious
      - The model's lock time counts only while its time error stays within
        5 ps, and the lock detector rejects a falling-edge lock.
-     - The lock detector's state test rejects a falling-edge lock (tb_lock). The model's lock time and the varactor fault are pending (model, fault_varactor_inverter).
+     - The lock detector's state test rejects a falling-edge lock (tb_lock). The model bench's lock time counts only while the model's error stays within 5 ps. The varactor fault is pending (fault_varactor_inverter).
    * - DR-7
      - A phase record taken once a reference cycle folds the reference spur
        to DC.
      - serious
      - The spur is computed from the within-cycle frequency waveform of the
        repeating disturbances.
-     - Pending with the model (model, reference_spur).
+     - Known-answer tests of the spur figure (tests/test_spur.py): 10 MHz for 1 ns gives
+       -40.1 dBc, 2 MHz for 1 ns gives -54.1 dBc, two unequal pulses give one figure in
+       both orders, a garbled waveform fails. The model bench's spur at every corner
+       (MODEL_SPUR).
    * - DR-8
      - A bank Q of 60 at typical gives 31 to 35 at slow.
      - serious
@@ -140,7 +143,7 @@ shortest run that shows it, and the table gives what was found and what covers i
        6 units of a rail, and a loss of lock at a rail repeats the band search.
      - Logic tests (tb_loop): 16 MHz of drift in each direction holds lock with one hop,
        a refused hop at band 0 falls back to the band search, and 40 MHz of drift ends
-       locked. The drift case in the loop model is pending (drift_model_case).
+       locked. The logic bench's drift cases (drift_heat and drift_cool) run the model with the table moving at about -30 ppm/K.
    * - R-2
      - No bench started the bias or the DCO from off, so a slow tail filter or a bias
        stuck at zero current would pass every row.
@@ -148,8 +151,8 @@ shortest run that shows it, and the table gives what was found and what covers i
      - A startup bench ramps the supply and asserts the enables with no .ic.
      - Startup bench at typ, slow and fast, held by the rows startup_bias (0.5 us),
        startup_dco (0.3 us) and startup_oscillates. With the start-up device removed
-       the bias stays below 0.1 uA and the bench fails. Feeding the times into the model
-       is pending (startup_model_feed).
+       the bias stays below 0.1 uA and the bench fails. The model bench measures the DCO start
+       and gives it to the model.
    * - R-3
      - The agreement figure compared one sum from each run, so two responses whose slew
        differs by a factor of 2 could read 0%.
@@ -157,8 +160,9 @@ shortest run that shows it, and the table gives what was found and what covers i
      - The figure will align the model and transistor runs cycle by cycle and divide the
        summed absolute difference of the signed time errors by the transistor run's
        absolute sum over the whole settling.
-     - Pending with the model (model_agreement). The loop bench prints no agreement figure
-       until the model exists.
+     - The loop bench replays its transistor run in the model from the same codes and first
+       error, noise off, and prints step_error_pct (AGREEMENT_FIGURES). Its tests: identical
+       records give 0, a model error twice the transistor's gives 100, a missing cycle fails.
 
 3. First-loop review
 ====================
@@ -186,7 +190,10 @@ the model.
      - Warm codes from settled reads, the reference moved inside the run for a 20 ps first
        error, the count taken on the transistor waveform, a fitted fine gain and the fall of
        the error judged.
-     - TRANSISTOR_CHECK
+     - Known-record tests of the transistor-run rule (tests/test_looptwo.py): a dithered
+       good loop passes, and a diverging loop, a reversed fine gain, a feedback period two
+       bands off, a divide-by-30 and a garbled record each fail. The loop bench at typ,
+       slow and fast (LOOP_FIGURES).
    * - DR-16
      - Band and loaded integral reached the outputs on different edges, so the fine code
        read 32 for one or two edges, and only the d_cosim wrapper's forcing hid it.
@@ -201,23 +208,33 @@ the model.
      - serious
      - A differential strobe path with cross-coupled outputs, the quad bench with
        lesca_div16 on STB0, one supply and falling edges.
-     - QUAD_RUN
+     - Quad bench at typ, slow and fast, 30 samples each, with lesca_div16 on STB0, one
+       supply and rising and falling edges: worst 3.33, 3.46 and 2.66 degrees against 2
+       (schematic), from 7.1, 8.8 and 5.5. The row stays pending, with five attempts in
+       the lesca_cml2cmos datasheet section. About half of the error is the I and Q skew
+       of lesca_div2.
    * - DR-18
      - The varactor gates saw 1.75 V at fast and 1.85 V at band 0 against 1.65 V.
      - serious
      - Varactor channels and off bank gates biased near a quarter of VDD.
-     - STRESS_RUN
+     - Stress bench (row varactor_stress, at most 1.65 V) at typ, slow and fast: 1.355,
+       1.255 and 1.466 V, set by a varactor at band 0 (schematic).
    * - DR-19
      - DCO reads 0.8 to 3 ns after an .ic kick were about 2 MHz low.
      - moderate
      - Runs start from the settled swing and read after it settles.
-     - SETTLED_RUN
+     - The dco bench prints the read of band 0 against a 40 ns run (row settled_read, at
+       most 0.2 MHz): 0.123, 0.052 and 0.015 MHz at typ, slow and fast, and 0.297 MHz at
+       the fast, hot, low-supply crossing, which is listed. The loop bench reads its warm
+       codes the same way.
    * - DR-20
      - The 16 MHz tail gate filter lets the tail noise into the loop band.
      - moderate
      - A gate filter corner of 160 kHz or less with a larger mirror, decided from the
        model's jitter by source.
-     - TAIL_RUN
+     - Noise sources at typ (schematic estimate): the tail's L(1 MHz) fell from -96.2 to
+       -103.2 dBc/Hz with a 124 kHz filter and a larger mirror. The model bench prints
+       the jitter of each source (JITTER_FIGURES).
    * - DR-21
      - The integral to fine code path and the half-cycle decision path had negative slack
        at slow with a 5% derate.
@@ -239,40 +256,51 @@ the model.
      - lesca_div16 was never run at the top band's 1.82 GHz.
      - moderate
      - A divider bench at 1.1 times the highest STB0 frequency of the corner.
-     - DIV16_RUN
+     - Divider bench (row divider_speed, at least 1): 2.73, 2.03 and 3.53 at typ, slow and
+       fast, from 5.31, 3.83 and 7.06 GHz against 1.77, 1.72 and 1.82 GHz of STB0
+       (schematic).
    * - DR-24
      - The settling run's lock rose at cycle 170 of 200 and was judged over half the window.
      - moderate
      - Lock must be high through the whole of the last 60 cycles.
-     - SETTLE_RUN
+     - The loop bench prints the settling run's rise cycle at every corner, and the lock
+       rule's tests (tests/test_loop.py) include a rise at cycle 170 of 200, which fails
+       (LOOP_FIGURES).
    * - DR-25
      - The first whole CI took 194 CPU minutes before the new benches.
      - moderate
      - Measure only what a figure needs.
-     - CI_RUN
+     - The whole CI run prints its CPU time (CI_FIGURES).
    * - DR-26
      - A warm start that runs the full waits and a separate probe would cost about 90 CPU
        minutes a transistor run.
      - serious
      - The waits are register fields that the wrapper writes short, and the reference is
        moved inside the same run.
-     - WAITS_RUN
+     - The wrapper writes the waits as two cycles, the reference runs fast during the
+       register writes, and the reference is moved inside the transistor run. The loop
+       bench prints its CPU at every corner (LOOP_FIGURES).
    * - DR-27
      - A 160 kHz tail filter would delay the DCO start past the 300 ns row.
      - serious
      - A bypass across the filter resistor during the DCO wait.
-     - BYPASS_RUN
+     - Startup bench at typ, slow and fast with the new tail: DCO start 30.1, 49.1 and
+       19.9 ns against 300 ns, with the bypass opening at 175, 227 and 140 ns and a tail
+       current step of +0.007, +0.025 and -0.103 percent (schematic).
    * - DR-28
      - A per-cycle pass rule fails good loops, because the fine code is an integer.
      - serious
      - A fit of each cycle's change of error to the applied code, and the error's fall over
        the whole run.
-     - FIT_TESTS
+     - tests/test_looptwo.py: the dithered good loop passes the fitted-gain rule and the
+       whole-run fall, and a gain off by half fails.
    * - DR-29
      - A 200-cycle settling run is too short for lock through the last 60 cycles.
      - moderate
      - A run of up to 300 cycles.
-     - SETTLE_RUN
+     - The loop bench prints the settling run's rise cycle at every corner, and the lock
+       rule's tests (tests/test_loop.py) include a rise at cycle 170 of 200, which fails
+       (LOOP_FIGURES).
    * - DR-30
      - A restart that cleared the integral would never relock.
      - serious
