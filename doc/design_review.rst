@@ -30,7 +30,7 @@ pending row that holds it open.
      - serious
      - Johnson divider reset released on a falling clk_ref edge, and a
        gear 0 at 64 times the tracking gains.
-     - Logic tests (tests/test_logic.py, tb_loop): cold starts with the first feedback edge 620 ps early and late, divider release on the falling edge, and the reset test at random release phases. The model bench's cold starts at eight phases over the reference period at typ, slow and fast, lock_time taken as the worst (MODEL_LOCK), and the logic bench's cases cold_phase_000 to cold_phase_875.
+     - Logic tests (tests/test_logic.py, tb_loop): cold starts with the first feedback edge 620 ps early and late, divider release on the falling edge, and the reset test at random release phases. The model bench's cold starts at eight phases over the reference period at typ, slow and fast, lock_time taken as the worst (13.2, 13.8 and 14.5 us, model), and the logic bench's cases cold_phase_000 to cold_phase_875.
    * - DR-2
      - Counting the 100 MHz feedback gives 25 MHz a count, coarser than a
        band step, so the band search can end outside the fine range.
@@ -73,7 +73,7 @@ pending row that holds it open.
      - Known-answer tests of the spur figure (tests/test_spur.py): 10 MHz for 1 ns gives
        -40.1 dBc, 2 MHz for 1 ns gives -54.1 dBc, two unequal pulses give one figure in
        both orders, a garbled waveform fails. The model bench's spur at every corner
-       (MODEL_SPUR).
+       (-67.3, -64.7 and -69.4 dBc, model).
    * - DR-8
      - A bank Q of 60 at typical gives 31 to 35 at slow.
      - serious
@@ -161,7 +161,7 @@ shortest run that shows it, and the table gives what was found and what covers i
        summed absolute difference of the signed time errors by the transistor run's
        absolute sum over the whole settling.
      - The loop bench replays its transistor run in the model from the same codes and first
-       error, noise off, and prints step_error_pct (AGREEMENT_FIGURES). Its tests: identical
+       error, noise off, and prints step_error_pct (198 to 232 percent in the first run, pending). Its tests: identical
        records give 0, a model error twice the transistor's gives 100, a missing cycle fails.
 
 3. First-loop review
@@ -193,7 +193,7 @@ the model.
      - Known-record tests of the transistor-run rule (tests/test_looptwo.py): a dithered
        good loop passes, and a diverging loop, a reversed fine gain, a feedback period two
        bands off, a divide-by-30 and a garbled record each fail. The loop bench at typ,
-       slow and fast (LOOP_FIGURES).
+       slow and fast (signoff sim runs of the merged design: locked 0 at typ, slow and fast, because the transistor run from the model bench's warm codes misses its placement and fall; the same bench standalone gave locked 1 at every corner (pending)).
    * - DR-16
      - Band and loaded integral reached the outputs on different edges, so the fine code
        read 32 for one or two edges, and only the d_cosim wrapper's forcing hid it.
@@ -234,7 +234,7 @@ the model.
        model's jitter by source.
      - Noise sources at typ (schematic estimate): the tail's L(1 MHz) fell from -96.2 to
        -103.2 dBc/Hz with a 124 kHz filter and a larger mirror. The model bench prints
-       the jitter of each source (JITTER_FIGURES).
+       the jitter of each source (signoff sim model at typ, slow and fast: jitter 0.596, 0.573 and 0.647 ps, of which the tail alone 0.589, 0.564 and 0.643 ps, model estimate).
    * - DR-21
      - The integral to fine code path and the half-cycle decision path had negative slack
        at slow with a 5% derate.
@@ -265,12 +265,12 @@ the model.
      - Lock must be high through the whole of the last 60 cycles.
      - The loop bench prints the settling run's rise cycle at every corner, and the lock
        rule's tests (tests/test_loop.py) include a rise at cycle 170 of 200, which fails
-       (LOOP_FIGURES).
+       (signoff sim runs of the merged design: locked 0 at typ, slow and fast, because the transistor run from the model bench's warm codes misses its placement and fall; the same bench standalone gave locked 1 at every corner (pending)).
    * - DR-25
      - The first whole CI took 194 CPU minutes before the new benches.
      - moderate
      - Measure only what a figure needs.
-     - The whole CI run prints its CPU time (CI_FIGURES).
+     - The whole CI run prints its CPU time (not yet recorded from a whole CI run with the new benches, pending loop_bench_cpu).
    * - DR-26
      - A warm start that runs the full waits and a separate probe would cost about 90 CPU
        minutes a transistor run.
@@ -279,7 +279,7 @@ the model.
        moved inside the same run.
      - The wrapper writes the waits as two cycles, the reference runs fast during the
        register writes, and the reference is moved inside the transistor run. The loop
-       bench prints its CPU at every corner (LOOP_FIGURES).
+       bench prints its CPU at every corner (signoff sim runs of the merged design: locked 0 at typ, slow and fast, because the transistor run from the model bench's warm codes misses its placement and fall; the same bench standalone gave locked 1 at every corner (pending)).
    * - DR-27
      - A 160 kHz tail filter would delay the DCO start past the 300 ns row.
      - serious
@@ -300,7 +300,7 @@ the model.
      - A run of up to 300 cycles.
      - The loop bench prints the settling run's rise cycle at every corner, and the lock
        rule's tests (tests/test_loop.py) include a rise at cycle 170 of 200, which fails
-       (LOOP_FIGURES).
+       (signoff sim runs of the merged design: locked 0 at typ, slow and fast, because the transistor run from the model bench's warm codes misses its placement and fall; the same bench standalone gave locked 1 at every corner (pending)).
    * - DR-30
      - A restart that cleared the integral would never relock.
      - serious

@@ -41,74 +41,45 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 ## 2. Results
 
-The table below gives every row of the specification at the three corners: typ (tt,
-1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C,
-passives bcs). Every figure comes from the schematic (transistors with estimated wire
-loads), since no block is drawn yet. Each was made by `signoff run signoff/lesca.toml`
-in the whole CI run (`bash .ci/run`) on a clean clone of the commit that wrote this table.
-A dash marks a corner at which the row is not judged. Rows that are not met or not built are
-listed in `signoff/pending`, which CI prints.
+The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
+passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The figures come from
+`signoff sim signoff/lesca.toml BENCH --corner ...` runs of each bench on the merged design
+of this commit (dco, model, loop and power), and from the block datasheet sections for the
+benches whose files did not change after their own runs (bank, quad, stress, div16,
+startup, logic, reset). They are not yet from a whole CI run. Transistor figures are from
+the schematic, and model figures are estimates from simulated device noise and
+sensitivities. Rows not met or not built are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| coverage_low (dco.fmin_ghz) | ≤ 3.12 GHz | 2.908 | 2.797 | 3.022 | schematic |
-| coverage_high (dco.fmax_ghz) | ≥ 3.28 GHz | 3.545 | 3.443 | 3.645 | schematic |
-| band_overlap (dco.overlap_min_mhz) | ≥ 0.1 MHz | 17.13 | 11.59 | 22.7 | schematic |
-| bank_q (bank.q_on) | ≥ 40  | 203.1 | 136.4 | 264.5 | schematic |
-| lock_typical (loop.locked) | ≥ 1  | 1 | – | – | schematic |
-| lock_corners (loop.locked) | ≥ 1  | 1 | 1 | 1 | schematic |
-| model_agreement (loop.step_error_pct) | ≤ 20 % | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| power (power.total_mw) | ≤ 40 mW | 16.27 | – | – | schematic |
-| lock_time (model.lock_time_us) | ≤ 20 us | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| jitter (model.jitter_ps) | ≤ 1.5 ps | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| jitter_stretch (model.jitter_ps) | ≤ 1 (stretch) ps | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| reference_spur (model.spur_dbc) | ≤ -40 dBc | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| bandwidth (model.bandwidth_mhz) | ≥ 1 and ≤ 4 MHz | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| quadrature (quad.error_deg) | ≤ 2 deg | 7.117 | 8.75 | 5.522 | schematic |
-| logic_bench (logic.failures) | ≤ 0  | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| calibration_failure_case (logic.cal_fail_flagged) | ≥ 1  | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| reset_test (reset.unknown_outputs) | ≤ 0  | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| route_violations (flow.route_violations) | ≤ 0  | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| setup_slack_slow (flow.setup_slack_slow_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| hold_slack_slow (flow.hold_slack_slow_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| setup_slack_fast (flow.setup_slack_fast_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| hold_slack_fast (flow.hold_slack_fast_ns) | ≥ 0 ns | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| timing_derate (flow.derate_pct) | ≥ 5 % | not built | not built | not built | pending (model, logic, reset or flow bench) |
-| startup_bias (startup.bias_settle_ns) | ≤ 500 ns | 10.21 | 14.77 | 6.73 | schematic |
-| startup_dco (startup.dco_start_ns) | ≤ 300 ns | 47.77 | 64 | 44.69 | schematic |
-| startup_oscillates (startup.dco_oscillates) | ≥ 1  | 1 | 1 | 1 | schematic |
+| coverage_low | ≤ 3.12 GHz | 2.908 | 2.796 | 3.020 | schematic |
+| coverage_high | ≥ 3.28 GHz | 3.538 | 3.438 | 3.633 | schematic |
+| band_overlap | ≥ 0.1 MHz | 17.5 | 11.2 | 24.2 | schematic |
+| bank_q | ≥ 40 | 203 | 136 | 265 | schematic |
+| lock_typical, lock_corners | ≥ 1 | 0 | 0 | 0 | schematic, pending |
+| model_agreement | ≤ 20 % | 232 | 198 | 204 | model and schematic, pending |
+| power | ≤ 40 mW | 14.7 | – | – | schematic, logic from synthesis |
+| lock_time | ≤ 20 us | 13.2 | 13.8 | 14.5 | model |
+| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.596 | 0.573 | 0.647 | model, estimate |
+| reference_spur | ≤ -40 dBc | -67.3 | -64.7 | -69.4 | model |
+| bandwidth | 1 to 4 MHz | 3.23 | 2.87 | 3.25 | model |
+| quadrature | ≤ 2 deg | 3.33 | 3.46 | 2.66 | schematic, pending |
+| logic_bench | 0 | 0 | – | – | model with the Verilated logic |
+| calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
+| reset_test | 0 | 0 | – | – | Icarus, RTL and kit-cell netlist |
+| flow rows | | not built | | | pending |
+| varactor_stress | ≤ 1.65 V | 1.355 | 1.255 | 1.466 | schematic |
+| divider_speed | ≥ 1 | 2.73 | 2.03 | 3.53 | schematic |
+| settled_read | ≤ 0.2 MHz | 0.013 | 0.006 | 0.015 | schematic |
+| startup_bias | ≤ 500 ns | 10.7 | 15.1 | 7.4 | schematic |
+| startup_dco | ≤ 300 ns | 30.1 | 49.1 | 19.9 | schematic |
 
-The loop row is judged in two runs, as the specification allows where the whole
-transistor loop would take over 30 minutes a corner (it takes about 2.4 CPU seconds a ns
-here). The settling run has the oscillator and dividers behavioural, fitted at the corner
-to short transistor runs, with the detector, reference buffer and logic as in the chip.
-The transistor run is ten reference cycles of the whole transistor loop from the warm
-codes, and shows the count of 32 DCO cycles a reference cycle and a correction of the
-right sign. loop.locked is 1 only when both runs pass. The 200-cycle whole transistor run
-is `make loop-whole`, recorded in the loop datasheet section.
-
-The 200-cycle whole transistor run (`make loop-whole`) was run once at typ, outside CI,
-before the warm-start hold was added to the d_cosim wrapper. It did not lock: the warm
-integral from short fixed-code DCO runs left the DCO about 1.2 MHz fast, and the error
-reached -125 ps by cycle 200. The cause and the fix under way are in
-`doc/failures/loop-warm-codes.rst`, and the item is listed in `signoff/pending`.
-
-The wall time of each bench in the same CI run is given below, with every bench sharing
-the eight cores of the machine. The loop bench's own CPU is in its datasheet section
-(18.3 CPU minutes at typ).
-
-| Bench | Runs | Longest run (s) | Sum of runs (s) |
-|---|---|---|---|
-| dco | 3 | 335 | 993 |
-| bank | 3 | 1 | 3 |
-| quad | 90 | 22 | 1117 |
-| loop | 3 | 1330 | 3868 |
-| power | 1 | 1081 | 1081 |
-| startup | 3 | 520 | 1437 |
-
-Jitter, spur, lock time and bandwidth come from the loop model, which is not built yet.
-When it is, random jitter and phase noise will be estimates from simulated device noise
-and sensitivities, since ngspice has no periodic noise analysis.
+The loop rows are judged in two runs, as the specification allows: a settling run with the
+oscillator and dividers behavioural, fitted at the corner, and ten reference cycles of the
+whole transistor loop. Run inside the model bench's block runs, the transistor run misses
+its first-error placement and the fall of its error at every corner, so loop.locked is 0;
+run standalone with its own settled warm codes, the same bench gave 1 at every corner
+(loop bench datasheet section). The cause is listed in `signoff/pending`.
 
 ## 3. Tools
 
