@@ -190,11 +190,29 @@ after the enable and settles over the rest of the 80 ns DCO wait.
 ``make loop-whole`` runs the whole transistor loop at typical from the same start, with a
 first error of 30 ps, until 60 cycles after the lock output rises and 300 cycles at most.
 It is judged like the settling run and writes its cycle table, from which
-``make loop-plot`` draws doc/img/whole_loop_typ.png. The run with the settled warm codes
-and the warm start in lesca_ctrl had not ended when this section was written, so no figure
-of it is given, and doc/img/whole_loop_typ.png still shows the earlier run that drifted
-from its warm start (failure note on the transistor loop that drifts away from a warm
-start).
+``make loop-plot`` draws doc/img/whole_loop_typ.png.
+
+The run was made once, at typical, from the loop bench's own settled warm codes with the
+nearest-code correction and the warm start in lesca_ctrl (``make loop-whole``, schematic,
+before the tail's 124 kHz filter was merged). The table below gives what it printed.
+doc/img/whole_loop_typ.png was not redrawn from it and still shows the earlier run that
+drifted from its warm start.
+
+.. table:: Whole transistor loop, typical corner (schematic)
+
+   ========================  ==========
+   Figure                    Value
+   ========================  ==========
+   locked                    1
+   warm band, integral       15, 16.546
+   first error               30.1 ps
+   gear shift cycle          32
+   lock rise cycle           160
+   cycles run                220
+   final error               1.01 ps
+   worst of the last 60      2.19 ps
+   CPU                       7028 s
+   ========================  ==========
 
 7. Open points
 ==============
