@@ -193,7 +193,7 @@ It is judged like the settling run and writes its cycle table, from which
 ``make loop-plot`` draws doc/img/whole_loop_typ.png.
 
 The run was made once, at typical, from the loop bench's own settled warm codes with the
-nearest-code correction and the warm start in lesca_ctrl (``make loop-whole``, schematic,
+nearest-code correction and the warm start in lesca_ctrl (``make loop-whole`` at commit 2433793, schematic,
 before the tail's 124 kHz filter was merged). The table below gives what it printed.
 doc/img/whole_loop_typ.png was not redrawn from it and still shows the earlier run that
 drifted from its warm start.
