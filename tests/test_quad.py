@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import quadmeasure
+from benches import quad, quadmeasure
 from benches.quadmeasure import MeasureError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -108,6 +108,28 @@ def test_worst_of_rising_and_falling_in_either_order(first, second):
 def test_falling_spacings_must_be_whole():
     with pytest.raises(MeasureError):
         quadmeasure.worst_error_deg([90, 90, 90, 90], [90, 90, 90])
+
+
+def smooth(shift_deg, step, cycles=8):
+    """A 1.2 V clock with curved edges of about 60 ps, 20 to 80%, crossing 0.6 V at shift_deg."""
+    time = np.arange(0.0, cycles * PERIOD, step) + 0.37e-12
+    return time, 0.6 + 0.6 * np.tanh(2.3 * np.sin(2 * np.pi * (time / PERIOD - shift_deg / 360.0)))
+
+
+def smooth_error(step):
+    shifts = [0, 90, 180, 271]
+    waves = [smooth(shift, step) for shift in shifts]
+    rises = [quadmeasure.crossings(time, value, 0.6, True, PERIOD) for time, value in waves]
+    falls = [quadmeasure.crossings(time, value, 0.6, False, PERIOD) for time, value in waves]
+    return quadmeasure.worst_error_deg(quadmeasure.spacings_deg(rises), quadmeasure.spacings_deg(falls))
+
+
+def test_curved_edges_at_the_bench_step_are_read_within_a_hundredth_degree():
+    assert smooth_error(quad.STEP) == pytest.approx(1.0, abs=0.01)
+
+
+def test_twice_the_bench_step_misses_that_tolerance():
+    assert smooth_error(2 * quad.STEP) != pytest.approx(1.0, abs=0.01)
 
 
 # ---------------------------------------------------------------- swapped edge, sign, factor of 2
