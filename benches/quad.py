@@ -17,7 +17,7 @@ SWING_V    = 0.35
 SOURCE_OHM = 150
 
 # Steps of 8 ps moved error_deg by 0.01 deg at most against 2 ps on six typical
-# samples, for a quarter of the CPU. The strobe edges take about 60 ps.
+# samples, for about a third of the CPU. The strobe edges take about 60 ps.
 STEP       = 8e-12
 SETTLE     = 7.5e-9
 STOP       = 11.5e-9
