@@ -81,11 +81,15 @@ clock input and 10 fF of wire, all cap_cmim. STB0 clocks lesca_div16, released f
 source feeds every block through 1 ohm, as in lesca_pll. Zero-volt sources at the supply
 pins of the divider, the strobe path and lesca_div16 give the power split.
 
-The bench measures from 7.5 ns to 11.5 ns at half the supply. error_deg is the worst
+The transient runs in steps of 8 ps, and the bench measures from 7.5 ns to 11.5 ns at
+half the supply. error_deg is the worst
 deviation from 90 deg of the eight spacings, STB0 to STB90 to STB180 to STB270 to STB0 for
 the rising edges and the same for the falling edges, each averaged over the cycles.
 duty_worst_pct is the duty cycle farthest from 50%. power_mw is the power of lesca_div2 and
 the strobe path with its loads.
+
+The figures of this section and of section 5 were made with the earlier step of 2 ps.
+Section 6 compares the two steps.
 
 The results without mismatch are given below. They were run with ``signoff sim
 signoff/lesca.toml quad --corner typ --samples 0`` (and slow, fast).
@@ -201,7 +205,47 @@ it was 0.83 ps, and with a quarter-size coupling added after the first stage as 
 2.4 ps, and that case was not examined further. With the transistor mismatch of attempt 4
 switched off, the spread left by the passives was 0.32 ps.
 
-6. Open items
+6. Step and run time
+====================
+
+At the earlier step of 2 ps a run took 30 to 50 CPU s, because each buffer has 100
+transistor instances and lesca_div16 is in the deck, and the 90 runs of the row took
+48 CPU minutes. The strobe edges take about 60 ps from 20% to 80% of the supply. With the
+limit at 8 ps the trapezoidal rule takes every step at 8 ps except near the start and the
+reset release of lesca_div16, at all three corners, and cuts no step on a strobe edge.
+
+The two steps were compared on typical samples 1 to 6 with ``signoff sim signoff/lesca.toml
+quad --corner typ --samples 6 -j 2``, run on the bench of commit d677aa2 (2 ps) and on that
+of commit 11acc53 (8 ps). The results are given below.
+
+.. table:: Quad bench at 2 ps and 8 ps, typical, error_deg
+
+   =====================================  ======  ======  ======
+   Sample                                 2 ps    8 ps    Change
+   =====================================  ======  ======  ======
+   1                                      1.027   1.029   +0.002
+   2                                      1.128   1.123   -0.005
+   3                                      1.830   1.821   -0.009
+   4                                      1.022   1.015   -0.007
+   5                                      1.809   1.808   -0.001
+   6                                      1.539   1.536   -0.003
+   ngspice CPU a run, mean, s             29.2    9.1
+   Command CPU a run, user and sys, s     29.5    9.5
+   =====================================  ======  ======  ======
+
+Without mismatch the 8 ps step gives 0.104, 0.397 and 0.348 deg at typ, slow and fast
+(``--samples 0``, commit 11acc53), against 0.105, 0.405 and 0.348 deg in section 4. The
+duty cycles, powers and delays agree with section 4 within 0.02 percentage points, 0.02 mW
+and 1 ps.
+
+The typical row was run once at 8 ps with ``signoff sim signoff/lesca.toml quad --corner typ
+-j 2`` at commit 11acc53. Its 30 samples gave a worst case of 3.32 deg, a median of 1.18 deg
+and 5 samples above 2 deg, against 3.33 deg, 1.18 deg and 5 samples at 2 ps. ngspice took
+8.4 CPU s a run on average, and the command took 256 CPU s (user and sys), about 4.3 CPU
+minutes for the corner against about 16 before. The slow and fast rows were not run at
+8 ps. The CPU figures were taken on a machine shared with other runs.
+
+7. Open items
 =============
 
 The quadrature row (at most 2 deg over 30 samples) is missed, with a best worst case of
@@ -212,9 +256,5 @@ is 0.41 deg at slow and 0.35 deg at fast, with STB0 early at slow and late at fa
 the other phases. The likely cause is that the clock input of lesca_div16 on STB0 and the
 40 fF dummies on the other phases differ away from typical, which was not run apart. A
 dummy built as a copy of the divider's clock input would remove that cause.
-
-The bench takes 30 to 50 CPU seconds a run on a machine shared by other runs, against about
-12 s before, because each buffer now has 100 transistor instances and lesca_div16 is in the
-deck. The 90 runs of the row took 48 minutes of CPU.
 
 No layout exists, so every figure is from the schematic.
