@@ -19,8 +19,8 @@ FINE_ENDS   = (0, 64)
 STEP        = 6e-12
 SETTLE_STOP = 40e-9
 SETTLE_READ = 32e-9
-RUN_STOP    = 2.3e-9
-READ_DELAY  = 0.8e-9
+RUN_STOP    = 2.0e-9
+READ_DELAY  = 0.5e-9
 KICK        = 0.040
 TAIL_PROBE  = "@n.xdco.xtail.xmt.nsg13_lv_nmos[ids]"
 
@@ -49,6 +49,12 @@ def kick(swing, frequency):
 # Trap runs with xmu 0.49 rather than 0.5. At the fast corner a run that starts from the
 # .ic after a run at the other fine code rang at the bias enable node until the time step
 # collapsed, and the slight damping stops it. It reads about 1.7 MHz higher at band 0.
+# trtol is 20, so fine 0 runs take the 6 ps step as fine 64 runs do. At the default 7 the
+# varactors near depletion cut the fine 0 step to about 4.6 ps, and the fine range of
+# bands 0 and 1 read 1.4 to 1.7 MHz wider than at 3 ps, against 0.3 MHz at trtol 20.
+OPTIONS = ".options method=trap klu xmu=0.49 trtol=20"
+
+
 def circuit():
     fines = " ".join(["fine"] * 64)
     return [
@@ -76,7 +82,7 @@ def settle_body(band, fine, name="settle"):
     held = " ".join(HELD.values())
     lines = circuit() + [
         f".ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}} {DIVIDER_START}",
-        ".options method=trap klu xmu=0.49",
+        OPTIONS,
         ".csparam supply = {vdd}",
         "",
         ".control",
@@ -114,7 +120,7 @@ def runs_body(runs, start):
                                                                  if name != "clock"),
         "* The divider's clock coupling capacitors keep the kick across them, as the tank's do.",
         f".ic v(xdiv.clkp)={{clock+kick}} v(xdiv.clkn)={{clock-kick}} {DIVIDER_START}",
-        ".options method=trap klu xmu=0.49",
+        OPTIONS,
         ".csparam supply = {vdd}",
         "",
         ".control",
@@ -145,7 +151,9 @@ def runs_body(runs, start):
         # A unit that is off leaves VL to its divider, so only fine 64 carries VL on.
         if fine:
             lines += ["set lowfine = $&low_end"]
-        lines += ["alterparam low = $lowfine", f"echo done {name}"]
+        # Each run's plot kept about 25 MB, and the later runs slowed as the process grew.
+        # The hand-over is in the parameters by now, so the plot is dropped.
+        lines += ["alterparam low = $lowfine", "destroy all", f"echo done {name}"]
     lines += [".endc"]
     return "\n".join(lines)
 

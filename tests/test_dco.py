@@ -200,6 +200,17 @@ def test_run_is_read_after_it_settles(tmp_path):
     assert current == pytest.approx(4.5e-3, rel=1e-3)
 
 
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.5, 0.75, 0.99])
+def test_run_window_holds_four_crossings_at_the_lowest_band(tmp_path, phase):
+    # 2.75 GHz lies below fmin of every corner run so far
+    time = np.arange(0, dco.RUN_STOP, 3e-12)
+    differential = 0.8 * np.sin(2 * math.pi * (2.75e9 * (time - dco.READ_DELAY) - phase))
+    columns = [time, differential, time, 1.2 + differential / 2, time, 4.5e-3 + 0 * time]
+    np.savetxt(tmp_path / "b31_f64.txt", np.column_stack(columns))
+    frequency, swing, current = dco.read_run(tmp_path / "b31_f64.txt")
+    assert frequency == pytest.approx(2.75e9, rel=1e-4)
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(dcomeasure.MeasureError, match="cannot read"):
         dco.read_run(tmp_path / "b7_f64.txt")
@@ -253,6 +264,7 @@ def test_run_deck_hands_over_the_settled_state():
     assert "alter vb1 dc = 0" in run and "alter vb4 dc = 0" in run and "alter vfine dc = 0" in run
     assert run.index("reset") < run.index("alter vb0") < run.index("tran ") < run.index("alterparam tail")
     assert "set lowfine" not in run
+    assert run.index("alterparam low") < run.index("destroy all")
     second = body[body.index("echo done b5_f0"):body.index("echo done b5_f64")]
     assert "alter vfine dc = $&supply" in second and "set lowfine = $&low_end" in second
 
@@ -262,6 +274,14 @@ def test_settle_deck_is_one_plain_kick():
     assert body.count("tran ") == 1 and "tran 6e-12 4e-08 3.2e-08" in body
     assert ".ic v(outp)={vdd+0.04} v(outn)={vdd-0.04} v(ip)={vdd-0.2} v(in)={vdd-0.4}" in body
     assert "{tail}" not in body
+
+
+def test_settle_and_band_runs_integrate_alike():
+    # settled_error_mhz compares the two, so a step or tolerance of one alone would enter it
+    settle = [line for line in dco.settle_body(0, 0).split("\n") if line.startswith((".options", "tran "))]
+    runs = [line for line in dco.runs_body([(0, 0)], SETTLED).split("\n") if line.startswith((".options", "tran "))]
+    assert settle[0] == runs[0] == ".options method=trap klu xmu=0.49 trtol=20"
+    assert settle[1].split()[1] == runs[1].split()[1] == runs[1].split()[-1] == "6e-12"
 
 
 def test_hand_overs_are_counted_and_a_failure_counts_none():
