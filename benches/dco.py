@@ -49,10 +49,11 @@ def kick(swing, frequency):
 # Trap runs with xmu 0.49 rather than 0.5. At the fast corner a run that starts from the
 # .ic after a run at the other fine code rang at the bias enable node until the time step
 # collapsed, and the slight damping stops it. It reads about 1.7 MHz higher at band 0.
-# trtol is 20, so fine 0 runs take the 6 ps step as fine 64 runs do. At the default 7 the
-# varactors near depletion cut the fine 0 step to about 4.6 ps, and the fine range of
-# bands 0 and 1 read 1.4 to 1.7 MHz wider than at 3 ps, against 0.3 MHz at trtol 20.
-OPTIONS = ".options method=trap klu xmu=0.49 trtol=20"
+# trtol is 14, so fine 0 runs take nearly the 6 ps step that fine 64 runs take. At the
+# default 7 the varactors near depletion cut the fine 0 step to about 4.6 ps, and the fine
+# range of bands 0 and 1 read 1.4 to 1.7 MHz wider than at 3 ps, against 0.3 to 0.5 MHz at
+# 14. At 20 the first fine 64 run at the fast corner stopped with a time step too small.
+OPTIONS = ".options method=trap klu xmu=0.49 trtol=14"
 
 
 def circuit():

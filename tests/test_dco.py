@@ -280,7 +280,7 @@ def test_settle_and_band_runs_integrate_alike():
     # settled_error_mhz compares the two, so a step or tolerance of one alone would enter it
     settle = [line for line in dco.settle_body(0, 0).split("\n") if line.startswith((".options", "tran "))]
     runs = [line for line in dco.runs_body([(0, 0)], SETTLED).split("\n") if line.startswith((".options", "tran "))]
-    assert settle[0] == runs[0] == ".options method=trap klu xmu=0.49 trtol=20"
+    assert settle[0] == runs[0] == ".options method=trap klu xmu=0.49 trtol=14"
     assert settle[1].split()[1] == runs[1].split()[1] == runs[1].split()[-1] == "6e-12"
 
 
