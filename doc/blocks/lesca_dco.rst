@@ -119,23 +119,25 @@ devices, 256 of them in the fine bank.
 
 All figures are from the schematic with the kit's models. The dco bench drives the DCO from
 lesca_bias and loads it with lesca_div2, supplied through 1 ohm, with trap integration
-(xmu 0.49) and a 6 ps maximum step (52 steps a cycle at 3.2 GHz). It first runs band 0 at fine 0 for 40 ns
-from an .ic offset of 40 mV a side and takes the settled frequency, swing and the means of
+(xmu 0.49, trtol 14) and a 6 ps maximum step (52 steps a cycle at 3.2 GHz). It first runs
+band 0 at fine 0 for 40 ns from an .ic offset of 40 mV a side and takes the settled frequency, swing and the means of
 the tail node, the tail gate, VL, GL and the divider's clock bias over its last 8 ns. Each of
 the 64 band and fine runs then starts from those node voltages in its .ic, with an offset
 that gives the coil the current of the settled swing and the offset that lesca_div2 needs to
-start. It runs 2.3 ns, and the frequency is taken from the rising zero crossings of OUTP -
-OUTN after 0.8 ns. Each run passes its own settled values to the next, and the runs are
+start. It runs 2.0 ns, and the frequency is taken from the rising zero crossings of OUTP -
+OUTN after 0.5 ns. Each run passes its own settled values to the next, and the runs are
 ordered so that each differs from the one before in the band or the fine code alone. The
 swing is given for the band nearest 3.2 GHz, and the tail current is the mean over every run.
 settled_error_mhz is the difference between the band 0, fine 0 run and the 40 ns run, and
 the project's settled_read row holds it to 0.2 MHz.
 
-The typical and slow columns below were run before two changes to the bench, which start the
-Q latch of lesca_div2 from an offset as well as the I latch, and set xmu to 0.49 in place of
-0.5. Without them a run at the fast corner stopped with a time step too small. The fast
-column and the crossings were run with both. At fast, band 0, xmu 0.49 reads about 1.7 MHz
-higher than 0.5 (standalone run of the first three runs), and the settling run moves with it.
+The typical column below comes from the present bench. The slow and fast columns and the
+crossings come from an earlier bench, which ran each band run for 2.3 ns, read it after
+0.8 ns and kept the default trtol of 7. The slow column was also run before two further
+changes, which start the Q latch of lesca_div2 from an offset as well as the I latch, and set
+xmu to 0.49 in place of 0.5. Without them a run at the fast corner stopped with a time step
+too small. At fast, band 0, xmu 0.49 reads about 1.7 MHz higher than 0.5 (standalone run of
+the first three runs), and the settling run moves with it.
 
 The dco bench figures are given below at the three corners.
 
@@ -144,25 +146,60 @@ The dco bench figures are given below at the three corners.
    ===========================  ======  ======  ======  ====================================
    Figure                       typ     slow    fast    Unit
    ===========================  ======  ======  ======  ====================================
-   fmin_ghz                     2.907   2.795   3.020   GHz, lowest of all bands and codes
-   fmax_ghz                     3.535   3.436   3.633   GHz, highest of all bands and codes
-   overlap_min_mhz              17.5    11.1    24.2    MHz, smallest adjacent-band overlap
-   coverage_low_margin_pct      6.83    10.41   3.20    % below 3.12 GHz
-   coverage_high_margin_pct     7.78    4.75    10.76   % above 3.28 GHz
-   fine_range_steps_min         2.04    1.67    2.47    fine range over band step
-   kdco_fine_mhz                -0.633  -0.580  -0.679  MHz a fine unit near 3.2 GHz
-   kdco_band_mhz                -19.0   -21.7   -16.7   MHz a band near 3.2 GHz, fine 0
-   swing_v                      0.433   0.387   0.483   V single-ended peak near 3.2 GHz
-   tail_ma                      4.55    4.12    5.20    mA
-   settled_offset_mhz           0.123   0.052   0.015   MHz, band 0 fine 0 against 40 ns
-   settled_error_mhz            0.123   0.052   0.015   MHz, its magnitude
-   cpu_s                        650     687     616     s of ngspice CPU
+   fmin_ghz                     2.908   2.795   3.020   GHz, lowest of all bands and codes
+   fmax_ghz                     3.537   3.436   3.633   GHz, highest of all bands and codes
+   overlap_min_mhz              17.0    11.1    24.2    MHz, smallest adjacent-band overlap
+   coverage_low_margin_pct      6.80    10.41   3.20    % below 3.12 GHz
+   coverage_high_margin_pct     7.82    4.75    10.76   % above 3.28 GHz
+   fine_range_steps_min         1.98    1.67    2.47    fine range over band step
+   kdco_fine_mhz                -0.621  -0.580  -0.679  MHz a fine unit near 3.2 GHz
+   kdco_band_mhz                -19.2   -21.7   -16.7   MHz a band near 3.2 GHz, fine 0
+   swing_v                      0.435   0.387   0.483   V single-ended peak near 3.2 GHz
+   tail_ma                      4.70    4.12    5.20    mA
+   settled_offset_mhz           0.018   0.052   0.015   MHz, band 0 fine 0 against 40 ns
+   settled_error_mhz            0.018   0.052   0.015   MHz, its magnitude
+   cpu_s                        347     687     616     s of ngspice CPU
    ===========================  ======  ======  ======  ====================================
 
-Each column comes from ``signoff sim signoff/lesca.toml dco --corner CORNER`` (schematic).
-The band nearest 3.2 GHz at mid fine is band 14 at typical, 9 at slow and 21 at fast. The
-coverage rows hold the 1.5% margin of the tank budget at every corner, and the fine range is
-at least 1.5 band steps at every corner and 2 at typical.
+Each column comes from ``signoff sim signoff/lesca.toml dco --corner CORNER`` (schematic),
+the typical column on commit fa86c8d. The band nearest 3.2 GHz at mid fine is band 14 at
+typical, 9 at slow and 21 at fast. The coverage rows hold the 1.5% margin of the tank budget
+at every corner, and the fine range is at least 1.5 band steps at every corner and 1.98 at
+typical.
+
+The earlier bench was run at typical on commit d677aa2 the same day, with the same command.
+Its figures are compared with the present bench's below.
+
+.. table:: DCO bench at typical, earlier and present bench, schematic
+
+   ===========================  ========  ========  ==========
+   Figure                       earlier   present   Change
+   ===========================  ========  ========  ==========
+   fmin_ghz                     2.9077    2.9077    0
+   fmax_ghz                     3.5375    3.5365    -0.0010
+   overlap_min_mhz              17.489    17.039    -0.450
+   coverage_low_margin_pct      6.805     6.804     -0.001
+   coverage_high_margin_pct     7.850     7.819     -0.031
+   fine_range_steps_min         2.000     1.982     -0.018
+   kdco_fine_mhz                -0.6306   -0.6213   +0.0094
+   kdco_band_mhz                -19.052   -19.177   -0.125
+   swing_v                      0.4368    0.4351    -0.0017
+   tail_ma                      4.724     4.703     -0.021
+   settled_offset_mhz           0.0132    0.0175    +0.0044
+   settled_error_mhz            0.0132    0.0175    +0.0044
+   cpu_s                        504       347       -158
+   ===========================  ========  ========  ==========
+
+The fine 0 reads fell by 0.34 to 1.16 MHz, because with trtol 14 they take nearly the 6 ps
+step and so carry the same integration error as the fine 64 reads (section 5). The fine 64
+reads moved by -0.09 to +0.23 MHz, mostly from the earlier read window.
+
+The present settings were also checked by hand at slow, at fast and at the fast, hot,
+low-supply crossing, with the settling run and the runs of bands 0 and 1 in ngspice on each
+corner's model header. Every run finished. settled_offset_mhz was 0.009 MHz at slow,
+0.153 MHz at fast and 0.286 MHz at the crossing, against the 0.052, 0.015 and 0.297 MHz of
+the tables, so the fast corner keeps less of the 0.2 MHz margin than before. With trtol 20
+the first fine 64 run at fast stopped with a time step too small.
 
 The dco bench was also run once at the two crossings, with the results below.
 
@@ -235,7 +272,7 @@ from the netlists, following the hierarchy of lesca_dco. The tank is OUTP, OUTN 
 switch nodes joined to them by the bank's MIM capacitors, which gives the two pair devices,
 the 31 bank switches and the 128 varactors. The bench runs the settling run and then the
 dco bench's runs at band 0 and band 31, each at fine 0 and 64, and saves the drain, gate and
-source of every one of the 161 devices. It reads the peak of |VGS| and |VGD| after 0.8 ns
+source of every one of the 161 devices. It reads the peak of |VGS| and |VGD| after 0.5 ns
 of each run. The varactor_stress row holds the largest to 1.65 V, the kit's rating for
 thin-oxide devices (SG13G2 process specification, sections 2.1 and 2.2). VGB and VDS are not
 judged.
@@ -256,7 +293,11 @@ The stress figures are given below, with the largest of each group of devices.
 
 Each column comes from ``signoff sim signoff/lesca.toml stress --corner CORNER`` (schematic).
 The typical and slow columns were run before the two bench changes of section 4.1, and the
-fast column after them.
+fast column after them. Every column was run with the earlier band runs of section 4.1, which
+were 2.3 ns long and read after 0.8 ns. With the present runs the stress bench gives 1.349 V
+for vgs_max_v and varactor_v, 1.025 V for pair_v and 1.268 V for switch_v at typical in
+86 CPU s (commit fa86c8d). The earlier runs gave 1.349, 1.028 and 1.268 V in 101 s on commit
+d677aa2 the same day.
 At every corner the largest figure is |VGS| of a varactor at band 0, fine 64, where the
 swing is largest and the channel sits at VL. The off bank switches at band 0 come next.
 Before VL and GL were added, a standalone 30 ns run at fast, band 0, fine 64, gave 1.83 V
@@ -273,24 +314,35 @@ before VL and GL were added).
 
 The single-ended swing rises with frequency because the coil resistance is fixed. Near
 3.2 GHz it stays below the 0.5 V budget of the LESCA architecture (section 4) at the three
-corners. At band 0 and fine 0 it is 0.507 V at typical, 0.446 V at slow and 0.579 V
+corners. At band 0 and fine 0 it is 0.501 V at typical, 0.446 V at slow and 0.579 V
 at fast (dco bench tables).
 
-Trap integration at 6 ps reads the frequency about 2 MHz (0.07%) lower than at 3 ps
-(band 15, typical, first cut). The error is nearly the same for every band, so it does not
-move the overlaps and is small against the coverage margins. It is the same in the 40 ns
-run, so settled_error_mhz does not contain it.
+Trap integration at 6 ps reads the frequency 2.4 to 2.6 MHz (0.07%) lower than at 3 ps at
+fine 0, and 2.8 to 2.9 MHz lower at fine 64, with trtol 14 (bands 0 and 1 at typical, 2.3 ns
+runs by hand, started from the settled state of band 0). The error is nearly the same at
+every code, so it moves the fine ranges and the overlaps by less than 0.5 MHz and is small
+against the coverage margins. At the default trtol of 7 the fine 0 runs took steps of about
+4.6 ps, and the fine ranges of the same two bands read 1.4 and 1.7 MHz wider than at 3 ps.
+The error is the same in the 40 ns run, so settled_error_mhz does not contain it.
 
 A 40 ns run from the plain kick is still settling slowly at its end, because the tail gate
 filter has a 10 ns time constant. A run whose start misses the settled state by a few mV on
 that gate reads about 0.6 MHz a mV off, so the settled values must be handed from run to
 run. The settled read was checked at band 0, fine 0 only.
 
-The bench took 650, 687, 616 CPU seconds at typical, slow and fast, against 401, 421 and 442 for the
-first cut, which read every run from 0.8 to 2.0 ns with no settling run. The 40 ns run takes
-about 100 s and each of the 64 runs about 8 s. This is more than the 5.5 minutes a corner
-that the bench took before, and more than the 2 minutes of the CPU table in the LESCA
-architecture, section 6. The machine was shared with other runs during every run here.
+The bench took 347 CPU seconds at typical on commit fa86c8d, against 504 s for the earlier
+bench on commit d677aa2, both from ``signoff sim signoff/lesca.toml dco --corner typ`` on the
+same day. The 40 ns run now takes about 67 s and each of the 64 runs about 4.4 s. Three
+changes give the saving. Each run's plot is destroyed once its hand-over values are in the
+parameters. Every plot kept about 25 MB, the later runs of the earlier bench took 7 to 10 s
+against about 5 s for the first ones, and in a test of 12 runs by hand the change alone cut
+the CPU by 10%. With trtol 14 the fine 0 runs and the 40 ns run take nearly the 6 ps step,
+where the default of 7 gave them about 4.6 ps. The band runs are read from 0.5 to 2.0 ns,
+which still holds four rising crossings at 2.75 GHz. Each run still re-reads the deck after its alterparam, at about 0.6 s a run, because the .ic of every run
+holds new values. In the runs of the earlier columns the earlier bench had taken 650, 687
+and 616 s at typical, slow and fast. The figure is still more than the 2 minutes of the CPU
+table in the LESCA architecture, section 6. The machine was shared with other runs during
+every run here.
 
 The figures have not been run on a layout, and the fine step has not been run with the
 delta-sigma dither of the loop.
