@@ -118,18 +118,18 @@ devices, 256 of them in the fine bank.
 ----------------
 
 All figures are from the schematic with the kit's models. The dco bench drives the DCO from
-lesca_bias and loads it with lesca_div2, supplied through 1 ohm, with trap integration
-(xmu 0.49, trtol 14) and a 6 ps maximum step (52 steps a cycle at 3.2 GHz). It first runs
-band 0 at fine 0 for 40 ns from an .ic offset of 40 mV a side and takes the settled frequency, swing and the means of
-the tail node, the tail gate, VL, GL and the divider's clock bias over its last 8 ns. Each of
-the 64 band and fine runs then starts from those node voltages in its .ic, with an offset
-that gives the coil the current of the settled swing and the offset that lesca_div2 needs to
-start. It runs 2.0 ns, and the frequency is taken from the rising zero crossings of OUTP -
-OUTN after 0.5 ns. Each run passes its own settled values to the next, and the runs are
-ordered so that each differs from the one before in the band or the fine code alone. The
-swing is given for the band nearest 3.2 GHz, and the tail current is the mean over every run.
-settled_error_mhz is the difference between the band 0, fine 0 run and the 40 ns run, and
-the project's settled_read row holds it to 0.2 MHz.
+lesca_bias and loads it with lesca_div2, supplied through 1 ohm, with trap integration (xmu
+0.49, trtol 14) and a 6 ps maximum step (52 steps a cycle at 3.2 GHz). It first runs band 0
+at fine 0 for 40 ns from an .ic offset of 40 mV a side and takes the settled frequency,
+swing and the means of the tail node, the tail gate, VL, GL and the divider's clock bias
+over its last 8 ns. Each of the 64 band and fine runs then starts from those node voltages
+in its .ic, with an offset that gives the coil the current of the settled swing and the
+offset that lesca_div2 needs to start. It runs 2.0 ns, and the frequency is taken from the
+rising zero crossings of OUTP - OUTN after 0.5 ns. Each run passes its own settled values to
+the next, and the runs are ordered so that each differs from the one before in the band or
+the fine code alone. The swing is given for the band nearest 3.2 GHz, and the tail current
+is the mean over every run. settled_error_mhz is the difference between the band 0, fine 0
+run and the 40 ns run, and the project's settled_read row holds it to 0.2 MHz.
 
 The typical column below comes from the present bench. The slow and fast columns and the
 crossings come from an earlier bench, which ran each band run for 2.3 ns, read it after
@@ -331,18 +331,18 @@ that gate reads about 0.6 MHz a mV off, so the settled values must be handed fro
 run. The settled read was checked at band 0, fine 0 only.
 
 The bench took 347 CPU seconds at typical on commit fa86c8d, against 504 s for the earlier
-bench on commit d677aa2, both from ``signoff sim signoff/lesca.toml dco --corner typ`` on the
-same day. The 40 ns run now takes about 67 s and each of the 64 runs about 4.4 s. Three
+bench on commit d677aa2, both from ``signoff sim signoff/lesca.toml dco --corner typ`` on
+the same day. The 40 ns run now takes about 67 s and each of the 64 runs about 4.4 s. Three
 changes give the saving. Each run's plot is destroyed once its hand-over values are in the
 parameters. Every plot kept about 25 MB, the later runs of the earlier bench took 7 to 10 s
 against about 5 s for the first ones, and in a test of 12 runs by hand the change alone cut
 the CPU by 10%. With trtol 14 the fine 0 runs and the 40 ns run take nearly the 6 ps step,
 where the default of 7 gave them about 4.6 ps. The band runs are read from 0.5 to 2.0 ns,
-which still holds four rising crossings at 2.75 GHz. Each run still re-reads the deck after its alterparam, at about 0.6 s a run, because the .ic of every run
-holds new values. In the runs of the earlier columns the earlier bench had taken 650, 687
-and 616 s at typical, slow and fast. The figure is still more than the 2 minutes of the CPU
-table in the LESCA architecture, section 6. The machine was shared with other runs during
-every run here.
+which still holds four rising crossings at 2.75 GHz. Each run still re-reads the deck after
+its alterparam, at about 0.6 s a run, because the .ic of every run holds new values. In the
+runs of the earlier columns the earlier bench had taken 650, 687 and 616 s at typical, slow
+and fast. The figure is still more than the 2 minutes of the CPU table in the LESCA
+architecture, section 6. The machine was shared with other runs during every run here.
 
 The figures have not been run on a layout, and the fine step has not been run with the
 delta-sigma dither of the loop.
