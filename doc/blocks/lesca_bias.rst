@@ -89,9 +89,8 @@ and both output currents at VDD. All figures are from the schematic.
 
 The same run enables the DCO tail at 100 ns, at band 16 and fine code 32, with lesca_div2
 on the tank. The start-up time runs from that edge until the half-cycle peak of
-OUTP - OUTN first reaches 90 % of its median over the last 12 ns of the run (220 ns). The
-slow part of it is the tail's own gate filter. A run in which the tank never swings
-0.05 V is an error.
+OUTP - OUTN first reaches 90 % of its median over the last 12 ns of the run (220 ns). A
+run in which the tank never swings 0.05 V is an error.
 
 .. table:: DCO start-up from the bias (signoff sim signoff/lesca.toml startup --corner CORNER, schematic)
 
@@ -102,7 +101,14 @@ slow part of it is the tail's own gate filter. A run in which the tank never swi
    Differential peak (V)      0.84     0.71     1.02
    =========================  =======  =======  =======
 
+Both tables were made with the first cut of lesca_dco_tail on IDCO, whose input diode was
+at L 0.26 um and whose gate filter had a 16 MHz corner and no bypass. That tail has since
+been replaced, so the figures cannot be made again on the present source. The same bench on
+the present tail gives a bias settling of 10.65, 15.05 and 7.37 ns and a DCO start-up of
+30.1, 49.1 and 19.9 ns at typ, slow and fast (lesca_dco_tail datasheet, section 5). The
+output currents and the power were not recorded from that run.
+
 With MS1 removed, the same start stays between 10 nA and 90 nA at the three corners (standalone
 runs of the bias alone with diode loads), and the bench fails such a case because a final
-current below 1 uA is an error. The crossings (slow process cold, fast process hot at low
-supply) have not been run.
+current below 1 uA is an error. The startup bench has not been run at the four corner
+crossings of crossings/lesca_crossings.toml (``make crossings``).

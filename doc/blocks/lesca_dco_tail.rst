@@ -24,13 +24,15 @@ mirror ratio. RF carries no DC current in operation.
 A filter of that corner has a time constant of 1.3 us, far longer than the 0.3 us that the
 sequencer waits after it enables the DCO. A one-shot inside the block therefore closes a
 bypass across RF for the first part of the wait. EN charges CD (1.1 pF) through RD
-(200 kohm), and two inverters with low and high thresholds read DLY. The bypass closes at
-the EN edge and opens when DLY reaches the high threshold.
+(200 kohm, 0.22 us), and two inverters with low and high thresholds read DLY. The bypass
+closes at the EN edge and opens when DLY reaches the high threshold, 0.17 us after EN at
+typical and 0.23 us at slow, inside the 0.3 us DCO wait of the sequencer.
 
 The bypass alone would leave CF to be charged by the 100 uA branch through the impedance
-of XMN1. Until DLY reaches the low threshold, a second input branch four times the first
-(XMP4, XMP5 and the diode XMN2) is therefore joined to the diode node, so CF charges at
-500 uA through one fifth of that impedance. Both branches run at the same current density,
+of XMN1. Until DLY reaches the low threshold, 0.08 us after EN at typical and 0.09 us at
+slow, a second input branch four times the first (XMP4, XMP5 and the diode XMN2) is
+therefore joined to the diode node, so CF charges at 500 uA through one fifth of that
+impedance. Both branches run at the same current density,
 so the diode voltage moves little when the boost is removed, and the boost diode leaves
 the diode node one gate before its current is turned off. The bypass then stays closed
 for about 0.1 us on XMN1 alone, so that the part of the gate voltage set by a mismatch
@@ -149,13 +151,15 @@ the 10 kohm and 1 pF filter and every mirror device at L 0.26 um.
    ==========================================  ===========  ===========
 
 The tail current noise falls by 17.6 dB at 1 MHz and by 0.4 dB at 10 kHz. The pushing moved
-from run to run between -12.2 and -12.9 kHz/uA on the same steady-state netlist. The run gives
+from run to run between -12.2 and -12.9 kHz/uA on the same steady-state netlist. The run gave
 dco_tail as WHITE + FLICKER / f, fitted to the tail's ``.noise`` from 10 kHz to 1 MHz. That
 form cannot follow a spectrum that falls faster than 1/f above the filter corner. The fit
-clips W_i at zero and puts the rest into K_i, so at 1 MHz it reads 9.0 dB above the
-simulated density and at 10 kHz 6.4 dB below it. Taken from the simulated density at
-1 MHz with the same pushing, L(1 MHz) of the tail is -112.0 dBc/Hz (computed here from the
-run's own figures, not printed by the bench).
+clipped W_i at zero and put the rest into K_i, so at 1 MHz it read 9.0 dB above the
+simulated density and at 10 kHz 6.4 dB below it. noise.py has since moved the fit to
+300 kHz to 3 MHz, so the dco_tail and fitted W_i and K_i rows of this design cannot be made
+again on the present source, while the ``.noise`` densities and the pushing do not depend on
+the fit. Taken from the simulated density at 1 MHz with the same pushing, L(1 MHz) of the
+tail is -112.0 dBc/Hz (computed here from the run's own figures, not printed by the bench).
 
 The contributions to the tail current noise were read from the same ``.noise`` decks, on
 the first cut and on this design, with the output of each device at 10 kHz and 1 MHz. They
@@ -239,8 +243,8 @@ The items below were not run or are not covered.
   how much of it is left at the opening has not been simulated.
 * If EN falls and rises again before DLY has discharged (about 1 us), the boost and the
   bypass are shorter, and the tail then settles through the filter.
-* The crossings of the specification's ranges (slow process cold, fast process hot at low
-  supply) have not been run.
+* The startup bench has not been run at the four corner crossings of
+  crossings/lesca_crossings.toml (``make crossings``).
 * The start-up run judges the final swing over 208 to 220 ns, during the second phase of
   the bypass. There the tail current is still 0.3 to 0.6% below its final value at typical
   and 1.2 to 1.6% below at slow (standalone runs with TAIL held), so the judged swing is
