@@ -130,4 +130,5 @@ schematic).
 
 The three columns were run before the DCO runs started the Q latch of lesca_div2 from an
 offset and set xmu to 0.49, which moves STB0 by about 1 MHz and the ratio by less than 0.1%.
-The speed bench has not been run at the crossings.
+The speed bench has not been run at the four corner crossings of
+crossings/lesca_crossings.toml (``make crossings``).

@@ -44,8 +44,8 @@ The ports are those of the architecture, in this order.
    QP     out    Q, slave latch output, 90 deg after IP
    QN     out    Complement of QP
    IDIV   in     Bias current, 100 uA sunk by lesca_bias
-   VDD    in     Supply
-   VSS    in     Ground
+   VDD    pwr    Supply
+   VSS    pwr    Ground
    =====  =====  ==========================================================
 
 3. Sizes
@@ -80,7 +80,8 @@ loads. They were made by the quad bench, which drives the divider from a 3.2 GHz
 differential sine of 0.35 V peak about VDD behind 150 ohm on each side and biases it from
 lesca_bias. The figures of this section were made with the first cut of the strobe path,
 four single-ended buffers on a supply of their own, unless the text names the
-differential strobe path of the lesca_cml2cmos datasheet.
+differential strobe path of the lesca_cml2cmos datasheet. Every run of this section used
+the quad bench's earlier time step of 2 ps, which is now 8 ps.
 
 .. table:: Results at the three corners, without mismatch
 
@@ -104,9 +105,9 @@ source over 16 clock cycles. Each pin presents 39 fF in parallel with 17 kohm to
 point gives 41 fF a pin.
 
 The divider was run over the DCO's range with a reduced clock swing of 0.3 V peak, at the
-three corners and at the two crossings that the specification's ranges allow. It divided
-in every run. The quadrature error of the whole bench without mismatch is given below for
-each run.
+three corners and at two of the four corner crossings (slow process cold, fast process
+hot at low supply). It divided in every run. The quadrature error of the whole bench
+without mismatch is given below for each run.
 
 .. table:: Division from 2.9 to 3.6 GHz with a 0.3 V peak clock, error_deg
 
@@ -140,6 +141,7 @@ typical, 2.67 mW at slow and 4.19 mW at fast, in ``signoff sim signoff/lesca.tom
 
 The skew between I and Q under mismatch (section 4) is now about half of the quadrature
 error of the strobe path, so the divider's matching must improve for that row to be met.
-No layout exists, so every figure is from the schematic. The divider was not run with the
-DCO itself. Its input capacitance above should be carried by the DCO bench, which loads
-the DCO with lesca_div2 directly.
+No layout exists, so every figure is from the schematic. The figures of this section were
+made with a sine source in place of the DCO. The dco, startup, stress and div16 benches load
+lesca_dco with lesca_div2 itself, so its input capacitance is in their tuning and start-up
+figures.
