@@ -98,4 +98,11 @@ the two directions. Every figure is from the schematic and holds no device noise
 
 The decision settles well inside the half period before the logic captures Q on the
 falling edge of clk_ref. Mismatch and device noise are not simulated, so the detector's
-random offset and its noise are not given here. The crossings have not been run.
+random offset and its noise are not given here.
+
+The bbpd bench was run at the slow-cold and fast-hot crossings of
+crossings/lesca_crossings.toml. At slow process, 1.14 V and -40 C it stopped in its
+bisection, because one run at the balance point made no full decision within its window
+(Q 0.609 V, QB 0.037 V). The decision time there is not measured, while the logic captures
+Q about 5 ns later. The figures of the fast-hot crossing are not recorded in this section,
+and the other two crossings have not been run.

@@ -12,9 +12,11 @@ lesca_refbuf, reference buffer
 lesca_refbuf squares the 100 MHz reference into clk_ref. It is two static inverters of
 rising size, so the output has the polarity of the input. The first stage is small so that
 it loads the 50 ohm source with about 5 fF, and the second drives the sampler clock of
-lesca_bbpd and the clock input of the logic. The logic input is estimated at 20 fF in every
-bench. The buffer delay is not trimmed, because the detector bench measures the balance
-point from the reference pin through this buffer.
+lesca_bbpd and the clock input of the logic. The bbpd bench loads clk_ref with 20 fF for
+the logic input. lesca_pll carries 10 fF of wire on CLK_REF and no logic load, and so do the
+balance-point, noise and settling runs of the loop and model benches. The buffer delay is
+not trimmed, because the detector bench measures the balance point from the reference pin
+through this buffer.
 
 2. Ports
 ========
