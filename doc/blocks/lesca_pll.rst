@@ -11,9 +11,9 @@ lesca_pll, whole analog loop
 
 lesca_pll holds every analog block of LESCA and the loads between them. lesca_refbuf
 squares REFIN into CLK_REF, which clocks lesca_bbpd and the logic. lesca_dco (coil, core,
-tail and 64 fine units) drives lesca_div2, whose I and Q outputs feed four lesca_cml2cmos
-buffers. STB0 clocks lesca_div16, whose OUT and OUTB are the D and DB inputs of the
-detector. lesca_bias sinks the currents of the DCO tail (idco) and the divider (idiv). The
+tail and 64 fine units) drives lesca_div2, whose I and Q outputs feed two differential
+lesca_cml2cmos buffers, one giving STB0 and STB180 and the other STB90 and STB270. STB0
+clocks lesca_div16, whose OUT and OUTB are the D and DB inputs of the detector. lesca_bias sinks the currents of the DCO tail (idco) and the divider (idiv). The
 logic is not part of the subcircuit. It reaches the analog blocks through the ports of
 section 2, and in the testbenches it runs in d_cosim.
 
@@ -82,44 +82,53 @@ a 150 ps d_buffer and a dac bridge with 50 ps edges, and CLK_REF, PD_EARLY and S
 the logic through adc bridges of 10 ps delay at VDD/2. The supply comes through 1 ohm, the
 ground return through 1 ohm, and the reference from a 50 ohm source with 100 ps edges.
 
-It costs about 4 CPU seconds a ns of transient once the DCO swings (7963 s for the 200
-cycles at typical), so 200 cycles take well over the 30 minutes a corner that the specification allows for the sign-off loop run. The sign-off
-loop bench (benches/looptwo.py, described in the loop bench section) therefore uses the
-two runs that the specification allows, and reuses the steps below for its transistor
-run. The whole run takes these steps at the corner of the run, with no result shared
-with other benches:
+The whole loop costs 2.9 to 4.4 CPU seconds a ns of transient once the DCO swings (loop
+bench section and section 6), far more than the 30 minutes a corner that the specification
+allows for the sign-off loop run. The sign-off loop bench (benches/looptwo.py, run as the second mode
+of the model bench, ``benches/model.py loop``) therefore uses the two runs that the
+specification allows, and is described in the loop bench section. The whole run takes the
+steps below at the corner of the run, with no result shared with other benches.
 
-1. Three to five runs of lesca_pll at fixed codes, 3 ns each from .ic, find the band whose
-   fine range holds 3.2 GHz between units 4 and 60, and the integral by interpolation
-   between its fine ends. One 60 ns run at the nearest code, read over its last 20 ns,
-   corrects the integral for the DCO's slow settling.
-2. Fourteen short runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's
-   balance point, the offset t_fb - t_ck at its pins for equal early and late decisions.
-3. An operating point of lesca_pll with the enables high gives the start values of the
-   bias and tail nodes.
-4. A probe of the loop deck, halted after the first feedback edge, sets the reference delay
-   that makes the first time error 30 ps. A second probe runs when the divider's release
-   fell within 60 ps of a STB0 edge.
-5. The loop runs 200 reference cycles from a warm start in gear 1.
+1. A 40 ns run of lesca_pll at band 16 and fine 32 gives the settled swing, common mode and
+   tail gate voltage. Up to three 4.5 ns runs then find the tail gate .ic that starts later
+   runs within 0.4 mV of that gate voltage.
+2. Fixed-code runs of 4.5 ns on the settled swing, read from 2 ns, take both fine ends of up
+   to four bands and find the band whose fine range holds 3.2 GHz between units 4 and 60.
+   The integral from the chord between the fine ends is corrected by one more read at its
+   nearest code.
+3. Fifteen short runs of lesca_refbuf, lesca_div16 and lesca_bbpd (one probe and 14
+   bisection steps from a bracket of 100 ps either side) find the detector's balance point,
+   the offset t_fb - t_ck at its pins for equal early and late decisions.
+4. A 200 ns run of the logic alone on a 100 MHz reference gives the reference edges on which
+   lesca_ctrl enables the DCO and starts gear 1. In the loop run the register writes and the
+   bias wait then run on a 2 ns reference, and the DCO wait is stretched to 80 ns.
+5. The loop run stops on the first feedback edge and moves the 100 MHz source, 2.5 ns after
+   a rising edge while it is high, so that the second feedback edge lands 30 ps after the
+   balance point. It then runs until 60 cycles after the lock output rises, or 300 cycles.
 
 The time error of a cycle is t_fb - t_ref - balance, with t_ref the rising edge of CLK_REF
 and t_fb the rising edge of the divider's OUT at VDD/2, so a feedback edge that leads gives
-a negative error. The run is locked when the lock output rises and stays high to the end,
-and the error stays within 5 ps over the last 60 cycles. The figures are listed below.
+a negative error. The run is locked when the lock output is high through every one of the
+last 60 cycles and every error there is within 5 ps. The figures are listed below.
 
 .. table:: Figures of the whole-loop run
 
-   ======================  ==============================================================
-   Figure                  Meaning
-   ======================  ==============================================================
-   locked                  1 when locked as defined above
-   gear_shift_cycle        First reference cycle in the tracking gear
-   lock_rise_cycle         Cycle from which the lock output stays high, -1 if it falls
-   final_error_ps          Mean time error over the last 60 cycles
-   worst_error_last60_ps   Largest magnitude of the time error over the last 60 cycles
-   band, integral          Warm-start band and integral (fine units)
-   cpu_s                   CPU seconds of the 200-cycle run
-   ======================  ==============================================================
+   ========================  ============================================================
+   Figure                    Meaning
+   ========================  ============================================================
+   locked                    1 when locked as defined above
+   gear_shift_cycle          First reference cycle in the tracking gear, -1 if none
+   lock_rise_cycle           Cycle from which the lock output stays high, -1 if none
+   cycles                    Cycles run
+   first_error_ps            Placed first error
+   final_error_ps            Mean time error over the last 60 cycles
+   worst_error_last60_ps     Largest magnitude of the time error over the last 60 cycles
+   band, integral            Warm-start band and integral (fine units)
+   balance_ps                Detector balance point, t_fb - t_ck
+   settled_read_error_mhz    Short read at band 16 and fine 32 less the 40 ns read
+   loop_cpu_s                CPU seconds of the loop run
+   cpu_s                     CPU seconds of the whole bench
+   ========================  ============================================================
 
 5. Power testbench
 ==================
@@ -134,12 +143,16 @@ synthesised netlist.
 6. Results
 ==========
 
-Every figure below comes from the schematic at the typical corner. The whole-loop bench
-has not been run through sign-off yet. The figures come from standalone runs of the bench's
-decks (run folder outside the repository), with a scratch build of lesca_loop_cosim that
-held the enables high through the warm start, as the wrapper now does. The warm band and integral of the loop run were
-set directly from a 25 ns run of lesca_pll at fixed codes, and the first error by two
-probes of the loop deck. The slow and fast corners were not run.
+Every figure below comes from the schematic at the typical corner. The runs were made on
+the first cut of the strobe path (four single-ended lesca_cml2cmos buffers), the first cut
+of the DCO tail and the logic and benches of that time, so none of them can be made again
+on the present source. ``make loop-whole`` on the later design is reported in the loop bench
+section, and the power of the present design in the README results. The figures come from
+standalone runs of the bench's decks (run folder outside the repository), with a scratch
+build of lesca_loop_cosim that held the enables high through the warm start. The warm band
+and integral of the loop run were set directly from a 25 ns run of lesca_pll at fixed
+codes, and the first error by two probes of the loop deck. The slow and fast corners were
+not run.
 
 The loop figures are listed below. The loop did not lock, as the failure note on the warm
 codes explains, and doc/img/whole_loop_typ.png shows its time error and fine code.
