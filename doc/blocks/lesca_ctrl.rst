@@ -614,6 +614,11 @@ below.
                                0.0568 mW by hand
    ==========================  ================================================  ===========
 
+The tb_loop rows warm_off1 and warm_off3 were run before the sequencer repeated the band
+search after three restarts in the stored band (section 3.5). Their check now passes a lock
+at 3.2 GHz as well as lol, and warm_off3 fails a lock in the stored band, so their results
+in the table cannot be made again on the present RTL.
+
 The cases slip_post_hop and clamps fail on the RTL before the restart and clamp changes
 (largest integral step 22.3 units, and a search that stalls with a zero window). tb_warm
 fails on the RTL and wrapper before the warm-start change (fine code 32 on the first edges
@@ -630,7 +635,9 @@ transistor detector and reference buffer, schematic). Its cycle record gives ban
 fine code 43 from cycle 10, gear 1 from cycle 12, tracking from cycle 45 and lock from cycle
 109 to the end of the 200 cycles, with a worst error of 2.34 ps over the last 60. The same
 bench then stopped in its transistor run, which showed 9 feedback cycles where it needs 10,
-because that run still ends at the time set for the release of the first cut.
+because that run still ends at the time set for the release of the first cut. The loop
+bench has since become the second mode of the model bench (``benches/model.py loop``), and
+its present results are given in the loop bench section.
 
 7. Reset test
 =============
@@ -657,7 +664,8 @@ fails when a compile or a run fails or a log is incomplete. The result is given 
    ====================  ================  ================
 
 The netlist is simulated without delays, so the test covers reset values and the
-synchroniser, not the recovery timing of section 8.
+synchroniser, not the recovery timing of section 8. The run was made before the retry count
+of section 3.5 and the walk and lean tests of section 3.8 were added to the RTL.
 
 8. Timing record
 ================
@@ -669,7 +677,9 @@ netlist in OpenSTA with the slow and the fast (1.32 V, -40 C) libraries. The clo
 with a 10 ns period, set_timing_derate is 0.95 early and 1.05 late, pd_early arrives 0.26
 ns after the rising edge, and the other inputs at the edge. Rising- and falling-edge
 captures are timed as they are. There is no placement, wire load or clock tree. The worst
-slack of each check is given below, from the RTL of this section.
+slack of each check is given below. It was made on the RTL before the retry count of
+section 3.5 and the walk and lean tests of section 3.8, and so were the cell count and the
+logic power below.
 
 .. table:: Worst slack, ``make logic-timing``
 
@@ -697,13 +707,13 @@ of cell area. That is just inside the 4.0 mW share of the power budget and 0.20 
 9. Open items
 =============
 
-The band search, the fine preset and the restarts have been run only on the behavioural
-model above, not in the project's loop model with noise, divider delay, the corner tables
-or a random window phase. A frequency error beyond the pull-in range of gear 0 (a warm
-start one to three bands off) gives decisions with no net sign, so the integral never
-reaches a rail and the loop stays in lol without a band search. Where band 0 or 31 needs a
-code within a few LSB of the rail, the integral can touch the rail in tracking and repeat
-the band search.
+The band search, the fine preset and the restarts have been run on the behavioural model
+above and, through the logic bench, on the project's loop model with the three corner
+tables and several start phases, both without noise. A frequency error beyond the pull-in
+range of gear 0 (a warm start one or more bands off) gives decisions with no net sign, so
+the integral does not reach a rail, and the band search is repeated only by the third
+restart in the stored band. Where band 0 or 31 needs a code within a few LSB of the rail,
+the integral can touch the rail in tracking and repeat the band search.
 
 The band hop has been run only on the behavioural model, with a noiseless DCO and a linear
 drift. S is measured once, in the band that calibration picks, and bands further away may
