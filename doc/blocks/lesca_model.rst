@@ -284,19 +284,25 @@ results are those of ``signoff sim signoff/lesca.toml logic --corner typ`` on th
 that added the cases, which ran the 36 cases in 1.2 CPU seconds of the model. They come
 from the model with the schematic DCO tables and the noise off.
 
-The bench printed failures = 0 and cal_fail_flagged = 1.
+The bench printed failures = 0 and cal_fail_flagged = 1. tests/cases/logic now holds 43
+cases, since the slip_single and beyond cases were added with the walk and lean tests of
+the lock detector, and the 43-case run is reported in the lesca_ctrl datasheet, section 3.8.
 
 9.1 Warm start three or more bands off
 --------------------------------------
 
-A warm start with the stored band 3 or 4 steps from the right one must end with lol high
-and never raise locked, as DR-3 and the logic's own testbench ask. The model shows it
-never relocks by itself either, even in a run of 60000 cycles. Each loss restarts
+The run above was made when a warm start with the stored band 3 or 4 steps from the right
+one had to end with lol high and never raise locked. The model showed that it never
+relocked by itself, even in a run of 60000 cycles. Each loss restarts
 acquisition in the stored band, but the DCO is then 57 to 77 MHz off. The feedback phase
 turns through a whole reference period in about 56 cycles, so the detector's decisions
 balance and the integral wanders near its start instead of running to a rail, and no
-band search follows. The loop therefore waits in lol for a restart by the host. With 1
+band search follows. The loop therefore waited in lol for a restart by the host. With 1
 or 2 steps off (up to 38 MHz) the integral reaches a rail and the band search recovers.
+
+lesca_seq now repeats the band search after the third restart in the stored band with no
+lock between them, so the cases warm_band_up_3, _4 and warm_band_down_3, _4 expect lock,
+and the result above cannot be made again on the present RTL.
 
 9.2 Single slip in lock
 -----------------------
@@ -310,7 +316,9 @@ restart in the stored band. In an earlier run on a plan table (3.52 GHz at band 
 MHz a band) the same slip was not caught, locked stayed high, and the tracking gear
 removed the 625 ps step with a ringing that lasted about 5000 cycles, with locked high
 and errors up to 625 ps. Either way the case ends locked, as DR-3 asks, but a single slip
-can leave locked high over a large phase error for about 50 us.
+can leave locked high over a large phase error for about 50 us. Both runs predate the walk
+and lean tests of the lock detector. With them the slip_single cases raise lol at cycle 604
+to 606 and lock again (lesca_ctrl datasheet, section 3.8).
 
 10. Tests
 =========
