@@ -13,26 +13,33 @@ The model bench (benches/model.py, bench model) measures the blocks on transisto
 corner of the run, writes the model's parameter file from those figures, and then runs
 the loop model for the lock time, jitter, spur and bandwidth rows. Every parameter comes
 from a schematic run made by the bench itself, and no result is shared with another
-bench. The runs are listed below in the order in which they are made.
+bench. The same block runs also open the loop bench (``benches/model.py loop``, bench loop),
+which then makes the settling and transistor runs and the model's replay of the transistor
+run instead of the model runs of section 4 (loop bench section). The runs are listed below
+in the order in which they are made.
 
 .. table:: Transistor runs of the model bench
 
    ===================  ==================================  ==========================================
    Run                  Blocks                              Gives
    ===================  ==================================  ==========================================
-   Band search          lesca_pll at fixed codes, 3 ns      Warm band and integral (loop.find_band)
-   DCO table            lesca_pll at fixed codes, 3 ns      Bands 0 and 31 at fine 0 and 64
+   Band search          lesca_pll at fixed codes, 4.5 ns    Warm band and integral (loop.find_band)
+                        on the settled swing
+   DCO table            lesca_pll at fixed codes, 4.5 ns    Bands 0 and 31 at fine 0 and 64
    Balance point        lesca_refbuf, lesca_div16,          Balance point (loop.balance_point,
                         lesca_bbpd                          15 runs)
    Detector             the same, bbpd bench deck           Reference buffer delay, decision time
-   Divider                   _div2,   8.8      9.6
+   Divider              lesca_div2, two lesca_cml2cmos,     Feedback delay
                         lesca_div16, lesca_bbpd             (loopsettle.measure_divider)
    Code steps           lesca_pll at fixed codes,           Fine and band delays
                         5.5 and 7.5 ns
-   Start-up                  _pll,    39.8     73.6
+   Start-up             lesca_pll from DCO_EN               DCO start-up time
    Noise                lesca_pll and its blocks            fm and tj sources (noise.sources)
-   Disturbance               _pll     97.3     105.9
+   Disturbance          lesca_pll at the warm codes         Reference spur (spur.disturbance)
    ===================  ==================================  ==========================================
+
+The fixed-code runs start on the settled swing of the corner, from a 40 ns run at band 16
+and fine 32, as described in the loop bench section.
 
 The feedback delay is the sum of two figures of the divider run, from a rising DCO zero
 crossing to STB0 rising and from STB0 rising to OUT of lesca_div16 rising, which is the
@@ -161,6 +168,11 @@ deterministic_jitter_ps, which is not random jitter.
 
 The figures below come from the model, with its parameters from schematic transistor runs
 at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner CORNER``.
+These runs, and those of sections 2, 3 and 6, were made on the first cut of lesca_dco_tail
+(10 kohm and 1 pF gate filter, mirror at L 0.26 um) and the first cut of the strobe path,
+before the 124 kHz gate filter and the differential strobe buffers were merged and before
+noise.py moved its tail fit to 300 kHz to 3 MHz. They cannot be made again on the present
+source. The rows of the merged design are given in the README results.
 
 .. table:: Model figures (model, parameters from the schematic)
 
@@ -183,8 +195,9 @@ at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner 
 The jitter row is missed at typ and fast. At typ the tail source alone gives 1.81 ps,
 against 0.62 ps for the noiseless loop, so the tail and bias noise contributes about
 1.7 ps where the budget allows 0.10 ps. Its white FM of 165 Hz²/Hz is about -101 dBc/Hz
-at 1 MHz. The tail's gate filter and mirror must be mended before the row can be met at
-every corner. The slow corner meets the row with 1.22 ps.
+at 1 MHz. The slow corner meets the row with 1.22 ps. The tail's gate filter and mirror
+were redesigned after these runs (lesca_dco_tail datasheet), and the model bench on the
+merged design gave 0.596, 0.573 and 0.647 ps at typ, slow and fast (README results).
 
 A bank bit that turns on acts 2.4 ns after its code edge at typ, 3.1 ns at slow and
 1.9 ns at fast, while a fine step acts after 39 to 59 ps. A band hop in the tracking gear
