@@ -13,7 +13,7 @@ The whole transistor loop costs about 2.9 CPU seconds a ns at typical, most of i
 128 rfmode=1 varactor devices of lesca_dco, so 300 reference cycles would take about two
 and a half CPU hours a corner. The settling run takes its place for the settling figures. lesca_refbuf and lesca_bbpd stay on transistors,
 and the logic runs in d_cosim with the bridges of the loop bench. lesca_dco, lesca_div2,
-the four lesca_cml2cmos and lesca_div16 are replaced by one bench-only block,
+the two lesca_cml2cmos and lesca_div16 are replaced by one bench-only block,
 lesca_fitted_dco_divider (``benches/behavioural/lesca_fitted_dco_divider.spice``), whose
 parameters are fitted at the corner of the run from short transistor runs of the same
 bench run. The code is ``benches/loopsettle.py``.
@@ -63,9 +63,10 @@ below. Times are between VDD/2 crossings, the DCO at its differential zero cross
    ===========  =================================================  ==================================
 
 The divider run (``measure_divider``) drives lesca_div2 from a 3.2 GHz differential sine
-of 0.35 V about VDD behind 150 ohm, with lesca_bias, the four lesca_cml2cmos with their
-100 fF strobe loads and dummies, and lesca_div16 loaded by lesca_bbpd and 5 fF of wire on
-OUT and OUTB. The state outputs are unloaded, as in lesca_pll. It runs 9 ns with a 3 ps
+of 0.35 V about VDD behind 150 ohm, with lesca_bias, the two lesca_cml2cmos with their
+100 fF strobe loads, 4 by 4 um cap_cmim dummies on STB90, STB180 and STB270, and lesca_div16
+loaded by lesca_bbpd and 5 fF of wire on OUT and OUTB. The dummies are smaller than the
+40 fF of lesca_pll. The state outputs are unloaded, as in lesca_pll. It runs 9 ns with a 3 ps
 step and takes its figures at the first OUT edge after the reset is released. It also
 gives the OUT delay, rise time and OUT to OUTB skew, which are compared with the model
 below.
@@ -100,7 +101,10 @@ before the settled DCO reads.
 ==========
 
 The settling runs below are those of the loop bench, ``signoff sim signoff/lesca.toml loop
---corner CORNER``, on the schematic blocks of the corner. Each starts with the first
+--corner CORNER``, on the schematic blocks of the corner. They were made when the bench ran
+benches/looptwo.py alone, before it became the second mode of the model bench and before
+the 124 kHz tail gate filter and the differential strobe buffers were merged, so they
+cannot be made again on the present source. Each starts with the first
 feedback edge 30 ps late against the balance point of the loop bench, and the fit takes
 the fine line through 3.2 GHz at the warm integral with the chord gain of the settled
 reads. The settling run holds no device noise.

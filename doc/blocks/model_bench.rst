@@ -170,8 +170,9 @@ The figures below come from the model, with its parameters from schematic transi
 at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner CORNER``.
 These runs, and those of sections 2, 3 and 6, were made on the first cut of lesca_dco_tail
 (10 kohm and 1 pF gate filter, mirror at L 0.26 um) and the first cut of the strobe path,
-before the 124 kHz gate filter and the differential strobe buffers were merged and before
-noise.py moved its tail fit to 300 kHz to 3 MHz. They cannot be made again on the present
+before the fixed-code runs started on the settled swing, before the 124 kHz gate filter
+and the differential strobe buffers were merged and before noise.py moved its tail fit to
+300 kHz to 3 MHz. They cannot be made again on the present
 source. The rows of the merged design are given in the README results.
 
 .. table:: Model figures (model, parameters from the schematic)
