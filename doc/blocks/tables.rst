@@ -20,7 +20,7 @@ at the three corners.
 ==============
 
 The figures below are read from the tables, with ID/W interpolated on the branch above the
-peak of gm/ID (make tables, mos_tt, 27 C, model).
+peak of gm/ID (``make tables`` at commit 9759040, mos_tt, 27 C, model).
 
 .. table:: Threshold, current density and fT per length
 
@@ -38,7 +38,8 @@ peak of gm/ID (make tables, mos_tt, 27 C, model).
    pmos      1.0     0.350   0.54              1.51              0.3
    ========  ======  ======  ================  ================  ==============
 
-The inverter delays at a 10 fF load are listed below (make tables, model). The corners are
+The inverter delays at a 10 fF load are listed below (``make tables`` at commit 9759040,
+model). The corners are
 typ (mos_tt, 1.2 V, 27 C), slow (mos_ss, 1.14 V, 125 C) and fast (mos_ff, 1.26 V, -40 C).
 Delays are 50 % to 50 % from the inverter input.
 
