@@ -104,10 +104,10 @@ The settling runs below are those of the loop bench, ``signoff sim signoff/lesca
 --corner CORNER``, on the schematic blocks of the corner. They were made when the bench ran
 benches/looptwo.py alone, before it became the second mode of the model bench and before
 the 124 kHz tail gate filter and the differential strobe buffers were merged, so they
-cannot be made again on the present source. Each starts with the first
-feedback edge 30 ps late against the balance point of the loop bench, and the fit takes
-the fine line through 3.2 GHz at the warm integral with the chord gain of the settled
-reads. The settling run holds no device noise.
+cannot be made again on the present source. Each starts with the first feedback edge
+30 ps late against the balance point of the loop bench, and the fit takes the fine line
+through 3.2 GHz at the warm integral with the chord gain of the settled reads. The
+settling run holds no device noise.
 
 .. table:: Settling runs (loop bench, fitted oscillator and dividers, 300 cycles)
 

@@ -172,8 +172,8 @@ These runs, and those of sections 2, 3 and 6, were made on the first cut of lesc
 (10 kohm and 1 pF gate filter, mirror at L 0.26 um) and the first cut of the strobe path,
 before the fixed-code runs started on the settled swing, before the 124 kHz gate filter
 and the differential strobe buffers were merged and before noise.py moved its tail fit to
-300 kHz to 3 MHz. They cannot be made again on the present
-source. The rows of the merged design are given in the README results.
+300 kHz to 3 MHz. They cannot be made again on the present source. The rows of the merged
+design are given in the README results of commit 2089328.
 
 .. table:: Model figures (model, parameters from the schematic)
 
@@ -198,7 +198,8 @@ against 0.62 ps for the noiseless loop, so the tail and bias noise contributes a
 1.7 ps where the budget allows 0.10 ps. Its white FM of 165 Hz²/Hz is about -101 dBc/Hz
 at 1 MHz. The slow corner meets the row with 1.22 ps. The tail's gate filter and mirror
 were redesigned after these runs (lesca_dco_tail datasheet), and the model bench on the
-merged design gave 0.596, 0.573 and 0.647 ps at typ, slow and fast (README results).
+merged design gave 0.596, 0.573 and 0.647 ps at typ, slow and fast (README results of
+commit 2089328).
 
 A bank bit that turns on acts 2.4 ns after its code edge at typ, 3.1 ns at slow and
 1.9 ns at fast, while a fine step acts after 39 to 59 ps. A band hop in the tracking gear
