@@ -107,7 +107,8 @@ reference cycle, and one count is 1.56 MHz at W = 128. A change outside -1..+1 i
 ----------------------------
 
 The sequencer raises bias_en on the first rising edge after the internal reset releases
-(the third after rst_n rises), waits 50 cycles, raises dco_en and waits 30 cycles. The divider is then released and the band search runs as a successive
+(the third after rst_n rises), waits 50 cycles (0.5 us), raises dco_en and waits 30 cycles
+(0.3 us). The divider is then released and the band search runs as a successive
 approximation from the top bit, with the fine code at 32. Each decision waits 6 cycles
 for the synchroniser and then counts one window (W = 64 for bits 4 and 3, 128 for the
 rest). A bit is kept when the count is zero or above, because more capacitance lowers the
