@@ -33,13 +33,16 @@ FINE_BITS       = 9
 START_DELAY     = 1e-9
 
 # ---------------------------------------------------------------- start and placement
-FAST_PERIOD  = 2e-9
-FAST_FROM    = 6e-9
-DCO_WAIT     = 80e-9
-PLACE_AFTER  = 2.5e-9
-FIRST_ERROR  = 30e-12
-PLACE_WITHIN = 5e-12
-LOGIC_RUN    = 200e-9
+FAST_PERIOD   = 2e-9
+FAST_FROM     = 6e-9
+DCO_WAIT      = 160e-9
+PLACE_AFTER   = 2.5e-9
+DIVIDE        = 32
+PERIOD_CYCLES = 64
+PERIOD_WINDOW = 21e-9
+FIRST_ERROR   = 30e-12
+PLACE_WITHIN  = 5e-12
+LOGIC_RUN     = 200e-9
 
 # ---------------------------------------------------------------- bridges
 ADC_DELAY   = "10p"
@@ -62,6 +65,7 @@ SWING_FROM   = 30e-9
 SWING_KICK   = 0.04
 SWING_RUNS   = 3
 TAIL_GATE    = "xpll.xdco.xtail.ng"
+TAIL_DIODE   = "xpll.xdco.xtail.nd"
 GATE_JUMP    = 8e-3
 GATE_GAIN    = 0.85
 GATE_WITHIN  = 0.4e-3
@@ -275,26 +279,29 @@ def dco_body(vdd, band, units, record, stop=None, start=None):
         *pll_instance(),
         ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(start.items())),
         ".options method=trap klu",
-        f".save v(xpll.dcop) v(xpll.dcon) v({TAIL_GATE})",
+        f".save v(xpll.dcop) v(xpll.dcon) v({TAIL_GATE}) v({TAIL_DIODE})",
         ".control",
         "set num_threads=1",
         f"tran 1p {stop or DCO_STOP!r} 0 {DCO_STEP!r}",
-        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon) v(xpll.dcop)+v(xpll.dcon) v({TAIL_GATE})",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon) v(xpll.dcop)+v(xpll.dcon) v({TAIL_GATE}) v({TAIL_DIODE})",
         ".endc",
     ])
 
 
 def dco_run(conditions, name, band, units, stop, start, settle):
-    """One fixed-code DCO run: frequency, peak differential swing, common mode and mean tail gate after settle."""
+    """One fixed-code DCO run: frequency, peak differential swing, common mode, and the mean tail gate and
+    tail diode after settle."""
     spicebench.run(conditions, name, conditions.deck(f"lesca_pll DCO at band {band} fine {units}",
                                                      dco_body(conditions.vdd, band, units, name, stop, start),
                                                      DCO_LEAVES + ["lesca_pll"]))
     try:
-        time, differential, total, gate = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1, 3, 5])
+        time, differential, total, gate, diode = dcomeasure.read_waveform(conditions.folder / f"{name}.txt",
+                                                                          [0, 1, 3, 5, 7])
         return {"frequency": dcomeasure.crossing_frequency(time, differential, settle, cycles=3),
                 "amplitude": dcomeasure.peak_swing(time, differential, settle),
                 "common_mode": 0.5 * dcomeasure.cycle_mean(time, total, differential, settle),
-                "tail_gate": dcomeasure.cycle_mean(time, gate, differential, settle)}
+                "tail_gate": dcomeasure.cycle_mean(time, gate, differential, settle),
+                "tail_diode": dcomeasure.cycle_mean(time, diode, differential, settle)}
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"DCO run {name}: {error}") from None
 
@@ -310,9 +317,9 @@ def swing_start(vdd, swing, gate):
 
     The .ic holds the tank nodes at DC, so the coil carries a current set by its series
     resistance and the tank starts well above the differential step. KICK_SHARE of the
-    settled amplitude lands near it. The tail gate sits behind a 10 ns filter and would
-    take about 20 ns to settle, so it gets its own .ic, set below the settled mean by the
-    jump that the start of the oscillation couples onto it.
+    settled amplitude lands near it. The tail gate sits behind a 1.3 us filter and would
+    not settle within the run, so it gets its own .ic, set below its target by the jump
+    that the start of the oscillation couples onto it.
     """
     half = 0.5 * KICK_SHARE * swing["amplitude"]
     return {"xpll.dcop": swing["common_mode"] + half, "xpll.dcon": swing["common_mode"] - half, TAIL_GATE: gate}
@@ -323,28 +330,35 @@ def swing_key(conditions):
 
 
 def settled_swing(conditions):
-    """Settled swing of the corner, once a bench: amplitude, common mode and tail gate of a 40 ns run at
-    band 16 fine 32, the tail gate .ic that lands on it, and the short read at the same codes."""
+    """Settled swing of the corner, once a bench: amplitude, common mode and tail diode of a 40 ns run at
+    band 16 fine 32, the tail gate .ic that lands the gate on that diode voltage, and the short read at
+    the same codes.
+
+    In the product the tail's one-shot closes the bypass across the gate filter after the enable,
+    so the gate settles on the diode's mean under oscillation. The 40 ns run starts from its DC
+    point with the bypass open, and its gate keeps the DC diode voltage behind the 1.3 us filter,
+    about 2.5 mV higher at typical, which reads some 0.7 MHz low. Its gate is therefore not the target.
+    """
     key = swing_key(conditions)
     if key in SWINGS:
         return SWINGS[key]
     settled = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_40ns", BAND_GUESS, 32, SWING_STOP, None, SWING_FROM)
-    gate = settled["tail_gate"] - GATE_JUMP
+    target = settled["tail_diode"]
+    gate = target - GATE_JUMP
     for index in range(SWING_RUNS):
         start = swing_start(conditions.vdd, settled, gate)
         short = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_swing{index}", BAND_GUESS, 32, DCO_STOP, start,
                         DCO_SETTLE)
-        miss = settled["tail_gate"] - short["tail_gate"]
-        print(f"swing {index}: tail gate .ic {gate:.5f} V, mean {short['tail_gate']:.5f} V against "
-              f"{settled['tail_gate']:.5f} V, {short['frequency'] / 1e9:.6f} GHz against "
-              f"{settled['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
+        miss = target - short["tail_gate"]
+        print(f"swing {index}: tail gate .ic {gate:.5f} V, mean {short['tail_gate']:.5f} V against the diode's "
+              f"{target:.5f} V, {short['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
         if abs(miss) <= GATE_WITHIN:
             break
         gate += miss / GATE_GAIN
     else:
         raise spicebench.BenchError(f"{SWING_RUNS} runs did not bring the tail gate within "
                                     f"{GATE_WITHIN * 1e3:.1f} mV of its settled mean")
-    swing = dict(settled, start=start, read_error=short["frequency"] - settled["frequency"],
+    swing = dict(settled, start=start, gate_offset=settled["tail_gate"] - target,
                  reads={(BAND_GUESS, 32): short["frequency"]})
     SWINGS[key] = swing
     return swing
@@ -507,7 +521,9 @@ def reference_schedule(dco_edge, acquire_edge, wait=DCO_WAIT):
 
     The register writes and the bias wait run on a fast reference, since the transistor loop
     costs the same CPU a ns whatever it does. The DCO wait is stretched to wait, because the
-    tank restarts from rest when the logic enables it.
+    tank restarts from rest when the logic enables it, and the tail's boost ends 80 ns after
+    the enable. At typical the DCO is within 0.03 MHz of its final frequency 160 ns after the
+    enable, and 0.6 MHz above it at 80 ns.
     """
     if not 0 < dco_edge < acquire_edge:
         raise spicebench.BenchError(f"the DCO is enabled on edge {dco_edge} and gear 1 starts on {acquire_edge}")
@@ -542,9 +558,11 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
     """Closed loop from a warm start, with the reference placed inside the run.
 
     The run stops on the first feedback edge, and the 100 MHz source is moved so that the
-    second feedback edge, one reference period later at the warm code, lands first_error_s
-    after the balance point. The strobe period right after the divider's release predicted a
-    feedback period 5 ps short at typical, so it is not used. The source is
+    second feedback edge lands first_error_s after the balance point. That edge is expected
+    32 DCO periods after the first, with the period measured over the 64 tank cycles before
+    the first edge, since the DCO need not run at exactly 3.2 GHz at the warm codes. The strobe
+    period right after the divider's release predicted a feedback period 5 ps short at typical,
+    so it is not used. The source is
     altered 2.5 ns after a rising edge, while it is high before and after the move, so that
     no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
     rises, or after cycles.
@@ -597,14 +615,19 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         f"stop when v(xpll.fb) > {level}",
         f"tran 1p {stop!r} 0 {tmax!r}",
         "",
-        "* first feedback edge and reference buffer delay",
+        "* first feedback edge, reference buffer delay and the DCO period just before the edge",
         f"meas tran fb_first when v(xpll.fb)={level} rise=1",
         f"meas tran ck_last when v(CLK_REF)={level} rise=last",
         f"let buffer_delay = ck_last - {main!r} - floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
-        f"let target = fb_first + {period!r} - {balance_s!r} - {first_error_s!r} - buffer_delay",
+        "let tank = v(xpll.dcop) - v(xpll.dcon)",
+        f"let window = fb_first - {PERIOD_WINDOW!r}",
+        "meas tran dco_from when tank=0 rise=1 td=$&window",
+        f"meas tran dco_to when tank=0 rise={PERIOD_CYCLES + 1} td=$&window",
+        f"let dco_period = (dco_to - dco_from) / {PERIOD_CYCLES}",
+        f"let target = fb_first + {DIVIDE} * dco_period - {balance_s!r} - {first_error_s!r} - buffer_delay",
         f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
         f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
-        "print fb_first buffer_delay target shifted safe",
+        "print fb_first buffer_delay dco_period target shifted safe",
         "",
         "* move the reference while it is high",
         "delete all",
@@ -660,17 +683,22 @@ def placed_records(conditions, name, balance_s):
 
     Each cycle holds its reference and feedback edges, its time error, the lock output and gear at
     the reference edge, and for the interval to the next feedback edge the DCO cycles counted on
-    the tank and the fine code held at its middle.
+    the tank and the fine code held at its middle. dco_before_hz is the DCO frequency over the
+    tank cycles that the placement measured, and unplaced_error_s the error of the first
+    feedback edge against the reference before it was moved.
     """
     folder = conditions.folder
     try:
         time, (reference, feedback, tank) = loopmeasure.read_columns(folder / f"{name}.txt", 3)
         changes = loopmeasure.read_vcd(folder / f"{name}.vcd")
         references = loopmeasure.edges(time, reference, conditions.vdd / 2)
-        feedbacks = loopmeasure.edges(time, feedback, conditions.vdd / 2)[1:]
+        every = loopmeasure.edges(time, feedback, conditions.vdd / 2)
+        feedbacks = every[1:]
         crossings = loopmeasure.edges(time, tank, 0.0)
         if feedbacks.size < 2:
             raise loopmeasure.MeasureError(f"{feedbacks.size + 1} feedback edges")
+        before = loopmeasure.frequency_before(crossings, every[0], PERIOD_CYCLES)
+        unplaced = every[0] - references[np.argmin(np.abs(references - every[0]))] - balance_s
         for signal in ["d_locked", "d_gear1", "d_gear0"] + [f"d_fine{k}" for k in range(64)]:
             if signal not in changes:
                 raise loopmeasure.MeasureError(f"{name}.vcd has no {signal}")
@@ -694,6 +722,8 @@ def placed_records(conditions, name, balance_s):
         "fine": np.array([sum(levels) for levels in zip(*units)], dtype=float),
         "locked": locked,
         "gear": gear,
+        "dco_before_hz": before,
+        "unplaced_error_s": unplaced,
     }
 
 
@@ -739,7 +769,7 @@ def bench():
     spicebench.figure("band", band)
     spicebench.figure("integral", integral)
     spicebench.figure("balance_ps", balance * 1e12)
-    spicebench.figure("settled_read_error_mhz", settled_swing(conditions)["read_error"] / 1e6)
+    spicebench.figure("settled_gate_offset_mv", settled_swing(conditions)["gate_offset"] * 1e3)
     spicebench.figure("loop_cpu_s", loop_cpu)
     spicebench.figure("cpu_s", used.ru_utime + used.ru_stime - clock.ru_utime - clock.ru_stime)
 

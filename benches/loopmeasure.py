@@ -222,6 +222,15 @@ def counts_between(crossings, feedbacks):
     return np.diff(positions).astype(int)
 
 
+def frequency_before(crossings, moment, cycles):
+    """Mean frequency over the last cycles periods of rising crossings before moment."""
+    crossings = np.sort(np.asarray(crossings, dtype=float))
+    before = crossings[crossings < moment]
+    if cycles < 1 or before.size < cycles + 1:
+        raise MeasureError(f"{before.size} crossings before {moment!r} s, fewer than {cycles + 1}")
+    return cycles / (before[-1] - before[-1 - cycles])
+
+
 def write_record(path, references, feedbacks, dco_cycles, fine, note=None):
     """Cycle table of a transistor run. Row k holds edge k and the interval to edge k + 1, which the last
     row lacks. A note goes first, on a line that starts with #."""

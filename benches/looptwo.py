@@ -107,6 +107,8 @@ def transistor_run(conditions, measured):
     except loopmeasure.MeasureError as error:
         raise spicebench.BenchError(f"transistor run: {error}") from None
     verdict["placed_ok"] = int(abs(verdict["first_error_ps"] * 1e-12 - FIRST_ERROR) <= FIRST_WITHIN)
+    verdict["dco_before_hz"] = records["dco_before_hz"]
+    verdict["unplaced_error_s"] = records["unplaced_error_s"]
     verdict["cpu_s"] = cpu
     return verdict
 
@@ -146,16 +148,20 @@ def loop_bench(conditions, measured=None):
                 "gain_ok", "gain_ps_per_unit", "gain_expected_ps_per_unit", "mean_change_ps", "fall_ok", "fall_ps",
                 "fall_predicted_ps", "first_error_ps", "last_error_ps", "cpu_s"):
         figures[f"transistor_{key}"] = verdict[key]
+    figures["transistor_dco_offset_mhz"] = (verdict["dco_before_hz"] - loop.F_DCO) / 1e6
+    figures["transistor_unplaced_error_ps"] = verdict["unplaced_error_s"] * 1e12
     figures.update(band=band, integral=integral, balance_ps=balance * 1e12,
                    fine_gain_mhz_per_unit=measured["fine_gain_hz_per_unit"] / 1e6)
     swing = loop.SWINGS.get(loop.swing_key(conditions))
     if swing:
-        figures["settled_read_error_mhz"] = swing["read_error"] / 1e6
+        figures["settled_gate_offset_mv"] = swing["gate_offset"] * 1e3
     figures["cpu_s"] = cpu_seconds() - clock
     return {
         "figures": figures,
         "transistor": {"band": band, "integral": integral, "first_error_s": verdict["first_error_ps"] * 1e-12,
-                       "errors_s": [error * 1e-12 for error in verdict["errors_ps"]]},
+                       "errors_s": [error * 1e-12 for error in verdict["errors_ps"]],
+                       "dco_before_hz": verdict["dco_before_hz"],
+                       "unplaced_error_s": verdict["unplaced_error_s"]},
     }
 
 

@@ -14,8 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import (bbpd, dcomeasure, jittermeasure, loop, loopmeasure, loopsettle, looptwo,  # noqa: E402
-                     modelmeasure, noise, spicebench, spur)
+                     modelmeasure, spicebench, spur)
 from benches.mixedmeasure import worst_decision_ps                                  # noqa: E402
+from benches.noise import sources as noise_sources                                  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "lesca_model"
@@ -61,6 +62,7 @@ MODULATION_RUN  = 50000
 MODULATION_SKIP = 2000
 MODEL_MINUTES   = 20
 REPLAY_CYCLES   = 60
+REPLAY_WITHIN   = 0.1e-12
 
 
 def cpu_seconds():
@@ -290,8 +292,12 @@ def measure_startup(conditions, band, integral, swing):
 # ============================================================================
 # block measurements
 # ============================================================================
-def measure(conditions):
-    """Every model parameter of the corner from schematic runs, and the parameter file written from them."""
+def measure(conditions, noise=True):
+    """Every model parameter of the corner from schematic runs, and the parameter file written from them.
+
+    Without noise the noise sources and the disturbance run are left out, since the loop bench's
+    replay runs with the noise off.
+    """
     clock = cpu_seconds()
     spent = {}
 
@@ -314,11 +320,13 @@ def measure(conditions):
     lap("steps")
     startup = measure_startup(conditions, band, integral, steps["swing_v"])
     lap("startup")
-    sources = modelmeasure.check_sources(noise.sources(conditions, band, integral))
-    lap("noise")
-    time_s, deviation_hz = spur.disturbance(conditions, band, integral)
-    spur_dbc = spur.spur_dbc(time_s, deviation_hz, F_REF)
-    lap("spur")
+    sources, spur_dbc = None, None
+    if noise:
+        sources = modelmeasure.check_sources(noise_sources(conditions, band, integral))
+        lap("noise")
+        time_s, deviation_hz = spur.disturbance(conditions, band, integral)
+        spur_dbc = spur.spur_dbc(time_s, deviation_hz, F_REF)
+        lap("spur")
 
     measured = {
         "corner": conditions.corner,
@@ -343,7 +351,7 @@ def measure(conditions):
         "cpu": spent,
     }
     path = conditions.folder / f"model_{conditions.corner}.params"
-    path.write_text(modelmeasure.parameter_text(measured))
+    path.write_text(modelmeasure.parameter_text(measured, noise=noise))
     measured["parameters"] = path
     for label, seconds in spent.items():
         note(f"CPU s {label}: {seconds:.1f}")
@@ -467,19 +475,36 @@ def print_measured(measured):
 # ============================================================================
 # loop bench
 # ============================================================================
-def replay_errors(conditions, measured, transistor):
+def replay_offset(measured, transistor):
+    """Frequency of the transistor run before its first feedback edge less the model's at the same codes.
+
+    The model's table is the chord of the fine bank between fine 0 and 64, which is not its
+    frequency at the warm integral, so the replay starts from the transistor run's frequency.
+    """
+    band, low, high = measured["table"][transistor["band"]]
+    return transistor["dco_before_hz"] - (low + (high - low) * transistor["integral"] / FINE_UNITS)
+
+
+def replay_errors(conditions, measured, transistor, offset_hz=0.0):
     """The model's signed errors at the detector from the transistor run's codes and first error, noise off.
 
-    The first error of the record is the placed one, so the model's errors are taken from its
-    first feedback edge on, as many as the transistor run gives.
+    The transistor run's first feedback edge meets the reference before it is moved, and the
+    detector's decision there moves the code before the placed edge, so the model's first edge
+    takes that unplaced error and its second the placed one. The model's errors are taken from
+    its second feedback edge on, as many as the transistor run gives.
     """
     options = ["--band", transistor["band"], "--integral", f"{transistor['integral']:.6f}",
-               "--first-error", f"{transistor['first_error_s']:.6g}"]
+               "--first-error", f"{transistor['first_error_s']:.6g}",
+               "--pre-error", f"{transistor['unplaced_error_s']:.6g}", "--target-offset-hz", f"{offset_hz:.6g}"]
     record = run_model(conditions, measured, "model_replay", "warm", REPLAY_CYCLES, noise="none", options=options)
-    errors = record["error_s"][np.isfinite(record["error_s"])]
+    errors = record["error_s"][np.isfinite(record["error_s"])][1:]
     count = len(transistor["errors_s"])
     if errors.size < count:
-        raise spicebench.BenchError(f"the model's replay gives {errors.size} feedback edges, fewer than {count}")
+        raise spicebench.BenchError(f"the model's replay gives {errors.size + 1} feedback edges, fewer than "
+                                    f"{count + 1}")
+    if abs(errors[0] - transistor["first_error_s"]) > REPLAY_WITHIN:
+        raise spicebench.BenchError(f"the model's placed edge has {errors[0] * 1e12:+.3f} ps against "
+                                    f"{transistor['first_error_s'] * 1e12:+.3f} ps")
     return errors[:count]
 
 
@@ -489,7 +514,9 @@ def loop_figures(conditions, measured):
     for name, value in result["figures"].items():
         if name != "cpu_s":
             spicebench.figure(name, value)
-    model = replay_errors(conditions, measured, result["transistor"])
+    offset = replay_offset(measured, result["transistor"])
+    spicebench.figure("replay_offset_mhz", offset / 1e6)
+    model = replay_errors(conditions, measured, result["transistor"], offset)
     transistor = np.asarray(result["transistor"]["errors_s"])
     for cycle, (theirs, ours) in enumerate(zip(transistor, model)):
         note(f"replay cycle {cycle}: transistor {theirs * 1e12:+8.3f} ps, model {ours * 1e12:+8.3f} ps")
@@ -507,7 +534,7 @@ def bench(mode="model"):
     if mode == "loop" and not loop.COSIM.is_file():
         raise spicebench.BenchError(f"{loop.COSIM} is missing; build it with 'make cosim'")
     start = cpu_seconds()
-    measured = measure(conditions)
+    measured = measure(conditions, noise=mode == "model")
     print_measured(measured)
     if mode == "model":
         model_figures(conditions, measured)

@@ -103,11 +103,14 @@ def check_table(table):
 DELAYS = ("fine_delay_s", "band_delay_s", "feedback_delay_s", "reference_delay_s", "decision_s", "startup_dco_s")
 
 
-def parameter_text(values):
-    """Text of the model's parameter file from a dict of measured values; a missing or absurd value raises."""
+def parameter_text(values, noise=True):
+    """Text of the model's parameter file from a dict of measured values; a missing or absurd value raises.
+
+    Without noise the file holds no noise sources, and the model can then run only with its noise off.
+    """
     if not isinstance(values, dict):
         raise BenchError("the parameters must be a dict")
-    for key in ("corner", "table", "balance_s", "sources") + DELAYS:
+    for key in ("corner", "table", "balance_s") + (("sources",) if noise else ()) + DELAYS:
         if key not in values:
             raise BenchError(f"parameter {key} is missing")
     corner = values["corner"]
@@ -126,7 +129,8 @@ def parameter_text(values):
     lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[:4]]
     lines += [f"{'balance_s':<18}{balance:.6g}"]
     lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[4:]]
-    lines += [source_line(source) for source in check_sources(values["sources"])]
+    if noise:
+        lines += [source_line(source) for source in check_sources(values["sources"])]
     return "\n".join(lines) + "\n"
 
 

@@ -258,13 +258,16 @@ void Loop::release_divider() {
 // edge that meets it is the one nearest the feedback edge, which lies several cycles
 // on when the DCO is still starting. The placement is repeated on every falling edge
 // until the feedback edge, because the code changes of the edges in between are not
-// known at the release.
+// known at the release. With a pre-error the first edge takes that error and the
+// second the requested one, as in the transistor run, whose first feedback edge meets
+// the reference before it is moved.
 void Loop::place_reference() {
     const DividerRun& run = divider_.back();
-    double first = predict_time(2.0 * (run.base + RISE_STATE));
+    double first = predict_time(2.0 * (run.base + RISE_STATE + 16.0 * placed_edge_));
     if (std::isnan(first)) throw std::runtime_error("no feedback edge can follow the divider release");
     first_edge_time_ = first;
-    double wanted = first + parameters_.feedback_delay - parameters_.balance - options_.first_error;
+    double error = options_.pre_error_given && placed_edge_ == 0 ? options_.pre_error : options_.first_error;
+    double wanted = first + parameters_.feedback_delay - parameters_.balance - error;
     double next = nominal_edge(next_rise_cycle_) + parameters_.reference_delay;
     long cycle = next_rise_cycle_ + std::max(0L, std::lround((wanted - next) / period_));
     double shift = wanted - (next + (cycle - next_rise_cycle_) * period_);
@@ -416,8 +419,14 @@ void Loop::on_fall(const Event& event) {
     logic_->eval();
     watch_outputs();
     if (placing_ && released_ && !divider_.empty() && divider_.back().release < now_) {
-        if (now_ < first_edge_time_) place_reference();
-        else placing_ = false;
+        if (now_ < first_edge_time_) {
+            place_reference();
+        } else if (options_.pre_error_given && placed_edge_ == 0) {
+            placed_edge_ = 1;
+            place_reference();
+        } else {
+            placing_ = false;
+        }
     }
     schedule(next_rise_time_, Kind::rise, next_rise_cycle_);
 }

@@ -37,6 +37,8 @@ struct Options {
     double warm_integral = -1.0;
     double first_error = 0.0;
     bool first_error_given = false;
+    double pre_error = 0.0;
+    bool pre_error_given = false;
     double pm_frequency = 0.0;
     double pm_amplitude = 0.0;
     std::vector<RegisterWrite> writes;
@@ -172,6 +174,7 @@ private:
     double reference_shift_ = 0.0;
     bool placed_ = false;
     bool placing_ = false;
+    int placed_edge_ = 0;
     double first_edge_time_ = 0.0;
     double place_time_ = 0.0;
     bool warm_written_ = false;

@@ -18,7 +18,7 @@ namespace {
 const char* USAGE =
     "usage: lesca_model PARAMS --mode cold|warm|modulate --cycles N --seed S\n"
     "                   --noise all|none|NAME[,NAME...] [--start-phase X]\n"
-    "                   [--band B --integral U --first-error E] [--pm-freq HZ --pm-amp S]\n"
+    "                   [--band B --integral U --first-error E [--pre-error E0]] [--pm-freq HZ --pm-amp S]\n"
     "                   [--reg ADDR=VALUE ...] [--target-offset-hz F] [--drift-ppm-per-us R]\n"
     "                   [--slip-at CYCLE] --out FILE.csv\n";
 
@@ -90,6 +90,7 @@ int main(int argc, char** argv) {
             else if (word == "--band") options.warm_band = static_cast<int>(parse_integer(value(), word));
             else if (word == "--integral") options.warm_integral = parse_real(value(), word);
             else if (word == "--first-error") { options.first_error = parse_real(value(), word); options.first_error_given = true; }
+            else if (word == "--pre-error") { options.pre_error = parse_real(value(), word); options.pre_error_given = true; }
             else if (word == "--pm-freq") options.pm_frequency = parse_real(value(), word);
             else if (word == "--pm-amp") options.pm_amplitude = parse_real(value(), word);
             else if (word == "--target-offset-hz") options.target_offset = parse_real(value(), word);
@@ -127,8 +128,9 @@ int main(int argc, char** argv) {
             if (options.warm_band < 0 || options.warm_band > 31) throw UsageError("--band must be 0..31");
             if (options.warm_integral < 0 || options.warm_integral > 64) throw UsageError("--integral must be 0..64");
             if (!options.first_error_given) throw UsageError("--first-error is required");
-        } else if (options.warm_band >= 0 || options.warm_integral >= 0 || options.first_error_given) {
-            throw UsageError("--band, --integral and --first-error belong to warm and modulate");
+        } else if (options.warm_band >= 0 || options.warm_integral >= 0 || options.first_error_given ||
+                   options.pre_error_given) {
+            throw UsageError("--band, --integral, --first-error and --pre-error belong to warm and modulate");
         }
         if (options.mode == lesca::Mode::modulate) {
             if (!(options.pm_frequency > 0)) throw UsageError("--pm-freq must be positive");

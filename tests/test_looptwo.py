@@ -96,6 +96,17 @@ def test_record_round_trip(tmp_path):
         assert again[key] == pytest.approx(record[key], rel=1e-15)
 
 
+def test_frequency_before_an_edge():
+    time = np.linspace(0, 40e-9, 400001)
+    slow = time < 15e-9
+    phase = np.where(slow, 3.1e9 * time, 3.1e9 * 15e-9 + 3.2e9 * (time - 15e-9))
+    crossings = loopmeasure.edges(time, np.sin(2 * np.pi * phase), 0.0)
+    assert loopmeasure.frequency_before(crossings, 39.9e-9, 64) == pytest.approx(3.2e9, rel=1e-5)
+    assert loopmeasure.frequency_before(crossings, 14.9e-9, 32) == pytest.approx(3.1e9, rel=1e-5)
+    with pytest.raises(MeasureError):
+        loopmeasure.frequency_before(crossings, 5e-9, 64)
+
+
 def test_counts_between_feedback_edges():
     crossings = np.arange(0, 100) * 0.3125e-9 + 0.1e-9
     feedbacks = np.array([0.0, 10e-9, 19.375e-9])

@@ -130,6 +130,22 @@ def test_warm_start_places_first_error(tmp_path, first_error):
     assert int(rows[-1]["band"]) == 15
 
 
+@pytest.mark.parametrize("pre_error, first_error", [(112e-12, 20e-12), (-80e-12, 20e-12), (60e-12, -15e-12)])
+def test_warm_start_places_an_unplaced_edge_before_the_first(tmp_path, pre_error, first_error):
+    rows = run(tmp_path, CASES / "model_nominal.params", "--mode", "warm", "--band", "15", "--integral", "45.77",
+               "--first-error", str(first_error), "--pre-error", str(pre_error), "--cycles", "60", "--seed", "1",
+               "--noise", "none")
+    errors = column(rows, "error_s")
+    assert errors[0] == pytest.approx(pre_error, abs=0.05e-12)
+    assert errors[1] == pytest.approx(first_error, abs=0.05e-12)
+
+
+def test_pre_error_belongs_to_a_warm_start(tmp_path):
+    result = run(tmp_path, CASES / "model_nominal.params", "--mode", "cold", "--pre-error", "1e-11", "--cycles", "10",
+                 "--seed", "1", "--noise", "none", check=False)
+    assert result.returncode != 0 and "--pre-error" in result.stderr
+
+
 @pytest.mark.parametrize("first_error", [20e-12, -30e-12])
 def test_warm_start_corrects_a_small_error(tmp_path, first_error):
     rows = run(tmp_path, CASES / "model_nominal.params", "--mode", "warm", "--band", "15", "--integral", "45.77",

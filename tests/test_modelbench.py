@@ -471,20 +471,34 @@ def test_a_failing_model_run_fails(stand_in):
 def replay_with(monkeypatch, errors):
     record = {"error_s": np.array(errors, dtype=float)}
     monkeypatch.setattr(model, "run_model", lambda *arguments, **keywords: record)
-    transistor = {"band": 14, "integral": 43.3, "first_error_s": 20e-12, "errors_s": [20e-12, 18e-12, 15e-12]}
+    transistor = {"band": 14, "integral": 43.3, "first_error_s": 20e-12, "unplaced_error_s": 112e-12,
+                  "errors_s": [20e-12, 18e-12, 15e-12]}
     return model.replay_errors(None, {}, transistor)
 
 
-def test_replay_starts_at_the_first_feedback_edge(monkeypatch):
-    errors = replay_with(monkeypatch, [math.nan, math.nan, 20e-12, 17e-12, 14e-12, 12e-12])
+def test_replay_starts_at_the_placed_edge(monkeypatch):
+    errors = replay_with(monkeypatch, [math.nan, math.nan, 112e-12, 20e-12, 17e-12, 14e-12, 12e-12])
     assert errors.tolist() == pytest.approx([20e-12, 17e-12, 14e-12])
 
 
 def test_replay_with_too_few_edges_fails(monkeypatch):
-    with pytest.raises(BenchError, match="fewer than 3"):
-        replay_with(monkeypatch, [math.nan, 20e-12, 17e-12])
+    with pytest.raises(BenchError, match="fewer than 4"):
+        replay_with(monkeypatch, [math.nan, 112e-12, 20e-12, 17e-12])
+
+
+def test_replay_whose_placed_edge_misses_fails(monkeypatch):
+    with pytest.raises(BenchError, match="placed edge"):
+        replay_with(monkeypatch, [math.nan, 20e-12, 17e-12, 14e-12, 12e-12])
 
 
 def test_bench_refuses_an_unknown_mode():
     with pytest.raises(BenchError, match="unknown mode"):
         model.bench("whole")
+
+
+def test_replay_offset_is_the_transistor_frequency_less_the_chord():
+    measured = {"table": [(0, 3.30e9, 3.26e9), (1, 3.22e9, 3.18e9)]}
+    transistor = {"band": 1, "integral": 16.0, "dco_before_hz": 3.2108e9}
+    assert model.replay_offset(measured, transistor) == pytest.approx(+0.8e6, abs=1)
+    transistor["dco_before_hz"] = 3.2092e9
+    assert model.replay_offset(measured, transistor) == pytest.approx(-0.8e6, abs=1)
