@@ -33,24 +33,38 @@ corner of the run:
 ``loop_bench(conditions, measured)`` runs steps 3 to 5 from block figures that the caller
 gives (warm_band, warm_integral, balance_s as t_fb - t_ck, fine_gain_hz_per_unit), and
 steps 1 and 2 as well when ``measured`` is None. It returns the figures and the transistor
-run's band, integral, first error and signed errors in s. The first of the eleven errors
-is the placed one and the other ten follow the ten cycles. The agreement figure
-``loopmeasure.step_error_pct`` is the sum over those ten cycles of the absolute
-difference between the model's error and the transistor run's, divided by the sum of the
-transistor run's absolute errors, in percent.
+run's band, integral, first error, unplaced error, frequency before the first feedback edge
+and signed errors in s. The first of the eleven errors is the placed one and the other ten
+follow the ten cycles.
+
+As bench loop, ``benches/model.py loop`` measures the model's parameters without the noise
+sources and the disturbance run, runs both runs, and has the model replay the transistor
+run with the noise off. The replay starts from the same band, integral and placed first
+error. Its first feedback edge takes the transistor run's unplaced error and its second the
+placed one, and its DCO table is offset by the transistor run's frequency before the first
+feedback edge less the table's chord at the warm integral (replay_offset_mhz), since the
+fine bank is not linear. The agreement figure ``loopmeasure.step_error_pct`` is the sum
+over the eleven errors of the absolute difference between the model's error and the
+transistor run's, divided by the sum of the transistor run's absolute errors, in percent.
 
 2. Settled DCO reads
 ====================
 
-The tank's swing and frequency settle over about 20 ns after a start, because the tail
-gate filter is charged when the oscillation starts (failure note on the DCO read on a
-settling swing). Every fixed-code run therefore starts on the settled swing of its corner,
-and reads from 2 to 4.5 ns. The settled swing is taken once a bench from a 40 ns run at
-band 16 and fine 32, read over its last 10 ns. Later runs start with a differential step of
-0.106 times its amplitude about its common mode, and with the tail gate .ic that brings the
-gate's mean within 0.4 mV of the 40 ns run (up to three short runs). The short read at band
-16 and fine 32 less the 40 ns read is printed as settled_read_error_mhz. It must be within
-0.2 MHz, and it does not enter locked.
+Every fixed-code run starts on the settled swing of its corner and reads from 2 to 4.5 ns
+(failure note on the DCO read on a settling swing). The settled swing is taken once a bench
+from a 40 ns run at band 16 and fine 32, read over its last 10 ns. Later runs start with a
+differential step of 0.106 times its amplitude about its common mode, and with a tail gate
+.ic that brings the gate's mean within 0.4 mV of the tail diode's mean in the 40 ns run
+(up to three short runs).
+
+The tail gate sits behind a 1.3 us filter. In the product the tail's one-shot closes the
+bypass across that filter for about 0.17 us after the enable, so the gate settles on the
+diode's mean under oscillation. The 40 ns run starts from its DC point with the bypass
+open, and its own gate keeps the DC diode voltage, about 2.5 mV higher at typical, which
+would read about 0.7 MHz low (failure note on the DCO reads on the wrong tail gate
+voltage). The bench prints that difference as settled_gate_offset_mv. At typical, band 14
+and fine 41 read 3.20082 GHz this way, against 3.20098 GHz at the end of a 400 ns run of
+the same codes started by a step on DCO_EN (schematic).
 
 3. Transistor run
 =================
@@ -58,14 +72,20 @@ gate's mean within 0.4 mV of the 40 ns run (up to three short runs). The short r
 After reset the logic turns the bias and the DCO off, and the d_cosim wrapper writes the
 waits (2 cycles each), the warm band, the warm integral and the control word. The bench
 feeds these writes and the bias wait from a 500 MHz reference, and stretches the two
-cycles of the DCO wait to 80 ns, so that the tank restarts and settles before the
-divider's release. The 100 MHz reference then runs from the edge that starts gear 1. The
+cycles of the DCO wait to 160 ns, so that the tank restarts and settles before the
+divider's release. In the run started by a step on DCO_EN the frequency was 0.6 MHz above
+its final value 80 ns after the enable, where the tail's boost ends, and within 0.03 MHz of
+it from 160 ns on (typical, schematic). The 100 MHz reference then runs from the edge that starts gear 1. The
 edges at which the logic enables the DCO and starts gear 1 are taken from a run of the
 logic alone before the transistor run.
 
 The run stops on the first feedback edge, and the 100 MHz source is moved so that the
-second feedback edge, one reference period later, lands 20 ps after the balance point. The
-source is altered 2.5 ns after a rising edge, within the same run, with no second warm-up.
+second feedback edge lands 20 ps after the balance point. That edge is expected 32 DCO
+periods after the first, with the period measured in the run over the 64 tank cycles
+before the first edge. The source is altered 2.5 ns after a rising edge, within the same
+run, with no second warm-up. The first feedback edge meets the reference before the move,
+and the detector's decision there moves the fine code before the placed edge. Its error is
+printed as transistor_unplaced_error_ps.
 The run is judged on the cycle table that it writes (transistor_cycles.csv), by the rules
 below. The DCO cycles are counted on the tank's differential waveform between feedback
 edges, and the fine code of a cycle is the one that the logic holds at the middle of it.
@@ -125,7 +145,15 @@ is locked and the transistor run passes every rule of section 3.
    transistor_last_error_ps            Error after the tenth cycle
    band, integral, fine_gain_mhz...    Warm codes and fine gain of step 1
    balance_ps                          Detector balance point, t_fb - t_ck
-   settled_read_error_mhz              Short read less the 40 ns read (section 2)
+   settled_gate_offset_mv              Gate of the 40 ns run less the diode's mean
+                                       (section 2)
+   transistor_dco_offset_mhz           DCO frequency less 3.2 GHz over the 64 tank
+                                       cycles before the first feedback edge
+   transistor_unplaced_error_ps        Error of the first feedback edge, before the
+                                       reference is moved
+   replay_offset_mhz                   Frequency offset that the model's replay takes
+                                       (section 1)
+   step_error_pct                      Agreement of the model's replay (section 1)
    settle_cpu_s, transistor_cpu_s      CPU seconds of the two runs
    cpu_s                               CPU seconds of the whole bench
    ==================================  ================================================
