@@ -193,7 +193,7 @@ the model.
      - Known-record tests of the transistor-run rule (tests/test_looptwo.py): a dithered
        good loop passes, and a diverging loop, a reversed fine gain, a feedback period two
        bands off, a divide-by-30 and a garbled record each fail. The loop bench at typ,
-       slow and fast (signoff sim runs of the loop bench at commit 11c8462: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
+       slow and fast (whole CI run of commit 306afb6: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
    * - DR-16
      - Band and loaded integral reached the outputs on different edges, so the fine code
        read 32 for one or two edges, and only the d_cosim wrapper's forcing hid it.
@@ -209,8 +209,8 @@ the model.
      - A differential strobe path with cross-coupled outputs, the quad bench with
        lesca_div16 on STB0, one supply and falling edges.
      - Quad bench at typ, slow and fast, 30 samples each, with lesca_div16 on STB0, one
-       supply and rising and falling edges: worst 3.33, 3.46 and 2.66 degrees against 2
-       (schematic), from 7.1, 8.8 and 5.5. The row stays pending, with five attempts in
+       supply and rising and falling edges: worst 3.32, 3.46 and 2.66 degrees against 2
+       (schematic, whole CI run of commit 306afb6), from 7.1, 8.8 and 5.5. The row stays pending, with five attempts in
        the lesca_cml2cmos datasheet section. About half of the error is the I and Q skew
        of lesca_div2.
    * - DR-18
@@ -238,7 +238,7 @@ the model.
        model's jitter by source.
      - Noise sources at typ (schematic estimate): the tail's L(1 MHz) fell from -96.2 to
        -103.2 dBc/Hz with a 124 kHz filter and a larger mirror. The model bench prints
-       the jitter of each source (signoff sim model at typ, slow and fast: jitter 0.596, 0.573 and 0.647 ps, of which the tail alone 0.589, 0.564 and 0.643 ps, model estimate).
+       the jitter of each source (whole CI run of commit 306afb6 at typ, slow and fast: jitter 0.596, 0.531 and 0.641 ps, and 0.590, 0.517 and 0.637 ps with the tail alone, model estimate).
    * - DR-21
      - The integral to fine code path and the half-cycle decision path had negative slack
        at slow with a 5% derate.
@@ -269,14 +269,15 @@ the model.
      - Lock must be high through the whole of the last 60 cycles.
      - The loop bench prints the settling run's rise cycle at every corner, and the lock
        rule's tests (tests/test_loop.py) include a rise at cycle 170 of 200, which fails
-       (signoff sim runs of the loop bench at commit 11c8462: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
+       (whole CI run of commit 306afb6: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
    * - DR-25
      - The first whole CI took 194 CPU minutes before the new benches.
      - moderate
      - Measure only what a figure needs.
      - The whole CI run prints its CPU time. The quad bench's step went from 2 to 8 ps (about 30 to 9 CPU s a
        run, error within 0.01 deg on six samples), the dco bench from about 504 to 347 CPU s at typ, and the loop
-       bench leaves out the noise and disturbance runs that its replay does not use (pending loop_bench_cpu).
+       bench leaves out the noise and disturbance runs that its replay does not use. The whole CI run of commit
+       306afb6 took 202.2 CPU minutes and 34 minutes on 8 cores, over the 180 CPU minutes (pending ci_cpu).
    * - DR-26
      - A warm start that runs the full waits and a separate probe would cost about 90 CPU
        minutes a transistor run.
@@ -285,7 +286,7 @@ the model.
        moved inside the same run.
      - The wrapper writes the waits as two cycles, the reference runs fast during the
        register writes, and the reference is moved inside the transistor run. The loop
-       bench prints its CPU at every corner (signoff sim runs of the loop bench at commit 11c8462: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
+       bench prints its CPU at every corner (whole CI run of commit 306afb6: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
    * - DR-27
      - A 160 kHz tail filter would delay the DCO start past the 300 ns row.
      - serious
@@ -306,7 +307,7 @@ the model.
      - A run of up to 300 cycles.
      - The loop bench prints the settling run's rise cycle at every corner, and the lock
        rule's tests (tests/test_loop.py) include a rise at cycle 170 of 200, which fails
-       (signoff sim runs of the loop bench at commit 11c8462: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
+       (whole CI run of commit 306afb6: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
    * - DR-30
      - A restart that cleared the integral would never relock.
      - serious

@@ -242,8 +242,10 @@ The typical row was run once at 8 ps with ``signoff sim signoff/lesca.toml quad 
 -j 2`` at commit 11acc53. Its 30 samples gave a worst case of 3.32 deg, a median of 1.18 deg
 and 5 samples above 2 deg, against 3.33 deg, 1.18 deg and 5 samples at 2 ps. ngspice took
 8.4 CPU s a run on average, and the command took 256 CPU s (user and sys), about 4.3 CPU
-minutes for the corner against about 16 before. The slow and fast rows were not run at
-8 ps. The CPU figures were taken on a machine shared with other runs.
+minutes for the corner against about 16 before. The CPU figures were taken on a machine
+shared with other runs. In the whole CI run of commit 306afb6 the row gave a worst case of
+3.32, 3.46 and 2.66 deg at typ, slow and fast over 30 samples each at 8 ps (schematic),
+against 3.33, 3.46 and 2.66 deg at 2 ps.
 
 7. Open items
 =============

@@ -131,13 +131,11 @@ the fine code alone. The swing is given for the band nearest 3.2 GHz, and the ta
 is the mean over every run. settled_error_mhz is the difference between the band 0, fine 0
 run and the 40 ns run, and the project's settled_read row holds it to 0.2 MHz.
 
-The typical column below comes from the present bench. The slow and fast columns and the
-crossings come from an earlier bench, which ran each band run for 2.3 ns, read it after
-0.8 ns and kept the default trtol of 7. The slow column was also run before two further
-changes, which start the Q latch of lesca_div2 from an offset as well as the I latch, and set
-xmu to 0.49 in place of 0.5. Without them a run at the fast corner stopped with a time step
-too small. At fast, band 0, xmu 0.49 reads about 1.7 MHz higher than 0.5 (standalone run of
-the first three runs), and the settling run moves with it.
+The crossings below come from an earlier bench, which ran each band run for 2.3 ns, read it
+after 0.8 ns and kept the default trtol of 7. The Q latch of lesca_div2 starts from an offset
+as well as the I latch, and xmu is 0.49 in place of 0.5. Without them a run at the fast
+corner stopped with a time step too small. At fast, band 0, xmu 0.49 reads about 1.7 MHz
+higher than 0.5 (standalone run of the first three runs), and the settling run moves with it.
 
 The dco bench figures are given below at the three corners.
 
@@ -146,23 +144,24 @@ The dco bench figures are given below at the three corners.
    ===========================  ======  ======  ======  ====================================
    Figure                       typ     slow    fast    Unit
    ===========================  ======  ======  ======  ====================================
-   fmin_ghz                     2.908   2.795   3.020   GHz, lowest of all bands and codes
-   fmax_ghz                     3.537   3.436   3.633   GHz, highest of all bands and codes
-   overlap_min_mhz              17.0    11.1    24.2    MHz, smallest adjacent-band overlap
-   coverage_low_margin_pct      6.80    10.41   3.20    % below 3.12 GHz
-   coverage_high_margin_pct     7.82    4.75    10.76   % above 3.28 GHz
-   fine_range_steps_min         1.98    1.67    2.47    fine range over band step
-   kdco_fine_mhz                -0.621  -0.580  -0.679  MHz a fine unit near 3.2 GHz
-   kdco_band_mhz                -19.2   -21.7   -16.7   MHz a band near 3.2 GHz, fine 0
-   swing_v                      0.435   0.387   0.483   V single-ended peak near 3.2 GHz
-   tail_ma                      4.70    4.12    5.20    mA
-   settled_offset_mhz           0.018   0.052   0.015   MHz, band 0 fine 0 against 40 ns
-   settled_error_mhz            0.018   0.052   0.015   MHz, its magnitude
-   cpu_s                        347     687     616     s of ngspice CPU
+   fmin_ghz                     2.908   2.796   3.018   GHz, lowest of all bands and codes
+   fmax_ghz                     3.536   3.437   3.631   GHz, highest of all bands and codes
+   overlap_min_mhz              17.0    11.0    23.0    MHz, smallest adjacent-band overlap
+   coverage_low_margin_pct      6.80    10.37   3.26    % below 3.12 GHz
+   coverage_high_margin_pct     7.82    4.79    10.70   % above 3.28 GHz
+   fine_range_steps_min         1.98    1.64    2.39    fine range over band step
+   kdco_fine_mhz                -0.621  -0.569  -0.665  MHz a fine unit near 3.2 GHz
+   kdco_band_mhz                -19.2   -21.7   -16.8   MHz a band near 3.2 GHz, fine 0
+   swing_v                      0.435   0.389   0.509   V single-ended peak near 3.2 GHz
+   tail_ma                      4.70    4.28    5.44    mA
+   settled_offset_mhz           0.018   0.009   0.153   MHz, band 0 fine 0 against 40 ns
+   settled_error_mhz            0.018   0.009   0.153   MHz, its magnitude
+   cpu_s                        367     352     373     s of ngspice CPU
    ===========================  ======  ======  ======  ====================================
 
-Each column comes from ``signoff sim signoff/lesca.toml dco --corner CORNER`` (schematic),
-the typical column on commit fa86c8d. The band nearest 3.2 GHz at mid fine is band 14 at
+Each column comes from the whole CI run of commit 306afb6 (``bash .ci/run`` on a clean
+clone, schematic). The same bench gave the typical column within 0.01 on commit fa86c8d
+alone, in 347 CPU s. The band nearest 3.2 GHz at mid fine is band 14 at
 typical, 9 at slow and 21 at fast. The coverage rows hold the 1.5% margin of the tank budget
 at every corner, and the fine range is at least 1.5 band steps at every corner and 1.98 at
 typical.

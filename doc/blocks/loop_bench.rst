@@ -21,7 +21,7 @@ corner of the run:
    chord is corrected by one more read at its nearest code (section 2).
 2. Fourteen runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's balance
    point.
-3. One 9 ns run of lesca_div2, four lesca_cml2cmos and lesca_div16 from a DCO-like source
+3. One 9 ns run of lesca_div2, two lesca_cml2cmos and lesca_div16 from a DCO-like source
    gives the divider delays and edges for the fit of the settling run.
 4. The settling run has the oscillator and dividers behavioural, fitted to steps 1 and 3,
    with lesca_refbuf and lesca_bbpd on transistors and the logic in d_cosim. It starts from
@@ -161,10 +161,10 @@ is locked and the transistor run passes every rule of section 3.
 5. Results
 ==========
 
-The results below come from ``signoff sim signoff/lesca.toml loop --corner CORNER`` at each
-corner (``make lock-typ`` at typical), on the schematic with estimated wire loads. The
-corners were run one at a time while the whole transistor loop ran on another core. CPU is
-user plus system time of ngspice.
+The results below are those of the loop bench in the whole CI run of commit 306afb6
+(``bash .ci/run`` on a clean clone, all three corners on one 8-core machine together with
+the other benches), on the schematic with estimated wire loads. CPU is user plus system
+time of ngspice, and the whole bench's CPU includes the block runs of its model parameters.
 
 .. table:: Loop bench results, schematic
 
@@ -174,43 +174,47 @@ user plus system time of ngspice.
    locked                          1           1           1
    settle_locked                   1           1           1
    settle_gear_shift_cycle         45          45          45
-   settle_lock_rise_cycle          173         109         173
-   settle_final_error_ps           0.689       0.966       0.580
-   settle_worst_error_last60_ps    2.12        2.11        1.74
+   settle_lock_rise_cycle          173         173         173
+   settle_final_error_ps           0.522       1.036       0.692
+   settle_worst_error_last60_ps    1.48        1.98        2.01
    transistor_passed               1           1           1
    transistor_placed_ok            1           1           1
    transistor_count_min, _max      32, 32      32, 32      32, 32
-   transistor_period_worst_ps      -6.10       -5.35       -5.44
-   transistor_gain_ps_per_unit     2.15        2.07        2.22
-   gain expected (ps a unit)       1.98        1.89        2.10
-   transistor_mean_change_ps       -2.22       -2.51       -2.33
-   transistor_fall_ps              15.4        20.7        17.5
-   transistor_fall_predicted_ps    18.8        18.9        20.4
-   transistor_first_error_ps       18.8        22.9        20.4
-   transistor_last_error_ps        -3.37       -2.20       -2.90
-   band, integral                  15, 16.55   9, 41.44    20, 46.36
-   fine_gain_mhz_per_unit          -0.633      -0.604      -0.672
+   transistor_period_worst_ps      -4.14       -4.26       -6.73
+   transistor_gain_ps_per_unit     1.96        1.84        2.22
+   gain expected (ps a unit)       1.97        1.80        2.12
+   transistor_mean_change_ps       -2.29       -2.42       -2.74
+   transistor_fall_ps              15.3        11.8        16.0
+   transistor_fall_predicted_ps    19.1        18.0        21.2
+   transistor_first_error_ps       19.1        18.0        21.7
+   transistor_last_error_ps        -3.78       -6.16       -5.71
+   transistor_unplaced_error_ps    112.5       213.5       191.8
+   transistor_dco_offset_mhz       +0.424      +0.070      +0.261
+   band, integral                  14, 42.30   9, 35.70    20, 42.90
+   fine_gain_mhz_per_unit          -0.630      -0.575      -0.679
    balance_ps                      3.19        6.85        1.91
-   settled_read_error_mhz          -0.0071     -0.0144     +0.0255
-   settle_cpu_s                    77          58          61
-   transistor_cpu_s                623         556         641
-   cpu_s (whole bench)             1002        857         976
+   settled_gate_offset_mv          1.70        2.17        1.25
+   replay_offset_mhz               1.084       0.543       0.800
+   step_error_pct                  20.3        28.4        24.9
+   settle_cpu_s                    56          53          54
+   transistor_cpu_s                1046        972         1086
+   cpu_s (whole bench)             1601        1500        1664
    ==============================  ==========  ==========  ==========
 
-At every corner the transistor run's error crosses zero within the ten cycles and ends 2 to
-3.4 ps early. The fitted gain lies 5 to 10% above the chord gain of step 1, because the
-bank is steeper at the warm codes than between its ends. The error moves by -2.2 to
--2.5 ps a cycle on average, which is more than the proportional step alone. The loop runs
-about 0.4 MHz faster than its warm integral predicts, for a reason that was not isolated
-(failure note on the warm integral from the chord of the fine bank), and the gear-1
-integral takes that up over the run.
+At every corner the transistor run is placed within 2 ps of 20 ps, its error crosses zero
+within the ten cycles and ends 3.8 to 6.2 ps early, and the settling run's lock output rises
+at cycle 173 and stays high. The fitted gain lies within 5% of the chord gain. Before its
+first feedback edge the DCO runs 0.07 to 0.42 MHz above the frequency that its warm integral
+predicts, well under the 0.7 MHz of a fine unit, against 1.1 MHz before the reads were moved
+onto the tail diode's voltage and the DCO wait was lengthened (failure note on the DCO reads
+on the wrong tail gate voltage).
 
-The start of the transistor run, up to its first feedback edge, is 112 ns of the 227 ns
-simulated. By its share of time points in a standalone run of the same deck at typical, it
-takes about 46% of the run's CPU, some 290 CPU seconds. The 500 MHz reference for the
-register writes and the bias wait makes the start 78 ns shorter than a 100 MHz reference
-would, about 190 CPU seconds. The tank restarts from rest. At typical it starts about 35 ns
-after the enable and settles over the rest of the 80 ns DCO wait.
+The transistor run simulates about 300 ns, of which the 160 ns DCO wait and the fast
+register writes before it come first, and takes 970 to 1090 CPU seconds in the CI run
+against 911 s standalone at typical. The transistor run with the truncation tolerance at 14
+in place of 7 (typical, standalone, schematic) took 837 against 911 CPU seconds but ran
+0.74 MHz slower before its first feedback edge, since the larger steps warp the tank
+frequency further, so it is not used.
 
 6. Whole transistor loop
 ========================
@@ -242,9 +246,43 @@ drifted from its warm start.
    CPU                       7028 s
    ========================  ==========
 
-7. Open points
+7. Model agreement
+==================
+
+The row model_agreement asks for at most 20% at every corner. Three attempts are recorded
+below. Each figure is the model's replay against the transistor run of the same bench
+(model and schematic).
+
+.. table:: Attempts at the model agreement row
+
+   =======  ==============================================================  ====================
+   Attempt  Change                                                          step_error_pct
+   =======  ==============================================================  ====================
+   1        Replay from the placed edge, on the DCO table's chord between   232, 198, 204
+            fine 0 and 64 (signoff sim runs at commit 2089328)
+   2        Reads on the tail diode's gate voltage, a 160 ns DCO wait, the   31.0 (typ)
+            reference placed from the measured DCO period, and the replay
+            offset to the transistor run's frequency before its first
+            feedback edge (signoff sim loop at typ, standalone)
+   3        The replay's first feedback edge also takes the transistor      20.3, 28.4, 24.9
+            run's unplaced error, so that the decision made there moves
+            the model's code too (CI of commit 306afb6)
+   =======  ==============================================================  ====================
+
+In attempt 2 the model's errors matched the transistor run's one cycle later within about
+2 ps, because the transistor run's detector decides once on the unplaced first edge before
+the placed one. Attempt 3 removed that lag. What is left has two causes seen in the cycle
+tables at typical. The delta-sigma modulator holds another phase of its dither at the placed
+edge in the model than in the transistor run, whose waits run on the 500 MHz start
+reference, so the codes of cycles 2 to 4 alternate one cycle apart (42, 41, 42, 41 on
+transistors against 42, 41, 41, 42 in the model). The error near zero also falls within a
+fraction of a ps of the balance point in cycle 6 (+0.08 ps on transistors, +0.01 ps in the
+model), where the two detectors take different decisions, and the model then turns two
+cycles later. The row stays pending with its best figure, 20.3% at typical and 28.4% worst.
+
+8. Open points
 ==============
 
-The agreement figure step_error_pct is not printed until the loop model can replay the
-transistor run's start. The gain rule takes the chord gain of the fine bank, which the
-transistor runs exceed by up to 10%.
+The gain rule takes the chord gain of the fine bank. The replay's dither phase follows from
+the count of reference edges since the warm codes were loaded, which the model does not yet
+take from the transistor run.

@@ -236,3 +236,53 @@ hand at typ against 102 s here.
 The bench is over its 6 CPU minutes at every corner. The DCO reads, the balance and
 detector runs, the noise sources and the disturbance take 390 CPU seconds at typ, more
 than the budget before the code step and start-up runs are counted.
+
+7. Results on the present design
+================================
+
+The figures and CPU below come from the model bench in the whole CI run of commit 306afb6
+(``bash .ci/run`` on a clean clone), on the merged design with the 124 kHz tail filter, the
+differential strobe path and the DCO reads landed on the tail diode's voltage (loop bench
+datasheet, section 2). The loop figures are from the model, with its parameters from
+schematic transistor runs, and the jitter is an estimate from simulated device noise and
+sensitivities.
+
+.. table:: Model figures of the present design (model, parameters from the schematic)
+
+   =========================  ==============  =========  =========  =========
+   Figure                     Row             typ        slow       fast
+   =========================  ==============  =========  =========  =========
+   lock_time_us               at most 20      13.83      13.19      13.83
+   lock_time_noise_us         none            12.55      13.18      12.55
+   jitter_ps                  at most 1.5     0.596      0.531      0.641
+   jitter_dco_core_ps         none            0.565      0.510      0.610
+   jitter_dco_tail_ps         none            0.590      0.517      0.637
+   jitter_refbuf_ps           none            0.561      0.510      0.610
+   jitter_dividers_ps         none            0.561      0.511      0.610
+   jitter_bbpd_ps             none            0.562      0.515      0.610
+   deterministic_jitter_ps    none            0.558      0.509      0.610
+   spur_dbc                   at most -40     -67.37     -68.68     -67.67
+   bandwidth_mhz              1 to 4          3.25       2.59       2.72
+   =========================  ==============  =========  =========  =========
+
+Every row of the model is met at the three corners, and the stretch row of 1.0 ps as well.
+The noiseless loop gives 0.51 to 0.61 ps on its own, from the delta-sigma quantisation and
+the bang-bang limit cycle, so each device source adds little above it.
+
+The CPU of the same runs is given below. The bench stays over its 6 CPU minutes, and the
+whole CI run is listed against its budget (pending ci_cpu).
+
+.. table:: CPU seconds of the model bench in the CI run
+
+   ========================  =======  =======  =======
+   Part                      typ      slow     fast
+   ========================  =======  =======  =======
+   DCO reads                 299.0    256.8    303.2
+   Balance and detector      59.1     60.9     63.4
+   Divider                   20.0     19.7     18.2
+   Code steps                74.6     92.2     94.5
+   Start-up                  25.8     33.3     36.6
+   Noise sources             97.8     112.2    107.0
+   Disturbance               119.5    116.3    140.5
+   Total (cpu_s)             723.3    721.2    790.0
+   ========================  =======  =======  =======

@@ -42,44 +42,47 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 ## 2. Results
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
-passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). The figures come from
-`signoff sim signoff/lesca.toml BENCH --corner ...` runs of each bench on the merged design
-of this commit (dco, model, loop and power), and from the block datasheet sections for the
-benches whose files did not change after their own runs (bank, quad, stress, div16,
-startup, logic, reset). They are not yet from a whole CI run. Transistor figures are from
-the schematic, and model figures are estimates from simulated device noise and
-sensitivities. Rows not met or not built are listed in `signoff/pending`, which CI prints.
+passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
+CI run of commit 306afb6 (`bash .ci/run` on a clean clone, 34 minutes on 8 cores, 202 CPU
+minutes), which ended SIGNOFF OPEN with every failing row on the pending list. Transistor
+figures are from the schematic, and model figures are estimates from simulated device noise
+and sensitivities. Rows not met or not built are listed in `signoff/pending`, which CI
+prints.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| coverage_low | ≤ 3.12 GHz | 2.908 | 2.796 | 3.020 | schematic |
-| coverage_high | ≥ 3.28 GHz | 3.538 | 3.438 | 3.633 | schematic |
-| band_overlap | ≥ 0.1 MHz | 17.5 | 11.2 | 24.2 | schematic |
+| coverage_low | ≤ 3.12 GHz | 2.908 | 2.796 | 3.018 | schematic |
+| coverage_high | ≥ 3.28 GHz | 3.536 | 3.437 | 3.631 | schematic |
+| band_overlap | ≥ 0.1 MHz | 17.0 | 11.0 | 23.0 | schematic |
 | bank_q | ≥ 40 | 203 | 136 | 265 | schematic |
-| lock_typical, lock_corners | ≥ 1 | 0 | 0 | 0 | schematic, pending |
-| model_agreement | ≤ 20 % | 232 | 198 | 204 | model and schematic, pending |
+| lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, with a behavioural settling run |
+| model_agreement | ≤ 20 % | 20.3 | 28.4 | 24.9 | model and schematic, pending |
 | power | ≤ 40 mW | 14.7 | – | – | schematic, logic from synthesis |
-| lock_time | ≤ 20 us | 13.2 | 13.8 | 14.5 | model |
-| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.596 | 0.573 | 0.647 | model, estimate |
-| reference_spur | ≤ -40 dBc | -67.3 | -64.7 | -69.4 | model |
-| bandwidth | 1 to 4 MHz | 3.23 | 2.87 | 3.25 | model |
-| quadrature | ≤ 2 deg | 3.33 | 3.46 | 2.66 | schematic, pending |
+| lock_time | ≤ 20 us | 13.8 | 13.2 | 13.8 | model |
+| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.596 | 0.531 | 0.641 | model, estimate |
+| reference_spur | ≤ -40 dBc | -67.4 | -68.7 | -67.7 | model |
+| bandwidth | 1 to 4 MHz | 3.25 | 2.59 | 2.72 | model |
+| quadrature | ≤ 2 deg | 3.32 | 3.46 | 2.66 | schematic, 30 samples a corner, pending |
 | logic_bench | 0 | 0 | – | – | model with the Verilated logic |
 | calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
 | reset_test | 0 | 0 | – | – | Icarus, RTL and kit-cell netlist |
 | flow rows | | not built | | | pending |
-| varactor_stress | ≤ 1.65 V | 1.355 | 1.255 | 1.466 | schematic |
+| varactor_stress | ≤ 1.65 V | 1.349 | 1.252 | 1.470 | schematic |
 | divider_speed | ≥ 1 | 2.73 | 2.03 | 3.53 | schematic |
-| settled_read | ≤ 0.2 MHz | 0.013 | 0.006 | 0.015 | schematic |
+| settled_read | ≤ 0.2 MHz | 0.018 | 0.009 | 0.153 | schematic |
 | startup_bias | ≤ 500 ns | 10.7 | 15.1 | 7.4 | schematic |
-| startup_dco | ≤ 300 ns | 30.1 | 49.1 | 19.9 | schematic |
+| startup_dco | ≤ 300 ns | 29.5 | 48.6 | 19.7 | schematic |
 
-The loop rows are judged in two runs, as the specification allows: a settling run with the
-oscillator and dividers behavioural, fitted at the corner, and ten reference cycles of the
-whole transistor loop. Run inside the model bench's block runs, the transistor run misses
-its first-error placement and the fall of its error at every corner, so loop.locked is 0;
-run standalone with its own settled warm codes, the same bench gave 1 at every corner
-(loop bench datasheet section). The cause is listed in `signoff/pending`.
+loop.locked comes from two runs, as the specification allows. The settling run has the
+oscillator and dividers behavioural, fitted to transistor runs at the corner, with the
+detector and reference buffer on transistors and the logic in d_cosim, for up to 300
+cycles. The transistor run is the whole lesca_pll on transistors with the logic in
+d_cosim, for ten reference cycles after a placed first error of 20 ps. locked is 1 only
+when both pass (loop bench datasheet section). The whole transistor loop of up to 300
+cycles runs outside CI (`make loop-whole`).
+
+The whole CI takes 202 CPU minutes against a budget of 180, and is listed in
+`signoff/pending` (ci_cpu).
 
 ## 3. Tools
 
