@@ -15,3 +15,10 @@ loop-plot:
 # Run after 'make lock-typ', which leaves the cycle table of the settling run.
 lock-plot:
 	$(PYTHON) benches/loop.py --plot $(SETTLE_RUN)/settle_cycles.csv doc/img/lock_transient.png "$(SETTLE_TITLE)"
+
+# Run after a model bench run at typical; MODEL_PLOT_RUN names the run in the titles.
+MODEL_PLOT_DIR ?= $(BUILD)/signoff/lesca/spec/model/typ
+MODEL_PLOT_RUN ?= model bench at typical
+.PHONY: model-plots
+model-plots:
+	$(PYTHON) tools/model_plots.py $(MODEL_PLOT_DIR) "$(MODEL_PLOT_RUN)"

@@ -286,3 +286,11 @@ whole CI run is listed against its budget (pending ci_cpu).
    Disturbance               119.5    116.3    140.5
    Total (cpu_s)             723.3    721.2    790.0
    ========================  =======  =======  =======
+
+The phase noise of the 3.2 GHz output by source (doc/img/phase_noise_typ.png) and the eight
+noiseless cold starts (doc/img/cold_start_typ.png) are drawn from the typical model runs of
+the same CI run by ``make model-plots`` (tools/model_plots.py), with the run named in their
+titles. The phase noise is the model's estimate, averaged in 80 log-spaced bins of the
+spectrum from which the jitter is integrated. The peaks near 1.6 and 25 MHz appear in the
+noiseless run as well, so they come from the loop's own quantisation and not from device
+noise.

@@ -140,4 +140,4 @@ lesca_bias, lesca_pll, lesca_ctrl, the loop model (lesca_model) with its bench
 settling run, and the sizing tables. `doc/design_review.rst` lists the review findings with
 the test or run that covers each, `doc/loop_swaps.rst` records the closing of the loop block
 by block, and `doc/failures/` holds a short note on each design failure met, with its cause
-and fix. Plots are in `doc/img/`.
+and fix. Plots are in `doc/img/`: the tuning curves, the settling run's lock transient, the whole transistor loop at typical, and the model's phase noise by source and cold starts (`make model-plots`).
