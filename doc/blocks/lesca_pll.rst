@@ -90,8 +90,9 @@ specification allows, and is described in the loop bench section. The whole run 
 steps below at the corner of the run, with no result shared with other benches.
 
 1. A 40 ns run of lesca_pll at band 16 and fine 32 gives the settled swing, common mode and
-   tail gate voltage. Up to three 4.5 ns runs then find the tail gate .ic that starts later
-   runs within 0.4 mV of that gate voltage.
+   the tail diode's mean voltage, on which the tail's one-shot settles the gate in the
+   product. Up to three 4.5 ns runs then find the tail gate .ic that starts later runs
+   within 0.4 mV of that voltage.
 2. Fixed-code runs of 4.5 ns on the settled swing, read from 2 ns, take both fine ends of up
    to four bands and find the band whose fine range holds 3.2 GHz between units 4 and 60.
    The integral from the chord between the fine ends is corrected by one more read at its
@@ -101,10 +102,10 @@ steps below at the corner of the run, with no result shared with other benches.
    the offset t_fb - t_ck at its pins for equal early and late decisions.
 4. A 200 ns run of the logic alone on a 100 MHz reference gives the reference edges on which
    lesca_ctrl enables the DCO and starts gear 1. In the loop run the register writes and the
-   bias wait then run on a 2 ns reference, and the DCO wait is stretched to 80 ns.
+   bias wait then run on a 2 ns reference, and the DCO wait is stretched to 160 ns.
 5. The loop run stops on the first feedback edge and moves the 100 MHz source, 2.5 ns after
    a rising edge while it is high, so that the second feedback edge lands 30 ps after the
-   balance point. It then runs until 60 cycles after the lock output rises, or 300 cycles.
+   balance point, with the DCO period measured over the 64 tank cycles before the first. It then runs until 60 cycles after the lock output rises, or 300 cycles.
 
 The time error of a cycle is t_fb - t_ref - balance, with t_ref the rising edge of CLK_REF
 and t_fb the rising edge of the divider's OUT at VDD/2, so a feedback edge that leads gives
@@ -125,7 +126,7 @@ last 60 cycles and every error there is within 5 ps. The figures are listed belo
    worst_error_last60_ps     Largest magnitude of the time error over the last 60 cycles
    band, integral            Warm-start band and integral (fine units)
    balance_ps                Detector balance point, t_fb - t_ck
-   settled_read_error_mhz    Short read at band 16 and fine 32 less the 40 ns read
+   settled_gate_offset_mv    Tail gate of the 40 ns run less the tail diode's mean
    loop_cpu_s                CPU seconds of the loop run
    cpu_s                     CPU seconds of the whole bench
    ========================  ============================================================
