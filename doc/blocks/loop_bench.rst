@@ -224,27 +224,33 @@ first error of 30 ps, until 60 cycles after the lock output rises and 300 cycles
 It is judged like the settling run and writes its cycle table, from which
 ``make loop-plot`` draws doc/img/whole_loop_typ.png.
 
-The run was made once, at typical, from the loop bench's own settled warm codes with the
-nearest-code correction and the warm start in lesca_ctrl (``make loop-whole`` at commit 2433793, schematic,
-before the tail's 124 kHz filter was merged). The table below gives what it printed.
-doc/img/whole_loop_typ.png was not redrawn from it and still shows the earlier run that
-drifted from its warm start.
+The run was first made at commit 2433793, before the tail's 124 kHz filter was merged, and
+locked (rise at cycle 160, 220 cycles, final error 1.01 ps, 7028 CPU s). It was made again
+on the present loop code (``make loop-whole`` at commit 11c8462, typical, schematic), with
+the reads on the tail diode's voltage and the 160 ns DCO wait. The table below gives what
+that run printed, and doc/img/whole_loop_typ.png is drawn from its cycle table.
 
-.. table:: Whole transistor loop, typical corner (schematic)
+.. table:: Whole transistor loop, typical corner (schematic, commit 11c8462)
 
    ========================  ==========
    Figure                    Value
    ========================  ==========
-   locked                    1
-   warm band, integral       15, 16.546
-   first error               30.1 ps
+   locked                    0
+   warm band, integral       14, 42.30
+   first error               30.4 ps
    gear shift cycle          32
-   lock rise cycle           160
-   cycles run                220
-   final error               1.01 ps
-   worst of the last 60      2.19 ps
-   CPU                       7028 s
+   lock rise cycle           288
+   cycles run                300
+   final error               0.98 ps
+   worst of the last 60      2.36 ps
+   CPU                       10772 s
    ========================  ==========
+
+The error stays within 5 ps from cycle 125 to the end and within 2.4 ps over the last 60
+cycles, but the lock output rises only at cycle 288, so the run reaches its limit of 300
+cycles before the lock output has been high for 60 and locked is 0. After the gear shift
+the error moved out to about -8 ps over cycles 60 to 124 while the tracking integral took
+up the DCO's offset (failure note on the late lock of the whole transistor loop).
 
 7. Model agreement
 ==================
