@@ -18,13 +18,9 @@ import numpy as np                # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import jittermeasure, modelmeasure  # noqa: E402
+from benches import jittermeasure, model, modelmeasure  # noqa: E402
 
-F_REF         = 100e6
 F_DCO         = 3.2e9
-SKIP          = 5000
-SOURCES       = ("all", "dco_core", "dco_tail", "refbuf", "dividers", "bbpd", "none")
-COLD_RUNS     = 8
 BINS          = 80
 COLD_SHOWN_US = 20
 
@@ -32,8 +28,8 @@ COLD_SHOWN_US = 20
 def phase_noise(record):
     """Single-sideband phase noise in dBc/Hz of the 3.2 GHz output, averaged in BINS log-spaced
     bins, and the rms jitter in s."""
-    output = record["output_s"][SKIP:]
-    frequency, density = jittermeasure.spectrum(output, F_REF)
+    output = record["output_s"][model.JITTER_SKIP:]
+    frequency, density = jittermeasure.spectrum(output, model.F_REF)
     edges = np.geomspace(jittermeasure.F_LOW, jittermeasure.F_HIGH, BINS + 1)
     centres, levels = [], []
     for low, high in zip(edges[:-1], edges[1:]):
@@ -41,12 +37,15 @@ def phase_noise(record):
         if np.any(inside):
             centres.append(math.sqrt(low * high))
             levels.append(10 * math.log10((2 * math.pi * F_DCO) ** 2 * np.mean(density[inside]) / 2))
-    return np.array(centres), np.array(levels), jittermeasure.integrated_jitter(output, F_REF)
+    return np.array(centres), np.array(levels), jittermeasure.integrated_jitter(output, model.F_REF)
 
 
 def plot_phase_noise(folder, run, output):
+    # the sources of the run's own parameter file, between all sources on and none
+    parameters = modelmeasure.read_parameters(folder / f"model_{folder.name}.params")
+    sources = ["all"] + [source[1] for source in parameters["sources"]] + ["none"]
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for source in SOURCES:
+    for source in sources:
         path = folder / f"model_jitter_{source}.csv"
         frequency, level, jitter = phase_noise(modelmeasure.read_record(path))
         label = "noise off" if source == "none" else source.replace("_", " ")
@@ -63,11 +62,11 @@ def plot_phase_noise(folder, run, output):
 
 def plot_cold_start(folder, run, output):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for index in range(COLD_RUNS):
+    for index in range(model.START_PHASES):
         record = modelmeasure.read_record(folder / f"model_cold_none_{index}.csv")
         shown = np.isfinite(record["error_s"])
         axes.plot(record["time_s"][shown] * 1e6, record["error_s"][shown] * 1e12, linewidth=0.8,
-                  label=f"start phase {index / COLD_RUNS:.3f}")
+                  label=f"start phase {index / model.START_PHASES:.3f}")
     axes.axhspan(-5, 5, color="0.85", zorder=0)
     axes.set_ylim(-200, 200)
     axes.set_xlim(0, COLD_SHOWN_US)
