@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dcomeasure, spicebench  # noqa: E402
+from benches import dcomeasure, spicebench, waveform  # noqa: E402
 
 BANDS       = 32
 FINE_ENDS   = (0, 64)
@@ -176,8 +176,7 @@ def window(time, values, start, stop):
 
 def read_settle(path):
     """Frequency, swing, tail current and HELD node means of a settle run."""
-    columns = (0,) + tuple(range(1, 2 * (3 + len(HELD)), 2))
-    time, differential, positive, current, *held = dcomeasure.read_waveform(path, columns)
+    time, differential, positive, current, *held = waveform.read_pairs(path, 3 + len(HELD), dcomeasure.MeasureError)
     found = {
         "frequency": window_frequency(time, differential, time[0], time[-1]),
         "swing": 0.5 * dcomeasure.peak_swing(time, differential),
@@ -190,7 +189,7 @@ def read_settle(path):
 
 def read_run(path):
     """Frequency, single-ended swing and tail current of one run, read after READ_DELAY."""
-    time, differential, positive, current = dcomeasure.read_waveform(path, (0, 1, 3, 5))
+    time, differential, positive, current = waveform.read_pairs(path, 3, dcomeasure.MeasureError)
     part, (differential, positive, current) = window(time, (differential, positive, current), READ_DELAY, RUN_STOP)
     return (window_frequency(part, differential, READ_DELAY, RUN_STOP), dcomeasure.peak_swing(part, positive),
             dcomeasure.cycle_mean(part, current, differential))

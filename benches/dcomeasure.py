@@ -7,6 +7,8 @@ import math
 
 import numpy as np
 
+from benches import waveform
+
 COVERAGE_LOW_GHZ  = 3.12
 COVERAGE_HIGH_GHZ = 3.28
 CENTER_GHZ        = 3.2
@@ -18,32 +20,9 @@ class MeasureError(ValueError):
 
 
 # ---------------------------------------------------------------- waveforms
-def read_waveform(path, columns):
-    """Columns of an ngspice wrdata file as arrays; a missing, empty or short file raises MeasureError."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if data.shape[0] < 3 or data.shape[1] <= max(columns):
-        raise MeasureError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
-    return [data[:, column] for column in columns]
-
-
-def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasureError("time and value must be equal one-dimensional arrays of three points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, value
-
-
 def rising_crossings(time, value, start=0.0):
     """Times at which value rises through zero after start, linearly interpolated."""
-    time, value = _checked(time, value)
+    time, value = waveform.checked(time, value, MeasureError)
     index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
     before, after = value[index], value[index + 1]
     crossings = time[index] - before * (time[index + 1] - time[index]) / (after - before)
@@ -60,7 +39,7 @@ def crossing_frequency(time, value, start=0.0, cycles=3):
 
 def cycle_mean(time, value, reference, start=0.0):
     """Mean of value over the whole cycles of reference between its first and last rising crossing after start."""
-    time, value = _checked(time, value)
+    time, value = waveform.checked(time, value, MeasureError)
     crossings = rising_crossings(time, reference, start)
     if crossings.size < 2:
         raise MeasureError(f"{crossings.size} rising crossings after {start:g} s, 2 needed")
@@ -72,7 +51,7 @@ def cycle_mean(time, value, reference, start=0.0):
 
 def peak_swing(time, value, start=0.0):
     """Half the peak-to-peak value after start."""
-    time, value = _checked(time, value)
+    time, value = waveform.checked(time, value, MeasureError)
     window = value[time >= start]
     if window.size < 3:
         raise MeasureError(f"fewer than three points after {start:g} s")

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dco, dcomeasure, spicebench  # noqa: E402
+from benches import dco, dcomeasure, spicebench, waveform  # noqa: E402
 
 RATIO        = 16
 PERIODS      = 6
@@ -88,7 +88,7 @@ def counts_at(conditions, frequency):
     deck = conditions.deck(f"lesca_div16 at {frequency / 1e9:.4f} GHz", deck_body(frequency, conditions.vdd))
     spicebench.run(conditions, "div16", deck, 5)
     try:
-        time, clock, _, output = dcomeasure.read_waveform(conditions.folder / "div16.txt", (0, 1, 2, 3))
+        time, clock, output = waveform.read_pairs(conditions.folder / "div16.txt", 2, dcomeasure.MeasureError)
         threshold = conditions.vdd / 2
         return divides(rising_edges(time, clock, threshold), rising_edges(time, output, threshold))
     except dcomeasure.MeasureError as error:

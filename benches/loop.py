@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dcomeasure, loopmeasure, spicebench             # noqa: E402
+from benches import dcomeasure, loopmeasure, spicebench, waveform   # noqa: E402
 from benches.mixedmeasure import balance_ps, bisect                  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -295,8 +295,8 @@ def dco_run(conditions, name, band, units, stop, start, settle):
                                                      dco_body(conditions.vdd, band, units, name, stop, start),
                                                      DCO_LEAVES + ["lesca_pll"]))
     try:
-        time, differential, total, gate, diode = dcomeasure.read_waveform(conditions.folder / f"{name}.txt",
-                                                                          [0, 1, 3, 5, 7])
+        time, differential, total, gate, diode = waveform.read_pairs(conditions.folder / f"{name}.txt", 4,
+                                                                     dcomeasure.MeasureError)
         return {"frequency": dcomeasure.crossing_frequency(time, differential, settle, cycles=3),
                 "amplitude": dcomeasure.peak_swing(time, differential, settle),
                 "common_mode": 0.5 * dcomeasure.cycle_mean(time, total, differential, settle),
@@ -646,7 +646,7 @@ def cycle_records(conditions, name):
     """Reference edges, feedback edges and the logic's outputs sampled at each reference edge."""
     folder = conditions.folder
     try:
-        time, (reference, feedback) = loopmeasure.read_columns(folder / f"{name}.txt", 2)
+        time, reference, feedback = waveform.read_pairs(folder / f"{name}.txt", 2, loopmeasure.MeasureError)
         changes = loopmeasure.read_vcd(folder / f"{name}.vcd")
         references = loopmeasure.edges(time, reference, conditions.vdd / 2)
         feedbacks = loopmeasure.edges(time, feedback, conditions.vdd / 2)
@@ -689,7 +689,7 @@ def placed_records(conditions, name, balance_s):
     """
     folder = conditions.folder
     try:
-        time, (reference, feedback, tank) = loopmeasure.read_columns(folder / f"{name}.txt", 3)
+        time, reference, feedback, tank = waveform.read_pairs(folder / f"{name}.txt", 3, loopmeasure.MeasureError)
         changes = loopmeasure.read_vcd(folder / f"{name}.vcd")
         references = loopmeasure.edges(time, reference, conditions.vdd / 2)
         every = loopmeasure.edges(time, feedback, conditions.vdd / 2)

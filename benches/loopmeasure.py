@@ -24,21 +24,6 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------- records
-def read_columns(path, columns):
-    """Numeric columns of an ngspice wrdata file; each vector comes as a time and value pair."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is not a numeric table: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise MeasureError(f"{path} holds {data.shape[1]} columns in {data.shape[0]} rows, "
-                           f"expected {2 * columns} columns")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
-
 def read_vcd(path):
     """Value changes of every signal in a VCD file, as {name: [(time_s, value), ...]}."""
     path = Path(path)

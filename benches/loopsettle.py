@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loop, loopmeasure, spicebench                   # noqa: E402
+from benches import loop, loopmeasure, spicebench, waveform         # noqa: E402
 from benches.mixedmeasure import balance_ps, bisect                  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -314,7 +314,7 @@ def measure_divider(conditions, name="settle_divider"):
                                                      divider_body(conditions.vdd, name)))
     names = ("clock", "stb0", "o7", "s7", "out", "outb")
     try:
-        time, columns = loopmeasure.read_columns(conditions.folder / f"{name}.txt", len(names))
+        time, *columns = waveform.read_pairs(conditions.folder / f"{name}.txt", len(names), loopmeasure.MeasureError)
     except loopmeasure.MeasureError as error:
         raise spicebench.BenchError(f"divider run {name}: {error}") from None
     return divider_timing(time, dict(zip(names, columns)), conditions.vdd)
@@ -437,7 +437,7 @@ def model_edges(path, feedbacks, vdd):
     if len(feedbacks) == 0:
         raise spicebench.BenchError("the settling run shows no feedback edge")
     try:
-        time, (out, outb) = loopmeasure.read_columns(path, 2)
+        time, out, outb = waveform.read_pairs(path, 2, loopmeasure.MeasureError)
         edge_at = float(feedbacks[-1])
         return {"out_edge_s": transition(time, out, vdd, True, edge_at),
                 "skew_s": crossing_after(time, outb, vdd / 2, False, edge_at - STROBE_PERIOD / 2) - edge_at}

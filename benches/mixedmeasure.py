@@ -4,32 +4,10 @@
 """Bisection, decision and settling figures of the detector and start-up benches."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 
 from benches.spicebench import BenchError
-
-
-# ---------------------------------------------------------------- records
-def read_columns(path, columns):
-    """Time and value columns of an ngspice wrdata file, one time and value pair a vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} does not exist")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is not a numeric table: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise BenchError(f"{path} holds {data.shape[1]} columns in {data.shape[0]} rows, "
-                         f"expected {2 * columns} columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{path} has a time column that does not rise")
-    return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
 # ---------------------------------------------------------------- balance point

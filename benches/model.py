@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import (bbpd, dcomeasure, jittermeasure, loop, loopmeasure, loopsettle, looptwo,  # noqa: E402
-                     modelmeasure, spicebench, spur)
+                     modelmeasure, spicebench, spur, waveform)
 from benches.mixedmeasure import worst_decision_ps                                  # noqa: E402
 from benches.noise import sources as noise_sources                                  # noqa: E402
 
@@ -170,7 +170,7 @@ def step_body(vdd, band, units, nets, moving, record, stop):
 
 def crossings(conditions, name):
     try:
-        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+        time, differential = waveform.read_pairs(conditions.folder / f"{name}.txt", 1, dcomeasure.MeasureError)
         return dcomeasure.rising_crossings(time, differential)
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"step run {name}: {error}") from None
@@ -209,7 +209,7 @@ def measure_steps(conditions, band, integral):
     spicebench.run(conditions, name, conditions.deck("lesca_pll fixed codes", body, loop.DCO_LEAVES + ["lesca_pll"]))
     still = crossings(conditions, name)
     try:
-        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+        time, differential = waveform.read_pairs(conditions.folder / f"{name}.txt", 1, dcomeasure.MeasureError)
         swing = dcomeasure.peak_swing(time, differential, BAND_STOP - 1e-9)
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"fixed-code run: {error}") from None
@@ -281,7 +281,7 @@ def measure_startup(conditions, band, integral, swing):
     body = startup_body(conditions.vdd, band, round(integral), name, STARTUP_STOP_SHARE * swing / 2)
     spicebench.run(conditions, name, conditions.deck("lesca_pll DCO start-up", body, loop.DCO_LEAVES + ["lesca_pll"]))
     try:
-        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+        time, differential = waveform.read_pairs(conditions.folder / f"{name}.txt", 1, dcomeasure.MeasureError)
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"start-up run: {error}") from None
     delay = modelmeasure.swing_reached(time, differential, ENABLE_AT, STARTUP_SHARE * swing)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import quadmeasure, spicebench  # noqa: E402
+from benches import quadmeasure, spicebench, waveform  # noqa: E402
 
 CLOCK_HZ   = 3.2e9
 SWING_V    = 0.35
@@ -94,7 +94,8 @@ def deck_body(clock_hz=CLOCK_HZ, swing_v=SWING_V):
 def figures(conditions, log):
     currents = spicebench.measures(log, ["idiv_avg", "ibuf_avg", "icnt_avg"])
     try:
-        waves = quadmeasure.read_waveforms(conditions.folder / "quad.txt", ["clock", "master", *PHASES, "fb"])
+        waves = waveform.read_named(conditions.folder / "quad.txt", ["clock", "master", *PHASES, "fb"],
+                                    quadmeasure.MeasureError)
         level = conditions.vdd / 2
         time = waves["time"]
         rises = [quadmeasure.crossings(time, waves[phase], level, True, SETTLE) for phase in PHASES]

@@ -3,9 +3,9 @@
 # ============================================================================
 """Quadrature error, duty cycle and delay of the four strobe phases from ngspice waveforms."""
 
-import re
-
 import numpy as np
+
+from benches import waveform
 
 PHASES      = ("stb0", "stb90", "stb180", "stb270")
 MIN_CYCLES  = 4
@@ -17,44 +17,9 @@ class MeasureError(ValueError):
 
 
 # ---------------------------------------------------------------- waveforms
-def read_waveforms(path, names):
-    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames, plus time.
-
-    A node voltage may be named with or without v(), so v(stb0) is found as stb0.
-    """
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if not header or data.size == 0:
-        raise MeasureError(f"{path} holds no data")
-    if data.shape[1] != len(header):
-        raise MeasureError(f"{path} has {data.shape[1]} columns under {len(header)} names")
-    columns = {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): data[:, index] for index, name in enumerate(header)}
-    columns["time"] = data[:, 0]
-    missing = [name for name in names if name.lower() not in columns]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    return {name: columns[name.lower()] for name in ["time", *names]}
-
-
-def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasureError("time and value must be equal one-dimensional arrays of three points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, value
-
-
 def crossings(time, value, level, rising=True, start=0.0):
     """Times at which value crosses level in one direction after start, linearly interpolated."""
-    time, value = _checked(time, value)
+    time, value = waveform.checked(time, value, MeasureError)
     shifted = value - level
     if rising:
         index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]

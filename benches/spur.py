@@ -12,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dcomeasure, loop, spicebench  # noqa: E402
-from benches.spicebench import BenchError         # noqa: E402
+from benches import dcomeasure, loop, spicebench, waveform  # noqa: E402
+from benches.spicebench import BenchError                   # noqa: E402
 
 MIN_POINTS = 8
 MAX_GAP    = 0.1
@@ -215,7 +215,7 @@ def disturbance(conditions, band, integral):
                            loop.DCO_LEAVES + ["lesca_pll"])
     spicebench.run(conditions, name, deck, minutes=20)
     try:
-        time, differential = dcomeasure.read_waveform(conditions.folder / f"{name}.txt", [0, 1])
+        time, differential = waveform.read_pairs(conditions.folder / f"{name}.txt", 1, dcomeasure.MeasureError)
     except dcomeasure.MeasureError as error:
         raise BenchError(f"run {name}: {error}") from None
     middle, frequency = instantaneous_frequency(time, differential)

@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spicebench                                        # noqa: E402
-from benches.mixedmeasure import read_columns, settle_time, start_time  # noqa: E402
+from benches import spicebench, waveform                              # noqa: E402
+from benches.mixedmeasure import settle_time, start_time              # noqa: E402
 from benches.spicebench import BenchError                             # noqa: E402
 
 SUPPLY_RAMP = 20e-9
@@ -153,7 +153,7 @@ def body():
         if path.exists():
             path.unlink()
     spicebench.run(conditions, "startup", deck(conditions, record), minutes=20)
-    time, (idco, idiv, supply, outp, outn, tail, idiv_v) = read_columns(record, 7)
+    time, idco, idiv, supply, outp, outn, tail, idiv_v = waveform.read_pairs(record, 7, BenchError, rising=True)
 
     # bias, judged before the DCO is enabled
     before = time < DCO_ON
@@ -178,7 +178,7 @@ def body():
         raise BenchError(f"mean tail voltage {tail_v:.3f} V of the oscillating DCO is out of range")
     spicebench.run(conditions, "startup_bypass",
                    bypass_deck(conditions, bypass_record, tail_v, float(np.mean(idiv_v[late]))), minutes=5)
-    bypass_time, (current, drive) = read_columns(bypass_record, 2)
+    bypass_time, current, drive = waveform.read_pairs(bypass_record, 2, BenchError, rising=True)
     opened, step, drift = bypass_step(bypass_time, current, drive, DCO_ON, conditions.vdd)
     spicebench.figure("tail_v", tail_v)
     spicebench.figure("bypass_open_ns", opened * 1e9)

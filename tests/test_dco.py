@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import dco, dcomeasure
+from benches import dco, dcomeasure, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -83,15 +83,15 @@ def test_garbled_waveforms_fail():
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(dcomeasure.MeasureError, match="cannot read"):
-        dcomeasure.read_waveform(tmp_path / "absent.txt", range(2))
+        waveform.read_pairs(tmp_path / "absent.txt", 1, dcomeasure.MeasureError)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time value\n1e-12 0.1\nnot numbers\n")
     with pytest.raises(dcomeasure.MeasureError):
-        dcomeasure.read_waveform(garbled, range(2))
+        waveform.read_pairs(garbled, 1, dcomeasure.MeasureError)
     narrow = tmp_path / "narrow.txt"
     narrow.write_text("0 0.1\n1e-12 0.2\n2e-12 0.3\n3e-12 0.4\n")
     with pytest.raises(dcomeasure.MeasureError, match="columns"):
-        dcomeasure.read_waveform(narrow, range(6))
+        waveform.read_pairs(narrow, 3, dcomeasure.MeasureError)
 
 
 # ---------------------------------------------------------------- tuning table

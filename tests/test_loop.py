@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import loopmeasure
+from benches import loopmeasure, waveform
 from benches.loopmeasure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -188,19 +188,19 @@ def test_missing_vcd_fails():
 
 
 def test_wrdata_columns():
-    time, (reference, feedback) = loopmeasure.read_columns(CASES / "loop_edges.txt", 2)
+    time, reference, feedback = waveform.read_pairs(CASES / "loop_edges.txt", 2, MeasureError)
     assert loopmeasure.edges(time, reference, 0.6)[0] == pytest.approx(0.5e-10)
     assert loopmeasure.edges(time, feedback, 0.6)[0] == pytest.approx(1.5e-10)
 
 
 def test_garbled_wrdata_fails():
     with pytest.raises(MeasureError):
-        loopmeasure.read_columns(CASES / "loop_garbled.txt", 2)
+        waveform.read_pairs(CASES / "loop_garbled.txt", 2, MeasureError)
 
 
 def test_wrdata_with_too_few_columns_fails():
     with pytest.raises(MeasureError, match="columns"):
-        loopmeasure.read_columns(CASES / "loop_edges.txt", 3)
+        waveform.read_pairs(CASES / "loop_edges.txt", 3, MeasureError)
 
 
 # ---------------------------------------------------------------- bench

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import quad, quadmeasure
+from benches import quad, quadmeasure, waveform
 from benches.quadmeasure import MeasureError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -62,7 +62,7 @@ def test_late_quadrature_phase_is_measured():
 
 
 def test_case_file_gives_its_known_phase():
-    waves = quadmeasure.read_waveforms(CASES / "quad_stb90_late.txt", quadmeasure.PHASES)
+    waves = waveform.read_named(CASES / "quad_stb90_late.txt", quadmeasure.PHASES, MeasureError)
     edges = [quadmeasure.crossings(waves["time"], waves[name], 0.6, True, PERIOD) for name in quadmeasure.PHASES]
     spacings = quadmeasure.spacings_deg(edges)
     assert spacings == pytest.approx([91, 89, 90, 90], abs=1e-3)
@@ -202,19 +202,19 @@ def test_delay_needs_edges():
 # ---------------------------------------------------------------- bad input
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
-        quadmeasure.read_waveforms(tmp_path / "absent.txt", quadmeasure.PHASES)
+        waveform.read_named(tmp_path / "absent.txt", quadmeasure.PHASES, MeasureError)
 
 
 def test_garbled_file_fails():
     with pytest.raises(MeasureError):
-        quadmeasure.read_waveforms(CASES / "quad_garbled.txt", quadmeasure.PHASES)
+        waveform.read_named(CASES / "quad_garbled.txt", quadmeasure.PHASES, MeasureError)
 
 
 def test_missing_phase_column_fails(tmp_path):
     path = tmp_path / "three.txt"
     path.write_text(" time v(stb0) v(stb90) v(stb180)\n 0 0 0 0\n 1e-12 1 1 1\n")
     with pytest.raises(MeasureError, match="stb270"):
-        quadmeasure.read_waveforms(path, quadmeasure.PHASES)
+        waveform.read_named(path, quadmeasure.PHASES, MeasureError)
 
 
 def test_too_few_cycles_fail():

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import mixedmeasure, startup
+from benches import mixedmeasure, startup, waveform
 from benches.spicebench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,7 +160,7 @@ def test_bypass_record_with_a_gap_fails():
 
 
 def test_bypass_record_file_is_read():
-    time, (current, drive) = mixedmeasure.read_columns(CASES / "startup_bypass.txt", 2)
+    time, current, drive = waveform.read_pairs(CASES / "startup_bypass.txt", 2, BenchError, rising=True)
     opened, step, drift = startup.bypass_step(time, current, drive, 100e-9, 1.2)
     assert opened == pytest.approx(142.5e-9, abs=1e-12)
     assert step == pytest.approx(-0.003, abs=1e-9)
@@ -169,7 +169,7 @@ def test_bypass_record_file_is_read():
 
 # ---------------------------------------------------------------- records
 def test_record_is_read():
-    time, (first, second) = mixedmeasure.read_columns(CASES / "startup_good.txt", 2)
+    time, first, second = waveform.read_pairs(CASES / "startup_good.txt", 2, BenchError, rising=True)
     assert time.tolist() == [0.0, 1e-9, 2e-9]
     assert first.tolist() == [0.0, 5e-5, 1e-4]
     assert second.tolist() == [0.0, 0.1, -0.1]
@@ -179,12 +179,12 @@ def test_record_is_read():
                                   "startup_missing.txt"])
 def test_bad_record_fails(name):
     with pytest.raises(BenchError):
-        mixedmeasure.read_columns(CASES / name, 2)
+        waveform.read_pairs(CASES / name, 2, BenchError, rising=True)
 
 
 def test_record_with_wrong_column_count_fails():
     with pytest.raises(BenchError, match="columns"):
-        mixedmeasure.read_columns(CASES / "startup_good.txt", 3)
+        waveform.read_pairs(CASES / "startup_good.txt", 3, BenchError, rising=True)
 
 
 # ---------------------------------------------------------------- bench
