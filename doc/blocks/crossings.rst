@@ -32,38 +32,46 @@ The four crossings are listed below.
 2. Runs
 =======
 
-The startup, bank, stress and div16 benches were run on the crossings one bench at a time,
-with at most two ngspice runs at once, by the command below. The benches are those of the
+The benches were run on the crossings by the command below. They are the benches of the
 sign-off and are described in the datasheet section of each block. Every figure in this
-section is from the schematic.
+datasheet section is from the schematic.
 
 .. code-block:: none
 
-   signoff sim crossings/lesca_crossings.toml BENCH -j 2 --corner CROSSINGS --samples 0 \
-       --out build/crossings/FOLDER
+   signoff sim crossings/lesca_crossings.toml BENCH -j JOBS --corner CROSSINGS \
+       --samples SAMPLES --out FOLDER
 
-The runs were made at commit ab86aa8. Its benches, netlists and models are those of d677aa2,
-since the commits between the two change only the quad bench, its test and its datasheet.
-The CPU time is user plus system time of the whole command, ngspice included, as given by
-``/usr/bin/time -v``, on a machine shared with other runs.
+The startup, bank, stress and div16 benches were run one bench at a time with -j 2, in folders
+under build/crossings, at commit ab86aa8. Its benches, netlists and models are those of
+d677aa2, since the commits between the two change only the quad bench, its test and its
+datasheet. The dco, quad and bbpd benches were run later with -j 1, the three commands at once,
+in folders under /tmp/run-crossings, at commit 984fd05. The working tree held uncommitted
+changes to benches/loop.py, benches/looptwo.py, benches/model.py and benches/div16.py and to
+two tests, none of which the dco, quad or bbpd bench uses. The quad bench took three mismatch
+samples a crossing, as ``make crossings`` does. The CPU time is user plus system time of the
+whole command, ngspice included, as given by ``/usr/bin/time -v``, on a machine shared with
+other runs.
 
 The runs and their CPU time are listed below.
 
 .. table:: Crossing runs
 
-   =======  ======================================  ========  =======
-   Bench    CROSSINGS                               FOLDER    CPU (s)
-   =======  ======================================  ========  =======
-   startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  startup   1260
-   bank     slow_cold,fast_hot_low,typ_wcs,typ_bcs  bank      4
-   stress   slow_cold,fast_hot_low                  stress_a  212
-   stress   typ_wcs,typ_bcs                         stress_b  204
-   div16    slow_cold,fast_hot_low                  div16_a   490
-   =======  ======================================  ========  =======
+   =======  ======================================  =======  ========  =======  =======
+   Bench    CROSSINGS                               SAMPLES  FOLDER    Commit   CPU (s)
+   =======  ======================================  =======  ========  =======  =======
+   startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        startup   ab86aa8  1260
+   bank     slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        bank      ab86aa8  4
+   stress   slow_cold,fast_hot_low                  0        stress_a  ab86aa8  212
+   stress   typ_wcs,typ_bcs                         0        stress_b  ab86aa8  204
+   div16    slow_cold,fast_hot_low                  0        div16_a   ab86aa8  490
+   dco      typ_wcs,typ_bcs                         0        dco       984fd05  838
+   quad     typ_wcs,typ_bcs                         3        quad      984fd05  59
+   bbpd     typ_wcs,typ_bcs                         0        bbpd      984fd05  244
+   =======  ======================================  =======  ========  =======  =======
 
 The startup bench takes 21 CPU minutes for its four crossings. The div16 bench takes 490 CPU s
 for two, so four would take about 16 CPU minutes, and the typical crossings were left out to
-keep it within 15.
+keep it within 15. The dco bench takes about 7 CPU minutes a crossing.
 
 3. Results
 ==========
@@ -145,11 +153,90 @@ judged figure is given below.
 Both figures meet the row. The divider counts up to 3.912 GHz at slow_cold and 5.703 GHz at
 fast_hot_low, against a fastest STB0 of 1.730 and 1.803 GHz.
 
+3.5 Tuning range
+----------------
+
+The dco bench runs band 0 at fine 0 for 40 ns and then every band at fine 0 and 64 from the
+settled state, as in section 4.1 of the lesca_dco datasheet. Its four judged figures are
+given below against their rows.
+
+.. table:: DCO bench at the typical crossings (schematic)
+
+   =============  =================  ========  =======  =======
+   Row            Figure             Limit     typ_wcs  typ_bcs
+   =============  =================  ========  =======  =======
+   coverage_low   fmin_ghz           max 3.12  2.791    3.035
+   coverage_high  fmax_ghz           min 3.28  3.434    3.649
+   band_overlap   overlap_min_mhz    min 0.1   13.9     19.9
+   settled_read   settled_error_mhz  max 0.2   0.029    0.096
+   =============  =================  ========  =======  =======
+
+Every figure meets its row. The two crossings differ only in their resistor, capacitor and HBT
+corners, and these move the range much as the slow and fast sign-off corners do (lesca_dco
+section 4.1). The lowest frequency at typ_bcs lies 2.74% below 3.12 GHz. That margin is
+smaller than at any corner or crossing of lesca_dco section 4.1, and still more than the 1.5%
+of the tank budget.
+
+3.6 Quadrature
+--------------
+
+The quad bench drives lesca_div2 at 3.2 GHz and reads the spacing of the four strobe phases,
+as in section 4 of the lesca_cml2cmos datasheet. It was run with three mismatch samples a
+crossing (seeds 1 to 3), not the 30 of sign-off. Its judged figure is given below for each
+sample and as the worst of the three.
+
+.. table:: Quad bench at the typical crossings, three samples (schematic)
+
+   ==========  ===================  =====  =======  =======
+   Row         Figure               Limit  typ_wcs  typ_bcs
+   ==========  ===================  =====  =======  =======
+   quadrature  error_deg, sample 1  max 2  0.8655   1.2801
+   quadrature  error_deg, sample 2  max 2  1.3290   1.1246
+   quadrature  error_deg, sample 3  max 2  1.9995   1.7090
+   quadrature  error_deg, worst     max 2  1.9995   1.7090
+   ==========  ===================  =====  =======  =======
+
+Every sample meets the row, sample 3 at typ_wcs by only 0.0005 deg. Three samples do not
+show the tail of the spread, and at the typical sign-off corner the worst of 30 samples is
+3.33 deg (lesca_cml2cmos section 4), so these figures do not show that the row holds at the
+typical crossings.
+
+3.7 Phase detector
+------------------
+
+The bbpd bench finds the balance point of lesca_bbpd by bisection and the decision time near
+it, with D and DB from lesca_div16 and CK from lesca_refbuf, as in section 4 of the lesca_bbpd
+datasheet. No row of the sign-off reads this bench, so signoff sim judged none of its figures.
+The figures it printed are given below.
+
+.. table:: Bbpd bench at the typical crossings (schematic)
+
+   ==================  =====  =======  =======
+   Figure              Limit  typ_wcs  typ_bcs
+   ==================  =====  =======  =======
+   div16_ratio_1g8     none   16       16
+   div16_delay_ps      none   102.81   102.81
+   div16_skew_ps       none   57.88    57.88
+   div16_power_uw      none   86.09    86.09
+   refbuf_delay_ps     none   104.58   104.58
+   refbuf_rise_ps      none   37.62    37.62
+   balance_ps          none   2.849    2.849
+   decision_10ps_ps    none   285.8    285.8
+   decision_1ps_ps     none   361.8    361.8
+   decision_0p01ps_ps  none   538.1    538.1
+   ==================  =====  =======  =======
+
+The two crossings give the same figures, which are those of the typical corner in the
+lesca_bbpd datasheet. The bench and its three cells hold MOS devices alone, with ideal
+sources, resistors and capacitors, so the resistor, capacitor and HBT corners that tell the
+two crossings apart do not enter.
+
 4. Misses
 =========
 
-No figure of the startup, bank, stress or div16 bench misses its limit at a crossing that was
-run.
+No figure of the startup, bank, stress, div16, dco or quad bench misses its limit in the runs
+of section 2. The bbpd bench has no limit. The quadrature row was judged on three
+samples a crossing only (section 3.6).
 
 5. Not run
 ==========
@@ -157,7 +244,7 @@ run.
 The following were not run at the crossings:
 
 * the div16 bench at typ_wcs and typ_bcs,
-* the dco, quad and bbpd benches at typ_wcs and typ_bcs,
+* the dco, quad and bbpd benches at slow_cold and fast_hot_low with this crossings file,
 * the model bench (the loop model) at every crossing,
 * the loop bench at every crossing.
 
