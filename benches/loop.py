@@ -35,7 +35,7 @@ START_DELAY     = 1e-9
 # ---------------------------------------------------------------- start and placement
 FAST_PERIOD   = 2e-9
 FAST_FROM     = 6e-9
-DCO_WAIT      = 160e-9
+DCO_WAIT      = 140e-9
 PLACE_AFTER   = 2.5e-9
 DIVIDE        = 32
 PERIOD_CYCLES = 64
@@ -60,16 +60,22 @@ FINE_HIGH    = 60
 BAND_RUNS    = 4
 
 # ---------------------------------------------------------------- settled swing
-SWING_STOP   = 40e-9
-SWING_FROM   = 30e-9
-SWING_KICK   = 0.04
-SWING_RUNS   = 3
-TAIL_GATE    = "xpll.xdco.xtail.ng"
-TAIL_DIODE   = "xpll.xdco.xtail.nd"
-GATE_JUMP    = 8e-3
-GATE_GAIN    = 0.85
-GATE_WITHIN  = 0.4e-3
-KICK_SHARE   = 0.106
+SWING_STOP    = 18e-9
+SWING_FROM    = 12e-9
+SWING_LONG    = 40e-9
+SWING_LATE    = 30e-9
+SETTLED_DIODE = 0.1e-3
+SETTLED_SWING = 0.003
+SWING_KICK    = 0.04
+SWING_RUNS    = 3
+TAIL_GATE     = "xpll.xdco.xtail.ng"
+TAIL_DIODE    = "xpll.xdco.xtail.nd"
+# The oscillation's start moves the gate by 1.6, 2.0 and -0.35 mV at typ, slow and fast, and a
+# move of its .ic moves its mean by as much.
+GATE_JUMP     = 1.5e-3
+GATE_GAIN     = 1.0
+GATE_WITHIN   = 0.4e-3
+KICK_SHARE    = 0.106
 
 # ---------------------------------------------------------------- detector runs
 STROBE_PERIOD = 1 / (F_DCO / 2)
@@ -288,22 +294,42 @@ def dco_body(vdd, band, units, record, stop=None, start=None):
     ])
 
 
-def dco_run(conditions, name, band, units, stop, start, settle):
-    """One fixed-code DCO run: frequency, peak differential swing, common mode, and the mean tail gate and
-    tail diode after settle."""
+def swing_figures(time, differential, total, gate, diode, settle, until=None):
+    """Frequency, peak differential swing, common mode, and the mean tail gate and tail diode between
+    settle and until (the end of the record without it)."""
+    if until is not None:
+        inside = time <= until
+        time, differential, total, gate, diode = (values[inside] for values in (time, differential, total, gate,
+                                                                                  diode))
+    return {"frequency": dcomeasure.crossing_frequency(time, differential, settle, cycles=3),
+            "amplitude": dcomeasure.peak_swing(time, differential, settle),
+            "common_mode": 0.5 * dcomeasure.cycle_mean(time, total, differential, settle),
+            "tail_gate": dcomeasure.cycle_mean(time, gate, differential, settle),
+            "tail_diode": dcomeasure.cycle_mean(time, diode, differential, settle)}
+
+
+def dco_run(conditions, name, band, units, stop, start, settle, halves=False):
+    """One fixed-code DCO run: its swing figures after settle, and with halves those of each half of
+    that window as well."""
     spicebench.run(conditions, name, conditions.deck(f"lesca_pll DCO at band {band} fine {units}",
                                                      dco_body(conditions.vdd, band, units, name, stop, start),
                                                      DCO_LEAVES + ["lesca_pll"]))
     try:
-        time, differential, total, gate, diode = waveform.read_pairs(conditions.folder / f"{name}.txt", 4,
-                                                                     dcomeasure.MeasureError)
-        return {"frequency": dcomeasure.crossing_frequency(time, differential, settle, cycles=3),
-                "amplitude": dcomeasure.peak_swing(time, differential, settle),
-                "common_mode": 0.5 * dcomeasure.cycle_mean(time, total, differential, settle),
-                "tail_gate": dcomeasure.cycle_mean(time, gate, differential, settle),
-                "tail_diode": dcomeasure.cycle_mean(time, diode, differential, settle)}
+        columns = waveform.read_pairs(conditions.folder / f"{name}.txt", 4, dcomeasure.MeasureError)
+        figures = swing_figures(*columns, settle)
+        if halves:
+            middle = 0.5 * (settle + columns[0][-1])
+            figures["halves"] = (swing_figures(*columns, settle, middle), swing_figures(*columns, middle))
+        return figures
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"DCO run {name}: {error}") from None
+
+
+def settled_within(halves, diode_within=SETTLED_DIODE, swing_within=SETTLED_SWING):
+    """True when the tail diode and the swing agree between the two halves of a run's window."""
+    first, second = halves
+    return abs(second["tail_diode"] - first["tail_diode"]) <= diode_within and \
+        abs(second["amplitude"] - first["amplitude"]) <= swing_within * first["amplitude"]
 
 
 # ============================================================================
@@ -330,19 +356,31 @@ def swing_key(conditions):
 
 
 def settled_swing(conditions):
-    """Settled swing of the corner, once a bench: amplitude, common mode and tail diode of a 40 ns run at
-    band 16 fine 32, the tail gate .ic that lands the gate on that diode voltage, and the short read at
-    the same codes.
+    """Settled swing of the corner, once a bench: amplitude, common mode and tail diode of a run at
+    band 16 fine 32 from a plain kick, the tail gate .ic that lands the gate on that diode voltage, and
+    the short read at the same codes.
+
+    The plain kick starts the coil near the settled swing, which is reached within about 12 ns at
+    every corner, so the run reads from 12 to 18 ns. It is run again to 40 ns, read from 30 ns, when
+    the tail diode or the swing still moves between the two halves of that window.
 
     In the product the tail's one-shot closes the bypass across the gate filter after the enable,
-    so the gate settles on the diode's mean under oscillation. The 40 ns run starts from its DC
-    point with the bypass open, and its gate keeps the DC diode voltage behind the 1.3 us filter,
-    about 2.5 mV higher at typical, which reads some 0.7 MHz low. Its gate is therefore not the target.
+    so the gate settles on the diode's mean under oscillation. The run starts from its DC point
+    with the bypass open, and its gate keeps the DC diode voltage behind the 1.3 us filter, about
+    2.5 mV higher at typical, which reads some 0.7 MHz low. Its gate is therefore not the target.
     """
     key = swing_key(conditions)
     if key in SWINGS:
         return SWINGS[key]
-    settled = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_40ns", BAND_GUESS, 32, SWING_STOP, None, SWING_FROM)
+    name = f"loop_dco_b{BAND_GUESS}_f32_settle"
+    settled = dco_run(conditions, name, BAND_GUESS, 32, SWING_STOP, None, SWING_FROM, halves=True)
+    if not settled_within(settled["halves"]):
+        first, second = settled["halves"]
+        print(f"swing still moving from {SWING_FROM * 1e9:.0f} to {SWING_STOP * 1e9:.0f} ns (tail diode "
+              f"{first['tail_diode']:.5f} then {second['tail_diode']:.5f} V); running to "
+              f"{SWING_LONG * 1e9:.0f} ns", file=sys.stderr)
+        settled = dco_run(conditions, f"{name}_long", BAND_GUESS, 32, SWING_LONG, None, SWING_LATE)
+    settled.pop("halves", None)
     target = settled["tail_diode"]
     gate = target - GATE_JUMP
     for index in range(SWING_RUNS):
@@ -522,8 +560,9 @@ def reference_schedule(dco_edge, acquire_edge, wait=DCO_WAIT):
     The register writes and the bias wait run on a fast reference, since the transistor loop
     costs the same CPU a ns whatever it does. The DCO wait is stretched to wait, because the
     tank restarts from rest when the logic enables it, and the tail's boost ends 80 ns after
-    the enable. At typical the DCO is within 0.03 MHz of its final frequency 160 ns after the
-    enable, and 0.6 MHz above it at 80 ns.
+    the enable (90 ns at slow). The boost's end leaves the DCO 0.7 MHz high, which decays
+    with a time constant near 20 ns, so at typical it is within 0.02 MHz of its final
+    frequency 140 ns after the enable.
     """
     if not 0 < dco_edge < acquire_edge:
         raise spicebench.BenchError(f"the DCO is enabled on edge {dco_edge} and gear 1 starts on {acquire_edge}")

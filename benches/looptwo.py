@@ -116,11 +116,11 @@ def transistor_run(conditions, measured):
 # ============================================================================
 # bench
 # ============================================================================
-def loop_bench(conditions, measured=None):
+def loop_bench(conditions, measured=None, divider=None):
     """Both runs at the corner of conditions.
 
-    measured holds warm_band, warm_integral, balance_s (t_fb - t_ck) and fine_gain_hz_per_unit;
-    without it the bench measures them itself. Returns the figures, and the transistor run's
+    measured holds warm_band, warm_integral, balance_s (t_fb - t_ck) and fine_gain_hz_per_unit,
+    and divider the figures of loopsettle.measure_divider; without them the bench measures them itself. Returns the figures, and the transistor run's
     band, integral, first error and signed errors in s, where errors_s[0] is the placed first
     error and errors_s[1:] the ten cycles that follow it.
     """
@@ -132,7 +132,7 @@ def loop_bench(conditions, measured=None):
 
     # settling run
     fit = loopsettle.Fit.from_runs(conditions.corner, band, fine_points(measured),
-                                   loopsettle.measure_divider(conditions))
+                                   divider or loopsettle.measure_divider(conditions))
     settled = loopsettle.settle(conditions, fit, balance, integral=integral)
     loopsettle.write_cycles(conditions.folder / "settle_cycles.csv", settled)
 

@@ -138,6 +138,22 @@ def measure_table(conditions, warm_band, reads):
             "simulated": sorted(reads.points)}
 
 
+def replay_table(conditions, warm_band, reads):
+    """Tank fit to the points that the band search read, for the loop bench's replay.
+
+    The replay stays in the warm band, whose measured ends the table keeps, so bands 0 and 31
+    are not read. The fit needs two bands, so when the search read one band only, both ends
+    of a check band are read as well.
+    """
+    if len({band for band, _ in reads.points}) < 2:
+        check = next(band for band in CHECK_BANDS if band != warm_band)
+        for units in (0, FINE_UNITS):
+            reads(conditions, check, units)
+    fit = modelmeasure.tank_fit(dict(reads.points))
+    return {"table": modelmeasure.dco_table(fit, reads.points), "fit": fit, "checks": {},
+            "check_residual_hz": None, "simulated": sorted(reads.points)}
+
+
 # ============================================================================
 # code steps on the tank
 # ============================================================================
@@ -292,12 +308,13 @@ def measure_startup(conditions, band, integral, swing):
 # ============================================================================
 # block measurements
 # ============================================================================
-def measure(conditions, noise=True):
+def measure(conditions, mode="model"):
     """Every model parameter of the corner from schematic runs, and the parameter file written from them.
 
-    Without noise the noise sources and the disturbance run are left out, since the loop bench's
-    replay runs with the noise off.
+    In loop mode the noise sources and the disturbance run are left out, since the loop bench's
+    replay runs with the noise off, and the DCO table is fitted to the band search's reads.
     """
+    noise = mode == "model"
     clock = cpu_seconds()
     spent = {}
 
@@ -308,7 +325,7 @@ def measure(conditions, noise=True):
         clock = now
 
     band, integral, reads = warm_codes(conditions)
-    dco = measure_table(conditions, band, reads)
+    dco = measure_table(conditions, band, reads) if noise else replay_table(conditions, band, reads)
     gain = (reads.points[(band, FINE_UNITS)] - reads.points[(band, 0)]) / FINE_UNITS
     lap("dco")
     balance = loop.balance_point(conditions)
@@ -348,6 +365,7 @@ def measure(conditions, noise=True):
         "startup_dco_s": startup,
         "sources": sources,
         "spur_dbc": spur_dbc,
+        "divider": divider,
         "cpu": spent,
     }
     path = conditions.folder / f"model_{conditions.corner}.params"
@@ -460,7 +478,8 @@ def print_measured(measured):
     spicebench.figure("warm_integral", measured["warm_integral"])
     spicebench.figure("fine_gain_mhz", measured["fine_gain_hz_per_unit"] / 1e6)
     spicebench.figure("fine_step_gain_mhz", measured["fine_step_hz_per_unit"] / 1e6)
-    spicebench.figure("fit_check_residual_mhz", measured["check_residual_hz"] / 1e6)
+    if measured["check_residual_hz"] is not None:
+        spicebench.figure("fit_check_residual_mhz", measured["check_residual_hz"] / 1e6)
     spicebench.figure("fit_worst_residual_mhz", max(abs(value) for value in measured["tank_fit"]["residuals"].values())
                       / 1e6)
     spicebench.figure("balance_ps", measured["balance_s"] * 1e12)
@@ -497,6 +516,10 @@ def replay_errors(conditions, measured, transistor, offset_hz=0.0):
                "--first-error", f"{transistor['first_error_s']:.6g}",
                "--pre-error", f"{transistor['unplaced_error_s']:.6g}", "--target-offset-hz", f"{offset_hz:.6g}"]
     record = run_model(conditions, measured, "model_replay", "warm", REPLAY_CYCLES, noise="none", options=options)
+    running = np.isfinite(record["output_s"])
+    if np.any(record["band"][running] != transistor["band"]):
+        raise spicebench.BenchError(f"the model's replay runs the DCO outside band {transistor['band']}, the one "
+                                    f"band whose ends the loop bench reads")
     errors = record["error_s"][np.isfinite(record["error_s"])][1:]
     count = len(transistor["errors_s"])
     if errors.size < count:
@@ -510,7 +533,7 @@ def replay_errors(conditions, measured, transistor, offset_hz=0.0):
 
 def loop_figures(conditions, measured):
     """The settling and transistor runs from the block measurements, and the model's agreement with them."""
-    result = looptwo.loop_bench(conditions, measured)
+    result = looptwo.loop_bench(conditions, measured, measured["divider"])
     for name, value in result["figures"].items():
         if name != "cpu_s":
             spicebench.figure(name, value)
@@ -534,7 +557,7 @@ def bench(mode="model"):
     if mode == "loop" and not loop.COSIM.is_file():
         raise spicebench.BenchError(f"{loop.COSIM} is missing; build it with 'make cosim'")
     start = cpu_seconds()
-    measured = measure(conditions, noise=mode == "model")
+    measured = measure(conditions, mode)
     print_measured(measured)
     if mode == "model":
         model_figures(conditions, measured)

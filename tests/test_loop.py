@@ -313,3 +313,52 @@ def test_swing_start_sits_on_the_settled_common_mode():
     assert start["xpll.dcop"] - start["xpll.dcon"] == pytest.approx(bench.KICK_SHARE * 0.845)
     assert 0.5 * (start["xpll.dcop"] + start["xpll.dcon"]) == pytest.approx(1.186)
     assert start[bench.TAIL_GATE] == 0.536
+
+
+# ---------------------------------------------------------------- settled swing
+def tank_record(amplitude, diode, stop=18e-9, frequency=3.2e9, points=60):
+    """Tank difference, common sum, tail gate and tail diode, each amplitude and diode a function of time."""
+    time = np.linspace(0.0, stop, int(stop * frequency * points) + 1)
+    swing = amplitude(time)
+    return [time, swing * np.sin(2 * np.pi * frequency * time), np.full(time.size, 2.37),
+            np.full(time.size, 0.566), diode(time)]
+
+
+def test_swing_figures_have_a_known_answer():
+    bench = loop_bench()
+    record = tank_record(lambda t: np.full(t.size, 0.83), lambda t: np.full(t.size, 0.5668))
+    figures = bench.swing_figures(*record, 12e-9)
+    assert figures["frequency"] == pytest.approx(3.2e9, rel=1e-5)
+    assert figures["amplitude"] == pytest.approx(0.83, rel=1e-3)
+    assert figures["common_mode"] == pytest.approx(1.185)
+    assert figures["tail_diode"] == pytest.approx(0.5668)
+
+
+def test_swing_figures_stop_at_the_end_of_the_window():
+    bench = loop_bench()
+    record = tank_record(lambda t: np.where(t < 15e-9, 0.83, 0.415), lambda t: np.full(t.size, 0.5668))
+    assert bench.swing_figures(*record, 12e-9, 15e-9)["amplitude"] == pytest.approx(0.83, rel=1e-3)
+    assert bench.swing_figures(*record, 15.1e-9)["amplitude"] == pytest.approx(0.415, rel=1e-3)
+
+
+def halves(first_diode, second_diode, first_swing=0.83, second_swing=0.83):
+    return ({"tail_diode": first_diode, "amplitude": first_swing},
+            {"tail_diode": second_diode, "amplitude": second_swing})
+
+
+def test_settled_swing_agrees_between_halves():
+    bench = loop_bench()
+    assert bench.settled_within(halves(0.56680, 0.56683))
+    assert bench.settled_within(halves(0.61444, 0.61445, 0.7073, 0.7072))
+
+
+def test_moving_diode_is_not_settled_in_either_order():
+    bench = loop_bench()
+    assert not bench.settled_within(halves(0.5660, 0.5668))
+    assert not bench.settled_within(halves(0.5668, 0.5660))
+
+
+def test_growing_or_falling_swing_is_not_settled():
+    bench = loop_bench()
+    assert not bench.settled_within(halves(0.5668, 0.5668, 0.80, 0.83))
+    assert not bench.settled_within(halves(0.5668, 0.5668, 0.83, 0.80))

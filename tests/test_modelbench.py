@@ -468,8 +468,12 @@ def test_a_failing_model_run_fails(stand_in):
 
 
 # ---------------------------------------------------------------- replay for the agreement figure
-def replay_with(monkeypatch, errors):
-    record = {"error_s": np.array(errors, dtype=float)}
+def replay_with(monkeypatch, errors, bands=None):
+    errors = np.array(errors, dtype=float)
+    running = np.arange(errors.size) > 0
+    if bands is None:
+        bands = np.where(running, 14, 16)
+    record = {"error_s": errors, "output_s": np.where(running, 1e-9, math.nan), "band": np.array(bands)}
     monkeypatch.setattr(model, "run_model", lambda *arguments, **keywords: record)
     transistor = {"band": 14, "integral": 43.3, "first_error_s": 20e-12, "unplaced_error_s": 112e-12,
                   "errors_s": [20e-12, 18e-12, 15e-12]}
@@ -484,6 +488,47 @@ def test_replay_starts_at_the_placed_edge(monkeypatch):
 def test_replay_with_too_few_edges_fails(monkeypatch):
     with pytest.raises(BenchError, match="fewer than 4"):
         replay_with(monkeypatch, [math.nan, 112e-12, 20e-12, 17e-12])
+
+
+def test_replay_that_leaves_the_warm_band_fails(monkeypatch):
+    errors = [math.nan, math.nan, 112e-12, 20e-12, 17e-12, 14e-12, 12e-12]
+    with pytest.raises(BenchError, match="outside band 14"):
+        replay_with(monkeypatch, errors, [16, 14, 14, 14, 13, 13, 13])
+    with pytest.raises(BenchError, match="outside band 14"):
+        replay_with(monkeypatch, errors, [16, 15, 14, 14, 14, 14, 14])
+
+
+def test_replay_table_keeps_the_warm_band_and_fits_the_rest(monkeypatch):
+    calls = []
+
+    def reader(conditions, band, units):
+        calls.append((band, units))
+        return tank(band, units)
+
+    reads = model.DcoReads(reader)
+    for key in ((16, 32), (14, 0), (14, 64), (14, 41)):
+        reads(None, *key)
+    dco = model.replay_table(None, 14, reads)
+    assert len(calls) == 4
+    assert dco["table"][14][1:] == (tank(14, 0), tank(14, 64))
+    assert dco["table"][3][1] == pytest.approx(tank(3, 0), rel=1e-6)
+    assert dco["check_residual_hz"] is None
+
+
+def test_replay_table_reads_a_check_band_when_the_search_read_one(monkeypatch):
+    calls = []
+
+    def reader(conditions, band, units):
+        calls.append((band, units))
+        return tank(band, units)
+
+    reads = model.DcoReads(reader)
+    for key in ((16, 32), (16, 0), (16, 64)):
+        reads(None, *key)
+    dco = model.replay_table(None, 16, reads)
+    assert calls[3:] == [(model.CHECK_BANDS[0], 0), (model.CHECK_BANDS[0], 64)]
+    assert dco["table"][16][1:] == (tank(16, 0), tank(16, 64))
+    assert dco["table"][30][2] == pytest.approx(tank(30, 64), rel=1e-6)
 
 
 def test_replay_whose_placed_edge_misses_fails(monkeypatch):
