@@ -19,6 +19,10 @@ FINE_ENDS   = (0, 64)
 STEP        = 6e-12
 SETTLE_STOP = 40e-9
 SETTLE_READ = 32e-9
+SHORT_STOP  = 18e-9
+SHORT_READ  = 12e-9
+SETTLED_HZ  = 50e3
+SETTLED_PP  = 0.003
 RUN_STOP    = 2.0e-9
 READ_DELAY  = 0.5e-9
 KICK        = 0.040
@@ -78,8 +82,8 @@ def code_sources(band, fine):
     return bits + [f"alter vfine dc = {'$&supply' if fine else '0'}"]
 
 
-def settle_body(band, fine, name="settle"):
-    """One run of SETTLE_STOP from a plain .ic kick, written from SETTLE_READ on."""
+def settle_body(band, fine, name="settle", stop=SETTLE_STOP, read=SETTLE_READ):
+    """One run of stop from a plain .ic kick, written from read on."""
     held = " ".join(HELD.values())
     lines = circuit() + [
         f".ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}} {DIVIDER_START}",
@@ -90,7 +94,7 @@ def settle_body(band, fine, name="settle"):
         "set num_threads=1",
         f"save v(outp) v(outn) {held} {TAIL_PROBE}",
         *code_sources(band, fine),
-        f"tran {STEP:g} {SETTLE_STOP:g} {SETTLE_READ:g} {STEP:g}",
+        f"tran {STEP:g} {stop:g} {read:g} {STEP:g}",
         "let vdiff = v(outp) - v(outn)",
         f"let itail = {TAIL_PROBE}",
         f"wrdata {name}.txt vdiff v(outp) itail {held}",
@@ -174,9 +178,9 @@ def window(time, values, start, stop):
     return time[keep], [value[keep] for value in values]
 
 
-def read_settle(path):
-    """Frequency, swing, tail current and HELD node means of a settle run."""
-    time, differential, positive, current, *held = waveform.read_pairs(path, 3 + len(HELD), dcomeasure.MeasureError)
+def settle_figures(columns):
+    """Frequency, swing, tail current and HELD node means of the columns of a settle run."""
+    time, differential, positive, current, *held = columns
     found = {
         "frequency": window_frequency(time, differential, time[0], time[-1]),
         "swing": 0.5 * dcomeasure.peak_swing(time, differential),
@@ -185,6 +189,24 @@ def read_settle(path):
     for name, value in zip(HELD, held):
         found[name] = dcomeasure.cycle_mean(time, value, differential)
     return found
+
+
+def read_settle(path):
+    """Settle figures of a settle run, and those of each half of it under halves."""
+    columns = waveform.read_pairs(path, 3 + len(HELD), dcomeasure.MeasureError)
+    time = columns[0]
+    middle = 0.5 * (time[0] + time[-1])
+    found = settle_figures(columns)
+    found["halves"] = tuple(settle_figures([column[part] for column in columns])
+                            for part in (time <= middle, time >= middle))
+    return found
+
+
+def settled_within(halves, hz_within=SETTLED_HZ, swing_within=SETTLED_PP):
+    """True when the frequency and the swing agree between the two halves of a settle run."""
+    first, second = halves
+    return abs(second["frequency"] - first["frequency"]) <= hz_within and \
+        abs(second["swing"] - first["swing"]) <= swing_within * first["swing"]
 
 
 def read_run(path):
@@ -242,15 +264,28 @@ def plot(tables, output):
 
 
 # ---------------------------------------------------------------- bench
-def settle(conditions, band, fine, name="settle"):
-    """A settle run of lesca_dco at one code, with its settled figures."""
-    deck = conditions.deck(f"lesca_dco band {band} fine {fine} settling", settle_body(band, fine, name),
+def settle(conditions, band, fine, name="settle", short=False):
+    """A settle run of lesca_dco at one code, with its settled figures.
+
+    A short run reads from 12 to 18 ns, since the plain kick starts the coil near its settled
+    swing. It is run again for the full 40 ns when the frequency or the swing still moves
+    between the two halves of its window.
+    """
+    stop, read = (SHORT_STOP, SHORT_READ) if short else (SETTLE_STOP, SETTLE_READ)
+    deck = conditions.deck(f"lesca_dco band {band} fine {fine} settling", settle_body(band, fine, name, stop, read),
                            parents=("lesca_coil", "lesca_dco"))
     spicebench.run(conditions, name, deck, 10)
     try:
-        return read_settle(conditions.folder / f"{name}.txt")
+        found = read_settle(conditions.folder / f"{name}.txt")
     except dcomeasure.MeasureError as error:
         raise spicebench.BenchError(f"settle run {name}: {error}") from None
+    if short and not settled_within(found["halves"]):
+        first, second = found["halves"]
+        print(f"settle run {name} still moving from {read * 1e9:.0f} to {stop * 1e9:.0f} ns "
+              f"({first['frequency'] / 1e9:.6f} then {second['frequency'] / 1e9:.6f} GHz); running it to "
+              f"{SETTLE_STOP * 1e9:.0f} ns", file=sys.stderr)
+        return settle(conditions, band, fine, f"{name}_long")
+    return found
 
 
 def bench():

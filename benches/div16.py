@@ -21,7 +21,7 @@ EDGE         = 30e-12
 SOURCE_OHMS  = 50
 LOW_HZ       = 1.0e9
 HIGH_HZ      = 8.0e9
-STEPS        = 9
+STEPS        = 6
 MARGIN       = 1.1
 
 
@@ -112,7 +112,7 @@ def highest_frequency(passes, low=LOW_HZ, high=HIGH_HZ, steps=STEPS):
 
 def bench():
     conditions = spicebench.Conditions()
-    settled = dco.settle(conditions, 0, 0)
+    settled = dco.settle(conditions, 0, 0, short=True)
     strobe = settled["frequency"] / 2
     fmax = highest_frequency(lambda frequency: counts_at(conditions, frequency))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -163,7 +163,7 @@ def bench():
         devices = dco_devices()
     except (OSError, KeyError, StressError) as error:
         raise spicebench.BenchError(f"tank devices: {error}") from None
-    settled = dco.settle(conditions, 0, 0)
+    settled = dco.settle(conditions, 0, 0, short=True)
     runs = dco.run_order(BANDS)
     deck = conditions.deck("lesca_dco tank device stress", stress_body(devices, settled),
                            parents=("lesca_coil", "lesca_dco"))

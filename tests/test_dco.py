@@ -233,6 +233,41 @@ def test_settle_run_reads_the_held_nodes(tmp_path):
     assert (found["gate"], found["low"], found["offgate"], found["clock"]) == pytest.approx((0.523, 0.31, 0.30, 0.79))
 
 
+def settle_record(path, start, stop, frequency, amplitude):
+    """A settle record whose frequency and amplitude are functions of time."""
+    time = np.arange(start, stop, 3e-12)
+    phase = np.cumsum(frequency(time)) * 3e-12
+    differential = amplitude(time) * np.sin(2 * math.pi * phase)
+    columns = [time, differential, time, 1.2 + differential / 2, time, 4.6e-3 + 0 * time]
+    for _ in dco.HELD:
+        columns += [time, 0.5 + 0 * time]
+    np.savetxt(path, np.column_stack(columns))
+    return dco.read_settle(path)
+
+
+def test_settle_halves_of_a_settled_run_agree(tmp_path):
+    found = settle_record(tmp_path / "settle.txt", 12e-9, 18e-9, lambda t: 3.5e9 + 0 * t, lambda t: 0.9 + 0 * t)
+    first, second = found["halves"]
+    assert first["frequency"] == pytest.approx(3.5e9, rel=1e-5)
+    assert second["frequency"] == pytest.approx(3.5e9, rel=1e-5)
+    assert dco.settled_within(found["halves"])
+
+
+@pytest.mark.parametrize("step", [+0.2e6, -0.2e6])
+def test_settle_run_whose_frequency_moves_is_not_settled(tmp_path, step):
+    found = settle_record(tmp_path / "settle.txt", 12e-9, 18e-9, lambda t: 3.5e9 + step * (t >= 15e-9),
+                          lambda t: 0.9 + 0 * t)
+    assert found["halves"][1]["frequency"] - found["halves"][0]["frequency"] == pytest.approx(step, rel=0.1)
+    assert not dco.settled_within(found["halves"])
+
+
+@pytest.mark.parametrize("step", [+0.01, -0.01])
+def test_settle_run_whose_swing_moves_is_not_settled(tmp_path, step):
+    found = settle_record(tmp_path / "settle.txt", 12e-9, 18e-9, lambda t: 3.5e9 + 0 * t,
+                          lambda t: 0.9 + step * (t >= 15e-9))
+    assert not dco.settled_within(found["halves"])
+
+
 def test_kick_matches_the_coil_current_of_the_swing():
     # 0.5 V a side at 3.2 GHz is 1.0 V across 30.2 ohm of coil reactance, 33.2 mA,
     # which 2.98 ohm of winding carries at 49.4 mV a side.
