@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dco, dcomeasure, spicebench  # noqa: E402
+from benches import dco, spicebench, waveform  # noqa: E402
 
 ROOT       = Path(__file__).resolve().parent.parent
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -101,22 +101,6 @@ def dco_devices(folder=ROOT / "spice"):
 
 
 # ---------------------------------------------------------------- waveforms
-def read_vectors(path):
-    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise StressError(f"cannot read {path}: {error}") from None
-    if len(header) < 2 or data.shape[0] < 3 or data.shape[1] != len(header):
-        raise StressError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise StressError(f"{path} holds a value that is not finite or a time that does not increase")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in header]
-    return {name: data[:, column] for column, name in enumerate(names)}
-
-
 def peak_stress(vectors, devices, start=0.0, stop=float("inf")):
     """Largest |VGS| or |VGD| from start to stop, as (volts, device path, 'vgs' or 'vgd')."""
     time = vectors.get("time")
@@ -175,7 +159,8 @@ def bench():
     results = []
     try:
         for band, fine in runs:
-            vectors = read_vectors(conditions.folder / f"stress_b{band}_f{fine}.txt")
+            vectors = waveform.read_named(conditions.folder / f"stress_b{band}_f{fine}.txt", None, StressError,
+                                          rising=True)
             for name in sorted(set(GROUPS.values())):
                 members = [device for device in devices if group(device[0]) == name]
                 value, path, kind = peak_stress(vectors, members, dco.READ_DELAY, dco.RUN_STOP)

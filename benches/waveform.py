@@ -62,20 +62,26 @@ def read_pairs(path, count, error, rising=False):
     return [time, *(data[:, 2 * index + 1] for index in range(count))]
 
 
-def read_named(path, names, error):
-    """Time and the named vectors of a wrdata file written with wr_singlescale and wr_vecnames.
+def read_named(path, names, error, rising=False):
+    """Time and the named vectors of a wrdata file written with wr_singlescale and wr_vecnames,
+    or every vector when names is None.
 
-    A node voltage may be named with or without v(), so v(stb0) is found as stb0.
+    A node voltage may be named with or without v(), so v(stb0) is found as stb0. With rising
+    set, a time column that does not rise is an error as well.
     """
     header, data = _table(path, error, header=True)
     if data.shape[1] != len(header):
         raise error(f"{path} has {data.shape[1]} columns under {len(header)} names")
     columns = {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): data[:, index] for index, name in enumerate(header)}
     columns["time"] = data[:, 0]
+    if names is None:
+        names = [name for name in columns if name != "time"]
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise error(f"{path} lacks {', '.join(missing)}")
     _enough_rows(path, data, error)
+    if rising and np.any(np.diff(data[:, 0]) <= 0):
+        raise error(f"{path} has a time column that does not rise")
     return {name: columns[name.lower()] for name in ["time", *names]}
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import stress
+from benches import stress, waveform
 
 CASES = Path(__file__).resolve().parent / "cases"
 PORTS = ["outp", "outn", "tail", "g", "vdd", "vss"]
@@ -79,14 +79,14 @@ def test_missing_terminal_fails():
 
 def test_garbled_and_missing_files_fail(tmp_path):
     with pytest.raises(stress.StressError, match="not finite"):
-        stress.read_vectors(CASES / "stress_garbled.txt")
+        waveform.read_named(CASES / "stress_garbled.txt", None, stress.StressError, rising=True)
     with pytest.raises(stress.StressError, match="cannot read"):
-        stress.read_vectors(tmp_path / "absent.txt")
+        waveform.read_named(tmp_path / "absent.txt", None, stress.StressError, rising=True)
 
 
 def test_vectors_are_named_from_the_header(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("time v(outp) v(xdco.xf0.ctl)\n0 1.2 0.3\n1e-12 1.3 0.3\n2e-12 1.4 0.3\n")
-    found = stress.read_vectors(path)
+    found = waveform.read_named(path, None, stress.StressError, rising=True)
     assert sorted(found) == ["outp", "time", "xdco.xf0.ctl"]
     assert found["outp"][2] == pytest.approx(1.4)

@@ -98,6 +98,20 @@ def test_named_record_reads_back_exactly(tmp_path):
     assert waves["fb"].tolist() == [0.0, 0.3, 0.9]
 
 
+def test_named_record_gives_every_vector_without_names(tmp_path):
+    waves = waveform.read_named(record(tmp_path, NAMED), None, ReadError, rising=True)
+    assert sorted(waves) == ["fb", "stb0", "time"]
+    assert waves["stb0"].tolist() == [1.2, 0.6, 0.0]
+
+
+@pytest.mark.parametrize("times", [("0", "1e-11", "5e-12"), ("0", "5e-12", "5e-12")])
+def test_named_record_whose_time_does_not_rise_fails(tmp_path, times):
+    text = "time v(stb0) fb\n" + "".join(f"{moment} 1.2 0.3\n" for moment in times)
+    with pytest.raises(ReadError, match="does not rise"):
+        waveform.read_named(record(tmp_path, text), None, ReadError, rising=True)
+    assert waveform.read_named(record(tmp_path, text), None, ReadError)["time"].size == 3
+
+
 def test_named_record_faults_fail(tmp_path):
     with pytest.raises(ReadError, match="cannot read"):
         waveform.read_named(tmp_path / "absent.txt", ["fb"], ReadError)
