@@ -35,7 +35,7 @@ START_DELAY     = 1e-9
 # ---------------------------------------------------------------- start and placement
 FAST_PERIOD   = 2e-9
 FAST_FROM     = 6e-9
-DCO_WAIT      = 140e-9
+DCO_WAIT      = 160e-9
 PLACE_AFTER   = 2.5e-9
 DIVIDE        = 32
 PERIOD_CYCLES = 64
@@ -561,8 +561,8 @@ def reference_schedule(dco_edge, acquire_edge, wait=DCO_WAIT):
     costs the same CPU a ns whatever it does. The DCO wait is stretched to wait, because the
     tank restarts from rest when the logic enables it, and the tail's boost ends 80 ns after
     the enable (90 ns at slow). The boost's end leaves the DCO 0.7 MHz high, which decays
-    with a time constant near 20 ns, so at typical it is within 0.02 MHz of its final
-    frequency 140 ns after the enable.
+    with a time constant near 20 ns at typical and more slowly at slow. A 140 ns wait left
+    the DCO 0.51 MHz above its warm integral's read at slow, against 0.07 MHz with 160 ns.
     """
     if not 0 < dco_edge < acquire_edge:
         raise spicebench.BenchError(f"the DCO is enabled on edge {dco_edge} and gear 1 starts on {acquire_edge}")

@@ -269,8 +269,9 @@ added. At slow and -40 C q_on was 177, and at fast with 125 C and 1.14 V it was
 The stress bench takes every thin-oxide device with a drain, gate or source on the tank
 from the netlists, following the hierarchy of lesca_dco. The tank is OUTP, OUTN and the
 switch nodes joined to them by the bank's MIM capacitors, which gives the two pair devices,
-the 31 bank switches and the 128 varactors. The bench runs the settling run and then the
-dco bench's runs at band 0 and band 31, each at fine 0 and 64, and saves the drain, gate and
+the 31 bank switches and the 128 varactors. The bench runs a settling run of 18 ns, read from
+12 ns and made again for 40 ns only where the frequency or the swing still moves between the
+halves of that window, and then the dco bench's runs at band 0 and band 31, each at fine 0 and 64, and saves the drain, gate and
 source of every one of the 161 devices. It reads the peak of |VGS| and |VGD| after 0.5 ns
 of each run. The varactor_stress row holds the largest to 1.65 V, the kit's rating for
 thin-oxide devices (SG13G2 process specification, sections 2.1 and 2.2). VGB and VDS are not
@@ -296,7 +297,8 @@ fast column after them. Every column was run with the earlier band runs of secti
 were 2.3 ns long and read after 0.8 ns. With the present runs the stress bench gives 1.349 V
 for vgs_max_v and varactor_v, 1.025 V for pair_v and 1.268 V for switch_v at typical in
 86 CPU s (commit fa86c8d). The earlier runs gave 1.349, 1.028 and 1.268 V in 101 s on commit
-d677aa2 the same day.
+d677aa2 the same day. With the 18 ns settling run the typical figures are the same to the
+fourth digit (1.3488 V, 1.0255 V and 1.2687 V) in 60 CPU s (``signoff sim`` at commit a00667e).
 At every corner the largest figure is |VGS| of a varactor at band 0, fine 64, where the
 swing is largest and the channel sits at VL. The off bank switches at band 0 come next.
 Before VL and GL were added, a standalone 30 ns run at fast, band 0, fine 64, gave 1.83 V

@@ -103,15 +103,17 @@ schematic.
 ========
 
 The band search drives the DCO to band 0, so the divider must count the fastest STB0 of each
-corner. The div16 bench first runs lesca_dco at band 0, fine 0, for 40 ns from an .ic kick,
-fed by lesca_bias and loaded by lesca_div2, and takes STB0 as half its frequency over the last
-8 ns. It then clocks lesca_div16 from a pulse source with 30 ps edges through 50 ohm, the edge
+corner. The div16 bench first runs lesca_dco at band 0, fine 0, for 18 ns from an .ic kick,
+fed by lesca_bias and loaded by lesca_div2, and takes STB0 as half its frequency from 12 to
+18 ns. Where the frequency moves by more than 50 kHz or the swing by more than 0.3% between
+the halves of that window, the run is made again for 40 ns and read over its last 8 ns. It then clocks lesca_div16 from a pulse source with 30 ps edges through 50 ohm, the edge
 rate of the strobe buffers, and loads it as in lesca_pll: 100 fF of cmim and 10 fF of wire on
 STB0, lesca_bbpd with 5 fF of wire on OUT and OUTB, and 2 fF on each state bit. The buffer
 itself is not used, so that the search finds the divider's limit and not the buffer's. A
 trial holds RSTN low for four CK cycles and passes when each of the last six OUT periods
 holds exactly 16 rising edges of CK. The highest passing frequency is found by bisection
-between 1 and 8 GHz in nine steps after the two ends, which resolves 14 MHz. The row holds
+between 1 and 8 GHz in six steps after the two ends, which resolves 109 MHz. The figure is
+the highest frequency that passed, so it can read up to 109 MHz below the divider's limit. The row holds
 speed_ratio, fmax over 1.1 times the fastest STB0, to at least 1 at every corner.
 
 The speed figures are given below (``signoff sim signoff/lesca.toml div16 --corner CORNER``,

@@ -39,7 +39,10 @@ follow the ten cycles.
 
 As bench loop, ``benches/model.py loop`` measures the model's parameters without the noise
 sources and the disturbance run, runs both runs, and has the model replay the transistor
-run with the noise off. The replay starts from the same band, integral and placed first
+run with the noise off. Its DCO table is fitted to the band search's reads alone, with the
+warm band's measured ends, so bands 0 and 31 are not read, and the bench fails where the
+replay runs the DCO outside the warm band. The divider run of step 3 serves both the
+model's feedback delay and the settling run's fit. The replay starts from the same band, integral and placed first
 error. Its first feedback edge takes the transistor run's unplaced error and its second the
 placed one, and its DCO table is offset by the transistor run's frequency before the first
 feedback edge less the table's chord at the warm integral (replay_offset_mhz), since the
@@ -52,14 +55,20 @@ transistor run's, divided by the sum of the transistor run's absolute errors, in
 
 Every fixed-code run starts on the settled swing of its corner and reads from 2 to 4.5 ns
 (failure note on the DCO read on a settling swing). The settled swing is taken once a bench
-from a 40 ns run at band 16 and fine 32, read over its last 10 ns. Later runs start with a
-differential step of 0.106 times its amplitude about its common mode, and with a tail gate
-.ic that brings the gate's mean within 0.4 mV of the tail diode's mean in the 40 ns run
-(up to three short runs).
+from an 18 ns run at band 16 and fine 32 from a plain kick of 40 mV a side, read from 12 to
+18 ns. The bench compares the two halves of that window and runs it again to 40 ns, read
+over the last 10 ns, when the tail diode's mean moves by more than 0.1 mV or the swing by
+more than 0.3%. The plain kick starts the coil near its settled current, and in 40 ns runs
+at typ, slow and fast the diode's mean and the swing were within 0.02 mV and 0.1% of their
+30 to 40 ns values from 12 ns on (model bench runs at commit 984fd05, schematic). Later runs
+start with a differential step of 0.106 times its amplitude about its common mode, and with
+a tail gate .ic that brings the gate's mean within 0.4 mV of the tail diode's mean (up to
+three short runs). The first .ic is 1.5 mV below the diode's mean, since the start of the
+oscillation moves the gate by 1.6, 2.0 and -0.35 mV at typ, slow and fast.
 
 The tail gate sits behind a 1.3 us filter. In the product the tail's one-shot closes the
 bypass across that filter for about 0.17 us after the enable, so the gate settles on the
-diode's mean under oscillation. The 40 ns run starts from its DC point with the bypass
+diode's mean under oscillation. The settled-swing run starts from its DC point with the bypass
 open, and its own gate keeps the DC diode voltage, about 2.5 mV higher at typical, which
 would read about 0.7 MHz low (failure note on the DCO reads on the wrong tail gate
 voltage). The bench prints that difference as settled_gate_offset_mv. At typical, band 14
@@ -73,9 +82,14 @@ After reset the logic turns the bias and the DCO off, and the d_cosim wrapper wr
 waits (2 cycles each), the warm band, the warm integral and the control word. The bench
 feeds these writes and the bias wait from a 500 MHz reference, and stretches the two
 cycles of the DCO wait to 160 ns, so that the tank restarts and settles before the
-divider's release. In the run started by a step on DCO_EN the frequency was 0.6 MHz above
-its final value 80 ns after the enable, where the tail's boost ends, and within 0.03 MHz of
-it from 160 ns on (typical, schematic). The 100 MHz reference then runs from the edge that starts gear 1. The
+divider's release. The end of the tail's boost, 80 ns after the enable at typical and 90 ns
+at slow, leaves the DCO about 0.7 MHz high, and that offset decays with a time constant
+near 20 ns at typical. In the transistor run at typical (loop bench, commit 984fd05,
+schematic) the frequency was within 0.02 MHz of its final value from 140 ns after the
+enable on. A wait of 140 ns was tried to save CPU (commit bc58127). It left the DCO 0.49
+and 0.51 MHz above the frequency of its warm integral before the first feedback edge at
+typ and slow, against 0.42 and 0.07 MHz with 160 ns, and the agreement figure at slow rose
+from 28.4% to 33.8%, so the wait stays at 160 ns. The 100 MHz reference then runs from the edge that starts gear 1. The
 edges at which the logic enables the DCO and starts gear 1 are taken from a run of the
 logic alone before the transistor run.
 
@@ -145,7 +159,7 @@ is locked and the transistor run passes every rule of section 3.
    transistor_last_error_ps            Error after the tenth cycle
    band, integral, fine_gain_mhz...    Warm codes and fine gain of step 1
    balance_ps                          Detector balance point, t_fb - t_ck
-   settled_gate_offset_mv              Gate of the 40 ns run less the diode's mean
+   settled_gate_offset_mv              Gate of the settled-swing run less the diode's mean
                                        (section 2)
    transistor_dco_offset_mhz           DCO frequency less 3.2 GHz over the 64 tank
                                        cycles before the first feedback edge
