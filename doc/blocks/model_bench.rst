@@ -38,8 +38,10 @@ in the order in which they are made.
    Disturbance          lesca_pll at the warm codes         Reference spur (spur.disturbance)
    ===================  ==================================  ==========================================
 
-The fixed-code runs start on the settled swing of the corner, from a 40 ns run at band 16
-and fine 32, as described in the loop bench section.
+The fixed-code runs start on the settled swing of the corner, from an 18 ns run at band 16
+and fine 32 read from 12 ns, as described in the loop bench section. In loop mode the DCO
+table is fitted to the band search's reads alone and bands 0 and 31 are not read, since the
+replay stays in the warm band.
 
 The feedback delay is the sum of two figures of the divider run, from a rising DCO zero
 crossing to STB0 rising and from STB0 rising to OUT of lesca_div16 rising, which is the
