@@ -70,10 +70,8 @@ SWING_KICK    = 0.04
 SWING_RUNS    = 3
 TAIL_GATE     = "xpll.xdco.xtail.ng"
 TAIL_DIODE    = "xpll.xdco.xtail.nd"
-# The oscillation's start moves the gate by 1.6, 2.0 and -0.35 mV at typ, slow and fast, and a
-# move of its .ic moves its mean by as much.
-GATE_JUMP     = 1.5e-3
-GATE_GAIN     = 1.0
+GATE_JUMP     = 8e-3
+GATE_GAIN     = 0.85
 GATE_WITHIN   = 0.4e-3
 KICK_SHARE    = 0.106
 
