@@ -120,9 +120,10 @@ def loop_bench(conditions, measured=None, divider=None):
     """Both runs at the corner of conditions.
 
     measured holds warm_band, warm_integral, balance_s (t_fb - t_ck) and fine_gain_hz_per_unit,
-    and divider the figures of loopsettle.measure_divider; without them the bench measures them itself. Returns the figures, and the transistor run's
-    band, integral, first error and signed errors in s, where errors_s[0] is the placed first
-    error and errors_s[1:] the ten cycles that follow it.
+    and divider the figures of loopsettle.measure_divider; without them the bench measures them
+    itself. Returns the figures, and the transistor run's band, integral, first error and signed
+    errors in s, where errors_s[0] is the placed first error and errors_s[1:] the ten cycles that
+    follow it.
     """
     clock = cpu_seconds()
     measured = checked(measure(conditions) if measured is None else measured)
