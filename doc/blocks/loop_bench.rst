@@ -63,8 +63,13 @@ at typ, slow and fast the diode's mean and the swing were within 0.02 mV and 0.1
 30 to 40 ns values from 12 ns on (model bench runs at commit 984fd05, schematic). Later runs
 start with a differential step of 0.106 times its amplitude about its common mode, and with
 a tail gate .ic that brings the gate's mean within 0.4 mV of the tail diode's mean (up to
-three short runs). The first .ic is 1.5 mV below the diode's mean, since the start of the
-oscillation moves the gate by 1.6, 2.0 and -0.35 mV at typ, slow and fast.
+three short runs). The first .ic is 8 mV below the diode's mean, and each further run moves
+it by the miss over 0.85. The start of the oscillation moves the gate by 1.6, 2.0 and -0.35
+mV at typ, slow and fast, so a first .ic 1.5 mV below the mean with a gain of 1.0 lands
+within 0.01 mV in one or two runs. That setting was tried to save CPU and dropped, because
+the warm integral at fast moved from 42.90 to 42.72, within the 0.4 mV tolerance, and the
+fast transistor run then failed its fall rule (failure note on the fast transistor run lost
+with a closer gate landing).
 
 The tail gate sits behind a 1.3 us filter. In the product the tail's one-shot closes the
 bypass across that filter for about 0.17 us after the enable, so the gate settles on the
