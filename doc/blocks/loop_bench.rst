@@ -63,7 +63,8 @@ at typ, slow and fast the diode's mean and the swing were within 0.02 mV and 0.1
 30 to 40 ns values from 12 ns on (model bench runs at commit 984fd05, schematic). Later runs
 start with a differential step of 0.106 times its amplitude about its common mode, and with
 a tail gate .ic that brings the gate's mean within 0.4 mV of the tail diode's mean (up to
-three short runs). The first .ic is 8 mV below the diode's mean, and each further run moves
+four short runs, since at fast process, 1.14 V and 125 C the third run still missed by
+0.41 mV). The first .ic is 8 mV below the diode's mean, and each further run moves
 it by the miss over 0.85. The start of the oscillation moves the gate by 1.6, 2.0 and -0.35
 mV at typ, slow and fast, so a first .ic 1.5 mV below the mean with a gain of 1.0 lands
 within 0.01 mV in one or two runs. That setting was tried to save CPU and dropped, because
