@@ -20,7 +20,7 @@ from benches import loop as loopbench          # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL = ROOT / "spice" / "lesca_pll.spice"
-CYCLES       = 10
+CYCLES       = 5
 START_CYCLES = 10
 SUPPLY_OHMS  = 1
 

@@ -50,7 +50,12 @@ changes to benches/loop.py, benches/looptwo.py, benches/model.py and benches/div
 two tests, none of which the dco, quad or bbpd bench uses. The quad bench took three mismatch
 samples a crossing, as ``make crossings`` does. The CPU time is user plus system time of the
 whole command, ngspice included, as given by ``/usr/bin/time -v``, on a machine shared with
-other runs.
+other runs. The remaining runs of section 2 were made later the same day with -j 1, several
+commands at once, in folders under /tmp/cross and /tmp/cross2, at the commits named in the
+table. The model runs at fast_hot_low and typ_wcs were made at commit a00667e, whose loop
+bench landed the tail gate with a first .ic 1.5 mV below the diode's mean (loop bench
+datasheet, section 2), and the other runs at b9e1695 and 3640961, with the landing
+constants of sign-off.
 
 The runs and their CPU time are listed below.
 
@@ -67,11 +72,25 @@ The runs and their CPU time are listed below.
    dco      typ_wcs,typ_bcs                         0        dco       984fd05  838
    quad     typ_wcs,typ_bcs                         3        quad      984fd05  59
    bbpd     typ_wcs,typ_bcs                         0        bbpd      984fd05  244
+   model    slow_cold                               0        model     a00667e  289
+   model    fast_hot_low                            0        model     a00667e  734
+   model    typ_wcs                                 0        model     a00667e  691
+   model    typ_bcs                                 0        model     b9e1695  704
+   loop     slow_cold                               0        loop      b9e1695  213
+   loop     fast_hot_low                            0        loop      b9e1695  150
+   loop     fast_hot_low                            0        loop      3640961  1619
+   loop     typ_wcs                                 0        loop      b9e1695  1416
+   loop     typ_bcs                                 0        loop      b9e1695  1443
+   div16    typ_wcs,typ_bcs                         0        div16     b9e1695  339
+   bbpd     slow_cold,fast_hot_low                  0        bbpd      b9e1695  180
+   quad     slow_cold,fast_hot_low                  3        quad      b9e1695  52
+   dco      slow_cold,fast_hot_low                  0        dco       b9e1695  759
    =======  ======================================  =======  ========  =======  =======
 
-The startup bench takes 21 CPU minutes for its four crossings. The div16 bench takes 490 CPU s
-for two, so four would take about 16 CPU minutes, and the typical crossings were left out to
-keep it within 15. The dco bench takes about 7 CPU minutes a crossing.
+The startup bench takes 21 CPU minutes for its four crossings. The div16 bench took 490 CPU s
+for two crossings before its bisection was cut to six steps, and 339 s for two after it. The
+dco bench takes about 7 CPU minutes a crossing, the model bench about 12 and the loop bench
+about 24.
 
 3. Results
 ==========
@@ -147,11 +166,13 @@ judged figure is given below.
    =============  ===========  =====  =========  ============  =======  =======
    Row            Figure       Limit  slow_cold  fast_hot_low  typ_wcs  typ_bcs
    =============  ===========  =====  =========  ============  =======  =======
-   divider_speed  speed_ratio  min 1  2.056      2.875         not run  not run
+   divider_speed  speed_ratio  min 1  2.056      2.875         2.788    2.679
    =============  ===========  =====  =========  ============  =======  =======
 
-Both figures meet the row. The divider counts up to 3.912 GHz at slow_cold and 5.703 GHz at
-fast_hot_low, against a fastest STB0 of 1.730 and 1.803 GHz.
+Every figure meets the row. The divider counts up to 3.912 GHz at slow_cold and 5.703 GHz at
+fast_hot_low, against a fastest STB0 of 1.730 and 1.803 GHz. At typ_wcs and typ_bcs, run with
+the six-step bisection that resolves 109 MHz, it counts up to 5.266 and 5.375 GHz against
+1.717 and 1.824 GHz.
 
 3.5 Tuning range
 ----------------
@@ -160,18 +181,20 @@ The dco bench runs band 0 at fine 0 for 40 ns and then every band at fine 0 and 
 settled state, as in section 4.1 of the lesca_dco datasheet. Its four judged figures are
 given below against their rows.
 
-.. table:: DCO bench at the typical crossings (schematic)
+.. table:: DCO bench at the crossings (schematic)
 
-   =============  =================  ========  =======  =======
-   Row            Figure             Limit     typ_wcs  typ_bcs
-   =============  =================  ========  =======  =======
-   coverage_low   fmin_ghz           max 3.12  2.791    3.035
-   coverage_high  fmax_ghz           min 3.28  3.434    3.649
-   band_overlap   overlap_min_mhz    min 0.1   13.9     19.9
-   settled_read   settled_error_mhz  max 0.2   0.029    0.096
-   =============  =================  ========  =======  =======
+   =============  =================  ========  =========  ============  =======  =======
+   Row            Figure             Limit     slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   =============  =================  ========  =========  ============  =======  =======
+   coverage_low   fmin_ghz           max 3.12  2.797      3.012         2.791    3.035
+   coverage_high  fmax_ghz           min 3.28  3.459      3.606         3.434    3.649
+   band_overlap   overlap_min_mhz    min 0.1   12.3       20.0          13.9     19.9
+   settled_read   settled_error_mhz  max 0.2   0.099      0.286         0.029    0.096
+   =============  =================  ========  =========  ============  =======  =======
 
-Every figure meets its row. The two crossings differ only in their resistor, capacitor and HBT
+Every figure meets its row but the settled read at fast_hot_low, 0.286 MHz against 0.2 MHz,
+which repeats the 0.297 MHz of the earlier run with ``--at`` and stays listed
+(crossing_fast_hot_settled). The two typical crossings differ only in their resistor, capacitor and HBT
 corners, and these move the range much as the slow and fast sign-off corners do (lesca_dco
 section 4.1). The lowest frequency at typ_bcs lies 2.74% below 3.12 GHz. That margin is
 smaller than at any corner or crossing of lesca_dco section 4.1, and still more than the 1.5%
@@ -185,18 +208,20 @@ as in section 4 of the lesca_cml2cmos datasheet. It was run with three mismatch 
 crossing (seeds 1 to 3), not the 30 of sign-off. Its judged figure is given below for each
 sample and as the worst of the three.
 
-.. table:: Quad bench at the typical crossings, three samples (schematic)
+.. table:: Quad bench at the crossings, three samples (schematic)
 
-   ==========  ===================  =====  =======  =======
-   Row         Figure               Limit  typ_wcs  typ_bcs
-   ==========  ===================  =====  =======  =======
-   quadrature  error_deg, sample 1  max 2  0.8655   1.2801
-   quadrature  error_deg, sample 2  max 2  1.3290   1.1246
-   quadrature  error_deg, sample 3  max 2  1.9995   1.7090
-   quadrature  error_deg, worst     max 2  1.9995   1.7090
-   ==========  ===================  =====  =======  =======
+   ==========  ===================  =====  =========  ============  =======  =======
+   Row         Figure               Limit  slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   ==========  ===================  =====  =========  ============  =======  =======
+   quadrature  error_deg, sample 1  max 2  1.7055     1.0424        0.8655   1.2801
+   quadrature  error_deg, sample 2  max 2  2.7713     0.9999        1.3290   1.1246
+   quadrature  error_deg, sample 3  max 2  5.5274     1.0276        1.9995   1.7090
+   quadrature  error_deg, worst     max 2  5.5274     1.0424        1.9995   1.7090
+   ==========  ===================  =====  =========  ============  =======  =======
 
-Every sample meets the row, sample 3 at typ_wcs by only 0.0005 deg. Three samples do not
+At slow_cold two of the three samples miss the row, the worst by 5.53 deg, as in the earlier
+run with ``--at``, and the case stays listed (crossing_slow_cold_quad). At the typical
+crossings every sample meets the row, sample 3 at typ_wcs by only 0.0005 deg. Three samples do not
 show the tail of the spread, and at the typical sign-off corner the worst of 30 samples is
 3.33 deg (lesca_cml2cmos section 4), so these figures do not show that the row holds at the
 typical crossings.
@@ -209,50 +234,101 @@ it, with D and DB from lesca_div16 and CK from lesca_refbuf, as in section 4 of 
 datasheet. No row of the sign-off reads this bench, so signoff sim judged none of its figures.
 The figures it printed are given below.
 
-.. table:: Bbpd bench at the typical crossings (schematic)
+.. table:: Bbpd bench at the crossings (schematic)
 
-   ==================  =====  =======  =======
-   Figure              Limit  typ_wcs  typ_bcs
-   ==================  =====  =======  =======
-   div16_ratio_1g8     none   16       16
-   div16_delay_ps      none   102.81   102.81
-   div16_skew_ps       none   57.88    57.88
-   div16_power_uw      none   86.09    86.09
-   refbuf_delay_ps     none   104.58   104.58
-   refbuf_rise_ps      none   37.62    37.62
-   balance_ps          none   2.849    2.849
-   decision_10ps_ps    none   285.8    285.8
-   decision_1ps_ps     none   361.8    361.8
-   decision_0p01ps_ps  none   538.1    538.1
-   ==================  =====  =======  =======
+   ==================  =====  ============  =======  =======
+   Figure              Limit  fast_hot_low  typ_wcs  typ_bcs
+   ==================  =====  ============  =======  =======
+   div16_ratio_1g8     none   16            16       16
+   div16_delay_ps      none   99.63         102.81   102.81
+   div16_skew_ps       none   53.82         57.88    57.88
+   div16_power_uw      none   84.50         86.09    86.09
+   refbuf_delay_ps     none   98.90         104.58   104.58
+   refbuf_rise_ps      none   37.96         37.62    37.62
+   balance_ps          none   3.678         2.849    2.849
+   decision_10ps_ps    none   256.4         285.8    285.8
+   decision_1ps_ps     none   315.7         361.8    361.8
+   decision_0p01ps_ps  none   460.5         538.1    538.1
+   ==================  =====  ============  =======  =======
+
+At slow_cold the bench stopped in its bisection, where run 15 made no full decision in its
+window (Q 0.609 V, QB 0.037 V), as in the earlier run with ``--at`` (crossing_slow_cold_bbpd).
 
 The two crossings give the same figures, which are those of the typical corner in the
 lesca_bbpd datasheet. The bench and its three cells hold MOS devices alone, with ideal
 sources, resistors and capacitors, so the resistor, capacitor and HBT corners that tell the
 two crossings apart do not enter.
 
+3.8 Loop model
+--------------
+
+The model bench measures the blocks at the crossing and runs the loop model, as in the model
+bench datasheet. Its judged figures are given below (model, with parameters from schematic
+runs at the crossing). The jitter is an estimate from simulated device noise and
+sensitivities.
+
+.. table:: Model bench at the crossings
+
+   ===============  =============  ============  =========  ============  =======  =======
+   Row              Figure         Limit         slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   ===============  =============  ============  =========  ============  =======  =======
+   lock_time        lock_time_us   max 20        stopped    13.19         16.19    14.46
+   jitter           jitter_ps      max 1.5       stopped    0.596         0.596    0.571
+   reference_spur   spur_dbc       max -40       stopped    -67.09        -67.30   -69.85
+   bandwidth        bandwidth_mhz  1 to 4        stopped    2.85          3.39     2.95
+   ===============  =============  ============  =========  ============  =======  =======
+
+Every figure meets its row where the bench ran. At slow_cold the bench stopped in the
+detector's bisection (run 14 made no decision), the case of crossing_slow_cold_bbpd. The
+lock time at typ_wcs, 16.19 us, is the longest of any corner or crossing, since the warm
+band there is band 9 and the band search walks further.
+
+3.9 Loop bench
+--------------
+
+The loop bench makes the settling run and the ten-cycle transistor run at the crossing, as
+in the loop bench datasheet. Its judged figures are given below (schematic, the settling
+run with the fitted oscillator and dividers and the transistor run on transistors).
+
+.. table:: Loop bench at the crossings
+
+   ===============  ================  ======  =========  ============  =======  =======
+   Row              Figure            Limit   slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   ===============  ================  ======  =========  ============  =======  =======
+   lock_corners     locked            min 1   stopped    0             1        1
+   model_agreement  step_error_pct    max 20  stopped    23.5          3.9      9.4
+   ===============  ================  ======  =========  ============  =======  =======
+
+At typ_wcs and typ_bcs the loop locks. The transistor runs start 23.2 and 24.9 ps late, end
+at +2.6 and -5.2 ps, and the settling runs' lock outputs rise at cycles 109 and 173. At
+slow_cold the bench stopped in its detector bisection like the model bench. At fast_hot_low
+the first run (commit b9e1695) stopped after three runs had not brought the tail gate
+within 0.4 mV of its target, the third missing by 0.41 mV, which led to a fourth run. The
+second run (commit 3640961) landed the gate in four runs and locked in the settling run, and
+its transistor run passed the count, period, gain and fall rules (fall 18.1 ps against
+19.2 ps predicted). Its first error was 25.18 ps, 0.18 ps outside the 5 ps placement window,
+so locked is 0 there (crossing_fast_hot_loop). The DCO ran 0.34 MHz above its warm
+integral's read before the first feedback edge, and the placement takes the period from the
+64 tank cycles before that edge.
+
 4. Misses
 =========
 
-No figure of the startup, bank, stress, div16, dco or quad bench misses its limit in the runs
-of section 2. The bbpd bench has no limit. The quadrature row was judged on three
-samples a crossing only (section 3.6).
+The following cases miss a row at a crossing, each listed on signoff/pending:
+
+* the settled read of the dco bench at fast_hot_low, 0.286 MHz against 0.2 MHz
+  (crossing_fast_hot_settled),
+* the quadrature at slow_cold, 5.53 deg worst of three samples (crossing_slow_cold_quad),
+* the detector's bisection at slow_cold, which stops the bbpd, model and loop benches
+  (crossing_slow_cold_bbpd),
+* the loop bench at fast_hot_low, whose placed first error lies 0.18 ps outside its window
+  (crossing_fast_hot_loop).
+
+No figure of the startup, bank, stress or div16 bench misses its limit at a crossing. The
+quadrature row was judged on three samples a crossing only (section 3.6).
 
 5. Not run
 ==========
 
-The following were not run at the crossings:
-
-* the div16 bench at typ_wcs and typ_bcs,
-* the dco, quad and bbpd benches at slow_cold and fast_hot_low with this crossings file,
-* the model bench (the loop model) at every crossing,
-* the loop bench at every crossing.
-
-The dco, quad and bbpd benches were run earlier at slow_cold and fast_hot_low, as the slow and
-fast sign-off corners with temperature and supply set by ``--at``, not with
-crossings/lesca_crossings.toml. The dco and quad results are given in section 4.1 of the
-lesca_dco datasheet and section 4 of the lesca_cml2cmos datasheet. In those runs the settled
-read at fast_hot_low (0.297 MHz against 0.2 MHz) and the quadrature error at slow_cold (up to
-5.50 deg over three samples against 2 deg) exceed the limits of their rows, and the bbpd bench
-at slow_cold stopped in its bisection without a figure. The three cases are held on
-signoff/pending and were not repeated here.
+Every block bench of the sign-off has now run at the four crossings. The figures that do not
+exist are those of the bbpd, model and loop benches at slow_cold, whose runs stopped.

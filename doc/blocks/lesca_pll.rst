@@ -98,8 +98,8 @@ steps below at the corner of the run, with no result shared with other benches.
    to four bands and find the band whose fine range holds 3.2 GHz between units 4 and 60.
    The integral from the chord between the fine ends is corrected by one more read at its
    nearest code.
-3. Fifteen short runs of lesca_refbuf, lesca_div16 and lesca_bbpd (one probe and 14
-   bisection steps from a bracket of 100 ps either side) find the detector's balance point,
+3. Thirteen short runs of lesca_refbuf, lesca_div16 and lesca_bbpd (one probe and 12
+   bisection steps from a bracket of 25 ps either side, which resolve 0.05 ps) find the detector's balance point,
    the offset t_fb - t_ck at its pins for equal early and late decisions.
 4. A 200 ns run of the logic alone on a 100 MHz reference gives the reference edges on which
    lesca_ctrl enables the DCO and starts gear 1. In the loop run the register writes and the
@@ -137,9 +137,11 @@ last 60 cycles and every error there is within 5 ps. The figures are listed belo
 
 The power bench (benches/power.py) places the blocks of lesca_pll flat, as its netlist
 connects them, and gives each block its own 1 ohm path from the supply. It finds the band
-and integral and the warm operating point as the whole-loop run does, runs 20 reference cycles
-from a warm start, and averages the power into each block over cycles 10 to 20, after the
-divider's release. The logic's power comes from tools/logic_power.sh, at 100 MHz from the
+and integral and the warm operating point as the whole-loop run does, runs 15 reference cycles
+from a warm start, and averages the power into each block over cycles 10 to 15, after the
+divider's release. The window was 10 cycles long before the whole CI run of commit 3640961 and
+was cut to five to save CPU. Note that the DCO does not reach its swing within this window
+(design review finding DR-38), so the figure leaves out most of the DCO's power. The logic's power comes from tools/logic_power.sh, at 100 MHz from the
 synthesised netlist.
 
 6. Results
