@@ -79,8 +79,8 @@ KICK_SHARE    = 0.106
 STROBE_PERIOD = 1 / (F_DCO / 2)
 STROBE_EDGE   = 30e-12
 BBPD_RELEASE  = 0.2e-9
-BBPD_RUNS     = 12
-BBPD_BRACKET  = 25e-12
+BBPD_RUNS     = 14
+BBPD_BRACKET  = 100e-12
 
 PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
              + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]

@@ -98,8 +98,8 @@ steps below at the corner of the run, with no result shared with other benches.
    to four bands and find the band whose fine range holds 3.2 GHz between units 4 and 60.
    The integral from the chord between the fine ends is corrected by one more read at its
    nearest code.
-3. Thirteen short runs of lesca_refbuf, lesca_div16 and lesca_bbpd (one probe and 12
-   bisection steps from a bracket of 25 ps either side, which resolve 0.05 ps) find the detector's balance point,
+3. Fifteen short runs of lesca_refbuf, lesca_div16 and lesca_bbpd (one probe and 14
+   bisection steps from a bracket of 100 ps either side) find the detector's balance point,
    the offset t_fb - t_ck at its pins for equal early and late decisions.
 4. A 200 ns run of the logic alone on a 100 MHz reference gives the reference edges on which
    lesca_ctrl enables the DCO and starts gear 1. In the loop run the register writes and the

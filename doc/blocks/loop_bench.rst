@@ -19,7 +19,7 @@ corner of the run:
 1. Fixed-code runs of lesca_pll on the settled swing find the warm band and the fine gain
    at that band, from its reads at fine 0 and 64. The integral that gives 3.2 GHz on that
    chord is corrected by one more read at its nearest code (section 2).
-2. Thirteen runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's balance
+2. Fourteen runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's balance
    point.
 3. One 9 ns run of lesca_div2, two lesca_cml2cmos and lesca_div16 from a DCO-like source
    gives the divider delays and edges for the fit of the settling run.

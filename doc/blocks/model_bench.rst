@@ -27,7 +27,7 @@ in the order in which they are made.
                         on the settled swing
    DCO table            lesca_pll at fixed codes, 4.5 ns    Bands 0 and 31 at fine 0 and 64
    Balance point        lesca_refbuf, lesca_div16,          Balance point (loop.balance_point,
-                        lesca_bbpd                          13 runs)
+                        lesca_bbpd                          15 runs)
    Detector             the same, bbpd bench deck           Reference buffer delay, decision time
    Divider              lesca_div2, two lesca_cml2cmos,     Feedback delay
                         lesca_div16, lesca_bbpd             (loopsettle.measure_divider)
