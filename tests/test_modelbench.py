@@ -498,14 +498,14 @@ def test_replay_that_leaves_the_warm_band_fails(monkeypatch):
         replay_with(monkeypatch, errors, [16, 15, 14, 14, 14, 14, 14])
 
 
-def test_replay_table_keeps_the_warm_band_and_fits_the_rest(monkeypatch):
+def tank_reads(calls):
+    """DcoReads on the synthetic tank, noting every simulated point in calls."""
+    return model.DcoReads(lambda conditions, band, units: calls.append((band, units)) or tank(band, units))
+
+
+def test_replay_table_keeps_the_warm_band_and_fits_the_rest():
     calls = []
-
-    def reader(conditions, band, units):
-        calls.append((band, units))
-        return tank(band, units)
-
-    reads = model.DcoReads(reader)
+    reads = tank_reads(calls)
     for key in ((16, 32), (14, 0), (14, 64), (14, 41)):
         reads(None, *key)
     dco = model.replay_table(None, 14, reads)
@@ -515,14 +515,9 @@ def test_replay_table_keeps_the_warm_band_and_fits_the_rest(monkeypatch):
     assert dco["check_residual_hz"] is None
 
 
-def test_replay_table_reads_a_check_band_when_the_search_read_one(monkeypatch):
+def test_replay_table_reads_a_check_band_when_the_search_read_one():
     calls = []
-
-    def reader(conditions, band, units):
-        calls.append((band, units))
-        return tank(band, units)
-
-    reads = model.DcoReads(reader)
+    reads = tank_reads(calls)
     for key in ((16, 32), (16, 0), (16, 64)):
         reads(None, *key)
     dco = model.replay_table(None, 16, reads)
