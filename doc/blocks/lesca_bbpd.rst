@@ -104,5 +104,6 @@ The bbpd bench was run at the slow-cold and fast-hot crossings of
 crossings/lesca_crossings.toml. At slow process, 1.14 V and -40 C it stopped in its
 bisection, because one run at the balance point made no full decision within its window
 (Q 0.609 V, QB 0.037 V). The decision time there is not measured, while the logic captures
-Q about 5 ns later. The figures of the fast-hot crossing are not recorded in this section,
-and the other two crossings have not been run.
+Q about 5 ns later. The bench has since run at all four crossings, and its figures at
+fast_hot_low, typ_wcs and typ_bcs are given in the crossings datasheet section (decision
+times of 460 to 538 ps for a 0.01 ps input).

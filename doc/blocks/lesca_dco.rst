@@ -161,7 +161,8 @@ The dco bench figures are given below at the three corners.
 
 Each column comes from the whole CI run of commit 306afb6 (``bash .ci/run`` on a clean
 clone, schematic). The same bench gave the typical column within 0.01 on commit fa86c8d
-alone, in 347 CPU s. The band nearest 3.2 GHz at mid fine is band 14 at
+alone, in 347 CPU s. The whole CI run of commit ca241f2 gave every figure above to the
+digits shown, in 345, 332 and 357 CPU s at typ, slow and fast. The band nearest 3.2 GHz at mid fine is band 14 at
 typical, 9 at slow and 21 at fast. The coverage rows hold the 1.5% margin of the tank budget
 at every corner, and the fine range is at least 1.5 band steps at every corner and 1.98 at
 typical.

@@ -132,5 +132,18 @@ schematic).
 
 The three columns were run before the DCO runs started the Q latch of lesca_div2 from an
 offset and set xmu to 0.49, which moves STB0 by about 1 MHz and the ratio by less than 0.1%.
-The speed bench has not been run at the four corner crossings of
-crossings/lesca_crossings.toml (``make crossings``).
+The whole CI run of commit ca241f2, with the 18 ns settle run and the six-step bisection,
+gave the figures below.
+
+.. table:: Divider speed in the CI run of ca241f2, schematic
+
+   =============  =======  =======  =======  ======================================
+   Figure         typ      slow     fast     Unit
+   =============  =======  =======  =======  ======================================
+   fmax_ghz       5.266    3.734    7.016    GHz, highest CK that passed
+   stb0_max_ghz   1.768    1.719    1.815    GHz, band 0 and fine 0 over 2, settled
+   speed_ratio    2.71     1.98     3.51     fmax over 1.1 stb0_max
+   cpu_s          160      159      161      s of ngspice CPU
+   =============  =======  =======  =======  ======================================
+The speed bench has been run at the four corner crossings of crossings/lesca_crossings.toml
+(crossings datasheet section), and meets its row at each.

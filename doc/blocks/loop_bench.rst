@@ -181,7 +181,7 @@ is locked and the transistor run passes every rule of section 3.
 5. Results
 ==========
 
-The results below are those of the loop bench in the whole CI run of commit 306afb6
+The results below are those of the loop bench in the whole CI run of commit ca241f2
 (``bash .ci/run`` on a clean clone, all three corners on one 8-core machine together with
 the other benches), on the schematic with estimated wire loads. CPU is user plus system
 time of ngspice, and the whole bench's CPU includes the block runs of its model parameters.
@@ -194,47 +194,52 @@ time of ngspice, and the whole bench's CPU includes the block runs of its model 
    locked                          1           1           1
    settle_locked                   1           1           1
    settle_gear_shift_cycle         45          45          45
-   settle_lock_rise_cycle          173         173         173
-   settle_final_error_ps           0.522       1.036       0.692
-   settle_worst_error_last60_ps    1.48        1.98        2.01
+   settle_lock_rise_cycle          109         173         109
+   settle_final_error_ps           0.564       0.807       0.688
+   settle_worst_error_last60_ps    1.91        2.04        2.20
    transistor_passed               1           1           1
    transistor_placed_ok            1           1           1
    transistor_count_min, _max      32, 32      32, 32      32, 32
-   transistor_period_worst_ps      -4.14       -4.26       -6.73
-   transistor_gain_ps_per_unit     1.96        1.84        2.22
+   transistor_period_worst_ps      -4.14       -3.99       -6.73
+   transistor_gain_ps_per_unit     2.18        1.73        2.43
    gain expected (ps a unit)       1.97        1.80        2.12
-   transistor_mean_change_ps       -2.29       -2.42       -2.74
-   transistor_fall_ps              15.3        11.8        16.0
-   transistor_fall_predicted_ps    19.1        18.0        21.2
-   transistor_first_error_ps       19.1        18.0        21.7
-   transistor_last_error_ps        -3.78       -6.16       -5.71
-   transistor_unplaced_error_ps    112.5       213.5       191.8
-   transistor_dco_offset_mhz       +0.424      +0.070      +0.261
-   band, integral                  14, 42.30   9, 35.70    20, 42.90
-   fine_gain_mhz_per_unit          -0.630      -0.575      -0.679
+   transistor_mean_change_ps       -1.80       -2.38       -2.72
+   transistor_fall_ps              12.2        16.8        16.2
+   transistor_fall_predicted_ps    15.1        18.0        21.2
+   transistor_first_error_ps       15.1        20.3        21.7
+   transistor_last_error_ps        -2.91       -3.50       -5.53
+   transistor_unplaced_error_ps    114.1       213.5       191.8
+   transistor_dco_offset_mhz       +0.143      +0.070      +0.261
+   band, integral                  14, 42.35   9, 35.78    20, 42.92
+   fine_gain_mhz_per_unit          -0.630      -0.575      -0.678
    balance_ps                      3.19        6.85        1.91
-   settled_gate_offset_mv          1.70        2.17        1.25
-   replay_offset_mhz               1.084       0.543       0.800
-   step_error_pct                  20.3        28.4        24.9
-   settle_cpu_s                    56          53          54
-   transistor_cpu_s                1046        972         1086
-   cpu_s (whole bench)             1601        1500        1664
+   settled_gate_offset_mv          1.73        2.20        1.28
+   step_error_pct                  39.6        21.2        22.6
+   settle_cpu_s                    57          55          56
+   transistor_cpu_s                945         911         972
+   cpu_s (whole bench)             1338        1294        1378
    ==============================  ==========  ==========  ==========
 
-At every corner the transistor run is placed within 2 ps of 20 ps, its error crosses zero
-within the ten cycles and ends 3.8 to 6.2 ps early, and the settling run's lock output rises
-at cycle 173 and stays high. The fitted gain lies within 5% of the chord gain. Before its
-first feedback edge the DCO runs 0.07 to 0.42 MHz above the frequency that its warm integral
-predicts, well under the 0.7 MHz of a fine unit, against 1.1 MHz before the reads were moved
-onto the tail diode's voltage and the DCO wait was lengthened (failure note on the DCO reads
-on the wrong tail gate voltage).
+At every corner the transistor run counts 32 DCO cycles a feedback period, its fitted gain
+has the correcting sign and lies within 15% of the chord gain, and its error crosses zero
+and ends 2.9 to 5.5 ps early. The settling run's lock output rises at cycle 109 at typ and
+fast and 173 at slow and stays high. Two margins are small. At typical the placed first
+error is 15.10 ps, 0.10 ps inside the window of 20 plus or minus 5 ps, since the decision on
+the unplaced first edge moves the fine code before the placed edge (pending
+loop_placement_margin). At fast the fall of 16.2 ps clears the 10.6 ps that the rule needs,
+but the same run from a warm integral of 42.72 in place of 42.92, which the reads gave with
+the tail gate landed within 0.01 mV of its target, fell only 7.4 ps and failed (failure note
+on the fast transistor run lost with a closer gate landing, pending
+loop_warm_integral_margin).
 
-The transistor run simulates about 300 ns, of which the 160 ns DCO wait and the fast
-register writes before it come first, and takes 970 to 1090 CPU seconds in the CI run
-against 911 s standalone at typical. The transistor run with the truncation tolerance at 14
-in place of 7 (typical, standalone, schematic) took 837 against 911 CPU seconds but ran
-0.74 MHz slower before its first feedback edge, since the larger steps warp the tank
-frequency further, so it is not used.
+The block runs of the bench take 330 to 350 CPU seconds a corner, against about 500 before
+the settled swing was read from a 12 to 18 ns window in place of a 30 to 40 ns one, the
+loop mode stopped reading bands 0 and 31, and the divider run was shared between the model
+and the settling run. The transistor run simulates about 307 ns, of which the 160 ns DCO
+wait and the fast register writes before it come first. The transistor run with the
+truncation tolerance at 14 in place of 7 (typical, standalone, schematic) took 837 against
+911 CPU seconds but ran 0.74 MHz slower before its first feedback edge, since the larger
+steps warp the tank frequency further, so it is not used.
 
 6. Whole transistor loop
 ========================
@@ -305,6 +310,15 @@ transistors against 42, 41, 41, 42 in the model). The error near zero also falls
 fraction of a ps of the balance point in cycle 6 (+0.08 ps on transistors, +0.01 ps in the
 model), where the two detectors take different decisions, and the model then turns two
 cycles later. The row stays pending with its best figure, 20.3% at typical and 28.4% worst.
+
+The whole CI run of commit ca241f2 gives 39.6, 21.2 and 22.6% at typ, slow and fast, with no
+change to the replay. Its warm codes and transistor runs differ from those of 306afb6 after
+the changes of section 5, and at typical the placed first error is 15.1 ps and the model's
+error falls about one cycle behind the transistor run's from cycle 3 on (+9.9 against +7.6 ps
+at cycle 3, +2.4 against -3.3 ps at cycle 6). The design review (finding DR-33) traces the
+remaining difference to the replay, which writes a DCO wait of its own and reaches the placed
+edge after another count of reference edges than the transistor run. That repair is not
+made yet, so the earlier statement of the causes above is not confirmed.
 
 8. Open points
 ==============

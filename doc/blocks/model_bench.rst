@@ -242,7 +242,7 @@ than the budget before the code step and start-up runs are counted.
 7. Results on the present design
 ================================
 
-The figures and CPU below come from the model bench in the whole CI run of commit 306afb6
+The figures and CPU below come from the model bench in the whole CI run of commit ca241f2
 (``bash .ci/run`` on a clean clone), on the merged design with the 124 kHz tail filter, the
 differential strobe path and the DCO reads landed on the tail diode's voltage (loop bench
 datasheet, section 2). The loop figures are from the model, with its parameters from
@@ -254,40 +254,46 @@ sensitivities.
    =========================  ==============  =========  =========  =========
    Figure                     Row             typ        slow       fast
    =========================  ==============  =========  =========  =========
-   lock_time_us               at most 20      13.83      13.19      13.83
-   lock_time_noise_us         none            12.55      13.18      12.55
-   jitter_ps                  at most 1.5     0.596      0.531      0.641
-   jitter_dco_core_ps         none            0.565      0.510      0.610
-   jitter_dco_tail_ps         none            0.590      0.517      0.637
-   jitter_refbuf_ps           none            0.561      0.510      0.610
-   jitter_dividers_ps         none            0.561      0.511      0.610
-   jitter_bbpd_ps             none            0.562      0.515      0.610
-   deterministic_jitter_ps    none            0.558      0.509      0.610
+   lock_time_us               at most 20      13.83      14.46      13.82
+   lock_time_noise_us         none            13.82      13.19      13.83
+   jitter_ps                  at most 1.5     0.597      0.530      0.662
+   jitter_dco_core_ps         none            0.581      0.514      0.609
+   jitter_dco_tail_ps         none            0.589      0.517      0.657
+   jitter_refbuf_ps           none            0.583      0.513      0.609
+   jitter_dividers_ps         none            0.584      0.513      0.610
+   jitter_bbpd_ps             none            0.584      0.515      0.609
+   deterministic_jitter_ps    none            0.582      0.510      0.608
    spur_dbc                   at most -40     -67.37     -68.68     -67.67
-   bandwidth_mhz              1 to 4          3.25       2.59       2.72
+   bandwidth_mhz              1 to 4          3.18       2.72       3.25
    =========================  ==============  =========  =========  =========
 
 Every row of the model is met at the three corners, and the stretch row of 1.0 ps as well.
 The noiseless loop gives 0.51 to 0.61 ps on its own, from the delta-sigma quantisation and
-the bang-bang limit cycle, so each device source adds little above it.
+the bang-bang limit cycle, so each device source adds little above it. These figures are
+taken at the warm integral of each corner alone, and the jitter depends on the fraction of
+that integral (design review finding DR-37): the whole CI run of commit 6a35053, with warm
+integrals about 0.2 unit lower, gave 1.036 ps at fast.
 
-The CPU of the same runs is given below. The bench stays over its 6 CPU minutes, and the
-whole CI run is listed against its budget (pending ci_cpu).
+The CPU of the same runs is given below. The bench stays over its 6 CPU minutes.
 
 .. table:: CPU seconds of the model bench in the CI run
 
    ========================  =======  =======  =======
    Part                      typ      slow     fast
    ========================  =======  =======  =======
-   DCO reads                 299.0    256.8    303.2
-   Balance and detector      59.1     60.9     63.4
-   Divider                   20.0     19.7     18.2
-   Code steps                74.6     92.2     94.5
-   Start-up                  25.8     33.3     36.6
-   Noise sources             97.8     112.2    107.0
-   Disturbance               119.5    116.3    140.5
-   Total (cpu_s)             723.3    721.2    790.0
+   DCO reads                 229.5    202.4    230.5
+   Balance and detector      56.8     59.3     60.7
+   Divider                   15.6     16.7     16.3
+   Code steps                70.3     77.1     76.7
+   Start-up                  25.8     23.0     32.9
+   Noise sources             103.7    96.8     101.4
+   Disturbance               126.8    106.0    128.0
+   Total (cpu_s)             655.3    609.3    674.3
    ========================  =======  =======  =======
+
+The DCO reads took 299, 257 and 303 CPU s in the CI run of commit 306afb6, whose settled
+swing came from a 40 ns run read over its last 10 ns. The present 18 ns run, read from 12 ns,
+gives the same diode mean within 0.02 mV at typ, slow and fast.
 
 The phase noise of the 3.2 GHz output by source (doc/img/phase_noise_typ.png) and the eight
 noiseless cold starts (doc/img/cold_start_typ.png) are drawn from the typical model runs of
