@@ -193,7 +193,10 @@ the model.
      - Known-record tests of the transistor-run rule (tests/test_looptwo.py): a dithered
        good loop passes, and a diverging loop, a reversed fine gain, a feedback period two
        bands off, a divide-by-30 and a garbled record each fail. The loop bench at typ,
-       slow and fast (whole CI run of commit 306afb6: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
+       slow and fast (whole CI run of commit ca241f2: locked 1 at typ, slow and fast, first
+       errors 15.1, 20.3 and 21.7 ps, lock rise at cycles 109, 173 and 109 in the settling
+       run, schematic). The placement at typ and the fall at fast have small margins, both
+       listed (loop_placement_margin, loop_warm_integral_margin).
    * - DR-16
      - Band and loaded integral reached the outputs on different edges, so the fine code
        read 32 for one or two edges, and only the d_cosim wrapper's forcing hid it.
@@ -262,7 +265,8 @@ the model.
      - A divider bench at 1.1 times the highest STB0 frequency of the corner.
      - Divider bench (row divider_speed, at least 1): 2.73, 2.03 and 3.53 at typ, slow and
        fast, from 5.31, 3.83 and 7.06 GHz against 1.77, 1.72 and 1.82 GHz of STB0
-       (schematic).
+       (schematic). With the six-step bisection of the whole CI run of commit ca241f2:
+       2.71, 1.98 and 3.51, and 2.79 and 2.68 at the two typical crossings.
    * - DR-24
      - The settling run's lock rose at cycle 170 of 200 and was judged over half the window.
      - moderate
@@ -277,7 +281,11 @@ the model.
      - The whole CI run prints its CPU time. The quad bench's step went from 2 to 8 ps (about 30 to 9 CPU s a
        run, error within 0.01 deg on six samples), the dco bench from about 504 to 347 CPU s at typ, and the loop
        bench leaves out the noise and disturbance runs that its replay does not use. The whole CI run of commit
-       306afb6 took 202.2 CPU minutes and 34 minutes on 8 cores, over the 180 CPU minutes (pending ci_cpu).
+       306afb6 took 202.2 CPU minutes and 34 minutes on 8 cores. The settled swing is now read from a 12 to
+       18 ns run, the loop mode reads no DCO table ends and shares its divider run, the div16 and stress
+       benches settle for 18 ns, the div16 bisection takes six steps and the power window five cycles. The
+       whole CI run of commit ca241f2 took 170.9 CPU minutes (user 170.0, sys 0.9) and 26 minutes on 8 cores,
+       within the 180 CPU minutes.
    * - DR-26
      - A warm start that runs the full waits and a separate probe would cost about 90 CPU
        minutes a transistor run.
@@ -286,7 +294,9 @@ the model.
        moved inside the same run.
      - The wrapper writes the waits as two cycles, the reference runs fast during the
        register writes, and the reference is moved inside the transistor run. The loop
-       bench prints its CPU at every corner (whole CI run of commit 306afb6: locked 1 at typ, slow and fast, first errors 19.1, 18.0 and 21.7 ps, lock rise at cycle 173 in the settling run at every corner, schematic).
+       bench prints its CPU at every corner (whole CI run of commit ca241f2: 1338, 1294 and
+       1378 CPU s at typ, slow and fast, of which the transistor run takes 945, 911 and
+       972 s, schematic).
    * - DR-27
      - A 160 kHz tail filter would delay the DCO start past the 300 ns row.
      - serious
