@@ -50,7 +50,7 @@ changes to benches/loop.py, benches/looptwo.py, benches/model.py and benches/div
 two tests, none of which the dco, quad or bbpd bench uses. The quad bench took three mismatch
 samples a crossing, as ``make crossings`` does. The CPU time is user plus system time of the
 whole command, ngspice included, as given by ``/usr/bin/time -v``, on a machine shared with
-other runs. The remaining runs of section 2 were made later the same day with -j 1, several
+other runs. The remaining runs of section 2 were made later with -j 1, several
 commands at once, in folders under /tmp/cross and /tmp/cross2, at the commits named in the
 table. The model runs at fast_hot_low and typ_wcs were made at commit a00667e, whose loop
 bench landed the tail gate with a first .ic 1.5 mV below the diode's mean (loop bench
