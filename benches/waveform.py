@@ -40,9 +40,11 @@ def _table(path, error, header=False):
     return names, data
 
 
-def _enough_rows(path, data, error):
+def _enough_rows(path, data, error, rising):
     if data.shape[0] < MIN_ROWS:
         raise error(f"{path} holds {data.shape[0]} rows, {MIN_ROWS} needed")
+    if rising and np.any(np.diff(data[:, 0]) <= 0):
+        raise error(f"{path} has a time column that does not rise")
 
 
 def read_pairs(path, count, error, rising=False):
@@ -55,11 +57,8 @@ def read_pairs(path, count, error, rising=False):
     _, data = _table(path, error)
     if data.shape[1] != 2 * count:
         raise error(f"{path} holds {data.shape[1]} columns in {data.shape[0]} rows, expected {2 * count} columns")
-    _enough_rows(path, data, error)
-    time = data[:, 0]
-    if rising and np.any(np.diff(time) <= 0):
-        raise error(f"{path} has a time column that does not rise")
-    return [time, *(data[:, 2 * index + 1] for index in range(count))]
+    _enough_rows(path, data, error, rising)
+    return [data[:, 0], *(data[:, 2 * index + 1] for index in range(count))]
 
 
 def read_named(path, names, error, rising=False):
@@ -79,9 +78,7 @@ def read_named(path, names, error, rising=False):
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise error(f"{path} lacks {', '.join(missing)}")
-    _enough_rows(path, data, error)
-    if rising and np.any(np.diff(data[:, 0]) <= 0):
-        raise error(f"{path} has a time column that does not rise")
+    _enough_rows(path, data, error, rising)
     return {name: columns[name.lower()] for name in ["time", *names]}
 
 
