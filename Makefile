@@ -8,8 +8,12 @@ BUILD   := build
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
 .PHONY: all test signoff lock-typ loop-whole clean
-all:
+all: deps
 
 # ---------------------------------------------------------------- parts
 include $(sort $(wildcard mk/*.mk))

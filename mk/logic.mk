@@ -14,8 +14,11 @@ all: cosim
 # vlnggen finds its shim through ngspice's sourcepath, so a .spiceinit in the
 # build folder puts the project's shim ahead of the installed one. The installed
 # headers and main are copied beside it because the shim includes them by
-# relative path. vlnggen names its library after the first .v source, so with
-# .sv sources alone the name is empty and the file is renamed.
+# relative path. ngspice folds a set line to lower case, so the shim is named by
+# a path relative to the build folder; an absolute path through a folder with
+# capitals would miss and fall back to the installed shim. vlnggen names its
+# library after the first .v source, so with .sv sources alone the name is empty
+# and the file is renamed.
 cosim: $(COSIM_LIB)
 
 $(COSIM_LIB): $(COSIM_SOURCES) benches/cosim/verilator_shim.cpp mk/logic.mk
@@ -24,7 +27,7 @@ $(COSIM_LIB): $(COSIM_SOURCES) benches/cosim/verilator_shim.cpp mk/logic.mk
 	cp $(NGSPICE_SCRIPTS)/src/ngspice/*.h $(COSIM_DIR)/shim/ngspice/
 	cp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(COSIM_DIR)/shim/
 	cp benches/cosim/verilator_shim.cpp $(COSIM_DIR)/shim/
-	printf 'set sourcepath = ( %s $$sourcepath )\n' $(abspath $(COSIM_DIR)/shim) > $(COSIM_DIR)/.spiceinit
+	printf 'set sourcepath = ( ./shim $$sourcepath )\n' > $(COSIM_DIR)/.spiceinit
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module lesca_loop_cosim \
 	    $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1 \
 	    || { tail -40 vlnggen.log; exit 1; }

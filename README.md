@@ -91,8 +91,10 @@ been run at the four corner crossings outside CI (crossings datasheet section).
 
 ## 3. Tools
 
-The project needs the tools below on the PATH. `.ci/run` installs the Debian
-packages that it uses.
+The project needs the tools below on the PATH. The Debian packages among them (g++, make
+and Python's NumPy, SciPy, Matplotlib and pytest) are installed by `make deps`, which every
+build, `make lock-typ`, `make test` and `.ci/run` call first, and which does nothing when
+they are present. It runs apt-get as root, or through sudo otherwise.
 
 | Tool | Use |
 |---|---|
