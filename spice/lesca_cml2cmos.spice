@@ -12,123 +12,36 @@ XRP      xn     gp     VSS      rppd w=0.5u l=8u
 XRN      xp     gn     VSS      rppd w=0.5u l=8u
 
 * ---------------------------------------------------------------- first stage
-* Every device is drawn as separate fingers, because the kit's length mismatch
-* (2 nm) is drawn once for each instance whatever its width. A PMOS at L 0.13 um
-* moves 2.1 % in current for 2 nm, an NMOS only 0.2 %.
-* NMOS 8/0.26 um, long for threshold matching, lower VT keeps the drive
-XNAP0    xn     gp     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-XNAP1    xn     gp     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-XNAP2    xn     gp     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-XNAP3    xn     gp     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-* PMOS 20/0.13 um in 16 fingers, switching point near 0.6 V
-XPAP0    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP1    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP2    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP3    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP4    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP5    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP6    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP7    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP8    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP9    xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP10   xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP11   xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP12   xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP13   xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP14   xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAP15   xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
+* Each device is one instance with its fingers as m. The kit draws length and
+* width mismatch once an instance, so separate finger instances would average
+* it away with no change in silicon. m keeps the junction areas that the kit
+* gives separate fingers, where ng would merge their diffusions.
+* NMOS 4 x 2/0.26 um, long for threshold matching, lower VT keeps the drive
+XNAP     xn     gp     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u  m=4
+* PMOS 16 x 1.25/0.13 um, switching point near 0.6 V
+XPAP     xn     gp     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u  m=16
 * complement side
-XNAN0    xp     gn     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-XNAN1    xp     gn     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-XNAN2    xp     gn     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-XNAN3    xp     gn     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u
-XPAN0    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN1    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN2    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN3    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN4    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN5    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN6    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN7    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN8    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN9    xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN10   xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN11   xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN12   xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN13   xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN14   xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
-XPAN15   xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u
+XNAN     xp     gn     VSS   VSS  sg13_lv_nmos w=2u       l=0.26u  m=4
+XPAN     xp     gn     VDD   VDD  sg13_lv_pmos w=1.25u    l=0.13u  m=16
 
 * ---------------------------------------------------------------- output stage
-* fanout near 2.5 from the first stage, drives 150 fF of strobe load
-XNBP0    OUTP   xn     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-XNBP1    OUTP   xn     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-XNBP2    OUTP   xn     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-XNBP3    OUTP   xn     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-* PMOS 50/0.13 um in 16 fingers
-XPBP0    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP1    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP2    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP3    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP4    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP5    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP6    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP7    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP8    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP9    OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP10   OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP11   OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP12   OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP13   OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP14   OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBP15   OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
+* NMOS 4 x 5/0.13 um, fanout near 2.5 from the first stage
+XNBP     OUTP   xn     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u  m=4
+* PMOS 16 x 3.125/0.13 um, drives 150 fF of strobe load
+XPBP     OUTP   xn     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u  m=16
 * complement side
-XNBN0    OUTN   xp     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-XNBN1    OUTN   xp     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-XNBN2    OUTN   xp     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-XNBN3    OUTN   xp     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u
-XPBN0    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN1    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN2    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN3    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN4    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN5    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN6    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN7    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN8    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN9    OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN10   OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN11   OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN12   OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN13   OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN14   OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
-XPBN15   OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u
+XNBN     OUTN   xp     VSS   VSS  sg13_lv_nmos w=5u       l=0.13u  m=4
+XPBN     OUTN   xp     VDD   VDD  sg13_lv_pmos w=3.125u   l=0.13u  m=16
 
 * ---------------------------------------------------------------- output cross-coupling
 * A quarter of the output stage. Half slowed both edges with no gain in
 * matching, and without it the delay spread was 1.7 times larger.
-* OUTN drives OUTP
-XNXP0    OUTP   OUTN   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u
-XNXP1    OUTP   OUTN   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u
-XPXP0    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXP1    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXP2    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXP3    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXP4    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXP5    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXP6    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXP7    OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
+* OUTN drives OUTP, NMOS 2 x 2.5/0.13 um, PMOS 8 x 1.5625/0.13 um
+XNXP     OUTP   OUTN   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u  m=2
+XPXP     OUTP   OUTN   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u  m=8
 * OUTP drives OUTN
-XNXN0    OUTN   OUTP   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u
-XNXN1    OUTN   OUTP   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u
-XPXN0    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXN1    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXN2    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXN3    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXN4    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXN5    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXN6    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
-XPXN7    OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u
+XNXN     OUTN   OUTP   VSS   VSS  sg13_lv_nmos w=2.5u     l=0.13u  m=2
+XPXN     OUTN   OUTP   VDD   VDD  sg13_lv_pmos w=1.5625u  l=0.13u  m=8
 
 * ---------------------------------------------------------------- wire loads
 Cwire_gp   gp     VSS  1f   $ estimated wire load
