@@ -20,12 +20,29 @@ each side drives the strobe load, so OUTP is in phase with INP. Two cross-couple
 a quarter of the output stage's size join OUTP and OUTN, so that the two outputs switch
 together and each edge is set by both sides of the path rather than by one chain.
 
-Every transistor is drawn as separate finger instances. The kit draws its length mismatch
-(2 nm one sigma) once for each instance, whatever its width, and a PMOS at L 0.13 um changes
-its current by 2.1% for 2 nm while an NMOS changes by 0.2% (model, typical, DC at \|VGS\| 1.2 V and \|VDS\| 0.6 V). A wide PMOS
-drawn as one instance would therefore keep a delay spread that no width removes. The first
-stage's NMOS has L 0.26 um, which doubles its area for threshold matching. Its threshold is
-0.35 V against 0.46 V at 0.13 um, so it keeps most of its drive.
+Each transistor is drawn as one instance, its fingers given as m. The kit's mismatch models
+(Common SG13 MOS models, MOS transistor section) draw the length and width of each instance
+once, with 2 nm and 4 nm one sigma, on the instance's own l and w, while the threshold (3.9
+mV um for NMOS, 2.2 mV um for PMOS) and mobility (0.5% um and 0.33% um) terms are divided by
+the square root of m w l. With m the length and width draw is shared by all fingers and the
+area terms take the whole device. With ng the kit takes w as the total width, so the width
+draw is smaller, and it computes the junctions of fingers that share their diffusions (4.2
+and 3.8 um2 of source and drain for 16 PMOS fingers of 1.25 um, against 6.8 um2 each for
+sixteen separate instances). m was chosen because it keeps the junction areas, and with them
+every nominal figure, of the separate instances it replaces. Its width draw acts on one
+finger's width, which gives the 2 um NMOS fingers 0.2% of current against 0.05% with ng. A
+PMOS at L 0.13 um changes its current by 2.1% for 2 nm while an NMOS changes by 0.2% (model,
+typical, DC at \|VGS\| 1.2 V and \|VDS\| 0.6 V), so the length draw dominates the PMOS
+spread at any width. The first stage's NMOS has L 0.26 um, which doubles its area for
+threshold matching. Its threshold is 0.35 V against 0.46 V at 0.13 um, so it keeps most of
+its drive.
+
+These choices were checked in standalone decks of single devices at typical, which are not
+project benches. At \|VGS\| and \|VDS\| of 0.6 V the first-stage PMOS (16 x 1.25/0.13 um)
+gave a current spread of 2.2% one sigma as one instance with m or ng, against 1.1% as
+sixteen instances (60 devices each, mismatch seed 7). Its drain presented 13.1 fF as sixteen
+instances and with m, 11.2 fF with ng and the same total junction areas given, and 8.7 fF
+with ng and the kit's own areas (AC at 1 GHz, device off, drain 1.2 V below the source).
 
 The input bias settles with a time constant of about 1.8 ns after the clock starts. A
 measurement of phase must wait about 7 ns.
@@ -51,22 +68,22 @@ The ports are those of the architecture, in this order. The buffer needs no bias
 3. Sizes
 ========
 
-The devices of one side are listed below, as fingers times the width and length of one
+The devices of one side are listed below, as fingers (m) times the width and length of one
 finger. The other side is the same.
 
 .. table:: Devices of lesca_cml2cmos, one side
 
    ===============  ============================  ==============================================
-   Devices          Size                          Reason
+   Device           Size                          Reason
    ===============  ============================  ==============================================
    XCP              cap_cmim 16 x 16 um           384 fF against about 40 fF at the first gates
    XRP              rppd 0.5/8 um                 About 4.2 kohm, bias settles within 7 ns
-   XNAP0 to 3       NMOS 4 x 2/0.26 um            First stage, long for threshold matching
-   XPAP0 to 15      PMOS 16 x 1.25/0.13 um        First stage, switching point near 0.6 V
-   XNBP0 to 3       NMOS 4 x 5/0.13 um            Output stage, fanout near 2.5
-   XPBP0 to 15      PMOS 16 x 3.125/0.13 um       Output stage, 150 fF of strobe load
-   XNXP0 to 1       NMOS 2 x 2.5/0.13 um          Cross-coupling, a quarter of the output stage
-   XPXP0 to 7       PMOS 8 x 1.5625/0.13 um       Cross-coupling
+   XNAP             NMOS 4 x 2/0.26 um            First stage, long for threshold matching
+   XPAP             PMOS 16 x 1.25/0.13 um        First stage, switching point near 0.6 V
+   XNBP             NMOS 4 x 5/0.13 um            Output stage, fanout near 2.5
+   XPBP             PMOS 16 x 3.125/0.13 um       Output stage, 150 fF of strobe load
+   XNXP             NMOS 2 x 2.5/0.13 um          Cross-coupling, a quarter of the output stage
+   XPXP             PMOS 8 x 1.5625/0.13 um       Cross-coupling
    ===============  ============================  ==============================================
 
 4. Results
@@ -88,7 +105,38 @@ the rising edges and the same for the falling edges, each averaged over the cycl
 duty_worst_pct is the duty cycle farthest from 50%. power_mw is the power of lesca_div2 and
 the strobe path with its loads.
 
-The figures of this section and of section 5 were made with the earlier step of 2 ps.
+The quadrature row on the present netlist, with each device one instance, was run at
+typical with ``signoff sim signoff/lesca.toml quad --corner typ -j 1`` at commit 8f7407b
+(schematic, step 8 ps). Slow and fast were not run on this netlist. The results are given
+below against the specification's limit of 2 deg, which every sample must meet.
+
+.. table:: Quad bench with mismatch, one instance a device, typical, 30 samples
+
+   =================================================  ======
+   Figure                                             typ
+   =================================================  ======
+   error_deg, worst                                   4.15
+   Sample of the worst                                7
+   error_deg, median                                  2.62
+   Samples above 2 deg                                21
+   ngspice CPU a run, mean, s                         4.07
+   Command CPU for the 30 samples, user and sys, s    127.1
+   =================================================  ======
+
+The row is missed, and by more than on the split netlist, since the kit now draws the length
+of each PMOS once, as it would for the drawn device. Taken as the mean of the Q edges less
+the mean of the I edges, the skew between I and Q has a standard deviation of 1.33 deg over
+the 60 sets of spacings (rising and falling), against 0.87 deg on the split netlist. What is
+left of each spacing once that skew is removed is at most 3.0 deg, against 1.6 deg.
+
+Without mismatch the one-instance netlist prints the same spacings, duty cycles, powers and
+delay as the split netlist, to the last digit the bench prints (error_deg 0.104 deg,
+duty_worst_pct 51.15%, power_mw 8.432 mW, 223.0 ps from CKP to STB0). Both were run with
+``signoff sim signoff/lesca.toml quad --corner typ -j 1 --samples 0``, at commit 291f181 for
+the split netlist and at commit 8f7407b. ngspice took 8.7 and 4.6 CPU s.
+
+The rest of this section and section 5 were made on the earlier netlist, in which every
+finger was a separate instance (the split netlist), and with the earlier step of 2 ps.
 Section 6 compares the two steps.
 
 The results without mismatch are given below. They were run with ``signoff sim
@@ -112,11 +160,11 @@ signoff/lesca.toml quad --corner typ --samples 0`` (and slow, fast).
 The strobe path's budget is 7.0 mW at typical with its loads, and it takes 5.08 mW. The
 CPU figures were taken on a machine shared with other runs.
 
-The quadrature row was run with ``signoff sim signoff/lesca.toml quad --corner typ --samples
-30`` and then ``--corner slow,fast --samples 30``. The results are given below against the
-specification's limit of 2 deg, which every sample must meet.
+On the split netlist the quadrature row was run with ``signoff sim signoff/lesca.toml quad
+--corner typ --samples 30`` and then ``--corner slow,fast --samples 30``. The results are
+given below.
 
-.. table:: Quad bench with mismatch, 30 samples a corner
+.. table:: Quad bench with mismatch on the split netlist, 30 samples a corner
 
    ====================================  ======  ======  ======
    Figure                                typ     slow    fast
@@ -127,7 +175,7 @@ specification's limit of 2 deg, which every sample must meet.
    ngspice CPU a run, mean, s            34.5    30.1    31.7
    ====================================  ======  ======  ======
 
-The quadrature row is missed at every corner. The first cut gave 7.12, 8.75 and 5.52 deg in
+On the split netlist the row is missed at every corner. The first cut gave 7.12, 8.75 and 5.52 deg in
 the same row. At typical most of the error is a skew between the I and the Q phases. Taken
 as the mean of the Q edges less the mean of the I edges, it has a standard deviation of
 0.87 deg over the 60 sets of spacings (rising and falling), and the rest of the error is at
@@ -176,8 +224,9 @@ is not one of the project's benches: four buffers on one lesca_div2, two on I an
 each output with 100 fF and 45 fF of cap_cmim, the divider and bias with their transistor
 mismatch switched off, and seeds 1 to 3. Its figure is the RMS spread of each buffer edge's
 delay about the mean of the four buffers in the same run, over twelve buffers and their
-four edges. Attempt 5 is the cut described here, and its row figures come from the quad
-bench.
+four edges. Attempt 5 has the sizes described here, and its row figures come from the quad
+bench. Every attempt was made on the split netlist, so each figure is optimistic against
+the same devices drawn as one instance (section 4).
 
 .. table:: Attempts at the quadrature row
 
@@ -200,7 +249,8 @@ bench.
 Variants of attempt 5 in the same standalone deck did no better. Without the
 cross-coupling the spread was 1.45 ps. With the coupling raised to half of the output stage
 it was 0.83 ps, and with a quarter-size coupling added after the first stage as well
-1.02 ps. With 8 PMOS fingers in place of 16 it was 0.98 ps. A larger buffer (12/30 and
+1.02 ps. With 8 PMOS fingers in place of 16 it was 0.98 ps. That variant changed only the
+number of instances that the kit draws length and width for, not the silicon. A larger buffer (12/30 and
 24/60 um, a 600 fF coupling cap, about 3.1 kohm of bias resistance and 8 PMOS fingers) gave
 2.4 ps, and that case was not examined further. With the transistor mismatch of attempt 4
 switched off, the spread left by the passives was 0.32 ps.
@@ -208,8 +258,8 @@ switched off, the spread left by the passives was 0.32 ps.
 6. Step and run time
 ====================
 
-At the earlier step of 2 ps a run took 30 to 50 CPU s, because each buffer has 100
-transistor instances and lesca_div16 is in the deck, and the 90 runs of the row took
+At the earlier step of 2 ps a run took 30 to 50 CPU s, because each buffer of the split
+netlist had 100 transistor instances and lesca_div16 is in the deck, and the 90 runs of the row took
 48 CPU minutes. The strobe edges take about 60 ps from 20% to 80% of the supply. With the
 limit at 8 ps the trapezoidal rule takes every step at 8 ps except near the start and the
 reset release of lesca_div16, at all three corners, and cuts no step on a strobe edge.
@@ -247,13 +297,23 @@ shared with other runs. In the whole CI run of commit 306afb6 the row gave a wor
 3.32, 3.46 and 2.66 deg at typ, slow and fast over 30 samples each at 8 ps (schematic),
 against 3.33, 3.46 and 2.66 deg at 2 ps.
 
+Each buffer now has 16 transistor instances. Typical samples 1 to 3 of the split netlist
+were run again with ``signoff sim signoff/lesca.toml quad --corner typ -j 1 --samples 3`` on
+the netlist of commit 291f181, on the same machine as the one-instance run of section 4.
+They gave 1.029, 1.123 and 1.821 deg as before, and ngspice took 9.1 to 10.3 CPU s a run.
+The command took 30.8 CPU s (user and sys), or 10.3 s a sample, against 4.2 s a sample
+(127.1 s for 30) on the one-instance netlist.
+
 7. Open items
 =============
 
-The quadrature row (at most 2 deg over 30 samples) is missed, with a best worst case of
-2.66 deg at fast and 3.46 deg at slow, and stays on the pending list. The divider's skew
-between I and Q must come down next, since it now holds about half of the error. Its
-clock pairs and latch pairs are the first candidates. Note that the error without mismatch
+The quadrature row (at most 2 deg over 30 samples) is missed and stays on the pending list.
+On the one-instance netlist the worst case at typical is 4.15 deg, and slow and fast have not
+been run on it. The split netlist's 3.32, 3.46 and 2.66 deg were optimistic. Matching must
+now be earned by size and length, for example PMOS at L 0.26 to 0.3 um and larger, longer
+latch and clock pairs in lesca_div2, or by retiming the strobes on the DCO's edges. The
+divider's share of the error was measured on the split netlist only (section 4) and must
+be measured again before either block is resized. Note that the error without mismatch
 is 0.41 deg at slow and 0.35 deg at fast, with STB0 early at slow and late at fast against
 the other phases. The likely cause is that the clock input of lesca_div16 on STB0 and the
 40 fF dummies on the other phases differ away from typical, which was not run apart. A

@@ -72,6 +72,9 @@ density.
    XM7, XS7           NMOS 80/0.5 um          Tails, 10 x XMND, 1.3 mA each in operation
    =================  ======================  ===========================================
 
+Each transistor is drawn as one instance, so the kit draws its length and width mismatch
+once for each device, as the lesca_cml2cmos datasheet (section 1) describes.
+
 4. Results
 ==========
 
@@ -132,6 +135,12 @@ with lesca_bias gave 0.57, 0.28, 0.85 and 0.24 deg. With the differential strobe
 same kind of run gave 0.17 to 1.44 deg over seeds 1 to 6, about half of the whole error,
 mostly as a skew between I and Q.
 
+Those shares were taken while every finger of lesca_cml2cmos was a separate instance, and
+were not run again. With each buffer device drawn as one instance, the quad bench gives a
+worst case of 4.15 deg over 30 samples at typical, divider mismatch included, in ``signoff
+sim signoff/lesca.toml quad --corner typ -j 1`` at commit 8f7407b (schematic). The divider's
+netlist did not change, and the bench without mismatch still gives it 3.355 mW at typical.
+
 With the differential strobe path on one shared supply, the divider takes 3.36 mW at
 typical, 2.67 mW at slow and 4.19 mW at fast, in ``signoff sim signoff/lesca.toml quad
 --corner typ --samples 0`` (and slow, fast).
@@ -139,8 +148,9 @@ typical, 2.67 mW at slow and 4.19 mW at fast, in ``signoff sim signoff/lesca.tom
 5. Open items
 =============
 
-The skew between I and Q under mismatch (section 4) is now about half of the quadrature
-error of the strobe path, so the divider's matching must improve for that row to be met.
+The skew between I and Q under mismatch (section 4) was about half of the quadrature error
+of the strobe path while the buffer fingers were separate instances. The divider's share on
+the present netlist is not measured, and its matching must improve for that row to be met.
 No layout exists, so every figure is from the schematic. The figures of this section were
 made with a sine source in place of the DCO. The dco, startup, stress and div16 benches load
 lesca_dco with lesca_div2 itself, so its input capacitance is in their tuning and start-up
