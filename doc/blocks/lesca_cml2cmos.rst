@@ -175,11 +175,11 @@ given below.
    ngspice CPU a run, mean, s            34.5    30.1    31.7
    ====================================  ======  ======  ======
 
-On the split netlist the row is missed at every corner. The first cut gave 7.12, 8.75 and 5.52 deg in
-the same row. At typical most of the error is a skew between the I and the Q phases. Taken
-as the mean of the Q edges less the mean of the I edges, it has a standard deviation of
-0.87 deg over the 60 sets of spacings (rising and falling), and the rest of the error is at
-most 1.6 deg.
+On the split netlist the row is missed at every corner. The first cut gave 7.12, 8.75 and
+5.52 deg in the same row. At typical most of the error is a skew between the I and the Q
+phases. Taken as the mean of the Q edges less the mean of the I edges, it has a standard
+deviation of 0.87 deg over the 60 sets of spacings (rising and falling), and the rest of the
+error is at most 1.6 deg.
 
 The share of lesca_div2 and lesca_bias was taken from standalone runs of the typical quad
 deck with the transistor mismatch of the two buffers switched off (mm_ok=0 on their devices)
@@ -246,23 +246,24 @@ the same devices drawn as one instance (section 4).
                                                                             fast, 30 samples)
    =======  ==============================================================  ===============================
 
-Variants of attempt 5 in the same standalone deck did no better. Without the
-cross-coupling the spread was 1.45 ps. With the coupling raised to half of the output stage
-it was 0.83 ps, and with a quarter-size coupling added after the first stage as well
-1.02 ps. With 8 PMOS fingers in place of 16 it was 0.98 ps. That variant changed only the
-number of instances that the kit draws length and width for, not the silicon. A larger buffer (12/30 and
-24/60 um, a 600 fF coupling cap, about 3.1 kohm of bias resistance and 8 PMOS fingers) gave
-2.4 ps, and that case was not examined further. With the transistor mismatch of attempt 4
+Variants of attempt 5 in the same standalone deck did no better. Without the cross-coupling
+the spread was 1.45 ps. With the coupling raised to half of the output stage it was 0.83 ps,
+and with a quarter-size coupling added after the first stage as well 1.02 ps. With 8 PMOS
+fingers in place of 16 it was 0.98 ps. That variant changed only the number of instances
+that the kit draws length and width for, not the silicon. A larger buffer (12/30 and 24/60
+um, a 600 fF coupling cap, about 3.1 kohm of bias resistance and 8 PMOS fingers) gave 2.4
+ps, and that case was not examined further. With the transistor mismatch of attempt 4
 switched off, the spread left by the passives was 0.32 ps.
 
 6. Step and run time
 ====================
 
 At the earlier step of 2 ps a run took 30 to 50 CPU s, because each buffer of the split
-netlist had 100 transistor instances and lesca_div16 is in the deck, and the 90 runs of the row took
-48 CPU minutes. The strobe edges take about 60 ps from 20% to 80% of the supply. With the
-limit at 8 ps the trapezoidal rule takes every step at 8 ps except near the start and the
-reset release of lesca_div16, at all three corners, and cuts no step on a strobe edge.
+netlist had 100 transistor instances and lesca_div16 is in the deck, and the 90 runs of the
+row took 48 CPU minutes. The strobe edges take about 60 ps from 20% to 80% of the supply.
+With the limit at 8 ps the trapezoidal rule takes every step at 8 ps except near the start
+and the reset release of lesca_div16, at all three corners, and cuts no step on a strobe
+edge.
 
 The two steps were compared on typical samples 1 to 6 with ``signoff sim signoff/lesca.toml
 quad --corner typ --samples 6 -j 2``, run on the bench of commit d677aa2 (2 ps) and on that
@@ -308,15 +309,15 @@ The command took 30.8 CPU s (user and sys), or 10.3 s a sample, against 4.2 s a 
 =============
 
 The quadrature row (at most 2 deg over 30 samples) is missed and stays on the pending list.
-On the one-instance netlist the worst case at typical is 4.15 deg, and slow and fast have not
-been run on it. The split netlist's 3.32, 3.46 and 2.66 deg were optimistic. Matching must
-now be earned by size and length, for example PMOS at L 0.26 to 0.3 um and larger, longer
-latch and clock pairs in lesca_div2, or by retiming the strobes on the DCO's edges. The
-divider's share of the error was measured on the split netlist only (section 4) and must
-be measured again before either block is resized. Note that the error without mismatch
-is 0.41 deg at slow and 0.35 deg at fast, with STB0 early at slow and late at fast against
-the other phases. The likely cause is that the clock input of lesca_div16 on STB0 and the
-40 fF dummies on the other phases differ away from typical, which was not run apart. A
-dummy built as a copy of the divider's clock input would remove that cause.
+On the one-instance netlist the worst case at typical is 4.15 deg, and slow and fast have
+not been run on it. The split netlist's 3.32, 3.46 and 2.66 deg were optimistic. Matching
+must now be earned by size and length, for example PMOS at L 0.26 to 0.3 um and larger,
+longer latch and clock pairs in lesca_div2, or by retiming the strobes on the DCO's edges.
+The divider's share of the error was measured on the split netlist only (section 4) and must
+be measured again before either block is resized. Note that the error without mismatch is
+0.41 deg at slow and 0.35 deg at fast, with STB0 early at slow and late at fast against the
+other phases. The likely cause is that the clock input of lesca_div16 on STB0 and the 40 fF
+dummies on the other phases differ away from typical, which was not run apart. A dummy built
+as a copy of the divider's clock input would remove that cause.
 
 No layout exists, so every figure is from the schematic.
