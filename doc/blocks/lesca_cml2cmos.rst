@@ -105,29 +105,31 @@ the rising edges and the same for the falling edges, each averaged over the cycl
 duty_worst_pct is the duty cycle farthest from 50%. power_mw is the power of lesca_div2 and
 the strobe path with its loads.
 
-The quadrature row on the present netlist, with each device one instance, was run at
-typical with ``signoff sim signoff/lesca.toml quad --corner typ -j 1`` at commit 8f7407b
-(schematic, step 8 ps). Slow and fast were not run on this netlist. The results are given
-below against the specification's limit of 2 deg, which every sample must meet.
+The quadrature row on the present netlist, with each device one instance, was run with
+``signoff sim signoff/lesca.toml quad --corner typ -j 1`` at commit 8f7407b, and at slow and
+fast at commit 75cd4c3, whose netlists and bench are the same (schematic, step 8 ps). The
+results are given below against the specification's limit of 2 deg, which every sample must
+meet.
 
-.. table:: Quad bench with mismatch, one instance a device, typical, 30 samples
+.. table:: Quad bench with mismatch, one instance a device, 30 samples a corner
 
-   =================================================  ======
-   Figure                                             typ
-   =================================================  ======
-   error_deg, worst                                   4.15
-   Sample of the worst                                7
-   error_deg, median                                  2.62
-   Samples above 2 deg                                21
-   ngspice CPU a run, mean, s                         4.07
-   Command CPU for the 30 samples, user and sys, s    127.1
-   =================================================  ======
+   =================================================  ======  ======  ======
+   Figure                                             typ     slow    fast
+   =================================================  ======  ======  ======
+   error_deg, worst                                   4.15    4.61    3.81
+   Sample of the worst                                7       10      3
+   error_deg, median                                  2.62    2.71    2.28
+   Samples above 2 deg                                21      21      19
+   ngspice CPU a run, mean, s                         4.07    4.46    4.99
+   Command CPU for the 30 samples, user and sys, s    127.1   139.4   154.9
+   =================================================  ======  ======  ======
 
-The row is missed, and by more than on the split netlist, since the kit now draws the length
-of each PMOS once, as it would for the drawn device. Taken as the mean of the Q edges less
-the mean of the I edges, the skew between I and Q has a standard deviation of 1.33 deg over
-the 60 sets of spacings (rising and falling), against 0.87 deg on the split netlist. What is
-left of each spacing once that skew is removed is at most 3.0 deg, against 1.6 deg.
+The row is missed at every corner, and by more than on the split netlist, since the kit now
+draws the length of each PMOS once, as it would for the drawn device. Taken as the mean of
+the Q edges less the mean of the I edges, the skew between I and Q has a standard deviation
+of 1.33 deg at typical over the 60 sets of spacings (rising and falling), against 0.87 deg
+on the split netlist, and 1.16 and 1.15 deg at slow and fast. At typical what is left of
+each spacing once that skew is removed is at most 3.0 deg, against 1.6 deg.
 
 Without mismatch the one-instance netlist prints the same spacings, duty cycles, powers and
 delay as the split netlist, to the last digit the bench prints (error_deg 0.104 deg,
@@ -309,14 +311,14 @@ The command took 30.8 CPU s (user and sys), or 10.3 s a sample, against 4.2 s a 
 =============
 
 The quadrature row (at most 2 deg over 30 samples) is missed and stays on the pending list.
-On the one-instance netlist the worst case at typical is 4.15 deg, and slow and fast have
-not been run on it. The split netlist's 3.32, 3.46 and 2.66 deg were optimistic. Matching
-must now be earned by size and length, for example PMOS at L 0.26 to 0.3 um and larger,
-longer latch and clock pairs in lesca_div2, or by retiming the strobes on the DCO's edges.
-The divider's share of the error was measured on the split netlist only (section 4) and must
-be measured again before either block is resized. Note that the error without mismatch is
-0.41 deg at slow and 0.35 deg at fast, with STB0 early at slow and late at fast against the
-other phases. The likely cause is that the clock input of lesca_div16 on STB0 and the 40 fF
+On the one-instance netlist the worst cases are 4.15, 4.61 and 3.81 deg at typ, slow and
+fast. The split netlist's 3.32, 3.46 and 2.66 deg were optimistic. Matching must now be
+earned by size and length, for example PMOS at L 0.26 to 0.3 um and larger, longer latch and
+clock pairs in lesca_div2, or by retiming the strobes on the DCO's edges. The divider's
+share of the error was measured on the split netlist only (section 4) and must be measured
+again before either block is resized. Note that the error without mismatch is 0.41 deg at
+slow and 0.35 deg at fast, with STB0 early at slow and late at fast against the other
+phases. The likely cause is that the clock input of lesca_div16 on STB0 and the 40 fF
 dummies on the other phases differ away from typical, which was not run apart. A dummy built
 as a copy of the divider's clock input would remove that cause.
 

@@ -136,9 +136,10 @@ same kind of run gave 0.17 to 1.44 deg over seeds 1 to 6, about half of the whol
 mostly as a skew between I and Q.
 
 Those shares were taken while every finger of lesca_cml2cmos was a separate instance, and
-were not run again. With each buffer device drawn as one instance, the quad bench gives a
-worst case of 4.15 deg over 30 samples at typical, divider mismatch included, in ``signoff
-sim signoff/lesca.toml quad --corner typ -j 1`` at commit 8f7407b (schematic). The divider's
+were not run again. With each buffer device drawn as one instance, the quad bench gives
+worst cases of 4.15, 4.61 and 3.81 deg over 30 samples at typ, slow and fast, divider
+mismatch included (``signoff sim signoff/lesca.toml quad --corner typ -j 1`` at commit
+8f7407b, and slow and fast at commit 75cd4c3 on the same netlists, schematic). The divider's
 netlist did not change, and the bench without mismatch still gives it 3.355 mW at typical.
 
 With the differential strobe path on one shared supply, the divider takes 3.36 mW at
