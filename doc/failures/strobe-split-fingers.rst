@@ -29,5 +29,6 @@ extraction of the drawn device would have taken it back.
 Each device of lesca_cml2cmos is one instance with its fingers given as m, which keeps the
 junction areas of the separate instances. Without mismatch the quad bench prints the same
 figures as before. The worst cases over 30 samples rose from 3.32, 3.46 and 2.66 deg to
-4.15, 4.61 and 3.81 deg at typ, slow and fast, which are the figures the row now carries. A test fails a matched block (lesca_cml2cmos,
-lesca_div2) in which one device is written as parallel instances.
+4.15, 4.61 and 3.81 deg at typ, slow and fast, which are the figures the row now carries. A
+test fails a matched block (lesca_cml2cmos, lesca_div2) in which one device is written as
+parallel instances.
