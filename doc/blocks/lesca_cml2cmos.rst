@@ -131,6 +131,21 @@ of 1.33 deg at typical over the 60 sets of spacings (rising and falling), agains
 on the split netlist, and 1.16 and 1.15 deg at slow and fast. At typical what is left of
 each spacing once that skew is removed is at most 3.0 deg, against 1.6 deg.
 
+The bench was also run at the slow, cold and the fast, hot, low-supply crossings of the
+specification's ranges, with three samples each, by ``signoff sim
+crossings/lesca_crossings.toml quad --corner slow_cold -j 1 --samples 3`` and the same with
+``--corner fast_hot_low``, at commit 6457061 (schematic). Each command took about 13 CPU s.
+The results are given below.
+
+.. table:: Quad bench at the crossings, one instance a device, three samples, error_deg
+
+   ====================================  ========  ========  ========
+   Crossing                              Sample 1  Sample 2  Sample 3
+   ====================================  ========  ========  ========
+   slow_cold (slow, 1.14 V, -40 C)       1.31      3.17      6.37
+   fast_hot_low (fast, 1.14 V, 125 C)    2.09      3.33      3.30
+   ====================================  ========  ========  ========
+
 Without mismatch the one-instance netlist prints the same spacings, duty cycles, powers and
 delay as the split netlist, to the last digit the bench prints (error_deg 0.104 deg,
 duty_worst_pct 51.15%, power_mw 8.432 mW, 223.0 ps from CKP to STB0). Both were run with
