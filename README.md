@@ -113,6 +113,9 @@ ten-cycle transistor run and the model's replay), with its lock figures:
 
     make lock-typ
 
+It takes about 25 CPU minutes on one core, and it exits non-zero while a row that it prints
+is missed (model_agreement, listed in `signoff/pending`).
+
 The tests, as CI runs them:
 
     make test
