@@ -4,7 +4,10 @@
 """Supply power of the whole transistor loop in lock, one 1 ohm supply path a block, plus the logic.
 
 The blocks are those of lesca_pll, connected as its netlist connects them, each on a supply
-path of its own. The logic's power comes from its synthesised netlist (tools/logic_power.sh).
+path of its own. The run starts as the loop bench's transistor run does, and the power is
+averaged over the feedback periods that follow the placed edge, once the bench has counted
+32 DCO cycles in each of them. The logic's power comes from its synthesised netlist
+(tools/logic_power.sh).
 """
 
 import re
@@ -13,16 +16,26 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loopmeasure, spicebench   # noqa: E402
-from benches import loop as loopbench          # noqa: E402
+from benches import loopmeasure, looptwo, spicebench   # noqa: E402
+from benches import loop as loopbench                  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL = ROOT / "spice" / "lesca_pll.spice"
 CYCLES       = 5
-START_CYCLES = 10
 SUPPLY_OHMS  = 1
+WINDOW_AGREE = 1e-12
+
+# The loop bench waits 160 ns so that the DCO frequency has settled for its placement. Power
+# needs only the tail settled after its boost ends, 80 ns after the enable at typical, and
+# the 60 ns saved cost about 200 CPU s.
+DCO_WAIT     = 100e-9
+
+# one band step, as in the transistor run's period rule
+PERIOD_LIMIT = loopmeasure.BAND_STEP_HZ / loopbench.F_DCO / loopbench.F_REF
 
 # instance prefix of lesca_pll to power figure
 GROUPS = {
@@ -96,37 +109,38 @@ def split_supplies(ports, body):
     return lines
 
 
-def flat_node(name):
-    """A node of lesca_pll (xpll.xdco.tail, xpll.idco) as it is named once lesca_pll is placed flat."""
-    parts = name.split(".")
-    if parts[0] != "xpll" or len(parts) < 2:
-        raise spicebench.BenchError(f"node {name} is not inside lesca_pll")
-    if len(parts) == 2:
-        return f"pll_{parts[1]}"
-    return ".".join([f"{parts[1]}_top", *parts[2:]])
-
-
-def power_body(vdd, band, integral, record, start):
-    """The loop as in the loop bench, with lesca_pll placed flat and one supply path a block."""
+def power_body(vdd, band, integral, edges, main, balance_s, record):
+    """The loop bench's transistor run with lesca_pll placed flat, one supply path a block, and the
+    power of each block averaged over the first CYCLES feedback periods from the placed edge."""
     ports, body = pll_lines()
     flat = split_supplies(ports, body)
     groups = sorted(set(GROUPS.values()))
-    start = {flat_node(node): value for node, value in start.items()}
-    loop = loopbench.loop_body(vdd, band, integral, loopbench.START_DELAY, START_CYCLES + CYCLES, record,
-                               start=start)
-    start = loop.index("Xpll")
-    end = loop.index("+ lesca_pll") + len("+ lesca_pll")
+    deck = loopbench.placed_body(vdd, band, integral, edges, main, CYCLES, record, balance_s, looptwo.FIRST_ERROR)
+    for anchor in ("Xpll\n", "+ lesca_pll\n", "\n.save ", f"\nwrdata {record}.txt "):
+        if deck.count(anchor) != 1:
+            raise spicebench.BenchError(f"the transistor run's deck holds {anchor.strip()!r} "
+                                        f"{deck.count(anchor)} times")
+
+    # lesca_pll flat behind one supply path a block
+    start = deck.index("Xpll\n")
+    end = deck.index("+ lesca_pll\n") + len("+ lesca_pll")
     placed = ["* one supply path a block",
               *[f"Rdd_{group} vdd_src vdd_{group} {SUPPLY_OHMS}" for group in groups], *flat]
-    loop = loop[:start] + "\n".join(placed) + loop[end:]
-    loop = loop.replace("xpll.", "pll_")
+    deck = deck[:start] + "\n".join(placed) + deck[end:]
+    deck = deck.replace("xpll.", "pll_")
 
-    # average power into each block over the last CYCLES reference cycles
-    begin = loopbench.START_DELAY + START_CYCLES / loopbench.F_REF
-    finish = begin + CYCLES / loopbench.F_REF
+    # power over the window, measured once the run has ended
     saves = " ".join(["v(vdd_src)"] + [f"v(vdd_{group})" for group in groups])
-    loop = loop.replace(".save v(CLK_REF) v(pll_fb)", f".save v(CLK_REF) v(pll_fb) {saves}")
-    return loop.replace(".endc", "\n".join(power_measures(groups, begin, finish)) + "\n.endc")
+    deck = deck.replace("\n.save ", f"\n.save {saves} ")
+    measures = window_measures(vdd / 2) + power_measures(groups, "$&window_from", "$&window_to") + \
+        period_measures("dco")
+    return deck.replace(f"\nwrdata {record}.txt ", "\n" + "\n".join(measures) + f"\nwrdata {record}.txt ")
+
+
+def window_measures(level):
+    """Feedback edges that bound the window: the placed edge, which is the second, and the CYCLES after it."""
+    lines = [f"meas tran window_edge{index} when v(pll_fb)={level:.4g} rise={index + 2}" for index in range(CYCLES + 1)]
+    return lines + ["let window_from = window_edge0", f"let window_to = window_edge{CYCLES}"]
 
 
 def power_measures(groups, begin, finish):
@@ -134,8 +148,14 @@ def power_measures(groups, begin, finish):
     lines = []
     for group in groups:
         lines += [f"let p_{group} = (v(vdd_src) - v(vdd_{group})) * v(vdd_{group}) / {SUPPLY_OHMS}",
-                  f"meas tran {group}_w avg p_{group} from={begin!r} to={finish!r}"]
+                  f"meas tran {group}_w avg p_{group} from={begin} to={finish}"]
     return lines
+
+
+def period_measures(group):
+    """Power of one block in each feedback period of the window, to show that it has settled."""
+    return [f"meas tran {group}_w{index} avg p_{group} from=$&window_edge{index} to=$&window_edge{index + 1}"
+            for index in range(CYCLES)]
 
 
 def block_powers(log, groups):
@@ -146,6 +166,34 @@ def block_powers(log, groups):
         if not value > 0:
             raise spicebench.BenchError(f"block {group} draws no power ({value:.4g} mW)")
     return blocks
+
+
+# ---------------------------------------------------------------- lock in the window
+def window_lock(path, cycles=CYCLES):
+    """Feedback periods and DCO counts of the first cycles intervals of a window record (loopmeasure's
+    cycle table), or BenchError where the record is missing or garbled or the window is not in lock.
+
+    Every period must lie within PERIOD_LIMIT of the reference period and hold DIVIDE DCO cycles.
+    """
+    try:
+        record = loopmeasure.read_record(path)
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"power window: {error}") from None
+    counts = record["dco_cycles"]
+    if counts.size < cycles:
+        raise spicebench.BenchError(f"power window: {path} holds {counts.size} feedback periods, fewer than {cycles}")
+    periods = np.diff(record["feedbacks"][:cycles + 1])
+    counts = counts[:cycles]
+    offsets = periods - 1 / loopbench.F_REF
+    worst = float(offsets[np.argmax(np.abs(offsets))])
+    found = {"periods_ns": periods * 1e9, "counts": counts, "period_worst_ps": worst * 1e12,
+             "count_min": int(counts.min()), "count_max": int(counts.max())}
+    if abs(worst) > PERIOD_LIMIT or np.any(counts != loopbench.DIVIDE):
+        listed = ", ".join(f"{period * 1e9:.4f} ns ({count})" for period, count in zip(periods, counts))
+        raise spicebench.BenchError(
+            f"the power window is not in lock: feedback periods (DCO cycles) {listed}; each must lie within "
+            f"{PERIOD_LIMIT * 1e12:.1f} ps of {1e9 / loopbench.F_REF:g} ns and hold {loopbench.DIVIDE} DCO cycles")
+    return found
 
 
 # ---------------------------------------------------------------- logic
@@ -160,25 +208,73 @@ def logic_power():
 
 
 # ---------------------------------------------------------------- bench
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def power_run(conditions, band, integral, balance_s, name="power_loop"):
+    """The power deck from the loop bench's start schedule; the log, the window record's path and the CPU s."""
+    dco_edge, acquire_edge = loopbench.start_edges(conditions)
+    edges, main = loopbench.reference_schedule(dco_edge, acquire_edge, DCO_WAIT)
+    before = cpu_seconds()
+    body = power_body(conditions.vdd, band, integral, edges, main, balance_s, name)
+    log = spicebench.run(conditions, name, conditions.deck("lesca_pll power in lock", body, loopbench.DCO_LEAVES),
+                         minutes=40)
+    cpu = cpu_seconds() - before
+
+    # the record is written and read back, so that the lock rule sees what its tests see
+    records = loopbench.placed_records(conditions, name, balance_s)
+    if records["feedbacks"].size < CYCLES + 1:
+        raise spicebench.BenchError(f"power run shows {records['feedbacks'].size} placed feedback edges, "
+                                    f"fewer than {CYCLES + 1}")
+    path = conditions.folder / "power_window.csv"
+    loopmeasure.write_record(path, records["references"][:CYCLES + 1], records["feedbacks"][:CYCLES + 1],
+                             records["dco_cycles"][:CYCLES], records["fine"][:CYCLES])
+
+    # ngspice's window must be the one the record holds
+    found = spicebench.measures(log, ["window_edge0", f"window_edge{CYCLES}"])
+    for key, index in (("window_edge0", 0), (f"window_edge{CYCLES}", CYCLES)):
+        if abs(found[key] - records["feedbacks"][index]) > WINDOW_AGREE:
+            raise spicebench.BenchError(f"{key} at {found[key]!r} s is not feedback edge {index} of the record "
+                                        f"({records['feedbacks'][index]!r} s)")
+    return log, path, cpu
+
+
 def bench():
     conditions = spicebench.Conditions()
     if not loopbench.COSIM.is_file():
         raise spicebench.BenchError(f"{loopbench.COSIM} is missing; build it with 'make cosim'")
+    clock = cpu_seconds()
+
+    # warm codes and balance point as the loop bench takes them
     band, integral = loopbench.find_band(conditions)
-    start = loopbench.operating_point(conditions, band, integral)
+    balance = loopbench.balance_point(conditions)
+    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
+
+    # loop run and its window
+    log, path, loop_cpu = power_run(conditions, band, integral, balance)
+    window = window_lock(path)
+    for index, (period, count) in enumerate(zip(window["periods_ns"], window["counts"])):
+        print(f"window period {index}: {period:.5f} ns, {count} DCO cycles", file=sys.stderr)
+
     groups = sorted(set(GROUPS.values()))
-    name = "power_loop"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = spicebench.run(conditions, name, conditions.deck("lesca_pll power in lock",
-                                                           power_body(conditions.vdd, band, integral, name, start),
-                                                           loopbench.DCO_LEAVES), minutes=120)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     blocks = block_powers(log, groups)
+    dco = spicebench.measures(log, [f"dco_w{index}" for index in range(CYCLES)])
+    print("dco power by period: " + ", ".join(f"{1e3 * dco[f'dco_w{index}']:.4f}" for index in range(CYCLES))
+          + " mW", file=sys.stderr)
     blocks["logic"] = logic_power()
-    print(f"power run: band {band}, integral {integral:.3f}, CPU {cpu:.0f} s", file=sys.stderr)
+
     spicebench.figure("total_mw", sum(blocks.values()))
     for group in groups + ["logic"]:
         spicebench.figure(f"{group}_mw", blocks[group])
+    spicebench.figure("window_period_worst_ps", window["period_worst_ps"])
+    spicebench.figure("window_count_min", window["count_min"])
+    spicebench.figure("window_count_max", window["count_max"])
+    spicebench.figure("band", band)
+    spicebench.figure("integral", integral)
+    spicebench.figure("loop_cpu_s", loop_cpu)
+    spicebench.figure("cpu_s", cpu_seconds() - clock)
 
 
 if __name__ == "__main__":

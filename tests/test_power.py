@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from benches import power
+from benches import loop as loopbench
+from benches import looptwo, power, spicebench
 from benches.spicebench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,3 +105,89 @@ def test_block_power_missing_measure_fails(tmp_path):
 def test_block_power_that_is_not_positive_fails():
     with pytest.raises(BenchError, match="no power"):
         power.block_powers("dco_w = 1.2e-2\ndiv2_w = -3e-3\n", ["dco", "div2"])
+
+
+# ---------------------------------------------------------------- window in the deck
+def window_log(tmp_path):
+    """ngspice log of the window and power measures on a 10 ns feedback pulse and a 119 ohm block."""
+    lines = ["* window measures on a feedback pulse", "Vdd vdd_src 0 1.2",
+             f"Rdd_dco vdd_src vdd_dco {power.SUPPLY_OHMS}", "Rload_dco vdd_dco 0 119",
+             "Vfb pll_fb 0 PULSE(0 1.2 5n 100p 100p 4.9n 10n)",
+             ".control", "tran 10p 80n",
+             *power.window_measures(0.6),
+             *power.power_measures(["dco"], "$&window_from", "$&window_to"),
+             *power.period_measures("dco"), ".endc", ".end"]
+    deck = tmp_path / "window.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_window_starts_on_the_second_feedback_edge(tmp_path):
+    # rising edges cross 0.6 V at 5.05, 15.05, 25.05 ns and on; the first is the unplaced edge
+    found = spicebench.measures(window_log(tmp_path), ["window_edge0", f"window_edge{power.CYCLES}"])
+    assert found["window_edge0"] == pytest.approx(15.05e-9, abs=1e-12)
+    assert found[f"window_edge{power.CYCLES}"] == pytest.approx((15.05 + 10 * power.CYCLES) * 1e-9, abs=1e-12)
+
+
+def test_window_power_has_a_known_answer(tmp_path):
+    log = window_log(tmp_path)
+    assert power.block_powers(log, ["dco"])["dco"] == pytest.approx(11.9, rel=1e-3)
+    periods = spicebench.measures(log, [f"dco_w{index}" for index in range(power.CYCLES)])
+    assert all(value == pytest.approx(11.9e-3, rel=1e-3) for value in periods.values())
+
+
+def test_power_deck_is_the_transistor_run_with_a_supply_a_block():
+    edges, main = loopbench.reference_schedule(3, 5)
+    deck = power.power_body(1.2, 14, 41.2, edges, main, 3e-12, "power_loop")
+    placed = loopbench.placed_body(1.2, 14, 41.2, edges, main, power.CYCLES, "power_loop", 3e-12,
+                                   looptwo.FIRST_ERROR).replace("xpll.", "pll_")
+    instance = placed[placed.index("Xpll\n"):placed.index("+ lesca_pll\n") + len("+ lesca_pll\n")]
+    kept = [line for line in placed.replace(instance, "").splitlines() if not line.startswith(".save")]
+    assert [line for line in kept if line not in deck.splitlines()] == []
+    assert "xpll" not in deck.lower()
+    for group in set(power.GROUPS.values()):
+        assert f"Rdd_{group} vdd_src vdd_{group} {power.SUPPLY_OHMS}" in deck
+        assert f"meas tran {group}_w avg p_{group} from=$&window_from to=$&window_to" in deck
+    assert deck.index("meas tran window_edge0") > deck.rindex("resume")
+
+
+# ---------------------------------------------------------------- lock in the window
+def test_window_in_lock_gives_its_periods_and_counts():
+    found = power.window_lock(CASES / "power_window_lock.csv")
+    assert found["periods_ns"] == pytest.approx([10.030, 9.998, 10.001, 9.997, 9.955], abs=1e-9)
+    assert list(found["counts"]) == [32] * 5
+    assert found["period_worst_ps"] == pytest.approx(-45.0, abs=1e-3)
+
+
+def test_worst_period_is_found_first_or_last_with_its_sign():
+    assert power.window_lock(CASES / "power_window_lock_first.csv")["period_worst_ps"] == pytest.approx(45.0, abs=1e-3)
+    assert power.window_lock(CASES / "power_window_lock.csv")["period_worst_ps"] == pytest.approx(-45.0, abs=1e-3)
+
+
+def test_period_limit_is_one_band_step():
+    assert power.PERIOD_LIMIT == pytest.approx(60.625e-12, rel=1e-6)
+    found = power.window_lock(CASES / "power_window_period_limit.csv")
+    assert abs(found["period_worst_ps"]) == pytest.approx(60.5, abs=1e-3)
+    with pytest.raises(BenchError, match="not in lock"):
+        power.window_lock(CASES / "power_window_past_limit.csv")
+
+
+def test_feedback_off_the_reference_fails():
+    with pytest.raises(BenchError, match=r"not in lock.*7\.1200 ns \(32\)"):
+        power.window_lock(CASES / "power_window_140mhz.csv")
+
+
+@pytest.mark.parametrize("name", ["power_window_count31.csv", "power_window_count33.csv"])
+def test_wrong_dco_count_fails(name):
+    with pytest.raises(BenchError, match="not in lock"):
+        power.window_lock(CASES / name)
+
+
+@pytest.mark.parametrize("name, reason", [("power_window_garbled.csv", "not a number"),
+                                          ("power_window_short.csv", "4 feedback periods, fewer than 5"),
+                                          ("power_window_absent.csv", "does not exist")])
+def test_missing_garbled_or_short_record_fails(name, reason):
+    with pytest.raises(BenchError, match=f"power window: .*{reason}"):
+        power.window_lock(CASES / name)
