@@ -25,7 +25,7 @@ from benches import loop as loopbench                  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL = ROOT / "spice" / "lesca_pll.spice"
-CYCLES       = 5
+CYCLES       = 4
 SUPPLY_OHMS  = 1
 WINDOW_AGREE = 1e-12
 

@@ -155,34 +155,41 @@ def test_power_deck_is_the_transistor_run_with_a_supply_a_block():
 
 # ---------------------------------------------------------------- lock in the window
 def test_window_in_lock_gives_its_periods_and_counts():
-    found = power.window_lock(CASES / "power_window_lock.csv")
+    found = power.window_lock(CASES / "power_window_lock.csv", 5)
     assert found["periods_ns"] == pytest.approx([10.030, 9.998, 10.001, 9.997, 9.955], abs=1e-9)
     assert list(found["counts"]) == [32] * 5
     assert found["period_worst_ps"] == pytest.approx(-45.0, abs=1e-3)
 
 
 def test_worst_period_is_found_first_or_last_with_its_sign():
-    assert power.window_lock(CASES / "power_window_lock_first.csv")["period_worst_ps"] == pytest.approx(45.0, abs=1e-3)
-    assert power.window_lock(CASES / "power_window_lock.csv")["period_worst_ps"] == pytest.approx(-45.0, abs=1e-3)
+    first = power.window_lock(CASES / "power_window_lock_first.csv", 5)
+    last = power.window_lock(CASES / "power_window_lock.csv", 5)
+    assert first["period_worst_ps"] == pytest.approx(45.0, abs=1e-3)
+    assert last["period_worst_ps"] == pytest.approx(-45.0, abs=1e-3)
 
 
 def test_period_limit_is_one_band_step():
     assert power.PERIOD_LIMIT == pytest.approx(60.625e-12, rel=1e-6)
-    found = power.window_lock(CASES / "power_window_period_limit.csv")
+    found = power.window_lock(CASES / "power_window_period_limit.csv", 5)
     assert abs(found["period_worst_ps"]) == pytest.approx(60.5, abs=1e-3)
     with pytest.raises(BenchError, match="not in lock"):
-        power.window_lock(CASES / "power_window_past_limit.csv")
+        power.window_lock(CASES / "power_window_past_limit.csv", 5)
 
 
 def test_feedback_off_the_reference_fails():
     with pytest.raises(BenchError, match=r"not in lock.*7\.1200 ns \(32\)"):
-        power.window_lock(CASES / "power_window_140mhz.csv")
+        power.window_lock(CASES / "power_window_140mhz.csv", 5)
+
+
+def test_window_ends_after_its_own_periods():
+    # the 33 lies in the fifth period
+    assert power.window_lock(CASES / "power_window_count33.csv", 4)["count_max"] == 32
 
 
 @pytest.mark.parametrize("name", ["power_window_count31.csv", "power_window_count33.csv"])
 def test_wrong_dco_count_fails(name):
     with pytest.raises(BenchError, match="not in lock"):
-        power.window_lock(CASES / name)
+        power.window_lock(CASES / name, 5)
 
 
 @pytest.mark.parametrize("name, reason", [("power_window_garbled.csv", "not a number"),
@@ -190,4 +197,4 @@ def test_wrong_dco_count_fails(name):
                                           ("power_window_absent.csv", "does not exist")])
 def test_missing_garbled_or_short_record_fails(name, reason):
     with pytest.raises(BenchError, match=f"power window: .*{reason}"):
-        power.window_lock(CASES / name)
+        power.window_lock(CASES / name, 5)
