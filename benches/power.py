@@ -27,11 +27,14 @@ ROOT = Path(__file__).resolve().parent.parent
 PLL = ROOT / "spice" / "lesca_pll.spice"
 CYCLES       = 4
 SUPPLY_OHMS  = 1
-WINDOW_AGREE = 1e-12
+
+# ngspice averages between its own time points, so the bounds it prints may lie up to one
+# maximum step of the transient run (a fiftieth of a DCO cycle) from the feedback edges.
+WINDOW_AGREE = 1 / (50 * loopbench.F_DCO)
 
 # The loop bench waits 160 ns so that the DCO frequency has settled for its placement. Power
 # needs only the tail settled after its boost ends, 80 ns after the enable at typical, and
-# the 60 ns saved cost about 200 CPU s.
+# the 60 ns saved are about 200 CPU s.
 DCO_WAIT     = 100e-9
 
 # one band step, as in the transistor run's period rule
@@ -168,6 +171,18 @@ def block_powers(log, groups):
     return blocks
 
 
+def window_bounds(log, groups):
+    """Start and end in s of each block's average, as ngspice printed them with the measure."""
+    bounds = {}
+    for group in groups:
+        found = re.findall(rf"(?mi)^\s*{group}_w\s*=\s*{spicebench.NUMBER}\s+from=\s*({spicebench.NUMBER})"
+                           rf"\s+to=\s*({spicebench.NUMBER})\s*$", log)
+        if len(found) != 1:
+            raise spicebench.BenchError(f"the log gives no single window for {group}_w")
+        bounds[group] = tuple(float(value) for value in found[0])
+    return bounds
+
+
 # ---------------------------------------------------------------- lock in the window
 def window_lock(path, cycles=CYCLES):
     """Feedback periods and DCO counts of the first cycles intervals of a window record (loopmeasure's
@@ -233,11 +248,11 @@ def power_run(conditions, band, integral, balance_s, name="power_loop"):
                              records["dco_cycles"][:CYCLES], records["fine"][:CYCLES])
 
     # ngspice's window must be the one the record holds
-    found = spicebench.measures(log, ["window_edge0", f"window_edge{CYCLES}"])
-    for key, index in (("window_edge0", 0), (f"window_edge{CYCLES}", CYCLES)):
-        if abs(found[key] - records["feedbacks"][index]) > WINDOW_AGREE:
-            raise spicebench.BenchError(f"{key} at {found[key]!r} s is not feedback edge {index} of the record "
-                                        f"({records['feedbacks'][index]!r} s)")
+    edges = records["feedbacks"][[0, CYCLES]]
+    for group, bounds in window_bounds(log, sorted(set(GROUPS.values()))).items():
+        if np.any(np.abs(np.array(bounds) - edges) > WINDOW_AGREE):
+            raise spicebench.BenchError(f"{group} is averaged from {bounds[0]!r} to {bounds[1]!r} s, not over feedback "
+                                        f"edges 0 to {CYCLES} of the record ({edges[0]!r} to {edges[1]!r} s)")
     return log, path, cpu
 
 

@@ -131,6 +131,19 @@ def test_window_starts_on_the_second_feedback_edge(tmp_path):
     assert found[f"window_edge{power.CYCLES}"] == pytest.approx((15.05 + 10 * power.CYCLES) * 1e-9, abs=1e-12)
 
 
+def test_window_bounds_are_read_from_the_measures(tmp_path):
+    # within one 10 ps step of the test deck
+    bounds = power.window_bounds(window_log(tmp_path), ["dco"])["dco"]
+    assert bounds == pytest.approx((15.05e-9, (15.05 + 10 * power.CYCLES) * 1e-9), abs=10e-12)
+
+
+def test_window_bounds_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match="div2_w"):
+        power.window_bounds(window_log(tmp_path), ["dco", "div2"])
+    with pytest.raises(BenchError, match="dco_w"):
+        power.window_bounds("dco_w = 1.2e-3 from= 1.5e-08\n", ["dco"])
+
+
 def test_window_power_has_a_known_answer(tmp_path):
     log = window_log(tmp_path)
     assert power.block_powers(log, ["dco"])["dco"] == pytest.approx(11.9, rel=1e-3)
