@@ -135,14 +135,97 @@ last 60 cycles and every error there is within 5 ps. The figures are listed belo
 5. Power testbench
 ==================
 
-The power bench (benches/power.py) places the blocks of lesca_pll flat, as its netlist
-connects them, and gives each block its own 1 ohm path from the supply. It finds the band
-and integral and the warm operating point as the whole-loop run does, runs 15 reference cycles
-from a warm start, and averages the power into each block over cycles 10 to 15, after the
-divider's release. The window was 10 cycles long before the whole CI run of commit 3640961 and
-was cut to five to save CPU. Note that the DCO does not reach its swing within this window
-(design review finding DR-38), so the figure leaves out most of the DCO's power. The logic's power comes from tools/logic_power.sh, at 100 MHz from the
-synthesised netlist.
+The power bench (benches/power.py, bench power) places the blocks of lesca_pll flat, as its
+netlist connects them, and gives each block its own 1 ohm path from the supply. Its run is
+the loop bench's transistor run (loop bench section 3) on that split supply. The bench finds
+the warm band and integral on the settled swing and the detector's balance point by its own
+runs, takes the reference edges of the DCO enable and of gear 1 from a run of the logic
+alone, and feeds the register writes and the bias wait from the 500 MHz start reference.
+The run stops on the first feedback edge and moves the 100 MHz source so that the second
+lands 20 ps after the balance point. The logic's power comes from tools/logic_power.sh, at
+100 MHz from the synthesised netlist.
+
+The DCO wait is 100 ns, where the loop bench waits 160 ns. The loop bench's wait lets the
+DCO frequency settle for its placement, while the power needs only the tail current settled
+after the boost, which ends 80 ns after the enable at typical. At typical the DCO is enabled
+at 22 ns, the 100 MHz source starts at 122 ns, and the first feedback edge comes at about
+132 ns. The power of every block is averaged from the placed edge (about 142 ns) over the
+four feedback periods that follow, and the run ends at 187 ns. The whole transistor loop
+costs about 3.4 CPU seconds a ns (bench power at commit 848f065, typical), so the run is
+kept this short to hold the bench near 900 CPU seconds. Four whole feedback periods give
+the mean of the dividers and the detector, whose activity repeats every period.
+
+The window is accepted by the rules below. A window that breaks either rule, or a record
+that is missing or cannot be read, stops the bench with an error.
+
+.. table:: Lock rules of the power window
+
+   ======  =================================================================================
+   Rule    Requirement
+   ======  =================================================================================
+   period  Every feedback period within one band step (19.4 MHz, 60.6 ps) of 10 ns
+   count   32 DCO cycles in every feedback period, counted on the tank's differential waveform
+   ======  =================================================================================
+
+The bench writes the window's cycle table (power_window.csv) and judges it as read back. It
+also checks that ngspice averaged each block between the table's first and last feedback
+edges, within one 6.25 ps time step. The figures that it prints are listed below.
+
+.. table:: Figures of the power bench
+
+   ========================  ============================================================
+   Figure                    Meaning
+   ========================  ============================================================
+   total_mw                  Sum of the blocks and the logic
+   <block>_mw                Mean power into the block's supply node over the window
+   logic_mw                  Logic power from its synthesised netlist
+   window_period_worst_ps    Feedback period less 10 ns, largest magnitude
+   window_count_min, _max    Fewest and most DCO cycles in a feedback period
+   band, integral            Warm band and integral (fine units)
+   loop_cpu_s                CPU seconds of the loop run
+   cpu_s                     CPU seconds of the whole bench
+   ========================  ============================================================
+
+The power of each block in lock is listed below, from bench power at the typical corner
+(commit 8d67959, schematic, logic from its synthesised netlist).
+
+.. table:: Power in lock, typical corner, schematic
+
+   ===========  ======  =========================================================
+   Block        mW      Contents
+   ===========  ======  =========================================================
+   dco          5.953   lesca_dco, with the tail's input mirror and the VL divider
+   div2         3.408   lesca_div2
+   buffers      5.037   both lesca_cml2cmos with the strobe loads
+   div16        0.105   lesca_div16
+   bbpd         0.006   lesca_bbpd
+   refbuf       0.014   lesca_refbuf
+   bias         0.045   lesca_bias without its output currents
+   logic        4.040   tools/logic_power.sh, synthesised netlist
+   total        18.607
+   ===========  ======  =========================================================
+
+The window ran at band 14 and integral 42.35, its feedback periods lay within 3.2 ps of
+10 ns, and each held 32 DCO cycles. The DCO takes 32% of the total. Its 5.953 mW agrees
+with the tail current of 4.617 mA that the startup bench gives at typical (lesca_dco_tail
+datasheet, section 5), plus the two 0.1 mA branches of the tail's input mirror and the
+0.15 mA of the fine bank's 8 kohm VL divider, about 4.97 mA or 5.94 mW at the block's
+1.195 V. The currents that lesca_bias sinks at IDCO and IDIV are drawn through the paths
+of the DCO and lesca_div2, so the bias row holds its core alone, where the bias
+datasheet's 292 uW counts both outputs.
+
+The DCO's power in the four periods was 5.944, 5.951, 5.957 and 5.959 mW, still rising as
+the tail recovers from the end of its boost. The same bench with the loop bench's 160 ns
+wait and five periods (commit 848f065 with that wait, typical, schematic) gave 5.960 mW
+for the DCO and 18.614 mW in all, from a window 180 to 230 ns after the enable. In that
+run the tank's peak fell by about 1% when the boost ended and was back within 0.2% of its
+final value from 140 ns after the enable. Only the typical corner was run, as the power
+row asks.
+
+The bench took 1004 CPU seconds at commit 8d67959 (user plus system), 698 of them in the
+loop run, on a machine that other runs kept at a load near 5.5 on its 8 cores. In the run
+with the 160 ns wait the same block runs and the logic took 221 CPU seconds and the loop
+3.37 CPU seconds a ns, which would give about 850 CPU seconds for the present bench.
 
 6. Results
 ==========
@@ -151,7 +234,7 @@ Every figure below comes from the schematic at the typical corner. The runs were
 the first cut of the strobe path (four single-ended lesca_cml2cmos buffers), the first cut
 of the DCO tail and the logic and benches of that time, so none of them can be made again
 on the present source. ``make loop-whole`` on the later design is reported in the loop bench
-section, and the power of the present design in the README results. The figures come from
+section, and the power of the present design in section 5. The figures come from
 standalone runs of the bench's decks (run folder outside the repository), with a scratch
 build of lesca_loop_cosim that held the enables high through the warm start. The warm band
 and integral of the loop run were set directly from a 25 ns run of lesca_pll at fixed
@@ -192,22 +275,3 @@ is listed below.
    Probe, up to the first feedback edge   399      one or two probes
    Loop, 200 cycles                       7963     about 4.4 s per ns of loop
    =====================================  =======  =====================================
-
-The power figures are listed below, from a standalone run of the power bench's functions (band
-14, integral 43.3 from the short runs, ngspice CPU 876 s for the 20 cycles).
-
-.. table:: Power in lock, typical corner, schematic
-
-   ===========  ======  ============================================
-   Block        mW      Contents
-   ===========  ======  ============================================
-   dco          5.67    lesca_dco: core, tail, bank and fine drivers
-   div2         3.44    lesca_div2
-   buffers      3.20    four lesca_cml2cmos with their strobe loads
-   div16        0.105   lesca_div16
-   bbpd         0.006   lesca_bbpd
-   refbuf       0.014   lesca_refbuf
-   bias         0.045   lesca_bias
-   logic        3.79    tools/logic_power.sh, synthesised netlist
-   total        16.27
-   ===========  ======  ============================================
