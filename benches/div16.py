@@ -24,6 +24,10 @@ HIGH_HZ      = 8.0e9
 STEPS        = 6
 MARGIN       = 1.1
 
+# A 25th of the CK period moves the divider edges by under 0.5 ps against a 50th, while the
+# CK period changes by 2.2 ps or more between the last passing and the first failing trial.
+CYCLE_STEPS  = 25
+
 
 # ---------------------------------------------------------------- divide check
 def rising_edges(time, value, threshold):
@@ -77,7 +81,7 @@ cwfbb fbb   0     5f
 
 .control
 set num_threads=1
-tran {period / 50!r} {stop!r} 0 {period / 50!r}
+tran {period / CYCLE_STEPS!r} {stop!r} 0 {period / CYCLE_STEPS!r}
 wrdata div16.txt v(stb0) v(fb)
 .endc
 """

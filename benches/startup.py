@@ -111,6 +111,7 @@ Cin      in  0  5f
 Cqp      qp  0  5f
 Cqn      qn  0  5f
 
+.options klu
 .control
 set num_threads=1
 save i(vidco) i(vidiv) i(vbias) v(outp) v(outn) v(xdco.tail) v(idiv)
