@@ -300,6 +300,9 @@ for vgs_max_v and varactor_v, 1.025 V for pair_v and 1.268 V for switch_v at typ
 86 CPU s (commit fa86c8d). The earlier runs gave 1.349, 1.028 and 1.268 V in 101 s on commit
 d677aa2 the same day. With the 18 ns settling run the typical figures are the same to the
 fourth digit (1.3488 V, 1.0255 V and 1.2687 V) in 60 CPU s (``signoff sim`` at commit a00667e).
+Commit 291f181 gave the same four figures at typical with cpu_s at 65.0 s on a shared machine,
+of which the settling run took about 41 s and the four band runs 24 s (file times). Both are
+set by their read windows, so the bench was left unchanged.
 At every corner the largest figure is |VGS| of a varactor at band 0, fine 64, where the
 swing is largest and the channel sits at VL. The off bank switches at band 0 come next.
 Before VL and GL were added, a standalone 30 ns run at fast, band 0, fine 64, gave 1.83 V
@@ -345,6 +348,15 @@ its alterparam, at about 0.6 s a run, because the .ic of every run holds new val
 runs of the earlier columns the earlier bench had taken 650, 687 and 616 s at typical, slow
 and fast. The figure is still more than the 2 minutes of the CPU table in the LESCA
 architecture, section 6. The machine was shared with other runs during every run here.
+
+The bench was run again at typical on commit 291f181 and gave every figure of the typical
+column but cpu_s to the digits shown, with cpu_s at 391 s on a shared machine. The 40 ns run took about 75 s
+and the band runs 4.0 to 7.1 s each (file times). The first two band runs of that deck were
+then run by hand with ``rusage`` after each. Each took 1.0 to 1.1 s to re-read and expand the
+deck, 0.2 to 0.8 s for its operating point and 4.0 to 4.7 s for the 2 ns transient, which
+used 3.4 to 3.6 Newton iterations a time point and spent three quarters of its time loading
+the devices. The time points are set by the 6 ps step, the re-reading by the new .ic of each
+run, and the transient length by the read window, so the bench was left unchanged.
 
 The figures have not been run on a layout, and the fine step has not been run with the
 delta-sigma dither of the loop.

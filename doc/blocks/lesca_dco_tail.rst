@@ -191,7 +191,7 @@ The startup bench ramps the supply from 0 V in 20 ns with no initial conditions,
 lesca_bias at 25 ns and the DCO at 100 ns through 50 ohm, at band 16 and fine code 32 with
 lesca_div2 on the tank, and runs to 220 ns. The start-up time runs from the DCO enable
 until the half-cycle peak of OUTP - OUTN first reaches 90 % of its median over the last
-12 ns of the run. The mean of TAIL over the same 12 ns is then held by a source in a second
+12 ns of the run. The mean of TAIL over the last 22 ns is then held by a source in a second
 run of lesca_bias and lesca_dco_tail alone, with IDIV held at its own mean, from the same
 supply ramp and enables to 900 ns. In that run the bypass opens where BYP falls through
 VDD/2. The step is the change of the tail current from its mean 10 to 2 ns before the
@@ -228,6 +228,88 @@ about 0.01 mV at the gm/ID of XMT, and with the pushing of the noise run it move
 by about -5 kHz. At fast it is -5.4 uA, or about +57 kHz with the pushing of -10.6 kHz/uA
 from the noise and spur datasheet section at fast. The drift over the next 300 ns is of
 the same size and sign as the step, and continues with the 1.3 us constant of the filter.
+
+The start-up run is solved with KLU, and the bypass run with the default solver of
+ngspice. The start-up run keeps its 220 ns and its 20 ps maximum step, because the start-up
+and the swing are judged against the last 12 ns, and because the tank grows from 100 to
+125 ns at that step. The bench at typical before and after the change of solver is compared
+below. The first column is commit 291f181. The second is the same commit with KLU in both
+runs, and the third is commit 3377ff4, which leaves the bypass run on the default solver.
+Every run used the command of the table above (schematic).
+
+.. table:: Startup bench at typical with each solver (signoff sim, schematic)
+
+   ==================  ==========  ==========  ==========
+   Figure              291f181     KLU, both   3377ff4
+   ==================  ==========  ==========  ==========
+   bias_settle_ns      10.65       10.65       10.65
+   bias_idco_ua        104.44      104.44      104.44
+   bias_idiv_ua        102.23      102.23      102.23
+   bias_power_uw       293.61      293.60      293.60
+   dco_start_ns        29.532      29.676      29.676
+   dco_swing_v         0.83582     0.83616     0.83616
+   tail_v              0.66477     0.66373     0.66373
+   bypass_open_ns      174.88      174.88      174.88
+   bypass_step_pct     0.007465    0.0074657   0.0074657
+   bypass_drift_pct    0.0084709   0.0084717   0.0084717
+   tail_ma             4.6111      4.6099      4.6099
+   CPU (s)             381.8       298.0       396.2
+   ==================  ==========  ==========  ==========
+
+The two KLU runs gave the same figures, and their CPU differs mostly because the machine
+carried other work (load average 4 to 6 on 8 cores). Run by hand one after the other, the
+start-up deck took 439.0 CPU s with the default solver and 361.8 s with KLU, and gave the
+figures of the bench runs. On its first 50 ns, run by hand in turn, the default solver took
+29.4 to 43.6 CPU s and KLU 23.6 to 25.5 s.
+
+dco_start_ns is read at the half-cycle peaks of OUTP - OUTN, 0.157 ns apart at typical, and
+it moved by one peak (0.144 ns). The peak before it read 0.891 of the final swing with the
+default solver and 0.899 with KLU, against the threshold of 0.9. The tank grows from the
+numerical residue left at the DCO enable, so a change of solver can move the start by a
+peak. The other figures moved by 0.16% at most, tail_v by -1.0 mV.
+
+tail_v is the plain mean of the time points, and the solver takes its shortest steps in one
+part of each cycle, so the mean leans toward that part. A mean weighted by the time steps
+reads 0.6805 V at typical with either solver.
+
+The bench on commit 3377ff4 was also run at slow and fast, one corner at a time on the shared
+machine, with the figures below (schematic). Every row is met.
+
+.. table:: Startup bench on commit 3377ff4 at slow and fast (signoff sim, schematic)
+
+   ==================  ==========  ==========
+   Figure              slow        fast
+   ==================  ==========  ==========
+   bias_settle_ns      15.05       7.41
+   dco_start_ns        47.237      20.588
+   dco_swing_v         0.69496     1.0105
+   tail_v              0.59744     0.72826
+   bypass_open_ns      226.5       140.3
+   bypass_step_pct     0.025166    -0.1033
+   bypass_drift_pct    0.033818    -0.082949
+   tail_ma             4.2443      5.271
+   CPU (s)             346.2       367.9
+   ==================  ==========  ==========
+
+The cuts below were tried at typical and dropped, each on the start-up deck or the bypass
+deck of the second column, run by hand with KLU. That start-up run took about 276 s
+(from its file times), and its bypass deck 20.3 s by hand. The bypass run took 20 to 22 s
+in the bench runs with either solver, so it is left on the default solver.
+
+.. table:: Start-up cuts tried and dropped (ngspice by hand on the bench's decks, typ, schematic)
+
+   ======================================  ================  ====================================
+   Cut                                     CPU (s)           Figures moved
+   ======================================  ================  ====================================
+   Start-up run at trtol 14                266 against 276   dco_start_ns +0.37 ns, swing +1.7%
+   Start-up run at a 40 ps maximum step    330 against 276   dco_start_ns -1.19 ns
+   Bypass run at a 50 ps maximum step      8.3 against 20.3  step 0.00747 to 0.00776 %
+   Bypass run at a 100 ps maximum step     4.2 against 20.3  step 0.00747 to 0.00917 %
+   ======================================  ================  ====================================
+
+The trtol 14 run also moved tail_v by -15 mV. The 40 ps run was made while the machine was
+loaded, so its CPU does not show its 1600 fewer time points. The step at the bypass opening
+is the figure of design review finding DR-27, and it is kept at the 20 ps step.
 
 6. Limits
 =========

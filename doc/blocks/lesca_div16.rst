@@ -111,7 +111,8 @@ rate of the strobe buffers, and loads it as in lesca_pll: 100 fF of cmim and 10 
 STB0, lesca_bbpd with 5 fF of wire on OUT and OUTB, and 2 fF on each state bit. The buffer
 itself is not used, so that the search finds the divider's limit and not the buffer's. A
 trial holds RSTN low for four CK cycles and passes when each of the last six OUT periods
-holds exactly 16 rising edges of CK. The highest passing frequency is found by bisection
+holds exactly 16 rising edges of CK. Each trial runs 136 CK periods at a maximum step of a
+25th of the CK period. The highest passing frequency is found by bisection
 between 1 and 8 GHz in six steps after the two ends, which resolves 109 MHz. The figure is
 the highest frequency that passed, so it can read up to 109 MHz below the divider's limit. The row holds
 speed_ratio, fmax over 1.1 times the fastest STB0, to at least 1 at every corner.
@@ -147,3 +148,42 @@ gave the figures below.
    =============  =======  =======  =======  ======================================
 The speed bench has been run at the four corner crossings of crossings/lesca_crossings.toml
 (crossings datasheet section), and meets its row at each.
+
+The trials ran at a 50th of the CK period until commit 3377ff4, which halved the number of
+steps. The bench at typical before and after is compared below (``signoff sim
+signoff/lesca.toml div16 --corner typ``, commits 291f181 and 3377ff4, schematic).
+
+.. table:: Divider speed at typical, 50 and 25 steps a CK period, schematic
+
+   =============  ==========  ==========
+   Figure         291f181     3377ff4
+   =============  ==========  ==========
+   fmax_ghz       5.2656      5.2656
+   stb0_max_ghz   1.7682      1.7682
+   speed_ratio    2.7072      2.7072
+   cpu_s          180.3       145.4
+   =============  ==========  ==========
+
+The settle run took 40 and 42 s of these, and the eight trials 141 and 103 s (from the
+file times). The trials on each side of the limit were also run by hand with both steps at
+every corner, the slow and fast decks on model headers written to match those corners of
+the specification. The outcome of every trial was the same with both steps, and the OUT
+edges of the passing trials moved by 0.4 ps at most. The CK period differs by 3.8, 7.6 and 2.2 ps between the
+passing and the failing trial at typical, slow and fast.
+
+.. table:: Trials beside the limit with each step (ngspice by hand, schematic)
+
+   ======  ========  ======  ============  ============  =============  =============
+   Corner  CK (GHz)  Result  CPU 50th (s)  CPU 25th (s)  OUT 50th (ns)  OUT 25th (ns)
+   ======  ========  ======  ============  ============  =============  =============
+   typ     5.2656    pass    15.6          11.3          5.5067         5.5063
+   typ     5.3750    fail    23.7          10.1          4.1916         5.5852
+   slow    3.7344    pass    17.1          14.3          7.7476         7.7472
+   slow    3.8438    fail    15.6          10.7          5.6138         5.6137
+   fast    7.0156    pass    15.5          9.4           4.1445         4.1442
+   fast    7.1250    fail    14.7          10.5          4.2250         4.2246
+   ======  ========  ======  ============  ============  =============  =============
+
+OUT is the time of the second rising edge of OUT. At typical, 5.375 GHz, the two steps fail
+in different ways, with 10 and 7 CK edges in alternate OUT periods at a 50th and 17 in every
+period at a 25th.
