@@ -165,7 +165,9 @@ signoff/lesca.toml div16 --corner typ``, commits 291f181 and 3377ff4, schematic)
    =============  ==========  ==========
 
 The settle run took 40 and 42 s of these, and the eight trials 141 and 103 s (from the
-file times). The trials on each side of the limit were also run by hand with both steps at
+file times). Commit 3377ff4 at slow and fast gave fmax_ghz 3.7344 and 7.0156, stb0_max_ghz
+1.7186 and 1.8154 and speed_ratio 1.9754 and 3.5132, with cpu_s at 157.9 and 150.2 s on the
+shared machine. Its fmax_ghz is that of the CI run of ca241f2 at every corner. The trials on each side of the limit were also run by hand with both steps at
 every corner, the slow and fast decks on model headers written to match those corners of
 the specification. The outcome of every trial was the same with both steps, and the OUT
 edges of the passing trials moved by 0.4 ps at most. The CK period differs by 3.8, 7.6 and 2.2 ps between the
