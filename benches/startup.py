@@ -33,10 +33,20 @@ DRIFT_WINDOW  = (300e-9, 310e-9)
 
 # ---------------------------------------------------------------- bypass step
 def window_mean(time, value, start, stop):
+    """Time average between start and stop.
+
+    ngspice takes its shortest steps on the fast part of each cycle, so a plain mean of the
+    points leans toward it (16 mV on the oscillating tail at typical). The points are
+    weighted by the time that they span.
+    """
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise BenchError(f"fewer than three points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return float(np.mean(value[inside]))
+    span = time[inside][-1] - time[inside][0]
+    if not span > 0:
+        raise BenchError(f"no time passes between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    steps = np.diff(time[inside])
+    return float(np.sum(0.5 * (value[inside][1:] + value[inside][:-1]) * steps) / span)
 
 
 def bypass_step(time, current, drive, enable, vdd, floor=1e-4):
@@ -173,12 +183,13 @@ def body():
     spicebench.figure("dco_oscillates", 1)
 
     # bypass opening, on the tail held at the DCO's mean tail voltage
-    late = time >= time[-1] - 0.1 * (time[-1] - time[0])
-    tail_v = float(np.mean(tail[late]))
+    late = time[-1] - 0.1 * (time[-1] - time[0])
+    tail_v = window_mean(time, tail, late, time[-1])
     if not 0.1 < tail_v < conditions.vdd - 0.1:
         raise BenchError(f"mean tail voltage {tail_v:.3f} V of the oscillating DCO is out of range")
     spicebench.run(conditions, "startup_bypass",
-                   bypass_deck(conditions, bypass_record, tail_v, float(np.mean(idiv_v[late]))), minutes=5)
+                   bypass_deck(conditions, bypass_record, tail_v, window_mean(time, idiv_v, late, time[-1])),
+                   minutes=5)
     bypass_time, current, drive = waveform.read_pairs(bypass_record, 2, BenchError, rising=True)
     opened, step, drift = bypass_step(bypass_time, current, drive, DCO_ON, conditions.vdd)
     spicebench.figure("tail_v", tail_v)

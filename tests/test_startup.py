@@ -194,3 +194,36 @@ def test_bench_refuses_an_unknown_kit():
     assert done.returncode != 0
     assert "nokit" in done.stderr
     assert " = " not in done.stdout
+
+
+# ---------------------------------------------------------------- window mean
+def crowded_sine(points_fast=400, points_slow=20, offset=0.68, amplitude=0.2, period=1e-9, cycles=10):
+    """A sine sampled densely on its falling half and sparsely on its rising half, as a solver does."""
+    times = []
+    for cycle in range(cycles):
+        start = cycle * period
+        times += list(start + np.linspace(0.0, 0.5 * period, points_slow, endpoint=False))
+        times += list(start + np.linspace(0.5 * period, period, points_fast, endpoint=False))
+    time = np.array(times + [cycles * period])
+    return time, offset + amplitude * np.sin(2 * np.pi * time / period)
+
+
+def test_window_mean_is_weighted_by_time():
+    time, value = crowded_sine()
+    assert startup.window_mean(time, value, 0.0, time[-1]) == pytest.approx(0.68, abs=1e-3)
+    # the plain mean of the points leans toward the densely sampled half
+    assert abs(float(np.mean(value)) - 0.68) > 0.05
+
+
+@pytest.mark.parametrize("offset", [0.5, 1.0])
+def test_window_mean_follows_the_offset(offset):
+    time, value = crowded_sine(offset=offset)
+    assert startup.window_mean(time, value, 2e-9, 8e-9) == pytest.approx(offset, abs=2e-3)
+
+
+def test_window_mean_of_an_empty_or_instant_window_fails():
+    time, value = crowded_sine()
+    with pytest.raises(startup.BenchError):
+        startup.window_mean(time, value, 20e-9, 30e-9)
+    with pytest.raises(startup.BenchError):
+        startup.window_mean(np.zeros(5), np.ones(5), 0.0, 0.0)
