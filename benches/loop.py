@@ -413,13 +413,17 @@ def dco_frequency(conditions, band, units, stop=None, settle=DCO_SETTLE):
     return frequency
 
 
-def find_band(conditions):
+def find_band(conditions, signed=False):
     """Band whose fine range holds 3.2 GHz inside 4 to 60 units, and the integral that gives it.
 
     Each try measures both fine ends of a band. The next band comes from the band step seen
     between the tries, or from BAND_STEP before there are two. The fine bank is not linear,
     and the chord between the ends missed 3.2 GHz by 0.6 MHz at slow, so the integral is
     corrected by one more read at its nearest code.
+
+    A fine bank whose code 64 raises the frequency stops the search, unless signed is set.
+    The search then runs on the same reads with the chord of either sign, so that the model
+    bench can measure a reversed bank as it behaves.
     """
     centre = dco_frequency(conditions, BAND_GUESS, 32)
     middles = {BAND_GUESS: centre}
@@ -429,7 +433,10 @@ def find_band(conditions):
         low = dco_frequency(conditions, band, 0)
         high = dco_frequency(conditions, band, 64)
         if not high < low:
-            raise spicebench.BenchError(f"band {band}: fine code 64 does not lower the frequency")
+            if not signed or high == low:
+                raise spicebench.BenchError(f"band {band}: fine code 64 does not lower the frequency")
+            print(f"band {band}: fine code 64 raises the frequency by {(high - low) / 1e6:.3f} MHz",
+                  file=sys.stderr)
         integral = 64 * (low - F_DCO) / (low - high)
         tried[band] = integral
         if FINE_LOW <= integral <= FINE_HIGH:
@@ -443,7 +450,7 @@ def find_band(conditions):
             step = (middles[other] - middles[band]) / (band - other) or BAND_STEP
         move = round((middles[band] - F_DCO) / step)
         if move == 0:
-            move = 1 if integral > FINE_HIGH else -1
+            move = 1 if (integral > FINE_HIGH) == (high < low) else -1
         following = min(31, max(0, band + move))
         if following in tried:
             break

@@ -27,7 +27,6 @@ COIL_H     = 1.5e-9
 FINE_UNITS = 64
 
 # ---------------------------------------------------------------- DCO table
-END_BANDS   = (0, 31)
 CHECK_BANDS = (10, 21)
 
 # ---------------------------------------------------------------- code steps
@@ -56,6 +55,7 @@ COLD_CYCLES     = 4000
 START_PHASES    = 8
 JITTER_CYCLES   = 205000
 JITTER_SKIP     = 5000
+FINE_POSITIONS  = 16
 MODULATION_HZ   = (1e5, 2e5, 4e5, 6.3e5, 8e5, 1e6, 1.26e6, 1.59e6, 2e6, 2.52e6, 3.17e6, 4e6, 5e6, 8e6, 12e6, 2e7)
 MODULATION_AMP  = 1e-12
 MODULATION_RUN  = 50000
@@ -93,65 +93,37 @@ class DcoReads:
         return self.points[(band, units)]
 
 
-def warm_codes(conditions):
+def warm_codes(conditions, signed=False):
     """Warm band and integral from loop.find_band, and every DCO point that it read."""
     reads = DcoReads(loop.dco_frequency)
     original = loop.dco_frequency
     loop.dco_frequency = reads
     try:
-        band, integral = loop.find_band(conditions)
+        band, integral = loop.find_band(conditions, signed=signed)
     finally:
         loop.dco_frequency = original
     return band, integral, reads
 
 
-def measure_table(conditions, warm_band, reads):
-    """Tank fit to both fine ends of bands 0, 31 and the warm band, checked against every other point read.
+def search_table(conditions, warm_band, reads, falling=True):
+    """Tank fit to the points that the band search read, with the warm band's measured ends kept.
 
-    The band search's first read is usually of another band, so it serves as the check.
-    When it does not, both ends of a check band are read.
-    """
-    fitted = {warm_band, *END_BANDS}
-    for band in sorted(fitted):
-        for units in (0, FINE_UNITS):
-            reads(conditions, band, units)
-    if all(band in fitted for band, _ in reads.points):
-        check = next(band for band in CHECK_BANDS if band not in fitted)
-        for units in (0, FINE_UNITS):
-            reads(conditions, check, units)
-    fit = modelmeasure.tank_fit({key: value for key, value in reads.points.items() if key[0] in fitted})
-    terms = (fit["a"], fit["b"], fit["c"])
-    checks = {key: value - modelmeasure.tank_frequency(terms, *key) for key, value in reads.points.items()
-              if key[0] not in fitted}
-    table = modelmeasure.dco_table(fit, reads.points)
-
-    scale = 1 / (4 * math.pi ** 2 * COIL_H) * 1e15
-    note(f"tank fit 1/f^2 = {fit['a']:.6e} + {fit['b']:.6e} band + {fit['c']:.6e} fine  (s^2)")
-    note(f"  with L = {COIL_H * 1e9:.2f} nH: C = {fit['a'] * scale:.2f} fF + {fit['b'] * scale:.3f} fF a band "
-         f"+ {fit['c'] * scale:.4f} fF a fine unit")
-    for key in sorted(reads.points):
-        residual = fit["residuals"].get(key, checks.get(key))
-        note(f"  {'fit  ' if key in fit['residuals'] else 'check'} band {key[0]:2d} fine {key[1]:2d}: "
-             f"{reads.points[key] / 1e9:.6f} GHz, residual {residual / 1e6:+.3f} MHz")
-    return {"table": table, "fit": fit, "checks": checks,
-            "check_residual_hz": max(abs(value) for value in checks.values()),
-            "simulated": sorted(reads.points)}
-
-
-def replay_table(conditions, warm_band, reads):
-    """Tank fit to the points that the band search read, for the loop bench's replay.
-
-    The replay stays in the warm band, whose measured ends the table keeps, so bands 0 and 31
-    are not read. The fit needs two bands, so when the search read one band only, both ends
-    of a check band are read as well.
+    The fit needs two bands, so when the search read one band only, both ends of a check band
+    are read as well. falling is the sign of the warm band's fine gain.
     """
     if len({band for band, _ in reads.points}) < 2:
         check = next(band for band in CHECK_BANDS if band != warm_band)
         for units in (0, FINE_UNITS):
             reads(conditions, check, units)
-    fit = modelmeasure.tank_fit(dict(reads.points))
-    return {"table": modelmeasure.dco_table(fit, reads.points), "fit": fit, "checks": {},
-            "check_residual_hz": None, "simulated": sorted(reads.points)}
+    fit = modelmeasure.tank_fit(dict(reads.points), falling)
+    scale = 1 / (4 * math.pi ** 2 * COIL_H) * 1e15
+    note(f"tank fit 1/f^2 = {fit['a']:.6e} + {fit['b']:.6e} band + {fit['c']:.6e} fine  (s^2)")
+    note(f"  with L = {COIL_H * 1e9:.2f} nH: C = {fit['a'] * scale:.2f} fF + {fit['b'] * scale:.3f} fF a band "
+         f"+ {fit['c'] * scale:.4f} fF a fine unit")
+    for key in sorted(reads.points):
+        note(f"  band {key[0]:2d} fine {key[1]:2d}: {reads.points[key] / 1e9:.6f} GHz, residual "
+             f"{fit['residuals'][key] / 1e6:+.3f} MHz")
+    return {"table": modelmeasure.dco_table(fit, reads.points), "fit": fit, "simulated": sorted(reads.points)}
 
 
 # ============================================================================
@@ -312,7 +284,8 @@ def measure(conditions, mode="model"):
     """Every model parameter of the corner from schematic runs, and the parameter file written from them.
 
     In loop mode the noise sources and the disturbance run are left out, since the loop bench's
-    replay runs with the noise off, and the DCO table is fitted to the band search's reads.
+    replay runs with the noise off. Only model mode measures a reversed fine bank, which stops
+    the loop bench's band search.
     """
     noise = mode == "model"
     clock = cpu_seconds()
@@ -324,9 +297,9 @@ def measure(conditions, mode="model"):
         spent[label] = now - clock
         clock = now
 
-    band, integral, reads = warm_codes(conditions)
-    dco = measure_table(conditions, band, reads) if noise else replay_table(conditions, band, reads)
+    band, integral, reads = warm_codes(conditions, signed=noise)
     gain = (reads.points[(band, FINE_UNITS)] - reads.points[(band, 0)]) / FINE_UNITS
+    dco = search_table(conditions, band, reads, gain < 0)
     lap("dco")
     balance = loop.balance_point(conditions)
     detector = measure_detector(conditions, balance)
@@ -353,8 +326,6 @@ def measure(conditions, mode="model"):
         "table": dco["table"],
         "tank_fit": dco["fit"],
         "simulated": dco["simulated"],
-        "checks": dco["checks"],
-        "check_residual_hz": dco["check_residual_hz"],
         "balance_s": balance,
         "feedback_delay_s": divider["strobe_delay_s"] + divider["out_delay_s"],
         "reference_delay_s": detector["reference_delay_s"],
@@ -400,13 +371,33 @@ def run_model(conditions, measured, name, mode, cycles, noise="all", seed=SEED, 
     return modelmeasure.read_record(out)
 
 
-def warm_options(measured, first_error=0.0):
-    return ["--band", measured["warm_band"], "--integral", f"{measured['warm_integral']:.6f}",
-            "--first-error", f"{first_error:.6g}"]
+def warm_options(measured, first_error=0.0, integral=None):
+    integral = measured["warm_integral"] if integral is None else integral
+    return ["--band", measured["warm_band"], "--integral", f"{integral:.6f}", "--first-error", f"{first_error:.6g}"]
+
+
+class FigureError(spicebench.BenchError):
+    """A figure that the model runs cannot give, such as the jitter of a loop that never locks."""
+
+
+def in_lock(record, name, skip):
+    """The analysed part of a warm record; a loop whose lock output falls there gives no figure."""
+    locked = record["locked"][skip:]
+    output = record["output_s"][skip:]
+    if locked.size == 0 or np.any(locked != 1):
+        raise FigureError(f"{name}: locked is low in {np.count_nonzero(locked != 1)} of the {locked.size} "
+                          f"cycles analysed")
+    if not np.all(np.isfinite(output)):
+        raise FigureError(f"{name}: the output has no edge in {np.count_nonzero(~np.isfinite(output))} of the "
+                          f"cycles analysed")
+    return record["time_s"][skip:], output
 
 
 def lock_times(conditions, measured, noise="none"):
-    """Cold start from reset at START_PHASES reference phases; lock time of each in s."""
+    """Cold start from reset at START_PHASES reference phases; lock time of each in s.
+
+    A start that never settles within the window gives the run length.
+    """
     times = {}
     for index in range(START_PHASES):
         phase = index / START_PHASES
@@ -417,26 +408,38 @@ def lock_times(conditions, measured, noise="none"):
     return times
 
 
-def jitter_of(conditions, measured, name, noise):
+def positions(measured, count=FINE_POSITIONS):
+    """Integrals across one fine unit of the warm band and the target offsets in Hz that make each
+    the loop's balance on the model's table.
+
+    The positions start at the whole unit below the warm integral, so that they fall on the
+    same fractions at every corner.
+    """
+    band, low, high = measured["table"][measured["warm_band"]]
+    base = min(math.floor(measured["warm_integral"]), FINE_UNITS - 1)
+    integrals = [base + index / count for index in range(count)]
+    return [(integral, loop.F_DCO - (low + (high - low) * integral / FINE_UNITS)) for integral in integrals]
+
+
+def jitter_of(conditions, measured, name, noise, integral=None, offset_hz=0.0):
     """Integrated jitter of the output over 10 kHz to 50 MHz, from a warm run in lock, in s rms."""
-    record = run_model(conditions, measured, name, "warm", JITTER_CYCLES, noise=noise, options=warm_options(measured))
-    locked = record["locked"][JITTER_SKIP:]
-    if not np.all(locked == 1):
-        note(f"{name}: locked low in {np.count_nonzero(locked == 0)} of the {locked.size} cycles analysed")
-    return jittermeasure.integrated_jitter(record["output_s"][JITTER_SKIP:], F_REF)
+    options = [*warm_options(measured, integral=integral), "--target-offset-hz", f"{offset_hz:.6g}"]
+    record = run_model(conditions, measured, name, "warm", JITTER_CYCLES, noise=noise, options=options)
+    _, output = in_lock(record, name, JITTER_SKIP)
+    return jittermeasure.integrated_jitter(output, F_REF)
 
 
 def transfer(conditions, measured):
     """Gain from reference phase to output phase at each MODULATION_HZ, all noise on."""
     gains = []
     for index, frequency in enumerate(MODULATION_HZ):
-        record = run_model(conditions, measured, f"model_pm_{index:02d}", "modulate", MODULATION_SKIP + MODULATION_RUN,
+        name = f"model_pm_{index:02d}"
+        record = run_model(conditions, measured, name, "modulate", MODULATION_SKIP + MODULATION_RUN,
                            seed=SEED + 100 + index,
                            options=[*warm_options(measured), "--pm-freq", f"{frequency:.6g}",
                                     "--pm-amp", f"{MODULATION_AMP:.6g}"])
-        amplitude = modelmeasure.tone(record["time_s"][MODULATION_SKIP:], record["output_s"][MODULATION_SKIP:],
-                                      frequency)
-        gains.append(abs(amplitude) / MODULATION_AMP)
+        time, output = in_lock(record, name, MODULATION_SKIP)
+        gains.append(abs(modelmeasure.tone(time, output, frequency)) / MODULATION_AMP)
         note(f"jitter transfer at {frequency / 1e6:7.3f} MHz: {20 * math.log10(gains[-1]):+.2f} dB")
     return gains
 
@@ -444,32 +447,80 @@ def transfer(conditions, measured):
 # ============================================================================
 # model figures
 # ============================================================================
+def lock_figures(conditions, measured, found):
+    """The row takes the worse of the noiseless and the noisy cold starts."""
+    worst = {}
+    for noise, label in (("none", "noiseless"), ("all", "noise")):
+        phase, time = modelmeasure.worst(lock_times(conditions, measured, noise))
+        found(f"lock_time_{label}_us", time * 1e6)
+        found(f"lock_time_{label}_phase", phase)
+        worst[label] = (time, phase)
+    time, phase = max(worst.values())
+    found("lock_time_us", time * 1e6)
+    found("lock_time_phase", phase)
+
+
+def jitter_figures(conditions, measured, found):
+    """Jitter at every position across one fine unit, and by source at the worst of them."""
+    jitters = {}
+    failed = []
+    for index, (integral, offset) in enumerate(positions(measured)):
+        try:
+            jitter = jitter_of(conditions, measured, f"model_jitter_pos{index:02d}", "all", integral, offset)
+        except FigureError as error:
+            note(f"jitter at integral {integral:.4f} not taken: {error}")
+            failed.append(index)
+            continue
+        jitters[index] = jitter
+        found(f"jitter_pos{index:02d}_ps", jitter * 1e12)
+        note(f"jitter position {index:2d}: integral {integral:.4f}, target offset {offset / 1e3:+9.2f} kHz, "
+             f"{jitter * 1e12:.4f} ps")
+    if failed:
+        raise FigureError(f"{len(failed)} of the {FINE_POSITIONS} positions gave no jitter")
+
+    index, jitter = modelmeasure.worst(jitters)
+    integral, offset = positions(measured)[index]
+    found("jitter_ps", jitter * 1e12)
+    found("jitter_worst_position", index / FINE_POSITIONS)
+    found("jitter_worst_integral", integral)
+    found("jitter_worst_offset_khz", offset / 1e3)
+    for _, name, *_ in measured["sources"]:
+        found(f"jitter_{name}_ps", jitter_of(conditions, measured, f"model_jitter_{name}", name, integral, offset)
+              * 1e12)
+
+    # noiseless run: delta-sigma quantisation and the bang-bang limit cycle alone
+    found("deterministic_jitter_ps", jitter_of(conditions, measured, "model_jitter_none", "none", integral, offset)
+          * 1e12)
+
+
+def bandwidth_figure(conditions, measured, found):
+    gains = transfer(conditions, measured)
+    try:
+        bandwidth = modelmeasure.bandwidth(MODULATION_HZ, gains)
+    except spicebench.BenchError as error:
+        raise FigureError(str(error)) from None
+    found("bandwidth_mhz", bandwidth / 1e6)
+
+
 def model_figures(conditions, measured):
-    """Lock time, jitter, spur and bandwidth from the model at the corner's parameters, each printed when found."""
+    """Lock time, jitter, spur and bandwidth from the model at the corner's parameters, each printed when found.
+
+    A group whose runs cannot give its figures, such as the warm runs of a loop that does not
+    lock, prints why on stderr and leaves its figures out, so that their rows fail while the
+    others are still judged.
+    """
     figures = {}
 
     def found(name, value):
         spicebench.figure(name, value)
         figures[name] = value
 
-    # Device noise moves the error at the detector by about its rms jitter, so with noise
-    # on the 5 ps window is left at random and the lock time measures the run length. The
-    # row takes the noiseless cold start, and the noisy one is printed beside it.
-    phase, worst = modelmeasure.worst(lock_times(conditions, measured))
-    found("lock_time_us", worst * 1e6)
-    found("lock_time_phase", phase)
-    phase, worst = modelmeasure.worst(lock_times(conditions, measured, "all"))
-    found("lock_time_noise_us", worst * 1e6)
-
-    found("jitter_ps", jitter_of(conditions, measured, "model_jitter_all", "all") * 1e12)
-    for _, name, *_ in measured["sources"]:
-        found(f"jitter_{name}_ps", jitter_of(conditions, measured, f"model_jitter_{name}", name) * 1e12)
-
-    # noiseless run: delta-sigma quantisation and the bang-bang limit cycle alone
-    found("deterministic_jitter_ps", jitter_of(conditions, measured, "model_jitter_none", "none") * 1e12)
-
+    for label, group in (("lock time", lock_figures), ("jitter", jitter_figures), ("bandwidth", bandwidth_figure)):
+        try:
+            group(conditions, measured, found)
+        except FigureError as error:
+            note(f"{label} figures not taken: {error}")
     found("spur_dbc", measured["spur_dbc"])
-    found("bandwidth_mhz", modelmeasure.bandwidth(MODULATION_HZ, transfer(conditions, measured)) / 1e6)
     return figures
 
 
@@ -478,8 +529,6 @@ def print_measured(measured):
     spicebench.figure("warm_integral", measured["warm_integral"])
     spicebench.figure("fine_gain_mhz", measured["fine_gain_hz_per_unit"] / 1e6)
     spicebench.figure("fine_step_gain_mhz", measured["fine_step_hz_per_unit"] / 1e6)
-    if measured["check_residual_hz"] is not None:
-        spicebench.figure("fit_check_residual_mhz", measured["check_residual_hz"] / 1e6)
     spicebench.figure("fit_worst_residual_mhz", max(abs(value) for value in measured["tank_fit"]["residuals"].values())
                       / 1e6)
     spicebench.figure("balance_ps", measured["balance_s"] * 1e12)

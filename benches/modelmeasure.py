@@ -33,11 +33,13 @@ def finite(name, value):
 # ============================================================================
 # tank fit
 # ============================================================================
-def tank_fit(points):
+def tank_fit(points, falling=True):
     """Least-squares fit of 1/f^2 = a + b band + c fine to {(band, fine): Hz}.
 
     1/f^2 is 4 pi^2 L C, and the tank capacitance is linear in the band code and in the
     fine units on, so the fit is linear. Returns a, b, c and the residual of each point in Hz.
+    falling gives the sign of the fine gain that the reads showed, and c must agree with it,
+    since a reversed fine bank takes capacitance away as its code rises.
     """
     if not isinstance(points, dict) or len(points) < 4:
         raise BenchError("the tank fit needs four DCO points or more")
@@ -59,9 +61,10 @@ def tank_fit(points):
     scale = np.mean(values)
     solution, *_ = np.linalg.lstsq(matrix, np.array(values) / scale, rcond=None)
     a, b, c = (float(value) * scale for value in solution)
-    if not (a > 0 and b > 0 and c > 0):
-        raise BenchError(f"tank fit 1/f^2 = {a:.4e} + {b:.4e} band + {c:.4e} fine: every term must be "
-                         f"positive, since a higher band and more fine units add capacitance")
+    if not (a > 0 and b > 0 and (c > 0 if falling else c < 0)):
+        raise BenchError(f"tank fit 1/f^2 = {a:.4e} + {b:.4e} band + {c:.4e} fine: a and b must be positive, "
+                         f"since a higher band adds capacitance, and c {'positive' if falling else 'negative'}, "
+                         f"as the fine reads showed")
     residuals = {key: float(points[key] - tank_frequency((a, b, c), *key)) for key in points}
     return {"a": a, "b": b, "c": c, "residuals": residuals}
 
@@ -85,15 +88,26 @@ def dco_table(fit, measured=None):
 
 
 def check_table(table):
+    """The table as tuples. Every band must move the same way with the fine code as most bands do.
+
+    A reversed fine bank gives a table that rises with the fine code in every band.
+    """
     if not isinstance(table, (list, tuple)) or len(table) != BANDS:
         raise BenchError(f"the DCO table must hold {BANDS} bands")
+    ends = []
     for position, row in enumerate(table):
         if not (isinstance(row, (list, tuple)) and len(row) == 3 and row[0] == position):
             raise BenchError(f"DCO table row {position} is {row!r}, not (band, f0, f64)")
         low, high = finite(f"band {position} at fine 0", row[1]), finite(f"band {position} at fine 64", row[2])
-        if not (1e9 < high < low < 10e9):
+        if not (1e9 < min(low, high) and max(low, high) < 10e9) or low == high:
             raise BenchError(f"band {position}: {low!r} Hz at fine 0 and {high!r} Hz at fine 64 must be GHz "
-                             f"values that fall with the fine code")
+                             f"values that move with the fine code")
+        ends.append((low, high))
+    falling = 2 * sum(high < low for low, high in ends) >= BANDS
+    for position, (low, high) in enumerate(ends):
+        if (high < low) != falling:
+            raise BenchError(f"band {position}: {low!r} Hz at fine 0 and {high!r} Hz at fine 64 must "
+                             f"{'fall' if falling else 'rise'} with the fine code, as the other bands do")
     return [tuple(row) for row in table]
 
 

@@ -279,6 +279,68 @@ def test_band_search_fails_out_of_range(monkeypatch):
         bench.find_band(None)
 
 
+def case_reads(name):
+    """DCO reads of a case file as a dco_frequency stand-in that refuses any point it does not hold."""
+    rows = [line.split(",") for line in (CASES / name).read_text().splitlines()
+            if line and not line.startswith("#")][1:]
+    points = {(int(band), int(fine)): float(frequency) for band, fine, frequency in rows}
+    asked = []
+
+    def reader(conditions, band, units):
+        asked.append((band, units))
+        return points[band, units]
+
+    return reader, asked
+
+
+def test_reversed_fine_bank_stops_the_loop_bench_search(monkeypatch):
+    bench = loop_bench()
+    reader, _ = case_reads("dco_reads_reversed.csv")
+    monkeypatch.setattr(bench, "dco_frequency", reader)
+    with pytest.raises(Exception, match="fine code 64 does not lower"):
+        bench.find_band(None)
+
+
+def test_reversed_fine_bank_is_searched_with_the_signed_chord(monkeypatch):
+    bench = loop_bench()
+    reader, asked = case_reads("dco_reads_reversed.csv")
+    monkeypatch.setattr(bench, "dco_frequency", reader)
+    band, integral = bench.find_band(None, signed=True)
+    assert asked == [(16, 32), (14, 0), (14, 64), (14, 24)]
+    assert band == 14
+    low, high, read = reader(None, 14, 0), reader(None, 14, 64), reader(None, 14, 24)
+    assert integral == pytest.approx(24 + 64 * (read - 3.2e9) / (low - high), abs=1e-9)
+    assert integral == pytest.approx(23.834, abs=0.01)
+
+
+def test_reversed_fine_bank_steps_toward_the_target(monkeypatch):
+    bench = loop_bench()
+    runs = []
+
+    def table(conditions, band, units):
+        runs.append((band, units))
+        return 3.52e9 - 12e6 * band + 0.4e6 * (units - 64)
+
+    monkeypatch.setattr(bench, "dco_frequency", table)
+    band, integral = bench.find_band(None, signed=True)
+    assert band == 26 and integral == pytest.approx(44.0)
+    assert [band for band, _ in runs] == [16, 22, 22, 26, 26, 26]
+
+
+def test_signed_search_of_a_normal_bank_is_unchanged(monkeypatch):
+    bench = loop_bench()
+    table = lambda conditions, band, units: 3.52e9 - 19.4e6 * band - 0.65e6 * units  # noqa: E731
+    monkeypatch.setattr(bench, "dco_frequency", table)
+    assert bench.find_band(None, signed=True) == bench.find_band(None)
+
+
+def test_flat_fine_bank_fails_even_when_signed(monkeypatch):
+    bench = loop_bench()
+    monkeypatch.setattr(bench, "dco_frequency", lambda conditions, band, units: 3.52e9 - 19.4e6 * band)
+    with pytest.raises(Exception, match="does not lower"):
+        bench.find_band(None, signed=True)
+
+
 def test_reference_schedule_stretches_the_dco_wait():
     bench = loop_bench()
     edges, main = bench.reference_schedule(9, 11, wait=80e-9)

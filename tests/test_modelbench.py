@@ -7,16 +7,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import loop, model, modelmeasure
+from benches import loop, model, modelmeasure, spicebench
 from benches.spicebench import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 # ---------------------------------------------------------------- synthetic tank
-COIL_H    = 1.5e-9
-FIXED_F   = 1.20e-12
-BAND_F    = 18.0e-15
-UNIT_F    = 0.52e-15
+COIL_H     = 1.5e-9
+FIXED_F    = 1.20e-12
+BAND_F     = 18.0e-15
+UNIT_F     = 0.52e-15
+FINE_UNITS = 64
 
 
 def tank(band, fine):
@@ -204,28 +205,6 @@ def test_tank_fit_residuals_show_a_bad_point():
 def test_bad_dco_points_fail(points, message):
     with pytest.raises(BenchError, match=message):
         modelmeasure.tank_fit(points)
-
-
-@pytest.mark.parametrize("warm, first, checks, count", [
-    (16, (16, 32), [(10, 0), (10, 64)], 9),
-    (14, (16, 32), [(16, 32)], 7),
-])
-def test_measure_table_checks_the_fit_on_another_band(monkeypatch, warm, first, checks, count):
-    calls = []
-
-    def reader(conditions, band, units):
-        calls.append((band, units))
-        return tank(band, units) + (2e6 if band not in (0, 31, warm) else 0.0)
-
-    monkeypatch.setattr(loop, "dco_frequency", reader)
-    reads = model.DcoReads(loop.dco_frequency)
-    reads(None, *first)
-    dco = model.measure_table(None, warm, reads)
-    assert sorted(dco["checks"]) == checks
-    assert dco["check_residual_hz"] == pytest.approx(2e6, rel=1e-3)
-    assert max(abs(value) for value in dco["fit"]["residuals"].values()) < 1.0
-    assert dco["table"][5][2] == pytest.approx(tank(5, 64), abs=1.0)
-    assert len(calls) == len(set(calls)) == count
 
 
 def test_dco_reads_run_each_point_once():
@@ -503,24 +482,24 @@ def tank_reads(calls):
     return model.DcoReads(lambda conditions, band, units: calls.append((band, units)) or tank(band, units))
 
 
-def test_replay_table_keeps_the_warm_band_and_fits_the_rest():
+def test_search_table_keeps_the_warm_band_and_fits_the_rest():
     calls = []
     reads = tank_reads(calls)
     for key in ((16, 32), (14, 0), (14, 64), (14, 41)):
         reads(None, *key)
-    dco = model.replay_table(None, 14, reads)
+    dco = model.search_table(None, 14, reads)
     assert len(calls) == 4
     assert dco["table"][14][1:] == (tank(14, 0), tank(14, 64))
     assert dco["table"][3][1] == pytest.approx(tank(3, 0), rel=1e-6)
-    assert dco["check_residual_hz"] is None
+    assert dco["simulated"] == [(14, 0), (14, 41), (14, 64), (16, 32)]
 
 
-def test_replay_table_reads_a_check_band_when_the_search_read_one():
+def test_search_table_reads_a_check_band_when_the_search_read_one():
     calls = []
     reads = tank_reads(calls)
     for key in ((16, 32), (16, 0), (16, 64)):
         reads(None, *key)
-    dco = model.replay_table(None, 16, reads)
+    dco = model.search_table(None, 16, reads)
     assert calls[3:] == [(model.CHECK_BANDS[0], 0), (model.CHECK_BANDS[0], 64)]
     assert dco["table"][16][1:] == (tank(16, 0), tank(16, 64))
     assert dco["table"][30][2] == pytest.approx(tank(30, 64), rel=1e-6)
@@ -542,3 +521,202 @@ def test_replay_offset_is_the_transistor_frequency_less_the_chord():
     assert model.replay_offset(measured, transistor) == pytest.approx(+0.8e6, abs=1)
     transistor["dco_before_hz"] = 3.2092e9
     assert model.replay_offset(measured, transistor) == pytest.approx(-0.8e6, abs=1)
+
+
+# ============================================================================
+# reversed fine bank
+# ============================================================================
+def reversed_tank(band, fine):
+    return tank(band, FINE_UNITS - fine)
+
+
+def test_tank_fit_of_a_reversed_bank_has_a_negative_fine_term():
+    points = {(band, fine): reversed_tank(band, fine) for band in (0, 16, 31) for fine in (0, 64)}
+    fit = modelmeasure.tank_fit(points, falling=False)
+    assert fit["c"] / (4 * math.pi ** 2 * COIL_H) == pytest.approx(-UNIT_F, rel=1e-6)
+    table = modelmeasure.dco_table(fit)
+    for band, low, high in table:
+        assert low == pytest.approx(reversed_tank(band, 0), abs=1.0)
+        assert high == pytest.approx(reversed_tank(band, 64), abs=1.0)
+        assert high > low
+
+
+@pytest.mark.parametrize("shape, falling", [(reversed_tank, True), (tank, False)])
+def test_tank_fit_against_the_sign_of_the_reads_fails(shape, falling):
+    points = {(band, fine): shape(band, fine) for band in (0, 16, 31) for fine in (0, 64)}
+    with pytest.raises(BenchError, match="as the fine reads showed"):
+        modelmeasure.tank_fit(points, falling=falling)
+
+
+@pytest.mark.parametrize("shape", [tank, reversed_tank])
+def test_a_table_with_one_band_the_other_way_fails(shape):
+    table = [(band, shape(band, 0), shape(band, 64)) for band in range(32)]
+    assert modelmeasure.check_table(table) == table
+    table[9] = (9, table[9][2], table[9][1])
+    direction = "fall" if shape is tank else "rise"
+    with pytest.raises(BenchError, match=f"band 9: .* must {direction} with the fine code"):
+        modelmeasure.check_table(table)
+
+
+def test_a_flat_band_fails():
+    table = [(band, tank(band, 0), tank(band, 64)) for band in range(32)]
+    table[4] = (4, table[4][1], table[4][1])
+    with pytest.raises(BenchError, match="move with the fine code"):
+        modelmeasure.check_table(table)
+
+
+def test_a_reversed_parameter_file_reads_back(tmp_path):
+    path = tmp_path / "typ.params"
+    fit = modelmeasure.tank_fit({(band, fine): reversed_tank(band, fine) for band in (0, 31) for fine in (0, 64)},
+                                falling=False)
+    path.write_text(modelmeasure.parameter_text(parameters(table=modelmeasure.dco_table(fit))))
+    back = modelmeasure.read_parameters(path)
+    assert all(high > low for _, low, high in back["table"])
+
+
+@pytest.mark.parametrize("shape, falling", [(tank, True), (reversed_tank, False)])
+def test_search_table_fits_either_sign(shape, falling):
+    reads = model.DcoReads(lambda conditions, band, units: shape(band, units))
+    for key in ((16, 32), (14, 0), (14, 64), (14, 24)):
+        reads(None, *key)
+    dco = model.search_table(None, 14, reads, falling)
+    assert (dco["fit"]["c"] > 0) == falling
+    for band in (0, 20, 31):
+        assert dco["table"][band][1:] == pytest.approx((shape(band, 0), shape(band, 64)), abs=1.0)
+    with pytest.raises(BenchError, match="as the fine reads showed"):
+        model.search_table(None, 14, reads, not falling)
+
+
+# ============================================================================
+# positions across a fine unit
+# ============================================================================
+@pytest.mark.parametrize("low, high", [(3.226e9, 3.186e9), (3.186e9, 3.226e9)])
+def test_positions_span_one_unit_and_balance_the_table(low, high):
+    table = [(band, 3.5e9, 3.4e9) for band in range(32)]
+    table[14] = (14, low, high)
+    measured = {"table": table, "warm_band": 14, "warm_integral": 41.7}
+    found = model.positions(measured)
+    assert len(found) == 16
+    gain = (high - low) / 64
+    for index, (integral, offset) in enumerate(found):
+        assert integral == 41 + index / 16
+        assert low + gain * integral + offset == pytest.approx(3.2e9, abs=1e-3)
+    chord = 64 * (low - 3.2e9) / (low - high)
+    assert found[9][1] == pytest.approx(-gain * (found[9][0] - chord), rel=1e-9)
+    assert (found[15][1] - found[0][1]) == pytest.approx(-gain * 15 / 16, rel=1e-9)
+
+
+def test_positions_stay_inside_the_fine_range():
+    measured = {"table": [(band, 3.5e9, 3.4e9) for band in range(32)], "warm_band": 3, "warm_integral": 64.0}
+    assert [integral for integral, _ in model.positions(measured)][-1] == 63 + 15 / 16
+
+
+# ============================================================================
+# figures at their worst
+# ============================================================================
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("noiseless, noisy, worst, phase", [
+    ({0.0: 13.8e-6, 0.5: 12.1e-6}, {0.0: 12.6e-6, 0.25: 13.2e-6}, "13.8", "0"),
+    ({0.0: 12.1e-6, 0.5: 13.8e-6}, {0.0: 14.6e-6, 0.25: 13.2e-6}, "14.6", "0"),
+    ({0.0: 12.1e-6, 0.5: 13.8e-6}, {0.0: 12.6e-6, 0.25: 13.2e-6}, "13.8", "0.5"),
+    ({0.0: 12.1e-6, 0.5: 12.8e-6}, {0.0: 12.6e-6, 0.25: 13.2e-6}, "13.2", "0.25"),
+])
+def test_lock_time_is_the_worse_of_both_sets(monkeypatch, capsys, noiseless, noisy, worst, phase):
+    sets = {"none": noiseless, "all": noisy}
+    monkeypatch.setattr(model, "lock_times", lambda conditions, measured, noise="none": sets[noise])
+    model.lock_figures(None, {}, spicebench.figure)
+    figures = printed(capsys)
+    assert figures["lock_time_us"] == worst
+    assert figures["lock_time_phase"] == phase
+    assert float(figures["lock_time_noiseless_us"]) == pytest.approx(max(noiseless.values()) * 1e6)
+    assert float(figures["lock_time_noise_us"]) == pytest.approx(max(noisy.values()) * 1e6)
+
+
+def jitter_stand_in(monkeypatch, values, failing=()):
+    calls = []
+
+    def jitter_of(conditions, measured, name, noise, integral=None, offset_hz=0.0):
+        calls.append((name, noise, integral))
+        index = int(round((integral - 42) * 16))
+        if index in failing and noise == "all":
+            raise model.FigureError(f"{name}: locked is low")
+        return values[index] * (1.0 if noise == "all" else 0.9)
+
+    monkeypatch.setattr(model, "jitter_of", jitter_of)
+    table = [(band, 3.226e9 - 19.4e6 * (band - 14), 3.186e9 - 19.4e6 * (band - 14)) for band in range(32)]
+    return {"table": table, "warm_band": 14, "warm_integral": 42.3, "sources": [("fm", "dco_core", 1.0, 1.0)]}, calls
+
+
+@pytest.mark.parametrize("worst", [3, 12])
+def test_jitter_is_the_worst_position_and_its_sources_run_there(monkeypatch, capsys, worst):
+    values = [0.6e-12 + 0.01e-12 * index for index in range(16)]
+    values[worst] = 1.05e-12
+    measured, calls = jitter_stand_in(monkeypatch, values)
+    model.jitter_figures(None, measured, spicebench.figure)
+    figures = printed(capsys)
+    assert float(figures["jitter_ps"]) == pytest.approx(1.05)
+    assert figures["jitter_worst_position"] == f"{worst / 16:g}"
+    assert float(figures["jitter_worst_integral"]) == 42 + worst / 16
+    assert float(figures[f"jitter_pos{worst:02d}_ps"]) == pytest.approx(1.05)
+    assert len([name for name in figures if name.startswith("jitter_pos")]) == 16
+    assert calls[16:] == [("model_jitter_dco_core", "dco_core", 42 + worst / 16),
+                          ("model_jitter_none", "none", 42 + worst / 16)]
+    assert float(figures["deterministic_jitter_ps"]) == pytest.approx(0.945)
+
+
+def test_a_position_without_lock_leaves_the_jitter_out(monkeypatch, capsys):
+    measured, calls = jitter_stand_in(monkeypatch, [0.6e-12] * 16, failing=(5,))
+    with pytest.raises(model.FigureError, match="1 of the 16 positions"):
+        model.jitter_figures(None, measured, spicebench.figure)
+    figures = printed(capsys)
+    assert "jitter_ps" not in figures and "jitter_pos05_ps" not in figures
+    assert len(calls) == 16
+
+
+def test_a_group_without_figures_leaves_the_others_printed(monkeypatch, capsys):
+    def no_lock(conditions, measured, found):
+        raise model.FigureError("locked is low in 200000 of the 200000 cycles analysed")
+
+    monkeypatch.setattr(model, "lock_figures", lambda conditions, measured, found: found("lock_time_us", 39.99))
+    monkeypatch.setattr(model, "jitter_figures", no_lock)
+    monkeypatch.setattr(model, "bandwidth_figure", no_lock)
+    figures = model.model_figures(None, {"spur_dbc": -67.4})
+    assert figures == {"lock_time_us": 39.99, "spur_dbc": -67.4}
+    assert "jitter figures not taken" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("column, value, message", [
+    ("locked", 0, "locked is low in 1 of the 8"),
+    ("output_s", math.nan, "no edge in 1 of the"),
+])
+def test_a_warm_record_out_of_lock_gives_no_figure(column, value, message):
+    record = {"time_s": np.arange(10) * 1e-8, "locked": np.ones(10), "output_s": np.zeros(10)}
+    model.in_lock(record, "run", 2)
+    record[column][6] = value
+    with pytest.raises(model.FigureError, match=message):
+        model.in_lock(record, "run", 2)
+
+
+# ============================================================================
+# reversed fine bank in the model
+# ============================================================================
+@pytest.fixture
+def reversed_model(tmp_path):
+    assert model.MODEL.is_file(), "build the model first (make model)"
+    conditions = type("Conditions", (), {"folder": tmp_path})()
+    return conditions, {"parameters": CASES / "model_reversed.params", "warm_band": 15, "warm_integral": 17.0}
+
+
+def test_a_reversed_bank_never_locks_from_a_cold_start(reversed_model):
+    record = model.run_model(*reversed_model, "cold", "cold", 4000, noise="none")
+    assert modelmeasure.lock_time(record) == pytest.approx(record["time_s"][-1])
+    assert record["time_s"][-1] == pytest.approx(39.99e-6, rel=1e-3)
+    assert not np.any(record["locked"] == 1)
+
+
+def test_a_reversed_bank_gives_no_warm_jitter(reversed_model):
+    with pytest.raises(model.FigureError, match="locked is low"):
+        model.jitter_of(*reversed_model, "warm", "none")

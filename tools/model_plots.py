@@ -40,20 +40,33 @@ def phase_noise(record):
     return np.array(centres), np.array(levels), jittermeasure.integrated_jitter(output, model.F_REF)
 
 
+def worst_position(folder):
+    """Index and record of the fine-code position with the largest jitter, all sources on."""
+    records = {}
+    for index in range(model.FINE_POSITIONS):
+        records[index] = modelmeasure.read_record(folder / f"model_jitter_pos{index:02d}.csv")
+    jitters = {index: phase_noise(record)[2] for index, record in records.items()}
+    index = max(jitters, key=jitters.get)
+    return index, records[index]
+
+
 def plot_phase_noise(folder, run, output):
-    # the sources of the run's own parameter file, between all sources on and none
+    # the worst position with all sources on, then each source and none at that position
     parameters = modelmeasure.read_parameters(folder / f"model_{folder.name}.params")
-    sources = ["all"] + [source[1] for source in parameters["sources"]] + ["none"]
+    index, worst = worst_position(folder)
+    curves = [("all", worst)]
+    for source in [source[1] for source in parameters["sources"]] + ["none"]:
+        curves.append((source, modelmeasure.read_record(folder / f"model_jitter_{source}.csv")))
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for source in sources:
-        path = folder / f"model_jitter_{source}.csv"
-        frequency, level, jitter = phase_noise(modelmeasure.read_record(path))
+    for source, record in curves:
+        frequency, level, jitter = phase_noise(record)
         label = "noise off" if source == "none" else source.replace("_", " ")
         axes.semilogx(frequency, level, linewidth=1.0 if source != "all" else 1.6,
                       label=f"{label}: {jitter * 1e12:.3f} ps")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source at typical, model estimate\n{run}", fontsize=9)
+    axes.set_title(f"Phase noise by source at typical, fine position {index}/{model.FINE_POSITIONS} "
+                   f"(the worst), model estimate\n{run}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, title="source: jitter 10 kHz to 50 MHz", title_fontsize=7)
     figure.tight_layout()
