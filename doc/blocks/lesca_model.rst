@@ -42,7 +42,8 @@ message and a non-zero exit.
    corner             NAME                    Corner name, carried for the record
    f_ref_hz           F                       Reference frequency
    dco_band           B F0_HZ F64_HZ          DCO frequency of band B at fine 0 and at fine 64,
-                                              linear between
+                                              linear between, F64_HZ above F0_HZ for a
+                                              reversed fine bank
    fine_delay_s       D                       Rising clk_ref edge to a new fine code acting on
                                               the tank (logic, driver, unit)
    band_delay_s       D                       The same for a band change
@@ -94,7 +95,8 @@ The model is run as shown below, and its options are listed in the table that fo
                            cycle, in order, in decimal or 0x hexadecimal. The option
                            may be repeated. A warm run sets the warm start itself, so
                            a write to CONTROL must leave bits 1 and 2 clear there.
-   --target-offset-hz F    Adds F to every table frequency
+   --target-offset-hz F    Adds F to every table frequency, which moves the loop's
+                           balance along the fine code
    --drift-ppm-per-us R    Scales the table by 1 + R t, with t in us (temperature
                            drift)
    --slip-at CYCLE         Swallows one STB0 cycle at that reference edge. The option
@@ -333,6 +335,10 @@ time jitter source on leaves the FM sequence unchanged. A cold start from the pl
 locks, a warm start places its first error of either sign within 0.05 ps, and a slow
 reference modulation is followed in phase. A garbled, incomplete or missing parameter
 file and a bad command line each make the binary fail.
+
+``tests/test_modelbench.py`` runs the binary on a table whose fine ends are swapped
+(tests/cases/model_reversed.params). Its cold start never raises locked, so its lock time
+is the run length, and its warm run gives no jitter figure.
 
 ``tests/test_logicbench.py`` tests the case reader (a good case, garbled cases, a missing
 file), the targets, each verdict in both directions, the cycle-table reader, and the

@@ -23,9 +23,8 @@ in the order in which they are made.
    ===================  ==================================  ==========================================
    Run                  Blocks                              Gives
    ===================  ==================================  ==========================================
-   Band search          lesca_pll at fixed codes, 4.5 ns    Warm band and integral (loop.find_band)
-                        on the settled swing
-   DCO table            lesca_pll at fixed codes, 4.5 ns    Bands 0 and 31 at fine 0 and 64
+   Band search          lesca_pll at fixed codes, 4.5 ns    Warm band and integral (loop.find_band),
+                        on the settled swing                and the DCO table
    Balance point        lesca_refbuf, lesca_div16,          Balance point (loop.balance_point,
                         lesca_bbpd                          15 runs)
    Detector             the same, bbpd bench deck           Reference buffer delay, decision time
@@ -39,9 +38,8 @@ in the order in which they are made.
    ===================  ==================================  ==========================================
 
 The fixed-code runs start on the settled swing of the corner, from an 18 ns run at band 16
-and fine 32 read from 12 ns, as described in the loop bench section. In loop mode the DCO
-table is fitted to the band search's reads alone and bands 0 and 31 are not read, since the
-replay stays in the warm band.
+and fine 32 read from 12 ns, as described in the loop bench section. The model and loop
+modes make the same block runs up to the noise sources, which only model mode makes.
 
 The feedback delay is the sum of two figures of the divider run, from a rising DCO zero
 crossing to STB0 rising and from STB0 rising to OUT of lesca_div16 rising, which is the
@@ -55,8 +53,9 @@ The response comes from three runs of lesca_pll at the warm band with bit 0 clea
 first holds its codes, the second turns 16 more fine units on at 1.5 ns with a 50 ps edge
 through 50 ohm, and the third turns band bit 0 on at the same time. Each step run is
 compared with the first crossing by crossing, and a line through the growing time
-difference, taken back to zero, gives the time at which the step acts. The swing's settling after the .ic kick
-is the same in all three runs, so it drops out. The band delay is found in the same way.
+difference, taken back to zero, gives the time at which the step acts. The swing's
+settling after the .ic kick is the same in all three runs, so it drops out. The band delay
+is found in the same way.
 
 The start-up time runs from DCO_EN at 1 ns, with the bias already settled, until the
 differential swing first reaches half of the swing of the fixed-code run. The startup
@@ -67,67 +66,73 @@ the model needs only the start to fall inside the sequencer's 0.3 us DCO wait.
 2. DCO table
 ============
 
-The model takes the frequency of every band at fine 0 and fine 64. Bands 0, 31 and the
-warm band are simulated at both fine ends, and a tank fit gives the other bands. The fit
-is linear in 1/f², since the tank capacitance is linear in the switched units:
+The model takes the frequency of every band at fine 0 and fine 64. The warm band keeps its
+simulated ends, and the other bands come from a tank fit to every point that the band
+search read. The fit is linear in 1/f², since the tank capacitance is linear in the
+switched units:
 
     1/f² = 4 π² L (C0 + n_band Cb + n_fine Cf)
 
-The simulated bands keep their simulated values in the table. The fit is checked against
-the band search's first read, band 16 at fine 32, which the fit does not use (a band of its
-own is read when the search starts in a fitted band). The fit at typ is given below with
-its residuals, for the 1.5 nH coil.
+The search reads band 16 at fine 32 and both fine ends and one inner code of the warm band,
+so the fit has two bands. When the search reads one band only, both ends of band 10 are
+read as well. The fit at typ is given below, for the 1.5 nH coil.
 
-.. table:: Tank fit at typ (schematic, signoff sim signoff/lesca.toml model --corner typ)
+.. table:: Tank fit at typ (schematic, model bench at typ, commit 8ca7c5e)
 
    ==============================  ==================
    Term                            Value
    ==============================  ==================
-   C0                              1346.83 fF
-   Cb, a band step                 19.704 fF
-   Cf, a fine unit                 0.6578 fF
-   Worst residual of the fit       1.99 MHz (band 0, fine 0)
-   Residual at band 16, fine 32    2.48 MHz
+   C0                              1352.96 fF
+   Cb, a band step                 19.250 fF
+   Cf, a fine unit                 0.6429 fF
+   Worst residual of the fit       0.571 MHz (band 14, fine 41)
    ==============================  ==================
 
-The residuals are about a tenth of a band step and bend the same way at both fine ends
-(at typ below the fit at bands 0 and 31, above it at bands 14 and 16), so the capacitance
-does not grow exactly linearly with the band code. The largest residual of the three
-corners, 3.5 MHz at the check point at slow, is about 6 fine units, inside the 10 units
-that the fine preset leaves at each side.
+The bench also read both fine ends of bands 0 and 31 until commit bd237be, and fitted the
+table to those and the warm band. Those reads served only the fit away from the target
+and a check of it, so they are no longer made. On the reads of the run at commit 291f181
+the present fit lies within 1.5 MHz of band 0's reads and 5.1 to 6.7 MHz above band 31's,
+about a third of a band step, and 1.9 to 2.6 MHz above the old fit at bands 13, 15 and 16
+next to the warm band. The logic's band search decides those bands far from 3.2 GHz, and
+the loop locks in the warm band, whose ends are read. The worst noiseless lock time on the
+two tables was 13.829 and 13.824 us (model, typ parameters of commit 291f181).
+
+The fine bank's sign is taken as the reads show it. A bank whose fine code 64 raises the
+frequency is searched with the signed chord, its fit has a negative Cf, and every band of
+its table rises with the fine code (section 8).
 
 3. Parameters
 =============
 
 The parameter file written at typ is given below without its band lines. It was made by
-``signoff sim signoff/lesca.toml model --corner typ``, and every value comes from the
-schematic runs above. The noise sources are estimates from simulated sensitivities and
-device noise (the impulse sensitivity of the tank, pushing and .noise), since ngspice has
-no periodic noise analysis.
+``signoff sim signoff/lesca.toml model --corner typ`` on commit 8ca7c5e, and every value
+comes from the schematic runs above. The noise sources are estimates from simulated
+sensitivities and device noise (the impulse sensitivity of the tank, pushing and .noise),
+since ngspice has no periodic noise analysis.
 
-.. table:: Model parameters at typ (schematic)
+.. table:: Model parameters at typ (schematic, commit 8ca7c5e)
 
    =================  ==============================  ========================================
    Key                Value                           Source
    =================  ==============================  ========================================
-   warm band          14, integral 43.34              Band search
-   fine gain          -0.640 MHz a unit at band 14    Band 14 at fine 0 and 64
-   fine_delay_s       233.6 ps                        175 ps logic and bridge, 58.6 ps response
-   band_delay_s       2589 ps                         175 ps logic and bridge, 2414 ps response
-   feedback_delay_s   386.6 ps                        Divider run
+   warm band          14, integral 42.35              Band search
+   fine gain          -0.630 MHz a unit at band 14    Band 14 at fine 0 and 64
+   fine_delay_s       407.7 ps                        175 ps logic and bridge, 232.7 ps response
+   band_delay_s       2512 ps                         175 ps logic and bridge, 2337 ps response
+   feedback_delay_s   362.4 ps                        Divider run
    reference_delay_s  104.6 ps                        Detector run
    balance_s          3.19 ps                         Balance point
    decision_s         289.5 ps                        Detector run
-   startup_dco_s      36.1 ns                         Start-up run
-   fm dco_core        0.733 Hz²/Hz + 340 Hz²          Tank and pair noise
-   fm dco_tail        165 Hz²/Hz + 3.18e8 Hz²         Tail and bias noise
+   startup_dco_s      23.55 ns                        Start-up run
+   fm dco_core        0.822 Hz²/Hz + 444 Hz²          Tank and pair noise
+   fm dco_tail        0.511 Hz²/Hz + 1.34e7 Hz²       Tail and bias noise
    tj refbuf          50.9 fs                         Reference buffer edge noise
-   tj dividers        68.7 fs                         Divider edge noise
+   tj dividers        67.8 fs                         Divider edge noise
    tj bbpd            71.2 fs                         Detector input noise
    =================  ==============================  ========================================
 
-The fine step of 16 units gave -0.623 MHz a unit, within 3% of the gain from the fine
-ends of the band.
+The fine step of 16 units gave -0.570 MHz a unit, 9% below the gain from the fine ends of
+the band.
 
 4. Model runs
 =============
@@ -141,11 +146,13 @@ chip. Every run has a fixed seed. The runs are listed below.
    Figure           Runs
    ===============  =====================================================================
    lock_time_us     Eight cold starts from reset, start phases 0 to 7/8 of the reference
-                    period, 4000 cycles each, noise off. Worst of the eight.
-   jitter_ps        Warm start at the warm codes, 205,000 cycles with every source on.
-                    The first 5000 cycles are dropped, and the output record is integrated
-                    from 10 kHz to 50 MHz from its Welch spectrum.
-   jitter_NAME_ps   The same run with source NAME alone on.
+                    period, 4000 cycles each, with the noise off, and the same eight with
+                    every source on. The worse of the two sets' worst.
+   jitter_ps        Warm starts at 16 positions across one fine unit, 205,000 cycles each
+                    with every source on. The first 5000 cycles are dropped, and the
+                    output record is integrated from 10 kHz to 50 MHz from its Welch
+                    spectrum. The worst of the 16.
+   jitter_NAME_ps   The same run at the worst position with source NAME alone on.
    bandwidth_mhz    Sixteen reference phase modulations of 1 ps from 100 kHz to 20 MHz,
                     52,000 cycles each with every source on, the first 2000 dropped. The
                     gain from reference to output phase is fitted at the modulation
@@ -156,100 +163,204 @@ chip. Every run has a fixed seed. The runs are listed below.
 
 The lock time is the first time after which the lock output stays high and the model's
 own time error at the detector stays within 5 ps to the end of the run, or the run length
-when that never happens. With every noise source on at typ, the error at the detector is
-1.9 ps rms and 2.6% of the cycles lie beyond 5 ps (a warm model run of 40,000 cycles on
-the typ parameters), so the lock time measures the run length. The row therefore takes
-the noiseless cold starts, and the worst noisy one is printed as lock_time_noise_us.
+when that never happens. Both sets' worst are printed with their start phase
+(lock_time_noiseless_us and lock_time_noise_us), and lock_time_us is the worse of them.
+The lock times fall in steps of about 0.64 us (64 reference cycles), and a change of a
+parameter well inside its accuracy can move start phases by a step. Moving the balance
+point by 0.78 ps in the typ parameters of commit 291f181, with the table of section 2,
+moved the noiseless worst from 13.82 to 13.18 us.
 
-The jitter of a source alone includes the loop's deterministic jitter from the delta-sigma
-quantisation and the bang-bang limit cycle. The noiseless run gives that part alone as
-deterministic_jitter_ps, which is not random jitter.
+The positions put the loop's balance at the whole unit below the warm integral and at
+1/16 unit steps above it. Each warm run starts from its position's integral, and its
+table is moved by the target offset (--target-offset-hz) that puts 3.2 GHz there on the
+chord of the warm band. Each position is printed as jitter_posNN_ps, and the worst as
+jitter_worst_position (in units above the whole unit), jitter_worst_integral and
+jitter_worst_offset_khz. The runs by source and the noiseless run
+(deterministic_jitter_ps, from the delta-sigma quantisation and the bang-bang limit cycle
+alone, which is not random jitter) are made at the worst position.
+
+A warm run whose lock output is low in any analysed cycle, or whose output has no edge
+there, gives no figure. The bench then prints the reason on stderr and leaves out the
+jitter figures or the bandwidth, so that their rows fail, and goes on with the others.
 
 5. Figures
 ==========
 
 The figures below come from the model, with its parameters from schematic transistor runs
-at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner CORNER``.
-These runs, and those of sections 2, 3 and 6, were made on the first cut of lesca_dco_tail
-(10 kohm and 1 pF gate filter, mirror at L 0.26 um) and the first cut of the strobe path,
-before the fixed-code runs started on the settled swing, before the 124 kHz gate filter
-and the differential strobe buffers were merged and before noise.py moved its tail fit to
-300 kHz to 3 MHz. They cannot be made again on the present source. The rows of the merged
-design are given in the README results of commit 2089328.
+at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner CORNER``,
+the column typ before on commit 291f181 and the others on commit 8ca7c5e.
 
 .. table:: Model figures (model, parameters from the schematic)
 
-   =========================  ==============  =========  =========  =========
-   Figure                     Row             typ        slow       fast
-   =========================  ==============  =========  =========  =========
-   lock_time_us               at most 20      13.83      13.82      13.83
-   lock_time_noise_us         none            38.49      28.42      38.51
-   jitter_ps                  at most 1.5     1.830      1.225      1.926
-   jitter_dco_core_ps         none            0.625      0.545      0.594
-   jitter_dco_tail_ps         none            1.806      1.215      1.927
-   jitter_refbuf_ps           none            0.619      0.546      0.595
-   jitter_dividers_ps         none            0.617      0.547      0.597
-   jitter_bbpd_ps             none            0.617      0.550      0.595
-   deterministic_jitter_ps    none            0.618      0.543      0.591
-   spur_dbc                   at most -40     -59.87     -63.45     -61.95
-   bandwidth_mhz              1 to 4          1.224      1.472      1.210
-   =========================  ==============  =========  =========  =========
+   =========================  ============  ==========  =========  =========  =========
+   Figure                     Row           typ before  slow       typ        fast
+   =========================  ============  ==========  =========  =========  =========
+   lock_time_us               at most 20    13.83       13.83      13.82      14.47
+   lock_time_noiseless_us     none          13.83       13.83      13.82      14.47
+   lock_time_noise_us         none          13.82       13.83      12.55      14.47
+   jitter_ps                  at most 1.5   0.597       0.916      1.017      1.091
+   jitter_worst_integral      none          41.23       35.00      42.00      42.00
+   jitter_dco_core_ps         none          0.581       0.983      1.086      1.145
+   jitter_dco_tail_ps         none          0.589       0.977      1.052      1.114
+   jitter_refbuf_ps           none          0.583       0.778      0.939      0.872
+   jitter_dividers_ps         none          0.584       0.753      0.919      0.829
+   jitter_bbpd_ps             none          0.585       0.699      0.914      0.865
+   deterministic_jitter_ps    none          0.582       0.877      0.962      1.037
+   spur_dbc                   at most -40   -67.37      -68.68     -67.37     -67.67
+   bandwidth_mhz              1 to 4        3.179       2.737      3.180      3.251
+   =========================  ============  ==========  =========  =========  =========
 
-The jitter row is missed at typ and fast. At typ the tail source alone gives 1.81 ps,
-against 0.62 ps for the noiseless loop, so the tail and bias noise contributes about
-1.7 ps where the budget allows 0.10 ps. Its white FM of 165 Hz²/Hz is about -101 dBc/Hz
-at 1 MHz. The slow corner meets the row with 1.22 ps. The tail's gate filter and mirror
-were redesigned after these runs (lesca_dco_tail datasheet), and the model bench on the
-merged design gave 0.596, 0.573 and 0.647 ps at typ, slow and fast (README results of
-commit 2089328).
+The column typ before took its jitter at one position and its lock time from the noiseless
+set. That run started from the warm integral, 42.35, but balanced at 41.23, where the warm
+band's chord gives 3.2 GHz, and its jitter_worst_integral is that balance. Every row is
+met at the three corners. The stretch row of 1.0 ps is missed at typ and fast, by 0.017
+and 0.091 ps, at the worst position alone.
 
-A bank bit that turns on acts 2.4 ns after its code edge at typ, 3.1 ns at slow and
-1.9 ns at fast, while a fine step acts after 39 to 59 ps. A band hop in the tracking gear
-that moves the fine integral on the same edge therefore leaves the fine change acting
-alone for about 2 to 3 ns, which the model carries through its band delay. A bit that
-turns off is faster. A run of an earlier version of the bench at slow stepped bit 0 off
-at band 9 and found 0.68 ns. The bench times the slower direction, and the model takes one
-delay for both. At slow the band run's fit starts 0.4 ns after the step has acted, so its
-band delay is the least certain of the three.
+At the worst position the jitter with one DCO source on is larger than with all on, and
+the noiseless jitter is 0.88 to 1.04 ps. There the integral's fraction is zero, and the
+spectrum of the noiseless run holds a peak near 7 MHz at typ. The phase noise by source at
+the worst position (doc/img/phase_noise_typ.png) and the eight noiseless cold starts
+(doc/img/cold_start_typ.png) are drawn from the typ run of commit 8ca7c5e by
+``make model-plots`` (tools/model_plots.py), with the run named in their titles.
 
-6. CPU
+6. Jitter against fine position
+===============================
+
+The jitter of each position is given below, from the same runs as section 5. Position 0
+is the whole unit below the warm integral, 35 at slow and 42 at typ and fast.
+
+.. table:: Jitter against fine position in ps (model, parameters from the schematic)
+
+   ========  ===========  ===========  ===========
+   Position  slow         typ          fast
+   ========  ===========  ===========  ===========
+   0/16      0.916        1.017        1.091
+   1/16      0.547        0.628        0.711
+   2/16      0.530        0.586        0.640
+   3/16      0.533        0.588        0.643
+   4/16      0.537        0.595        0.652
+   5/16      0.534        0.592        0.648
+   6/16      0.524        0.577        0.634
+   7/16      0.527        0.584        0.642
+   8/16      0.536        0.589        0.651
+   9/16      0.526        0.585        0.640
+   10/16     0.523        0.577        0.632
+   11/16     0.534        0.591        0.648
+   12/16     0.537        0.596        0.651
+   13/16     0.532        0.589        0.643
+   14/16     0.530        0.587        0.641
+   15/16     0.547        0.628        0.713
+   ========  ===========  ===========  ===========
+
+From 2/16 to 14/16 the jitter stays within 2% of its median at every corner, and it rises
+on both sides of a whole unit. The model's modulator and logic are those of the present
+RTL, so the worst position is the design's, not the bench's.
+
+7. CPU
 ======
 
-The CPU of each part of the runs is given below, as the bench prints it. The model's runs
-take the rest of each total, 26 s at typ, 26 s at slow and 28 s at fast. The machine was
-shared with other runs, and the same DCO decks took about 74 CPU s in an earlier run by
-hand at typ against 102 s here.
+The CPU of each part, as the bench prints it, is given below for the run before these
+changes (commit 291f181) and after them (commit 8ca7c5e), both at typ. The machine was
+shared with other benches, and the same transistor runs took up to 40% more CPU in the
+later run (the balance and detector runs, whose decks did not change, took 61.9 and
+86.7 s), so the parts that changed are compared by their own runs below.
 
-.. table:: CPU seconds of the model bench
+.. table:: CPU seconds of the model bench at typ
 
-   ========================  =======  =======  =======
-   Part                      typ      slow     fast
-   ========================  =======  =======  =======
-   DCO reads (7 runs)        101.8    77.9     63.2
-   Balance and detector      71.8     61.0     59.9
-   Divider                   10.2     8.8      9.6
-   Code steps (3 runs)       73.4     63.8     70.5
-   Start-up                  74.4     39.8     73.6
-   Noise sources             115.8    100.6    106.5
-   Disturbance               100.9    97.3     105.9
-   Total (cpu_s)             574.6    475.3    517.1
-   ========================  =======  =======  =======
+   ========================  ============  ============
+   Part                      291f181       8ca7c5e
+   ========================  ============  ============
+   DCO reads                 242.3         190.0
+   Balance and detector      61.9          86.7
+   Divider                   15.8          15.9
+   Code steps                75.8          85.7
+   Start-up                  28.3          33.2
+   Noise sources             118.1         77.2
+   Disturbance               128.2         136.3
+   Model runs                28.9          100.3
+   Total (cpu_s)             699.3         725.3
+   ========================  ============  ============
 
-The bench is over its 6 CPU minutes at every corner. The DCO reads, the balance and
-detector runs, the noise sources and the disturbance take 390 CPU seconds at typ, more
-than the budget before the code step and start-up runs are counted.
+The slow and fast runs of section 5, made two at a time, took 755.2 and 785.9 CPU s. Each
+run was kept only where a row's figure reads it. The changes are listed below.
 
-7. Results on the present design
-================================
+.. table:: Runs dropped, shortened or added
 
-The figures and CPU below come from the model bench in the whole CI run of commit ca241f2
-(``bash .ci/run`` on a clean clone), on the merged design with the 124 kHz tail filter, the
-differential strobe path and the DCO reads landed on the tail diode's voltage (loop bench
-datasheet, section 2). The loop figures are from the model, with its parameters from
-schematic transistor runs, and the jitter is an estimate from simulated device noise and
-sensitivities.
+   ===================================  ==========================================  ==========
+   Run                                  Change and reason                           CPU s
+   ===================================  ==========================================  ==========
+   Bands 0 and 31 at fine 0 and 64      Dropped. They served the fit away from      -70
+                                        the target and its check (section 2).
+   Impulse sensitivity transient        Kicks 2 1/24 cycles apart in place of       -35
+                                        4 1/24, 29 ns in place of 44 ns. The
+                                        jitter moved by 0.5% at most over the
+                                        16 positions (noise sources and
+                                        reference spur of the model,
+                                        section 2.1).
+   Jitter at 15 more positions          Added (section 6).                          +28
+   ===================================  ==========================================  ==========
 
-.. table:: Model figures of the present design (model, parameters from the schematic)
+The rows' figures at typ were held against the run of commit 291f181 and the run of
+commit bd237be, which had the positions but not the shorter transient: the lock time within
+one step of the lock count (0.64 us), the jitter of every position within 2%, the spur
+unchanged and the bandwidth within 0.1% (3.179 and 3.180 MHz). The jitter runs were not
+shortened. A run of 136,072 cycles, one Welch segment of 2^17 samples at the 10 kHz lower
+limit, moved the jitter of two positions by 3.7% and 3.0%. The 16 modulation runs take
+about 6 s in all, so they were left as they were.
+
+The bench stays over its 6 CPU minutes. The parts that it shares with the loop bench, whose
+warm band and integral must stay as they are, take about 355 s of the 699 s on their own
+(the band search with its settled swing 173 s, balance and detector 62 s, divider 16 s,
+code steps 76 s and start-up 28 s). The disturbance run needs its three reference periods,
+since the first two periods of the run of commit 291f181 read the repeating waveform at
+-55.7 dBc against -70.9 dBc from all three.
+
+8. Reversed fine gain
+=====================
+
+A varactor unit whose driver loses its inverter raises the frequency as its fine code
+rises. The model bench measures such a bank as it behaves: the band search runs on the
+same reads with the chord of either sign, the table rises with the fine code, and the
+cold starts run through the Verilated logic as for any other table. A start that never
+settles within 5 ps gives the run length, 40 us, as its lock time. The warm runs keep
+their lock output low, so the bench leaves out the jitter and bandwidth figures with the
+reason on stderr and exits 0. The loop bench still stops at such a bank in its band
+search.
+
+The fault tests/faults/varactor_inverter.patch takes the inverter out of lesca_varactor,
+so that D drives the varactor channels with no inverter. Sign-off plants it and expects
+the lock_time row to fail. Its runs, made by ``signoff run signoff/lesca.toml --only
+faults -j 2`` on commit 8ca7c5e, are given below. The lock_time row failed at all three
+corners, and each run exited 0 with the jitter and bandwidth figures left out. That
+sign-off run also runs every bench of the specification without the fault, which is most
+of a whole CI run, and it was stopped once the fault's runs had ended, so it printed no
+verdict of its own on the catch. Without the fault the row is met at the three corners (section 5).
+
+.. table:: Model bench with the varactor-inverter fault (model, parameters from the schematic)
+
+   =========================  ===========  ===========  ===========
+   Figure                     slow         typ          fast
+   =========================  ===========  ===========  ===========
+   warm_band                  9            14           20
+   warm_integral              33.25        26.38        25.11
+   fine_gain_mhz              +0.659       +0.702       +0.738
+   fine_delay_ps              172.9        163.8        152.4
+   lock_time_us               39.999       39.999       39.999
+   spur_dbc                   -71.66       -69.28       -74.35
+   cpu_s                      625.3        689.0        651.1
+   =========================  ===========  ===========  ===========
+
+The fine delay is shorter than in the design, since the driver's inverter no longer
+stands between D and the varactors.
+
+9. Results of the whole CI run of commit ca241f2
+================================================
+
+The last run of the bench at all three corners in CI, before the changes above, gave the
+figures below (model, parameters from the schematic). Its jitter was taken at the warm
+integral alone and its lock time from the noiseless set.
+
+.. table:: Model figures of the CI run of commit ca241f2
 
    =========================  ==============  =========  =========  =========
    Figure                     Row             typ        slow       fast
@@ -257,48 +368,8 @@ sensitivities.
    lock_time_us               at most 20      13.83      14.46      13.82
    lock_time_noise_us         none            13.82      13.19      13.83
    jitter_ps                  at most 1.5     0.597      0.530      0.662
-   jitter_dco_core_ps         none            0.581      0.514      0.609
-   jitter_dco_tail_ps         none            0.589      0.517      0.657
-   jitter_refbuf_ps           none            0.583      0.513      0.609
-   jitter_dividers_ps         none            0.584      0.513      0.610
-   jitter_bbpd_ps             none            0.584      0.515      0.609
    deterministic_jitter_ps    none            0.582      0.510      0.608
    spur_dbc                   at most -40     -67.37     -68.68     -67.67
    bandwidth_mhz              1 to 4          3.18       2.72       3.25
+   cpu_s                      none            655.3      609.3      674.3
    =========================  ==============  =========  =========  =========
-
-Every row of the model is met at the three corners, and the stretch row of 1.0 ps as well.
-The noiseless loop gives 0.51 to 0.61 ps on its own, from the delta-sigma quantisation and
-the bang-bang limit cycle, so each device source adds little above it. These figures are
-taken at the warm integral of each corner alone, and the jitter depends on the fraction of
-that integral (design review finding DR-37): the whole CI run of commit 6a35053, with warm
-integrals about 0.2 unit lower, gave 1.036 ps at fast.
-
-The CPU of the same runs is given below. The bench stays over its 6 CPU minutes.
-
-.. table:: CPU seconds of the model bench in the CI run
-
-   ========================  =======  =======  =======
-   Part                      typ      slow     fast
-   ========================  =======  =======  =======
-   DCO reads                 229.5    202.4    230.5
-   Balance and detector      56.8     59.3     60.7
-   Divider                   15.6     16.7     16.3
-   Code steps                70.3     77.1     76.7
-   Start-up                  25.8     23.0     32.9
-   Noise sources             103.7    96.8     101.4
-   Disturbance               126.8    106.0    128.0
-   Total (cpu_s)             655.3    609.3    674.3
-   ========================  =======  =======  =======
-
-The DCO reads took 299, 257 and 303 CPU s in the CI run of commit 306afb6, whose settled
-swing came from a 40 ns run read over its last 10 ns. The present 18 ns run, read from 12 ns,
-gives the same diode mean within 0.02 mV at typ, slow and fast.
-
-The phase noise of the 3.2 GHz output by source (doc/img/phase_noise_typ.png) and the eight
-noiseless cold starts (doc/img/cold_start_typ.png) are drawn from the typical model runs of
-the same CI run by ``make model-plots`` (tools/model_plots.py), with the run named in their
-titles. The phase noise is the model's estimate, averaged in 80 log-spaced bins of the
-spectrum from which the jitter is integrated. The peaks near 1.6 and 25 MHz appear in the
-noiseless run as well, so they come from the loop's own quantisation and not from device
-noise.

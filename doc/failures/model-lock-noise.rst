@@ -27,3 +27,12 @@ The figure then grows with the run length and says nothing about the lock.
 The lock_time row takes the cold starts with the noise off, where the error stays within
 1.35 ps once locked, and the runs with every source on are printed beside it as
 lock_time_noise_us. The noise itself is judged by the jitter row.
+
+4. Later change
+===============
+
+After the tail's 124 kHz gate filter was merged, the noisy cold starts settled as the
+noiseless ones do (13.82, 13.19 and 13.83 us at typ, slow and fast in the whole CI run of
+commit ca241f2), so the reason above no longer held (design review finding DR-35). The row
+now takes the worse of the two sets, each over eight start phases, and both sets' worst
+and phase are printed.
