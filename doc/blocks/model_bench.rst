@@ -88,7 +88,7 @@ read as well. The fit at typ is given below, for the 1.5 nH coil.
    Worst residual of the fit       0.571 MHz (band 14, fine 41)
    ==============================  ==================
 
-The bench also read both fine ends of bands 0 and 31 until commit bd237be, and fitted the
+Before commit bd237be the bench also read both fine ends of bands 0 and 31, and fitted the
 table to those and the warm band. Those reads served only the fit away from the target
 and a check of it, so they are no longer made. On the reads of the run at commit 291f181
 the present fit lies within 1.5 MHz of band 0's reads and 5.1 to 6.7 MHz above band 31's,
@@ -302,7 +302,7 @@ run was kept only where a row's figure reads it. The changes are listed below.
 
 The rows' figures at typ were held against the run of commit 291f181 and the run of
 commit bd237be, which had the positions but not the shorter transient: the lock time within
-one step of the lock count (0.64 us), the jitter of every position within 2%, the spur
+one step (0.64 us), the jitter of every position within 2%, the spur
 unchanged and the bandwidth within 0.1% (3.179 and 3.180 MHz). The jitter runs were not
 shortened. A run of 136,072 cycles, one Welch segment of 2^17 samples at the 10 kHz lower
 limit, moved the jitter of two positions by 3.7% and 3.0%. The 16 modulation runs take
