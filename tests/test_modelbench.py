@@ -720,3 +720,57 @@ def test_a_reversed_bank_never_locks_from_a_cold_start(reversed_model):
 def test_a_reversed_bank_gives_no_warm_jitter(reversed_model):
     with pytest.raises(model.FigureError, match="locked is low"):
         model.jitter_of(*reversed_model, "warm", "none")
+
+
+# ---------------------------------------------------------------- block measurements on stand-ins
+@pytest.fixture
+def stand_in_blocks(tmp_path, monkeypatch):
+    """model.measure with every transistor run replaced, the DCO reads taken from a table."""
+    monkeypatch.setattr(loop, "balance_point", lambda conditions: 3.2e-12)
+    monkeypatch.setattr(model, "measure_detector",
+                        lambda conditions, balance: {"reference_delay_s": 105e-12, "decision_s": 290e-12})
+    monkeypatch.setattr(model.loopsettle, "measure_divider",
+                        lambda conditions: {"strobe_delay_s": 150e-12, "out_delay_s": 212e-12})
+    monkeypatch.setattr(model, "measure_steps", lambda conditions, band, integral: {
+        "fine_delay_s": 408e-12, "band_delay_s": 2.5e-9, "fine_step_hz_per_unit": -0.57e6,
+        "band_bit0_step_hz": -18e6, "swing_v": 0.85})
+    monkeypatch.setattr(model, "measure_startup", lambda conditions, band, integral, swing: 23.6e-9)
+    monkeypatch.setattr(model, "noise_sources",
+                        lambda conditions, band, integral: [("fm", "dco_core", 0.8, 444.0), ("tj", "bbpd", 7e-14)])
+    monkeypatch.setattr(model.spur, "disturbance", lambda conditions, band, integral: ("time", "deviation"))
+    monkeypatch.setattr(model.spur, "spur_dbc", lambda time, deviation, f_ref: -67.4)
+    conditions = type("Conditions", (), {"folder": tmp_path, "corner": "typ"})()
+
+    def read_from(shape):
+        monkeypatch.setattr(loop, "dco_frequency", lambda conditions, band, units: shape(band, units))
+
+    return conditions, read_from
+
+
+def test_loop_mode_still_refuses_a_reversed_bank(stand_in_blocks):
+    conditions, read_from = stand_in_blocks
+    read_from(reversed_tank)
+    with pytest.raises(BenchError, match="fine code 64 does not lower"):
+        model.measure(conditions, "loop")
+
+
+@pytest.mark.parametrize("shape", [tank, reversed_tank])
+def test_model_mode_writes_a_table_of_the_bank_sign(stand_in_blocks, shape):
+    conditions, read_from = stand_in_blocks
+    read_from(shape)
+    measured = model.measure(conditions, "model")
+    back = modelmeasure.read_parameters(measured["parameters"])
+    band = measured["warm_band"]
+    assert back["table"][band][1:] == pytest.approx((shape(band, 0), shape(band, 64)), rel=1e-9)
+    assert (measured["fine_gain_hz_per_unit"] < 0) == (shape is tank)
+    low, high = shape(band, 0), shape(band, 64)
+    assert low + (high - low) * measured["warm_integral"] / 64 == pytest.approx(3.2e9, abs=1e6)
+
+
+def test_loop_mode_gives_the_same_parameters_as_model_mode(stand_in_blocks):
+    conditions, read_from = stand_in_blocks
+    read_from(tank)
+    loop_values = model.measure(conditions, "loop")
+    model_values = model.measure(conditions, "model")
+    for key in ("warm_band", "warm_integral", "fine_gain_hz_per_unit", "table", "simulated", "balance_s"):
+        assert loop_values[key] == model_values[key]
