@@ -36,8 +36,8 @@ no jitter or bandwidth figure, and the bench says why and goes on. The loop benc
 refusing a reversed bank.
 
 The fault tests/faults/varactor_inverter.patch (D drives the varactor channels with no
-inverter) gave a fine gain of +0.702 MHz a unit at typ, warm band 14 and integral 26.38,
-and a lock time of 39.999 us (the run length) at every start phase, noiseless and noisy
-(model, parameters from the schematic, signoff sim at typ on a copy of commit bd237be with
-the patch applied). The jitter and bandwidth figures were left out, since no warm run kept
-its lock output high, and the bench exited 0.
+inverter) gave a fine gain of +0.659, +0.702 and +0.738 MHz a unit at slow, typ and fast,
+and a lock time of 39.999 us, the run length, at every start phase with and without noise
+(model, parameters from the schematic, the fault's runs of ``signoff run signoff/lesca.toml
+--only faults -j 2`` on commit 8ca7c5e). The lock_time row failed at the three corners, and
+each run left out the jitter and bandwidth figures and exited 0.
