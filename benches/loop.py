@@ -9,6 +9,7 @@ placed first feedback edge lands 30 ps late, and runs until 60 cycles after the 
 rises, 300 cycles at most. Diagnostics go to stderr.
 """
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -22,6 +23,7 @@ from benches.mixedmeasure import balance_ps, bisect                  # noqa: E40
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "lesca_loop_cosim.so"
+WRAPPER = ROOT / "benches" / "cosim" / "lesca_loop_cosim.sv"
 
 # ---------------------------------------------------------------- loop
 F_REF           = 100e6
@@ -86,6 +88,8 @@ PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY
              + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]
              + ["BIAS_EN", "DCO_EN", "DIV_RST_N", "VDD", "VSS"])
 DCO_LEAVES = ["lesca_coil", "lesca_dco"]
+LOGIC_INPUTS = tuple(["d_warm"] + [f"d_wint{k}" for k in range(15, -1, -1)] + [f"d_wband{k}" for k in range(4, -1, -1)]
+                     + [f"d_s{k}" for k in range(7, -1, -1)] + ["d_pd", "d_rstn", "d_clk"])
 
 
 def wrap(words, width=12, lead="+ "):
@@ -104,18 +108,67 @@ def integral_word(integral):
 # ============================================================================
 # logic and loop decks
 # ============================================================================
+def warm_levels(band, integral):
+    """Levels that the deck ties on the wrapper's warm inputs: the warm flag, integral word and band."""
+    word = integral_word(integral)
+    levels = {"d_warm": 1}
+    levels.update({f"d_wint{k}": word >> k & 1 for k in range(16)})
+    levels.update({f"d_wband{k}": band >> k & 1 for k in range(5)})
+    return levels
+
+
+def warm_writes(band, integral, source=WRAPPER):
+    """Register writes of the warm start as (address, value), in order, read from the wrapper's write table
+    and evaluated on the levels that the deck ties on its inputs.
+
+    The wrapper makes them on its first edges after the reset synchroniser releases, one write an edge.
+    """
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise spicebench.BenchError(f"wrapper {source}: {error}") from None
+    din = sum(1 << (len(LOGIC_INPUTS) - 1 - LOGIC_INPUTS.index(name))
+              for name, level in warm_levels(band, integral).items() if level)
+    steps = re.findall(r"(\d+)'d(\d+):\s*begin\s+reg_addr\s*=\s*4'h([0-9a-fA-F]+);\s*reg_wdata\s*=\s*([^;]+);\s*end",
+                       text)
+    stops = set(re.findall(r"write_step\s*!=\s*\d+'d(\d+)", text))
+    if not steps or [int(step) for _, step, _, _ in steps] != list(range(len(steps))) or stops != {str(len(steps))}:
+        raise spicebench.BenchError(f"wrapper {source}: no write table of steps 0 to n - 1 ending at n")
+    return [(int(address, 16), wrapper_value(expression, din, source)) for _, _, address, expression in steps]
+
+
+def wrapper_value(expression, din, source):
+    """Value of a write in the wrapper's table: sized constants and din slices, alone or concatenated."""
+    parts = [part.strip() for part in expression.strip().strip("{}").split(",")]
+    value = 0
+    for part in parts:
+        constant = re.fullmatch(r"(\d+)'([hdb])([0-9a-fA-F_]+)", part)
+        field = re.fullmatch(r"din\[(\d+)(?::(\d+))?\]", part)
+        if constant:
+            width = int(constant.group(1))
+            number = int(constant.group(3).replace("_", ""), {"h": 16, "d": 10, "b": 2}[constant.group(2)])
+        elif field:
+            high = int(field.group(1))
+            low = int(field.group(2) or high)
+            width = high - low + 1
+            number = din >> low & ((1 << width) - 1)
+        else:
+            raise spicebench.BenchError(f"wrapper {source}: cannot evaluate the write value {expression.strip()!r}")
+        value = value << width | number
+    if not 0 <= value <= 0xFFFF:
+        raise spicebench.BenchError(f"wrapper {source}: write value {expression.strip()!r} is wider than 16 bits")
+    return value
+
+
 def logic_lines(vdd, band, integral, library=COSIM):
     """d_cosim instance of the logic and its bridges. Buses are listed MSB first, as vlnggen maps them."""
-    word = integral_word(integral)
-    inputs = (["d_warm"] + [f"d_wint{k}" for k in range(15, -1, -1)] + [f"d_wband{k}" for k in range(4, -1, -1)]
-              + [f"d_s{k}" for k in range(7, -1, -1)] + ["d_pd", "d_rstn", "d_clk"])
+    inputs = list(LOGIC_INPUTS)
     outputs = (["d_zero1", "d_zero0", "d_pdq", "d_gear1", "d_gear0", "d_cal_fail", "d_lol", "d_locked",
                 "d_div_rst_n", "d_dco_en", "d_bias_en"] + [f"d_band{k}" for k in range(4, -1, -1)]
                + [f"d_fine{k}" for k in range(63, -1, -1)])
-    ones = ["d_warm"] + [f"d_wint{k}" for k in range(16) if word >> k & 1] + \
-        [f"d_wband{k}" for k in range(5) if band >> k & 1]
-    zeros = [f"d_wint{k}" for k in range(16) if not word >> k & 1] + \
-        [f"d_wband{k}" for k in range(5) if not band >> k & 1]
+    levels = warm_levels(band, integral)
+    ones = [name for name, level in levels.items() if level]
+    zeros = [name for name, level in levels.items() if not level]
     driven = [f"d_fine{k}" for k in range(64)] + [f"d_band{k}" for k in range(5)] + \
         ["d_bias_en", "d_dco_en", "d_div_rst_n"]
     analog = [f"F{k}" for k in range(64)] + [f"B{k}" for k in range(5)] + ["BIAS_EN", "DCO_EN", "DIV_RST_N"]
@@ -610,6 +663,7 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
     level = f"{vdd / 2:.4g}"
     edge = 100e-12
     fine = " ".join(f"d_fine{k}" for k in range(64))
+    bands = " ".join(f"d_band{k}" for k in range(5))
     monitor = [
         "",
         "* lock monitor of the bench, for the early end of the run",
@@ -674,7 +728,7 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         *early,
         "",
         f"wrdata {record}.txt v(CLK_REF) v(xpll.fb) v(xpll.dcop)-v(xpll.dcon)",
-        f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n {fine} > {record}.vcd",
+        f"eprvcd d_locked d_gear1 d_gear0 d_div_rst_n d_pdq {bands} {fine} > {record}.vcd",
         ".endc",
     ])
 
@@ -715,6 +769,24 @@ def placed_run(conditions, name, band, integral, balance_s, cycles, first_error_
     return placed_records(conditions, name, balance_s), cpu
 
 
+def held_levels(changes, names, times):
+    """Levels of the named signals just before each time, one list a signal."""
+    levels = [loopmeasure.level_at(changes[name], times) for name in names]
+    if any(level is None for signal in levels for level in signal):
+        raise loopmeasure.MeasureError(f"{names[0]} has no value at an edge")
+    return levels
+
+
+def held_word(changes, names, times):
+    """The named bits, LSB first, as a number at each time."""
+    return [sum(level << k for k, level in enumerate(bits)) for bits in zip(*held_levels(changes, names, times))]
+
+
+def held_count(changes, names, times):
+    """How many of the named bits are high at each time."""
+    return [sum(bits) for bits in zip(*held_levels(changes, names, times))]
+
+
 def placed_records(conditions, name, balance_s):
     """Per-cycle records of a placed run, from the second feedback edge, which is the first placed one.
 
@@ -723,6 +795,13 @@ def placed_records(conditions, name, balance_s):
     the tank and the fine code held at its middle. dco_before_hz is the DCO frequency over the
     tank cycles that the placement measured, and unplaced_error_s the error of the first
     feedback edge against the reference before it was moved.
+
+    The edge records cover every reference edge of the run from the one before the reset
+    release: its error in ps (NaN without a feedback edge within half a period), and the
+    decision, fine code and band that the logic holds until the next edge. placed_edge is the
+    index there of the placed edge, fine_before the mean fine code over the tank cycles that the
+    placement measured, and divider_lag_ps the time from the last rising tank crossing to each
+    feedback edge from the first.
     """
     folder = conditions.folder
     try:
@@ -736,10 +815,22 @@ def placed_records(conditions, name, balance_s):
             raise loopmeasure.MeasureError(f"{feedbacks.size + 1} feedback edges")
         before = loopmeasure.frequency_before(crossings, every[0], PERIOD_CYCLES)
         unplaced = every[0] - references[np.argmin(np.abs(references - every[0]))] - balance_s
-        for signal in ["d_locked", "d_gear1", "d_gear0"] + [f"d_fine{k}" for k in range(64)]:
+        for signal in ["d_locked", "d_gear1", "d_gear0", "d_pdq"] + [f"d_fine{k}" for k in range(64)] + \
+                [f"d_band{k}" for k in range(5)]:
             if signal not in changes:
                 raise loopmeasure.MeasureError(f"{name}.vcd has no {signal}")
         paired = np.array([references[np.argmin(np.abs(references - moment))] for moment in feedbacks])
+        held = np.append(references[1:], references[-1] + 1 / F_REF)
+        window = crossings[crossings < every[0]][-1 - PERIOD_CYCLES:]
+        edge_records = {
+            "fine_before": float(np.mean(held_count(changes, [f"d_fine{k}" for k in range(64)],
+                                                    0.5 * (window[1:] + window[:-1])))),
+            "divider_lag_ps": (every - crossings[np.maximum(np.searchsorted(crossings, every) - 1, 0)]) * 1e12,
+            "edge_errors_ps": loopmeasure.time_errors(references, every, balance_s, 1 / F_REF),
+            "edge_early": held_word(changes, ["d_pdq"], held),
+            "edge_fine": held_count(changes, [f"d_fine{k}" for k in range(64)], held),
+            "edge_band": held_word(changes, [f"d_band{k}" for k in range(5)], held),
+        }
         if np.any(np.abs(feedbacks - paired) >= 0.5 / F_REF):
             raise loopmeasure.MeasureError("a feedback edge has no reference edge within half a period")
         middles = 0.5 * (feedbacks[1:] + feedbacks[:-1])
@@ -752,6 +843,8 @@ def placed_records(conditions, name, balance_s):
     if any(None in levels for levels in units):
         raise spicebench.BenchError(f"loop run {name}: a fine bit has no value in a cycle")
     return {
+        **edge_records,
+        "placed_edge": int(np.argmin(np.abs(references - paired[0]))),
         "references": paired,
         "feedbacks": feedbacks,
         "errors_ps": (feedbacks - paired - balance_s) * 1e12,

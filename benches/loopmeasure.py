@@ -340,3 +340,77 @@ def step_error_pct(model_errors, transistor_errors):
     if not scale > 0:
         raise MeasureError("the transistor run shows no error to compare with")
     return float(100 * np.sum(np.abs(model - transistor)) / scale)
+
+
+# ============================================================================
+# replay against the transistor run
+# ============================================================================
+REPLAY_COLUMNS = ("edge", "transistor_error_ps", "transistor_early", "transistor_fine", "transistor_band",
+                  "model_error_ps", "model_early", "model_fine", "model_band")
+REPLAY_RUNS    = ("transistor", "model")
+CLOSE_PS       = 0.1
+
+
+def write_replay(path, rows, note=None):
+    """Side-by-side table of both runs, one row a reference edge counted from the one before the reset
+    release. Each row holds, for the transistor run and then the model, the error of a feedback edge within
+    half a period (blank without one), the decision (1 early, 0 late) and the fine code and band set on
+    that edge."""
+    lines = ([f"# {note}"] if note else []) + [",".join(REPLAY_COLUMNS)]
+    for edge, row in enumerate(rows):
+        words = [str(edge)]
+        for error, early, fine, band in (row[0:4], row[4:8]):
+            words += ["" if not math.isfinite(error) else f"{error:.4f}", str(int(early)), str(int(fine)),
+                      str(int(band))]
+        lines.append(",".join(words))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_replay(path, edges=1):
+    """A table written by write_replay, as {run: {"error_ps", "early", "fine", "band"}} of arrays; it must
+    hold at least edges rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    rows = [line.split(",") for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    if not rows or tuple(word.strip() for word in rows[0]) != REPLAY_COLUMNS:
+        raise MeasureError(f"{path} does not start with the columns {','.join(REPLAY_COLUMNS)}")
+    if len(rows) - 1 < edges:
+        raise MeasureError(f"{path} holds {len(rows) - 1} edges, fewer than {edges}")
+    table = {run: {"error_ps": [], "early": [], "fine": [], "band": []} for run in REPLAY_RUNS}
+    for number, row in enumerate(rows[1:]):
+        if len(row) != len(REPLAY_COLUMNS):
+            raise MeasureError(f"{path} row {number + 1} holds {len(row)} fields")
+        try:
+            if int(row[0]) != number:
+                raise MeasureError(f"{path} row {number + 1} is edge {row[0]}")
+            for run, words in zip(REPLAY_RUNS, (row[1:5], row[5:9])):
+                error = float(words[0]) if words[0].strip() else math.nan
+                early, fine, band = (int(word) for word in words[1:])
+                if words[0].strip() and not math.isfinite(error):
+                    raise MeasureError(f"{path} row {number + 1} holds an error that is not finite")
+                if early not in (0, 1) or not 0 <= fine <= 64 or not 0 <= band <= 31:
+                    raise MeasureError(f"{path} row {number + 1} holds a decision, code or band out of range")
+                for key, value in zip(("error_ps", "early", "fine", "band"), (error, early, fine, band)):
+                    table[run][key].append(value)
+        except ValueError:
+            raise MeasureError(f"{path} row {number + 1} is not a number: {','.join(row)}") from None
+    return {run: {key: np.array(values, dtype=float) for key, values in columns.items()}
+            for run, columns in table.items()}
+
+
+def first_difference(table, within_ps=CLOSE_PS):
+    """First edge on which the two runs differ in decision, fine code or band (None when they never do),
+    and whether a transistor decision within within_ps of the balance point comes on or before it. A
+    decision there may go either way in the transistor run, so a difference after it is expected."""
+    transistor, model = table["transistor"], table["model"]
+    if transistor["early"].size != model["early"].size or transistor["early"].size == 0:
+        raise MeasureError("the two runs cover different edges")
+    differs = np.zeros(transistor["early"].size, dtype=bool)
+    for key in ("early", "fine", "band"):
+        differs |= transistor[key] != model[key]
+    close = np.nonzero(np.abs(np.nan_to_num(transistor["error_ps"], nan=np.inf)) <= within_ps)[0]
+    if not np.any(differs):
+        return None, False
+    first = int(np.argmax(differs))
+    return first, bool(close.size and close[0] <= first)

@@ -109,6 +109,10 @@ def transistor_run(conditions, measured):
     verdict["placed_ok"] = int(abs(verdict["first_error_ps"] * 1e-12 - FIRST_ERROR) <= FIRST_WITHIN)
     verdict["dco_before_hz"] = records["dco_before_hz"]
     verdict["unplaced_error_s"] = records["unplaced_error_s"]
+    verdict["placed_edge"] = records["placed_edge"]
+    verdict["edge_records"] = {key: list(records[f"edge_{key}"]) for key in ("errors_ps", "early", "fine", "band")}
+    verdict["fine_before"] = records["fine_before"]
+    verdict["divider_lag_ps"] = list(records["divider_lag_ps"])
     verdict["cpu_s"] = cpu
     return verdict
 
@@ -123,7 +127,8 @@ def loop_bench(conditions, measured=None, divider=None):
     and divider the figures of loopsettle.measure_divider; without them the bench measures them
     itself. Returns the figures, and the transistor run's band, integral, first error and signed
     errors in s, where errors_s[0] is the placed first error and errors_s[1:] the ten cycles that
-    follow it.
+    follow it. The transistor run's register writes, the index of its placed edge among its
+    reference edges and its edge records (loop.placed_records) go with them for the model's replay.
     """
     clock = cpu_seconds()
     measured = checked(measure(conditions) if measured is None else measured)
@@ -162,7 +167,12 @@ def loop_bench(conditions, measured=None, divider=None):
         "transistor": {"band": band, "integral": integral, "first_error_s": verdict["first_error_ps"] * 1e-12,
                        "errors_s": [error * 1e-12 for error in verdict["errors_ps"]],
                        "dco_before_hz": verdict["dco_before_hz"],
-                       "unplaced_error_s": verdict["unplaced_error_s"]},
+                       "unplaced_error_s": verdict["unplaced_error_s"],
+                       "writes": loop.warm_writes(band, integral),
+                       "placed_edge": verdict["placed_edge"],
+                       "edge_records": verdict["edge_records"],
+                       "fine_before": verdict["fine_before"],
+                       "divider_lag_ps": verdict["divider_lag_ps"]},
     }
 
 

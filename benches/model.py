@@ -499,36 +499,106 @@ def replay_offset(measured, transistor):
 
     The model's table is the chord of the fine bank between fine 0 and 64, which is not its
     frequency at the warm integral, so the replay starts from the transistor run's frequency.
+    The modulator moves the code during that measure, so the table is taken at the mean code
+    held over it, not at the warm integral.
     """
     band, low, high = measured["table"][transistor["band"]]
-    return transistor["dco_before_hz"] - (low + (high - low) * transistor["integral"] / FINE_UNITS)
+    return transistor["dco_before_hz"] - (low + (high - low) * transistor["fine_before"] / FINE_UNITS)
 
 
 def replay_errors(conditions, measured, transistor, offset_hz=0.0):
-    """The model's signed errors at the detector from the transistor run's codes and first error, noise off.
+    """The model's signed errors at the detector from the transistor run's start, noise off, and its record.
 
-    The transistor run's first feedback edge meets the reference before it is moved, and the
-    detector's decision there moves the code before the placed edge, so the model's first edge
-    takes that unplaced error and its second the placed one. The model's errors are taken from
-    its second feedback edge on, as many as the transistor run gives.
+    The model makes the transistor run's own register writes from the edge on which the
+    wrapper makes them, so that the waits, the warm start and the modulator's dither run on the
+    same reference edges, and its DCO runs from its enable, as the transistor run's tank has
+    settled before the divider's release. The transistor run's first feedback edge meets the
+    reference before it is moved, and the detector's decision there moves the code before the
+    placed edge, so the model's first edge takes that unplaced error and its second the placed
+    one. The second must come on the same reference edge as the transistor run's placed edge.
     """
+    writes = [f"{address}=0x{value:04X}" for address, value in transistor["writes"]]
     options = ["--band", transistor["band"], "--integral", f"{transistor['integral']:.6f}",
                "--first-error", f"{transistor['first_error_s']:.6g}",
-               "--pre-error", f"{transistor['unplaced_error_s']:.6g}", "--target-offset-hz", f"{offset_hz:.6g}"]
+               "--pre-error", f"{transistor['unplaced_error_s']:.6g}", "--target-offset-hz", f"{offset_hz:.6g}",
+               "--reg", *writes, "--writes-only", "--settled-dco"]
     record = run_model(conditions, measured, "model_replay", "warm", REPLAY_CYCLES, noise="none", options=options)
     running = np.isfinite(record["output_s"])
     if np.any(record["band"][running] != transistor["band"]):
         raise spicebench.BenchError(f"the model's replay runs the DCO outside band {transistor['band']}, the one "
                                     f"band whose ends the loop bench reads")
-    errors = record["error_s"][np.isfinite(record["error_s"])][1:]
+    edges = np.nonzero(np.isfinite(record["error_s"]))[0]
     count = len(transistor["errors_s"])
-    if errors.size < count:
-        raise spicebench.BenchError(f"the model's replay gives {errors.size + 1} feedback edges, fewer than "
+    if edges.size < count + 1 or edges[1] + count > record["error_s"].size:
+        raise spicebench.BenchError(f"the model's replay gives {edges.size} feedback edges, fewer than "
                                     f"{count + 1}")
+    placed = int(edges[1])
+    if placed != transistor["placed_edge"]:
+        raise spicebench.BenchError(f"the model's placed edge comes on reference edge {placed}, the transistor "
+                                    f"run's on {transistor['placed_edge']}")
+    errors = record["error_s"][placed:placed + count]
+    if not np.all(np.isfinite(errors)):
+        raise spicebench.BenchError("the model's replay loses a feedback edge after its placed edge")
     if abs(errors[0] - transistor["first_error_s"]) > REPLAY_WITHIN:
         raise spicebench.BenchError(f"the model's placed edge has {errors[0] * 1e12:+.3f} ps against "
                                     f"{transistor['first_error_s'] * 1e12:+.3f} ps")
-    return errors[:count]
+    return errors, record
+
+
+def replay_rows(transistor, record, count):
+    """Both runs edge by edge from the one before the reset release to count edges after the placed edge.
+
+    The model's noise is off and its detector samples the feedback level at the balance point, so
+    its decision is early exactly where its error is negative, and late where it has no edge.
+    """
+    edges = transistor["placed_edge"] + count
+    theirs = transistor["edge_records"]
+    if len(theirs["early"]) < edges or record["error_s"].size < edges:
+        raise spicebench.BenchError(f"the runs hold {len(theirs['early'])} and {record['error_s'].size} edges, "
+                                    f"fewer than {edges}")
+    rows = []
+    for edge in range(edges):
+        error = record["error_s"][edge] * 1e12
+        rows.append((theirs["errors_ps"][edge], theirs["early"][edge], theirs["fine"][edge], theirs["band"][edge],
+                     error, int(np.isfinite(error) and error < 0), record["fine"][edge], record["band"][edge]))
+    return rows
+
+
+def compare_runs(conditions, transistor, record, count):
+    """Side-by-side table of both runs, written and read back, its print and the first edge where they differ."""
+    path = conditions.folder / "replay_cycles.csv"
+    placed = transistor["placed_edge"]
+    loopmeasure.write_replay(path, replay_rows(transistor, record, count))
+    try:
+        table = loopmeasure.read_replay(path, placed + count)
+        first, close = loopmeasure.first_difference(table)
+    except loopmeasure.MeasureError as error:
+        raise spicebench.BenchError(f"replay table: {error}") from None
+
+    def side(run, edge):
+        error = table[run]["error_ps"][edge]
+        text = f"{error:+8.3f} ps" if math.isfinite(error) else " " * 11
+        return (f"{text} {'early' if table[run]['early'][edge] else 'late '} fine {int(table[run]['fine'][edge]):2d} "
+                f"band {int(table[run]['band'][edge]):2d}")
+
+    # the transistor run's divider lag follows, since the model holds its feedback delay constant
+    lags = transistor["divider_lag_ps"]
+    note("replay edge  cycle   transistor                            model                                 "
+         "divider lag")
+    for edge in range(placed + count):
+        lag = edge - placed + 1
+        lag = f"{lags[lag]:6.2f} ps" if 0 <= lag < len(lags) else ""
+        mark = "  <- first difference" if edge == first else ""
+        note(f"replay {edge:4d}  {edge - placed:+5d}   {side('transistor', edge)}   {side('model', edge)}   "
+             f"{lag:9s}{mark}")
+    if first is None:
+        note("replay: both runs take the same decisions, codes and bands on every edge")
+    else:
+        error = table["transistor"]["error_ps"][first]
+        note(f"replay: first difference on edge {first}, cycle {first - placed:+d} after the placed edge, "
+             f"transistor error {error:+.3f} ps; a decision within {loopmeasure.CLOSE_PS} ps of the balance "
+             f"point {'comes' if close else 'does not come'} on or before it")
+    return first, close
 
 
 def loop_figures(conditions, measured):
@@ -539,10 +609,14 @@ def loop_figures(conditions, measured):
             spicebench.figure(name, value)
     offset = replay_offset(measured, result["transistor"])
     spicebench.figure("replay_offset_mhz", offset / 1e6)
-    model = replay_errors(conditions, measured, result["transistor"], offset)
+    spicebench.figure("replay_fine_before", result["transistor"]["fine_before"])
+    model, record = replay_errors(conditions, measured, result["transistor"], offset)
     transistor = np.asarray(result["transistor"]["errors_s"])
-    for cycle, (theirs, ours) in enumerate(zip(transistor, model)):
-        note(f"replay cycle {cycle}: transistor {theirs * 1e12:+8.3f} ps, model {ours * 1e12:+8.3f} ps")
+    first, close = compare_runs(conditions, result["transistor"], record, transistor.size)
+    placed = result["transistor"]["placed_edge"]
+    spicebench.figure("replay_placed_edge", placed)
+    spicebench.figure("replay_first_difference", -1 if first is None else first)
+    spicebench.figure("replay_close_before_difference", int(close))
     try:
         agreement = loopmeasure.step_error_pct(model, transistor)
     except loopmeasure.MeasureError as error:

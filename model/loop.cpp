@@ -20,6 +20,7 @@ constexpr double INFINITE_TIME     = std::numeric_limits<double>::infinity();
 constexpr double APERTURE_S        = 5e-12;     // synchroniser window around a state change
 constexpr double HISTORY_S         = 100e-9;    // phase history kept for delayed look-ups
 constexpr int    FIRST_HOST_EDGE   = 4;         // internal reset releases after edge 2
+constexpr int    WRAPPER_HOST_EDGE = 3;         // first write of the loop bench's d_cosim wrapper
 constexpr int    RISE_STATE        = 8;         // feedback output rises into index 8
 constexpr int    DIVIDE_RATIO      = 32;
 
@@ -70,8 +71,12 @@ Loop::Loop(const Parameters& parameters, const Options& options)
     // ---------------------------------------------------------------- host sequence
     // Warm codes are read back before the control write, so a write lost to the
     // reset synchroniser stops the run rather than starting from the reset codes.
+    // With writes_only the host makes the given writes alone, as the loop bench's wrapper
+    // does, and the control write that sets the warm-start bit starts the warm run.
     bool warm = options_.mode != Mode::cold;
-    if (warm) {
+    if (options_.writes_only) {
+        for (const auto& write : options_.writes) host_.push_back({HostStep::write, write.address, write.value, 0});
+    } else if (warm) {
         int dco_wait = std::clamp(static_cast<int>(std::ceil(parameters_.startup_dco * parameters_.f_ref)) + 2, 2, 255);
         int integral = static_cast<int>(std::lround(options_.warm_integral * 512.0));
         host_.push_back({HostStep::write, WAITS, (dco_wait << 8) | WARM_BIAS_WAIT, 0});
@@ -293,7 +298,8 @@ void Loop::watch_outputs() {
 
     if (band != band_out_) schedule(now_ + parameters_.band_delay, Kind::band, 0, band);
     if (fine != fine_out_) schedule(now_ + parameters_.fine_delay, Kind::fine, 0, fine);
-    if (dco_en && !dco_en_out_) schedule(now_ + parameters_.startup_dco, Kind::dco_on);
+    // A settled DCO runs from its enable, as the transistor run's tank does after its long wait
+    if (dco_en && !dco_en_out_) schedule(now_ + (options_.settled_dco ? 0.0 : parameters_.startup_dco), Kind::dco_on);
     if (!dco_en && dco_en_out_) schedule(now_, Kind::dco_off);
     band_out_ = band;
     fine_out_ = fine;
@@ -313,7 +319,7 @@ void Loop::host_inputs() {
     logic_->reg_wdata = 0;
     logic_->reg_addr = NO_REGISTER;
     read_address_ = -1;
-    if (rise_count_ < FIRST_HOST_EDGE) return;
+    if (rise_count_ < (options_.writes_only ? WRAPPER_HOST_EDGE : FIRST_HOST_EDGE)) return;
 
     if (!host_.empty()) {
         current_ = host_.front();
@@ -324,6 +330,8 @@ void Loop::host_inputs() {
             case HostStep::write:
                 logic_->reg_we = 1;
                 logic_->reg_wdata = current_.value;
+                if (options_.writes_only && current_.address == CONTROL_REGISTER && (current_.value & WARM_START_BIT))
+                    warm_written_ = true;
                 break;
             case HostStep::write_control:
                 logic_->reg_we = 1;

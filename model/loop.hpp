@@ -42,6 +42,8 @@ struct Options {
     double pm_frequency = 0.0;
     double pm_amplitude = 0.0;
     std::vector<RegisterWrite> writes;
+    bool writes_only = false;
+    bool settled_dco = false;
     double target_offset = 0.0;
     double drift_ppm_per_us = 0.0;
     std::vector<long> slips;

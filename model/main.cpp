@@ -1,6 +1,7 @@
 // ============================================================================
 // main.cpp  lesca_model command line and cycle table
 // ============================================================================
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -19,7 +20,8 @@ const char* USAGE =
     "usage: lesca_model PARAMS --mode cold|warm|modulate --cycles N --seed S\n"
     "                   --noise all|none|NAME[,NAME...] [--start-phase X]\n"
     "                   [--band B --integral U --first-error E [--pre-error E0]] [--pm-freq HZ --pm-amp S]\n"
-    "                   [--reg ADDR=VALUE ...] [--target-offset-hz F] [--drift-ppm-per-us R]\n"
+    "                   [--reg ADDR=VALUE ...] [--writes-only] [--settled-dco]\n"
+    "                   [--target-offset-hz F] [--drift-ppm-per-us R]\n"
     "                   [--slip-at CYCLE] --out FILE.csv\n";
 
 struct UsageError : std::runtime_error {
@@ -97,6 +99,8 @@ int main(int argc, char** argv) {
             else if (word == "--drift-ppm-per-us") options.drift_ppm_per_us = parse_real(value(), word);
             else if (word == "--slip-at") options.slips.push_back(parse_integer(value(), word));
             else if (word == "--out") output_path = value();
+            else if (word == "--writes-only") options.writes_only = true;
+            else if (word == "--settled-dco") options.settled_dco = true;
             else if (word == "--reg") {
                 size_t before = options.writes.size();
                 while (k + 1 < words.size() && words[k + 1].rfind("--", 0) != 0 &&
@@ -139,8 +143,12 @@ int main(int argc, char** argv) {
             throw UsageError("--pm-freq and --pm-amp belong to modulate");
         }
         for (const auto& write : options.writes)
-            if (options.mode != lesca::Mode::cold && write.address == 0 && (write.value & 0x6))
+            if (options.mode != lesca::Mode::cold && !options.writes_only && write.address == 0 && (write.value & 0x6))
                 throw UsageError("a warm run sets the warm start itself, so --reg 0 must leave bits 1 and 2 clear");
+        if (options.writes_only && options.mode != lesca::Mode::cold &&
+            std::none_of(options.writes.begin(), options.writes.end(),
+                         [](const lesca::RegisterWrite& write) { return write.address == 0 && (write.value & 0x4); }))
+            throw UsageError("--writes-only in a warm run needs a --reg 0 write that sets the warm-start bit");
         for (long slip : options.slips)
             if (slip < 0) throw UsageError("--slip-at must not be negative");
 

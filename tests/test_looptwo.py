@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import looptwo, loopmeasure, spicebench
+from benches import loop, looptwo, loopmeasure, spicebench
 from benches.loopmeasure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -152,3 +152,86 @@ def test_missing_or_garbled_block_figures_fail():
             looptwo.checked(MEASURED | change)
     with pytest.raises(spicebench.BenchError, match="lack"):
         looptwo.checked({key: value for key, value in MEASURED.items() if key != "balance_s"})
+
+
+# ---------------------------------------------------------------- replay against the transistor run
+def replay_case(name, edges=24):
+    return loopmeasure.read_replay(CASES / f"replay_{name}.csv", edges)
+
+
+def test_equal_runs_have_no_difference():
+    assert loopmeasure.first_difference(replay_case("equal")) == (None, False)
+
+
+def test_one_cycle_shift_of_the_codes_is_found():
+    assert loopmeasure.first_difference(replay_case("shift")) == (10, False)
+
+
+@pytest.mark.parametrize("name", ["close", "close_early"])
+def test_difference_on_a_close_decision_is_explained(name):
+    assert loopmeasure.first_difference(replay_case(name)) == (18, True)
+
+
+def test_decision_outside_the_close_window_is_not_explained():
+    # 0.15 ps from the balance point lies outside 0.1 ps
+    assert loopmeasure.first_difference(replay_case("wide")) == (18, False)
+
+
+def test_difference_before_the_close_decision_is_not_explained():
+    assert loopmeasure.first_difference(replay_case("after_difference")) == (15, False)
+
+
+def test_close_window_is_taken_on_the_transistor_error():
+    table = replay_case("wide")
+    assert loopmeasure.first_difference(table, within_ps=0.2) == (18, True)
+    table["transistor"]["error_ps"][18] = -0.15
+    assert loopmeasure.first_difference(table) == (18, False)
+
+
+def test_replay_table_reads_both_runs():
+    table = replay_case("close")
+    assert table["transistor"]["error_ps"][18] == pytest.approx(0.05)
+    assert table["model"]["error_ps"][18] == pytest.approx(-0.40)
+    assert (table["transistor"]["early"][18], table["model"]["early"][18]) == (0, 1)
+    assert (table["transistor"]["fine"][20], table["model"]["fine"][20]) == (41, 42)
+    assert np.isnan(table["transistor"]["error_ps"][11]) and table["model"]["band"][11] == 14
+
+
+@pytest.mark.parametrize("name, edges, message", [
+    ("garbled", 1, "row 3 is not a number"),
+    ("short_row", 1, "row 2 holds 8 fields"),
+    ("equal", 30, "fewer than 30"),
+    ("absent", 1, "does not exist"),
+])
+def test_garbled_or_short_replay_table_fails(name, edges, message):
+    with pytest.raises(MeasureError, match=message):
+        replay_case(name, edges)
+
+
+def test_runs_of_different_length_fail():
+    table = replay_case("equal")
+    table["model"] = {key: values[:-1] for key, values in table["model"].items()}
+    with pytest.raises(MeasureError, match="different edges"):
+        loopmeasure.first_difference(table)
+
+
+# ---------------------------------------------------------------- warm writes of the transistor deck
+def test_warm_writes_come_from_the_wrapper_table():
+    assert loop.warm_writes(14, 42.2236) == [(0x9, 0x0202), (0x2, 14), (0x3, 21618), (0x0, 0x004D)]
+    assert loop.warm_writes(9, 35.78) == [(0x9, 0x0202), (0x2, 9), (0x3, 18319), (0x0, 0x004D)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("reg_wdata = din[31:16];", "reg_wdata = din[31:16] + 1;", "cannot evaluate"),
+    ("3'd2: begin", "3'd5: begin", "no write table"),
+    ("write_step != 3'd4) write_step", "write_step != 3'd5) write_step", "no write table"),
+])
+def test_garbled_wrapper_table_fails(tmp_path, old, new, message):
+    text = loop.WRAPPER.read_text()
+    assert old in text
+    broken = tmp_path / "wrapper.sv"
+    broken.write_text(text.replace(old, new))
+    with pytest.raises(spicebench.BenchError, match=message):
+        loop.warm_writes(14, 42.2236, broken)
+    with pytest.raises(spicebench.BenchError, match="wrapper"):
+        loop.warm_writes(14, 42.2236, tmp_path / "absent.sv")

@@ -140,6 +140,33 @@ def test_warm_start_places_an_unplaced_edge_before_the_first(tmp_path, pre_error
     assert errors[1] == pytest.approx(first_error, abs=0.05e-12)
 
 
+def wrapper_start(waits, *extra):
+    """A warm start by the loop bench wrapper's own writes: waits, band 15, integral 45.77, control."""
+    return ["--mode", "warm", "--band", "15", "--integral", "45.77", "--first-error", "20e-12", "--pre-error",
+            "112e-12", "--cycles", "30", "--seed", "1", "--noise", "none",
+            "--reg", f"9={waits}", "2=15", "3=23434", "0=0x004D", "--writes-only", *extra]
+
+
+def edges_with_error(rows):
+    return [int(row["cycle"]) for row in rows if row["error_s"]]
+
+
+@pytest.mark.parametrize("waits, placed", [("0x0202", 13), ("0x0602", 17)])
+def test_wrapper_writes_reach_the_placed_edge_on_the_wrappers_count(tmp_path, waits, placed):
+    # writes on edges 3 to 6, warm start on 7, DCO on 9, gear 1 two or six edges later
+    rows = run(tmp_path, CASES / "model_nominal.params", *wrapper_start(waits, "--settled-dco"))
+    assert edges_with_error(rows)[:2] == [placed - 1, placed]
+    errors = column(rows, "error_s")
+    assert errors[0] == pytest.approx(112e-12, abs=0.05e-12)
+    assert errors[1] == pytest.approx(20e-12, abs=0.05e-12)
+
+
+def test_dco_start_up_delays_the_first_edge_unless_settled(tmp_path):
+    # 50 ns of start-up outlasts a 20 ns wait, so the divider counts from the late start
+    rows = run(tmp_path, CASES / "model_nominal.params", *wrapper_start("0x0202"))
+    assert edges_with_error(rows)[:2] == [14, 15]
+
+
 def test_pre_error_belongs_to_a_warm_start(tmp_path):
     result = run(tmp_path, CASES / "model_nominal.params", "--mode", "cold", "--pre-error", "1e-11", "--cycles", "10",
                  "--seed", "1", "--noise", "none", check=False)
@@ -208,6 +235,8 @@ def test_missing_parameter_file_fails(tmp_path):
     ["--mode", "warm", "--cycles", "10", "--seed", "1", "--noise", "none", "--band", "15", "--integral", "40",
      "--first-error", "0", "--reg", "0=0x004D"],
     ["--mode", "cold", "--cycles", "10", "--seed", "1", "--noise", "none", "--reg", "16=1"],
+    ["--mode", "warm", "--cycles", "10", "--seed", "1", "--noise", "none", "--band", "15", "--integral", "40",
+     "--first-error", "0", "--reg", "9=0x0202", "0=0x0049", "--writes-only"],
 ])
 def test_bad_command_line_fails(tmp_path, arguments):
     result = run(tmp_path, CASES / "model_exact.params", *arguments, check=False)

@@ -468,16 +468,27 @@ def test_a_failing_model_run_fails(stand_in):
 
 
 # ---------------------------------------------------------------- replay for the agreement figure
-def replay_with(monkeypatch, errors, bands=None):
+WRITES = [(0x9, 0x0202), (0x2, 14), (0x3, 22170), (0x0, 0x004D)]
+
+
+def replay_with(monkeypatch, errors, bands=None, placed_edge=None, calls=None):
     errors = np.array(errors, dtype=float)
     running = np.arange(errors.size) > 0
     if bands is None:
         bands = np.where(running, 14, 16)
     record = {"error_s": errors, "output_s": np.where(running, 1e-9, math.nan), "band": np.array(bands)}
-    monkeypatch.setattr(model, "run_model", lambda *arguments, **keywords: record)
+
+    def run_model(*arguments, **keywords):
+        if calls is not None:
+            calls.append(keywords["options"])
+        return record
+
+    monkeypatch.setattr(model, "run_model", run_model)
+    finite = np.nonzero(np.isfinite(errors))[0]
     transistor = {"band": 14, "integral": 43.3, "first_error_s": 20e-12, "unplaced_error_s": 112e-12,
-                  "errors_s": [20e-12, 18e-12, 15e-12]}
-    return model.replay_errors(None, {}, transistor)
+                  "errors_s": [20e-12, 18e-12, 15e-12], "writes": WRITES,
+                  "placed_edge": int(finite[1]) if placed_edge is None else placed_edge}
+    return model.replay_errors(None, {}, transistor)[0]
 
 
 def test_replay_starts_at_the_placed_edge(monkeypatch):
@@ -485,9 +496,30 @@ def test_replay_starts_at_the_placed_edge(monkeypatch):
     assert errors.tolist() == pytest.approx([20e-12, 17e-12, 14e-12])
 
 
+def test_replay_makes_the_transistor_runs_writes(monkeypatch):
+    calls = []
+    replay_with(monkeypatch, [math.nan, math.nan, 112e-12, 20e-12, 17e-12, 14e-12, 12e-12], calls=calls)
+    options = [str(word) for word in calls[0]]
+    at = options.index("--reg")
+    assert options[at + 1:at + 5] == ["9=0x0202", "2=0x000E", "3=0x569A", "0=0x004D"]
+    assert "--writes-only" in options and "--settled-dco" in options
+
+
 def test_replay_with_too_few_edges_fails(monkeypatch):
     with pytest.raises(BenchError, match="fewer than 4"):
         replay_with(monkeypatch, [math.nan, 112e-12, 20e-12, 17e-12])
+
+
+def test_replay_whose_placed_edge_comes_on_another_reference_edge_fails(monkeypatch):
+    errors = [math.nan, math.nan, 112e-12, 20e-12, 17e-12, 14e-12, 12e-12]
+    for placed in (2, 4):
+        with pytest.raises(BenchError, match=f"reference edge 3, the transistor run's on {placed}"):
+            replay_with(monkeypatch, errors, placed_edge=placed)
+
+
+def test_replay_that_loses_an_edge_after_the_placed_one_fails(monkeypatch):
+    with pytest.raises(BenchError, match="loses a feedback edge"):
+        replay_with(monkeypatch, [math.nan, 112e-12, 20e-12, math.nan, 14e-12, 12e-12, 10e-12])
 
 
 def test_replay_that_leaves_the_warm_band_fails(monkeypatch):
@@ -496,6 +528,22 @@ def test_replay_that_leaves_the_warm_band_fails(monkeypatch):
         replay_with(monkeypatch, errors, [16, 14, 14, 14, 13, 13, 13])
     with pytest.raises(BenchError, match="outside band 14"):
         replay_with(monkeypatch, errors, [16, 15, 14, 14, 14, 14, 14])
+
+
+def test_replay_rows_put_both_runs_side_by_side():
+    nan = math.nan
+    transistor = {"placed_edge": 2, "edge_records": {"errors_ps": [nan, 112.0, 20.0, -3.0], "early": [0, 0, 0, 1],
+                                                    "fine": [32, 42, 43, 41], "band": [16, 14, 14, 14]}}
+    record = {"error_s": np.array([nan, 112e-12, 20e-12, 0.5e-12, -1e-12]), "fine": np.array([32, 42, 43, 41, 41]),
+              "band": np.array([16, 14, 14, 14, 14])}
+    rows = model.replay_rows(transistor, record, 2)
+    assert len(rows) == 4
+    assert rows[3][:4] == (-3.0, 1, 41, 14)
+    assert rows[3][4] == pytest.approx(0.5) and rows[3][5:] == (0, 41, 14)
+    assert [row[5] for row in model.replay_rows(transistor, dict(record, error_s=-record["error_s"]), 2)] == \
+        [0, 1, 1, 1]
+    with pytest.raises(BenchError, match="fewer than 5"):
+        model.replay_rows(transistor, record, 3)
 
 
 def tank_reads(calls):
@@ -538,7 +586,9 @@ def test_bench_refuses_an_unknown_mode():
 
 def test_replay_offset_is_the_transistor_frequency_less_the_chord():
     measured = {"table": [(0, 3.30e9, 3.26e9), (1, 3.22e9, 3.18e9)]}
-    transistor = {"band": 1, "integral": 16.0, "dco_before_hz": 3.2108e9}
+    transistor = {"band": 1, "integral": 12.0, "fine_before": 16.0, "dco_before_hz": 3.2108e9}
     assert model.replay_offset(measured, transistor) == pytest.approx(+0.8e6, abs=1)
     transistor["dco_before_hz"] = 3.2092e9
     assert model.replay_offset(measured, transistor) == pytest.approx(-0.8e6, abs=1)
+    transistor["fine_before"] = 17.0
+    assert model.replay_offset(measured, transistor) == pytest.approx(-0.175e6, abs=1)
