@@ -70,7 +70,8 @@ The model is run as shown below, and its options are listed in the table that fo
    lesca_model PARAMS --mode cold|warm|modulate --cycles N --seed S
                --noise all|none|NAME[,NAME...] [--start-phase X]
                [--band B --integral U --first-error E] [--pm-freq HZ --pm-amp S]
-               [--reg ADDR=VALUE ...] [--target-offset-hz F] [--drift-ppm-per-us R]
+               [--reg ADDR=VALUE ...] [--writes-only] [--settled-dco]
+               [--target-offset-hz F] [--drift-ppm-per-us R]
                [--slip-at CYCLE] --out FILE.csv
 
 .. table:: Options
@@ -94,6 +95,13 @@ The model is run as shown below, and its options are listed in the table that fo
                            cycle, in order, in decimal or 0x hexadecimal. The option
                            may be repeated. A warm run sets the warm start itself, so
                            a write to CONTROL must leave bits 1 and 2 clear there.
+   --writes-only           The host makes the --reg writes alone, from the third rising
+                           edge after rst_n rises, as the loop bench's d_cosim wrapper
+                           does. A warm run then needs a CONTROL write with bit 2 set,
+                           which starts the warm run in place of the sequence of
+                           section 5.
+   --settled-dco           The DCO runs from the edge that raises dco_en, with no
+                           start-up delay
    --target-offset-hz F    Adds F to every table frequency
    --drift-ppm-per-us R    Scales the table by 1 + R t, with t in us (temperature
                            drift)
@@ -118,7 +126,7 @@ The DCO frequency holds between events and is
 where b and k are the band and the number of fine units on as they act on the tank, and
 the noise terms df_i are those of the fm sources. The phase is phi(t) = integral of f dt,
 in DCO cycles. The DCO gives no edges before dco_en and starts startup_dco_s after the
-clk_ref edge that raises it. A starting DCO takes, within one STB0 period, the phase of an
+clk_ref edge that raises it, or on that edge with --settled-dco. A starting DCO takes, within one STB0 period, the phase of an
 oscillator that has run since t = 0 at its start-up frequency, so --start-phase moves the
 divider against the reference. The DCO stops at once when dco_en falls.
 
@@ -187,6 +195,11 @@ are read back before the control write, and a mismatch stops the run.
    --reg writes   as given                     After the warm codes, before control
    CONTROL        read value with bit 2 set    Read first, so other fields keep their values
    =============  ===========================  ============================================
+
+With --writes-only the table above is replaced by the --reg writes in the order given, one
+a cycle from the third rising edge after rst_n rises, with no read-back. This is the
+sequence of the loop bench's transistor run, and its replay uses it with --settled-dco,
+because the transistor run's tank has settled during its long DCO wait.
 
 At the first divider release after the warm start, the model predicts the first feedback
 edge from the pending code changes and moves every later reference edge, as the

@@ -35,20 +35,45 @@ gives (warm_band, warm_integral, balance_s as t_fb - t_ck, fine_gain_hz_per_unit
 steps 1 and 2 as well when ``measured`` is None. It returns the figures and the transistor
 run's band, integral, first error, unplaced error, frequency before the first feedback edge
 and signed errors in s. The first of the eleven errors is the placed one and the other ten
-follow the ten cycles.
+follow the ten cycles. The register writes of the run, its placed edge and its records of
+every reference edge go with them for the model's replay.
 
 As bench loop, ``benches/model.py loop`` measures the model's parameters without the noise
 sources and the disturbance run, runs both runs, and has the model replay the transistor
 run with the noise off. Its DCO table is fitted to the band search's reads alone, with the
 warm band's measured ends, so bands 0 and 31 are not read, and the bench fails where the
 replay runs the DCO outside the warm band. The divider run of step 3 serves both the
-model's feedback delay and the settling run's fit. The replay starts from the same band, integral and placed first
-error. Its first feedback edge takes the transistor run's unplaced error and its second the
-placed one, and its DCO table is offset by the transistor run's frequency before the first
-feedback edge less the table's chord at the warm integral (replay_offset_mhz), since the
-fine bank is not linear. The agreement figure ``loopmeasure.step_error_pct`` is the sum
-over the eleven errors of the absolute difference between the model's error and the
-transistor run's, divided by the sum of the transistor run's absolute errors, in percent.
+model's feedback delay and the settling run's fit.
+
+The replay repeats the transistor run's start edge for edge. The model makes the register
+writes of the d_cosim wrapper in the transistor deck, which ``loop.warm_writes`` reads from
+the wrapper's write table and evaluates on the levels that the deck ties on the wrapper's
+inputs. These are WAITS 0x0202, WARM_BAND, WARM_INTEGRAL and CONTROL 0x004D, one an edge
+from the third rising edge after the reset release, passed with the model's ``--reg`` and
+``--writes-only``. The model's DCO runs from its enable (``--settled-dco``), since the
+transistor run's tank has settled during its 160 ns wait. Both runs then reach the placed
+edge on the same reference edge, counted from the one before the reset release
+(replay_placed_edge), and the bench fails where the model's placed edge comes on another.
+The model's first feedback edge takes the transistor run's unplaced error and its second
+the placed one. Its DCO table is offset by the transistor run's frequency over the 64 tank
+cycles before the first feedback edge less the table's chord at the mean fine code held over
+those cycles (replay_fine_before and replay_offset_mhz), since the fine bank is not linear
+and the modulator moves the code during that measure.
+
+The bench writes both runs edge by edge to replay_cycles.csv, reads the table back and
+prints it. Each row holds, for the transistor run and for the model, the error of a
+feedback edge within half a period, the decision (early or late), and the fine code and
+band set on that edge. The transistor run's decision is the logic's captured decision
+(d_pdq in its record). The model's noise is off and its detector samples the feedback level
+at the balance point, so its decision is early exactly where its error is negative. The
+print adds the transistor run's divider lag, the time from the last rising tank crossing
+to each feedback edge, because the model holds its feedback delay constant.
+replay_first_difference is the first edge on which decision, code or band differ (-1 where
+none does), and replay_close_before_difference is 1 where a transistor decision within
+0.1 ps of the balance point comes on or before it, since such a decision can go either way.
+The agreement figure ``loopmeasure.step_error_pct`` is the sum over the eleven errors from
+the placed edge of the absolute difference between the model's error and the transistor
+run's, divided by the sum of the transistor run's absolute errors, in percent.
 
 2. Settled DCO reads
 ====================
@@ -173,6 +198,14 @@ is locked and the transistor run passes every rule of section 3.
                                        reference is moved
    replay_offset_mhz                   Frequency offset that the model's replay takes
                                        (section 1)
+   replay_fine_before                  Mean fine code over the transistor run's 64 tank
+                                       cycles before its first feedback edge
+   replay_placed_edge                  Reference edge of the placed edge, counted from
+                                       the one before the reset release
+   replay_first_difference             First edge on which the two runs differ in
+                                       decision, code or band, -1 for none
+   replay_close_before_difference      1 where a transistor decision within 0.1 ps of
+                                       the balance point comes on or before that edge
    step_error_pct                      Agreement of the model's replay (section 1)
    settle_cpu_s, transistor_cpu_s      CPU seconds of the two runs
    cpu_s                               CPU seconds of the whole bench
@@ -280,9 +313,9 @@ up the DCO's offset (failure note on the late lock of the whole transistor loop)
 7. Model agreement
 ==================
 
-The row model_agreement asks for at most 20% at every corner. Three attempts are recorded
+The row model_agreement asks for at most 20% at every corner. The attempts are recorded
 below. Each figure is the model's replay against the transistor run of the same bench
-(model and schematic).
+(model and schematic), at typ, slow and fast where three are given.
 
 .. table:: Attempts at the model agreement row
 
@@ -298,31 +331,88 @@ below. Each figure is the model's replay against the transistor run of the same 
    3        The replay's first feedback edge also takes the transistor      20.3, 28.4, 24.9
             run's unplaced error, so that the decision made there moves
             the model's code too (CI of commit 306afb6)
+   4        The replay makes the transistor run's register writes on the    36.8 (typ),
+            same reference edges, with the model's DCO running from its     26.5 (fast)
+            enable (design review finding DR-33), offset still taken at
+            the warm integral
+   5        As 4, with the offset taken at the mean fine code held over     23.7 (typ),
+            the transistor run's frequency measure (section 1)              20.9 (fast)
    =======  ==============================================================  ====================
 
-In attempt 2 the model's errors matched the transistor run's one cycle later within about
-2 ps, because the transistor run's detector decides once on the unplaced first edge before
-the placed one. Attempt 3 removed that lag. What is left has two causes seen in the cycle
-tables at typical. The delta-sigma modulator holds another phase of its dither at the placed
-edge in the model than in the transistor run, whose waits run on the 500 MHz start
-reference, so the codes of cycles 2 to 4 alternate one cycle apart (42, 41, 42, 41 on
-transistors against 42, 41, 41, 42 in the model). The error near zero also falls within a
-fraction of a ps of the balance point in cycle 6 (+0.08 ps on transistors, +0.01 ps in the
-model), where the two detectors take different decisions, and the model then turns two
-cycles later. The row stays pending with its best figure, 20.3% at typical and 28.4% worst.
+Attempts 4 and 5 were made on the transistor runs of the loop bench at commit a55f103
+(``signoff sim signoff/lesca.toml loop``, typ and fast, one run each, schematic), whose
+transistor runs print the same figures as those of the whole CI run of ca241f2. Attempt 5 is the
+bench as it stands and printed 23.7% and 20.9%. Attempt 4 was replayed on the same saved
+records with the offset at the warm integral. The bench was not run at slow after the
+repair, and the CI run of ca241f2 gave 21.2% there with the earlier replay.
 
-The whole CI run of commit ca241f2 gives 39.6, 21.2 and 22.6% at typ, slow and fast, with no
-change to the replay. Its warm codes and transistor runs differ from those of 306afb6 after
-the changes of section 5, and at typical the placed first error is 15.1 ps and the model's
-error falls about one cycle behind the transistor run's from cycle 3 on (+9.9 against +7.6 ps
-at cycle 3, +2.4 against -3.3 ps at cycle 6). The design review (finding DR-33) traces the
-remaining difference to the replay, which writes a DCO wait of its own and reaches the placed
-edge after another count of reference edges than the transistor run. That repair is not
-made yet, so the earlier statement of the causes above is not confirmed.
+Attempts 1 to 3 replayed the model's own warm start, which wrote a DCO wait of
+ceil(startup_dco f_ref) + 2 edges (5 at typical) and read back its warm codes before the
+warm-start write, while the transistor deck's wrapper writes a DCO wait of 2. The model
+reached the placed edge on edge 20 and the transistor run on edge 13, and its modulator's
+dither stood 3 steps further on. The earlier explanation of the remaining difference, a
+dither phase set by the transistor run's waits on the 500 MHz start reference, was wrong,
+since the logic counts the same edges there (failure note on the model replay on another
+count of edges). With attempt 4 both runs take the same decisions, codes and bands on every
+edge from the reset until cycle 5 after the placed edge at typ and cycle 6 at fast. The table
+below is the bench's print at typ (attempt 5, commit a55f103). Edges count from the one
+before the reset release and cycles from the placed edge. Transistor and Model give each
+run's error in ps, Early its decision (1 for early) and Fine its fine code, and Lag is the
+transistor run's time in ps from the last rising tank crossing to the feedback edge.
+
+.. table:: Both runs edge by edge at typ (loop bench, commit a55f103, schematic)
+
+   ====  =====  ==========  =====  ====  ==========  =====  ====  =====
+   Edge  Cycle  Transistor  Early  Fine  Model       Early  Fine  Lag
+   ====  =====  ==========  =====  ====  ==========  =====  ====  =====
+   9     -4                0      42               0      42
+   10    -3                0      42               0      42
+   11    -2                0      43               0      43
+   12    -1     +114.055   0      42    +114.055   0      42    60.09
+   13    0      +15.101    0      42    +15.101    0      42    55.97
+   14    1      +13.473    0      42    +13.670    0      42    55.57
+   15    2      +11.729    0      41    +12.239    0      41    55.10
+   16    3      +7.562     0      41    +8.990     0      41    54.09
+   17    4      +3.555     0      41    +5.592     0      41    53.34
+   18    5      +0.050     1      41    +2.194     0      41    52.96
+   19    6      -3.286     1      42    -1.203     1      42    52.86
+   20    7      -4.719     1      43    -2.785     1      41    52.80
+   21    8      -4.298     1      43    -6.032     1      43    52.71
+   22    9      -3.583     1      43    -5.800     1      43    52.71
+   23    10     -2.913     1      44    -5.263     1      43    52.74
+   ====  =====  ==========  =====  ====  ==========  =====  ====  =====
+
+Edges 0 to 8 hold band 16, fine 32 and late in both runs, and every edge from 9 on holds
+band 14. The first difference is the transistor run's early decision on edge 18 at
++0.050 ps, within 0.1 ps of the balance point. The codes agree up to there, yet the model's
+error is 2.1 ps behind by then, and it turns one cycle later. The divider lag shows the
+cause. It falls by 4.1 ps from the unplaced to the placed edge and by a further 3.0 ps over
+the next five cycles (55.97 to 52.96 ps), while the model holds its feedback delay constant.
+At fast it falls by 3.7 ps over six cycles (267.17 to 263.47 ps) and the model's error is
+3.9 ps behind at cycle 6. The tank itself, timed over the 32 cycles of each feedback period
+of the typical transistor record, ran 0.39 to 0.40 MHz above 3.2 GHz at code 42 after the
+release, against 0.43 MHz before it, so the offset of attempt 5 leaves the model about
+0.06 MHz fast, which hides about 1 ps of the lag by cycle 5. At fast the transistor run's
+detector decided early on edge 19 at +0.379 ps from the balance point of the bbpd
+bisection, outside the 0.1 ps window.
+
+The row stays pending with 23.7% at typ and 20.9% at fast. No further attempt was made,
+since the remaining difference is the divider's settling after its release, which the
+model does not hold and which no block run of the bench measures, and taking it from the
+transistor run would fit the model to the result that it is compared with.
+
+The two runs of attempt 5 took 1887 and 1852 CPU s (user plus system) at typ and fast,
+made side by side on a loaded machine, against 1480 s for the run at typ just before the
+repair (commit 291f181, made alone). The block runs' decks are the same in both runs at
+typ and took up to 46% more CPU in the later one (DCO reads 229 against 171 s, detector 83
+against 57 s), so the difference is the machine's load. The repair adds no run. The
+transistor run records the logic's decision and band as well, and the replay stays one
+model run of 60 cycles.
 
 8. Open points
 ==============
 
-The gain rule takes the chord gain of the fine bank. The replay's dither phase follows from
-the count of reference edges since the warm codes were loaded, which the model does not yet
-take from the transistor run.
+The gain rule takes the chord gain of the fine bank. The model holds the feedback delay
+constant, while the transistor run's divider lag settles by 7 ps over the ten cycles after
+the divider's release. A block run of the dividers from their release, on lesca_pll's
+supply and bias, would measure that settling without the transistor loop.
