@@ -331,20 +331,20 @@ below. Each figure is the model's replay against the transistor run of the same 
    3        The replay's first feedback edge also takes the transistor      20.3, 28.4, 24.9
             run's unplaced error, so that the decision made there moves
             the model's code too (CI of commit 306afb6)
-   4        The replay makes the transistor run's register writes on the    36.8 (typ),
-            same reference edges, with the model's DCO running from its     26.5 (fast)
+   4        The replay makes the transistor run's register writes on the    36.8, 17.8, 26.5
+            same reference edges, with the model's DCO running from its
             enable (design review finding DR-33), offset still taken at
             the warm integral
-   5        As 4, with the offset taken at the mean fine code held over     23.7 (typ),
-            the transistor run's frequency measure (section 1)              20.9 (fast)
+   5        As 4, with the offset taken at the mean fine code held over     23.7, 3.3, 20.9
+            the transistor run's frequency measure (section 1)
    =======  ==============================================================  ====================
 
-Attempts 4 and 5 were made on the transistor runs of the loop bench at commit a55f103
-(``signoff sim signoff/lesca.toml loop``, typ and fast, one run each, schematic), whose
-transistor runs print the same figures as those of the whole CI run of ca241f2. Attempt 5 is the
-bench as it stands and printed 23.7% and 20.9%. Attempt 4 was replayed on the same saved
-records with the offset at the warm integral. The bench was not run at slow after the
-repair, and the CI run of ca241f2 gave 21.2% there with the earlier replay.
+Attempts 4 and 5 were made on the transistor runs of the loop bench at commits a55f103
+(typ and fast) and cad35ee (slow), which hold the same bench code
+(``signoff sim signoff/lesca.toml loop``, one run a corner, schematic). Their transistor
+runs print the same figures as those of the whole CI run of ca241f2. Attempt 5 is the bench
+as it stands and printed 23.7%, 3.25% and 20.9%. Attempt 4 was replayed on the same saved
+records with the offset at the warm integral.
 
 Attempts 1 to 3 replayed the model's own warm start, which wrote a DCO wait of
 ceil(startup_dco f_ref) + 2 edges (5 at typical) and read back its warm codes before the
@@ -385,25 +385,33 @@ transistor run's time in ps from the last rising tank crossing to the feedback e
 Edges 0 to 8 hold band 16, fine 32 and late in both runs, and every edge from 9 on holds
 band 14. The first difference is the transistor run's early decision on edge 18 at
 +0.050 ps, within 0.1 ps of the balance point. The codes agree up to there, yet the model's
-error is 2.1 ps behind by then, and it turns one cycle later. The divider lag shows the
-cause. It falls by 4.1 ps from the unplaced to the placed edge and by a further 3.0 ps over
-the next five cycles (55.97 to 52.96 ps), while the model holds its feedback delay constant.
-At fast it falls by 3.7 ps over six cycles (267.17 to 263.47 ps) and the model's error is
-3.9 ps behind at cycle 6. The tank itself, timed over the 32 cycles of each feedback period
-of the typical transistor record, ran 0.39 to 0.40 MHz above 3.2 GHz at code 42 after the
-release, against 0.43 MHz before it, so the offset of attempt 5 leaves the model about
-0.06 MHz fast, which hides about 1 ps of the lag by cycle 5. At fast the transistor run's
-detector decided early on edge 19 at +0.379 ps from the balance point of the bbpd
-bisection, outside the 0.1 ps window.
+error is 2.1 ps behind by then, and it turns one cycle later. At fast the first difference
+is on edge 19 (cycle 6), where the transistor run decided early at +0.379 ps and the model
+late at +4.23 ps, and at slow on edge 21 (cycle 8), early at +1.256 ps against late at
++0.790 ps. Neither of these transistor decisions lies within 0.1 ps of the balance point of
+the bbpd bisection.
 
-The row stays pending with 23.7% at typ and 20.9% at fast. No further attempt was made,
-since the remaining difference is the divider's settling after its release, which the
-model does not hold and which no block run of the bench measures, and taking it from the
-transistor run would fit the model to the result that it is compared with.
+With the codes the same, the growth of the model's error less the transistor run's is
+accounted for cycle by cycle by two terms measured on the transistor record. The first is
+the change of the divider lag, which falls by 4.1 ps from the unplaced to the placed edge at
+typ and then by 3.0 ps over cycles 0 to 5 at typ, 3.7 ps over cycles 0 to 6 at fast and
+4.4 ps over cycles 0 to 10 at slow, while the model holds its feedback delay constant. The
+second is the tank's own frequency, timed over the 32 cycles of each feedback period, less
+the model's at the same code. It is 0.05 to 0.10 MHz below the model's at typ, within
+0.07 MHz of it at fast, and 0.13 to 0.23 MHz below it at slow, since the tank runs slower
+after the divider's release than over the cycles before the first feedback edge where the
+offset is taken. The two terms take opposite signs. At slow they nearly cancel (4.1 ps of lag
+against 4.5 ps of tank by cycle 8), which is why the figure there is 3.25%, while at typ the
+tank term takes up 1.1 of the 3.0 ps and at fast it takes up none.
 
-The two runs of attempt 5 took 1887 and 1852 CPU s (user plus system) at typ and fast,
-made side by side on a loaded machine, against 1480 s for the run at typ just before the
-repair (commit 291f181, made alone). The block runs' decks are the same in both runs at
+The row stays pending with 23.7% at typ and 20.9% at fast. No further attempt was made. The
+remaining difference is the dividers' settling after their release, which the model does
+not hold and which no block run of the bench measures, and taking it from the transistor
+run would fit the model to the result that it is compared with.
+
+The runs of attempt 5 took 1887, 1579 and 1852 CPU s (user plus system) at typ, slow and
+fast on a loaded machine, the runs at typ and fast side by side, against 1480 s for the run
+at typ just before the repair (commit 291f181, made alone). The block runs' decks are the same in both runs at
 typ and took up to 46% more CPU in the later one (DCO reads 229 against 171 s, detector 83
 against 57 s), so the difference is the machine's load. The repair adds no run. The
 transistor run records the logic's decision and band as well, and the replay stays one
@@ -413,6 +421,7 @@ model run of 60 cycles.
 ==============
 
 The gain rule takes the chord gain of the fine bank. The model holds the feedback delay
-constant, while the transistor run's divider lag settles by 7 ps over the ten cycles after
-the divider's release. A block run of the dividers from their release, on lesca_pll's
-supply and bias, would measure that settling without the transistor loop.
+constant, while the transistor run's divider lag falls by 3.2, 4.4 and 3.8 ps at typ, slow
+and fast over the ten cycles after the placed edge. A block run of the dividers from their
+release, on lesca_pll's supply and bias, would measure that settling without the transistor
+loop.

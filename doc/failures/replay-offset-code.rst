@@ -27,6 +27,7 @@ before the release, where the model took 0.36 MHz.
 ======
 
 The bench takes the mean fine code that the logic held over the same tank cycles
-(replay_fine_before) and offsets the table at that code. The agreement figure became 23.7%
-at typical and 20.9% at fast (loop bench at commit a55f103). At fast the code was 43 over
-the whole window against a warm integral of 42.92.
+(replay_fine_before) and offsets the table at that code. The agreement figure became 23.7%,
+3.25% and 20.9% at typ, slow and fast, against 36.8%, 17.8% and 26.5% with the table at the
+warm integral on the same records (loop bench at commits a55f103 and cad35ee, schematic).
+The mean code was 36 at slow and 43 at fast, against warm integrals of 35.78 and 42.92.
