@@ -354,9 +354,9 @@ dither stood 3 steps further on. The earlier explanation of the remaining differ
 dither phase set by the transistor run's waits on the 500 MHz start reference, was wrong,
 since the logic counts the same edges there (failure note on the model replay on another
 count of edges). With attempt 4 both runs take the same decisions, codes and bands on every
-edge from the reset until cycle 5 after the placed edge at typ and cycle 6 at fast. The table
-below is the bench's print at typ (attempt 5, commit a55f103). Edges count from the one
-before the reset release and cycles from the placed edge. Transistor and Model give each
+edge from the reset until cycle 5 after the placed edge at typ, cycle 8 at slow and cycle 6
+at fast. The table below is the bench's print at typ (attempt 5, commit a55f103). Edges
+count from the one before the reset release and cycles from the placed edge. Transistor and Model give each
 run's error in ps, Early its decision (1 for early) and Fine its fine code, and Lag is the
 transistor run's time in ps from the last rising tank crossing to the feedback edge.
 
