@@ -283,11 +283,10 @@ def measure_startup(conditions, band, integral, swing):
 def measure(conditions, mode="model"):
     """Every model parameter of the corner from schematic runs, and the parameter file written from them.
 
-    In loop mode the noise sources and the disturbance run are left out, since the loop bench's
-    replay runs with the noise off. Only model mode measures a reversed fine bank, which stops
-    the loop bench's band search.
+    The parameter file holds no noise sources. measure_noise adds them and the disturbance run
+    for the model bench, and the loop bench's replay runs with the noise off. Only model mode
+    measures a reversed fine bank, which stops the loop bench's band search.
     """
-    noise = mode == "model"
     clock = cpu_seconds()
     spent = {}
 
@@ -297,7 +296,7 @@ def measure(conditions, mode="model"):
         spent[label] = now - clock
         clock = now
 
-    band, integral, reads = warm_codes(conditions, signed=noise)
+    band, integral, reads = warm_codes(conditions, signed=mode == "model")
     gain = (reads.points[(band, FINE_UNITS)] - reads.points[(band, 0)]) / FINE_UNITS
     dco = search_table(conditions, band, reads, gain < 0)
     lap("dco")
@@ -310,14 +309,6 @@ def measure(conditions, mode="model"):
     lap("steps")
     startup = measure_startup(conditions, band, integral, steps["swing_v"])
     lap("startup")
-    sources, spur_dbc = None, None
-    if noise:
-        sources = modelmeasure.check_sources(noise_sources(conditions, band, integral))
-        lap("noise")
-        time_s, deviation_hz = spur.disturbance(conditions, band, integral)
-        spur_dbc = spur.spur_dbc(time_s, deviation_hz, F_REF)
-        lap("spur")
-
     measured = {
         "corner": conditions.corner,
         "warm_band": band,
@@ -334,17 +325,29 @@ def measure(conditions, mode="model"):
         "band_delay_s": steps["band_delay_s"],
         "fine_step_hz_per_unit": steps["fine_step_hz_per_unit"],
         "startup_dco_s": startup,
-        "sources": sources,
-        "spur_dbc": spur_dbc,
+        "sources": None,
+        "spur_dbc": None,
         "divider": divider,
         "cpu": spent,
     }
     path = conditions.folder / f"model_{conditions.corner}.params"
-    path.write_text(modelmeasure.parameter_text(measured, noise=noise))
+    path.write_text(modelmeasure.parameter_text(measured, noise=False))
     measured["parameters"] = path
     for label, seconds in spent.items():
         note(f"CPU s {label}: {seconds:.1f}")
     return measured
+
+
+def measure_noise(conditions, measured):
+    """Noise sources and the disturbance run, and the parameter file rewritten with the sources."""
+    clock = cpu_seconds()
+    sources = modelmeasure.check_sources(noise_sources(conditions, measured["warm_band"], measured["warm_integral"]))
+    noise_cpu = cpu_seconds() - clock
+    time_s, deviation_hz = spur.disturbance(conditions, measured["warm_band"], measured["warm_integral"])
+    measured.update(sources=sources, spur_dbc=spur.spur_dbc(time_s, deviation_hz, F_REF))
+    measured["parameters"].write_text(modelmeasure.parameter_text(measured, noise=True))
+    note(f"CPU s noise: {noise_cpu:.1f}")
+    note(f"CPU s spur: {cpu_seconds() - clock - noise_cpu:.1f}")
 
 
 # ============================================================================
@@ -394,18 +397,21 @@ def in_lock(record, name, skip):
 
 
 def lock_times(conditions, measured, noise="none"):
-    """Cold start from reset at START_PHASES reference phases; lock time of each in s.
+    """Cold start from reset at START_PHASES reference phases; lock time of each in s, and the phases
+    that never settled.
 
     A start that never settles within the window gives the run length.
     """
-    times = {}
+    times, unsettled = {}, []
     for index in range(START_PHASES):
         phase = index / START_PHASES
         record = run_model(conditions, measured, f"model_cold_{noise}_{index}", "cold", COLD_CYCLES, noise=noise,
                            seed=SEED + index, options=["--start-phase", f"{phase:.4f}"])
         times[phase] = modelmeasure.lock_time(record)
+        if times[phase] >= record["time_s"][-1]:
+            unsettled.append(phase)
         note(f"cold start at phase {phase:.3f}, noise {noise}: lock time {times[phase] * 1e6:.3f} us")
-    return times
+    return times, unsettled
 
 
 def positions(measured, count=FINE_POSITIONS):
@@ -447,11 +453,11 @@ def transfer(conditions, measured):
 # ============================================================================
 # model figures
 # ============================================================================
-def lock_figures(conditions, measured, found):
-    """The row takes the worse of the noiseless and the noisy cold starts."""
+def lock_figures(noiseless, noisy, found):
+    """The row takes the worse of the noiseless and the noisy cold starts, each a dict of phase to lock time."""
     worst = {}
-    for noise, label in (("none", "noiseless"), ("all", "noise")):
-        phase, time = modelmeasure.worst(lock_times(conditions, measured, noise))
+    for times, label in ((noiseless, "noiseless"), (noisy, "noise")):
+        phase, time = modelmeasure.worst(times)
         found(f"lock_time_{label}_us", time * 1e6)
         found(f"lock_time_{label}_phase", phase)
         worst[label] = (time, phase)
@@ -505,9 +511,12 @@ def bandwidth_figure(conditions, measured, found):
 def model_figures(conditions, measured):
     """Lock time, jitter, spur and bandwidth from the model at the corner's parameters, each printed when found.
 
-    A group whose runs cannot give its figures, such as the warm runs of a loop that does not
-    lock, prints why on stderr and leaves its figures out, so that their rows fail while the
-    others are still judged.
+    The noiseless cold starts come first. Where one never settles, the row's figure is the run
+    length whatever the noisy starts give, and the loop has no lock in which to take the jitter,
+    the bandwidth or the reference spur. Their runs, the noise sources and the disturbance run
+    among them, are then left out and their rows fail for want of a figure. A group whose warm
+    runs cannot give its figures prints why on stderr and leaves them out, so that their rows
+    fail while the others are still judged.
     """
     figures = {}
 
@@ -515,7 +524,21 @@ def model_figures(conditions, measured):
         spicebench.figure(name, value)
         figures[name] = value
 
-    for label, group in (("lock time", lock_figures), ("jitter", jitter_figures), ("bandwidth", bandwidth_figure)):
+    noiseless, unsettled = lock_times(conditions, measured, "none")
+    if unsettled:
+        phase, time = modelmeasure.worst(noiseless)
+        for name in ("lock_time_noiseless", "lock_time"):
+            found(f"{name}_us", time * 1e6)
+            found(f"{name}_phase", phase)
+        note(f"the noiseless cold start never settles within the window at phase "
+             f"{', '.join(f'{value:.3f}' for value in unsettled)}, so the noisy starts, the noise sources, "
+             f"the disturbance run, the jitter, the bandwidth and the spur are not run")
+        return figures
+
+    measure_noise(conditions, measured)
+    noisy, _ = lock_times(conditions, measured, "all")
+    lock_figures(noiseless, noisy, found)
+    for label, group in (("jitter", jitter_figures), ("bandwidth", bandwidth_figure)):
         try:
             group(conditions, measured, found)
         except FigureError as error:

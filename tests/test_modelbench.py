@@ -428,10 +428,19 @@ def stand_in(tmp_path, monkeypatch):
 
 
 def test_lock_times_take_every_start_phase(stand_in):
-    times = model.lock_times(*stand_in)
+    times, unsettled = model.lock_times(*stand_in)
     assert sorted(times) == [index / 8 for index in range(8)]
     assert modelmeasure.worst(times) == (0.875, pytest.approx(14e-6))
     assert times[0.375] == pytest.approx(10e-6)
+    assert unsettled == []
+
+
+def test_a_start_that_never_settles_is_listed(stand_in, monkeypatch):
+    monkeypatch.setattr(model, "COLD_CYCLES", 1250)
+    times, unsettled = model.lock_times(*stand_in)
+    assert unsettled == [0.0, 0.75, 0.875]
+    assert times[0.875] == pytest.approx(12.49e-6)
+    assert times[0.625] == pytest.approx(12e-6)
 
 
 def test_transfer_gives_the_bandwidth_of_the_model(stand_in, monkeypatch):
@@ -674,10 +683,8 @@ def printed(capsys):
     ({0.0: 12.1e-6, 0.5: 13.8e-6}, {0.0: 12.6e-6, 0.25: 13.2e-6}, "13.8", "0.5"),
     ({0.0: 12.1e-6, 0.5: 12.8e-6}, {0.0: 12.6e-6, 0.25: 13.2e-6}, "13.2", "0.25"),
 ])
-def test_lock_time_is_the_worse_of_both_sets(monkeypatch, capsys, noiseless, noisy, worst, phase):
-    sets = {"none": noiseless, "all": noisy}
-    monkeypatch.setattr(model, "lock_times", lambda conditions, measured, noise="none": sets[noise])
-    model.lock_figures(None, {}, spicebench.figure)
+def test_lock_time_is_the_worse_of_both_sets(capsys, noiseless, noisy, worst, phase):
+    model.lock_figures(noiseless, noisy, spicebench.figure)
     figures = printed(capsys)
     assert figures["lock_time_us"] == worst
     assert figures["lock_time_phase"] == phase
@@ -726,16 +733,47 @@ def test_a_position_without_lock_leaves_the_jitter_out(monkeypatch, capsys):
     assert len(calls) == 16
 
 
+def settled_starts(monkeypatch, noiseless, unsettled=()):
+    noise_runs = []
+
+    def lock_times(conditions, measured, noise="none"):
+        return ({0.0: 12.1e-6, 0.5: 12.6e-6}, []) if noise == "all" else (noiseless, list(unsettled))
+
+    monkeypatch.setattr(model, "lock_times", lock_times)
+    monkeypatch.setattr(model, "measure_noise",
+                        lambda conditions, measured: noise_runs.append(1) or measured.update(spur_dbc=-67.4))
+    return noise_runs
+
+
 def test_a_group_without_figures_leaves_the_others_printed(monkeypatch, capsys):
     def no_lock(conditions, measured, found):
         raise model.FigureError("locked is low in 200000 of the 200000 cycles analysed")
 
-    monkeypatch.setattr(model, "lock_figures", lambda conditions, measured, found: found("lock_time_us", 39.99))
+    noise_runs = settled_starts(monkeypatch, {0.0: 13.8e-6, 0.5: 12.1e-6})
     monkeypatch.setattr(model, "jitter_figures", no_lock)
     monkeypatch.setattr(model, "bandwidth_figure", no_lock)
-    figures = model.model_figures(None, {"spur_dbc": -67.4})
-    assert figures == {"lock_time_us": 39.99, "spur_dbc": -67.4}
+    figures = model.model_figures(None, {})
+    assert figures["lock_time_us"] == pytest.approx(13.8)
+    assert figures["lock_time_noise_us"] == pytest.approx(12.6)
+    assert figures["spur_dbc"] == -67.4
+    assert "jitter_ps" not in figures and "bandwidth_mhz" not in figures
+    assert noise_runs == [1]
     assert "jitter figures not taken" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("unsettled", [[0.5], [0.0, 0.5]])
+def test_a_cold_start_that_never_settles_gives_the_run_length_alone(monkeypatch, capsys, unsettled):
+    def never(conditions, measured, found):
+        raise AssertionError("a warm group ran on a loop that never settles")
+
+    noise_runs = settled_starts(monkeypatch, {0.0: 13.8e-6, 0.5: 39.99e-6}, unsettled)
+    monkeypatch.setattr(model, "jitter_figures", never)
+    monkeypatch.setattr(model, "bandwidth_figure", never)
+    figures = model.model_figures(None, {})
+    assert figures == {"lock_time_noiseless_us": pytest.approx(39.99), "lock_time_noiseless_phase": 0.5,
+                       "lock_time_us": pytest.approx(39.99), "lock_time_phase": 0.5}
+    assert noise_runs == []
+    assert "never settles" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("column, value, message", [
@@ -809,7 +847,10 @@ def test_model_mode_writes_a_table_of_the_bank_sign(stand_in_blocks, shape):
     conditions, read_from = stand_in_blocks
     read_from(shape)
     measured = model.measure(conditions, "model")
+    model.measure_noise(conditions, measured)
     back = modelmeasure.read_parameters(measured["parameters"])
+    assert back["sources"] == [("fm", "dco_core", 0.8, 444.0), ("tj", "bbpd", 7e-14)]
+    assert measured["spur_dbc"] == -67.4
     band = measured["warm_band"]
     assert back["table"][band][1:] == pytest.approx((shape(band, 0), shape(band, 64)), rel=1e-9)
     assert (measured["fine_gain_hz_per_unit"] < 0) == (shape is tank)
