@@ -268,9 +268,14 @@ default solver and 0.899 with KLU, against the threshold of 0.9. The tank grows 
 numerical residue left at the DCO enable, so a change of solver can move the start by a
 peak. The other figures moved by 0.16% at most, tail_v by -1.0 mV.
 
-tail_v is the plain mean of the time points, and the solver takes its shortest steps in one
-part of each cycle, so the mean leans toward that part. A mean weighted by the time steps
-reads 0.6805 V at typical with either solver.
+tail_v was the plain mean of the time points, and the solver takes its shortest steps in one
+part of each cycle, so the mean leaned toward that part and held the bypass run's TAIL about
+16 mV low. The bench now weights each point by the time that it spans, for tail_v, for the
+divider bias that the bypass run holds and for the bypass run's current windows. The startup
+bench at typical on commit bc1bf6e (schematic, 272.9 CPU s on a lightly loaded machine) gives
+tail_v 0.68053 V, bypass_open_ns 174.88, bypass_step_pct 0.0074535, bypass_drift_pct 0.0084588
+and tail_ma 4.6286, and the row figures of the table above. The bypass step and drift behind
+design review finding DR-27 moved by less than 0.2%.
 
 The bench on commit 3377ff4 was also run at slow and fast, one corner at a time on the shared
 machine, with the figures below (schematic). Every row is met.
