@@ -325,3 +325,123 @@ the model.
        in tracking, and clears only the sums, the modulator and the counters.
      - tests/logic/tb_loop.sv slip_lock, and the logic bench case slip_lock_restart (model
        with the Verilated logic), each ending locked.
+
+4. Second-loop review
+=====================
+
+The loop, the model and the three corners were read once more as a PLL designer would read
+them, and the benches were run at corner crossings that CI does not run. The table gives each
+finding with its repair and the test or run that covers it now. A finding whose repair is not
+made yet says so, and it is listed in signoff/pending. Figures are from the schematic unless
+a row says the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-31
+     - The quadrature figure followed how the netlist was cut. The kit draws its length and
+       width mismatch once an instance, and lesca_cml2cmos drew each PMOS as 16 instances and
+       each NMOS as 4, which divided the largest term by 4 with no change in silicon.
+     - serious
+     - Every matched device of lesca_cml2cmos is one instance with its fingers given as m,
+       which keeps the junction areas and the nominal figures of the separate instances.
+       lesca_div2 already drew each device as one instance. The matching is not yet earned
+       by size and length or by retiming, so the row stays pending.
+     - tests/test_matched.py fails a matched block written as parallel instances of one
+       device (split, single and garbled cases, and both product netlists). The quad bench
+       with 30 samples a corner gives the row's figure (CI_QUAD).
+   * - DR-32
+     - A reversed fine gain stopped the model bench in its band search, so a varactor driver
+       without its inverter gave a bench error and no failing row.
+     - serious
+     - Model mode searches the bank with the signed fine gain, fits a signed table, runs the
+       cold starts through the Verilated logic and gives the run length as the lock time of
+       a start that never settles. Where a noiseless cold start never settles, the loop has
+       no lock for the jitter, bandwidth and spur runs, so they and their noise and
+       disturbance runs are left out and their rows fail for want of a figure.
+     - The [[fault]] varactor_inverter (its patch takes the inverter out of the varactor
+       unit's driver) fails spec:lock_time: 39.9987 us at typ in a run by hand of the
+       patched copy of commit cc66d5a (232 CPU s), and CI_FAULT. tests/test_modelbench.py
+       and tests/test_loop.py cover the reversed band search, the signed table and the
+       early stop.
+   * - DR-33
+     - The agreement replay wrote a DCO wait of 6 edges where the transistor run writes 2,
+       so the two runs reached the placed edge after different edge counts and the codes
+       differed by a one-cycle shift.
+     - serious
+     - The replay makes the d_cosim wrapper's own register writes, read from its write table,
+       from the wrapper's first edge with a settled DCO, and the bench fails where the
+       placed edge comes on another reference edge. Both runs are printed edge by edge with
+       the first difference.
+     - tests/test_looptwo.py (replay table and first difference: equal runs, a one-cycle
+       shift, a close decision, garbled and short records), tests/test_model.py (placed edge
+       on edge 13 with a wait of 2 and edge 17 with 6) and tests/test_modelbench.py. The
+       loop bench re-judges model_agreement (CI_AGREE). The codes agree up to the first
+       difference, and the drift after it is the divider lag settling after the release,
+       which the model lacks (pending).
+   * - DR-34
+     - Tracking starts on gear 1's 16-update mean, whose residue of about 0.13 unit takes
+       some 65 cycles to remove and builds a one-sided error.
+     - moderate
+     - Not repaired yet. The shift on a balanced count of gear-1 decisions, or a longer
+       gear 1, is the next step, and the failure note on the late lock of the whole
+       transistor loop still names the start offset as its cause.
+     - None yet (pending gear_handover).
+   * - DR-35
+     - lock_time was taken from the noiseless cold starts alone, for a reason that no longer
+       held.
+     - moderate
+     - The row takes the worse of the noiseless and the noisy sets, eight start phases each,
+       and the bench prints both.
+     - tests/test_modelbench.py picks the worse set in both orders. The model bench at
+       three corners (CI_LOCK, model).
+   * - DR-36
+     - At slow process and -40 C the detector bisection stops on a run that has not decided
+       1.2 ns after the reference edge, and the decision time there is not measured.
+     - serious
+     - Not repaired yet. The decision time for 10, 1 and 0.01 ps of input at every corner,
+       a bisection window as long as the capture and, where needed, a resized sampler are
+       the next step.
+     - None yet (pending crossing_slow_cold_bbpd).
+   * - DR-37
+     - The jitter was taken at one position of the fine code, where the corner happened to
+       put the warm integral, while the first-order modulator makes a slow pattern near some
+       fractions.
+     - serious
+     - The figure is the worst of 16 positions across one fine unit, each printed, with the
+       jitter by source, the noiseless jitter and the phase-noise plot at the worst position.
+       The modulator's pattern is not broken yet.
+     - tests/test_modelbench.py takes the worst position in both orders and runs the
+       sources there. The model bench at three corners (CI_JITTER, model, an estimate from
+       simulated device noise and sensitivities).
+   * - DR-38
+     - The power bench averaged a window in which the DCO had not started and the feedback
+       ran at 140 MHz, so the 14.7 mW left out about 5 mW.
+     - serious
+     - The power run is the loop bench's transistor run with one supply path a block: the
+       same band search, balance point, register writes and placed reference, with a DCO
+       wait of 100 ns. Power is averaged over the four feedback periods after the placed
+       edge, and the bench fails unless each holds 32 DCO cycles and lies within one band
+       step (60.6 ps) of 10 ns.
+     - tests/test_power.py (a window in lock, a worst period in both orders, 7.12 ns
+       periods, 31 and 33 cycles, garbled and missing records). The power bench at typical
+       (CI_POWER).
+   * - DR-39
+     - ngspice folds the set line of the d_cosim build's .spiceinit to lower case, so in a
+       checkout under a folder with capitals vlnggen took the installed shim and the build
+       stopped.
+     - serious
+     - The shim is named by a path relative to the build folder. make deps installs the
+       Debian packages that the benches and tests import, skipped when present, and every
+       build, make lock-typ, make test and .ci/run call it.
+     - tests/test_build.py builds the d_cosim library under a folder with capitals and checks
+       that the project's shim was compiled (it fails on the absolute path). make test and
+       make lock-typ were run in a clean clone under /tmp/NewUser/Lesca with an empty HOME
+       at commit 2827970: 625 passed and 1 xfailed, and the loop bench ran to its figures
+       (locked 1, model_agreement 39.6% before the replay repair, 24.5 CPU minutes).
