@@ -308,6 +308,19 @@ shortened. A run of 136,072 cycles, one Welch segment of 2^17 samples at the 10 
 limit, moved the jitter of two positions by 3.7% and 3.0%. The 16 modulation runs take
 about 6 s in all, so they were left as they were.
 
+With the strobe buffer drawn as one instance a device (lesca_cml2cmos datasheet section),
+every run of lesca_pll got lighter. The bench at typ on commit 6a823a4 took 506 CPU s on a
+lightly loaded machine: DCO reads 122.9 s, balance and detector 55.8 s, divider 8.3 s, code
+steps 60.8 s, start-up 24.6 s, noise sources 74.1 s, disturbance 99.7 s and the model runs
+about 60 s.
+
+The noise sources and the disturbance run are now made after the noiseless cold starts, and
+only where every one of them settles. A start that never settles gives the run length,
+whatever the noisy starts give, and a loop that does not settle has no lock in which to take
+the jitter, the bandwidth or the reference spur. Their runs are then left out, and their
+rows fail for want of a figure. This is what keeps the varactor-inverter fault's three
+reruns within CI (section 8).
+
 The bench stays over its 6 CPU minutes. The parts that it shares with the loop bench, whose
 warm band and integral must stay as they are, take about 355 s of the 699 s on their own
 (the band search with its settled swing 173 s, balance and detector 62 s, divider 16 s,
@@ -324,7 +337,7 @@ same reads with the chord of either sign, the table rises with the fine code, an
 cold starts run through the Verilated logic as for any other table. A start that never
 settles within 5 ps gives the run length, 40 us, as its lock time. The warm runs keep
 their lock output low, so the bench leaves out the jitter and bandwidth figures with the
-reason on stderr and exits 0. The loop bench still stops at such a bank in its band
+reason on stderr and exits 0 (and now stops before those runs, section 7). The loop bench still stops at such a bank in its band
 search.
 
 The fault tests/faults/varactor_inverter.patch takes the inverter out of lesca_varactor,
@@ -352,6 +365,12 @@ verdict of its own on the catch. Without the fault the row is met at the three c
 
 The fine delay is shorter than in the design, since the driver's inverter no longer
 stands between D and the varactors.
+
+Since then the bench stops after the noiseless cold starts where one never settles (section
+7). The patched copy of commit cc66d5a, run by hand at typ (``signoff sim signoff/lesca.toml
+model --corner typ -j 1``), printed lock_time_us 39.9987 against 20, left out the noisy
+starts, the noise sources, the disturbance run, the jitter, the bandwidth and the spur, and
+took 232 CPU s.
 
 9. Results of the whole CI run of commit ca241f2
 ================================================
