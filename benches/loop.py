@@ -663,6 +663,10 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
     altered 2.5 ns after a rising edge, while it is high before and after the move, so that
     no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
     rises, or after cycles.
+
+    lesca_div16's output stage keeps its operating-point state until the strobe clocks its
+    reset, and the operating point can leave the output high, so the run first waits for the
+    output to be low and only then for its rising edge.
     """
     period = 1 / F_REF
     stop = main + (cycles + 2.5) * period
@@ -710,8 +714,11 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         ".save v(CLK_REF) v(xpll.fb) v(xpll.dcop) v(xpll.dcon)" + (" v(lock_monitor)" if hold else ""),
         ".control",
         "set num_threads=1",
-        f"stop when v(xpll.fb) > {level}",
+        f"stop when v(xpll.fb) < {level}",
         f"tran 1p {stop!r} 0 {tmax!r}",
+        "delete all",
+        f"stop when v(xpll.fb) > {level}",
+        "resume",
         "",
         "* first feedback edge, reference buffer delay and the DCO period just before the edge",
         f"meas tran fb_first when v(xpll.fb)={level} rise=1",
