@@ -226,6 +226,23 @@ show the tail of the spread, and at the typical sign-off corner the worst of 30 
 3.33 deg (lesca_cml2cmos section 4), so these figures do not show that the row holds at the
 typical crossings.
 
+The table above was made on the netlist that drew each matched device of lesca_cml2cmos as
+separate instances, which the kit's mismatch treats as optimistic (design review finding
+DR-31). On the netlist with one instance a device, the quad bench at slow_cold and
+fast_hot_low, three samples each, gives the figures below (commit 6457061, schematic). The
+typical crossings were not run again.
+
+.. table:: Quad bench at two crossings, one instance a matched device, three samples (schematic)
+
+   ==========  ===================  =====  =========  ============
+   Row         Figure               Limit  slow_cold  fast_hot_low
+   ==========  ===================  =====  =========  ============
+   quadrature  error_deg, sample 1  max 2  1.31       2.09
+   quadrature  error_deg, sample 2  max 2  3.17       3.33
+   quadrature  error_deg, sample 3  max 2  6.37       3.30
+   quadrature  error_deg, worst     max 2  6.37       3.33
+   ==========  ===================  =====  =========  ============
+
 3.7 Phase detector
 ------------------
 
@@ -318,7 +335,8 @@ The following cases miss a row at a crossing, each listed on signoff/pending:
 
 * the settled read of the dco bench at fast_hot_low, 0.286 MHz against 0.2 MHz
   (crossing_fast_hot_settled),
-* the quadrature at slow_cold, 5.53 deg worst of three samples (crossing_slow_cold_quad),
+* the quadrature at slow_cold, 6.37 deg worst of three samples on the netlist with one
+  instance a matched device, and 3.33 deg at fast_hot_low (crossing_slow_cold_quad),
 * the detector's bisection at slow_cold, which stops the bbpd, model and loop benches
   (crossing_slow_cold_bbpd),
 * the loop bench at fast_hot_low, whose placed first error lies 0.18 ps outside its window
