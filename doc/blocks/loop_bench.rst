@@ -337,6 +337,12 @@ below. Each figure is the model's replay against the transistor run of the same 
             the warm integral
    5        As 4, with the offset taken at the mean fine code held over     23.7, 3.3, 20.9
             the transistor run's frequency measure (section 1)
+   6        As 5, with the detector's pull on the feedback edge from the    17.0, 35.8, 5.0
+            balance runs of step 2 added to the model's error (replayed
+            offline on the records of attempt 5)
+   7        As 6, with the warm band's fine gain from the model bench's     4.5, 25.3, 7.5
+            fine step run in place of the chord (replayed offline on the
+            records of attempt 5)
    =======  ==============================================================  ====================
 
 Attempts 4 and 5 were made on the transistor runs of the loop bench at commits a55f103
@@ -404,10 +410,72 @@ offset is taken. The two terms take opposite signs. At slow they nearly cancel (
 against 4.5 ps of tank by cycle 8), which is why the figure there is 3.25%, while at typ the
 tank term takes up 1.1 of the 3.0 ps and at fast it takes up none.
 
-The row stays pending with 23.7% at typ and 20.9% at fast. No further attempt was made. The
-remaining difference is the dividers' settling after their release, which the model does
-not hold and which no block run of the bench measures, and taking it from the transistor
-run would fit the model to the result that it is compared with.
+The divider lag does not settle with the time since the release. It follows the error of the
+edge, falling by about a fifth of the error's fall while the edge is late, and it levels off
+once the error passes zero, after cycle 5 at typ and cycle 6 at fast. At fast it also rises
+from the unplaced to the placed edge. The balance runs of step 2 show the same pull of the
+detector on its feedback input. Their decks differ only in the reference edge, and their
+feedback edge comes later at VDD/2 the further the clock leads it, at typ by 2.6 ps at an
+offset t_fb - t_ck of +14 ps and by 5.7 ps at +30 ps against the runs at the balance point.
+The table below takes that pull at each cycle's error and compares it with the lag on the
+transistor record (loop bench runs of attempt 5, schematic), both counted from cycle 0.
+
+.. table:: Change of the divider lag and of the balance runs' pull from cycle 0, in ps
+
+   ======  ============  =============  =============  ==============
+   Corner  Lag, cycle 5  Pull, cycle 5  Lag, cycle 10  Pull, cycle 10
+   ======  ============  =============  =============  ==============
+   typ     -3.01         -3.41          -3.24          -3.58
+   slow    -2.77         -3.26          -4.39          -5.32
+   fast    -3.34         -4.04          -3.83          -4.79
+   ======  ============  =============  =============  ==============
+
+The balance runs' pull is 10 to 25% larger than the lag change of the transistor run, and
+it has the same course at every corner.
+
+Attempt 6 gives the model that pull. Its parameter file takes the balance runs' feedback
+edge times less their time at the balance point, as a table over the offset, with runs
+less than 0.5 ps apart averaged since the bisection's last runs differ by a few fs. The
+model adds the pull at the edge's own offset to its error at the detector, and the
+reference placement takes it out again. The pull is zero at the balance point, so the
+decisions do not change. The attempt was replayed offline with the model built from it, on
+the saved records of attempt 5, and gave 17.0%, 35.8% and 5.0%. At typ and fast both runs
+take the same decisions, codes and bands on every edge. At slow the model runs ahead by
+about 0.5 ps a cycle from cycle 1 at the same code, which is the tank term above with
+nothing left to cancel it, and the runs part on edge 20 (cycle 7).
+
+Attempt 7 adds to attempt 6 the fine gain of the model bench's fine step run (-0.570,
+-0.526 and -0.627 MHz a unit at typ, slow and fast) in place of the chord of the table
+(-0.630, -0.575 and -0.678 MHz a unit). The replay's warm band takes that gain through the
+table's frequency at the offset point, so the offset keeps its value and a unit of code
+moves the model's tank as far as the step run moves the transistor tank. Replayed the same
+way, it gave 4.5%, 25.3% and 7.5%. The runs part on edge 20 at slow and edge 19 at fast.
+
+Two more replays were made on the same records as checks, not as attempts. The step run's
+gain without the pull gave 34.0%, 6.9% and 25.2%. The pull with the offset taken from the
+DCO read at the code nearest the warm integral (section 2) in place of the transistor run
+gave 30.2%, 3.3% and 40.5%. That read lies 0.24, 0.20 and 0.32 MHz below the replay's offset
+at typ, slow and fast. At slow it comes close to where the tank runs after the release, and
+at typ and fast it lies about 0.17 and 0.32 MHz below it.
+
+Two block runs test the explanations given before these attempts, a settling of the dividers
+after their release and a tank slowed by the running dividers, and neither has an input to
+give. Both were run by hand with the bench's decks on the records' netlist (schematic). A
+106 ns run of the divider deck of step 3 at typ, with the detector's clock held high, gave a
+lag of 49.85 ps on the first OUT edge after the release and 49.80 ps on each of the nine
+after it, so the dividers do not settle after their release. A DCO read at the warm code
+with the dividers running, against the same read with them held (section 2's deck), moved
+the tank by +0.004 MHz at typ and -0.018 MHz at slow, far short of the 0.13 to 0.23 MHz by
+which the slow tank falls. At fast the two halves of each read differ by 0.4 MHz, so that
+pair resolves nothing. The held reads repeat the saved reads within 0.001 MHz. These runs
+took 225 CPU s for the divider and 184 s for the six reads.
+
+No attempt brings all three corners within 20%, so the model and the bench are left as they
+were and the row stays pending. What remains is the tank at slow. Against the model at the
+same code its frequency falls by 0.24 MHz from 157 to 197 ns into the run, across the window
+where the offset is taken, and it keeps falling for 40 ns after the release at 187 ns. No
+block run of the bench follows the tank over that time, and taking the drift from the
+transistor run's compared cycles would fit the model to the result that it is compared with.
 
 The runs of attempt 5 took 1887, 1579 and 1852 CPU s (user plus system) at typ, slow and
 fast on a loaded machine, the runs at typ and fast side by side, against 1480 s for the run
@@ -420,8 +488,10 @@ model run of 60 cycles.
 8. Open points
 ==============
 
-The gain rule takes the chord gain of the fine bank. The model holds the feedback delay
-constant, while the transistor run's divider lag falls by 3.2, 4.4 and 3.8 ps at typ, slow
-and fast over the ten cycles after the placed edge. A block run of the dividers from their
-release, on lesca_pll's supply and bias, would measure that settling without the transistor
-loop.
+The gain rule takes the chord gain of the fine bank, which is 8 to 10% above the gain of the
+model bench's fine step run at every corner. The model holds the feedback delay constant
+and leaves out the detector's pull on the feedback edge, which comes up to 12 ps later when
+the reference leads it (section 7). Attempts 6 and 7 add the pull in offline replays only.
+At slow the tank is still settling when the replay's offset is taken. A fixed-code run
+of lesca_pll over the transistor run's 300 ns from the DCO's enable would measure that drift
+without the transistor loop.
