@@ -355,7 +355,8 @@ a row says the model.
        by size and length or by retiming, so the row stays pending.
      - tests/test_matched.py fails a matched block written as parallel instances of one
        device (split, single and garbled cases, and both product netlists). The quad bench
-       with 30 samples a corner gives the row's figure (CI_QUAD).
+       with 30 samples a corner gives 4.15, 4.61 and 3.81 deg at typ, slow and fast (whole CI
+       run of commit CI_COMMIT), and the row stays pending.
    * - DR-32
      - A reversed fine gain stopped the model bench in its band search, so a varactor driver
        without its inverter gave a bench error and no failing row.
@@ -367,7 +368,8 @@ a row says the model.
        disturbance runs are left out and their rows fail for want of a figure.
      - The [[fault]] varactor_inverter (its patch takes the inverter out of the varactor
        unit's driver) fails spec:lock_time: 39.9987 us at typ in a run by hand of the
-       patched copy of commit cc66d5a (232 CPU s), and CI_FAULT. tests/test_modelbench.py
+       patched copy of commit cc66d5a (232 CPU s), and the whole CI run of commit CI_COMMIT,
+       whose faults group caught all three faults. tests/test_modelbench.py
        and tests/test_loop.py cover the reversed band search, the signed table and the
        early stop.
    * - DR-33
@@ -382,9 +384,11 @@ a row says the model.
      - tests/test_looptwo.py (replay table and first difference: equal runs, a one-cycle
        shift, a close decision, garbled and short records), tests/test_model.py (placed edge
        on edge 13 with a wait of 2 and edge 17 with 6) and tests/test_modelbench.py. The
-       loop bench re-judges model_agreement (CI_AGREE). The codes agree up to the first
-       difference, and the drift after it is the divider lag settling after the release,
-       which the model lacks (pending).
+       loop bench re-judges model_agreement: 12.7, 2.6 and 23.2% at typ, slow and fast
+       (whole CI run of commit CI_COMMIT), met at typ and slow. Seven attempts are recorded
+       in the loop bench datasheet section. The drift of the feedback edge that remains is
+       the detector's pull on it, which the model leaves out, and the slow tank's drift
+       after the DCO's enable (pending).
    * - DR-34
      - Tracking starts on gear 1's 16-update mean, whose residue of about 0.13 unit takes
        some 65 cycles to remove and builds a one-sided error.
@@ -400,7 +404,8 @@ a row says the model.
      - The row takes the worse of the noiseless and the noisy sets, eight start phases each,
        and the bench prints both.
      - tests/test_modelbench.py picks the worse set in both orders. The model bench at
-       three corners (CI_LOCK, model).
+       three corners: 14.46, 13.83 and 13.83 us at typ, slow and fast, the noisy set the worse
+       at typ (whole CI run of commit CI_COMMIT, model).
    * - DR-36
      - At slow process and -40 C the detector bisection stops on a run that has not decided
        1.2 ns after the reference edge, and the decision time there is not measured.
@@ -418,8 +423,9 @@ a row says the model.
        jitter by source, the noiseless jitter and the phase-noise plot at the worst position.
        The modulator's pattern is not broken yet.
      - tests/test_modelbench.py takes the worst position in both orders and runs the
-       sources there. The model bench at three corners (CI_JITTER, model, an estimate from
-       simulated device noise and sensitivities).
+       sources there. The model bench at three corners: 1.021, 0.914 and 1.092 ps at typ, slow and fast, each worst at
+       fraction 0 of the fine unit (whole CI run of commit CI_COMMIT, model, an estimate
+       from simulated device noise and sensitivities).
    * - DR-38
      - The power bench averaged a window in which the DCO had not started and the feedback
        ran at 140 MHz, so the 14.7 mW left out about 5 mW.
@@ -430,8 +436,8 @@ a row says the model.
        edge, and the bench fails unless each holds 32 DCO cycles and lies within one band
        step (60.6 ps) of 10 ns.
      - tests/test_power.py (a window in lock, a worst period in both orders, 7.12 ns
-       periods, 31 and 33 cycles, garbled and missing records). The power bench at typical
-       (CI_POWER).
+       periods, 31 and 33 cycles, garbled and missing records). The power bench at typical:
+       18.61 mW, of which the DCO 5.95 mW (whole CI run of commit CI_COMMIT).
    * - DR-39
      - ngspice folds the set line of the d_cosim build's .spiceinit to lower case, so in a
        checkout under a folder with capitals vlnggen took the installed shim and the build

@@ -43,11 +43,11 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit ca241f2 (`bash .ci/run` on a clean clone with an empty HOME, 26 minutes on
-8 cores, 171 CPU minutes), which ended SIGNOFF OPEN with every failing row on the pending
-list. Transistor figures are from the schematic, and model figures are estimates from
-simulated device noise and sensitivities. Rows not met or not built are listed in
-`signoff/pending`, which CI prints.
+CI run of commit CI_COMMIT (`bash .ci/run` on a clean clone with an empty HOME, CI_WALL
+minutes on 8 cores, CI_CPU CPU minutes), which ended SIGNOFF OPEN with every failing row on
+the pending list and its three faults caught. Transistor figures are from the schematic, and
+model figures are estimates from simulated device noise and sensitivities. Rows not met or
+not built are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -56,13 +56,13 @@ simulated device noise and sensitivities. Rows not met or not built are listed i
 | band_overlap | ≥ 0.1 MHz | 17.0 | 11.0 | 23.0 | schematic |
 | bank_q | ≥ 40 | 203 | 136 | 265 | schematic |
 | lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, with a behavioural settling run |
-| model_agreement | ≤ 20 % | 39.6 | 21.2 | 22.6 | model and schematic, pending |
-| power | ≤ 40 mW | 14.7 | – | – | schematic, logic from synthesis, DCO not yet in lock (DR-38) |
-| lock_time | ≤ 20 us | 13.8 | 14.5 | 13.8 | model |
-| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.597 | 0.530 | 0.662 | model, estimate |
-| reference_spur | ≤ -40 dBc | -67.4 | -68.7 | -67.7 | model |
-| bandwidth | 1 to 4 MHz | 3.18 | 2.72 | 3.25 | model |
-| quadrature | ≤ 2 deg | 3.32 | 3.46 | 2.66 | schematic, 30 samples a corner, pending |
+| model_agreement | ≤ 20 % | 12.7 | 2.6 | 23.2 | model and schematic, pending at fast |
+| power | ≤ 40 mW | 18.6 | – | – | schematic in lock (DCO 5.95 mW), logic from synthesis |
+| lock_time | ≤ 20 us | 14.5 | 13.8 | 13.8 | model, worse of noiseless and noisy starts |
+| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 1.021 | 0.914 | 1.092 | model, estimate, worst of 16 fine positions |
+| reference_spur | ≤ -40 dBc | -66.6 | -73.3 | -76.1 | model |
+| bandwidth | 1 to 4 MHz | 3.18 | 2.83 | 2.92 | model |
+| quadrature | ≤ 2 deg | 4.15 | 4.61 | 3.81 | schematic, 30 samples a corner, one instance a matched device, pending |
 | logic_bench | 0 | 0 | – | – | model with the Verilated logic |
 | calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
 | reset_test | 0 | 0 | – | – | Icarus, RTL and kit-cell netlist |
@@ -71,7 +71,13 @@ simulated device noise and sensitivities. Rows not met or not built are listed i
 | divider_speed | ≥ 1 | 2.71 | 1.98 | 3.51 | schematic |
 | settled_read | ≤ 0.2 MHz | 0.018 | 0.009 | 0.153 | schematic |
 | startup_bias | ≤ 500 ns | 10.7 | 15.1 | 7.4 | schematic |
-| startup_dco | ≤ 300 ns | 29.5 | 48.6 | 19.7 | schematic |
+| startup_dco | ≤ 300 ns | 29.7 | 47.2 | 20.6 | schematic |
+
+The jitter is the worst of 16 positions of the warm integral across one fine unit, and at
+every corner it is worst where the integral's fraction is zero, where the first-order
+modulator makes a slow pattern (pending jitter_modulator_pattern). The stretch row is
+missed at typ and fast. The three faults are a reversed band search (logic bench), a bank
+without its top bit (bank_q) and a varactor driver without its inverter (lock_time).
 
 loop.locked comes from two runs, as the specification allows. The settling run has the
 oscillator and dividers behavioural, fitted to transistor runs at the corner, with the
@@ -79,10 +85,10 @@ detector and reference buffer on transistors and the logic in d_cosim, for up to
 cycles. The transistor run is the whole lesca_pll on transistors with the logic in
 d_cosim, for ten reference cycles after a placed first error of 20 ps. locked is 1 only
 when both pass (loop bench datasheet section). The whole transistor loop of up to 300
-cycles runs outside CI (`make loop-whole`). The transistor run's margins are small at two
-points, both listed in `signoff/pending`: the placed first error at typical (15.10 ps, for
-a window from 15 to 25 ps) and the fall of the error at fast, which a warm integral 0.2 unit
-lower, still within the reads' tolerance, made fail.
+cycles runs outside CI (`make loop-whole`). The placed first error lies 2.0 to 3.2 ps inside
+its window of 15 to 25 ps (22.95, 21.80 and 21.82 ps at typ, slow and fast), and the fall of
+the error at fast has a small margin against the warm integral, both listed in
+`signoff/pending`.
 
 The divider_speed figures come from a bisection in six steps, which resolves 109 MHz and
 reports the highest frequency that passed, so they read up to 3% below the nine-step figures
