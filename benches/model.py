@@ -305,9 +305,11 @@ def measure(conditions, mode="model"):
     lap("detector")
     divider = loopsettle.measure_divider(conditions)
     lap("divider")
+    # the replay runs with a settled DCO, so it needs no start-up
+    replay = mode == "loop"
     steps = measure_steps(conditions, band, integral)
     lap("steps")
-    startup = measure_startup(conditions, band, integral, steps["swing_v"])
+    startup = None if replay else measure_startup(conditions, band, integral, steps["swing_v"])
     lap("startup")
     measured = {
         "corner": conditions.corner,
@@ -331,7 +333,7 @@ def measure(conditions, mode="model"):
         "cpu": spent,
     }
     path = conditions.folder / f"model_{conditions.corner}.params"
-    path.write_text(modelmeasure.parameter_text(measured, noise=False))
+    path.write_text(modelmeasure.parameter_text(measured, noise=False, settled=replay))
     measured["parameters"] = path
     for label, seconds in spent.items():
         note(f"CPU s {label}: {seconds:.1f}")
@@ -560,7 +562,8 @@ def print_measured(measured):
     spicebench.figure("decision_ps", measured["decision_s"] * 1e12)
     spicebench.figure("fine_delay_ps", measured["fine_delay_s"] * 1e12)
     spicebench.figure("band_delay_ps", measured["band_delay_s"] * 1e12)
-    spicebench.figure("startup_dco_ns", measured["startup_dco_s"] * 1e9)
+    if measured["startup_dco_s"] is not None:
+        spicebench.figure("startup_dco_ns", measured["startup_dco_s"] * 1e9)
 
 
 # ============================================================================

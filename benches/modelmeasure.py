@@ -117,21 +117,27 @@ def check_table(table):
 DELAYS = ("fine_delay_s", "band_delay_s", "feedback_delay_s", "reference_delay_s", "decision_s", "startup_dco_s")
 
 
-def parameter_text(values, noise=True):
+SETTLED_OUT = ("startup_dco_s",)
+
+
+def parameter_text(values, noise=True, settled=False):
     """Text of the model's parameter file from a dict of measured values; a missing or absurd value raises.
 
     Without noise the file holds no noise sources, and the model can then run only with its noise off.
+    With settled it holds no DCO start-up delay, for a replay with a settled DCO, and the model
+    refuses a DCO start that needs one.
     """
     if not isinstance(values, dict):
         raise BenchError("the parameters must be a dict")
-    for key in ("corner", "table", "balance_s") + (("sources",) if noise else ()) + DELAYS:
+    delays = tuple(key for key in DELAYS if not (settled and key in SETTLED_OUT))
+    for key in ("corner", "table", "balance_s") + (("sources",) if noise else ()) + delays:
         if key not in values:
             raise BenchError(f"parameter {key} is missing")
     corner = values["corner"]
     if not isinstance(corner, str) or not NAME.match(corner):
         raise BenchError(f"corner {corner!r} is not a name")
     table = check_table(values["table"])
-    for key in DELAYS:
+    for key in delays:
         value = finite(key, values[key])
         if not 0 < value < 1e-6:
             raise BenchError(f"{key} is {value!r} s, not between 0 and 1 us")
@@ -140,9 +146,9 @@ def parameter_text(values, noise=True):
         raise BenchError(f"balance_s {balance!r} s lies beyond 100 ps")
     lines = [f"{'corner':<18}{corner}", f"{'f_ref_hz':<18}{F_REF:.6g}"]
     lines += [f"{'dco_band':<18}{band:<3} {low:<15.10g} {high:.10g}" for band, low, high in table]
-    lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[:4]]
+    lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[:4] if key in delays]
     lines += [f"{'balance_s':<18}{balance:.6g}"]
-    lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[4:]]
+    lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[4:] if key in delays]
     if noise:
         lines += [source_line(source) for source in check_sources(values["sources"])]
     return "\n".join(lines) + "\n"

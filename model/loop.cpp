@@ -77,6 +77,8 @@ Loop::Loop(const Parameters& parameters, const Options& options)
     if (options_.writes_only) {
         for (const auto& write : options_.writes) host_.push_back({HostStep::write, write.address, write.value, 0});
     } else if (warm) {
+        if (!std::isfinite(parameters_.startup_dco))
+            throw std::runtime_error("a warm start of the model's own needs startup_dco_s, which the parameter file lacks");
         int dco_wait = std::clamp(static_cast<int>(std::ceil(parameters_.startup_dco * parameters_.f_ref)) + 2, 2, 255);
         int integral = static_cast<int>(std::lround(options_.warm_integral * 512.0));
         host_.push_back({HostStep::write, WAITS, (dco_wait << 8) | WARM_BIAS_WAIT, 0});
@@ -94,6 +96,14 @@ Loop::Loop(const Parameters& parameters, const Options& options)
 
 Loop::~Loop() {
     logic_->final();
+}
+
+// ---------------------------------------------------------------- DCO start
+double Loop::dco_start() const {
+    if (options_.settled_dco) return 0.0;
+    if (!std::isfinite(parameters_.startup_dco))
+        throw std::runtime_error("the DCO starts, and the parameter file gives no startup_dco_s");
+    return parameters_.startup_dco;
 }
 
 void Loop::schedule(double time, Kind kind, long cycle, int value) {
@@ -299,7 +309,7 @@ void Loop::watch_outputs() {
     if (band != band_out_) schedule(now_ + parameters_.band_delay, Kind::band, 0, band);
     if (fine != fine_out_) schedule(now_ + parameters_.fine_delay, Kind::fine, 0, fine);
     // A settled DCO runs from its enable, as the transistor run's tank does after its long wait
-    if (dco_en && !dco_en_out_) schedule(now_ + (options_.settled_dco ? 0.0 : parameters_.startup_dco), Kind::dco_on);
+    if (dco_en && !dco_en_out_) schedule(now_ + dco_start(), Kind::dco_on);
     if (!dco_en && dco_en_out_) schedule(now_, Kind::dco_off);
     band_out_ = band;
     fine_out_ = fine;
@@ -507,7 +517,7 @@ void Loop::run(std::vector<Row>& rows) {
     fine_out_ = fine_applied_ = __builtin_popcountll(static_cast<unsigned long long>(logic_->fine));
     dco_en_out_ = logic_->dco_en;
     div_rst_n_out_ = logic_->div_rst_n;
-    if (dco_en_out_) schedule(parameters_.startup_dco, Kind::dco_on);
+    if (dco_en_out_) schedule(dco_start(), Kind::dco_on);
 
     rows.reserve(options_.cycles);
     next_rise_cycle_ = 0;

@@ -112,6 +112,7 @@ private:
     };
 
     void schedule(double time, Kind kind, long cycle = 0, int value = 0);
+    double dco_start() const;
     double reference_edge(long cycle) const;
     double nominal_edge(long cycle) const;
 

@@ -108,8 +108,11 @@ Parameters read_parameters(const std::string& path) {
 
     // ---------------------------------------------------------------- completeness
     if (!seen.count("corner")) throw ParameterError(path + ": missing key corner");
+    // A replay with a settled DCO is given no start-up delay, and the model refuses a DCO
+    // start that needs one.
+    const std::set<std::string> optional = {"startup_dco_s"};
     for (const auto& [key, value] : scalars)
-        if (!seen.count(key)) throw ParameterError(path + ": missing key " + key);
+        if (!seen.count(key) && !optional.count(key)) throw ParameterError(path + ": missing key " + key);
     for (int band = 0; band < BANDS; ++band)
         if (!band_seen[band]) throw ParameterError(path + ": missing dco_band " + std::to_string(band));
 

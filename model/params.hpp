@@ -4,6 +4,7 @@
 #pragma once
 
 #include <array>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -35,7 +36,7 @@ struct Parameters {
     double reference_delay = 0.0;
     double balance = 0.0;
     double decision = 0.0;
-    double startup_dco = 0.0;
+    double startup_dco = std::numeric_limits<double>::quiet_NaN();
     std::vector<FrequencyNoise> frequency_noise;
     std::vector<TimeJitter> time_jitter;
 

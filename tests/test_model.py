@@ -241,3 +241,22 @@ def test_missing_parameter_file_fails(tmp_path):
 def test_bad_command_line_fails(tmp_path, arguments):
     result = run(tmp_path, CASES / "model_exact.params", *arguments, check=False)
     assert result.returncode != 0
+
+
+# ---------------------------------------------------------------- settled replay parameters
+def test_a_settled_replay_runs_without_a_start_up_delay(tmp_path):
+    settled = run(tmp_path, CASES / "model_settled.params", *wrapper_start("0x0202", "--settled-dco"))
+    full = run(tmp_path, CASES / "model_nominal.params", *wrapper_start("0x0202", "--settled-dco"))
+    assert list(column(settled, "error_s")[:20]) == list(column(full, "error_s")[:20])
+    assert edges_with_error(settled)[:2] == [12, 13]
+
+
+@pytest.mark.parametrize("arguments", [
+    wrapper_start("0x0202"),
+    ["--mode", "cold", "--cycles", "3000", "--seed", "1", "--noise", "none"],
+    ["--mode", "warm", "--band", "15", "--integral", "45.77", "--first-error", "20e-12", "--cycles", "30",
+     "--seed", "1", "--noise", "none"],
+])
+def test_a_dco_start_without_its_delay_fails(tmp_path, arguments):
+    result = run(tmp_path, CASES / "model_settled.params", *arguments, check=False)
+    assert result.returncode != 0 and "startup_dco_s" in result.stderr

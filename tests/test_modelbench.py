@@ -819,15 +819,22 @@ def stand_in_blocks(tmp_path, monkeypatch):
                         lambda conditions, balance: {"reference_delay_s": 105e-12, "decision_s": 290e-12})
     monkeypatch.setattr(model.loopsettle, "measure_divider",
                         lambda conditions: {"strobe_delay_s": 150e-12, "out_delay_s": 212e-12})
-    monkeypatch.setattr(model, "measure_steps", lambda conditions, band, integral: {
-        "fine_delay_s": 408e-12, "band_delay_s": 2.5e-9, "fine_step_hz_per_unit": -0.57e6,
-        "band_bit0_step_hz": -18e6, "swing_v": 0.85})
-    monkeypatch.setattr(model, "measure_startup", lambda conditions, band, integral, swing: 23.6e-9)
+    def steps(conditions, band, integral):
+        return {"fine_delay_s": 408e-12, "band_delay_s": 2.5e-9, "fine_step_hz_per_unit": -0.57e6,
+                "band_bit0_step_hz": -18e6, "swing_v": 0.85}
+
+    def startup(conditions, band, integral, swing):
+        runs.append("startup")
+        return 23.6e-9
+
+    runs = []
+    monkeypatch.setattr(model, "measure_steps", steps)
+    monkeypatch.setattr(model, "measure_startup", startup)
     monkeypatch.setattr(model, "noise_sources",
                         lambda conditions, band, integral: [("fm", "dco_core", 0.8, 444.0), ("tj", "bbpd", 7e-14)])
     monkeypatch.setattr(model.spur, "disturbance", lambda conditions, band, integral: ("time", "deviation"))
     monkeypatch.setattr(model.spur, "spur_dbc", lambda time, deviation, f_ref: -67.4)
-    conditions = type("Conditions", (), {"folder": tmp_path, "corner": "typ"})()
+    conditions = type("Conditions", (), {"folder": tmp_path, "corner": "typ", "runs": runs})()
 
     def read_from(shape):
         monkeypatch.setattr(loop, "dco_frequency", lambda conditions, band, units: shape(band, units))
@@ -865,3 +872,31 @@ def test_loop_mode_gives_the_same_parameters_as_model_mode(stand_in_blocks):
     model_values = model.measure(conditions, "model")
     for key in ("warm_band", "warm_integral", "fine_gain_hz_per_unit", "table", "simulated", "balance_s"):
         assert loop_values[key] == model_values[key]
+
+
+def test_loop_mode_leaves_out_the_start_up(stand_in_blocks):
+    conditions, read_from = stand_in_blocks
+    read_from(tank)
+    measured = model.measure(conditions, "loop")
+    text = measured["parameters"].read_text()
+    assert "startup_dco_s" not in text
+    assert "band_delay_s" in text and "fine_delay_s" in text and "decision_s" in text
+    assert conditions.runs == []
+    model.measure(conditions, "model")
+    assert conditions.runs == ["startup"]
+    text = measured["parameters"].read_text()
+    assert "band_delay_s" in text and "startup_dco_s" in text
+
+
+def test_a_settled_parameter_file_needs_every_other_delay():
+    values = {"corner": "typ", "table": [(band, 3.3e9 - 19e6 * band, 3.26e9 - 19e6 * band) for band in range(32)],
+              "balance_s": 3e-12, "fine_delay_s": 4e-10, "feedback_delay_s": 3.6e-10, "reference_delay_s": 1e-10,
+              "decision_s": 2.9e-10}
+    values["band_delay_s"] = 2.5e-9
+    text = modelmeasure.parameter_text(values, noise=False, settled=True)
+    assert "startup_dco_s" not in text and "band_delay_s" in text
+    with pytest.raises(spicebench.BenchError, match="startup_dco_s"):
+        modelmeasure.parameter_text(values, noise=False)
+    del values["fine_delay_s"]
+    with pytest.raises(spicebench.BenchError, match="fine_delay_s"):
+        modelmeasure.parameter_text(values, noise=False, settled=True)
