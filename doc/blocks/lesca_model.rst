@@ -128,7 +128,10 @@ The DCO frequency holds between events and is
 where b and k are the band and the number of fine units on as they act on the tank, and
 the noise terms df_i are those of the fm sources. The phase is phi(t) = integral of f dt,
 in DCO cycles. The DCO gives no edges before dco_en and starts startup_dco_s after the
-clk_ref edge that raises it, or on that edge with --settled-dco. A starting DCO takes, within one STB0 period, the phase of an
+clk_ref edge that raises it, or on that edge with --settled-dco. startup_dco_s may be left
+out of a parameter file only for --settled-dco runs: a run that needs the start-up delay
+without it stops with an error. The loop bench's replay is such a run, so its loop mode
+writes no startup_dco_s and skips the DCO start-up run that measures it. A starting DCO takes, within one STB0 period, the phase of an
 oscillator that has run since t = 0 at its start-up frequency, so --start-phase moves the
 divider against the reference. The DCO stops at once when dco_en falls.
 
