@@ -406,8 +406,12 @@ def first_difference(table, within_ps=CLOSE_PS):
     transistor, model = table["transistor"], table["model"]
     if transistor["early"].size != model["early"].size or transistor["early"].size == 0:
         raise MeasureError("the two runs cover different edges")
-    differs = np.zeros(transistor["early"].size, dtype=bool)
-    for key in ("early", "fine", "band"):
+
+    # Decisions count only on edges with a feedback edge. Before the DCO runs the detector
+    # samples a held feedback level, which the logic does not act on and the model does not model.
+    timed = np.isfinite(transistor["error_ps"])
+    differs = timed & (transistor["early"] != model["early"])
+    for key in ("fine", "band"):
         differs |= transistor[key] != model[key]
     close = np.nonzero(np.abs(np.nan_to_num(transistor["error_ps"], nan=np.inf)) <= within_ps)[0]
     if not np.any(differs):

@@ -167,6 +167,16 @@ def test_one_cycle_shift_of_the_codes_is_found():
     assert loopmeasure.first_difference(replay_case("shift")) == (10, False)
 
 
+def test_decisions_on_a_held_feedback_do_not_count():
+    assert loopmeasure.first_difference(replay_case("held_feedback")) == (None, False)
+
+
+def test_decision_on_a_timed_edge_counts():
+    table = replay_case("held_feedback")
+    table["model"]["early"][13] = 1 - table["transistor"]["early"][13]
+    assert loopmeasure.first_difference(table) == (13, False)
+
+
 @pytest.mark.parametrize("name", ["close", "close_early"])
 def test_difference_on_a_close_decision_is_explained(name):
     assert loopmeasure.first_difference(replay_case(name)) == (18, True)

@@ -68,8 +68,10 @@ band set on that edge. The transistor run's decision is the logic's captured dec
 at the balance point, so its decision is early exactly where its error is negative. The
 print adds the transistor run's divider lag, the time from the last rising tank crossing
 to each feedback edge, because the model holds its feedback delay constant.
-replay_first_difference is the first edge on which decision, code or band differ (-1 where
-none does), and replay_close_before_difference is 1 where a transistor decision within
+replay_first_difference is the first edge on which code or band differ, or a decision on an
+edge with a feedback edge (-1 where none does). Decisions on the edges before the first
+feedback edge are left out, since the detector then samples a held feedback level that the
+logic does not act on and the model does not model. replay_close_before_difference is replay_close_before_difference is 1 where a transistor decision within
 0.1 ps of the balance point comes on or before it, since such a decision can go either way.
 The agreement figure ``loopmeasure.step_error_pct`` is the sum over the eleven errors from
 the placed edge of the absolute difference between the model's error and the transistor
@@ -203,7 +205,7 @@ is locked and the transistor run passes every rule of section 3.
    replay_placed_edge                  Reference edge of the placed edge, counted from
                                        the one before the reset release
    replay_first_difference             First edge on which the two runs differ in
-                                       decision, code or band, -1 for none
+                                       code, band or timed decision, -1 for none
    replay_close_before_difference      1 where a transistor decision within 0.1 ps of
                                        the balance point comes on or before that edge
    step_error_pct                      Agreement of the model's replay (section 1)
@@ -396,6 +398,16 @@ is on edge 19 (cycle 6), where the transistor run decided early at +0.379 ps and
 late at +4.23 ps, and at slow on edge 21 (cycle 8), early at +1.256 ps against late at
 +0.790 ps. Neither of these transistor decisions lies within 0.1 ps of the balance point of
 the bbpd bisection.
+
+Since the transistor run waits for its feedback output to be low, its detector decides
+early on edges 2 to 11, while the feedback is held low, and the model decides late. The
+bench counted those decisions and printed edge 2 as the first difference at every corner
+in the whole CI run of commit 88e66d2 (failure note on the replay's decisions on a held
+feedback). The rule now leaves them out. Applied to that run's saved replay tables, it
+gives edge 23 (cycle 10) at typ, where the transistor run decided early at -1.933 ps and
+the model late at +1.688 ps, none at slow over the eleven cycles, and edge 19 (cycle 6) at
+fast, early at +0.642 ps against late at +4.310 ps. The codes and bands of both runs agree
+on every edge at every corner.
 
 With the codes the same, the growth of the model's error less the transistor run's is
 accounted for cycle by cycle by two terms measured on the transistor record. The first is

@@ -71,6 +71,15 @@ def close_case(transistor_error, model_error, close_cycle=CLOSE_CYCLE, differenc
     return theirs, ours
 
 
+def held_feedback(rows):
+    """Transistor decisions flipped on the edges before the first feedback edge, where the detector
+    samples a held feedback level."""
+    theirs = [list(row) for row in rows]
+    for edge in range(2, UNPLACED):
+        theirs[edge][1] = 1 - theirs[edge][1]
+    return theirs
+
+
 def table(theirs, ours):
     return [(*mine, *other) for mine, other in zip(theirs, ours)]
 
@@ -82,6 +91,7 @@ CASES = {
     "close_early": table(*close_case(-0.08, +0.30)),
     "wide": table(*close_case(+0.15, -0.40)),
     "after_difference": table(*close_case(+0.05, -0.40, difference_cycle=2)),
+    "held_feedback": table(held_feedback(transistor()), model_of(transistor())),
 }
 
 
