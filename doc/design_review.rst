@@ -356,7 +356,7 @@ a row says the model.
      - tests/test_matched.py fails a matched block written as parallel instances of one
        device (split, single and garbled cases, and both product netlists). The quad bench
        with 30 samples a corner gives 4.15, 4.61 and 3.81 deg at typ, slow and fast (whole CI
-       run of commit CI_COMMIT), and the row stays pending.
+       run of commit 6e0c9be), and the row stays pending.
    * - DR-32
      - A reversed fine gain stopped the model bench in its band search, so a varactor driver
        without its inverter gave a bench error and no failing row.
@@ -368,7 +368,7 @@ a row says the model.
        disturbance runs are left out and their rows fail for want of a figure.
      - The [[fault]] varactor_inverter (its patch takes the inverter out of the varactor
        unit's driver) fails spec:lock_time: 39.9987 us at typ in a run by hand of the
-       patched copy of commit cc66d5a (232 CPU s), and the whole CI run of commit CI_COMMIT,
+       patched copy of commit cc66d5a (232 CPU s), and the whole CI run of commit 6e0c9be,
        whose faults group caught all three faults. tests/test_modelbench.py
        and tests/test_loop.py cover the reversed band search, the signed table and the
        early stop.
@@ -380,12 +380,12 @@ a row says the model.
      - The replay makes the d_cosim wrapper's own register writes, read from its write table,
        from the wrapper's first edge with a settled DCO, and the bench fails where the
        placed edge comes on another reference edge. Both runs are printed edge by edge with
-       the first difference.
+       the first difference, in which decisions count only on edges with a feedback edge.
      - tests/test_looptwo.py (replay table and first difference: equal runs, a one-cycle
-       shift, a close decision, garbled and short records), tests/test_model.py (placed edge
+       shift, a close decision, decisions on a held feedback, garbled and short records), tests/test_model.py (placed edge
        on edge 13 with a wait of 2 and edge 17 with 6) and tests/test_modelbench.py. The
        loop bench re-judges model_agreement: 12.7, 2.6 and 23.2% at typ, slow and fast
-       (whole CI run of commit CI_COMMIT), met at typ and slow. Seven attempts are recorded
+       (whole CI run of commit 6e0c9be), met at typ and slow. Seven attempts are recorded
        in the loop bench datasheet section. The drift of the feedback edge that remains is
        the detector's pull on it, which the model leaves out, and the slow tank's drift
        after the DCO's enable (pending).
@@ -405,7 +405,7 @@ a row says the model.
        and the bench prints both.
      - tests/test_modelbench.py picks the worse set in both orders. The model bench at
        three corners: 14.46, 13.83 and 13.83 us at typ, slow and fast, the noisy set the worse
-       at typ (whole CI run of commit CI_COMMIT, model).
+       at typ (whole CI run of commit 6e0c9be, model).
    * - DR-36
      - At slow process and -40 C the detector bisection stops on a run that has not decided
        1.2 ns after the reference edge, and the decision time there is not measured.
@@ -424,7 +424,7 @@ a row says the model.
        The modulator's pattern is not broken yet.
      - tests/test_modelbench.py takes the worst position in both orders and runs the
        sources there. The model bench at three corners: 1.021, 0.914 and 1.092 ps at typ, slow and fast, each worst at
-       fraction 0 of the fine unit (whole CI run of commit CI_COMMIT, model, an estimate
+       fraction 0 of the fine unit (whole CI run of commit 6e0c9be, model, an estimate
        from simulated device noise and sensitivities).
    * - DR-38
      - The power bench averaged a window in which the DCO had not started and the feedback
@@ -437,7 +437,7 @@ a row says the model.
        step (60.6 ps) of 10 ns.
      - tests/test_power.py (a window in lock, a worst period in both orders, 7.12 ns
        periods, 31 and 33 cycles, garbled and missing records). The power bench at typical:
-       18.61 mW, of which the DCO 5.95 mW (whole CI run of commit CI_COMMIT).
+       18.61 mW, of which the DCO 5.95 mW (whole CI run of commit 6e0c9be).
    * - DR-39
      - ngspice folds the set line of the d_cosim build's .spiceinit to lower case, so in a
        checkout under a folder with capitals vlnggen took the installed shim and the build

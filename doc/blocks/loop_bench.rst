@@ -403,8 +403,8 @@ Since the transistor run waits for its feedback output to be low, its detector d
 early on edges 2 to 11, while the feedback is held low, and the model decides late. The
 bench counted those decisions and printed edge 2 as the first difference at every corner
 in the whole CI run of commit 88e66d2 (failure note on the replay's decisions on a held
-feedback). The rule now leaves them out. Applied to that run's saved replay tables, it
-gives edge 23 (cycle 10) at typ, where the transistor run decided early at -1.933 ps and
+feedback). The rule now leaves them out. The whole CI run of commit 6e0c9be, on that rule, printed
+edge 23 (cycle 10) at typ, where the transistor run decided early at -1.933 ps and
 the model late at +1.688 ps, none at slow over the eleven cycles, and edge 19 (cycle 6) at
 fast, early at +0.642 ps against late at +4.310 ps. The codes and bands of both runs agree
 on every edge at every corner.

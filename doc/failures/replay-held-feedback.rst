@@ -30,5 +30,5 @@ Decisions count only on edges with a feedback edge, that is where the transistor
 error is defined. Codes and bands count on every edge, so a shift of the codes before the
 first feedback edge is still found. A test case flips the transistor decisions on the edges
 before the first feedback edge and expects no difference, and a flipped decision on the
-placed edge is still found. On the saved replay tables of the run above the rule gives edge
+placed edge is still found. The whole CI run of commit 6e0c9be, on that rule, printed edge
 23 at typ, none at slow and edge 19 at fast (loop bench datasheet, section 7).

@@ -43,8 +43,8 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit CI_COMMIT (`bash .ci/run` on a clean clone with an empty HOME, CI_WALL
-minutes on 8 cores, CI_CPU CPU minutes), which ended SIGNOFF OPEN with every failing row on
+CI run of commit 6e0c9be (`bash .ci/run` on a clean clone with an empty HOME, 31.8
+minutes on 8 cores, 172.2 CPU minutes), which ended SIGNOFF OPEN with every failing row on
 the pending list and its three faults caught. Transistor figures are from the schematic, and
 model figures are estimates from simulated device noise and sensitivities. Rows not met or
 not built are listed in `signoff/pending`, which CI prints.
