@@ -287,6 +287,33 @@ def worst(values):
 
 
 # ============================================================================
+# half-step line
+# ============================================================================
+def half_step_line_dbc(units_hz, f_ref=F_REF):
+    """Largest line at f_ref that the modulator's half-cycle steps can make, in dBc, from the
+    largest of the given fine-unit figures.
+
+    The two codes of one cycle differ by one unit at most. The worst is one unit more in the
+    same half of every cycle, a square wave of frequency whose component at f_ref has the
+    amplitude 2 |unit| / pi.
+    """
+    if not units_hz:
+        raise BenchError("no fine-unit figure for the half-step line")
+    unit = max(abs(finite("fine unit", value)) for value in units_hz)
+    reference = finite("reference frequency", f_ref)
+    if unit == 0 or reference <= 0:
+        raise BenchError(f"a fine unit of {unit!r} Hz at a reference of {reference!r} Hz gives no line")
+    return 20 * math.log10(2 * unit / math.pi / (2 * reference))
+
+
+def spur_sum_dbc(*levels):
+    """Lines at one frequency added in amplitude, as if in phase, in dBc."""
+    if not levels:
+        raise BenchError("no spur levels to add")
+    return 20 * math.log10(sum(10 ** (finite("spur level", level) / 20) for level in levels))
+
+
+# ============================================================================
 # jitter transfer
 # ============================================================================
 def tone(time, value, frequency):

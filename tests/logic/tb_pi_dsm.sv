@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_pi_dsm.sv  PI saturation, thermometer code and modulator average
+// tb_pi_dsm.sv  PI saturation, thermometer code and modulator steps
 // ============================================================================
 `timescale 1ns/1ps
 module tb_pi_dsm;
@@ -11,6 +11,7 @@ module tb_pi_dsm;
     logic [15:0] integral, y_early, y_late, y;
     logic        at_rail;
     logic        dsm_enable = 0;
+    logic        dither_on = 1;
     logic        use_pi = 0;
     logic [15:0] level_direct = 0;
     logic [6:0]  code;
@@ -42,7 +43,7 @@ module tb_pi_dsm;
         .rst_n         (rst_n),
         .clear         (1'b0),
         .enable        (dsm_enable),
-        .dither_enable (1'b1),
+        .dither_enable (dither_on),
         .early         (early),
         .y_early       (use_pi ? y_early : level_direct),
         .y_late        (use_pi ? y_late : level_direct),
@@ -51,6 +52,17 @@ module tb_pi_dsm;
     );
 
     always #5 clk = ~clk;
+
+    // ---------------------------------------------------------------- glitch watch
+    // The fine code may change only at a clock edge, and at most once in a time step
+    time clock_moved = 0, fine_moved = -1;
+    bit  watching = 0;
+    int  glitches = 0;
+    always @(clk) clock_moved = $time;
+    always @(fine) begin
+        if (watching && ($time != clock_moved || $time == fine_moved)) glitches++;
+        fine_moved = $time;
+    end
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin
@@ -95,24 +107,53 @@ module tb_pi_dsm;
     endtask
 
     // ---------------------------------------------------------------- average
+    // The code is read in both halves of every cycle, since each half holds its own step
     task automatic average_run(input logic [15:0] level, input string name);
-        int  total, low;
+        int  total, low, count;
         real mean, wanted;
         @(negedge clk);
         use_pi = 0; dsm_enable = 1; level_direct = level;
         repeat (4) @(negedge clk);
         total = 0;
         low = level >> 9;
-        for (int k = 0; k < 2048; k++) begin
-            @(negedge clk);
-            total += $countones(fine);
-            check($countones(fine) == low || $countones(fine) == low + 1,
-                  $sformatf("%s code %0d outside %0d..%0d", name, $countones(fine), low, low + 1));
+        for (int k = 0; k < 4096; k++) begin
+            if (k % 2 == 0) @(posedge clk); else @(negedge clk);
+            #1 count = $countones(fine);
+            total += count;
+            check(count == low || count == low + 1,
+                  $sformatf("%s code %0d outside %0d..%0d", name, count, low, low + 1));
         end
-        mean   = total / 2048.0;
+        mean   = total / 4096.0;
         wanted = level / 512.0;
         check(mean > wanted - 0.005 && mean < wanted + 0.005,
               $sformatf("%s mean %f, expected %f", name, mean, wanted));
+    endtask
+
+    // ---------------------------------------------------------------- half steps
+    // Without dither each half cycle holds a step of its own, so a fraction of a unit
+    // repeats over that many half cycles and not over that many whole cycles
+    task automatic half_step_run(input logic [15:0] level, input int highs, input int period,
+                                 input string name);
+        int counts[8];
+        int high;
+        @(negedge clk);
+        use_pi = 0; dsm_enable = 1; dither_on = 0; level_direct = level;
+        repeat (8) @(negedge clk);
+        for (int k = 0; k < 8; k++) begin
+            if (k % 2 == 0) @(posedge clk); else @(negedge clk);
+            #1 counts[k] = $countones(fine);
+        end
+        high = 0;
+        for (int k = 0; k < 8; k++) begin
+            check(counts[k] == (level >> 9) || counts[k] == (level >> 9) + 1,
+                  $sformatf("%s half step %0d code %0d", name, k, counts[k]));
+            if (counts[k] == (level >> 9) + 1) high++;
+            if (k + period < 8)
+                check(counts[k] == counts[k + period],
+                      $sformatf("%s half steps %0d and %0d differ", name, k, k + period));
+        end
+        check(high == highs, $sformatf("%s %0d high half steps in 8, expected %0d", name, high, highs));
+        dither_on = 1;
     endtask
 
     initial begin
@@ -135,10 +176,19 @@ module tb_pi_dsm;
         end
 
         // ------------------------------------------------------------ modulator average
+        watching = 1;
         average_run(16'd5248,  "average 10.25");
         average_run(16'd154,   "average 0.30");
         average_run(16'd32717, "average 63.90");
         average_run(16'd16640, "average 32.50");
+        average_run(16'd21504, "average 42.00");
+
+        // ------------------------------------------------------------ half steps
+        half_step_run(16'd21760, 4, 2, "half 42.50");
+        half_step_run(16'd21632, 2, 4, "quarter 42.25");
+        half_step_run(16'd21888, 6, 4, "three quarters 42.75");
+        check(glitches == 0, $sformatf("fine code changed %0d times off an edge or twice at one", glitches));
+        watching = 0;
 
         // ------------------------------------------------------------ PI known answer
         @(negedge clk);
