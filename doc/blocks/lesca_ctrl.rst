@@ -30,11 +30,11 @@ falling-edge flop, so the divider is released half a cycle before a rising edge 
 first feedback edge lands within one 1.6 GHz period of that edge.
 
 The quantiser is registered. The decision selects the filter output into a level register
-on the rising edge after its capture, and the quantiser and thermometer code run from that
-register over a whole cycle into the fine flops. The fine code therefore changes on the
-second rising edge after the reference edge whose decision it uses, one cycle later than in
-the first cut, so the loop latency is two cycles plus the clock-to-output time of the fine
-flops. The band output is
+on the rising edge after its capture, and the modulator runs from that register over a whole
+cycle into the fine flops. The fine code therefore changes on the second rising edge after
+the reference edge whose decision it uses, one cycle later than in the first cut, and again
+on the falling edge that follows, where the modulator's second half step applies. The loop
+latency is two cycles plus the clock-to-output time of the fine flops. The band output is
 delayed by the same two flops, so that a band and an integral loaded on the same edge reach
 the bank together.
 
@@ -296,14 +296,32 @@ given below.
    Tracking  32    1    no limit
    ========  ====  ===  =======
 
-The decision selects y into the level register. The modulator adds the level, the residue
-of the last cycle and one LSB of dither from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1,
-seed 0xACE1). The integer part, clamped to 0..64, sets the thermometer code, and the 9-bit
-fraction is kept as the residue. The 64 outputs come straight from flops. A level reaches
-the fine code on the second rising edge after the decision that chose it, one cycle later
-than in the first cut, and any loop model must carry that latency. Outside acquisition and
-the waits of a warm start the modulator is bypassed, and the code is the integer part of
-the calibration level or of the manual code.
+The decision selects y into the level register. The modulator takes two first-order steps
+a reference cycle from that level, each adding the fraction, the residue of the other step
+and one LSB of dither. The dither comes from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1,
+seed 0xACE1) that moves two steps a cycle, one bit for each step. Both steps are summed
+before the rising edge. The first step's integer part, clamped to 0..64, drives the bank
+from that edge, and the second step's carry is registered and applied to the held integer
+part on the falling edge, so that each half cycle holds a code of its own. The 9-bit fraction
+of the second step is kept as the residue. A level reaches the bank on the second rising
+edge after the decision that chose it, and it holds both halves of that cycle. Any loop
+model must carry that latency and both half steps. Outside acquisition and the waits of a
+warm start the modulator is bypassed, and both halves take the integer part of the
+calibration level or of the manual code. The CODE field of the read-back is the first
+step's code.
+
+A unit held for half a cycle moves the feedback edge by half a unit step. With a code held
+for a whole cycle, a level at a whole unit leaves the feedback edge on a grid of one unit
+step (1.95 ps at typ), and the loop's time error then jumped between two grid points for
+several cycles (see the failure note on the modulator pattern at a whole fine unit). The
+half steps halve that grid. A modulator clocked from a faster clock was not taken, because
+the logic has no clock other than clk_ref.
+
+Each fine output is the XOR of a rising-edge flop and a falling-edge flop, and each flop
+stores its wanted bit XOR the other flop. Only one flop of a pair changes at an edge, so the
+bank sees at most one transition a bit at each edge, with no glitch and no flop clocked on
+both edges. The falling-edge flops decode only the held integer part and a registered carry,
+so no adder lies on a half-cycle path of the modulator.
 
 3.8 Lock detector
 -----------------
@@ -520,10 +538,13 @@ below.
    tb_johnson                  Decode of all 16 states, change through wraps,    0 failed
                                slip flag
    tb_pi_dsm                   Thermometer for 0..70 two edges after the level   0 failed
-                               and not one, modulator means 0.30, 10.25, 32.50
-                               and 63.90 within 0.005, PI known answer, both
-                               rails in all three gears with no fine step above
-                               2 units
+                               and not one, modulator means 0.30, 10.25, 32.50,
+                               42.00 and 63.90 within 0.005 over both half
+                               steps, undithered 42.25, 42.50 and 42.75
+                               repeating over 4, 2 and 4 half steps and not
+                               whole cycles, fine code changing only at an
+                               edge and once, PI known answer, both rails in
+                               all three gears with no fine step above 2 units
    tb_lock                     Lock in 60..72 cycles, slip, state 3 away, rail,  0 failed
                                slip every 67 cycles never locks, falling-edge
                                lock rejected, 3:1 imbalance never locks, one-

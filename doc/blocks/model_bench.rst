@@ -187,74 +187,147 @@ jitter figures or the bandwidth, so that their rows fail, and goes on with the o
 ==========
 
 The figures below come from the model, with its parameters from schematic transistor runs
-at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner CORNER``,
-the column typ before on commit 291f181 and the others on commit 8ca7c5e.
+at the corner. Each was made by ``signoff sim signoff/lesca.toml model --corner CORNER
+-j 1``. The column typ before is the whole-cycle modulator on commit 1d77717. The other
+columns are the half-step modulator (loop logic datasheet, section 3.7), all three on commit
+2930460.
 
 .. table:: Model figures (model, parameters from the schematic)
 
    =========================  ============  ==========  =========  =========  =========
    Figure                     Row           typ before  slow       typ        fast
    =========================  ============  ==========  =========  =========  =========
-   lock_time_us               at most 20    13.83       13.83      13.82      14.47
-   lock_time_noiseless_us     none          13.83       13.83      13.82      14.47
-   lock_time_noise_us         none          13.82       13.83      12.55      14.47
-   jitter_ps                  at most 1.5   0.597       0.916      1.017      1.091
-   jitter_worst_integral      none          41.23       35.00      42.00      42.00
-   jitter_dco_core_ps         none          0.581       0.983      1.086      1.145
-   jitter_dco_tail_ps         none          0.589       0.977      1.052      1.114
-   jitter_refbuf_ps           none          0.583       0.778      0.939      0.872
-   jitter_dividers_ps         none          0.584       0.753      0.919      0.829
-   jitter_bbpd_ps             none          0.585       0.699      0.914      0.865
-   deterministic_jitter_ps    none          0.582       0.877      0.962      1.037
-   spur_dbc                   at most -40   -67.37      -68.68     -67.37     -67.67
-   bandwidth_mhz              1 to 4        3.179       2.737      3.180      3.251
+   lock_time_us               at most 20    14.46       14.46      15.74      13.82
+   lock_time_noiseless_us     none          13.19       14.46      13.82      13.19
+   lock_time_noise_us         none          14.46       12.55      15.74      13.82
+   jitter_ps                  at most 1.5   1.021       0.442      0.503      0.547
+   jitter_worst_integral      none          42.00       35.00      42.00      43.00
+   jitter_dco_core_ps         none          1.088       0.495      0.547      0.589
+   jitter_dco_tail_ps         none          1.051       0.492      0.536      0.568
+   jitter_refbuf_ps           none          0.956       0.433      0.482      0.521
+   jitter_dividers_ps         none          0.946       0.428      0.478      0.520
+   jitter_bbpd_ps             none          0.943       0.419      0.477      0.521
+   deterministic_jitter_ps    none          0.964       0.441      0.484      0.522
+   spur_dbc                   at most -40   -66.64      -73.30     -66.64     -76.10
+   spur_half_step_dbc         none          –           -54.76     -53.96     -53.31
+   spur_with_half_step_dbc    none          –           -53.79     -52.15     -52.70
+   bandwidth_mhz              1 to 4        3.177       3.203      3.376      3.691
+   cpu_s                      none          521.4       483.5      491.2      528.1
    =========================  ============  ==========  =========  =========  =========
 
-The column typ before took its jitter at one position and its lock time from the noiseless
-set. That run started from the warm integral, 42.35, but balanced at 41.23, where the warm
-band's chord gives 3.2 GHz, and its jitter_worst_integral is that balance. Every row is
-met at the three corners. The stretch row of 1.0 ps is missed at typ and fast, by 0.017
-and 0.091 ps, at the worst position alone.
+Every row is met at the three corners, and so is the stretch row of 1.0 ps, with 0.442,
+0.503 and 0.547 ps at the worst position at slow, typ and fast. The worst position is still
+a whole unit, where the time error now moves on a grid of half a unit step (0.98 ps at typ)
+in place of a whole one. The noiseless jitter there, 0.44 to 0.52 ps, is close to the jitter
+with every source on, so most of it is the pattern and not device noise. The bound of the
+modulator's line at f_ref (spur_half_step_dbc, noise sources and reference spur of the
+model, section 5) is -54.8 to -53.3 dBc, and with the disturbance added in phase the spur
+stays inside -40 dBc by 12.1 dB at every corner. The row's spur_dbc is the disturbance
+alone.
 
-At the worst position the jitter with one DCO source on is larger than with all on, and
-the noiseless jitter is 0.88 to 1.04 ps. There the integral's fraction is zero, and the
-spectrum of the noiseless run holds a peak near 7 MHz at typ. The phase noise by source at
-the worst position (doc/img/phase_noise_typ.png) and the eight noiseless cold starts
-(doc/img/cold_start_typ.png) are drawn from the typ run of commit 8ca7c5e by
-``make model-plots`` (tools/model_plots.py), with the run named in their titles.
+The bandwidth rose from 3.18 to 3.38 MHz at typ, and is 3.69 MHz at fast against 3.25 MHz in
+the whole-cycle run of commit 8ca7c5e, 0.31 MHz inside the row's 4 MHz. The half steps leave
+the loop's latency as it was. A bang-bang detector's gain falls as the rms error at its
+input rises, so the smaller quantisation error raises the gain and with it the bandwidth.
+
+The noisy cold start at phase 0 of the typ run locks at 15.74 us, against 14.46 us before.
+Its time error left 5 ps for the last time at 14.59 us, in the tracking gear, and the lock
+window rose about two windows later. The lock times fall in steps of 0.64 us, and the other noisy
+starts at typ gave 11.90 to 14.47 us.
+
+The phase noise by source at the worst position (doc/img/phase_noise_typ.png) and the eight
+noiseless cold starts (doc/img/cold_start_typ.png) were drawn from the typ run of commit
+8ca7c5e, with the whole-cycle modulator, by ``make model-plots`` (tools/model_plots.py),
+with the run named in their titles. They have not been drawn again.
 
 6. Jitter against fine position
 ===============================
 
-The jitter of each position is given below, from the same runs as section 5. Position 0
-is the whole unit below the warm integral, 35 at slow and 42 at typ and fast.
+6.1 Positions
+-------------
+
+The jitter of each position is given below, from the same runs as section 5. Position 0 is
+the whole unit below the warm integral, 35 at slow, 42 at typ and 43 at fast.
 
 .. table:: Jitter against fine position in ps (model, parameters from the schematic)
 
-   ========  ===========  ===========  ===========
-   Position  slow         typ          fast
-   ========  ===========  ===========  ===========
-   0/16      0.916        1.017        1.091
-   1/16      0.547        0.628        0.711
-   2/16      0.530        0.586        0.640
-   3/16      0.533        0.588        0.643
-   4/16      0.537        0.595        0.652
-   5/16      0.534        0.592        0.648
-   6/16      0.524        0.577        0.634
-   7/16      0.527        0.584        0.642
-   8/16      0.536        0.589        0.651
-   9/16      0.526        0.585        0.640
-   10/16     0.523        0.577        0.632
-   11/16     0.534        0.591        0.648
-   12/16     0.537        0.596        0.651
-   13/16     0.532        0.589        0.643
-   14/16     0.530        0.587        0.641
-   15/16     0.547        0.628        0.713
-   ========  ===========  ===========  ===========
+   ========  ===========  ===========  ===========  ===========
+   Position  typ before   slow         typ          fast
+   ========  ===========  ===========  ===========  ===========
+   0/16      1.021        0.442        0.503        0.547
+   1/16      0.631        0.306        0.328        0.366
+   2/16      0.586        0.334        0.361        0.388
+   3/16      0.588        0.313        0.337        0.364
+   4/16      0.596        0.301        0.326        0.354
+   5/16      0.592        0.312        0.336        0.361
+   6/16      0.578        0.316        0.347        0.375
+   7/16      0.585        0.292        0.314        0.347
+   8/16      0.590        0.384        0.454        0.504
+   9/16      0.586        0.293        0.315        0.347
+   10/16     0.578        0.316        0.347        0.375
+   11/16     0.592        0.311        0.333        0.359
+   12/16     0.596        0.300        0.324        0.354
+   13/16     0.589        0.314        0.338        0.364
+   14/16     0.586        0.334        0.361        0.388
+   15/16     0.629        0.306        0.328        0.367
+   ========  ===========  ===========  ===========  ===========
 
-From 2/16 to 14/16 the jitter stays within 2% of its median at every corner, and it rises
-on both sides of a whole unit. The model's modulator and logic are those of the present
-RTL, so the worst position is the design's, not the bench's.
+With the whole-cycle modulator the jitter stayed within 2% of its median from 2/16 to 14/16
+and rose on both sides of a whole unit. With the half steps the whole unit and the half unit
+(8/16) stand out, since a half unit also puts the edge on a grid, of a quarter unit step.
+The model's modulator and logic are those of the RTL, so the worst position is the design's,
+not the bench's.
+
+6.2 Modulator attempts
+----------------------
+
+Each attempt below was built into the model from a copy of the RTL and run over the 16
+positions with the typ parameter file of the bench run of commit 1d77717. The runs were made
+outside the bench with the bench's own command lines (205,000 cycles, seed 1, every source
+on, the first 5000 cycles dropped), and the first row reproduces that bench run's figures to
+the fourth digit. The noiseless column is the same run at position 0 with the noise off. The
+CPU is that of the 16 model runs and their integration.
+
+.. table:: Modulator attempts at typ (model, parameters from the schematic)
+
+   ===  ===================================  ==========  ==============  ==========  =====
+   No.  Modulator                            Worst (ps)  Other 15 (ps)   Noiseless   CPU s
+                                                                         0/16 (ps)
+   ===  ===================================  ==========  ==============  ==========  =====
+   1    First order, whole cycle, one LSB    1.021       0.578 to 0.631  0.964       38
+        of dither (commit 1d77717)           at 0/16
+   2    First order, whole cycle, threshold  1.011       0.637 to 0.697  0.953       39
+        dither uniform over ±1/4 unit        at 0/16
+   3    Second order (MASH 1-1), whole       0.986       0.753 to 0.811  0.835       38
+        cycle, one LSB of dither             at 0/16
+   4    Two half steps, falling step first,  0.493       0.307 to 0.445  0.483       41
+        one LSB of dither                    at 0/16
+   5    As 4, threshold dither uniform over  0.477       0.338 to 0.460  0.455       40
+        ±1/4 unit                            at 0/16
+   6    Two half steps, rising step first,   0.503       0.314 to 0.454  0.484       38
+        one LSB of dither (taken)            at 0/16
+   ===  ===================================  ==========  ==============  ==========  =====
+
+Attempts 2 and 3 show that neither a stronger dither nor a higher order helps at a whole
+unit. With a code held for a whole cycle and a whole-unit target, every code sequence leaves
+the feedback edge on a grid of one unit step (1.95 ps at typ), and the loop's error jumps
+between two grid points for several cycles (see the failure note on the modulator pattern at
+a whole fine unit). The second order also doubles the quantisation noise at every other
+position. Holding each code for half a cycle halves the grid, and attempts 4 to 6 give about
+half the worst-position jitter.
+
+Attempt 6 was taken. It applies a level on the same rising edge as before, so the loop
+latency and the arrival of a warm band and integral on one edge stay as they were, and it
+costs 0.01 ps against attempt 4. The threshold dither of attempt 5 gained 0.03 ps but made
+the code change by two units between whole cycles about 40 times as often (9074 against 228
+times in the 200,000 cycles at position 0). With one LSB of dither the two halves of a cycle
+never differ by more than one unit, which bounds the line at f_ref. A
+first layout of attempt 6, with a whole quantiser on each half-cycle path, gave -0.64 ns of
+setup slack at slow with the 5% derate in ``make logic-timing``, and the taken one sums both
+steps before the rising edge and gives +1.47 ns (loop logic datasheet, section 3.7). A
+modulator clocked from a faster clock was not tried, since the logic has only clk_ref, and a
+second clock would need its own crossing, its own timing and a second clock input to the
+model and to the co-simulation wrapper.
 
 7. CPU
 ======
