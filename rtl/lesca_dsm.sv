@@ -43,8 +43,8 @@ module lesca_dsm (
     assign dither_fall = dither_enable & lfsr[1];
 
     // ---------------------------------------------------------------- thermometer
-    // A carry shifts the integer part's thermometer by one unit. The integer part
-    // never exceeds 64, so the shifted code clamps at 64 by itself.
+    // A carry shifts the integer part's thermometer by one unit. An integer part of
+    // 64 or more gives all ones either way, so the code clamps at 64 by itself.
     function automatic logic [63:0] thermometer(input logic [6:0] whole, input logic carry);
         logic [63:0] units;
         for (int k = 0; k < 64; k++) units[k] = (whole > 7'(k));
