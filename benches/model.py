@@ -346,13 +346,15 @@ def measure_noise(conditions, measured):
     sources = modelmeasure.check_sources(noise_sources(conditions, measured["warm_band"], measured["warm_integral"]))
     noise_cpu = cpu_seconds() - clock
     time_s, deviation_hz = spur.disturbance(conditions, measured["warm_band"], measured["warm_integral"])
-    measured.update(sources=sources, spur_dbc=spur.spur_dbc(time_s, deviation_hz, F_REF))
+    disturbance = spur.spur_dbc(time_s, deviation_hz, F_REF)
 
-    # worst line of the modulator's half-cycle steps, printed beside the row's figure
+    # The model records the rising edge's code only, so the row takes the half-step line at
+    # its bound, added in phase to the disturbance's line.
     half_step = modelmeasure.half_step_line_dbc((measured["fine_gain_hz_per_unit"],
                                                  measured["fine_step_hz_per_unit"]), F_REF)
+    spicebench.figure("spur_disturbance_dbc", disturbance)
     spicebench.figure("spur_half_step_dbc", half_step)
-    spicebench.figure("spur_with_half_step_dbc", modelmeasure.spur_sum_dbc(measured["spur_dbc"], half_step))
+    measured.update(sources=sources, spur_dbc=modelmeasure.spur_sum_dbc(disturbance, half_step))
     measured["parameters"].write_text(modelmeasure.parameter_text(measured, noise=True))
     note(f"CPU s noise: {noise_cpu:.1f}")
     note(f"CPU s spur: {cpu_seconds() - clock - noise_cpu:.1f}")

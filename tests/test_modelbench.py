@@ -857,7 +857,11 @@ def test_model_mode_writes_a_table_of_the_bank_sign(stand_in_blocks, shape):
     model.measure_noise(conditions, measured)
     back = modelmeasure.read_parameters(measured["parameters"])
     assert back["sources"] == [("fm", "dco_core", 0.8, 444.0), ("tj", "bbpd", 7e-14)]
-    assert measured["spur_dbc"] == -67.4
+    half_step = modelmeasure.half_step_line_dbc((measured["fine_gain_hz_per_unit"],
+                                                 measured["fine_step_hz_per_unit"]))
+    assert half_step > -67.4
+    assert measured["spur_dbc"] == pytest.approx(modelmeasure.spur_sum_dbc(-67.4, half_step))
+    assert measured["spur_dbc"] > half_step
     band = measured["warm_band"]
     assert back["table"][band][1:] == pytest.approx((shape(band, 0), shape(band, 64)), rel=1e-9)
     assert (measured["fine_gain_hz_per_unit"] < 0) == (shape is tank)

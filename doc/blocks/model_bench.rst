@@ -208,9 +208,9 @@ columns are the half-step modulator (loop logic datasheet, section 3.7), all thr
    jitter_dividers_ps         none          0.946       0.428      0.478      0.520
    jitter_bbpd_ps             none          0.943       0.419      0.477      0.521
    deterministic_jitter_ps    none          0.964       0.441      0.484      0.522
-   spur_dbc                   at most -40   -66.64      -73.30     -66.64     -76.10
+   spur_disturbance_dbc       none          -66.64      -73.30     -66.64     -76.10
    spur_half_step_dbc         none          –           -54.76     -53.96     -53.31
-   spur_with_half_step_dbc    none          –           -53.79     -52.15     -52.70
+   spur_dbc                   at most -40   -66.64      -53.79     -52.15     -52.70
    bandwidth_mhz              1 to 4        3.177       3.203      3.376      3.691
    cpu_s                      none          521.4       483.5      491.2      528.1
    =========================  ============  ==========  =========  =========  =========
@@ -222,8 +222,10 @@ in place of a whole one. The noiseless jitter there, 0.44 to 0.52 ps, is close t
 with every source on, so most of it is the pattern and not device noise. The bound of the
 modulator's line at f_ref (spur_half_step_dbc, noise sources and reference spur of the
 model, section 5) is -54.8 to -53.3 dBc, and with the disturbance added in phase the spur
-stays inside -40 dBc by 12.1 dB at every corner. The row's spur_dbc is the disturbance
-alone.
+stays inside -40 dBc by 12.1 dB at every corner. The row's spur_dbc is that sum. The runs
+of the table printed the sum as spur_with_half_step_dbc and the disturbance alone as
+spur_dbc, and the bench now prints the disturbance as spur_disturbance_dbc and the sum as
+spur_dbc, with the same values.
 
 The bandwidth rose from 3.18 to 3.38 MHz at typ, and is 3.69 MHz at fast against 3.25 MHz in
 the whole-cycle run of commit 8ca7c5e, 0.31 MHz inside the row's 4 MHz. The half steps leave
