@@ -10,18 +10,23 @@ decides early and late equally often, positive when D must lead CK.
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spicebench                                   # noqa: E402
+from benches import spicebench, waveform                         # noqa: E402
 from benches.mixedmeasure import balance_ps, bisect, worst_decision_ps  # noqa: E402
+from benches.spicebench import BenchError                        # noqa: E402
 
 STROBE_PERIOD  = 625e-12
 COUNT_PERIOD   = 1 / 1.8e9
 STROBE_EDGE    = 30e-12
 STROBE_START   = 0.1e-9
 REFERENCE_EDGE = 100e-12
+REFERENCE_HIGH = 5e-9
 RELEASE        = 0.2e-9
-RUN_AFTER      = 1.2e-9
+RUN_AFTER      = REFERENCE_HIGH + REFERENCE_EDGE + 0.3e-9
+FULL_LEVEL     = 0.1
 BRACKET        = 100e-12
 RUNS           = 20
 ERRORS_PS      = (("10ps", 10.0), ("1ps", 1.0), ("0p01ps", 0.01))
@@ -33,10 +38,12 @@ def first_feedback(period):
 
 
 # ---------------------------------------------------------------- deck
-def deck(conditions, reference_at, preset_q, output=None, period=STROBE_PERIOD, stop=None):
-    """One detector decision: div16 counts from reset, the reference edge rises at reference_at.
+def deck(conditions, reference_at, preset_q, output=None, period=STROBE_PERIOD, stop=None, record=None):
+    """One detector decision: div16 counts from reset, the reference edge rises at reference_at
+    and falls half a reference period later, where the logic captures Q.
 
-    output names the latch output (q or qb) whose rise is timed from CK, or None.
+    output names the latch output (q or qb) whose rise is timed from CK, or None. record
+    names a wrdata file for CK, Q and QB.
     """
     vdd = conditions.vdd
     stop = stop or reference_at + RUN_AFTER
@@ -46,6 +53,9 @@ def deck(conditions, reference_at, preset_q, output=None, period=STROBE_PERIOD, 
     timing = ""
     if output:
         timing = f"meas tran t{output} trig v(ck) val={vdd / 2} rise=1 targ v({output}) val={vdd / 2} rise=1\n"
+    if record:
+        timing += f"set wr_singlescale\nset wr_vecnames\nwrdata {record} v(ck) v(q) v(qb)\n"
+    falling = reference_at + REFERENCE_HIGH
     body = f"""
 * ---------------------------------------------------------------- supply
 Vsupply  supply  0  {vdd}
@@ -59,7 +69,8 @@ Rstrobe  strobe_src  stb0  50
 Cstrobe  stb0  0  100f
 Vreset   reset_src  0  pwl(0 0 {RELEASE} 0 {RELEASE + 50e-12} {vdd})
 Rreset   reset_src  rstn  50
-Vref     ref_src  0  pwl(0 0 {reference_at!r} 0 {reference_at + REFERENCE_EDGE!r} {vdd})
+Vref     ref_src  0  pwl(0 0 {reference_at!r} 0 {reference_at + REFERENCE_EDGE!r} {vdd} {falling!r} {vdd}
++                       {falling + REFERENCE_EDGE!r} 0)
 Rref     ref_src  refin  50
 
 * ---------------------------------------------------------------- blocks
@@ -87,6 +98,9 @@ tran 1p {stop!r} 0 4p
 meas tran offset trig v(d) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
 meas tran qend find v(q) at={stop - 5e-12!r}
 meas tran qbend find v(qb) at={stop - 5e-12!r}
+meas tran capture trig v(ck) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} fall=1
+meas tran qcapture find v(q) when v(ck)={vdd / 2} fall=1
+meas tran qbcapture find v(qb) when v(ck)={vdd / 2} fall=1
 meas tran div_delay trig v(stb0) val={vdd / 2} rise=8 targ v(d) val={vdd / 2} rise=1
 meas tran div_skew trig v(d) val={vdd / 2} rise=1 targ v(db) val={vdd / 2} fall=1
 meas tran ref_delay trig v(refin) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
@@ -110,11 +124,90 @@ def count_deck(conditions):
 def decide(conditions, name, reference_at, preset_q):
     """Run one decision; returns (early, offset_s, log)."""
     log = spicebench.run(conditions, name, deck(conditions, reference_at, preset_q))
-    found = spicebench.measures(log, ["offset", "qend", "qbend"])
-    high, low = found["qend"], found["qbend"]
-    if abs(high - low) < 0.6 * conditions.vdd:
-        raise spicebench.BenchError(f"run {name} made no decision (Q {high:.3f} V, QB {low:.3f} V)")
-    return high > low, found["offset"], log
+    found = spicebench.measures(log, ["offset", "capture", "qcapture", "qbcapture"])
+    early = full_decision(found["qcapture"], found["qbcapture"], conditions.vdd)
+    if early is None:
+        raise BenchError(f"run {name} made no full decision by the falling edge of CK, "
+                         f"{found['capture'] * 1e9:.2f} ns after its rise (Q {found['qcapture']:.3f} V, "
+                         f"QB {found['qbcapture']:.3f} V)")
+    return early, found["offset"], log
+
+
+# ---------------------------------------------------------------- full decision
+def full_decision(q, qb, vdd):
+    """True for an early decision, False for a late one, None while an output is more than
+    FULL_LEVEL of VDD from its rail."""
+    low, high = FULL_LEVEL * vdd, (1 - FULL_LEVEL) * vdd
+    if q >= high and qb <= low:
+        return True
+    if qb >= high and q <= low:
+        return False
+    return None
+
+
+def crossing(time, value, level, rising, after=None):
+    """First time, after the given one, at which value crosses level in the given direction."""
+    above = value >= level
+    change = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    if after is not None:
+        change &= time[1:] > after
+    found = np.nonzero(change)[0]
+    if found.size == 0:
+        return None
+    k = found[0]
+    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
+def decision_time(time, ck, q, qb, vdd, early):
+    """Time from the rise of CK at VDD/2 to the full decision, and the time to the fall of CK
+    at VDD/2, where the logic captures Q. Both in s.
+
+    The decision is full from the moment after which the output that wins stays within
+    FULL_LEVEL of VDD of its rail and the other within FULL_LEVEL of ground, up to the
+    capture. A decision that is not full at the capture, or that went the other way, raises.
+    """
+    time, ck = waveform.checked(time, ck, BenchError)
+    _, q = waveform.checked(time, q, BenchError)
+    _, qb = waveform.checked(time, qb, BenchError)
+    if not vdd > 0:
+        raise BenchError(f"supply {vdd!r} is not a positive voltage")
+    rise = crossing(time, ck, vdd / 2, True)
+    if rise is None:
+        raise BenchError("CK never rises through VDD/2")
+    fall = crossing(time, ck, vdd / 2, False, after=rise)
+    if fall is None:
+        raise BenchError("CK does not fall through VDD/2 after its rise, so the record holds no capture")
+
+    window = (time >= rise) & (time <= fall)
+    if np.count_nonzero(window) < 2:
+        raise BenchError("the record holds fewer than two points between the rise and fall of CK")
+    winner, loser = (q, qb) if early else (qb, q)
+    high, low = (1 - FULL_LEVEL) * vdd, FULL_LEVEL * vdd
+    full = (winner >= high) & (loser <= low)
+    last = np.nonzero(window)[0][-1]
+    if not full[last]:
+        state = full_decision(q[last], qb[last], vdd)
+        if state is not None:
+            raise BenchError(f"the detector decided {'early' if state else 'late'}, expected "
+                             f"{'early' if early else 'late'}")
+        raise BenchError(f"no full decision at the falling edge of CK, {(fall - rise) * 1e9:.3f} ns after its "
+                         f"rise (Q {q[last]:.3f} V, QB {qb[last]:.3f} V)")
+    missing = np.nonzero(window & ~full)[0]
+    if missing.size == 0:
+        raise BenchError("the outputs already held the decision at the rise of CK; the latch must start "
+                         "from the other one")
+    k = missing[-1]
+    moments = []
+    for value, level in ((winner, high), (loser, low)):
+        if (value[k] >= level) != (value is winner):
+            moments.append(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+    return max(moments) - rise, fall - rise
+
+
+def recorded_decision(path, vdd, early):
+    """decision_time of a wrdata record of CK, Q and QB."""
+    columns = waveform.read_named(path, ["ck", "q", "qb"], BenchError, rising=True)
+    return decision_time(columns["time"], columns["ck"], columns["q"], columns["qb"], vdd, early)
 
 
 # ---------------------------------------------------------------- bench
@@ -151,20 +244,32 @@ def body():
     balance_at = 0.5 * (late_at + early_at)
     print(f"balance bracket {(early_at - late_at) * 1e15:.3f} fs wide", file=sys.stderr)
 
-    # decision times
+    # decision times, to VDD/2 and to the full level
+    captures = []
     for label, error_ps in ERRORS_PS:
-        times = []
+        times, full_times = [], []
         for sign in (1, -1):
             reference_at = balance_at + sign * error_ps * 1e-12
             name = f"bbpd_decision_{label}_{'early' if sign > 0 else 'late'}"
             output = "q" if sign > 0 else "qb"
-            log = spicebench.run(conditions, name, deck(conditions, reference_at, sign < 0, output))
+            record = f"{name}.txt"
+            log = spicebench.run(conditions, name, deck(conditions, reference_at, sign < 0, output, record=record))
             target = "t" + output
             found = spicebench.measures(log, ["qend", "qbend", target])
             if (found["qend"] > found["qbend"]) != (sign > 0):
-                raise spicebench.BenchError(f"run {name} decided the wrong way")
+                raise BenchError(f"run {name} decided the wrong way")
+            try:
+                full, capture = recorded_decision(conditions.folder / record, conditions.vdd, sign > 0)
+            except BenchError as error:
+                raise BenchError(f"run {name}: {error}") from None
             times.append(found[target])
+            full_times.append(full)
+            captures.append(capture)
+            print(f"{name}: {found[target] * 1e12:.1f} ps to VDD/2, {full * 1e12:.1f} ps to the full level, "
+                  f"capture {capture * 1e12:.1f} ps", file=sys.stderr)
         spicebench.figure(f"decision_{label}_ps", worst_decision_ps(*times))
+        spicebench.figure(f"decision_full_{label}_ps", worst_decision_ps(*full_times))
+    spicebench.figure("capture_ps", min(captures) * 1e12)
 
 
 if __name__ == "__main__":

@@ -83,6 +83,7 @@ STROBE_EDGE   = 30e-12
 BBPD_RELEASE  = 0.2e-9
 BBPD_RUNS     = 14
 BBPD_BRACKET  = 100e-12
+BBPD_WINDOW   = 5e-9
 
 PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
              + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]
@@ -516,7 +517,8 @@ def find_band(conditions, signed=False):
 # ============================================================================
 def bbpd_body(vdd, reference_at, record):
     """One decision of lesca_bbpd, clocked through lesca_refbuf, with D from lesca_div16 counting from reset."""
-    stop = reference_at + 1.2e-9
+    # The logic captures pd_early on the falling reference edge, so a decision may take that long.
+    stop = reference_at + BBPD_WINDOW
     high = STROBE_PERIOD / 2 - STROBE_EDGE
     return "\n".join([
         f"Vdd     vdd_src 0 {vdd:.4g}",
@@ -556,7 +558,9 @@ def balance_point(conditions):
                                                                bbpd_body(conditions.vdd, reference_at, name)))
         found = spicebench.measures(log, ["offset", "qend", "qbend"])
         if abs(found["qend"] - found["qbend"]) < 0.6 * conditions.vdd:
-            raise spicebench.BenchError(f"run {name} made no decision")
+            raise spicebench.BenchError(
+                f"run {name} made no decision within {BBPD_WINDOW * 1e9:.1f} ns of the reference edge, where the "
+                f"logic captures it (Q {found['qend']:.3f} V, QB {found['qbend']:.3f} V)")
         offsets[reference_at] = found["offset"]
         return found["qend"] > found["qbend"]
 

@@ -41,7 +41,7 @@ FIT_CODES    = (0, 64)
 
 # ---------------------------------------------------------------- detector balance
 BALANCE_RELEASE = 0.5e-9
-BALANCE_AFTER   = 1.2e-9
+BALANCE_AFTER   = 5e-9
 BALANCE_BRACKET = 100e-12
 BALANCE_RUNS    = 14
 BALANCE_STEP    = 4e-12
@@ -500,7 +500,9 @@ def model_balance(conditions, fit, integral=None, prefix="settle_balance"):
             balance_body(conditions.vdd, fit.band, units, parameters, reference_at, name)))
         found = spicebench.measures(log, ["offset", "qend", "qbend"])
         if abs(found["qend"] - found["qbend"]) < 0.6 * conditions.vdd:
-            raise spicebench.BenchError(f"run {name} made no decision")
+            raise spicebench.BenchError(
+                f"run {name} made no decision within {BALANCE_AFTER * 1e9:.1f} ns of the reference edge, where the "
+                f"logic captures it (Q {found['qend']:.3f} V, QB {found['qbend']:.3f} V)")
         offsets[reference_at] = found["offset"]
         return found["qend"] > found["qbend"]
 
