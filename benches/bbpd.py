@@ -30,6 +30,7 @@ FULL_LEVEL     = 0.1
 BRACKET        = 100e-12
 RUNS           = 20
 ERRORS_PS      = (("10ps", 10.0), ("1ps", 1.0), ("0p01ps", 0.01))
+CAPTURED       = ("capture", "qcapture", "qbcapture", "odcapture", "odbcapture")
 
 
 def first_feedback(period):
@@ -101,6 +102,8 @@ meas tran qbend find v(qb) at={stop - 5e-12!r}
 meas tran capture trig v(ck) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} fall=1
 meas tran qcapture find v(q) when v(ck)={vdd / 2} fall=1
 meas tran qbcapture find v(qb) when v(ck)={vdd / 2} fall=1
+meas tran odcapture find v(xpd.od) when v(ck)={0.9 * vdd} fall=1
+meas tran odbcapture find v(xpd.odb) when v(ck)={0.9 * vdd} fall=1
 meas tran div_delay trig v(stb0) val={vdd / 2} rise=8 targ v(d) val={vdd / 2} rise=1
 meas tran div_skew trig v(d) val={vdd / 2} rise=1 targ v(db) val={vdd / 2} fall=1
 meas tran ref_delay trig v(refin) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
@@ -124,13 +127,35 @@ def count_deck(conditions):
 def decide(conditions, name, reference_at, preset_q):
     """Run one decision; returns (early, offset_s, log)."""
     log = spicebench.run(conditions, name, deck(conditions, reference_at, preset_q))
-    found = spicebench.measures(log, ["offset", "capture", "qcapture", "qbcapture"])
-    early = full_decision(found["qcapture"], found["qbcapture"], conditions.vdd)
-    if early is None:
-        raise BenchError(f"run {name} made no full decision by the falling edge of CK, "
-                         f"{found['capture'] * 1e9:.2f} ns after its rise (Q {found['qcapture']:.3f} V, "
-                         f"QB {found['qbcapture']:.3f} V)")
+    found = spicebench.measures(log, ["offset", *CAPTURED])
+    try:
+        early = captured_decision(found, conditions.vdd)
+    except BenchError as error:
+        raise BenchError(f"run {name} {error}") from None
     return early, found["offset"], log
+
+
+def captured_decision(found, vdd):
+    """The decision that the logic captures, from the latch outputs at the fall of CK and the
+    sampler outputs as CK starts to fall.
+
+    The latch starts from a preset decision and holds it until the sampler acts, so the
+    sampler must hold the same decision, or a sampler that has not fired would read as the preset.
+    """
+    for key in CAPTURED:
+        if not isinstance(found.get(key), float) or not np.isfinite(found[key]):
+            raise BenchError(f"has no value for {key}")
+    early = full_decision(found["qcapture"], found["qbcapture"], vdd)
+    if early is None:
+        raise BenchError(f"made no full decision by the falling edge of CK, {found['capture'] * 1e9:.2f} ns after "
+                         f"its rise (Q {found['qcapture']:.3f} V, QB {found['qbcapture']:.3f} V)")
+    # OD falls when D wins
+    sampler = full_decision(found["odbcapture"], found["odcapture"], vdd)
+    if sampler != early:
+        raise BenchError(f"holds {'an early' if early else 'a late'} decision in the latch, but the sampler had not "
+                         f"made it by the falling edge of CK (OD {found['odcapture']:.3f} V, "
+                         f"ODB {found['odbcapture']:.3f} V)")
+    return early
 
 
 # ---------------------------------------------------------------- full decision

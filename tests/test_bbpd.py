@@ -92,6 +92,36 @@ def test_full_decision_refuses_an_output_off_its_rail():
     assert bbpd.full_decision(1.2, 0.13, 1.2) is None
 
 
+def captured(q, qb, od, odb):
+    return {"capture": 5.0e-9, "qcapture": q, "qbcapture": qb, "odcapture": od, "odbcapture": odb}
+
+
+def test_captured_decision_in_both_directions():
+    assert bbpd.captured_decision(captured(1.2, 0.0, 0.0, 1.2), 1.2) is True
+    assert bbpd.captured_decision(captured(0.0, 1.2, 1.2, 0.0), 1.2) is False
+
+
+def test_captured_decision_refuses_a_preset_latch_whose_sampler_has_not_fired():
+    with pytest.raises(BenchError, match=r"a late decision in the latch, .* \(OD 0.563 V, ODB 0.563 V\)"):
+        bbpd.captured_decision(captured(0.0, 1.14, 0.563, 0.563), 1.14)
+    with pytest.raises(BenchError, match="an early decision in the latch"):
+        bbpd.captured_decision(captured(1.2, 0.0, 1.2, 0.0), 1.2)
+
+
+def test_captured_decision_refuses_a_half_way_latch():
+    with pytest.raises(BenchError, match=r"no full decision by the falling edge of CK, 5.00 ns .*\(Q 0.609 V"):
+        bbpd.captured_decision(captured(0.609, 0.037, 0.0, 1.14), 1.14)
+
+
+def test_captured_decision_refuses_a_missing_measure():
+    found = captured(1.2, 0.0, 0.0, 1.2)
+    del found["odbcapture"]
+    with pytest.raises(BenchError, match="no value for odbcapture"):
+        bbpd.captured_decision(found, 1.2)
+    with pytest.raises(BenchError, match="no value for qcapture"):
+        bbpd.captured_decision(captured(float("nan"), 0.0, 0.0, 1.2), 1.2)
+
+
 def test_decision_time_known_answer():
     # CK at VDD/2 at 1.05 ns and 6.05 ns, QB below 0.12 V at 1.48 ns, Q above 1.08 V at 1.58 ns
     decision, capture = bbpd.recorded_decision(CASES / "decision_early.txt", 1.2, True)
@@ -176,6 +206,7 @@ def test_deck_runs_to_the_capture(conditions):
     assert stop > times[4]
     assert "qcapture find v(q) when v(ck)=0.57 fall=1" in text
     assert "qbcapture find v(qb) when v(ck)=0.57 fall=1" in text
+    assert re.search(r"odcapture find v\(xpd.od\) when v\(ck\)=1.02\d* fall=1", text)
 
 
 # ---------------------------------------------------------------- bench
