@@ -56,36 +56,42 @@ table. The model runs at fast_hot_low and typ_wcs were made at commit a00667e, w
 bench landed the tail gate with a first .ic 1.5 mV below the diode's mean (loop bench
 datasheet, section 2), and the other runs at b9e1695 and 3640961, with the landing
 constants of sign-off.
+The bbpd bench was run once more at each crossing at commit 2ac73b4, after its runs were
+made to last to the capture, with -j 1 and two commands at once, in folders under /tmp.
 
 The runs and their CPU time are listed below.
 
 .. table:: Crossing runs
 
-   =======  ======================================  =======  ========  =======  =======
-   Bench    CROSSINGS                               SAMPLES  FOLDER    Commit   CPU (s)
-   =======  ======================================  =======  ========  =======  =======
-   startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        startup   ab86aa8  1260
-   bank     slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        bank      ab86aa8  4
-   stress   slow_cold,fast_hot_low                  0        stress_a  ab86aa8  212
-   stress   typ_wcs,typ_bcs                         0        stress_b  ab86aa8  204
-   div16    slow_cold,fast_hot_low                  0        div16_a   ab86aa8  490
-   dco      typ_wcs,typ_bcs                         0        dco       984fd05  838
-   quad     typ_wcs,typ_bcs                         3        quad      984fd05  59
-   bbpd     typ_wcs,typ_bcs                         0        bbpd      984fd05  244
-   model    slow_cold                               0        model     a00667e  289
-   model    fast_hot_low                            0        model     a00667e  734
-   model    typ_wcs                                 0        model     a00667e  691
-   model    typ_bcs                                 0        model     b9e1695  704
-   loop     slow_cold                               0        loop      b9e1695  213
-   loop     fast_hot_low                            0        loop      b9e1695  150
-   loop     fast_hot_low                            0        loop      3640961  1619
-   loop     typ_wcs                                 0        loop      b9e1695  1416
-   loop     typ_bcs                                 0        loop      b9e1695  1443
-   div16    typ_wcs,typ_bcs                         0        div16     b9e1695  339
-   bbpd     slow_cold,fast_hot_low                  0        bbpd      b9e1695  180
-   quad     slow_cold,fast_hot_low                  3        quad      b9e1695  52
-   dco      slow_cold,fast_hot_low                  0        dco       b9e1695  759
-   =======  ======================================  =======  ========  =======  =======
+   =======  ======================================  =======  ================  =======  =======
+   Bench    CROSSINGS                               SAMPLES  FOLDER            Commit   CPU (s)
+   =======  ======================================  =======  ================  =======  =======
+   startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        startup           ab86aa8  1260
+   bank     slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        bank              ab86aa8  4
+   stress   slow_cold,fast_hot_low                  0        stress_a          ab86aa8  212
+   stress   typ_wcs,typ_bcs                         0        stress_b          ab86aa8  204
+   div16    slow_cold,fast_hot_low                  0        div16_a           ab86aa8  490
+   dco      typ_wcs,typ_bcs                         0        dco               984fd05  838
+   quad     typ_wcs,typ_bcs                         3        quad              984fd05  59
+   bbpd     typ_wcs,typ_bcs                         0        bbpd              984fd05  244
+   model    slow_cold                               0        model             a00667e  289
+   model    fast_hot_low                            0        model             a00667e  734
+   model    typ_wcs                                 0        model             a00667e  691
+   model    typ_bcs                                 0        model             b9e1695  704
+   loop     slow_cold                               0        loop              b9e1695  213
+   loop     fast_hot_low                            0        loop              b9e1695  150
+   loop     fast_hot_low                            0        loop              3640961  1619
+   loop     typ_wcs                                 0        loop              b9e1695  1416
+   loop     typ_bcs                                 0        loop              b9e1695  1443
+   div16    typ_wcs,typ_bcs                         0        div16             b9e1695  339
+   bbpd     slow_cold,fast_hot_low                  0        bbpd              b9e1695  180
+   quad     slow_cold,fast_hot_low                  3        quad              b9e1695  52
+   dco      slow_cold,fast_hot_low                  0        dco               b9e1695  759
+   bbpd     slow_cold                               0        rec_slow_cold     2ac73b4  152
+   bbpd     fast_hot_low                            0        rec_fast_hot_low  2ac73b4  155
+   bbpd     typ_wcs                                 0        rec_typ_wcs       2ac73b4  147
+   bbpd     typ_bcs                                 0        rec_typ_bcs       2ac73b4  146
+   =======  ======================================  =======  ================  =======  =======
 
 The startup bench takes 21 CPU minutes for its four crossings. The div16 bench took 490 CPU s
 for two crossings before its bisection was cut to six steps, and 339 s for two after it. The
@@ -248,33 +254,41 @@ typical crossings were not run again.
 
 The bbpd bench finds the balance point of lesca_bbpd by bisection and the decision time near
 it, with D and DB from lesca_div16 and CK from lesca_refbuf, as in section 4 of the lesca_bbpd
-datasheet. No row of the sign-off reads this bench, so signoff sim judged none of its figures.
-The figures it printed are given below.
+datasheet. Every run lasts to the falling edge of CK, where the logic captures the decision.
+The one row on this bench, bbpd_decision, holds the decision of a 0.01 ps input to the full
+level within the capture. The figures of the runs at commit 2ac73b4 are given below.
 
 .. table:: Bbpd bench at the crossings (schematic)
 
-   ==================  =====  ============  =======  =======
-   Figure              Limit  fast_hot_low  typ_wcs  typ_bcs
-   ==================  =====  ============  =======  =======
-   div16_ratio_1g8     none   16            16       16
-   div16_delay_ps      none   99.63         102.81   102.81
-   div16_skew_ps       none   53.82         57.88    57.88
-   div16_power_uw      none   84.50         86.09    86.09
-   refbuf_delay_ps     none   98.90         104.58   104.58
-   refbuf_rise_ps      none   37.96         37.62    37.62
-   balance_ps          none   3.678         2.849    2.849
-   decision_10ps_ps    none   256.4         285.8    285.8
-   decision_1ps_ps     none   315.7         361.8    361.8
-   decision_0p01ps_ps  none   460.5         538.1    538.1
-   ==================  =====  ============  =======  =======
+   ========================  ========  =========  ============  =======  =======
+   Figure                    Limit     slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   ========================  ========  =========  ============  =======  =======
+   div16_ratio_1g8           none      16         16            16       16
+   div16_delay_ps            none      136.68     99.63         102.81   102.81
+   div16_skew_ps             none      78.41      53.82         57.88    57.88
+   div16_power_uw            none      71.59      83.67         85.24    85.24
+   refbuf_delay_ps           none      134.90     98.90         104.58   104.58
+   refbuf_rise_ps            none      44.37      37.96         37.62    37.62
+   balance_ps                none      1.118      3.678         2.849    2.849
+   decision_10ps_ps          none      442.5      256.4         285.8    285.8
+   decision_1ps_ps           none      641.3      315.7         361.8    361.8
+   decision_0p01ps_ps        none      1086.5     460.5         538.1    538.1
+   decision_full_10ps_ps     none      505.4      304.5         337.8    337.8
+   decision_full_1ps_ps      none      704.2      363.9         413.8    413.8
+   decision_full_0p01ps_ps   max 5000  1149.4     508.6         590.1    590.1
+   capture_ps                none      5005.2     4998.3        5004.5   5004.5
+   ========================  ========  =========  ============  =======  =======
 
-At slow_cold the bench stopped in its bisection, where run 15 made no full decision in its
-window (Q 0.609 V, QB 0.037 V), as in the earlier run with ``--at`` (crossing_slow_cold_bbpd).
+The row is met at every crossing. Its worst case is slow_cold, where the decision leaves
+3.85 ns of the capture. The bench used to stop there in its bisection, because its runs
+ended 1.2 ns after the reference edge and a run about 12 fs from the balance point had not
+decided by then (failure note on detector runs cut short of the capture).
 
-The two crossings give the same figures, which are those of the typical corner in the
-lesca_bbpd datasheet. The bench and its three cells hold MOS devices alone, with ideal
+The two typical crossings give the same figures, which are those of the typical corner in
+the lesca_bbpd datasheet. The bench and its three cells hold MOS devices alone, with ideal
 sources, resistors and capacitors, so the resistor, capacitor and HBT corners that tell the
-two crossings apart do not enter.
+two crossings apart do not enter. div16_power_uw reads about 1% lower than in the earlier
+runs, because the earlier runs ended 50 ps before the end of its eight-cycle average.
 
 3.8 Loop model
 --------------

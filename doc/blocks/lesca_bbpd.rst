@@ -70,40 +70,60 @@ on Q and QB.
 4. Results
 ==========
 
-The bbpd bench feeds the reference from a 50 ohm source with a 100 ps ramp through
-lesca_refbuf, with 20 fF for the clock input of the logic on clk_ref. D and DB come from
-lesca_div16 itself, clocked by a 1.6 GHz strobe and released from reset, so they have
-that block's edges and skew. Q and QB carry 2 fF each. The reference edge is moved in
-time while the divider stays fixed.
+The bbpd bench feeds the reference from a 50 ohm source with 100 ps ramps through
+lesca_refbuf, with 20 fF for the clock input of the logic on clk_ref. The reference rises
+and falls 5 ns later, as a 100 MHz clock does. D and DB come from lesca_div16 itself,
+clocked by a 1.6 GHz strobe and released from reset, so they have that block's edges and
+skew. Q and QB carry 2 fF each. The reference edge is moved in time while the divider stays
+fixed.
+
+Every run is judged where the logic captures Q, at the falling edge of CK at VDD/2. The
+decision is full when the winning output is above 0.9 VDD and the other below 0.1 VDD, and
+the sampler outputs OD and ODB must hold the same decision as CK starts to fall. A run with
+no full decision there stops the bench, which then prints no figure.
 
 The balance point is the offset t_ck - t_d at which the detector decides early and late
 equally often, where t_ck and t_d are the rising crossings of CK and D at VDD/2 at the
 detector pins. It is positive when D must lead CK. It is found by bisection over 20 runs
-from a bracket of plus and minus 100 ps around the D edge, which closes to 0.76 fs. The
-decision time is from CK at VDD/2 to Q or QB at VDD/2, for a reference edge moved the
-given error away from the balance point in each direction. Each run starts with the latch
-holding the opposite decision, so the output switches, and the table gives the slower of
-the two directions. Every figure is from the schematic and holds no device noise.
+from a bracket of plus and minus 100 ps around the D edge, which closes to 0.76 fs.
 
-.. table:: Detector results (signoff sim signoff/lesca.toml bbpd --corner CORNER, schematic)
+The decision time is taken for a reference edge moved the given input away from the balance
+point in each direction, from CK at VDD/2 to the winning output at VDD/2, and to the full
+level from which both outputs stay within 10% of their rails until the capture. Each run
+starts with the latch holding the opposite decision, so the outputs switch, and the table
+gives the slower of the two directions. The capture is the time from the rise to the fall
+of CK at VDD/2. The model takes the decision time at VDD/2.
 
-   ===============================  =======  =======  =======
-   Figure                           typ      slow     fast
-   ===============================  =======  =======  =======
-   Balance point (ps, D leads)      2.85     1.88     2.45
-   Decision time at 10 ps (ps)      286      417      201
-   Decision time at 1 ps (ps)       362      530      251
-   Decision time at 0.01 ps (ps)    538      787      371
-   ===============================  =======  =======  =======
+The results are given below for the three sign-off corners and for slow process at 1.14 V
+and -40 C (slow_cold), where the sampler is slowest. Every figure is from the schematic and
+holds no device noise.
 
-The decision settles well inside the half period before the logic captures Q on the
-falling edge of clk_ref. Mismatch and device noise are not simulated, so the detector's
+.. table:: Detector results (signoff sim, bench bbpd, schematic, commit 2ac73b4)
+
+   ======================================  =======  =======  =======  =========
+   Figure                                  typ      slow     fast     slow_cold
+   ======================================  =======  =======  =======  =========
+   Balance point (ps, D leads)             2.85     1.88     2.45     1.12
+   Decision to VDD/2 at 10 ps (ps)         286      417      201      443
+   Decision to VDD/2 at 1 ps (ps)          362      530      251      641
+   Decision to VDD/2 at 0.01 ps (ps)       538      787      371      1087
+   Decision to full level at 10 ps (ps)    338      489      238      505
+   Decision to full level at 1 ps (ps)     414      602      288      704
+   Decision to full level at 0.01 ps (ps)  590      859      408      1149
+   Capture (ps)                            5004.5   5003.3   5001.0   5005.2
+   ======================================  =======  =======  =======  =========
+
+The bbpd_decision row holds the full-level decision of a 0.01 ps input within 5000 ps at
+every corner, and the crossings configuration judges it at the crossings as well. The
+slowest case is slow_cold, where the decision leaves 3.85 ns of the capture. The time
+constant of regeneration, taken from the 1 and 0.01 ps decisions, is 38, 56 and 26 ps at
+typ, slow and fast and 97 ps at slow_cold. The sampler is slow there because OD and ODB rest
+near 0.56 V, where both devices of each cross-coupled inverter are close to threshold. The
+figure is taken to the falling edge itself, so the setup time of the capture flop in the
+logic is not subtracted. Mismatch and device noise are not simulated, so the detector's
 random offset and its noise are not given here.
 
-The bbpd bench was run at the slow-cold and fast-hot crossings of
-crossings/lesca_crossings.toml. At slow process, 1.14 V and -40 C it stopped in its
-bisection, because one run at the balance point made no full decision within its window
-(Q 0.609 V, QB 0.037 V). The decision time there is not measured, while the logic captures
-Q about 5 ns later. The bench has since run at all four crossings, and its figures at
-fast_hot_low, typ_wcs and typ_bcs are given in the crossings datasheet section (decision
-times of 460 to 538 ps for a 0.01 ps input).
+The bench was also run at the four crossings of crossings/lesca_crossings.toml, and its
+figures there are given in the crossings datasheet section. The fast-hot crossing at 1.14 V
+gives 508.6 ps to the full level for a 0.01 ps input, and the two typical crossings give the
+figures of the typical corner.
