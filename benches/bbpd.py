@@ -187,9 +187,9 @@ def decision_time(time, ck, q, qb, vdd, early):
     """Time from the rise of CK at VDD/2 to the full decision, and the time to the fall of CK
     at VDD/2, where the logic captures Q. Both in s.
 
-    The decision is full from the moment after which the output that wins stays within
-    FULL_LEVEL of VDD of its rail and the other within FULL_LEVEL of ground, up to the
-    capture. A decision that is not full at the capture, or that went the other way, raises.
+    The decision is full from the moment after which the winning output stays above
+    (1 - FULL_LEVEL) VDD and the other below FULL_LEVEL VDD, up to the capture. A decision
+    that is not full at the capture, or that went the other way, raises.
     """
     time, ck = waveform.checked(time, ck, BenchError)
     _, q = waveform.checked(time, q, BenchError)
