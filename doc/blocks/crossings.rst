@@ -351,16 +351,16 @@ The following cases miss a row at a crossing, each listed on signoff/pending:
   (crossing_fast_hot_settled),
 * the quadrature at slow_cold, 6.37 deg worst of three samples on the netlist with one
   instance a matched device, and 3.33 deg at fast_hot_low (crossing_slow_cold_quad),
-* the detector's bisection at slow_cold, which stops the bbpd, model and loop benches
-  (crossing_slow_cold_bbpd),
+* the model and loop benches at slow_cold in the runs of section 2, which stopped in the
+  detector's bisection before its runs lasted to the capture (crossing_slow_cold_bbpd),
 * the loop bench at fast_hot_low, whose placed first error lies 0.18 ps outside its window
   (crossing_fast_hot_loop).
 
-No figure of the startup, bank, stress or div16 bench misses its limit at a crossing. The
+No figure of the startup, bank, stress, div16 or bbpd bench misses its limit at a crossing. The
 quadrature row was judged on three samples a crossing only (section 3.6).
 
 5. Not run
 ==========
 
 Every block bench of the sign-off has now run at the four crossings. The figures that do not
-exist are those of the bbpd, model and loop benches at slow_cold, whose runs stopped.
+exist are those of the model and loop benches at slow_cold, whose runs in section 2 stopped.
