@@ -84,6 +84,8 @@ BBPD_RELEASE  = 0.2e-9
 BBPD_RUNS     = 14
 BBPD_BRACKET  = 100e-12
 BBPD_WINDOW   = 5e-9
+BBPD_SETTLE   = 300e-12
+FULL_LEVEL    = 0.1
 
 PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
              + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]
@@ -538,12 +540,51 @@ def bbpd_body(vdd, reference_at, record):
         ".options method=trap",
         ".control",
         "set num_threads=1",
+
+        # The run stops BBPD_SETTLE after the sampler fires, to save the rest of the window.
+        # A sampler that never fires runs to the capture and fails the check that follows.
+        f"stop when v(xbbpd.od) < {FULL_LEVEL * vdd:.4g}",
+        f"stop when v(xbbpd.odb) < {FULL_LEVEL * vdd:.4g}",
         f"tran 1p {stop!r} 0 4p",
+        "let now = time[length(time) - 1]",
+        f"if now < {stop - 1e-12!r}",
+        f"  let settle = now + {BBPD_SETTLE!r}",
+        "  delete all",
+        "  stop when time > $&settle",
+        "  resume",
+        "end",
         f"meas tran offset trig v(ck) val={vdd / 2:.4g} rise=1 targ v(fb) val={vdd / 2:.4g} rise=1",
-        f"meas tran qend find v(q) at={stop - 5e-12!r}",
-        f"meas tran qbend find v(qb) at={stop - 5e-12!r}",
+        "let last = length(time) - 1",
+        "let qend = v(q)[last]",
+        "let qbend = v(qb)[last]",
+        "let odend = v(xbbpd.od)[last]",
+        "let odbend = v(xbbpd.odb)[last]",
+        "let endtime = time[last]",
+        "print qend qbend odend odbend endtime",
         ".endc",
     ])
+
+
+def bbpd_decision(found, vdd):
+    """True for early, False for late, from the latch and the sampler at the end of a run.
+
+    The latch starts from a preset late decision and holds it until the sampler fires, so the
+    sampler must hold the same full decision (OD falls when D wins) or the run made none.
+    """
+    low, high = FULL_LEVEL * vdd, (1 - FULL_LEVEL) * vdd
+
+    def full(first, second):
+        if first >= high and second <= low:
+            return True
+        if second >= high and first <= low:
+            return False
+        return None
+
+    latch = full(found["qend"], found["qbend"])
+    sampler = full(found["odbend"], found["odend"])
+    if latch is None or sampler is None or latch != sampler:
+        return None
+    return latch
 
 
 def balance_point(conditions):
@@ -556,13 +597,15 @@ def balance_point(conditions):
         count[0] += 1
         log = spicebench.run(conditions, name, conditions.deck("lesca_bbpd decision",
                                                                bbpd_body(conditions.vdd, reference_at, name)))
-        found = spicebench.measures(log, ["offset", "qend", "qbend"])
-        if abs(found["qend"] - found["qbend"]) < 0.6 * conditions.vdd:
+        found = spicebench.measures(log, ["offset", "qend", "qbend", "odend", "odbend", "endtime"])
+        decision = bbpd_decision(found, conditions.vdd)
+        if decision is None:
             raise spicebench.BenchError(
-                f"run {name} made no decision within {BBPD_WINDOW * 1e9:.1f} ns of the reference edge, where the "
-                f"logic captures it (Q {found['qend']:.3f} V, QB {found['qbend']:.3f} V)")
+                f"run {name} made no full decision within {BBPD_WINDOW * 1e9:.1f} ns of the reference edge, where "
+                f"the logic captures it (at {found['endtime'] * 1e9:.3f} ns Q {found['qend']:.3f} V, "
+                f"QB {found['qbend']:.3f} V, OD {found['odend']:.3f} V, ODB {found['odbend']:.3f} V)")
         offsets[reference_at] = found["offset"]
-        return found["qend"] > found["qbend"]
+        return decision
 
     # first feedback edge comes 8 strobe edges after the release
     nominal = 0.1e-9 + STROBE_PERIOD / 2 + 7 * STROBE_PERIOD

@@ -245,3 +245,27 @@ def test_garbled_wrapper_table_fails(tmp_path, old, new, message):
         loop.warm_writes(14, 42.2236, broken)
     with pytest.raises(spicebench.BenchError, match="wrapper"):
         loop.warm_writes(14, 42.2236, tmp_path / "absent.sv")
+
+
+# ---------------------------------------------------------------- detector decision at the end of a run
+def decision_found(q, qb, od, odb):
+    return {"qend": q, "qbend": qb, "odend": od, "odbend": odb}
+
+
+@pytest.mark.parametrize("q, qb, od, odb, early", [
+    (1.2, 0.0, 0.0, 1.2, True),
+    (0.0, 1.2, 1.2, 0.0, False),
+])
+def test_detector_decision_needs_latch_and_sampler(q, qb, od, odb, early):
+    assert loop.bbpd_decision(decision_found(q, qb, od, odb), 1.2) is early
+
+
+@pytest.mark.parametrize("q, qb, od, odb", [
+    (0.0, 1.2, 1.2, 1.2),        # preset late latch, sampler not fired
+    (0.0, 1.2, 0.0, 1.2),        # latch late, sampler early
+    (1.2, 0.0, 1.2, 0.0),        # latch early, sampler late
+    (0.6, 0.6, 0.0, 1.2),        # latch half-way
+    (1.2, 0.0, 0.2, 1.2),        # sampler short of its full level
+])
+def test_detector_without_a_full_decision_gives_none(q, qb, od, odb):
+    assert loop.bbpd_decision(decision_found(q, qb, od, odb), 1.2) is None

@@ -20,7 +20,11 @@ corner of the run:
    at that band, from its reads at fine 0 and 64. The integral that gives 3.2 GHz on that
    chord is corrected by one more read at its nearest code (section 2).
 2. Fourteen runs of lesca_refbuf, lesca_div16 and lesca_bbpd bisect the detector's balance
-   point.
+   point. Each run may take until the falling reference edge, 5 ns after the rising one,
+   where the logic captures the decision, and stops 300 ps after the sampler has fired. A
+   decision counts only where the latch and the sampler both hold it within 10% of the
+   rails, since the latch starts from a preset late decision, and a run without one stops
+   the bench.
 3. One 9 ns run of lesca_div2, two lesca_cml2cmos and lesca_div16 from a DCO-like source
    gives the divider delays and edges for the fit of the settling run.
 4. The settling run has the oscillator and dividers behavioural, fitted to steps 1 and 3,
