@@ -27,6 +27,7 @@ REFERENCE_HIGH = 5e-9
 RELEASE        = 0.2e-9
 RUN_AFTER      = REFERENCE_HIGH + REFERENCE_EDGE + 0.3e-9
 FULL_LEVEL     = 0.1
+SETTLE         = 300e-12
 BRACKET        = 100e-12
 RUNS           = 20
 ERRORS_PS      = (("10ps", 10.0), ("1ps", 1.0), ("0p01ps", 0.01))
@@ -39,12 +40,14 @@ def first_feedback(period):
 
 
 # ---------------------------------------------------------------- deck
-def deck(conditions, reference_at, preset_q, output=None, period=STROBE_PERIOD, stop=None, record=None):
+def deck(conditions, reference_at, preset_q, output=None, period=STROBE_PERIOD, stop=None, record=None,
+         settle=False):
     """One detector decision: div16 counts from reset, the reference edge rises at reference_at
     and falls half a reference period later, where the logic captures Q.
 
     output names the latch output (q or qb) whose rise is timed from CK, or None. record
-    names a wrdata file for CK, Q and QB.
+    names a wrdata file for CK, Q and QB. With settle the run stops SETTLE after the sampler
+    fires and prints the outputs at its end in place of the capture measures.
     """
     vdd = conditions.vdd
     stop = stop or reference_at + RUN_AFTER
@@ -95,9 +98,25 @@ Cstate7  s7  0  2f
 .ic v(q)={q0} v(qb)={qb0}
 .control
 set num_threads=1
-tran 1p {stop!r} 0 4p
+{settle_control(vdd, stop) if settle else f"tran 1p {stop!r} 0 4p"}
 meas tran offset trig v(d) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
-meas tran qend find v(q) at={stop - 5e-12!r}
+{SETTLED_END if settle else capture_measures(vdd, stop, counting, period)}
+{timing}.endc
+"""
+    return conditions.deck("lesca_bbpd decision", body)
+
+
+SETTLED_END = """let last = length(time) - 1
+let qend = v(q)[last]
+let qbend = v(qb)[last]
+let odend = v(xpd.od)[last]
+let odbend = v(xpd.odb)[last]
+let endtime = time[last]
+print qend qbend odend odbend endtime"""
+
+def capture_measures(vdd, stop, counting, period):
+    """Outputs at the end and at the fall of CK, with the divider and buffer measures."""
+    return f"""meas tran qend find v(q) at={stop - 5e-12!r}
 meas tran qbend find v(qb) at={stop - 5e-12!r}
 meas tran capture trig v(ck) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} fall=1
 meas tran qcapture find v(q) when v(ck)={vdd / 2} fall=1
@@ -108,10 +127,23 @@ meas tran div_delay trig v(stb0) val={vdd / 2} rise=8 targ v(d) val={vdd / 2} ri
 meas tran div_skew trig v(d) val={vdd / 2} rise=1 targ v(db) val={vdd / 2} fall=1
 meas tran ref_delay trig v(refin) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
 meas tran ref_rise trig v(ck) val={0.2 * vdd} rise=1 targ v(ck) val={0.8 * vdd} rise=1
-meas tran div_current avg i(vdivider) from={counting!r} to={counting + 8 * period!r}
-{timing}.endc
-"""
-    return conditions.deck("lesca_bbpd decision", body)
+meas tran div_current avg i(vdivider) from={counting!r} to={counting + 8 * period!r}"""
+
+
+def settle_control(vdd, stop):
+    """Transient that stops SETTLE after the sampler fires, or runs to stop where it never does."""
+    return "\n".join([
+        f"stop when v(xpd.od) < {FULL_LEVEL * vdd!r}",
+        f"stop when v(xpd.odb) < {FULL_LEVEL * vdd!r}",
+        f"tran 1p {stop!r} 0 4p",
+        "let now = time[length(time) - 1]",
+        f"if now < {stop - 1e-12!r}",
+        f"  let settle = now + {SETTLE!r}",
+        "  delete all",
+        "  stop when time > $&settle",
+        "  resume",
+        "end",
+    ])
 
 
 def count_deck(conditions):
@@ -133,6 +165,26 @@ def decide(conditions, name, reference_at, preset_q):
     except BenchError as error:
         raise BenchError(f"run {name} {error}") from None
     return early, found["offset"], log
+
+
+def settled(conditions, name, reference_at):
+    """Run one bisection decision that stops once the sampler has fired; returns (early, offset_s)."""
+    log = spicebench.run(conditions, name, deck(conditions, reference_at, False, settle=True))
+    found = spicebench.measures(log, ["offset", "qend", "qbend", "odend", "odbend", "endtime"])
+    early = settled_decision(found, conditions.vdd)
+    if early is None:
+        raise BenchError(f"run {name} made no full decision by {found['endtime'] * 1e9:.3f} ns, before the "
+                         f"falling edge of CK (Q {found['qend']:.3f} V, QB {found['qbend']:.3f} V, "
+                         f"OD {found['odend']:.3f} V, ODB {found['odbend']:.3f} V)")
+    return early, found["offset"]
+
+
+def settled_decision(found, vdd):
+    """True for early, False for late, None without a full decision in both the latch and the
+    sampler at the end of a settled run (OD falls when D wins)."""
+    latch = full_decision(found["qend"], found["qbend"], vdd)
+    sampler = full_decision(found["odbend"], found["odend"], vdd)
+    return latch if latch is not None and latch == sampler else None
 
 
 def captured_decision(found, vdd):
@@ -258,7 +310,7 @@ def body():
 
     def early(reference_at):
         index = len(offsets)
-        result, offsets[reference_at], _ = decide(conditions, f"bbpd_bisect{index:02d}", reference_at, False)
+        result, offsets[reference_at] = settled(conditions, f"bbpd_bisect{index:02d}", reference_at)
         print(f"bisect {index:2d}: reference {reference_at * 1e12:.5f} ps, offset "
               f"{offsets[reference_at] * 1e12:.5f} ps, {'early' if result else 'late'}", file=sys.stderr)
         return result

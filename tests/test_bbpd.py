@@ -216,3 +216,29 @@ def test_bench_refuses_an_unknown_kit():
     assert done.returncode != 0
     assert "nokit" in done.stderr
     assert " = " not in done.stdout
+
+
+# ---------------------------------------------------------------- settled bisection runs
+def settled_found(q, qb, od, odb):
+    return {"qend": q, "qbend": qb, "odend": od, "odbend": odb}
+
+
+@pytest.mark.parametrize("q, qb, od, odb, early", [
+    (1.2, 0.0, 0.0, 1.2, True),
+    (0.0, 1.2, 1.2, 0.0, False),
+    (0.0, 1.2, 1.2, 1.2, None),      # preset late latch, sampler not fired
+    (0.0, 1.2, 0.0, 1.2, None),      # latch late, sampler early
+    (1.2, 0.0, 1.2, 0.0, None),      # latch early, sampler late
+    (1.2, 0.0, 0.3, 1.2, None),      # sampler short of its full level
+])
+def test_settled_decision_needs_latch_and_sampler(q, qb, od, odb, early):
+    assert bbpd.settled_decision(settled_found(q, qb, od, odb), 1.2) is early
+
+
+def test_settled_deck_stops_after_the_sampler_and_prints_the_end():
+    conditions = type("Conditions", (), {"vdd": 1.2, "deck": lambda self, title, body: body})()
+    text = bbpd.deck(conditions, 3e-9, False, settle=True)
+    assert "stop when v(xpd.od) < 0.12" in text and "stop when v(xpd.odb) < 0.12" in text
+    assert "print qend qbend odend odbend endtime" in text
+    assert "qcapture" not in text
+    assert "qcapture" in bbpd.deck(conditions, 3e-9, False)

@@ -85,7 +85,12 @@ no full decision there stops the bench, which then prints no figure.
 The balance point is the offset t_ck - t_d at which the detector decides early and late
 equally often, where t_ck and t_d are the rising crossings of CK and D at VDD/2 at the
 detector pins. It is positive when D must lead CK. It is found by bisection over 20 runs
-from a bracket of plus and minus 100 ps around the D edge, which closes to 0.76 fs.
+from a bracket of plus and minus 100 ps around the D edge, which closes to 0.76 fs. Each
+bisection run may take until the fall of CK and stops 300 ps after the sampler fires, and its
+decision counts only where the latch and the sampler both hold it within 10% of their rails.
+The stop saves about a third of the bench's CPU (101 s against 147 s at typ, bbpd bench at
+commit 605ef7e with the stop added) and leaves the balance point and decision times as
+they were.
 
 The decision time is taken for a reference edge moved the given input away from the balance
 point in each direction, from CK at VDD/2 to the winning output at VDD/2, and to the full
