@@ -88,8 +88,8 @@ detector pins. It is positive when D must lead CK. It is found by bisection over
 from a bracket of plus and minus 100 ps around the D edge, which closes to 0.76 fs. Each
 bisection run may take until the fall of CK and stops 300 ps after the sampler fires, and its
 decision counts only where the latch and the sampler both hold it within 10% of their rails.
-The stop saves about a third of the bench's CPU (101 s against 147 s at typ, bbpd bench at
-commit 605ef7e with the stop added) and leaves the balance point and decision times as
+The stop saves about a third of the bench's CPU (101 s against 147 s at typ, bbpd bench on
+the code of commit 0c6454f) and leaves the balance point and decision times as
 they were.
 
 The decision time is taken for a reference edge moved the given input away from the balance
