@@ -43,7 +43,10 @@ SLOW="$CELLS/sg13g2_stdcell_slow_1p08V_125C.lib"
 FAST="$CELLS/sg13g2_stdcell_fast_1p32V_m40C.lib"
 PERIOD_NS=10.0
 DERATE=0.05
-DECISION_NS=0.26
+# Detector decision for a 0.01 ps input, to the full level (bbpd bench): slow takes the
+# slow, 1.14 V, -40 C crossing, the slowest of every corner and crossing
+DECISION_SLOW_NS=1.15
+DECISION_FAST_NS=0.41
 
 for liberty in "$SLOW" "$FAST"; do
     [ -f "$liberty" ] || { echo "missing liberty file $liberty" >&2; exit 1; }
@@ -83,14 +86,14 @@ yosys -q -l "$WORK/synth.log" -s "$WORK/synth.ys" > /dev/null 2>&1 \
 # up to the BBPD decision time after the rising edge and is captured on the falling
 # edge. The other inputs are taken as launched from clk_ref.
 time_corner() {
-    local corner="$1" liberty="$2"
+    local corner="$1" liberty="$2" decision="$3"
     cat > "$WORK/$corner.tcl" <<STA
 read_liberty $liberty
 read_verilog $WORK/lesca_ctrl.v
 link_design lesca_ctrl
 create_clock -name clk_ref -period $PERIOD_NS [get_ports clk_ref]
 set_input_delay 0 -clock clk_ref [delete_from_list [all_inputs] [get_ports {clk_ref pd_early}]]
-set_input_delay $DECISION_NS -clock clk_ref [get_ports pd_early]
+set_input_delay $decision -clock clk_ref [get_ports pd_early]
 set_timing_derate -early $(awk "BEGIN { print 1 - $DERATE }")
 set_timing_derate -late $(awk "BEGIN { print 1 + $DERATE }")
 report_checks -path_delay max -group_path_count 1 -fields {fanout} -digits 3
@@ -110,5 +113,5 @@ STA
 
 cells=$(awk '/ cells$/ { value = $1 } END { print value }' "$WORK/synth.log")
 echo "lesca_ctrl: ${cells:-unknown} cells on the slow library, period $PERIOD_NS ns, derate $DERATE" >&2
-time_corner slow "$SLOW"
-time_corner fast "$FAST"
+time_corner slow "$SLOW" "$DECISION_SLOW_NS"
+time_corner fast "$FAST" "$DECISION_FAST_NS"

@@ -57,41 +57,46 @@ bench landed the tail gate with a first .ic 1.5 mV below the diode's mean (loop 
 datasheet, section 2), and the other runs at b9e1695 and 3640961, with the landing
 constants of sign-off.
 The bbpd bench was run once more at each crossing at commit 2ac73b4, after its runs were
-made to last to the capture, with -j 1 and two commands at once, in folders under /tmp.
+made to last to the capture, with -j 1 and two commands at once, in folders under /tmp, and
+the model and loop benches at slow_cold on the same commit, which holds the whole-cycle
+modulator and the gear hand-over of sign-off before the two were changed (loop logic
+datasheet).
 
 The runs and their CPU time are listed below.
 
 .. table:: Crossing runs
 
-   =======  ======================================  =======  ================  =======  =======
-   Bench    CROSSINGS                               SAMPLES  FOLDER            Commit   CPU (s)
-   =======  ======================================  =======  ================  =======  =======
-   startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        startup           ab86aa8  1260
-   bank     slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        bank              ab86aa8  4
-   stress   slow_cold,fast_hot_low                  0        stress_a          ab86aa8  212
-   stress   typ_wcs,typ_bcs                         0        stress_b          ab86aa8  204
-   div16    slow_cold,fast_hot_low                  0        div16_a           ab86aa8  490
-   dco      typ_wcs,typ_bcs                         0        dco               984fd05  838
-   quad     typ_wcs,typ_bcs                         3        quad              984fd05  59
-   bbpd     typ_wcs,typ_bcs                         0        bbpd              984fd05  244
-   model    slow_cold                               0        model             a00667e  289
-   model    fast_hot_low                            0        model             a00667e  734
-   model    typ_wcs                                 0        model             a00667e  691
-   model    typ_bcs                                 0        model             b9e1695  704
-   loop     slow_cold                               0        loop              b9e1695  213
-   loop     fast_hot_low                            0        loop              b9e1695  150
-   loop     fast_hot_low                            0        loop              3640961  1619
-   loop     typ_wcs                                 0        loop              b9e1695  1416
-   loop     typ_bcs                                 0        loop              b9e1695  1443
-   div16    typ_wcs,typ_bcs                         0        div16             b9e1695  339
-   bbpd     slow_cold,fast_hot_low                  0        bbpd              b9e1695  180
-   quad     slow_cold,fast_hot_low                  3        quad              b9e1695  52
-   dco      slow_cold,fast_hot_low                  0        dco               b9e1695  759
-   bbpd     slow_cold                               0        rec_slow_cold     2ac73b4  152
-   bbpd     fast_hot_low                            0        rec_fast_hot_low  2ac73b4  155
-   bbpd     typ_wcs                                 0        rec_typ_wcs       2ac73b4  147
-   bbpd     typ_bcs                                 0        rec_typ_bcs       2ac73b4  146
-   =======  ======================================  =======  ================  =======  =======
+   =======  ======================================  =======  ====================  =======  =======
+   Bench    CROSSINGS                               SAMPLES  FOLDER                Commit   CPU (s)
+   =======  ======================================  =======  ====================  =======  =======
+   startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        startup               ab86aa8  1260
+   bank     slow_cold,fast_hot_low,typ_wcs,typ_bcs  0        bank                  ab86aa8  4
+   stress   slow_cold,fast_hot_low                  0        stress_a              ab86aa8  212
+   stress   typ_wcs,typ_bcs                         0        stress_b              ab86aa8  204
+   div16    slow_cold,fast_hot_low                  0        div16_a               ab86aa8  490
+   dco      typ_wcs,typ_bcs                         0        dco                   984fd05  838
+   quad     typ_wcs,typ_bcs                         3        quad                  984fd05  59
+   bbpd     typ_wcs,typ_bcs                         0        bbpd                  984fd05  244
+   model    slow_cold                               0        model                 a00667e  289
+   model    fast_hot_low                            0        model                 a00667e  734
+   model    typ_wcs                                 0        model                 a00667e  691
+   model    typ_bcs                                 0        model                 b9e1695  704
+   loop     slow_cold                               0        loop                  b9e1695  213
+   loop     fast_hot_low                            0        loop                  b9e1695  150
+   loop     fast_hot_low                            0        loop                  3640961  1619
+   loop     typ_wcs                                 0        loop                  b9e1695  1416
+   loop     typ_bcs                                 0        loop                  b9e1695  1443
+   div16    typ_wcs,typ_bcs                         0        div16                 b9e1695  339
+   bbpd     slow_cold,fast_hot_low                  0        bbpd                  b9e1695  180
+   quad     slow_cold,fast_hot_low                  3        quad                  b9e1695  52
+   dco      slow_cold,fast_hot_low                  0        dco                   b9e1695  759
+   bbpd     slow_cold                               0        rec_slow_cold         2ac73b4  152
+   bbpd     fast_hot_low                            0        rec_fast_hot_low      2ac73b4  155
+   bbpd     typ_wcs                                 0        rec_typ_wcs           2ac73b4  147
+   bbpd     typ_bcs                                 0        rec_typ_bcs           2ac73b4  146
+   model    slow_cold                               0        rec_model_slow_cold   2ac73b4  503
+   loop     slow_cold                               0        rec_loop_slow_cold    2ac73b4  952
+   =======  ======================================  =======  ====================  =======  =======
 
 The startup bench takes 21 CPU minutes for its four crossings. The div16 bench took 490 CPU s
 for two crossings before its bisection was cut to six steps, and 339 s for two after it. The
@@ -303,15 +308,17 @@ sensitivities.
    ===============  =============  ============  =========  ============  =======  =======
    Row              Figure         Limit         slow_cold  fast_hot_low  typ_wcs  typ_bcs
    ===============  =============  ============  =========  ============  =======  =======
-   lock_time        lock_time_us   max 20        stopped    13.19         16.19    14.46
-   jitter           jitter_ps      max 1.5       stopped    0.596         0.596    0.571
-   reference_spur   spur_dbc       max -40       stopped    -67.09        -67.30   -69.85
-   bandwidth        bandwidth_mhz  1 to 4        stopped    2.85          3.39     2.95
+   lock_time        lock_time_us   max 20        13.83      13.19         16.19    14.46
+   jitter           jitter_ps      max 1.5       0.986      0.596         0.596    0.571
+   reference_spur   spur_dbc       max -40       -70.90     -67.09        -67.30   -69.85
+   bandwidth        bandwidth_mhz  1 to 4        3.19       2.85          3.39     2.95
    ===============  =============  ============  =========  ============  =======  =======
 
-Every figure meets its row where the bench ran. At slow_cold the bench stopped in the
-detector's bisection (run 14 made no decision), the case of crossing_slow_cold_bbpd. The
-lock time at typ_wcs, 16.19 us, is the longest of any corner or crossing, since the warm
+Every figure meets its row. The first slow_cold run stopped in the detector's bisection
+(run 14 made no decision within 1.2 ns), and the figures given are those of the run at
+commit 2ac73b4, whose runs last to the capture. The jitter at slow_cold is the worst of 16
+positions across a fine unit, and the other crossings' figures were taken at one position
+before the bench took the worst. The lock time at typ_wcs, 16.19 us, is the longest of any corner or crossing, since the warm
 band there is band 9 and the band search walks further.
 
 3.9 Loop bench
@@ -326,13 +333,15 @@ run with the fitted oscillator and dividers and the transistor run on transistor
    ===============  ================  ======  =========  ============  =======  =======
    Row              Figure            Limit   slow_cold  fast_hot_low  typ_wcs  typ_bcs
    ===============  ================  ======  =========  ============  =======  =======
-   lock_corners     locked            min 1   stopped    0             1        1
-   model_agreement  step_error_pct    max 20  stopped    23.5          3.9      9.4
+   lock_corners     locked            min 1   1          0             1        1
+   model_agreement  step_error_pct    max 20  24.2       23.5          3.9      9.4
    ===============  ================  ======  =========  ============  =======  =======
 
 At typ_wcs and typ_bcs the loop locks. The transistor runs start 23.2 and 24.9 ps late, end
 at +2.6 and -5.2 ps, and the settling runs' lock outputs rise at cycles 109 and 173. At
-slow_cold the bench stopped in its detector bisection like the model bench. At fast_hot_low
+slow_cold the first run stopped in its detector bisection like the model bench, and the run
+at commit 2ac73b4 locks, with the settling run's lock output rising at cycle 173, while its
+agreement of 24.2% misses the row as at fast. At fast_hot_low
 the first run (commit b9e1695) stopped after three runs had not brought the tail gate
 within 0.4 mV of its target, the third missing by 0.41 mV, which led to a fourth run. The
 second run (commit 3640961) landed the gate in four runs and locked in the settling run, and
@@ -351,8 +360,8 @@ The following cases miss a row at a crossing, each listed on signoff/pending:
   (crossing_fast_hot_settled),
 * the quadrature at slow_cold, 6.37 deg worst of three samples on the netlist with one
   instance a matched device, and 3.33 deg at fast_hot_low (crossing_slow_cold_quad),
-* the model and loop benches at slow_cold in the runs of section 2, which stopped in the
-  detector's bisection before its runs lasted to the capture (crossing_slow_cold_bbpd),
+* the agreement of the loop bench at slow_cold, 24.2% against 20% (lesca:spec:model_agreement
+  misses the same way at fast),
 * the loop bench at fast_hot_low, whose placed first error lies 0.18 ps outside its window
   (crossing_fast_hot_loop).
 
@@ -362,5 +371,5 @@ quadrature row was judged on three samples a crossing only (section 3.6).
 5. Not run
 ==========
 
-Every block bench of the sign-off has now run at the four crossings. The figures that do not
-exist are those of the model and loop benches at slow_cold, whose runs in section 2 stopped.
+Every bench of the sign-off has now run at the four crossings, apart from the power bench,
+whose row is stated at the typical corner.

@@ -17,7 +17,8 @@ into the 64-unit thermometer code of the varactor bank. A lock detector watches 
 divider state for slips and for a lock on the wrong feedback edge.
 
 Two signals use the falling edge of clk_ref. pd_early is captured there because the
-detector decision settles up to 260 ps after the rising edge. The captured decision has only
+detector decision of a small input settles up to 1.15 ns after the rising edge (0.01 ps of
+input at slow process, 1.14 V and -40 C, detector datasheet). The captured decision has only
 half a cycle to reach the flops, so the filter, the modulator and the lock detector form the
 results for both decisions from rising-edge state, and the decision only selects between
 them (see the failure note on the half-cycle path). The decision is captured in four flops
