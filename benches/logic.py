@@ -49,6 +49,8 @@ class Case:
     slips: list = field(default_factory=list)
     writes: list = field(default_factory=list)
     lock_by: int = -1
+    rise_by: int = -1
+    warm_offset_hz: float = 0.0
     keep_lock: bool = False
     no_lock: bool = False
     fine_rail: int = -1
@@ -107,9 +109,9 @@ def read_case(path):
         value = values[0]
         if key in ("table", "mode", "expect", "band", "integral"):
             setattr(case, key, value)
-        elif key in ("cycles", "seed", "lock_by", "fine_rail", "lol_rises"):
+        elif key in ("cycles", "seed", "lock_by", "rise_by", "fine_rail", "lol_rises"):
             setattr(case, key, number(value, where, int))
-        elif key in ("start_phase", "first_error", "drift_ppm_per_us"):
+        elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz"):
             setattr(case, key, number(value, where))
         elif key == "slip_at":
             case.slips.append(number(value, where, int))
@@ -133,6 +135,8 @@ def read_case(path):
         raise CaseError(f"{path.name}: too few cycles to judge")
     if (case.mode == "warm") != bool(case.band and case.integral):
         raise CaseError(f"{path.name}: band and integral go with a warm start and only there")
+    if "warm_offset_hz" in seen and case.mode != "warm":
+        raise CaseError(f"{path.name}: warm_offset_hz goes with a warm start")
     if case.fine_rail not in (-1, 0, FINE_UNITS):
         raise CaseError(f"{path.name}: fine_rail must be 0 or {FINE_UNITS}")
     return case
@@ -189,9 +193,10 @@ def table_offset(case, table):
     return TARGET_HZ - wanted
 
 
-def code_for(table, band, offset):
+def code_for(table, band, offset, above=0.0):
+    """Fine code at which the band runs `above` Hz over 3.2 GHz."""
     low, high = table[band]
-    return FINE_UNITS * (TARGET_HZ - offset - low) / (high - low)
+    return FINE_UNITS * (TARGET_HZ + above - offset - low) / (high - low)
 
 
 def best_band(table, offset):
@@ -210,9 +215,11 @@ def warm_codes(case, table, offset):
     if not 0 <= band < BANDS:
         raise CaseError(f"{case.name}: warm band {band} is outside 0..31")
     if case.integral == "best":
-        integral = code_for(table, best, offset)
+        integral = code_for(table, best, offset, case.warm_offset_hz)
     elif case.integral == "solve":
-        integral = code_for(table, band, offset)
+        integral = code_for(table, band, offset, case.warm_offset_hz)
+    elif case.warm_offset_hz:
+        raise CaseError(f"{case.name}: warm_offset_hz needs integral best or solve")
     else:
         integral = number(case.integral, case.name)
     if not 0 <= integral <= FINE_UNITS:
@@ -297,6 +304,13 @@ def verdict(case, rows):
     first = next((row["cycle"] for row in rows if row["locked"]), None)
     if case.lock_by >= 0 and (first is None or first > case.lock_by):
         reasons.append(f"first lock at cycle {first}, limit {case.lock_by}")
+    if case.rise_by >= 0:
+        edge = next((row["cycle"] for row in rows if row["error_s"] is not None), None)
+        if edge is None:
+            reasons.append("no feedback edge")
+        elif first is None or first - edge > case.rise_by:
+            rise = "never" if first is None else f"{first - edge} cycles"
+            reasons.append(f"lock rises {rise} after the first feedback edge, limit {case.rise_by}")
     if case.keep_lock and first is not None:
         dropped = next((row["cycle"] for row in rows if row["cycle"] > first and (not row["locked"] or row["lol"])),
                        None)

@@ -59,7 +59,7 @@ module lesca_ctrl (
     logic [1:0]         band_moves, gear;
     logic [15:0]        cal_level, pi_load_value, integral, kp;
     logic [15:0]        y_early, y_late, level_early, level_late;
-    logic               pi_load, pi_update, pi_average, pi_shift, at_rail;
+    logic               pi_load, pi_update, pi_average, pi_shift, pi_long, at_rail, balanced;
     logic               lock_clear, loss;
     logic [3:0]         seq_state;
     logic [6:0]         code;
@@ -202,6 +202,7 @@ module lesca_ctrl (
         .hop_gear1     (hop_gear1),
         .loss          (loss),
         .at_rail       (at_rail),
+        .balanced      (balanced),
         .locked        (locked),
         .integral      (integral),
         .count_start   (count_start),
@@ -226,6 +227,7 @@ module lesca_ctrl (
         .pi_update     (pi_update),
         .pi_average    (pi_average),
         .pi_shift      (pi_shift),
+        .pi_long       (pi_long),
         .gear          (gear),
         .lock_clear    (lock_clear),
         .cal_fail      (cal_fail),
@@ -268,13 +270,15 @@ module lesca_ctrl (
         .update     (pi_update),
         .average    (pi_average),
         .shift      (pi_shift),
+        .long_window (pi_long),
         .early      (pd_filter),
         .kp         (kp),
         .ki_shift   (ki_shift),
         .integral   (integral),
         .y_early    (y_early),
         .y_late     (y_late),
-        .at_rail    (at_rail)
+        .at_rail    (at_rail),
+        .balanced   (balanced)
     );
 
     // ---------------------------------------------------------------- modulator

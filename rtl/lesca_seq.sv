@@ -23,6 +23,7 @@ module lesca_seq (
     input  logic               hop_gear1,
     input  logic               loss,
     input  logic               at_rail,
+    input  logic               balanced,
     input  logic               locked,
     input  logic [15:0]        integral,
 
@@ -51,6 +52,7 @@ module lesca_seq (
     output logic               pi_update,
     output logic               pi_average,
     output logic               pi_shift,
+    output logic               pi_long,
     output logic [1:0]         gear,
     output logic               lock_clear,
     output logic               cal_fail,
@@ -86,6 +88,7 @@ module lesca_seq (
     localparam logic [1:0]          HOP_UP       = 2'd1;
     localparam logic [1:0]          HOP_DOWN     = 2'd2;
     localparam logic [1:0]          RETRY_LIMIT  = 2'd2;
+    localparam logic [1:0]          WINDOW_LIMIT = 2'd3;
 
     logic [7:0]          timer;
     logic                measuring;
@@ -98,7 +101,9 @@ module lesca_seq (
     logic                warm;
     logic                tracking;
     logic [1:0]          retries;
-    logic [7:0]          gear_count;
+    logic [8:0]          gear_count;
+    logic [1:0]          extra_windows;
+    logic                hand_over;
 
     logic signed [12:0]  spread;
     logic [11:0]         first_magnitude;
@@ -108,8 +113,10 @@ module lesca_seq (
     logic                target_low;
     logic                target_high;
     logic [1:0]          cal_point;
-    logic [7:0]          gear_cycles;
+    logic                averaging;
+    logic [8:0]          gear_length;
     logic [8:0]          gear_left;
+    logic [8:0]          window_top;
     logic [11:0]         step_count;
     logic [1:0]          hop_move;
     logic [15:0]         hop_high, hop_low;
@@ -162,13 +169,29 @@ module lesca_seq (
     assign hop_down       = tracking && (integral <= hop_low) && (band != 5'd0);
 
     // ---------------------------------------------------------------- gear averaging window
-    // The 16 updates before the last one of a gear are summed and the last one loads
-    // their mean. A gear shorter than 17 updates keeps its integral at the shift.
-    assign gear_cycles = (gear == 2'd0) ? gear0_cycles : gear1_cycles;
-    assign gear_left   = {1'b0, gear_cycles} - {1'b0, gear_count};
-    assign pi_average  = pi_update && (gear != 2'd2) && (gear_cycles >= 8'd17) &&
-                         (gear_left <= 9'd17) && (gear_left >= 9'd2);
-    assign pi_shift    = pi_update && (gear != 2'd2) && (gear_cycles >= 8'd17) && (gear_left <= 9'd1);
+    // The updates before the last one of a gear are summed, 16 in gear 0 and 32 in
+    // gear 1, and the last one loads their mean. Gear 1 runs its 32-update window after
+    // its own gear1_cycles. A gear shorter than 17 updates keeps its integral at the
+    // shift and has no window.
+    assign averaging   = (gear == 2'd0) ? (gear0_cycles >= 8'd17) : (gear1_cycles >= 8'd17);
+    assign window_top  = (gear == 2'd1) ? 9'd33 : 9'd17;
+    assign gear_length = (gear == 2'd0) ? {1'b0, gear0_cycles} :
+                         averaging      ? {1'b0, gear1_cycles} + 9'd33 : {1'b0, gear1_cycles};
+    assign gear_left   = gear_length - gear_count;
+    assign pi_average  = pi_update && (gear != 2'd2) && averaging &&
+                         (gear_left <= window_top) && (gear_left >= 9'd2);
+    assign pi_shift    = pi_update && (gear != 2'd2) && averaging && (gear_left <= 9'd1) &&
+                         (gear == 2'd0 || hand_over);
+    assign pi_long     = (gear == 2'd1);
+
+    // ---------------------------------------------------------------- hand-over to tracking
+    // Gear 1 hands over only after a window whose early and late counts differ by 6 or
+    // less. A window taken while the phase is still pulling in leaves the mean a tenth
+    // of a unit or more off, and the tracking Ki of 1/512 unit a cycle then builds
+    // several ps of one-sided error before it has removed that. An unbalanced window is
+    // followed by another, up to WINDOW_LIMIT more, after which the mean is taken
+    // anyway so that the loss checks of tracking still run at a rail.
+    assign hand_over = (gear1_cycles < 8'd17) || balanced || (extra_windows == WINDOW_LIMIT);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -188,6 +211,7 @@ module lesca_seq (
             retries         <= '0;
             gear            <= 2'd0;
             gear_count      <= '0;
+            extra_windows   <= '0;
             count_start     <= 1'b0;
             divide_start    <= 1'b0;
             pi_load         <= 1'b0;
@@ -203,6 +227,7 @@ module lesca_seq (
             pi_load      <= 1'b0;
             lock_clear   <= 1'b0;
             hop_move     <= '0;
+            if (gear != 2'd1) extra_windows <= '0;
 
             if (!enable) begin
                 state      <= IDLE;
@@ -425,16 +450,19 @@ module lesca_seq (
                         end else if (acquire_step != 2'd3) begin
                             acquire_step <= acquire_step + 2'd1;
                         end else if (gear == 2'd0) begin
-                            if (gear_count + 8'd1 >= gear0_cycles) begin
+                            if (gear_count + 9'd1 >= gear_length) begin
                                 gear       <= 2'd1;
                                 gear_count <= '0;
-                            end else gear_count <= gear_count + 8'd1;
+                            end else gear_count <= gear_count + 9'd1;
                         end else if (gear == 2'd1) begin
-                            if (gear_count + 8'd1 >= gear1_cycles) begin
+                            if (gear_count + 9'd1 >= gear_length && hand_over) begin
                                 gear       <= 2'd2;
                                 gear_count <= '0;
                                 hopping    <= 1'b0;
-                            end else gear_count <= gear_count + 8'd1;
+                            end else if (gear_count + 9'd1 >= gear_length) begin
+                                gear_count    <= gear_length - 9'd33;
+                                extra_windows <= extra_windows + 2'd1;
+                            end else gear_count <= gear_count + 9'd1;
 
                         // ------------------------------------------------------------ band hop
                         // Only in lock. A hop past band 0 or 31 is refused and the rail rule

@@ -88,8 +88,9 @@ def test_warm_unknown_case_fails(tmp_path):
     assert failed_checks(output) > 0
 
 
-# Listed miss: with the registered quantiser the warm start locks at cycle 159, not by 110
-@pytest.mark.xfail(strict=True, reason="warm-start lock rises at cycle 159 with the registered quantiser")
+# Listed miss: gear 1 alone lasts 64 updates with its averaging window, so the warm start
+# locks at cycle 192, not by 110
+@pytest.mark.xfail(strict=True, reason="warm-start lock rises at cycle 192, after gear 1 and one lock window")
 def test_loop_warm_lock_rise(tmp_path):
     output = run_bench(tmp_path, "tb_loop", "+case=warm_lock_110", extra=[str(BENCHES / "loop_model.sv")])
     assert failed_checks(output) == 0, output
@@ -132,7 +133,8 @@ def test_cosim_smoke():
     assert values["release"] == pytest.approx(160.3e-9, abs=0.1e-9)
     assert values["release"] - values["dco_on"] == pytest.approx(25e-9, abs=0.1e-9)
     assert values["gear1_at"] == pytest.approx(values["release"] - 5e-9, abs=0.1e-9)
-    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(330e-9, abs=1e-9)
+    # Gear 1 runs 32 updates, then four one-sided windows of 33, the last of which hands over
+    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(1650e-9, abs=1e-9)
 
     band = sum(1 << bit for bit in range(5) if values[f"band{bit}"] > 0.6)
     assert band == 10

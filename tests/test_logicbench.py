@@ -92,6 +92,25 @@ def test_targets_beyond_the_ends():
     assert logic.table_offset(case(target=("code", 15, 66)), TABLE) == pytest.approx(3.2e9 - (3.2e9 - 41.25e6))
 
 
+def test_warm_offset_moves_the_code():
+    # fine gain -0.625 MHz a unit, so 0.5 MHz above 3.2 GHz is 0.8 units below the code for it
+    offset = logic.table_offset(case(target=("mid", 16, 0.25)), TABLE)
+    above = case(mode="warm", band="best", integral="solve", warm_offset_hz=0.5e6)
+    below = case(mode="warm", band="best", integral="best", warm_offset_hz=-0.5e6)
+    assert logic.warm_codes(above, TABLE, offset) == (16, pytest.approx(24 - 0.8))
+    assert logic.warm_codes(below, TABLE, offset) == (16, pytest.approx(24 + 0.8))
+    with pytest.raises(logic.CaseError):
+        logic.warm_codes(case(mode="warm", band="best", integral="20", warm_offset_hz=0.5e6), TABLE, offset)
+
+
+def test_warm_offset_needs_a_warm_start(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.read_case(write(tmp_path, GOOD_CASE + "warm_offset_hz 0.5e6\n"))
+    warm = GOOD_CASE.replace("mode         cold", "mode warm\nband best\nintegral solve\nfirst_error 0")
+    found = logic.read_case(write(tmp_path, warm + "warm_offset_hz -0.5e6\nrise_by 240\n"))
+    assert (found.warm_offset_hz, found.rise_by) == (-0.5e6, 240)
+
+
 def test_best_band_and_its_code():
     offset = logic.table_offset(case(target=("mid", 16, 0.25)), TABLE)
     assert logic.best_band(TABLE, offset) == 16
@@ -122,6 +141,22 @@ def test_lost_and_cal_fail_pass_when_seen():
 def test_late_lock_fails():
     assert logic.verdict(case(lock_by=99), rows(lock_at=100))
     assert logic.verdict(case(lock_by=100), rows(lock_at=100)) == []
+
+
+def test_lock_rise_counts_from_the_first_edge():
+    table = rows(lock_at=300)
+    for row in table[:40]:
+        row["error_s"] = None
+    assert logic.verdict(case(rise_by=260), table) == []
+    assert logic.verdict(case(rise_by=259), table)
+    assert logic.verdict(case(rise_by=300), rows(locked=0, lol=1))
+
+
+def test_lock_rise_without_a_feedback_edge_fails():
+    table = rows()
+    for row in table:
+        row["error_s"] = None
+    assert any("feedback edge" in reason for reason in logic.verdict(case(rise_by=300), table))
 
 
 def test_dropped_lock_fails():

@@ -1,8 +1,9 @@
 LESCA d_cosim smoke test of the logic wrapper
 * Warm start at band 10 and fine 40 with the divider state held at the rise
 * state. pd_early is held high until 300 ns, so gear 1 must raise the fine
-* code, and low after it, so the code must fall. Run from the repository
-* root after make cosim.
+* code, and low after it, so the code must fall. Every gear-1 window is then
+* one-sided, so gear 1 hands over only after its last window. Run from the
+* repository root after make cosim.
 
 * ---------------------------------------------------------------- stimulus
 * 100 MHz reference, rising edges at 5 ns + k * 10 ns
@@ -123,7 +124,7 @@ rsum63 v_fine63 fine_sum 1k
 
 .control
 set num_threads=1
-tran 0.1n 1u
+tran 0.1n 2u
 meas tran fine_reset  AVG v(fine_sum) FROM=6n TO=50n
 meas tran fine_warm   AVG v(fine_sum) FROM=136n TO=160n
 meas tran band_warm   FIND v(v_band1) AT=136n

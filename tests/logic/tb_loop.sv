@@ -391,7 +391,7 @@ module tb_loop;
 
         // ------------------------------------------------------------ warm starts
         // warm_lock_110 holds the lock rise to the 110 cycles of the transistor-run plan,
-        // which the registered quantiser misses
+        // which gear 1 with its averaging window cannot meet
         else if (name == "warm" || name == "warm_lock_110") begin
             model.top_hz            = NOMINAL_TOP;
             model.set_release_error = 1;
@@ -420,7 +420,9 @@ module tb_loop;
                     if (locked && lock_rise < 0) lock_rise = k;
                 end
                 $display("warm: gear shift at cycle %0d, lock at cycle %0d", gear_shift, lock_rise);
-                check(gear_shift >= 30 && gear_shift <= 32, $sformatf("gear shift at %0d", gear_shift));
+                // 32 updates of pull-in, then 32-update windows until one is balanced, four at most
+                check(gear_shift >= 62 && gear_shift <= 160 && (gear_shift - 62) % 32 <= 2,
+                      $sformatf("gear shift at %0d", gear_shift));
                 if (name == "warm_lock_110")
                     check(lock_rise > 0 && lock_rise <= 110, $sformatf("lock at cycle %0d", lock_rise));
                 else
