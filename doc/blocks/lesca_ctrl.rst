@@ -147,33 +147,44 @@ because no further move is possible.
 Acquisition loads the integral with the preset code, holds the divider in reset for two
 cycles and releases it on the following falling edge. The first decision that sees the new
 phase is used on the second rising edge after the release. Gear 0 runs for 128 updates,
-gear 1 for 32, and the tracking gear after that. The 16 updates before the last one of a
-gear are summed, and the last update loads the integral with their mean of
-I + (Kp + Ki) e / 2, clamped to 0 and 64 units. The faster gear leaves the integral off by
-several of its own steps, which the tracking gain would need hundreds of cycles to remove
-(see the failure note on the gear-shift offset). Half the proportional term is used because
-with the registered quantiser the 16 updates do not span a whole number of limit cycles,
-and the mean of y then carries the imbalance of the decisions at the full Kp (see the
-failure note on the gear shift with the registered quantiser). A gear shorter than 17
-updates keeps its integral at the shift.
+gear 1 for 32 updates of pull-in and at least one averaging window of 32, and the tracking
+gear after that. At each shift the integral is loaded with the mean of I + w e over a
+window before the last update of the gear, clamped to 0 and 64 units, because the faster
+gear leaves the integral off by several of its own steps and the tracking gain would need
+hundreds of cycles to remove them (see the failure note on the gear-shift offset).
 
-The cycle counts of a cold start without a band move are given below. Each band move
-adds one preset of 295 cycles (2.95 us).
+Gear 0 sums the 16 updates before its last one with w = (Kp + Ki)/2. Half the proportional
+term is used because with the registered quantiser 16 updates do not span a whole number
+of limit cycles, and the mean of y then carries the imbalance of the decisions at the full
+Kp (see the failure note on the gear shift with the registered quantiser).
+
+Gear 1 sums the 32 updates that follow its pull-in with w = Kp + Ki and hands over to
+tracking only when the window holds 13 to 19 early decisions. An unbalanced window means
+the phase is still pulling in, so another window of 32 follows, up to three more. After the
+last the mean is loaded whatever the balance, so that the loss checks of tracking still
+act at a rail. The residue left in tracking is then a few hundredths of a unit, where a
+fixed shift after 32 updates left up to 0.36 units (see the failure note on the late lock
+of the whole transistor loop). A gear shorter than 17 updates has no window and keeps its
+integral at the shift.
+
+The cycle counts of a cold start without a band move, with the first gear-1 window
+balanced, are given below. Each band move adds one preset of 295 cycles (2.95 us), and each
+further gear-1 window 33 cycles.
 
 .. table:: Cold-start schedule at the reset values
 
-   =====================  ==============================  ======
-   Step                   Cycles                          us
-   =====================  ==============================  ======
-   Reset synchroniser     2                               0.02
-   Bias and DCO waits     50 + 30                         0.80
-   Band search            2 x (6 + 64) + 3 x (6 + 128)    5.42
-   Fine preset            2 x (6 + 128) + 27 (divide)     2.95
-   Band step              28 (divide)                     0.28
-   Acquisition            4 + 128 + 32                    1.64
-   Lock window            64                              0.64
-   Total                                                  11.75
-   =====================  ==============================  ======
+   =====================  ===============================  ======
+   Step                   Cycles                           us
+   =====================  ===============================  ======
+   Reset synchroniser     2                                0.02
+   Bias and DCO waits     50 + 30                          0.80
+   Band search            2 x (6 + 64) + 3 x (6 + 128)     5.42
+   Fine preset            2 x (6 + 128) + 27 (divide)      2.95
+   Band step              28 (divide)                      0.28
+   Acquisition            4 + 128 + 32 + 33                1.97
+   Lock window            64                               0.64
+   Total                                                   12.08
+   =====================  ===============================  ======
 
 3.4 Warm start
 --------------
@@ -202,8 +213,9 @@ takes the warm-start strobe (one edge after the CONTROL write).
 The bias wait of a warm start is held to at least 2 cycles, the latency of the fine code,
 so that the DCO always starts at the warm codes. bias_en stays high through a warm start
 when it was already high, while dco_en falls for the bias wait, so a warm start written to a
-running loop stops the tank for that wait. Gear 1 runs its 32 updates from the first decision after the
-release, and the tracking gear follows. After reset the sequencer starts a cold start at
+running loop stops the tank for that wait. Gear 1 runs from the first decision after the
+release, with its pull-in and averaging windows as in section 3.3, and the tracking gear
+follows. After reset the sequencer starts a cold start at
 once, so a transistor run that begins with rst_n low sees dco_en low until the warm
 start's DCO wait, and its tank restarts.
 
@@ -258,7 +270,7 @@ threshold T (6 units at reset) from either rail. At 64 - T or above, more capaci
 needed, so the band moves up by one and the integral falls by S. At T or below, the band
 moves down by one and the integral rises by S. The integral and the band are loaded on the
 cycle after the decision and reach the bank together two edges later. The filter then runs gear 0 for
-its 128 updates and gear 1 for its 32 and returns to tracking. While these gears run, a
+its 128 updates and gear 1 with its windows and returns to tracking. While these gears run, a
 slip or the state test still raises a loss, but locked is otherwise held high and no new
 lock window is run. The stored band follows the hop, so a later loss restarts in the new
 band.
@@ -288,13 +300,13 @@ given below.
 
 .. table:: Gains at reset, in LSB of 1/512 unit
 
-   ========  ====  ===  =======
+   ========  ====  ===  ==========================
    Gear      Kp    Ki   Updates
-   ========  ====  ===  =======
+   ========  ====  ===  ==========================
    0         2048  64   128
-   1         512   16   32
+   1         512   16   32 + 33, up to 3 x 33 more
    Tracking  32    1    no limit
-   ========  ====  ===  =======
+   ========  ====  ===  ==========================
 
 The decision selects y into the level register. The modulator adds the level, the residue
 of the last cycle and one LSB of dither from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1,
@@ -509,8 +521,9 @@ model, so their lock times are not the specification's figure. Drift is applied 
 model as a linear fall or rise of the DCO frequency, updated every reference cycle, and a
 slip is forced by making the Johnson ring miss four divide-by-2 edges. The tests were run
 with ``/usr/bin/python3 -m pytest -q tests/test_logic.py tests/test_reset.py`` (Icarus 13,
-Verilator 5.046, ngspice 45) on the RTL with the registered quantiser. The results are given
-below.
+Verilator 5.046, ngspice 45). The tb_loop and cosim_smoke rows were run again on the RTL
+with the gear-1 hand-over of section 3.3 (commit bf311d0), and the others on the RTL with
+the registered quantiser. The results are given below.
 
 .. table:: Test results
 
@@ -544,21 +557,21 @@ below.
                                with waits 50 and 30, 4 and 3, 1 and 1, same
                                checks, release 79, 6 and 2 edges after the
                                band change
-   tb_loop cold                Band 16, lock at 13.19 us, mean 3.2000 GHz,       0 failed
+   tb_loop cold                Band 16, lock at 12.24 us, mean 3.2000 GHz,       0 failed
                                phase error 2.1 ps
    tb_loop cold_early, _late   First feedback edge 620 ps early or late, lock    0 failed
-                               at 13.19 and 13.83 us
+                               at 12.24 and 12.88 us
    tb_loop carry               Target near the 15-16 carry, band 15, lock at     0 failed
-                               12.55 us
+                               12.88 us
    tb_loop fast_table          22 MHz band step, 0.55 MHz unit, lock at          0 failed
-                               12.55 us
+                               12.88 us
    tb_loop reach_band0         5 MHz inside band 0, preset kept below the        0 failed
-                               margin, lock at 13.83 us, no cal_fail
+                               margin, lock at 12.24 us, no cal_fail
    tb_loop fail_low, _far      10 and 40 MHz above band 0, cal_fail at band 0    0 failed
    tb_loop fail_high, _far     10 and 40 MHz below band 31, cal_fail at band 31  0 failed
    tb_loop warm                Warm start from 30 ps with waits of 2, gear 1     0 failed
-                               from the release, tracking at update 31, lock
-                               at cycle 159 (200 allowed), divider released on
+                               from the release, tracking at update 64, lock
+                               at cycle 192 (200 allowed), divider released on
                                falling edges only
    tb_loop warm_lock_110       The same warm start held to lock by cycle 110     listed miss
                                                                                  (xfail)
@@ -568,15 +581,15 @@ below.
                                locked = 0
    tb_loop preset5             27 MHz step during the search leaves code 5 in    0 failed
                                band 16, preset moves to band 15 (code 35),
-                               lock at 15.55 us, LOCK_WINDOW reads 0xA540
+                               lock at 15.24 us, LOCK_WINDOW reads 0xA540
    tb_loop preset5_margin4     Same with m = 4 and the hop off, stays in band    0 failed
-                               16 at code 4, lock at 13.19 us
+                               16 at code 5, lock at 12.24 us
    tb_loop drift_slow          10 MHz fall over 200 us after lock, lock held,    0 failed
                                code 30 to 15, no loss
    tb_loop drift               40 MHz fall over 200 us, faster than tracking     0 failed
-                               can follow, 15 slip losses, 2 rail losses with
-                               their band searches, locked in band 14 at
-                               3.2000 GHz at the end, cal_fail low throughout
+                               can follow, 17 losses other than a rail, no
+                               rail loss, locked in band 14 at 3.2000 GHz at
+                               the end, cal_fail low throughout
    tb_loop drift_preset5       m = 4 and the hop off, preset code 5 in band 16,  0 failed
                                10 MHz fall over 200 us, 1 rail loss, band
                                search, relocked in band 14 at code 49
@@ -586,9 +599,10 @@ below.
                                on 53, band search on 83, then lock
    tb_loop hop_up, hop_down    Preset code 50 or 14 in band 16, S reads 29       0 failed
                                units, 16 MHz drift over 200 us, one hop,
-                               locked held, no loss, worst phase error 26 ps
+                               locked held, no loss, worst phase error 27.5
+                               and 25.9 ps
    tb_loop hop_gear1           As hop_up with recovery in gear 1 alone, locked   0 failed
-                               held, worst phase error 7.7 ps
+                               held, worst phase error 6.5 ps
    tb_loop hop_clamp           Preset code 14 in band 1, 30 MHz fall over        0 failed
                                400 us, one hop to band 0, the next refused,
                                rail loss, band search, cal_fail at band 0
@@ -596,12 +610,12 @@ below.
                                reads 0x8000, T = 31 reads 10, a cold start with
                                every count at 1 leaves calibration after 65
                                cycles
-   tb_loop slip_lock           Slip in lock with auto-restart, integral 30.014   0 failed
-                               before and 30.010 after the restart, largest
+   tb_loop slip_lock           Slip in lock with auto-restart, integral 30.012   0 failed
+                               before and 30.008 after the restart, largest
                                integral step 0.125 units, locked again at
                                3.2000 GHz
    tb_loop slip_post_hop       Slip at update 121 of the gear 0 after a hop to   0 failed
-                               band 17, largest integral step 0.172 units,
+                               band 17, largest integral step 0.250 units,
                                nothing beyond 64 units, locked again
    tb_loop rail_high, _low     Warm start 2 units short of each rail with        0 failed
                                auto-restart off, integral at the rail, fine
@@ -609,7 +623,9 @@ below.
                                restart
    cosim_smoke                 Fine count 32 from the first edge, 40 from the    pass
                                band change, 41.4 after 300 ns early, 39.2 after
-                               late, release 160.34 ns, 25 ns after dco_en
+                               late, release 160.34 ns, 25 ns after dco_en,
+                               tracking 1650 ns after gear 1 (four one-sided
+                               windows)
    reset bench                 unknown_outputs = 0 (section 7)                   pass
    logic power known answer    1024 inverters, 0.0537 mW against 0.0524 to       pass
                                0.0568 mW by hand
@@ -625,10 +641,11 @@ The cases slip_post_hop and clamps fail on the RTL before the restart and clamp 
 fails on the RTL and wrapper before the warm-start change (fine code 32 on the first edges
 of a warm start, band at the warm value from the first edge after reset).
 
-The warm-start lock at cycle 159 misses the 110 cycles of the transistor-run plan. The first
-lock window after the gear shift fails its early-late balance, because the noiseless model
-holds the phase 1.1 ps early for about 30 cycles (see the failure note on the gear shift with
-the registered quantiser).
+The warm-start lock at cycle 192 misses the 110 cycles of the transistor-run plan. Gear 1
+alone now lasts 64 updates, so lock cannot rise before cycle 128, and the first lock window
+after the shift fails its early-late balance while the tracking gear walks off the phase
+that gear 1's limit cycle leaves (see the failure note on the late lock of the whole
+transistor loop).
 
 The settling run of the loop bench was run once on this RTL and wrapper with
 ``signoff sim signoff/lesca.toml loop --corner typ`` (fitted behavioural DCO and dividers,
