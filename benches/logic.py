@@ -7,6 +7,7 @@ import csv
 import math
 import os
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -15,6 +16,15 @@ from pathlib import Path
 ROOT        = Path(__file__).resolve().parent.parent
 MODEL       = ROOT / "build" / "model" / "lesca_model"
 CASES       = ROOT / "tests" / "cases" / "logic"
+BRANCHES    = ROOT / "tests" / "cases" / "logic_branches"
+BUILD_FILES = ("rtl", "model", "mk", "Makefile")
+TESTBENCH   = ROOT / "tests" / "logic"
+LOOP_CASES  = ("cold", "cold_early", "cold_late", "carry", "fast_table", "reach_band0",
+               "fail_low", "fail_low_far", "fail_high", "fail_high_far",
+               "warm", "warm_off1", "warm_off3",
+               "preset5", "preset5_margin4", "drift", "drift_slow", "drift_preset5", "reset_phases",
+               "hop_up", "hop_down", "hop_gear1", "hop_clamp",
+               "clamps", "slip_lock", "slip_post_hop", "rail_high", "rail_low")
 TARGET_HZ   = 3.2e9
 BANDS       = 32
 FINE_UNITS  = 64
@@ -23,7 +33,7 @@ END_ERROR_S = 5e-12
 RAIL_STEP   = 2        # largest fine-code step and distance at a rail
 RUN_SECONDS = 120
 END_STATES  = ("locked", "lost", "cal_fail")
-TABLES      = ("typ", "slow", "fast")
+TABLES      = ("typ", "slow", "fast", "typ_skew")
 COLUMNS     = ("cycle", "time_s", "error_s", "output_s", "band", "fine", "integral", "gear",
                "locked", "lol", "cal_fail", "state")
 
@@ -55,6 +65,8 @@ class Case:
     no_lock: bool = False
     fine_rail: int = -1
     lol_rises: int = 0
+    lol_by: int = -1
+    relock_by: int = -1
 
 
 # ============================================================================
@@ -109,7 +121,8 @@ def read_case(path):
         value = values[0]
         if key in ("table", "mode", "expect", "band", "integral"):
             setattr(case, key, value)
-        elif key in ("cycles", "seed", "lock_by", "rise_by", "fine_rail", "lol_rises"):
+        elif key in ("cycles", "seed", "lock_by", "rise_by", "fine_rail", "lol_rises", "lol_by",
+                     "relock_by"):
             setattr(case, key, number(value, where, int))
         elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz"):
             setattr(case, key, number(value, where))
@@ -227,13 +240,13 @@ def warm_codes(case, table, offset):
     return band, integral
 
 
-def model_arguments(case, output):
+def model_arguments(case, output, model=None):
     parameters = CASES / f"dco_{case.table}.params"
     if case.table not in TABLES:
         raise CaseError(f"{case.name}: table must be one of {', '.join(TABLES)}")
     table = read_table(parameters)
     offset = table_offset(case, table)
-    arguments = [str(MODEL), str(parameters), "--mode", case.mode, "--cycles", str(case.cycles),
+    arguments = [str(model or MODEL), str(parameters), "--mode", case.mode, "--cycles", str(case.cycles),
                  "--seed", str(case.seed), "--noise", "none", "--start-phase", repr(case.start_phase),
                  "--target-offset-hz", repr(offset), "--drift-ppm-per-us", repr(case.drift_ppm_per_us)]
     if case.mode == "warm":
@@ -322,9 +335,16 @@ def verdict(case, rows):
         reasons.append(f"locked rises at cycle {first}")
 
     # ---------------------------------------------------------------- losses seen
-    rises = sum(1 for before, after in zip(rows, rows[1:]) if after["lol"] and not before["lol"])
-    if rises < case.lol_rises:
-        reasons.append(f"lol rose {rises} times, at least {case.lol_rises} expected")
+    rises = [after["cycle"] for before, after in zip(rows, rows[1:]) if after["lol"] and not before["lol"]]
+    if len(rises) < case.lol_rises:
+        reasons.append(f"lol rose {len(rises)} times, at least {case.lol_rises} expected")
+    if case.lol_by >= 0 and (not rises or rises[0] > case.lol_by):
+        reasons.append(f"first lol rise at cycle {rises[0] if rises else None}, limit {case.lol_by}")
+    if case.relock_by >= 0:
+        relock = next((row["cycle"] for row in rows if rises and row["cycle"] > rises[0] and row["locked"]), None)
+        if relock is None or relock - rises[0] > case.relock_by:
+            gap = "never" if relock is None else f"{relock - rises[0]} cycles"
+            reasons.append(f"locked again {gap} after the first loss, limit {case.relock_by}")
 
     # ---------------------------------------------------------------- rail hold
     # The integral must reach the rail, and while it is within one unit of it the
@@ -344,13 +364,13 @@ def verdict(case, rows):
     return reasons
 
 
-def run_case(path, folder):
+def run_case(path, folder, model=None):
     """Reads, runs and judges one case. Returns the case (None if unreadable) and its reasons."""
     try:
         case = read_case(path)
         output = Path(folder) / f"{case.name}.csv"
         output.unlink(missing_ok=True)
-        result = subprocess.run(model_arguments(case, output), capture_output=True, text=True,
+        result = subprocess.run(model_arguments(case, output, model), capture_output=True, text=True,
                                 timeout=RUN_SECONDS)
         if result.returncode != 0:
             raise CaseError(f"model failed: {result.stderr.strip()}")
@@ -387,10 +407,87 @@ def bench(folder, cases=CASES):
     return failures, flagged
 
 
+# ============================================================================
+# branch check, outside sign-off
+# ============================================================================
+def failing_cases(folder, model, cases=CASES):
+    """Names of the cases that fail on the given model binary."""
+    failed = []
+    for path in sorted(Path(cases).glob("*.case")):
+        case, reasons = run_case(path, folder, model)
+        if reasons:
+            failed.append(path.stem)
+    return failed
+
+
+def loop_failures(copy):
+    """tb_loop cases that fail on the RTL of a copy, run in Icarus with the behavioural loop."""
+    binary = copy / "tb_loop"
+    sources = [str(TESTBENCH / "tb_loop.sv"), str(TESTBENCH / "loop_model.sv")]
+    sources += sorted(str(path) for path in (copy / "rtl").glob("*.sv"))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise CaseError(f"{copy.name}: tb_loop does not compile: {compiled.stderr[-2000:]}")
+    failed = []
+    for name in LOOP_CASES:
+        run = subprocess.run(["vvp", "-n", str(binary), f"+case={name}"], cwd=copy, capture_output=True,
+                             text=True, timeout=600)
+        counts = [line for line in run.stdout.splitlines() if line.startswith("failed checks = ")]
+        if run.returncode != 0 or len(counts) != 1 or counts[0] != "failed checks = 0":
+            failed.append(name)
+    return failed
+
+
+def branch_check(patch, folder, cases=CASES, loop=True):
+    """Applies one deliberate test bug to a copy of the RTL, builds its model and returns the failing
+    logic bench cases and tb_loop cases."""
+    patch = Path(patch).resolve()
+    copy = Path(folder) / patch.stem
+    shutil.rmtree(copy, ignore_errors=True)
+    copy.mkdir(parents=True)
+    for name in BUILD_FILES:
+        if (ROOT / name).is_dir():
+            shutil.copytree(ROOT / name, copy / name)
+        else:
+            shutil.copy(ROOT / name, copy / name)
+
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    if applied.returncode != 0:
+        raise CaseError(f"{patch.name} does not apply: {applied.stdout.strip()} {applied.stderr.strip()}")
+    built = subprocess.run(["make", "-s", "model"], cwd=copy, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise CaseError(f"{patch.name}: model build failed: {built.stdout[-2000:]}")
+
+    runs = copy / "runs"
+    runs.mkdir()
+    failed = failing_cases(runs, copy / "build" / "model" / "lesca_model", cases)
+    return failed, (loop_failures(copy) if loop else [])
+
+
+def branches(folder, patches):
+    """Every patch must fail at least one case. Returns the count of patches that none fails."""
+    if not patches:
+        raise CaseError(f"no patches in {BRANCHES}")
+    missed = 0
+    for patch in patches:
+        failed, loop_failed = branch_check(patch, folder)
+        if not failed and not loop_failed:
+            missed += 1
+        print(f"{Path(patch).stem}: logic bench {' '.join(failed) or 'none'}; "
+              f"tb_loop {' '.join(loop_failed) or 'none'}", flush=True)
+    return missed
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / "logic_runs"
-    folder.mkdir(parents=True, exist_ok=True)
     try:
+        if sys.argv[1:2] == ["--branches"]:
+            folder = Path(os.environ.get("LOGIC_BRANCH_DIR", ROOT / "build" / "logic_branches"))
+            folder.mkdir(parents=True, exist_ok=True)
+            patches = sys.argv[2:] or sorted(BRANCHES.glob("*.patch"))
+            sys.exit(1 if branches(folder, patches) else 0)
+        folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / "logic_runs"
+        folder.mkdir(parents=True, exist_ok=True)
         bench(folder)
     except CaseError as error:
         print(f"bench failed: {error}", file=sys.stderr)

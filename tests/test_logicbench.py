@@ -159,6 +159,30 @@ def test_lock_rise_without_a_feedback_edge_fails():
     assert any("feedback edge" in reason for reason in logic.verdict(case(rise_by=300), table))
 
 
+def test_first_lol_rise_is_held_to_its_cycle():
+    table = rows()
+    for row in table[200:210]:
+        row["lol"] = 1
+        row["locked"] = 0
+    assert logic.verdict(case(lol_rises=1, lol_by=200), table) == []
+    assert logic.verdict(case(lol_rises=1, lol_by=199), table)
+    assert logic.verdict(case(lol_by=400), rows())
+
+
+def test_relock_is_held_to_its_cycle_count():
+    table = rows()
+    for row in table[200:260]:
+        row["lol"] = 1
+        row["locked"] = 0
+    assert logic.verdict(case(relock_by=60), table) == []
+    assert logic.verdict(case(relock_by=59), table)
+    assert logic.verdict(case(relock_by=60), rows())
+    never = rows()
+    for row in never[200:]:
+        row["lol"], row["locked"] = 1, 0
+    assert logic.verdict(case(expect="lost", relock_by=1000), never)
+
+
 def test_dropped_lock_fails():
     table = rows()
     table[300]["locked"] = 0
@@ -264,3 +288,36 @@ def test_bench_counts_a_wrong_expectation(tmp_path, capsys):
 def test_bench_without_cases_fails(tmp_path):
     with pytest.raises(logic.CaseError):
         logic.bench(tmp_path, tmp_path)
+
+
+# ---------------------------------------------------------------- branch check
+def test_branch_check_finds_the_case_that_needs_the_branch(tmp_path):
+    # Without the slip test only slip_double_steady loses lock late, and slip_single_typ is
+    # still caught at once by the walk test
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    for name in ("slip_double_steady", "slip_single_typ"):
+        (cases / f"{name}.case").write_text((logic.CASES / f"{name}.case").read_text())
+    failed, loop_failed = logic.branch_check(logic.BRANCHES / "lock_no_slip.patch", tmp_path / "copies", cases,
+                                             loop=False)
+    assert (failed, loop_failed) == (["slip_double_steady"], [])
+
+
+def test_branch_patch_that_does_not_apply_fails(tmp_path):
+    patch = tmp_path / "garbled.patch"
+    patch.write_text("This is a deliberate test bug.\n\n--- a/rtl/lesca_lock.sv\n+++ b/rtl/lesca_lock.sv\n"
+                     "@@ -1,1 +1,1 @@\n-no such line\n+still none\n")
+    with pytest.raises(logic.CaseError):
+        logic.branch_check(patch, tmp_path / "copies")
+
+
+def test_branches_without_patches_fail(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.branches(tmp_path, [])
+
+
+def test_every_branch_patch_says_it_is_a_test_bug():
+    patches = sorted(logic.BRANCHES.glob("*.patch"))
+    assert patches
+    for patch in patches:
+        assert patch.read_text().startswith("This is a deliberate test bug"), patch.name
