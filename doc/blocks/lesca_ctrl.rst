@@ -626,7 +626,7 @@ the registered quantiser. The results are given below.
                                late, release 160.34 ns, 25 ns after dco_en,
                                tracking 1650 ns after gear 1 (four one-sided
                                windows)
-   reset bench                 unknown_outputs = 0 (section 7)                   pass
+   reset bench                 unknown_outputs = 0 (section 8)                   pass
    logic power known answer    1024 inverters, 0.0537 mW against 0.0524 to       pass
                                0.0568 mW by hand
    ==========================  ================================================  ===========
@@ -657,7 +657,132 @@ because that run still ends at the time set for the release of the first cut. Th
 bench has since become the second mode of the model bench (``benches/model.py loop``), and
 its present results are given in the loop bench section.
 
-7. Reset test
+7. Logic bench
+==============
+
+The logic bench runs the loop model with the Verilated lesca_ctrl over the case files of
+``tests/cases/logic`` with the noise off, and judges each case on its end state and on the
+checks that the case names. The checks added for the gear hand-over and the branch record
+are given below, and the others are those of the model datasheet.
+
+.. table:: Case checks added to the logic bench
+
+   ================  ======================================================================
+   Key               Meaning
+   ================  ======================================================================
+   warm_offset_hz F  The warm integral is the code at which the warm band runs F above
+                     3.2 GHz
+   rise_by N         locked first rises within N cycles of the first feedback edge
+   lol_by N          lol first rises at cycle N or earlier
+   relock_by N       locked rises again within N cycles of the first rise of lol
+   ================  ======================================================================
+
+The table typ_skew is the typical table with the divider state sampled 300 ps ahead of the
+detector's balance point, as a skew between the state bus and the feedback into the
+detector would place it, so that the index reads a steady 7 in lock.
+
+7.1 Gear hand-over
+------------------
+
+The whole transistor loop runs at most 300 cycles and must hold lock through its last 60,
+so the warm-start cases of the gear hand-over must raise lock within 240 cycles of the
+first feedback edge. Their results on the RTL before the hand-over (commit 1d77717) and on
+the present RTL are given below. Both ran the logic bench's model with the typical table.
+
+.. table:: Lock rise after the first feedback edge, cycles
+
+   ===============================  ===================  ===============  ============
+   Case                             DCO at warm codes,   Commit 1d77717   Present RTL
+                                    first error
+   ===============================  ===================  ===============  ============
+   warm_offset_up_0p5mhz            +0.5 MHz, 30 ps      288              162
+   warm_offset_down_0p5mhz          -0.5 MHz, 30 ps      352              129
+   warm_offset_down_0p5mhz_aligned  -0.5 MHz, 0 ps       352              129
+   warm_offset_up_1mhz              +1 MHz, 30 ps        not locked       162
+   warm_offset_down_1mhz            -1 MHz, 30 ps        416              226
+   ===============================  ===================  ===============  ============
+
+The hand-over moves the lock times of the cold starts little. The eight cold_phase cases
+lock at 12.23 to 13.51 us against 11.90 to 13.82 us before, every other cold case without
+a band move at 12.23 to 12.87 us, and preset_up_slow, which moves the band once, at 15.87
+us. A warm start in the wrong band locks later, because each attempt in the stored band
+spends up to 164 updates in gear 1 before its loss, and the warm_band cases lock at 16.89
+to 21.07 us against 14.91 to 16.86 us before. These cases have no lock-time limit, and the
+specification's 20 us applies to the cold start.
+
+7.2 Branch record
+-----------------
+
+Each file of ``tests/cases/logic_branches`` is a deliberate test bug that removes one
+branch of lesca_ctrl. ``python3 benches/logic.py --branches`` applies each to a copy of
+rtl, model and mk, builds the model in the copy, runs every logic bench case and every
+tb_loop case of section 6 on it, and lists the cases that fail. It exits with an error
+when some patch fails no case. This record is made outside CI and is not a fault of the
+sign-off configuration. It was made at commit e1060dd, where the bench passes all 55
+cases, and took 15.2 CPU minutes. The band_search_reversed fault was run the same
+way and fails the cases listed in its row.
+
+The cases that fail for each patch are listed below.
+
+.. table:: Cases that fail with one branch removed
+
+   =======================  ==========================  ==================================  ===================
+   Patch                    Branch removed              Logic bench cases that fail         tb_loop cases
+   =======================  ==========================  ==================================  ===================
+   lock_no_slip             Slip cause of a loss        slip_double_steady                  none
+   lock_no_walk             Walk cause                  beyond_typ_low_6mhz,                none
+                                                        beyond_slow_low_5p5mhz,
+                                                        beyond_slow_high_0p5mhz,
+                                                        beyond_fast_high_3p5mhz
+   lock_no_state            Index away from the rise    lock_off_rise_state                 none
+                            state
+   lock_no_rail             Rail cause                  rail_0, rail_64                     none
+   lock_no_lean             Four one-sided windows      slip_steady_lean                    none
+   preset_no_band_up        Band move up after the      preset_up_slow                      none
+                            preset
+   preset_no_band_down      Band move down after the    none (section 7.2)                  preset5
+                            preset
+   preset_no_follow         Stored preset following     slip_after_drift                    none
+                            the integral
+   restart_no_rail_search   Band search after a rail    rail_drift_search                   drift_preset5
+                            loss
+   restart_no_retry_search  Band search after the       warm_band_up_2 to _4,               none
+                            third loss in the stored    warm_band_down_1 to _4
+                            band
+   hop_no_up                Band hop up in tracking     drift_cool                          hop_up, hop_gear1,
+                                                                                            slip_post_hop
+   hop_no_down              Band hop down in tracking   drift_heat_hop                      hop_down, hop_clamp
+   gear_no_mean             Mean loaded at a gear       warm_offset_down_0p5mhz_aligned     none
+                            shift
+   gear_no_balance          Gear-1 hand-over on a       warm_offset_up_1mhz,                none
+                            balanced window             warm_offset_down_1mhz
+   band_search_reversed     Fault, band search          35 cases, every case that runs a    22 of 28
+                            decision reversed           band search
+   =======================  ==========================  ==================================  ===================
+
+Before this record the bench judged most cases on their end state alone, and every patch
+above except lock_no_walk and band_search_reversed passed all 43 cases of the time. A loss
+that one cause misses is usually taken by another a few hundred cycles later and the case
+still ends locked or lost as expected, so the rail, slip and lean cases hold the cycle of
+the first loss (lol_by), and the follow and rail-search cases the relock time (relock_by).
+A warm start on a table with the fine gain reversed was tried for the state test. Its phase
+ran away from the rise edge, and without the state test the walk test raised the loss 55
+cycles later, so it showed nothing that the state test alone catches and was dropped for
+lock_off_rise_state.
+
+The band move down after the preset has no logic bench case. The band search keeps a bit
+while the DCO is at or above the target, so it leaves the target at code 30 or above in the
+band it picks, and a preset below the margin needs the DCO to move by some 20 units between
+the search and the preset. The model applies only a linear drift, and at that rate the
+loop cannot track afterwards. The tb_loop case preset5, with a 27 MHz step during the
+search, is the case that needs it.
+
+The record covers the branches listed. The band search decisions are covered by the fault
+band_search_reversed and the calibration failure by the cal cases. The warm start, the
+refused hop at band 0 and 31 and the lock held through the gears of a hop were not given a
+patch in this record.
+
+8. Reset test
 =============
 
 The reset bench (``benches/reset.py``, bench reset, row reset_test) runs the RTL and a
@@ -682,10 +807,10 @@ fails when a compile or a run fails or a log is incomplete. The result is given 
    ====================  ================  ================
 
 The netlist is simulated without delays, so the test covers reset values and the
-synchroniser, not the recovery timing of section 8. The run was made before the retry count
+synchroniser, not the recovery timing of section 9. The run was made before the retry count
 of section 3.5 and the walk and lean tests of section 3.8 were added to the RTL.
 
-8. Timing record
+9. Timing record
 ================
 
 ``make logic-timing`` (``tools/logic_timing.sh``) reads rtl/ with read_slang keeping the
@@ -722,8 +847,11 @@ no wire load, the same kept selects) is 3.99 mW for 4354 cells with 611 flops an
 of cell area. That is just inside the 4.0 mW share of the power budget and 0.20 mW above the
 3.79 mW of the first cut. The level register adds 17 flops, the band delay 10 and the replicated decision 3.
 
-9. Open items
-=============
+10. Open items
+==============
+
+The whole transistor loop has not been run on the gear-1 hand-over of section 3.3, so its
+lock rise on transistors is still that of the failure note on its late lock.
 
 The band search, the fine preset and the restarts have been run on the behavioural model
 above and, through the logic bench, on the project's loop model with the three corner
