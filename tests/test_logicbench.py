@@ -92,6 +92,25 @@ def test_targets_beyond_the_ends():
     assert logic.table_offset(case(target=("code", 15, 66)), TABLE) == pytest.approx(3.2e9 - (3.2e9 - 41.25e6))
 
 
+def test_warm_offset_moves_the_code():
+    # fine gain -0.625 MHz a unit, so 0.5 MHz above 3.2 GHz is 0.8 units below the code for it
+    offset = logic.table_offset(case(target=("mid", 16, 0.25)), TABLE)
+    above = case(mode="warm", band="best", integral="solve", warm_offset_hz=0.5e6)
+    below = case(mode="warm", band="best", integral="best", warm_offset_hz=-0.5e6)
+    assert logic.warm_codes(above, TABLE, offset) == (16, pytest.approx(24 - 0.8))
+    assert logic.warm_codes(below, TABLE, offset) == (16, pytest.approx(24 + 0.8))
+    with pytest.raises(logic.CaseError):
+        logic.warm_codes(case(mode="warm", band="best", integral="20", warm_offset_hz=0.5e6), TABLE, offset)
+
+
+def test_warm_offset_needs_a_warm_start(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.read_case(write(tmp_path, GOOD_CASE + "warm_offset_hz 0.5e6\n"))
+    warm = GOOD_CASE.replace("mode         cold", "mode warm\nband best\nintegral solve\nfirst_error 0")
+    found = logic.read_case(write(tmp_path, warm + "warm_offset_hz -0.5e6\nrise_by 240\n"))
+    assert (found.warm_offset_hz, found.rise_by) == (-0.5e6, 240)
+
+
 def test_best_band_and_its_code():
     offset = logic.table_offset(case(target=("mid", 16, 0.25)), TABLE)
     assert logic.best_band(TABLE, offset) == 16
@@ -122,6 +141,46 @@ def test_lost_and_cal_fail_pass_when_seen():
 def test_late_lock_fails():
     assert logic.verdict(case(lock_by=99), rows(lock_at=100))
     assert logic.verdict(case(lock_by=100), rows(lock_at=100)) == []
+
+
+def test_lock_rise_counts_from_the_first_edge():
+    table = rows(lock_at=300)
+    for row in table[:40]:
+        row["error_s"] = None
+    assert logic.verdict(case(rise_by=260), table) == []
+    assert logic.verdict(case(rise_by=259), table)
+    assert logic.verdict(case(rise_by=300), rows(locked=0, lol=1))
+
+
+def test_lock_rise_without_a_feedback_edge_fails():
+    table = rows()
+    for row in table:
+        row["error_s"] = None
+    assert any("feedback edge" in reason for reason in logic.verdict(case(rise_by=300), table))
+
+
+def test_first_lol_rise_is_held_to_its_cycle():
+    table = rows()
+    for row in table[200:210]:
+        row["lol"] = 1
+        row["locked"] = 0
+    assert logic.verdict(case(lol_rises=1, lol_by=200), table) == []
+    assert logic.verdict(case(lol_rises=1, lol_by=199), table)
+    assert logic.verdict(case(lol_by=400), rows())
+
+
+def test_relock_is_held_to_its_cycle_count():
+    table = rows()
+    for row in table[200:260]:
+        row["lol"] = 1
+        row["locked"] = 0
+    assert logic.verdict(case(relock_by=60), table) == []
+    assert logic.verdict(case(relock_by=59), table)
+    assert logic.verdict(case(relock_by=60), rows())
+    never = rows()
+    for row in never[200:]:
+        row["lol"], row["locked"] = 1, 0
+    assert logic.verdict(case(expect="lost", relock_by=1000), never)
 
 
 def test_dropped_lock_fails():
@@ -229,3 +288,36 @@ def test_bench_counts_a_wrong_expectation(tmp_path, capsys):
 def test_bench_without_cases_fails(tmp_path):
     with pytest.raises(logic.CaseError):
         logic.bench(tmp_path, tmp_path)
+
+
+# ---------------------------------------------------------------- branch check
+def test_branch_check_finds_the_case_that_needs_the_branch(tmp_path):
+    # Without the slip test only slip_double_steady loses lock late, and slip_single_typ is
+    # still caught at once by the walk test
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    for name in ("slip_double_steady", "slip_single_typ"):
+        (cases / f"{name}.case").write_text((logic.CASES / f"{name}.case").read_text())
+    failed, loop_failed = logic.branch_check(logic.BRANCHES / "lock_no_slip.patch", tmp_path / "copies", cases,
+                                             loop=False)
+    assert (failed, loop_failed) == (["slip_double_steady"], [])
+
+
+def test_branch_patch_that_does_not_apply_fails(tmp_path):
+    patch = tmp_path / "garbled.patch"
+    patch.write_text("This is a deliberate test bug.\n\n--- a/rtl/lesca_lock.sv\n+++ b/rtl/lesca_lock.sv\n"
+                     "@@ -1,1 +1,1 @@\n-no such line\n+still none\n")
+    with pytest.raises(logic.CaseError):
+        logic.branch_check(patch, tmp_path / "copies")
+
+
+def test_branches_without_patches_fail(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.branches(tmp_path, [])
+
+
+def test_every_branch_patch_says_it_is_a_test_bug():
+    patches = sorted(logic.BRANCHES.glob("*.patch"))
+    assert patches
+    for patch in patches:
+        assert patch.read_text().startswith("This is a deliberate test bug"), patch.name
