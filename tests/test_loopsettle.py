@@ -265,7 +265,8 @@ def test_settling_run_locks_at_typical(typical):
     assert errors[first + 10] < 20.0
 
     # gear shift, lock and the judged window
-    assert 35 <= result["gear_shift_cycle"] <= 50
+    # gear 1 pulls in for 32 updates and hands over after one balanced window of 32
+    assert 70 <= result["gear_shift_cycle"] <= 90
     assert result["lock_rise_cycle"] is not None and result["lock_rise_cycle"] <= errors.size - 60
     assert result["locked"] == 1
     assert abs(result["final_error_ps"]) < 5.0
