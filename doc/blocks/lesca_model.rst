@@ -292,7 +292,15 @@ The end states and the extra checks are defined below.
    lol_rises N   lol rises at least N times
    fine_rail R   The integral reaches R, and while it is within one unit of R the fine
                  code is within 2 units of R and never steps by more than 2
+   rise_by N     locked first rises within N cycles of the first feedback edge
+   lol_by N      lol first rises at cycle N or earlier
+   relock_by N   locked rises again within N cycles of the first lol rise
    ============  ======================================================================
+
+A warm start may also set warm_offset_hz, which moves the preset integral by that
+frequency from the one that gives 3.2 GHz on the table. The table typ_skew is the typical
+table with the divider state sampled 300 ps early, so that the sampled index is steady in
+lock and a single slip is seen only by the lean test of the lock detector.
 
 9. Logic bench results
 ======================
@@ -302,9 +310,10 @@ results are those of ``signoff sim signoff/lesca.toml logic --corner typ`` on th
 that added the cases, which ran the 36 cases in 1.2 CPU seconds of the model. They come
 from the model with the schematic DCO tables and the noise off.
 
-The bench printed failures = 0 and cal_fail_flagged = 1. tests/cases/logic now holds 43
+The bench printed failures = 0 and cal_fail_flagged = 1. tests/cases/logic now holds 55
 cases, since the slip_single and beyond cases were added with the walk and lean tests of
-the lock detector, and the 43-case run is reported in the lesca_ctrl datasheet, section 3.8.
+the lock detector and a case was given to every branch of lesca_ctrl, and the 55-case run
+is reported in the lesca_ctrl datasheet, section 7.
 
 9.1 Warm start three or more bands off
 --------------------------------------

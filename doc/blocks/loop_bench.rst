@@ -313,8 +313,10 @@ that run printed, and doc/img/whole_loop_typ.png is drawn from its cycle table.
 The error stays within 5 ps from cycle 125 to the end and within 2.4 ps over the last 60
 cycles, but the lock output rises only at cycle 288, so the run reaches its limit of 300
 cycles before the lock output has been high for 60 and locked is 0. After the gear shift
-the error moved out to about -8 ps over cycles 60 to 124 while the tracking integral took
-up the DCO's offset (failure note on the late lock of the whole transistor loop).
+the error moved out to about -8 ps over cycles 60 to 124 while the tracking integral, at
+1/512 of a unit a cycle, removed the residue that gear 1's 16-update mean had left, since
+that mean was taken while the loop was still pulling in (failure note on the late lock of
+the whole transistor loop).
 
 7. Model agreement
 ==================
