@@ -85,6 +85,7 @@ The runs and their CPU time are listed below.
    bbpd     slow_cold,fast_hot_low                  0        bbpd      b9e1695  180
    quad     slow_cold,fast_hot_low                  3        quad      b9e1695  52
    dco      slow_cold,fast_hot_low                  0        dco       b9e1695  759
+   quad     slow_cold                               30       quad      1d77717  127
    =======  ======================================  =======  ========  =======  =======
 
 The startup bench takes 21 CPU minutes for its four crossings. The div16 bench took 490 CPU s
@@ -243,6 +244,27 @@ typical crossings were not run again.
    quadrature  error_deg, worst     max 2  6.37       3.33
    ==========  ===================  =====  =========  ============
 
+The quad bench was run once more at slow_cold with the 30 samples of sign-off, on the
+one-instance netlist of commit 1d77717, in a folder under /tmp (schematic). The command
+took 127 CPU s (user and system) and ngspice 4.1 CPU s a sample. The results are given
+below.
+
+.. table:: Quad bench at slow_cold, one instance a matched device, 30 samples (schematic)
+
+   ==========  ===================================  =====  =========
+   Row         Figure                               Limit  slow_cold
+   ==========  ===================================  =====  =========
+   quadrature  error_deg, worst (sample 23)         max 2  45.85
+   quadrature  error_deg, second worst (sample 3)   max 2  6.37
+   quadrature  error_deg, median                    max 2  3.23
+   quadrature  samples above 2 deg                  max 0  25
+   ==========  ===================================  =====  =========
+
+Sample 23 drives STB0 with a duty cycle of 68% and STB180 with 42%, and its rising spacings
+run from 54 to 136 deg. The divider sets it, through its bias at the reduced tail current
+that lesca_bias gives in that sample (lesca_div2 datasheet, section 4). Without sample 23
+the worst case is 6.37 deg, as in the three-sample run.
+
 3.7 Phase detector
 ------------------
 
@@ -335,15 +357,17 @@ The following cases miss a row at a crossing, each listed on signoff/pending:
 
 * the settled read of the dco bench at fast_hot_low, 0.286 MHz against 0.2 MHz
   (crossing_fast_hot_settled),
-* the quadrature at slow_cold, 6.37 deg worst of three samples on the netlist with one
-  instance a matched device, and 3.33 deg at fast_hot_low (crossing_slow_cold_quad),
+* the quadrature at slow_cold, 45.85 deg worst of 30 samples on the netlist with one
+  instance a matched device, where the divider nearly fails in one sample, and 3.33 deg at
+  fast_hot_low, worst of three (crossing_slow_cold_quad),
 * the detector's bisection at slow_cold, which stops the bbpd, model and loop benches
   (crossing_slow_cold_bbpd),
 * the loop bench at fast_hot_low, whose placed first error lies 0.18 ps outside its window
   (crossing_fast_hot_loop).
 
 No figure of the startup, bank, stress or div16 bench misses its limit at a crossing. The
-quadrature row was judged on three samples a crossing only (section 3.6).
+quadrature row was judged on 30 samples at slow_cold and on three at the other crossings
+(section 3.6).
 
 5. Not run
 ==========

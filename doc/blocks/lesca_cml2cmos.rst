@@ -106,10 +106,12 @@ duty_worst_pct is the duty cycle farthest from 50%. power_mw is the power of les
 the strobe path with its loads.
 
 The quadrature row on the present netlist, with each device one instance, was run with
-``signoff sim signoff/lesca.toml quad --corner typ -j 1`` at commit 8f7407b, and at slow and
-fast at commit 75cd4c3, whose netlists and bench are the same (schematic, step 8 ps). The
-results are given below against the specification's limit of 2 deg, which every sample must
-meet.
+``signoff sim signoff/lesca.toml quad --corner typ -j 1 --samples 30`` (and slow, fast) at
+commit 1d77717, after the attempts of section 5, whose sizes were not kept (schematic, step
+8 ps). Every sample repeats the first runs on this netlist, at commits 8f7407b and 75cd4c3,
+to the printed digit. The results are given below against the specification's limit of 2
+deg, which every sample must meet. The CPU of the command is user and system time from
+``/usr/bin/time``, with two such commands running at once.
 
 .. table:: Quad bench with mismatch, one instance a device, 30 samples a corner
 
@@ -120,16 +122,65 @@ meet.
    Sample of the worst                                7       10      3
    error_deg, median                                  2.62    2.71    2.28
    Samples above 2 deg                                21      21      19
-   ngspice CPU a run, mean, s                         4.07    4.46    4.99
-   Command CPU for the 30 samples, user and sys, s    127.1   139.4   154.9
+   ngspice CPU a run, mean, s                         4.05    3.84    4.25
+   Command CPU for the 30 samples, user and sys, s    127.0   120.4   132.0
    =================================================  ======  ======  ======
 
 The row is missed at every corner, and by more than on the split netlist, since the kit now
-draws the length of each PMOS once, as it would for the drawn device. Taken as the mean of
-the Q edges less the mean of the I edges, the skew between I and Q has a standard deviation
-of 1.33 deg at typical over the 60 sets of spacings (rising and falling), against 0.87 deg
-on the split netlist, and 1.16 and 1.15 deg at slow and fast. At typical what is left of
-each spacing once that skew is removed is at most 3.0 deg, against 1.6 deg.
+draws the length of each PMOS once, as it would for the drawn device.
+
+The error was divided between the blocks in copies of the quad bench's deck, which are not
+project benches. Each copy ran the bench's deck and cells at the corner with the mismatch
+seeds of samples 1 to 30, and read the waveforms with the bench's own measurement code. In
+one set the devices of lesca_div2 were given mm_ok=0, and in the other those of both
+buffers. With nothing switched off the copies give every sample of the table above. The
+figure compared is the RMS deviation of the eight spacings from 90 deg over the 30 samples,
+whose squares add when the sources are independent. The results are given below.
+
+.. table:: Share of the blocks, 30 samples a corner, deg (schematic)
+
+   ==========================  ========  ========  ========  =========  ==========  ==========
+   Mismatch in                 RMS typ   RMS slow  RMS fast  Worst typ  Worst slow  Worst fast
+   ==========================  ========  ========  ========  =========  ==========  ==========
+   Every block                 1.63      1.60      1.39      4.15       4.61        3.81
+   lesca_div2 and lesca_bias   0.71      0.59      0.75      2.11       1.82        1.83
+   lesca_bias and the buffers  1.54      1.53      1.29      4.56       5.32        3.69
+   ==========================  ========  ========  ========  =========  ==========  ==========
+
+The buffers hold 89, 91 and 86% of the variance at typ, slow and fast, and the divider 19, 14
+and 29% (lesca_div2 datasheet, section 4). The shares add to a little over 100% because
+lesca_bias keeps its mismatch in both sets and the samples are few. Most of the error is a
+skew between I and Q, taken as the mean of the Q edges less the mean of the I edges. With
+every block's mismatch it has an RMS of 1.29 and 1.37 deg at typical on the rising and the
+falling edges, and the difference between the two outputs of one buffer has 0.62 and 0.70
+deg. The divider's part
+of the skew moves the rising and falling edges together (correlation 0.99), so it is a delay
+of the Q phases as a whole.
+
+Within the buffers, the mismatch was switched on in one group of devices at a time, at
+typical over samples 1 to 20, with the divider's mismatch off. The results are given below.
+
+.. table:: Groups of buffer devices, typical, 20 samples, deg (schematic)
+
+   ===============================================  =====  =====
+   Devices with mismatch                            RMS    Worst
+   ===============================================  =====  =====
+   Every device of both buffers                     1.40   4.56
+   Every PMOS                                       1.33   3.94
+   Every NMOS                                       0.46   1.78
+   First-stage PMOS (XPAP, XPAN)                    1.00   3.17
+   Output PMOS (XPBP, XPBN)                         0.88   3.05
+   First-stage NMOS (XNAP, XNAN)                    0.51   1.89
+   Cross-coupled inverters                          0.12   0.32
+   Coupling capacitors and bias resistors           0.24   0.70
+   ===============================================  =====  =====
+
+The PMOS carry almost all of the buffers' share, as the length draw of section 1 predicts.
+Without mismatch the first stage receives 0.43 V peak-to-peak at its gate, and its output
+swings from 0.13 to 1.09 V and crosses the output stage's switching point at 5.5 mV/ps. The
+first stage takes 99 ps and the output stage 88 ps (typical). A PMOS current that is 2%
+off in a stage of about 90 ps moves its edge by close to 2 ps, or about 1 deg, while the
+budget of the strobe path allows each phase 0.6 ps one sigma.
 
 The bench was also run at the slow, cold and the fast, hot, low-supply crossings of the
 specification's ranges, with three samples each, by ``signoff sim
@@ -145,6 +196,10 @@ The results are given below.
    slow_cold (slow, 1.14 V, -40 C)       1.31      3.17      6.37
    fast_hot_low (fast, 1.14 V, 125 C)    2.09      3.33      3.30
    ====================================  ========  ========  ========
+
+The slow and cold crossing was run again with 30 samples. The worst sample there is set by
+lesca_div2, whose bias leaves it close to failing at that crossing (block benches at the
+corner crossings, section 3.6).
 
 Without mismatch the one-instance netlist prints the same spacings, duty cycles, powers and
 delay as the split netlist, to the last digit the bench prints (error_deg 0.104 deg,
@@ -272,6 +327,88 @@ um, a 600 fF coupling cap, about 3.1 kohm of bias resistance and 8 PMOS fingers)
 ps, and that case was not examined further. With the transistor mismatch of attempt 4
 switched off, the spread left by the passives was 0.32 ps.
 
+Attempts 6 to 8 were made on the one-instance netlist, in copies of the quad bench's deck
+at commit 1d77717 as in section 4, with the divider's mismatch on and the mismatch seeds of
+samples 1 to 30. Attempt 9 is the divider's and is described in the lesca_div2 datasheet
+(section 5). The power is the strobe path's supply current in the bench's ammeter (vmbuf),
+averaged from 7.5 to 11.5 ns and times the supply, as the mean of the samples. The power
+bench reads the same supply, so its 5.04 mW for the buffers would move by the difference
+from the present 5.08 mW. The delay is from the CKP crossing to the rising STB0 edge.
+
+.. table:: Attempts on the one-instance netlist, worst error_deg over 30 samples (schematic)
+
+   =======  ===============================================  ==================  ======  ======
+   Attempt  Change against the sizes of section 3            error_deg,          Power   Delay
+                                                             typ, slow, fast     (mW)    (ps)
+   =======  ===============================================  ==================  ======  ======
+   6        Every PMOS at L 0.26 um with twice the width     9.77, not run,      7.21    362
+            (16 x 2.5, 16 x 6.25 and 8 x 3.125 um)           not run
+   7        First stage at L 0.26 um and stronger (PMOS      3.25, 5.61, 3.08    5.86    277
+            16 x 3.75 um, NMOS 4 x 3 um)
+   8        Attempt 7 with the output and cross-coupled      3.23, failed, 2.72  6.94    325
+            PMOS at L 0.2 um (16 x 4.9 and 8 x 2.45 um)
+   9        Larger and longer clock pairs in lesca_div2      No gain at typ      \-      \-
+   =======  ===============================================  ==================  ======  ======
+
+The power and delay are those at typical. Attempt 6 made the first stage's output so slow
+that the outputs lost their duty cycle (54% in the worst sample), and it exceeds the strobe
+path's budget of 7.0 mW, so it was not run at the other corners. Attempt 7 gains at typ and
+fast and loses at slow. At slow, two of the first five samples of attempt 8 stopped a
+strobe, so that the bench could not measure them, and a third gave 80 deg. The longer PMOS have
+half the current for the same width, so they need four times the gate area, and the stage
+ahead of them slows down, most of all at slow (failure note on the longer strobe PMOS).
+
+Other sizes were tried at typical before and between those attempts, over samples 1 to 20
+with the divider's mismatch off, in the same copies. Each is given below with the RMS and
+worst of error_deg as in section 4, the strobe path's power and the delay.
+
+.. table:: Sizes tried at typical, divider mismatch off, 20 samples (schematic)
+
+   ======================================================  =====  =====  ======  ======
+   Change against the sizes of section 3                   RMS    Worst  Power   Delay
+                                                           (deg)  (deg)  (mW)    (ps)
+   ======================================================  =====  =====  ======  ======
+   None                                                    1.40   4.56   5.08    223
+   Every PMOS at L 0.2 um, 1.56 times the width            1.06   3.67   6.31    306
+   Output and cross-coupled PMOS at L 0.26 um, twice the   1.86   5.73   7.21    319
+   width
+   First-stage PMOS at L 0.26 um, twice the width          1.11   4.40   5.25    278
+   As the previous, with the output and cross-coupled      1.11   3.80   6.41    327
+   PMOS at L 0.2 um, 1.56 times the width
+   Attempt 7                                               1.06   4.21   5.85    277
+   Attempt 8                                               0.95   3.31   6.92    324
+   Attempt 7 at L 0.3 um                                   1.08   4.31   5.83    291
+   Attempt 7 with every other PMOS at L 0.26 um, twice     1.47   5.13   7.81    357
+   the width
+   Attempt 7 with every other PMOS at L 0.26 um, 1.44      0.98   3.16   6.84    351
+   times the width
+   First stage twice as wide, PMOS at L 0.13 um            1.21   3.87   6.02    207
+   First stage three times as wide, PMOS at L 0.13 um      1.15   3.90   7.41    215
+   First stage twice as wide, output and cross-coupled     1.25   3.35   7.25    255
+   PMOS at L 0.2 um, 1.56 times the width
+   First stage twice as wide, output and cross-coupled     1.31   3.60   8.21    292
+   PMOS at L 0.26 um with twice the width
+   Cross-coupling half of the output stage                 1.42   4.91   6.49    242
+   Cross-coupling as large as the output stage             1.66   5.66   9.96    277
+   ======================================================  =====  =====  ======  ======
+
+Two further versions were run over the 30 samples with the divider's mismatch on. Every PMOS
+at L 0.2 um gave 3.30 deg at typ, and at slow one of the first six samples lost a strobe
+edge and another gave 73 deg. The first-stage PMOS at L 0.26 um with twice the width gave
+3.32 and 5.35 deg at typ and slow. An output stage AC-coupled through 1 pF and biased at its
+own switching point by rppd, on top of attempt 7, gave 1.27 deg without mismatch, since its
+bias had not settled within the measuring window, and was not taken further.
+
+No version reaches the row at typical, and the best ones fail or lose at slow. The sizes of
+section 3 are kept because their worst case over the three corners, 4.61 deg at slow, is the
+lowest found. The row needs about 0.6 ps one sigma for each phase, while a PMOS at L 0.13 um
+varies its current by 2.1% one sigma in a stage of about 90 ps. Lengthening the PMOS cuts
+that to 0.6% at L 0.26 um, but the fourfold gate area slows the stage ahead, and the output
+stage at that length took 2.1 mW more of the 7.0 mW budget. The divider alone gives 2.11 deg
+at typical, so even a buffer without mismatch would miss the row. Meeting the row therefore
+needs a change of the strobe path's architecture, such as retiming the four strobes on the
+DCO's edges, and that change has not been made.
+
 6. Step and run time
 ====================
 
@@ -327,14 +464,14 @@ The command took 30.8 CPU s (user and sys), or 10.3 s a sample, against 4.2 s a 
 
 The quadrature row (at most 2 deg over 30 samples) is missed and stays on the pending list.
 On the one-instance netlist the worst cases are 4.15, 4.61 and 3.81 deg at typ, slow and
-fast. The split netlist's 3.32, 3.46 and 2.66 deg were optimistic. Matching must now be
-earned by size and length, for example PMOS at L 0.26 to 0.3 um and larger, longer latch and
-clock pairs in lesca_div2, or by retiming the strobes on the DCO's edges. The divider's
-share of the error was measured on the split netlist only (section 4) and must be measured
-again before either block is resized. Note that the error without mismatch is 0.41 deg at
-slow and 0.35 deg at fast, with STB0 early at slow and late at fast against the other
-phases. The likely cause is that the clock input of lesca_div16 on STB0 and the 40 fF
-dummies on the other phases differ away from typical, which was not run apart. A dummy built
-as a copy of the divider's clock input would remove that cause.
+fast, and 45.8 deg at the slow and cold crossing, where lesca_div2 sets the worst sample.
+Three attempts by size and length on this netlist (section 5) did not meet the row at every
+corner, and larger clock pairs in lesca_div2 did not reduce its share. The remaining route
+is a change of the strobe path, such as retiming the strobes on the DCO's edges, which needs
+its own review. Note that the error without mismatch is 0.41 deg at slow and 0.35 deg at
+fast, with STB0 early at slow and late at fast against the other phases. The likely cause
+is that the clock input of lesca_div16 on STB0 and the 40 fF dummies on the other phases
+differ away from typical, which was not run apart. A dummy built as a copy of the divider's
+clock input would remove that cause.
 
 No layout exists, so every figure is from the schematic.

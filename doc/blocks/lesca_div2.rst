@@ -135,24 +135,80 @@ with lesca_bias gave 0.57, 0.28, 0.85 and 0.24 deg. With the differential strobe
 same kind of run gave 0.17 to 1.44 deg over seeds 1 to 6, about half of the whole error,
 mostly as a skew between I and Q.
 
-Those shares were taken while every finger of lesca_cml2cmos was a separate instance, and
-were not run again. With each buffer device drawn as one instance, the quad bench gives
-worst cases of 4.15, 4.61 and 3.81 deg over 30 samples at typ, slow and fast, divider
-mismatch included (``signoff sim signoff/lesca.toml quad --corner typ -j 1`` at commit
-8f7407b, and slow and fast at commit 75cd4c3 on the same netlists, schematic). The divider's
-netlist did not change, and the bench without mismatch still gives it 3.355 mW at typical.
+Those shares were taken while every finger of lesca_cml2cmos was a separate instance. On the
+netlist with one instance a device, the divider with lesca_bias gives an RMS of 0.71, 0.59
+and 0.75 deg and a worst case of 2.11, 1.82 and 1.83 deg over 30 samples at typ, slow and
+fast, with the buffers' mismatch switched off. That is 19, 14 and 29% of the variance of the
+whole strobe path, whose table is in the lesca_cml2cmos datasheet (section 4). Almost all of
+it is a delay of Q against I, the same on rising and falling edges.
+
+Within the divider the mismatch was switched on in one group of devices at a time, at
+typical over samples 1 to 20, with lesca_bias keeping its mismatch and the buffers' switched
+off, in the copies of the quad bench's deck described in the lesca_cml2cmos datasheet. The
+results are given below.
+
+.. table:: Groups of divider devices, typical, 20 samples, deg (schematic)
+
+   ================================================  =====  =====
+   Devices with mismatch                             RMS    Worst
+   ================================================  =====  =====
+   Every device of lesca_div2                        0.77   2.11
+   Clock pairs (XM5, XM6, XS5, XS6)                  0.62   1.56
+   Track pairs (XM1, XM2, XS1, XS2)                  0.16   0.54
+   Hold pairs (XM3, XM4, XS3, XS4)                   0.12   0.33
+   Bias, loads and clock coupling                    0.26   0.94
+   ================================================  =====  =====
+
+The clock pairs hold about two thirds of the divider's variance.
+
+At the slow and cold crossing (slow, 1.14 V, -40 C) sample 23 of the quad bench gave 45.8
+deg, with duty cycles of 68 and 42% on STB0 and STB180 (block benches at the corner
+crossings, section 3.6). In the same copies at that crossing, the mismatch of lesca_div2 and
+lesca_bias alone gives 20.5 deg and that of the buffers alone 5.8 deg. Within the divider,
+the bias devices alone (XMPD, XMPM, XRCM, XMND, XM7, XS7) give 26.0 deg, the PMOS mirror
+alone 4.6 deg, and the clock pairs alone 1.9 deg. The mismatch of lesca_bias lowers the
+divider's power in that sample from 2.52 to 1.99 mW, so the tails run about 20% below their
+nominal current. This points to a divider bias with little margin at that crossing, where
+a small shift of the clock bias against the tail gate upsets the latches, but the cause was
+not examined further (failure note on the divide-by-2 bias at slow and cold).
 
 With the differential strobe path on one shared supply, the divider takes 3.36 mW at
 typical, 2.67 mW at slow and 4.19 mW at fast, in ``signoff sim signoff/lesca.toml quad
 --corner typ --samples 0`` (and slow, fast).
 
-5. Open items
+5. Attempts on the quadrature row
+=================================
+
+The clock pairs were made larger, at the same tail current, in two versions run in the
+copies of the quad bench's deck at typical over samples 1 to 20, with the buffers'
+mismatch off. The results are given below against the present sizes.
+
+.. table:: Larger clock pairs, typical, 20 samples (schematic)
+
+   ============================================  =====  =====  ==========  ===========
+   Clock pairs                                   RMS    Worst  lesca_div2  No mismatch
+                                                 (deg)  (deg)  (mW)        (deg)
+   ============================================  =====  =====  ==========  ===========
+   16/0.13 um, coupling 8 x 8 um (present)       0.77   2.11   3.37        0.104
+   32/0.13 um, coupling 8 x 8 um                 0.92   2.49   3.66        0.236
+   32/0.26 um, coupling 12 x 12 um               0.80   2.38   3.73        0.467
+   ============================================  =====  =====  ==========  ===========
+
+Neither version lowered the divider's share, and both exceed its budget of 3.6 mW at
+typical, so the present sizes are kept. The larger pairs also load the clock more, which
+would move the DCO's bands. Their input capacitance was not measured because the sizes
+were not kept. The divider's netlist is unchanged, so its load on the DCO is that of
+section 4.
+
+6. Open items
 =============
 
-The skew between I and Q under mismatch (section 4) was about half of the quadrature error
-of the strobe path while the buffer fingers were separate instances. The divider's share on
-the present netlist is not measured, and its matching must improve for that row to be met.
-No layout exists, so every figure is from the schematic. The figures of this section were
-made with a sine source in place of the DCO. The dco, startup, stress and div16 benches load
-lesca_dco with lesca_div2 itself, so its input capacitance is in their tuning and start-up
-figures.
+The divider alone gives a worst case of 2.11 deg at typical, above the quadrature row, so
+its matching must improve for that row to be met, and larger clock pairs did not do it. At
+the slow and cold crossing one sample in 30 comes close to failing through the divider's
+bias (section 4).
+
+No layout exists, so every figure is from the schematic. The figures of sections 4 and 5
+were made with a sine source in place of the DCO. The dco, startup, stress and div16
+benches load lesca_dco with lesca_div2 itself, so its input capacitance is in their tuning
+and start-up figures.
