@@ -194,8 +194,10 @@ mismatch off. The results are given below against the present sizes.
    32/0.26 um, coupling 12 x 12 um               0.80   2.38   3.73        0.467
    ============================================  =====  =====  ==========  ===========
 
-Neither version lowered the divider's share, and both exceed its budget of 3.6 mW at
-typical, so the present sizes are kept. The larger pairs also load the clock more, which
+With only the clock pairs' mismatch switched on, the three sizes give 0.62, 0.62 and 0.46
+deg RMS, less of a gain than the square root of their areas would give, and the larger
+pairs add an error of their own without mismatch. Neither version lowered the divider's
+share, and both exceed its budget of 3.6 mW at typical, so the present sizes are kept. The larger pairs also load the clock more, which
 would move the DCO's bands. Their input capacitance was not measured because the sizes
 were not kept. The divider's netlist is unchanged, so its load on the DCO is that of
 section 4.
