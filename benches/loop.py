@@ -85,6 +85,7 @@ BBPD_RUNS     = 14
 BBPD_BRACKET  = 100e-12
 BBPD_WINDOW   = 5e-9
 BBPD_SETTLE   = 300e-12
+PULL_FAR      = 250e-12
 FULL_LEVEL    = 0.1
 
 PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
@@ -515,7 +516,7 @@ def find_band(conditions, signed=False):
 
 
 # ============================================================================
-# detector balance point
+# detector balance point and its pull on the feedback edge
 # ============================================================================
 def bbpd_body(vdd, reference_at, record):
     """One decision of lesca_bbpd, clocked through lesca_refbuf, with D from lesca_div16 counting from reset."""
@@ -587,6 +588,24 @@ def bbpd_decision(found, vdd):
     return latch
 
 
+def detector_run(conditions, name, reference_at):
+    """One run of the detector deck; returns (early, t_fb - t_ck in s)."""
+    log = spicebench.run(conditions, name, conditions.deck("lesca_bbpd decision",
+                                                           bbpd_body(conditions.vdd, reference_at, name)))
+    found = spicebench.measures(log, ["offset", "qend", "qbend", "odend", "odbend", "endtime"])
+    decision = bbpd_decision(found, conditions.vdd)
+    if decision is None:
+        raise spicebench.BenchError(
+            f"run {name} made no full decision within {BBPD_WINDOW * 1e9:.1f} ns of the reference edge, where "
+            f"the logic captures it (at {found['endtime'] * 1e9:.3f} ns Q {found['qend']:.3f} V, "
+            f"QB {found['qbend']:.3f} V, OD {found['odend']:.3f} V, ODB {found['odbend']:.3f} V)")
+    return decision, found["offset"]
+
+
+# first feedback edge of the detector deck comes 8 strobe edges after the release
+DETECTOR_NOMINAL = 0.1e-9 + STROBE_PERIOD / 2 + 7 * STROBE_PERIOD
+
+
 def balance_point(conditions):
     """Offset t_fb - t_ck in s at which the detector decides early and late equally often."""
     offsets = {}
@@ -595,20 +614,10 @@ def balance_point(conditions):
     def early(reference_at):
         name = f"loop_bbpd_{count[0]:02d}"
         count[0] += 1
-        log = spicebench.run(conditions, name, conditions.deck("lesca_bbpd decision",
-                                                               bbpd_body(conditions.vdd, reference_at, name)))
-        found = spicebench.measures(log, ["offset", "qend", "qbend", "odend", "odbend", "endtime"])
-        decision = bbpd_decision(found, conditions.vdd)
-        if decision is None:
-            raise spicebench.BenchError(
-                f"run {name} made no full decision within {BBPD_WINDOW * 1e9:.1f} ns of the reference edge, where "
-                f"the logic captures it (at {found['endtime'] * 1e9:.3f} ns Q {found['qend']:.3f} V, "
-                f"QB {found['qbend']:.3f} V, OD {found['odend']:.3f} V, ODB {found['odbend']:.3f} V)")
-        offsets[reference_at] = found["offset"]
+        decision, offsets[reference_at] = detector_run(conditions, name, reference_at)
         return decision
 
-    # first feedback edge comes 8 strobe edges after the release
-    nominal = 0.1e-9 + STROBE_PERIOD / 2 + 7 * STROBE_PERIOD
+    nominal = DETECTOR_NOMINAL
     early(nominal)
     centre = nominal + offsets.pop(nominal)
     late_at, early_at, _ = bisect(early, centre - BBPD_BRACKET, centre + BBPD_BRACKET, BBPD_RUNS)
@@ -620,6 +629,25 @@ def balance_point(conditions):
 # ============================================================================
 # start schedule
 # ============================================================================
+
+def feedback_pull(conditions, balance_s, first_error_s=FIRST_ERROR):
+    """How much later the feedback edge comes at first_error_s after the balance point than with
+    the reference PULL_FAR after it (early, a negative error) or before it (late), in s.
+
+    The detector loads its D input, so the feedback edge reaches VDD/2 later the closer the
+    clock is to it. The deck's strobe is a source, so any move of the feedback edge against the
+    reference edge is that pull.
+    """
+    _, offset = detector_run(conditions, "loop_pull_probe", DETECTOR_NOMINAL)
+    centre = DETECTOR_NOMINAL + offset
+    edge = {}
+    for label, error in (("target", first_error_s), ("early", -PULL_FAR), ("late", PULL_FAR)):
+        reference_at = centre - balance_s - error
+        _, offset = detector_run(conditions, f"loop_pull_{label}", reference_at)
+        edge[label] = reference_at + offset
+    return {"early": edge["target"] - edge["early"], "late": edge["target"] - edge["late"]}
+
+
 def start_edges(conditions):
     """Reference edges, counted from the one before the reset release, on which lesca_ctrl enables the
     DCO and starts gear 1, from a run of the logic alone on a 100 MHz reference."""
@@ -698,7 +726,7 @@ def reference_lines(vdd, edges, main):
 # closed loop from a placed reference
 # ============================================================================
 def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, first_error_s=FIRST_ERROR,
-                library=COSIM, tmax=None, options="klu xtrtol=7", hold=None):
+                library=COSIM, tmax=None, options="klu xtrtol=7", hold=None, pull=None):
     """Closed loop from a warm start, with the reference placed inside the run.
 
     The run stops on the first feedback edge, and the 100 MHz source is moved so that the
@@ -710,6 +738,10 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
     altered 2.5 ns after a rising edge, while it is high before and after the move, so that
     no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
     rises, or after cycles.
+
+    pull (from feedback_pull) adds the detector's pull on the placed edge less that on the
+    first edge, taken on the side of the reference where the first edge fell, since the
+    divider's lag follows it.
 
     lesca_div16's output stage keeps its operating-point state until the strobe clocks its
     reset, and the operating point can leave the output high, so the run first waits for the
@@ -776,10 +808,14 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         "meas tran dco_from when tank=0 rise=1 td=$&window",
         f"meas tran dco_to when tank=0 rise={PERIOD_CYCLES + 1} td=$&window",
         f"let dco_period = (dco_to - dco_from) / {PERIOD_CYCLES}",
-        f"let target = fb_first + {DIVIDE} * dco_period - {balance_s!r} - {first_error_s!r} - buffer_delay",
+        f"let pull = {pull['late'] if pull else 0.0!r}",
+        f"if fb_first - ck_last > {period / 2!r}",
+        f"  let pull = {pull['early'] if pull else 0.0!r}",
+        "end",
+        f"let target = fb_first + {DIVIDE} * dco_period - {balance_s!r} - {first_error_s!r} - buffer_delay + pull",
         f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
         f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
-        "print fb_first buffer_delay dco_period target shifted safe",
+        "print fb_first buffer_delay dco_period pull target shifted safe",
         "",
         "* move the reference while it is high",
         "delete all",
@@ -816,13 +852,13 @@ def cycle_records(conditions, name):
 
 
 def placed_run(conditions, name, band, integral, balance_s, cycles, first_error_s=FIRST_ERROR, minutes=120,
-               options="klu xtrtol=7", hold=None):
+               options="klu xtrtol=7", hold=None, pull=None):
     """One closed-loop run from a placed reference; its records from the second feedback edge on and its CPU s."""
     dco_edge, acquire_edge = start_edges(conditions)
     edges, main = reference_schedule(dco_edge, acquire_edge)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     body = placed_body(conditions.vdd, band, integral, edges, main, cycles, name, balance_s, first_error_s,
-                       options=options, hold=hold)
+                       options=options, hold=hold, pull=pull)
     spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
                    minutes=minutes)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -935,11 +971,13 @@ def bench():
     # band, integral and balance point
     band, integral = find_band(conditions)
     balance = balance_point(conditions)
-    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
+    pull = feedback_pull(conditions, balance)
+    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps, pull "
+          f"{pull['early'] * 1e12:.3f} ps early and {pull['late'] * 1e12:.3f} ps late", file=sys.stderr)
 
     # loop
     records, loop_cpu = placed_run(conditions, "loop_run", band, integral, balance, CYCLES, minutes=400,
-                                   hold=HOLD)
+                                   hold=HOLD, pull=pull)
     count = min(records["errors_ps"].size, CYCLES)
     errors = records["errors_ps"][:count]
     write_cycles(conditions.folder / "loop_cycles.csv", records)

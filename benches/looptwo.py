@@ -35,7 +35,9 @@ def measure(conditions):
     band, integral = loop.find_band(conditions)
     low = loop.dco_frequency(conditions, band, 0)
     high = loop.dco_frequency(conditions, band, 64)
-    return {"warm_band": band, "warm_integral": integral, "balance_s": loop.balance_point(conditions),
+    balance = loop.balance_point(conditions)
+    return {"warm_band": band, "warm_integral": integral, "balance_s": balance,
+            "pull_s": loop.feedback_pull(conditions, balance, FIRST_ERROR),
             "fine_gain_hz_per_unit": (high - low) / 64}
 
 
@@ -83,7 +85,8 @@ def transistor_run(conditions, measured):
     for options in TRANSISTOR_OPTIONS:
         try:
             records, cpu = loop.placed_run(conditions, "transistor_run", band, integral, balance,
-                                           TRANSISTOR_CYCLES, FIRST_ERROR, options=options)
+                                           TRANSISTOR_CYCLES, FIRST_ERROR, options=options,
+                                           pull=measured["pull_s"])
             break
         except spicebench.BenchError as error:
             log = conditions.folder / "transistor_run.log"

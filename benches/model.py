@@ -302,6 +302,8 @@ def measure(conditions, mode="model"):
     lap("dco")
     balance = loop.balance_point(conditions)
     detector = measure_detector(conditions, balance)
+    # the transistor run of loop mode places its reference with the detector's pull
+    pull = loop.feedback_pull(conditions, balance, looptwo.FIRST_ERROR) if mode == "loop" else None
     lap("detector")
     divider = loopsettle.measure_divider(conditions)
     lap("divider")
@@ -320,6 +322,7 @@ def measure(conditions, mode="model"):
         "tank_fit": dco["fit"],
         "simulated": dco["simulated"],
         "balance_s": balance,
+        "pull_s": pull,
         "feedback_delay_s": divider["strobe_delay_s"] + divider["out_delay_s"],
         "reference_delay_s": detector["reference_delay_s"],
         "decision_s": detector["decision_s"],

@@ -112,13 +112,14 @@ def split_supplies(ports, body):
     return lines
 
 
-def power_body(vdd, band, integral, edges, main, balance_s, record):
+def power_body(vdd, band, integral, edges, main, balance_s, record, pull=None):
     """The loop bench's transistor run with lesca_pll placed flat, one supply path a block, and the
     power of each block averaged over the first CYCLES feedback periods from the placed edge."""
     ports, body = pll_lines()
     flat = split_supplies(ports, body)
     groups = sorted(set(GROUPS.values()))
-    deck = loopbench.placed_body(vdd, band, integral, edges, main, CYCLES, record, balance_s, looptwo.FIRST_ERROR)
+    deck = loopbench.placed_body(vdd, band, integral, edges, main, CYCLES, record, balance_s, looptwo.FIRST_ERROR,
+                                 pull=pull)
     for anchor in ("Xpll\n", "+ lesca_pll\n", "\n.save ", f"\nwrdata {record}.txt "):
         if deck.count(anchor) != 1:
             raise spicebench.BenchError(f"the transistor run's deck holds {anchor.strip()!r} "
@@ -228,12 +229,12 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def power_run(conditions, band, integral, balance_s, name="power_loop"):
+def power_run(conditions, band, integral, balance_s, name="power_loop", pull=None):
     """The power deck from the loop bench's start schedule; the log, the window record's path and the CPU s."""
     dco_edge, acquire_edge = loopbench.start_edges(conditions)
     edges, main = loopbench.reference_schedule(dco_edge, acquire_edge, DCO_WAIT)
     before = cpu_seconds()
-    body = power_body(conditions.vdd, band, integral, edges, main, balance_s, name)
+    body = power_body(conditions.vdd, band, integral, edges, main, balance_s, name, pull)
     log = spicebench.run(conditions, name, conditions.deck("lesca_pll power in lock", body, loopbench.DCO_LEAVES),
                          minutes=40)
     cpu = cpu_seconds() - before
@@ -265,10 +266,11 @@ def bench():
     # warm codes and balance point as the loop bench takes them
     band, integral = loopbench.find_band(conditions)
     balance = loopbench.balance_point(conditions)
+    pull = loopbench.feedback_pull(conditions, balance, looptwo.FIRST_ERROR)
     print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
 
     # loop run and its window
-    log, path, loop_cpu = power_run(conditions, band, integral, balance)
+    log, path, loop_cpu = power_run(conditions, band, integral, balance, pull=pull)
     window = window_lock(path)
     for index, (period, count) in enumerate(zip(window["periods_ns"], window["counts"])):
         print(f"window period {index}: {period:.5f} ns, {count} DCO cycles", file=sys.stderr)

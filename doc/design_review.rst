@@ -351,12 +351,20 @@ a row says the model.
      - serious
      - Every matched device of lesca_cml2cmos is one instance with its fingers given as m,
        which keeps the junction areas and the nominal figures of the separate instances.
-       lesca_div2 already drew each device as one instance. The matching is not yet earned
-       by size and length or by retiming, so the row stays pending.
+       lesca_div2 already drew each device as one instance. On that netlist the buffers
+       hold 86 to 91% of the variance, mostly in their PMOS, and lesca_div2 14 to 29%. Three
+       sized attempts on the buffers (first-stage PMOS at L 0.26 um, every PMOS longer, the
+       output PMOS longer as well) and one on the divider's clock pairs each lost at slow or
+       broke the power budget (lesca_cml2cmos and lesca_div2 datasheets, section 5), so the
+       sizes were kept. Retiming the strobes on the DCO's edges is an architecture change
+       and is not made, and the row stays pending with its best figure.
      - tests/test_matched.py fails a matched block written as parallel instances of one
        device (split, single and garbled cases, and both product netlists). The quad bench
        with 30 samples a corner gives 4.15, 4.61 and 3.81 deg at typ, slow and fast (whole CI
-       run of commit 6e0c9be), and the row stays pending.
+       run of commit 6e0c9be), and the row stays pending. At slow process, 1.14 V and
+       -40 C one of 30 samples gives 45.85 deg, where the mismatch of lesca_bias starves
+       the divider (quad bench at commit 1d77717, failure note on the divide-by-2 bias at
+       slow and cold), and that case is pending as well.
    * - DR-32
      - A reversed fine gain stopped the model bench in its band search, so a varactor driver
        without its inverter gave a bench error and no failing row.
@@ -410,10 +418,20 @@ a row says the model.
      - At slow process and -40 C the detector bisection stops on a run that has not decided
        1.2 ns after the reference edge, and the decision time there is not measured.
      - serious
-     - Not repaired yet. The decision time for 10, 1 and 0.01 ps of input at every corner,
-       a bisection window as long as the capture and, where needed, a resized sampler are
-       the next step.
-     - None yet (pending crossing_slow_cold_bbpd).
+     - Every detector run of the bbpd, model, loop and power benches may take until the
+       falling reference edge, where the logic captures the decision, and a decision counts
+       only where the latch and the sampler both hold it within 10% of their rails, since
+       the latch starts from a preset decision. A run stops 300 ps after the sampler fires,
+       except the bbpd bench's decision-time runs, which are judged at the capture. The
+       sampler decides a 0.01 ps input well inside the capture at every corner, so it was
+       not resized. The project row bbpd_decision holds that decision time within 5 ns.
+     - tests/test_bbpd.py (known answer, an output that dips, the wrong winner, swapped
+       outputs, a latch that starts decided, a sampler that never fired, garbled and missing
+       records) and tests/test_looptwo.py (the loop bench's decision). The bbpd bench gives
+       590, 859 and 408 ps to the full level for 0.01 ps at typ, slow and fast and 1149 ps
+       at slow process, 1.14 V and -40 C, against a capture of about 5 ns (schematic, commit
+       2ac73b4), and the model and loop benches run through at that crossing (detector and
+       crossings datasheets).
    * - DR-37
      - The jitter was taken at one position of the fine code, where the corner happened to
        put the warm integral, while the first-order modulator makes a slow pattern near some
@@ -421,7 +439,11 @@ a row says the model.
      - serious
      - The figure is the worst of 16 positions across one fine unit, each printed, with the
        jitter by source, the noiseless jitter and the phase-noise plot at the worst position.
-       The modulator's pattern is not broken yet.
+       A code held for a whole reference cycle leaves the feedback edge on a grid of one
+       unit step, which neither stronger dither nor a second-order modulator moves (attempts
+       in the model bench datasheet), so the modulator now takes two first-order steps a
+       cycle, the second on the falling edge, which halves the grid. The row's spur takes
+       the line that the half steps can make at f_ref at its bound, added in phase.
      - tests/test_modelbench.py takes the worst position in both orders and runs the
        sources there. The model bench at three corners: 1.021, 0.914 and 1.092 ps at typ, slow and fast, each worst at
        fraction 0 of the fine unit (whole CI run of commit 6e0c9be, model, an estimate

@@ -269,3 +269,28 @@ def test_detector_decision_needs_latch_and_sampler(q, qb, od, odb, early):
 ])
 def test_detector_without_a_full_decision_gives_none(q, qb, od, odb):
     assert loop.bbpd_decision(decision_found(q, qb, od, odb), 1.2) is None
+
+
+# ---------------------------------------------------------------- detector pull on the placed edge
+def test_feedback_pull_is_the_later_feedback_edge_at_the_target(monkeypatch):
+    # feedback edge at 5 ns, 4 ps later with the clock at the target, 1 ps later with it far before
+    def run(conditions, name, reference_at):
+        clock = reference_at + 0.1e-9
+        feedback = 5e-9 + {"loop_pull_target": 4e-12, "loop_pull_late": 1e-12}.get(name, 0.0)
+        return feedback > clock, feedback - clock
+
+    monkeypatch.setattr(loop, "detector_run", run)
+    pull = loop.feedback_pull(None, 3e-12, 20e-12)
+    assert pull["early"] == pytest.approx(4e-12, abs=1e-16)
+    assert pull["late"] == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_placed_body_adds_the_pull_on_the_side_of_the_first_edge():
+    args = (1.2, 14, 42.3, [1e-8, 2e-8], 3e-8, 10, "run", 3e-12, 20e-12)
+    text = loop.placed_body(*args, pull={"early": 4e-12, "late": 1.5e-12})
+    lines = text.split("\n")
+    at = lines.index("let pull = 1.5e-12")
+    assert lines[at + 1] == "if fb_first - ck_last > 5e-09"
+    assert lines[at + 2] == "  let pull = 4e-12"
+    assert lines[at + 4].endswith("- buffer_delay + pull")
+    assert "let pull = 0.0" in loop.placed_body(*args)
