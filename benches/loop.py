@@ -889,13 +889,15 @@ def placed_records(conditions, name, balance_s):
 
     Each cycle holds its reference and feedback edges, its time error, the lock output and gear at
     the reference edge, and for the interval to the next feedback edge the DCO cycles counted on
-    the tank and the fine code held at its middle. dco_before_hz is the DCO frequency over the
+    the tank and the mean fine code of its two halves. dco_before_hz is the DCO frequency over the
     tank cycles that the placement measured, and unplaced_error_s the error of the first
     feedback edge against the reference before it was moved.
 
     The edge records cover every reference edge of the run from the one before the reset
     release: its error in ps (NaN without a feedback edge within half a period), and the
-    decision, fine code and band that the logic holds until the next edge. placed_edge is the
+    decision and band that the logic holds until the next edge, and the fine code of the cycle's
+    first half, which the model records (fine holds the mean of both halves of each feedback
+    interval). placed_edge is the
     index there of the placed edge, fine_before the mean fine code over the tank cycles that the
     placement measured, and divider_lag_ps the time from the last rising tank crossing to each
     feedback edge from the first.
@@ -925,20 +927,22 @@ def placed_records(conditions, name, balance_s):
             "divider_lag_ps": (every - crossings[np.maximum(np.searchsorted(crossings, every) - 1, 0)]) * 1e12,
             "edge_errors_ps": loopmeasure.time_errors(references, every, balance_s, 1 / F_REF),
             "edge_early": held_word(changes, ["d_pdq"], held),
-            "edge_fine": held_count(changes, [f"d_fine{k}" for k in range(64)], held),
+            "edge_fine": held_count(changes, [f"d_fine{k}" for k in range(64)], references + 0.25 / F_REF),
             "edge_band": held_word(changes, [f"d_band{k}" for k in range(5)], held),
         }
         if np.any(np.abs(feedbacks - paired) >= 0.5 / F_REF):
             raise loopmeasure.MeasureError("a feedback edge has no reference edge within half a period")
-        middles = 0.5 * (feedbacks[1:] + feedbacks[:-1])
-        units = [loopmeasure.level_at(changes[f"d_fine{k}"], middles) for k in range(64)]
+        # the modulator holds one code in each half of the reference cycle
+        halves = [feedbacks[:-1] + share / F_REF for share in (0.25, 0.75)]
+        units = [[loopmeasure.level_at(changes[f"d_fine{k}"], moments) for k in range(64)] for moments in halves]
         locked = loopmeasure.level_at(changes["d_locked"], paired)
         gear = [2 * high + low for high, low in zip(loopmeasure.level_at(changes["d_gear1"], paired),
                                                     loopmeasure.level_at(changes["d_gear0"], paired))]
     except loopmeasure.MeasureError as error:
         raise spicebench.BenchError(f"loop run {name}: {error}") from None
-    if any(None in levels for levels in units):
+    if any(None in levels for half in units for levels in half):
         raise spicebench.BenchError(f"loop run {name}: a fine bit has no value in a cycle")
+    fine = np.mean([[sum(levels) for levels in zip(*half)] for half in units], axis=0)
     return {
         **edge_records,
         "placed_edge": int(np.argmin(np.abs(references - paired[0]))),
@@ -946,7 +950,7 @@ def placed_records(conditions, name, balance_s):
         "feedbacks": feedbacks,
         "errors_ps": (feedbacks - paired - balance_s) * 1e12,
         "dco_cycles": loopmeasure.counts_between(crossings, feedbacks),
-        "fine": np.array([sum(levels) for levels in zip(*units)], dtype=float),
+        "fine": np.asarray(fine, dtype=float),
         "locked": locked,
         "gear": gear,
         "dco_before_hz": before,

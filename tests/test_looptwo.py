@@ -294,3 +294,46 @@ def test_placed_body_adds_the_pull_on_the_side_of_the_first_edge():
     assert lines[at + 2] == "  let pull = 4e-12"
     assert lines[at + 4].endswith("- buffer_delay + pull")
     assert "let pull = 0.0" in loop.placed_body(*args)
+
+
+# ---------------------------------------------------------------- fine codes of a placed run
+def half_step_run(folder, first, second, cycles=6):
+    """A placed run's record and VCD: reference and feedback every 10 ns from 25 ns, a 3.2 GHz tank
+    from the start, and the fine code first in the first half of each reference cycle and second
+    in the second half."""
+    period, vdd, start = 10e-9, 1.2, 25e-9
+    time = np.arange(0.0, start + cycles * period, 2e-12)
+    reference = np.where(((time - start) % period < period / 2) & (time >= start), vdd, 0.0)
+    feedback = np.where(((time - start - 3e-12) % period < period / 2) & (time >= start + 3e-12), vdd, 0.0)
+    tank = np.sin(2 * np.pi * 3.2e9 * (time - start - 3e-12 + 1 / 12.8e9))
+    with open(folder / "run.txt", "w") as out:
+        for row in zip(time, reference, time, feedback, time, tank):
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+    names = ["d_locked", "d_gear1", "d_gear0", "d_pdq"] + [f"d_fine{k}" for k in range(64)] + \
+        [f"d_band{k}" for k in range(5)]
+    lines = ["$timescale 1fs $end"] + [f"$var wire 1 s{index} {name} $end" for index, name in enumerate(names)]
+    lines += ["$enddefinitions $end", "#0"] + [f"0s{index}" for index in range(len(names))]
+    for cycle in range(-2, cycles):
+        for code, moment in ((first, start + cycle * period + 0.2e-9), (second, start + (cycle + 0.5) * period + 0.2e-9)):
+            lines.append(f"#{round(moment * 1e15)}")
+            lines += [f"{int(k < code)}s{names.index(f'd_fine{k}')}" for k in range(64)]
+    (folder / "run.vcd").write_text("\n".join(lines) + "\n")
+
+
+def test_placed_records_take_both_halves_of_the_modulator(tmp_path):
+    half_step_run(tmp_path, 40, 41)
+    conditions = type("Conditions", (), {"folder": tmp_path, "vdd": 1.2})()
+    records = loop.placed_records(conditions, "run", 0.0)
+    assert np.all(records["fine"] == 40.5)
+    timed = np.isfinite(records["edge_errors_ps"])
+    assert set(np.asarray(records["edge_fine"])[timed]) == {40}
+
+
+def test_placed_records_keep_the_halves_apart_in_both_orders(tmp_path):
+    half_step_run(tmp_path, 43, 42)
+    conditions = type("Conditions", (), {"folder": tmp_path, "vdd": 1.2})()
+    records = loop.placed_records(conditions, "run", 0.0)
+    assert np.all(records["fine"] == 42.5)
+    timed = np.isfinite(records["edge_errors_ps"])
+    assert set(np.asarray(records["edge_fine"])[timed]) == {43}

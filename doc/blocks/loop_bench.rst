@@ -66,8 +66,9 @@ and the modulator moves the code during that measure.
 
 The bench writes both runs edge by edge to replay_cycles.csv, reads the table back and
 prints it. Each row holds, for the transistor run and for the model, the error of a
-feedback edge within half a period, the decision (early or late), and the fine code and
-band set on that edge. The transistor run's decision is the logic's captured decision
+feedback edge within half a period, the decision (early or late), and the fine code of the
+first half of the cycle and the band set on that edge. The transistor run's code is read a
+quarter of a cycle after the edge, since the model records that half's code alone. The transistor run's decision is the logic's captured decision
 (d_pdq in its record). The model's noise is off and its detector samples the feedback level
 at the balance point, so its decision is early exactly where its error is negative. The
 print adds the transistor run's divider lag, the time from the last rising tank crossing
@@ -139,7 +140,9 @@ and the detector's decision there moves the fine code before the placed edge. It
 printed as transistor_unplaced_error_ps.
 The run is judged on the cycle table that it writes (transistor_cycles.csv), by the rules
 below. The DCO cycles are counted on the tank's differential waveform between feedback
-edges, and the fine code of a cycle is the one that the logic holds at the middle of it.
+edges, and the fine code of a cycle is the mean of the codes that the logic holds at a
+quarter and three quarters of it, since the modulator holds one code in each half of the
+reference cycle.
 
 .. table:: Pass rules of the transistor run
 
