@@ -134,7 +134,12 @@ logic alone before the transistor run.
 The run stops on the first feedback edge, and the 100 MHz source is moved so that the
 second feedback edge lands 20 ps after the balance point. That edge is expected 32 DCO
 periods after the first, with the period measured in the run over the 64 tank cycles
-before the first edge. The source is altered 2.5 ns after a rising edge, within the same
+before the first edge, and later by the detector's pull on the feedback edge. The detector
+loads its D input, so the feedback edge comes later the closer the clock sits to it. Four
+runs of the detector deck of step 2 give the feedback edge with the clock at the target
+error and with it 250 ps after or before the edge, and the placement adds the difference
+for the side on which the first edge fell (failure note on the placed edge moved by the
+detector's pull). The source is altered 2.5 ns after a rising edge, within the same
 run, with no second warm-up. The first feedback edge meets the reference before the move,
 and the detector's decision there moves the fine code before the placed edge. Its error is
 printed as transistor_unplaced_error_ps.
