@@ -63,6 +63,11 @@ def checked(measured):
         raise spicebench.BenchError(f"fine gain {values['fine_gain_hz_per_unit'] / 1e6:+.4f} MHz a unit: more "
                                     f"units must lower the frequency")
     values["warm_band"] = int(values["warm_band"])
+    pull = measured.get("pull_s")
+    if not isinstance(pull, dict) or set(pull) != {"early", "late"} or \
+            not all(isinstance(value, float) and math.isfinite(value) for value in pull.values()):
+        raise spicebench.BenchError(f"block figure pull_s is {pull!r}, not the detector's pull early and late")
+    values["pull_s"] = dict(pull)
     return values
 
 

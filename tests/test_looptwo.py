@@ -136,7 +136,8 @@ def test_missing_cycle_fails():
 
 
 # ---------------------------------------------------------------- block figures from the model bench
-MEASURED = {"warm_band": 15, "warm_integral": 16.27, "balance_s": 3.19e-12, "fine_gain_hz_per_unit": -0.633e6}
+MEASURED = {"warm_band": 15, "warm_integral": 16.27, "balance_s": 3.19e-12, "fine_gain_hz_per_unit": -0.633e6,
+            "pull_s": {"early": 4.0e-12, "late": 1.3e-12}}
 
 
 def test_fine_points_pass_through_the_warm_integral():
@@ -152,6 +153,14 @@ def test_missing_or_garbled_block_figures_fail():
             looptwo.checked(MEASURED | change)
     with pytest.raises(spicebench.BenchError, match="lack"):
         looptwo.checked({key: value for key, value in MEASURED.items() if key != "balance_s"})
+
+
+@pytest.mark.parametrize("pull", [None, {"early": 4e-12}, {"early": 4e-12, "late": float("nan")},
+                                  {"early": "4e-12", "late": 1e-12}])
+def test_block_figures_need_the_detector_pull(pull):
+    with pytest.raises(spicebench.BenchError, match="pull_s"):
+        looptwo.checked(MEASURED | {"pull_s": pull})
+    assert looptwo.checked(MEASURED)["pull_s"] == {"early": 4.0e-12, "late": 1.3e-12}
 
 
 # ---------------------------------------------------------------- replay against the transistor run
