@@ -884,6 +884,16 @@ def held_count(changes, names, times):
     return [sum(bits) for bits in zip(*held_levels(changes, names, times))]
 
 
+def first_halves(rises, falls, nexts):
+    """Midway from each rise of the reference to its next fall, or to the next rise without one;
+    the modulator's first code of the cycle holds there."""
+    rises, falls, nexts = (np.asarray(values, dtype=float) for values in (rises, falls, nexts))
+    index = np.searchsorted(falls, rises, side="right")
+    ends = np.where(index < falls.size, falls[np.minimum(index, max(falls.size - 1, 0))] if falls.size else nexts,
+                    nexts)
+    return 0.5 * (rises + np.minimum(ends, nexts))
+
+
 def placed_records(conditions, name, balance_s):
     """Per-cycle records of a placed run, from the second feedback edge, which is the first placed one.
 
@@ -896,7 +906,7 @@ def placed_records(conditions, name, balance_s):
     The edge records cover every reference edge of the run from the one before the reset
     release: its error in ps (NaN without a feedback edge within half a period), and the
     decision and band that the logic holds until the next edge, and the fine code of the cycle's
-    first half, which the model records (fine holds the mean of both halves of each feedback
+    first half, read midway between the edge and the fall of the reference, which the model records (fine holds the mean of both halves of each feedback
     interval). placed_edge is the
     index there of the placed edge, fine_before the mean fine code over the tank cycles that the
     placement measured, and divider_lag_ps the time from the last rising tank crossing to each
@@ -907,6 +917,7 @@ def placed_records(conditions, name, balance_s):
         time, reference, feedback, tank = waveform.read_pairs(folder / f"{name}.txt", 3, loopmeasure.MeasureError)
         changes = loopmeasure.read_vcd(folder / f"{name}.vcd")
         references = loopmeasure.edges(time, reference, conditions.vdd / 2)
+        falls = loopmeasure.edges(time, reference, conditions.vdd / 2, rising=False)
         every = loopmeasure.edges(time, feedback, conditions.vdd / 2)
         feedbacks = every[1:]
         crossings = loopmeasure.edges(time, tank, 0.0)
@@ -927,7 +938,7 @@ def placed_records(conditions, name, balance_s):
             "divider_lag_ps": (every - crossings[np.maximum(np.searchsorted(crossings, every) - 1, 0)]) * 1e12,
             "edge_errors_ps": loopmeasure.time_errors(references, every, balance_s, 1 / F_REF),
             "edge_early": held_word(changes, ["d_pdq"], held),
-            "edge_fine": held_count(changes, [f"d_fine{k}" for k in range(64)], references + 0.25 / F_REF),
+            "edge_fine": held_count(changes, [f"d_fine{k}" for k in range(64)], first_halves(references, falls, held)),
             "edge_band": held_word(changes, [f"d_band{k}" for k in range(5)], held),
         }
         if np.any(np.abs(feedbacks - paired) >= 0.5 / F_REF):

@@ -346,3 +346,11 @@ def test_placed_records_keep_the_halves_apart_in_both_orders(tmp_path):
     assert np.all(records["fine"] == 42.5)
     timed = np.isfinite(records["edge_errors_ps"])
     assert set(np.asarray(records["edge_fine"])[timed]) == {43}
+
+
+def test_first_half_is_read_before_the_fall_of_a_short_reference_pulse():
+    rises, falls = [0.0, 80e-9, 90e-9], [1e-9, 85e-9]
+    nexts = [80e-9, 90e-9, 100e-9]
+    assert loop.first_halves(rises, falls, nexts) == pytest.approx([0.5e-9, 82.5e-9, 95e-9])
+    # a fall recorded after the next rise is not this cycle's
+    assert loop.first_halves([0.0], [20e-9], [10e-9]) == pytest.approx([5e-9])

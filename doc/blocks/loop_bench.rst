@@ -67,8 +67,9 @@ and the modulator moves the code during that measure.
 The bench writes both runs edge by edge to replay_cycles.csv, reads the table back and
 prints it. Each row holds, for the transistor run and for the model, the error of a
 feedback edge within half a period, the decision (early or late), and the fine code of the
-first half of the cycle and the band set on that edge. The transistor run's code is read a
-quarter of a cycle after the edge, since the model records that half's code alone. The transistor run's decision is the logic's captured decision
+first half of the cycle and the band set on that edge. The transistor run's code is read
+midway between the edge and the fall of the reference, since the model records that half's
+code alone. The transistor run's decision is the logic's captured decision
 (d_pdq in its record). The model's noise is off and its detector samples the feedback level
 at the balance point, so its decision is early exactly where its error is negative. The
 print adds the transistor run's divider lag, the time from the last rising tank crossing
