@@ -393,7 +393,8 @@ a row says the model.
        shift, a close decision, decisions on a held feedback, garbled and short records), tests/test_model.py (placed edge
        on edge 13 with a wait of 2 and edge 17 with 6) and tests/test_modelbench.py. The
        loop bench re-judges model_agreement: 12.7, 2.6 and 23.2% at typ, slow and fast
-       (whole CI run of commit 6e0c9be), met at typ and slow. Seven attempts are recorded
+       (whole CI run of commit 6e0c9be), and 17.2, 5.6 and 21.4% after the gear, modulator
+       and placement changes (whole CI run of commit 0455823), met at typ and slow. Seven attempts are recorded
        in the loop bench datasheet section. The drift of the feedback edge that remains is
        the detector's pull on it, which the model leaves out, and the slow tank's drift
        after the DCO's enable (pending).
@@ -401,10 +402,17 @@ a row says the model.
      - Tracking starts on gear 1's 16-update mean, whose residue of about 0.13 unit takes
        some 65 cycles to remove and builds a one-sided error.
      - moderate
-     - Not repaired yet. The shift on a balanced count of gear-1 decisions, or a longer
-       gear 1, is the next step, and the failure note on the late lock of the whole
-       transistor loop still names the start offset as its cause.
-     - None yet (pending gear_handover).
+     - Gear 1 pulls in for its gear1_cycles updates and then averages a window of 32,
+       handing over only when the window holds 13 to 19 early decisions, with three more
+       windows at most. The failure note on the late lock of the whole transistor loop now
+       names the gear-1 mean taken during pull-in as the cause, and records five hand-over
+       rules over 45 model warm starts (worst residue 0.356 unit before, 0.110 after).
+     - Logic bench cases warm_offset_up and _down at 0.5 and 1 MHz must raise lock within
+       240 cycles of the first feedback edge, and a case with the mean and one with the
+       balance check removed each fail (branch record, lesca_ctrl datasheet section 7).
+       make loop-whole at typical on the merged logic of commit a6b8889 locked: gear shift
+       at cycle 98, lock rise at cycle 162, 222 cycles, 6423 CPU s (schematic), against the
+       rise at cycle 288 of commit 11c8462.
    * - DR-35
      - lock_time was taken from the noiseless cold starts alone, for a reason that no longer
        held.
@@ -413,7 +421,8 @@ a row says the model.
        and the bench prints both.
      - tests/test_modelbench.py picks the worse set in both orders. The model bench at
        three corners: 14.46, 13.83 and 13.83 us at typ, slow and fast, the noisy set the worse
-       at typ (whole CI run of commit 6e0c9be, model).
+       at typ (whole CI run of commit 6e0c9be, model), and 12.88, 12.88 and 12.88 us on the
+       present logic (whole CI run of commit 0455823).
    * - DR-36
      - At slow process and -40 C the detector bisection stops on a run that has not decided
        1.2 ns after the reference edge, and the decision time there is not measured.
@@ -445,9 +454,12 @@ a row says the model.
        cycle, the second on the falling edge, which halves the grid. The row's spur takes
        the line that the half steps can make at f_ref at its bound, added in phase.
      - tests/test_modelbench.py takes the worst position in both orders and runs the
-       sources there. The model bench at three corners: 1.021, 0.914 and 1.092 ps at typ, slow and fast, each worst at
-       fraction 0 of the fine unit (whole CI run of commit 6e0c9be, model, an estimate
-       from simulated device noise and sensitivities).
+       sources there, tests/logic/tb_pi_dsm.sv checks the mean code at both half steps and
+       that each bank bit changes at most once an edge, and tests/test_halfstep.py tests the
+       half-step line. The model bench at three corners: 0.503, 0.442 and 0.548 ps at typ,
+       slow and fast, against 1.021, 0.914 and 1.092 ps with whole-cycle codes, and a spur of
+       -52.1, -53.8 and -52.7 dBc with the half-step line at its bound (whole CI run of commit
+       0455823, model, an estimate from simulated device noise and sensitivities).
    * - DR-38
      - The power bench averaged a window in which the DCO had not started and the feedback
        ran at 140 MHz, so the 14.7 mW left out about 5 mW.
@@ -459,7 +471,8 @@ a row says the model.
        step (60.6 ps) of 10 ns.
      - tests/test_power.py (a window in lock, a worst period in both orders, 7.12 ns
        periods, 31 and 33 cycles, garbled and missing records). The power bench at typical:
-       18.61 mW, of which the DCO 5.95 mW (whole CI run of commit 6e0c9be).
+       18.61 mW, of which the DCO 5.95 mW (whole CI run of commit 6e0c9be), and 19.24 mW with
+       the logic at 4.68 mW on the present logic (whole CI run of commit 0455823).
    * - DR-39
      - ngspice folds the set line of the d_cosim build's .spiceinit to lower case, so in a
        checkout under a folder with capitals vlnggen took the installed shim and the build

@@ -319,7 +319,11 @@ that run printed, and doc/img/whole_loop_typ.png is drawn from its cycle table.
    CPU                       10772 s
    ========================  ==========
 
-The error stays within 5 ps from cycle 125 to the end and within 2.4 ps over the last 60
+It was made once more on the logic with the gear-1 window and the half-step modulator
+(``make loop-whole`` on commit a6b8889, typical, schematic, before the placement took the
+detector's pull). The run locked: first error 34.86 ps, gear shift at cycle 98, lock rise at
+cycle 162, 222 cycles run, final error 0.94 ps, 1.90 ps worst over the last 60, 6423 CPU s.
+In the run of commit 11c8462 the error stays within 5 ps from cycle 125 to the end and within 2.4 ps over the last 60
 cycles, but the lock output rises only at cycle 288, so the run reaches its limit of 300
 cycles before the lock output has been high for 60 and locked is 0. After the gear shift
 the error moved out to about -8 ps over cycles 60 to 124 while the tracking integral, at

@@ -43,8 +43,8 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit 6e0c9be (`bash .ci/run` on a clean clone with an empty HOME, 31.8
-minutes on 8 cores, 172.2 CPU minutes), which ended SIGNOFF OPEN with every failing row on
+CI run of commit 0455823 (`bash .ci/run` on a clean clone with an empty HOME, 31.6
+minutes on 8 cores, 176.5 CPU minutes), which ended SIGNOFF OPEN with every failing row on
 the pending list and its three faults caught. Transistor figures are from the schematic, and
 model figures are estimates from simulated device noise and sensitivities. Rows not met or
 not built are listed in `signoff/pending`, which CI prints.
@@ -56,16 +56,17 @@ not built are listed in `signoff/pending`, which CI prints.
 | band_overlap | ≥ 0.1 MHz | 17.0 | 11.0 | 23.0 | schematic |
 | bank_q | ≥ 40 | 203 | 136 | 265 | schematic |
 | lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, with a behavioural settling run |
-| model_agreement | ≤ 20 % | 12.7 | 2.6 | 23.2 | model and schematic, pending at fast |
-| power | ≤ 40 mW | 18.6 | – | – | schematic in lock (DCO 5.95 mW), logic from synthesis |
-| lock_time | ≤ 20 us | 14.5 | 13.8 | 13.8 | model, worse of noiseless and noisy starts |
-| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 1.021 | 0.914 | 1.092 | model, estimate, worst of 16 fine positions |
-| reference_spur | ≤ -40 dBc | -66.6 | -73.3 | -76.1 | model |
-| bandwidth | 1 to 4 MHz | 3.18 | 2.83 | 2.92 | model |
+| model_agreement | ≤ 20 % | 17.2 | 5.6 | 21.4 | model and schematic, pending at fast |
+| power | ≤ 40 mW | 19.2 | – | – | schematic in lock (DCO 5.95 mW, logic 4.68 mW), logic from synthesis |
+| lock_time | ≤ 20 us | 12.9 | 12.9 | 12.9 | model, worse of noiseless and noisy starts |
+| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.503 | 0.442 | 0.548 | model, estimate, worst of 16 fine positions |
+| reference_spur | ≤ -40 dBc | -52.1 | -53.8 | -52.7 | model, with the half-step line at its bound |
+| bandwidth | 1 to 4 MHz | 3.38 | 3.20 | 3.70 | model |
 | quadrature | ≤ 2 deg | 4.15 | 4.61 | 3.81 | schematic, 30 samples a corner, one instance a matched device, pending |
 | logic_bench | 0 | 0 | – | – | model with the Verilated logic |
 | calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
 | reset_test | 0 | 0 | – | – | Icarus, RTL and kit-cell netlist |
+| bbpd_decision (project) | ≤ 5000 ps | 590 | 859 | 408 | schematic, 0.01 ps input to the full level |
 | flow rows | | not built | | | pending |
 | varactor_stress | ≤ 1.65 V | 1.349 | 1.252 | 1.470 | schematic |
 | divider_speed | ≥ 1 | 2.71 | 1.98 | 3.51 | schematic |
@@ -73,10 +74,10 @@ not built are listed in `signoff/pending`, which CI prints.
 | startup_bias | ≤ 500 ns | 10.7 | 15.1 | 7.4 | schematic |
 | startup_dco | ≤ 300 ns | 29.7 | 47.2 | 20.6 | schematic |
 
-The jitter is the worst of 16 positions of the warm integral across one fine unit, and at
-every corner it is worst where the integral's fraction is zero, where the first-order
-modulator makes a slow pattern (pending jitter_modulator_pattern). The stretch row is
-missed at typ and fast. The three faults are a reversed band search (logic bench), a bank
+The jitter is the worst of 16 positions of the warm integral across one fine unit. The
+modulator takes two steps a reference cycle, one on each edge, so the stretch row is met at
+every corner, and the spur row takes the line that those half steps can make at f_ref at its
+bound. The three faults are a reversed band search (logic bench), a bank
 without its top bit (bank_q) and a varactor driver without its inverter (lock_time).
 
 loop.locked comes from two runs, as the specification allows. The settling run has the
