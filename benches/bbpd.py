@@ -98,21 +98,26 @@ Cstate7  s7  0  2f
 .ic v(q)={q0} v(qb)={qb0}
 .control
 set num_threads=1
-{settle_control(vdd, stop) if settle else f"tran 1p {stop!r} 0 4p"}
+{settle_control(vdd, stop, "xpd") if settle else f"tran 1p {stop!r} 0 4p"}
 meas tran offset trig v(d) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
-{SETTLED_END if settle else capture_measures(vdd, stop, counting, period)}
+{settled_end("xpd") if settle else capture_measures(vdd, stop, counting, period)}
 {timing}.endc
 """
     return conditions.deck("lesca_bbpd decision", body)
 
 
-SETTLED_END = """let last = length(time) - 1
-let qend = v(q)[last]
-let qbend = v(qb)[last]
-let odend = v(xpd.od)[last]
-let odbend = v(xpd.odb)[last]
-let endtime = time[last]
-print qend qbend odend odbend endtime"""
+def settled_end(detector):
+    """Latch and sampler outputs of the named lesca_bbpd instance at the end of a settled run."""
+    return "\n".join([
+        "let last = length(time) - 1",
+        "let qend = v(q)[last]",
+        "let qbend = v(qb)[last]",
+        f"let odend = v({detector}.od)[last]",
+        f"let odbend = v({detector}.odb)[last]",
+        "let endtime = time[last]",
+        "print qend qbend odend odbend endtime",
+    ])
+
 
 def capture_measures(vdd, stop, counting, period):
     """Outputs at the end and at the fall of CK, with the divider and buffer measures."""
@@ -130,11 +135,12 @@ meas tran ref_rise trig v(ck) val={0.2 * vdd} rise=1 targ v(ck) val={0.8 * vdd} 
 meas tran div_current avg i(vdivider) from={counting!r} to={counting + 8 * period!r}"""
 
 
-def settle_control(vdd, stop):
-    """Transient that stops SETTLE after the sampler fires, or runs to stop where it never does."""
+def settle_control(vdd, stop, detector):
+    """Transient that stops SETTLE after the sampler of the named lesca_bbpd instance fires, or
+    runs to stop where it never does."""
     return "\n".join([
-        f"stop when v(xpd.od) < {FULL_LEVEL * vdd!r}",
-        f"stop when v(xpd.odb) < {FULL_LEVEL * vdd!r}",
+        f"stop when v({detector}.od) < {FULL_LEVEL * vdd!r}",
+        f"stop when v({detector}.odb) < {FULL_LEVEL * vdd!r}",
         f"tran 1p {stop!r} 0 4p",
         "let now = time[length(time) - 1]",
         f"if now < {stop - 1e-12!r}",

@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dcomeasure, loopmeasure, spicebench, waveform   # noqa: E402
+from benches import bbpd, dcomeasure, loopmeasure, spicebench, waveform   # noqa: E402
 from benches.mixedmeasure import balance_ps, bisect                  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,9 +84,7 @@ BBPD_RELEASE  = 0.2e-9
 BBPD_RUNS     = 14
 BBPD_BRACKET  = 100e-12
 BBPD_WINDOW   = 5e-9
-BBPD_SETTLE   = 300e-12
 PULL_FAR      = 250e-12
-FULL_LEVEL    = 0.1
 
 PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
              + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]
@@ -542,50 +540,12 @@ def bbpd_body(vdd, reference_at, record):
         ".control",
         "set num_threads=1",
 
-        # The run stops BBPD_SETTLE after the sampler fires, to save the rest of the window.
         # A sampler that never fires runs to the capture and fails the check that follows.
-        f"stop when v(xbbpd.od) < {FULL_LEVEL * vdd:.4g}",
-        f"stop when v(xbbpd.odb) < {FULL_LEVEL * vdd:.4g}",
-        f"tran 1p {stop!r} 0 4p",
-        "let now = time[length(time) - 1]",
-        f"if now < {stop - 1e-12!r}",
-        f"  let settle = now + {BBPD_SETTLE!r}",
-        "  delete all",
-        "  stop when time > $&settle",
-        "  resume",
-        "end",
+        bbpd.settle_control(vdd, stop, "xbbpd"),
         f"meas tran offset trig v(ck) val={vdd / 2:.4g} rise=1 targ v(fb) val={vdd / 2:.4g} rise=1",
-        "let last = length(time) - 1",
-        "let qend = v(q)[last]",
-        "let qbend = v(qb)[last]",
-        "let odend = v(xbbpd.od)[last]",
-        "let odbend = v(xbbpd.odb)[last]",
-        "let endtime = time[last]",
-        "print qend qbend odend odbend endtime",
+        bbpd.settled_end("xbbpd"),
         ".endc",
     ])
-
-
-def bbpd_decision(found, vdd):
-    """True for early, False for late, from the latch and the sampler at the end of a run.
-
-    The latch starts from a preset late decision and holds it until the sampler fires, so the
-    sampler must hold the same full decision (OD falls when D wins) or the run made none.
-    """
-    low, high = FULL_LEVEL * vdd, (1 - FULL_LEVEL) * vdd
-
-    def full(first, second):
-        if first >= high and second <= low:
-            return True
-        if second >= high and first <= low:
-            return False
-        return None
-
-    latch = full(found["qend"], found["qbend"])
-    sampler = full(found["odbend"], found["odend"])
-    if latch is None or sampler is None or latch != sampler:
-        return None
-    return latch
 
 
 def detector_run(conditions, name, reference_at):
@@ -593,7 +553,7 @@ def detector_run(conditions, name, reference_at):
     log = spicebench.run(conditions, name, conditions.deck("lesca_bbpd decision",
                                                            bbpd_body(conditions.vdd, reference_at, name)))
     found = spicebench.measures(log, ["offset", "qend", "qbend", "odend", "odbend", "endtime"])
-    decision = bbpd_decision(found, conditions.vdd)
+    decision = bbpd.settled_decision(found, conditions.vdd)
     if decision is None:
         raise spicebench.BenchError(
             f"run {name} made no full decision within {BBPD_WINDOW * 1e9:.1f} ns of the reference edge, where "
@@ -889,8 +849,9 @@ def first_halves(rises, falls, nexts):
     the modulator's first code of the cycle holds there."""
     rises, falls, nexts = (np.asarray(values, dtype=float) for values in (rises, falls, nexts))
     index = np.searchsorted(falls, rises, side="right")
-    ends = np.where(index < falls.size, falls[np.minimum(index, max(falls.size - 1, 0))] if falls.size else nexts,
-                    nexts)
+    ends = nexts.copy()
+    found = index < falls.size
+    ends[found] = falls[index[found]]
     return 0.5 * (rises + np.minimum(ends, nexts))
 
 
@@ -906,8 +867,8 @@ def placed_records(conditions, name, balance_s):
     The edge records cover every reference edge of the run from the one before the reset
     release: its error in ps (NaN without a feedback edge within half a period), and the
     decision and band that the logic holds until the next edge, and the fine code of the cycle's
-    first half, read midway between the edge and the fall of the reference, which the model records (fine holds the mean of both halves of each feedback
-    interval). placed_edge is the
+    first half, read midway between the edge and the fall of the reference, which the model
+    records (fine holds the mean of both halves of each feedback interval). placed_edge is the
     index there of the placed edge, fine_before the mean fine code over the tank cycles that the
     placement measured, and divider_lag_ps the time from the last rising tank crossing to each
     feedback edge from the first.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import loop, looptwo, loopmeasure, spicebench
+from benches import bbpd, loop, looptwo, loopmeasure, spicebench
 from benches.loopmeasure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -266,7 +266,7 @@ def decision_found(q, qb, od, odb):
     (0.0, 1.2, 1.2, 0.0, False),
 ])
 def test_detector_decision_needs_latch_and_sampler(q, qb, od, odb, early):
-    assert loop.bbpd_decision(decision_found(q, qb, od, odb), 1.2) is early
+    assert bbpd.settled_decision(decision_found(q, qb, od, odb), 1.2) is early
 
 
 @pytest.mark.parametrize("q, qb, od, odb", [
@@ -277,7 +277,7 @@ def test_detector_decision_needs_latch_and_sampler(q, qb, od, odb, early):
     (1.2, 0.0, 0.2, 1.2),        # sampler short of its full level
 ])
 def test_detector_without_a_full_decision_gives_none(q, qb, od, odb):
-    assert loop.bbpd_decision(decision_found(q, qb, od, odb), 1.2) is None
+    assert bbpd.settled_decision(decision_found(q, qb, od, odb), 1.2) is None
 
 
 # ---------------------------------------------------------------- detector pull on the placed edge
@@ -330,22 +330,14 @@ def half_step_run(folder, first, second, cycles=6):
     (folder / "run.vcd").write_text("\n".join(lines) + "\n")
 
 
-def test_placed_records_take_both_halves_of_the_modulator(tmp_path):
-    half_step_run(tmp_path, 40, 41)
+@pytest.mark.parametrize("first, second", [(40, 41), (43, 42)])
+def test_placed_records_take_both_halves_of_the_modulator(tmp_path, first, second):
+    half_step_run(tmp_path, first, second)
     conditions = type("Conditions", (), {"folder": tmp_path, "vdd": 1.2})()
     records = loop.placed_records(conditions, "run", 0.0)
-    assert np.all(records["fine"] == 40.5)
+    assert np.all(records["fine"] == (first + second) / 2)
     timed = np.isfinite(records["edge_errors_ps"])
-    assert set(np.asarray(records["edge_fine"])[timed]) == {40}
-
-
-def test_placed_records_keep_the_halves_apart_in_both_orders(tmp_path):
-    half_step_run(tmp_path, 43, 42)
-    conditions = type("Conditions", (), {"folder": tmp_path, "vdd": 1.2})()
-    records = loop.placed_records(conditions, "run", 0.0)
-    assert np.all(records["fine"] == 42.5)
-    timed = np.isfinite(records["edge_errors_ps"])
-    assert set(np.asarray(records["edge_fine"])[timed]) == {43}
+    assert set(np.asarray(records["edge_fine"])[timed]) == {first}
 
 
 def test_first_half_is_read_before_the_fall_of_a_short_reference_pulse():
