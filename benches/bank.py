@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import dcomeasure, spicebench  # noqa: E402
 
 FREQUENCY = 3.12e9
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "lesca_dco_core.spice"
 UNITS     = 31
 
 CASES = {
@@ -74,10 +75,27 @@ def admittances(log):
     return found
 
 
+def unit_subcircuit(netlist, schematic):
+    """Text of lesca_bank_unit to add to the deck, or "" when the block netlist has it.
+
+    An extracted lesca_dco_core is flat, so the unit alone then comes from the schematic.
+    """
+    if re.search(r"(?mi)^\s*\.subckt\s+lesca_bank_unit\b", netlist):
+        return ""
+    found = re.search(r"(?msi)^\s*\.subckt\s+lesca_bank_unit\b.*?^\s*\.ends\b[^\n]*", schematic)
+    if not found:
+        raise spicebench.BenchError("lesca_bank_unit is in neither the block netlist nor the schematic")
+    return found.group(0)
+
+
 # ---------------------------------------------------------------- bench
 def bench():
     conditions = spicebench.Conditions()
-    log = spicebench.run(conditions, "bank", conditions.deck("bank admittance at 3.12 GHz", deck()), 10)
+    unit = unit_subcircuit(Path(conditions.netlist).read_text(), SCHEMATIC.read_text())
+    if unit:
+        print("bank unit alone from the schematic, the core from the extracted layout", file=sys.stderr)
+    body = unit + "\n" + deck()
+    log = spicebench.run(conditions, "bank", conditions.deck("bank admittance at 3.12 GHz", body), 10)
     found = admittances(log)
     try:
         q_on = dcomeasure.quality_factor(found["core_on"])

@@ -92,10 +92,18 @@ def tank_devices(leaves):
     return devices
 
 
-def dco_devices(folder=ROOT / "spice"):
-    text = "\n".join((Path(folder) / f"{name}.spice").read_text()
-                     for name in ("lesca_dco", "lesca_dco_core", "lesca_varactor", "lesca_dco_tail"))
-    library = subcircuits(text)
+def dco_devices(netlist=None, folder=ROOT / "spice"):
+    """Tank devices of lesca_dco, its leaf blocks read from the bench's block netlist when given.
+
+    The block netlist holds what the bench simulates, so an extracted core is searched as drawn.
+    """
+    leaves = ("lesca_dco_core", "lesca_varactor", "lesca_dco_tail")
+    parts = [(Path(folder) / "lesca_dco.spice").read_text()]
+    if netlist:
+        parts.append(Path(netlist).read_text())
+    else:
+        parts += [(Path(folder) / f"{name}.spice").read_text() for name in leaves]
+    library = subcircuits("\n".join(parts))
     nets = [TOP_PORTS[port] for port in library["lesca_dco"]["ports"]]
     return tank_devices(flatten(library, "lesca_dco", nets, "xdco."))
 
@@ -121,11 +129,15 @@ def peak_stress(vectors, devices, start=0.0, stop=float("inf")):
     return worst
 
 
-def group(path):
+def group(path, pins=()):
+    """Device group by schematic name. An extracted bank switch has no such name, but it is the
+    one tank device with no terminal on OUTP or OUTN."""
     leaf = path.rsplit(".", 1)[-1]
     for prefix, name in GROUPS.items():
         if leaf.startswith(prefix):
             return name
+    if pins and not any(pin.rsplit(".", 1)[-1] in TANK_PORTS for pin in pins):
+        return "switch"
     return "other"
 
 
@@ -144,7 +156,7 @@ def stress_body(devices, start):
 def bench():
     conditions = spicebench.Conditions()
     try:
-        devices = dco_devices()
+        devices = dco_devices(conditions.netlist)
     except (OSError, KeyError, StressError) as error:
         raise spicebench.BenchError(f"tank devices: {error}") from None
     settled = dco.settle(conditions, 0, 0, short=True)
@@ -162,7 +174,7 @@ def bench():
             vectors = waveform.read_named(conditions.folder / f"stress_b{band}_f{fine}.txt", None, StressError,
                                           rising=True)
             for name in sorted(set(GROUPS.values())):
-                members = [device for device in devices if group(device[0]) == name]
+                members = [device for device in devices if group(device[0], device[1:]) == name]
                 value, path, kind = peak_stress(vectors, members, dco.READ_DELAY, dco.RUN_STOP)
                 results.append((value, path, kind, name, band, fine))
     except StressError as error:

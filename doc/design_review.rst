@@ -114,7 +114,8 @@ pending row that holds it open.
        models.
      - moderate
      - The drawn block gets a configuration of kind analog of its own.
-     - Pending with the drawn block (lesca_dco_core_layout).
+     - Test: the fault layout_unit_missing of signoff/lesca_dco_core.toml leaves out
+       the unit cell of column 1, a top-bit unit, and fails lvs.
 
 2. Second review
 ================

@@ -104,9 +104,9 @@ XU4_13 OUTP  OUTN  G4    GB4   VSS   lesca_bank_unit
 XU4_14 OUTP  OUTN  G4    GB4   VSS   lesca_bank_unit
 XU4_15 OUTP  OUTN  G4    GB4   VSS   lesca_bank_unit
 
-* ---------------------------------------------------------------- wires
-Cwire_outp  OUTP  VSS  15f  $ estimated wire load
-Cwire_outn  OUTN  VSS  15f  $ estimated wire load
-Cwire_tail  TAIL  VSS  10f  $ estimated wire load
-Cwire_gl    GL    VSS  10f  $ estimated wire load
+* ---------------------------------------------------------------- dummies
+* The end columns of the drawn array. Their plates sit on the tank, their switches are
+* off and their switch nodes are held at VSS.
+XUD0   OUTP  OUTN  VSS   VSS   VSS   lesca_bank_unit
+XUD1   OUTP  OUTN  VSS   VSS   VSS   lesca_bank_unit
 .ends lesca_dco_core

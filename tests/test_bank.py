@@ -96,3 +96,23 @@ def test_bench_refuses_a_missing_kit(change, message, tmp_path):
     assert done.returncode != 0
     assert message in done.stderr
     assert " = " not in done.stdout
+
+
+# ---------------------------------------------------------------- unit source
+SCHEMATIC_UNIT = ".subckt lesca_bank_unit OUTP OUTN G GB VSS\nXSW A G B VSS sg13_lv_nmos w=36u l=0.13u\n.ends lesca_bank_unit\n"
+
+
+def test_unit_from_the_block_netlist_when_it_has_one():
+    assert bank.unit_subcircuit(SCHEMATIC_UNIT + ".subckt lesca_dco_core OUTP\n.ends\n", "") == ""
+
+
+def test_unit_from_the_schematic_for_a_flat_extraction():
+    flat = ".subckt lesca_dco_core OUTP OUTN\nX0 a g b VSS sg13_lv_nmos w=3u l=0.13u\n.ends lesca_dco_core\n"
+    text = bank.unit_subcircuit(flat, "* title\n" + SCHEMATIC_UNIT + ".subckt lesca_dco_core OUTP\n.ends\n")
+    assert text.startswith(".subckt lesca_bank_unit") and text.rstrip().endswith(".ends lesca_bank_unit")
+    assert "lesca_dco_core" not in text
+
+
+def test_unit_in_neither_fails():
+    with pytest.raises(spicebench.BenchError):
+        bank.unit_subcircuit(".subckt lesca_dco_core OUTP\n.ends\n", ".subckt other A\n.ends\n")

@@ -9,6 +9,7 @@ import pytest
 from benches import stress, waveform
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT  = Path(__file__).resolve().parent.parent
 PORTS = ["outp", "outn", "tail", "g", "vdd", "vss"]
 
 
@@ -30,10 +31,28 @@ def test_wrong_port_count_fails():
 
 
 def test_dco_holds_pair_switches_and_varactors():
-    groups = [stress.group(path) for path, *_ in stress.dco_devices()]
+    groups = [stress.group(path, pins) for path, *pins in stress.dco_devices()]
     assert groups.count("pair") == 2
-    assert groups.count("switch") == 31
+    assert groups.count("switch") == 33
     assert groups.count("varactor") == 128
+
+
+def test_flat_core_switch_found_by_its_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([(CASES / "stress_flat_core.spice").read_text()] +
+                                 [(ROOT / "spice" / f"{name}.spice").read_text()
+                                  for name in ("lesca_varactor", "lesca_dco_tail")]))
+    devices = stress.dco_devices(netlist)
+    groups = {path: stress.group(path, pins) for path, *pins in devices}
+    assert groups["xdco.xcore.x0"] == "switch"
+    assert groups["xdco.xcore.xm1"] == groups["xdco.xcore.xm2"] == "pair"
+    assert "xdco.xcore.x9" not in groups
+    switch = next(device for device in devices if device[0] == "xdco.xcore.x0")
+    assert switch[1:] == ("xdco.xcore.net_1_79_n1_5", "xdco.xcore.g4", "xdco.xcore.net_2_26_n1_5")
+
+
+def test_a_device_on_the_tank_is_not_a_switch():
+    assert stress.group("xdco.xcore.x7", ("outp", "xdco.xcore.g1", "xdco.xcore.a")) == "other"
 
 
 # ---------------------------------------------------------------- peaks
