@@ -358,5 +358,79 @@ used 3.4 to 3.6 Newton iterations a time point and spent three quarters of its t
 the devices. The time points are set by the 6 ps step, the re-reading by the new .ic of each
 run, and the transient length by the read window, so the bench was left unchanged.
 
-The figures have not been run on a layout, and the fine step has not been run with the
-delta-sigma dither of the loop.
+The figures of sections 4 and 5 are from the schematic, before lesca_dco_core was drawn.
+Section 6 gives them on the extraction. The fine step has not been run with the delta-sigma
+dither of the loop.
+
+6. Drawn core
+=============
+
+6.1 Floorplan
+-------------
+
+lesca_dco_core is drawn by ``layout/lesca_dco_core.py`` (``make layout``), which places the
+kit's PCells (cap_cmim, sg13_lv_nmos, sg13_lv_pmos, rppd and the substrate and well taps)
+and joins them with straight wires. The block is 453.7 um by 208.9 um (94,747 um2, the
+area_um2 figure of ``signoff run signoff/lesca_dco_core.toml``). The coil stays outside the
+drawn cell.
+
+The bank is one row of 33 columns at a pitch of 10 um, each holding one drawn unit cell.
+In a column the switch sits on the centre line, CA above it and CB below it, and the two
+76 um bias resistors run above CA and below CB. Five Metal2 gate lines run under the
+switches, and five bias lines run above the RA ends and below the RB ends. The drivers
+and the GL divider and capacitor sit at the left end of the row, the cross pair and the
+fixed capacitors at the right end.
+
+Bit 0 takes the centre column (16). The two columns at distance d from it go to bit
+4 - z, where z is the number of trailing zero bits of d, so every bit is centred on
+column 16 and spread along the row. The columns of each bit are listed below.
+
+.. table:: Bank columns
+
+   =====  =====  =================================================================
+   Bit    Units  Columns
+   =====  =====  =================================================================
+   0      1      16
+   1      2      8, 24
+   2      4      4, 12, 20, 28
+   3      8      2, 6, 10, 14, 18, 22, 26, 30
+   4      16     every odd column from 1 to 31
+   dummy  2      0 and 32
+   =====  =====  =================================================================
+
+The two end columns are dummies. Their plates sit on the tank buses, their switch gates and
+bias ends on VSS, and they are in the schematic as XUD0 and XUD1, so the extraction and the
+schematic hold the same off capacitance.
+
+The pair is drawn as four 64/0.13 blocks of 16 fingers in the order M1, M2, M2, M1, so both
+devices have the same centroid. M1 has its drains up and its gate bar down, and M2 the
+reverse, so one Metal1 bar above the pair is OUTP and one below is OUTN. The sources join
+on Metal2 to TAIL. CF1 sits right of the pair and above its centre line with its top plate on OUTP, CF2
+further right and below it with its top plate on OUTN, and each bottom plate crosses to the
+other side on Metal5.
+
+OUTP runs on TopMetal1 over the CA row and OUTN over the CB row, each 11.4 um wide, one the
+mirror of the other about the switch row. The buses carry no resistance in the extraction,
+which is of capacitance alone. TopMetal1 has 18 mohm a square (the kit's Magic extraction
+rules), so a bus of 330 um is 0.52 ohm from end to end. The units load it evenly from the
+core end, which gives about a third of that, 0.17 ohm a side or 0.35 ohm across the tank.
+In series with the 0.85 pF of the 31 bank units at 3.12 GHz this alone limits the bank's Q
+to about 170, or about 130 with the aluminium 35% more resistive at 125 C. Together with
+the extracted 130.9 at slow the bank Q falls to about 65, still above the bank_q row's 40.
+This is a hand estimate, not a simulated figure.
+
+6.2 Checks
+----------
+
+``signoff run signoff/lesca_dco_core.toml`` (kind analog) runs the kit's KLayout DRC deck,
+extracts the layout with Magic and matches it against spice/lesca_dco_core.spice with
+netgen, then runs the bank bench on the extraction at the three corners. The extraction is
+of capacitance alone. Magic writes every finger of a MOS as its own instance, so
+``make extract`` merges the fingers of each drawn device back into one instance with ng
+fingers (``tools/merge_fingers.py``), and both configurations simulate that netlist
+(failure note extraction-split-fingers). Its capacitors are Magic's, unchanged.
+
+The planted fault layout_unit_missing leaves out the unit cell of column 1, a top-bit unit,
+with its wiring, and fails lvs. The fault bank_top_bit of signoff/lesca.toml now draws the
+top bit's switch width in the layout as well as the schematic, so its extraction still
+matches and it fails bank_q.
