@@ -565,11 +565,28 @@ def detector_run(conditions, name, reference_at):
 # first feedback edge of the detector deck comes 8 strobe edges after the release
 DETECTOR_NOMINAL = 0.1e-9 + STROBE_PERIOD / 2 + 7 * STROBE_PERIOD
 
+NOMINAL_OFFSETS = {}
+
+
+def nominal_offset(conditions, name):
+    """t_fb - t_ck of the detector deck with the reference at DETECTOR_NOMINAL.
+
+    The balance bisection and the pull both start from this run, and its deck is the same for
+    both, so a bench makes it once a folder and corner.
+    """
+    key = None if conditions is None else swing_key(conditions)
+    if key in NOMINAL_OFFSETS:
+        return NOMINAL_OFFSETS[key]
+    _, offset = detector_run(conditions, name, DETECTOR_NOMINAL)
+    if key is not None:
+        NOMINAL_OFFSETS[key] = offset
+    return offset
+
 
 def balance_point(conditions):
     """Offset t_fb - t_ck in s at which the detector decides early and late equally often."""
     offsets = {}
-    count = [0]
+    count = [1]
 
     def early(reference_at):
         name = f"loop_bbpd_{count[0]:02d}"
@@ -577,9 +594,7 @@ def balance_point(conditions):
         decision, offsets[reference_at] = detector_run(conditions, name, reference_at)
         return decision
 
-    nominal = DETECTOR_NOMINAL
-    early(nominal)
-    centre = nominal + offsets.pop(nominal)
+    centre = DETECTOR_NOMINAL + nominal_offset(conditions, "loop_bbpd_00")
     late_at, early_at, _ = bisect(early, centre - BBPD_BRACKET, centre + BBPD_BRACKET, BBPD_RUNS)
 
     # mixedmeasure takes t_ck - t_d, positive when D leads
@@ -598,8 +613,7 @@ def feedback_pull(conditions, balance_s, first_error_s=FIRST_ERROR):
     clock is to it. The deck's strobe is a source, so any move of the feedback edge against the
     reference edge is that pull.
     """
-    _, offset = detector_run(conditions, "loop_pull_probe", DETECTOR_NOMINAL)
-    centre = DETECTOR_NOMINAL + offset
+    centre = DETECTOR_NOMINAL + nominal_offset(conditions, "loop_pull_probe")
     edge = {}
     for label, error in (("target", first_error_s), ("early", -PULL_FAR), ("late", PULL_FAR)):
         reference_at = centre - balance_s - error

@@ -294,6 +294,36 @@ def test_feedback_pull_is_the_later_feedback_edge_at_the_target(monkeypatch):
     assert pull["late"] == pytest.approx(3e-12, abs=1e-16)
 
 
+def test_balance_and_pull_share_one_nominal_run(monkeypatch, tmp_path):
+    # the feedback edge trails the clock by 5 ps at the nominal reference, and the detector
+    # decides early once it trails by less than 2 ps
+    runs = []
+
+    def run(conditions, name, reference_at):
+        runs.append((name, reference_at))
+        offset = 5e-12 - (reference_at - loop.DETECTOR_NOMINAL)
+        return offset < 2e-12, offset
+
+    class Conditions:
+        folder, corner = tmp_path, "typ"
+
+    monkeypatch.setattr(loop, "detector_run", run)
+    monkeypatch.setattr(loop, "NOMINAL_OFFSETS", {})
+    loop.balance_point(Conditions())
+    loop.feedback_pull(Conditions(), 3e-12, 20e-12)
+    assert [name for name, at in runs if at == loop.DETECTOR_NOMINAL] == ["loop_bbpd_00"]
+    assert [name for name, _ in runs][:2] == ["loop_bbpd_00", "loop_bbpd_01"]
+    assert "loop_pull_probe" not in [name for name, _ in runs]
+    assert len(runs) == 1 + loop.BBPD_RUNS + 3
+
+    # another corner makes its own
+    class Slow(Conditions):
+        corner = "slow"
+
+    loop.feedback_pull(Slow(), 3e-12, 20e-12)
+    assert runs[-4][0] == "loop_pull_probe"
+
+
 def test_placed_body_adds_the_pull_on_the_side_of_the_first_edge():
     args = (1.2, 14, 42.3, [1e-8, 2e-8], 3e-8, 10, "run", 3e-12, 20e-12)
     text = loop.placed_body(*args, pull={"early": 4e-12, "late": 1.5e-12})
