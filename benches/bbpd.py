@@ -100,7 +100,7 @@ Cstate7  s7  0  2f
 set num_threads=1
 {settle_control(vdd, stop, "xpd") if settle else f"tran 1p {stop!r} 0 4p"}
 meas tran offset trig v(d) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1
-{settled_end("xpd") if settle else capture_measures(vdd, stop, counting, period)}
+{settled_end("xpd") + reference_measure(vdd) if settle else capture_measures(vdd, stop, counting, period)}
 {timing}.endc
 """
     return conditions.deck("lesca_bbpd decision", body)
@@ -117,6 +117,11 @@ def settled_end(detector):
         "let endtime = time[last]",
         "print qend qbend odend odbend endtime",
     ])
+
+
+def reference_measure(vdd):
+    """Delay of lesca_refbuf, which a settled run has passed long before it stops."""
+    return f"\nmeas tran ref_delay trig v(refin) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1"
 
 
 def capture_measures(vdd, stop, counting, period):

@@ -219,22 +219,32 @@ def measure_detector(conditions, balance_s):
     """Reference buffer delay and the detector's slower decision 10 ps either side of the balance point.
 
     The bbpd bench's deck is used for its delay and decision measures. Its reference time
-    maps to t_fb - t_ck through the offset of one probe run at the nominal edge.
+    maps to t_fb - t_ck through the offset of one probe run at the nominal edge. Every run
+    stops 300 ps after the sampler fires, since the decision and both delays are over by then
+    and the rest of the run to the capture adds nothing to them.
     """
     nominal = bbpd.first_feedback(bbpd.STROBE_PERIOD)
-    _, offset, log = bbpd.decide(conditions, "model_bbpd_probe", nominal, False)
-    reference_delay = spicebench.measures(log, ["ref_delay"])["ref_delay"]
+    found = detector_decision(conditions, "model_bbpd_probe", nominal, False, None, ["ref_delay"])
+    offset, reference_delay = found["offset"], found["ref_delay"]
     times = []
     for sign, output in ((-1, "q"), (1, "qb")):
         error = balance_s + sign * DECISION_ERROR
-        reference_at = nominal - offset - error
-        name = f"model_bbpd_{output}"
-        log = spicebench.run(conditions, name, bbpd.deck(conditions, reference_at, sign > 0, output))
-        found = spicebench.measures(log, ["qend", "qbend", "t" + output])
-        if (found["qend"] > found["qbend"]) != (sign < 0):
-            raise spicebench.BenchError(f"run {name} decided the wrong way")
+        found = detector_decision(conditions, f"model_bbpd_{output}", nominal - offset - error, sign > 0, output,
+                                  ["t" + output])
+        if found["early"] != (sign < 0):
+            raise spicebench.BenchError(f"run model_bbpd_{output} decided the wrong way")
         times.append(found["t" + output])
     return {"reference_delay_s": reference_delay, "decision_s": worst_decision_ps(*times) * 1e-12}
+
+
+def detector_decision(conditions, name, reference_at, preset_q, output, names):
+    """One settled run of the bbpd bench's deck: its decision under early, its offset and the named measures."""
+    log = spicebench.run(conditions, name, bbpd.deck(conditions, reference_at, preset_q, output, settle=True))
+    found = spicebench.measures(log, ["offset", "qend", "qbend", "odend", "odbend", "endtime", *names])
+    found["early"] = bbpd.settled_decision(found, conditions.vdd)
+    if found["early"] is None:
+        raise spicebench.BenchError(f"run {name} made no full decision by {found['endtime'] * 1e9:.3f} ns")
+    return found
 
 
 def startup_body(vdd, band, units, record, stop_level):

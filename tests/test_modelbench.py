@@ -905,3 +905,73 @@ def test_a_settled_parameter_file_needs_every_other_delay():
     del values["fine_delay_s"]
     with pytest.raises(spicebench.BenchError, match="fine_delay_s"):
         modelmeasure.parameter_text(values, noise=False, settled=True)
+
+
+# ---------------------------------------------------------------- detector runs
+def detector_logs(early, late, q_ps=290.0, qb_ps=275.0, fired=True):
+    """Logs of the probe, q and qb runs; the detector decides early where the offset is below 2 ps."""
+    def log(name, deck):
+        offset = float(deck.split("offset_at ")[1].split()[0])
+        is_early = {"model_bbpd_q": early, "model_bbpd_qb": late}.get(name, offset < 2e-12)
+        high, low = (1.2, 0.0) if is_early else (0.0, 1.2)
+        sampler = (low, high) if fired else (1.2, 1.2)
+        return "\n".join([f"offset = {offset!r}", f"qend = {high}", f"qbend = {low}", f"odend = {sampler[0]}",
+                          f"odbend = {sampler[1]}", "endtime = 5.3e-09", "ref_delay = 1.05e-10",
+                          f"tq = {q_ps * 1e-12!r}", f"tqb = {qb_ps * 1e-12!r}"])
+    return log
+
+
+@pytest.fixture
+def detector(monkeypatch):
+    conditions = type("Conditions", (), {"vdd": 1.2})()
+    decks = []
+
+    def deck(conditions, reference_at, preset_q, output=None, settle=False):
+        decks.append((reference_at, preset_q, output, settle))
+        return f"offset_at {model.bbpd.first_feedback(model.bbpd.STROBE_PERIOD) + 8e-12 - reference_at!r}"
+
+    monkeypatch.setattr(model.bbpd, "deck", deck)
+    return conditions, decks
+
+
+def test_detector_runs_are_settled_and_give_the_slower_decision(detector, monkeypatch):
+    conditions, decks = detector
+    monkeypatch.setattr(spicebench, "run", lambda conditions, name, deck: detector_logs(True, False)(name, deck))
+    found = model.measure_detector(conditions, 3e-12)
+    assert found["reference_delay_s"] == pytest.approx(105e-12)
+    assert found["decision_s"] == pytest.approx(290e-12)
+    assert all(settle for *_, settle in decks)
+    assert [output for _, _, output, _ in decks] == [None, "q", "qb"]
+    # the q run has its reference 10 ps later than the balance point, the qb run 10 ps earlier
+    assert decks[1][0] - decks[2][0] == pytest.approx(20e-12)
+
+
+def test_detector_decision_order_does_not_set_the_worst(detector, monkeypatch):
+    conditions, _ = detector
+    monkeypatch.setattr(spicebench, "run",
+                        lambda conditions, name, deck: detector_logs(True, False, 270.0, 310.0)(name, deck))
+    assert model.measure_detector(conditions, 3e-12)["decision_s"] == pytest.approx(310e-12)
+
+
+@pytest.mark.parametrize("early, late", [(False, False), (True, True), (False, True)])
+def test_detector_run_that_decides_the_wrong_way_fails(detector, monkeypatch, early, late):
+    conditions, _ = detector
+    monkeypatch.setattr(spicebench, "run", lambda conditions, name, deck: detector_logs(early, late)(name, deck))
+    with pytest.raises(BenchError, match="decided the wrong way"):
+        model.measure_detector(conditions, 3e-12)
+
+
+def test_detector_run_without_a_full_decision_fails(detector, monkeypatch):
+    conditions, _ = detector
+    monkeypatch.setattr(spicebench, "run",
+                        lambda conditions, name, deck: detector_logs(True, False, fired=False)(name, deck))
+    with pytest.raises(BenchError, match="no full decision"):
+        model.measure_detector(conditions, 3e-12)
+
+
+def test_detector_run_without_its_delay_fails(detector, monkeypatch):
+    conditions, _ = detector
+    monkeypatch.setattr(spicebench, "run", lambda conditions, name, deck:
+                        detector_logs(True, False)(name, deck).replace("tq = ", "garbled "))
+    with pytest.raises(BenchError, match="measure tq"):
+        model.measure_detector(conditions, 3e-12)
