@@ -128,7 +128,9 @@ schematic) the frequency was within 0.02 MHz of its final value from 140 ns afte
 enable on. A wait of 140 ns was tried to save CPU (commit bc58127). It left the DCO 0.49
 and 0.51 MHz above the frequency of its warm integral before the first feedback edge at
 typ and slow, against 0.42 and 0.07 MHz with 160 ns, and the agreement figure at slow rose
-from 28.4% to 33.8%, so the wait stays at 160 ns. The 100 MHz reference then runs from the edge that starts gear 1. The
+from 28.4% to 33.8%, so the wait stays at 160 ns. A start on the settled swing with a 60 ns
+wait passed at typ but moved the transistor figures, and it needs the enables held by the
+deck rather than the logic (failure note on CI close to its CPU limit). The 100 MHz reference then runs from the edge that starts gear 1. The
 edges at which the logic enables the DCO and starts gear 1 are taken from a run of the
 logic alone before the transistor run.
 
@@ -283,7 +285,8 @@ loop_warm_integral_margin).
 The block runs of the bench take 330 to 350 CPU seconds a corner, against about 500 before
 the settled swing was read from a 12 to 18 ns window in place of a 30 to 40 ns one, the
 loop mode stopped reading bands 0 and 31, and the divider run was shared between the model
-and the settling run. The transistor run simulates about 307 ns, of which the 160 ns DCO
+and the settling run. The pull's probe run is the balance bisection's first run, whose deck
+is the same, so it is made once. The transistor run simulates about 307 ns, of which the 160 ns DCO
 wait and the fast register writes before it come first. The transistor run with the
 truncation tolerance at 14 in place of 7 (typical, standalone, schematic) took 837 against
 911 CPU seconds but ran 0.74 MHz slower before its first feedback edge, since the larger

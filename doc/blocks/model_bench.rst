@@ -403,6 +403,15 @@ code steps 76 s and start-up 28 s). The disturbance run needs its three referenc
 since the first two periods of the run of commit 291f181 read the repeating waveform at
 -55.7 dBc against -70.9 dBc from all three.
 
+The detector's buffer delay and decision runs (the probe at the nominal edge and the runs 10
+ps either side of the balance point) stop 300 ps after the sampler fires, as the bisection
+runs do, in place of running to the capture 5 ns later. Both decision times and the buffer
+delay came out the same to the digits printed, and the three runs took 8.6, 9.0 and 8.4 CPU
+s in place of 14.9, 15.9 and 17.9 s at typ, slow and fast (standalone, commit 219a05b
+against commit 4aa40b1, schematic). This saves about 23 CPU s over the three corners in
+each of the model bench, the loop bench and the varactor-inverter fault's reruns (failure
+note on CI close to its CPU limit).
+
 8. Reversed fine gain
 =====================
 

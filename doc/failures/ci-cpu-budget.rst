@@ -1,0 +1,115 @@
+.. ==========================================================================
+.. ci-cpu-budget.rst  CI close to its CPU limit before the drawn bank
+.. ==========================================================================
+
+===============================================
+CI close to its CPU limit before the drawn bank
+===============================================
+
+1. Symptom
+==========
+
+The whole CI run of commit 0455823 took 176.5 of its 180 CPU minutes. The extracted
+lesca_dco_core in every bench that includes it and the configuration of the drawn block
+(DRC, LVS, extraction, the bank bench at three corners and a layout fault) will add several
+minutes, so about 15 CPU minutes must be saved. The larger parts of that run are given
+below (CPU s a corner at typ, slow and fast, from the benches' own cpu_s, or from file times
+where a bench prints none).
+
+.. table:: CPU of the larger parts of the CI run of commit 0455823
+
+   ===================================  ======================  ===========================
+   Part                                 CPU s a corner          Content
+   ===================================  ======================  ===========================
+   loop bench                           1237, 1181, 1276        ten-cycle transistor run
+                                                                837, 792, 857
+   model bench                          660, 553, 582           block runs about 330
+   varactor_inverter fault reruns       214, 203, 219           block runs of the model
+                                                                bench
+   dco bench                            469, 441, 475           64 band runs of 2 ns
+   power bench                          838, typ only           power run 623
+   startup bench                        280, 236, 277 (wall)    220 ns from a supply ramp
+   div16 bench                          112, 113, 108
+   ===================================  ======================  ===========================
+
+2. Cause
+========
+
+Every run of lesca_pll costs about 2.4 to 2.9 CPU s a ns, most of it in the 128 rfmode
+varactors, and the ten-cycle transistor run simulates about 307 ns. Of those, 160 ns are the
+DCO wait, because the logic turns the bias and the DCO off after reset and on every warm
+start (lesca_ctrl passes through its bias state), so the tank and the tail's one-shot
+restart from rest inside the run. While DCO_EN is low the tail's XMD discharges the filtered
+gate, so a run cannot be started from a settled .ic and keep it through the logic's own start.
+
+3. Changes made
+===============
+
+Each change below leaves every printed figure of its benches as it was, to the digits
+printed. The CPU is that of the changed runs made one after the other on a lightly loaded
+machine (standalone, ``measure_detector`` of commit 4aa40b1 against commit 219a05b, with the
+decks and balance points of the benches' own runs, schematic).
+
+.. table:: Savings made
+
+   ===================================  ======================================  ================
+   Run                                  Change                                  CPU s saved
+   ===================================  ======================================  ================
+   Detector delay and decision runs     Stop 300 ps after the sampler fires,    6.3, 6.9, 9.5
+   of the model parameters (model,      as the bisection runs do. The buffer    a bench at typ,
+   loop and the fault's reruns)         delay and both decision times came out  slow, fast
+                                        the same (104.5786 and 289.5234 ps at
+                                        typ, 138.6288 and 470.7703 ps at slow,
+                                        83.48071 and 197.8275 ps at fast)
+   Probe run of the detector's pull     Shared with the balance bisection,      2.6 at typ,
+   (loop and power benches)             whose first run has the same deck       each bench
+   ===================================  ======================================  ================
+
+With the three benches at three corners and the power bench, this is about 80 CPU s a CI
+run. The model, loop and power benches at typ gave every figure but cpu_s unchanged
+(``signoff sim`` at commit 219a05b against commit 4aa40b1).
+
+4. Checked and not made
+=======================
+
+.. table:: Ideas checked
+
+   ===================================  ===============================================================
+   Idea                                 Result
+   ===================================  ===============================================================
+   Transistor run from the settled      The deck held BIAS_EN and DCO_EN high and left the logic's
+   swing with a short DCO wait          enable outputs open, with the tank and tail gate started as the
+                                        settled reads start (typ, the loop bench's codes, balance and
+                                        pull). The logic still moves the band from 16 to the warm band
+                                        when its writes land, and the DCO then ran 6.0, 2.2 and 0.6 MHz
+                                        low 40, 50 and 60 ns into the run. A 20 ns wait placed the
+                                        first error at 43.4 ps and failed. A 60 ns wait passed with a
+                                        first error of 16.9 ps, a fall of 11.6 ps, a gain of 2.16 ps a
+                                        unit and the DCO 0.07 MHz above its read, against 19.0, 13.1,
+                                        2.41 ps and 0.31 MHz with the 160 ns wait, and simulates 207 ns
+                                        in place of 307 ns. The figures move and the enables no longer
+                                        come from the logic, so it is not made.
+   Looser truncation tolerance for      ngspice refuses ``option`` after a stop (option used in invalid
+   the wait alone                       context), and the resumed run ends there.
+   KLU on the detector decks            4.60 against 4.55 CPU s for a bisection run and 8.69 against
+                                        7.50 s for a decision run, so no gain.
+   No band step run in the loop         The replay's codes move from cycle 12 on when the band delay is
+   bench                                0.1 ns in place of 2.5 ns, so the run is needed.
+   Shorter startup bench                At slow the swing still grows over the last 30 ns (0.704 to
+                                        0.707 V peak differential), so the final swing needs the
+                                        whole run.
+   ===================================  ===============================================================
+
+The tolerance of the tail gate landing, the 140 ns wait and a truncation tolerance of 14 in
+the transistor run were tried before (loop bench datasheet, sections 2, 3 and 5) and moved
+the transistor run's figures. The dco bench's read window and its re-reads are at their
+minimum (lesca_dco datasheet).
+
+5. Status
+=========
+
+Open. About 80 CPU s a CI run is saved, against the 900 s needed. The rest is in the
+transistor runs of the loop and power benches, whose DCO wait follows from the logic's warm
+start. A warm start that leaves the bias and the DCO enabled would let both runs start on a
+settled tank, which shortens them by about a third (the 60 ns case above), but it changes
+lesca_ctrl and re-judges the transistor figures.
