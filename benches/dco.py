@@ -242,7 +242,7 @@ def read_table(path):
     return {band: (ends[0], ends[64]) for band, ends in table.items()}
 
 
-def plot(tables, output):
+def plot(tables, output, source="extracted core"):
     """Tuning curves, one line per band from fine 0 to fine 64, a panel for each named table."""
     import matplotlib
     matplotlib.use("Agg")
@@ -258,7 +258,7 @@ def plot(tables, output):
         axes.set_xlabel("fine code (units on)")
         axes.grid(alpha=0.3)
     panels[0][0].set_ylabel("frequency (GHz), band 0 at the top")
-    figure.suptitle("lesca_dco tuning curves, schematic")
+    figure.suptitle(f"lesca_dco tuning curves, {source}")
     figure.tight_layout()
     figure.savefig(output, dpi=120)
 
@@ -341,13 +341,14 @@ def main():
     parser.add_argument("--plot", nargs="+", metavar="LABEL=CSV",
                         help="draw tuning curves from tables a run wrote, then exit")
     parser.add_argument("--output", default="doc/img/tuning_curves.png")
+    parser.add_argument("--source", default="extracted core", help="netlist named in the title")
     arguments = parser.parse_args()
     if arguments.plot:
         tables = []
         for item in arguments.plot:
             label, _, path = item.partition("=")
             tables.append((label, read_table(path)))
-        plot(tables, arguments.output)
+        plot(tables, arguments.output, arguments.source)
         return
     spicebench.main(bench)
 

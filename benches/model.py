@@ -36,8 +36,11 @@ STEP_SOURCE    = 50
 STEP_UNITS     = 16
 FINE_STOP      = 5.5e-9
 FINE_FIT_AFTER = 0.8e-9
-BAND_STOP      = 7.5e-9
-BAND_FIT_AFTER = 3.5e-9
+# On the extracted core a band bit acts 3.8 ns after its edge at slow, since the switch
+# nodes discharge through their 40 kohm bias resistors into the drawn plates' parasitics,
+# so the band fit starts 5 ns after the edge.
+BAND_STOP      = 9.0e-9
+BAND_FIT_AFTER = 5.0e-9
 
 # ---------------------------------------------------------------- detector
 DECISION_ERROR = 10e-12

@@ -229,14 +229,15 @@ They come from ``signoff sim signoff/lesca.toml dco --corner slow --at temp=-40`
 crossing the band 0 read is 0.297 MHz above the 40 ns run, which misses the 0.2 MHz of the
 settled_read row. The cause has not been looked into, and the case is listed as open.
 
-The tuning curves of the typical, slow and fast runs are drawn in the figure below, made by
-``python3 benches/dco.py --plot`` from the tables ``tuning_CORNER.csv`` that each run of the
-dco bench writes in its folder.
+The tuning curves of the typical, slow and fast runs on the extracted core are drawn in the
+figure below, made by ``python3 benches/dco.py --plot`` from the tables ``tuning_CORNER.csv``
+that each run of the dco bench writes in its folder. Section 6.3 gives the figures on the
+schematic and on the extraction side by side.
 
 .. figure:: ../img/tuning_curves.png
 
    Frequency of every band at fine codes 0 and 64, joined by straight lines (dco bench,
-   three corners, schematic)
+   three corners, extracted core, whole CI run of commit 0992b51)
 
 4.2 Bank
 --------
@@ -434,3 +435,45 @@ The planted fault layout_unit_missing leaves out the unit cell of column 1, a to
 with its wiring, and fails lvs. The fault bank_top_bit of signoff/lesca.toml now draws the
 top bit's switch width in the layout as well as the schematic, so its extraction still
 matches and it fails bank_q.
+
+6.3 Schematic and extraction
+----------------------------
+
+The extraction has 2089 fF of wiring capacitance in all (lesca_dco_core.wiring_fF), most
+of it between the parallel gate and bias lines, which carry no signal at the tank's
+frequency. On the tank, OUTP and OUTN have 59.7 and 58.5 fF to VSS, 13.6 fF between them
+and 16.9 and 17.0 fF to TAIL, against the 15 fF a side that the schematic estimated. The
+DCO figures are given below on both netlists. The schematic column is the schematic with
+its estimated wire loads and without the dummy columns, from the whole CI run of commit
+0455823. The extraction column is from the whole CI run of commit 0992b51, with the other
+blocks still on their schematics.
+
+.. table:: DCO figures, schematic against extracted core (schematic / extraction)
+
+   ===========================  ===============  ===============  ===============
+   Figure                       typ              slow             fast
+   ===========================  ===============  ===============  ===============
+   dco.fmin_ghz                 2.908 / 2.878    2.796 / 2.767    3.018 / 2.991
+   dco.fmax_ghz                 3.536 / 3.452    3.437 / 3.349    3.631 / 3.552
+   dco.overlap_min_mhz          17.0 / 17.5      11.0 / 11.5      23.0 / 23.6
+   coverage_low_margin_pct      6.80 / 7.76      10.37 / 11.32    3.26 / 4.13
+   coverage_high_margin_pct     7.82 / 5.25      4.79 / 2.12      10.70 / 8.30
+   fine_range_steps_min         1.98 / 2.13      1.64 / 1.75      2.39 / 2.58
+   kdco_fine_mhz                -0.621 / -0.627  -0.569 / -0.570  -0.665 / -0.667
+   kdco_band_mhz                -19.2 / -18.5    -21.7 / -20.6    -16.8 / -15.9
+   swing_v                      0.435 / 0.430    0.389 / 0.388    0.509 / 0.498
+   settled_error_mhz            0.018 / 0.098    0.009 / 0.088    0.153 / 0.048
+   bank.q_on                    203 / 192        136 / 131        265 / 246
+   bank.c_on_ff                 1861 / 1908      2025 / 2075      1698 / 1742
+   bank.c_off_ff                1244 / 1320      1332 / 1414      1156 / 1226
+   stress.vgs_max_v             1.349 / 1.333    1.252 / 1.235    1.470 / 1.453
+   startup.dco_start_ns         29.7 / 30.2      47.2 / 47.5      20.6 / 20.7
+   model band_delay_ps          2507 / 3298      3177 / see text  1973 / 2507
+   ===========================  ===============  ===============  ===============
+
+The extraction lowers the top of the range by 2.3 to 2.6%, so the coverage_high margin at
+slow falls from 4.79% to 2.12%, still above the 1.5% of the tank budget, and the fixed
+capacitance was not retrimmed. bank.alpha comes from lesca_bank_unit alone, which the flat
+extraction does not hold, so it stays the schematic's (0.282, 0.267 and 0.299). The band
+step acts about 30% later on the extraction (failure note band-step-extracted), and its
+slow figure comes from the CI run that section 6.4 names.

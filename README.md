@@ -112,6 +112,8 @@ they are present. It runs apt-get as root, or through sudo otherwise.
 | Yosys and OpenSTA | Synthesis of the logic, its timing record and its power |
 | IHP SG13G2 kit in `$PDK_ROOT` | Device models and standard cells |
 | Python 3 (`/usr/bin/python3`) with NumPy, SciPy, Matplotlib and pytest | Bench scripts, measurements and tests |
+| KLayout's Python module (`$PYTHON_EXE`) | The layout script of lesca_dco_core and its picture |
+| Magic and Netgen | Extraction and LVS of the drawn core, run through `signoff` |
 
 ## 4. Commands
 
@@ -139,12 +141,13 @@ OpenSTA).
 | Folder | Contents |
 |---|---|
 | `spice/` | One SPICE subcircuit a block |
+| `layout/` | The KLayout script that draws lesca_dco_core |
 | `rtl/` | The logic, lesca_ctrl and its modules |
 | `model/` | The C++ loop model around the Verilated logic |
 | `benches/` | Bench scripts and their measurements, d_cosim wrapper, behavioural stand-ins |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items (`signoff/pending`) |
 | `crossings/` | The corner crossings for `make crossings` |
-| `tables/`, `tools/` | gm/ID and delay tables with their generator, logic power and timing scripts |
+| `tables/`, `tools/` | gm/ID and delay tables with their generator, logic power and timing scripts, the finger merge of the extraction |
 | `tests/` | Tests of the measurements, the logic and the model, cases and planted faults |
 | `doc/` | Datasheet sections, design review, design failure notes |
 
@@ -157,4 +160,4 @@ lesca_bias, lesca_pll, lesca_ctrl, the loop model (lesca_model) with its bench
 settling run, and the sizing tables. `doc/design_review.rst` lists the review findings with
 the test or run that covers each, `doc/loop_swaps.rst` records the closing of the loop block
 by block, and `doc/failures/` holds a short note on each design failure met, with its cause
-and fix. Plots are in `doc/img/`: the tuning curves, the settling run's lock transient, the whole transistor loop at typical, and the model's phase noise by source and cold starts (`make model-plots`).
+and fix. Plots are in `doc/img/`: the layout of lesca_dco_core (`make layout-png`), the tuning curves, the settling run's lock transient, the whole transistor loop at typical, and the model's phase noise by source and cold starts (`make model-plots`).
