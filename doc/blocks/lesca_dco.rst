@@ -468,12 +468,43 @@ blocks still on their schematics.
    bank.c_off_ff                1244 / 1320      1332 / 1414      1156 / 1226
    stress.vgs_max_v             1.349 / 1.333    1.252 / 1.235    1.470 / 1.453
    startup.dco_start_ns         29.7 / 30.2      47.2 / 47.5      20.6 / 20.7
-   model band_delay_ps          2507 / 3298      3177 / see text  1973 / 2507
+   model band_delay_ps          2507 / 3401      3177 / 4651      1973 / 2549
    ===========================  ===============  ===============  ===============
 
 The extraction lowers the top of the range by 2.3 to 2.6%, so the coverage_high margin at
 slow falls from 4.79% to 2.12%, still above the 1.5% of the tank budget, and the fixed
 capacitance was not retrimmed. bank.alpha comes from lesca_bank_unit alone, which the flat
 extraction does not hold, so it stays the schematic's (0.282, 0.267 and 0.299). The band
-step acts about 30% later on the extraction (failure note band-step-extracted), and its
-slow figure comes from the CI run that section 6.4 names.
+step acts 30 to 45% later on the extraction (failure note band-step-extracted). The band
+delays of the extraction are from the whole CI run of commit db30183, with the fit 5 ns
+after the edge.
+
+6.4 Loop on the extracted core
+------------------------------
+
+Every bench that includes lesca_dco_core simulates the extraction (key layout and extracted
+in signoff/lesca.toml). The loop's figures on it are given below, from the whole CI run of
+commit db30183, with the schematic's from the whole CI run of commit 0455823.
+
+.. table:: Loop figures, schematic against extracted core (schematic / extraction)
+
+   ============================  ===============  ===============  ===============
+   Figure                        typ              slow             fast
+   ============================  ===============  ===============  ===============
+   loop.locked                   1 / 1            1 / 0            1 / 1
+   settle lock rise (cycle)      142 / 142        142 / 270        206 / 142
+   transistor first error (ps)   18.99 / 18.19    18.17 / 14.24    18.38 / 19.26
+   loop.step_error_pct           17.2 / 13.3      5.6 / 17.5       21.4 / 24.0
+   model.lock_time_us            12.88 / 12.87    12.88 / 16.52    12.88 / 12.88
+   model.jitter_ps               0.503 / 0.504    0.442 / 0.446    0.548 / 0.566
+   model.spur_dbc                -52.1 / -52.3    -53.8 / -52.7    -52.7 / -52.5
+   model.bandwidth_mhz           3.38 / 3.48      3.20 / 3.21      3.70 / 3.72
+   model band_delay_ps           2507 / 3401      3177 / 4651      1973 / 2549
+   model warm_band               14 / 12          9 / 6            20 / 17
+   power.total_mw                19.24 / 19.25    –                –
+   ============================  ===============  ===============  ===============
+
+The jitter is an estimate from simulated sensitivities and device noise. The loop locks on
+the extraction at typ and fast. At slow both of its runs fail, and the lock_corners row is
+missed (failure note loop-slow-extracted). The band delays of the extraction come from the
+model bench with its fit 5 ns after the edge, and the schematic's from the earlier fit.
