@@ -43,42 +43,50 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit 0455823 (`bash .ci/run` on a clean clone with an empty HOME, 31.6
-minutes on 8 cores, 176.5 CPU minutes), which ended SIGNOFF OPEN with every failing row on
-the pending list and its three faults caught. Transistor figures are from the schematic, and
-model figures are estimates from simulated device noise and sensitivities. Rows not met or
-not built are listed in `signoff/pending`, which CI prints.
+CI run of commit db30183 (`bash .ci/run` on a clean clone with an empty HOME, 29.6 minutes
+on 8 cores), the first with the drawn lesca_dco_core's extraction in every bench that
+includes it. That run failed: lock_corners, met on the schematic, is missed at slow on the
+extraction (failure note loop-slow-extracted), and the run took 221.7 CPU minutes, over
+the 180 of the budget, on a machine where the unchanged dco bench took 25 to 45% more CPU
+than in the run before. Transistor figures marked extracted have lesca_dco_core from its
+extracted layout and the other blocks on their schematics. Model figures are estimates from
+simulated device noise and sensitivities. Rows not met or not built are listed in
+`signoff/pending`, which CI prints. The drawn core's own configuration,
+signoff/lesca_dco_core.toml, ended SIGNOFF PASS in the same run.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| coverage_low | ≤ 3.12 GHz | 2.908 | 2.796 | 3.018 | schematic |
-| coverage_high | ≥ 3.28 GHz | 3.536 | 3.437 | 3.631 | schematic |
-| band_overlap | ≥ 0.1 MHz | 17.0 | 11.0 | 23.0 | schematic |
-| bank_q | ≥ 40 | 203 | 136 | 265 | schematic |
-| lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | schematic, with a behavioural settling run |
-| model_agreement | ≤ 20 % | 17.2 | 5.6 | 21.4 | model and schematic, pending at fast |
-| power | ≤ 40 mW | 19.2 | – | – | schematic in lock (DCO 5.95 mW, logic 4.68 mW), logic from synthesis |
-| lock_time | ≤ 20 us | 12.9 | 12.9 | 12.9 | model, worse of noiseless and noisy starts |
-| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.503 | 0.442 | 0.548 | model, estimate, worst of 16 fine positions |
-| reference_spur | ≤ -40 dBc | -52.1 | -53.8 | -52.7 | model, with the half-step line at its bound |
-| bandwidth | 1 to 4 MHz | 3.38 | 3.20 | 3.70 | model |
+| coverage_low | ≤ 3.12 GHz | 2.878 | 2.767 | 2.991 | extracted |
+| coverage_high | ≥ 3.28 GHz | 3.452 | 3.349 | 3.552 | extracted |
+| band_overlap | ≥ 0.1 MHz | 17.5 | 11.5 | 23.6 | extracted |
+| bank_q | ≥ 40 | 192 | 131 | 246 | extracted (capacitance only) |
+| lock_typical, lock_corners | ≥ 1 | 1 | 0 (missed) | 1 | extracted, with a behavioural settling run |
+| model_agreement | ≤ 20 % | 13.3 | 17.5 | 24.0 | model and extracted, pending at fast |
+| power | ≤ 40 mW | 19.2 | – | – | extracted in lock (DCO 5.95 mW, logic 4.68 mW), logic from synthesis |
+| lock_time | ≤ 20 us | 12.9 | 16.5 | 12.9 | model, worse of noiseless and noisy starts |
+| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.504 | 0.446 | 0.566 | model, estimate, worst of 16 fine positions |
+| reference_spur | ≤ -40 dBc | -52.3 | -52.7 | -52.5 | model, with the half-step line at its bound |
+| bandwidth | 1 to 4 MHz | 3.48 | 3.21 | 3.72 | model |
 | quadrature | ≤ 2 deg | 4.15 | 4.61 | 3.81 | schematic, 30 samples a corner, one instance a matched device, pending |
 | logic_bench | 0 | 0 | – | – | model with the Verilated logic |
 | calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
 | reset_test | 0 | 0 | – | – | Icarus, RTL and kit-cell netlist |
 | bbpd_decision (project) | ≤ 5000 ps | 590 | 859 | 408 | schematic, 0.01 ps input to the full level |
 | flow rows | | not built | | | pending |
-| varactor_stress | ≤ 1.65 V | 1.349 | 1.252 | 1.470 | schematic |
-| divider_speed | ≥ 1 | 2.71 | 1.98 | 3.51 | schematic |
-| settled_read | ≤ 0.2 MHz | 0.018 | 0.009 | 0.153 | schematic |
+| varactor_stress | ≤ 1.65 V | 1.333 | 1.235 | 1.453 | extracted |
+| divider_speed | ≥ 1 | 2.77 | 2.03 | 3.59 | extracted |
+| settled_read | ≤ 0.2 MHz | 0.098 | 0.088 | 0.048 | extracted |
 | startup_bias | ≤ 500 ns | 10.7 | 15.1 | 7.4 | schematic |
-| startup_dco | ≤ 300 ns | 29.7 | 47.2 | 20.6 | schematic |
+| startup_dco | ≤ 300 ns | 30.2 | 47.5 | 20.6 | extracted |
+| bank_q of lesca_dco_core.toml | ≥ 40 | 192 | 131 | 246 | extracted |
 
 The jitter is the worst of 16 positions of the warm integral across one fine unit. The
 modulator takes two steps a reference cycle, one on each edge, so the stretch row is met at
 every corner, and the spur row takes the line that those half steps can make at f_ref at its
-bound. The three faults are a reversed band search (logic bench), a bank
-without its top bit (bank_q) and a varactor driver without its inverter (lock_time).
+bound. The four faults are a reversed band search (logic bench), a bank whose top bit has the
+switch width of one unit in schematic and layout alike (bank_q), a varactor driver without
+its inverter (lock_time), and a layout without one top-bit unit cell (lvs of
+signoff/lesca_dco_core.toml). All four were caught in that run.
 
 loop.locked comes from two runs, as the specification allows. The settling run has the
 oscillator and dividers behavioural, fitted to transistor runs at the corner, with the
@@ -86,10 +94,10 @@ detector and reference buffer on transistors and the logic in d_cosim, for up to
 cycles. The transistor run is the whole lesca_pll on transistors with the logic in
 d_cosim, for ten reference cycles after a placed first error of 20 ps. locked is 1 only
 when both pass (loop bench datasheet section). The whole transistor loop of up to 300
-cycles runs outside CI (`make loop-whole`). The placed first error lies 2.0 to 3.2 ps inside
-its window of 15 to 25 ps (22.95, 21.80 and 21.82 ps at typ, slow and fast), and the fall of
-the error at fast has a small margin against the warm integral, both listed in
-`signoff/pending`.
+cycles runs outside CI (`make loop-whole`). On the extracted core the placed first error is
+18.19, 14.24 and 19.26 ps at typ, slow and fast against its window of 15 to 25 ps, so slow
+misses it, and the settling run at slow raises its lock output too late (listed in
+`signoff/pending`).
 
 The divider_speed figures come from a bisection in six steps, which resolves 109 MHz and
 reports the highest frequency that passed, so they read up to 3% below the nine-step figures
@@ -128,6 +136,10 @@ is missed (model_agreement, listed in `signoff/pending`).
 The tests, as CI runs them:
 
     make test
+
+The drawn core is written by `make layout` (build/layout/lesca_dco_core.gds) and extracted
+by `make extract`, both part of `make all`. Its own sign-off is
+`signoff run signoff/lesca_dco_core.toml`.
 
 The whole of CI, sign-off included, is `bash .ci/run`. One bench at one corner is
 `signoff sim signoff/lesca.toml BENCH --corner typ`. The longer runs outside CI are
