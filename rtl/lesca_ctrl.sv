@@ -252,12 +252,38 @@ module lesca_ctrl (
 
     assign band = manual_band ? manual_band_code : band_stage;
 
+    // ---------------------------------------------------------------- tracking entry
+    // The tracking gear starts at half of kp_gear1 and halves its gain every 32 updates
+    // until it reaches kp_track. Gear 1's limit cycle leaves the phase up to 5 ps off at
+    // the shift and its mean up to a tenth of a unit off, which kp_track alone takes well
+    // over a hundred cycles to remove.
+    logic [2:0]  entry_halvings;
+    logic [4:0]  entry_count;
+    logic [15:0] entry_kp;
+    logic        entering;
+
+    assign entry_kp = kp_gear1 >> entry_halvings;
+    assign entering = (gear == 2'd2) && (entry_kp > kp_track);
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            entry_halvings <= 3'd1;
+            entry_count    <= '0;
+        end else if (gear != 2'd2) begin
+            entry_halvings <= 3'd1;
+            entry_count    <= '0;
+        end else if (pi_update && entering) begin
+            entry_count <= entry_count + 5'd1;
+            if (entry_count == 5'd31) entry_halvings <= entry_halvings + 3'd1;
+        end
+    end
+
     // ---------------------------------------------------------------- loop filter
     always_comb begin
         case (gear)
             2'd0:    kp = kp_gear0;
             2'd1:    kp = kp_gear1;
-            default: kp = kp_track;
+            default: kp = entering ? entry_kp : kp_track;
         endcase
     end
 
