@@ -290,6 +290,15 @@ def read_rows(path):
     return rows
 
 
+def rise_after_edge(rows):
+    """Cycles from the first feedback edge to the first locked cycle, or None for either missing."""
+    edge = next((row["cycle"] for row in rows if row["error_s"] is not None), None)
+    first = next((row["cycle"] for row in rows if row["locked"]), None)
+    if edge is None or first is None:
+        return None
+    return first - edge
+
+
 def verdict(case, rows):
     """Reasons the case failed, empty when it passed."""
     reasons = []
@@ -319,11 +328,12 @@ def verdict(case, rows):
         reasons.append(f"first lock at cycle {first}, limit {case.lock_by}")
     if case.rise_by >= 0:
         edge = next((row["cycle"] for row in rows if row["error_s"] is not None), None)
+        rise = rise_after_edge(rows)
         if edge is None:
             reasons.append("no feedback edge")
-        elif first is None or first - edge > case.rise_by:
-            rise = "never" if first is None else f"{first - edge} cycles"
-            reasons.append(f"lock rises {rise} after the first feedback edge, limit {case.rise_by}")
+        elif rise is None or rise > case.rise_by:
+            said = "never" if rise is None else f"{rise} cycles"
+            reasons.append(f"lock rises {said} after the first feedback edge, limit {case.rise_by}")
     if case.keep_lock and first is not None:
         dropped = next((row["cycle"] for row in rows if row["cycle"] > first and (not row["locked"] or row["lol"])),
                        None)
@@ -410,6 +420,58 @@ def bench(folder, cases=CASES):
 # ============================================================================
 # branch check, outside sign-off
 # ============================================================================
+# ============================================================================
+# warm starts over fine-code positions
+# ============================================================================
+POSITION_TABLES = ("typ", "slow", "fast")
+POSITIONS       = 16
+POSITION_ERRORS = (20e-12, 30e-12, 40e-12)
+POSITION_OFFSETS = (0.0, 0.1e6, -0.1e6)
+POSITION_RISE   = 240
+
+
+def position_cases(table_name, table):
+    """Warm starts with the balance point at POSITIONS fractions of the unit below the best band's
+    3.2 GHz code, at each first error and DCO offset of the warm codes."""
+    band = best_band(table, 0.0)
+    top = code_for(table, band, 0.0)
+    cases = []
+    for index in range(POSITIONS):
+        code = top - index / POSITIONS
+        for error in POSITION_ERRORS:
+            for offset in POSITION_OFFSETS:
+                cases.append(Case(name=f"{table_name}_{code:.4f}_{error * 1e12:.0f}ps_{offset / 1e6:+.1f}mhz",
+                                  table=table_name, mode="warm", cycles=600, seed=347, expect="locked",
+                                  target=("code", band, code), band="best", integral="solve",
+                                  first_error=error, warm_offset_hz=offset))
+    return cases
+
+
+def positions(folder, model=MODEL):
+    """Lock rise after the first feedback edge over every position case; prints the worst of each
+    table and the count above POSITION_RISE. Returns that count over all tables."""
+    if not Path(model).is_file():
+        raise CaseError(f"{model} is missing, run make model")
+    late = 0
+    for table_name in POSITION_TABLES:
+        table = read_table(CASES / f"dco_{table_name}.params")
+        rises = []
+        for case in position_cases(table_name, table):
+            output = Path(folder) / f"{case.name}.csv"
+            result = subprocess.run(model_arguments(case, output, model), capture_output=True, text=True,
+                                    timeout=RUN_SECONDS)
+            if result.returncode != 0:
+                raise CaseError(f"{case.name}: model failed: {result.stderr.strip()}")
+            rise = rise_after_edge(read_rows(output))
+            rises.append((math.inf if rise is None else rise, case.name))
+        worst = max(rises)
+        over = [name for rise, name in rises if rise > POSITION_RISE]
+        late += len(over)
+        print(f"{table_name}: worst rise {worst[0]} cycles ({worst[1]}), {len(over)} of {len(rises)} over "
+              f"{POSITION_RISE}", flush=True)
+    return late
+
+
 def failing_cases(folder, model, cases=CASES):
     """Names of the cases that fail on the given model binary."""
     failed = []
@@ -486,6 +548,11 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             patches = sys.argv[2:] or sorted(BRANCHES.glob("*.patch"))
             sys.exit(1 if branches(folder, patches) else 0)
+        if sys.argv[1:2] == ["--positions"]:
+            folder = Path(os.environ.get("LOGIC_POSITION_DIR", ROOT / "build" / "logic_positions"))
+            folder.mkdir(parents=True, exist_ok=True)
+            positions(folder)
+            return
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / "logic_runs"
         folder.mkdir(parents=True, exist_ok=True)
         bench(folder)

@@ -7,7 +7,7 @@ COSIM_LIB       := $(COSIM_DIR)/lesca_loop_cosim.so
 COSIM_SOURCES   := benches/cosim/lesca_loop_cosim.sv $(LOGIC_RTL)
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
 
-.PHONY: cosim logic-test logic-power logic-timing
+.PHONY: cosim logic-test logic-power logic-timing warm-positions
 all: cosim
 
 # ---------------------------------------------------------------- d_cosim library
@@ -40,6 +40,12 @@ logic-test: cosim
 
 logic-power:
 	tools/logic_power.sh
+
+# Warm starts over one fine unit of positions at three first errors and DCO offsets, on the
+# typical, slow and fast tables. A record made outside CI, whose figures the lesca_ctrl
+# datasheet gives.
+warm-positions: model
+	$(PYTHON) benches/logic.py --positions
 
 # Setup and hold slack of the synthesised logic at the slow and fast libraries, a
 # record ahead of the layout flow

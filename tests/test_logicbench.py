@@ -152,6 +152,34 @@ def test_lock_rise_counts_from_the_first_edge():
     assert logic.verdict(case(rise_by=300), rows(locked=0, lol=1))
 
 
+def test_rise_after_edge_known_answer():
+    table = rows(lock_at=300)
+    for row in table[:40]:
+        row["error_s"] = None
+    assert logic.rise_after_edge(table) == 260
+    assert logic.rise_after_edge(rows(locked=0)) is None
+    silent = rows()
+    for row in silent:
+        row["error_s"] = None
+    assert logic.rise_after_edge(silent) is None
+
+
+def test_position_cases_span_one_unit_below_the_code():
+    cases = logic.position_cases("typ", TABLE)
+    band = logic.best_band(TABLE, 0.0)
+    top = logic.code_for(TABLE, band, 0.0)
+    codes = sorted({item.target[2] for item in cases})
+    assert len(cases) == logic.POSITIONS * len(logic.POSITION_ERRORS) * len(logic.POSITION_OFFSETS)
+    assert codes[-1] == pytest.approx(top)
+    assert codes[0] == pytest.approx(top - (logic.POSITIONS - 1) / logic.POSITIONS)
+    assert {item.target[1] for item in cases} == {band}
+
+
+def test_positions_without_a_model_fail(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.positions(tmp_path, tmp_path / "no_model")
+
+
 def test_lock_rise_without_a_feedback_edge_fails():
     table = rows()
     for row in table:
