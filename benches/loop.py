@@ -72,8 +72,10 @@ SWING_KICK    = 0.04
 SWING_RUNS    = 4
 TAIL_GATE     = "xpll.xdco.xtail.ng"
 TAIL_DIODE    = "xpll.xdco.xtail.nd"
-GATE_JUMP     = 8e-3
-GATE_GAIN     = 0.85
+# The gate's mean under oscillation sits 1.5 to 1.9 mV above its .ic at typical and slow and
+# 0.4 mV below at fast, and follows the .ic one to one (extracted core).
+GATE_JUMP     = 1.6e-3
+GATE_GAIN     = 1.0
 GATE_WITHIN   = 0.4e-3
 KICK_SHARE    = 0.106
 
