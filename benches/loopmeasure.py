@@ -218,10 +218,11 @@ def frequency_before(crossings, moment, cycles):
 
 def write_record(path, references, feedbacks, dco_cycles, fine, note=None):
     """Cycle table of a transistor run. Row k holds edge k and the interval to edge k + 1, which the last
-    row lacks. A note goes first, on a line that starts with #."""
+    row lacks. The fine code is the mean of the modulator's two half-cycle codes, so it keeps its
+    halves. A note goes first, on a line that starts with #."""
     lines = ([f"# {note}"] if note else []) + [",".join(RECORD_COLUMNS)]
     for cycle, (reference, feedback) in enumerate(zip(references, feedbacks)):
-        tail = f"{int(dco_cycles[cycle])},{int(fine[cycle])}" if cycle < len(feedbacks) - 1 else ","
+        tail = f"{int(dco_cycles[cycle])},{float(fine[cycle]):.2f}" if cycle < len(feedbacks) - 1 else ","
         lines.append(f"{cycle},{float(reference)!r},{float(feedback)!r},{tail}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -249,7 +250,7 @@ def read_record(path):
                     raise MeasureError(f"{path} last row holds an interval")
             else:
                 counts.append(int(row[3]))
-                fine.append(int(row[4]))
+                fine.append(float(row[4]))
         except ValueError:
             raise MeasureError(f"{path} row {number + 1} is not a number: {','.join(row)}") from None
     if not (np.all(np.isfinite(references)) and np.all(np.isfinite(feedbacks))):

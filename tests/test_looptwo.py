@@ -96,6 +96,23 @@ def test_record_round_trip(tmp_path):
         assert again[key] == pytest.approx(record[key], rel=1e-15)
 
 
+def test_half_codes_reach_the_gain_fit(tmp_path):
+    # the modulator's two half-cycle codes differ in most intervals, and the fit must see their mean
+    fine = np.array([26.0, 24.5, 25.0, 25.0, 24.5, 25.0, 24.5, 25.0, 24.5, 24.5])
+    expected = loopmeasure.expected_gain_ps(FINE_GAIN)
+    errors = 20.0 + np.concatenate([[0.0], np.cumsum(expected * (fine - 26.5))])
+    references = 1e-8 * np.arange(11)
+    path = tmp_path / "record.csv"
+    loopmeasure.write_record(path, references, references + errors * 1e-12, np.full(10, 32), fine)
+    record = loopmeasure.read_record(path)
+    assert record["fine"] == pytest.approx(fine)
+    verdict = loopmeasure.judge_transistor(record, 0.0, FINE_GAIN)
+    assert verdict["gain_ps_per_unit"] == pytest.approx(expected, rel=1e-6)
+    assert verdict["gain_ok"] == 1
+    truncated = dict(record, fine=np.floor(fine))
+    assert loopmeasure.judge_transistor(truncated, 0.0, FINE_GAIN)["gain_ok"] == 0
+
+
 def test_frequency_before_an_edge():
     time = np.linspace(0, 40e-9, 400001)
     slow = time < 15e-9
