@@ -85,6 +85,8 @@ BBPD_RUNS     = 14
 BBPD_BRACKET  = 100e-12
 BBPD_WINDOW   = 5e-9
 PULL_FAR      = 250e-12
+PULL_LATE     = (85e-12, 150e-12, 200e-12)
+PULL_MERGE    = 0.5e-12
 
 PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
              + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]
@@ -566,6 +568,7 @@ def detector_run(conditions, name, reference_at):
 DETECTOR_NOMINAL = 0.1e-9 + STROBE_PERIOD / 2 + 7 * STROBE_PERIOD
 
 NOMINAL_OFFSETS = {}
+DETECTOR_POINTS = {}
 
 
 def nominal_offset(conditions, name):
@@ -596,6 +599,7 @@ def balance_point(conditions):
 
     centre = DETECTOR_NOMINAL + nominal_offset(conditions, "loop_bbpd_00")
     late_at, early_at, _ = bisect(early, centre - BBPD_BRACKET, centre + BBPD_BRACKET, BBPD_RUNS)
+    DETECTOR_POINTS[swing_key(conditions)] = [(offset, at + offset) for at, offset in offsets.items()]
 
     # mixedmeasure takes t_ck - t_d, positive when D leads
     return -balance_ps(-offsets[late_at], -offsets[early_at]) * 1e-12
@@ -606,20 +610,66 @@ def balance_point(conditions):
 # ============================================================================
 
 def feedback_pull(conditions, balance_s, first_error_s=FIRST_ERROR):
-    """How much later the feedback edge comes at first_error_s after the balance point than with
-    the reference PULL_FAR after it (early, a negative error) or before it (late), in s.
+    """The detector's pull on the feedback edge as a table over the offset t_fb - t_ck, in s.
 
     The detector loads its D input, so the feedback edge reaches VDD/2 later the closer the
-    clock is to it. The deck's strobe is a source, so any move of the feedback edge against the
-    reference edge is that pull.
+    clock is to it, and the strobe of the detector deck is a source, so any move of its
+    feedback edge against the reference source is that pull. pulls holds how much later the
+    edge comes than with the clock at the balance point, at each of the increasing offsets.
+    The table takes every run of the balance bisection at the corner, one run placed at the
+    target offset balance_s + first_error_s itself, where the pull is steepest, and runs with
+    the clock PULL_FAR after the edge and PULL_FAR and PULL_LATE before it. Runs less than
+    PULL_MERGE apart are averaged, since the bisection's last runs differ by a few fs.
     """
-    centre = DETECTOR_NOMINAL + nominal_offset(conditions, "loop_pull_probe")
-    edge = {}
-    for label, error in (("target", first_error_s), ("early", -PULL_FAR), ("late", PULL_FAR)):
-        reference_at = centre - balance_s - error
+    key = None if conditions is None else swing_key(conditions)
+    nominal = nominal_offset(conditions, "loop_pull_probe")
+    centre = DETECTOR_NOMINAL + nominal
+    points = [(nominal, centre)] + DETECTOR_POINTS.get(key, [])
+
+    # aim the target run with the pull that the bisection already shows
+    target = balance_s + first_error_s
+    offsets, edges = (np.array(values) for values in zip(*sorted(points)))
+    aims = [("target", float(np.interp(target, offsets, edges)) - target if offsets.size > 1 else centre - target),
+            ("early", centre - balance_s + PULL_FAR), ("late", centre - balance_s - PULL_FAR)]
+    aims += [(f"late{round(offset * 1e12)}", centre - balance_s - offset) for offset in PULL_LATE]
+    for label, reference_at in aims:
         _, offset = detector_run(conditions, f"loop_pull_{label}", reference_at)
-        edge[label] = reference_at + offset
-    return {"early": edge["target"] - edge["early"], "late": edge["target"] - edge["late"]}
+        points.append((offset, reference_at + offset))
+    return pull_table(points, balance_s)
+
+
+def pull_table(points, balance_s):
+    """(offset, edge) pairs of detector runs as the pull table of feedback_pull."""
+    merged = []
+    for offset, edge in sorted(points):
+        if merged and offset - merged[-1][0][0] < PULL_MERGE:
+            merged[-1].append((offset, edge))
+        else:
+            merged.append([(offset, edge)])
+    offsets = np.array([np.mean([offset for offset, _ in group]) for group in merged])
+    edges = np.array([np.mean([edge for _, edge in group]) for group in merged])
+    if offsets.size < 2 or not offsets[0] < balance_s < offsets[-1]:
+        raise spicebench.BenchError(f"the detector runs span offsets {offsets[0] * 1e12:.3f} to "
+                                    f"{offsets[-1] * 1e12:.3f} ps, not the balance point")
+    pulls = edges - np.interp(balance_s, offsets, edges)
+    return {"offsets": [float(value) for value in offsets], "pulls": [float(value) for value in pulls]}
+
+
+def pull_at(pull, offset):
+    """Pull in s at the offset t_fb - t_ck, held at the ends of the table."""
+    return float(np.interp(offset, pull["offsets"], pull["pulls"]))
+
+
+def pull_lines(pull, name, offset):
+    """Control lines that set the vector name to the pull at the vector offset, as pull_at gives it."""
+    offsets, pulls = pull["offsets"], pull["pulls"]
+    lines = [f"let {name} = {pulls[0]!r}"]
+    for index in range(len(offsets) - 1):
+        slope = (pulls[index + 1] - pulls[index]) / (offsets[index + 1] - offsets[index])
+        lines += [f"if {offset} > {offsets[index]!r}",
+                  f"  let {name} = {pulls[index]!r} + ({offset} - {offsets[index]!r}) * {slope!r}",
+                  "end"]
+    return lines + [f"if {offset} > {offsets[-1]!r}", f"  let {name} = {pulls[-1]!r}", "end"]
 
 
 def start_edges(conditions):
@@ -713,9 +763,9 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
     no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
     rises, or after cycles.
 
-    pull (from feedback_pull) adds the detector's pull on the placed edge less that on the
-    first edge, taken on the side of the reference where the first edge fell, since the
-    divider's lag follows it.
+    pull (from feedback_pull) adds the detector's pull at the target offset less that at the
+    first edge's own offset, since the divider's lag follows the pull and the first edge may
+    fall anywhere near its reference.
 
     lesca_div16's output stage keeps its operating-point state until the strobe clocks its
     reset, and the operating point can leave the output high, so the run first waits for the
@@ -782,14 +832,16 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         "meas tran dco_from when tank=0 rise=1 td=$&window",
         f"meas tran dco_to when tank=0 rise={PERIOD_CYCLES + 1} td=$&window",
         f"let dco_period = (dco_to - dco_from) / {PERIOD_CYCLES}",
-        f"let pull = {pull['late'] if pull else 0.0!r}",
-        f"if fb_first - ck_last > {period / 2!r}",
-        f"  let pull = {pull['early'] if pull else 0.0!r}",
+        "let first_offset = fb_first - ck_last",
+        f"if first_offset > {period / 2!r}",
+        f"  let first_offset = first_offset - {period!r}",
         "end",
+        *(pull_lines(pull, "pull_first", "first_offset") if pull else ["let pull_first = 0.0"]),
+        f"let pull = {pull_at(pull, balance_s + first_error_s) if pull else 0.0!r} - pull_first",
         f"let target = fb_first + {DIVIDE} * dco_period - {balance_s!r} - {first_error_s!r} - buffer_delay + pull",
         f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
         f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
-        "print fb_first buffer_delay dco_period pull target shifted safe",
+        "print fb_first buffer_delay first_offset dco_period pull_first pull target shifted safe",
         "",
         "* move the reference while it is high",
         "delete all",
@@ -962,8 +1014,8 @@ def bench():
     band, integral = find_band(conditions)
     balance = balance_point(conditions)
     pull = feedback_pull(conditions, balance)
-    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps, pull "
-          f"{pull['early'] * 1e12:.3f} ps early and {pull['late'] * 1e12:.3f} ps late", file=sys.stderr)
+    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps, pull at the target "
+          f"{pull_at(pull, balance + FIRST_ERROR) * 1e12:.3f} ps", file=sys.stderr)
 
     # loop
     records, loop_cpu = placed_run(conditions, "loop_run", band, integral, balance, CYCLES, minutes=400,

@@ -64,11 +64,22 @@ def checked(measured):
                                     f"units must lower the frequency")
     values["warm_band"] = int(values["warm_band"])
     pull = measured.get("pull_s")
-    if not isinstance(pull, dict) or set(pull) != {"early", "late"} or \
-            not all(isinstance(value, float) and math.isfinite(value) for value in pull.values()):
-        raise spicebench.BenchError(f"block figure pull_s is {pull!r}, not the detector's pull early and late")
-    values["pull_s"] = dict(pull)
+    if not pull_table_ok(pull):
+        raise spicebench.BenchError(f"block figure pull_s is {pull!r}, not a table of the detector's pull over "
+                                    f"increasing offsets")
+    values["pull_s"] = {key: list(pull[key]) for key in ("offsets", "pulls")}
     return values
+
+
+def pull_table_ok(pull):
+    if not isinstance(pull, dict) or set(pull) != {"offsets", "pulls"}:
+        return False
+    offsets, pulls = pull["offsets"], pull["pulls"]
+    if not isinstance(offsets, list) or not isinstance(pulls, list) or len(offsets) != len(pulls) or len(offsets) < 2:
+        return False
+    if not all(isinstance(value, float) and math.isfinite(value) for value in offsets + pulls):
+        return False
+    return all(low < high for low, high in zip(offsets, offsets[1:]))
 
 
 def fine_points(measured):

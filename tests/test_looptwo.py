@@ -1,6 +1,7 @@
 # ============================================================================
 # test_looptwo.py  pass rule of the ten-cycle transistor run
 # ============================================================================
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -136,8 +137,9 @@ def test_missing_cycle_fails():
 
 
 # ---------------------------------------------------------------- block figures from the model bench
+PULL = {"offsets": [-250e-12, 0.0, 20e-12, 60e-12, 250e-12], "pulls": [1e-12, 0.0, 3e-12, 8e-12, 2e-12]}
 MEASURED = {"warm_band": 15, "warm_integral": 16.27, "balance_s": 3.19e-12, "fine_gain_hz_per_unit": -0.633e6,
-            "pull_s": {"early": 4.0e-12, "late": 1.3e-12}}
+            "pull_s": PULL}
 
 
 def test_fine_points_pass_through_the_warm_integral():
@@ -155,12 +157,16 @@ def test_missing_or_garbled_block_figures_fail():
         looptwo.checked({key: value for key, value in MEASURED.items() if key != "balance_s"})
 
 
-@pytest.mark.parametrize("pull", [None, {"early": 4e-12}, {"early": 4e-12, "late": float("nan")},
-                                  {"early": "4e-12", "late": 1e-12}])
+@pytest.mark.parametrize("pull", [None, {"early": 4e-12, "late": 1.3e-12}, {"offsets": [0.0, 1e-12]},
+                                  {"offsets": [0.0, 1e-12], "pulls": [0.0]},
+                                  {"offsets": [0.0, 1e-12], "pulls": [0.0, float("nan")]},
+                                  {"offsets": [0.0, 1e-12], "pulls": ["0", 1e-12]},
+                                  {"offsets": [1e-12, 0.0], "pulls": [0.0, 1e-12]},
+                                  {"offsets": [0.0], "pulls": [0.0]}])
 def test_block_figures_need_the_detector_pull(pull):
     with pytest.raises(spicebench.BenchError, match="pull_s"):
         looptwo.checked(MEASURED | {"pull_s": pull})
-    assert looptwo.checked(MEASURED)["pull_s"] == {"early": 4.0e-12, "late": 1.3e-12}
+    assert looptwo.checked(MEASURED)["pull_s"] == PULL
 
 
 # ---------------------------------------------------------------- replay against the transistor run
@@ -281,17 +287,60 @@ def test_detector_without_a_full_decision_gives_none(q, qb, od, odb):
 
 
 # ---------------------------------------------------------------- detector pull on the placed edge
-def test_feedback_pull_is_the_later_feedback_edge_at_the_target(monkeypatch):
-    # feedback edge at 5 ns, 4 ps later with the clock at the target, 1 ps later with it far before
+def pulling_detector(runs=None):
+    """Stand-in for detector_run: the feedback edge at 5 ns comes up to 12 ps later while the clock leads
+    it by 0 to 200 ps, most with a lead of 100 ps, and the detector decides early below 2 ps."""
+    def pull(lead):
+        return 12e-12 * np.interp(lead, [0.0, 100e-12, 200e-12], [0.0, 1.0, 0.25])
+
     def run(conditions, name, reference_at):
+        if runs is not None:
+            runs.append((name, reference_at))
         clock = reference_at + 0.1e-9
-        feedback = 5e-9 + {"loop_pull_target": 4e-12, "loop_pull_late": 1e-12}.get(name, 0.0)
-        return feedback > clock, feedback - clock
+        feedback = 5e-9 + pull(5e-9 - clock)
+        return feedback - clock < 2e-12, feedback - clock
+
+    return run, pull
+
+
+def test_feedback_pull_is_a_table_over_the_offset(monkeypatch, tmp_path):
+    runs = []
+    run, pull = pulling_detector(runs)
+
+    class Conditions:
+        folder, corner = tmp_path, "typ"
 
     monkeypatch.setattr(loop, "detector_run", run)
-    pull = loop.feedback_pull(None, 3e-12, 20e-12)
-    assert pull["early"] == pytest.approx(4e-12, abs=1e-16)
-    assert pull["late"] == pytest.approx(3e-12, abs=1e-16)
+    monkeypatch.setattr(loop, "NOMINAL_OFFSETS", {})
+    monkeypatch.setattr(loop, "DETECTOR_POINTS", {})
+    balance = loop.balance_point(Conditions())
+    assert balance == pytest.approx(2e-12, abs=0.05e-12)
+    table = loop.feedback_pull(Conditions(), balance, 20e-12)
+    offsets = np.array(table["offsets"])
+    assert np.all(np.diff(offsets) >= loop.PULL_MERGE)
+
+    # the clock leads by 1.12 times the offset up to 100 ps
+    at_balance = pull(balance / 1.12)
+    for name, reference_at in runs:
+        lead = 5e-9 - reference_at - 0.1e-9
+        assert loop.pull_at(table, lead + pull(lead)) == pytest.approx(pull(lead) - at_balance, abs=0.05e-12), name
+    assert np.min(np.abs(offsets - balance - 20e-12)) < 0.05e-12
+    assert offsets[0] < -240e-12 and offsets[-1] > 240e-12
+    assert set(name for name, _ in runs[-6:]) == {"loop_pull_target", "loop_pull_early", "loop_pull_late",
+                                                  "loop_pull_late85", "loop_pull_late150", "loop_pull_late200"}
+
+    # held beyond the runs
+    assert loop.pull_at(table, -1e-9) == pytest.approx(-at_balance, abs=1e-18)
+    assert loop.pull_at(table, 1e-9) == pytest.approx(3e-12 - at_balance, abs=1e-18)
+
+
+def test_pull_table_needs_runs_on_both_sides_of_the_balance_point():
+    with pytest.raises(spicebench.BenchError, match="balance point"):
+        loop.pull_table([(5e-12, 1e-9), (30e-12, 1.001e-9)], 2e-12)
+    # runs closer than PULL_MERGE are averaged
+    table = loop.pull_table([(-1e-12, 1e-9), (3.0e-12, 1e-9 + 2e-12), (3.2e-12, 1e-9 + 2.4e-12)], 1.05e-12)
+    assert table["offsets"] == pytest.approx([-1e-12, 3.1e-12], abs=1e-18)
+    assert table["pulls"] == pytest.approx([-1.1e-12, 1.1e-12], abs=1e-18)
 
 
 def test_balance_and_pull_share_one_nominal_run(monkeypatch, tmp_path):
@@ -309,30 +358,44 @@ def test_balance_and_pull_share_one_nominal_run(monkeypatch, tmp_path):
 
     monkeypatch.setattr(loop, "detector_run", run)
     monkeypatch.setattr(loop, "NOMINAL_OFFSETS", {})
+    monkeypatch.setattr(loop, "DETECTOR_POINTS", {})
     loop.balance_point(Conditions())
     loop.feedback_pull(Conditions(), 3e-12, 20e-12)
     assert [name for name, at in runs if at == loop.DETECTOR_NOMINAL] == ["loop_bbpd_00"]
     assert [name for name, _ in runs][:2] == ["loop_bbpd_00", "loop_bbpd_01"]
     assert "loop_pull_probe" not in [name for name, _ in runs]
-    assert len(runs) == 1 + loop.BBPD_RUNS + 3
+    pulls = 3 + len(loop.PULL_LATE)
+    assert len(runs) == 1 + loop.BBPD_RUNS + pulls
 
     # another corner makes its own
     class Slow(Conditions):
         corner = "slow"
 
     loop.feedback_pull(Slow(), 3e-12, 20e-12)
-    assert runs[-4][0] == "loop_pull_probe"
+    assert runs[-1 - pulls][0] == "loop_pull_probe"
 
 
-def test_placed_body_adds_the_pull_on_the_side_of_the_first_edge():
-    args = (1.2, 14, 42.3, [1e-8, 2e-8], 3e-8, 10, "run", 3e-12, 20e-12)
-    text = loop.placed_body(*args, pull={"early": 4e-12, "late": 1.5e-12})
-    lines = text.split("\n")
-    at = lines.index("let pull = 1.5e-12")
-    assert lines[at + 1] == "if fb_first - ck_last > 5e-09"
-    assert lines[at + 2] == "  let pull = 4e-12"
-    assert lines[at + 4].endswith("- buffer_delay + pull")
-    assert "let pull = 0.0" in loop.placed_body(*args)
+def test_pull_lines_give_the_pull_of_the_table(tmp_path):
+    offsets = [-300e-12, -250e-12, -10e-12, 0.0, 35e-12, 59e-12, 300e-12]
+    lines = ["* pull lines", "V1 a 0 1", "R1 a 0 1", ".control", "op"]
+    for index, offset in enumerate(offsets):
+        lines += [f"let offset = {offset!r}", *loop.pull_lines(PULL, "pull", "offset"), f"let pull{index} = pull"]
+    lines += ["print " + " ".join(f"pull{index}" for index in range(len(offsets))), ".endc", ".end"]
+    deck = tmp_path / "pull.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert done.returncode == 0, done.stderr
+    found = spicebench.measures(done.stdout, [f"pull{index}" for index in range(len(offsets))])
+    expected = [1e-12, 1e-12, 0.04e-12, 0.0, 4.875e-12, 7.875e-12, 2e-12]
+    assert [loop.pull_at(PULL, offset) for offset in offsets] == pytest.approx(expected, abs=1e-18)
+    assert [found[f"pull{index}"] for index in range(len(offsets))] == pytest.approx(expected, abs=1e-17)
+
+
+def test_placed_body_adds_the_pull_at_the_first_edge_offset():
+    args = (1.2, 14, 42.3, [1e-8], 3e-8, 10, "run", 2e-12, 20e-12)
+    text = loop.placed_body(*args, pull=PULL)
+    assert "let pull = 3.25e-12 - pull_first" in text
+    assert "let pull_first = 0.0" in loop.placed_body(*args)
 
 
 # ---------------------------------------------------------------- fine codes of a placed run

@@ -815,7 +815,8 @@ def test_a_reversed_bank_gives_no_warm_jitter(reversed_model):
 def stand_in_blocks(tmp_path, monkeypatch):
     """model.measure with every transistor run replaced, the DCO reads taken from a table."""
     monkeypatch.setattr(loop, "balance_point", lambda conditions: 3.2e-12)
-    monkeypatch.setattr(loop, "feedback_pull", lambda conditions, balance, error: {"early": 4e-12, "late": 1.5e-12})
+    monkeypatch.setattr(loop, "feedback_pull",
+                        lambda conditions, balance, error: {"offsets": [-250e-12, 250e-12], "pulls": [1e-12, 3e-12]})
     monkeypatch.setattr(model, "measure_detector",
                         lambda conditions, balance: {"reference_delay_s": 105e-12, "decision_s": 290e-12})
     monkeypatch.setattr(model.loopsettle, "measure_divider",
