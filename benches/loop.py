@@ -38,7 +38,8 @@ START_DELAY     = 1e-9
 FAST_PERIOD   = 2e-9
 FAST_FROM     = 6e-9
 DCO_WAIT      = 160e-9
-PLACE_AFTER   = 2.5e-9
+MOVE_AT       = 8.5e-9
+LATE_FROM     = 6.5e-9
 DIVIDE        = 32
 PERIOD_CYCLES = 64
 PERIOD_WINDOW = 21e-9
@@ -753,19 +754,23 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
                 library=COSIM, tmax=None, options="klu xtrtol=7", hold=None, pull=None):
     """Closed loop from a warm start, with the reference placed inside the run.
 
-    The run stops on the first feedback edge, and the 100 MHz source is moved so that the
-    second feedback edge lands first_error_s after the balance point. That edge is expected
-    32 DCO periods after the first, with the period measured over the 64 tank cycles before
-    the first edge, since the DCO need not run at exactly 3.2 GHz at the warm codes. The strobe
-    period right after the divider's release predicted a feedback period 5 ps short at typical,
-    so it is not used. The source is
-    altered 2.5 ns after a rising edge, while it is high before and after the move, so that
-    no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
-    rises, or after cycles.
+    The run stops on the first feedback edge and moves the 100 MHz source so that the second
+    feedback edge lands first_error_s after the balance point. That edge is expected where the
+    tank's 32nd rising crossing after the first edge's last one comes, plus the divider's lag
+    at the first edge. The source is moved MOVE_AT after its rising edge next to the first
+    feedback edge, while it is low before and after the move, so that no edge is lost or
+    doubled. By then the codes that the logic set on that edge and on the fall after it
+    drive the tank, so the crossings up to the move are counted and only the few after it
+    are taken at the period measured from LATE_FROM on. The modulator can step the fine code
+    on every half cycle, and a period taken before the first edge misses such a step by about
+    2 ps a unit. Where the new waveform would be high at the move, the source is left alone
+    and the run prints moved = 0, which check_moved turns into an error.
 
     pull (from feedback_pull) adds the detector's pull at the target offset less that at the
     first edge's own offset, since the divider's lag follows the pull and the first edge may
     fall anywhere near its reference.
+
+    With hold, the run ends hold cycles after the lock output rises, or after cycles.
 
     lesca_div16's output stage keeps its operating-point state until the strobe clocks its
     reset, and the operating point can leave the output high, so the run first waits for the
@@ -823,31 +828,57 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         f"stop when v(xpll.fb) > {level}",
         "resume",
         "",
-        "* first feedback edge, reference buffer delay and the DCO period just before the edge",
+        "* first feedback edge, its offset from the reference and the tank before it",
+        "* meas keeps 7 digits, 0.1 ps at 200 ns, so the placement adds up intervals measured as such.",
         f"meas tran fb_first when v(xpll.fb)={level} rise=1",
         f"meas tran ck_last when v(CLK_REF)={level} rise=last",
-        f"let buffer_delay = ck_last - {main!r} - floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
-        "let tank = v(xpll.dcop) - v(xpll.dcon)",
-        f"let window = fb_first - {PERIOD_WINDOW!r}",
-        "meas tran dco_from when tank=0 rise=1 td=$&window",
-        f"meas tran dco_to when tank=0 rise={PERIOD_CYCLES + 1} td=$&window",
-        f"let dco_period = (dco_to - dco_from) / {PERIOD_CYCLES}",
-        "let first_offset = fb_first - ck_last",
+        f"meas tran first_after trig v(CLK_REF) val={level} rise=last targ v(xpll.fb) val={level} rise=1",
+        f"let source_ck = {main!r} + floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
+        "let first_offset = first_after",
         f"if first_offset > {period / 2!r}",
         f"  let first_offset = first_offset - {period!r}",
         "end",
+        "let tank = v(xpll.dcop) - v(xpll.dcon)",
+        f"meas tran first_lag trig tank val=0 rise=last targ v(xpll.fb) val={level} rise=1",
+        f"let window = fb_first - {PERIOD_WINDOW!r}",
+        f"meas tran dco_span trig tank val=0 rise=1 td=$&window targ tank val=0 rise={PERIOD_CYCLES + 1} td=$&window",
+        f"let dco_period = dco_span / {PERIOD_CYCLES}",
+        "",
+        "* detector pull at the target less that at the first edge",
         *(pull_lines(pull, "pull_first", "first_offset") if pull else ["let pull_first = 0.0"]),
         f"let pull = {pull_at(pull, balance_s + first_error_s) if pull else 0.0!r} - pull_first",
-        f"let target = fb_first + {DIVIDE} * dco_period - {balance_s!r} - {first_error_s!r} - buffer_delay + pull",
-        f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
-        f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
-        "print fb_first buffer_delay first_offset dco_period pull_first pull target shifted safe",
+        f"let source_edge = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r}",
+        f"let move = source_edge + {MOVE_AT!r}",
+        "let first_at = fb_first - first_lag - dco_period / 2",
+        "print fb_first first_offset first_lag dco_period pull_first pull move",
         "",
-        "* move the reference while it is high",
+        "* count the tank cycles up to the move, with the second half's code in force",
         "delete all",
-        "stop when time > $&safe",
+        "stop when time > $&move",
         "resume",
-        f"alter @vref[pulse] = [ 0 {vdd:.4g} $&shifted {edge!r} {edge!r} {period / 2 - edge!r} {period!r} ]",
+        "let tank_now = v(xpll.dcop) - v(xpll.dcon)",
+        "meas tran tank_span trig tank_now val=0 rise=1 td=$&first_at targ tank_now val=0 rise=last",
+        f"let late_at = source_edge + {LATE_FROM!r}",
+        "meas tran late_span trig tank_now val=0 rise=1 td=$&late_at targ tank_now val=0 rise=last",
+        "let late_cycles = floor(late_span / dco_period + 0.5)",
+        "let late_period = late_span / late_cycles",
+        "let counted = floor(tank_span / dco_period + 0.5)",
+        f"let to_placed = tank_span + ({DIVIDE} - counted) * late_period + pull",
+        f"let target = source_ck + first_after + to_placed - {balance_s!r} - {first_error_s!r}",
+        f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
+        "",
+        "* move the reference while the old and the new waveform are low",
+        "* The pulse goes to alter as a vector, since $&shifted keeps 6 digits, 1 ps at 200 ns.",
+        "let moved_pulse = vector(7) * 0",
+        *[f"let moved_pulse[{index}] = {value}" for index, value in
+          enumerate([f"{vdd:.4g}", "shifted", repr(edge), repr(edge), repr(period / 2 - edge), repr(period)], 1)],
+        f"let new_phase = move - shifted - floor((move - shifted) / {period!r}) * {period!r}",
+        "let moved = 0",
+        f"if new_phase > {period / 2 + edge!r}",
+        "  alter @vref[pulse] = moved_pulse",
+        "  let moved = 1",
+        "end",
+        "print late_cycles late_period counted to_placed target shifted new_phase moved",
         *early,
         "",
         f"wrdata {record}.txt v(CLK_REF) v(xpll.fb) v(xpll.dcop)-v(xpll.dcon)",
@@ -885,11 +916,22 @@ def placed_run(conditions, name, band, integral, balance_s, cycles, first_error_
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     body = placed_body(conditions.vdd, band, integral, edges, main, cycles, name, balance_s, first_error_s,
                        options=options, hold=hold, pull=pull)
-    spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
-                   minutes=minutes)
+    log = spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
+                         minutes=minutes)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    check_moved(log, name)
     return placed_records(conditions, name, balance_s), cpu
+
+
+def check_moved(log, name):
+    """BenchError unless the placed run's log shows the reference moved."""
+    found = spicebench.measures(log, ["moved", "first_offset", "new_phase"])
+    if found["moved"] != 1:
+        raise spicebench.BenchError(
+            f"run {name} left its reference unmoved: the new waveform is high {found['new_phase'] * 1e9:.3f} ns into "
+            f"its period at the move, since the first feedback edge came {found['first_offset'] * 1e12:.1f} ps "
+            f"after its reference edge")
 
 
 def held_levels(changes, names, times):

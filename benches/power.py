@@ -238,6 +238,7 @@ def power_run(conditions, band, integral, balance_s, name="power_loop", pull=Non
     log = spicebench.run(conditions, name, conditions.deck("lesca_pll power in lock", body, loopbench.DCO_LEAVES),
                          minutes=40)
     cpu = cpu_seconds() - before
+    loopbench.check_moved(log, name)
 
     # the record is written and read back, so that the lock rule sees what its tests see
     records = loopbench.placed_records(conditions, name, balance_s)

@@ -1,13 +1,15 @@
 # ============================================================================
 # test_looptwo.py  pass rule of the ten-cycle transistor run
 # ============================================================================
+import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from benches import bbpd, loop, looptwo, loopmeasure, spicebench
+from benches import bbpd, loop, looptwo, loopmeasure, spicebench, waveform
 from benches.loopmeasure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -391,11 +393,91 @@ def test_pull_lines_give_the_pull_of_the_table(tmp_path):
     assert [found[f"pull{index}"] for index in range(len(offsets))] == pytest.approx(expected, abs=1e-17)
 
 
-def test_placed_body_adds_the_pull_at_the_first_edge_offset():
-    args = (1.2, 14, 42.3, [1e-8], 3e-8, 10, "run", 2e-12, 20e-12)
-    text = loop.placed_body(*args, pull=PULL)
-    assert "let pull = 3.25e-12 - pull_first" in text
-    assert "let pull_first = 0.0" in loop.placed_body(*args)
+# ---------------------------------------------------------------- placement inside the run
+FIRST_CODE_AT, SECOND_CODE_AT = 40.6e-9, 45.6e-9
+
+
+def tank_phase(time, phase, first, second):
+    """Tank cycles at time: 3.2 GHz, then first from FIRST_CODE_AT and second from SECOND_CODE_AT on."""
+    return phase + 3.2e9 * time + (first - 3.2e9) * max(time - FIRST_CODE_AT, 0.0) + \
+        (second - first) * max(time - SECOND_CODE_AT, 0.0)
+
+
+def placement_run(folder, first_offset, lag=190e-12, first=3.2e9 - 1.2e6, second=3.2e9 - 3.6e6, pull=PULL):
+    """ngspice log of placed_body's control on stand-in waveforms: the reference source of the deck with
+    its rise crossing VDD/2 50 ps after 30 ns and every 10 ns, a tank whose code steps at FIRST_CODE_AT and
+    SECOND_CODE_AT, and a first feedback edge first_offset after the reference edge at 40 ns, lag after
+    a rising tank crossing. Returns the log, the first edge and the tank's phase at 0 s."""
+    vdd, main = 1.2, 30e-9
+    feedback = 40.05e-9 + first_offset
+    phase = 1000 - tank_phase(feedback - lag, 0.0, first, second)
+    body = loop.placed_body(vdd, 14, 42.3, [1e-8], main, 1, "run", 2e-12, 20e-12, pull=pull)
+    control = body[body.index(".control"):body.index(".endc") + len(".endc")].split("\n")
+    tank = (f"sin(2 * pi * ({phase!r} + 3.2e9 * time + {first - 3.2e9!r} * (time - {FIRST_CODE_AT!r}) * "
+            f"u(time - {FIRST_CODE_AT!r}) + {second - first!r} * (time - {SECOND_CODE_AT!r}) * "
+            f"u(time - {SECOND_CODE_AT!r})))")
+    lines = ["* placement on stand-in waveforms",
+             f"Vref CLK_REF 0 PULSE(0 {vdd} {main!r} 100p 100p 4.9n 10n)",
+             "Rref CLK_REF 0 1k",
+             "Xpll 0 stand_in",
+             ".subckt stand_in ground",
+             f"Btank dcop ground V = 0.5 * {tank}",
+             "Vdcon dcon ground 0",
+             f"Vfb fb ground PWL(0 0 {feedback - 10e-12!r} 0 {feedback + 10e-12!r} {vdd})",
+             "Rfb fb ground 1k",
+             ".ends",
+             *[line for line in control if not line.startswith("eprvcd")],
+             ".end"]
+    deck = folder / "placement.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set numdgt=10\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0, done.stderr
+    return done.stdout, feedback, phase
+
+
+def test_placement_counts_the_tank_through_both_code_steps(tmp_path):
+    log, feedback, phase = placement_run(tmp_path, 35e-12)
+    found = spicebench.measures(log, ["moved", "shifted", "counted", "first_offset", "first_lag", "pull"])
+    assert found["moved"] == 1
+    assert found["first_offset"] == pytest.approx(35e-12, abs=0.01e-12)
+    assert found["first_lag"] == pytest.approx(190e-12, abs=0.01e-12)
+
+    # pull 3.25 ps at the target offset of 22 ps less 4.875 ps at 35 ps
+    assert found["pull"] == pytest.approx(-1.625e-12, abs=0.001e-12)
+
+    # 32 tank cycles after the first edge's last crossing, at the stepped codes
+    crossing = brentq(lambda time: tank_phase(time, phase, 3.2e9 - 1.2e6, 3.2e9 - 3.6e6) - 1032, 45e-9, 55e-9, xtol=1e-18)
+    target = crossing + 190e-12 - 1.625e-12 - 2e-12 - 20e-12 - 50e-12
+    assert found["shifted"] == pytest.approx(target - 20e-9, abs=0.02e-12)
+
+    # the period before the first edge would place it 6.8 ps early
+    assert crossing - (feedback - 190e-12 + 32 / 3.2e9) == pytest.approx(6.8e-12, abs=0.1e-12)
+
+    # the source keeps one rising edge a period through the move
+    time, reference, _ = waveform.read_pairs(tmp_path / "run.txt", 3, MeasureError)[:3]
+    rises = loopmeasure.edges(time, reference, 0.6)
+    assert rises == pytest.approx([30.05e-9, 40.05e-9, found["shifted"] + 20.05e-9,
+                                  found["shifted"] + 30.05e-9], abs=0.01e-12)
+
+
+def test_placement_without_the_pull_adds_none(tmp_path):
+    log, _, _ = placement_run(tmp_path, 35e-12, pull=None)
+    assert spicebench.measures(log, ["pull"])["pull"] == 0
+
+
+def test_placement_that_would_lose_an_edge_leaves_the_reference(tmp_path):
+    # a first edge 2 ns ahead puts the new rise before the move
+    log, _, _ = placement_run(tmp_path, -2e-9)
+    found = spicebench.measures(log, ["moved", "first_offset"])
+    assert found["moved"] == 0
+    assert found["first_offset"] == pytest.approx(-2e-9, abs=0.01e-12)
+    with pytest.raises(spicebench.BenchError, match="unmoved"):
+        loop.check_moved(log, "run")
+    with pytest.raises(spicebench.BenchError, match="moved"):
+        loop.check_moved(log.replace("moved", "left"), "run")
+    loop.check_moved(log.replace("moved = 0", "moved = 1"), "run")
 
 
 # ---------------------------------------------------------------- fine codes of a placed run
