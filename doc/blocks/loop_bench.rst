@@ -135,17 +135,30 @@ edges at which the logic enables the DCO and starts gear 1 are taken from a run 
 logic alone before the transistor run.
 
 The run stops on the first feedback edge, and the 100 MHz source is moved so that the
-second feedback edge lands 20 ps after the balance point. That edge is expected 32 DCO
-periods after the first, with the period measured in the run over the 64 tank cycles
-before the first edge, and later by the detector's pull on the feedback edge. The detector
-loads its D input, so the feedback edge comes later the closer the clock sits to it. Four
-runs of the detector deck of step 2 give the feedback edge with the clock at the target
-error and with it 250 ps after or before the edge, and the placement adds the difference
-for the side on which the first edge fell (failure note on the placed edge moved by the
-detector's pull). The source is altered 2.5 ns after a rising edge, within the same
-run, with no second warm-up. The first feedback edge meets the reference before the move,
-and the detector's decision there moves the fine code before the placed edge. Its error is
-printed as transistor_unplaced_error_ps.
+second feedback edge lands 20 ps after the balance point. That edge is expected at the
+tank's 32nd rising crossing after the last one before the first edge, plus the divider's
+lag at the first edge and the change of the detector's pull between the two edges. The
+source is altered 8.5 ns after its rising edge next to the first feedback edge, within the
+same run and while the old and the new waveform are both low, so no reference edge is lost
+or doubled. By then the fine codes that the logic sets on that rising edge and on the fall
+after it drive the tank. The crossings up to the move are counted, and the five or so left
+are taken at the period measured from 6.5 ns after the rising edge on. A period taken
+before the first edge misses any step of the modulator in the placed interval, by about
+2 ps a unit (failure note on the placed edge at the first edge's offset). A first edge
+more than 1.5 ns ahead of its reference or 3.4 ns behind it would leave the new waveform
+high at the move, and the run then keeps its reference and the bench stops with an error.
+
+The detector loads its D input, so the feedback edge comes later the closer the clock sits
+ahead of it, by up to 13 ps at slow with the clock about 100 ps ahead (extracted core). The
+pull is a table over the offset t_fb - t_ck from the detector deck of step 2. It holds
+every run of the balance bisection, one run aimed at the target offset, and runs with the
+clock 250 ps after the edge and 85, 150, 200 and 250 ps before it, with runs less than
+0.5 ps apart averaged. The placement adds the table's pull at the target offset less its
+pull at the first edge's own offset (failure note on the placed edge moved by the
+detector's pull). The first feedback edge meets the reference before the move, and its
+error is printed as transistor_unplaced_error_ps. The decision on that edge is captured on
+the fall of the reference and selects the level on the next rising edge, so it reaches the
+fine code only after the placed edge.
 The run is judged on the cycle table that it writes (transistor_cycles.csv), by the rules
 below. The DCO cycles are counted on the tank's differential waveform between feedback
 edges, and the fine code of a cycle is the mean of the codes that the logic holds at a
