@@ -38,7 +38,8 @@ START_DELAY     = 1e-9
 FAST_PERIOD   = 2e-9
 FAST_FROM     = 6e-9
 DCO_WAIT      = 160e-9
-PLACE_AFTER   = 2.5e-9
+MOVE_AT       = 8.5e-9
+LATE_FROM     = 6.5e-9
 DIVIDE        = 32
 PERIOD_CYCLES = 64
 PERIOD_WINDOW = 21e-9
@@ -89,6 +90,8 @@ BBPD_RUNS     = 12
 BBPD_BRACKET  = 25e-12
 BBPD_WINDOW   = 5e-9
 PULL_FAR      = 250e-12
+PULL_LATE     = (85e-12, 150e-12, 200e-12)
+PULL_MERGE    = 0.5e-12
 
 PLL_PORTS = (["REFIN", "STB0", "STB90", "STB180", "STB270", "CLK_REF", "PD_EARLY"]
              + [f"S{k}" for k in range(8)] + [f"B{k}" for k in range(5)] + [f"F{k}" for k in range(64)]
@@ -570,6 +573,7 @@ def detector_run(conditions, name, reference_at):
 DETECTOR_NOMINAL = 0.1e-9 + STROBE_PERIOD / 2 + 7 * STROBE_PERIOD
 
 NOMINAL_OFFSETS = {}
+DETECTOR_POINTS = {}
 
 
 def nominal_offset(conditions, name):
@@ -600,6 +604,7 @@ def balance_point(conditions):
 
     centre = DETECTOR_NOMINAL + nominal_offset(conditions, "loop_bbpd_00")
     late_at, early_at, _ = bisect(early, centre - BBPD_BRACKET, centre + BBPD_BRACKET, BBPD_RUNS)
+    DETECTOR_POINTS[swing_key(conditions)] = [(offset, at + offset) for at, offset in offsets.items()]
 
     # mixedmeasure takes t_ck - t_d, positive when D leads
     return -balance_ps(-offsets[late_at], -offsets[early_at]) * 1e-12
@@ -610,20 +615,66 @@ def balance_point(conditions):
 # ============================================================================
 
 def feedback_pull(conditions, balance_s, first_error_s=FIRST_ERROR):
-    """How much later the feedback edge comes at first_error_s after the balance point than with
-    the reference PULL_FAR after it (early, a negative error) or before it (late), in s.
+    """The detector's pull on the feedback edge as a table over the offset t_fb - t_ck, in s.
 
     The detector loads its D input, so the feedback edge reaches VDD/2 later the closer the
-    clock is to it. The deck's strobe is a source, so any move of the feedback edge against the
-    reference edge is that pull.
+    clock is to it, and the strobe of the detector deck is a source, so any move of its
+    feedback edge against the reference source is that pull. pulls holds how much later the
+    edge comes than with the clock at the balance point, at each of the increasing offsets.
+    The table takes every run of the balance bisection at the corner, one run placed at the
+    target offset balance_s + first_error_s itself, where the pull is steepest, and runs with
+    the clock PULL_FAR after the edge and PULL_FAR and PULL_LATE before it. Runs less than
+    PULL_MERGE apart are averaged, since the bisection's last runs differ by a few fs.
     """
-    centre = DETECTOR_NOMINAL + nominal_offset(conditions, "loop_pull_probe")
-    edge = {}
-    for label, error in (("target", first_error_s), ("early", -PULL_FAR), ("late", PULL_FAR)):
-        reference_at = centre - balance_s - error
+    key = None if conditions is None else swing_key(conditions)
+    nominal = nominal_offset(conditions, "loop_pull_probe")
+    centre = DETECTOR_NOMINAL + nominal
+    points = [(nominal, centre)] + DETECTOR_POINTS.get(key, [])
+
+    # aim the target run with the pull that the bisection already shows
+    target = balance_s + first_error_s
+    offsets, edges = (np.array(values) for values in zip(*sorted(points)))
+    aims = [("target", float(np.interp(target, offsets, edges)) - target if offsets.size > 1 else centre - target),
+            ("early", centre - balance_s + PULL_FAR), ("late", centre - balance_s - PULL_FAR)]
+    aims += [(f"late{round(offset * 1e12)}", centre - balance_s - offset) for offset in PULL_LATE]
+    for label, reference_at in aims:
         _, offset = detector_run(conditions, f"loop_pull_{label}", reference_at)
-        edge[label] = reference_at + offset
-    return {"early": edge["target"] - edge["early"], "late": edge["target"] - edge["late"]}
+        points.append((offset, reference_at + offset))
+    return pull_table(points, balance_s)
+
+
+def pull_table(points, balance_s):
+    """(offset, edge) pairs of detector runs as the pull table of feedback_pull."""
+    merged = []
+    for offset, edge in sorted(points):
+        if merged and offset - merged[-1][0][0] < PULL_MERGE:
+            merged[-1].append((offset, edge))
+        else:
+            merged.append([(offset, edge)])
+    offsets = np.array([np.mean([offset for offset, _ in group]) for group in merged])
+    edges = np.array([np.mean([edge for _, edge in group]) for group in merged])
+    if offsets.size < 2 or not offsets[0] < balance_s < offsets[-1]:
+        raise spicebench.BenchError(f"the detector runs span offsets {offsets[0] * 1e12:.3f} to "
+                                    f"{offsets[-1] * 1e12:.3f} ps, not the balance point")
+    pulls = edges - np.interp(balance_s, offsets, edges)
+    return {"offsets": [float(value) for value in offsets], "pulls": [float(value) for value in pulls]}
+
+
+def pull_at(pull, offset):
+    """Pull in s at the offset t_fb - t_ck, held at the ends of the table."""
+    return float(np.interp(offset, pull["offsets"], pull["pulls"]))
+
+
+def pull_lines(pull, name, offset):
+    """Control lines that set the vector name to the pull at the vector offset, as pull_at gives it."""
+    offsets, pulls = pull["offsets"], pull["pulls"]
+    lines = [f"let {name} = {pulls[0]!r}"]
+    for index in range(len(offsets) - 1):
+        slope = (pulls[index + 1] - pulls[index]) / (offsets[index + 1] - offsets[index])
+        lines += [f"if {offset} > {offsets[index]!r}",
+                  f"  let {name} = {pulls[index]!r} + ({offset} - {offsets[index]!r}) * {slope!r}",
+                  "end"]
+    return lines + [f"if {offset} > {offsets[-1]!r}", f"  let {name} = {pulls[-1]!r}", "end"]
 
 
 def start_edges(conditions):
@@ -707,19 +758,23 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
                 library=COSIM, tmax=None, options="klu xtrtol=7", hold=None, pull=None):
     """Closed loop from a warm start, with the reference placed inside the run.
 
-    The run stops on the first feedback edge, and the 100 MHz source is moved so that the
-    second feedback edge lands first_error_s after the balance point. That edge is expected
-    32 DCO periods after the first, with the period measured over the 64 tank cycles before
-    the first edge, since the DCO need not run at exactly 3.2 GHz at the warm codes. The strobe
-    period right after the divider's release predicted a feedback period 5 ps short at typical,
-    so it is not used. The source is
-    altered 2.5 ns after a rising edge, while it is high before and after the move, so that
-    no edge is lost or doubled. With hold, the run ends hold cycles after the lock output
-    rises, or after cycles.
+    The run stops on the first feedback edge and moves the 100 MHz source so that the second
+    feedback edge lands first_error_s after the balance point. That edge is expected where the
+    tank's 32nd rising crossing after the first edge's last one comes, plus the divider's lag
+    at the first edge. The source is moved MOVE_AT after its rising edge next to the first
+    feedback edge, while it is low before and after the move, so that no edge is lost or
+    doubled. By then the codes that the logic set on that edge and on the fall after it
+    drive the tank, so the crossings up to the move are counted and only the few after it
+    are taken at the period measured from LATE_FROM on. The modulator can step the fine code
+    on every half cycle, and a period taken before the first edge misses such a step by about
+    2 ps a unit. Where the new waveform would be high at the move, the source is left alone
+    and the run prints moved = 0, which check_moved turns into an error.
 
-    pull (from feedback_pull) adds the detector's pull on the placed edge less that on the
-    first edge, taken on the side of the reference where the first edge fell, since the
-    divider's lag follows it.
+    pull (from feedback_pull) adds the detector's pull at the target offset less that at the
+    first edge's own offset, since the divider's lag follows the pull and the first edge may
+    fall anywhere near its reference.
+
+    With hold, the run ends hold cycles after the lock output rises, or after cycles.
 
     lesca_div16's output stage keeps its operating-point state until the strobe clocks its
     reset, and the operating point can leave the output high, so the run first waits for the
@@ -777,29 +832,57 @@ def placed_body(vdd, band, integral, edges, main, cycles, record, balance_s, fir
         f"stop when v(xpll.fb) > {level}",
         "resume",
         "",
-        "* first feedback edge, reference buffer delay and the DCO period just before the edge",
+        "* first feedback edge, its offset from the reference and the tank before it",
+        "* meas keeps 7 digits, 0.1 ps at 200 ns, so the placement adds up intervals measured as such.",
         f"meas tran fb_first when v(xpll.fb)={level} rise=1",
         f"meas tran ck_last when v(CLK_REF)={level} rise=last",
-        f"let buffer_delay = ck_last - {main!r} - floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
-        "let tank = v(xpll.dcop) - v(xpll.dcon)",
-        f"let window = fb_first - {PERIOD_WINDOW!r}",
-        "meas tran dco_from when tank=0 rise=1 td=$&window",
-        f"meas tran dco_to when tank=0 rise={PERIOD_CYCLES + 1} td=$&window",
-        f"let dco_period = (dco_to - dco_from) / {PERIOD_CYCLES}",
-        f"let pull = {pull['late'] if pull else 0.0!r}",
-        f"if fb_first - ck_last > {period / 2!r}",
-        f"  let pull = {pull['early'] if pull else 0.0!r}",
+        f"meas tran first_after trig v(CLK_REF) val={level} rise=last targ v(xpll.fb) val={level} rise=1",
+        f"let source_ck = {main!r} + floor((ck_last - {main!r}) / {period!r} + 0.5) * {period!r}",
+        "let first_offset = first_after",
+        f"if first_offset > {period / 2!r}",
+        f"  let first_offset = first_offset - {period!r}",
         "end",
-        f"let target = fb_first + {DIVIDE} * dco_period - {balance_s!r} - {first_error_s!r} - buffer_delay + pull",
-        f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
-        f"let safe = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r} + {PLACE_AFTER!r}",
-        "print fb_first buffer_delay dco_period pull target shifted safe",
+        "let tank = v(xpll.dcop) - v(xpll.dcon)",
+        f"meas tran first_lag trig tank val=0 rise=last targ v(xpll.fb) val={level} rise=1",
+        f"let window = fb_first - {PERIOD_WINDOW!r}",
+        f"meas tran dco_span trig tank val=0 rise=1 td=$&window targ tank val=0 rise={PERIOD_CYCLES + 1} td=$&window",
+        f"let dco_period = dco_span / {PERIOD_CYCLES}",
         "",
-        "* move the reference while it is high",
+        "* detector pull at the target less that at the first edge",
+        *(pull_lines(pull, "pull_first", "first_offset") if pull else ["let pull_first = 0.0"]),
+        f"let pull = {pull_at(pull, balance_s + first_error_s) if pull else 0.0!r} - pull_first",
+        f"let source_edge = {main!r} + floor((fb_first - {main!r}) / {period!r} + 0.5) * {period!r}",
+        f"let move = source_edge + {MOVE_AT!r}",
+        "let first_at = fb_first - first_lag - dco_period / 2",
+        "print fb_first first_offset first_lag dco_period pull_first pull move",
+        "",
+        "* count the tank cycles up to the move, with the second half's code in force",
         "delete all",
-        "stop when time > $&safe",
+        "stop when time > $&move",
         "resume",
-        f"alter @vref[pulse] = [ 0 {vdd:.4g} $&shifted {edge!r} {edge!r} {period / 2 - edge!r} {period!r} ]",
+        "let tank_now = v(xpll.dcop) - v(xpll.dcon)",
+        "meas tran tank_span trig tank_now val=0 rise=1 td=$&first_at targ tank_now val=0 rise=last",
+        f"let late_at = source_edge + {LATE_FROM!r}",
+        "meas tran late_span trig tank_now val=0 rise=1 td=$&late_at targ tank_now val=0 rise=last",
+        "let late_cycles = floor(late_span / dco_period + 0.5)",
+        "let late_period = late_span / late_cycles",
+        "let counted = floor(tank_span / dco_period + 0.5)",
+        f"let to_placed = tank_span + ({DIVIDE} - counted) * late_period + pull",
+        f"let target = source_ck + first_after + to_placed - {balance_s!r} - {first_error_s!r}",
+        f"let shifted = target - floor((target - {main!r}) / {period!r} + 0.5) * {period!r}",
+        "",
+        "* move the reference while the old and the new waveform are low",
+        "* The pulse goes to alter as a vector, since $&shifted keeps 6 digits, 1 ps at 200 ns.",
+        "let moved_pulse = vector(7) * 0",
+        *[f"let moved_pulse[{index}] = {value}" for index, value in
+          enumerate([f"{vdd:.4g}", "shifted", repr(edge), repr(edge), repr(period / 2 - edge), repr(period)], 1)],
+        f"let new_phase = move - shifted - floor((move - shifted) / {period!r}) * {period!r}",
+        "let moved = 0",
+        f"if new_phase > {period / 2 + edge!r}",
+        "  alter @vref[pulse] = moved_pulse",
+        "  let moved = 1",
+        "end",
+        "print late_cycles late_period counted to_placed target shifted new_phase moved",
         *early,
         "",
         f"wrdata {record}.txt v(CLK_REF) v(xpll.fb) v(xpll.dcop)-v(xpll.dcon)",
@@ -837,11 +920,22 @@ def placed_run(conditions, name, band, integral, balance_s, cycles, first_error_
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     body = placed_body(conditions.vdd, band, integral, edges, main, cycles, name, balance_s, first_error_s,
                        options=options, hold=hold, pull=pull)
-    spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
-                   minutes=minutes)
+    log = spicebench.run(conditions, name, conditions.deck("lesca_pll closed loop", body, DCO_LEAVES + ["lesca_pll"]),
+                         minutes=minutes)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    check_moved(log, name)
     return placed_records(conditions, name, balance_s), cpu
+
+
+def check_moved(log, name):
+    """BenchError unless the placed run's log shows the reference moved."""
+    found = spicebench.measures(log, ["moved", "first_offset", "new_phase"])
+    if found["moved"] != 1:
+        raise spicebench.BenchError(
+            f"run {name} left its reference unmoved: the new waveform is high {found['new_phase'] * 1e9:.3f} ns into "
+            f"its period at the move, since the first feedback edge came {found['first_offset'] * 1e12:.1f} ps "
+            f"after its reference edge")
 
 
 def held_levels(changes, names, times):
@@ -966,8 +1060,8 @@ def bench():
     band, integral = find_band(conditions)
     balance = balance_point(conditions)
     pull = feedback_pull(conditions, balance)
-    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps, pull "
-          f"{pull['early'] * 1e12:.3f} ps early and {pull['late'] * 1e12:.3f} ps late", file=sys.stderr)
+    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps, pull at the target "
+          f"{pull_at(pull, balance + FIRST_ERROR) * 1e12:.3f} ps", file=sys.stderr)
 
     # loop
     records, loop_cpu = placed_run(conditions, "loop_run", band, integral, balance, CYCLES, minutes=400,
