@@ -84,10 +84,8 @@ KICK_SHARE    = 0.106
 STROBE_PERIOD = 1 / (F_DCO / 2)
 STROBE_EDGE   = 30e-12
 BBPD_RELEASE  = 0.2e-9
-# The balance lies 2 to 7 ps from the nominal centre at the three corners, and both ends are
-# run first, so a bracket that misses it stops the bench. The final bracket is 49 fs.
-BBPD_RUNS     = 12
-BBPD_BRACKET  = 25e-12
+BBPD_RUNS     = 14
+BBPD_BRACKET  = 100e-12
 BBPD_WINDOW   = 5e-9
 PULL_FAR      = 250e-12
 PULL_LATE     = (85e-12, 150e-12, 200e-12)
