@@ -487,3 +487,18 @@ a row says the model.
        make lock-typ were run in a clean clone under /tmp/NewUser/Lesca with an empty HOME
        at commit 2827970: 625 passed and 1 xfailed, and the loop bench ran to its figures
        (locked 1, model_agreement 39.6% before the replay repair, 24.5 CPU minutes).
+   * - DR-40
+     - Tracking started at kp_track with the phase where gear 1's limit cycle left it, up to
+       5 ps off, and the phase then moved about 0.1 ps a cycle. At some fine-code positions
+       lock rose late: at cycle 270 in the settling run at slow on the extracted core
+       (locked 0), and up to 321 cycles after the first feedback edge in model warm starts
+       over one fine unit of positions.
+     - serious
+     - The tracking gear enters at half of KP_GEAR1 and halves its gain every 32 updates
+       down to KP_TRACK (lesca_ctrl datasheet, section 3.3).
+     - Logic bench cases warm_position_typ_19p32 and warm_position_fast_25p52, which the
+       branch patch gear_no_entry fails. make warm-positions, 432 model warm starts a
+       commit, worst lock rise 162 cycles after the first feedback edge against 321 without
+       the entry (lesca_ctrl datasheet, section 7.1). The settling run at slow on the
+       extracted core locks at cycle 141 (failure note on the slow loop on the extracted
+       core).

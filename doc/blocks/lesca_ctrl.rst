@@ -168,6 +168,15 @@ fixed shift after 32 updates left up to 0.36 units (see the failure note on the 
 of the whole transistor loop). A gear shorter than 17 updates has no window and keeps its
 integral at the shift.
 
+The tracking gear enters at half of KP_GEAR1 and halves its gain every 32 updates until it
+reaches KP_TRACK, so the entry lasts 96 updates at the reset values, and Ki follows as
+Kp >> KI_SHIFT. Gear 1's limit cycle leaves the phase up to about 5 ps from the balance
+point at the shift, and KP_TRACK alone moves it by about 0.1 ps a cycle, so at some fine-code
+positions the decisions stayed one-sided for some 60 cycles and the integral then
+overshot. Lock rose as late as 321 cycles after the first feedback edge in the model and at
+cycle 270 of the settling run at slow on the extracted core (section 7.1). The lock windows
+run from the shift, through the entry.
+
 The cycle counts of a cold start without a band move, with the first gear-1 window
 balanced, are given below. Each band move adds one preset of 295 cycles (2.95 us), and each
 further gear-1 window 33 cycles.
@@ -707,22 +716,44 @@ detector would place it, so that the index reads a steady 7 in lock.
 ------------------
 
 The whole transistor loop runs at most 300 cycles and must hold lock through its last 60,
-so the warm-start cases of the gear hand-over must raise lock within 240 cycles of the
-first feedback edge. Their results on the RTL before the hand-over (commit 1d77717) and on
-the present RTL are given below. Both ran the logic bench's model with the typical table.
+so the warm-start cases of the gear hand-over and the tracking entry must raise lock within
+240 cycles of the first feedback edge. Their results on the RTL before the hand-over
+(commit 1d77717), on the RTL of commit 8572fed with the tracking entry taken out by the
+branch patch gear_no_entry, and on that commit are given below. All ran the logic bench's
+model.
 
 .. table:: Lock rise after the first feedback edge, cycles
 
-   ===============================  ===================  ===============  ============
-   Case                             DCO at warm codes,   Commit 1d77717   Present RTL
+   ===============================  =====================  ===============  ==========  =======
+   Case                             DCO at warm codes,     Commit 1d77717   No entry    8572fed
                                     first error
-   ===============================  ===================  ===============  ============
-   warm_offset_up_0p5mhz            +0.5 MHz, 30 ps      288              162
-   warm_offset_down_0p5mhz          -0.5 MHz, 30 ps      352              129
-   warm_offset_down_0p5mhz_aligned  -0.5 MHz, 0 ps       352              129
-   warm_offset_up_1mhz              +1 MHz, 30 ps        not locked       162
-   warm_offset_down_1mhz            -1 MHz, 30 ps        416              226
-   ===============================  ===================  ===============  ============
+   ===============================  =====================  ===============  ==========  =======
+   warm_offset_up_0p5mhz            +0.5 MHz, 30 ps        288              193         129
+   warm_offset_down_0p5mhz          -0.5 MHz, 30 ps        352              193         129
+   warm_offset_down_0p5mhz_aligned  -0.5 MHz, 0 ps         352              226         162
+   warm_offset_up_1mhz              +1 MHz, 30 ps          not locked       162         162
+   warm_offset_down_1mhz            -1 MHz, 30 ps          416              226         162
+   warm_position_typ_19p32          code 19.32, 20 ps      not run          257         129
+   warm_position_fast_25p52         code 25.52, 20 ps      not run          321         129
+   ===============================  =====================  ===============  ==========  =======
+
+``make warm-positions`` runs 432 warm starts a record: on the typical, slow and fast tables,
+the balance point at 16 fractions of the unit below the best band's 3.2 GHz code, first
+errors of 20, 30 and 40 ps and the DCO 0, +0.1 and -0.1 MHz off at the warm codes. Its
+results are given below.
+
+.. table:: Warm starts over fine-code positions, lock rise after the first feedback edge
+
+   ===========  =========================================  =========================
+   Table        No entry (commit 8572fed, gear_no_entry)   Commit 8572fed
+   ===========  =========================================  =========================
+   typ          worst 257, 1 of 144 over 240               worst 162, none over 240
+   slow         worst 226, none over 240                   worst 162, none over 240
+   fast         worst 321, 4 of 144 over 240               worst 162, none over 240
+   ===========  =========================================  =========================
+
+With the entry the eight cold_phase cases lock at 12.23 to 12.24 us, against 12.23 to 12.88
+us without it, and preset_up_slow at 15.23 us against 15.87 us.
 
 The hand-over moves the lock times of the cold starts little. The eight cold_phase cases
 lock at 12.23 to 13.51 us against 11.90 to 13.82 us before, every other cold case without
@@ -778,6 +809,8 @@ The cases that fail for each patch are listed below.
                             shift
    gear_no_balance          Gear-1 hand-over on a       warm_offset_up_1mhz,                none
                             balanced window             warm_offset_down_1mhz
+   gear_no_entry            Tracking entry (run alone   warm_position_typ_19p32,            none
+                            at commit f6c59d2)          warm_position_fast_25p52
    band_search_reversed     Fault, band search          35 cases, every case that runs a    22 of 28
                             decision reversed           band search
    =======================  ==========================  ==================================  ===================

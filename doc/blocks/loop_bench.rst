@@ -287,9 +287,12 @@ At every corner the transistor run counts 32 DCO cycles a feedback period, its f
 has the correcting sign and lies within 15% of the chord gain, and its error crosses zero
 and ends 2.9 to 5.5 ps early. The settling run's lock output rises at cycle 109 at typ and
 fast and 173 at slow and stays high. Two margins are small. At typical the placed first
-error is 15.10 ps, 0.10 ps inside the window of 20 plus or minus 5 ps, since the decision on
-the unplaced first edge moves the fine code before the placed edge (pending
-loop_placement_margin). At fast the fall of 16.2 ps clears the 10.6 ps that the rule needs,
+error is 15.10 ps, 0.10 ps inside the window of 20 plus or minus 5 ps. The cause first given
+for it, a decision on the unplaced first edge that moves the fine code before the placed
+edge, does not hold, because the first code change comes on the second rising edge after
+that edge. The placement was later found to take the detector's pull at the wrong offset,
+which moved the placed edge by several ps at slow on the extracted core (failure note on the
+placed edge at the first edge's offset); that run was not repeated. At fast the fall of 16.2 ps clears the 10.6 ps that the rule needs,
 but the same run from a warm integral of 42.72 in place of 42.92, which the reads gave with
 the tail gate landed within 0.01 mV of its target, fell only 7.4 ps and failed (failure note
 on the fast transistor run lost with a closer gate landing, pending
