@@ -69,6 +69,17 @@ With the three benches at three corners and the power bench, this is about 80 CP
 run. The model, loop and power benches at typ gave every figure but cpu_s unchanged
 (``signoff sim`` at commit 219a05b against commit 4aa40b1).
 
+The settled swing's tail-gate search started 8 mV below its target and moved the .ic by
+the miss over a gain of 0.85, and took three short runs at every corner. On the extracted
+core the gate's mean sits 1.94, 1.53 and -0.35 mV from its .ic at slow, typ and fast and
+follows the .ic one to one (the three runs of each corner, loop and model benches at commit
+7c8894f), so the search now starts 1.6 mV below and takes the gain as 1.0 (commit 20160b0).
+The loop bench at slow and the model bench at typ then reached the gate in one run, against
+three, each within the 0.4 mV of the search, which saves about 17 CPU s a run in the loop,
+model and power benches and the fault's reruns, some 4 to 5 CPU minutes a CI run. The DCO
+reads move by the gate's landing, at most about 0.02 MHz, so the figures of those benches
+change in their last digits.
+
 4. Checked and not made
 =======================
 
@@ -98,6 +109,14 @@ run. The model, loop and power benches at typ gave every figure but cpu_s unchan
    Shorter startup bench                At slow the swing still grows over the last 30 ns (0.704 to
                                         0.707 V peak differential), so the final swing needs the
                                         whole run.
+   DCO wait of 140 ns                   On the placement of commit c7ffa10 and the logic of commit
+                                        f6c59d2 the loop bench passed at typ and slow, and failed at
+                                        fast on its fall rule, 9.73 ps against the 9.74 ps that it
+                                        needs, with the DCO 0.51 MHz above its read (signoff sim on
+                                        commit a99b12c with the wait edited).
+   Balance bisection over 25 ps in 12   The placement's pull table takes the bisection's runs, and
+   runs                                 its test aims the target run within 0.05 ps only with the
+                                        100 ps bracket, so the change was reverted (commit a99b12c).
    ===================================  ===============================================================
 
 The tolerance of the tail gate landing, the 140 ns wait and a truncation tolerance of 14 in
