@@ -504,7 +504,34 @@ commit db30183, with the schematic's from the whole CI run of commit 0455823.
    power.total_mw                19.24 / 19.25    –                –
    ============================  ===============  ===============  ===============
 
-The jitter is an estimate from simulated sensitivities and device noise. The loop locks on
-the extraction at typ and fast. At slow both of its runs fail, and the lock_corners row is
+The whole CI run of commit 3cf8045 has the tracking entry of lesca_ctrl (DR-40), the
+placement from the counted tank cycles with the detector's pull table, the transistor
+record with both half-cycle codes and the settled swing's new gate search. Its loop figures
+on the extraction are given below.
+
+.. table:: Loop figures on the extracted core, whole CI run of commit 3cf8045
+
+   ============================  ========  ========  ========
+   Figure                        typ       slow      fast
+   ============================  ========  ========  ========
+   loop.locked                   1         1         0
+   settle lock rise (cycle)      142       142       142
+   transistor first error (ps)   19.03     20.24     19.43
+   transistor fall (ps)          13.03     14.54     9.58
+   fall needed (ps)              9.52      9.01      9.71
+   DCO above its read (MHz)      0.408     0.140     0.527
+   loop.step_error_pct           14.1      6.2       20.0
+   model.lock_time_us            12.24     15.24     12.24
+   model.jitter_ps               0.505     0.445     0.565
+   model.spur_dbc                -52.3     -52.7     -52.7
+   model.bandwidth_mhz           3.23      3.21      3.68
+   power.total_mw                19.31     –         –
+   ============================  ========  ========  ========
+
+In that run the slow corner locks, and fast fails the fall rule of its transistor run by
+0.13 ps, with the error carried from 19.4 to -9.9 ps by a DCO 0.53 MHz above its read
+(pending loop_fast_fall). The jitter is an
+estimate from simulated sensitivities and device noise. In the run of commit db30183 the
+loop locked on the extraction at typ and fast. At slow both of its runs fail, and the lock_corners row is
 missed (failure note loop-slow-extracted). The band delays of the extraction come from the
 model bench with its fit 5 ns after the edge, and the schematic's from the earlier fit.

@@ -127,7 +127,10 @@ minimum (lesca_dco datasheet).
 5. Status
 =========
 
-Open. About 80 CPU s a CI run is saved, against the 900 s needed. The rest is in the
+Open. The whole CI run of commit 3cf8045 took 249.1 CPU minutes before its tests, on a
+machine where every unchanged run took some 45% more CPU than in the run of commit c63e937
+(pending ci_cpu_budget). About 80 CPU s a CI run was saved by the detector changes, against
+the 900 s needed. The rest is in the
 transistor runs of the loop and power benches, whose DCO wait follows from the logic's warm
 start. A warm start that leaves the bias and the DCO enabled would let both runs start on a
 settled tank, which shortens them by about a third (the 60 ns case above), but it changes
