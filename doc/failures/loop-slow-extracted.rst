@@ -76,5 +76,7 @@ record of half codes, and the truncated record fails its gain rule.
 Mended at commit be89cce with the placement of commit c7ffa10. The loop bench at slow on
 commit 20160b0, before the placement and record changes, gave a settling run that shifted
 gear at cycle 78 and locked at cycle 142 (settle_locked 1), with the transistor run's first
-error still at 12.93 ps. The whole CI run that closes this note is named in the lesca_dco
-datasheet, section 6.4.
+error still at 12.93 ps. In the whole CI run of commit 3cf8045 the slow corner locked: the
+settling run at cycle 142 and the transistor run with a first error of 20.24 ps and a gain of
+1.91 ps a unit (lesca_dco datasheet, section 6.4). The same run missed the fall rule at fast,
+which is listed as loop_fast_fall.
