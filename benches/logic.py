@@ -374,21 +374,27 @@ def verdict(case, rows):
     return reasons
 
 
+def case_rows(case, folder, model=None):
+    """Runs the model on one case and returns its cycle table; a failed or overlong run is a CaseError."""
+    output = Path(folder) / f"{case.name}.csv"
+    output.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(model_arguments(case, output, model), capture_output=True, text=True,
+                                timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise CaseError(f"model ran over {RUN_SECONDS} s") from None
+    if result.returncode != 0:
+        raise CaseError(f"model failed: {result.stderr.strip()}")
+    return read_rows(output)
+
+
 def run_case(path, folder, model=None):
     """Reads, runs and judges one case. Returns the case (None if unreadable) and its reasons."""
     try:
         case = read_case(path)
-        output = Path(folder) / f"{case.name}.csv"
-        output.unlink(missing_ok=True)
-        result = subprocess.run(model_arguments(case, output, model), capture_output=True, text=True,
-                                timeout=RUN_SECONDS)
-        if result.returncode != 0:
-            raise CaseError(f"model failed: {result.stderr.strip()}")
-        return case, verdict(case, read_rows(output))
+        return case, verdict(case, case_rows(case, folder, model))
     except CaseError as error:
         return None, [str(error)]
-    except subprocess.TimeoutExpired:
-        return None, [f"model ran over {RUN_SECONDS} s"]
 
 
 def bench(folder, cases=CASES):
@@ -417,9 +423,6 @@ def bench(folder, cases=CASES):
     return failures, flagged
 
 
-# ============================================================================
-# branch check, outside sign-off
-# ============================================================================
 # ============================================================================
 # warm starts over fine-code positions
 # ============================================================================
@@ -457,12 +460,10 @@ def positions(folder, model=MODEL):
         table = read_table(CASES / f"dco_{table_name}.params")
         rises = []
         for case in position_cases(table_name, table):
-            output = Path(folder) / f"{case.name}.csv"
-            result = subprocess.run(model_arguments(case, output, model), capture_output=True, text=True,
-                                    timeout=RUN_SECONDS)
-            if result.returncode != 0:
-                raise CaseError(f"{case.name}: model failed: {result.stderr.strip()}")
-            rise = rise_after_edge(read_rows(output))
+            try:
+                rise = rise_after_edge(case_rows(case, folder, model))
+            except CaseError as error:
+                raise CaseError(f"{case.name}: {error}") from None
             rises.append((math.inf if rise is None else rise, case.name))
         worst = max(rises)
         over = [name for rise, name in rises if rise > POSITION_RISE]
@@ -472,6 +473,9 @@ def positions(folder, model=MODEL):
     return late
 
 
+# ============================================================================
+# branch check, outside sign-off
+# ============================================================================
 def failing_cases(folder, model, cases=CASES):
     """Names of the cases that fail on the given model binary."""
     failed = []
