@@ -70,7 +70,7 @@ SWING_LATE    = 30e-9
 SETTLED_DIODE = 0.1e-3
 SETTLED_SWING = 0.003
 SWING_KICK    = 0.04
-SWING_RUNS    = 4
+SWING_RUNS    = 5
 TAIL_GATE     = "xpll.xdco.xtail.ng"
 TAIL_DIODE    = "xpll.xdco.xtail.nd"
 # The gate's mean under oscillation sits 1.5 to 1.9 mV above its .ic at typical and slow and
@@ -78,7 +78,12 @@ TAIL_DIODE    = "xpll.xdco.xtail.nd"
 GATE_JUMP     = 1.6e-3
 GATE_GAIN     = 1.0
 GATE_WITHIN   = 0.4e-3
+# First guess of the kick. The tank's first cycle then swings 7% above its later swing at fast
+# and 3% below at slow, and a read from 2 ns saw a fast DCO 0.22 MHz below its later frequency,
+# so the same runs scale the kick until the first two cycles swing within KICK_WITHIN of the window.
 KICK_SHARE    = 0.106
+KICK_WITHIN   = 0.01
+KICK_WINDOW   = 2 / F_DCO
 
 # ---------------------------------------------------------------- detector runs
 STROBE_PERIOD = 1 / (F_DCO / 2)
@@ -366,6 +371,12 @@ def swing_figures(time, differential, total, gate, diode, settle, until=None):
             "tail_diode": dcomeasure.cycle_mean(time, diode, differential, settle)}
 
 
+def start_amplitude(time, differential, window=KICK_WINDOW):
+    """Half the peak-to-peak tank difference over the first window of a run."""
+    inside = np.asarray(time) <= window
+    return dcomeasure.peak_swing(np.asarray(time)[inside], np.asarray(differential)[inside])
+
+
 def dco_run(conditions, name, band, units, stop, start, settle, halves=False):
     """One fixed-code DCO run: its swing figures after settle, and with halves those of each half of
     that window as well."""
@@ -375,6 +386,7 @@ def dco_run(conditions, name, band, units, stop, start, settle, halves=False):
     try:
         columns = waveform.read_pairs(conditions.folder / f"{name}.txt", 4, dcomeasure.MeasureError)
         figures = swing_figures(*columns, settle)
+        figures["start_amplitude"] = start_amplitude(*columns[:2])
         if halves:
             middle = 0.5 * (settle + columns[0][-1])
             figures["halves"] = (swing_figures(*columns, settle, middle), swing_figures(*columns, middle))
@@ -396,16 +408,16 @@ def settled_within(halves, diode_within=SETTLED_DIODE, swing_within=SETTLED_SWIN
 SWINGS = {}
 
 
-def swing_start(vdd, swing, gate):
+def swing_start(vdd, swing, gate, kick=KICK_SHARE):
     """.ic of a DCO run that starts on the settled swing.
 
     The .ic holds the tank nodes at DC, so the coil carries a current set by its series
-    resistance and the tank starts well above the differential step. KICK_SHARE of the
+    resistance and the tank starts well above the differential step. kick times the
     settled amplitude lands near it. The tail gate sits behind a 1.3 us filter and would
     not settle within the run, so it gets its own .ic, set below its target by the jump
     that the start of the oscillation couples onto it.
     """
-    half = 0.5 * KICK_SHARE * swing["amplitude"]
+    half = 0.5 * kick * swing["amplitude"]
     return {"xpll.dcop": swing["common_mode"] + half, "xpll.dcon": swing["common_mode"] - half, TAIL_GATE: gate}
 
 
@@ -426,6 +438,12 @@ def settled_swing(conditions):
     so the gate settles on the diode's mean under oscillation. The run starts from its DC point
     with the bypass open, and its gate keeps the DC diode voltage behind the 1.3 us filter, about
     2.5 mV higher at typical, which reads some 0.7 MHz low. Its gate is therefore not the target.
+
+    The short runs from the .ic then bring the gate's mean onto the diode's, and scale the kick by
+    the window's swing over that of the first two cycles, until both agree. The tank's swing settles
+    from the .ic with a time constant near 1.2 ns at fast, and its frequency follows the swing, so a
+    read from 2 ns of a tank that started 7% high sat 0.22 MHz below the frequency that the same
+    run held from 10 to 80 ns.
     """
     key = swing_key(conditions)
     if key in SWINGS:
@@ -440,21 +458,25 @@ def settled_swing(conditions):
         settled = dco_run(conditions, f"{name}_long", BAND_GUESS, 32, SWING_LONG, None, SWING_LATE)
     settled.pop("halves", None)
     target = settled["tail_diode"]
-    gate = target - GATE_JUMP
+    gate, kick = target - GATE_JUMP, KICK_SHARE
     for index in range(SWING_RUNS):
-        start = swing_start(conditions.vdd, settled, gate)
+        start = swing_start(conditions.vdd, settled, gate, kick)
         short = dco_run(conditions, f"loop_dco_b{BAND_GUESS}_f32_swing{index}", BAND_GUESS, 32, DCO_STOP, start,
                         DCO_SETTLE)
         miss = target - short["tail_gate"]
+        ratio = short["amplitude"] / short["start_amplitude"]
         print(f"swing {index}: tail gate .ic {gate:.5f} V, mean {short['tail_gate']:.5f} V against the diode's "
-              f"{target:.5f} V, {short['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
-        if abs(miss) <= GATE_WITHIN:
+              f"{target:.5f} V; kick {kick:.4f}, first cycles {short['start_amplitude']:.4f} V against "
+              f"{short['amplitude']:.4f} V; {short['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
+        if abs(miss) <= GATE_WITHIN and abs(ratio - 1) <= KICK_WITHIN:
             break
         gate += miss / GATE_GAIN
+        kick *= ratio
     else:
         raise spicebench.BenchError(f"{SWING_RUNS} runs did not bring the tail gate within "
-                                    f"{GATE_WITHIN * 1e3:.1f} mV of its settled mean")
-    swing = dict(settled, start=start, gate_offset=settled["tail_gate"] - target,
+                                    f"{GATE_WITHIN * 1e3:.1f} mV of its settled mean and the first cycles' "
+                                    f"swing within {KICK_WITHIN:.0%} of the window's")
+    swing = dict(settled, start=start, kick=kick, gate_offset=settled["tail_gate"] - target,
                  reads={(BAND_GUESS, 32): short["frequency"]})
     SWINGS[key] = swing
     return swing

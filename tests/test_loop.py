@@ -378,6 +378,69 @@ def test_swing_start_sits_on_the_settled_common_mode():
 
 
 # ---------------------------------------------------------------- settled swing
+def test_start_amplitude_reads_the_first_cycles_alone():
+    bench = loop_bench()
+    time = np.linspace(0.0, 4.5e-9, 20001)
+    swing = np.where(time < 1e-9, 1.03, 0.96) * np.sin(2 * np.pi * 3.2e9 * time)
+    assert bench.start_amplitude(time, swing) == pytest.approx(1.03, rel=1e-3)
+    assert bench.start_amplitude(time, 0.5 * swing) == pytest.approx(0.515, rel=1e-3)
+
+
+class FakeTank:
+    """Short runs of a tank whose first cycles swing share times the kick over KICK_SHARE and whose
+    gate mean sits jump above its .ic; the window swings 0.96 V."""
+
+    def __init__(self, bench, share, jump=1.6e-3, diode=0.5322):
+        self.bench, self.share, self.jump, self.diode, self.kicks = bench, share, jump, diode, []
+
+    def __call__(self, conditions, name, band, units, stop, start, settle, halves=False):
+        if start is None:
+            figures = {"amplitude": 0.97, "common_mode": 1.24, "tail_diode": self.diode, "tail_gate": 0.534,
+                       "frequency": 3.2e9, "start_amplitude": 0.1}
+            if halves:
+                figures["halves"] = (dict(figures), dict(figures))
+            return figures
+        kick = (start["xpll.dcop"] - start["xpll.dcon"]) / 0.97
+        self.kicks.append(kick)
+        return {"amplitude": 0.96, "common_mode": 1.24, "tail_diode": self.diode, "frequency": 3.2e9,
+                "tail_gate": start[self.bench.TAIL_GATE] + self.jump,
+                "start_amplitude": 0.96 * self.share * kick / self.bench.KICK_SHARE}
+
+
+class Corner:
+    vdd, corner = 1.2, "typ"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+@pytest.mark.parametrize("share", [1.07, 0.97])
+def test_settled_swing_scales_the_kick_onto_the_window_swing(monkeypatch, tmp_path, share):
+    bench = loop_bench()
+    tank = FakeTank(bench, share)
+    monkeypatch.setattr(bench, "dco_run", tank)
+    swing = bench.settled_swing(Corner(tmp_path))
+    # a first cycle 7% high needs a smaller kick, one 3% low a larger one
+    assert swing["kick"] == pytest.approx(bench.KICK_SHARE / share, rel=bench.KICK_WITHIN)
+    assert (tank.kicks[1] < tank.kicks[0]) == (share > 1)
+    assert len(tank.kicks) == 2
+
+
+def test_settled_swing_fails_when_the_kick_never_lands(monkeypatch, tmp_path):
+    bench = loop_bench()
+
+    class Stubborn(FakeTank):
+        def __call__(self, *args, **kwargs):
+            figures = super().__call__(*args, **kwargs)
+            if "start_amplitude" in figures and args[5] is not None:
+                figures["start_amplitude"] = 1.1 * figures["amplitude"]
+            return figures
+
+    monkeypatch.setattr(bench, "dco_run", Stubborn(bench, 1.0))
+    with pytest.raises(bench.spicebench.BenchError, match="first cycles"):
+        bench.settled_swing(Corner(tmp_path))
+
+
 def tank_record(amplitude, diode, stop=18e-9, frequency=3.2e9, points=60):
     """Tank difference, common sum, tail gate and tail diode, each amplitude and diode a function of time."""
     time = np.linspace(0.0, stop, int(stop * frequency * points) + 1)
