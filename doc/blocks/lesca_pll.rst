@@ -92,8 +92,9 @@ steps below at the corner of the run, with no result shared with other benches.
 1. An 18 ns run of lesca_pll at band 16 and fine 32, read from 12 ns, gives the settled
    swing, common mode and the tail diode's mean voltage, on which the tail's one-shot
    settles the gate in the product. It is made again for 40 ns where the two halves of its
-   window disagree (loop bench section 2). Up to four 4.5 ns runs then find the tail gate
-   .ic that starts later runs within 0.4 mV of that voltage.
+   window disagree (loop bench section 2). Up to five 4.5 ns runs then find the tail gate
+   .ic that starts later runs within 0.4 mV of that voltage, and the tank's step whose first
+   two cycles swing within 1% of the read window's swing.
 2. Fixed-code runs of 4.5 ns on the settled swing, read from 2 ns, take both fine ends of up
    to four bands and find the band whose fine range holds 3.2 GHz between units 4 and 60.
    The integral from the chord between the fine ends is corrected by one more read at its

@@ -94,16 +94,22 @@ over the last 10 ns, when the tail diode's mean moves by more than 0.1 mV or the
 more than 0.3%. The plain kick starts the coil near its settled current, and in 40 ns runs
 at typ, slow and fast the diode's mean and the swing were within 0.02 mV and 0.1% of their
 30 to 40 ns values from 12 ns on (model bench runs at commit 984fd05, schematic). Later runs
-start with a differential step of 0.106 times its amplitude about its common mode, and with
-a tail gate .ic that brings the gate's mean within 0.4 mV of the tail diode's mean (up to
-four short runs, since at fast process, 1.14 V and 125 C the third run still missed by
-0.41 mV). The first .ic is 8 mV below the diode's mean, and each further run moves
-it by the miss over 0.85. The start of the oscillation moves the gate by 1.6, 2.0 and -0.35
-mV at typ, slow and fast, so a first .ic 1.5 mV below the mean with a gain of 1.0 lands
-within 0.01 mV in one or two runs. That setting was tried to save CPU and dropped, because
-the warm integral at fast moved from 42.90 to 42.72, within the 0.4 mV tolerance, and the
-fast transistor run then failed its fall rule (failure note on the fast transistor run lost
-with a closer gate landing).
+start with a differential step about the common mode and a tail gate .ic, both set by up to
+five short runs at band 16 and fine 32. The runs bring the gate's mean within 0.4 mV of the
+tail diode's mean, and the swing of the first two tank cycles within 1% of the swing over the
+read window. The first .ic of the gate is 1.6 mV below the diode's mean, and each further run
+moves it by the miss. The start of the oscillation moves the gate by 1.6, 2.0 and -0.35 mV
+at typ, slow and fast. The first step is 0.106 times the settled amplitude, and each further
+run scales it by the window's swing over the first cycles' swing. With 0.106 at every corner
+the first cycle swung 7% above the settled swing at fast, 4% above at typ and 2 to 3% below
+at slow. Since the frequency follows the swing, the fast read from 2 ns sat 0.22 MHz below
+the frequency that the same codes held from 10 to 80 ns. That left the warm integral 0.3
+unit low and failed the fast transistor run (failure note on the DCO reads taken inside the
+swing's settling). The gate's landing alone moves the warm integral by up to about 0.18
+unit within its tolerance (failure note on the fast transistor run lost with a closer gate
+landing). In the loop bench at commit 19c71db (signoff sim, extracted core) the runs took
+three short runs at typ and two at slow and fast, with steps of 0.1003, 0.1039 and 0.0985
+times the settled amplitude.
 
 The tail gate sits behind a 1.3 us filter. In the product the tail's one-shot closes the
 bypass across that filter for about 0.17 us after the enable, so the gate settles on the
@@ -128,9 +134,10 @@ schematic) the frequency was within 0.02 MHz of its final value from 140 ns afte
 enable on. A wait of 140 ns was tried to save CPU (commit bc58127). It left the DCO 0.49
 and 0.51 MHz above the frequency of its warm integral before the first feedback edge at
 typ and slow, against 0.42 and 0.07 MHz with 160 ns, and the agreement figure at slow rose
-from 28.4% to 33.8%, so the wait stays at 160 ns. A start on the settled swing with a 60 ns
-wait passed at typ but moved the transistor figures, and it needs the enables held by the
-deck rather than the logic (failure note on CI close to its CPU limit). The 100 MHz reference then runs from the edge that starts gear 1. The
+from 28.4% to 33.8%, so the wait stays at 160 ns. A start on the settled swing with the
+enables held by the deck, in place of the logic, passed at typ with a 60 ns wait but moved
+the transistor figures. Made again at three corners with a 110 ns wait, it placed the slow
+first error at 14.57 ps and saved little CPU (failure note on CI close to its CPU limit). The 100 MHz reference then runs from the edge that starts gear 1. The
 edges at which the logic enables the DCO and starts gear 1 are taken from a run of the
 logic alone before the transistor run.
 

@@ -78,7 +78,11 @@ The loop bench at slow and the model bench at typ then reached the gate in one r
 three, each within the 0.4 mV of the search, which saves about 17 CPU s a run in the loop,
 model and power benches and the fault's reruns, some 4 to 5 CPU minutes a CI run. The DCO
 reads move by the gate's landing, at most about 0.02 MHz, so the figures of those benches
-change in their last digits.
+change in their last digits. With this search the fast read moved by 0.17 MHz, and the
+whole CI run of commit 3cf8045 failed the fast transistor run. The cause was the reads'
+window inside the swing's settling from its .ic, and the search now also scales the .ic's
+step, which takes one more short run at typ (failure note on the DCO reads taken inside the
+swing's settling).
 
 4. Checked and not made
 =======================
@@ -100,6 +104,17 @@ change in their last digits.
                                         2.41 ps and 0.31 MHz with the 160 ns wait, and simulates 207 ns
                                         in place of 307 ns. The figures move and the enables no longer
                                         come from the logic, so it is not made.
+   The same start at three corners,     Tried again on the kick of commit 19c71db (signoff sim of bench
+   with 40 and 110 ns waits             loop, extracted core, one corner a run, three at a time). With
+                                        40 ns the bank had not settled from the band 16 that the logic
+                                        sets first: the DCO ran 1.03 MHz low at typ and 0.73 MHz low at
+                                        slow, and the slow first error was 14.9 ps, outside the placed
+                                        window. With 110 ns typ and fast passed (DCO 0.01 and 0.25 MHz
+                                        above 3.2 GHz), and slow placed its first error at 14.57 ps and
+                                        failed. Its transistor runs took 946, 913 and 1037 CPU s
+                                        against 1108, 935 and 1044 s from rest, since the held tank
+                                        swings from the first ns where the old start's tank is off for
+                                        its first 22 ns, so it is not made.
    Looser truncation tolerance for      ngspice refuses ``option`` after a stop (option used in invalid
    the wait alone                       context), and the resumed run ends there.
    KLU on the detector decks            4.60 against 4.55 CPU s for a bisection run and 8.69 against

@@ -45,3 +45,12 @@ warm codes are those of the earlier bench. The settled swing is still taken from
 dependence of the fast transistor run on the warm integral within the reads' own tolerance
 is listed on signoff/pending (loop_warm_integral_margin) until the warm start matches the
 DCO of the closed loop.
+
+4. Later
+========
+
+Commit 20160b0 set the first .ic 1.6 mV below the diode's mean with a gain of 1.0 again, to
+save CPU, and the whole CI run of commit 3cf8045 then failed the fast transistor run's fall
+rule in the same way. The remaining offset between the reads and the closed loop was then
+found: the reads from 2 ns sat inside the settling of the swing from its .ic, up to 0.22 MHz
+low at fast (failure note on the DCO reads taken inside the swing's settling).
