@@ -502,3 +502,20 @@ a row says the model.
        the entry (lesca_ctrl datasheet, section 7.1). The settling run at slow on the
        extracted core locks at cycle 141 (failure note on the slow loop on the extracted
        core).
+   * - DR-41
+     - The loop bench read the DCO from 2 ns after a fixed share of the settled swing started
+       the tank, while the swing still settled from that start. At fast the read sat 0.22 MHz
+       below the frequency that the same codes held from 10 to 80 ns, the warm integral was
+       0.3 unit low, and the ten-cycle transistor run drifted past the balance point and
+       missed its fall rule, so lock_corners failed at fast.
+     - serious
+     - The settled swing's short runs scale the tank's starting step by the read window's
+       swing over that of the first two cycles, until the two agree within 1%, while they
+       land the tail gate (loop bench datasheet, section 2). The pass rule of the transistor
+       run is unchanged.
+     - tests/test_loop.py (the first cycles' swing of a known record, the step scaled down
+       for a first cycle 7% high and up for one 3% low, and a step that never lands, which
+       must fail). The loop bench at each corner at commit 19c71db: falls of 16.23, 16.30
+       and 13.60 ps against 9.41, 9.03 and 9.74 ps needed (failure note on the DCO reads
+       taken inside the swing's settling). The whole CI run of commit
+       7f83c28: loop.locked 1 at every corner, with the same falls.

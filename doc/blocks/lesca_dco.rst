@@ -529,8 +529,34 @@ on the extraction are given below.
    ============================  ========  ========  ========
 
 In that run the slow corner locks, and fast fails the fall rule of its transistor run by
-0.13 ps, with the error carried from 19.4 to -9.9 ps by a DCO 0.53 MHz above its read
-(pending loop_fast_fall). The jitter is an
+0.13 ps, with the error carried from 19.4 to -9.9 ps by a DCO 0.53 MHz above its read. The
+reads from 2 ns sat inside the settling of the swing from its .ic (failure note on the DCO
+reads taken inside the swing's settling), and the settled swing's runs now also scale the
+tank's starting step. The whole CI run of commit 7f83c28 has that change, and its loop
+figures on the extraction are given below.
+
+.. table:: Loop figures on the extracted core, whole CI run of commit 7f83c28
+
+   ============================  ========  ========  ========
+   Figure                        typ       slow      fast
+   ============================  ========  ========  ========
+   loop.locked                   1         1         1
+   settle lock rise (cycle)      142       142       142
+   warm integral (units)         10.93     25.93     49.69
+   transistor first error (ps)   18.82     20.19     19.49
+   transistor fall (ps)          16.23     16.30     13.60
+   fall needed (ps)              9.41      9.03      9.74
+   DCO above 3.2 GHz (MHz)       0.061     0.140     0.361
+   loop.step_error_pct           12.1      4.6       19.4
+   model.lock_time_us            12.24     15.24     12.24
+   model.jitter_ps               0.504     0.445     0.566
+   model.spur_dbc                -52.3     -52.7     -52.5
+   model.bandwidth_mhz           3.43      3.23      3.72
+   power.total_mw                19.31     –         –
+   ============================  ========  ========  ========
+
+The DCO figure is the transistor run's frequency over the 64 tank cycles before its first
+feedback edge, with the fine code that the modulator holds there. The jitter is an
 estimate from simulated sensitivities and device noise. In the run of commit db30183 the
 loop locked on the extraction at typ and fast. At slow both of its runs fail, and the lock_corners row is
 missed (failure note loop-slow-extracted). The band delays of the extraction come from the

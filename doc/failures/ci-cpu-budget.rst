@@ -143,10 +143,14 @@ minimum (lesca_dco datasheet).
 =========
 
 Open. The whole CI run of commit 3cf8045 took 249.1 CPU minutes before its tests, on a
-machine where every unchanged run took some 45% more CPU than in the run of commit c63e937
-(pending ci_cpu_budget). About 80 CPU s a CI run was saved by the detector changes, against
-the 900 s needed. The rest is in the
-transistor runs of the loop and power benches, whose DCO wait follows from the logic's warm
-start. A warm start that leaves the bias and the DCO enabled would let both runs start on a
-settled tank, which shortens them by about a third (the 60 ns case above), but it changes
-lesca_ctrl and re-judges the transistor figures.
+machine where every unchanged run took some 45% more CPU than in the run of commit c63e937.
+The whole CI run of commit 7f83c28 passed and took 209.9 CPU minutes in all, tests included,
+with its transistor runs some 28% slower than in the run of commit c63e937 (pending
+ci_cpu_budget). About 80 CPU s a CI run was saved by the detector changes and one or two
+short runs a bench and corner by the gate search, and the new step search adds one short run
+at typ. The rest is in the transistor runs of the loop and power benches, whose DCO wait
+follows from the logic's warm start and the tail's one-shot. The start on the settled swing
+with the enables held by the deck, tried at typ with 60 ns and at three corners with 40 and
+110 ns, did not keep the placement at slow and saved little at 110 ns. A warm start that
+leaves the bias and the DCO enabled, or a shorter one-shot of the tail, would change
+lesca_ctrl or lesca_dco_tail and re-judge the transistor figures, and neither is made.

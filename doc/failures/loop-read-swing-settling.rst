@@ -54,3 +54,5 @@ extracted core, one corner a run) the kicks came to 0.1003, 0.1039 and 0.0985 at
 and fast. The fast warm integral rose from 49.47 to 49.69. The transistor run passed at
 every corner, with falls of 16.23, 16.30 and 13.60 ps against 9.41, 9.03 and 9.74 ps needed,
 and the DCO 0.061, 0.140 and 0.361 MHz above 3.2 GHz before its first feedback edge.
+The whole CI run of commit 7f83c28 (clean clone, empty HOME) gave the same figures, with
+loop.locked 1 and the settling run's lock rise at cycle 142 at every corner, and passed.

@@ -43,12 +43,12 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit 3cf8045 (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
-lesca_dco_core's extraction in every bench that includes it. That run failed: lock_corners
-is missed at fast, where the ten-cycle transistor run's fall rule is missed by 0.13 ps
-(pending loop_fast_fall), and its CPU was over the budget of 180 minutes (pending
-ci_cpu_budget). Transistor figures marked extracted have lesca_dco_core from its extracted
-layout and the other blocks on their schematics. Model figures are estimates from simulated
+CI run of commit 7f83c28 (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
+lesca_dco_core's extraction in every bench that includes it. That run passed (lesca.toml
+SIGNOFF OPEN on the pending rows alone, lesca_dco_core.toml SIGNOFF PASS, 827 tests passed
+and 1 listed miss) in 41.3 minutes of wall time, and took 209.9 CPU minutes against the
+budget of 180 (pending ci_cpu_budget). Transistor figures marked extracted have
+lesca_dco_core from its extracted layout and the other blocks on their schematics. Model figures are estimates from simulated
 device noise and sensitivities. Rows not met or not built are listed in `signoff/pending`,
 which CI prints. The drawn core's own configuration, signoff/lesca_dco_core.toml, is run in
 the same CI.
@@ -59,13 +59,13 @@ the same CI.
 | coverage_high | ≥ 3.28 GHz | 3.452 | 3.349 | 3.552 | extracted |
 | band_overlap | ≥ 0.1 MHz | 17.5 | 11.5 | 23.6 | extracted |
 | bank_q | ≥ 40 | 192 | 131 | 246 | extracted (capacitance only) |
-| lock_typical, lock_corners | ≥ 1 | 1 | 1 | 0 (missed) | extracted, with a behavioural settling run |
-| model_agreement | ≤ 20 % | 14.1 | 6.2 | 20.0 (19.96) | model and extracted |
+| lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | extracted, with a behavioural settling run |
+| model_agreement | ≤ 20 % | 12.1 | 4.6 | 19.4 | model and extracted |
 | power | ≤ 40 mW | 19.3 | – | – | extracted in lock, logic from synthesis |
 | lock_time | ≤ 20 us | 12.2 | 15.2 | 12.2 | model, worse of noiseless and noisy starts |
-| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.505 | 0.445 | 0.565 | model, estimate, worst of 16 fine positions |
-| reference_spur | ≤ -40 dBc | -52.3 | -52.7 | -52.7 | model, with the half-step line at its bound |
-| bandwidth | 1 to 4 MHz | 3.23 | 3.21 | 3.68 | model |
+| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.504 | 0.445 | 0.566 | model, estimate, worst of 16 fine positions |
+| reference_spur | ≤ -40 dBc | -52.3 | -52.7 | -52.5 | model, with the half-step line at its bound |
+| bandwidth | 1 to 4 MHz | 3.43 | 3.23 | 3.72 | model |
 | quadrature | ≤ 2 deg | 4.15 | 4.61 | 3.81 | schematic, 30 samples a corner, one instance a matched device, pending |
 | logic_bench | 0 | 0 | – | – | model with the Verilated logic |
 | calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
@@ -94,7 +94,7 @@ cycles. The transistor run is the whole lesca_pll on transistors with the logic 
 d_cosim, for ten reference cycles after a placed first error of 20 ps. locked is 1 only
 when both pass (loop bench datasheet section). The whole transistor loop of up to 300
 cycles runs outside CI (`make loop-whole`). On the extracted core the placed first error is
-19.03, 20.24 and 19.43 ps at typ, slow and fast against its window of 15 to 25 ps, and the
+18.82, 20.19 and 19.49 ps at typ, slow and fast against its window of 15 to 25 ps, and the
 settling run's lock rises at cycle 142 at every corner.
 
 The divider_speed figures come from a bisection in six steps, which resolves 109 MHz and
