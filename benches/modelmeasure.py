@@ -4,6 +4,7 @@
 """Tank fit, parameter file, model records, lock time, transfer and bandwidth."""
 
 import csv
+import io
 import math
 import re
 from pathlib import Path
@@ -227,6 +228,46 @@ def read_record(path):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"model record {path} does not exist")
+    data = fast_rows(path)
+    if data is None:
+        data = checked_rows(path)
+    record = {name: data[:, column] for column, name in enumerate(COLUMNS)}
+    if np.any(np.diff(record["time_s"]) <= 0):
+        raise BenchError(f"{path}: time_s does not increase")
+    if not np.all(np.isin(record["locked"], (0, 1))):
+        raise BenchError(f"{path}: locked holds a value other than 0 and 1")
+    return record
+
+
+def fast_rows(path):
+    """The rows of a well-formed record through NumPy's parser, or None for checked_rows to read and judge.
+
+    A record of 200000 rows takes about 2 s field by field, longer than the model run that
+    wrote it, so a clean record is read whole. Only digits, signs, points, exponents, commas
+    and line ends pass, and only an empty field between two commas reads as NaN, so a nan,
+    an inf, a blank last field or a NaN outside the blank columns sends the record to
+    checked_rows.
+    """
+    header, _, body = path.read_text().partition("\n")
+    if tuple(word.strip() for word in header.split(",")) != COLUMNS or not body.strip():
+        return None
+    if re.search(r"[^0-9eE.+\-,\n]|,\n|,$", body):
+        return None
+    try:
+        data = np.loadtxt(io.StringIO(body.replace(",,", ",nan,").replace(",,", ",nan,")), delimiter=",",
+                          ndmin=2)
+    except ValueError:
+        return None
+    if data.shape[1] != len(COLUMNS):
+        return None
+    blank = np.array([name in BLANK for name in COLUMNS])
+    if np.any(np.isnan(data[:, ~blank])):
+        return None
+    return data
+
+
+def checked_rows(path):
+    """The rows of a record read field by field, with the line and column of the first bad field."""
     with path.open(newline="") as handle:
         rows = list(csv.reader(handle))
     if not rows or tuple(word.strip() for word in rows[0]) != COLUMNS:
@@ -248,12 +289,7 @@ def read_record(path):
                 raise BenchError(f"{path} line {number}: {COLUMNS[column]} is {word!r}") from None
             if not math.isfinite(data[number - 2, column]):
                 raise BenchError(f"{path} line {number}: {COLUMNS[column]} is not finite")
-    record = {name: data[:, column] for column, name in enumerate(COLUMNS)}
-    if np.any(np.diff(record["time_s"]) <= 0):
-        raise BenchError(f"{path}: time_s does not increase")
-    if not np.all(np.isin(record["locked"], (0, 1))):
-        raise BenchError(f"{path}: locked holds a value other than 0 and 1")
-    return record
+    return data
 
 
 def lock_time(record, window=LOCK_WINDOW):

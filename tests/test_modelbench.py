@@ -116,6 +116,27 @@ def test_a_damaged_record_fails(tmp_path, change, message):
         modelmeasure.read_record(path)
 
 
+def test_whole_record_parse_agrees_with_the_field_by_field_one(tmp_path):
+    path = copy_case(tmp_path, "model_lock.csv")
+    fast = modelmeasure.fast_rows(path)
+    assert fast is not None
+    assert np.array_equal(fast, modelmeasure.checked_rows(path), equal_nan=True)
+    assert np.isnan(fast[:, modelmeasure.COLUMNS.index("error_s")]).any()
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: set_field(lines, 4, "error_s", "nan"),
+    lambda lines: set_field(lines, 4, "output_s", "inf"),
+    lambda lines: set_field(lines, 4, "gear", ""),
+    lambda lines: set_field(lines, 4, "state", ""),
+    lambda lines: set_field(lines, 4, "band", "fifteen"),
+    lambda lines: lines[:5] + [lines[5] + ",7"] + lines[6:],
+    lambda lines: lines[:1],
+])
+def test_a_damaged_record_goes_to_the_field_by_field_parse(tmp_path, change):
+    assert modelmeasure.fast_rows(copy_case(tmp_path, "model_lock.csv", change)) is None
+
+
 # ============================================================================
 # jitter transfer and bandwidth
 # ============================================================================
