@@ -37,6 +37,10 @@ WINDOW_AGREE = 1 / (50 * loopbench.F_DCO)
 # the 60 ns saved are about 200 CPU s.
 DCO_WAIT     = 100e-9
 
+# Power needs lock, not a measured first error, so the bench runs no balance bisection and
+# places the reference after a zero offset at the detector's pins.
+PLACED_FROM  = 0.0
+
 # one band step, as in the transistor run's period rule
 PERIOD_LIMIT = loopmeasure.BAND_STEP_HZ / loopbench.F_DCO / loopbench.F_REF
 
@@ -112,14 +116,14 @@ def split_supplies(ports, body):
     return lines
 
 
-def power_body(vdd, band, integral, edges, main, balance_s, record, pull=None):
+def power_body(vdd, band, integral, edges, main, record):
     """The loop bench's transistor run with lesca_pll placed flat, one supply path a block, and the
     power of each block averaged over the first CYCLES feedback periods from the placed edge."""
     ports, body = pll_lines()
     flat = split_supplies(ports, body)
     groups = sorted(set(GROUPS.values()))
-    deck = loopbench.placed_body(vdd, band, integral, edges, main, CYCLES, record, balance_s, looptwo.FIRST_ERROR,
-                                 pull=pull)
+    deck = loopbench.placed_body(vdd, band, integral, edges, main, CYCLES, record, PLACED_FROM,
+                                 looptwo.FIRST_ERROR)
     for anchor in ("Xpll\n", "+ lesca_pll\n", "\n.save ", f"\nwrdata {record}.txt "):
         if deck.count(anchor) != 1:
             raise spicebench.BenchError(f"the transistor run's deck holds {anchor.strip()!r} "
@@ -229,19 +233,19 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def power_run(conditions, band, integral, balance_s, name="power_loop", pull=None):
+def power_run(conditions, band, integral, name="power_loop"):
     """The power deck from the loop bench's start schedule; the log, the window record's path and the CPU s."""
     dco_edge, acquire_edge = loopbench.start_edges(conditions)
     edges, main = loopbench.reference_schedule(dco_edge, acquire_edge, DCO_WAIT)
     before = cpu_seconds()
-    body = power_body(conditions.vdd, band, integral, edges, main, balance_s, name, pull)
+    body = power_body(conditions.vdd, band, integral, edges, main, name)
     log = spicebench.run(conditions, name, conditions.deck("lesca_pll power in lock", body, loopbench.DCO_LEAVES),
                          minutes=40)
     cpu = cpu_seconds() - before
     loopbench.check_moved(log, name)
 
     # the record is written and read back, so that the lock rule sees what its tests see
-    records = loopbench.placed_records(conditions, name, balance_s)
+    records = loopbench.placed_records(conditions, name, PLACED_FROM)
     if records["feedbacks"].size < CYCLES + 1:
         raise spicebench.BenchError(f"power run shows {records['feedbacks'].size} placed feedback edges, "
                                     f"fewer than {CYCLES + 1}")
@@ -264,14 +268,12 @@ def bench():
         raise spicebench.BenchError(f"{loopbench.COSIM} is missing; build it with 'make cosim'")
     clock = cpu_seconds()
 
-    # warm codes and balance point as the loop bench takes them
+    # warm codes as the loop bench takes them
     band, integral = loopbench.find_band(conditions)
-    balance = loopbench.balance_point(conditions)
-    pull = loopbench.feedback_pull(conditions, balance, looptwo.FIRST_ERROR)
-    print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps", file=sys.stderr)
+    print(f"band {band}, integral {integral:.3f}", file=sys.stderr)
 
     # loop run and its window
-    log, path, loop_cpu = power_run(conditions, band, integral, balance, pull=pull)
+    log, path, loop_cpu = power_run(conditions, band, integral)
     window = window_lock(path)
     for index, (period, count) in enumerate(zip(window["periods_ns"], window["counts"])):
         print(f"window period {index}: {period:.5f} ns, {count} DCO cycles", file=sys.stderr)

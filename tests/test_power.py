@@ -153,8 +153,8 @@ def test_window_power_has_a_known_answer(tmp_path):
 
 def test_power_deck_is_the_transistor_run_with_a_supply_a_block():
     edges, main = loopbench.reference_schedule(3, 5)
-    deck = power.power_body(1.2, 14, 41.2, edges, main, 3e-12, "power_loop")
-    placed = loopbench.placed_body(1.2, 14, 41.2, edges, main, power.CYCLES, "power_loop", 3e-12,
+    deck = power.power_body(1.2, 14, 41.2, edges, main, "power_loop")
+    placed = loopbench.placed_body(1.2, 14, 41.2, edges, main, power.CYCLES, "power_loop", 0.0,
                                    looptwo.FIRST_ERROR).replace("xpll.", "pll_")
     instance = placed[placed.index("Xpll\n"):placed.index("+ lesca_pll\n") + len("+ lesca_pll\n")]
     kept = [line for line in placed.replace(instance, "").splitlines() if not line.startswith(".save")]
@@ -164,6 +164,10 @@ def test_power_deck_is_the_transistor_run_with_a_supply_a_block():
         assert f"Rdd_{group} vdd_src vdd_{group} {power.SUPPLY_OHMS}" in deck
         assert f"meas tran {group}_w avg p_{group} from=$&window_from to=$&window_to" in deck
     assert deck.index("meas tran window_edge0") > deck.rindex("resume")
+
+    # placed from a zero offset, with no bisected balance and no pull table
+    assert "let pull_first = 0.0" in deck.splitlines()
+    assert "let target = source_ck + first_after + to_placed - 0.0 - 2e-11" in deck.splitlines()
 
 
 # ---------------------------------------------------------------- lock in the window
