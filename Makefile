@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all test signoff lock-typ loop-whole clean
+.PHONY: all test test-long signoff lock-typ loop-whole clean
 all: deps
 
 # ---------------------------------------------------------------- parts
@@ -20,7 +20,11 @@ include $(sort $(wildcard mk/*.mk))
 
 # ---------------------------------------------------------------- tests
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not long" tests
+
+# Tests that repeat a bench's own run, about 100 CPU s, outside CI
+test-long: all
+	$(PYTHON) -m pytest -q -m long tests
 
 # ---------------------------------------------------------------- sign-off
 signoff: all

@@ -253,6 +253,8 @@ def typical(tmp_path, monkeypatch):
     return spicebench.Conditions()
 
 
+# The loop bench makes this settling run at every corner, so CI leaves it to make test-long.
+@pytest.mark.long
 def test_settling_run_locks_at_typical(typical):
     fit = make_fit()
     balance = loopsettle.model_balance(typical, fit)
