@@ -358,6 +358,7 @@ def body():
         spicebench.figure(f"decision_{label}_ps", worst_decision_ps(*times))
         spicebench.figure(f"decision_full_{label}_ps", worst_decision_ps(*full_times))
     spicebench.figure("capture_ps", min(captures) * 1e12)
+    spicebench.figure("cpu_s", spicebench.children_cpu_s())
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -101,6 +102,12 @@ def measures(log, names):
             raise BenchError(f"measure {name} found nothing")
         found[name] = float(hits[-1])
     return found
+
+
+def children_cpu_s():
+    """User and system CPU seconds of the runs that this process has waited for."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def figure(name, value, digits=6):

@@ -197,6 +197,7 @@ def body():
     spicebench.figure("bypass_step_pct", step * 100)
     spicebench.figure("bypass_drift_pct", drift * 100)
     spicebench.figure("tail_ma", window_mean(bypass_time, current, bypass_time[-1] - 10e-9, bypass_time[-1]) * 1e3)
+    spicebench.figure("cpu_s", spicebench.children_cpu_s())
 
 
 if __name__ == "__main__":
