@@ -35,6 +35,8 @@ ALIGN_CYCLES = 12
 ALIGN_RUNS   = 4
 ALIGN_WITHIN = 0.5e-12
 START_GUESS  = 0.5
+SLOPE_RANGE  = (0.5, 2.0)
+PHASE_END    = 0.999
 
 # ---------------------------------------------------------------- DCO codes of the fit
 FIT_CODES    = (0, 64)
@@ -526,17 +528,70 @@ def first_error(records, balance_s):
     return measured[0] * 1e-12
 
 
-def start_phase(guess, error_s, target_s):
-    """Start phase that moves the first feedback edge from error_s to target_s.
+def outside_period(start, target_s):
+    return spicebench.BenchError(f"a first error of {target_s * 1e12:.1f} ps needs start phase {start:.3f}, "
+                                 f"outside one strobe period")
+
+
+def measured_slope(points, target_s):
+    """Fall of the first error a unit of start phase, or None.
+
+    The secant is taken from the point nearest the target to the next nearest point that
+    gives a slope within SLOPE_RANGE of one strobe period. A secant outside that range
+    spans a jump of the first error, and the next point is tried.
+    """
+    ranked = sorted(points, key=lambda point: abs(point[1] - target_s))
+    start, error = ranked[0]
+    low, high = (bound * STROBE_PERIOD for bound in SLOPE_RANGE)
+    for other_start, other_error in ranked[1:]:
+        if other_start == start:
+            continue
+        slope = (other_error - error) / (start - other_start)
+        if low <= slope <= high:
+            return slope
+    return None
+
+
+def next_start(points, target_s):
+    """Start phase of the next alignment run from the (start phase, first error) pairs so far.
 
     A larger start phase brings the eighth counted strobe edge, and so the first feedback
-    edge, earlier by one strobe period a unit. The phase must stay within one strobe period.
+    edge, earlier by about one strobe period a unit. The phase must stay within one strobe
+    period.
     """
-    start = guess + (error_s - target_s) / STROBE_PERIOD
-    if not 0 <= start < 1:
-        raise spicebench.BenchError(f"a first error of {target_s * 1e12:.1f} ps needs start phase {start:.3f}, "
-                                    f"outside one strobe period")
-    return start
+    start, error = min(points, key=lambda point: abs(point[1] - target_s))
+    slope = measured_slope(points, target_s) or STROBE_PERIOD
+    aim = start + (error - target_s) / slope
+
+    # bracket: the error falls as the start phase rises
+    late = max((point for point in points if point[1] > target_s), default=None)
+    early = min((point for point in points if point[1] < target_s), default=None)
+    if late is not None and early is not None and late[0] < early[0] and not late[0] < aim < early[0]:
+        aim = late[0] + (early[0] - late[0]) * (late[1] - target_s) / (late[1] - early[1])
+
+    # an aim beyond one strobe period is tried once at the end of the period
+    if not 0 <= aim < 1:
+        end = 0.0 if aim < 0 else PHASE_END
+        if any(point[0] == end for point in points):
+            raise outside_period(aim, target_s)
+        aim = end
+    return aim
+
+
+def align(measure, target_s, guess=START_GUESS, runs=ALIGN_RUNS, within=ALIGN_WITHIN):
+    """Start phase whose first error lies within `within` of target_s, and the (start phase, first
+    error) pairs of the runs it took. measure(start, index) gives the first error of run index."""
+    points = []
+    start = guess
+    for index in range(runs):
+        error = measure(start, index)
+        points.append((start, error))
+        if abs(error - target_s) <= within:
+            return start, points
+        if index + 1 < runs:
+            start = next_start(points, target_s)
+    raise spicebench.BenchError(f"no start phase gave a first error within {within * 1e12:.1f} ps of "
+                                f"{target_s * 1e12:.1f} ps in {runs} runs")
 
 
 def settle(conditions, fit, balance_s, integral=None, phase_error_s=PHASE_ERROR, cycles=CYCLES, prefix="settle"):
@@ -555,19 +610,18 @@ def settle(conditions, fit, balance_s, integral=None, phase_error_s=PHASE_ERROR,
         integral = warm_integral(fit)
 
     # start phase for the first error
-    start, align_cpu = START_GUESS, 0.0
-    for index in range(ALIGN_RUNS):
+    align_cpu = 0.0
+
+    def aligned_error(start, index):
+        nonlocal align_cpu
         records, seconds_used = settle_run(conditions, f"{prefix}_align{index}", fit.band, integral, parameters,
                                            start, ALIGN_CYCLES)
         align_cpu += seconds_used
         error = first_error(records, balance_s)
         print(f"settle align {index}: start phase {start:.4f}, first error {error * 1e12:.2f} ps", file=sys.stderr)
-        if abs(error - phase_error_s) <= ALIGN_WITHIN:
-            break
-        start = start_phase(start, error, phase_error_s)
-    else:
-        raise spicebench.BenchError(f"no start phase gave a first error within {ALIGN_WITHIN * 1e12:.1f} ps of "
-                                    f"{phase_error_s * 1e12:.1f} ps in {ALIGN_RUNS} runs")
+        return error
+
+    start, points = align(aligned_error, phase_error_s)
 
     # full run
     records, cpu = settle_run(conditions, f"{prefix}_run", fit.band, integral, parameters, start, cycles)
@@ -598,6 +652,7 @@ def settle(conditions, fit, balance_s, integral=None, phase_error_s=PHASE_ERROR,
         "worst_error_last60_ps": verdict["worst_error_last60_ps"],
         "start_error_ps": start_error * 1e12,
         "start_phase": start,
+        "align_runs": len(points),
         "integral": integral,
         "parameters": parameters,
         "model_out_edge_s": records["d_edge"]["out_edge_s"],

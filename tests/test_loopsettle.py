@@ -175,15 +175,73 @@ def test_divider_timing_needs_eight_strobe_edges():
 
 
 # ---------------------------------------------------------------- start phase and deck
-def test_start_phase_moves_the_edge_the_right_way():
+def test_first_step_moves_the_edge_the_right_way():
     period = 2 / 3.2e9
-    assert loopsettle.start_phase(0.5, 40e-12, 30e-12) == pytest.approx(0.5 + 10e-12 / period)
-    assert loopsettle.start_phase(0.5, 20e-12, 30e-12) == pytest.approx(0.5 - 10e-12 / period)
+    assert loopsettle.next_start([(0.5, 40e-12)], 30e-12) == pytest.approx(0.5 + 10e-12 / period)
+    assert loopsettle.next_start([(0.5, 20e-12)], 30e-12) == pytest.approx(0.5 - 10e-12 / period)
 
 
 def test_start_phase_stays_within_one_strobe_period():
+    assert loopsettle.next_start([(0.5, 400e-12)], 30e-12) == loopsettle.PHASE_END
     with pytest.raises(BenchError, match="outside one strobe period"):
-        loopsettle.start_phase(0.5, 400e-12, 30e-12)
+        loopsettle.next_start([(0.5, 400e-12), (loopsettle.PHASE_END, 350e-12)], 30e-12)
+
+
+# ---------------------------------------------------------------- alignment search
+def first_errors(slope_ps, answer, jump_at=None, jump_ps=-17.0):
+    """First error in s of a line through 30 ps at answer, falling slope_ps a unit of start phase.
+    From jump_at on it is jump_ps lower, as when the release comes one time step early."""
+    def measure(start, index):
+        measure.starts.append(start)
+        error = 30 + slope_ps * (answer - start)
+        if jump_at is not None and start >= jump_at:
+            error += jump_ps
+        return error * 1e-12
+    measure.starts = []
+    return measure
+
+
+def aligned(measure):
+    start, points = loopsettle.align(measure, 30e-12)
+    assert abs(points[-1][1] - 30e-12) <= loopsettle.ALIGN_WITHIN
+    assert points[-1][0] == start and len(points) == len(measure.starts) <= loopsettle.ALIGN_RUNS
+    return points
+
+
+def test_align_lands_on_the_assumed_slope_in_two_runs():
+    assert len(aligned(first_errors(625, 0.593))) == 2
+
+
+@pytest.mark.parametrize("factor", [0.5, 0.7, 1.15, 1.3, 2.0])
+@pytest.mark.parametrize("answer", [0.05, 0.41, 0.593, 0.95])
+def test_align_lands_on_a_slope_unlike_the_assumed(factor, answer):
+    aligned(first_errors(625 * factor, answer))
+
+
+@pytest.mark.parametrize("jump_at, answer", [(0.55, 0.56896), (0.60, 0.59311)])
+def test_align_steps_past_a_jump(jump_at, answer):
+    points = aligned(first_errors(704, 0.59311, jump_at))
+    assert points[-1][0] == pytest.approx(answer, abs=1e-4)
+
+
+def test_align_keeps_inside_the_bracket():
+    points = [(0.40, 100e-12), (0.52, 25e-12), (0.515, 33e-12)]
+    assert loopsettle.next_start(points, 30e-12) == pytest.approx(0.515 + 0.005 * 3 / 8)
+
+
+@pytest.mark.parametrize("measure", [first_errors(704, 0.59311, 0.59), first_errors(0, 0.5, 0.0, 20.0)],
+                         ids=["jump across the target", "no slope"])
+def test_align_that_cannot_land_fails(measure):
+    with pytest.raises(BenchError):
+        loopsettle.align(measure, 30e-12)
+    assert len(measure.starts) <= loopsettle.ALIGN_RUNS
+
+
+def test_align_never_leaves_one_strobe_period():
+    measure = first_errors(625, 1.3)
+    with pytest.raises(BenchError, match="outside one strobe period"):
+        loopsettle.align(measure, 30e-12)
+    assert all(0 <= start < 1 for start in measure.starts)
 
 
 def test_spice_times():

@@ -45,7 +45,11 @@ Rdev   dev   0   1t
 * Strobe periods since release, offset by the start phase. The first strobe
 * edge counted after release is at x = 1.
 Bx     x     0   V = 0.5 * (fnom*time + v(dev)) + start
-Bmask  mask  0   V = 0.5 * (1 + tanh(40 * (v(x) - maskat)))
+* The mask is held at exactly zero in reset, so that nothing before the release
+* depends on the start phase. Its tail of about 1e-8 V there moved the analog
+* time points at the reference edge that releases the divider, and with them the
+* release, by one time step (14 ps) at some start phases and not at others.
+Bmask  mask  0   V = v(run) * 0.5 * (1 + tanh(40 * (v(x) - maskat)))
 
 * ---------------------------------------------------------------- Johnson state
 * Sk is high for states k+1 to k+8 of 16, each edge lagging its strobe edge.
