@@ -46,9 +46,9 @@ Rdev   dev   0   1t
 * edge counted after release is at x = 1.
 Bx     x     0   V = 0.5 * (fnom*time + v(dev)) + start
 * The mask is held at exactly zero in reset, so that nothing before the release
-* depends on the start phase. Its tail of about 1e-8 V there moved the analog
-* time points at the reference edge that releases the divider, and with them the
-* release, by one time step (14 ps) at some start phases and not at others.
+* depends on the start phase. Its tanh tail there (4e-8 at start 0.59) moved the
+* analog time points at the reference edge that releases the divider, and with
+* them the release, by one time step (14 ps at slow_cold) at some start phases.
 Bmask  mask  0   V = v(run) * 0.5 * (1 + tanh(40 * (v(x) - maskat)))
 
 * ---------------------------------------------------------------- Johnson state

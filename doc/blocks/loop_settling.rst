@@ -30,7 +30,9 @@ waves of that phase, each edge lagging its strobe edge by the fitted flop delay 
 shaped to the fitted transition time. O7 and S7 drive the two output inverters of
 lesca_div16, which stay on transistors with that block's wire loads, so the detector sees
 the real source impedance and the real kickback on D and DB. In reset every state bit is
-low and OUT is low, as in lesca_div16.
+low and OUT is low, as in lesca_div16. The mask that opens the outputs after the release
+is held at exactly zero in reset, so nothing in the deck before the release depends on the
+start phase.
 
 A run of 300 cycles takes about 65 CPU seconds at typical with a 50 ps step limit. The run
 starts warm at the band of the fit, with the integral that gives 3.2 GHz on the fitted line
@@ -80,9 +82,16 @@ control word, and lesca_ctrl runs both waits with the warm codes and starts gear
 divider's release, about 116 ns into the run. The cycles are counted from the first
 reference edge, so the first feedback edge falls in cycle 12. It follows the release by
 eight counted strobe edges, so its position within one strobe period is set by the start
-phase. Up to four alignment runs of 12 cycles move the start phase until the first time
-error is within 0.5 ps of 30 ps. The step is not one for one, because detector kickback on
-D shifts the measured crossing near the clock edge.
+phase. Up to four alignment runs of 12 cycles search the start phase until the first time
+error is within 0.5 ps of 30 ps. The first run is made at a start phase of 0.5, and the
+step to the second assumes that the error falls one strobe period a unit of start phase.
+Detector kickback on D makes it fall faster near the clock edge, about 1.15 strobe periods
+a unit, so later runs step on the secant through the two runs nearest the target. A secant outside
+0.5 to 2 strobe periods a unit is taken to span a jump and is passed over for the next
+nearest run. A step that would leave the bracket of runs above and below the target is
+replaced by the interpolation between them, and an aim outside one strobe period is tried
+once at the end of the period. The full run takes the start phase of the last alignment
+run, and its first error must again be within 0.5 ps of 30 ps.
 
 The time error of each reference cycle is t_fb - t_ck - balance at the detector pins,
 taken by ``loopmeasure.time_errors``. The run is locked when the lock output is high
