@@ -540,7 +540,7 @@ def measured_slope(points, target_s):
     gives a slope within SLOPE_RANGE of one strobe period. A secant outside that range
     spans a jump of the first error, and the next point is tried.
     """
-    ranked = sorted(points, key=lambda point: abs(point[1] - target_s))
+    ranked = sorted(reversed(points), key=lambda point: abs(point[1] - target_s))
     start, error = ranked[0]
     low, high = (bound * STROBE_PERIOD for bound in SLOPE_RANGE)
     for other_start, other_error in ranked[1:]:
@@ -559,7 +559,7 @@ def next_start(points, target_s):
     edge, earlier by about one strobe period a unit. The phase must stay within one strobe
     period.
     """
-    start, error = min(points, key=lambda point: abs(point[1] - target_s))
+    start, error = min(reversed(points), key=lambda point: abs(point[1] - target_s))
     slope = measured_slope(points, target_s) or STROBE_PERIOD
     aim = start + (error - target_s) / slope
 
