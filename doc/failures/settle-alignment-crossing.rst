@@ -91,6 +91,9 @@ errors below.
    ============  ======  ======  ======  ===========  ====
 
 The loop bench at slow_cold on the same commit (``signoff sim crossings/lesca_crossings.toml
-loop --corner slow_cold``) aligned in the three runs of the table, and its settling run
-started 30.27 ps late, shifted gear at cycle 78 and raised its lock output at cycle 142. Its
-final error was -0.48 ps, and the worst error of the last 60 cycles 1.40 ps.
+loop --corner slow_cold``) aligned in the three runs of the table and gave locked = 1 in
+1392 CPU s. Its settling run started 30.27 ps late, shifted gear at cycle 78 and raised its
+lock output at cycle 142, with a final error of -0.65 ps and a worst error of 1.40 ps over
+the last 60 cycles. The transistor run passed with a first error of 18.34 ps. The agreement
+of the model, 31.5% against the 20% of model_agreement, still misses that row at slow_cold,
+as listed in the crossings datasheet.
