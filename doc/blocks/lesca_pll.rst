@@ -139,11 +139,13 @@ last 60 cycles and every error there is within 5 ps. The figures are listed belo
 The power bench (benches/power.py, bench power) places the blocks of lesca_pll flat, as its
 netlist connects them, and gives each block its own 1 ohm path from the supply. Its run is
 the loop bench's transistor run (loop bench section 3) on that split supply. The bench finds
-the warm band and integral on the settled swing and the detector's balance point by its own
-runs, takes the reference edges of the DCO enable and of gear 1 from a run of the logic
-alone, and feeds the register writes and the bias wait from the 500 MHz start reference.
-The run stops on the first feedback edge and moves the 100 MHz source so that the second
-lands 20 ps after the balance point. The logic's power comes from tools/logic_power.sh, at
+the warm band and integral on the settled swing by its own runs, takes the reference edges
+of the DCO enable and of gear 1 from a run of the logic alone, and feeds the register
+writes and the bias wait from the 500 MHz start reference. The run stops on the first
+feedback edge and moves the 100 MHz source so that the second lands 20 ps after a zero
+offset at the detector's pins. The power needs the loop in lock, which the window rules
+below judge, and not a placed first error, so the bench runs neither the detector's
+balance bisection nor its pull table. The logic's power comes from tools/logic_power.sh, at
 100 MHz from the synthesised netlist.
 
 The DCO wait is 100 ns, where the loop bench waits 160 ns. The loop bench's wait lets the

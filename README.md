@@ -142,8 +142,10 @@ by `make extract`, both part of `make all`. Its own sign-off is
 The whole of CI, sign-off included, is `bash .ci/run`. One bench at one corner is
 `signoff sim signoff/lesca.toml BENCH --corner typ`. The longer runs outside CI are
 `make loop-whole` (the whole transistor loop of up to 300 cycles at typical, about two to
-three CPU hours), `make crossings` (each block's shortest bench at the four corner
-crossings) and `make logic-timing` (the logic's slack at slow and fast from Yosys and
+three CPU hours), `make test-long` (the settling run's integration test on a known fit,
+about 100 CPU seconds, which CI leaves out because the loop bench makes the same kind of
+settling run at every corner), `make crossings` (each block's shortest bench at the four
+corner crossings) and `make logic-timing` (the logic's slack at slow and fast from Yosys and
 OpenSTA).
 
 ## 5. Contents
