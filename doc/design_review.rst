@@ -519,3 +519,21 @@ a row says the model.
        and 13.60 ps against 9.41, 9.03 and 9.74 ps needed (failure note on the DCO reads
        taken inside the swing's settling). The whole CI run of commit
        7f83c28: loop.locked 1 at every corner, with the same falls.
+   * - DR-46
+     - A whole CI run of commit 2970623 on a clean clone took 56 minutes of wall time and
+       307.6 CPU minutes on 8 cores, where the same commit had taken 209.9 on another
+       machine. CI stops at 120 minutes, and a machine may have two cores.
+     - serious
+     - CI is held to 110 CPU minutes, each bench measuring only what its figures need. The
+       power bench reaches lock from the warm codes alone with no balance bisection and no
+       pull runs, the model record is parsed whole where it is clean, and the settling
+       run's integration test, which repeats the loop bench's own run, moves to make
+       test-long. The transistor run's DCO wait and truncation tolerance are kept. The
+       budget is not met after three recorded attempts (failure note on CI close to its
+       CPU limit, section 5).
+     - The whole CI run of commit 72f9d61 on a clean clone with an empty HOME: passed in
+       38.5 minutes of wall time and 201.1 CPU minutes against 110, with the CPU of every
+       bench and corner in the failure note. tests/test_power.py (the power deck placed from
+       a zero offset with no pull) and tests/test_modelbench.py (the whole-file parse equal
+       to the field-by-field one on a known record, and every damaged record sent to the
+       field-by-field parse).

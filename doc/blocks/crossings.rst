@@ -97,6 +97,8 @@ The runs and their CPU time are listed below.
    model    slow_cold                               0        rec_model_slow_cold   2ac73b4  503
    loop     slow_cold                               0        rec_loop_slow_cold    2ac73b4  952
    quad     slow_cold                               30       quad                  1d77717  127
+   loop     slow_cold                               0        loop_slow_cold        1946af7  1392
+   loop     fast_hot_low                            0        loop_fhl              f93621f  1404
    =======  ======================================  =======  ====================  =======  =======
 
 The startup bench takes 21 CPU minutes for its four crossings. The div16 bench took 490 CPU s
@@ -369,9 +371,36 @@ within 0.4 mV of its target, the third missing by 0.41 mV, which led to a fourth
 second run (commit 3640961) landed the gate in four runs and locked in the settling run, and
 its transistor run passed the count, period, gain and fall rules (fall 18.1 ps against
 19.2 ps predicted). Its first error was 25.18 ps, 0.18 ps outside the 5 ps placement window,
-so locked is 0 there (crossing_fast_hot_loop). The DCO ran 0.34 MHz above its warm
+so locked was 0 in that run. The DCO ran 0.34 MHz above its warm
 integral's read before the first feedback edge, and the placement takes the period from the
 64 tank cycles before that edge.
+
+Both low-supply crossings were run again after the settling run's alignment was mended
+(failure note on the settling alignment at slow, cold). The slow_cold run is at commit
+1946af7 and the fast_hot_low run at commit f93621f, whose loop bench is the same, each with
+``signoff sim crossings/lesca_crossings.toml loop --corner CROSSING`` (schematic, with the
+extracted lesca_dco_core). Their figures are given below.
+
+.. table:: Loop bench at the low-supply crossings after the alignment repair
+
+   ==============================  =============  =============
+   Figure                          slow_cold      fast_hot_low
+   ==============================  =============  =============
+   locked                          1              1
+   alignment runs                  3              3
+   settle_gear_shift_cycle         78             78
+   settle_lock_rise_cycle          142            142
+   settle_final_error_ps           -0.65          1.54
+   settle_worst_error_last60_ps    1.40           2.39
+   transistor_first_error_ps       18.34          19.50
+   transistor_fall_ps (predicted)  18.31 (18.34)  14.95 (19.41)
+   step_error_pct (max 20)         31.5           27.1
+   cpu_s                           1392           1404
+   ==============================  =============  =============
+
+The loop locks at both crossings, and the placed first error at fast_hot_low now lies
+inside its window. The agreement misses its row at both, as it does at fast
+(lesca:spec:model_agreement).
 
 4. Misses
 =========
@@ -383,10 +412,9 @@ The following cases miss a row at a crossing, each listed on signoff/pending:
 * the quadrature at slow_cold, 45.85 deg worst of 30 samples on the netlist with one
   instance a matched device, where the divider nearly fails in one sample, and 3.33 deg at
   fast_hot_low, worst of three (crossing_slow_cold_quad),
-* the agreement of the loop bench at slow_cold, 24.2% against 20% (lesca:spec:model_agreement
-  misses the same way at fast),
-* the loop bench at fast_hot_low, whose placed first error lies 0.18 ps outside its window
-  (crossing_fast_hot_loop).
+* the agreement of the loop bench at slow_cold and fast_hot_low, 31.5% and 27.1% against 20%
+  in the runs after the alignment repair (lesca:spec:model_agreement misses the same way at
+  fast).
 
 No figure of the startup, bank, stress, div16 or bbpd bench misses its limit at a crossing. The
 quadrature row was judged on 30 samples at slow_cold and on three at the other crossings

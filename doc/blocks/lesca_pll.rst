@@ -229,6 +229,10 @@ The bench took 1004 CPU seconds at commit 8d67959 (user plus system), 698 of the
 loop run, on a machine that other runs kept at a load near 5.5 on its 8 cores. In the run
 with the 160 ns wait the same block runs and the logic took 221 CPU seconds and the loop
 3.37 CPU seconds a ns, which would give about 850 CPU seconds for the present bench.
+Without the balance bisection and the pull runs the bench took 783 CPU seconds at typical
+(signoff sim at commit 692158a) against 858 seconds at commit 2970623, with the total of
+19.308 mW unchanged, and 738 seconds in the whole CI run of commit 72f9d61, 579 of them in
+the loop run.
 
 6. Results
 ==========

@@ -139,10 +139,135 @@ the transistor run were tried before (loop bench datasheet, sections 2, 3 and 5)
 the transistor run's figures. The dco bench's read window and its re-reads are at their
 minimum (lesca_dco datasheet).
 
-5. Status
+5. Budget of 110 CPU minutes
+============================
+
+The budget is now 110 CPU minutes for the whole of .ci/run, so that the logic's flow fits
+within 120 and a machine with two cores ends within CI's 120 minutes. A whole CI run of
+commit 2970623 on a clean clone took 56 minutes of wall time and 307.6 CPU minutes on
+another machine of this kind, where the run of commit 7f83c28 had taken 209.9 on this one.
+Its parts are given below, with the same benches of commit 2970623 run here one at a time
+at typ (``signoff sim``, up to four other runs on the 8 cores).
+
+.. table:: CPU before the changes (CPU s at typ, slow and fast)
+
+   ==================  ====================  ============================
+   Part                CI run of 2970623     signoff sim here, typ alone
+                       (307.6 CPU min)
+   ==================  ====================  ============================
+   loop bench          2318, 1993, 2270      1515 (transistor run 1084)
+   model bench         1047, 918, 969        670
+   dco bench           747, 736, 791         403
+   power bench         1387                  858 (power run 617)
+   div16 bench         about 195 a corner    142
+   startup bench       not given             367
+   stress bench        not given             72
+   quad bench          not given             186 (30 samples)
+   faults              695 s of wall time    not run
+   tests               224 s of wall time    208 (make test)
+   ==================  ====================  ============================
+
+Three attempts were recorded, each measured against these figures.
+
+.. table:: Attempts on the budget
+
+   ===  ============================================  ==============================================
+   No.  Change                                        Result
+   ===  ============================================  ==============================================
+   1    The power bench brings the loop to lock from  Kept. Power bench 783 CPU s at typ against 858
+        the warm codes alone and places the           (signoff sim, commit 692158a), total 19.308 mW
+        reference after a zero offset, with no        as before. Model bench 575 s at typ in CI
+        balance bisection and no pull runs. The       against 670 alone. make test 95 CPU s against
+        model record is parsed whole where it is      208, with the settling run's integration test
+        clean (0.9 s in place of 2.1 s for 205000     in make test-long (passed, 88 s)
+        cycles, field by field on any fault). The
+        settling test that repeats the loop bench's
+        run moves to make test-long
+   2    The power run starts on the settled swing     Not kept. The power run took 620.6 CPU s
+        with the enables held by the deck and a       against 617.2 s, since the tank swings from
+        60 ns wait in place of 100 ns                 the first ns where the logic's start leaves
+                                                      it off for about 22 ns. The DCO read 5.917
+                                                      against 5.954 mW, as the tail's boost never
+                                                      ran
+   3    The 128 varactor devices on rfmode=0 (the     Not kept. A 10 ns run of the dco bench's deck
+        kit's quasi-static PSP) in place of           took 14.7 CPU s against 25.3 s, 42% less, but
+        rfmode=1, whose card runs the NQS model       band 0 at fine 0 read 3.4635 against 3.4521
+                                                      GHz, since the RF card's charge width and
+                                                      length differ, so the fine bank would be
+                                                      resized and every DCO figure re-judged
+   ===  ============================================  ==============================================
+
+The other levers were measured and not made. They are listed below.
+
+.. table:: Levers weighed
+
+   ===================================  ===============================================================
+   Lever                                Measure
+   ===================================  ===============================================================
+   dco bench reading two codes in one   Eight 2 ns runs of the bench's deck took 51.0 CPU s and one
+   run                                  16 ns run 36.8 s, so a restart costs about 1.8 s of a 6.4 s
+                                        run, 1.1 s of it in the reset that brings the hand-over's
+                                        .ic values in. A code change inside a run must wait for the
+                                        VL node, which the hand-over carries because it recovers
+                                        over about 8 ns, and for the bank's 2.5 to 4.5 ns, which
+                                        costs more than the restart
+   KLU on the quad and detector decks   7.29 against 4.63 CPU s (quad), 4.45 against 4.70 s
+                                        (detector), the same figures
+   PSP compiled here                    openvaf-r with the kit's sources gave a file identical to
+                                        the kit's psp103.osdi
+   Setup of a lesca_pll deck            4.2 CPU s before its first step (parse 1.6 s, operating
+                                        point 1.8 s), about 110 decks a CI run
+   Varactor fault stopped at the        A bench that stops is no catch and the row needs a model
+   reversed gain                        figure (DR-32), which needs every block run of the model
+   ===================================  ===============================================================
+
+The profile of a lesca_pll transistor run (perf, typical) puts 35% of its CPU in the PSP
+evaluation, 20% in the NQS PSP of the varactors, 11% in libm and 30% in ngspice itself.
+The CPU therefore follows the nanoseconds simulated at 3 to 3.5 CPU s a ns, and the three
+ten-cycle transistor runs alone took 3277 CPU s in CI, 55 of the 110 minutes, with their
+DCO wait and truncation tolerance kept as they are.
+
+The whole CI run of commit 72f9d61 on a clean clone with an empty HOME passed in 38.5
+minutes of wall time and took 201.1 CPU minutes (199.5 user, 1.6 system), tests included.
+Its parts are given below.
+
+.. table:: CPU after the changes (whole CI run of commit 72f9d61, CPU s)
+
+   ==========================  ======  ======  ======  ======
+   Part                        typ     slow    fast    total
+   ==========================  ======  ======  ======  ======
+   loop bench                  1512    1364    1491    4366
+   of it the transistor run    1137    1024    1117    3277
+   model bench                 575     588     653     1816
+   dco bench                   417     387     418     1223
+   startup bench               385     325     446     1156
+   varactor_inverter fault     288     259     297     844
+   power bench                 738                     738
+   div16 bench                 158     176     165     500
+   quad bench (30 samples)     151     141     162     453
+   bbpd bench                  143     134     156     432
+   stress bench                92      85      77      254
+   the rest                                            284
+   ==========================  ======  ======  ======  ======
+
+The rest holds the build, the tests (112 s of wall time), the logic and reset benches, the
+bank bench, the other two faults and the drawn core's configuration. The figures of the
+README's table of results are those of the CI run of commit 7f83c28 to the digits that the
+table gives. The power window's worst period reads -3.18 ps against -3.30 ps in the power
+bench of commit 2970623 at typ here, since the reference is now placed from a zero offset,
+and the quad, startup and bbpd benches print a cpu_s figure of their own.
+
+6. Status
 =========
 
-Open. The whole CI run of commit 3cf8045 took 249.1 CPU minutes before its tests, on a
+Open. The budget is not met: 201.1 CPU minutes against 110 after three recorded attempts.
+The changes kept saved about 9 minutes against the 209.9 of commit 7f83c28. The transistor
+runs take 55 minutes, and the other benches' block runs cost what their simulated
+nanoseconds cost, most of it in the varactors' NQS model. Reaching 110 needs a change of
+design that re-judges the figures, such as the fine bank on the quasi-static model, or
+fewer nanoseconds in the transistor run's DCO wait, which the tail's one-shot sets.
+
+Before the budget of 110 minutes the note stood as follows. The whole CI run of commit 3cf8045 took 249.1 CPU minutes before its tests, on a
 machine where every unchanged run took some 45% more CPU than in the run of commit c63e937.
 The whole CI run of commit 7f83c28 passed and took 209.9 CPU minutes in all, tests included,
 with its transistor runs some 28% slower than in the run of commit c63e937 (pending

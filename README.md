@@ -43,11 +43,13 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit 7f83c28 (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
+CI run of commit 72f9d61 (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
 lesca_dco_core's extraction in every bench that includes it. That run passed (lesca.toml
-SIGNOFF OPEN on the pending rows alone, lesca_dco_core.toml SIGNOFF PASS, 827 tests passed
-and 1 listed miss) in 41.3 minutes of wall time, and took 209.9 CPU minutes against the
-budget of 180 (pending ci_cpu_budget). Transistor figures marked extracted have
+SIGNOFF OPEN on the pending rows alone, lesca_dco_core.toml SIGNOFF PASS, 861 tests passed,
+1 listed miss and 1 left to `make test-long`) in 38.5 minutes of wall time, and took 201.1
+CPU minutes against the budget of 110 (pending ci_cpu_budget, failure note on CI close to its
+CPU limit). Its figures are those of the run of commit 7f83c28 to the digits given here.
+Transistor figures marked extracted have
 lesca_dco_core from its extracted layout and the other blocks on their schematics. Model figures are estimates from simulated
 device noise and sensitivities. Rows not met or not built are listed in `signoff/pending`,
 which CI prints. The drawn core's own configuration, signoff/lesca_dco_core.toml, is run in
