@@ -245,8 +245,8 @@ def fast_rows(path):
     A record of 200000 rows takes about 2 s field by field, longer than the model run that
     wrote it, so a clean record is read whole. Only digits, signs, points, exponents, commas
     and line ends pass, and only an empty field between two commas reads as NaN, so a nan,
-    an inf, a blank last field or a NaN outside the blank columns sends the record to
-    checked_rows.
+    an inf, a number too large for a float, a blank last field or a NaN outside the blank
+    columns sends the record to checked_rows.
     """
     header, _, body = path.read_text().partition("\n")
     if tuple(word.strip() for word in header.split(",")) != COLUMNS or not body.strip():
@@ -261,7 +261,7 @@ def fast_rows(path):
     if data.shape[1] != len(COLUMNS):
         return None
     blank = np.array([name in BLANK for name in COLUMNS])
-    if np.any(np.isnan(data[:, ~blank])):
+    if np.any(np.isinf(data)) or np.any(np.isnan(data[:, ~blank])):
         return None
     return data
 

@@ -109,6 +109,7 @@ def test_a_garbled_record_fails(name, message):
     (lambda lines: set_field(lines, 4, "locked", "2"), "other than 0 and 1"),
     (lambda lines: set_field(lines, 4, "gear", ""), "gear is ''"),
     (lambda lines: set_field(lines, 4, "error_s", "nan"), "not finite"),
+    (lambda lines: set_field(lines, 4, "output_s", "1e999"), "not finite"),
 ])
 def test_a_damaged_record_fails(tmp_path, change, message):
     path = copy_case(tmp_path, "model_lock.csv", change)
@@ -127,6 +128,7 @@ def test_whole_record_parse_agrees_with_the_field_by_field_one(tmp_path):
 @pytest.mark.parametrize("change", [
     lambda lines: set_field(lines, 4, "error_s", "nan"),
     lambda lines: set_field(lines, 4, "output_s", "inf"),
+    lambda lines: set_field(lines, 4, "output_s", "1e999"),
     lambda lines: set_field(lines, 4, "gear", ""),
     lambda lines: set_field(lines, 4, "state", ""),
     lambda lines: set_field(lines, 4, "band", "fifteen"),

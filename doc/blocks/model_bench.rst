@@ -412,6 +412,16 @@ against commit 4aa40b1, schematic). This saves about 23 CPU s over the three cor
 each of the model bench, the loop bench and the varactor-inverter fault's reruns (failure
 note on CI close to its CPU limit).
 
+The bench reads back 54 model records a corner, 22 of them of 205000 cycles. Read field by
+field, such a record took 2.1 s, twice the model run that wrote it, so a record of digits,
+signs, points, exponents and commas alone is now parsed whole by NumPy, with an empty field
+between two commas read as NaN. A record with any other character, a blank last field, a
+NaN outside the blank columns or a number too large for a float is read field by field as
+before, so its error still names the line and column. The whole parse gives the same
+arrays on a 205000-cycle jitter record of the typ run and reads it in 0.9 s. The bench took
+575, 588 and 653 CPU s at typ, slow and fast in the whole CI run of commit 72f9d61, against
+670 s at typ for commit 2970623 (signoff sim).
+
 8. Reversed fine gain
 =====================
 
