@@ -152,7 +152,7 @@ at typ (``signoff sim``, up to four other runs on the 8 cores).
 .. table:: CPU before the changes (CPU s at typ, slow and fast)
 
    ==================  ====================  ============================
-   Part                CI run of 2970623     signoff sim here, typ alone
+   Part                CI run of 2970623     signoff sim here at typ
                        (307.6 CPU min)
    ==================  ====================  ============================
    loop bench          2318, 1993, 2270      1515 (transistor run 1084)
@@ -177,9 +177,9 @@ Three attempts were recorded, each measured against these figures.
    1    The power bench brings the loop to lock from  Kept. Power bench 783 CPU s at typ against 858
         the warm codes alone and places the           (signoff sim, commit 692158a), total 19.308 mW
         reference after a zero offset, with no        as before. Model bench 575 s at typ in CI
-        balance bisection and no pull runs. The       against 670 alone. make test 95 CPU s against
-        model record is parsed whole where it is      208, with the settling run's integration test
-        clean (0.9 s in place of 2.1 s for 205000     in make test-long (passed, 88 s)
+        balance bisection and no pull runs. The       against 670 by signoff sim. make test 95 CPU s
+        model record is parsed whole where it is      against 208, with the settling run's integration
+        clean (0.9 s in place of 2.1 s for 205000     test in make test-long (passed, 88 s)
         cycles, field by field on any fault). The
         settling test that repeats the loop bench's
         run moves to make test-long
