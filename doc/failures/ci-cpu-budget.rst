@@ -257,10 +257,18 @@ table gives. The power window's worst period reads -3.18 ps against -3.30 ps in 
 bench of commit 2970623 at typ here, since the reference is now placed from a zero offset,
 and the quad, startup and bbpd benches print a cpu_s figure of their own.
 
+The whole CI run of commit b52c5a4, whose code differs from commit 72f9d61 only in the
+model record reader's refusal of a number too large for a float, passed in 40.8 minutes
+and took 214.2 CPU minutes (212.5 user, 1.7 system) with the same figures. Its benches
+took 0 to 20% more CPU than in the run before (dco bench 494, 474 and 541 CPU s, power
+bench 887 s, loop bench 1587, 1407 and 1529 s), so two runs of one machine differ by about
+6% in all.
+
 6. Status
 =========
 
-Open. The budget is not met: 201.1 CPU minutes against 110 after three recorded attempts.
+Open. The budget is not met: 201.1 and 214.2 CPU minutes in two whole CI runs against 110
+after three recorded attempts.
 The changes kept saved about 9 minutes against the 209.9 of commit 7f83c28. The transistor
 runs take 55 minutes, and the other benches' block runs cost what their simulated
 nanoseconds cost, most of it in the varactors' NQS model. Reaching 110 needs a change of

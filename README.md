@@ -49,6 +49,9 @@ SIGNOFF OPEN on the pending rows alone, lesca_dco_core.toml SIGNOFF PASS, 861 te
 1 listed miss and 1 left to `make test-long`) in 38.5 minutes of wall time, and took 201.1
 CPU minutes against the budget of 110 (pending ci_cpu_budget, failure note on CI close to its
 CPU limit). Its figures are those of the run of commit 7f83c28 to the digits given here.
+The whole CI run of commit b52c5a4, which changes the model record reader's refusal of an
+overflowed number and the documents, passed with the same figures in 40.8 minutes and took
+214.2 CPU minutes.
 Transistor figures marked extracted have
 lesca_dco_core from its extracted layout and the other blocks on their schematics. Model figures are estimates from simulated
 device noise and sensitivities. Rows not met or not built are listed in `signoff/pending`,
