@@ -5,7 +5,6 @@
 reference cycles of the whole transistor loop from a warm start with a placed reference."""
 
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -20,11 +19,6 @@ FIRST_ERROR        = 20e-12
 FIRST_WITHIN       = 5e-12
 TRANSISTOR_OPTIONS = ("klu xtrtol=7", "klu")
 MEASURED_KEYS      = ("warm_band", "warm_integral", "balance_s", "fine_gain_hz_per_unit")
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # ============================================================================
@@ -149,7 +143,7 @@ def loop_bench(conditions, measured=None, divider=None):
     follow it. The transistor run's register writes, the index of its placed edge among its
     reference edges and its edge records (loop.placed_records) go with them for the model's replay.
     """
-    clock = cpu_seconds()
+    clock = spicebench.children_cpu_s()
     measured = checked(measure(conditions) if measured is None else measured)
     band, integral, balance = measured["warm_band"], measured["warm_integral"], measured["balance_s"]
     print(f"band {band}, integral {integral:.3f}, balance {balance * 1e12:.3f} ps, fine gain "
@@ -180,7 +174,7 @@ def loop_bench(conditions, measured=None, divider=None):
     swing = loop.SWINGS.get(loop.swing_key(conditions))
     if swing:
         figures["settled_gate_offset_mv"] = swing["gate_offset"] * 1e3
-    figures["cpu_s"] = cpu_seconds() - clock
+    figures["cpu_s"] = spicebench.children_cpu_s() - clock
     return {
         "figures": figures,
         "transistor": {"band": band, "integral": integral, "first_error_s": verdict["first_error_ps"] * 1e-12,

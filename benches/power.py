@@ -11,7 +11,6 @@ averaged over the feedback periods that follow the placed edge, once the bench h
 """
 
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -228,20 +227,15 @@ def logic_power():
 
 
 # ---------------------------------------------------------------- bench
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def power_run(conditions, band, integral, name="power_loop"):
     """The power deck from the loop bench's start schedule; the log, the window record's path and the CPU s."""
     dco_edge, acquire_edge = loopbench.start_edges(conditions)
     edges, main = loopbench.reference_schedule(dco_edge, acquire_edge, DCO_WAIT)
-    before = cpu_seconds()
+    before = spicebench.children_cpu_s()
     body = power_body(conditions.vdd, band, integral, edges, main, name)
     log = spicebench.run(conditions, name, conditions.deck("lesca_pll power in lock", body, loopbench.DCO_LEAVES),
                          minutes=40)
-    cpu = cpu_seconds() - before
+    cpu = spicebench.children_cpu_s() - before
     loopbench.check_moved(log, name)
 
     # the record is written and read back, so that the lock rule sees what its tests see
@@ -266,7 +260,7 @@ def bench():
     conditions = spicebench.Conditions()
     if not loopbench.COSIM.is_file():
         raise spicebench.BenchError(f"{loopbench.COSIM} is missing; build it with 'make cosim'")
-    clock = cpu_seconds()
+    clock = spicebench.children_cpu_s()
 
     # warm codes as the loop bench takes them
     band, integral = loopbench.find_band(conditions)
@@ -294,7 +288,7 @@ def bench():
     spicebench.figure("band", band)
     spicebench.figure("integral", integral)
     spicebench.figure("loop_cpu_s", loop_cpu)
-    spicebench.figure("cpu_s", cpu_seconds() - clock)
+    spicebench.figure("cpu_s", spicebench.children_cpu_s() - clock)
 
 
 if __name__ == "__main__":

@@ -124,7 +124,7 @@ def figures(conditions, log):
     spicebench.figure("error_deg", quadmeasure.worst_error_deg(rising, falling))
     spicebench.figure("duty_worst_pct", quadmeasure.worst_duty(duties))
     spicebench.figure("power_mw", power["idiv_avg"] + power["ibuf_avg"])
-    spicebench.figure("cpu_s", spicebench.children_cpu_s())
+    spicebench.figure("cpu_s", cpu.ru_utime + cpu.ru_stime)
 
 
 def setting(name, default):
