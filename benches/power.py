@@ -6,8 +6,9 @@
 The blocks are those of lesca_pll, connected as its netlist connects them, each on a supply
 path of its own. The run starts as the loop bench's transistor run does, and the power is
 averaged over the feedback periods that follow the placed edge, once the bench has counted
-32 DCO cycles in each of them. The logic's power comes from its synthesised netlist
-(tools/logic_power.sh).
+32 DCO cycles in each of them. The logic's power comes from its routed netlist and the
+flow's parasitics at the typical library, every net toggling at 0.1 of the clock and the
+clock tree at the clock's rate (tools/logic_power.sh).
 """
 
 import re

@@ -1,12 +1,13 @@
 # ============================================================================
 # reset.py  unknown outputs of lesca_ctrl after reset
 # ============================================================================
-"""Reset test of lesca_ctrl in Icarus, on the RTL and on its netlist of kit cells.
+"""Reset test of lesca_ctrl in Icarus, on the RTL, its netlist of kit cells and the routed netlist.
 
 Random inputs run through each reset, and rst_n is released at a random phase of
 clk_ref. Every output bit is checked on both edges of clk_ref after the release, and
 unknown_outputs counts the output bits that were X or Z at any checked edge, summed over
-the two netlists. Any simulation that cannot run makes the bench fail.
+the three netlists. The routed netlist is the one that make flow leaves, with its clock
+tree, repair buffers and hold delays. Any simulation that cannot run makes the bench fail.
 """
 
 import os
@@ -23,6 +24,7 @@ ROOT     = Path(__file__).resolve().parent.parent
 CELLS    = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 LIBERTY  = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 MODELS   = CELLS / "verilog"
+ROUTED   = Path("results/ihp-sg13g2/lesca_ctrl/base/6_final.v")
 SEEDS    = (11, 23, 47)
 TRIALS   = 20
 CYCLES   = 40
@@ -251,14 +253,19 @@ def body():
     if not rtl:
         raise BenchError("no RTL sources under rtl/")
 
+    routed = Path(os.environ.get("LESCA_FLOW_DIR", ROOT / "build" / "flow")) / ROUTED
+    if not routed.is_file():
+        raise BenchError(f"the flow left no routed netlist {routed} (run make flow)")
     netlist = synthesise(folder, kit, rtl)
-    netlists = {"rtl": rtl, "cells": [netlist, *cell_models(folder, kit)]}
+    models = cell_models(folder, kit)
+    netlists = {"rtl": rtl, "cells": [netlist, *models], "routed": [routed, *models]}
     logs = [simulate(folder, label, sources, seed) for label, sources in netlists.items() for seed in SEEDS]
     try:
         count = unknown_outputs(logs)
     except ValueError as error:
         raise BenchError(f"reset log: {error}") from None
-    print(f"reset test: {len(SEEDS)} seeds x {TRIALS} releases on the RTL and on {netlist.name}", file=sys.stderr)
+    print(f"reset test: {len(SEEDS)} seeds x {TRIALS} releases on the RTL, {netlist.name} and {routed}",
+          file=sys.stderr)
     print(f"unknown_outputs = {count}")
 
 

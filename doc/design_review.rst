@@ -249,10 +249,13 @@ the model.
      - moderate
      - The decision captured in four flops that drive kept selects, and a registered
        quantiser whose cycle of latency the model carries through the Verilated logic.
-     - make logic-timing (Yosys and OpenSTA, slow Liberty, ideal clock, 5% derate): setup
-       +1.631 ns and hold +0.047 ns at slow, setup +3.567 ns and hold +0.021 ns at fast.
-       The recovery check of the unbuffered internal reset is -13.8 ns at slow, left to
-       the flow's buffering (pending, logic_reset_recovery). The flow's rows are pending.
+     - The flow bench on the routed design (make flow, stock OpenROAD flow, OpenRCX
+       parasitics, OpenSTA with one corner's Liberty at a time and a measured 5% derate,
+       signoff sim at typ on the working tree of commit 7c65499 with the flow files): no
+       routing violation, setup +0.714 ns and hold +0.114 ns at slow, setup +1.850 ns and
+       hold +0.054 ns at fast. The reset net is buffered by the flow, and its recovery is
+       +2.41 ns at slow. tests/test_flow.py (known slack and derate logs in both orders, a
+       router report that disagrees with its log, a missing or cut section, which fail).
    * - DR-22
      - A restart after a band hop wrote a stale averaging sum, 90.6 units.
      - moderate

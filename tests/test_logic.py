@@ -153,6 +153,15 @@ def test_logic_power(tmp_path):
     assert 0.1 < float(lines[0].split("=")[1]) < 20.0
 
 
+def test_logic_power_fails_without_the_routed_design(tmp_path):
+    environment = dict(os.environ, LESCA_FLOW_DIR=str(tmp_path / "flow"), LOGIC_POWER_DIR=str(tmp_path / "power"))
+    environment.pop("LOGIC_RTL_DIR", None)
+    run = subprocess.run([str(ROOT / "tools" / "logic_power.sh")], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0
+    assert "logic_mw" not in run.stdout
+
+
 # 1024 sg13g2_inv_1 cells, each from an input into the script's 5 fF output load. Every
 # net toggles at 0.1 of the 10 ns clock, 1e7 transitions a second. Each transition costs
 # C V^2 / 2 = 3.6 fJ in the load plus the cell's own internal energy, which the kit's

@@ -68,3 +68,11 @@ def test_bench_prints_no_unknown_outputs():
                          capture_output=True, text=True, timeout=900)
     assert run.returncode == 0, run.stderr
     assert run.stdout.strip().splitlines() == ["unknown_outputs = 0"], run.stdout
+
+
+def test_bench_fails_without_the_routed_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("LESCA_FLOW_DIR", str(tmp_path / "flow"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    with pytest.raises(BenchError):
+        reset.body()
+    assert "unknown_outputs" not in capsys.readouterr().out

@@ -840,30 +840,31 @@ patch in this record.
 8. Reset test
 =============
 
-The reset bench (``benches/reset.py``, bench reset, row reset_test) runs the RTL and a
-netlist of lesca_ctrl mapped by Yosys onto the kit's typical library in Icarus, with the
-kit's cell models. Icarus cannot read the edge-sensitive paths of the models' specify
-blocks, so the bench removes the specify blocks and ties the delayed inputs of the timing
-checks to the inputs, in a copy in its run folder. Each netlist runs three seeds (11, 23
-and 47) of 20 resets. Every reset starts at a random time, holds for a random time, and
-releases at a random phase of clk_ref, while pd_early, div_state and the register port take
-random values every half cycle, with a write one cycle in eight. Every output bit is checked
-1 ps after both edges of clk_ref for 40 cycles after each release. unknown_outputs counts the
-output bits that were X or Z at any checked edge, summed over both netlists, and the bench
-fails when a compile or a run fails or a log is incomplete. The result is given below.
+The reset bench (``benches/reset.py``, bench reset, row reset_test) runs three netlists of
+lesca_ctrl in Icarus: the RTL, a netlist mapped by Yosys onto the kit's typical library, and
+the routed netlist that ``make flow`` leaves, with its clock tree, reset buffers and hold
+delays (section 10). The two gate netlists use the kit's cell models. Icarus cannot read
+the edge-sensitive paths of the models' specify blocks, so the bench removes the specify
+blocks and ties the delayed inputs of the timing checks to the inputs, in a copy in its run
+folder. Each netlist runs three seeds (11, 23 and 47) of 20 resets. Every reset starts at a
+random time, holds for a random time, and releases at a random phase of clk_ref, while
+pd_early, div_state and the register port take random values every half cycle, with a
+write one cycle in eight. Every output bit is checked 1 ps after both edges of clk_ref for
+40 cycles after each release. unknown_outputs counts the output bits that were X or Z at any
+checked edge, summed over the three netlists, and the bench fails when the routed netlist
+is missing, a compile or a run fails or a log is incomplete. The result is given below.
 
-.. table:: Reset test, ``signoff sim signoff/lesca.toml reset --corner typ``
+.. table:: Reset test, ``signoff sim signoff/lesca.toml reset --corner typ`` on the working tree of commit 7c65499 with the flow's routed netlist
 
    ====================  ================  ================
    Figure                Value             CPU
    ====================  ================  ================
-   unknown_outputs       0                 10.4 s
-   Edges checked         9600              (both netlists)
+   unknown_outputs       0                 14.3 s
+   Edges checked         14400             (three netlists)
    ====================  ================  ================
 
-The netlist is simulated without delays, so the test covers reset values and the
-synchroniser, not the recovery timing of section 9. The run was made before the retry count
-of section 3.5 and the walk and lean tests of section 3.8 were added to the RTL.
+The netlists are simulated without delays, so the test covers reset values and the
+synchroniser, not the recovery timing, which the flow bench times (section 10.2).
 
 9. Timing record
 ================
@@ -894,15 +895,111 @@ The netlist holds 4354 cells. Before the kept selects the half-cycle path from p
 into the averaging sum set the worst setup slack (-0.947 ns at slow), because synthesis had
 moved the decision ahead of the adder. The recovery check fails because the internal reset
 is one unbuffered flop driving the reset pins of every flop (14.3 ns of transition), and the
-falling-edge flops have half a cycle of recovery after the release. The reset net must be
-buffered by the layout flow, and this record is not a sign-off figure.
+falling-edge flops have half a cycle of recovery after the release. The layout flow buffers
+the reset net (section 10), and this record is not a sign-off figure.
 
 The logic power from ``tools/logic_power.sh`` (typical library, activity 0.1 of the clock,
 no wire load, the same kept selects) is 3.99 mW for 4354 cells with 611 flops and 67,196 um2
 of cell area. That is just inside the 4.0 mW share of the power budget and 0.20 mW above the
 3.79 mW of the first cut. The level register adds 17 flops, the band delay 10 and the replicated decision 3.
 
-10. Open items
+10. Layout flow
+===============
+
+10.1 Flow
+---------
+
+``make flow`` (``flow/run.sh``) takes lesca_ctrl from rtl/ through the stock
+OpenROAD-flow-scripts flow for ihp-sg13g2, with ``flow/config.mk``, the SDC
+``flow/lesca_ctrl.sdc``, the kit's own slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty as the flow's two corners, and a fixed placement seed. The flow runs in build/flow
+with four threads at most and leaves the routed netlist, its OpenRCX parasitics and the
+GDS. Its settings are listed below.
+
+.. table:: Flow settings, ``flow/config.mk``
+
+   ===========================  ==========================================================
+   Setting                      Value and reason
+   ===========================  ==========================================================
+   Synthesis                    read_slang front end, so the lesca_select instances stay whole
+   CORNERS                      slow and fast, each with the kit's Liberty
+   HOLD_SLACK_MARGIN            50 ps, for the step from the flow's wires to the extraction
+   CORE_UTILIZATION             40%, room for repair buffers and a ring-sized core
+   PLACE_DENSITY                0.60
+   Clock tree                   8 sinks a leaf, a buffer every 100 um, buf_8 root, buf_4 tree, buf_2 leaves
+   Tracks                       0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' grid
+   Global route                 30% of each layer held back
+   Fill                         fill cells alone, since the kit's decap cells break rule M1.b
+   ===========================  ==========================================================
+
+Left to itself the tree builder took buf_16 at every level, 200 of them, and the logic
+drew 9.21 mW (routed design, typical library). Naming the root, tree and leaf buffers
+brought the clock tree's share from 4.35 to 1.66 mW with the same 190 buffers.
+
+The SDC holds clk_ref at 10 ns with 100 ps of setup and 50 ps of hold uncertainty, every
+input driven by a buf_4, 20 fF on every output and a fanout limit of 8, which the flow meets
+by buffering the internal reset net (667 buffers in 234 nets). The derate is 0.95 early and
+1.05 late on every cell and net. The port budgets are given below.
+
+.. table:: Port budgets, ``flow/lesca_ctrl.sdc``
+
+   ==========================  =============================  ===============================
+   Ports                       Constraint                     Reason
+   ==========================  =============================  ===============================
+   pd_early                    input 0.04 to 1.15 ns          Detector decision, slowest at the slow, 1.14 V, -40 C crossing
+   reg_addr, reg_wdata, reg_we input 0.3 to 3.0 ns            Register block on clk_ref
+   div_state, rst_n            at most 2 ns to the first flop, no hold  Asynchronous, into two-flop synchronisers
+   band and the other outputs  output 0 to 2.0 ns             Bank and varactor drivers
+   fine                        output 0 to 2.0 ns, both edges Changes on both edges
+   ==========================  =============================  ===============================
+
+10.2 Results
+------------
+
+The flow bench (``benches/flow.py``, bench flow) reads the router's final DRC report and log
+and its antenna count, then times the routed netlist with the flow's parasitics in OpenSTA,
+one session a corner with only that corner's Liberty loaded, the SDC read as it is and the
+clocks propagated. It fails when check_setup or the slew, capacitance and fanout checks find
+anything. The derate is measured on the worst register-to-register path, timed with the
+derate and again without it. The results below come from ``signoff sim signoff/lesca.toml
+flow`` on the flow run of the working tree of commit 7c65499 with the present flow files,
+which the whole CI run routes again from the same files.
+
+.. table:: Flow results (routed layout, OpenRCX parasitics)
+
+   ==================  ==========  ==========  ======================================================
+   Row                 Slow        Fast        Worst path
+   ==================  ==========  ==========  ======================================================
+   route_violations    0                       Five router iterations, from 2780 to 0
+   setup_slack         +0.714 ns   +1.850 ns   fine[63] to its port on the falling edge at slow, rst_n into its synchroniser at fast
+   hold_slack          +0.114 ns   +0.054 ns   reg_wdata[9] into kp_gear1 at slow, band_level into band_stage at fast
+   timing_derate       5.0%                    Measured, late and early
+   ==================  ==========  ==========  ======================================================
+
+The recovery of the internal reset, -13.8 ns at slow on the synthesis record of section 9,
+is +2.41 ns at slow and +3.85 ns at fast on the routed design, and its removal +0.856 and
++0.316 ns. The design holds 6999 cells, 709 of them flops and 277 in the clock tree, in 97,337
+um2 at 41% of a 524.5 um square die. The routed layout is shown in
+``doc/img/lesca_ctrl_layout.png`` (``make flow-png``, from the flow's own picture of this
+run).
+
+The flow took 1515 to 1971 CPU s in four runs of the same design (four or eight threads,
+the machine shared with other runs), 1100 to 1130 s of it in the detailed router. With two
+threads it took 1281 CPU s and 12 minutes of wall time. A core at 30% utilisation took 1306
+CPU s, no less. The flow is thus about 21 to 33 CPU minutes of CI, against the 10 that the
+CPU budget gives it (failure note on CI close to its CPU limit).
+
+10.3 Power
+----------
+
+``tools/logic_power.sh`` gives the logic's power from the routed netlist with the flow's
+parasitics, the typical library (1.2 V, 25 C) and the SDC's loads. Every net toggles at 0.1
+of the clock and the clock tree at the clock's rate. The power bench takes this figure. The
+result is 6.48 mW, 3.97 mW of it in the flops (mostly their clock pins), 1.66 mW in the clock
+tree and 0.84 mW in the rest, above the 4.0 mW share of the power budget (pending
+logic_power_share).
+
+11. Open items
 ==============
 
 The whole transistor loop has not been run on the gear-1 hand-over of section 3.3, so its
@@ -923,5 +1020,4 @@ so the hop is off in every transistor loop run.
 
 A slip of one state with a steady index is found only by the lean test, 256 cycles after
 it. The threshold of four windows rests on the behavioural hop cases and the logic bench's
-drift cases, not on a run with noise. The OpenROAD flow has not been run on
-this RTL.
+drift cases, not on a run with noise.

@@ -234,6 +234,27 @@ Without the balance bisection and the pull runs the bench took 783 CPU seconds a
 19.308 mW unchanged, and 738 seconds in the whole CI run of commit 72f9d61, 579 of them in
 the loop run.
 
+The logic's power now comes from its routed design (lesca_ctrl datasheet, section 10.3).
+With it the bench gives 21.044 mW at typical, against 19.308 mW with the synthesised
+netlist, as listed below (``signoff sim signoff/lesca.toml power --corner typ`` on the
+working tree of commit 7c65499 with the flow files, 771.7 CPU seconds).
+
+.. table:: Power in lock with the routed logic, typical corner
+
+   ===========  ======
+   Block        mW
+   ===========  ======
+   dco          5.954
+   div2         3.409
+   buffers      5.037
+   div16        0.105
+   bbpd         0.005
+   refbuf       0.013
+   bias         0.045
+   logic        6.476
+   total        21.044
+   ===========  ======
+
 6. Results
 ==========
 

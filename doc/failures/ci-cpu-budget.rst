@@ -264,6 +264,29 @@ took 0 to 20% more CPU than in the run before (dco bench 494, 474 and 541 CPU s,
 bench 887 s, loop bench 1587, 1407 and 1529 s), so two runs of one machine differ by about
 6% in all.
 
+The logic's layout flow (``make flow``, part of ``make all``) came after these attempts.
+It costs CPU as listed below, each run of the same design and settings but for the ones
+named, on this machine while other runs shared it.
+
+.. table:: CPU of the logic's flow
+
+   =====================================  =======  ===========  =====================
+   Run                                    Threads  CPU (s)      Detailed router (s)
+   =====================================  =======  ===========  =====================
+   First settings, buf_16 tree            8        1221         966
+   Core at 30% utilisation                4        1306         not read
+   First settings                         2        1281         not read
+   Named tree buffers                     4        1515         not read
+   Named tree buffers                     8        1971         1128
+   Named tree buffers                     4        1597         not read
+   =====================================  =======  ===========  =====================
+
+The router's first pass leaves 2500 to 2800 violations, and four more passes clear them,
+which holds the flow at 20 to 33 CPU minutes, against the 10 that the budget gives it.
+Eight threads cost more CPU than four in the global placer (486 against 34 CPU s in the
+slowest case), so the flow runs on four at most. With the platform's own tracks the router
+still had 4737 violations half-way through its first pass, and that run was stopped.
+
 6. Status
 =========
 

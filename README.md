@@ -65,18 +65,21 @@ the same CI.
 | band_overlap | ≥ 0.1 MHz | 17.5 | 11.5 | 23.6 | extracted |
 | bank_q | ≥ 40 | 192 | 131 | 246 | extracted (capacitance only) |
 | lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | extracted, with a behavioural settling run |
-| model_agreement | ≤ 20 % | 12.1 | 4.6 | 19.4 | model and extracted |
-| power | ≤ 40 mW | 19.3 | – | – | extracted in lock, logic from synthesis |
+| model_agreement | ≤ 20 % | 12.1 | 4.6 | 19.4 | model and extracted, over eleven errors, not the defined ten (pending) |
+| power | ≤ 40 mW | 21.0 | – | – | extracted in lock, logic from its routed layout |
 | lock_time | ≤ 20 us | 12.2 | 15.2 | 12.2 | model, worse of noiseless and noisy starts |
 | jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.504 | 0.445 | 0.566 | model, estimate, worst of 16 fine positions |
 | reference_spur | ≤ -40 dBc | -52.3 | -52.7 | -52.5 | model, with the half-step line at its bound |
-| bandwidth | 1 to 4 MHz | 3.43 | 3.23 | 3.72 | model |
+| bandwidth | 1 to 4 MHz | 3.43 | 3.23 | 3.72 | model, 1 ps stimulus alone (pending) |
 | quadrature | ≤ 2 deg | 4.15 | 4.61 | 3.81 | schematic, 30 samples a corner, one instance a matched device, pending |
 | logic_bench | 0 | 0 | – | – | model with the Verilated logic |
 | calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
 | reset_test | 0 | 0 | – | – | Icarus, RTL and kit-cell netlist |
 | bbpd_decision (project) | ≤ 5000 ps | 590 | 859 | 408 | schematic, 0.01 ps input to the full level |
-| flow rows | | not built | | | pending |
+| route_violations | 0 | 0 | – | – | routed layout of lesca_ctrl |
+| setup_slack_slow, setup_slack_fast | ≥ 0 ns | – | +0.714 | +1.850 | routed layout, OpenRCX, 5% derate |
+| hold_slack_slow, hold_slack_fast | ≥ 0 ns | – | +0.114 | +0.054 | routed layout, OpenRCX, 5% derate |
+| timing_derate | ≥ 5 % | 5.0 | – | – | measured on the routed layout's worst register path |
 | varactor_stress | ≤ 1.65 V | 1.333 | 1.235 | 1.453 | extracted |
 | divider_speed | ≥ 1 | 2.77 | 2.03 | 3.59 | extracted |
 | settled_read | ≤ 0.2 MHz | 0.098 | 0.088 | 0.048 | extracted |
@@ -121,6 +124,7 @@ they are present. It runs apt-get as root, or through sudo otherwise.
 | Verilator and g++ | The logic inside ngspice (d_cosim, built with `ngspice vlnggen`) and inside the loop model |
 | Icarus Verilog | The logic's self-checking testbenches and the reset test |
 | Yosys and OpenSTA | Synthesis of the logic, its timing record and its power |
+| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) | The logic's layout flow (`make flow`) |
 | IHP SG13G2 kit in `$PDK_ROOT` | Device models and standard cells |
 | Python 3 (`/usr/bin/python3`) with NumPy, SciPy, Matplotlib and pytest | Bench scripts, measurements and tests |
 | KLayout's Python module (`$PYTHON_EXE`) | The layout script of lesca_dco_core and its picture |
@@ -142,7 +146,10 @@ The tests, as CI runs them:
 
 The drawn core is written by `make layout` (build/layout/lesca_dco_core.gds) and extracted
 by `make extract`, both part of `make all`. Its own sign-off is
-`signoff run signoff/lesca_dco_core.toml`.
+`signoff run signoff/lesca_dco_core.toml`. The logic is routed by `make flow`, also part of
+`make all`, which runs the stock OpenROAD flow on lesca_ctrl in build/flow (about 25 CPU
+minutes on four threads), and the flow bench times the result
+(`signoff sim signoff/lesca.toml flow --corner typ`).
 
 The whole of CI, sign-off included, is `bash .ci/run`. One bench at one corner is
 `signoff sim signoff/lesca.toml BENCH --corner typ`. The longer runs outside CI are
@@ -151,7 +158,7 @@ three CPU hours), `make test-long` (the settling run's integration test on a kno
 about 100 CPU seconds, which CI leaves out because the loop bench makes the same kind of
 settling run at every corner), `make crossings` (each block's shortest bench at the four
 corner crossings) and `make logic-timing` (the logic's slack at slow and fast from Yosys and
-OpenSTA).
+OpenSTA before placement, a record kept beside the flow's).
 
 ## 5. Contents
 
@@ -160,6 +167,7 @@ OpenSTA).
 | `spice/` | One SPICE subcircuit a block |
 | `layout/` | The KLayout script that draws lesca_dco_core |
 | `rtl/` | The logic, lesca_ctrl and its modules |
+| `flow/` | The logic's flow script, its ORFS configuration, SDC, tracks and routing layers |
 | `model/` | The C++ loop model around the Verilated logic |
 | `benches/` | Bench scripts and their measurements, d_cosim wrapper, behavioural stand-ins |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items (`signoff/pending`) |
@@ -177,4 +185,4 @@ lesca_bias, lesca_pll, lesca_ctrl, the loop model (lesca_model) with its bench
 settling run, and the sizing tables. `doc/design_review.rst` lists the review findings with
 the test or run that covers each, `doc/loop_swaps.rst` records the closing of the loop block
 by block, and `doc/failures/` holds a short note on each design failure met, with its cause
-and fix. Plots are in `doc/img/`: the layout of lesca_dco_core (`make layout-png`), the tuning curves, the settling run's lock transient, the whole transistor loop at typical, and the model's phase noise by source and cold starts (`make model-plots`).
+and fix. Plots are in `doc/img/`: the layout of lesca_dco_core (`make layout-png`), the routed lesca_ctrl (`make flow-png`), the tuning curves, the settling run's lock transient, the whole transistor loop at typical, and the model's phase noise by source and cold starts (`make model-plots`).
