@@ -33,8 +33,8 @@ The four crossings are listed below.
 =======
 
 The benches were run on the crossings by the command below. They are the benches of the
-sign-off and are described in the datasheet section of each block. Every figure in this
-datasheet section is from the schematic.
+sign-off and are described in the datasheet section of each block. A figure is from the
+schematic unless its table or text names the extracted lesca_dco_core.
 
 .. code-block:: none
 
@@ -61,6 +61,19 @@ made to last to the capture, with -j 1 and two commands at once, in folders unde
 the model and loop benches at slow_cold on the same commit, which holds the whole-cycle
 modulator and the gear hand-over of sign-off before the two were changed (loop logic
 datasheet).
+
+Every bench was run once more at the four crossings on commit 7c65499, with -j 1 and three
+commands at once, in folders under /tmp/cross_final, on the design with the extracted
+lesca_dco_core. The [[cell]] entry of lesca_dco_core in signoff/lesca.toml names its
+extraction, so the benches that include the core (startup, bank, stress, div16 and dco)
+simulate the extracted core with the schematics of the other cells, and the quad and bbpd
+benches simulate schematics alone. Each command was given ``--samples 3``, as ``make
+crossings`` does, and signoff then ran three mismatch samples a crossing after the four runs
+without mismatch on every bench, not on the quad bench alone. The startup and dco commands
+were stopped by hand in their first mismatch sample to stay within the time of the run, so
+their figures are those of the runs without mismatch, and their CPU time leaves out the
+stopped sample. The quad command ran the samples alone, since its row is sampled, and exited
+with status 1 because the row is missed.
 
 The runs and their CPU time are listed below.
 
@@ -99,12 +112,24 @@ The runs and their CPU time are listed below.
    quad     slow_cold                               30       quad                  1d77717  127
    loop     slow_cold                               0        loop_slow_cold        1946af7  1392
    loop     fast_hot_low                            0        loop_fhl              f93621f  1404
+   startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  0 of 3   cross_final/startup   7c65499  1151
+   dco      slow_cold,fast_hot_low,typ_wcs,typ_bcs  0 of 3   cross_final/dco       7c65499  1602
+   div16    slow_cold,fast_hot_low,typ_wcs,typ_bcs  3        cross_final/div16     7c65499  2423
+   stress   slow_cold,fast_hot_low,typ_wcs,typ_bcs  3        cross_final/stress    7c65499  1348
+   bank     slow_cold,fast_hot_low,typ_wcs,typ_bcs  3        cross_final/bank      7c65499  15
+   quad     slow_cold,fast_hot_low,typ_wcs,typ_bcs  3        cross_final/quad      7c65499  61
+   bbpd     slow_cold,fast_hot_low,typ_wcs,typ_bcs  3        cross_final/bbpd      7c65499  1977
    =======  ======================================  =======  ====================  =======  =======
 
 The startup bench takes 21 CPU minutes for its four crossings. The div16 bench took 490 CPU s
 for two crossings before its bisection was cut to six steps, and 339 s for two after it. The
 dco bench takes about 7 CPU minutes a crossing, the model bench about 12 and the loop bench
 about 24.
+In the run of commit 7c65499 one crossing without mismatch took 197 to 325 CPU s on the
+startup bench, 363 to 449 s on dco, 114 to 125 s on div16, 45 to 57 s on stress and 107 to
+129 s on bbpd, as the benches print them. A mismatch sample of div16 or stress took 1.0 to
+1.4 times as long as the run without mismatch, and up to 3.4 times as long in the eight
+samples whose settling run was still moving at 18 ns and was run on to 40 ns.
 
 3. Results
 ==========
@@ -114,148 +139,162 @@ about 24.
 
 The startup bench ramps the supply without initial conditions, enables lesca_bias and then
 the DCO at band 16 and fine 32, as in section 5 of the lesca_dco_tail datasheet. Its three
-judged figures are given below against their rows.
+judged figures from the run of commit 7c65499 (folder /tmp/cross_final/startup, extracted
+lesca_dco_core) are given below against their rows. The command was stopped in its first
+mismatch sample, so the figures are those of the four crossings without mismatch.
 
-.. table:: Startup bench at the crossings (schematic)
+.. table:: Startup bench at the crossings (extracted lesca_dco_core, commit 7c65499)
 
    ==================  ==============  =========  =========  ============  =======  =======
    Row                 Figure          Limit      slow_cold  fast_hot_low  typ_wcs  typ_bcs
    ==================  ==============  =========  =========  ============  =======  =======
    startup_bias        bias_settle_ns  max 500    11.97      11.93         10.69    10.57
-   startup_dco         dco_start_ns    max 300    69.43      22.95         34.42    25.99
+   startup_dco         dco_start_ns    max 300    68.77      22.69         36.14    26.54
    startup_oscillates  dco_oscillates  min 1      1          1             1        1
    ==================  ==============  =========  =========  ============  =======  =======
 
-Every figure meets its row. The DCO starts slowest at slow_cold, where the tail current is
-3.37 mA and the differential peak 0.57 V. That is 20 ns later than at the slow sign-off
-corner (lesca_dco_tail section 5), and still within a quarter of the limit.
+Every figure meets its row at every crossing. The start times lie within 1.8 ns of the
+earlier schematic run of commit ab86aa8 (69.43, 22.95, 34.42 and 25.99 ns). The DCO starts
+slowest at slow_cold, where the tail current is 3.37 mA and the differential swing 0.54 V.
+That is still within a quarter of the limit.
 
 3.2 Bank
 --------
 
 The bank bench reads the differential admittance of lesca_dco_core at 3.12 GHz with every
-switch on, as in section 4.2 of the lesca_dco datasheet. Its judged figure is given below.
+switch on, as in section 4.2 of the lesca_dco datasheet. Its judged figure from the run of
+commit 7c65499 (folder /tmp/cross_final/bank, extracted lesca_dco_core) is given below, with
+the earlier schematic run of commit ab86aa8 for comparison.
 
-.. table:: Bank bench at the crossings (schematic)
+.. table:: Bank bench at the crossings
 
-   ======  ======  ======  =========  ============  =======  =======
-   Row     Figure  Limit   slow_cold  fast_hot_low  typ_wcs  typ_bcs
-   ======  ======  ======  =========  ============  =======  =======
-   bank_q  q_on    min 40  177.3      179.3         184.5    225.9
-   ======  ======  ======  =========  ============  =======  =======
+   ======  ==============================  ======  =========  ============  =======  =======
+   Row     Figure                          Limit   slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   ======  ==============================  ======  =========  ============  =======  =======
+   bank_q  q_on, extracted                 min 40  169.1      167.8         176.0    211.1
+   bank_q  q_on, extracted, least sample   min 40  168.9      167.8         175.8    210.8
+   bank_q  q_on, schematic (ab86aa8)       min 40  177.3      179.3         184.5    225.9
+   ======  ==============================  ======  =========  ============  =======  =======
 
-Every figure meets its row. The bank_q row is meant for the extracted layout, which is not
-drawn yet, so these figures hold for the schematic alone. The slow sign-off corner at 125 C
-stays the lowest case (lesca_dco section 4.2).
+Every figure meets its row at every crossing. The extraction lowers the Q by 4.6 to 6.6%, and
+mismatch moves it by less than 1. The extraction holds capacitance alone, so the
+resistance of the tank buses is in none of these figures (bank_bus_resistance).
 
 3.3 Gate oxide stress
 ---------------------
 
-The stress bench reads the peak \|VGS\| and \|VGD\| of the 161 thin-oxide devices on the
-tank at bands 0 and 31, each at fine 0 and 64, as in section 4.3 of the lesca_dco datasheet.
-Its judged figure is given below.
+The stress bench reads the peak \|VGS\| and \|VGD\| of the thin-oxide devices on the tank
+(163 in the bench of commit 7c65499) at bands 0 and 31, each at fine 0 and 64, as in section
+4.3 of the lesca_dco datasheet. Its judged figure from the run of commit 7c65499 (folder
+/tmp/cross_final/stress, extracted lesca_dco_core) is given below. signoff judged the row on
+the four runs without mismatch, and the command also ran three mismatch samples a crossing.
 
-.. table:: Stress bench at the crossings (schematic)
+.. table:: Stress bench at the crossings (extracted lesca_dco_core, commit 7c65499)
 
-   ===============  =========  ========  =========  ============  =======  =======
-   Row              Figure     Limit     slow_cold  fast_hot_low  typ_wcs  typ_bcs
-   ===============  =========  ========  =========  ============  =======  =======
-   varactor_stress  vgs_max_v  max 1.65  1.184      1.396         1.302    1.404
-   ===============  =========  ========  =========  ============  =======  =======
+   ===============  ===================  ========  =========  ============  =======  =======
+   Row              Figure               Limit     slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   ===============  ===================  ========  =========  ============  =======  =======
+   varactor_stress  vgs_max_v            max 1.65  1.168      1.364         1.286    1.387
+   varactor_stress  vgs_max_v, sample 1  max 1.65  1.209      1.401         1.324    1.429
+   varactor_stress  vgs_max_v, sample 2  max 1.65  1.139      1.350         1.261    1.362
+   varactor_stress  vgs_max_v, sample 3  max 1.65  1.138      1.342         1.254    1.355
+   ===============  ===================  ========  =========  ============  =======  =======
 
-Every figure meets its row. At each crossing the peak is \|VGS\| of a varactor of fine unit
-0 at band 0 and fine 64, the same device group and case as at the sign-off corners. The
-largest figure, 1.404 V at typ_bcs, stays below the 1.466 V of the fast sign-off corner, whose
-supply is 1.26 V (lesca_dco section 4.3).
+Every figure meets its row at every crossing. Without mismatch the peak is \|VGS\| of a
+varactor of fine unit 0 at band 0 and fine 64, as at the sign-off corners, and it lies 0.016
+to 0.032 V below the earlier schematic run of commit ab86aa8 (1.184, 1.396, 1.302 and
+1.404 V). With mismatch the peak moves to other fine units, and the largest figure, 1.429 V
+in the first sample at typ_bcs (fine unit 60), leaves 0.22 V to the limit.
 
 3.4 Divider speed
 -----------------
 
 The div16 bench finds the highest frequency at which lesca_div16 divides by 16 and compares
 it with the fastest STB0 of the crossing, as in section 6 of the lesca_div16 datasheet. Its
-judged figure is given below.
+judged figure from the run of commit 7c65499 (folder /tmp/cross_final/div16, extracted
+lesca_dco_core) is given below. signoff judged the row on the four runs without mismatch,
+and the command also ran three mismatch samples a crossing, whose figures are given too.
 
-.. table:: Div16 bench at the crossings (schematic)
+.. table:: Div16 bench at the crossings (extracted lesca_dco_core, commit 7c65499)
 
-   =============  ===========  =====  =========  ============  =======  =======
-   Row            Figure       Limit  slow_cold  fast_hot_low  typ_wcs  typ_bcs
-   =============  ===========  =====  =========  ============  =======  =======
-   divider_speed  speed_ratio  min 1  2.056      2.875         2.788    2.679
-   =============  ===========  =====  =========  ============  =======  =======
+   =============  =====================  =====  =========  ============  =======  =======
+   Row            Figure                 Limit  slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   =============  =====================  =====  =========  ============  =======  =======
+   divider_speed  speed_ratio            min 1  2.076      2.937         2.858    2.742
+   divider_speed  speed_ratio, sample 1  min 1  2.018      2.832         2.863    2.693
+   divider_speed  speed_ratio, sample 2  min 1  2.075      2.931         2.912    2.735
+   divider_speed  speed_ratio, sample 3  min 1  2.075      2.874         2.793    2.735
+   fmax_ghz       without mismatch       none   3.844      5.703         5.266    5.375
+   stb0_max_ghz   without mismatch       none   1.684      1.765         1.675    1.782
+   =============  =====================  =====  =========  ============  =======  =======
 
-Every figure meets the row. The divider counts up to 3.912 GHz at slow_cold and 5.703 GHz at
-fast_hot_low, against a fastest STB0 of 1.730 and 1.803 GHz. At typ_wcs and typ_bcs, run with
-the six-step bisection that resolves 109 MHz, it counts up to 5.266 and 5.375 GHz against
-1.717 and 1.824 GHz.
+Every figure meets the row at every crossing, the least being 2.018 in the first sample at
+slow_cold. The divider counts up to the same frequencies as in the earlier schematic runs
+but for slow_cold, 3.844 against 3.912 GHz, where the earlier figure came from the bisection
+before it was cut to six steps. The fastest STB0 is 2.1 to 2.7% lower than in the earlier
+schematic runs (1.730, 1.803, 1.717 and 1.824 GHz), because the extracted core runs slower.
 
 3.5 Tuning range
 ----------------
 
 The dco bench runs band 0 at fine 0 for 40 ns and then every band at fine 0 and 64 from the
-settled state, as in section 4.1 of the lesca_dco datasheet. Its four judged figures are
-given below against their rows.
+settled state, as in section 4.1 of the lesca_dco datasheet. Its four judged figures from
+the run of commit 7c65499 (folder /tmp/cross_final/dco, extracted lesca_dco_core) are given
+below against their rows, with the earlier schematic runs for comparison (commit b9e1695
+at slow_cold and fast_hot_low, 984fd05 at the typical crossings). The command was stopped as
+its first mismatch sample began, so the figures are those of the four crossings without
+mismatch.
 
-.. table:: DCO bench at the crossings (schematic)
+.. table:: DCO bench at the crossings
 
-   =============  =================  ========  =========  ============  =======  =======
-   Row            Figure             Limit     slow_cold  fast_hot_low  typ_wcs  typ_bcs
-   =============  =================  ========  =========  ============  =======  =======
-   coverage_low   fmin_ghz           max 3.12  2.797      3.012         2.791    3.035
-   coverage_high  fmax_ghz           min 3.28  3.459      3.606         3.434    3.649
-   band_overlap   overlap_min_mhz    min 0.1   12.3       20.0          13.9     19.9
-   settled_read   settled_error_mhz  max 0.2   0.099      0.286         0.029    0.096
-   =============  =================  ========  =========  ============  =======  =======
+   =============  =================  ========  ==========  =========  ============  =======  =======
+   Row            Figure             Limit     Netlist     slow_cold  fast_hot_low  typ_wcs  typ_bcs
+   =============  =================  ========  ==========  =========  ============  =======  =======
+   coverage_low   fmin_ghz           max 3.12  extracted   2.768      2.985         2.763    3.004
+   coverage_high  fmax_ghz           min 3.28  extracted   3.367      3.530         3.350    3.563
+   band_overlap   overlap_min_mhz    min 0.1   extracted   12.8       20.9          14.2     20.5
+   settled_read   settled_error_mhz  max 0.2   extracted   0.066      0.106         0.186    0.077
+   coverage_low   fmin_ghz           max 3.12  schematic   2.797      3.012         2.791    3.035
+   coverage_high  fmax_ghz           min 3.28  schematic   3.459      3.606         3.434    3.649
+   band_overlap   overlap_min_mhz    min 0.1   schematic   12.3       20.0          13.9     19.9
+   settled_read   settled_error_mhz  max 0.2   schematic   0.099      0.286         0.029    0.096
+   =============  =================  ========  ==========  =========  ============  =======  =======
 
-Every figure meets its row but the settled read at fast_hot_low, 0.286 MHz against 0.2 MHz,
-which repeats the 0.297 MHz of the earlier run with ``--at`` and stays listed
-(crossing_fast_hot_settled). The two typical crossings differ only in their resistor, capacitor and HBT
-corners, and these move the range much as the slow and fast sign-off corners do (lesca_dco
-section 4.1). The lowest frequency at typ_bcs lies 2.74% below 3.12 GHz. That margin is
-smaller than at any corner or crossing of lesca_dco section 4.1, and still more than the 1.5%
-of the tank budget.
+On the extracted core every figure meets its row at every crossing. The settled read at
+fast_hot_low, which missed at 0.286 MHz on the schematic (crossing_fast_hot_settled), reads
+0.106 MHz. The largest settled error is now 0.186 MHz at typ_wcs, 0.014 MHz inside the
+limit. The extraction lowers the top of the range by 76 to 92 MHz and its bottom by 27 to
+31 MHz, so the upper margin shrinks most. It is smallest at typ_wcs, where 3.350 GHz lies
+2.13% above 3.28 GHz, and 2.65% at slow_cold. The lowest frequency at typ_bcs lies 3.73%
+below 3.12 GHz.
 
 3.6 Quadrature
 --------------
 
 The quad bench drives lesca_div2 at 3.2 GHz and reads the spacing of the four strobe phases,
 as in section 4 of the lesca_cml2cmos datasheet. It was run with three mismatch samples a
-crossing (seeds 1 to 3), not the 30 of sign-off. Its judged figure is given below for each
-sample and as the worst of the three.
+crossing (seeds 1 to 3), not the 30 of sign-off. Its judged figure from the run of commit
+7c65499 (folder /tmp/cross_final/quad, schematic, one instance a matched device) is given
+below for each sample and as the worst of the three.
 
-.. table:: Quad bench at the crossings, three samples (schematic)
+.. table:: Quad bench at the crossings, three samples (schematic, commit 7c65499)
 
    ==========  ===================  =====  =========  ============  =======  =======
    Row         Figure               Limit  slow_cold  fast_hot_low  typ_wcs  typ_bcs
    ==========  ===================  =====  =========  ============  =======  =======
-   quadrature  error_deg, sample 1  max 2  1.7055     1.0424        0.8655   1.2801
-   quadrature  error_deg, sample 2  max 2  2.7713     0.9999        1.3290   1.1246
-   quadrature  error_deg, sample 3  max 2  5.5274     1.0276        1.9995   1.7090
-   quadrature  error_deg, worst     max 2  5.5274     1.0424        1.9995   1.7090
+   quadrature  error_deg, sample 1  max 2  1.309      2.086         2.092    2.108
+   quadrature  error_deg, sample 2  max 2  3.166      3.332         3.079    3.211
+   quadrature  error_deg, sample 3  max 2  6.374      3.301         3.717    3.794
+   quadrature  error_deg, worst     max 2  6.374      3.332         3.717    3.794
    ==========  ===================  =====  =========  ============  =======  =======
 
-At slow_cold two of the three samples miss the row, the worst by 5.53 deg, as in the earlier
-run with ``--at``, and the case stays listed (crossing_slow_cold_quad). At the typical
-crossings every sample meets the row, sample 3 at typ_wcs by only 0.0005 deg. Three samples do not
-show the tail of the spread, and at the typical sign-off corner the worst of 30 samples is
-3.33 deg (lesca_cml2cmos section 4), so these figures do not show that the row holds at the
-typical crossings.
-
-The table above was made on the netlist that drew each matched device of lesca_cml2cmos as
-separate instances, which the kit's mismatch treats as optimistic (design review finding
-DR-31). On the netlist with one instance a device, the quad bench at slow_cold and
-fast_hot_low, three samples each, gives the figures below (commit 6457061, schematic). The
-typical crossings were not run again.
-
-.. table:: Quad bench at two crossings, one instance a matched device, three samples (schematic)
-
-   ==========  ===================  =====  =========  ============
-   Row         Figure               Limit  slow_cold  fast_hot_low
-   ==========  ===================  =====  =========  ============
-   quadrature  error_deg, sample 1  max 2  1.31       2.09
-   quadrature  error_deg, sample 2  max 2  3.17       3.33
-   quadrature  error_deg, sample 3  max 2  6.37       3.30
-   quadrature  error_deg, worst     max 2  6.37       3.33
-   ==========  ===================  =====  =========  ============
+The row is missed at every crossing. Only the first sample at slow_cold meets it, and the
+other 11 figures lie between 2.09 and 6.37 deg. The slow_cold and fast_hot_low figures agree
+to two decimals with those of the earlier run on the same netlist (commit 6457061). The
+typical crossings had been run only on the earlier netlist that drew each matched device as
+separate instances, where the worst of three was 1.9995 and 1.709 deg. On the one-instance
+netlist they miss as the typical sign-off corner does, whose worst of 30 samples on this
+netlist is 4.15 deg (lesca:spec:quadrature).
 
 The quad bench was run once more at slow_cold with the 30 samples of sign-off, on the
 one-instance netlist of commit 1d77717, in a folder under /tmp (schematic). The command
@@ -285,9 +324,11 @@ The bbpd bench finds the balance point of lesca_bbpd by bisection and the decisi
 it, with D and DB from lesca_div16 and CK from lesca_refbuf, as in section 4 of the lesca_bbpd
 datasheet. Every run lasts to the falling edge of CK, where the logic captures the decision.
 The one row on this bench, bbpd_decision, holds the decision of a 0.01 ps input to the full
-level within the capture. The figures of the runs at commit 2ac73b4 are given below.
+level within the capture. The figures of the run of commit 7c65499 (folder
+/tmp/cross_final/bbpd, schematic) without mismatch are given below. Every one of them equals
+the figure of the earlier run of commit 2ac73b4.
 
-.. table:: Bbpd bench at the crossings (schematic)
+.. table:: Bbpd bench at the crossings (schematic, commit 7c65499)
 
    ========================  ========  =========  ============  =======  =======
    Figure                    Limit     slow_cold  fast_hot_low  typ_wcs  typ_bcs
@@ -308,16 +349,32 @@ level within the capture. The figures of the runs at commit 2ac73b4 are given be
    capture_ps                none      5005.2     4998.3        5004.5   5004.5
    ========================  ========  =========  ============  =======  =======
 
-The row is met at every crossing. Its worst case is slow_cold, where the decision leaves
-3.85 ns of the capture. The bench used to stop there in its bisection, because its runs
-ended 1.2 ns after the reference edge and a run about 12 fs from the balance point had not
-decided by then (failure note on detector runs cut short of the capture).
+The command also ran three mismatch samples a crossing. signoff judged the row on the runs
+without mismatch, and the sampled figures of the row are given below.
 
-The two typical crossings give the same figures, which are those of the typical corner in
-the lesca_bbpd datasheet. The bench and its three cells hold MOS devices alone, with ideal
-sources, resistors and capacitors, so the resistor, capacitor and HBT corners that tell the
-two crossings apart do not enter. div16_power_uw reads about 1% lower than in the earlier
-runs, because the earlier runs ended 50 ps before the end of its eight-cycle average.
+.. table:: Bbpd bench at the crossings, three mismatch samples (schematic, commit 7c65499)
+
+   ==================================  ========  =========  ============  =========  =========
+   Figure                              Limit     slow_cold  fast_hot_low  typ_wcs    typ_bcs
+   ==================================  ========  =========  ============  =========  =========
+   decision_full_0p01ps_ps, sample 1   max 5000  1243.3     522.6         606.0      606.0
+   decision_full_0p01ps_ps, sample 2   max 5000  1157.3     521.6         602.6      602.6
+   decision_full_0p01ps_ps, sample 3   max 5000  1196.4     509.3         597.2      597.2
+   balance_ps, range of the samples    none      1.08-4.95  3.46-6.94     3.01-5.81  3.01-5.81
+   ==================================  ========  =========  ============  =========  =========
+
+The row is met at every crossing and in every sample. Its worst case is slow_cold, where the
+decision leaves 3.85 ns of the capture without mismatch and 3.77 ns in the first sample.
+The bench used to stop there in its bisection, because its runs ended 1.2 ns after the
+reference edge and a run about 12 fs from the balance point had not decided by then
+(failure note on detector runs cut short of the capture).
+
+The two typical crossings give the same figures, in each sample too, and those without
+mismatch are the figures of the typical corner in the lesca_bbpd datasheet. The bench and its
+three cells hold MOS devices alone, with ideal sources, resistors and capacitors, so the
+resistor, capacitor and HBT corners that tell the two crossings apart do not enter.
+div16_power_uw reads about 1% lower than in the runs before commit 2ac73b4, because those
+runs ended 50 ps before the end of its eight-cycle average.
 
 3.8 Loop model
 --------------
@@ -405,20 +462,24 @@ inside its window. The agreement misses its row at both, as it does at fast
 4. Misses
 =========
 
-The following cases miss a row at a crossing, each listed on signoff/pending:
+The following cases miss a row at a crossing:
 
-* the settled read of the dco bench at fast_hot_low, 0.286 MHz against 0.2 MHz
-  (crossing_fast_hot_settled),
-* the quadrature at slow_cold, 45.85 deg worst of 30 samples on the netlist with one
-  instance a matched device, where the divider nearly fails in one sample, and 3.33 deg at
-  fast_hot_low, worst of three (crossing_slow_cold_quad),
+* the quadrature at every crossing in the run of commit 7c65499, worst of three samples
+  6.37, 3.33, 3.72 and 3.79 deg at slow_cold, fast_hot_low, typ_wcs and typ_bcs, and
+  45.85 deg worst of 30 samples at slow_cold in the earlier run of commit 1d77717, where the
+  divider nearly fails in one sample (crossing_slow_cold_quad on signoff/pending for the
+  low-supply crossings, while the typical crossings miss as lesca:spec:quadrature does at
+  typ),
 * the agreement of the loop bench at slow_cold and fast_hot_low, 31.5% and 27.1% against 20%
   in the runs after the alignment repair (lesca:spec:model_agreement misses the same way at
   fast).
 
-No figure of the startup, bank, stress, div16 or bbpd bench misses its limit at a crossing. The
-quadrature row was judged on 30 samples at slow_cold and on three at the other crossings
-(section 3.6).
+The settled read of the dco bench at fast_hot_low, which missed at 0.286 MHz on the
+schematic (crossing_fast_hot_settled on signoff/pending), meets its row on the extracted
+core at 0.106 MHz (section 3.5). No figure of the startup, bank, stress, div16 or bbpd bench
+misses its limit at a crossing, in the runs without mismatch or in the mismatch samples that
+were run. The quadrature row was judged on 30 samples at slow_cold in the earlier run and on
+three at every crossing in the run of commit 7c65499 (section 3.6).
 
 5. Not run
 ==========
