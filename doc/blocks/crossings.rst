@@ -471,11 +471,12 @@ The following cases miss a row at a crossing:
   low-supply crossings, while the typical crossings miss as lesca:spec:quadrature does at
   typ),
 * the agreement of the loop bench at slow_cold and fast_hot_low, 31.5% and 27.1% against 20%
-  in the runs after the alignment repair (lesca:spec:model_agreement misses the same way at
-  fast).
+  in the runs after the alignment repair, where the sign-off corners print 12.1, 4.6 and
+  19.4% over eleven errors, not the ten cycles that define the row (agreement_ten_cycles on
+  signoff/pending).
 
 The settled read of the dco bench at fast_hot_low, which missed at 0.286 MHz on the
-schematic (crossing_fast_hot_settled on signoff/pending), meets its row on the extracted
+schematic (crossing_fast_hot_settled, since taken off signoff/pending), meets its row on the extracted
 core at 0.106 MHz (section 3.5). No figure of the startup, bank, stress, div16 or bbpd bench
 misses its limit at a crossing, in the runs without mismatch or in the mismatch samples that
 were run. The quadrature row was judged on 30 samples at slow_cold in the earlier run and on
