@@ -251,7 +251,7 @@ the model.
        quantiser whose cycle of latency the model carries through the Verilated logic.
      - The flow bench on the routed design (make flow, stock OpenROAD flow, OpenRCX
        parasitics, OpenSTA with one corner's Liberty at a time and a measured 5% derate,
-       signoff sim at typ on the working tree of commit 7c65499 with the flow files): no
+       whole CI run of commit d94af01 on a clean clone): no
        routing violation, setup +0.714 ns and hold +0.114 ns at slow, setup +1.850 ns and
        hold +0.054 ns at fast. The reset net is buffered by the flow, and its recovery is
        +2.41 ns at slow. tests/test_flow.py (known slack and derate logs in both orders, a
@@ -539,4 +539,5 @@ a row says the model.
        bench and corner in the failure note. tests/test_power.py (the power deck placed from
        a zero offset with no pull) and tests/test_modelbench.py (the whole-file parse equal
        to the field-by-field one on a known record, and every damaged record sent to the
-       field-by-field parse).
+       field-by-field parse). With the logic's flow the whole CI run of commit d94af01 took
+       49.3 minutes and 239.1 CPU minutes, 25.7 of them in the flow (pending ci_cpu_budget).

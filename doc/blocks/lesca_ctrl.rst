@@ -961,9 +961,10 @@ and its antenna count, then times the routed netlist with the flow's parasitics 
 one session a corner with only that corner's Liberty loaded, the SDC read as it is and the
 clocks propagated. It fails when check_setup or the slew, capacitance and fanout checks find
 anything. The derate is measured on the worst register-to-register path, timed with the
-derate and again without it. The results below come from ``signoff sim signoff/lesca.toml
-flow`` on the flow run of the working tree of commit 7c65499 with the present flow files,
-which the whole CI run routes again from the same files.
+derate and again without it. The results below come from the whole CI run of commit d94af01
+on a clean clone, which routed the design afresh, and equal to the digits given those of
+``signoff sim signoff/lesca.toml flow`` on the flow run of the working tree of commit 7c65499
+with the same flow files.
 
 .. table:: Flow results (routed layout, OpenRCX parasitics)
 
@@ -986,8 +987,9 @@ run).
 The flow took 1515 to 1971 CPU s in four runs of the same design (four or eight threads,
 the machine shared with other runs), 1100 to 1130 s of it in the detailed router. With two
 threads it took 1281 CPU s and 12 minutes of wall time. A core at 30% utilisation took 1306
-CPU s, no less. The flow is thus about 21 to 33 CPU minutes of CI, against the 10 that the
-CPU budget gives it (failure note on CI close to its CPU limit).
+CPU s, no less. In the whole CI run of commit d94af01 the flow took 1543 CPU s and 511 s
+of wall time on four threads. The flow is thus about 21 to 33 CPU minutes of CI, against the
+10 that the CPU budget gives it (failure note on CI close to its CPU limit).
 
 10.3 Power
 ----------

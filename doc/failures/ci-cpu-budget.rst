@@ -279,7 +279,30 @@ named, on this machine while other runs shared it.
    Named tree buffers                     4        1515         not read
    Named tree buffers                     8        1971         1128
    Named tree buffers                     4        1597         not read
+   Named tree buffers, whole CI run       4        1543         not read
    =====================================  =======  ===========  =====================
+
+The whole CI run of commit d94af01, the first with the flow, passed on a clean clone in 49.3
+minutes of wall time and took 239.1 CPU minutes (236.8 user, 2.3 system), against 214.2 for
+commit b52c5a4 without it. Its benches took the CPU seconds below, with the flow's build
+counted apart.
+
+.. table:: CPU by bench, whole CI run of commit d94af01 (CPU s, typ, slow and fast)
+
+   ==============  ====================
+   Part            CPU (s)
+   ==============  ====================
+   loop bench      1571, 1400, 1547
+   model bench     615, 667, 712
+   dco bench       485, 420, 451
+   startup bench   384, 312, 409
+   power bench     799 (typ)
+   bbpd bench      149, 160, 156
+   div16 bench     142, 137, 146
+   stress bench    72, 75, 74
+   flow (build)    1543
+   flow bench      5
+   ==============  ====================
 
 The router's first pass leaves 2500 to 2800 violations, and four more passes clear them,
 which holds the flow at 20 to 33 CPU minutes, against the 10 that the budget gives it.
@@ -291,7 +314,7 @@ still had 4737 violations half-way through its first pass, and that run was stop
 =========
 
 Open. The budget is not met: 201.1 and 214.2 CPU minutes in two whole CI runs against 110
-after three recorded attempts.
+after three recorded attempts, and 239.1 with the logic's flow (commit d94af01).
 The changes kept saved about 9 minutes against the 209.9 of commit 7f83c28. The transistor
 runs take 55 minutes, and the other benches' block runs cost what their simulated
 nanoseconds cost, most of it in the varactors' NQS model. Reaching 110 needs a change of

@@ -43,15 +43,16 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit 72f9d61 (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
-lesca_dco_core's extraction in every bench that includes it. That run passed (lesca.toml
-SIGNOFF OPEN on the pending rows alone, lesca_dco_core.toml SIGNOFF PASS, 861 tests passed,
-1 listed miss and 1 left to `make test-long`) in 38.5 minutes of wall time, and took 201.1
-CPU minutes against the budget of 110 (pending ci_cpu_budget, failure note on CI close to its
-CPU limit). Its figures are those of the run of commit 7f83c28 to the digits given here.
-The whole CI run of commit b52c5a4, which changes the model record reader's refusal of an
-overflowed number and the documents, passed with the same figures in 40.8 minutes and took
-214.2 CPU minutes.
+CI run of commit d94af01 (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
+lesca_dco_core's extraction in every bench that includes it and lesca_ctrl routed by the
+stock OpenROAD flow. That run passed (lesca.toml SIGNOFF OPEN with the quadrature row alone
+failing, 28 of 29 rows met, faults 3 of 3 caught, lesca_dco_core.toml SIGNOFF PASS, 884
+tests passed, 1 listed miss and 1 left to `make test-long`) in 49.3 minutes of wall time,
+and took 239.1 CPU minutes against the budget of 110, 25.7 of them in the logic's flow
+(pending ci_cpu_budget, failure note on CI close to its CPU limit). Apart from the power, whose
+logic share now comes from the routed design, its analog and model
+figures equal those of the runs of commits 7f83c28, 72f9d61 and b52c5a4 to the digits given
+here.
 Transistor figures marked extracted have
 lesca_dco_core from its extracted layout and the other blocks on their schematics. Model figures are estimates from simulated
 device noise and sensitivities. Rows not met or not built are listed in `signoff/pending`,
