@@ -4,14 +4,15 @@
 """Flow bench: reads what flow/run.sh (make flow) leaves and times the routed design.
 
 route_violations adds the detailed router's final DRC count, read from its report and
-checked against its log, and the antenna checker's net violations after the route. Each corner is timed
-in an OpenSTA session of its own, with only that corner's Liberty loaded, on the routed
-netlist and the flow's OpenRCX parasitics, with the project's SDC, propagated clocks and
-its 5% derate early and late. setup_slack is the worst of setup, recovery, output and
-path-delay checks, hold_slack the worst of hold, removal and output hold. derate_pct is
-measured: one register-to-register path is timed with the derate and again without it,
-and the smaller of the late and early ratios is printed to 0.001%. A missing report, an unparsed
-line, a constraint that check_setup finds incomplete or a failed session fails the bench.
+checked against its log, and the antenna checker's net violations after the route. Each
+corner is timed in an OpenSTA session of its own, with only that corner's Liberty loaded,
+on the routed netlist and the flow's OpenRCX parasitics, with the project's SDC,
+propagated clocks and its 5% derate early and late. setup_slack is the worst of setup,
+recovery, output and path-delay checks, hold_slack the worst of hold, removal and output
+hold. derate_pct is measured: one register-to-register path is timed with the derate and
+again without it, and the smaller of the late and early ratios is printed to 0.001%. A
+missing report, an unparsed line, a constraint that check_setup finds incomplete or a
+failed session fails the bench.
 """
 
 import os
@@ -85,17 +86,23 @@ def section(log, name):
     return [line for line in found.group(1).splitlines() if line.strip()]
 
 
+def section_values(log, name, pattern):
+    """{key: value} of a section whose every line is PATTERN (groups: key, number)."""
+    values = {}
+    for line in section(log, name):
+        hit = re.fullmatch(pattern, line.strip())
+        if not hit:
+            raise ValueError(f"unparsed {name} line: {line!r}")
+        key = hit.group(1)
+        if key in values:
+            raise ValueError(f"two {key} lines in the {name} section")
+        values[key] = float(hit.group(2))
+    return values
+
+
 def corner_slack(log):
     """(setup, hold) worst slack in ns from one corner's log."""
-    lines = section(log, "slack")
-    values = {}
-    for line in lines:
-        hit = re.fullmatch(rf"worst slack (max|min) ({NUMBER})", line.strip())
-        if not hit:
-            raise ValueError(f"unparsed slack line: {line!r}")
-        if hit.group(1) in values:
-            raise ValueError(f"two {hit.group(1)} slack lines")
-        values[hit.group(1)] = float(hit.group(2))
+    values = section_values(log, "slack", rf"worst slack (max|min) ({NUMBER})")
     if set(values) != {"max", "min"}:
         raise ValueError("the slack section lacks a setup or a hold figure")
     return values["max"], values["min"]
@@ -108,13 +115,7 @@ def constraint_findings(log):
 
 def derate_pct(log):
     """Smaller of the late and early derates, in %, measured on one path."""
-    lines = section(log, "derate")
-    values = {}
-    for line in lines:
-        hit = re.fullmatch(rf"(late|early)_(derated|plain) ({NUMBER})", line.strip())
-        if not hit:
-            raise ValueError(f"unparsed derate line: {line!r}")
-        values[f"{hit.group(1)}_{hit.group(2)}"] = float(hit.group(3))
+    values = section_values(log, "derate", rf"((?:late|early)_(?:derated|plain)) ({NUMBER})")
     wanted = {"late_derated", "late_plain", "early_derated", "early_plain"}
     if set(values) != wanted:
         raise ValueError(f"the derate section lacks {sorted(wanted - set(values))}")
@@ -148,10 +149,14 @@ def route_violations(drc_report, route_log):
 # ============================================================================
 # bench
 # ============================================================================
-def read(path):
+def require(path):
     if not path.is_file():
         raise BenchError(f"the flow left no {path} (run make flow)")
-    return path.read_text()
+    return path
+
+
+def read(path):
+    return require(path).read_text()
 
 
 def time_corner(folder, kit, corner, final):
@@ -179,7 +184,7 @@ def body():
     kit = Path(root)
     final = FLOW_DIR / "results" / PART
     for part in ("6_final.v", "6_final.spef"):
-        read(final / part)
+        require(final / part)
     try:
         violations = route_violations(read(FLOW_DIR / "reports" / PART / "5_route_drc.rpt"),
                                       read(FLOW_DIR / "logs" / PART / "5_2_route.log"))

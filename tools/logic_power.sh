@@ -19,10 +19,9 @@ rm -rf "$WORK"
 mkdir -p "$WORK"
 export TMPDIR=/tmp
 
-# ---------------------------------------------------------------- routed design
-# Every net toggles at 0.1 of the clock and the clock tree at the clock's rate, with
-# the flow's extracted wires and the SDC's 20 fF a port.
 if [ -z "$RTL_DIR" ]; then
+    # ------------------------------------------------------------ routed design
+    # The flow's extracted wires and the SDC's clock and 20 fF a port
     for part in 6_final.v 6_final.spef; do
         [ -s "$FLOW_FINAL/$part" ] || { echo "the flow left no $FLOW_FINAL/$part (run make flow)" >&2; exit 1; }
     done
@@ -33,32 +32,13 @@ link_design lesca_ctrl
 read_spef $FLOW_FINAL/6_final.spef
 read_sdc flow/lesca_ctrl.sdc
 set_propagated_clock [all_clocks]
-set_power_activity -global -activity $ACTIVITY
-set_power_activity -input -activity $ACTIVITY
-report_power -digits 6
-exit
 STA
-    sta -no_splash -exit "$WORK/power.tcl" > "$WORK/power.log" 2>&1 \
-        || { tail -20 "$WORK/power.log" >&2; echo "sta failed" >&2; exit 1; }
-    if grep -q "Error" "$WORK/power.log"; then
-        grep "Error" "$WORK/power.log" >&2
-        echo "sta reported errors" >&2
-        exit 1
-    fi
-    total_w=$(awk '$1 == "Total" && NF >= 5 { print $5; exit }' "$WORK/power.log")
-    [ -n "$total_w" ] || { echo "no total power in $WORK/power.log" >&2; exit 1; }
-    cells=$(grep -c '^ *sg13g2_' "$FLOW_FINAL/6_final.v" || true)
-    echo "lesca_ctrl: routed, $cells cells, activity $ACTIVITY of the clock, typical 1.2 V 25 C" >&2
-    python3 -c "import sys; value = float(sys.argv[1]) * 1e3; assert value > 0; print(f'logic_mw = {value:.4f}')" "$total_w"
-    exit
-fi
-
-# ---------------------------------------------------------------- sources given
-sources=("$RTL_DIR"/*.sv)
-[ -f "${sources[0]}" ] || { echo "no SystemVerilog sources in $RTL_DIR" >&2; exit 1; }
-
-# ---------------------------------------------------------------- synthesis
-cat > "$WORK/synth.ys" <<YOSYS
+    design="routed, $(grep -c '^ *sg13g2_' "$FLOW_FINAL/6_final.v" || true) cells"
+else
+    # ------------------------------------------------------------ sources given
+    sources=("$RTL_DIR"/*.sv)
+    [ -f "${sources[0]}" ] || { echo "no SystemVerilog sources in $RTL_DIR" >&2; exit 1; }
+    cat > "$WORK/synth.ys" <<YOSYS
 read_slang ${sources[*]} --top lesca_ctrl --keep-hierarchy
 synth -top lesca_ctrl -flatten
 dfflibmap -liberty $LIBERTY
@@ -70,14 +50,10 @@ opt_clean -purge
 stat -liberty $LIBERTY
 write_verilog -noattr -noexpr $WORK/lesca_ctrl.v
 YOSYS
-yosys -q -l "$WORK/synth.log" -s "$WORK/synth.ys" > /dev/null 2>&1 \
-    || { tail -20 "$WORK/synth.log" >&2; echo "synthesis failed" >&2; exit 1; }
-[ -s "$WORK/lesca_ctrl.v" ] || { echo "synthesis wrote no netlist" >&2; exit 1; }
-
-# ---------------------------------------------------------------- power
-# Data inputs toggle at 0.1 of the clock, and so does every net that OpenSTA
-# cannot propagate to. The clock toggles at its own rate.
-cat > "$WORK/power.tcl" <<STA
+    yosys -q -l "$WORK/synth.log" -s "$WORK/synth.ys" > /dev/null 2>&1 \
+        || { tail -20 "$WORK/synth.log" >&2; echo "synthesis failed" >&2; exit 1; }
+    [ -s "$WORK/lesca_ctrl.v" ] || { echo "synthesis wrote no netlist" >&2; exit 1; }
+    cat > "$WORK/power.tcl" <<STA
 read_liberty $LIBERTY
 read_verilog $WORK/lesca_ctrl.v
 link_design lesca_ctrl
@@ -85,6 +61,14 @@ create_clock -name clk_ref -period $PERIOD_NS [get_ports clk_ref]
 set_input_delay 0 -clock clk_ref [delete_from_list [all_inputs] [get_ports clk_ref]]
 set_output_delay 0 -clock clk_ref [all_outputs]
 set_load 0.005 [all_outputs]
+STA
+    design="$(awk '/ cells$/ { value = $1 } END { print value }' "$WORK/synth.log") cells"
+fi
+
+# ---------------------------------------------------------------- power
+# Data inputs toggle at 0.1 of the clock, and so does every net that OpenSTA
+# cannot propagate to. The clock and its tree toggle at the clock's own rate.
+cat >> "$WORK/power.tcl" <<STA
 set_power_activity -global -activity $ACTIVITY
 set_power_activity -input -activity $ACTIVITY
 report_power -digits 6
@@ -100,6 +84,5 @@ fi
 
 total_w=$(awk '$1 == "Total" && NF >= 5 { print $5; exit }' "$WORK/power.log")
 [ -n "$total_w" ] || { echo "no total power in $WORK/power.log" >&2; exit 1; }
-cells=$(awk '/ cells$/ { value = $1 } END { print value }' "$WORK/synth.log")
-echo "lesca_ctrl: ${cells:-unknown} cells, activity $ACTIVITY of the clock, typical 1.2 V 25 C" >&2
+echo "lesca_ctrl: $design, activity $ACTIVITY of the clock, typical 1.2 V 25 C" >&2
 python3 -c "import sys; value = float(sys.argv[1]) * 1e3; assert value > 0; print(f'logic_mw = {value:.4f}')" "$total_w"
