@@ -98,7 +98,7 @@ module lesca_regs (
             warm_integral     <= 16'd16384;
             kp_gear0          <= 16'd2048;
             kp_gear1          <= 16'd512;
-            kp_track          <= 16'd32;
+            kp_track          <= 16'd12;
             gear0_cycles      <= 8'd128;
             gear1_cycles      <= 8'd32;
             window_fine       <= 8'd128;
@@ -109,7 +109,7 @@ module lesca_regs (
             state_tolerance   <= 3'd2;
             balance_tolerance <= 8'd16;
             lock_window       <= 8'd64;
-            ki_shift          <= 4'd5;
+            ki_shift          <= 4'd3;
             preset_margin     <= 4'd10;
             hop_threshold     <= 5'd6;
             hop_gear1         <= 1'b0;
