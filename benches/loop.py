@@ -1002,8 +1002,9 @@ def placed_records(conditions, name, balance_s):
     first half, read midway between the edge and the fall of the reference, which the model
     records (fine holds the mean of both halves of each feedback interval). placed_edge is the
     index there of the placed edge, fine_before the mean fine code over the tank cycles that the
-    placement measured, and divider_lag_ps the time from the last rising tank crossing to each
-    feedback edge from the first.
+    placement measured, before_window_s their start and end after the divider's release, and
+    divider_lag_ps the time from the last rising tank crossing to each feedback edge from the
+    first.
     """
     folder = conditions.folder
     try:
@@ -1025,7 +1026,11 @@ def placed_records(conditions, name, balance_s):
         paired = np.array([references[np.argmin(np.abs(references - moment))] for moment in feedbacks])
         held = np.append(references[1:], references[-1] + 1 / F_REF)
         window = crossings[crossings < every[0]][-1 - PERIOD_CYCLES:]
+        releases = [moment for moment, value in changes.get("d_div_rst_n", []) if value == 1 and moment < every[0]]
+        if not releases:
+            raise loopmeasure.MeasureError("the divider is not released before the first feedback edge")
         edge_records = {
+            "before_window_s": (float(window[0] - releases[-1]), float(window[-1] - releases[-1])),
             "fine_before": float(np.mean(held_count(changes, [f"d_fine{k}" for k in range(64)],
                                                     0.5 * (window[1:] + window[:-1])))),
             "divider_lag_ps": (every - crossings[np.maximum(np.searchsorted(crossings, every) - 1, 0)]) * 1e12,

@@ -328,19 +328,31 @@ def judge_transistor(record, balance_s, fine_gain_hz, cycles=10, period_s=1 / F_
     }
 
 
-def step_error_pct(model_errors, transistor_errors):
-    """Agreement of the model's replay with the transistor run: the sum over the cycles of
-    |model - transistor| over the sum of |transistor|, in percent."""
+def step_sums(model_errors, transistor_errors):
+    """Sums over the cycles after the placed edge of |model - transistor| and of |transistor|, in s.
+
+    Both records start at the placed edge, which the model is placed on and which is
+    therefore left out.
+    """
     model = np.asarray(model_errors, dtype=float)
     transistor = np.asarray(transistor_errors, dtype=float)
-    if model.ndim != 1 or model.shape != transistor.shape or model.size == 0:
-        raise MeasureError(f"the model gives {model.size} cycles and the transistor run {transistor.size}")
+    if model.ndim != 1 or model.shape != transistor.shape or model.size < 2:
+        raise MeasureError(f"the model gives {model.size} edges and the transistor run {transistor.size}, "
+                           f"where both need the placed edge and a cycle after it")
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
         raise MeasureError("a cycle of the model or the transistor run has no error")
-    scale = np.sum(np.abs(transistor))
+    difference = float(np.sum(np.abs(model[1:] - transistor[1:])))
+    scale = float(np.sum(np.abs(transistor[1:])))
     if not scale > 0:
         raise MeasureError("the transistor run shows no error to compare with")
-    return float(100 * np.sum(np.abs(model - transistor)) / scale)
+    return difference, scale
+
+
+def step_error_pct(model_errors, transistor_errors):
+    """Agreement of the model's replay with the transistor run over the cycles after the placed edge:
+    the sum of |model - transistor| over the sum of |transistor|, in percent."""
+    difference, scale = step_sums(model_errors, transistor_errors)
+    return 100 * difference / scale
 
 
 # ============================================================================

@@ -125,6 +125,7 @@ def transistor_run(conditions, measured):
     verdict["placed_edge"] = records["placed_edge"]
     verdict["edge_records"] = {key: list(records[f"edge_{key}"]) for key in ("errors_ps", "early", "fine", "band")}
     verdict["fine_before"] = records["fine_before"]
+    verdict["before_window_s"] = records["before_window_s"]
     verdict["divider_lag_ps"] = list(records["divider_lag_ps"])
     verdict["cpu_s"] = cpu
     return verdict
@@ -185,6 +186,7 @@ def loop_bench(conditions, measured=None, divider=None):
                        "placed_edge": verdict["placed_edge"],
                        "edge_records": verdict["edge_records"],
                        "fine_before": verdict["fine_before"],
+                       "before_window_s": verdict["before_window_s"],
                        "divider_lag_ps": verdict["divider_lag_ps"]},
     }
 

@@ -60,10 +60,24 @@ JITTER_CYCLES   = 205000
 JITTER_SKIP     = 5000
 FINE_POSITIONS  = 16
 MODULATION_HZ   = (1e5, 2e5, 4e5, 6.3e5, 8e5, 1e6, 1.26e6, 1.59e6, 2e6, 2.52e6, 3.17e6, 4e6, 5e6, 8e6, 12e6, 2e7)
-MODULATION_AMP  = 1e-12
+# A bang-bang detector's gain falls as its input grows, so the transfer is taken under a
+# stimulus above and one near the detector's own error in lock.
+MODULATION_AMP  = {"1ps": 1e-12, "0p25ps": 0.25e-12}
+BANDWIDTH_HZ    = 2e6
 MODULATION_RUN  = 50000
 MODULATION_SKIP = 2000
 MODEL_MINUTES   = 20
+
+# ---------------------------------------------------------------- tank drift
+# The transistor run's tank still settles from its enable after the divider's release, most
+# at slow, so one run at the warm codes follows it from the same enables over the replay's
+# span. The 12.5 ps step reads a few MHz low throughout, which the drift, a difference within
+# the run, does not see, and costs half the CPU of the transistor decks' step.
+BIAS_LEAD    = 2 * loop.FAST_PERIOD
+DRIFT_AFTER  = 115e-9
+DRIFT_FROM   = 60e-9
+DRIFT_STEP   = 12.5e-12
+DRIFT_CYCLES = 32
 REPLAY_CYCLES   = 60
 REPLAY_WITHIN   = 0.1e-12
 
@@ -290,6 +304,49 @@ def measure_startup(conditions, band, integral, swing):
     return delay
 
 
+def drift_body(vdd, band, units, record):
+    """lesca_pll at fixed codes from its operating point with both enables low, the bias and then the DCO
+    enabled as the transistor run's logic enables them."""
+    dco_on = ENABLE_AT + BIAS_LEAD
+    stop = dco_on + loop.DCO_WAIT + DRIFT_AFTER
+    lines = [line for line in loop.fixed_codes(vdd, band, units) if line.split()[1] not in ("BIAS_EN", "DCO_EN")]
+    sources = []
+    for name, moment in (("BIAS_EN", ENABLE_AT), ("DCO_EN", dco_on)):
+        sources += [f"V{name} {name}_src 0 PWL(0 0 {moment!r} 0 {moment + STEP_EDGE!r} {vdd:.4g})",
+                    f"R{name} {name}_src {name} {STEP_SOURCE}"]
+    return "\n".join([
+        f"Vdd    vdd_src 0 {vdd:.4g}",
+        "Rdd    vdd_src vdda 1",
+        "Rss    vssa    0    1",
+        *lines,
+        *sources,
+        *loop.pll_instance(),
+        ".options method=trap klu",
+        ".save v(xpll.dcop) v(xpll.dcon)",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop!r} {dco_on + loop.DCO_WAIT - DRIFT_FROM!r} {DRIFT_STEP!r}",
+        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        ".endc",
+    ]), dco_on + STEP_EDGE / 2 + loop.DCO_WAIT
+
+
+def measure_drift(conditions, band, integral):
+    """Frequency of the tank at the warm codes against the time after the transistor run's divider release."""
+    name = "model_drift"
+    body, release = drift_body(conditions.vdd, band, round(integral), name)
+    spicebench.run(conditions, name, conditions.deck("lesca_pll tank drift from the enables", body,
+                                                     loop.DCO_LEAVES + ["lesca_pll"]))
+    try:
+        time, differential = waveform.read_pairs(conditions.folder / f"{name}.txt", 1, dcomeasure.MeasureError)
+        reads = modelmeasure.drift_reads(dcomeasure.rising_crossings(time, differential), release, DRIFT_CYCLES)
+    except (dcomeasure.MeasureError, spicebench.BenchError) as error:
+        raise spicebench.BenchError(f"drift run: {error}") from None
+    for moment, hz in zip(reads["times"], reads["hz"]):
+        note(f"tank drift {moment * 1e9:+7.1f} ns after the release: {hz / 1e9:.6f} GHz")
+    return reads
+
+
 # ============================================================================
 # block measurements
 # ============================================================================
@@ -326,12 +383,14 @@ def measure(conditions, mode="model"):
     lap("steps")
     startup = None if replay else measure_startup(conditions, band, integral, steps["swing_v"])
     lap("startup")
+    drift = measure_drift(conditions, band, integral) if replay else None
+    lap("drift")
     measured = {
         "corner": conditions.corner,
         "warm_band": band,
         "warm_integral": integral,
         "fine_gain_hz_per_unit": gain,
-        "table": dco["table"],
+        "table": modelmeasure.local_gain_table(dco["table"], band, integral, steps["fine_step_hz_per_unit"]),
         "tank_fit": dco["fit"],
         "simulated": dco["simulated"],
         "balance_s": balance,
@@ -343,6 +402,7 @@ def measure(conditions, mode="model"):
         "band_delay_s": steps["band_delay_s"],
         "fine_step_hz_per_unit": steps["fine_step_hz_per_unit"],
         "startup_dco_s": startup,
+        "drift_reads": drift,
         "sources": None,
         "spur_dbc": None,
         "divider": divider,
@@ -461,18 +521,19 @@ def jitter_of(conditions, measured, name, noise, integral=None, offset_hz=0.0):
     return jittermeasure.integrated_jitter(output, F_REF)
 
 
-def transfer(conditions, measured):
-    """Gain from reference phase to output phase at each MODULATION_HZ, all noise on."""
+def transfer(conditions, measured, label="1ps"):
+    """Gain from reference phase to output phase at each MODULATION_HZ under the stimulus label, all noise on."""
+    amplitude = MODULATION_AMP[label]
     gains = []
     for index, frequency in enumerate(MODULATION_HZ):
-        name = f"model_pm_{index:02d}"
+        name = f"model_pm_{label}_{index:02d}"
         record = run_model(conditions, measured, name, "modulate", MODULATION_SKIP + MODULATION_RUN,
                            seed=SEED + 100 + index,
                            options=[*warm_options(measured), "--pm-freq", f"{frequency:.6g}",
-                                    "--pm-amp", f"{MODULATION_AMP:.6g}"])
+                                    "--pm-amp", f"{amplitude:.6g}"])
         time, output = in_lock(record, name, MODULATION_SKIP)
-        gains.append(abs(modelmeasure.tone(time, output, frequency)) / MODULATION_AMP)
-        note(f"jitter transfer at {frequency / 1e6:7.3f} MHz: {20 * math.log10(gains[-1]):+.2f} dB")
+        gains.append(abs(modelmeasure.tone(time, output, frequency)) / amplitude)
+        note(f"jitter transfer under {label} at {frequency / 1e6:7.3f} MHz: {20 * math.log10(gains[-1]):+.2f} dB")
     return gains
 
 
@@ -526,12 +587,18 @@ def jitter_figures(conditions, measured, found):
 
 
 def bandwidth_figure(conditions, measured, found):
-    gains = transfer(conditions, measured)
-    try:
-        bandwidth = modelmeasure.bandwidth(MODULATION_HZ, gains)
-    except spicebench.BenchError as error:
-        raise FigureError(str(error)) from None
-    found("bandwidth_mhz", bandwidth / 1e6)
+    """Bandwidth and peaking under each stimulus; the row takes the one farther from BANDWIDTH_HZ in octaves."""
+    bandwidths = {}
+    for label in MODULATION_AMP:
+        gains = transfer(conditions, measured, label)
+        try:
+            bandwidths[label] = modelmeasure.bandwidth(MODULATION_HZ, gains)
+            peaking = modelmeasure.peaking_db(gains)
+        except spicebench.BenchError as error:
+            raise FigureError(f"transfer under {label}: {error}") from None
+        found(f"bandwidth_{label}_mhz", bandwidths[label] / 1e6)
+        found(f"peaking_{label}_db", peaking)
+    found("bandwidth_mhz", bandwidths[modelmeasure.farther_octave(bandwidths, BANDWIDTH_HZ)] / 1e6)
 
 
 def model_figures(conditions, measured):
@@ -596,8 +663,9 @@ def print_measured(measured):
 def replay_offset(measured, transistor):
     """Frequency of the transistor run before its first feedback edge less the model's at the same codes.
 
-    The model's table is the chord of the fine bank between fine 0 and 64, which is not its
-    frequency at the warm integral, so the replay starts from the transistor run's frequency.
+    The model's warm band runs at the fine step run's gain through the fit's frequency at the
+    warm integral, which is not the tank's frequency after its settling from the transistor
+    run's start, so the replay starts from the transistor run's frequency.
     The modulator moves the code during that measure, so the table is taken at the mean code
     held over it, not at the warm integral.
     """
@@ -708,6 +776,14 @@ def loop_figures(conditions, measured):
             spicebench.figure(name, value)
     offset = replay_offset(measured, result["transistor"])
     spicebench.figure("replay_offset_mhz", offset / 1e6)
+    try:
+        measured["drift_hz"] = modelmeasure.drift_from(measured["drift_reads"], result["transistor"]["before_window_s"])
+    except spicebench.BenchError as error:
+        raise spicebench.BenchError(f"drift run: {error}") from None
+    measured["parameters"].write_text(modelmeasure.parameter_text(measured, noise=False, settled=True))
+    last = result["transistor"]["before_window_s"][1] + len(result["transistor"]["errors_s"]) / F_REF
+    spicebench.figure("replay_drift_mhz", float(np.interp(last, measured["drift_hz"]["times"],
+                                                          measured["drift_hz"]["hz"])) / 1e6)
     spicebench.figure("replay_fine_before", result["transistor"]["fine_before"])
     model, record = replay_errors(conditions, measured, result["transistor"], offset)
     transistor = np.asarray(result["transistor"]["errors_s"])
@@ -717,10 +793,13 @@ def loop_figures(conditions, measured):
     spicebench.figure("replay_first_difference", -1 if first is None else first)
     spicebench.figure("replay_close_before_difference", int(close))
     try:
-        agreement = loopmeasure.step_error_pct(model, transistor)
+        difference, scale = loopmeasure.step_sums(model, transistor)
+        agreement = 100 * difference / scale
     except loopmeasure.MeasureError as error:
         raise spicebench.BenchError(f"agreement figure: {error}") from None
     spicebench.figure("step_error_pct", agreement)
+    spicebench.figure("step_error_sum_difference_ps", difference * 1e12)
+    spicebench.figure("step_error_sum_transistor_ps", scale * 1e12)
 
 
 def bench(mode="model"):

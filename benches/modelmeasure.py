@@ -88,6 +88,26 @@ def dco_table(fit, measured=None):
     return check_table(table)
 
 
+def local_gain_table(table, band, pivot, gain):
+    """The table with one band's line turned about its frequency at fine code pivot to gain Hz a unit.
+
+    The chord between fine 0 and 64 is not the bank's gain near the code that the loop holds,
+    so the band that the loop locks in takes the gain of a step run made there.
+    """
+    table = check_table(table)
+    if not (isinstance(band, int) and 0 <= band < BANDS):
+        raise BenchError(f"band {band!r} is not 0..{BANDS - 1}")
+    pivot = finite("pivot code", pivot)
+    gain = finite("fine gain", gain)
+    if not 0 <= pivot <= FINE_UNITS or gain == 0:
+        raise BenchError(f"pivot {pivot!r} or gain {gain!r} Hz a unit is out of range")
+    _, low, high = table[band]
+    centre = low + (high - low) * pivot / FINE_UNITS
+    turned = list(table)
+    turned[band] = (band, centre - gain * pivot, centre + gain * (FINE_UNITS - pivot))
+    return check_table(turned)
+
+
 def check_table(table):
     """The table as tuples. Every band must move the same way with the fine code as most bands do.
 
@@ -150,9 +170,37 @@ def parameter_text(values, noise=True, settled=False):
     lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[:4] if key in delays]
     lines += [f"{'balance_s':<18}{balance:.6g}"]
     lines += [f"{key:<18}{finite(key, values[key]):.6g}" for key in DELAYS[4:] if key in delays]
+    if values.get("drift_hz") is not None:
+        lines += [f"{'drift':<18}{time:<15.6g} {hz:.6g}" for time, hz in check_drift(values["drift_hz"])]
+    if values.get("pull_s") is not None:
+        lines += [f"{'pull':<18}{offset:<15.6g} {pull:.6g}" for offset, pull in check_pull(values["pull_s"])]
     if noise:
         lines += [source_line(source) for source in check_sources(values["sources"])]
     return "\n".join(lines) + "\n"
+
+
+def check_drift(drift):
+    """Drift table as (time after the release in s, Hz) pairs, the times increasing."""
+    try:
+        pairs = list(zip(drift["times"], drift["hz"], strict=True))
+    except (TypeError, KeyError, ValueError):
+        raise BenchError("the drift table must hold equal lists of times and frequencies") from None
+    pairs = [(finite("drift time", time), finite("drift", hz)) for time, hz in pairs]
+    if len(pairs) < 2 or any(second[0] <= first[0] for first, second in zip(pairs, pairs[1:])):
+        raise BenchError("the drift table needs two times or more, increasing")
+    return pairs
+
+
+def check_pull(pull):
+    """Pull table as (offset, pull) pairs in s, the offsets increasing."""
+    try:
+        pairs = list(zip(pull["offsets"], pull["pulls"], strict=True))
+    except (TypeError, KeyError, ValueError):
+        raise BenchError("the pull table must hold equal lists of offsets and pulls") from None
+    pairs = [(finite("pull offset", offset), finite("pull", value)) for offset, value in pairs]
+    if len(pairs) < 2 or any(second[0] <= first[0] for first, second in zip(pairs, pairs[1:])):
+        raise BenchError("the pull table needs two offsets or more, increasing")
+    return pairs
 
 
 def check_sources(sources):
@@ -396,6 +444,58 @@ def bandwidth(frequencies, gains, level_db=TRANSFER_DB):
     share = (decibels[lower] - level_db) / (decibels[lower] - decibels[upper])
     logs = np.log10(frequencies[[lower, upper]])
     return float(10 ** (logs[0] + share * (logs[1] - logs[0])))
+
+
+def farther_octave(values, centre):
+    """The key of values whose value lies farther from centre in octaves; values is a dict of positive numbers."""
+    if not isinstance(values, dict) or not values:
+        raise BenchError("no values to choose from")
+    for key, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"value {key} is {value!r}, not a positive number")
+    return max(values, key=lambda key: abs(math.log2(values[key] / centre)))
+
+
+def peaking_db(gains):
+    """Largest gain of a transfer in dB."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.size == 0 or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise BenchError("the transfer holds a gain that is not a positive number")
+    return float(20 * np.log10(np.max(gains)))
+
+
+# ============================================================================
+# tank drift
+# ============================================================================
+def drift_reads(crossings, release_s, cycles=32):
+    """Frequency over each run of cycles rising crossings, against the time of its middle after release_s."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 2 * cycles + 1 or not np.all(np.isfinite(crossings)) \
+            or np.any(np.diff(crossings) <= 0):
+        raise BenchError(f"the drift run gives {crossings.size} crossings, not two reads of {cycles} cycles")
+    starts = np.arange(0, crossings.size - cycles, cycles)
+    ends = starts + cycles
+    times = 0.5 * (crossings[starts] + crossings[ends]) - release_s
+    return {"times": [float(value) for value in times],
+            "hz": [float(value) for value in cycles / (crossings[ends] - crossings[starts])]}
+
+
+def drift_from(reads, window):
+    """The reads less their mean over window (start, end after the release), which the replay's offset holds.
+
+    The mean is taken over the reads' linear interpolation at 1 ps steps, both ends included.
+    """
+    times = np.asarray(reads["times"], dtype=float)
+    hz = np.asarray(reads["hz"], dtype=float)
+    start, end = (finite("drift window", value) for value in window)
+    if not (times.size >= 2 and times.shape == hz.shape and np.all(np.diff(times) > 0)):
+        raise BenchError("the drift reads need two times or more, increasing, each with its frequency")
+    if not (times[0] <= start < end <= times[-1]):
+        raise BenchError(f"the window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the drift reads "
+                         f"({times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns)")
+    grid = np.linspace(start, end, max(2, round((end - start) / 1e-12) + 1))
+    level = float(np.mean(np.interp(grid, times, hz)))
+    return {"times": [float(value) for value in times], "hz": [float(value - level) for value in hz]}
 
 
 # ============================================================================

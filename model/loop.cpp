@@ -130,6 +130,7 @@ double Loop::reference_edge(long cycle) const {
 double Loop::table_frequency(double time, int band, int fine, bool running) const {
     if (!running) return 0.0;
     double frequency = parameters_.frequency(band, fine) + options_.target_offset;
+    if (first_release_ <= time) frequency += parameters_.drift(time - first_release_);
     return frequency * (1.0 + options_.drift_ppm_per_us * time);
 }
 
@@ -261,11 +262,27 @@ void Loop::release_divider() {
     while (divider_.size() > 3) divider_.pop_front();
     divider_.push_back({now_, INFINITE_TIME, base, {}});
     released_ = true;
+    if (!(first_release_ <= now_)) first_release_ = now_;
 
     if (options_.mode != Mode::cold && warm_written_ && !placed_) {
         place_reference();
         placing_ = true;
     }
+}
+
+// The edge's own error that, with the detector's pull added, reads as the given error.
+// error + pull(error) rises with the error, so a bisection over a period finds it.
+double Loop::edge_error(double reading) const {
+    if (parameters_.pull_offsets.empty()) return reading;
+    double low = reading - period_ / 2, high = reading + period_ / 2;
+    auto read = [&](double error) { return error + parameters_.pull(error); };
+    if (!(read(low) <= reading && reading <= read(high)))
+        throw std::runtime_error("the detector's pull leaves the requested error out of reach");
+    for (int step = 0; step < 80; ++step) {
+        double middle = 0.5 * (low + high);
+        (read(middle) < reading ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
 }
 
 // Moves the reference so that the first feedback edge after this release has the
@@ -282,7 +299,7 @@ void Loop::place_reference() {
     if (std::isnan(first)) throw std::runtime_error("no feedback edge can follow the divider release");
     first_edge_time_ = first;
     double error = options_.pre_error_given && placed_edge_ == 0 ? options_.pre_error : options_.first_error;
-    double wanted = first + parameters_.feedback_delay - parameters_.balance - error;
+    double wanted = first + parameters_.feedback_delay - parameters_.balance - edge_error(error);
     double next = nominal_edge(next_rise_cycle_) + parameters_.reference_delay;
     long cycle = next_rise_cycle_ + std::max(0L, std::lround((wanted - next) / period_));
     double shift = wanted - (next + (cycle - next_rise_cycle_) * period_);
@@ -473,7 +490,7 @@ void Loop::finish_row(Row& row) {
         double jitter = cycle_jitter_[row.cycle % cycle_jitter_.size()];
         double error = time + parameters_.feedback_delay + jitter - clock - parameters_.balance;
         if (std::isfinite(time) && std::fabs(error) <= period_ / 2) {
-            row.error = error;
+            row.error = error + parameters_.pull(error);
             row.has_error = true;
 
             // The ideal output clock is aligned to the first feedback edge of each

@@ -5,6 +5,7 @@
 
 #include <cstdint>
 #include <deque>
+#include <limits>
 #include <memory>
 #include <queue>
 #include <random>
@@ -134,6 +135,7 @@ private:
     void watch_outputs();
     void release_divider();
     void place_reference();
+    double edge_error(double reading) const;
     void host_inputs();
     void host_outputs();
     void finish_row(Row& row);
@@ -172,6 +174,7 @@ private:
     // divider
     std::deque<DividerRun> divider_;
     bool released_ = false;
+    double first_release_ = std::numeric_limits<double>::infinity();
 
     // reference placement
     double reference_shift_ = 0.0;

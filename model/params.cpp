@@ -82,6 +82,26 @@ Parameters read_parameters(const std::string& path) {
             parameters.band_f64[index] = parse_number(words[3], where + " band frequency at fine 64");
             if (parameters.band_f0[index] <= 0 || parameters.band_f64[index] <= 0)
                 throw ParameterError(where + ": band frequency must be positive");
+        } else if (key == "pull") {
+            expect(3);
+            double offset = parse_number(words[1], where + " pull offset");
+            double pull = parse_number(words[2], where + " pull");
+            if (!parameters.pull_offsets.empty() && offset <= parameters.pull_offsets.back())
+                throw ParameterError(where + ": pull offsets must increase");
+            if (std::fabs(offset) >= 1e-9 || std::fabs(pull) >= 1e-10)
+                throw ParameterError(where + ": pull point beyond 1 ns or 100 ps");
+            parameters.pull_offsets.push_back(offset);
+            parameters.pull_values.push_back(pull);
+        } else if (key == "drift") {
+            expect(3);
+            double time = parse_number(words[1], where + " drift time");
+            double drift = parse_number(words[2], where + " drift");
+            if (!parameters.drift_times.empty() && time <= parameters.drift_times.back())
+                throw ParameterError(where + ": drift times must increase");
+            if (std::fabs(time) >= 1e-6 || std::fabs(drift) >= 100e6)
+                throw ParameterError(where + ": drift point beyond 1 us or 100 MHz");
+            parameters.drift_times.push_back(time);
+            parameters.drift_values.push_back(drift);
         } else if ((key == "fm" || key == "tj") && words.size() > 1 && (words[1] == "all" || words[1] == "none")) {
             throw ParameterError(where + ": noise source name " + words[1] + " is reserved");
         } else if (key == "fm") {
@@ -127,6 +147,11 @@ Parameters read_parameters(const std::string& path) {
         throw ParameterError(path + ": code delays must be shorter than a reference period");
     if (std::fabs(parameters.balance) >= half_period)
         throw ParameterError(path + ": balance_s must be within half a reference period");
+    if (!parameters.pull_offsets.empty() &&
+        (parameters.pull_offsets.size() < 2 || !(parameters.pull_offsets.front() < parameters.balance &&
+                                                 parameters.balance < parameters.pull_offsets.back())))
+        throw ParameterError(path + ": the pull table must span the balance point");
+    if (parameters.drift_times.size() == 1) throw ParameterError(path + ": the drift table needs two points or more");
     return parameters;
 }
 

@@ -40,8 +40,30 @@ struct Parameters {
     std::vector<FrequencyNoise> frequency_noise;
     std::vector<TimeJitter> time_jitter;
 
+    // Detector's pull on the feedback edge against the offset t_fb - t_ck, zero at the balance point
+    std::vector<double> pull_offsets;
+    std::vector<double> pull_values;
+
+    // Tank's own drift against time since the divider's first release, for a replay
+    std::vector<double> drift_times;
+    std::vector<double> drift_values;
+
     double frequency(int band, int fine) const {
         return band_f0[band] + (band_f64[band] - band_f0[band]) * fine / FINE_UNITS;
+    }
+
+    double pull(double error) const { return interpolate(pull_offsets, pull_values, error + balance); }
+    double drift(double since_release) const { return interpolate(drift_times, drift_values, since_release); }
+
+    // Held at the ends of the table, and zero without one
+    static double interpolate(const std::vector<double>& at, const std::vector<double>& values, double x) {
+        if (at.empty()) return 0.0;
+        if (x <= at.front()) return values.front();
+        if (x >= at.back()) return values.back();
+        size_t upper = 1;
+        while (at[upper] < x) ++upper;
+        double share = (x - at[upper - 1]) / (at[upper] - at[upper - 1]);
+        return values[upper - 1] + share * (values[upper] - values[upper - 1]);
     }
 };
 

@@ -137,22 +137,45 @@ def test_counts_between_feedback_edges():
 
 # ---------------------------------------------------------------- agreement with the model
 def test_identical_records_agree_exactly():
-    errors = np.array([20, 18, 15, 13, 10, 8, 6, 4, 2, 1]) * 1e-12
+    errors = np.array([20, 18, 15, 13, 10, 8, 6, 4, 2, 1, 0.5]) * 1e-12
     assert loopmeasure.step_error_pct(errors, errors) == 0.0
 
 
+def test_placed_edge_alone_adds_nothing():
+    transistor = np.array([19, 18, 15, 13, 10, 8, 6, 4, 2, 1, -1]) * 1e-12
+    model = transistor.copy()
+    model[0] += 5e-12
+    assert loopmeasure.step_error_pct(model, transistor) == 0.0
+
+
+def test_constant_offset_after_the_placed_edge():
+    # sum |transistor| over cycles 1..10 is 78 ps, and ten cycles 2 ps off give 20 ps
+    transistor = np.array([19, 18, 15, 13, 10, 8, 6, 4, 2, 1, -1]) * 1e-12
+    model = transistor + 2e-12
+    model[0] = transistor[0]
+    difference, scale = loopmeasure.step_sums(model, transistor)
+    assert difference == pytest.approx(20e-12)
+    assert scale == pytest.approx(78e-12)
+    assert loopmeasure.step_error_pct(model, transistor) == pytest.approx(100 * 20 / 78)
+    assert loopmeasure.step_error_pct(transistor, model) == pytest.approx(100 * 20 / 96)
+
+
 def test_model_twice_the_transistor_error_gives_100():
-    errors = np.array([20, -18, 15, 13, 10, 8, 6, 4, 2, 1]) * 1e-12
+    errors = np.array([20, -18, 15, 13, 10, 8, 6, 4, 2, 1, 0.5]) * 1e-12
     assert loopmeasure.step_error_pct(2 * errors, errors) == pytest.approx(100.0)
     assert loopmeasure.step_error_pct(errors, 2 * errors) == pytest.approx(50.0)
 
 
 def test_missing_cycle_fails():
-    errors = np.array([20, 18, 15, 13, 10, 8, 6, 4, 2, 1]) * 1e-12
+    errors = np.array([20, 18, 15, 13, 10, 8, 6, 4, 2, 1, 0.5]) * 1e-12
     with pytest.raises(MeasureError):
         loopmeasure.step_error_pct(errors[:-1], errors)
     with pytest.raises(MeasureError):
         loopmeasure.step_error_pct(np.where(errors > 5e-12, errors, np.nan), errors)
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct(errors[:1], errors[:1])
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct(errors, np.concatenate([errors[:1], np.zeros(errors.size - 1)]))
 
 
 # ---------------------------------------------------------------- block figures from the model bench
@@ -498,7 +521,7 @@ def test_placement_that_would_lose_an_edge_leaves_the_reference(tmp_path):
 
 
 # ---------------------------------------------------------------- fine codes of a placed run
-def half_step_run(folder, first, second, cycles=6):
+def half_step_run(folder, first, second, cycles=6, release=20e-9):
     """A placed run's record and VCD: reference and feedback every 10 ns from 25 ns, a 3.2 GHz tank
     from the start, and the fine code first in the first half of each reference cycle and second
     in the second half."""
@@ -512,9 +535,11 @@ def half_step_run(folder, first, second, cycles=6):
             out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
     names = ["d_locked", "d_gear1", "d_gear0", "d_pdq"] + [f"d_fine{k}" for k in range(64)] + \
-        [f"d_band{k}" for k in range(5)]
+        [f"d_band{k}" for k in range(5)] + ["d_div_rst_n"]
     lines = ["$timescale 1fs $end"] + [f"$var wire 1 s{index} {name} $end" for index, name in enumerate(names)]
     lines += ["$enddefinitions $end", "#0"] + [f"0s{index}" for index in range(len(names))]
+    if release is not None:
+        lines += [f"#{round(release * 1e15)}", f"1s{names.index('d_div_rst_n')}"]
     for cycle in range(-2, cycles):
         for code, moment in ((first, start + cycle * period + 0.2e-9), (second, start + (cycle + 0.5) * period + 0.2e-9)):
             lines.append(f"#{round(moment * 1e15)}")
@@ -530,6 +555,23 @@ def test_placed_records_take_both_halves_of_the_modulator(tmp_path, first, secon
     assert np.all(records["fine"] == (first + second) / 2)
     timed = np.isfinite(records["edge_errors_ps"])
     assert set(np.asarray(records["edge_fine"])[timed]) == {first}
+
+
+def test_placed_records_time_the_frequency_window_from_the_release(tmp_path):
+    # the last rising crossing before the feedback edge at 25.003 ns is 78.125 ps ahead of it,
+    # and the 64 tank cycles before it start 20 ns earlier, so 15.075 ns before the release
+    half_step_run(tmp_path, 40, 41)
+    conditions = type("Conditions", (), {"folder": tmp_path, "vdd": 1.2})()
+    start, end = loop.placed_records(conditions, "run", 0.0)["before_window_s"]
+    assert start == pytest.approx(-15.075125e-9, abs=2e-12)
+    assert end == pytest.approx(4.924875e-9, abs=2e-12)
+
+
+def test_placed_records_need_the_divider_release(tmp_path):
+    half_step_run(tmp_path, 40, 41, release=None)
+    conditions = type("Conditions", (), {"folder": tmp_path, "vdd": 1.2})()
+    with pytest.raises(spicebench.BenchError, match="not released"):
+        loop.placed_records(conditions, "run", 0.0)
 
 
 def test_first_half_is_read_before_the_fall_of_a_short_reference_pulse():

@@ -197,6 +197,47 @@ def test_slow_modulation_is_followed(tmp_path):
     assert abs(cosine) < 0.2 * amplitude
 
 
+# ---------------------------------------------------------------- detector pull
+# A pull of a quarter of the offset from the balance point at 2 ps, over 300 ps either side
+LINEAR_PULL = "pull -298e-12 -75e-12\npull 302e-12 75e-12\n"
+
+
+def test_pull_adds_to_the_error_of_an_open_loop(tmp_path):
+    plain = column(run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP)), "error_s")
+    pulled_file = tmp_path / "pulled.params"
+    pulled_file.write_text((CASES / "model_exact.params").read_text() + LINEAR_PULL)
+    pulled = column(run(tmp_path, pulled_file, *cold(*OPEN_LOOP)), "error_s")
+    assert abs(plain[-1]) > 10e-12
+    assert pulled[-1] == pytest.approx(1.25 * plain[-1], rel=1e-6)
+
+
+@pytest.mark.parametrize("pre_error, first_error", [(112e-12, 20e-12), (-80e-12, -15e-12)])
+def test_placement_takes_the_pull_out(tmp_path, pre_error, first_error):
+    pulled_file = tmp_path / "pulled.params"
+    pulled_file.write_text((CASES / "model_nominal.params").read_text() + LINEAR_PULL)
+    rows = run(tmp_path, pulled_file, "--mode", "warm", "--band", "15", "--integral", "45.77",
+               "--first-error", str(first_error), "--pre-error", str(pre_error), "--cycles", "60", "--seed", "1",
+               "--noise", "none")
+    errors = column(rows, "error_s")
+    assert errors[0] == pytest.approx(pre_error, abs=0.05e-12)
+    assert errors[1] == pytest.approx(first_error, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("pull, message", [
+    ("pull 1e-10 0\npull -1e-10 0\n", "must increase"),
+    ("pull 10e-12 0\npull 50e-12 1e-12\n", "span the balance point"),
+    ("pull -1e-10 0\n", "span the balance point"),
+    ("pull -1e-10\n", "takes 2 values"),
+    ("pull -1e-10 0\npull 1e-10 2e-9\n", "beyond"),
+])
+def test_a_bad_pull_table_fails(tmp_path, pull, message):
+    broken = tmp_path / "broken.params"
+    broken.write_text((CASES / "model_exact.params").read_text() + pull)
+    result = run(tmp_path, broken, *cold(), check=False)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
 # ---------------------------------------------------------------- bad input
 def test_garbled_parameter_file_fails(tmp_path):
     result = run(tmp_path, CASES / "model_garbled.params", *cold(), check=False)

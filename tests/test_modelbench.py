@@ -184,6 +184,125 @@ def test_a_bad_transfer_fails(frequencies, gains, message):
         modelmeasure.bandwidth(frequencies, gains)
 
 
+def test_farther_octave_picks_either_stimulus():
+    # 1.5 MHz is 0.42 octave below 2 MHz and 3.5 MHz 0.81 above, so 3.5 MHz is taken in both orders
+    assert modelmeasure.farther_octave({"1ps": 1.5e6, "0p25ps": 3.5e6}, 2e6) == "0p25ps"
+    assert modelmeasure.farther_octave({"1ps": 3.5e6, "0p25ps": 1.5e6}, 2e6) == "1ps"
+    # 0.9 MHz lies 1.15 octaves below and 3.9 MHz 0.96 above, so the lower one is taken
+    assert modelmeasure.farther_octave({"1ps": 0.9e6, "0p25ps": 3.9e6}, 2e6) == "1ps"
+    assert modelmeasure.farther_octave({"1ps": 3.9e6, "0p25ps": 0.9e6}, 2e6) == "0p25ps"
+
+
+@pytest.mark.parametrize("values", [{}, {"1ps": 0.0}, {"1ps": math.nan, "0p25ps": 2e6}, {"1ps": "2e6"}, None])
+def test_farther_octave_refuses_a_bad_figure(values):
+    with pytest.raises(BenchError):
+        modelmeasure.farther_octave(values, 2e6)
+
+
+def test_peaking_is_the_largest_gain_in_db():
+    assert modelmeasure.peaking_db([1.0, 1.41254, 0.5]) == pytest.approx(3.0, abs=1e-4)
+    assert modelmeasure.peaking_db([0.5, 2.0, 1.0]) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(BenchError):
+        modelmeasure.peaking_db([1.0, -0.1])
+    with pytest.raises(BenchError):
+        modelmeasure.peaking_db([])
+
+
+def flat_table(low=3.3e9, gain=-0.6e6):
+    return [(band, low - band * 20e6, low - band * 20e6 + 64 * gain) for band in range(32)]
+
+
+def test_local_gain_turns_one_band_about_its_pivot():
+    table = flat_table()
+    turned = modelmeasure.local_gain_table(table, 14, 40.5, -0.5e6)
+    centre = table[14][1] - 0.6e6 * 40.5
+    assert turned[14][1] == pytest.approx(centre + 0.5e6 * 40.5)
+    assert turned[14][2] == pytest.approx(centre - 0.5e6 * 23.5)
+    assert turned[14][1] + (turned[14][2] - turned[14][1]) * 40.5 / 64 == pytest.approx(centre)
+    assert turned[13] == table[13] and turned[15] == table[15]
+
+
+@pytest.mark.parametrize("band, pivot, gain", [(32, 10.0, -0.5e6), (3, 70.0, -0.5e6), (3, 10.0, 0.0),
+                                               (3, math.nan, -0.5e6), (3, 10.0, 0.6e6)])
+def test_local_gain_refuses_a_bad_input(band, pivot, gain):
+    with pytest.raises(BenchError):
+        modelmeasure.local_gain_table(flat_table(), band, pivot, gain)
+
+
+def test_pull_table_is_written_and_checked():
+    values = {"corner": "typ", "table": flat_table(), "balance_s": 3e-12, "sources": [],
+              **{key: 1e-10 for key in modelmeasure.DELAYS},
+              "pull_s": {"offsets": [-250e-12, 3e-12, 30e-12], "pulls": [1e-12, 0.0, 5.7e-12]}}
+    lines = [line.split() for line in modelmeasure.parameter_text(values, noise=False).splitlines()]
+    assert [[float(word) for word in line[1:]] for line in lines if line[0] == "pull"] == \
+        [[-250e-12, 1e-12], [3e-12, 0.0], [30e-12, 5.7e-12]]
+    for pull in ({"offsets": [3e-12, -250e-12], "pulls": [0.0, 1e-12]}, {"offsets": [3e-12], "pulls": [0.0]},
+                 {"offsets": [1e-12, 3e-12], "pulls": [0.0]}, {"offsets": [1e-12, math.inf], "pulls": [0, 0]}):
+        with pytest.raises(BenchError):
+            modelmeasure.parameter_text({**values, "pull_s": pull}, noise=False)
+
+
+def chirp_crossings(start_hz, slope_hz_per_s, count, start=0.0):
+    """Rising crossings of a tank whose frequency rises linearly with time."""
+    times, moment = [], start
+    for _ in range(count):
+        times.append(moment)
+        moment += 1 / (start_hz + slope_hz_per_s * moment)
+    return np.array(times)
+
+
+def test_drift_reads_follow_a_chirp():
+    # 3.2 GHz falling 6 kHz a ns, read every 32 cycles from a release at 50 ns
+    crossings = chirp_crossings(3.2e9, -6e12, 3200)
+    reads = modelmeasure.drift_reads(crossings, 50e-9, 32)
+    times, hz = np.array(reads["times"]), np.array(reads["hz"])
+    assert len(times) == 99
+    assert times[0] == pytest.approx(5e-9 - 50e-9, rel=1e-3)
+    assert np.all(np.abs(hz - (3.2e9 - 6e12 * (times + 50e-9))) < 2e3)
+    assert np.polyfit(times, hz, 1)[0] == pytest.approx(-6e12, rel=1e-3)
+
+
+def test_drift_is_zero_over_the_offset_window():
+    reads = {"times": [-40e-9, -10e-9, 0.0, 20e-9, 100e-9], "hz": [3.2006e9, 3.2003e9, 3.2002e9, 3.2001e9, 3.2e9]}
+    drift = modelmeasure.drift_from(reads, (-10e-9, 0.0))
+    assert drift["times"] == reads["times"]
+    assert drift["hz"][1] == pytest.approx(50e3, abs=1)
+    assert drift["hz"][2] == pytest.approx(-50e3, abs=1)
+    assert drift["hz"][4] == pytest.approx(-250e3, abs=1)
+    assert modelmeasure.drift_from(reads, (0.0, 20e-9))["hz"][4] == pytest.approx(-150e3, abs=1)
+
+
+@pytest.mark.parametrize("reads, window", [
+    ({"times": [0.0, 1e-8], "hz": [3.2e9, 3.2e9]}, (-1e-9, 5e-9)),
+    ({"times": [0.0, 1e-8], "hz": [3.2e9, 3.2e9]}, (5e-9, 2e-9)),
+    ({"times": [1e-8, 0.0], "hz": [3.2e9, 3.2e9]}, (2e-9, 5e-9)),
+    ({"times": [0.0, 1e-8], "hz": [3.2e9]}, (2e-9, 5e-9)),
+    ({"times": [0.0, 1e-8], "hz": [3.2e9, 3.2e9]}, (math.nan, 5e-9)),
+])
+def test_drift_refuses_a_bad_input(reads, window):
+    with pytest.raises(BenchError):
+        modelmeasure.drift_from(reads, window)
+
+
+def test_drift_reads_need_two_reads():
+    with pytest.raises(BenchError, match="crossings"):
+        modelmeasure.drift_reads(chirp_crossings(3.2e9, 0.0, 60), 0.0, 32)
+    with pytest.raises(BenchError, match="crossings"):
+        modelmeasure.drift_reads(chirp_crossings(3.2e9, 0.0, 100)[::-1], 0.0, 32)
+
+
+def test_drift_table_is_written_and_checked():
+    values = {"corner": "typ", "table": flat_table(), "balance_s": 3e-12, "sources": [],
+              **{key: 1e-10 for key in modelmeasure.DELAYS},
+              "drift_hz": {"times": [-40e-9, 0.0, 100e-9], "hz": [3e5, 0.0, -2.5e5]}}
+    lines = [line.split() for line in modelmeasure.parameter_text(values, noise=False).splitlines()]
+    assert [[float(word) for word in line[1:]] for line in lines if line[0] == "drift"] == \
+        [[-40e-9, 3e5], [0.0, 0.0], [100e-9, -2.5e5]]
+    for drift in ({"times": [0.0, -1e-9], "hz": [0.0, 0.0]}, {"times": [0.0], "hz": [0.0]}, {"times": [0.0, 1e-9]}):
+        with pytest.raises(BenchError):
+            modelmeasure.parameter_text({**values, "drift_hz": drift}, noise=False)
+
+
 # ============================================================================
 # DCO table
 # ============================================================================
@@ -844,8 +963,10 @@ def stand_in_blocks(tmp_path, monkeypatch):
                         lambda conditions, balance: {"reference_delay_s": 105e-12, "decision_s": 290e-12})
     monkeypatch.setattr(model.loopsettle, "measure_divider",
                         lambda conditions: {"strobe_delay_s": 150e-12, "out_delay_s": 212e-12})
+    # the step run sees 90% of the chord's gain, with its sign
     def steps(conditions, band, integral):
-        return {"fine_delay_s": 408e-12, "band_delay_s": 2.5e-9, "fine_step_hz_per_unit": -0.57e6,
+        chord = (loop.dco_frequency(conditions, band, 64) - loop.dco_frequency(conditions, band, 0)) / 64
+        return {"fine_delay_s": 408e-12, "band_delay_s": 2.5e-9, "fine_step_hz_per_unit": 0.9 * chord,
                 "band_bit0_step_hz": -18e6, "swing_v": 0.85}
 
     def startup(conditions, band, integral, swing):
@@ -855,6 +976,12 @@ def stand_in_blocks(tmp_path, monkeypatch):
     runs = []
     monkeypatch.setattr(model, "measure_steps", steps)
     monkeypatch.setattr(model, "measure_startup", startup)
+
+    def drift(conditions, band, integral):
+        runs.append("drift")
+        return {"times": [-40e-9, 0.0, 110e-9], "hz": [3.2004e9, 3.2002e9, 3.2001e9]}
+
+    monkeypatch.setattr(model, "measure_drift", drift)
     monkeypatch.setattr(model, "noise_sources",
                         lambda conditions, band, integral: [("fm", "dco_core", 0.8, 444.0), ("tj", "bbpd", 7e-14)])
     monkeypatch.setattr(model.spur, "disturbance", lambda conditions, band, integral: ("time", "deviation"))
@@ -888,10 +1015,15 @@ def test_model_mode_writes_a_table_of_the_bank_sign(stand_in_blocks, shape):
     assert measured["spur_dbc"] == pytest.approx(modelmeasure.spur_sum_dbc(-67.4, half_step))
     assert measured["spur_dbc"] > half_step
     band = measured["warm_band"]
-    assert back["table"][band][1:] == pytest.approx((shape(band, 0), shape(band, 64)), rel=1e-9)
-    assert (measured["fine_gain_hz_per_unit"] < 0) == (shape is tank)
     low, high = shape(band, 0), shape(band, 64)
-    assert low + (high - low) * measured["warm_integral"] / 64 == pytest.approx(3.2e9, abs=1e6)
+    integral = measured["warm_integral"]
+    centre = low + (high - low) * integral / 64
+    gain = 0.9 * (high - low) / 64
+    assert back["table"][band][1:] == pytest.approx((centre - gain * integral, centre + gain * (64 - integral)),
+                                                    rel=1e-9)
+    assert back["table"][band + 1][1:] == pytest.approx((shape(band + 1, 0), shape(band + 1, 64)), rel=1e-6)
+    assert (measured["fine_gain_hz_per_unit"] < 0) == (shape is tank)
+    assert centre == pytest.approx(3.2e9, abs=1e6)
 
 
 def test_loop_mode_gives_the_same_parameters_as_model_mode(stand_in_blocks):
@@ -910,9 +1042,9 @@ def test_loop_mode_leaves_out_the_start_up(stand_in_blocks):
     text = measured["parameters"].read_text()
     assert "startup_dco_s" not in text
     assert "band_delay_s" in text and "fine_delay_s" in text and "decision_s" in text
-    assert conditions.runs == []
+    assert conditions.runs == ["drift"]
     model.measure(conditions, "model")
-    assert conditions.runs == ["startup"]
+    assert conditions.runs == ["drift", "startup"]
     text = measured["parameters"].read_text()
     assert "band_delay_s" in text and "startup_dco_s" in text
 

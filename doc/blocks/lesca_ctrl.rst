@@ -169,11 +169,11 @@ of the whole transistor loop). A gear shorter than 17 updates has no window and 
 integral at the shift.
 
 The tracking gear enters at half of KP_GEAR1 and halves its gain every 32 updates until it
-reaches KP_TRACK, so the entry lasts 96 updates at the reset values, and Ki follows as
+reaches KP_TRACK, so the entry lasts 160 updates at the reset values, and Ki follows as
 Kp >> KI_SHIFT. Gear 1's limit cycle leaves the phase up to about 5 ps from the balance
-point at the shift, and KP_TRACK alone moves it by about 0.1 ps a cycle, so at some fine-code
-positions the decisions stayed one-sided for some 60 cycles and the integral then
-overshot. Lock rose as late as 321 cycles after the first feedback edge in the model and at
+point at the shift. A tracking Kp of 32 LSB alone moved it by about 0.1 ps a cycle, so
+without the entry the decisions at some fine-code positions stayed one-sided for some 60
+cycles and the integral then overshot. Lock rose as late as 321 cycles after the first feedback edge in the model and at
 cycle 270 of the settling run at slow on the extracted core (section 7.1). The lock windows
 run from the shift, through the entry.
 
@@ -303,19 +303,23 @@ hop count in STATE counts the hops taken, saturates at 15 and is cleared by a re
 The filter computes I += Ki e and y = I + Kp e with e = +1 when pd_early is high and -1
 otherwise. I and y are 16-bit words with 7 integer and 9 fractional bits and both saturate
 at 0 and 64. A higher y turns more units on and lowers the frequency. Ki is Kp shifted right
-by the Ki shift field (5 at reset, so Ki = Kp/32 in every gear). The tracking Kp is 32 LSB
-(0.0625 unit), which makes Ki exactly one LSB. The active Kp, Ki and their sum are held in
-flops, so a gear shift or a gain write takes effect one update later. The reset gains are
-given below.
+by the Ki shift field (3 at reset, so Ki = Kp/8 in every gear). The tracking Kp is 12 LSB
+(0.023 unit), which makes Ki exactly one LSB. A bang-bang detector's gain is about
+sqrt(2/pi) over the time error that it sees, so the tracking gains are set from the model's
+jitter transfer under a 1 ps and a 0.25 ps reference modulation, above and near the detector's
+error in lock, to keep both bandwidths within 1 to 4 MHz at every corner (lesca_model
+datasheet). A Kp below 8 LSB at this shift has no integral path. The active Kp, Ki and their
+sum are held in flops, so a gear shift or a gain write takes effect one update later. The
+reset gains are given below.
 
 .. table:: Gains at reset, in LSB of 1/512 unit
 
    ========  ====  ===  ==========================
    Gear      Kp    Ki   Updates
    ========  ====  ===  ==========================
-   0         2048  64   128
-   1         512   16   32 + 33, up to 3 x 33 more
-   Tracking  32    1    no limit
+   0         2048  256  128
+   1         512   64   32 + 33, up to 3 x 33 more
+   Tracking  12    1    no limit
    ========  ====  ===  ==========================
 
 The decision selects y into the level register. The modulator takes two first-order steps
@@ -438,7 +442,7 @@ clamp.
    0x3   WARM_INTEGRAL  [15:0]   warm integral, 7.9                   0x4000      at most 0x8000
    0x4   KP_GEAR0       [15:0]   Kp of gear 0, LSB                    2048
    0x5   KP_GEAR1       [15:0]   Kp of gear 1, LSB                    512
-   0x6   KP_TRACK       [15:0]   Kp of the tracking gear, LSB         32
+   0x6   KP_TRACK       [15:0]   Kp of the tracking gear, LSB         12
    0x7   GEAR_CYCLES    [7:0]    gear 0 updates                       128         0 is stored as 1
    0x7   GEAR_CYCLES    [15:8]   gear 1 updates                       32          0 is stored as 1
    0x8   WINDOWS        [7:0]    W for bits 2..0 and the preset       128         0 is stored as 1
@@ -449,7 +453,7 @@ clamp.
    0xA   LOCK           [6:4]    state tolerance                      2
    0xA   LOCK           [15:8]   early-late tolerance                 16
    0xB   LOCK_WINDOW    [7:0]    lock window, cycles                  64          0 is stored as 1
-   0xB   LOCK_WINDOW    [11:8]   Ki shift                             5
+   0xB   LOCK_WINDOW    [11:8]   Ki shift                             3
    0xB   LOCK_WINDOW    [15:12]  preset margin m, window m..64 - m    10
    0xC   STATE          [3:0]    sequencer state, read only           0
    0xC   STATE          [5:4]    gear, read only                      0

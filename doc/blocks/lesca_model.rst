@@ -29,7 +29,7 @@ device noise and sensitivities.
 =================
 
 The parameter file is plain text with one entry a line, '#' comments and SI units. Every
-key of the table below except fm and tj is required, each band 0 to 31 needs exactly one
+key of the table below except fm, tj, pull and drift is required, each band 0 to 31 needs exactly one
 dco_band line, and noise source names must be unique and other than all and none. An
 unknown key, a repeated key, a missing band or a malformed number stops the model with a
 message and a non-zero exit.
@@ -59,6 +59,11 @@ message and a non-zero exit.
                                               S_f(f) = WHITE + FLICKER / f in Hz^2/Hz
    tj                 NAME RMS_S              White time jitter of one source at the detector,
                                               drawn once a reference cycle
+   pull               OFFSET_S PULL_S         Detector's pull on the feedback edge at the offset
+                                              t_fb - t_ck, one line a point, offsets increasing
+                                              and spanning balance_s (replay only)
+   drift              T_S HZ                  Tank drift T_S after the divider's first release,
+                                              one line a point, times increasing (replay only)
    =================  ======================  ====================================================
 
 3. Command line
@@ -123,10 +128,13 @@ line.
 
 The DCO frequency holds between events and is
 
-   f(t) = (F0_b + (F64_b - F0_b) k / 64 + F_offset) (1 + R t) + sum_i df_i(t)
+   f(t) = (F0_b + (F64_b - F0_b) k / 64 + F_offset + D(t - t_r1)) (1 + R t) + sum_i df_i(t)
 
 where b and k are the band and the number of fine units on as they act on the tank, and
-the noise terms df_i are those of the fm sources. The phase is phi(t) = integral of f dt,
+the noise terms df_i are those of the fm sources. D is the drift table, interpolated and
+held at its ends, from the divider's first release t_r1 on, and zero before it or without
+a table. Like every term it is taken when the frequency is next set, at each code change
+and clk_ref edge. The phase is phi(t) = integral of f dt,
 in DCO cycles. The DCO gives no edges before dco_en and starts startup_dco_s after the
 clk_ref edge that raises it, or on that edge with --settled-dco. startup_dco_s may be left
 out of a parameter file only for --settled-dco runs: a run that needs the start-up delay
@@ -171,8 +179,11 @@ refused.
 4.4 Outputs
 -----------
 
-error_s is t_fb + noise - t_ck - balance_s for the feedback edge nearest the balance
-point. It is empty while the divider is in reset or the DCO is off, and for the first
+error_s is e + P(e), with e = t_fb + noise - t_ck - balance_s for the feedback edge
+nearest the balance point and P the pull table at the offset e + balance_s, interpolated,
+held at its ends and zero without a table. The pull is zero at the balance point and
+leaves the decisions as they are. A warm start places its edges on e + P(e), found by
+bisection. It is empty while the divider is in reset or the DCO is off, and for the first
 edge after a release that lies more than half a period away. output_s is the time by
 which the DCO lags an ideal clock at 32 f_ref,
 

@@ -79,9 +79,28 @@ edge with a feedback edge (-1 where none does). Decisions on the edges before th
 feedback edge are left out, since the detector then samples a held feedback level that the
 logic does not act on and the model does not model. replay_close_before_difference is replay_close_before_difference is 1 where a transistor decision within
 0.1 ps of the balance point comes on or before it, since such a decision can go either way.
-The agreement figure ``loopmeasure.step_error_pct`` is the sum over the eleven errors from
-the placed edge of the absolute difference between the model's error and the transistor
-run's, divided by the sum of the transistor run's absolute errors, in percent.
+The agreement figure ``loopmeasure.step_error_pct`` is the sum over the ten cycles after the
+placed edge of the absolute difference between the model's error and the transistor run's,
+divided by the sum of the transistor run's absolute errors over the same cycles, in percent.
+The placed edge is common to both runs, since the model is placed on it within 0.1 ps, and
+is left out of both sums. The bench prints both sums (step_error_sum_difference_ps and
+step_error_sum_transistor_ps). Before the whole CI run of this change the figure summed all
+eleven errors, the placed edge among them, which added nothing to the difference and 18.8
+to 20.2 ps to the transistor run's sum, so the figures printed before then are not the
+defined figure (design review, DR-42).
+
+For the replay the model takes three inputs that the transistor loop shows and a plain
+table leaves out (section 7, attempt 8). The detector's pull on the feedback edge, from the
+detector runs of step 2, is added to the model's error at the detector, and the placement
+takes it out again. The warm band runs at the fine gain of the model bench's fine step run,
+through the tank fit's frequency at the warm integral, in place of the chord between fine 0
+and 64. The tank's own drift after its enable comes from one run of lesca_pll at the warm
+codes with the bias and the DCO enabled as the transistor run's logic enables them, read
+every 32 tank cycles from 60 ns before the divider's release until 115 ns after it, at a
+12.5 ps step. Its reads less their mean over the transistor run's frequency window (the 64
+tank cycles before its first feedback edge, timed from its own release) are added to the
+model's tank from the model's own release, as the table's offset already holds the level in
+that window. Nothing is taken from the cycles that are compared.
 
 2. Settled DCO reads
 ====================

@@ -153,11 +153,12 @@ chip. Every run has a fixed seed. The runs are listed below.
                     output record is integrated from 10 kHz to 50 MHz from its Welch
                     spectrum. The worst of the 16.
    jitter_NAME_ps   The same run at the worst position with source NAME alone on.
-   bandwidth_mhz    Sixteen reference phase modulations of 1 ps from 100 kHz to 20 MHz,
-                    52,000 cycles each with every source on, the first 2000 dropped. The
-                    gain from reference to output phase is fitted at the modulation
-                    frequency, and the bandwidth is the first fall below -3 dB, by
-                    interpolation of dB against log frequency.
+   bandwidth_mhz    Sixteen reference phase modulations from 100 kHz to 20 MHz, 52,000
+                    cycles each with every source on, the first 2000 dropped, made once
+                    at 1 ps and once at 0.25 ps. The gain from reference to output phase
+                    is fitted at the modulation frequency, and each bandwidth is the first
+                    fall below -3 dB, by interpolation of dB against log frequency. The
+                    row takes the one farther from 2 MHz in octaves.
    spur_dbc         Disturbance waveform of the transistor run, no model run.
    ===============  =====================================================================
 
@@ -178,6 +179,13 @@ jitter_worst_position (in units above the whole unit), jitter_worst_integral and
 jitter_worst_offset_khz. The runs by source and the noiseless run
 (deterministic_jitter_ps, from the delta-sigma quantisation and the bang-bang limit cycle
 alone, which is not random jitter) are made at the worst position.
+
+A bang-bang detector's gain falls as its input grows, and in lock the detector sees about
+0.15 ps rms in the model, so a 1 ps modulation gives a bandwidth well below the
+small-signal one that shapes the loop's noise. Each stimulus prints its bandwidth and its
+peaking, the largest gain of its transfer in dB (bandwidth_1ps_mhz, peaking_1ps_db,
+bandwidth_0p25ps_mhz and peaking_0p25ps_db). Before the whole CI run of this change the row
+took the 1 ps figure alone, which is not the defined figure (design review, DR-47).
 
 A warm run whose lock output is low in any analysed cycle, or whose output has no edge
 there, gives no figure. The bench then prints the reason on stderr and leaves out the
