@@ -71,8 +71,10 @@ MODEL_MINUTES   = 20
 # ---------------------------------------------------------------- tank drift
 # The transistor run's tank still settles from its enable after the divider's release, most
 # at slow, so one run at the warm codes follows it from the same enables over the replay's
-# span. The 12.5 ps step reads a few MHz low throughout, which the drift, a difference within
-# the run, does not see, and costs half the CPU of the transistor decks' step.
+# span. The run holds the bias, the DCO and its load lesca_div2, as the dco bench does, since
+# the whole lesca_pll took 900 to 1030 CPU s over this span. Its 12.5 ps step reads a few MHz
+# low throughout, which the drift, a difference within the run, does not see, and its reads
+# scatter by about 0.15 MHz rms, so the drift is the straight line fitted to them.
 BIAS_LEAD    = 2 * loop.FAST_PERIOD
 DRIFT_AFTER  = 115e-9
 DRIFT_FROM   = 60e-9
@@ -305,8 +307,8 @@ def measure_startup(conditions, band, integral, swing):
 
 
 def drift_body(vdd, band, units, record):
-    """lesca_pll at fixed codes from its operating point with both enables low, the bias and then the DCO
-    enabled as the transistor run's logic enables them."""
+    """lesca_bias, lesca_dco and lesca_div2 at fixed codes from their operating point with both enables
+    low, the bias and then the DCO enabled as the transistor run's logic enables them."""
     dco_on = ENABLE_AT + BIAS_LEAD
     stop = dco_on + loop.DCO_WAIT + DRIFT_AFTER
     lines = [line for line in loop.fixed_codes(vdd, band, units) if line.split()[1] not in ("BIAS_EN", "DCO_EN")]
@@ -314,19 +316,25 @@ def drift_body(vdd, band, units, record):
     for name, moment in (("BIAS_EN", ENABLE_AT), ("DCO_EN", dco_on)):
         sources += [f"V{name} {name}_src 0 PWL(0 0 {moment!r} 0 {moment + STEP_EDGE!r} {vdd:.4g})",
                     f"R{name} {name}_src {name} {STEP_SOURCE}"]
+    fines = " ".join(f"F{k}" for k in range(FINE_UNITS))
     return "\n".join([
         f"Vdd    vdd_src 0 {vdd:.4g}",
         "Rdd    vdd_src vdda 1",
         "Rss    vssa    0    1",
         *lines,
         *sources,
-        *loop.pll_instance(),
+        "Xbias  vdda vssa BIAS_EN idco idiv lesca_bias",
+        loop.wrap(["Xdco", "dcop", "dcon", "B0", "B1", "B2", "B3", "B4", *fines.split(), "idco", "DCO_EN", "vdda",
+                   "vssa", "lesca_dco"]),
+        "Xdiv2  dcop dcon ip in qp qn idiv vdda vssa lesca_div2",
+        *[f"Cwire_{node} {node} vssa {load}" for node, load in
+          (("dcop", "8f"), ("dcon", "8f"), ("ip", "4f"), ("in", "4f"), ("qp", "4f"), ("qn", "4f"))],
         ".options method=trap klu",
-        ".save v(xpll.dcop) v(xpll.dcon)",
+        ".save v(dcop) v(dcon)",
         ".control",
         "set num_threads=1",
         f"tran 1p {stop!r} {dco_on + loop.DCO_WAIT - DRIFT_FROM!r} {DRIFT_STEP!r}",
-        f"wrdata {record}.txt v(xpll.dcop)-v(xpll.dcon)",
+        f"wrdata {record}.txt v(dcop)-v(dcon)",
         ".endc",
     ]), dco_on + STEP_EDGE / 2 + loop.DCO_WAIT
 
@@ -335,8 +343,8 @@ def measure_drift(conditions, band, integral):
     """Frequency of the tank at the warm codes against the time after the transistor run's divider release."""
     name = "model_drift"
     body, release = drift_body(conditions.vdd, band, round(integral), name)
-    spicebench.run(conditions, name, conditions.deck("lesca_pll tank drift from the enables", body,
-                                                     loop.DCO_LEAVES + ["lesca_pll"]))
+    spicebench.run(conditions, name, conditions.deck("lesca_dco with its bias and load, drift from the enables",
+                                                     body, loop.DCO_LEAVES))
     try:
         time, differential = waveform.read_pairs(conditions.folder / f"{name}.txt", 1, dcomeasure.MeasureError)
         reads = modelmeasure.drift_reads(dcomeasure.rising_crossings(time, differential), release, DRIFT_CYCLES)
@@ -782,6 +790,7 @@ def loop_figures(conditions, measured):
         raise spicebench.BenchError(f"drift run: {error}") from None
     measured["parameters"].write_text(modelmeasure.parameter_text(measured, noise=False, settled=True))
     last = result["transistor"]["before_window_s"][1] + len(result["transistor"]["errors_s"]) / F_REF
+    spicebench.figure("replay_drift_khz_per_ns", measured["drift_hz"]["slope_hz_per_s"] * 1e-12)
     spicebench.figure("replay_drift_mhz", float(np.interp(last, measured["drift_hz"]["times"],
                                                           measured["drift_hz"]["hz"])) / 1e6)
     spicebench.figure("replay_fine_before", result["transistor"]["fine_before"])

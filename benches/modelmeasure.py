@@ -481,21 +481,20 @@ def drift_reads(crossings, release_s, cycles=32):
 
 
 def drift_from(reads, window):
-    """The reads less their mean over window (start, end after the release), which the replay's offset holds.
-
-    The mean is taken over the reads' linear interpolation at 1 ps steps, both ends included.
-    """
+    """The straight line fitted to the reads, less its mean over window (start, end after the release),
+    which the replay's offset holds, as a table at the first and last read."""
     times = np.asarray(reads["times"], dtype=float)
     hz = np.asarray(reads["hz"], dtype=float)
     start, end = (finite("drift window", value) for value in window)
-    if not (times.size >= 2 and times.shape == hz.shape and np.all(np.diff(times) > 0)):
-        raise BenchError("the drift reads need two times or more, increasing, each with its frequency")
+    if not (times.size >= 3 and times.shape == hz.shape and np.all(np.isfinite(hz)) and np.all(np.diff(times) > 0)):
+        raise BenchError("the drift reads need three times or more, increasing, each with its frequency")
     if not (times[0] <= start < end <= times[-1]):
         raise BenchError(f"the window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the drift reads "
                          f"({times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns)")
-    grid = np.linspace(start, end, max(2, round((end - start) / 1e-12) + 1))
-    level = float(np.mean(np.interp(grid, times, hz)))
-    return {"times": [float(value) for value in times], "hz": [float(value - level) for value in hz]}
+    slope, level = np.polyfit(times - 0.5 * (start + end), hz, 1)
+    ends = [float(times[0]), float(times[-1])]
+    return {"times": ends, "hz": [float(slope * (moment - 0.5 * (start + end))) for moment in ends],
+            "slope_hz_per_s": float(slope)}
 
 
 # ============================================================================

@@ -46,14 +46,21 @@ module lesca_pi (
 
     // ---------------------------------------------------------------- gains
     // Registered to keep the gear select and the shift out of the update path, so
-    // a new gear takes effect one update after the shift.
+    // a new gear takes effect one update after the shift. A nonzero Kp keeps Ki at
+    // one LSB at least, because the tracking Kp lies below 2^ki_shift and would
+    // otherwise leave the tracking gear with no integral path.
+    logic [15:0] ki_shifted, ki_next;
+
+    assign ki_shifted = kp >> ki_shift;
+    assign ki_next    = (ki_shifted == 16'd0 && kp != 16'd0) ? 16'd1 : ki_shifted;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ki    <= '0;
             kp_ki <= '0;
         end else begin
-            ki    <= kp >> ki_shift;
-            kp_ki <= {1'b0, kp} + {1'b0, kp >> ki_shift};
+            ki    <= ki_next;
+            kp_ki <= {1'b0, kp} + {1'b0, ki_next};
         end
     end
 

@@ -109,7 +109,7 @@ module lesca_regs (
             state_tolerance   <= 3'd2;
             balance_tolerance <= 8'd16;
             lock_window       <= 8'd64;
-            ki_shift          <= 4'd3;
+            ki_shift          <= 4'd5;
             preset_margin     <= 4'd10;
             hop_threshold     <= 5'd6;
             hop_gear1         <= 1'b0;

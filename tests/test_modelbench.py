@@ -262,22 +262,29 @@ def test_drift_reads_follow_a_chirp():
     assert np.polyfit(times, hz, 1)[0] == pytest.approx(-6e12, rel=1e-3)
 
 
-def test_drift_is_zero_over_the_offset_window():
-    reads = {"times": [-40e-9, -10e-9, 0.0, 20e-9, 100e-9], "hz": [3.2006e9, 3.2003e9, 3.2002e9, 3.2001e9, 3.2e9]}
-    drift = modelmeasure.drift_from(reads, (-10e-9, 0.0))
-    assert drift["times"] == reads["times"]
-    assert drift["hz"][1] == pytest.approx(50e3, abs=1)
-    assert drift["hz"][2] == pytest.approx(-50e3, abs=1)
-    assert drift["hz"][4] == pytest.approx(-250e3, abs=1)
-    assert modelmeasure.drift_from(reads, (0.0, 20e-9))["hz"][4] == pytest.approx(-150e3, abs=1)
+def test_drift_is_the_fitted_line_zero_over_the_offset_window():
+    # 3 kHz a ns falling, with reads 0.15 MHz either side of the line in turn
+    times = np.arange(-55e-9, 110e-9, 10e-9)
+    scatter = np.where(np.arange(times.size) % 2 == 0, 0.15e6, -0.15e6)
+    reads = {"times": list(times), "hz": list(3.2e9 - 3e12 * times + scatter)}
+    drift = modelmeasure.drift_from(reads, (-15e-9, 5e-9))
+    assert drift["times"] == pytest.approx([-55e-9, 105e-9])
+    assert drift["slope_hz_per_s"] == pytest.approx(-3e12, rel=0.05)
+    assert drift["hz"][0] == pytest.approx(-3e12 * (-55e-9 + 5e-9), rel=0.05)
+    assert drift["hz"][1] == pytest.approx(-3e12 * (105e-9 + 5e-9), rel=0.05)
+    rising = modelmeasure.drift_from({"times": list(times), "hz": list(3.2e9 + 3e12 * times)}, (-15e-9, 5e-9))
+    assert rising["hz"][1] == pytest.approx(3e12 * 110e-9, rel=1e-6)
+    assert modelmeasure.drift_from(reads, (90e-9, 100e-9))["hz"][1] == pytest.approx(-3e12 * 10e-9, rel=0.3)
 
 
 @pytest.mark.parametrize("reads, window", [
-    ({"times": [0.0, 1e-8], "hz": [3.2e9, 3.2e9]}, (-1e-9, 5e-9)),
-    ({"times": [0.0, 1e-8], "hz": [3.2e9, 3.2e9]}, (5e-9, 2e-9)),
-    ({"times": [1e-8, 0.0], "hz": [3.2e9, 3.2e9]}, (2e-9, 5e-9)),
-    ({"times": [0.0, 1e-8], "hz": [3.2e9]}, (2e-9, 5e-9)),
-    ({"times": [0.0, 1e-8], "hz": [3.2e9, 3.2e9]}, (math.nan, 5e-9)),
+    ({"times": [0.0, 5e-9, 1e-8], "hz": [3.2e9] * 3}, (-1e-9, 5e-9)),
+    ({"times": [0.0, 5e-9, 1e-8], "hz": [3.2e9] * 3}, (5e-9, 2e-9)),
+    ({"times": [1e-8, 5e-9, 0.0], "hz": [3.2e9] * 3}, (2e-9, 5e-9)),
+    ({"times": [0.0, 5e-9, 1e-8], "hz": [3.2e9] * 2}, (2e-9, 5e-9)),
+    ({"times": [0.0, 1e-8], "hz": [3.2e9] * 2}, (2e-9, 5e-9)),
+    ({"times": [0.0, 5e-9, 1e-8], "hz": [3.2e9, math.nan, 3.2e9]}, (2e-9, 5e-9)),
+    ({"times": [0.0, 5e-9, 1e-8], "hz": [3.2e9] * 3}, (math.nan, 5e-9)),
 ])
 def test_drift_refuses_a_bad_input(reads, window):
     with pytest.raises(BenchError):

@@ -303,22 +303,24 @@ hop count in STATE counts the hops taken, saturates at 15 and is cleared by a re
 The filter computes I += Ki e and y = I + Kp e with e = +1 when pd_early is high and -1
 otherwise. I and y are 16-bit words with 7 integer and 9 fractional bits and both saturate
 at 0 and 64. A higher y turns more units on and lowers the frequency. Ki is Kp shifted right
-by the Ki shift field (3 at reset, so Ki = Kp/8 in every gear). The tracking Kp is 12 LSB
-(0.023 unit), which makes Ki exactly one LSB. A bang-bang detector's gain is about
-sqrt(2/pi) over the time error that it sees, so the tracking gains are set from the model's
-jitter transfer under a 1 ps and a 0.25 ps reference modulation, above and near the detector's
-error in lock, to keep both bandwidths within 1 to 4 MHz at every corner (lesca_model
-datasheet). A Kp below 8 LSB at this shift has no integral path. The active Kp, Ki and their
-sum are held in flops, so a gear shift or a gain write takes effect one update later. The
-reset gains are given below.
+by the Ki shift field (5 at reset, so Ki = Kp/32 in gears 0 and 1), and a nonzero Kp keeps
+Ki at one LSB at least. The tracking Kp is 12 LSB (0.023 unit), below 32, so Ki is that one
+LSB. A bang-bang detector's gain is about sqrt(2/pi) over the time error that it sees, so the
+tracking gains are set from the model's jitter transfer under a 1 ps and a 0.25 ps reference
+modulation, above and near the detector's error in lock, to keep both bandwidths within 1 to
+4 MHz at every corner (model bench datasheet, section 10). A Ki shift of 3 in every gear gave
+the same tracking, but gear 1's larger Ki then overshot in the ten-cycle transistor run at
+fast, which missed its fall rule, so the floor on Ki is used in its place. The active Kp, Ki
+and their sum are held in flops, so a gear shift or a gain write takes effect one update
+later. The reset gains are given below.
 
 .. table:: Gains at reset, in LSB of 1/512 unit
 
    ========  ====  ===  ==========================
    Gear      Kp    Ki   Updates
    ========  ====  ===  ==========================
-   0         2048  256  128
-   1         512   64   32 + 33, up to 3 x 33 more
+   0         2048  64   128
+   1         512   16   32 + 33, up to 3 x 33 more
    Tracking  12    1    no limit
    ========  ====  ===  ==========================
 
@@ -453,7 +455,7 @@ clamp.
    0xA   LOCK           [6:4]    state tolerance                      2
    0xA   LOCK           [15:8]   early-late tolerance                 16
    0xB   LOCK_WINDOW    [7:0]    lock window, cycles                  64          0 is stored as 1
-   0xB   LOCK_WINDOW    [11:8]   Ki shift                             3
+   0xB   LOCK_WINDOW    [11:8]   Ki shift                             5
    0xB   LOCK_WINDOW    [15:12]  preset margin m, window m..64 - m    10
    0xC   STATE          [3:0]    sequencer state, read only           0
    0xC   STATE          [5:4]    gear, read only                      0

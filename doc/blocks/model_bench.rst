@@ -494,3 +494,65 @@ integral alone and its lock time from the noiseless set.
    bandwidth_mhz              1 to 4          3.18       2.72       3.25
    cpu_s                      none            655.3      609.3      674.3
    =========================  ==============  =========  =========  =========
+
+10. Tracking gains from both stimuli
+====================================
+
+On the gains of the first cut (KP_TRACK 32 LSB, Ki shift 5) the sixteen modulation runs of
+the whole CI run of commit d94af01 gave 3.43, 3.23 and 3.72 MHz at typ, slow and fast under
+1 ps, and 8.77, 10.53 and 9.11 MHz under 0.25 ps, outside the row's 4 MHz (the model of
+that commit on the CI run's parameter files, run by hand). A trial of the same runs with the
+gains built into the model, on those parameter files, gave the figures below. Ki is one LSB
+in each, since a tracking Kp below 32 LSB has no integral path at a shift of 5.
+
+.. table:: Trial of tracking gains on the parameter files of commit d94af01 (model)
+
+   ==========  ========  ====================  ====================  ======================
+   KP_TRACK    Ki shift  1 ps, MHz             0.25 ps, MHz          Largest gain, 0.25 ps
+               (Ki)      typ / slow / fast     typ / slow / fast     (linear)
+   ==========  ========  ====================  ====================  ======================
+   32          5 (1)     3.43 / 3.23 / 3.72    8.77 / 10.53 / 9.11   1.30 to 1.34
+   14          3 (1)     1.71 / 1.66 / 1.81    3.74 / 3.93 / 3.79    1.48 to 1.51
+   12          3 (1)     1.57 / 1.54 / 1.65    3.28 / 3.45 / 3.35    1.62 to 1.66
+   11          3 (1)     1.51 / 1.48 / 1.58    3.03 / 3.22 / 3.12    1.72 to 1.77
+   10          3 (1)     1.46 / 1.43 / 1.53    2.85 / 3.00 / 2.92    1.82 to 1.88
+   ==========  ========  ====================  ====================  ======================
+
+The bandwidth follows Kp under both stimuli, and the peaking rises as Kp falls towards Ki.
+KP_TRACK 12 with a Ki shift of 3 keeps both figures inside 1 to 4 MHz with 0.2 octave to
+spare under 0.25 ps and 0.6 octave under 1 ps, where 14 leaves 0.02 octave at slow. The
+worst jitter over the 16 positions on the same files was 0.475, 0.428 and 0.529 ps at typ,
+slow and fast with KP_TRACK 12, against 0.504 ps at typ with the first cut, and the cold
+starts locked at the same times. A shift of 3 applies to every gear and gave gear 1 four
+times its Ki, which overshot in the ten-cycle transistor run at fast (loop bench datasheet,
+section 7). The logic therefore keeps the shift at 5 and holds Ki at one LSB at least for a
+nonzero Kp, which gives the tracking gear the same Kp and Ki as the trial (lesca_ctrl
+datasheet, section 3.7).
+
+The bench itself was then run on these gains, with the warm band at the fine step run's
+gain (section 3), by ``signoff sim signoff/lesca.toml model --corner CORNER`` on the working
+tree of commit COMMIT_FLOOR, whose model-mode code it holds. Its figures are given below
+(model, parameters from the schematic).
+
+.. table:: Model figures on KP_TRACK 12 with Ki held at one LSB (commit COMMIT_FLOOR)
+
+   =========================  ==============  =========  =========  =========
+   Figure                     Row             typ        slow       fast
+   =========================  ==============  =========  =========  =========
+   lock_time_us               at most 20      12.24      15.24      12.24
+   jitter_ps                  at most 1.5     0.453      0.387      0.489
+   deterministic_jitter_ps    none            0.459      0.406      0.492
+   spur_dbc                   at most -40     -52.28     -52.65     -52.49
+   bandwidth_1ps_mhz          none            1.511      1.440      1.561
+   peaking_1ps_db             none            2.67       2.38       2.67
+   bandwidth_0p25ps_mhz       none            3.191      3.053      3.229
+   peaking_0p25ps_db          none            4.24       4.35       4.19
+   bandwidth_mhz              1 to 4          3.191      3.053      3.229
+   cpu_s                      none            705.1      624.6      676.7
+   =========================  ==============  =========  =========  =========
+
+Every row is met at the three corners under both stimuli. The 0.25 ps figure lies farther
+from 2 MHz at every corner and is the row's figure. The worst jitter position is the whole
+unit at every corner, and the noiseless run there gives about the same jitter, so the
+figure is mostly the modulator's pattern. The jitter and bandwidth are estimates from
+simulated sensitivities and device noise.

@@ -454,11 +454,11 @@ module tb_loop;
             logic [15:0] value;
             wait_reset_release();
             if (name == "preset5_margin4") begin
-                write_register(4'hB, 16'h4340);
+                write_register(4'hB, 16'h4540);
                 write_register(4'h0, 16'h0049);
             end
             read_register(4'hB, value);
-            check(value == ((name == "preset5") ? 16'hA340 : 16'h4340), $sformatf("LOCK_WINDOW reads %h", value));
+            check(value == ((name == "preset5") ? 16'hA540 : 16'h4540), $sformatf("LOCK_WINDOW reads %h", value));
             observe(2500);
             expect_lock(20.0);
             if (name == "preset5") begin
