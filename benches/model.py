@@ -324,8 +324,8 @@ def drift_body(vdd, band, units, record):
         *lines,
         *sources,
         "Xbias  vdda vssa BIAS_EN idco idiv lesca_bias",
-        loop.wrap(["Xdco", "dcop", "dcon", "B0", "B1", "B2", "B3", "B4", *fines.split(), "idco", "DCO_EN", "vdda",
-                   "vssa", "lesca_dco"]),
+        "Xdco   dcop dcon B0 B1 B2 B3 B4",
+        loop.wrap([*fines.split(), "idco", "DCO_EN", "vdda", "vssa", "lesca_dco"]),
         "Xdiv2  dcop dcon ip in qp qn idiv vdda vssa lesca_div2",
         *[f"Cwire_{node} {node} vssa {load}" for node, load in
           (("dcop", "8f"), ("dcon", "8f"), ("ip", "4f"), ("in", "4f"), ("qp", "4f"), ("qn", "4f"))],

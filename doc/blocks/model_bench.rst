@@ -531,24 +531,24 @@ datasheet, section 3.7).
 
 The bench itself was then run on these gains, with the warm band at the fine step run's
 gain (section 3), by ``signoff sim signoff/lesca.toml model --corner CORNER`` on the working
-tree of commit COMMIT_FLOOR, whose model-mode code it holds. Its figures are given below
+tree of commit c6ca1ff, whose model-mode code it holds. Its figures are given below
 (model, parameters from the schematic).
 
-.. table:: Model figures on KP_TRACK 12 with Ki held at one LSB (commit COMMIT_FLOOR)
+.. table:: Model figures on KP_TRACK 12 with Ki held at one LSB (commit c6ca1ff)
 
    =========================  ==============  =========  =========  =========
    Figure                     Row             typ        slow       fast
    =========================  ==============  =========  =========  =========
-   lock_time_us               at most 20      12.24      15.24      12.24
-   jitter_ps                  at most 1.5     0.453      0.387      0.489
+   lock_time_us               at most 20      12.24      15.57      12.24
+   jitter_ps                  at most 1.5     0.453      0.387      0.491
    deterministic_jitter_ps    none            0.459      0.406      0.492
    spur_dbc                   at most -40     -52.28     -52.65     -52.49
-   bandwidth_1ps_mhz          none            1.511      1.440      1.561
-   peaking_1ps_db             none            2.67       2.38       2.67
-   bandwidth_0p25ps_mhz       none            3.191      3.053      3.229
+   bandwidth_1ps_mhz          none            1.511      1.439      1.559
+   peaking_1ps_db             none            2.70       2.31       2.67
+   bandwidth_0p25ps_mhz       none            3.183      3.054      3.221
    peaking_0p25ps_db          none            4.24       4.35       4.19
-   bandwidth_mhz              1 to 4          3.191      3.053      3.229
-   cpu_s                      none            705.1      624.6      676.7
+   bandwidth_mhz              1 to 4          3.183      3.054      3.221
+   cpu_s                      none            532.3      476.6      531.3
    =========================  ==============  =========  =========  =========
 
 Every row is met at the three corners under both stimuli. The 0.25 ps figure lies farther
