@@ -13,6 +13,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 ROOT        = Path(__file__).resolve().parent.parent
 MODEL       = ROOT / "build" / "model" / "lesca_model"
 CASES       = ROOT / "tests" / "cases" / "logic"
@@ -31,9 +33,10 @@ FINE_UNITS  = 64
 END_ROWS    = 100      # cycles over which a lock must hold its error
 END_ERROR_S = 5e-12
 RAIL_STEP   = 2        # largest fine-code step and distance at a rail
+TONE_ROWS   = 2048     # cycles whose error spectrum is judged
 RUN_SECONDS = 120
 END_STATES  = ("locked", "lost", "cal_fail")
-TABLES      = ("typ", "slow", "fast", "typ_skew")
+TABLES      = ("typ", "slow", "fast", "typ_skew", "typ_reversed")
 COLUMNS     = ("cycle", "time_s", "error_s", "output_s", "band", "fine", "integral", "gear",
                "locked", "lol", "cal_fail", "state")
 
@@ -67,6 +70,7 @@ class Case:
     lol_rises: int = 0
     lol_by: int = -1
     relock_by: int = -1
+    tone_db: float = None
 
 
 # ============================================================================
@@ -124,7 +128,7 @@ def read_case(path):
         elif key in ("cycles", "seed", "lock_by", "rise_by", "fine_rail", "lol_rises", "lol_by",
                      "relock_by"):
             setattr(case, key, number(value, where, int))
-        elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz"):
+        elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz", "tone_db"):
             setattr(case, key, number(value, where))
         elif key == "slip_at":
             case.slips.append(number(value, where, int))
@@ -152,6 +156,8 @@ def read_case(path):
         raise CaseError(f"{path.name}: warm_offset_hz goes with a warm start")
     if case.fine_rail not in (-1, 0, FINE_UNITS):
         raise CaseError(f"{path.name}: fine_rail must be 0 or {FINE_UNITS}")
+    if case.tone_db is not None and case.cycles < TONE_ROWS:
+        raise CaseError(f"{path.name}: tone_db needs at least {TONE_ROWS} cycles")
     return case
 
 
@@ -299,6 +305,21 @@ def rise_after_edge(rows):
     return first - edge
 
 
+def error_tone_db(errors):
+    """Largest tone of the error as a share of its power about the mean, in dB. The spectrum is
+    one-sided over whole bins, so a tone on a bin of its own reads its power share exactly."""
+    if len(errors) < 2 or any(error is None for error in errors):
+        raise CaseError("error missing in the tone rows")
+    values = np.asarray(errors, dtype=float)
+    power = np.abs(np.fft.rfft(values - values.mean()))[1:] ** 2
+    if len(values) % 2 == 0:
+        power[-1] /= 2
+    total = power.sum()
+    if not total > 0:
+        raise CaseError("error does not vary over the tone rows")
+    return 10 * math.log10(power.max() / total)
+
+
 def verdict(case, rows):
     """Reasons the case failed, empty when it passed."""
     reasons = []
@@ -371,6 +392,16 @@ def verdict(case, rows):
         steps = [abs(rows[k]["fine"] - rows[k - 1]["fine"]) for k in range(1, len(rows)) if near[k] and near[k - 1]]
         if steps and max(steps) > RAIL_STEP:
             reasons.append(f"fine code steps {max(steps)} units at the rail")
+
+    # ---------------------------------------------------------------- error tone
+    if case.tone_db is not None:
+        try:
+            tone = error_tone_db([row["error_s"] for row in rows[-TONE_ROWS:]])
+        except CaseError as error:
+            reasons.append(str(error))
+        else:
+            if tone > case.tone_db:
+                reasons.append(f"largest error tone {tone:.1f} dB of the error power, limit {case.tone_db} dB")
     return reasons
 
 

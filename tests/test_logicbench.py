@@ -1,6 +1,8 @@
 # ============================================================================
 # test_logicbench.py  case reader and verdicts of the logic bench
 # ============================================================================
+import math
+
 import pytest
 
 from benches import logic
@@ -255,6 +257,63 @@ def test_rail_before_the_first_edge_is_not_counted():
 
 def test_short_run_fails():
     assert logic.verdict(case(cycles=500), rows(count=400))
+
+
+# ---------------------------------------------------------------- error tone
+def tones(*parts, count=2048, offset=0.0):
+    """Sum of cosines, each (amplitude, bin), over whole bins of the tone rows."""
+    return [offset + sum(amplitude * math.cos(2 * math.pi * spot * n / count) for amplitude, spot in parts)
+            for n in range(count)]
+
+
+def test_tone_share_known_answer():
+    # 2 and 1 ps tones hold 4/5 and 1/5 of the power, so the larger reads -0.969 dB
+    assert logic.error_tone_db(tones((2e-12, 171), (1e-12, 400))) == pytest.approx(-0.969, abs=0.005)
+    assert logic.error_tone_db(tones((1e-12, 171), (1e-12, 400))) == pytest.approx(-3.010, abs=0.005)
+    assert logic.error_tone_db(tones((1e-12, 1024))) == pytest.approx(0.0, abs=1e-9)
+    # a cosine on the last bin alternates, so it holds twice the power of one of equal amplitude
+    assert logic.error_tone_db(tones((1e-12, 1024), (1e-12, 171))) == pytest.approx(-1.761, abs=0.005)
+
+
+def test_tone_share_picks_the_larger_in_either_order():
+    assert logic.error_tone_db(tones((3e-12, 100), (1e-12, 300))) == pytest.approx(-0.458, abs=0.005)
+    assert logic.error_tone_db(tones((1e-12, 100), (3e-12, 300))) == pytest.approx(-0.458, abs=0.005)
+
+
+def test_tone_share_ignores_the_mean():
+    assert logic.error_tone_db(tones((2e-12, 171), (1e-12, 400), offset=4e-12)) == pytest.approx(-0.969, abs=0.005)
+
+
+@pytest.mark.parametrize("errors", [
+    [],
+    [1e-12],
+    [1e-12] * 2048,
+    tones((1e-12, 171))[:-1] + [None],
+])
+def test_tone_without_a_varying_error_fails(errors):
+    with pytest.raises(logic.CaseError):
+        logic.error_tone_db(errors)
+
+
+def test_tone_limit_is_judged():
+    table = rows(count=2100)
+    for row, error in zip(table[-2048:], tones((2e-12, 171), (1e-12, 400))):
+        row["error_s"] = error
+    assert logic.verdict(case(cycles=2100, tone_db=-0.9), table) == []
+    assert logic.verdict(case(cycles=2100, tone_db=-1.0), table)
+    table[-1]["error_s"] = None
+    assert logic.verdict(case(cycles=2100, tone_db=0.0), table)
+    assert logic.verdict(case(cycles=400, tone_db=0.0), rows())
+
+
+def test_tone_case_is_read(tmp_path):
+    text = GOOD_CASE.replace("cycles       2500", "cycles       3000")
+    assert logic.read_case(write(tmp_path, text + "tone_db -5\n")).tone_db == -5.0
+    for bad in ("tone_db\n", "tone_db low\n", "tone_db -5 -6\n"):
+        with pytest.raises(logic.CaseError):
+            logic.read_case(write(tmp_path, text + bad))
+    with pytest.raises(logic.CaseError):
+        logic.read_case(write(tmp_path, GOOD_CASE.replace("2500", "2000") + "tone_db -5\n"))
 
 
 # ---------------------------------------------------------------- cycle table
