@@ -59,6 +59,7 @@ class Case:
     integral: str = ""
     first_error: float = 0.0
     drift_ppm_per_us: float = 0.0
+    search_step_hz: float = 0.0
     slips: list = field(default_factory=list)
     writes: list = field(default_factory=list)
     lock_by: int = -1
@@ -128,7 +129,8 @@ def read_case(path):
         elif key in ("cycles", "seed", "lock_by", "rise_by", "fine_rail", "lol_rises", "lol_by",
                      "relock_by"):
             setattr(case, key, number(value, where, int))
-        elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz", "tone_db"):
+        elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz", "tone_db",
+                     "search_step_hz"):
             setattr(case, key, number(value, where))
         elif key == "slip_at":
             case.slips.append(number(value, where, int))
@@ -255,6 +257,8 @@ def model_arguments(case, output, model=None):
     arguments = [str(model or MODEL), str(parameters), "--mode", case.mode, "--cycles", str(case.cycles),
                  "--seed", str(case.seed), "--noise", "none", "--start-phase", repr(case.start_phase),
                  "--target-offset-hz", repr(offset), "--drift-ppm-per-us", repr(case.drift_ppm_per_us)]
+    if case.search_step_hz:
+        arguments += ["--search-step-hz", repr(case.search_step_hz)]
     if case.mode == "warm":
         band, integral = warm_codes(case, table, offset)
         arguments += ["--band", str(band), "--integral", f"{integral:.4f}", "--first-error", repr(case.first_error)]

@@ -34,6 +34,7 @@ constexpr int INTEGRAL_REGISTER  = 0xE;
 constexpr int NO_REGISTER        = 0xF;
 constexpr int WARM_START_BIT     = 0x4;
 constexpr int WARM_BIAS_WAIT     = 2;
+constexpr int SEARCH_STATE       = 3;
 
 uint8_t johnson_pattern(long index) {
     int state = static_cast<int>(((index % 16) + 16) % 16);
@@ -130,6 +131,7 @@ double Loop::reference_edge(long cycle) const {
 double Loop::table_frequency(double time, int band, int fine, bool running) const {
     if (!running) return 0.0;
     double frequency = parameters_.frequency(band, fine) + options_.target_offset;
+    if (searching_) frequency += options_.search_step;
     return frequency * (1.0 + options_.drift_ppm_per_us * time);
 }
 
@@ -372,6 +374,12 @@ void Loop::host_outputs() {
     if (read_address_ == STATE_REGISTER) {
         state_ = data & 0xF;
         gear_ = (data >> 4) & 0x3;
+
+        // The search step follows the state as the host reads it, a cycle or two late
+        if ((state_ == SEARCH_STATE) != searching_) {
+            searching_ = state_ == SEARCH_STATE;
+            retune(now_);
+        }
     } else if (read_address_ == INTEGRAL_REGISTER) {
         integral_ = data / 512.0;
     }

@@ -46,6 +46,7 @@ struct Options {
     bool settled_dco = false;
     double target_offset = 0.0;
     double drift_ppm_per_us = 0.0;
+    double search_step = 0.0;
     std::vector<long> slips;
 };
 
@@ -206,6 +207,7 @@ private:
     int gear_ = 0;
     int state_ = 0;
     double integral_ = 0.0;
+    bool searching_ = false;
     bool pending_row_ = false;
 };
 

@@ -21,7 +21,7 @@ const char* USAGE =
     "                   --noise all|none|NAME[,NAME...] [--start-phase X]\n"
     "                   [--band B --integral U --first-error E [--pre-error E0]] [--pm-freq HZ --pm-amp S]\n"
     "                   [--reg ADDR=VALUE ...] [--writes-only] [--settled-dco]\n"
-    "                   [--target-offset-hz F] [--drift-ppm-per-us R]\n"
+    "                   [--target-offset-hz F] [--drift-ppm-per-us R] [--search-step-hz F]\n"
     "                   [--slip-at CYCLE] --out FILE.csv\n";
 
 struct UsageError : std::runtime_error {
@@ -97,6 +97,7 @@ int main(int argc, char** argv) {
             else if (word == "--pm-amp") options.pm_amplitude = parse_real(value(), word);
             else if (word == "--target-offset-hz") options.target_offset = parse_real(value(), word);
             else if (word == "--drift-ppm-per-us") options.drift_ppm_per_us = parse_real(value(), word);
+            else if (word == "--search-step-hz") options.search_step = parse_real(value(), word);
             else if (word == "--slip-at") options.slips.push_back(parse_integer(value(), word));
             else if (word == "--out") output_path = value();
             else if (word == "--writes-only") options.writes_only = true;

@@ -105,6 +105,17 @@ def test_warm_offset_moves_the_code():
         logic.warm_codes(case(mode="warm", band="best", integral="20", warm_offset_hz=0.5e6), TABLE, offset)
 
 
+def test_search_step_reaches_the_model(tmp_path):
+    found = logic.read_case(write(tmp_path, GOOD_CASE + "search_step_hz 27e6\n"))
+    assert found.search_step_hz == 27e6
+    arguments = logic.model_arguments(found, tmp_path / "run.csv")
+    assert arguments[arguments.index("--search-step-hz") + 1] == repr(27e6)
+    assert "--search-step-hz" not in logic.model_arguments(logic.read_case(write(tmp_path, GOOD_CASE)),
+                                                           tmp_path / "run.csv")
+    with pytest.raises(logic.CaseError):
+        logic.read_case(write(tmp_path, GOOD_CASE + "search_step_hz fast\n"))
+
+
 def test_warm_offset_needs_a_warm_start(tmp_path):
     with pytest.raises(logic.CaseError):
         logic.read_case(write(tmp_path, GOOD_CASE + "warm_offset_hz 0.5e6\n"))

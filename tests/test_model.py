@@ -66,6 +66,22 @@ def test_target_offset_moves_the_table(tmp_path):
     assert np.mean(steps) == pytest.approx(3.125e-12, rel=0.01)
 
 
+def test_search_step_applies_in_the_band_search_alone(tmp_path):
+    rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, "--search-step-hz", "1e6", cycles=1200))
+    states = [int(row["state"]) for row in rows]
+    errors = [float(row["error_s"]) if row["error_s"] else None for row in rows]
+
+    def steps(state):
+        return np.array([errors[k] - errors[k - 1] for k in range(4, len(rows))
+                         if set(states[k - 4:k + 1]) == {state} and None not in errors[k - 1:k + 1]
+                         and abs(errors[k] - errors[k - 1]) < 1e-9])
+
+    searching, presetting = steps(3), steps(4)
+    assert searching.size > 100 and presetting.size > 100
+    assert np.mean(searching) == pytest.approx(-3.125e-12, rel=0.01)
+    assert np.abs(np.mean(presetting)) < 1e-14
+
+
 @pytest.mark.parametrize("slips, jump", [(1, 625e-12), (2, 1250e-12)])
 def test_slip_delays_the_feedback_by_strobe_periods(tmp_path, slips, jump):
     arguments = []
