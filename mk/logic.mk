@@ -7,7 +7,7 @@ COSIM_LIB       := $(COSIM_DIR)/lesca_loop_cosim.so
 COSIM_SOURCES   := benches/cosim/lesca_loop_cosim.sv $(LOGIC_RTL)
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
 
-.PHONY: cosim logic-test logic-power logic-timing warm-positions
+.PHONY: cosim logic-test logic-power logic-timing warm-positions logic-branches
 all: cosim
 
 # ---------------------------------------------------------------- d_cosim library
@@ -46,6 +46,11 @@ logic-power:
 # datasheet gives.
 warm-positions: model
 	$(PYTHON) benches/logic.py --positions
+
+# Each branch patch applied to a copy of the RTL, with every logic bench and tb_loop case run
+# on it. A record made outside CI, whose table the lesca_ctrl datasheet gives.
+logic-branches:
+	LOGIC_BRANCH_DIR=$(abspath $(BUILD))/logic_branches $(PYTHON) benches/logic.py --branches
 
 # Setup and hold slack of the synthesised logic at the slow and fast libraries, a
 # record ahead of the layout flow
