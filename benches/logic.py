@@ -347,6 +347,11 @@ def verdict(case, rows):
     elif (last["cal_fail"], last["locked"]) != (1, 0):
         reasons.append(f"ends with cal_fail {last['cal_fail']}, locked {last['locked']} (cal_fail expected)")
 
+    # ---------------------------------------------------------------- integral range
+    high = max(row["integral"] for row in rows)
+    if high > FINE_UNITS:
+        reasons.append(f"integral reads {high:.3f} units, above {FINE_UNITS}")
+
     # ---------------------------------------------------------------- lock time and hold
     first = next((row["cycle"] for row in rows if row["locked"]), None)
     if case.lock_by >= 0 and (first is None or first > case.lock_by):

@@ -266,6 +266,13 @@ def test_rail_before_the_first_edge_is_not_counted():
     assert logic.verdict(case(expect="lost", fine_rail=0), table)
 
 
+def test_integral_above_the_top_fails():
+    assert logic.verdict(case(), rows(integral=64.0)) == []
+    table = rows(integral=64.0)
+    table[200]["integral"] = 64.002
+    assert any("above 64" in reason for reason in logic.verdict(case(), table))
+
+
 def test_short_run_fails():
     assert logic.verdict(case(cycles=500), rows(count=400))
 
