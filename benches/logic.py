@@ -61,6 +61,7 @@ class Case:
     drift_ppm_per_us: float = 0.0
     search_step_hz: float = 0.0
     slips: list = field(default_factory=list)
+    extras: list = field(default_factory=list)
     writes: list = field(default_factory=list)
     lock_by: int = -1
     rise_by: int = -1
@@ -102,7 +103,7 @@ def read_case(path):
             continue
         key, values = words[0], words[1:]
         where = f"{path.name}:{index}"
-        if key not in ("slip_at", "reg") and key in seen:
+        if key not in ("slip_at", "extra_at", "reg") and key in seen:
             raise CaseError(f"{where}: {key} given twice")
         seen.add(key)
         if key == "target":
@@ -134,6 +135,8 @@ def read_case(path):
             setattr(case, key, number(value, where))
         elif key == "slip_at":
             case.slips.append(number(value, where, int))
+        elif key == "extra_at":
+            case.extras.append(number(value, where, int))
         elif key == "reg":
             address, equals, data = value.partition("=")
             if not equals:
@@ -264,6 +267,8 @@ def model_arguments(case, output, model=None):
         arguments += ["--band", str(band), "--integral", f"{integral:.4f}", "--first-error", repr(case.first_error)]
     for slip in case.slips:
         arguments += ["--slip-at", str(slip)]
+    for extra in case.extras:
+        arguments += ["--extra-at", str(extra)]
     if case.writes:
         arguments += ["--reg"] + [f"{address}={data}" for address, data in case.writes]
     return arguments + ["--out", str(output)]

@@ -220,11 +220,13 @@ const Loop::DividerRun* Loop::run_at(double time) const {
 }
 
 // STB0 rises at even DCO phase, and the count is the edges since the release less the slips
+// and with the extra edges
 double Loop::count_at(double time) const {
     const DividerRun* run = run_at(time);
     if (!run) return NOT_A_TIME;
     long swallowed = std::count_if(run->slips.begin(), run->slips.end(), [&](double slip) { return slip <= time; });
-    return phase_at(time) / 2.0 - run->base - swallowed;
+    long added = std::count_if(run->extras.begin(), run->extras.end(), [&](double extra) { return extra <= time; });
+    return phase_at(time) / 2.0 - run->base - swallowed + added;
 }
 
 int Loop::index_at(double time) const {
@@ -405,6 +407,8 @@ void Loop::on_rise(const Event& event, std::vector<Row>& rows) {
 
     for (long slip : options_.slips)
         if (slip == cycle && released_) divider_.back().slips.push_back(now_);
+    for (long extra : options_.extras)
+        if (extra == cycle && released_) divider_.back().extras.push_back(now_);
 
     logic_->div_state = sampled_state(now_);
     host_inputs();
@@ -475,8 +479,9 @@ void Loop::finish_row(Row& row) {
     if (run) {
         double count = count_at(at);
         long swallowed = std::count_if(run->slips.begin(), run->slips.end(), [&](double slip) { return slip <= at; });
+        long added = std::count_if(run->extras.begin(), run->extras.end(), [&](double extra) { return extra <= at; });
         long edge = std::max(0L, std::lround((count - RISE_STATE) / 16.0));
-        double phase = 2.0 * (run->base + RISE_STATE + 16.0 * edge + swallowed);
+        double phase = 2.0 * (run->base + RISE_STATE + 16.0 * edge + swallowed - added);
         double time = time_of_phase(phase);
         double jitter = cycle_jitter_[row.cycle % cycle_jitter_.size()];
         double error = time + parameters_.feedback_delay + jitter - clock - parameters_.balance;

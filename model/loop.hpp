@@ -48,6 +48,7 @@ struct Options {
     double drift_ppm_per_us = 0.0;
     double search_step = 0.0;
     std::vector<long> slips;
+    std::vector<long> extras;
 };
 
 struct Row {
@@ -101,6 +102,7 @@ private:
         double reset;
         double base;        // STB0 edges before the release
         std::vector<double> slips;
+        std::vector<double> extras;
     };
 
     enum class HostStep { write, check, read_control, write_control };

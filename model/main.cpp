@@ -22,7 +22,7 @@ const char* USAGE =
     "                   [--band B --integral U --first-error E [--pre-error E0]] [--pm-freq HZ --pm-amp S]\n"
     "                   [--reg ADDR=VALUE ...] [--writes-only] [--settled-dco]\n"
     "                   [--target-offset-hz F] [--drift-ppm-per-us R] [--search-step-hz F]\n"
-    "                   [--slip-at CYCLE] --out FILE.csv\n";
+    "                   [--slip-at CYCLE] [--extra-at CYCLE] --out FILE.csv\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -82,7 +82,7 @@ int main(int argc, char** argv) {
                 parameter_path = word;
                 continue;
             }
-            if (word != "--reg" && word != "--slip-at" && !given.insert(word).second)
+            if (word != "--reg" && word != "--slip-at" && word != "--extra-at" && !given.insert(word).second)
                 throw UsageError(word + " given twice");
             if (word == "--mode") mode = value();
             else if (word == "--cycles") { options.cycles = parse_integer(value(), word); cycles_given = true; }
@@ -99,6 +99,7 @@ int main(int argc, char** argv) {
             else if (word == "--drift-ppm-per-us") options.drift_ppm_per_us = parse_real(value(), word);
             else if (word == "--search-step-hz") options.search_step = parse_real(value(), word);
             else if (word == "--slip-at") options.slips.push_back(parse_integer(value(), word));
+            else if (word == "--extra-at") options.extras.push_back(parse_integer(value(), word));
             else if (word == "--out") output_path = value();
             else if (word == "--writes-only") options.writes_only = true;
             else if (word == "--settled-dco") options.settled_dco = true;
@@ -152,6 +153,8 @@ int main(int argc, char** argv) {
             throw UsageError("--writes-only in a warm run needs a --reg 0 write that sets the warm-start bit");
         for (long slip : options.slips)
             if (slip < 0) throw UsageError("--slip-at must not be negative");
+        for (long extra : options.extras)
+            if (extra < 0) throw UsageError("--extra-at must not be negative");
 
         lesca::Parameters parameters = lesca::read_parameters(parameter_path);
 

@@ -54,6 +54,10 @@ def test_repeated_slips_and_writes_are_kept(tmp_path):
     found = logic.read_case(write(tmp_path, text))
     assert found.no_lock and not found.keep_lock
     assert found.slips == [600, 600]
+    extra = logic.read_case(write(tmp_path, GOOD_CASE + "extra_at 700\nextra_at 700\n"))
+    assert extra.extras == [700, 700]
+    arguments = logic.model_arguments(extra, tmp_path / "run.csv")
+    assert [arguments[k + 1] for k, word in enumerate(arguments) if word == "--extra-at"] == ["700", "700"]
     assert found.writes == [(0, 0x41), (9, 0x302)]
 
 

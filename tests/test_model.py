@@ -95,6 +95,18 @@ def test_slip_delays_the_feedback_by_strobe_periods(tmp_path, slips, jump):
     assert errors[350] - errors[301] == pytest.approx(0, abs=1e-15)
 
 
+@pytest.mark.parametrize("extras, jump", [(1, -625e-12), (2, -1250e-12)])
+def test_extra_edge_advances_the_feedback_by_strobe_periods(tmp_path, extras, jump):
+    arguments = []
+    for _ in range(extras):
+        arguments += ["--extra-at", "300"]
+    rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, *arguments))
+    errors = {int(row["cycle"]): float(row["error_s"]) for row in rows if row["error_s"]}
+    assert errors[300] - errors[299] == pytest.approx(0, abs=1e-15)
+    assert errors[301] - errors[300] == pytest.approx(jump, abs=1e-15)
+    assert errors[350] - errors[301] == pytest.approx(0, abs=1e-15)
+
+
 @pytest.mark.parametrize("lag", [1, 10])
 def test_white_fm_phase_variance_growth(tmp_path, lag):
     rows = run(tmp_path, CASES / "model_exact.params", *cold(*OPEN_LOOP, cycles=20000, seed=3, noise="dco_white"))
