@@ -706,11 +706,22 @@ are given below, and the others are those of the model datasheet.
    rise_by N         locked first rises within N cycles of the first feedback edge
    lol_by N          lol first rises at cycle N or earlier
    relock_by N       locked rises again within N cycles of the first rise of lol
+   tone_db L         The largest tone of the phase error over the last 2048 cycles holds a
+                     share of the error power about its mean of at most L dB
+   search_step_hz F  The DCO runs F higher while the host reads the band search state
+   extra_at N        The divider counts one extra STB0 edge at cycle N, the opposite of
+                     slip_at
    ================  ======================================================================
+
+Every case also fails when the integral reads above 64 units. The integral is read
+through the register port every other cycle, so a value held for one cycle is seen only
+when it falls on a read.
 
 The table typ_skew is the typical table with the divider state sampled 300 ps ahead of the
 detector's balance point, as a skew between the state bus and the feedback into the
-detector would place it, so that the index reads a steady 7 in lock.
+detector would place it, so that the index reads a steady 7 in lock. The table
+typ_reversed is the typical table with the fine bank reversed, so that the frequency rises
+with the fine code and the preset counts do not fall from the low to the high level.
 
 7.1 Gear hand-over
 ------------------
