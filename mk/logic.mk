@@ -48,9 +48,12 @@ warm-positions: model
 	$(PYTHON) benches/logic.py --positions
 
 # Each branch patch applied to a copy of the RTL, with every logic bench and tb_loop case run
-# on it. A record made outside CI, whose table the lesca_ctrl datasheet gives.
+# on it. A record made outside CI, whose table the lesca_ctrl datasheet gives. BRANCH_PATCHES
+# picks some of the patches, so that parts of the record can run side by side.
+BRANCH_PATCHES ?=
+
 logic-branches:
-	LOGIC_BRANCH_DIR=$(abspath $(BUILD))/logic_branches $(PYTHON) benches/logic.py --branches
+	LOGIC_BRANCH_DIR=$(abspath $(BUILD))/logic_branches $(PYTHON) benches/logic.py --branches $(BRANCH_PATCHES)
 
 # Setup and hold slack of the synthesised logic at the slow and fast libraries, a
 # record ahead of the layout flow
