@@ -778,75 +778,203 @@ specification's 20 us applies to the cold start.
 -----------------
 
 Each file of ``tests/cases/logic_branches`` is a deliberate test bug that removes one
-branch of lesca_ctrl. ``python3 benches/logic.py --branches`` applies each to a copy of
-rtl, model and mk, builds the model in the copy, runs every logic bench case and every
-tb_loop case of section 6 on it, and lists the cases that fail. It exits with an error
-when some patch fails no case. This record is made outside CI and is not a fault of the
-sign-off configuration. It was made at commit e1060dd, where the bench passes all 55
-cases, and took 15.2 CPU minutes. The band_search_reversed fault was run the same
-way and fails the cases listed in its row.
+branch of lesca_ctrl. ``make logic-branches`` runs ``benches/logic.py --branches``, which
+applies each to a copy of rtl, model and mk, builds the model in the copy, runs every logic
+bench case and every tb_loop case of section 6 on it, and lists the cases that fail. It
+exits with an error when some patch fails no case. This record is made outside CI and is
+not a fault of the sign-off configuration. It was made at commit 00b8416, where the bench
+passes all 73 cases and tb_loop passes all 28, as two halves of the patch list run side by
+side with BRANCH_PATCHES, and took 56.2 CPU minutes.
 
-The cases that fail for each patch are listed below.
+The cases that fail for each patch are listed below. A list longer than six is given as a
+count.
 
-.. table:: Cases that fail with one branch removed
+.. table:: Cases that fail with one branch removed, commit 00b8416
 
-   =======================  ==========================  ==================================  ===================
-   Patch                    Branch removed              Logic bench cases that fail         tb_loop cases
-   =======================  ==========================  ==================================  ===================
-   lock_no_slip             Slip cause of a loss        slip_double_steady                  none
-   lock_no_walk             Walk cause                  beyond_typ_low_6mhz,                none
-                                                        beyond_slow_low_5p5mhz,
-                                                        beyond_slow_high_0p5mhz,
-                                                        beyond_fast_high_3p5mhz
-   lock_no_state            Index away from the rise    lock_off_rise_state                 none
-                            state
-   lock_no_rail             Rail cause                  rail_0, rail_64                     none
-   lock_no_lean             Four one-sided windows      slip_steady_lean                    none
-   preset_no_band_up        Band move up after the      preset_up_slow                      none
-                            preset
-   preset_no_band_down      Band move down after the    none (section 7.2)                  preset5
-                            preset
-   preset_no_follow         Stored preset following     slip_after_drift                    none
-                            the integral
-   restart_no_rail_search   Band search after a rail    rail_drift_search                   drift_preset5
-                            loss
-   restart_no_retry_search  Band search after the       warm_band_up_2 to _4,               none
-                            third loss in the stored    warm_band_down_1 to _4
-                            band
-   hop_no_up                Band hop up in tracking     drift_cool                          hop_up, hop_gear1,
-                                                                                            slip_post_hop
-   hop_no_down              Band hop down in tracking   drift_heat_hop                      hop_down, hop_clamp
-   gear_no_mean             Mean loaded at a gear       warm_offset_down_0p5mhz_aligned     none
-                            shift
-   gear_no_balance          Gear-1 hand-over on a       warm_offset_up_1mhz,                none
-                            balanced window             warm_offset_down_1mhz
-   gear_no_entry            Tracking entry (run alone   warm_position_typ_19p32,            none
-                            at commit f6c59d2)          warm_position_fast_25p52
-   band_search_reversed     Fault, band search          35 cases, every case that runs a    22 of 28
-                            decision reversed           band search
-   =======================  ==========================  ==================================  ===================
+   =========================  ==================================  ====================================  ========================
+   Patch                      Branch removed                      Logic bench cases that fail           tb_loop cases that fail
+   =========================  ==================================  ====================================  ========================
+   dsm_no_dither              Modulator dither                    dither_half_code, shift_mean_gear1    none
+   gear_no_balance            Gear-1 hand-over on a balanced      shift_mean_gear0,                     none
+                              window                              warm_offset_down_2p5mhz,
+                                                                  warm_offset_up_2p5mhz
+   gear_no_balance_ceiling    Ceiling of 19 early decisions in a  warm_offset_up_2p5mhz                 none
+                              balanced gear-1 window
+   gear_no_balance_floor      Floor of 13 early decisions in a    shift_mean_gear0,                     none
+                              balanced gear-1 window              warm_offset_down_2p5mhz
+   gear_no_entry              Tracking entry                      12 of 73                              drift_preset5
+   gear_no_long_mean          Divisor of 32 of the gear-1 mean    56 of 73                              19 of 28
+   gear_no_long_weight        Full decision weight of the gear-1  shift_mean_gear0, shift_mean_gear1    none
+                              window
+   gear_no_mean               Mean loaded at both gear shifts     shift_mean_gear0, shift_mean_gear1    none
+   gear_no_mean_clamp_high    Clamp of the window mean at 64      beyond_fast_high_3p5mhz,              rail_high
+                                                                  beyond_slow_high_0p5mhz, rail_64,
+                                                                  warm_band_up_1
+   gear_no_mean_clamp_low     Clamp of the window mean at 0       beyond_slow_low_5p5mhz,               drift_preset5, rail_low
+                                                                  beyond_typ_low_6mhz, rail_0,
+                                                                  warm_band_down_1
+   gear_no_mean_gear0         Mean loaded at the shift from gear  shift_mean_gear0                      none
+                              0 to gear 1
+   gear_no_mean_gear1         Mean loaded at the shift from gear  shift_mean_gear0, shift_mean_gear1    none
+                              1 to tracking
+   gear_no_shift_0_1          Shift from gear 0 to gear 1         45 of 73                              18 of 28
+   gear_no_shift_1_2          Shift from gear 1 to tracking       68 of 73                              23 of 28
+   gear_no_short_hand_over    Hand-over of a gear 1 too short     rail_0_unaveraged,                    none
+                              for a window                        rail_64_unaveraged
+   gear_no_window             Window sum before a shift           56 of 73                              20 of 28
+   gear_no_window_limit       Hand-over after the last extra      rail_0, rail_64, shift_mean_gear0,    drift_preset5,
+                              window                              shift_mean_gear1                      rail_high, rail_low
+   hop_no_down                Band hop down in tracking           drift_heat_hop                        hop_down, hop_clamp
+   hop_no_refuse_band0        Refusal of a hop down from band 0   cal_top_inside_5mhz,                  hop_clamp
+                                                                  hop_refused_band0
+   hop_no_refuse_band31       Refusal of a hop up from band 31    hop_refused_band31                    none
+   hop_no_up                  Band hop up in tracking             drift_cool                            hop_up, hop_gear1,
+                                                                                                        slip_post_hop
+   lock_no_balance            Balance test of the window that     beyond_slow_high_0p5mhz,              none
+                              raises locked                       lean_drift_early, lean_drift_late
+   lock_no_balance_early      Bound on early decisions of that    beyond_slow_high_0p5mhz,              none
+                              window                              lean_drift_early
+   lock_no_balance_late       Bound on late decisions of that     beyond_slow_high_0p5mhz,              none
+                              window                              lean_drift_late
+   lock_no_hold               Lock held through the gears of a    none                                  none
+                              hop
+   lock_no_hop_checks         Fault checks in the gears after a   drift_cool, drift_heat_hop            hop_up, hop_down,
+                              hop                                                                       hop_gear1, hop_clamp,
+                                                                                                        slip_post_hop
+   lock_no_lean               Four one-sided windows, both        lean_drift_early, lean_drift_late,    none
+                              directions                          slip_steady_lean
+   lock_no_lean_early         Four windows of early decisions     lean_drift_early                      none
+   lock_no_lean_late          Four windows of late decisions      lean_drift_late, slip_steady_lean     none
+   lock_no_rail               Rail cause of a loss                rail_0, rail_0_unaveraged, rail_64,   none
+                                                                  rail_64_unaveraged
+   lock_no_slip               Slip cause of a loss                slip_double_steady,                   none
+                                                                  slip_double_steady_up
+   lock_no_slip_down          Slip on an index step down          slip_double_steady                    none
+   lock_no_slip_up            Slip on an index step up            slip_double_steady_up                 none
+   lock_no_state              Index away from the rise state      lock_off_rise_state,                  none
+                                                                  lock_off_rise_state_low
+   lock_no_state_above        Index above the rise state          lock_off_rise_state_low               none
+   lock_no_state_below        Index below the rise state          lock_off_rise_state                   none
+   lock_no_walk               Walk cause of a loss                beyond_fast_high_3p5mhz,              none
+                                                                  beyond_slow_high_0p5mhz,
+                                                                  beyond_slow_low_5p5mhz,
+                                                                  beyond_typ_low_6mhz
+   lock_no_walk_down          Walk of two falling changes         beyond_slow_low_5p5mhz,               none
+                                                                  beyond_typ_low_6mhz
+   lock_no_walk_up            Walk of two rising changes          beyond_fast_high_3p5mhz,              none
+                                                                  beyond_slow_high_0p5mhz
+   pi_no_clamp_high           Clamp of the filter sums at 64      beyond_fast_high_3p5mhz,              rail_high
+                                                                  beyond_slow_high_0p5mhz, rail_64,
+                                                                  rail_64_unaveraged, warm_band_up_1
+   pi_no_clamp_low            Clamp of the filter sums at 0       cal_top_inside_5mhz,                  preset5_margin4,
+                                                                  hop_refused_band0, rail_0,            drift_preset5,
+                                                                  rail_0_unaveraged, warm_band_down_1   hop_clamp, rail_low
+   pi_no_rail_high            at_rail at 64                       rail_64, rail_64_unaveraged,          none
+                                                                  rail_drift_search
+   pi_no_rail_low             at_rail at 0                        rail_0, rail_0_unaveraged             drift_preset5, hop_clamp
+   preset_no_band_down        Band move down after the preset     preset_down_step                      preset5
+   preset_no_band_up          Band move up after the preset       preset_up_slow                        none
+   preset_no_fail_band0       Calibration failure above band 0    cal_top_10mhz, cal_top_40mhz          fail_low, fail_low_far,
+                                                                                                        hop_clamp
+   preset_no_fail_band31      Calibration failure below band 31   cal_bottom_10mhz, cal_bottom_40mhz    fail_high, fail_high_far
+   preset_no_follow           Stored preset following the         slip_after_fast_drift                 slip_post_hop
+                              integral
+   preset_no_refuse_band0     Refusal of a preset move down from  cal_top_10mhz, cal_top_40mhz,         reach_band0, fail_low,
+                              band 0                              cal_top_inside_5mhz,                  fail_low_far, hop_clamp
+                                                                  hop_refused_band0
+   preset_no_refuse_band31    Refusal of a preset move up from    cal_bottom_10mhz, cal_bottom_40mhz,   fail_high, fail_high_far
+                              band 31                             hop_refused_band31
+   preset_no_spread_fail      Calibration failure on preset       cal_fine_reversed                     none
+                              counts that do not fall
+   restart_no_rail_search     Band search after a rail loss       rail_drift_search                     drift_preset5
+   restart_no_reload          Restart in the stored band after a  19 of 73                              drift, drift_preset5,
+                              loss                                                                      slip_lock, slip_post_hop
+   restart_no_retry_search    Band search after the third loss    7 of 73                               none
+                              in the stored band
+   seq_no_warm_acquire        Gear-1 acquisition after the waits  30 of 73                              warm, rail_high,
+                              of a warm start                                                           rail_low
+   seq_no_warm_start          Warm start in the sequencer         30 of 73                              warm, rail_high,
+                                                                                                        rail_low
+   =========================  ==================================  ====================================  ========================
 
-Before this record the bench judged most cases on their end state alone, and every patch
-above except lock_no_walk and band_search_reversed passed all 43 cases of the time. A loss
-that one cause misses is usually taken by another a few hundred cycles later and the case
-still ends locked or lost as expected, so the rail, slip and lean cases hold the cycle of
-the first loss (lol_by), and the follow and rail-search cases the relock time (relock_by).
-A warm start on a table with the fine gain reversed was tried for the state test. Its phase
-ran away from the rise edge, and without the state test the walk test raised the loss 55
-cycles later, so it showed nothing that the state test alone catches and was dropped for
-lock_off_rise_state.
+One patch, lock_no_hold, fails no case and stays listed as a miss (see below).
 
-The band move down after the preset has no logic bench case. The band search keeps a bit
-while the DCO is at or above the target, so it leaves the target at code 30 or above in the
-band it picks, and a preset below the margin needs the DCO to move by some 20 units between
-the search and the preset. The model applies only a linear drift, and at that rate the
-loop cannot track afterwards. The tb_loop case preset5, with a 27 MHz step during the
-search, is the case that needs it.
+The cases added for this record are given below. Together they add about 0.8 CPU s to the
+logic bench, against about 15 s for the whole bench.
 
-The record covers the branches listed. The band search decisions are covered by the fault
-band_search_reversed and the calibration failure by the cal cases. The warm start, the
-refused hop at band 0 and 31 and the lock held through the gears of a hop were not given a
-patch in this record.
+.. table:: Logic bench cases added for the branch record
+
+   =========================  ======  ===================================================
+   Case                       Cycles  Branch that it needs
+   =========================  ======  ===================================================
+   dither_half_code           3000    Modulator dither
+   lean_drift_early           1000    Four windows of early decisions
+   lean_drift_late            1000    Four windows of late decisions
+   rail_64_unaveraged         1000    Clamp of the filter sums and at_rail at 64
+   rail_0_unaveraged          1000    Clamp of the filter sums and at_rail at 0
+   cal_fine_reversed          1200    Calibration failure on preset counts that do not
+                                      fall
+   preset_down_step           4000    Band move down after the preset
+   shift_mean_gear0           1500    Mean loaded at the shift from gear 0 to gear 1
+   shift_mean_gear1           400     Mean loaded at the shift from gear 1 to tracking
+   warm_offset_up_2p5mhz      1000    Ceiling of early decisions in a gear-1 window
+   warm_offset_down_2p5mhz    1000    Floor of early decisions in a gear-1 window
+   slip_double_steady_up      3000    Slip on an index step up
+   lock_off_rise_state_low    3000    Index above the rise state
+   hop_refused_band31         3000    Refusal of a hop up from band 31
+   hop_refused_band0          3000    Refusal of a hop down from band 0
+   slip_after_fast_drift      11000   Stored preset following the integral
+   =========================  ======  ===================================================
+
+Without the dither the noiseless loop with its balance point on a half code settles into a
+limit cycle of 12 cycles, whose fundamental holds a share of the error power 2.5 dB below
+the whole, against 8.1 dB below with the dither. dither_half_code holds it to -5 dB with
+tone_db. The one-sided windows are reached in both directions by a drift of 50 ppm/us either
+way, above the 38 ppm/us that the tracking Ki of one LSB a cycle follows, so that every
+decision has one sign once the entry ends. The windows raise the loss at cycle 538, the walk
+test about 750 cycles later.
+
+The clamped gear-1 mean puts the integral exactly on 0 or 64 at the hand-over of rail_0 and
+rail_64, so their rail loss does not depend on the clamp of the filter sums. The unaveraged
+cases cut gear 1 to 16 updates, so that it has no window and the integral reaches the rail
+through the filter sums, and hold the rail loss to the first tracking update at cycle 42.
+Without the clamp at 64 the integral passes 64 and never equals it, and without the clamp
+at 0 it wraps. The clamps of the window mean are corrected by the clamp of the next update.
+The integral range rule of section 7 sees every one of these clamps, and finds 65.1 units in
+rail_64 and 126.9 units in rail_0 without the clamps of the mean.
+
+A band search leaves the target at code 30 or above in the band it picks, so the band move
+down after the preset needs the DCO to move between the search and the preset.
+preset_down_step raises the DCO by 27 MHz while the host reads the search state, as the
+tb_loop case preset5 does, and adds a drift of -30 ppm/us that a preset left at code 5
+does not survive.
+
+At the reset gains of commit a6a2b53 the tracking entry removes what gear 1 leaves, so
+gear_no_mean and gear_no_balance no longer fail warm_offset_down_0p5mhz_aligned and the
+1 MHz warm starts, as they did in the previous record. The shift_mean cases write a Ki
+shift of 8 and 7, which makes the tracking Ki zero, so that tracking keeps the integral
+that the shift loads. Each holds one operating point. At a Ki shift of 8 the cold start
+locks at some start phases only, and at start phase 0.3 it locks without the gear-0 mean
+and not with it. A zero tracking Ki cannot hold lock for long, so shift_mean_gear1 ends at
+cycle 400. Likewise gear 0 pulls in the 15 units by which slip_after_drift moves the
+integral, so that case no longer needs the stored preset to follow the integral, and
+slip_after_fast_drift cuts kp_gear0 to 512.
+
+No case sees lock_no_hold. Without the hold the lock windows run in the gears that follow a
+band hop, and the recovery in the drift cases gives no run of four one-sided windows, so no
+loss follows. A case would need a band step that is several units off. The upward slip
+needs the extra STB0 edge of the model (extra_at), since a swallowed edge steps the index
+down only.
+
+Some branches of lesca_ctrl have no patch in this record: the register clamps, which the
+tb_loop case clamps checks, the manual band and fine modes, the flush of a restart, the
+recovery in gear 1 after a hop (tb_loop hop_gear1), the limit of two band moves after the
+preset, the clamp of the band step and the saturation of the hop count. The bias wait of
+at least two cycles of a warm start cannot be seen in the model, whose host always writes
+a bias wait of 2. The clamp of the integral at a load cannot change the design, since the
+warm integral register and the stored preset are clamped to 64 already. The fault
+band_search_reversed, which fails every case that runs a band search, was not run again
+for this record.
 
 8. Reset test
 =============
