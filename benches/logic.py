@@ -13,6 +13,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 ROOT        = Path(__file__).resolve().parent.parent
 MODEL       = ROOT / "build" / "model" / "lesca_model"
 CASES       = ROOT / "tests" / "cases" / "logic"
@@ -31,9 +33,10 @@ FINE_UNITS  = 64
 END_ROWS    = 100      # cycles over which a lock must hold its error
 END_ERROR_S = 5e-12
 RAIL_STEP   = 2        # largest fine-code step and distance at a rail
+TONE_ROWS   = 2048     # cycles whose error spectrum is judged
 RUN_SECONDS = 120
 END_STATES  = ("locked", "lost", "cal_fail")
-TABLES      = ("typ", "slow", "fast", "typ_skew")
+TABLES      = ("typ", "slow", "fast", "typ_skew", "typ_reversed")
 COLUMNS     = ("cycle", "time_s", "error_s", "output_s", "band", "fine", "integral", "gear",
                "locked", "lol", "cal_fail", "state")
 
@@ -56,7 +59,9 @@ class Case:
     integral: str = ""
     first_error: float = 0.0
     drift_ppm_per_us: float = 0.0
+    search_step_hz: float = 0.0
     slips: list = field(default_factory=list)
+    extras: list = field(default_factory=list)
     writes: list = field(default_factory=list)
     lock_by: int = -1
     rise_by: int = -1
@@ -67,6 +72,7 @@ class Case:
     lol_rises: int = 0
     lol_by: int = -1
     relock_by: int = -1
+    tone_db: float = None
 
 
 # ============================================================================
@@ -97,7 +103,7 @@ def read_case(path):
             continue
         key, values = words[0], words[1:]
         where = f"{path.name}:{index}"
-        if key not in ("slip_at", "reg") and key in seen:
+        if key not in ("slip_at", "extra_at", "reg") and key in seen:
             raise CaseError(f"{where}: {key} given twice")
         seen.add(key)
         if key == "target":
@@ -124,10 +130,13 @@ def read_case(path):
         elif key in ("cycles", "seed", "lock_by", "rise_by", "fine_rail", "lol_rises", "lol_by",
                      "relock_by"):
             setattr(case, key, number(value, where, int))
-        elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz"):
+        elif key in ("start_phase", "first_error", "drift_ppm_per_us", "warm_offset_hz", "tone_db",
+                     "search_step_hz"):
             setattr(case, key, number(value, where))
         elif key == "slip_at":
             case.slips.append(number(value, where, int))
+        elif key == "extra_at":
+            case.extras.append(number(value, where, int))
         elif key == "reg":
             address, equals, data = value.partition("=")
             if not equals:
@@ -152,6 +161,8 @@ def read_case(path):
         raise CaseError(f"{path.name}: warm_offset_hz goes with a warm start")
     if case.fine_rail not in (-1, 0, FINE_UNITS):
         raise CaseError(f"{path.name}: fine_rail must be 0 or {FINE_UNITS}")
+    if case.tone_db is not None and case.cycles < TONE_ROWS:
+        raise CaseError(f"{path.name}: tone_db needs at least {TONE_ROWS} cycles")
     return case
 
 
@@ -249,11 +260,15 @@ def model_arguments(case, output, model=None):
     arguments = [str(model or MODEL), str(parameters), "--mode", case.mode, "--cycles", str(case.cycles),
                  "--seed", str(case.seed), "--noise", "none", "--start-phase", repr(case.start_phase),
                  "--target-offset-hz", repr(offset), "--drift-ppm-per-us", repr(case.drift_ppm_per_us)]
+    if case.search_step_hz:
+        arguments += ["--search-step-hz", repr(case.search_step_hz)]
     if case.mode == "warm":
         band, integral = warm_codes(case, table, offset)
         arguments += ["--band", str(band), "--integral", f"{integral:.4f}", "--first-error", repr(case.first_error)]
     for slip in case.slips:
         arguments += ["--slip-at", str(slip)]
+    for extra in case.extras:
+        arguments += ["--extra-at", str(extra)]
     if case.writes:
         arguments += ["--reg"] + [f"{address}={data}" for address, data in case.writes]
     return arguments + ["--out", str(output)]
@@ -299,6 +314,21 @@ def rise_after_edge(rows):
     return first - edge
 
 
+def error_tone_db(errors):
+    """Largest tone of the error as a share of its power about the mean, in dB. The spectrum is
+    one-sided over whole bins, so a tone on a bin of its own reads its power share exactly."""
+    if len(errors) < 2 or any(error is None for error in errors):
+        raise CaseError("error missing in the tone rows")
+    values = np.asarray(errors, dtype=float)
+    power = np.abs(np.fft.rfft(values - values.mean()))[1:] ** 2
+    if len(values) % 2 == 0:
+        power[-1] /= 2
+    total = power.sum()
+    if not total > 0:
+        raise CaseError("error does not vary over the tone rows")
+    return 10 * math.log10(power.max() / total)
+
+
 def verdict(case, rows):
     """Reasons the case failed, empty when it passed."""
     reasons = []
@@ -321,6 +351,11 @@ def verdict(case, rows):
             reasons.append(f"ends with locked {last['locked']}, lol {last['lol']} (lost expected)")
     elif (last["cal_fail"], last["locked"]) != (1, 0):
         reasons.append(f"ends with cal_fail {last['cal_fail']}, locked {last['locked']} (cal_fail expected)")
+
+    # ---------------------------------------------------------------- integral range
+    high = max(row["integral"] for row in rows)
+    if high > FINE_UNITS:
+        reasons.append(f"integral reads {high:.3f} units, above {FINE_UNITS}")
 
     # ---------------------------------------------------------------- lock time and hold
     first = next((row["cycle"] for row in rows if row["locked"]), None)
@@ -371,6 +406,16 @@ def verdict(case, rows):
         steps = [abs(rows[k]["fine"] - rows[k - 1]["fine"]) for k in range(1, len(rows)) if near[k] and near[k - 1]]
         if steps and max(steps) > RAIL_STEP:
             reasons.append(f"fine code steps {max(steps)} units at the rail")
+
+    # ---------------------------------------------------------------- error tone
+    if case.tone_db is not None:
+        try:
+            tone = error_tone_db([row["error_s"] for row in rows[-TONE_ROWS:]])
+        except CaseError as error:
+            reasons.append(str(error))
+        else:
+            if tone > case.tone_db:
+                reasons.append(f"largest error tone {tone:.1f} dB of the error power, limit {case.tone_db} dB")
     return reasons
 
 

@@ -34,6 +34,7 @@ constexpr int INTEGRAL_REGISTER  = 0xE;
 constexpr int NO_REGISTER        = 0xF;
 constexpr int WARM_START_BIT     = 0x4;
 constexpr int WARM_BIAS_WAIT     = 2;
+constexpr int SEARCH_STATE       = 3;
 
 uint8_t johnson_pattern(long index) {
     int state = static_cast<int>(((index % 16) + 16) % 16);
@@ -131,6 +132,7 @@ double Loop::table_frequency(double time, int band, int fine, bool running) cons
     if (!running) return 0.0;
     double frequency = parameters_.frequency(band, fine) + options_.target_offset;
     if (first_release_ <= time) frequency += parameters_.drift(time - first_release_);
+    if (searching_) frequency += options_.search_step;
     return frequency * (1.0 + options_.drift_ppm_per_us * time);
 }
 
@@ -219,11 +221,13 @@ const Loop::DividerRun* Loop::run_at(double time) const {
 }
 
 // STB0 rises at even DCO phase, and the count is the edges since the release less the slips
+// and with the extra edges
 double Loop::count_at(double time) const {
     const DividerRun* run = run_at(time);
     if (!run) return NOT_A_TIME;
     long swallowed = std::count_if(run->slips.begin(), run->slips.end(), [&](double slip) { return slip <= time; });
-    return phase_at(time) / 2.0 - run->base - swallowed;
+    long added = std::count_if(run->extras.begin(), run->extras.end(), [&](double extra) { return extra <= time; });
+    return phase_at(time) / 2.0 - run->base - swallowed + added;
 }
 
 int Loop::index_at(double time) const {
@@ -389,6 +393,12 @@ void Loop::host_outputs() {
     if (read_address_ == STATE_REGISTER) {
         state_ = data & 0xF;
         gear_ = (data >> 4) & 0x3;
+
+        // The search step follows the state as the host reads it, a cycle or two late
+        if ((state_ == SEARCH_STATE) != searching_) {
+            searching_ = state_ == SEARCH_STATE;
+            retune(now_);
+        }
     } else if (read_address_ == INTEGRAL_REGISTER) {
         integral_ = data / 512.0;
     }
@@ -414,6 +424,8 @@ void Loop::on_rise(const Event& event, std::vector<Row>& rows) {
 
     for (long slip : options_.slips)
         if (slip == cycle && released_) divider_.back().slips.push_back(now_);
+    for (long extra : options_.extras)
+        if (extra == cycle && released_) divider_.back().extras.push_back(now_);
 
     logic_->div_state = sampled_state(now_);
     host_inputs();
@@ -484,8 +496,9 @@ void Loop::finish_row(Row& row) {
     if (run) {
         double count = count_at(at);
         long swallowed = std::count_if(run->slips.begin(), run->slips.end(), [&](double slip) { return slip <= at; });
+        long added = std::count_if(run->extras.begin(), run->extras.end(), [&](double extra) { return extra <= at; });
         long edge = std::max(0L, std::lround((count - RISE_STATE) / 16.0));
-        double phase = 2.0 * (run->base + RISE_STATE + 16.0 * edge + swallowed);
+        double phase = 2.0 * (run->base + RISE_STATE + 16.0 * edge + swallowed - added);
         double time = time_of_phase(phase);
         double jitter = cycle_jitter_[row.cycle % cycle_jitter_.size()];
         double error = time + parameters_.feedback_delay + jitter - clock - parameters_.balance;

@@ -47,7 +47,9 @@ struct Options {
     bool settled_dco = false;
     double target_offset = 0.0;
     double drift_ppm_per_us = 0.0;
+    double search_step = 0.0;
     std::vector<long> slips;
+    std::vector<long> extras;
 };
 
 struct Row {
@@ -101,6 +103,7 @@ private:
         double reset;
         double base;        // STB0 edges before the release
         std::vector<double> slips;
+        std::vector<double> extras;
     };
 
     enum class HostStep { write, check, read_control, write_control };
@@ -209,6 +212,7 @@ private:
     int gear_ = 0;
     int state_ = 0;
     double integral_ = 0.0;
+    bool searching_ = false;
     bool pending_row_ = false;
 };
 

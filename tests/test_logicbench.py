@@ -1,6 +1,8 @@
 # ============================================================================
 # test_logicbench.py  case reader and verdicts of the logic bench
 # ============================================================================
+import math
+
 import pytest
 
 from benches import logic
@@ -52,6 +54,10 @@ def test_repeated_slips_and_writes_are_kept(tmp_path):
     found = logic.read_case(write(tmp_path, text))
     assert found.no_lock and not found.keep_lock
     assert found.slips == [600, 600]
+    extra = logic.read_case(write(tmp_path, GOOD_CASE + "extra_at 700\nextra_at 700\n"))
+    assert extra.extras == [700, 700]
+    arguments = logic.model_arguments(extra, tmp_path / "run.csv")
+    assert [arguments[k + 1] for k, word in enumerate(arguments) if word == "--extra-at"] == ["700", "700"]
     assert found.writes == [(0, 0x41), (9, 0x302)]
 
 
@@ -101,6 +107,17 @@ def test_warm_offset_moves_the_code():
     assert logic.warm_codes(below, TABLE, offset) == (16, pytest.approx(24 + 0.8))
     with pytest.raises(logic.CaseError):
         logic.warm_codes(case(mode="warm", band="best", integral="20", warm_offset_hz=0.5e6), TABLE, offset)
+
+
+def test_search_step_reaches_the_model(tmp_path):
+    found = logic.read_case(write(tmp_path, GOOD_CASE + "search_step_hz 27e6\n"))
+    assert found.search_step_hz == 27e6
+    arguments = logic.model_arguments(found, tmp_path / "run.csv")
+    assert arguments[arguments.index("--search-step-hz") + 1] == repr(27e6)
+    assert "--search-step-hz" not in logic.model_arguments(logic.read_case(write(tmp_path, GOOD_CASE)),
+                                                           tmp_path / "run.csv")
+    with pytest.raises(logic.CaseError):
+        logic.read_case(write(tmp_path, GOOD_CASE + "search_step_hz fast\n"))
 
 
 def test_warm_offset_needs_a_warm_start(tmp_path):
@@ -253,8 +270,72 @@ def test_rail_before_the_first_edge_is_not_counted():
     assert logic.verdict(case(expect="lost", fine_rail=0), table)
 
 
+def test_integral_above_the_top_fails():
+    assert logic.verdict(case(), rows(integral=64.0)) == []
+    table = rows(integral=64.0)
+    table[200]["integral"] = 64.002
+    assert any("above 64" in reason for reason in logic.verdict(case(), table))
+
+
 def test_short_run_fails():
     assert logic.verdict(case(cycles=500), rows(count=400))
+
+
+# ---------------------------------------------------------------- error tone
+def tones(*parts, count=2048, offset=0.0):
+    """Sum of cosines, each (amplitude, bin), over whole bins of the tone rows."""
+    return [offset + sum(amplitude * math.cos(2 * math.pi * spot * n / count) for amplitude, spot in parts)
+            for n in range(count)]
+
+
+def test_tone_share_known_answer():
+    # 2 and 1 ps tones hold 4/5 and 1/5 of the power, so the larger reads -0.969 dB
+    assert logic.error_tone_db(tones((2e-12, 171), (1e-12, 400))) == pytest.approx(-0.969, abs=0.005)
+    assert logic.error_tone_db(tones((1e-12, 171), (1e-12, 400))) == pytest.approx(-3.010, abs=0.005)
+    assert logic.error_tone_db(tones((1e-12, 1024))) == pytest.approx(0.0, abs=1e-9)
+    # a cosine on the last bin alternates, so it holds twice the power of one of equal amplitude
+    assert logic.error_tone_db(tones((1e-12, 1024), (1e-12, 171))) == pytest.approx(-1.761, abs=0.005)
+
+
+def test_tone_share_picks_the_larger_in_either_order():
+    assert logic.error_tone_db(tones((3e-12, 100), (1e-12, 300))) == pytest.approx(-0.458, abs=0.005)
+    assert logic.error_tone_db(tones((1e-12, 100), (3e-12, 300))) == pytest.approx(-0.458, abs=0.005)
+
+
+def test_tone_share_ignores_the_mean():
+    assert logic.error_tone_db(tones((2e-12, 171), (1e-12, 400), offset=4e-12)) == pytest.approx(-0.969, abs=0.005)
+
+
+@pytest.mark.parametrize("errors", [
+    [],
+    [1e-12],
+    [1e-12] * 2048,
+    tones((1e-12, 171))[:-1] + [None],
+])
+def test_tone_without_a_varying_error_fails(errors):
+    with pytest.raises(logic.CaseError):
+        logic.error_tone_db(errors)
+
+
+def test_tone_limit_is_judged():
+    table = rows(count=2100)
+    for row, error in zip(table[-2048:], tones((2e-12, 171), (1e-12, 400))):
+        row["error_s"] = error
+    assert logic.verdict(case(cycles=2100, tone_db=-0.9), table) == []
+    assert logic.verdict(case(cycles=2100, tone_db=-1.0), table)
+    table[-1]["error_s"] = None
+    assert logic.verdict(case(cycles=2100, tone_db=0.0), table)
+    assert logic.verdict(case(cycles=400, tone_db=0.0), rows())
+
+
+def test_tone_case_is_read(tmp_path):
+    text = GOOD_CASE.replace("cycles       2500", "cycles       3000")
+    assert logic.read_case(write(tmp_path, text + "tone_db -5\n")).tone_db == -5.0
+    for bad in ("tone_db\n", "tone_db low\n", "tone_db -5 -6\n"):
+        with pytest.raises(logic.CaseError):
+            logic.read_case(write(tmp_path, text + bad))
+    with pytest.raises(logic.CaseError):
+        logic.read_case(write(tmp_path, GOOD_CASE.replace("2500", "2000") + "tone_db -5\n"))
 
 
 # ---------------------------------------------------------------- cycle table
