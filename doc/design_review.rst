@@ -541,3 +541,22 @@ a row says the model.
        to the field-by-field one on a known record, and every damaged record sent to the
        field-by-field parse). With the logic's flow the whole CI run of commit d94af01 took
        49.3 minutes and 239.1 CPU minutes, 25.7 of them in the flow (pending ci_cpu_budget).
+   * - DR-47
+     - The model bench took the bandwidth from a 1 ps reference modulation alone, larger than
+       the detector's own error in lock. A bang-bang detector's gain falls as its input grows,
+       and the same runs at 0.25 ps gave 8.77, 10.53 and 9.11 MHz at typ, slow and fast
+       against the row's 4 MHz, so the printed 3.43, 3.23 and 3.72 MHz were not the figure
+       that shapes the loop's noise.
+     - serious
+     - The bench measures the transfer under 1 ps and under 0.25 ps, prints each bandwidth
+       and its peaking, and the row takes the one farther from 2 MHz in octaves. KP_TRACK is
+       12 LSB, chosen from a trial of 10 to 14 LSB on the model, and a nonzero Kp holds Ki
+       at one LSB at least, so the tracking gear keeps its integral path while gears 0 and 1
+       keep their Ki (lesca_ctrl datasheet, section 3.7). A Ki shift of 3 in every gear gave
+       the same tracking but made the ten-cycle transistor run at fast miss its fall rule.
+     - tests/test_modelbench.py (the farther figure in octaves taken in both orders, above
+       and below 2 MHz, peaking of a known transfer, bad figures refused). The model bench
+       at typ, slow and fast on commit c6ca1ff: 1.511, 1.439 and 1.559 MHz under 1 ps,
+       3.183, 3.054 and 3.221 MHz under 0.25 ps, peaking up to 4.35 dB, jitter 0.453, 0.387
+       and 0.491 ps, lock time 12.24, 15.57 and 12.24 us, spur -52.3 to -52.7 dBc (model
+       bench datasheet, section 10). The logic bench and tb_loop on these gains.

@@ -561,13 +561,63 @@ against 57 s), so the difference is the machine's load. The repair adds no run. 
 transistor run records the logic's decision and band as well, and the replay stays one
 model run of 60 cycles.
 
+7.1 The figure over ten cycles
+------------------------------
+
+Attempts 1 to 7 summed all eleven errors, the placed edge among them. The model is placed on
+that edge within 0.1 ps, so it added nothing to the difference and 18.8 to 20.2 ps to the
+transistor run's sum, and every figure above is smaller than the defined one. On the replay
+rows of the whole CI run of commit 2970623 the defined figure was about 14, 6 and 24% at
+typ, slow and fast. The bench now takes the ten cycles after the placed edge (section 1) and
+gives the replay the three inputs of attempts 6 and 7 and the drift run, none taken from
+the compared cycles. The attempts on the defined figure are given below (model against
+schematic with the extracted core, ``signoff sim signoff/lesca.toml loop`` a corner).
+
+.. table:: Attempts at the model agreement row over the ten cycles
+
+   =======  ==============================================================  ====================
+   Attempt  Change                                                          step_error_pct
+   =======  ==============================================================  ====================
+   8        Pull, the fine step run's gain in the warm band, and the drift  11.9, 7.7, 8.3
+            of a 280 ns run of the whole lesca_pll, taken read by read
+            (working tree of commit 33652a5, Ki shift 3 in every gear)
+   9        As 8 on the product gains (Ki shift 5, Ki at least one LSB),    ATTEMPT9
+            with the drift run holding the bias, the DCO and lesca_div2,
+            and the line fitted to its reads (commit a8adaab)
+   =======  ==============================================================  ====================
+
+Attempt 8 met the row at the three corners, but its RTL gave gear 1 four times its Ki, and
+the ten-cycle transistor run at fast overshot to -12.27 ps and missed its fall rule (7.22 ps
+against 9.74 ps needed), so lock_corners failed there and the gains were changed (lesca_ctrl
+datasheet, section 3.7). Replays of its records by hand with parts of the model taken out
+show what each part does.
+
+.. table:: Replays of attempt 8 with parts taken out, step_error_pct at typ, slow and fast
+
+   ============================  ====================
+   Model                         step_error_pct
+   ============================  ====================
+   Pull, step gain and drift     11.9, 7.7, 8.3
+   Without the drift             2.7, 10.7, 4.5
+   Without the pull              13.6, 31.2, 27.5
+   Step gain alone               19.3, 21.7, 25.0
+   ============================  ====================
+
+The pull does most of the work at every corner. The drift helps at slow and costs at typ
+and fast, where the tank hardly drifts and the drift run's reads scatter by about 0.15 MHz
+rms over 32 tank cycles, about as much as the drift at slow. The whole lesca_pll also took
+900 to 1030 CPU s over the run's 280 ns at a 12.5 ps step, more than the transistor run. The
+drift run of attempt 9 therefore holds only the bias, the DCO and its load lesca_div2, as the
+dco bench does, and the replay takes the straight line fitted to its reads. Its reads at slow
+fell 3.2 to 3.4 kHz a ns against 3.9 to 4.5 kHz a ns for the whole lesca_pll (reads over 32
+and 64 tank cycles).
+
 8. Open points
 ==============
 
-The gain rule takes the chord gain of the fine bank, which is 8 to 10% above the gain of the
-model bench's fine step run at every corner. The model holds the feedback delay constant
-and leaves out the detector's pull on the feedback edge, which comes up to 12 ps later when
-the reference leads it (section 7). Attempts 6 and 7 add the pull in offline replays only.
-At slow the tank is still settling when the replay's offset is taken. A fixed-code run
-of lesca_pll over the transistor run's 300 ns from the DCO's enable would measure that drift
-without the transistor loop.
+The transistor run's gain rule takes the chord gain of the fine bank, which is 8 to 10%
+above the gain of the model bench's fine step run at every corner, while the model's warm
+band now takes the step run's gain. The model holds the feedback delay constant. The drift
+run follows the tank without the
+dividers' later stages and the detector, and its fitted line leaves out any curvature of the
+tank's settling over the replay's span.
