@@ -73,6 +73,7 @@ class Case:
     lol_by: int = -1
     relock_by: int = -1
     tone_db: float = None
+    listed_miss: bool = False
 
 
 # ============================================================================
@@ -117,7 +118,7 @@ def read_case(path):
             else:
                 raise CaseError(f"{where}: target is 'mid BAND FRACTION', 'code BAND CODE', 'top HZ' or 'bottom HZ'")
             continue
-        if key in ("keep_lock", "no_lock"):
+        if key in ("keep_lock", "no_lock", "listed_miss"):
             if values:
                 raise CaseError(f"{where}: {key} takes no value")
             setattr(case, key, True)
@@ -449,12 +450,19 @@ def bench(folder, cases=CASES):
     if not MODEL.is_file():
         raise CaseError(f"{MODEL} is missing, run make model")
 
-    failures, calibration = 0, []
+    # A listed miss is a case kept after it failed. It still runs and prints, and its failure
+    # is counted apart from the others so that it does not fail the bench row.
+    failures, listed, calibration = 0, 0, []
     for path in paths:
         case, reasons = run_case(path, folder)
-        if reasons:
+        if reasons and case is not None and case.listed_miss:
+            listed += 1
+            print(f"MISS {path.stem}: listed miss, {'; '.join(reasons)}", flush=True)
+        elif reasons:
             failures += 1
             print(f"FAIL {path.stem}: {'; '.join(reasons)}", flush=True)
+        elif case.listed_miss:
+            print(f"pass {path.stem}: {case.expect} (listed miss that now passes)", flush=True)
         else:
             print(f"pass {path.stem}: {case.expect}", flush=True)
         if case is None or case.expect == "cal_fail":
@@ -464,6 +472,7 @@ def bench(folder, cases=CASES):
     print(f"{len(paths)} cases, model CPU {children.ru_utime + children.ru_stime:.1f} s", file=sys.stderr)
     flagged = int(bool(calibration) and all(calibration))
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     print(f"cal_fail_flagged = {flagged}")
     return failures, flagged
 
@@ -522,9 +531,15 @@ def positions(folder, model=MODEL):
 # branch check, outside sign-off
 # ============================================================================
 def failing_cases(folder, model, cases=CASES):
-    """Names of the cases that fail on the given model binary."""
+    """Names of the cases that fail on the given model binary. Listed misses are not run, because
+    they fail on the design as well and so catch no branch."""
     failed = []
     for path in sorted(Path(cases).glob("*.case")):
+        try:
+            if read_case(path).listed_miss:
+                continue
+        except CaseError:
+            pass
         case, reasons = run_case(path, folder, model)
         if reasons:
             failed.append(path.stem)

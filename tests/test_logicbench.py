@@ -70,6 +70,8 @@ def test_repeated_slips_and_writes_are_kept(tmp_path):
     lambda text: text.replace("mode         cold", "mode         warm"),
     lambda text: text + "target mid 16\n",
     lambda text: text + "no_lock yes\n",
+    lambda text: text + "listed_miss yes\n",
+    lambda text: text + "listed_miss\nlisted_miss\n",
     lambda text: "",
 ])
 def test_garbled_case_fails(tmp_path, edit):
@@ -394,6 +396,27 @@ def test_bench_counts_a_wrong_expectation(tmp_path, capsys):
     assert "FAIL beyond_locked" in output and "FAIL garbled" in output
 
 
+def test_failing_listed_miss_is_counted_apart(tmp_path, capsys):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    write(cases, CAL_FAIL_CASE.format(expect="locked") + "listed_miss\n", "beyond_locked.case")
+    failures, flagged = logic.bench(tmp_path, cases)
+    output = capsys.readouterr().out
+    assert failures == 0
+    assert "listed_misses = 1" in output
+    assert "MISS beyond_locked: listed miss, ends with locked 0" in output
+
+
+def test_passing_listed_miss_is_reported_as_passing(tmp_path, capsys):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    write(cases, CAL_FAIL_CASE.format(expect="cal_fail") + "listed_miss\n", "beyond.case")
+    assert logic.bench(tmp_path, cases) == (0, 1)
+    output = capsys.readouterr().out
+    assert "pass beyond: cal_fail (listed miss that now passes)" in output
+    assert "listed_misses = 0" in output
+
+
 def test_bench_without_cases_fails(tmp_path):
     with pytest.raises(logic.CaseError):
         logic.bench(tmp_path, tmp_path)
@@ -410,6 +433,14 @@ def test_branch_check_finds_the_case_that_needs_the_branch(tmp_path):
     failed, loop_failed = logic.branch_check(logic.BRANCHES / "lock_no_slip.patch", tmp_path / "copies", cases,
                                              loop=False)
     assert (failed, loop_failed) == (["slip_double_steady"], [])
+
+
+def test_branch_check_skips_listed_misses(tmp_path):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    write(cases, CAL_FAIL_CASE.format(expect="locked") + "listed_miss\n", "beyond_locked.case")
+    write(cases, CAL_FAIL_CASE.format(expect="cal_fail"), "beyond.case")
+    assert logic.failing_cases(tmp_path, "/bin/false", cases) == ["beyond"]
 
 
 def test_branch_patch_that_does_not_apply_fails(tmp_path):
