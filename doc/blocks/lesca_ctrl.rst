@@ -1088,15 +1088,15 @@ by buffering the internal reset net (667 buffers in 234 nets). The derate is 0.9
 
 .. table:: Port budgets, ``flow/lesca_ctrl.sdc``
 
-   ==========================  =============================  ===============================
-   Ports                       Constraint                     Reason
-   ==========================  =============================  ===============================
-   pd_early                    input 0.04 to 1.15 ns          Detector decision, slowest at the slow, 1.14 V, -40 C crossing
-   reg_addr, reg_wdata, reg_we input 0.3 to 3.0 ns            Register block on clk_ref
-   div_state, rst_n            at most 2 ns to the first flop, no hold  Asynchronous, into two-flop synchronisers
-   band and the other outputs  output 0 to 2.0 ns             Bank and varactor drivers
-   fine                        output 0 to 2.0 ns, both edges Changes on both edges
-   ==========================  =============================  ===============================
+   ===========================  =======================================  ==============================================================
+   Ports                        Constraint                               Reason
+   ===========================  =======================================  ==============================================================
+   pd_early                     input 0.04 to 1.15 ns                    Detector decision, slowest at the slow, 1.14 V, -40 C crossing
+   reg_addr, reg_wdata, reg_we  input 0.3 to 3.0 ns                      Register block on clk_ref
+   div_state, rst_n             at most 2 ns to the first flop, no hold  Asynchronous, into two-flop synchronisers
+   band and the other outputs   output 0 to 2.0 ns                       Bank and varactor drivers
+   fine                         output 0 to 2.0 ns, both edges           Changes on both edges
+   ===========================  =======================================  ==============================================================
 
 10.2 Results
 ------------
