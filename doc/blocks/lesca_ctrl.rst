@@ -717,6 +717,8 @@ are given below, and the others are those of the model datasheet.
    search_step_hz F  The DCO runs F higher while the host reads the band search state
    extra_at N        The divider counts one extra STB0 edge at cycle N, the opposite of
                      slip_at
+   listed_miss       The case runs and prints its result, and a failure is counted in
+                     listed_misses and not in failures (section 7.2)
    ================  ======================================================================
 
 Every case also fails when the integral reads above 64 units. The integral is read
@@ -786,60 +788,67 @@ specification's 20 us applies to the cold start.
 Each file of ``tests/cases/logic_branches`` is a deliberate test bug that removes one
 branch of lesca_ctrl. ``make logic-branches`` runs ``benches/logic.py --branches``, which
 applies each to a copy of rtl, model and mk, builds the model in the copy, runs every logic
-bench case and every tb_loop case of section 6 on it, and lists the cases that fail. It
-exits with an error when some patch fails no case. This record is made outside CI and is
-not a fault of the sign-off configuration. It was made at commit 00b8416, where the bench
-passes all 73 cases and tb_loop passes all 28, as two halves of the patch list run side by
-side with BRANCH_PATCHES, and took 56.2 CPU minutes.
+bench case and every tb_loop case of section 6 on it, and lists the cases that fail. The
+listed misses are not run there, because they fail on the design as well and would be
+listed under every patch. It exits with an error when some patch fails no case. This record
+is made outside CI and is not a fault of the sign-off configuration. It was made at commit
+8166be6 on the gains of section 3.7, where the bench passes 73 of its 78 cases and lists
+the other five as misses, and tb_loop passes all 28. The patch list ran as two halves side
+by side with BRANCH_PATCHES, one process each on two cores of an AMD EPYC, and took 57.6
+CPU minutes.
 
 The cases that fail for each patch are listed below. A list longer than six is given as a
-count.
+count of the 73 bench cases that the record runs or of the 28 tb_loop cases.
 
-.. table:: Cases that fail with one branch removed, commit 00b8416
+.. table:: Cases that fail with one branch removed, commit 8166be6
 
    =========================  ==================================  ====================================  ========================
    Patch                      Branch removed                      Logic bench cases that fail           tb_loop cases that fail
    =========================  ==================================  ====================================  ========================
-   dsm_no_dither              Modulator dither                    dither_half_code, shift_mean_gear1    none
-   gear_no_balance            Gear-1 hand-over on a balanced      shift_mean_gear0,                     none
-                              window                              warm_offset_down_2p5mhz,
-                                                                  warm_offset_up_2p5mhz
-   gear_no_balance_ceiling    Ceiling of 19 early decisions in a  warm_offset_up_2p5mhz                 none
-                              balanced gear-1 window
-   gear_no_balance_floor      Floor of 13 early decisions in a    shift_mean_gear0,                     none
-                              balanced gear-1 window              warm_offset_down_2p5mhz
-   gear_no_entry              Tracking entry                      12 of 73                              drift_preset5
+   dsm_no_dither              Modulator dither                    dither_half_code, lean_drift_late     none
+   gear_no_balance            Gear-1 hand-over on a balanced      warm_offset_down_1mhz,                none
+                              window                              warm_offset_down_1p75mhz,
+                                                                  warm_offset_up_1mhz,
+                                                                  warm_offset_up_1p75mhz
+   gear_no_balance_ceiling    Ceiling of 19 early decisions in a  warm_offset_up_1mhz,                  none
+                              balanced gear-1 window              warm_offset_up_1p75mhz
+   gear_no_balance_floor      Floor of 13 early decisions in a    warm_offset_down_1mhz,                none
+                              balanced gear-1 window              warm_offset_down_1p75mhz
+   gear_no_entry              Tracking entry                      8 of 73                               warm
    gear_no_long_mean          Divisor of 32 of the gear-1 mean    56 of 73                              19 of 28
-   gear_no_long_weight        Full decision weight of the gear-1  shift_mean_gear0, shift_mean_gear1    none
-                              window
-   gear_no_mean               Mean loaded at both gear shifts     shift_mean_gear0, shift_mean_gear1    none
+   gear_no_long_weight        Full decision weight of the gear-1  shift_mean_gear0, shift_mean_gear1,   none
+                              window                              warm_offset_up_1p75mhz
+   gear_no_mean               Mean loaded at both gear shifts     shift_mean_gear0, shift_mean_gear1,   none
+                                                                  warm_offset_down_1p75mhz,
+                                                                  warm_offset_up_1p75mhz
    gear_no_mean_clamp_high    Clamp of the window mean at 64      beyond_fast_high_3p5mhz,              rail_high
-                                                                  beyond_slow_high_0p5mhz, rail_64,
-                                                                  warm_band_up_1
-   gear_no_mean_clamp_low     Clamp of the window mean at 0       beyond_slow_low_5p5mhz,               drift_preset5, rail_low
-                                                                  beyond_typ_low_6mhz, rail_0,
-                                                                  warm_band_down_1
-   gear_no_mean_gear0         Mean loaded at the shift from gear  shift_mean_gear0                      none
+                                                                  beyond_slow_high_0p5mhz, rail_64
+   gear_no_mean_clamp_low     Clamp of the window mean at 0       beyond_slow_low_5p5mhz,               rail_low
+                                                                  beyond_typ_low_6mhz, rail_0
+   gear_no_mean_gear0         Mean loaded at the shift from gear  preset_down_step, shift_mean_gear0    none
                               0 to gear 1
-   gear_no_mean_gear1         Mean loaded at the shift from gear  shift_mean_gear0, shift_mean_gear1    none
-                              1 to tracking
+   gear_no_mean_gear1         Mean loaded at the shift from gear  shift_mean_gear0, shift_mean_gear1,   none
+                              1 to tracking                       warm_offset_down_1p75mhz,
+                                                                  warm_offset_up_1p75mhz
    gear_no_shift_0_1          Shift from gear 0 to gear 1         45 of 73                              18 of 28
    gear_no_shift_1_2          Shift from gear 1 to tracking       68 of 73                              23 of 28
-   gear_no_short_hand_over    Hand-over of a gear 1 too short     rail_0_unaveraged,                    none
-                              for a window                        rail_64_unaveraged
+   gear_no_short_hand_over    Hand-over of a gear 1 too short     rail_0_unaveraged_near,               none
+                              for a window                        rail_64_unaveraged_near
    gear_no_window             Window sum before a shift           56 of 73                              20 of 28
-   gear_no_window_limit       Hand-over after the last extra      rail_0, rail_64, shift_mean_gear0,    drift_preset5,
-                              window                              shift_mean_gear1                      rail_high, rail_low
+   gear_no_window_limit       Hand-over after the last extra      rail_0, rail_64, shift_mean_gear0,    rail_low
+                              window                              shift_mean_gear1,
+                                                                  warm_offset_down_1p75mhz,
+                                                                  warm_offset_up_1p75mhz
    hop_no_down                Band hop down in tracking           drift_heat_hop                        hop_down, hop_clamp
-   hop_no_refuse_band0        Refusal of a hop down from band 0   cal_top_inside_5mhz,                  hop_clamp
-                                                                  hop_refused_band0
+   hop_no_refuse_band0        Refusal of a hop down from band 0   hop_refused_band0                     hop_clamp
    hop_no_refuse_band31       Refusal of a hop up from band 31    hop_refused_band31                    none
    hop_no_up                  Band hop up in tracking             drift_cool                            hop_up, hop_gear1,
                                                                                                         slip_post_hop
    lock_no_balance            Balance test of the window that     beyond_slow_high_0p5mhz,              none
-                              raises locked                       lean_drift_early, lean_drift_late
+                              raises locked                       lean_drift_early_40ppm,
+                                                                  lean_drift_late
    lock_no_balance_early      Bound on early decisions of that    beyond_slow_high_0p5mhz,              none
-                              window                              lean_drift_early
+                              window                              lean_drift_early_40ppm
    lock_no_balance_late       Bound on late decisions of that     beyond_slow_high_0p5mhz,              none
                               window                              lean_drift_late
    lock_no_hold               Lock held through the gears of a    none                                  none
@@ -847,12 +856,12 @@ count.
    lock_no_hop_checks         Fault checks in the gears after a   drift_cool, drift_heat_hop            hop_up, hop_down,
                               hop                                                                       hop_gear1, hop_clamp,
                                                                                                         slip_post_hop
-   lock_no_lean               Four one-sided windows, both        lean_drift_early, lean_drift_late,    none
-                              directions                          slip_steady_lean
-   lock_no_lean_early         Four windows of early decisions     lean_drift_early                      none
+   lock_no_lean               Four one-sided windows, both        lean_drift_early_40ppm,               none
+                              directions                          lean_drift_late, slip_steady_lean
+   lock_no_lean_early         Four windows of early decisions     lean_drift_early_40ppm                none
    lock_no_lean_late          Four windows of late decisions      lean_drift_late, slip_steady_lean     none
-   lock_no_rail               Rail cause of a loss                rail_0, rail_0_unaveraged, rail_64,   none
-                                                                  rail_64_unaveraged
+   lock_no_rail               Rail cause of a loss                rail_0, rail_0_unaveraged_near,       none
+                                                                  rail_64, rail_64_unaveraged_near
    lock_no_slip               Slip cause of a loss                slip_double_steady,                   none
                                                                   slip_double_steady_up
    lock_no_slip_down          Slip on an index step down          slip_double_steady                    none
@@ -861,7 +870,7 @@ count.
                                                                   lock_off_rise_state_low
    lock_no_state_above        Index above the rise state          lock_off_rise_state_low               none
    lock_no_state_below        Index below the rise state          lock_off_rise_state                   none
-   lock_no_walk               Walk cause of a loss                beyond_fast_high_3p5mhz,              none
+   lock_no_walk               Walk cause of a loss                beyond_fast_high_3p5mhz,              drift
                                                                   beyond_slow_high_0p5mhz,
                                                                   beyond_slow_low_5p5mhz,
                                                                   beyond_typ_low_6mhz
@@ -871,20 +880,22 @@ count.
                                                                   beyond_slow_high_0p5mhz
    pi_no_clamp_high           Clamp of the filter sums at 64      beyond_fast_high_3p5mhz,              rail_high
                                                                   beyond_slow_high_0p5mhz, rail_64,
-                                                                  rail_64_unaveraged, warm_band_up_1
-   pi_no_clamp_low            Clamp of the filter sums at 0       cal_top_inside_5mhz,                  preset5_margin4,
-                                                                  hop_refused_band0, rail_0,            drift_preset5,
-                                                                  rail_0_unaveraged, warm_band_down_1   hop_clamp, rail_low
-   pi_no_rail_high            at_rail at 64                       rail_64, rail_64_unaveraged,          none
+                                                                  rail_64_unaveraged_near
+   pi_no_clamp_low            Clamp of the filter sums at 0       hop_refused_band0, rail_0,            drift_preset5,
+                                                                  rail_0_unaveraged_near                hop_clamp, rail_low
+   pi_no_ki_floor             Floor of one LSB on Ki              8 of 73                               drift_slow, hop_up,
+                                                                                                        hop_down, hop_gear1,
+                                                                                                        hop_clamp
+   pi_no_rail_high            at_rail at 64                       rail_64, rail_64_unaveraged_near,     none
                                                                   rail_drift_search
-   pi_no_rail_low             at_rail at 0                        rail_0, rail_0_unaveraged             drift_preset5, hop_clamp
+   pi_no_rail_low             at_rail at 0                        rail_0, rail_0_unaveraged_near        drift_preset5, hop_clamp
    preset_no_band_down        Band move down after the preset     preset_down_step                      preset5
    preset_no_band_up          Band move up after the preset       preset_up_slow                        none
    preset_no_fail_band0       Calibration failure above band 0    cal_top_10mhz, cal_top_40mhz          fail_low, fail_low_far,
                                                                                                         hop_clamp
    preset_no_fail_band31      Calibration failure below band 31   cal_bottom_10mhz, cal_bottom_40mhz    fail_high, fail_high_far
-   preset_no_follow           Stored preset following the         slip_after_fast_drift                 slip_post_hop
-                              integral
+   preset_no_follow           Stored preset following the         slip_after_drift,                     none
+                              integral                            slip_after_fast_drift
    preset_no_refuse_band0     Refusal of a preset move down from  cal_top_10mhz, cal_top_40mhz,         reach_band0, fail_low,
                               band 0                              cal_top_inside_5mhz,                  fail_low_far, hop_clamp
                                                                   hop_refused_band0
@@ -893,8 +904,8 @@ count.
    preset_no_spread_fail      Calibration failure on preset       cal_fine_reversed                     none
                               counts that do not fall
    restart_no_rail_search     Band search after a rail loss       rail_drift_search                     drift_preset5
-   restart_no_reload          Restart in the stored band after a  19 of 73                              drift, drift_preset5,
-                              loss                                                                      slip_lock, slip_post_hop
+   restart_no_reload          Restart in the stored band after a  19 of 73                              drift, slip_lock,
+                              loss                                                                      slip_post_hop
    restart_no_retry_search    Band search after the third loss    7 of 73                               none
                               in the stored band
    seq_no_warm_acquire        Gear-1 acquisition after the waits  30 of 73                              warm, rail_high,
@@ -903,7 +914,29 @@ count.
                                                                                                         rail_low
    =========================  ==================================  ====================================  ========================
 
-One patch, lock_no_hold, fails no case and stays listed as a miss (see below).
+One patch, lock_no_hold, fails no case and stays listed as a miss (see below). Every
+other patch fails at least one case that passes on the design, including each patch that
+the listed misses were written to catch.
+
+Five cases were chosen on a Ki shift of 3 in every gear, which gave Ki 256 LSB in gear 0 and
+64 LSB in gear 1. With the gains of section 3.7 (Ki 64 and 16 LSB) they fail, and they stay
+in the bench as listed misses. The bench runs them and prints their result, and counts them
+in listed_misses and not in failures. Each has a case of its own on the present gains that
+fails with the same patches at least. The listed misses are given below.
+
+.. table:: Listed misses of the logic bench
+
+   =======================  ===========================================  ==========================
+   Listed miss              Result on the gains of section 3.7           Case on the present gains
+   =======================  ===========================================  ==========================
+   lean_drift_early         Lock never rises, so lol never rises         lean_drift_early_40ppm
+                            (expected by cycle 600)
+   rail_0_unaveraged        First rise of lol at cycle 307 (limit 42)    rail_0_unaveraged_near
+   rail_64_unaveraged       First rise of lol at cycle 289 (limit 42)    rail_64_unaveraged_near
+   warm_offset_down_2p5mhz  Lock drops at cycle 407                      warm_offset_down_1p75mhz
+   warm_offset_up_2p5mhz    Lock rises 659 cycles after the first        warm_offset_up_1p75mhz
+                            feedback edge (limit 240)
+   =======================  ===========================================  ==========================
 
 The cases added for this record are given below. Together they add about 0.8 CPU s to the
 logic bench, against about 15 s for the whole bench.
@@ -914,17 +947,17 @@ logic bench, against about 15 s for the whole bench.
    Case                       Cycles  Branch that it needs
    =========================  ======  ===================================================
    dither_half_code           3000    Modulator dither
-   lean_drift_early           1000    Four windows of early decisions
+   lean_drift_early_40ppm     1000    Four windows of early decisions
    lean_drift_late            1000    Four windows of late decisions
-   rail_64_unaveraged         1000    Clamp of the filter sums and at_rail at 64
-   rail_0_unaveraged          1000    Clamp of the filter sums and at_rail at 0
+   rail_64_unaveraged_near    1000    Clamp of the filter sums and at_rail at 64
+   rail_0_unaveraged_near     1000    Clamp of the filter sums and at_rail at 0
    cal_fine_reversed          1200    Calibration failure on preset counts that do not
                                       fall
    preset_down_step           4000    Band move down after the preset
    shift_mean_gear0           1500    Mean loaded at the shift from gear 0 to gear 1
    shift_mean_gear1           400     Mean loaded at the shift from gear 1 to tracking
-   warm_offset_up_2p5mhz      1000    Ceiling of early decisions in a gear-1 window
-   warm_offset_down_2p5mhz    1000    Floor of early decisions in a gear-1 window
+   warm_offset_up_1p75mhz     1000    Ceiling of early decisions in a gear-1 window
+   warm_offset_down_1p75mhz   1000    Floor of early decisions in a gear-1 window
    slip_double_steady_up      3000    Slip on an index step up
    lock_off_rise_state_low    3000    Index above the rise state
    hop_refused_band31         3000    Refusal of a hop up from band 31
@@ -935,19 +968,34 @@ logic bench, against about 15 s for the whole bench.
 Without the dither the noiseless loop with its balance point on a half code settles into a
 limit cycle of 12 cycles, whose fundamental holds a share of the error power 2.5 dB below
 the whole, against 8.1 dB below with the dither. dither_half_code holds it to -5 dB with
-tone_db. The one-sided windows are reached in both directions by a drift of 50 ppm/us either
-way, above the 38 ppm/us that the tracking Ki of one LSB a cycle follows, so that every
-decision has one sign once the entry ends. The windows raise the loss at cycle 538, the walk
-test about 750 cycles later.
+tone_db.
+
+The one-sided windows need a drift that the tracking Ki of one LSB a cycle cannot follow, so
+that every decision has one sign once the entry ends. lean_drift_late drifts at -50 ppm/us
+and lean_drift_early_40ppm at +40 ppm/us. Both raise lock at cycle 153, and the windows raise
+the loss at cycle 474, before the walk test. At +50 ppm/us gear 1 no longer pulls in with
+its Ki of 16 LSB and lock never rises, which is why lean_drift_early fails. The early case
+passes at every drift tried from 35 to 48 ppm/us.
 
 The clamped gear-1 mean puts the integral exactly on 0 or 64 at the hand-over of rail_0 and
-rail_64, so their rail loss does not depend on the clamp of the filter sums. The unaveraged
-cases cut gear 1 to 16 updates, so that it has no window and the integral reaches the rail
-through the filter sums, and hold the rail loss to the first tracking update at cycle 42.
-Without the clamp at 64 the integral passes 64 and never equals it, and without the clamp
-at 0 it wraps. The clamps of the window mean are corrected by the clamp of the next update.
-The integral range rule of section 7 sees every one of these clamps, and finds 65.1 units in
-rail_64 and 126.9 units in rail_0 without the clamps of the mean.
+rail_64, so their rail loss does not depend on the clamp of the filter sums.
+rail_0_unaveraged_near and rail_64_unaveraged_near cut gear 1 to 16 updates, so that it has
+no window and the integral reaches the rail through the filter sums, and hold the rail loss
+to the first tracking update at cycle 42. Gear 1 moves the integral by about 0.4 units in
+its 16 updates at Ki 16 LSB, so the warm integral is placed 0.2 units from the rail. The
+cases pass with it 0.1 to 0.4 units from the rail. Without the clamp at 64 the integral
+passes 64 and never equals it, and without the clamp at 0 it wraps. The clamps of the window
+mean are corrected by the clamp of the next update. The integral range rule of section 7
+sees every one of these clamps, and finds 65.1 units in rail_64 and 126.9 units in rail_0
+without the clamps of the mean.
+
+With a gear-1 Ki of 16 LSB a warm start 2.5 MHz off is not pulled in by the end of gear 1,
+so the balance cases are placed 1.75 MHz off. There lock rises 228 cycles after the first
+feedback edge in both directions, inside the limit of 240, and both cases also pass with
+first errors of 0 and 30 ps. At 1.65 MHz below and at 1.85 MHz above lock rises 259 and 292
+cycles after the edge, so the operating point is narrow. On these gains the 1 MHz warm
+starts also fail without the balance test and its ceiling or floor, and shift_mean_gear0 no
+longer fails without the balance test or its floor.
 
 A band search leaves the target at code 30 or above in the band it picks, so the band move
 down after the preset needs the DCO to move between the search and the preset.
@@ -955,16 +1003,19 @@ preset_down_step raises the DCO by 27 MHz while the host reads the search state,
 tb_loop case preset5 does, and adds a drift of -30 ppm/us that a preset left at code 5
 does not survive.
 
-At the reset gains of commit a6a2b53 the tracking entry removes what gear 1 leaves, so
-gear_no_mean and gear_no_balance no longer fail warm_offset_down_0p5mhz_aligned and the
-1 MHz warm starts, as they did in the previous record. The shift_mean cases write a Ki
-shift of 8 and 7, which makes the tracking Ki zero, so that tracking keeps the integral
-that the shift loads. Each holds one operating point. At a Ki shift of 8 the cold start
-locks at some start phases only, and at start phase 0.3 it locks without the gear-0 mean
-and not with it. A zero tracking Ki cannot hold lock for long, so shift_mean_gear1 ends at
-cycle 400. Likewise gear 0 pulls in the 15 units by which slip_after_drift moves the
-integral, so that case no longer needs the stored preset to follow the integral, and
-slip_after_fast_drift cuts kp_gear0 to 512.
+The shift_mean cases write a Ki shift of 8 and 7, which makes the tracking Ki zero, so that
+tracking keeps the integral that the shift loads. Each holds one operating point. At a Ki
+shift of 8 the cold start locks at some start phases only, and at start phase 0.3 it locks
+without the gear-0 mean and not with it. A zero tracking Ki cannot hold lock for long, so
+shift_mean_gear1 ends at cycle 400. Likewise gear 0 pulls in the 15 units by which
+slip_after_drift moves the integral, so that case no longer needs the stored preset to
+follow the integral, and slip_after_fast_drift cuts kp_gear0 to 512.
+
+Without the floor on Ki (pi_no_ki_floor) the tracking Kp of 12 LSB at a Ki shift of 5 gives
+a tracking Ki of zero, so tracking has no integral path. Every bench case with a drift then
+fails except the lean cases, which lose lock on the design as well: drift_cool, drift_heat,
+drift_heat_hop, preset_down_step, rail_drift_search, slip_after_drift, slip_after_fast_drift
+and slip_post_hop.
 
 No case sees lock_no_hold. Without the hold the lock windows run in the gears that follow a
 band hop, and the recovery in the drift cases gives no run of four one-sided windows, so no
