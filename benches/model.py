@@ -306,13 +306,22 @@ def measure_startup(conditions, band, integral, swing):
     return delay
 
 
-def drift_body(vdd, band, units, record):
-    """lesca_bias, lesca_dco and lesca_div2 at fixed codes from their operating point with both enables
-    low, the bias and then the DCO enabled as the transistor run's logic enables them."""
+def drift_body(vdd, band, integral, record):
+    """lesca_bias, lesca_dco and lesca_div2 from their operating point with both enables low, the bias and
+    then the DCO enabled as the transistor run's logic enables them.
+
+    The fine code steps between the two whole units about the integral, half a reference period
+    each, as the modulator moves it. A fixed code drifted by 1.67 and 3.43 kHz a ns at typ and
+    slow against 1.81 and 2.88 kHz a ns with the code stepping (loop bench datasheet, section 7.1).
+    """
     dco_on = ENABLE_AT + BIAS_LEAD
     stop = dco_on + loop.DCO_WAIT + DRIFT_AFTER
-    lines = [line for line in loop.fixed_codes(vdd, band, units) if line.split()[1] not in ("BIAS_EN", "DCO_EN")]
-    sources = []
+    stepping = min(math.floor(integral), FINE_UNITS - 1)
+    held = ("BIAS_EN", "DCO_EN", f"F{stepping}")
+    lines = [line for line in loop.fixed_codes(vdd, band, stepping + 1) if line.split()[1] not in held]
+    period = 1 / F_REF
+    sources = [f"VF{stepping} F{stepping}_src 0 PULSE(0 {vdd:.4g} 0 {STEP_EDGE!r} {STEP_EDGE!r} "
+               f"{period / 2 - STEP_EDGE!r} {period!r})", f"RF{stepping} F{stepping}_src F{stepping} {STEP_SOURCE}"]
     for name, moment in (("BIAS_EN", ENABLE_AT), ("DCO_EN", dco_on)):
         sources += [f"V{name} {name}_src 0 PWL(0 0 {moment!r} 0 {moment + STEP_EDGE!r} {vdd:.4g})",
                     f"R{name} {name}_src {name} {STEP_SOURCE}"]
@@ -342,7 +351,7 @@ def drift_body(vdd, band, units, record):
 def measure_drift(conditions, band, integral):
     """Frequency of the tank at the warm codes against the time after the transistor run's divider release."""
     name = "model_drift"
-    body, release = drift_body(conditions.vdd, band, round(integral), name)
+    body, release = drift_body(conditions.vdd, band, integral, name)
     spicebench.run(conditions, name, conditions.deck("lesca_dco with its bias and load, drift from the enables",
                                                      body, loop.DCO_LEAVES))
     try:

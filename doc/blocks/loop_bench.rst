@@ -581,9 +581,14 @@ schematic with the extracted core, ``signoff sim signoff/lesca.toml loop`` a cor
    8        Pull, the fine step run's gain in the warm band, and the drift  11.9, 7.7, 8.3
             of a 280 ns run of the whole lesca_pll, taken read by read
             (working tree of commit 33652a5, Ki shift 3 in every gear)
-   9        As 8 on the product gains (Ki shift 5, Ki at least one LSB),    ATTEMPT9
+   9        As 8 on the product gains (Ki shift 5, Ki at least one LSB),    15.7, 24.0, 11.4
             with the drift run holding the bias, the DCO and lesca_div2,
             and the line fitted to its reads (commit a8adaab)
+   10       As 9, with the drift run's fine code stepping between the two   17.1, 17.2, not run
+            whole units about the warm integral every half reference
+            period, as the modulator moves it (replayed by hand on the
+            records of attempt 9 at typ and slow, drift decks of the
+            bench run alone)
    =======  ==============================================================  ====================
 
 Attempt 8 met the row at the three corners, but its RTL gave gear 1 four times its Ki, and
@@ -610,7 +615,37 @@ rms over 32 tank cycles, about as much as the drift at slow. The whole lesca_pll
 drift run of attempt 9 therefore holds only the bias, the DCO and its load lesca_div2, as the
 dco bench does, and the replay takes the straight line fitted to its reads. Its reads at slow
 fell 3.2 to 3.4 kHz a ns against 3.9 to 4.5 kHz a ns for the whole lesca_pll (reads over 32
-and 64 tank cycles).
+and 64 tank cycles). It still took 825 to 885 CPU s a corner, against 747 to 864 s for the
+transistor run, so the loop bench took 2052 to 2276 CPU s a corner against 1400 to 1571 s in
+the whole CI run of commit d94af01. A 25 ps step saved only 15% of it at slow.
+
+Attempt 9 restored the transistor run's fall at fast (13.60 ps against 9.74 ps needed) and
+locked at every corner, and at fast, 1.14 V and 125 C (crossing run) it gave 6.5% with lock.
+It missed the row at slow. Its replays by hand show the drift run's line as the cause.
+
+.. table:: Replays of attempt 9 with parts taken out, step_error_pct at typ, slow and fast
+
+   ============================  ====================
+   Model                         step_error_pct
+   ============================  ====================
+   Pull, step gain and drift     15.7, 24.0, 11.4
+   Without the drift             1.7, 16.5, 10.8
+   Without the pull              30.3, 49.2, 35.6
+   Step gain alone               17.3, 14.5, 33.3
+   Drift doubled                 33.3, 67.7, 12.3
+   ============================  ====================
+
+At slow the model without the drift runs ahead of the transistor run by about 0.3 ps more
+each cycle, and with the line of -3.43 kHz a ns it falls behind by about 0.5 ps a cycle, so
+the transistor tank drifts by about a third of the drift run's line. At typ the transistor
+run needs no drift at all, where the drift run's line falls 1.67 kHz a ns. The drift run
+held one fine code, where the transistor run's modulator steps the code every half
+reference period. Attempt 10 steps the unit at the warm integral in the drift run at the
+reference rate, as the modulator would, which flattened the line at slow to -2.88 kHz a ns.
+Replayed by hand on the records of attempt 9 it gave 17.1% at typ and 17.2% at slow, and at
+fast, where the figure changed by less than 1.5 points between no drift and twice the drift,
+it was not run. The bench holds attempt 10, and its figures at the three corners come from
+the whole CI run of that commit (section 7.2).
 
 8. Open points
 ==============
