@@ -541,6 +541,28 @@ a row says the model.
        to the field-by-field one on a known record, and every damaged record sent to the
        field-by-field parse). With the logic's flow the whole CI run of commit d94af01 took
        49.3 minutes and 239.1 CPU minutes, 25.7 of them in the flow (pending ci_cpu_budget).
+   * - DR-42
+     - The agreement figure summed all eleven errors of the replay, the placed edge among them,
+       which the model is placed on, so the placed edge added nothing to the difference and
+       18.8 to 20.2 ps to the transistor run's sum. Over the ten cycles that the plan defines,
+       the replay rows of the whole CI run of commit 2970623 give about 14, 6 and 24% at typ,
+       slow and fast against 12.1, 4.6 and 19.4% printed, so the row was missed at fast.
+     - serious
+     - step_error_pct is taken over the ten cycles after the placed edge, and both sums are
+       printed. The replay takes the detector's pull from the detector runs, the warm band
+       at the fine step run's gain, and the tank's drift from a block run of its own (the
+       bias, the DCO and lesca_div2 from the enables, the fine code stepping as the
+       modulator steps it, the line fitted to its reads), none taken from the compared
+       cycles. Three attempts on the defined figure are recorded (loop bench datasheet,
+       section 7.1), and the held-code drift run and a shared Ki shift each failed there
+       (failure notes on the tank drift taken at a held code and on the gear 1 overshoot).
+     - tests/test_looptwo.py (a model equal to the transistor run at the placed edge alone
+       gives 0, a model off by a constant after it gives that constant's share in both
+       orders, short or garbled records fail), tests/test_model.py (the pull adds a known
+       share to an open loop's error and the placement takes it out, bad pull tables fail),
+       tests/test_modelbench.py (the drift reads of a known chirp, the fitted line zero over
+       the window, the turned warm band), and the loop bench at every corner of the whole CI run
+       (loop bench datasheet, section 7.2).
    * - DR-47
      - The model bench took the bandwidth from a 1 ps reference modulation alone, larger than
        the detector's own error in lock. A bang-bang detector's gain falls as its input grows,

@@ -158,8 +158,10 @@ The whole of CI, sign-off included, is `bash .ci/run`. One bench at one corner i
 three CPU hours), `make test-long` (the settling run's integration test on a known fit,
 about 100 CPU seconds, which CI leaves out because the loop bench makes the same kind of
 settling run at every corner), `make crossings` (each block's shortest bench at the four
-corner crossings) and `make logic-timing` (the logic's slack at slow and fast from Yosys and
-OpenSTA before placement, a record kept beside the flow's).
+corner crossings), `make logic-timing` (the logic's slack at slow and fast from Yosys and
+OpenSTA before placement, a record kept beside the flow's) and `make logic-branches` (each
+deliberate test bug of tests/cases/logic_branches applied to a copy of the logic, with the
+logic bench and tb_loop cases that fail, about an hour of CPU).
 
 ## 5. Contents
 
