@@ -80,6 +80,11 @@ DRIFT_AFTER  = 115e-9
 DRIFT_FROM   = 60e-9
 DRIFT_STEP   = 12.5e-12
 DRIFT_CYCLES = 32
+
+# The stepped fine unit's code edges take 500 ps. With 50 ps edges ngspice stopped at typ and
+# fast (timestep too small) just after a falling code edge while the tank was still starting,
+# and the drift, read over 32 tank cycles, does not see the edge's shape.
+DRIFT_CODE_EDGE = 500e-12
 REPLAY_CYCLES   = 60
 REPLAY_WITHIN   = 0.1e-12
 
@@ -320,8 +325,8 @@ def drift_body(vdd, band, integral, record):
     held = ("BIAS_EN", "DCO_EN", f"F{stepping}")
     lines = [line for line in loop.fixed_codes(vdd, band, stepping + 1) if line.split()[1] not in held]
     period = 1 / F_REF
-    sources = [f"VF{stepping} F{stepping}_src 0 PULSE(0 {vdd:.4g} 0 {STEP_EDGE!r} {STEP_EDGE!r} "
-               f"{period / 2 - STEP_EDGE!r} {period!r})", f"RF{stepping} F{stepping}_src F{stepping} {STEP_SOURCE}"]
+    sources = [f"VF{stepping} F{stepping}_src 0 PULSE(0 {vdd:.4g} 0 {DRIFT_CODE_EDGE!r} {DRIFT_CODE_EDGE!r} "
+               f"{period / 2 - DRIFT_CODE_EDGE!r} {period!r})", f"RF{stepping} F{stepping}_src F{stepping} {STEP_SOURCE}"]
     for name, moment in (("BIAS_EN", ENABLE_AT), ("DCO_EN", dco_on)):
         sources += [f"V{name} {name}_src 0 PWL(0 0 {moment!r} 0 {moment + STEP_EDGE!r} {vdd:.4g})",
                     f"R{name} {name}_src {name} {STEP_SOURCE}"]
