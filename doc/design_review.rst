@@ -552,10 +552,13 @@ a row says the model.
        printed. The replay takes the detector's pull from the detector runs, the warm band
        at the fine step run's gain, and the tank's drift from a block run of its own (the
        bias, the DCO and lesca_div2 from the enables, the fine code stepping as the
-       modulator steps it, the line fitted to its reads), none taken from the compared
-       cycles. Three attempts on the defined figure are recorded (loop bench datasheet,
-       section 7.1), and the held-code drift run and a shared Ki shift each failed there
-       (failure notes on the tank drift taken at a held code and on the gear 1 overshoot).
+       modulator steps it on 500 ps code edges, the line fitted to its reads), none taken
+       from the compared cycles. Four attempts on the defined figure are recorded (loop
+       bench datasheet, section 7.1), and the held-code drift run, a shared Ki shift and the
+       50 ps code edges each failed there (failure notes on the tank drift taken at a held
+       code, on the gear 1 overshoot and on the drift run stopped on its code edges). The
+       row misses at slow and stands on signoff/pending with its best figure, 24.0%, since
+       the figure follows the scatter of the drift run's fitted line.
      - tests/test_looptwo.py (a model equal to the transistor run at the placed edge alone
        gives 0, a model off by a constant after it gives that constant's share in both
        orders, short or garbled records fail), tests/test_model.py (the pull adds a known

@@ -112,6 +112,7 @@ The runs and their CPU time are listed below.
    quad     slow_cold                               30       quad                  1d77717  127
    loop     slow_cold                               0        loop_slow_cold        1946af7  1392
    loop     fast_hot_low                            0        loop_fhl              f93621f  1404
+   loop     fast_hot_low                            0        lead/loop_fhl10       cb76380  2214
    startup  slow_cold,fast_hot_low,typ_wcs,typ_bcs  0 of 3   cross_final/startup   7c65499  1151
    dco      slow_cold,fast_hot_low,typ_wcs,typ_bcs  0 of 3   cross_final/dco       7c65499  1602
    div16    slow_cold,fast_hot_low,typ_wcs,typ_bcs  3        cross_final/div16     7c65499  2423
@@ -456,8 +457,14 @@ extracted lesca_dco_core). Their figures are given below.
    ==============================  =============  =============
 
 The loop locks at both crossings, and the placed first error at fast_hot_low now lies
-inside its window. The agreement misses its row at both, as it does at fast
-(lesca:spec:model_agreement).
+inside its window. The agreement of those runs summed eleven errors with the placed edge.
+
+Over the ten cycles after the placed edge, as the row defines it, the loop bench at
+fast_hot_low gave 6.5% with lock on attempt 9 of the loop bench datasheet (section 7.1) and
+10.79% with lock on attempt 10 (commit cb76380, folder /tmp/runs/lead/loop_fhl10). That run
+aligned the settling run in three runs, raised lock at cycle 142, placed the transistor
+run's first error at 19.50 ps, and its transistor run passed the count, period, gain and
+fall rules (fall 14.95 ps against 19.41 ps predicted), in 2214 CPU s.
 
 4. Misses
 =========
@@ -471,9 +478,10 @@ The following cases miss a row at a crossing:
   low-supply crossings, while the typical crossings miss as lesca:spec:quadrature does at
   typ),
 * the agreement of the loop bench at slow_cold and fast_hot_low, 31.5% and 27.1% against 20%
-  in the runs after the alignment repair, where the sign-off corners print 12.1, 4.6 and
-  19.4% over eleven errors, not the ten cycles that define the row (agreement_ten_cycles on
-  signoff/pending).
+  in the runs after the alignment repair, which summed eleven errors. Over the ten cycles
+  that define the row, fast_hot_low meets it at 10.79% (section 3.9), and slow_cold has not
+  been run on the ten cycles. The row misses at the slow sign-off corner
+  (lesca:spec:model_agreement on signoff/pending).
 
 The settled read of the dco bench at fast_hot_low, which missed at 0.286 MHz on the
 schematic (crossing_fast_hot_settled, since taken off signoff/pending), meets its row on the extracted

@@ -589,6 +589,10 @@ schematic with the extracted core, ``signoff sim signoff/lesca.toml loop`` a cor
             period, as the modulator moves it (replayed by hand on the
             records of attempt 9 at typ and slow, drift decks of the
             bench run alone)
+   10       The same in the bench (whole CI run of commit cb76380), the     none, 18.17, none
+            drift run stopped by ngspice at typ and fast
+   11       As 10, with the stepped unit's code edges at 500 ps (commit     section 7.2
+            7557115 and the whole CI run of commit 39fe9a6)
    =======  ==============================================================  ====================
 
 Attempt 8 met the row at the three corners, but its RTL gave gear 1 four times its Ki, and
@@ -644,8 +648,12 @@ reference period. Attempt 10 steps the unit at the warm integral in the drift ru
 reference rate, as the modulator would, which flattened the line at slow to -2.88 kHz a ns.
 Replayed by hand on the records of attempt 9 it gave 17.1% at typ and 17.2% at slow, and at
 fast, where the figure changed by less than 1.5 points between no drift and twice the drift,
-it was not run. The bench holds attempt 10, and its figures at the three corners come from
-the whole CI run of that commit (section 7.2).
+it was not run. In the whole CI run of commit cb76380 the bench gave 18.17% at slow, and at
+typ and fast the drift run stopped ngspice with a time step too small just after a falling
+code edge (failure note on the drift run stopped on its code edges). At fast, 1.14 V and
+125 C the same commit gave 10.79% with lock (``signoff sim crossings/lesca_crossings.toml
+loop --corner fast_hot_low``, 2214 CPU s). Attempt 11 puts the stepped unit's code edges at
+500 ps, so the drift run goes through at every corner, and section 7.2 gives its figures.
 
 8. Open points
 ==============

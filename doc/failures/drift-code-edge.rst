@@ -27,8 +27,12 @@ at fast at 5.2 ns, on the code edge that falls with the DCO's enable.
 ======
 
 The stepped unit's code edges take 500 ps. The decks of typ and fast then ran to 40 ns and
-over the whole 280 ns, as did the same decks with the edges kept and reltol at 1e-4, which
-was not taken because it costs CPU in a run that already takes about 850 s. The edge moves
-the unit's switching by about 0.25 ns, where the drift is read over 32 tank cycles (10 ns),
-so the reads do not see it. The loop bench figures of the fixed drift run come from the
-whole CI run of the commit that holds it (loop bench datasheet, section 7.2).
+over the whole 280 ns. The same decks with the edges kept and reltol at 1e-4 also ran to
+40 ns, and were stopped in their whole runs, since a tighter tolerance costs CPU in a run
+that already takes about 850 s. The edge moves the unit's switching by about 0.25 ns
+within a read of 32 tank cycles (10 ns), yet the whole CI run of commit 7557115 gave a
+drift line of -4.52 kHz a ns at slow, against -2.88 kHz a ns in the earlier runs by hand,
+and an agreement of 37.47% against 18.17% with the 50 ps edges. The reads scatter by 0.15 to
+0.2 MHz from one to the next, so a small change in them moves the fitted line, and how
+much of the change the edge made was not run apart. The agreement row stands on
+signoff/pending (loop bench datasheet, section 7.1).
