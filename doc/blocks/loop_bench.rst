@@ -591,8 +591,8 @@ schematic with the extracted core, ``signoff sim signoff/lesca.toml loop`` a cor
             bench run alone)
    10       The same in the bench (whole CI run of commit cb76380), the     none, 18.17, none
             drift run stopped by ngspice at typ and fast
-   11       As 10, with the stepped unit's code edges at 500 ps (commit     section 7.2
-            7557115 and the whole CI run of commit 39fe9a6)
+   11       As 10, with the stepped unit's code edges at 500 ps (whole CI   22.01, 37.47, 11.34
+            run of commit 483407f)
    =======  ==============================================================  ====================
 
 Attempt 8 met the row at the three corners, but its RTL gave gear 1 four times its Ki, and
@@ -654,6 +654,36 @@ code edge (failure note on the drift run stopped on its code edges). At fast, 1.
 125 C the same commit gave 10.79% with lock (``signoff sim crossings/lesca_crossings.toml
 loop --corner fast_hot_low``, 2214 CPU s). Attempt 11 puts the stepped unit's code edges at
 500 ps, so the drift run goes through at every corner, and section 7.2 gives its figures.
+
+7.2 Attempt 11 in the whole CI run
+----------------------------------
+
+The loop bench of the whole CI run of commit 483407f (``bash .ci/run`` on a clean clone with
+an empty HOME, model against schematic with the extracted core) gave the figures below.
+
+.. table:: Loop bench, whole CI run of commit 483407f
+
+   ==================================  =======  =======  =======
+   Figure                              typ      slow     fast
+   ==================================  =======  =======  =======
+   locked                              1        1        1
+   transistor_first_error_ps           18.82    20.19    19.49
+   replay_drift_khz_per_ns             -2.28    -4.52    -0.35
+   step_error_sum_difference_ps        23.28    33.33    9.12
+   step_error_sum_transistor_ps        105.78   88.96    80.45
+   step_error_pct (max 20)             22.01    37.47    11.34
+   CPU s, drift run                    723      692      772
+   CPU s, transistor run               938      850      919
+   CPU s, whole bench                  2160     1953     2107
+   ==================================  =======  =======  =======
+
+The loop locks at every corner, and the agreement misses its row at typ and slow. At slow
+the drift run's line fell 4.52 kHz a ns, against 2.88 kHz a ns with the 50 ps code edges
+by hand, where the replays of attempt 9 put the transistor run's drift at about a third of
+that attempt's 3.43 kHz a ns. Four
+attempts over the ten cycles are recorded, and the row stands on signoff/pending with its
+best figure, 24.0% at slow on attempt 9, the worst corner of the attempts that ran at every
+corner on the product gains.
 
 8. Open points
 ==============

@@ -555,4 +555,5 @@ Every row is met at the three corners under both stimuli. The 0.25 ps figure lie
 from 2 MHz at every corner and is the row's figure. The worst jitter position is the whole
 unit at every corner, and the noiseless run there gives about the same jitter, so the
 figure is mostly the modulator's pattern. The jitter and bandwidth are estimates from
-simulated sensitivities and device noise.
+simulated sensitivities and device noise. The whole CI run of commit 483407f gave the same
+figures to the digits of the table, with the bench at 635, 549 and 620 CPU s.

@@ -43,16 +43,11 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit d94af01 (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
+CI run of commit 483407f (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
 lesca_dco_core's extraction in every bench that includes it and lesca_ctrl routed by the
-stock OpenROAD flow. That run passed (lesca.toml SIGNOFF OPEN with the quadrature row alone
-failing, 28 of 29 rows met, faults 3 of 3 caught, lesca_dco_core.toml SIGNOFF PASS, 884
-tests passed, 1 listed miss and 1 left to `make test-long`) in 49.3 minutes of wall time,
-and took 239.1 CPU minutes against the budget of 110, 25.7 of them in the logic's flow
-(pending ci_cpu_budget, failure note on CI close to its CPU limit). Apart from the power, whose
-logic share now comes from the routed design, its analog and model
-figures equal those of the runs of commits 7f83c28, 72f9d61 and b52c5a4 to the digits given
-here.
+stock OpenROAD flow. That run passed (lesca.toml SIGNOFF OPEN with the quadrature and model
+agreement rows failing, both on `signoff/pending`, lesca_dco_core.toml SIGNOFF PASS), and its
+CPU and wall time are given in `signoff/pending` (ci_cpu_budget).
 Transistor figures marked extracted have
 lesca_dco_core from its extracted layout and the other blocks on their schematics. Model figures are estimates from simulated
 device noise and sensitivities. Rows not met or not built are listed in `signoff/pending`,
@@ -66,12 +61,12 @@ the same CI.
 | band_overlap | ≥ 0.1 MHz | 17.5 | 11.5 | 23.6 | extracted |
 | bank_q | ≥ 40 | 192 | 131 | 246 | extracted (capacitance only) |
 | lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | extracted, with a behavioural settling run |
-| model_agreement | ≤ 20 % | 12.1 | 4.6 | 19.4 | model and extracted, over eleven errors, not the defined ten (pending) |
-| power | ≤ 40 mW | 21.0 | – | – | extracted in lock, logic from its routed layout |
-| lock_time | ≤ 20 us | 12.2 | 15.2 | 12.2 | model, worse of noiseless and noisy starts |
-| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.504 | 0.445 | 0.566 | model, estimate, worst of 16 fine positions |
+| model_agreement | ≤ 20 % | 22.0 | 37.5 | 11.3 | model and extracted, over the ten cycles after the placed edge, pending |
+| power | ≤ 40 mW | 20.9 | – | – | extracted in lock, logic from its routed layout |
+| lock_time | ≤ 20 us | 12.2 | 15.6 | 12.2 | model, worse of noiseless and noisy starts |
+| jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.453 | 0.387 | 0.491 | model, estimate, worst of 16 fine positions |
 | reference_spur | ≤ -40 dBc | -52.3 | -52.7 | -52.5 | model, with the half-step line at its bound |
-| bandwidth | 1 to 4 MHz | 3.43 | 3.23 | 3.72 | model, 1 ps stimulus alone (pending) |
+| bandwidth | 1 to 4 MHz | 3.18 | 3.05 | 3.22 | model, the farther from 2 MHz of 1 ps (1.51, 1.44, 1.56) and 0.25 ps, peaking up to 4.35 dB |
 | quadrature | ≤ 2 deg | 4.15 | 4.61 | 3.81 | schematic, 30 samples a corner, one instance a matched device, pending |
 | logic_bench | 0 | 0 | – | – | model with the Verilated logic |
 | calibration_failure_case | ≥ 1 | 1 | – | – | model with the Verilated logic |
@@ -138,7 +133,7 @@ ten-cycle transistor run and the model's replay), with its lock figures:
 
     make lock-typ
 
-It takes about 25 CPU minutes on one core, and it exits non-zero while a row that it prints
+It takes about 35 CPU minutes on one core, and it exits non-zero while a row that it prints
 is missed (model_agreement, listed in `signoff/pending`).
 
 The tests, as CI runs them:
