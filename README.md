@@ -46,8 +46,9 @@ passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes f
 CI run of commit 483407f (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
 lesca_dco_core's extraction in every bench that includes it and lesca_ctrl routed by the
 stock OpenROAD flow. That run passed (lesca.toml SIGNOFF OPEN with the quadrature and model
-agreement rows failing, both on `signoff/pending`, lesca_dco_core.toml SIGNOFF PASS), and its
-CPU and wall time are given in `signoff/pending` (ci_cpu_budget).
+agreement rows failing, both on `signoff/pending`, faults 3 of 3 caught, lesca_dco_core.toml
+SIGNOFF PASS, 940 tests passed and 1 listed miss) in 60.2 minutes of wall time, and took 264.1
+CPU minutes against the budget of 110 (pending ci_cpu_budget).
 Transistor figures marked extracted have
 lesca_dco_core from its extracted layout and the other blocks on their schematics. Model figures are estimates from simulated
 device noise and sensitivities. Rows not met or not built are listed in `signoff/pending`,
