@@ -82,9 +82,11 @@ DRIFT_STEP   = 12.5e-12
 DRIFT_CYCLES = 32
 
 # The stepped fine unit's code edges take 500 ps. With 50 ps edges ngspice stopped at typ and
-# fast (timestep too small) just after a falling code edge while the tank was still starting,
-# and the drift, read over 32 tank cycles, does not see the edge's shape.
+# fast (timestep too small) just after a falling code edge while the tank was still starting.
+# The fitted drift line at slow moved from -2.88 to -4.52 kHz a ns with the change, as its
+# reads scatter by 0.15 to 0.2 MHz (failure note on the drift run's code edges).
 DRIFT_CODE_EDGE = 500e-12
+
 REPLAY_CYCLES   = 60
 REPLAY_WITHIN   = 0.1e-12
 
