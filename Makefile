@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all test test-long signoff lock-typ loop-whole clean
+.PHONY: all test test-long signoff lock-typ settle-release loop-whole clean
 all: deps
 
 # ---------------------------------------------------------------- parts
@@ -32,6 +32,10 @@ signoff: all
 
 lock-typ: all
 	$(SIGNOFF) sim signoff/lesca.toml loop --corner typ
+
+# The settling run at typical from a first error of 312.5 ps, about an hour of CPU, outside CI
+settle-release: all
+	$(SIGNOFF) sim signoff/lesca.toml settlerelease --corner typ
 
 # The whole transistor loop of up to 300 cycles takes two to three CPU hours, so CI does not run it.
 loop-whole: all

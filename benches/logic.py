@@ -528,6 +528,63 @@ def positions(folder, model=MODEL):
 
 
 # ============================================================================
+# warm starts over the release's first error
+# ============================================================================
+RELEASE_TABLES    = ("typ", "slow", "fast")
+RELEASE_POSITIONS = 4
+RELEASE_PERIOD    = 625e-12
+RELEASE_STEP      = 12.5e-12
+RELEASE_OFFSETS   = (0.0, 0.5e6, -0.5e6, 1e6, -1e6)
+RELEASE_CYCLES    = 3000
+
+
+def release_cases(table_name, table):
+    """Warm starts with first errors across one STB0 period, with the balance point at
+    RELEASE_POSITIONS fractions of the unit below the best band's 3.2 GHz code and the DCO at each
+    offset at the warm codes. Each must lock and keep its lock."""
+    band = best_band(table, 0.0)
+    top = code_for(table, band, 0.0)
+    steps = round(RELEASE_PERIOD / RELEASE_STEP)
+    cases = []
+    for index in range(RELEASE_POSITIONS):
+        code = top - index / RELEASE_POSITIONS
+        for offset in RELEASE_OFFSETS:
+            for step in range(-steps, steps + 1):
+                error = step * RELEASE_STEP
+                cases.append(Case(name=f"{table_name}_{code:.4f}_{error * 1e12:+.1f}ps_{offset / 1e6:+.1f}mhz",
+                                  table=table_name, mode="warm", cycles=RELEASE_CYCLES, seed=347, expect="locked",
+                                  target=("code", band, code), band="best", integral="solve", first_error=error,
+                                  warm_offset_hz=offset, keep_lock=True))
+    return cases
+
+
+def releases(folder, model=MODEL):
+    """Runs every release case and prints each failure, and each table's count of failures and
+    worst lock rise after the first feedback edge. Returns the failures over all tables."""
+    if not Path(model).is_file():
+        raise CaseError(f"{model} is missing, run make model")
+    failures = 0
+    for table_name in RELEASE_TABLES:
+        table = read_table(CASES / f"dco_{table_name}.params")
+        failed, rises = 0, []
+        for case in release_cases(table_name, table):
+            try:
+                rows = case_rows(case, folder, model)
+            except CaseError as error:
+                raise CaseError(f"{case.name}: {error}") from None
+            reasons = verdict(case, rows)
+            if reasons:
+                failed += 1
+                print(f"FAIL {case.name}: {'; '.join(reasons)}", flush=True)
+            rise = rise_after_edge(rows)
+            rises.append((math.inf if rise is None else rise, case.name))
+        worst = max(rises)
+        failures += failed
+        print(f"{table_name}: {failed} of {len(rises)} failed, worst rise {worst[0]} cycles ({worst[1]})", flush=True)
+    return failures
+
+
+# ============================================================================
 # branch check, outside sign-off
 # ============================================================================
 def failing_cases(folder, model, cases=CASES):
@@ -612,6 +669,10 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             patches = sys.argv[2:] or sorted(BRANCHES.glob("*.patch"))
             sys.exit(1 if branches(folder, patches) else 0)
+        if sys.argv[1:2] == ["--releases"]:
+            folder = Path(os.environ.get("LOGIC_RELEASE_DIR", ROOT / "build" / "logic_releases"))
+            folder.mkdir(parents=True, exist_ok=True)
+            sys.exit(1 if releases(folder) else 0)
         if sys.argv[1:2] == ["--positions"]:
             folder = Path(os.environ.get("LOGIC_POSITION_DIR", ROOT / "build" / "logic_positions"))
             folder.mkdir(parents=True, exist_ok=True)

@@ -685,9 +685,30 @@ def print_figures(result, prefix="settle_"):
 # ============================================================================
 # bench
 # ============================================================================
+def run_options(arguments):
+    """First error (s) and cycle count of the run from [--first-error-ps E] [--cycles N]."""
+    options = {"--first-error-ps": PHASE_ERROR * 1e12, "--cycles": CYCLES}
+    if len(arguments) % 2:
+        raise spicebench.BenchError(f"options come in pairs: {' '.join(arguments)}")
+    for key, text in zip(arguments[::2], arguments[1::2]):
+        if key not in options:
+            raise spicebench.BenchError(f"unknown option {key}")
+        try:
+            options[key] = float(text) if key == "--first-error-ps" else int(text)
+        except ValueError:
+            raise spicebench.BenchError(f"{key} takes a number, not {text}") from None
+    error_s, cycles = options["--first-error-ps"] * 1e-12, options["--cycles"]
+    if not math.isfinite(error_s) or abs(error_s) >= STROBE_PERIOD:
+        raise spicebench.BenchError(f"a first error must lie within one strobe period, not {error_s * 1e12} ps")
+    if cycles <= 60:
+        raise spicebench.BenchError(f"{cycles} cycles leave no last 60 to judge")
+    return error_s, cycles
+
+
 def bench():
     """The settling run on its own: the loop bench's band, integral and detector balance, the fit
     from short transistor runs at the corner, then the run."""
+    error_s, cycles = run_options(sys.argv[1:])
     conditions = spicebench.Conditions()
     clock = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
@@ -700,7 +721,7 @@ def bench():
     print(f"band {band}, balance {balance * 1e12:.3f} ps, with the fitted divider {model * 1e12:.3f} ps",
           file=sys.stderr)
 
-    result = settle(conditions, fit, balance)
+    result = settle(conditions, fit, balance, phase_error_s=error_s, cycles=cycles)
     write_cycles(conditions.folder / "settle_cycles.csv", result)
     print_figures(result)
     spicebench.figure("settle_balance_ps", balance * 1e12)

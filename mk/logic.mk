@@ -7,7 +7,7 @@ COSIM_LIB       := $(COSIM_DIR)/lesca_loop_cosim.so
 COSIM_SOURCES   := benches/cosim/lesca_loop_cosim.sv $(LOGIC_RTL)
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
 
-.PHONY: cosim logic-test logic-power logic-timing warm-positions logic-branches
+.PHONY: cosim logic-test logic-power logic-timing warm-positions warm-releases logic-branches
 all: cosim
 
 # ---------------------------------------------------------------- d_cosim library
@@ -46,6 +46,12 @@ logic-power:
 # datasheet gives.
 warm-positions: model
 	$(PYTHON) benches/logic.py --positions
+
+# Warm starts from first errors across one STB0 period in 12.5 ps steps, at four fine-code
+# positions and five DCO offsets, on the typical, slow and fast tables, each judged on lock and
+# its hold. A record made outside CI, whose figures the lesca_ctrl datasheet gives.
+warm-releases: model
+	$(PYTHON) benches/logic.py --releases
 
 # Each branch patch applied to a copy of the RTL, with every logic bench and tb_loop case run
 # on it. A record made outside CI, whose table the lesca_ctrl datasheet gives. BRANCH_PATCHES

@@ -59,7 +59,7 @@ module lesca_ctrl (
     logic [1:0]         band_moves, gear;
     logic [15:0]        cal_level, pi_load_value, integral, kp;
     logic [15:0]        y_early, y_late, level_early, level_late;
-    logic               pi_load, pi_update, pi_average, pi_shift, pi_long, at_rail, balanced;
+    logic               pi_load, pi_update, pi_average, pi_shift, pi_long, at_rail, balanced, turned;
     logic               lock_clear, loss;
     logic [3:0]         seq_state;
     logic [6:0]         code;
@@ -203,6 +203,7 @@ module lesca_ctrl (
         .loss          (loss),
         .at_rail       (at_rail),
         .balanced      (balanced),
+        .turned        (turned),
         .locked        (locked),
         .integral      (integral),
         .count_start   (count_start),
@@ -304,7 +305,8 @@ module lesca_ctrl (
         .y_early    (y_early),
         .y_late     (y_late),
         .at_rail    (at_rail),
-        .balanced   (balanced)
+        .balanced   (balanced),
+        .turned     (turned)
     );
 
     // ---------------------------------------------------------------- modulator

@@ -18,7 +18,8 @@ module lesca_pi (
     output logic [15:0] y_early,
     output logic [15:0] y_late,
     output logic        at_rail,
-    output logic        balanced
+    output logic        balanced,
+    output logic        turned
 );
 
     localparam logic signed [17:0] TOP          = 18'sd32768;
@@ -37,6 +38,8 @@ module lesca_pi (
     logic [15:0] integral_next;
     logic [23:0] total_next;
     logic [5:0]  early_count, count_next;
+    logic        last_early;
+    logic [1:0]  turns, turns_up, turns_down, turns_next;
 
     function automatic logic [15:0] clamp(input logic signed [17:0] value);
         if (value < 0)        return 16'd0;
@@ -88,6 +91,14 @@ module lesca_pi (
     lesca_select #(.WIDTH(6)) count_select (
         .select (early), .high (early_count + 6'd1), .low (early_count), .out (count_next));
 
+    // ---------------------------------------------------------------- turns of the decision
+    // Changes of sign in the window, counted up to two
+    assign turns_up   = (!last_early && turns != 2'd2) ? turns + 2'd1 : turns;
+    assign turns_down = ( last_early && turns != 2'd2) ? turns + 2'd1 : turns;
+
+    lesca_select #(.WIDTH(2)) turns_select (
+        .select (early), .high (turns_up), .low (turns_down), .out (turns_next));
+
     // ---------------------------------------------------------------- update
     // At a gear shift the integral is replaced by the mean of I + w e over the window
     // before the shift, because a faster gear leaves the integral off by several of its
@@ -99,32 +110,43 @@ module lesca_pi (
     // the mean of y is taken as it is. The terms are summed unclamped in one
     // three-input adder, the mean is taken from the flops of the sum, which keeps the
     // adder out of the integral path, and the mean is clamped to 0 and 64. An update
-    // outside a window clears the sum and the early count.
+    // outside a window clears the sum and the counts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral    <= 16'd16384;
             y_total     <= '0;
             early_count <= '0;
+            turns       <= '0;
         end else if (load) begin
             integral    <= (load_value > 16'd32768) ? 16'd32768 : load_value;
             y_total     <= '0;
             early_count <= '0;
+            turns       <= '0;
         end else if (clear) begin
             y_total     <= '0;
             early_count <= '0;
+            turns       <= '0;
         end else if (update && shift) begin
             integral    <= mean;
             y_total     <= '0;
             early_count <= '0;
+            turns       <= '0;
         end else if (update && average) begin
             integral    <= integral_next;
             y_total     <= signed'(total_next);
             early_count <= count_next;
+            turns       <= turns_next;
         end else if (update) begin
             integral    <= integral_next;
             y_total     <= '0;
             early_count <= '0;
+            turns       <= '0;
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)      last_early <= 1'b0;
+        else if (update) last_early <= early;
     end
 
     assign y_early = update ? y_up : integral;
@@ -132,7 +154,10 @@ module lesca_pi (
     assign at_rail = (integral == 16'd0) || (integral == 16'd32768);
 
     // ---------------------------------------------------------------- window balance
-    // Counted from flops, so the hand-over decision has the whole cycle
+    // Counted from flops, so the hand-over decision has the whole cycle. A window whose
+    // decisions change sign once or never holds a slew or a lone crossing, not a limit
+    // cycle about the balance point, even when its counts are balanced.
     assign balanced = (early_count >= EARLY_LOW) && (early_count <= EARLY_HIGH);
+    assign turned   = (turns == 2'd2);
 
 endmodule

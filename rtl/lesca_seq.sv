@@ -24,6 +24,7 @@ module lesca_seq (
     input  logic               loss,
     input  logic               at_rail,
     input  logic               balanced,
+    input  logic               turned,
     input  logic               locked,
     input  logic [15:0]        integral,
 
@@ -104,6 +105,8 @@ module lesca_seq (
     logic [8:0]          gear_count;
     logic [1:0]          extra_windows;
     logic                hand_over;
+    logic                fall_back;
+    logic                fell_back;
 
     logic signed [12:0]  spread;
     logic [11:0]         first_magnitude;
@@ -186,12 +189,19 @@ module lesca_seq (
 
     // ---------------------------------------------------------------- hand-over to tracking
     // Gear 1 hands over only after a window whose early and late counts differ by 6 or
-    // less. A window taken while the phase is still pulling in leaves the mean a tenth
-    // of a unit or more off, and the tracking Ki of 1/512 unit a cycle then builds
-    // several ps of one-sided error before it has removed that. An unbalanced window is
-    // followed by another, up to WINDOW_LIMIT more, after which the mean is taken
-    // anyway so that the loss checks of tracking still run at a rail.
-    assign hand_over = (gear1_cycles < 8'd17) || balanced || (extra_windows == WINDOW_LIMIT);
+    // less and whose decisions change sign at least twice. A window taken while the phase
+    // still pulls in leaves the mean a tenth of a unit or more off, which the tracking Ki
+    // of 1/512 unit a cycle turns into several ps of one-sided error, and a window about
+    // the first crossing after a long pull-in can be balanced with the integral a unit or
+    // more wound up. An unbalanced window is followed by another, up to WINDOW_LIMIT more.
+    // If the decisions have still not turned after the last one, as after a warm start
+    // whose release left several hundred ps, acquisition goes back to gear 0, once and
+    // never at a rail. Otherwise the mean is taken anyway, so that the loss checks of
+    // tracking still run at a rail.
+    assign fall_back = (gear1_cycles >= 8'd17) && (extra_windows == WINDOW_LIMIT) && !turned &&
+                       !at_rail && !fell_back;
+    assign hand_over = (gear1_cycles < 8'd17) || (balanced && turned) ||
+                       ((extra_windows == WINDOW_LIMIT) && !fall_back);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -212,6 +222,7 @@ module lesca_seq (
             gear            <= 2'd0;
             gear_count      <= '0;
             extra_windows   <= '0;
+            fell_back       <= 1'b0;
             count_start     <= 1'b0;
             divide_start    <= 1'b0;
             pi_load         <= 1'b0;
@@ -228,6 +239,8 @@ module lesca_seq (
             lock_clear   <= 1'b0;
             hop_move     <= '0;
             if (gear != 2'd1) extra_windows <= '0;
+            // One return to gear 0 an acquisition
+            if (state != ACQUIRE || pi_load) fell_back <= 1'b0;
 
             if (!enable) begin
                 state      <= IDLE;
@@ -459,6 +472,10 @@ module lesca_seq (
                                 gear       <= 2'd2;
                                 gear_count <= '0;
                                 hopping    <= 1'b0;
+                            end else if (gear_count + 9'd1 >= gear_length && fall_back) begin
+                                gear       <= 2'd0;
+                                gear_count <= '0;
+                                fell_back  <= 1'b1;
                             end else if (gear_count + 9'd1 >= gear_length) begin
                                 gear_count    <= gear_length - 9'd33;
                                 extra_windows <= extra_windows + 2'd1;

@@ -111,7 +111,7 @@ def test_cosim_smoke():
     assert run.returncode == 0, log
     values = measures(log)
     wanted = ["fine_reset", "fine_warm", "band_warm", "band_before", "fine_early", "fine_late", "release",
-              "dco_on", "gear1_at", "gear2_at", "band4", "band3", "band2", "band1", "band0", "bias_on",
+              "dco_on", "gear1_at", "gear1_end", "gear2_at", "band4", "band3", "band2", "band1", "band0", "bias_on",
               "pd_high", "pd_low", "fail_flag"]
     missing = [name for name in wanted if name not in values]
     assert not missing, f"measures missing: {missing}\n{log[-2000:]}"
@@ -133,8 +133,10 @@ def test_cosim_smoke():
     assert values["release"] == pytest.approx(160.3e-9, abs=0.1e-9)
     assert values["release"] - values["dco_on"] == pytest.approx(25e-9, abs=0.1e-9)
     assert values["gear1_at"] == pytest.approx(values["release"] - 5e-9, abs=0.1e-9)
-    # Gear 1 runs 32 updates, then four one-sided windows of 33, the last of which hands over
-    assert values["gear2_at"] - values["gear1_at"] == pytest.approx(1650e-9, abs=1e-9)
+    # Gear 1 runs 32 updates and four one-sided windows of 33, which never turn, so it returns
+    # to gear 0 for 128 updates, and the second gear 1 hands over after its own last window
+    assert values["gear1_end"] - values["gear1_at"] == pytest.approx(1650e-9, abs=1e-9)
+    assert values["gear2_at"] - values["gear1_end"] == pytest.approx(2920e-9, abs=1e-9)
 
     band = sum(1 << bit for bit in range(5) if values[f"band{bit}"] > 0.6)
     assert band == 10

@@ -2,6 +2,8 @@
 # test_logicbench.py  case reader and verdicts of the logic bench
 # ============================================================================
 import math
+import subprocess
+import sys
 
 import pytest
 
@@ -197,6 +199,43 @@ def test_position_cases_span_one_unit_below_the_code():
 def test_positions_without_a_model_fail(tmp_path):
     with pytest.raises(logic.CaseError):
         logic.positions(tmp_path, tmp_path / "no_model")
+
+
+# ---------------------------------------------------------------- warm starts over the release's first error
+def test_release_cases_span_one_strobe_period_each_way():
+    cases = logic.release_cases("typ", TABLE)
+    errors = sorted({item.first_error for item in cases})
+    band = logic.best_band(TABLE, 0.0)
+    assert len(cases) == logic.RELEASE_POSITIONS * len(logic.RELEASE_OFFSETS) * len(errors)
+    assert errors[0] == pytest.approx(-625e-12) and errors[-1] == pytest.approx(625e-12)
+    assert len(errors) == 101 and 0.0 in errors
+    assert max(b - a for a, b in zip(errors, errors[1:])) == pytest.approx(12.5e-12)
+    assert {item.target[1] for item in cases} == {band}
+    assert max(item.target[2] for item in cases) == pytest.approx(logic.code_for(TABLE, band, 0.0))
+    assert all(item.keep_lock and item.expect == "locked" for item in cases)
+
+
+def test_releases_without_a_model_fail(tmp_path):
+    with pytest.raises(logic.CaseError):
+        logic.releases(tmp_path, tmp_path / "no_model")
+
+
+def test_warm_release_cases_are_the_output_of_their_generator(tmp_path):
+    generator = logic.ROOT / "tools" / "warm_release_cases.py"
+    subprocess.run([sys.executable, str(generator), str(tmp_path)], check=True)
+    written = {path.name: path.read_text() for path in tmp_path.glob("*.case")}
+    committed = {path.name: path.read_text() for path in logic.CASES.glob("warm_release_*.case")}
+    assert len(written) == 123
+    assert written == committed
+
+
+def test_warm_release_case_names_follow_the_sign_of_the_error():
+    late = logic.read_case(logic.CASES / "warm_release_typ_late_312p50.case")
+    early = logic.read_case(logic.CASES / "warm_release_slow_early_625p00.case")
+    on = logic.read_case(logic.CASES / "warm_release_fast_on_000p00.case")
+    assert late.first_error == pytest.approx(312.5e-12) and late.table == "typ"
+    assert early.first_error == pytest.approx(-625e-12) and early.table == "slow"
+    assert on.first_error == 0.0 and on.keep_lock
 
 
 def test_lock_rise_without_a_feedback_edge_fails():

@@ -244,6 +244,23 @@ def test_align_never_leaves_one_strobe_period():
     assert all(0 <= start < 1 for start in measure.starts)
 
 
+def test_run_options_default_to_the_loop_bench_run():
+    assert loopsettle.run_options([]) == (pytest.approx(30e-12), 300)
+
+
+def test_run_options_take_an_error_of_either_sign():
+    assert loopsettle.run_options(["--first-error-ps", "312.5", "--cycles", "540"]) == (pytest.approx(312.5e-12), 540)
+    assert loopsettle.run_options(["--cycles", "400", "--first-error-ps", "-437.5"]) == (pytest.approx(-437.5e-12), 400)
+
+
+@pytest.mark.parametrize("arguments", [["--first-error-ps"], ["--first-error-ps", "a lot"], ["--cycles", "4.5"],
+                                       ["--first-error-ps", "625"], ["--first-error-ps", "nan"], ["--cycles", "60"],
+                                       ["--error", "30"]])
+def test_run_options_refuse_what_cannot_be_run(arguments):
+    with pytest.raises(BenchError):
+        loopsettle.run_options(arguments)
+
+
 def test_spice_times():
     assert loopsettle.seconds("150p") == pytest.approx(150e-12)
     assert loopsettle.seconds("2n") == pytest.approx(2e-9)

@@ -2,8 +2,9 @@ LESCA d_cosim smoke test of the logic wrapper
 * Warm start at band 10 and fine 40 with the divider state held at the rise
 * state. pd_early is held high until 300 ns, so gear 1 must raise the fine
 * code, and low after it, so the code must fall. Every gear-1 window is then
-* one-sided, so gear 1 hands over only after its last window. Run from the
-* repository root after make cosim.
+* one-sided, so after its last window acquisition returns to gear 0, and the
+* second gear 1 hands over after its own last window. Run from the repository
+* root after make cosim.
 
 * ---------------------------------------------------------------- stimulus
 * 100 MHz reference, rising edges at 5 ns + k * 10 ns
@@ -124,7 +125,7 @@ rsum63 v_fine63 fine_sum 1k
 
 .control
 set num_threads=1
-tran 0.1n 2u
+tran 0.1n 5u
 meas tran fine_reset  AVG v(fine_sum) FROM=6n TO=50n
 meas tran fine_warm   AVG v(fine_sum) FROM=136n TO=160n
 meas tran band_warm   FIND v(v_band1) AT=136n
@@ -134,6 +135,7 @@ meas tran fine_late   AVG v(fine_sum) FROM=400n TO=430n
 meas tran release     WHEN v(v_div_rst_n)=0.6 RISE=1
 meas tran dco_on      WHEN v(v_dco_en)=0.6 RISE=1
 meas tran gear1_at    WHEN v(v_gear0)=0.6 RISE=1
+meas tran gear1_end   WHEN v(v_gear0)=0.6 FALL=1
 meas tran gear2_at    WHEN v(v_gear1)=0.6 RISE=1
 meas tran band4       FIND v(v_band4) AT=1u
 meas tran band3       FIND v(v_band3) AT=1u
