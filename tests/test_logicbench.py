@@ -495,6 +495,15 @@ def test_branches_without_patches_fail(tmp_path):
         logic.branches(tmp_path, [])
 
 
+def test_every_branch_patch_applies_to_the_rtl():
+    patches = sorted(logic.BRANCHES.glob("*.patch"))
+    assert patches
+    for patch in patches:
+        applied = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)],
+                                 cwd=logic.ROOT, capture_output=True, text=True)
+        assert applied.returncode == 0, f"{patch.name}: {applied.stdout}"
+
+
 def test_every_branch_patch_says_it_is_a_test_bug():
     patches = sorted(logic.BRANCHES.glob("*.patch"))
     assert patches
