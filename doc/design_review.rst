@@ -585,3 +585,8 @@ a row says the model.
        3.183, 3.054 and 3.221 MHz under 0.25 ps, peaking up to 4.35 dB, jitter 0.453, 0.387
        and 0.491 ps, lock time 12.24, 15.57 and 12.24 us, spur -52.3 to -52.7 dBc (model
        bench datasheet, section 10). The logic bench and tb_loop on these gains.
+   * - Warm release
+     - Warm starts from release errors of 156 to 594 ps lost lock.
+     - serious
+     - Gear 1 needs two turns to hand over, else returns to gear 0 once.
+     - Logic bench warm_release cases, make warm-releases, make settle-release.

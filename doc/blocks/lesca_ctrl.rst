@@ -160,13 +160,20 @@ of limit cycles, and the mean of y then carries the imbalance of the decisions a
 Kp (see the failure note on the gear shift with the registered quantiser).
 
 Gear 1 sums the 32 updates that follow its pull-in with w = Kp + Ki and hands over to
-tracking only when the window holds 13 to 19 early decisions. An unbalanced window means
-the phase is still pulling in, so another window of 32 follows, up to three more. After the
-last the mean is loaded whatever the balance, so that the loss checks of tracking still
-act at a rail. The residue left in tracking is then a few hundredths of a unit, where a
-fixed shift after 32 updates left up to 0.36 units (see the failure note on the late lock
-of the whole transistor loop). A gear shorter than 17 updates has no window and keeps its
-integral at the shift.
+tracking only when the window holds 13 to 19 early decisions and its decisions change sign
+at least twice. An unbalanced window means the phase is still pulling in, so another window
+of 32 follows, up to three more. A window whose decisions change sign once holds the first
+crossing after a long pull-in, where the counts can balance with the integral a unit or
+more wound up. After the last window the mean is loaded whatever the balance when the
+decisions have changed sign at least twice, since the phase then lies about the balance
+point. When they have not, gear 1 has not pulled the phase in, and acquisition returns to
+gear 0 with the integral as it stands and runs gears 0 and 1 once more. The return is taken
+once an acquisition, also in the gears that follow a band hop, and never with the integral
+at a rail, where the mean is loaded anyway so that the rail loss of tracking still acts
+(see the failure note on the warm start from the release's first error). The residue left in
+tracking is then a few hundredths of a unit, where a fixed shift after 32 updates left up
+to 0.36 units (see the failure note on the late lock of the whole transistor loop). A gear
+shorter than 17 updates has no window and keeps its integral at the shift.
 
 The tracking gear enters at half of KP_GEAR1 and halves its gain every 32 updates until it
 reaches KP_TRACK, so the entry lasts 160 updates at the reset values, and Ki follows as
@@ -225,9 +232,40 @@ so that the DCO always starts at the warm codes. bias_en stays high through a wa
 when it was already high, while dco_en falls for the bias wait, so a warm start written to a
 running loop stops the tank for that wait. Gear 1 runs from the first decision after the
 release, with its pull-in and averaging windows as in section 3.3, and the tracking gear
-follows. After reset the sequencer starts a cold start at
-once, so a transistor run that begins with rst_n low sees dco_en low until the warm
-start's DCO wait, and its tank restarts.
+follows. After reset the sequencer starts a cold start at once, so a transistor run that
+begins with rst_n low sees dco_en low until the warm start's DCO wait, and its tank
+restarts.
+
+The release on a falling edge leaves the first feedback edge anywhere within one STB0 period
+(625 ps) of the reference edge. Gear 1 moves the phase about 2 ps a cycle, so it takes out a
+first error of up to about 250 ps within its windows. From a larger one its integral winds
+up during the pull-in, the phase runs on past the balance point, and acquisition returns to
+gear 0 as section 3.3 describes. The results of the logic bench's warm_release cases on the
+typ, slow and fast tables, with the DCO at 3.2 GHz at the warm codes, are given below (logic
+bench, ``signoff sim signoff/lesca.toml logic`` at commit d796735, model with the Verilated
+logic and noise off, section 7.1).
+
+.. table:: Warm start against the first error of the release, lock rise after the first feedback edge
+
+   ===============================  =========================  =================
+   First error                      Path                       Lock rise, cycles
+   ===============================  =========================  =================
+   0 to 250 ps either side          Gear 1, tracking           129 to 356
+   (to 281.25 ps at fast)
+   281.25 to 625 ps either side     Gear 1, gear 0, gear 1,    421 to 454
+   (from 312.5 ps at fast)          tracking
+   ===============================  =========================  =================
+
+Lock rises within 240 cycles, the limit of the transistor runs, from first errors up to
+218.75 ps either side, and within 454 cycles (4.54 us) from any. The transistor runs place
+their first error at 20 or 30 ps. The settling run from a 312.5 ps first error at typical
+(``make settle-release`` at commit d796735, fitted behavioural oscillator and dividers,
+transistor detector and reference buffer, the fit taken on the extracted core, the logic in
+d_cosim) returned to gear 0 at cycle 177, entered tracking at cycle 370 and raised lock at
+cycle 434, with a worst error of 1.50 ps over its last 60 of 540 cycles and 301 CPU s in
+all. The model raises lock 421
+cycles after the same first error, at cycle 433 of that run. Its transient is in
+``doc/img/lock_transient_release.png``.
 
 3.5 Restart
 -----------
@@ -316,13 +354,16 @@ later. The reset gains are given below.
 
 .. table:: Gains at reset, in LSB of 1/512 unit
 
-   ========  ====  ===  ==========================
+   ========  ====  ===  ==============================
    Gear      Kp    Ki   Updates
-   ========  ====  ===  ==========================
+   ========  ====  ===  ==============================
    0         2048  64   128
-   1         512   16   32 + 33, up to 3 x 33 more
+   1         512   16   32 + 33, up to 3 x 33 more,
+                        then gears 0 and 1 once more
+                        if the last window turned
+                        fewer than twice
    Tracking  12    1    no limit
-   ========  ====  ===  ==========================
+   ========  ====  ===  ==============================
 
 The decision selects y into the level register. The modulator takes two first-order steps
 a reference cycle from that level, each adding the fraction, the residue of the other step
@@ -661,8 +702,8 @@ the registered quantiser. The results are given below.
    cosim_smoke                 Fine count 32 from the first edge, 40 from the    pass
                                band change, 41.4 after 300 ns early, 39.2 after
                                late, release 160.34 ns, 25 ns after dco_en,
-                               tracking 1650 ns after gear 1 (four one-sided
-                               windows)
+                               gear 0 again 1650 ns after gear 1 (four one-
+                               sided windows), tracking 2920 ns after that
    reset bench                 unknown_outputs = 0 (section 8)                   pass
    logic power known answer    1024 inverters, 0.0537 mW against 0.0524 to       pass
                                0.0568 mW by hand
@@ -778,9 +819,37 @@ The hand-over moves the lock times of the cold starts little. The eight cold_pha
 lock at 12.23 to 13.51 us against 11.90 to 13.82 us before, every other cold case without
 a band move at 12.23 to 12.87 us, and preset_up_slow, which moves the band once, at 15.87
 us. A warm start in the wrong band locks later, because each attempt in the stored band
-spends up to 164 updates in gear 1 before its loss, and the warm_band cases lock at 16.89
-to 21.07 us against 14.91 to 16.86 us before. These cases have no lock-time limit, and the
-specification's 20 us applies to the cold start.
+spends up to 164 updates in gear 1 before its loss, and the warm_band cases locked at 16.89
+to 21.07 us against 14.91 to 16.86 us before. Since the return to gear 0 of section 3.3 each
+attempt in a wrong band also returns once and runs gear 1 again before its loss, about 460
+updates in all, and the warm_band cases lock at 14.76 to 28.20 us, against 16.89 to 20.66 us
+on commit 5367270. These cases have no lock-time limit, and the specification's 20 us
+applies to the cold start.
+
+The warm_release cases, written by ``tools/warm_release_cases.py``, are warm starts at the
+calibrated codes of the typ, slow and fast tables with the first error stepped across one
+STB0 period, from -625 to +625 ps in steps of 31.25 ps, 123 cases of 3000 cycles that must
+lock and keep their lock. Their results are in section 3.4. 45 of them fail on the logic of
+commit 5367270, before the return to gear 0 and the turns test (see the failure note on the
+warm start from the release's first error), and they add about 1.2 CPU s to the bench.
+
+``make warm-releases`` widens them into a record of 6060 warm starts: on the typical, slow
+and fast tables, the balance point at four fractions of the unit below the best band's
+3.2 GHz code, the DCO 0, 0.5 and 1 MHz either side of 3.2 GHz at the warm codes, and first
+errors from -625 to +625 ps in 12.5 ps steps, 3000 cycles each, judged as the cases are.
+Its results are given below.
+
+.. table:: Warm starts over the first error of the release, commit d796735
+
+   ===========  ==================  ===================================================
+   Table        Failed              Worst lock rise after the first feedback edge
+   ===========  ==================  ===================================================
+   typ          0 of 2020           454 cycles (-412.5 ps, -1 MHz, code 19.3851)
+   slow         0 of 2020           454 cycles (-562.5 ps, -1 MHz, code 43.2873)
+   fast         0 of 2020           454 cycles (-375 ps, 0 MHz, code 26.1415)
+   ===========  ==================  ===================================================
+
+The record ran on one core in 5.8 CPU minutes.
 
 7.2 Branch record
 -----------------
@@ -933,10 +1002,14 @@ fails with the same patches at least. The listed misses are given below.
                             (expected by cycle 600)
    rail_0_unaveraged        First rise of lol at cycle 307 (limit 42)    rail_0_unaveraged_near
    rail_64_unaveraged       First rise of lol at cycle 289 (limit 42)    rail_64_unaveraged_near
-   warm_offset_down_2p5mhz  Lock drops at cycle 407                      warm_offset_down_1p75mhz
-   warm_offset_up_2p5mhz    Lock rises 659 cycles after the first        warm_offset_up_1p75mhz
+   warm_offset_down_2p5mhz  Lock rises 421 cycles after the first        warm_offset_down_1p75mhz
+                            feedback edge (limit 240)
+   warm_offset_up_2p5mhz    Lock rises 421 cycles after the first        warm_offset_up_1p75mhz
                             feedback edge (limit 240)
    =======================  ===========================================  ==========================
+
+The two warm_offset cases 2.5 MHz off return to gear 0 since the change of section 3.3, and
+their rows give their results on commit d796735.
 
 The cases added for this record are given below. Together they add about 0.8 CPU s to the
 logic bench, against about 15 s for the whole bench.
@@ -1032,6 +1105,62 @@ a bias wait of 2. The clamp of the integral at a load cannot change the design, 
 warm integral register and the stored preset are clamped to 64 already. The fault
 band_search_reversed, which fails every case that runs a band search, was not run again
 for this record.
+
+7.3 Branches of the gear-1 turns test
+-------------------------------------
+
+The turns test and the return to gear 0 of section 3.3 changed the lines that seven patches
+of section 7.2 edit, and those patches were written again on the new lines with the same
+branch removed. Six patches were added for the new branches. Each was run with
+``make logic-branches`` on the RTL of commit d796735 (gear_no_fall_back as written again at
+commit 5c7bd9f, with the same RTL), over the 203 bench cases less the five listed misses and
+the 28 tb_loop cases. The cases that fail are given below, with the warm_release cases given
+as a count of 123.
+
+.. table:: Cases that fail with one branch removed, commit d796735
+
+   =========================  ==================================  ====================================  ========================
+   Patch                      Branch removed                      Logic bench cases that fail           tb_loop cases that fail
+   =========================  ==================================  ====================================  ========================
+   gear_no_turns              Two turns in the window that hands  4 warm_release                        none
+                              over
+   pi_turns_one               A window with one turn taken as     4 warm_release                        none
+                              turned
+   pi_no_turn_count           Count of the turns                  45 warm_release                       none
+   gear_no_fall_back          Return to gear 0                    59 warm_release                       none
+   gear_fall_back_at_rail     No return with the integral at a    rail_0, rail_64                       none
+                              rail
+   gear_fall_back_repeated    One return an acquisition           warm_band_down_1, _2 and _3,          warm_off3
+                                                                  warm_band_up_2 and _3
+   gear_no_balance            Gear-1 hand-over on a balanced      warm_offset_down_1mhz, _1p25mhz and   none
+                              window                              _1p75mhz, warm_offset_up_1mhz,
+                                                                  _1p25mhz and _1p75mhz,
+                                                                  28 warm_release
+   gear_no_balance_ceiling    Ceiling of 19 early decisions in a  warm_offset_up_1p25mhz                none
+                              balanced gear-1 window
+   gear_no_balance_floor      Floor of 13 early decisions in a    warm_offset_down_1p25mhz              none
+                              balanced gear-1 window
+   gear_no_mean               Mean loaded at both gear shifts     shift_mean_gear0, shift_mean_gear1,   none
+                                                                  warm_offset_down_1p75mhz,
+                                                                  warm_offset_up_1p75mhz
+   gear_no_short_hand_over    Hand-over of a gear 1 too short     rail_0_unaveraged_near,               none
+                              for a window                        rail_64_unaveraged_near
+   gear_no_window             Window sum before a shift           58 of 75 others, 123 warm_release     20 of 28
+   gear_no_window_limit       Hand-over after the last extra      17 of 75 others                       warm_off1, warm_off3,
+                              window                                                                    rail_high, rail_low
+   =========================  ==================================  ====================================  ========================
+
+With the turns test, gear_no_balance_ceiling and gear_no_balance_floor no longer fail the
+1.75 MHz cases, because a window with too many decisions of one sign there also turns fewer
+than twice. The cases warm_offset_up_1p25mhz (20 ps first error) and
+warm_offset_down_1p25mhz (30 ps) were found by running warm starts 0.25 to 2 MHz either side
+at first errors of -20 to 40 ps on the design and on each patch. They raise lock 228 and
+195 cycles after the first feedback edge on the design and on commit 5367270, and 290 under
+their patch, against a limit of 240.
+
+The gears that follow a band hop take the return as acquisition does. A patch that kept
+them out of it failed no case of the bench or of tb_loop, so the design has no such
+exception.
 
 8. Reset test
 =============
@@ -1219,3 +1348,7 @@ so the hop is off in every transistor loop run.
 A slip of one state with a steady index is found only by the lean test, 256 cycles after
 it. The threshold of four windows rests on the behavioural hop cases and the logic bench's
 drift cases, not on a run with noise.
+
+The return to gear 0 of section 3.3 has been run on the model without noise and in one
+settling run at typical, with the fitted oscillator and dividers. No whole transistor loop
+and no model run with noise has started from a first error beyond 250 ps.

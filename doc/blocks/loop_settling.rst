@@ -83,7 +83,7 @@ divider's release, about 116 ns into the run. The cycles are counted from the fi
 reference edge, so the first feedback edge falls in cycle 12. It follows the release by
 eight counted strobe edges, so its position within one strobe period is set by the start
 phase. Up to four alignment runs of 12 cycles search the start phase until the first time
-error is within 0.5 ps of 30 ps. The first run is made at a start phase of 0.5, and the
+error is within 0.5 ps of its target, 30 ps in the loop bench. The first run is made at a start phase of 0.5, and the
 step to the second assumes that the error falls one strobe period a unit of start phase.
 Detector kickback on D makes it fall faster near the clock edge, about 1.15 strobe periods
 a unit, so later runs step on the secant through the two runs nearest the target. A secant outside
@@ -91,7 +91,7 @@ a unit, so later runs step on the secant through the two runs nearest the target
 nearest run. A step that would leave the bracket of runs above and below the target is
 replaced by the interpolation between them, and an aim outside one strobe period is tried
 once at the end of the period. The full run takes the start phase of the last alignment
-run, and its first error must again be within 0.5 ps of 30 ps.
+run, and its first error must again be within 0.5 ps of the target.
 
 The time error of each reference cycle is t_fb - t_ck - balance at the detector pins,
 taken by ``loopmeasure.time_errors``. The run is locked when the lock output is high
@@ -140,6 +140,16 @@ and the tracking gear walks it back by about cycle 100. The lock detector's 64-c
 then raises the lock output at cycle 173. That is inside the last 60 cycles of a 200-cycle run, and 67 cycles before the
 window of the 300-cycle run. The lock transient of the typical run is in
 doc/img/lock_transient.png, drawn by ``make lock-plot`` from the run's cycle table.
+
+``make settle-release`` runs the settling run alone at typical (``benches/loopsettle.py
+--first-error-ps 312.5 --cycles 540``), from a first error that a warm start's release can
+leave and that takes gear 1 past its windows. On commit d796735, with the fit taken on the
+extracted core, three alignment runs placed the first error at 312.49 ps, gear 1 carried the
+edge to 67 ps early, and acquisition returned to gear 0 at cycle 177 and to gear 1 at cycle
+305. Tracking began at cycle 370 and lock rose at cycle 434. The last 60 cycles held lock
+with a worst error of 1.50 ps and a final error of +0.62 ps, and the bench took 301 CPU s,
+100 s of them in the run itself. Its transient is in doc/img/lock_transient_release.png,
+drawn by ``make release-plot``.
 
 5. Limits
 =========

@@ -153,8 +153,11 @@ The whole of CI, sign-off included, is `bash .ci/run`. One bench at one corner i
 `make loop-whole` (the whole transistor loop of up to 300 cycles at typical, about two to
 three CPU hours), `make test-long` (the settling run's integration test on a known fit,
 about 100 CPU seconds, which CI leaves out because the loop bench makes the same kind of
-settling run at every corner), `make crossings` (each block's shortest bench at the four
-corner crossings), `make logic-timing` (the logic's slack at slow and fast from Yosys and
+settling run at every corner), `make settle-release` (the settling run at typical from a
+312.5 ps first error, as the divider's release can leave it, about 6 CPU minutes),
+`make warm-releases` (6060 warm starts of the model over the release's first error, fine-code
+positions and DCO offsets, about 6 CPU minutes), `make crossings` (each block's shortest bench
+at the four corner crossings), `make logic-timing` (the logic's slack at slow and fast from Yosys and
 OpenSTA before placement, a record kept beside the flow's) and `make logic-branches` (each
 deliberate test bug of tests/cases/logic_branches applied to a copy of the logic, with the
 logic bench and tb_loop cases that fail, about an hour of CPU).
