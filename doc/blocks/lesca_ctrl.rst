@@ -241,9 +241,9 @@ The release on a falling edge leaves the first feedback edge anywhere within one
 first error of up to about 250 ps within its windows. From a larger one its integral winds
 up during the pull-in, the phase runs on past the balance point, and acquisition returns to
 gear 0 as section 3.3 describes. The results of the logic bench's warm_release cases on the
-typ, slow and fast tables, with the DCO at 3.2 GHz at the warm codes, are given below (logic
-bench, ``signoff sim signoff/lesca.toml logic`` at commit d796735, model with the Verilated
-logic and noise off, section 7.1).
+typ, slow and fast tables, with the DCO at 3.2 GHz at the warm codes, are given below. They
+come from the 123 cases run one by one through the logic bench's runner on the model of
+commit d796735 (Verilated logic, noise off, section 7.1), where all pass.
 
 .. table:: Warm start against the first error of the release, lock rise after the first feedback edge
 
@@ -263,9 +263,8 @@ their first error at 20 or 30 ps. The settling run from a 312.5 ps first error a
 transistor detector and reference buffer, the fit taken on the extracted core, the logic in
 d_cosim) returned to gear 0 at cycle 177, entered tracking at cycle 370 and raised lock at
 cycle 434, with a worst error of 1.50 ps over its last 60 of 540 cycles and 301 CPU s in
-all. The model raises lock 421
-cycles after the same first error, at cycle 433 of that run. Its transient is in
-``doc/img/lock_transient_release.png``.
+all. The model raises lock 421 cycles after the same first error, at cycle 433 of that run.
+Its transient is in ``doc/img/lock_transient_release.png``.
 
 3.5 Restart
 -----------
