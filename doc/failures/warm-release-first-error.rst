@@ -42,11 +42,13 @@ reference edge, where gear 1 alone pulls in.
 3. Attempts
 ===========
 
-Each attempt below ran the 123 cases of the sweep and the logic bench on the model.
+Each attempt below ran the 123 warm starts of the warm_release cases on the model for 6000
+cycles each, and attempts 2 and 3 also ran the logic bench.
 
 1. Acquisition returns to gear 0 once when the last extra window is unbalanced, except at a
-   rail and in the gears of a band hop. Three cases still failed (156.25 ps at typ, and both
-   signs at slow), since their first window held the lone crossing and counted balanced.
+   rail and in the gears of a band hop. Three cases still failed (156.25 ps early at typ and
+   156.25 ps either side at slow), since their first window held the lone crossing and
+   counted balanced.
 2. As 1, with each half of the window held to 5 to 11 early decisions of 16 as well. The
    sweep passed, but warm_offset_down_1p75mhz and warm_offset_up_1p75mhz raised lock 421
    cycles after the first feedback edge against their limit of 240, and shift_mean_gear0 and
