@@ -597,7 +597,8 @@ slip is forced by making the Johnson ring miss four divide-by-2 edges. The tests
 with ``/usr/bin/python3 -m pytest -q tests/test_logic.py tests/test_reset.py`` (Icarus 13,
 Verilator 5.046, ngspice 45). The tb_loop and cosim_smoke rows were run again on the RTL
 with the gear-1 hand-over of section 3.3 (commit bf311d0), and the others on the RTL with
-the registered quantiser. The results are given below.
+the registered quantiser. Every row passed again in the whole CI run of commit a603a4e, with
+the return to gear 0, where the cosim_smoke row reads as given. The results are given below.
 
 .. table:: Test results
 
@@ -1308,6 +1309,11 @@ um2 at 41% of a 524.5 um square die. The routed layout is shown in
 ``doc/img/lesca_ctrl_layout.png`` (``make flow-png``, from the flow's own picture of this
 run).
 
+The turns test and the return to gear 0 of section 3.3 add four flops. The whole CI run of
+commit a603a4e routed that RTL with no violation and gave setup slack of +0.721 and +1.850 ns
+and hold slack of +0.181 and +0.054 ns at slow and fast, with 7189 cells, 713 of them flops
+and 344 clock buffers and inverters, in 99,113 um2 at 41% utilisation.
+
 The flow took 1515 to 1971 CPU s in four runs of the same design (four or eight threads,
 the machine shared with other runs), 1100 to 1130 s of it in the detailed router. With two
 threads it took 1281 CPU s and 12 minutes of wall time. A core at 30% utilisation took 1306
@@ -1323,7 +1329,8 @@ parasitics, the typical library (1.2 V, 25 C) and the SDC's loads. Every net tog
 of the clock and the clock tree at the clock's rate. The power bench takes this figure. The
 result is 6.48 mW, 3.97 mW of it in the flops (mostly their clock pins), 1.66 mW in the clock
 tree and 0.84 mW in the rest, above the 4.0 mW share of the power budget (pending
-logic_power_share).
+logic_power_share). The power bench of the whole CI run of commit a603a4e, with the turns
+test and the return to gear 0 of section 3.3, gives 6.57 mW.
 
 11. Open items
 ==============

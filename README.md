@@ -43,11 +43,11 @@ bandwidth, and replays the transistor loop run for the agreement figure.
 
 The table below gives the rows at typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C,
 passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). Every figure comes from the whole
-CI run of commit 483407f (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
+CI run of commit a603a4e (`bash .ci/run` on a clean clone with an empty HOME), with the drawn
 lesca_dco_core's extraction in every bench that includes it and lesca_ctrl routed by the
 stock OpenROAD flow. That run passed (lesca.toml SIGNOFF OPEN with the quadrature and model
 agreement rows failing, both on `signoff/pending`, faults 3 of 3 caught, lesca_dco_core.toml
-SIGNOFF PASS, 940 tests passed and 1 listed miss) in 60.2 minutes of wall time, and took 264.1
+SIGNOFF PASS, 954 tests passed and 1 listed miss) in 63.3 minutes of wall time, and took 275.6
 CPU minutes against the budget of 110 (pending ci_cpu_budget).
 Transistor figures marked extracted have
 lesca_dco_core from its extracted layout and the other blocks on their schematics. Model figures are estimates from simulated
@@ -63,7 +63,7 @@ the same CI.
 | bank_q | ≥ 40 | 192 | 131 | 246 | extracted (capacitance only) |
 | lock_typical, lock_corners | ≥ 1 | 1 | 1 | 1 | extracted, with a behavioural settling run |
 | model_agreement | ≤ 20 % | 22.0 | 37.5 | 11.3 | model and extracted, over the ten cycles after the placed edge, pending |
-| power | ≤ 40 mW | 20.9 | – | – | extracted in lock, logic from its routed layout |
+| power | ≤ 40 mW | 21.1 | – | – | extracted in lock, logic from its routed layout |
 | lock_time | ≤ 20 us | 12.2 | 15.6 | 12.2 | model, worse of noiseless and noisy starts |
 | jitter (stretch ≤ 1 ps) | ≤ 1.5 ps | 0.453 | 0.387 | 0.491 | model, estimate, worst of 16 fine positions |
 | reference_spur | ≤ -40 dBc | -52.3 | -52.7 | -52.5 | model, with the half-step line at its bound |
@@ -74,8 +74,8 @@ the same CI.
 | reset_test | 0 | 0 | – | – | Icarus, RTL and kit-cell netlist |
 | bbpd_decision (project) | ≤ 5000 ps | 590 | 859 | 408 | schematic, 0.01 ps input to the full level |
 | route_violations | 0 | 0 | – | – | routed layout of lesca_ctrl |
-| setup_slack_slow, setup_slack_fast | ≥ 0 ns | – | +0.714 | +1.850 | routed layout, OpenRCX, 5% derate |
-| hold_slack_slow, hold_slack_fast | ≥ 0 ns | – | +0.114 | +0.054 | routed layout, OpenRCX, 5% derate |
+| setup_slack_slow, setup_slack_fast | ≥ 0 ns | – | +0.721 | +1.850 | routed layout, OpenRCX, 5% derate |
+| hold_slack_slow, hold_slack_fast | ≥ 0 ns | – | +0.181 | +0.054 | routed layout, OpenRCX, 5% derate |
 | timing_derate | ≥ 5 % | 5.0 | – | – | measured on the routed layout's worst register path |
 | varactor_stress | ≤ 1.65 V | 1.333 | 1.235 | 1.453 | extracted |
 | divider_speed | ≥ 1 | 2.77 | 2.03 | 3.59 | extracted |
