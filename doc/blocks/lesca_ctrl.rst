@@ -597,8 +597,9 @@ slip is forced by making the Johnson ring miss four divide-by-2 edges. The tests
 with ``/usr/bin/python3 -m pytest -q tests/test_logic.py tests/test_reset.py`` (Icarus 13,
 Verilator 5.046, ngspice 45). The tb_loop and cosim_smoke rows were run again on the RTL
 with the gear-1 hand-over of section 3.3 (commit bf311d0), and the others on the RTL with
-the registered quantiser. Every row passed again in the whole CI run of commit a603a4e, with
-the return to gear 0, where the cosim_smoke row reads as given. The results are given below.
+the registered quantiser. Every test of the table passed again, and the listed miss failed
+again, in the whole CI run of commit a603a4e with the return to gear 0, whose figures the
+cosim_smoke row gives. The results are given below.
 
 .. table:: Test results
 
