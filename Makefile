@@ -33,7 +33,7 @@ signoff: all
 lock-typ: all
 	$(SIGNOFF) sim signoff/lesca.toml loop --corner typ
 
-# The settling run at typical from a first error of 312.5 ps, about an hour of CPU, outside CI
+# The settling run at typical from a first error of 312.5 ps, about 6 CPU minutes, outside CI
 settle-release: all
 	$(SIGNOFF) sim signoff/lesca.toml settlerelease --corner typ
 
