@@ -590,3 +590,8 @@ a row says the model.
      - serious
      - Gear 1 needs two turns to hand over, else returns to gear 0 once.
      - Logic bench warm_release cases, make warm-releases, make settle-release.
+   * - Restart bias wait
+     - On a running loop a short bias wait restarts the tank slowly or stops it.
+     - minor
+     - The lesca_ctrl datasheet asks for about 100 cycles on a running loop.
+     - None in CI. Documented only.

@@ -230,11 +230,13 @@ takes the warm-start strobe (one edge after the CONTROL write).
 The bias wait of a warm start is held to at least 2 cycles, the latency of the fine code,
 so that the DCO always starts at the warm codes. bias_en stays high through a warm start
 when it was already high, while dco_en falls for the bias wait, so a warm start written to a
-running loop stops the tank for that wait. Gear 1 runs from the first decision after the
-release, with its pull-in and averaging windows as in section 3.3, and the tracking gear
-follows. After reset the sequencer starts a cold start at once, so a transistor run that
-begins with rst_n low sees dco_en low until the warm start's DCO wait, and its tank
-restarts.
+running loop stops the tank for that wait. Such a warm start, or a restart, needs a bias
+wait of about 100 cycles (1 us) or more, so that the one-shot of the DCO tail has re-armed
+(lesca_dco_tail datasheet, section 1). With a shorter wait the tank restarts slowly and can
+stop. Gear 1 runs from the first decision after the release, with its pull-in and averaging
+windows as in section 3.3, and the tracking gear follows. After reset the sequencer starts
+a cold start at once, so a transistor run that begins with rst_n low sees dco_en low until
+the warm start's DCO wait, and its tank restarts.
 
 The release on a falling edge leaves the first feedback edge anywhere within one STB0 period
 (625 ps) of the reference edge. Gear 1 moves the phase about 2 ps a cycle, so it takes out a
@@ -522,8 +524,9 @@ corner) can land the integral inside the opposite hop zone, and the loop then ho
 forth. The warm integral is held to 64 units, the top of the integral. CONTROL reads
 {3'b0, T, bits 7..3, 2'b00, enable}, so every CONTROL write must carry T. A warm start also
 holds its own bias wait to at least 2 cycles (section 3.4), while WAITS reads the written
-value. The register map has the addresses and bit positions of the first cut, and no field
-was added.
+value. A warm start or restart written to a running loop needs a bias wait of about 100
+cycles or more (section 3.4). The register map has the addresses and bit positions of the
+first cut, and no field was added.
 
 The sequencer states read from STATE are 0 idle, 1 bias wait, 2 DCO wait, 3 band search,
 4 fine preset, 5 divide, 6 acquisition, 7 failed and 8 band step divide.
@@ -542,9 +545,11 @@ taken on the seventh rising edge, band and fine code change together on the nint
 rises on the ninth, gear 1 is set on the eleventh, and div_rst_n rises on the falling edge
 after it. The divider is therefore released 10.6 to 11.4 reference cycles after rst_n rises,
 depending on the phase of the release (tests/logic/tb_warm.sv, case wrapper). Both waits are
-short because the benches start bias and tank from a settled operating point, and dco_en is
-low until the ninth edge, so the tank of a transistor run restarts from that edge. The gear
-and pd_sampled outputs are read hierarchically.
+short because the benches start bias and tank from a settled operating point with dco_en
+low, so the tank of a transistor run starts from rest on the ninth edge with the tail's
+one-shot armed. Waits of 2 serve only such a tank. A warm start written to a running loop
+needs the longer bias wait of section 3.4. The gear and pd_sampled outputs are read
+hierarchically.
 
 A Verilated model starts with every flop at zero, and a reset that is low from time zero
 gives it no edge. The synchroniser output then starts low as well, so every flop behind it

@@ -429,7 +429,11 @@ netgen, then runs the bank bench on the extraction at the three corners. The ext
 of capacitance alone. Magic writes every finger of a MOS as its own instance, so
 ``make extract`` merges the fingers of each drawn device back into one instance with ng
 fingers (``tools/merge_fingers.py``), and both configurations simulate that netlist
-(failure note extraction-split-fingers). Its capacitors are Magic's, unchanged.
+(failure note extraction-split-fingers). Its capacitors are Magic's, unchanged. The kit's
+MOS model divides the outer fringe capacitance by ng, so the extraction figures of this
+datasheet hold on the merged netlist. Magic's netlist with one device a finger carries that
+capacitance once a finger, and on it band 0 at slow falls below 3.28 GHz, so a post-layout
+simulation that includes the core must merge its fingers as ``make extract`` does.
 
 The planted fault layout_unit_missing leaves out the unit cell of column 1, a top-bit unit,
 with its wiring, and fails lvs. The fault bank_top_bit of signoff/lesca.toml now draws the
